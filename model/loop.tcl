@@ -1,0 +1,336 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# loop.tcl  --  behavioural loop, 20 ps phase step
+# ------------------------------------------------------------------------------
+
+namespace eval loop {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Run settings. The slicer decides at simulator time points, so steps (a
+    # cycle of the oscillator) sets the resolution of every fb edge.
+    variable settings [dict create \
+        mode      fast \
+        ratio     28 \
+        band      {} \
+        fref      250e6 \
+        step_ps   20 \
+        cycles    40 \
+        steps     500 \
+        vdd       0.7 \
+        rfac      1.0 \
+        cfac      1.0 \
+        out       build/model_run]
+
+    # detector timing per mode (s)
+    variable detector [dict create \
+        fast      {tres 50e-12 blind 30e-12} \
+        fallback  {tres 50e-12 blind 80e-12}]
+
+    # pump and filter
+    variable pump   [dict create icp 50e-6 ioff 0.0 ileak 0.0]
+    variable filter [dict create r1 7e3 c1 12e-12 c2 0.4e-12]
+
+    # oscillator band table at vmid (Hz, Hz/V), nominal until fitted
+    variable vmid 0.35
+    variable table [apply {{} {
+        set result {}
+        for {set band 0} {$band < 16} {incr band} {
+            set frequency [expr {7.0e9 * pow(0.95, $band - 4)}]
+            lappend result [list $frequency [expr {4.0e9 * $frequency / 7.0e9}]]
+        }
+        return $result
+    }}]
+
+    # Delay from an oscillator crossing to the fb edge: slicer 1 ps, divide by
+    # two 10 ps, fb register 10 ps. The count starts at 4, so fb first rises on
+    # the seventh oscillator edge.
+    variable fb_delay  21e-12
+    variable fb_edge   7
+    variable phase0    0.75
+}
+
+# ------------------------------------------------------------------------------
+# Setup
+# ------------------------------------------------------------------------------
+proc loop::nearest_band {frequency} {
+    variable table
+    set best 0
+    set closest Inf
+    for {set band 0} {$band < 16} {incr band} {
+        set distance [expr {abs([lindex $table $band 0] - $frequency)}]
+        if {$distance < $closest} {
+            set closest $distance
+            set best $band
+        }
+    }
+    return $best
+}
+
+# control voltage where fb is exactly fref
+proc loop::preset_voltage {ratio band fref} {
+    variable table
+    variable vmid
+    lassign [lindex $table $band] fmid kvco
+    return [expr {$vmid + ($ratio * $fref - $fmid) / $kvco}]
+}
+
+proc loop::osdi {} {
+    variable root
+    set source [file join $root model vco.va]
+    set library [file join $root build model vco.osdi]
+    if {![file exists $library] || [file mtime $library] < [file mtime $source]} {
+        file mkdir [file dirname $library]
+        exec openvaf $source -o $library >@ stdout 2>@ stderr
+    }
+    return $library
+}
+
+proc loop::bits {value width} {
+    set result {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend result [expr {($value >> $bit) & 1}]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+proc loop::write_deck {config} {
+    variable root
+    variable detector
+    variable pump
+    variable filter
+    variable table
+    variable vmid
+    variable fb_delay
+    variable fb_edge
+    variable phase0
+
+    dict with config {}
+    if {$band eq ""} { set band [nearest_band [expr {$ratio * $fref}]] }
+    if {$ratio % 2 || $ratio < 14 || $ratio > 28} { error "ratio $ratio is not an even number from 14 to 28" }
+    if {![dict exists $detector $mode]} { error "unknown mode $mode" }
+    set p [expr {$ratio / 2 - 7}]
+    set vstart [preset_voltage $ratio $band $fref]
+    set fvco [expr {$ratio * $fref}]
+    set period [expr {1.0 / $fref}]
+
+    # first ref edge placed so that fb follows it by the phase step
+    set first_ref [expr {($fb_edge - $phase0) / $fvco + $fb_delay - $step_ps * 1e-12}]
+    set stop [expr {$cycles * $period}]
+    set max_step [expr {1.0 / ($steps * $fvco)}]
+
+    file mkdir $out
+    set stem [file join [file normalize $out] loop_$mode]
+
+    # reference edges
+    set handle [open $stem.ref w]
+    puts $handle "0.0 0s"
+    for {set edge 0} {$edge <= $cycles} {incr edge} {
+        set rise [expr {$first_ref + $edge * $period}]
+        puts $handle [format "%.15e 1s" $rise]
+        puts $handle [format "%.15e 0s" [expr {$rise + $period / 2}]]
+    }
+    close $handle
+
+    set model {}
+    for {set index 0} {$index < 16} {incr index} {
+        lassign [lindex $table $index] fmid kvco
+        append model [format "+ f%-2d = %.6e  k%-2d = %.6e\n" $index $fmid $index $kvco]
+    }
+
+    lassign [bits $p 3] p2 p1 p0
+    lassign [bits $band 4] b3 b2 b1 b0
+    set tres  [dict get $detector $mode tres]
+    set blind [dict get $detector $mode blind]
+
+    set deck [string map [list \
+        @MODE@ $mode @RATIO@ $ratio @BAND@ $band \
+        @OSDI@ [osdi] @BLOCKS@ [file join $root model blocks.sp] @REF@ $stem.ref \
+        @VDD@ $vdd @RFAC@ $rfac @CFAC@ $cfac \
+        @MODEL@ [string trimright $model] @VMID@ $vmid @PHASE0@ $phase0 \
+        @P2@ $p2 @P1@ $p1 @P0@ $p0 @B3@ $b3 @B2@ $b2 @B1@ $b1 @B0@ $b0 \
+        @TRES@ $tres @BLIND@ $blind \
+        @ICP@ [dict get $pump icp] @IOFF@ [dict get $pump ioff] @ILEAK@ [dict get $pump ileak] \
+        @R1@ [dict get $filter r1] @C1@ [dict get $filter c1] @C2@ [dict get $filter c2] \
+        @VSTART@ [format %.9f $vstart] @MAXSTEP@ [format %.4e $max_step] @STOP@ [format %.4e $stop] \
+    ] {lasova behavioural loop, N @RATIO@, band @BAND@, @MODE@ mode
+* ------------------------------------------------------------------------------
+* loop_@MODE@.sp  --  behavioural loop, 20 ps phase step
+* ------------------------------------------------------------------------------
+.control
+pre_osdi @OSDI@
+.endc
+
+.param vdd=@VDD@ rfac=@RFAC@ cfac=@CFAC@
+.include @BLOCKS@
+
+* ------------------------------------------------------------------------------
+* Oscillator
+* ------------------------------------------------------------------------------
+.model loop_vco lasova_vco
+@MODEL@
++ vmid = @VMID@  phase0 = @PHASE0@
+
+vsupply vdd 0 {vdd}
+nvco vdd 0 vctl vband3 vband2 vband1 vband0 clock loop_vco
+aband [band3 band2 band1 band0] [vband3 vband2 vband1 vband0] loop_band
+.model loop_band dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=10p t_fall=10p)
+
+* ------------------------------------------------------------------------------
+* Dividers and static controls
+* ------------------------------------------------------------------------------
+vp2 p2a 0 {@P2@*vdd}
+vp1 p1a 0 {@P1@*vdd}
+vp0 p0a 0 {@P0@*vdd}
+vb3 b3a 0 {@B3@*vdd}
+vb2 b2a 0 {@B2@*vdd}
+vb1 b1a 0 {@B1@*vdd}
+vb0 b0a 0 {@B0@*vdd}
+acontrol [p2a p1a p0a b3a b2a b1a b0a] [p2 p1 p0 bandin3 bandin2 bandin1 bandin0] loop_logic
+.model loop_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+
+xdiv2 clock half lasova_model_div2 start=0
+xdivn half p2 p1 p0 bandin3 bandin2 bandin1 bandin0 band3 band2 band1 band0 fb lasova_model_divn
++ count3=0 count2=1 count1=0 count0=0 start3=@B3@ start2=@B2@ start1=@B1@ start0=@B0@
+
+* ------------------------------------------------------------------------------
+* Reference, detector, pump and filter
+* ------------------------------------------------------------------------------
+aref [ref] loop_ref
+.model loop_ref d_source(input_file="@REF@")
+
+xpfd ref fb up dn lasova_model_pfd tres=@TRES@ blind=@BLIND@
+xcp up dn vctl lasova_model_cp icp=@ICP@ ioff=@IOFF@ ileak=@ILEAK@
+xlpf vctl vc1 0 lasova_model_lpf r1=@R1@ c1=@C1@ c2=@C2@
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.ic v(vctl)=@VSTART@ v(vc1)=@VSTART@
+.options method=trap
+.control
+save vctl vc1
+tran @MAXSTEP@ @STOP@ 0 @MAXSTEP@
+let vctl_start = v(vctl)[0]
+let vctl_end = v(vctl)[length(v(vctl)) - 1]
+echo "vctl_start = $&vctl_start"
+echo "vctl_end = $&vctl_end"
+eprint ref fb
+.endc
+.end
+}]
+    set handle [open $stem.sp w]
+    puts -nonewline $handle $deck
+    close $handle
+    return [dict create deck $stem.sp first_ref $first_ref band $band vstart $vstart]
+}
+
+# ------------------------------------------------------------------------------
+# Run and edges
+# ------------------------------------------------------------------------------
+proc loop::simulate {deck} {
+    set log [file rootname $deck].log
+    set timing [file rootname $deck].cpu
+    set status [catch {
+        exec /usr/bin/time -f "%U %S" -o $timing ngspice -b $deck > $log 2>@1
+    } message]
+    if {$status} { error "ngspice failed on $deck: $message" }
+    set handle [open $timing]
+    lassign [split [string trim [read $handle]]] user system
+    close $handle
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    return [list $text [expr {$user + $system}]]
+}
+
+# rising edge times of each column of an eprint table
+proc loop::rising_edges {text names} {
+    set edges [dict create]
+    set last [dict create]
+    foreach name $names { dict set edges $name {}; dict set last $name 0 }
+    set table 0
+    foreach line [split $text \n] {
+        if {[string match {*Results Data*} $line]} { set table 1 }
+        if {[string match {*Messages*} $line]} { set table 0 }
+        if {!$table} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names] + 1} { continue }
+        set time [lindex $fields 0]
+        if {![string is double -strict $time]} { continue }
+        foreach name $names state [lrange $fields 1 end] {
+            set level [string index $state 0]
+            if {$level eq "1" && [dict get $last $name] ne "1"} {
+                dict lappend edges $name $time
+            }
+            dict set last $name $level
+        }
+    }
+    return $edges
+}
+
+# phase error per reference edge (s) and the lock error over the last five
+proc loop::phase_errors {ref fb cycles} {
+    if {[llength $ref] < $cycles || [llength $fb] < $cycles} {
+        error "missing edges: [llength $ref] ref and [llength $fb] fb for $cycles cycles"
+    }
+    set errors {}
+    for {set edge 0} {$edge < $cycles} {incr edge} {
+        lappend errors [expr {[lindex $fb $edge] - [lindex $ref $edge]}]
+    }
+    set sum 0.0
+    foreach value [lrange $errors end-4 end] { set sum [expr {$sum + abs($value)}] }
+    return [list $errors [expr {$sum / 5.0}]]
+}
+
+proc loop::run {config} {
+    set setup [write_deck $config]
+    lassign [simulate [dict get $setup deck]] text cpu
+    set edges [rising_edges $text {ref fb}]
+    set cycles [dict get $config cycles]
+    lassign [phase_errors [dict get $edges ref] [dict get $edges fb] $cycles] errors lock_error
+
+    puts "# [dict get $config mode] mode, N [dict get $config ratio], band [dict get $setup band],\
+          vctl preset [format %.6f [dict get $setup vstart]] V"
+    set edge 0
+    foreach value $errors {
+        incr edge
+        set time [lindex [dict get $edges ref] $edge-1]
+        puts [format "edge %2d  ref %9.4f ns  phase_error_ps = %8.3f" $edge [expr {$time * 1e9}] [expr {$value * 1e12}]]
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^vctl_(start|end) = (\S+)} $line -> which value]} {
+            puts [format "vctl_%s_v = %.6f" $which $value]
+        }
+    }
+    puts [format "lock_err_ps = %.3f" [expr {$lock_error * 1e12}]]
+    puts [format "cpu_s = %.2f" $cpu]
+    return $lock_error
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+proc loop::main {arguments} {
+    variable settings
+    set config $settings
+    foreach name {vdd rfac cfac} {
+        set variable SIGNOFF_[string toupper $name]
+        if {[info exists ::env($variable)]} { dict set config $name $::env($variable) }
+    }
+    foreach {option value} $arguments {
+        set name [string trimleft $option -]
+        if {![dict exists $config $name]} { error "unknown option $option" }
+        dict set config $name $value
+    }
+    run $config
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {loop::main $::argv} message]} {
+        puts stderr "loop.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,509 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# loop.tcl  --  closed loop from a preset, transistors and settling run
+# ------------------------------------------------------------------------------
+set here [file dirname [file normalize [info script]]]
+source [file join $here phase.tcl]
+
+namespace eval loop {
+    variable root         [file dirname $::here]
+    variable blocks       {pfd cp lpf vco div2 divn vmon bias buf}
+    variable ref_period   4e-9
+    variable ratio_code   7
+    variable ratio        28
+    variable step         20e-12
+    variable cycles       40
+    variable check_cycles 10
+    variable load_time    1.5e-9
+    variable release      2e-9
+    variable window       {2.5e-9 4.5e-9}
+    variable timing_stop  11e-9
+    variable settle       8e-9
+    variable tolerance    0.1e-3
+    variable max_runs     10
+    variable vco_gain     4e9
+    variable runs         0
+}
+
+# ------------------------------------------------------------------------------
+# Top level
+# ------------------------------------------------------------------------------
+proc loop::bits {value width} {
+    set result {}
+    for {set k [expr {$width - 1}]} {$k >= 0} {incr k -1} {
+        lappend result [expr {($value >> $k) & 1}]
+    }
+    return $result
+}
+
+# blocks that run as behavioural stand-ins while a loop is brought up
+proc loop::model_blocks {} {
+    variable blocks
+    set result {}
+    if {[info exists ::env(LASOVA_MODEL)]} {
+        set result $::env(LASOVA_MODEL)
+    }
+    foreach block $result {
+        if {$block ni $blocks} {
+            error "no behavioural stand-in for $block"
+        }
+    }
+    return $result
+}
+
+# top-level lines; the settling variant replaces oscillator and dividers by one phase integrator
+proc loop::top_level {variant} {
+    variable root
+    set handle [open [file join $root spice lasova_pll.sp]]
+    set text [read $handle]
+    close $handle
+    set swapped [model_blocks]
+    set lines {}
+    set skip 0
+    foreach line [split $text \n] {
+        if {$skip && [string match +* $line]} { continue }
+        set skip 0
+        if {$variant eq "settling" && [regexp {^x(vco|div2|divn)\s} $line -> block]} {
+            set skip 1
+            if {$block eq "vco"} {
+                lappend lines \
+                    "* oscillator and dividers as a fitted phase integrator" \
+                    "Nfbosc vdd vss vctl fbm settling_oscillator" \
+                    "xfbout vdd vss fbm fb drive" \
+                    "rosc   osc vss 1meg" \
+                    "rbias  ibias vss 20k"
+            }
+            continue
+        }
+        if {[regexp {^([x+]\S*\s.*\s)(\S+)\s*$} $line -> head cell] && $cell in $swapped} {
+            set line "${head}model_$cell"
+        }
+        lappend lines $line
+    }
+    if {[llength $swapped] > 0} {
+        lappend lines ".include [file join $root model blocks.sp]" ".include [file join $root model cells.sp]"
+    }
+    return $lines
+}
+
+# compiled Verilog-A models that a run needs
+proc loop::libraries {variant} {
+    variable root
+    set sources {}
+    if {"vco" in [model_blocks]} { lappend sources vco }
+    if {$variant eq "settling"} { lappend sources fbosc }
+    set result {}
+    foreach name $sources {
+        set source [file join $root model $name.va]
+        set library [file join $::env(SIGNOFF_DIR) $name.osdi]
+        if {![file exists $library]} {
+            exec openvaf $source -o $library 2>@1
+        }
+        lappend result $library
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+# options: -vctl -band -mode -ref_delay -enable -stop -variant -fvco -kvco -phase0 -step_max
+proc loop::deck {title args} {
+    variable ratio_code
+    variable ratio
+    variable ref_period
+    variable load_time
+    variable release
+    array set option {-enable "" -variant transistor -ref_delay 1n -step_max 1p -fvco 0 -kvco 0 -phase0 0}
+    array set option $args
+    set pc_en [expr {$option(-mode) eq "fast" ? "{vdd}" : "0"}]
+    if {$option(-enable) eq ""} {
+        set cp_en "0"
+    } else {
+        set cp_en "{vdd} * 0.5 * (1 + tanh((time - $option(-enable)) / 5p))"
+    }
+    set lines [list $title \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        {*}[top_level $option(-variant)] \
+        "" \
+        "* bench drivers" \
+        ".subckt drive vdd vss in out" \
+        "Nn1 mid in  vss vss nmos_lvt l=20n nfin=2" \
+        "Np1 mid in  vdd vdd pmos_lvt l=20n nfin=3" \
+        "Nn2 out mid vss vss nmos_lvt l=20n nfin=4" \
+        "Np2 out mid vdd vdd pmos_lvt l=20n nfin=6" \
+        ".ends" \
+        "" \
+        "* supplies" \
+        "* The PLL supply ramps up in 1 ns, because the dynamic detector and the" \
+        "* latches leave the operating point at full supply without a solution." \
+        "bramp supply 0 v = {vdd} * 0.5 * (1 + tanh((time - 0.5n) / 0.1n))" \
+        "vdd  supply vdd 0" \
+        "vdrv vdrv 0 {vdd}" \
+        "" \
+        "* reference and control inputs" \
+        "* Smooth sources feed the drivers, because the corners of pulse and pwl" \
+        "* sources meeting XSPICE events stalled the step control." \
+        "bref refi 0 v = {vdd} * 0.5 * (1 + tanh(8 * sin(2 * pi * (time - $option(-ref_delay)) / $ref_period)))" \
+        "xref vdrv 0 refi ref drive"]
+    foreach name {p2 p1 p0} bit [bits $ratio_code 3] {
+        lappend lines "v$name ${name}i 0 [expr {$bit ? "{vdd}" : "0"}]" "x$name vdrv 0 ${name}i $name drive"
+    }
+    foreach name {band3 band2 band1 band0} bit [bits $option(-band) 4] {
+        lappend lines "v$name ${name}i 0 [expr {$bit ? "{vdd}" : "0"}]" "x$name vdrv 0 ${name}i $name drive"
+    }
+    lappend lines \
+        "bload loadi 0 v = {vdd} * 0.5 * (1 + tanh((time - $load_time) / 5p))" "xload vdrv 0 loadi load drive" \
+        "vpc pc_eni 0 $pc_en" "xpc vdrv 0 pc_eni pc_en drive" \
+        "bcp cp_eni 0 v = $cp_en" "xcp vdrv 0 cp_eni cp_en drive" \
+        "vset vseti 0 0" "xset vdrv 0 vseti vset drive" \
+        "vclk clk_eni 0 {vdd}" "xclk vdrv 0 clk_eni clk_en drive" \
+        "" \
+        "* PLL and its loads" \
+        "xpll vdd 0 ref fb clk clk_en band3 band2 band1 band0 p2 p1 p0 load pc_en cp_en vset vlow vhigh lasova_pll" \
+        "cclk clk 0 20f" "cfb fb 0 1f" "clow vlow 0 1f" "chigh vhigh 0 1f" \
+        "" \
+        "* preset"
+    if {$option(-variant) eq "settling"} {
+        set fvco $option(-fvco)
+        set kvco $option(-kvco)
+        lappend lines ".model settling_oscillator lasova_fbosc fvco=$fvco kvco=$kvco vzero=$option(-vctl)\
+            ratio=$ratio phase0=$option(-phase0)"
+    }
+    set hold "0.5 * (1 - tanh((time - $release) / 20p))"
+    lappend lines \
+        "* The bench holds the filter at the preset through the supply ramp and lets go" \
+        "* at [format %.1f [expr {$release * 1e9}]] ns, because the ramp couples several mV into vctl." \
+        "bhold2 0 xpll.vctl i = 0.1 * ($option(-vctl) - v(xpll.vctl)) * $hold" \
+        "bhold1 0 xpll.vc1  i = 0.1 * ($option(-vctl) - v(xpll.vc1)) * $hold" \
+        ".ic v(xpll.vctl)=$option(-vctl) v(xpll.vc1)=$option(-vctl)" \
+        ".options method=trap" \
+        ".save v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)" \
+        ".tran 1p $option(-stop) 0 $option(-step_max)" \
+        ".control" \
+        "run" \
+        "wrdata wave.txt v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)" \
+        "echo \"loop_done = 1\"" \
+        ".endc" \
+        ".end"
+    return "[join $lines \n]\n"
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+# one ngspice run in its own folder; returns time, ref, fb, osc, vctl and supply current
+proc loop::simulate {name text {variant transistor}} {
+    variable runs
+    incr runs
+    set folder [file join $::env(SIGNOFF_DIR) $name]
+    file mkdir $folder
+    set handle [open [file join $folder run.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "osdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]"
+    foreach library [libraries $variant] {
+        puts $handle "osdi $library"
+    }
+    puts $handle "set num_threads=1"
+    close $handle
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp -o run.log << "" 2>@1} output]
+    cd $here
+    set log [file join $folder run.log]
+    if {[catch {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+    }]} {
+        error "$name: ngspice left no log ($output)"
+    }
+    if {![regexp -line {^loop_done = 1} $text]} {
+        error "$name: ngspice did not finish, see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {timestep too small|simulation interrupted} $line]} {
+            error "$name: [string trim $line], see $log"
+        }
+    }
+    return [phase::read_wrdata [file join $folder wave.txt] 5]
+}
+
+# mean period of a list of edges after a start time, by a least-squares line
+proc loop::period {edges start {stop Inf}} {
+    set points {}
+    foreach edge $edges {
+        if {$edge >= $start && $edge <= $stop} { lappend points $edge }
+    }
+    set count [llength $points]
+    if {$count < 3} {
+        error "only $count edges between [format %.2f [expr {$start * 1e9}]] ns and the end of the window"
+    }
+    set mean_k [expr {($count - 1) / 2.0}]
+    set mean_t [expr {[tcl::mathop::+ {*}$points] / $count}]
+    set num 0.0
+    set den 0.0
+    set k 0
+    foreach t $points {
+        set num [expr {$num + ($k - $mean_k) * ($t - $mean_t)}]
+        set den [expr {$den + ($k - $mean_k) ** 2}]
+        incr k
+    }
+    return [expr {$num / $den}]
+}
+
+# open loop on transistors: oscillator frequency, and feedback and reference edges
+proc loop::open_loop {vctl band mode stop} {
+    variable window
+    variable runs
+    variable max_runs
+    if {$runs >= $max_runs} {
+        error "preset search took more than $max_runs runs"
+    }
+    set name open[format %02d [expr {$runs + 1}]]
+    set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    lassign [simulate $name [deck "lasova open loop" -vctl $vctl -band $band -mode $mode -stop $stop]] \
+        times ref fb osc
+    set frequency [expr {1.0 / [period [phase::rising_edges $times $osc $threshold] {*}$window]}]
+    puts stderr [format "%s: band %d vctl %.5f V oscillator %.4f MHz" $name $band $vctl [expr {$frequency * 1e-6}]]
+    return [list $frequency [phase::rising_edges $times $fb $threshold] [phase::rising_edges $times $ref $threshold]]
+}
+
+# ------------------------------------------------------------------------------
+# Preset search
+# ------------------------------------------------------------------------------
+# band whose oscillator at vmid lies nearest the target: two bands give the step ratio,
+# a jump by that ratio and its neighbours give the answer
+proc loop::find_band {start mode} {
+    variable ref_period
+    variable ratio
+    variable window
+    set target [expr {$ratio / $ref_period}]
+    set vmid [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    set stop [lindex $window 1]
+    set seen($start) [lindex [open_loop $vmid $start $mode $stop] 0]
+    set other [expr {$start > 0 ? $start - 1 : $start + 1}]
+    set seen($other) [lindex [open_loop $vmid $other $mode $stop] 0]
+    set step [expr {abs(log($seen($other) / $seen($start)))}]
+    if {$step == 0} {
+        error "bands $start and $other run at the same frequency"
+    }
+    set band [expr {$start - round(log($target / $seen($start)) / $step)}]
+    set band [expr {min(max($band, 0), 15)}]
+    while 1 {
+        if {![info exists seen($band)]} {
+            set seen($band) [lindex [open_loop $vmid $band $mode $stop] 0]
+        }
+        set next [expr {$seen($band) < $target ? $band - 1 : $band + 1}]
+        if {$next < 0 || $next > 15} { break }
+        if {![info exists seen($next)]} {
+            set seen($next) [lindex [open_loop $vmid $next $mode $stop] 0]
+        }
+        if {($seen($next) - $target) * ($seen($band) - $target) <= 0} {
+            if {abs(log($seen($next) / $target)) < abs(log($seen($band) / $target))} {
+                set band $next
+            }
+            break
+        }
+        set band $next
+    }
+    return [list $band $seen($band)]
+}
+
+# control voltage where the oscillator runs at the target, by secant steps
+proc loop::find_vctl {band mode vctl frequency} {
+    variable ref_period
+    variable ratio
+    variable tolerance
+    variable vco_gain
+    variable window
+    set target [expr {$ratio / $ref_period}]
+    set gain $vco_gain
+    set low [expr {0.2 * $::env(SIGNOFF_VDD)}]
+    set high [expr {0.8 * $::env(SIGNOFF_VDD)}]
+    while 1 {
+        set next [expr {min(max($vctl + ($target - $frequency) / $gain, $low), $high)}]
+        if {abs($next - $vctl) < $tolerance} {
+            return [list $vctl $frequency $gain]
+        }
+        set new_frequency [lindex [open_loop $next $band $mode [lindex $window 1]] 0]
+        set gain [expr {($new_frequency - $frequency) / ($next - $vctl)}]
+        if {$gain <= 0} {
+            error "oscillator frequency does not rise with vctl near [format %.4f $next] V"
+        }
+        set vctl $next
+        set frequency $new_frequency
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+# errors at the first count reference edges after enable, and the run's waveforms
+proc loop::phase_errors {times ref fb enable count} {
+    variable ref_period
+    set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    set ref_edges {}
+    foreach edge [phase::rising_edges $times $ref $threshold] {
+        if {$edge >= $enable} { lappend ref_edges $edge }
+    }
+    if {[llength $ref_edges] < $count} {
+        error "[llength $ref_edges] reference edges after the pump was enabled, $count expected"
+    }
+    set ref_edges [lrange $ref_edges 0 [expr {$count - 1}]]
+    set fb_edges [phase::rising_edges $times $fb $threshold]
+    set errors [phase::errors $ref_edges $fb_edges $ref_period]
+    set counted 0
+    foreach edge $fb_edges {
+        if {$edge > [lindex $ref_edges 0] - $ref_period / 2 && $edge <= [lindex $ref_edges end] + $ref_period / 2} {
+            incr counted
+        }
+    }
+    return [list $errors $counted $ref_edges]
+}
+
+# value of a waveform at a time, by linear interpolation
+proc loop::sample {times values at} {
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$time == $previous_time} { return $value }
+            return [expr {$previous_value + ($value - $previous_value) * ($at - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "no sample at [format %.3f [expr {$at * 1e9}]] ns"
+}
+
+# transistors alone, started at the preset with the phase step, for a few cycles
+proc loop::transistor_check {vctl band mode fb_edges ref_edges} {
+    variable ref_period
+    variable step
+    variable check_cycles
+    variable settle
+    set first {}
+    foreach edge $fb_edges {
+        if {$edge >= $settle} { set first $edge; break }
+    }
+    if {$first eq "" || [llength $ref_edges] == 0} {
+        error "the timing run shows no feedback edge after [format %.1f [expr {$settle * 1e9}]] ns"
+    }
+    set delay [expr {1e-9 + fmod($first - $step - [lindex $ref_edges 0] + 10 * $ref_period, $ref_period)}]
+    set first_ref [expr {$first - $step}]
+    set enable [expr {$first_ref - $ref_period / 2}]
+    set stop [expr {$first_ref + ($check_cycles - 0.5) * $ref_period}]
+    lassign [simulate check [deck "lasova closed loop on transistors" -vctl $vctl -band $band -mode $mode \
+        -ref_delay $delay -enable $enable -stop $stop]] times ref fb osc vctl_wave current
+    lassign [phase_errors $times $ref $fb $enable $check_cycles] errors counted edges
+    set power [supply_power $times $current [lindex $edges 0] [lindex $edges end]]
+    set moved [expr {[sample $times $vctl_wave [lindex $edges end]] - [sample $times $vctl_wave $enable]}]
+    return [list $errors $counted $power $moved]
+}
+
+# oscillator and dividers as the fitted phase integrator, the rest on transistors
+proc loop::settling {vctl band mode fvco kvco} {
+    variable ref_period
+    variable step
+    variable cycles
+    variable settle
+    variable ratio
+    set delay 1e-9
+    set first_ref [expr {$delay + ceil(($settle - $delay) / $ref_period) * $ref_period}]
+    set phase0 [expr {1.0 - fmod($first_ref + $step, $ref_period) / $ref_period}]
+    set enable [expr {$first_ref - $ref_period / 2}]
+    set stop [expr {$first_ref + ($cycles - 0.5) * $ref_period}]
+    set fitted [expr {$fvco}]
+    lassign [simulate settling [deck "lasova settling run" -variant settling -vctl $vctl -band $band \
+        -mode $mode -ref_delay $delay -enable $enable -stop $stop -fvco $fitted -kvco $kvco -phase0 $phase0 \
+        -step_max 5p] settling] times ref fb
+    lassign [phase_errors $times $ref $fb $enable $cycles] errors counted
+    return [list $errors $counted]
+}
+
+# mean supply power between two times, from the current into the PLL's supply pin
+proc loop::supply_power {times current from to} {
+    if {$to <= $from} {
+        error "empty interval for the supply power"
+    }
+    set charge 0.0
+    set previous_time {}
+    foreach time $times value $current {
+        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
+            set a [expr {max($previous_time, $from)}]
+            set b [expr {min($time, $to)}]
+            set charge [expr {$charge + 0.5 * ($previous_value + $value) * ($b - $a)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [expr {$charge / ($to - $from) * $::env(SIGNOFF_VDD)}]
+}
+
+proc loop::write_errors {path errors} {
+    set handle [open $path w]
+    set index 0
+    foreach error $errors {
+        puts $handle [format "%d %.4f" [incr index] [expr {$error * 1e12}]]
+    }
+    close $handle
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+proc loop::main {} {
+    variable timing_stop
+    variable ratio
+    variable ref_period
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set: run this bench through signoff"
+        }
+    }
+    set mode [expr {[info exists ::env(LASOVA_MODE)] ? $::env(LASOVA_MODE) : "fast"}]
+    if {$mode ni {fast fallback}} {
+        error "unknown mode $mode"
+    }
+    set start [expr {[info exists ::env(LASOVA_BAND)] ? $::env(LASOVA_BAND) : 7}]
+    set offset [expr {[info exists ::env(LASOVA_PRESET_OFFSET_MV)] ? $::env(LASOVA_PRESET_OFFSET_MV) * 1e-3 : 0.0}]
+
+    # preset on transistors
+    lassign [find_band $start $mode] band frequency
+    lassign [find_vctl $band $mode [expr {$::env(SIGNOFF_VDD) / 2.0}] $frequency] vctl frequency gain
+    set preset [expr {$vctl + $offset}]
+    lassign [open_loop $preset $band $mode $timing_stop] - fb_edges ref_edges
+
+    # ten cycles on transistors alone
+    lassign [transistor_check $preset $band $mode $fb_edges $ref_edges] check_errors check_count power moved
+    write_errors [file join $::env(SIGNOFF_DIR) check_error.txt] $check_errors
+
+    # settling run, oscillator and dividers fitted at the preset
+    set fvco [expr {$ratio / $ref_period + $gain * $offset}]
+    lassign [settling $preset $band $mode $fvco $gain] errors count
+    write_errors [file join $::env(SIGNOFF_DIR) phase_error.txt] $errors
+
+    puts [format "preset_band = %d" $band]
+    puts [format "preset_vctl_mv = %.2f" [expr {$vctl * 1e3}]]
+    puts [format "kvco_ghz_per_v = %.3f" [expr {$gain * 1e-9}]]
+    puts [format "check_first_err_ps = %.3f" [expr {[lindex $check_errors 0] * 1e12}]]
+    puts [format "check_last_err_ps = %.3f" [expr {[lindex $check_errors end] * 1e12}]]
+    puts [format "check_fb_count = %d" $check_count]
+    puts [format "check_vctl_move_mv = %.3f" [expr {$moved * 1e3}]]
+    puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
+    puts [format "first_err_ps = %.3f" [expr {[lindex $errors 0] * 1e12}]]
+    puts [format "fb_count = %d" $count]
+    puts [format "lock_err_ps = %.3f" [expr {[phase::settled $errors 5] * 1e12}]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {loop::main} message]} {
+        puts stderr "loop: $message"
+        exit 1
+    }
+}

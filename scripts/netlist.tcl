@@ -1,0 +1,206 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# netlist.tcl  --  xschem leaf cells to simulation netlists
+# ------------------------------------------------------------------------------
+
+namespace eval netlist {
+    variable supplies {vdd vss 0 gnd}
+    variable wire_cap {0.15f*wl}
+}
+
+# node list of one element line
+proc netlist::element_nodes {line} {
+    set tokens [regexp -all -inline {\S+} $line]
+    set name [lindex $tokens 0]
+    switch -- [string tolower [string index $name 0]] {
+        n - m - e - g { return [lrange $tokens 1 4] }
+        q { return [lrange $tokens 1 3] }
+        r - c - l - v - i - d - b - f - h { return [lrange $tokens 1 2] }
+        x {
+            set nodes {}
+            foreach token [lrange $tokens 1 end] {
+                if {[string first = $token] >= 0} { break }
+                lappend nodes $token
+            }
+            return [lrange $nodes 0 end-1]
+        }
+        default { error "unknown element in line: $line" }
+    }
+}
+
+# continuation lines joined to the line above
+proc netlist::join_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# subcircuit blocks of a netlist as a list of {name ports body}
+proc netlist::blocks {text} {
+    set result {}
+    set inside 0
+    foreach line [join_lines $text] {
+        set tokens [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $tokens 0]]
+        if {$key eq ".subckt"} {
+            set name [lindex $tokens 1]
+            set ports {}
+            foreach token [lrange $tokens 2 end] {
+                if {[string first = $token] >= 0} { break }
+                lappend ports $token
+            }
+            set body {}
+            set inside 1
+        } elseif {$key eq ".ends"} {
+            lappend result [list $name $ports $body]
+            set inside 0
+        } elseif {$inside && $tokens ne "" && ![string match {[*.+]*} $key]} {
+            lappend body $line
+        }
+    }
+    return $result
+}
+
+# nets of a block that need a wire load
+proc netlist::local_nets {ports body} {
+    variable supplies
+    set nets {}
+    foreach line $body {
+        if {[string match -nocase cwl_* [lindex $line 0]]} { continue }
+        foreach node [element_nodes $line] {
+            set key [string tolower $node]
+            if {$key in $supplies || $node in $ports || $node in $nets} { continue }
+            lappend nets $node
+        }
+    }
+    return $nets
+}
+
+# problems found in a finished netlist
+proc netlist::check {text} {
+    set problems {}
+    set blocks [blocks $text]
+    if {[llength $blocks] == 0} {
+        return [list "no subcircuit"]
+    }
+    foreach block $blocks {
+        lassign $block name ports body
+        set loaded {}
+        foreach line $body {
+            set device [lindex $line 0]
+            if {[string match -nocase cwl_* $device]} {
+                lappend loaded [lindex $line 1]
+                continue
+            }
+            switch -- [string tolower [string index $device 0]] {
+                n {
+                    if {![regexp {delvtrand=\{agauss\(0,mm\*vtsig,1\)\}} $line]} {
+                        lappend problems "$name: $device has no delvtrand"
+                    }
+                }
+                m {
+                    lappend problems "$name: $device is not a BSIM-CMG instance"
+                }
+                x {
+                    if {[regexp -nocase {(^|\s)m\s*=} $line]} {
+                        lappend problems "$name: $device carries m="
+                    }
+                }
+            }
+            if {[regexp -nocase {\m(rfac|cfac|wl|vtsig|mm)\s*=} $line]} {
+                lappend problems "$name: $device sets a corner parameter"
+            }
+        }
+        foreach net [local_nets $ports $body] {
+            if {$net ni $loaded} {
+                lappend problems "$name: net $net has no wire load"
+            }
+        }
+    }
+    return $problems
+}
+
+# clean xschem output and add wire loads
+proc netlist::finish {text} {
+    variable wire_cap
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\*\*\s*(\.subckt|\.ends)(.*)$} $line -> key rest]} {
+            set line "$key$rest"
+        }
+        if {[string tolower [string trim $line]] eq ".end"} { continue }
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            error "cell netlist defines a parameter: $line"
+        }
+        lappend lines $line
+    }
+    set text [join $lines \n]
+
+    set output {}
+    foreach line [split $text \n] {
+        if {[string tolower [lindex $line 0]] eq ".ends"} {
+            set block [lindex [blocks [join $current \n]\n.ends] 0]
+            lassign $block name ports body
+            set ground [expr {"vss" in $ports ? "vss" : "0"}]
+            foreach net [local_nets $ports $body] {
+                lappend output "Cwl_[string map {[ _ ] _ : _ . _} $net] $net $ground \{$wire_cap\}"
+            }
+        }
+        lappend output $line
+        if {[string tolower [lindex $line 0]] eq ".subckt"} {
+            set current [list $line]
+        } elseif {[info exists current]} {
+            lappend current $line
+        }
+    }
+    return "[join $output \n]\n"
+}
+
+# run xschem on one schematic
+proc netlist::run_xschem {schematic folder} {
+    set rcfile [file join [file dirname [file dirname [file normalize [info script]]]] xschem xschemrc]
+    if {[info exists ::env(HOME)]} {
+        file mkdir [file join $::env(HOME) .xschem]
+    }
+    exec xschem --rcfile $rcfile -n -s -q -x --tcl {set undo_type memory} \
+        -o $folder $schematic 2>@1
+    set cell [file rootname [file tail $schematic]]
+    set raw [file join $folder $cell.spice]
+    if {![file exists $raw] || [file size $raw] == 0} {
+        error "xschem wrote no netlist for $schematic"
+    }
+    set handle [open $raw]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc netlist::main {schematic target} {
+    set folder [file join [file dirname $target] .xschem_[file rootname [file tail $target]]]
+    file mkdir $folder
+    set text [finish [run_xschem [file normalize $schematic] $folder]]
+    if {![regexp -line {^\.subckt} $text]} {
+        error "no .subckt in the netlist of $schematic"
+    }
+    set handle [open $target w]
+    puts -nonewline $handle "* Generated by scripts/netlist.tcl from $schematic\n$text"
+    close $handle
+    file delete -force $folder
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: netlist.tcl CELL.sch OUT.spice"
+        exit 2
+    }
+    if {[catch {netlist::main {*}$argv} message]} {
+        puts stderr "netlist: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------------
+# netlist.test  --  wire loads, mismatch and parameters of cell netlists
+# ------------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts netlist.tcl]
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc case {name} {
+    read_file [file join $::root tests cases netlist $name]
+}
+
+# ------------------------------------------------------------------------------
+# Finishing raw xschem output
+# ------------------------------------------------------------------------------
+test finish-uncomment {the subcircuit lines are uncommented and .end dropped} -body {
+    set text [netlist::finish [case raw_inverter.spice]]
+    list [regexp -line {^\.subckt inv2 vdd vss a y$} $text] [regexp -line {^\.ends$} $text] \
+        [regexp -line {^\.end$} $text]
+} -result {1 1 0}
+
+test finish-wire-loads {each local net gets one load, ports and supplies none} -body {
+    set text [netlist::finish [case raw_inverter.spice]]
+    lsort [regexp -all -inline -line {^Cwl_\S+ \S+} $text]
+} -result {{Cwl_mid mid}}
+
+test finish-clean {a finished netlist has no problem} -body {
+    netlist::check [netlist::finish [case raw_inverter.spice]]
+} -result {}
+
+test finish-param {a cell that defines a corner parameter is refused} -body {
+    netlist::finish [case raw_param.spice]
+} -returnCodes error -match glob -result {*defines a parameter*}
+
+test nodes-subckt {an instance's nodes stop before its subcircuit name} -body {
+    netlist::element_nodes {x1 vdd vss in out inv l=2}
+} -result {vdd vss in out}
+
+test nodes-unknown {an unknown element is an error} -body {
+    netlist::element_nodes {k1 l1 l2 0.9}
+} -returnCodes error -match glob -result {unknown element*}
+
+# ------------------------------------------------------------------------------
+# Checks on bad netlists
+# ------------------------------------------------------------------------------
+test check-missing-load {a local net without its load is found} -body {
+    netlist::check [case no_load.spice]
+} -result {{inv2: net mid has no wire load}}
+
+test check-missing-mismatch {a transistor without delvtrand is found} -body {
+    netlist::check [case no_mismatch.spice]
+} -result {{inv2: NM2 has no delvtrand}}
+
+test check-multiplier {an instance with m= is found} -body {
+    netlist::check [case multiplier.spice]
+} -result {{top: x1 carries m=}}
+
+test check-empty {an empty netlist fails} -body {
+    netlist::check ""
+} -result {{no subcircuit}}
+
+# ------------------------------------------------------------------------------
+# Built netlists of every cell
+# ------------------------------------------------------------------------------
+proc cells {} {
+    set text [read_file [file join $::root signoff lasova.toml]]
+    regexp {cells\s*=\s*\[([^\]]*)\]} $text -> list
+    regsub -all {[",]} $list " " list
+    return $list
+}
+
+test cells-listed {the configuration lists the nine blocks} -body {
+    lsort [cells]
+} -result {bias buf cp div2 divn lpf pfd vco vmon}
+
+foreach cell [cells] {
+    test built-$cell "the netlist of $cell exists and passes every check" -body {
+        set path [file join $::root build netlist $cell.spice]
+        if {![file exists $path] || [file size $path] == 0} {
+            error "missing or empty: $path"
+        }
+        netlist::check [read_file $path]
+    } -result {}
+}
+
+# ------------------------------------------------------------------------------
+# Hand-written levels above the cells
+# ------------------------------------------------------------------------------
+test top-level {the top level loads its own nets and carries no m=} -body {
+    netlist::check [read_file [file join $::root spice lasova_pll.sp]]
+} -result {}
+
+cleanupTests
