@@ -5,29 +5,57 @@ CORNER  ?= tt
 MODE    ?= fast
 SIGNOFF ?= signoff
 CONFIG  := signoff/lasova.toml
+BLOCKS  := bench/blocks.toml
 
 CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist osc pfd loop test clean
+.PHONY: netlist osc pfd loop cp div mon model-loop preset-check unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: xschem/cells/%.sch $(wildcard xschem/cells/*.sym) xschem/devices/nfet_lvt.sym xschem/devices/pfet_lvt.sym scripts/netlist.tcl
+build/netlist/%.spice: xschem/cells/%.sch $(SYMBOLS) scripts/netlist.tcl
 	@mkdir -p $(dir $@)
 	tclsh scripts/netlist.tcl $< $@
 
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-osc pfd: netlist
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+osc: netlist
+	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
+
+pfd: netlist
+	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) pfd --corner $(CORNER)
 
 loop: netlist
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop_$(CORNER)_$(MODE)
+
+cp div mon: netlist
+	$(SIGNOFF) sim $(BLOCKS) $@ --corner $(CORNER)
+
+model-loop:
+	tclsh model/loop.tcl -mode $(MODE)
+
+# preset moved by 2 mV either way: the loop figures must not move with it
+preset-check: netlist
+	for offset in -2 0 2; do \
+	    LASOVA_MODE=$(MODE) LASOVA_PRESET_OFFSET_MV=$$offset \
+	    $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/preset_$$offset || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+unit: netlist
+	tclsh tests/all.tcl
+
+test: unit
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; grep -v '^#' signoff/pending; exit $$status
 
 clean:
 	rm -rf build

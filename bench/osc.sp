@@ -86,23 +86,37 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let vc = vlo
     end
     alter vctl dc = vc
-    let tstop = settle + 1.3*(cycles + 2)*tper
-    let tfirst = -1
-    let tlast  = -1
-    let ivco   = 0
-    tran 1p $&tstop 0 1p uic
-    meas tran tfirst when v(out)=$&vhalf td=$&settle rise=2
-    meas tran tlast  when v(out)=$&vhalf td=$&settle rise=$&rlast
-    let freq = -1
-    let pwr  = -1
-    if tfirst > 0
-      if tlast > tfirst
-        meas tran ivco avg i(vvco) from=$&tfirst to=$&tlast
-        let tper = (tlast - tfirst)/cycles
-        let freq = 1e-9/tper
-        let pwr  = -ivco*vsup*1e3
+
+    * The window allows for a period 1.5 times the last one. A point that still
+    * ends before its last edge is run once more, twice as long.
+    let freq    = -1
+    let pwr     = -1
+    let stretch = 1.6
+    let tries   = 0
+    while tries < 2
+      let tstop  = settle + stretch*(cycles + 2)*tper
+      let tfirst = -1
+      let tlast  = -1
+      let ivco   = 0
+      tran 1p $&tstop 0 1p uic
+      meas tran tfirst when v(out)=$&vhalf td=$&settle rise=2
+      meas tran tlast  when v(out)=$&vhalf td=$&settle rise=$&rlast
+      if tfirst > 0
+        if tlast > tfirst
+          meas tran ivco avg i(vvco) from=$&tfirst to=$&tlast
+          let tper = (tlast - tfirst)/cycles
+          let freq = 1e-9/tper
+          let pwr  = -ivco*vsup*1e3
+        end
       end
+      destroy all
+      if freq > 0
+        break
+      end
+      let stretch = 2*stretch
+      let tries   = tries + 1
     end
+
     if freq < 0
       let ok = 0
       echo "point band $band vctl $&vc failed"
@@ -116,7 +130,6 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let flo[$band] = freq
       let plo[$band] = pwr
     end
-    destroy all
   end
 end
 
@@ -193,7 +206,7 @@ if best >= 0
   foreach side 0 1
     let vc = vmid + (2*$side - 1)*vstep
     alter vctl dc = vc
-    let tstop = settle + 1.3*(cycles + 2)*tper
+    let tstop = settle + 1.6*(cycles + 2)*tper
     let tfirst = -1
     let tlast  = -1
     let ivco   = 0

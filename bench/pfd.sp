@@ -34,8 +34,11 @@ Np y a vdd vdd pmos_lvt l=20n nfin=2
 Nn y a 0   0   nmos_lvt l=20n nfin=2
 .ends
 
-vrefsrc refsrc 0 pulse(0 {vdd} {start+dref} 20p 20p {period/2-20p} {period})
-vfbsrc  fbsrc  0 pulse(0 {vdd} {start+dfb}  20p 20p {period/2-20p} {period})
+* Edges take 15 ps and the high time is 3 ps short of half a period, so no edge
+* of one source lands within rounding of an edge of the other at any even-ps gap.
+* Coinciding breakpoints stopped the transient at ff.
+vrefsrc refsrc 0 pulse(0 {vdd} {start+dref} 15p 15p {period/2-18p} {period})
+vfbsrc  fbsrc  0 pulse(0 {vdd} {start+dfb}  15p 15p {period/2-18p} {period})
 xref1   refsrc ref1 vdd pfdbench_inv
 xref2   ref1   ref  vdd pfdbench_inv
 xfb1    fbsrc  fb1  vdd pfdbench_inv
@@ -63,8 +66,10 @@ rc1hold  vc1  vc1src  10
 * cycle only. The node names are those of xschem/cells/pfd.sch.
 .ic v(xpfd.u1u)={upset*vdd} v(xpfd.u1d)={dnset*vdd} v(xpfd.t1u)={vdd} v(xpfd.t1d)={vdd} v(xpfd.rst)=0
 
+* The step is held to 0.5 ps, because at ff the reset release stopped the
+* transient on a too-small step with 1 ps.
 .options method=trap
-.tran 1p 4.35n 0 1p
+.tran 0.5p 4.35n 0 0.5p
 
 .control
 let supplyv = vsupply
@@ -108,7 +113,7 @@ while index < 7
   end
   reset
   let out = invalid
-  tran 1p 4.15n 0 1p
+  tran 0.5p 4.15n 0 0.5p
   meas tran pumpmean avg i(vctlhold) from=0.1n to=4.1n
   let stop = time[length(time) - 1]
   if stop > 4.1e-9
@@ -178,7 +183,7 @@ while item < 4 * usable
     end
     reset
     let out = invalid
-    tran 1p 4.35n 0 1p
+    tran 0.5p 4.35n 0 0.5p
     meas tran pumpmean avg i(vctlhold) from=0.3n to=4.3n
     let stop = time[length(time) - 1]
     if stop > 4.3e-9

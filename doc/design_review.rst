@@ -108,3 +108,64 @@ open item is also listed in ``signoff/pending``.
      - vset ties both vctl and vc1 to vmid through switches with a time constant under 8 ns.
      - ``make cp``: preset error after 32 ns of vset.
      - FIXME
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan and the specification gave five more cases. Each was checked with the shortest
+simulation that shows it, or is carried into the part that is not built yet. The table below gives the case, the
+fix and its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - p and bandin cross from the reference domain into the divider clock unsynchronised, and in lock the
+       terminal count that samples them sits next to the reference edge that changes them. A change from 20 to 22
+       can be caught as 14 or 28, and a band change from 8 to 7 as band 0.
+     - High
+     - divn copies p and bandin only at the first terminal count after a ``load`` toggle has passed a two-flop
+       synchroniser clocked by the divider clock. The logic sets p and bandin and holds them before it toggles
+       ``load``.
+     - ``make div``: both ratio changes land at a terminal count with no runt, and band changes in the same fb
+       cycle as the ratio.
+     - FIXME
+   * - R2
+     - A band search runs the enabled tile clock far above its level (about 4.9 GHz at band 8 for a 3.5 GHz level,
+       for 288 ns).
+     - High
+     - clk_en goes low before every search and rises only after lock. buf retimes clk_en on the falling edge of
+       the oscillator clock, so gating gives no runt pulse.
+     - ``make mon``: clk_en toggled at several phases, shortest clk high time a full half period. The logic part
+       stays open.
+     - FIXME
+   * - R3
+     - The lock detector accepts a permanent frequency error below 1/32 (a 1 % slow loop slips one cycle in 100
+       and never shows two consecutive windows off by one).
+     - High
+     - The lock detector sums the signed count error from the declaration of lock and reports loss when it reaches
+       2 either way. A loss soon after a search counts as a failed lock attempt for cal_fail.
+     - Logic bench case with the oscillator 1 % slow at N = 28.
+     - Open: the logic is not built yet.
+   * - R4
+     - Centring one ratio moves the codes of ratios that were already centred, so a tile alternating between two
+       ratios gets a band jump after every change, and codes 0 and 15 can wrap.
+     - Medium
+     - A vmon step changes only the present ratio's code. Other codes move only by the difference between two
+       searches of one ratio, saturating at 0 and 15. The relock dwell runs past the centring time.
+     - Logic bench case alternating two ratios whose codes round in opposite directions.
+     - Open: the logic is not built yet.
+   * - R5
+     - The bias ladder cannot preset C1 and C2 (14.9 pF at ss) within the 32 ns hold, because a ladder within the
+       bias power leaves a time constant of 22 to 88 ns.
+     - High
+     - vmid drives the filter through a transistor unity-gain buffer in cp, which runs only while vset is high.
+     - ``make cp``: preset error after 32 ns of vset from 0.75 vdd.
+     - FIXME

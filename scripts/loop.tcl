@@ -16,12 +16,13 @@ namespace eval loop {
     variable check_cycles 10
     variable load_time    1.5e-9
     variable release      2e-9
-    variable window       {2.5e-9 4.5e-9}
+    variable sweep_start  8e-9
+    variable level_time   1.2e-9
+    variable level_settle 0.3e-9
     variable timing_stop  11e-9
     variable settle       8e-9
     variable tolerance    0.1e-3
     variable max_runs     10
-    variable vco_gain     4e9
     variable runs         0
 }
 
@@ -107,6 +108,16 @@ proc loop::libraries {variant} {
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+proc loop::drive_subckt {} {
+    list \
+        ".subckt drive vdd vss in out" \
+        "Nn1 mid in  vss vss nmos_lvt l=20n nfin=2" \
+        "Np1 mid in  vdd vdd pmos_lvt l=20n nfin=3" \
+        "Nn2 out mid vss vss nmos_lvt l=20n nfin=4" \
+        "Np2 out mid vdd vdd pmos_lvt l=20n nfin=6" \
+        ".ends"
+}
+
 # options: -vctl -band -mode -ref_delay -enable -stop -variant -fvco -kvco -phase0 -step_max
 proc loop::deck {title args} {
     variable ratio_code
@@ -128,12 +139,7 @@ proc loop::deck {title args} {
         {*}[top_level $option(-variant)] \
         "" \
         "* bench drivers" \
-        ".subckt drive vdd vss in out" \
-        "Nn1 mid in  vss vss nmos_lvt l=20n nfin=2" \
-        "Np1 mid in  vdd vdd pmos_lvt l=20n nfin=3" \
-        "Nn2 out mid vss vss nmos_lvt l=20n nfin=4" \
-        "Np2 out mid vdd vdd pmos_lvt l=20n nfin=6" \
-        ".ends" \
+        {*}[drive_subckt] \
         "" \
         "* supplies" \
         "* The PLL supply ramps up in 1 ns, because the dynamic detector and the" \
@@ -233,110 +239,193 @@ proc loop::simulate {name text {variant transistor}} {
     return [phase::read_wrdata [file join $folder wave.txt] 5]
 }
 
-# mean period of a list of edges after a start time, by a least-squares line
+# mean period of the edges in a window, over an even number of intervals so that a
+# period-two pattern (from the divide-by-2 load) averages out
 proc loop::period {edges start {stop Inf}} {
     set points {}
     foreach edge $edges {
         if {$edge >= $start && $edge <= $stop} { lappend points $edge }
     }
-    set count [llength $points]
-    if {$count < 3} {
-        error "only $count edges between [format %.2f [expr {$start * 1e9}]] ns and the end of the window"
+    set intervals [expr {[llength $points] - 1}]
+    if {$intervals % 2} {
+        incr intervals -1
     }
-    set mean_k [expr {($count - 1) / 2.0}]
-    set mean_t [expr {[tcl::mathop::+ {*}$points] / $count}]
-    set num 0.0
-    set den 0.0
-    set k 0
-    foreach t $points {
-        set num [expr {$num + ($k - $mean_k) * ($t - $mean_t)}]
-        set den [expr {$den + ($k - $mean_k) ** 2}]
-        incr k
+    if {$intervals < 2} {
+        error "only [llength $points] edges between [format %.2f [expr {$start * 1e9}]] ns and the end of the window"
     }
-    return [expr {$num / $den}]
+    return [expr {([lindex $points $intervals] - [lindex $points 0]) / $intervals}]
 }
 
-# open loop on transistors: oscillator frequency, and feedback and reference edges
-proc loop::open_loop {vctl band mode stop} {
-    variable window
+# oscillator and dividers with their loads, vctl stepped through levels from a bench source
+proc loop::sweep_deck {band levels} {
+    variable root
+    variable sweep_start
+    variable level_time
+    set steps "[lindex $levels 0]"
+    set at $sweep_start
+    foreach previous [lrange $levels 0 end-1] level [lrange $levels 1 end] {
+        set at [expr {$at + $level_time}]
+        append steps " + [expr {$level - $previous}] * 0.5 * (1 + tanh((time - $at) / 10p))"
+    }
+    set stop [expr {$sweep_start + [llength $levels] * $level_time}]
+    set lines [list "lasova oscillator sweep" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        "" \
+        "* bench drivers" \
+        {*}[drive_subckt] \
+        "" \
+        "* supplies" \
+        "bramp supply 0 v = {vdd} * 0.5 * (1 + tanh((time - 0.5n) / 0.1n))" \
+        "vdd  supply vdd 0" \
+        "vdrv vdrv 0 {vdd}" \
+        "" \
+        "* control voltage steps and band" \
+        "bctl vctl 0 v = $steps"]
+    foreach name {band3 band2 band1 band0} bit [bits $band 4] {
+        lappend lines "v$name ${name}i 0 [expr {$bit ? "{vdd}" : "0"}]" "x$name vdrv 0 ${name}i $name drive"
+    }
+    lappend lines \
+        "vp pi 0 {vdd}" "xp vdrv 0 pi p drive" \
+        "ven eni 0 {vdd}" "xen vdrv 0 eni clk_en drive" \
+        "" \
+        "* oscillator, dividers, output buffer and bias with their loads" \
+        "xbias vdd 0 ibias iref vmid vthl vthh bias" \
+        "riref iref 0 20k" \
+        "xvco  vdd 0 vctl band3 band2 band1 band0 ibias osc vco" \
+        "xdiv2 vdd 0 osc half div2" \
+        "xdivn vdd 0 half p p p band3 band2 band1 band0 0 vb3 vb2 vb1 vb0 fb divn" \
+        "xbuf  vdd 0 osc clk_en clk buf" \
+        "cclk clk 0 20f" "cfb fb 0 1f" "cvb3 vb3 0 1f" "cvb2 vb2 0 1f" "cvb1 vb1 0 1f" "cvb0 vb0 0 1f" \
+        "cosc osc 0 {0.15f*wl}" "chalf half 0 {0.15f*wl}" \
+        ".options method=trap" \
+        ".save v(osc)" \
+        ".tran 1p $stop 0 1p" \
+        ".control" \
+        "run" \
+        "wrdata wave.txt v(osc) v(osc) v(osc) v(osc) v(osc)" \
+        "echo \"loop_done = 1\"" \
+        ".endc" \
+        ".end"
+    return "[join $lines \n]\n"
+}
+
+# oscillator frequency at each level of a sweep
+proc loop::sweep {band levels} {
     variable runs
     variable max_runs
+    variable sweep_start
+    variable level_time
+    variable level_settle
     if {$runs >= $max_runs} {
         error "preset search took more than $max_runs runs"
     }
-    set name open[format %02d [expr {$runs + 1}]]
+    set name sweep[format %02d [expr {$runs + 1}]]
+    lassign [simulate $name [sweep_deck $band $levels]] times osc
+    set edges [phase::rising_edges $times $osc [expr {$::env(SIGNOFF_VDD) / 2.0}]]
+    set result {}
+    set at $sweep_start
+    foreach level $levels {
+        set frequency [expr {1.0 / [period $edges [expr {$at + $level_settle}] [expr {$at + $level_time}]]}]
+        puts stderr [format "%s: band %d vctl %.5f V oscillator %.4f MHz" $name $band $level [expr {$frequency * 1e-6}]]
+        lappend result $frequency
+        set at [expr {$at + $level_time}]
+    }
+    return $result
+}
+
+# whole loop on transistors with the pump disabled: feedback and reference edges
+proc loop::timing_run {vctl band mode stop} {
     set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
-    lassign [simulate $name [deck "lasova open loop" -vctl $vctl -band $band -mode $mode -stop $stop]] \
-        times ref fb osc
-    set frequency [expr {1.0 / [period [phase::rising_edges $times $osc $threshold] {*}$window]}]
-    puts stderr [format "%s: band %d vctl %.5f V oscillator %.4f MHz" $name $band $vctl [expr {$frequency * 1e-6}]]
-    return [list $frequency [phase::rising_edges $times $fb $threshold] [phase::rising_edges $times $ref $threshold]]
+    lassign [simulate timing [deck "lasova open loop" -vctl $vctl -band $band -mode $mode -stop $stop]] \
+        times ref fb
+    return [list [phase::rising_edges $times $fb $threshold] [phase::rising_edges $times $ref $threshold]]
 }
 
 # ------------------------------------------------------------------------------
 # Preset search
 # ------------------------------------------------------------------------------
-# band whose oscillator at vmid lies nearest the target: two bands give the step ratio,
-# a jump by that ratio and its neighbours give the answer
-proc loop::find_band {start mode} {
+# band whose oscillator at vmid lies nearest the target; each sweep gives a band at vlo,
+# vmid and vhi, two bands give the step ratio, and a jump by it and its neighbours the answer
+proc loop::find_band {start} {
     variable ref_period
     variable ratio
-    variable window
     set target [expr {$ratio / $ref_period}]
-    set vmid [expr {$::env(SIGNOFF_VDD) / 2.0}]
-    set stop [lindex $window 1]
-    set seen($start) [lindex [open_loop $vmid $start $mode $stop] 0]
+    set vdd $::env(SIGNOFF_VDD)
+    set levels [list [expr {0.25 * $vdd}] [expr {0.5 * $vdd}] [expr {0.75 * $vdd}]]
+    set seen($start) [sweep $start $levels]
     set other [expr {$start > 0 ? $start - 1 : $start + 1}]
-    set seen($other) [lindex [open_loop $vmid $other $mode $stop] 0]
-    set step [expr {abs(log($seen($other) / $seen($start)))}]
+    set seen($other) [sweep $other $levels]
+    set step [expr {abs(log([lindex $seen($other) 1] / [lindex $seen($start) 1]))}]
     if {$step == 0} {
         error "bands $start and $other run at the same frequency"
     }
-    set band [expr {$start - round(log($target / $seen($start)) / $step)}]
+    set band [expr {$start - round(log($target / [lindex $seen($start) 1]) / $step)}]
     set band [expr {min(max($band, 0), 15)}]
     while 1 {
         if {![info exists seen($band)]} {
-            set seen($band) [lindex [open_loop $vmid $band $mode $stop] 0]
+            set seen($band) [sweep $band $levels]
         }
-        set next [expr {$seen($band) < $target ? $band - 1 : $band + 1}]
+        set middle [lindex $seen($band) 1]
+        set next [expr {$middle < $target ? $band - 1 : $band + 1}]
         if {$next < 0 || $next > 15} { break }
         if {![info exists seen($next)]} {
-            set seen($next) [lindex [open_loop $vmid $next $mode $stop] 0]
+            set seen($next) [sweep $next $levels]
         }
-        if {($seen($next) - $target) * ($seen($band) - $target) <= 0} {
-            if {abs(log($seen($next) / $target)) < abs(log($seen($band) / $target))} {
+        set other [lindex $seen($next) 1]
+        if {($other - $target) * ($middle - $target) <= 0} {
+            if {abs(log($other / $target)) < abs(log($middle / $target))} {
                 set band $next
             }
             break
         }
         set band $next
     }
-    return [list $band $seen($band)]
+    return [list $band $levels $seen($band)]
 }
 
-# control voltage where the oscillator runs at the target, by secant steps
-proc loop::find_vctl {band mode vctl frequency} {
+# linear interpolation for the level where a rising curve meets the target
+proc loop::crossing {levels values target} {
+    foreach v0 [lrange $levels 0 end-1] v1 [lrange $levels 1 end] \
+            f0 [lrange $values 0 end-1] f1 [lrange $values 1 end] {
+        if {$f1 <= $f0} {
+            error "oscillator frequency does not rise with vctl between [format %.4f $v0] and [format %.4f $v1] V"
+        }
+        if {$target >= $f0 && $target <= $f1} {
+            return [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+        }
+    }
+    set first [lindex $values 0]
+    set last [lindex $values end]
+    if {$target < $first} {
+        set v0 [lindex $levels 0]; set v1 [lindex $levels 1]; set f0 $first; set f1 [lindex $values 1]
+    } else {
+        set v0 [lindex $levels end-1]; set v1 [lindex $levels end]; set f0 [lindex $values end-1]; set f1 $last
+    }
+    return [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+}
+
+# control voltage where the oscillator runs at the target, by sweeps of three close levels
+proc loop::find_vctl {band levels values} {
     variable ref_period
     variable ratio
     variable tolerance
-    variable vco_gain
-    variable window
     set target [expr {$ratio / $ref_period}]
-    set gain $vco_gain
     set low [expr {0.2 * $::env(SIGNOFF_VDD)}]
     set high [expr {0.8 * $::env(SIGNOFF_VDD)}]
+    set vctl [crossing $levels $values $target]
+    set spread 4e-3
     while 1 {
-        set next [expr {min(max($vctl + ($target - $frequency) / $gain, $low), $high)}]
+        set vctl [expr {min(max($vctl, $low), $high)}]
+        set levels [list [expr {$vctl - $spread}] $vctl [expr {$vctl + $spread}]]
+        set values [sweep $band $levels]
+        set next [crossing $levels $values $target]
+        set gain [expr {([lindex $values 2] - [lindex $values 0]) / (2 * $spread)}]
         if {abs($next - $vctl) < $tolerance} {
-            return [list $vctl $frequency $gain]
-        }
-        set new_frequency [lindex [open_loop $next $band $mode [lindex $window 1]] 0]
-        set gain [expr {($new_frequency - $frequency) / ($next - $vctl)}]
-        if {$gain <= 0} {
-            error "oscillator frequency does not rise with vctl near [format %.4f $next] V"
+            return [list $next $gain]
         }
         set vctl $next
-        set frequency $new_frequency
+        set spread 1e-3
     }
 }
 
@@ -474,10 +563,10 @@ proc loop::main {} {
     set offset [expr {[info exists ::env(LASOVA_PRESET_OFFSET_MV)] ? $::env(LASOVA_PRESET_OFFSET_MV) * 1e-3 : 0.0}]
 
     # preset on transistors
-    lassign [find_band $start $mode] band frequency
-    lassign [find_vctl $band $mode [expr {$::env(SIGNOFF_VDD) / 2.0}] $frequency] vctl frequency gain
+    lassign [find_band $start] band levels values
+    lassign [find_vctl $band $levels $values] vctl gain
     set preset [expr {$vctl + $offset}]
-    lassign [open_loop $preset $band $mode $timing_stop] - fb_edges ref_edges
+    lassign [timing_run $preset $band $mode $timing_stop] fb_edges ref_edges
 
     # ten cycles on transistors alone
     lassign [transistor_check $preset $band $mode $fb_edges $ref_edges] check_errors check_count power moved

@@ -11,6 +11,16 @@ set ::env(SIGNOFF_VDD) 0.7
 # ------------------------------------------------------------------------------
 # Period and power
 # ------------------------------------------------------------------------------
+test period-pairs {a period-two pattern averages out} -body {
+    set edges {}
+    set t 0.0
+    for {set k 0} {$k < 11} {incr k} {
+        lappend edges $t
+        set t [expr {$t + ($k % 2 ? 143.2e-12 : 142.8e-12)}]
+    }
+    format %.2f [expr {[loop::period $edges 0] * 1e12}]
+} -result {143.00}
+
 test period-known {edges every 142.857 ps give 7 GHz} -body {
     set edges {}
     for {set k 0} {$k < 20} {incr k} { lappend edges [expr {1e-9 + $k / 7e9}] }
@@ -86,31 +96,31 @@ proc synthetic {vctl band} {
 }
 
 proc with_synthetic {script} {
-    rename loop::open_loop saved_open_loop
-    proc loop::open_loop {vctl band mode stop} {
+    rename loop::sweep saved_sweep
+    proc loop::sweep {band levels} {
         incr ::calls
-        list [synthetic $vctl $band] {} {}
+        lmap level $levels { synthetic $level $band }
     }
     set ::calls 0
     set status [catch {uplevel 1 $script} result]
-    rename loop::open_loop {}
-    rename saved_open_loop loop::open_loop
+    rename loop::sweep {}
+    rename saved_sweep loop::sweep
     if {$status} { error $result }
     return $result
 }
 
 test band-from-slow {the search finds band 4 from band 7} -body {
-    with_synthetic { lindex [loop::find_band 7 fast] 0 }
+    with_synthetic { lindex [loop::find_band 7] 0 }
 } -result 4
 
 test band-from-fast {the search finds band 4 from band 0} -body {
-    with_synthetic { lindex [loop::find_band 0 fast] 0 }
+    with_synthetic { lindex [loop::find_band 0] 0 }
 } -result 4
 
 test band-nearest {between two bands the nearer one is taken} -body {
     # target 7 GHz lies 3 % above band 4 when it is slowed to 6.8 GHz
     proc synthetic {vctl band} { expr {6.8e9 * pow(1.09, 4 - $band)} }
-    with_synthetic { lindex [loop::find_band 9 fast] 0 }
+    with_synthetic { lindex [loop::find_band 9] 0 }
 } -cleanup {
     proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
 } -result 4
@@ -118,18 +128,29 @@ test band-nearest {between two bands the nearer one is taken} -body {
 test vctl-converges {the control voltage is found within 0.1 mV} -body {
     proc synthetic {vctl band} { expr {7.2e9 + 4.6e9 * ($vctl - 0.35) + 2e9 * ($vctl - 0.35) ** 2} }
     # root of 2 x^2 + 4.6 x + 0.2 = 0: x = (-4.6 + sqrt(19.56)) / 4 = -0.04432 V, vctl 0.30568 V
-    set result [with_synthetic { loop::find_vctl 4 fast 0.35 [synthetic 0.35 4] }]
-    format %.4f [lindex $result 0]
+    set levels {0.175 0.35 0.525}
+    set result [with_synthetic { loop::find_vctl 4 $levels [lmap v $levels { synthetic $v 4 }] }]
+    list [format %.4f [lindex $result 0]] [format %.2f [expr {[lindex $result 1] * 1e-9}]]
 } -cleanup {
     proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
-} -result 0.3057
+} -result {0.3057 4.42}
 
 test vctl-falling {an oscillator that slows with vctl fails} -body {
     proc synthetic {vctl band} { expr {7.2e9 - 4e9 * ($vctl - 0.35)} }
-    with_synthetic { loop::find_vctl 4 fast 0.35 [synthetic 0.35 4] }
+    set levels {0.175 0.35 0.525}
+    with_synthetic { loop::find_vctl 4 $levels [lmap v $levels { synthetic $v 4 }] }
 } -cleanup {
     proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
 } -returnCodes error -match glob -result {*does not rise*}
+
+test crossing-known {the crossing of a line is exact} -body {
+    format %.4f [loop::crossing {0.2 0.3 0.4} {6e9 7e9 8e9} 7.5e9]
+} -result {0.3500}
+
+test crossing-outside {a target beyond the levels is extrapolated from the nearest pair} -body {
+    list [format %.4f [loop::crossing {0.2 0.3 0.4} {6e9 7e9 8e9} 8.5e9]] \
+        [format %.4f [loop::crossing {0.2 0.3 0.4} {6e9 7e9 8e9} 5.5e9]]
+} -result {0.4500 0.1500}
 
 # ------------------------------------------------------------------------------
 # Deck and stand-ins

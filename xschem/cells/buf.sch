@@ -18,13 +18,13 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=x1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {1 fins: small load on the oscillator} 60 -10 0 0 0.15 0.15 {}
+T {1 fin: small load on the oscillator} 60 -10 0 0 0.15 0.15 {}
 C {devices/nfet_lvt.sym} 0 120 0 0 {name=M2 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l5 lab=x1}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
-T {1 fins: small load on the oscillator} 60 110 0 0 0.15 0.15 {}
+T {1 fin: small load on the oscillator} 60 110 0 0 0.15 0.15 {}
 C {devices/pfet_lvt.sym} 420 0 0 0 {name=M3 model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l9 lab=x2}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l10 lab=x1}
@@ -79,13 +79,13 @@ C {devices/lab_pin.sym} 20 510 0 0 {name=l41 lab=x2b}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l42 lab=x2}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l44 lab=vdd}
-T {1 fins: local clock inverse} 60 470 0 0 0.15 0.15 {}
+T {1 fin: local clock inverse} 60 470 0 0 0.15 0.15 {}
 C {devices/nfet_lvt.sym} 0 600 0 0 {name=M12 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l45 lab=x2b}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l46 lab=x2}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l48 lab=vss}
-T {1 fins: local clock inverse} 60 590 0 0 0.15 0.15 {}
+T {1 fin: local clock inverse} 60 590 0 0 0.15 0.15 {}
 C {devices/nfet_lvt.sym} 420 480 0 0 {name=M13 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 440 450 0 0 {name=l49 lab=master}
 C {devices/lab_pin.sym} 400 480 0 0 {name=l50 lab=x2}
@@ -103,25 +103,25 @@ C {devices/lab_pin.sym} 860 510 0 0 {name=l57 lab=masterb}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l58 lab=master}
 C {devices/lab_pin.sym} 860 450 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 860 480 0 0 {name=l60 lab=vdd}
-T {1 fins: master storage} 900 470 0 0 0.15 0.15 {}
+T {1 fin: master storage} 900 470 0 0 0.15 0.15 {}
 C {devices/nfet_lvt.sym} 840 600 0 0 {name=M16 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 860 570 0 0 {name=l61 lab=masterb}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l62 lab=master}
 C {devices/lab_pin.sym} 860 630 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l64 lab=vss}
-T {1 fins: master storage} 900 590 0 0 0.15 0.15 {}
+T {1 fin: master storage} 900 590 0 0 0.15 0.15 {}
 C {devices/pfet_lvt.sym} 1260 480 0 0 {name=M17 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1280 510 0 0 {name=l65 lab=masterf}
 C {devices/lab_pin.sym} 1240 480 0 0 {name=l66 lab=masterb}
 C {devices/lab_pin.sym} 1280 450 0 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1280 480 0 0 {name=l68 lab=vdd}
-T {1 fins: weak master keeper} 1320 470 0 0 0.15 0.15 {}
+T {1 fin: weak master keeper} 1320 470 0 0 0.15 0.15 {}
 C {devices/nfet_lvt.sym} 1260 600 0 0 {name=M18 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1280 570 0 0 {name=l69 lab=masterf}
 C {devices/lab_pin.sym} 1240 600 0 0 {name=l70 lab=masterb}
 C {devices/lab_pin.sym} 1280 630 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l72 lab=vss}
-T {1 fins: weak master keeper} 1320 590 0 0 0.15 0.15 {}
+T {1 fin: weak master keeper} 1320 590 0 0 0.15 0.15 {}
 C {devices/nfet_lvt.sym} 1680 480 0 0 {name=M19 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1700 450 0 0 {name=l73 lab=master}
 C {devices/lab_pin.sym} 1660 480 0 0 {name=l74 lab=x2b}
@@ -163,13 +163,13 @@ C {devices/lab_pin.sym} 1280 870 0 0 {name=l97 lab=slavef}
 C {devices/lab_pin.sym} 1240 840 0 0 {name=l98 lab=enable}
 C {devices/lab_pin.sym} 1280 810 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 1280 840 0 0 {name=l100 lab=vdd}
-T {1 fins: weak slave keeper} 1320 830 0 0 0.15 0.15 {}
+T {1 fin: weak slave keeper} 1320 830 0 0 0.15 0.15 {}
 C {devices/nfet_lvt.sym} 1260 960 0 0 {name=M26 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1280 930 0 0 {name=l101 lab=slavef}
 C {devices/lab_pin.sym} 1240 960 0 0 {name=l102 lab=enable}
 C {devices/lab_pin.sym} 1280 990 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1280 960 0 0 {name=l104 lab=vss}
-T {1 fins: weak slave keeper} 1320 950 0 0 0.15 0.15 {}
+T {1 fin: weak slave keeper} 1320 950 0 0 0.15 0.15 {}
 C {devices/nfet_lvt.sym} 1680 840 0 0 {name=M27 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1700 810 0 0 {name=l105 lab=slave}
 C {devices/lab_pin.sym} 1660 840 0 0 {name=l106 lab=x2}

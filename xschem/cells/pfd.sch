@@ -150,201 +150,189 @@ C {devices/lab_pin.sym} 960 700 0 0 {name=l85 lab=u1u}
 C {devices/lab_pin.sym} 1040 700 0 0 {name=l86 lab=upi}
 C {devices/lab_pin.sym} 1000 660 0 0 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 1000 740 0 0 {name=l88 lab=vss}
-T {unit: two in parallel drive the reset gate} 1050 655 0 0 0.2 0.2 {}
-C {cells/pfd_inv.sym} 1000 860 0 0 {name=xqu2}
-C {devices/lab_pin.sym} 960 860 0 0 {name=l89 lab=u1u}
-C {devices/lab_pin.sym} 1040 860 0 0 {name=l90 lab=upi}
-C {devices/lab_pin.sym} 1000 820 0 0 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 1000 900 0 0 {name=l92 lab=vss}
-T {unit: second of the parallel pair} 1050 815 0 0 0.2 0.2 {}
+T {unit: a single unit here sets T_res - T_D near 16 ps at ff} 1050 655 0 0 0.2 0.2 {}
 T {dn branch} 1500 450 0 0 0.3 0.3 {}
 C {devices/pfet_lvt.sym} 1500 600 0 0 {name=MP1d model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1520 570 0 0 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l94 lab=fbd}
-C {devices/lab_pin.sym} 1520 630 0 0 {name=l95 lab=n1d}
-C {devices/lab_pin.sym} 1520 600 0 0 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l90 lab=fbd}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l91 lab=n1d}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l92 lab=vdd}
 T {2 fins: recharges the internal node as soon as reset ends, sets the blind-zone tail} 1550 555 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 1800 540 0 0 {name=MPEd model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1820 510 0 0 {name=l97 lab=vdd}
-C {devices/lab_pin.sym} 1780 540 0 0 {name=l98 lab=pcb}
-C {devices/lab_pin.sym} 1820 570 0 0 {name=l99 lab=ped}
-C {devices/lab_pin.sym} 1820 540 0 0 {name=l100 lab=vdd}
+C {devices/lab_pin.sym} 1820 510 0 0 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 1780 540 0 0 {name=l94 lab=pcb}
+C {devices/lab_pin.sym} 1820 570 0 0 {name=l95 lab=ped}
+C {devices/lab_pin.sym} 1820 540 0 0 {name=l96 lab=vdd}
 T {2 fins: mode switch, as strong as the pull-up it enables} 1850 495 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 1800 660 0 0 {name=MP7d model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1820 630 0 0 {name=l101 lab=ped}
-C {devices/lab_pin.sym} 1780 660 0 0 {name=l102 lab=fb}
-C {devices/lab_pin.sym} 1820 690 0 0 {name=l103 lab=n1d}
-C {devices/lab_pin.sym} 1820 660 0 0 {name=l104 lab=vdd}
+C {devices/lab_pin.sym} 1820 630 0 0 {name=l97 lab=ped}
+C {devices/lab_pin.sym} 1780 660 0 0 {name=l98 lab=fb}
+C {devices/lab_pin.sym} 1820 690 0 0 {name=l99 lab=n1d}
+C {devices/lab_pin.sym} 1820 660 0 0 {name=l100 lab=vdd}
 T {2 fins: precharge at the undelayed falling edge} 1850 615 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 1500 760 0 0 {name=MP2d model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1520 730 0 0 {name=l105 lab=n1d}
-C {devices/lab_pin.sym} 1480 760 0 0 {name=l106 lab=rst}
-C {devices/lab_pin.sym} 1520 790 0 0 {name=l107 lab=t1d}
-C {devices/lab_pin.sym} 1520 760 0 0 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 1520 730 0 0 {name=l101 lab=n1d}
+C {devices/lab_pin.sym} 1480 760 0 0 {name=l102 lab=rst}
+C {devices/lab_pin.sym} 1520 790 0 0 {name=l103 lab=t1d}
+C {devices/lab_pin.sym} 1520 760 0 0 {name=l104 lab=vdd}
 T {2 fins: series reset device, matches MP1} 1550 715 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 1500 920 0 0 {name=MN1d model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1520 890 0 0 {name=l109 lab=t1d}
-C {devices/lab_pin.sym} 1480 920 0 0 {name=l110 lab=rst}
-C {devices/lab_pin.sym} 1520 950 0 0 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 1520 920 0 0 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 1520 890 0 0 {name=l105 lab=t1d}
+C {devices/lab_pin.sym} 1480 920 0 0 {name=l106 lab=rst}
+C {devices/lab_pin.sym} 1520 950 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 1520 920 0 0 {name=l108 lab=vss}
 T {2 fins: fast discharge of the internal node, part of T_res} 1550 875 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 2100 600 0 0 {name=MP3d model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 2120 570 0 0 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l114 lab=t1d}
-C {devices/lab_pin.sym} 2120 630 0 0 {name=l115 lab=u1d}
-C {devices/lab_pin.sym} 2120 600 0 0 {name=l116 lab=vdd}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l110 lab=t1d}
+C {devices/lab_pin.sym} 2120 630 0 0 {name=l111 lab=u1d}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=l112 lab=vdd}
 T {2 fins: restores the latch node in reset, part of T_res} 2150 555 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 2100 760 0 0 {name=MN2d model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 2120 730 0 0 {name=l117 lab=u1d}
-C {devices/lab_pin.sym} 2080 760 0 0 {name=l118 lab=fb}
-C {devices/lab_pin.sym} 2120 790 0 0 {name=l119 lab=m1d}
-C {devices/lab_pin.sym} 2120 760 0 0 {name=l120 lab=vss}
+C {devices/lab_pin.sym} 2120 730 0 0 {name=l113 lab=u1d}
+C {devices/lab_pin.sym} 2080 760 0 0 {name=l114 lab=fb}
+C {devices/lab_pin.sym} 2120 790 0 0 {name=l115 lab=m1d}
+C {devices/lab_pin.sym} 2120 760 0 0 {name=l116 lab=vss}
 T {2 fins: evaluates on the raw input edge, input device next to the output} 2150 715 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 2100 880 0 0 {name=MN3d model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 2120 850 0 0 {name=l121 lab=m1d}
-C {devices/lab_pin.sym} 2080 880 0 0 {name=l122 lab=t1d}
-C {devices/lab_pin.sym} 2120 910 0 0 {name=l123 lab=vss}
-C {devices/lab_pin.sym} 2120 880 0 0 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 2120 850 0 0 {name=l117 lab=m1d}
+C {devices/lab_pin.sym} 2080 880 0 0 {name=l118 lab=t1d}
+C {devices/lab_pin.sym} 2120 910 0 0 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 2120 880 0 0 {name=l120 lab=vss}
 T {2 fins: second device of the evaluate stack} 2150 835 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 2400 700 0 0 {name=xqd1}
-C {devices/lab_pin.sym} 2360 700 0 0 {name=l125 lab=u1d}
-C {devices/lab_pin.sym} 2440 700 0 0 {name=l126 lab=dni}
-C {devices/lab_pin.sym} 2400 660 0 0 {name=l127 lab=vdd}
-C {devices/lab_pin.sym} 2400 740 0 0 {name=l128 lab=vss}
-T {unit: two in parallel drive the reset gate} 2450 655 0 0 0.2 0.2 {}
-C {cells/pfd_inv.sym} 2400 860 0 0 {name=xqd2}
-C {devices/lab_pin.sym} 2360 860 0 0 {name=l129 lab=u1d}
-C {devices/lab_pin.sym} 2440 860 0 0 {name=l130 lab=dni}
-C {devices/lab_pin.sym} 2400 820 0 0 {name=l131 lab=vdd}
-C {devices/lab_pin.sym} 2400 900 0 0 {name=l132 lab=vss}
-T {unit: second of the parallel pair} 2450 815 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2360 700 0 0 {name=l121 lab=u1d}
+C {devices/lab_pin.sym} 2440 700 0 0 {name=l122 lab=dni}
+C {devices/lab_pin.sym} 2400 660 0 0 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 2400 740 0 0 {name=l124 lab=vss}
+T {unit: a single unit here sets T_res - T_D near 16 ps at ff} 2450 655 0 0 0.2 0.2 {}
 T {reset T_res} 100 1300 0 0 0.3 0.3 {}
 C {cells/pfd_nand.sym} 200 1400 0 0 {name=xna}
-C {devices/lab_pin.sym} 160 1390 0 0 {name=l133 lab=upi}
-C {devices/lab_pin.sym} 160 1410 0 0 {name=l134 lab=dni}
-C {devices/lab_pin.sym} 240 1400 0 0 {name=l135 lab=rstb}
-C {devices/lab_pin.sym} 200 1360 0 0 {name=l136 lab=vdd}
-C {devices/lab_pin.sym} 200 1440 0 0 {name=l137 lab=vss}
+C {devices/lab_pin.sym} 160 1390 0 0 {name=l125 lab=upi}
+C {devices/lab_pin.sym} 160 1410 0 0 {name=l126 lab=dni}
+C {devices/lab_pin.sym} 240 1400 0 0 {name=l127 lab=rstb}
+C {devices/lab_pin.sym} 200 1360 0 0 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 200 1440 0 0 {name=l129 lab=vss}
 T {1 fin stack: part of T_res} 250 1355 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 500 1400 0 0 {name=xrs1}
-C {devices/lab_pin.sym} 460 1400 0 0 {name=l138 lab=rstb}
-C {devices/lab_pin.sym} 540 1400 0 0 {name=l139 lab=rst}
-C {devices/lab_pin.sym} 500 1360 0 0 {name=l140 lab=vdd}
-C {devices/lab_pin.sym} 500 1440 0 0 {name=l141 lab=vss}
+C {devices/lab_pin.sym} 460 1400 0 0 {name=l130 lab=rstb}
+C {devices/lab_pin.sym} 540 1400 0 0 {name=l131 lab=rst}
+C {devices/lab_pin.sym} 500 1360 0 0 {name=l132 lab=vdd}
+C {devices/lab_pin.sym} 500 1440 0 0 {name=l133 lab=vss}
 T {unit: two in parallel drive eight gate fins} 550 1355 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 500 1560 0 0 {name=xrs2}
-C {devices/lab_pin.sym} 460 1560 0 0 {name=l142 lab=rstb}
-C {devices/lab_pin.sym} 540 1560 0 0 {name=l143 lab=rst}
-C {devices/lab_pin.sym} 500 1520 0 0 {name=l144 lab=vdd}
-C {devices/lab_pin.sym} 500 1600 0 0 {name=l145 lab=vss}
+C {devices/lab_pin.sym} 460 1560 0 0 {name=l134 lab=rstb}
+C {devices/lab_pin.sym} 540 1560 0 0 {name=l135 lab=rst}
+C {devices/lab_pin.sym} 500 1520 0 0 {name=l136 lab=vdd}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l137 lab=vss}
 T {unit: second of the parallel pair} 550 1515 0 0 0.2 0.2 {}
 T {up outputs} 1000 1300 0 0 0.3 0.3 {}
 C {cells/pfd_inv.sym} 1000 1400 0 0 {name=xou0}
-C {devices/lab_pin.sym} 960 1400 0 0 {name=l146 lab=upi}
-C {devices/lab_pin.sym} 1040 1400 0 0 {name=l147 lab=qbu}
-C {devices/lab_pin.sym} 1000 1360 0 0 {name=l148 lab=vdd}
-C {devices/lab_pin.sym} 1000 1440 0 0 {name=l149 lab=vss}
+C {devices/lab_pin.sym} 960 1400 0 0 {name=l138 lab=upi}
+C {devices/lab_pin.sym} 1040 1400 0 0 {name=l139 lab=qbu}
+C {devices/lab_pin.sym} 1000 1360 0 0 {name=l140 lab=vdd}
+C {devices/lab_pin.sym} 1000 1440 0 0 {name=l141 lab=vss}
 T {unit: keeps the load on the reset path small} 1050 1355 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 1250 1400 0 0 {name=xou1}
-C {devices/lab_pin.sym} 1210 1400 0 0 {name=l150 lab=qbu}
-C {devices/lab_pin.sym} 1290 1400 0 0 {name=l151 lab=qbbu}
-C {devices/lab_pin.sym} 1250 1360 0 0 {name=l152 lab=vdd}
-C {devices/lab_pin.sym} 1250 1440 0 0 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 1210 1400 0 0 {name=l142 lab=qbu}
+C {devices/lab_pin.sym} 1290 1400 0 0 {name=l143 lab=qbbu}
+C {devices/lab_pin.sym} 1250 1360 0 0 {name=l144 lab=vdd}
+C {devices/lab_pin.sym} 1250 1440 0 0 {name=l145 lab=vss}
 T {unit: two in parallel, matched to the pass gate} 1300 1355 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 1250 1560 0 0 {name=xou2}
-C {devices/lab_pin.sym} 1210 1560 0 0 {name=l154 lab=qbu}
-C {devices/lab_pin.sym} 1290 1560 0 0 {name=l155 lab=qbbu}
-C {devices/lab_pin.sym} 1250 1520 0 0 {name=l156 lab=vdd}
-C {devices/lab_pin.sym} 1250 1600 0 0 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 1210 1560 0 0 {name=l146 lab=qbu}
+C {devices/lab_pin.sym} 1290 1560 0 0 {name=l147 lab=qbbu}
+C {devices/lab_pin.sym} 1250 1520 0 0 {name=l148 lab=vdd}
+C {devices/lab_pin.sym} 1250 1600 0 0 {name=l149 lab=vss}
 T {unit: second of the parallel pair} 1300 1515 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 1500 1400 0 0 {name=xou3}
-C {devices/lab_pin.sym} 1460 1400 0 0 {name=l158 lab=qbbu}
-C {devices/lab_pin.sym} 1540 1400 0 0 {name=l159 lab=upb}
-C {devices/lab_pin.sym} 1500 1360 0 0 {name=l160 lab=vdd}
-C {devices/lab_pin.sym} 1500 1440 0 0 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 1460 1400 0 0 {name=l150 lab=qbbu}
+C {devices/lab_pin.sym} 1540 1400 0 0 {name=l151 lab=upb}
+C {devices/lab_pin.sym} 1500 1360 0 0 {name=l152 lab=vdd}
+C {devices/lab_pin.sym} 1500 1440 0 0 {name=l153 lab=vss}
 T {unit: two in parallel drive the pump switch} 1550 1355 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 1500 1560 0 0 {name=xou4}
-C {devices/lab_pin.sym} 1460 1560 0 0 {name=l162 lab=qbbu}
-C {devices/lab_pin.sym} 1540 1560 0 0 {name=l163 lab=upb}
-C {devices/lab_pin.sym} 1500 1520 0 0 {name=l164 lab=vdd}
-C {devices/lab_pin.sym} 1500 1600 0 0 {name=l165 lab=vss}
+C {devices/lab_pin.sym} 1460 1560 0 0 {name=l154 lab=qbbu}
+C {devices/lab_pin.sym} 1540 1560 0 0 {name=l155 lab=upb}
+C {devices/lab_pin.sym} 1500 1520 0 0 {name=l156 lab=vdd}
+C {devices/lab_pin.sym} 1500 1600 0 0 {name=l157 lab=vss}
 T {unit: second of the parallel pair} 1550 1515 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 1250 1740 0 0 {name=MTNu model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1270 1710 0 0 {name=l166 lab=qbu}
-C {devices/lab_pin.sym} 1230 1740 0 0 {name=l167 lab=vdd}
-C {devices/lab_pin.sym} 1270 1770 0 0 {name=l168 lab=qtu}
-C {devices/lab_pin.sym} 1270 1740 0 0 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 1270 1710 0 0 {name=l158 lab=qbu}
+C {devices/lab_pin.sym} 1230 1740 0 0 {name=l159 lab=vdd}
+C {devices/lab_pin.sym} 1270 1770 0 0 {name=l160 lab=qtu}
+C {devices/lab_pin.sym} 1270 1740 0 0 {name=l161 lab=vss}
 T {1 fin: pass gate delay equals one inverter} 1300 1695 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 1250 1880 0 0 {name=MTPu model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1270 1850 0 0 {name=l170 lab=qbu}
-C {devices/lab_pin.sym} 1230 1880 0 0 {name=l171 lab=vss}
-C {devices/lab_pin.sym} 1270 1910 0 0 {name=l172 lab=qtu}
-C {devices/lab_pin.sym} 1270 1880 0 0 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 1270 1850 0 0 {name=l162 lab=qbu}
+C {devices/lab_pin.sym} 1230 1880 0 0 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 1270 1910 0 0 {name=l164 lab=qtu}
+C {devices/lab_pin.sym} 1270 1880 0 0 {name=l165 lab=vdd}
 T {1 fin: pass gate delay equals one inverter} 1300 1835 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 1500 1740 0 0 {name=xou5}
-C {devices/lab_pin.sym} 1460 1740 0 0 {name=l174 lab=qtu}
-C {devices/lab_pin.sym} 1540 1740 0 0 {name=l175 lab=up}
-C {devices/lab_pin.sym} 1500 1700 0 0 {name=l176 lab=vdd}
-C {devices/lab_pin.sym} 1500 1780 0 0 {name=l177 lab=vss}
+C {devices/lab_pin.sym} 1460 1740 0 0 {name=l166 lab=qtu}
+C {devices/lab_pin.sym} 1540 1740 0 0 {name=l167 lab=up}
+C {devices/lab_pin.sym} 1500 1700 0 0 {name=l168 lab=vdd}
+C {devices/lab_pin.sym} 1500 1780 0 0 {name=l169 lab=vss}
 T {unit: two in parallel drive the pump switch} 1550 1695 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 1500 1900 0 0 {name=xou6}
-C {devices/lab_pin.sym} 1460 1900 0 0 {name=l178 lab=qtu}
-C {devices/lab_pin.sym} 1540 1900 0 0 {name=l179 lab=up}
-C {devices/lab_pin.sym} 1500 1860 0 0 {name=l180 lab=vdd}
-C {devices/lab_pin.sym} 1500 1940 0 0 {name=l181 lab=vss}
+C {devices/lab_pin.sym} 1460 1900 0 0 {name=l170 lab=qtu}
+C {devices/lab_pin.sym} 1540 1900 0 0 {name=l171 lab=up}
+C {devices/lab_pin.sym} 1500 1860 0 0 {name=l172 lab=vdd}
+C {devices/lab_pin.sym} 1500 1940 0 0 {name=l173 lab=vss}
 T {unit: second of the parallel pair} 1550 1855 0 0 0.2 0.2 {}
 T {dn outputs} 2400 1300 0 0 0.3 0.3 {}
 C {cells/pfd_inv.sym} 2400 1400 0 0 {name=xod0}
-C {devices/lab_pin.sym} 2360 1400 0 0 {name=l182 lab=dni}
-C {devices/lab_pin.sym} 2440 1400 0 0 {name=l183 lab=qbd}
-C {devices/lab_pin.sym} 2400 1360 0 0 {name=l184 lab=vdd}
-C {devices/lab_pin.sym} 2400 1440 0 0 {name=l185 lab=vss}
+C {devices/lab_pin.sym} 2360 1400 0 0 {name=l174 lab=dni}
+C {devices/lab_pin.sym} 2440 1400 0 0 {name=l175 lab=qbd}
+C {devices/lab_pin.sym} 2400 1360 0 0 {name=l176 lab=vdd}
+C {devices/lab_pin.sym} 2400 1440 0 0 {name=l177 lab=vss}
 T {unit: keeps the load on the reset path small} 2450 1355 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 2650 1400 0 0 {name=xod1}
-C {devices/lab_pin.sym} 2610 1400 0 0 {name=l186 lab=qbd}
-C {devices/lab_pin.sym} 2690 1400 0 0 {name=l187 lab=qbbd}
-C {devices/lab_pin.sym} 2650 1360 0 0 {name=l188 lab=vdd}
-C {devices/lab_pin.sym} 2650 1440 0 0 {name=l189 lab=vss}
+C {devices/lab_pin.sym} 2610 1400 0 0 {name=l178 lab=qbd}
+C {devices/lab_pin.sym} 2690 1400 0 0 {name=l179 lab=qbbd}
+C {devices/lab_pin.sym} 2650 1360 0 0 {name=l180 lab=vdd}
+C {devices/lab_pin.sym} 2650 1440 0 0 {name=l181 lab=vss}
 T {unit: two in parallel, matched to the pass gate} 2700 1355 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 2650 1560 0 0 {name=xod2}
-C {devices/lab_pin.sym} 2610 1560 0 0 {name=l190 lab=qbd}
-C {devices/lab_pin.sym} 2690 1560 0 0 {name=l191 lab=qbbd}
-C {devices/lab_pin.sym} 2650 1520 0 0 {name=l192 lab=vdd}
-C {devices/lab_pin.sym} 2650 1600 0 0 {name=l193 lab=vss}
+C {devices/lab_pin.sym} 2610 1560 0 0 {name=l182 lab=qbd}
+C {devices/lab_pin.sym} 2690 1560 0 0 {name=l183 lab=qbbd}
+C {devices/lab_pin.sym} 2650 1520 0 0 {name=l184 lab=vdd}
+C {devices/lab_pin.sym} 2650 1600 0 0 {name=l185 lab=vss}
 T {unit: second of the parallel pair} 2700 1515 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 2900 1400 0 0 {name=xod3}
-C {devices/lab_pin.sym} 2860 1400 0 0 {name=l194 lab=qbbd}
-C {devices/lab_pin.sym} 2940 1400 0 0 {name=l195 lab=dnb}
-C {devices/lab_pin.sym} 2900 1360 0 0 {name=l196 lab=vdd}
-C {devices/lab_pin.sym} 2900 1440 0 0 {name=l197 lab=vss}
+C {devices/lab_pin.sym} 2860 1400 0 0 {name=l186 lab=qbbd}
+C {devices/lab_pin.sym} 2940 1400 0 0 {name=l187 lab=dnb}
+C {devices/lab_pin.sym} 2900 1360 0 0 {name=l188 lab=vdd}
+C {devices/lab_pin.sym} 2900 1440 0 0 {name=l189 lab=vss}
 T {unit: two in parallel drive the pump switch} 2950 1355 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 2900 1560 0 0 {name=xod4}
-C {devices/lab_pin.sym} 2860 1560 0 0 {name=l198 lab=qbbd}
-C {devices/lab_pin.sym} 2940 1560 0 0 {name=l199 lab=dnb}
-C {devices/lab_pin.sym} 2900 1520 0 0 {name=l200 lab=vdd}
-C {devices/lab_pin.sym} 2900 1600 0 0 {name=l201 lab=vss}
+C {devices/lab_pin.sym} 2860 1560 0 0 {name=l190 lab=qbbd}
+C {devices/lab_pin.sym} 2940 1560 0 0 {name=l191 lab=dnb}
+C {devices/lab_pin.sym} 2900 1520 0 0 {name=l192 lab=vdd}
+C {devices/lab_pin.sym} 2900 1600 0 0 {name=l193 lab=vss}
 T {unit: second of the parallel pair} 2950 1515 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 2650 1740 0 0 {name=MTNd model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2670 1710 0 0 {name=l202 lab=qbd}
-C {devices/lab_pin.sym} 2630 1740 0 0 {name=l203 lab=vdd}
-C {devices/lab_pin.sym} 2670 1770 0 0 {name=l204 lab=qtd}
-C {devices/lab_pin.sym} 2670 1740 0 0 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 2670 1710 0 0 {name=l194 lab=qbd}
+C {devices/lab_pin.sym} 2630 1740 0 0 {name=l195 lab=vdd}
+C {devices/lab_pin.sym} 2670 1770 0 0 {name=l196 lab=qtd}
+C {devices/lab_pin.sym} 2670 1740 0 0 {name=l197 lab=vss}
 T {1 fin: pass gate delay equals one inverter} 2700 1695 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 2650 1880 0 0 {name=MTPd model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2670 1850 0 0 {name=l206 lab=qbd}
-C {devices/lab_pin.sym} 2630 1880 0 0 {name=l207 lab=vss}
-C {devices/lab_pin.sym} 2670 1910 0 0 {name=l208 lab=qtd}
-C {devices/lab_pin.sym} 2670 1880 0 0 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 2670 1850 0 0 {name=l198 lab=qbd}
+C {devices/lab_pin.sym} 2630 1880 0 0 {name=l199 lab=vss}
+C {devices/lab_pin.sym} 2670 1910 0 0 {name=l200 lab=qtd}
+C {devices/lab_pin.sym} 2670 1880 0 0 {name=l201 lab=vdd}
 T {1 fin: pass gate delay equals one inverter} 2700 1835 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 2900 1740 0 0 {name=xod5}
-C {devices/lab_pin.sym} 2860 1740 0 0 {name=l210 lab=qtd}
-C {devices/lab_pin.sym} 2940 1740 0 0 {name=l211 lab=dn}
-C {devices/lab_pin.sym} 2900 1700 0 0 {name=l212 lab=vdd}
-C {devices/lab_pin.sym} 2900 1780 0 0 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 2860 1740 0 0 {name=l202 lab=qtd}
+C {devices/lab_pin.sym} 2940 1740 0 0 {name=l203 lab=dn}
+C {devices/lab_pin.sym} 2900 1700 0 0 {name=l204 lab=vdd}
+C {devices/lab_pin.sym} 2900 1780 0 0 {name=l205 lab=vss}
 T {unit: two in parallel drive the pump switch} 2950 1695 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 2900 1900 0 0 {name=xod6}
-C {devices/lab_pin.sym} 2860 1900 0 0 {name=l214 lab=qtd}
-C {devices/lab_pin.sym} 2940 1900 0 0 {name=l215 lab=dn}
-C {devices/lab_pin.sym} 2900 1860 0 0 {name=l216 lab=vdd}
-C {devices/lab_pin.sym} 2900 1940 0 0 {name=l217 lab=vss}
+C {devices/lab_pin.sym} 2860 1900 0 0 {name=l206 lab=qtd}
+C {devices/lab_pin.sym} 2940 1900 0 0 {name=l207 lab=dn}
+C {devices/lab_pin.sym} 2900 1860 0 0 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 2900 1940 0 0 {name=l209 lab=vss}
 T {unit: second of the parallel pair} 2950 1855 0 0 0.2 0.2 {}
