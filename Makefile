@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist osc pfd loop cp div mon model-loop preset-check unit test clean
+.PHONY: netlist plotter osc pfd loop cp div mon model-loop preset-check unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -25,14 +25,23 @@ build/netlist/%.spice: xschem/cells/%.sch $(SYMBOLS) scripts/netlist.tcl
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-osc: netlist
-	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
+osc: netlist plotter
+	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER) --out build/osc_$(CORNER)
+	tclsh scripts/plot.tcl tuning build/osc_$(CORNER)/spec/osc/$(CORNER)/osc_points.txt \
+	    doc/plots/tuning_$(CORNER).png "Oscillator bands at $(CORNER) (transistors)"
 
 pfd: netlist
 	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) pfd --corner $(CORNER)
 
-loop: netlist
+loop: netlist plotter
 	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop_$(CORNER)_$(MODE)
+	tclsh scripts/plot.tcl lock build/loop_$(CORNER)_$(MODE)/spec/loop/$(CORNER)/phase_error.txt \
+	    build/loop_$(CORNER)_$(MODE)/spec/loop/$(CORNER)/check_error.txt \
+	    doc/plots/lock_$(CORNER)_$(MODE).png "20 ps phase step at 7.0 GHz, $(CORNER), $(MODE) mode"
+
+# gnuplot draws the committed plots
+plotter:
+	@command -v gnuplot >/dev/null || (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox)
 
 cp div mon: netlist
 	$(SIGNOFF) sim $(BLOCKS) $@ --corner $(CORNER)

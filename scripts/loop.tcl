@@ -15,7 +15,7 @@ namespace eval loop {
     variable cycles       40
     variable check_cycles 10
     variable load_time    1.5e-9
-    variable release      2e-9
+    variable enable_time  1.5e-9
     variable sweep_start  8e-9
     variable level_time   1.2e-9
     variable level_settle 0.3e-9
@@ -124,14 +124,21 @@ proc loop::deck {title args} {
     variable ratio
     variable ref_period
     variable load_time
-    variable release
-    array set option {-enable "" -variant transistor -ref_delay 1n -step_max 1p -fvco 0 -kvco 0 -phase0 0}
+    array set option {-enable "" -release "" -variant transistor -ref_delay 1n -step_max 1p -fvco 0 -kvco 0
+        -phase0 0}
     array set option $args
     set pc_en [expr {$option(-mode) eq "fast" ? "{vdd}" : "0"}]
     if {$option(-enable) eq ""} {
         set cp_en "0"
     } else {
         set cp_en "{vdd} * 0.5 * (1 + tanh((time - $option(-enable)) / 5p))"
+    }
+    if {$option(-release) eq ""} {
+        set hold "1"
+        set held "until the end"
+    } else {
+        set hold "0.5 * (1 - tanh((time - $option(-release)) / 20p))"
+        set held "until [format %.3f [expr {$option(-release) * 1e9}]] ns"
     }
     set lines [list $title \
         ".include $::env(SIGNOFF_HEADER)" \
@@ -142,8 +149,9 @@ proc loop::deck {title args} {
         {*}[drive_subckt] \
         "" \
         "* supplies" \
-        "* The PLL supply ramps up in 1 ns, because the dynamic detector and the" \
-        "* latches leave the operating point at full supply without a solution." \
+        "* The PLL supply ramps up in 1 ns from a start at 0 V (uic), because the dynamic" \
+        "* detector and latches have no operating point at full supply, and at ff" \
+        "* -40 C the operating point at zero supply gave NaN." \
         "bramp supply 0 v = {vdd} * 0.5 * (1 + tanh((time - 0.5n) / 0.1n))" \
         "vdd  supply vdd 0" \
         "vdrv vdrv 0 {vdd}" \
@@ -177,16 +185,17 @@ proc loop::deck {title args} {
         lappend lines ".model settling_oscillator lasova_fbosc fvco=$fvco kvco=$kvco vzero=$option(-vctl)\
             ratio=$ratio phase0=$option(-phase0)"
     }
-    set hold "0.5 * (1 - tanh((time - $release) / 20p))"
     lappend lines \
-        "* The bench holds the filter at the preset through the supply ramp and lets go" \
-        "* at [format %.1f [expr {$release * 1e9}]] ns, because the ramp couples several mV into vctl." \
+        "* The bench holds the filter at the preset $held. The hold takes up the ramp's" \
+        "* coupling into vctl, the charge of the pump enable and the detector's pulses" \
+        "* before the divider has loaded its ratio, and lets go in the middle of a" \
+        "* reference cycle, before the edge that carries the phase step." \
         "bhold2 0 xpll.vctl i = 0.1 * ($option(-vctl) - v(xpll.vctl)) * $hold" \
         "bhold1 0 xpll.vc1  i = 0.1 * ($option(-vctl) - v(xpll.vc1)) * $hold" \
         ".ic v(xpll.vctl)=$option(-vctl) v(xpll.vc1)=$option(-vctl)" \
         ".options method=trap" \
         ".save v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)" \
-        ".tran 1p $option(-stop) 0 $option(-step_max)" \
+        ".tran 1p $option(-stop) 0 $option(-step_max) uic" \
         ".control" \
         "run" \
         "wrdata wave.txt v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)" \
@@ -275,7 +284,7 @@ proc loop::sweep_deck {band levels} {
         "* bench drivers" \
         {*}[drive_subckt] \
         "" \
-        "* supplies" \
+        "* supplies, ramped from 0 V as in the loop decks" \
         "bramp supply 0 v = {vdd} * 0.5 * (1 + tanh((time - 0.5n) / 0.1n))" \
         "vdd  supply vdd 0" \
         "vdrv vdrv 0 {vdd}" \
@@ -300,7 +309,7 @@ proc loop::sweep_deck {band levels} {
         "cosc osc 0 {0.15f*wl}" "chalf half 0 {0.15f*wl}" \
         ".options method=trap" \
         ".save v(osc)" \
-        ".tran 1p $stop 0 1p" \
+        ".tran 1p $stop 0 1p uic" \
         ".control" \
         "run" \
         "wrdata wave.txt v(osc) v(osc) v(osc) v(osc) v(osc)" \
@@ -472,6 +481,7 @@ proc loop::sample {times values at} {
 
 # transistors alone, started at the preset with the phase step, for a few cycles
 proc loop::transistor_check {vctl band mode fb_edges ref_edges} {
+    variable enable_time
     variable ref_period
     variable step
     variable check_cycles
@@ -485,18 +495,19 @@ proc loop::transistor_check {vctl band mode fb_edges ref_edges} {
     }
     set delay [expr {1e-9 + fmod($first - $step - [lindex $ref_edges 0] + 10 * $ref_period, $ref_period)}]
     set first_ref [expr {$first - $step}]
-    set enable [expr {$first_ref - $ref_period / 2}]
+    set release [expr {$first_ref - $ref_period / 2}]
     set stop [expr {$first_ref + ($check_cycles - 0.5) * $ref_period}]
     lassign [simulate check [deck "lasova closed loop on transistors" -vctl $vctl -band $band -mode $mode \
-        -ref_delay $delay -enable $enable -stop $stop]] times ref fb osc vctl_wave current
-    lassign [phase_errors $times $ref $fb $enable $check_cycles] errors counted edges
+        -ref_delay $delay -enable $enable_time -release $release -stop $stop]] times ref fb osc vctl_wave current
+    lassign [phase_errors $times $ref $fb $release $check_cycles] errors counted edges
     set power [supply_power $times $current [lindex $edges 0] [lindex $edges end]]
-    set moved [expr {[sample $times $vctl_wave [lindex $edges end]] - [sample $times $vctl_wave $enable]}]
+    set moved [expr {[sample $times $vctl_wave [lindex $edges end]] - [sample $times $vctl_wave $release]}]
     return [list $errors $counted $power $moved]
 }
 
 # oscillator and dividers as the fitted phase integrator, the rest on transistors
 proc loop::settling {vctl band mode fvco kvco} {
+    variable enable_time
     variable ref_period
     variable step
     variable cycles
@@ -505,13 +516,12 @@ proc loop::settling {vctl band mode fvco kvco} {
     set delay 1e-9
     set first_ref [expr {$delay + ceil(($settle - $delay) / $ref_period) * $ref_period}]
     set phase0 [expr {1.0 - fmod($first_ref + $step, $ref_period) / $ref_period}]
-    set enable [expr {$first_ref - $ref_period / 2}]
+    set release [expr {$first_ref - $ref_period / 2}]
     set stop [expr {$first_ref + ($cycles - 0.5) * $ref_period}]
-    set fitted [expr {$fvco}]
     lassign [simulate settling [deck "lasova settling run" -variant settling -vctl $vctl -band $band \
-        -mode $mode -ref_delay $delay -enable $enable -stop $stop -fvco $fitted -kvco $kvco -phase0 $phase0 \
-        -step_max 5p] settling] times ref fb
-    lassign [phase_errors $times $ref $fb $enable $cycles] errors counted
+        -mode $mode -ref_delay $delay -enable $enable_time -release $release -stop $stop -fvco $fvco \
+        -kvco $kvco -phase0 $phase0 -step_max 5p] settling] times ref fb
+    lassign [phase_errors $times $ref $fb $release $cycles] errors counted
     return [list $errors $counted]
 }
 

@@ -168,8 +168,13 @@ proc netlist::run_xschem {schematic folder} {
     if {[info exists ::env(HOME)]} {
         file mkdir [file join $::env(HOME) .xschem]
     }
-    exec xschem --rcfile $rcfile -n -s -q -x --tcl {set undo_type memory} \
-        -o $folder $schematic 2>@1
+    if {[catch {exec xschem --rcfile $rcfile -n -s -q -x --tcl {set undo_type memory} \
+            -o $folder $schematic 2>@1} output]} {
+        error "xschem failed on $schematic: $output"
+    }
+    if {[regexp -nocase -line {^.*(shorted|overlapped).*$} $output line]} {
+        error "xschem reports a fault in $schematic: $line"
+    }
     set cell [file rootname [file tail $schematic]]
     set raw [file join $folder $cell.spice]
     if {![file exists $raw] || [file size $raw] == 0} {

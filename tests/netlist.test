@@ -67,6 +67,10 @@ test check-empty {an empty netlist fails} -body {
     netlist::check ""
 } -result {{no subcircuit}}
 
+test xschem-short {a schematic with two labels on one pin fails to netlist} -body {
+    netlist::main [file join $::root tests cases netlist shorted.sch] [file join [temporaryDirectory] shorted.spice]
+} -returnCodes error -match glob -result {xschem failed on *shorted.sch*}
+
 # ------------------------------------------------------------------------------
 # Built netlists of every cell
 # ------------------------------------------------------------------------------

@@ -41,13 +41,13 @@ C {devices/lab_pin.sym} 980 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l10 lab=ckn}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l11 lab=ck}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l12 lab=vdd}
-T {8 fins: drives 14 flops, about 80 fins of gate} 1000 -60 0 0 0.2 0.2 {}
+T {8 fins: drives 10 flops, about 60 fins of gate} 1000 -60 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 1340 0 0 0 {name=M4 model=nmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 1360 -30 0 0 {name=l13 lab=ck}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l14 lab=ckn}
 C {devices/lab_pin.sym} 1360 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l16 lab=vss}
-T {6 fins: drives 14 flops, about 80 fins of gate} 1380 -60 0 0 0.2 0.2 {}
+T {6 fins: drives 10 flops, about 60 fins of gate} 1380 -60 0 0 0.2 0.2 {}
 T {count register, 9 - p up to 15, stored inverted} 60 190 0 0 0.3 0.3 {}
 C {cells/divn_s1aoi21.sym} 200 300 0 0 {name=xs0}
 C {devices/lab_pin.sym} 140 260 0 0 {name=l17 lab=vdd}

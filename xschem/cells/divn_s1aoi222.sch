@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 980 270 0 0 {name=l25 lab=m3}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l26 lab=ck}
 C {devices/lab_pin.sym} 980 330 0 0 {name=l27 lab=n1}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l28 lab=vdd}
-T {2 fins: ck gate off while ck is high, 2 as the stack} 1000 240 0 0 0.2 0.2 {}
+T {2 fins: as wide as the stack it closes while ck is high} 1000 240 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 1340 300 0 0 {name=M8 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1360 270 0 0 {name=l29 lab=n1}
 C {devices/lab_pin.sym} 1320 300 0 0 {name=l30 lab=a1}

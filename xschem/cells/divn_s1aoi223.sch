@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 1360 270 0 0 {name=l29 lab=m3}
 C {devices/lab_pin.sym} 1320 300 0 0 {name=l30 lab=ck}
 C {devices/lab_pin.sym} 1360 330 0 0 {name=l31 lab=n1}
 C {devices/lab_pin.sym} 1360 300 0 0 {name=l32 lab=vdd}
-T {2 fins: ck gate off while ck is high, 2 as the stack} 1380 240 0 0 0.2 0.2 {}
+T {2 fins: as wide as the stack it closes while ck is high} 1380 240 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 200 600 0 0 {name=M9 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l33 lab=n1}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l34 lab=a1}

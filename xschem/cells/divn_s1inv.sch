@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 600 -30 0 0 {name=l5 lab=m}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l6 lab=ck}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l7 lab=n1}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l8 lab=vdd}
-T {2 fins: ck gate off while ck is high, 2 as the stack} 620 -60 0 0 0.2 0.2 {}
+T {2 fins: as wide as the stack it closes while ck is high} 620 -60 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 960 0 0 0 {name=M3 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l9 lab=n1}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l10 lab=a}

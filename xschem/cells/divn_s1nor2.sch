@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 980 -30 0 0 {name=l9 lab=m2}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l10 lab=ck}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l11 lab=n1}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l12 lab=vdd}
-T {2 fins: ck gate off while ck is high, 2 as the stack} 1000 -60 0 0 0.2 0.2 {}
+T {2 fins: as wide as the stack it closes while ck is high} 1000 -60 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 1340 0 0 0 {name=M4 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1360 -30 0 0 {name=l13 lab=n1}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l14 lab=a}

@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 1360 -30 0 0 {name=l13 lab=m}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l14 lab=ck}
 C {devices/lab_pin.sym} 1360 30 0 0 {name=l15 lab=n1}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l16 lab=vdd}
-T {2 fins: ck gate off while ck is high, 2 as the stack} 1380 -60 0 0 0.2 0.2 {}
+T {2 fins: as wide as the stack it closes while ck is high} 1380 -60 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 200 300 0 0 {name=M5 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l17 lab=n1}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l18 lab=a}
