@@ -31,27 +31,33 @@ open item is also listed in ``signoff/pending``.
      - Pump reference as a fraction of vdd across a resistor of R1's kind, C1/C2 near 30, Kvco 3.5 to 5 GHz/V.
      - ``model`` bench at ss and ff over the passive box, and a tcltest of the loop gain against a hand-computed
        case (``tests/loopgain.test``).
-     - FIXME
+     - Open. The bias block carries the V/R pump reference (Icp R1/vdd 0.504, 0.489 and 0.513 at tt, ss and ff in
+       ``make cp``) and lpf has C1/C2 = 30. The loop-gain tcltest passes. The model bench is not built, and the
+       osc bench measures Kvco at 7 GHz of 5.0, 3.3 and 6.1 GHz/V at tt, ss and ff, outside 3.5 to 5 at ss and ff.
    * - 2
      - Static phase error misses 15 ps with mismatch, because sigma (Iup - Idn)/Icp is near 30 % with few pump
        devices at ss.
      - High
      - Pump source, sink and replica of 32 or more unit instances each, T_res of 70 ps or less at ss.
      - ``offset`` bench at ss and ff with 30 seeds.
-     - FIXME
+     - Open: the offset bench is not built. The pump has 48 unit instances each for source, sink and replica, and
+       the pfd bench measures T_res of 64.9 ps at ss. A 20-seed pump-only run outside the benches gave sigma
+       (Iup - Idn)/Icp of 2.8 to 4.4 %.
    * - 3
      - Pump amplifiers run out of range at the window ends (vctl 0.166 to 0.499 V at ss).
      - High
      - Complementary input pairs in the replica amplifier and the dump buffer.
      - ``make cp CORNER=ss``: buffer tracking error at vlo and vhi.
-     - FIXME
+     - Met in ``make cp``: 9.8 mV at vlo and -5.8 mV at vhi at ss, with the replica mismatch under 1 %.
    * - 4
      - Band search picks a band that cannot hold the target after a one-count error.
      - High
      - 15 thermometer units of equal frequency ratio (50 % overlap), vmon at 0.375 and 0.625 vdd, one step toward
        the centre after a search.
      - ``osc`` bench overlap for every step, logic bench case at a band decision point.
-     - FIXME
+     - Partly met. The osc bench gives a least overlap of 62, 29 and 77 % at tt, ss and ff (the specification's
+       limit is 15 %, the plan's aim 50 %), and ``make mon`` trips within 0.3 mV of 0.375 and 0.625 vdd. The
+       logic part is open because the logic is not built.
    * - 5
      - Stale codes leave the loop neither locked nor lost.
      - High
@@ -82,19 +88,23 @@ open item is also listed in ``signoff/pending``.
      - vctl is searched on the transistor oscillator and dividers with their real loads until fb is 250 MHz
        within 0.1 mV, and both runs are preset there.
      - ``make loop`` with the preset moved by 2 mV both ways (``make preset-check``).
-     - FIXME
+     - Open. The loop bench searches vctl on the transistor oscillator and dividers until the oscillator is at
+       7.0 GHz within 0.1 mV and presets both of its runs there. ``make preset-check`` exists but has not been
+       run, and the agreement figure waits for the fitted model.
    * - 10
      - CI time two to three times its aim.
      - High
      - One transient per seed, model steps by the 50-steps-a-cycle rule, measured core-seconds in the README.
      - Every bench timed once, recorded in the README.
-     - FIXME
+     - Open. The README keeps the measured core-seconds. The transistor loop alone takes about 35 minutes a
+       corner, so CI runs longer than its aim.
    * - 11
      - The band switches one fb period before the ratio, so 28 to 14 starts 4 ns behind.
      - Medium
      - divn loads p and band together at its terminal count.
      - ``make div``: vco-level clock through div2 and divn over 28 to 14 and 14 to 28.
-     - FIXME
+     - Met in ``make div`` at tt, ss and ff: both changes land at a terminal count, and band changes in the same
+       fb cycle as the ratio. The edge-by-edge comparison with the model waits for the fitted model.
    * - 12
      - The relock measurement is undefined.
      - Medium
@@ -107,7 +117,7 @@ open item is also listed in ``signoff/pending``.
      - Medium
      - vset ties both vctl and vc1 to vmid through switches with a time constant under 8 ns.
      - ``make cp``: preset error after 32 ns of vset.
-     - FIXME
+     - Met in ``make cp``: vctl and vc1 within 0.2 mV of vmid at tt and 1.3 mV at ss after 32 ns from 0.75 vdd.
 
 2. Cases of the second review
 =============================
@@ -136,7 +146,8 @@ fix and its status.
        ``load``.
      - ``make div``: both ratio changes land at a terminal count with no runt, and band changes in the same fb
        cycle as the ratio.
-     - FIXME
+     - Met in ``make div`` at tt, ss and ff. The synchroniser flops are TSPC cells whose metastability has not
+       been characterised.
    * - R2
      - A band search runs the enabled tile clock far above its level (about 4.9 GHz at band 8 for a 3.5 GHz level,
        for 288 ns).
@@ -145,7 +156,8 @@ fix and its status.
        the oscillator clock, so gating gives no runt pulse.
      - ``make mon``: clk_en toggled at several phases, shortest clk high time a full half period. The logic part
        stays open.
-     - FIXME
+     - Partly met. ``make mon`` gives a shortest high time of 71.4 ps at 7 GHz (a full half period) at tt, ss and
+       ff. The logic part is open because the logic is not built.
    * - R3
      - The lock detector accepts a permanent frequency error below 1/32 (a 1 % slow loop slips one cycle in 100
        and never shows two consecutive windows off by one).
@@ -168,4 +180,5 @@ fix and its status.
      - High
      - vmid drives the filter through a transistor unity-gain buffer in cp, which runs only while vset is high.
      - ``make cp``: preset error after 32 ns of vset from 0.75 vdd.
-     - FIXME
+     - Met in ``make cp`` (see finding 13). The vmid buffer takes about 0.23 mW at tt while vset is high. The
+       relock model does not carry the preset settling yet.

@@ -65,28 +65,152 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    Three of the hand-written load tables of the 7 + p counter were wrong. The tables are now checked against a
    count of every ratio before a run.
 
-3. Loop bench
+4. Oscillator
 =============
 
-3.1 No operating point for the whole loop
+4.1 Switch-limited ring
+   With 2-fin, 40 nm inverter switches the frequency moved only 2 % across the control window, because the
+   switches and not the starved sources set the delay. The switches became 20 nm long and 12 fins wide, with the
+   sources kept at 40 nm.
+
+4.2 Load of the switched-off capacitor units
+   Every unit that is off still leaves its switch node (wire load and junction) in series with its capacitor,
+   about 2 fF a stage, and band 0 fell from 10.7 to 8.5 GHz. All units got 1-fin switches and the ring was
+   scaled up, so this floor is a smaller share.
+
+4.3 Kvco too high at vmid
+   The V-I converter is nearly off below 0.2 V, so its slope bunches in the middle of the window (5.1 GHz/V at
+   5.9 GHz with 12 k). The degeneration resistor went to 17 k.
+
+4.4 No band overlap at ss
+   At ss the ratio across one band fell to 1.106 against a band step of 1.105 (3.5 % overlap), because the ring was
+   less current-limited and the V-I gain lower. The 12-fin switches brought the ss overlap to 29 %, above the
+   specification's 15 % but below the 50 % planned.
+
+4.5 Operating point at ff
+   The operating point with ``.ic`` on two ring nodes stopped on a too-small step at ff. The osc bench starts with
+   ``uic`` and the ``.ic`` kick and leaves the first nanosecond out of every measurement.
+
+4.6 Bench length at ff
+   Each point's run length is set from the previous period, and the band ratio at ff (1.34) outgrew a 1.3 margin.
+   One failed measure voids the whole bench under sign-off, so the margin is now 1.6.
+
+5. Dividers
+===========
+
+5.1 Slow operating point of the divider
+   The first divn had no reset and 25 static flip-flops with many stable states, and its operating point took
+   about 16,000 iterations. The divider bench ramps its supplies from 0 V and starts with ``uic``, which is also
+   the power-up the circuit meets.
+
+5.2 fb edge three cycles early
+   The first fb scheme, a registered count of 12 or more, raised fb three divider cycles before the reload, so
+   band would have switched about 0.86 ns after fb at 28 to 14. fb now rises on the reload edge itself.
+
+5.3 Old ratio for one period
+   Reloading from the ratio register copied on the same edge would have run the first new period at the old
+   ratio. While the load flag is armed, the reload value comes from the waiting p.
+
+5.4 Divider too large for the loop runs
+   The static divider had 588 transistors, 44 % of the loop, at about 25 ms a loop time step. It was rebuilt with
+   TSPC flip-flops and static latches for the ratio and band registers, 252 transistors with the same function,
+   and the divider bench now runs in under 5 CPU minutes a corner instead of 11.
+
+5.5 Shorted labels in a generated schematic
+   A row pitch of 200 units put the last pin labels of one row of 11-pin sub-cells on the first labels of the
+   next, and xschem merged the nets and exited with an error. The pitch is now 300, and the netlist step reports a
+   failed xschem run as an error (``tests/netlist.test`` keeps a shorted schematic as a case).
+
+6. Detector
+===========
+
+6.1 Reset too long at the first sizing
+   T_res was 71 ps at tt, because single 1-fin inverters drove the latch nodes and the reset line and the output
+   buffers hung on the latch outputs. MN1 and MP3 went to 2 fins, the reset line got paired unit drivers and the
+   outputs are tapped through one unit inverter.
+
+6.2 Margin between reset and input delay too small at ff
+   delta was 13.5 ps at ff with six delay inverters. Driving each latch output with a single unit inverter gave
+   16.0 ps at ff and 64.8 ps of T_res at ss.
+
+6.3 Stronger precharge did not help
+   3-fin precharge devices left the ss blind zone unchanged and lengthened T_res at ss to 67.5 ps, so they stayed
+   at 2 fins.
+
+6.4 Output skew
+   up and upb differed by 3 ps, because the pass gate was faster than a 1-fin inverter. The complement now comes
+   from a paired-inverter stage behind a unit tap, within 1.2 ps.
+
+6.5 Precharge gives no measurable benefit
+   The pfd bench finds the same blind zone in fast and fallback mode at every corner (25.5 ps at tt, 33 ps at ss,
+   20 ps at ff, within 0.5 ps). The internal nodes recharge within the delay margin at 250 MHz on this kit, so
+   T_chp is below the bench's 0.5 ps resolution and the blind zone is set by delta alone. This is recorded as a
+   finding of the design, not fixed.
+
+6.6 Detector bench run time
+   The pump's wide devices could not converge to the default 1 pA current tolerance (about 17 iterations a step,
+   505 CPU s for one gain point). abstol of 10 pA gives the same pump current from 10 pA to 1 nA at 2.3
+   iterations a step. The blind-zone search uses an equal transistor load of the pump's input gates and a
+   bisection on the phase, and the pump itself only for the gain points, so a corner takes about 6.5 CPU minutes.
+
+7. Monitor and output buffer
+============================
+
+7.1 Comparator hysteresis
+   A NAND latch directly on the comparator's latch outputs loaded them by the stored state, and the upward sweep
+   tripped late by 1.8 mV at vthl and 4.0 mV at vthh. An inverter on each output with a NOR latch behind brought
+   both within 0.3 mV.
+
+7.2 Kickback on vctl
+   The 32 input fins took channel charge from vctl at every evaluation, a 1.1 mV step on 0.4 pF. A 12-fin dummy on
+   each input, whose channel forms only while the pair is off, cut the step to 0.05 mV.
+
+7.3 NaN at ff
+   A dummy with drain and source on one net made the device model return NaN at ff, -40 C. Its source is tied to
+   the drain through 1 k.
+
+7.4 Output buffer duty
+   The first gating NAND pulled down faster than it pulled up (52 % duty). 14-fin and 10-fin devices give 50.0 %
+   at every corner.
+
+8. Loop bench
+=============
+
+8.1 No operating point for the whole loop
    With every block on transistors the operating point failed (gmin and source stepping both failed, and the
    transient operating point ended with NaN), while every block alone among behavioural stand-ins converged.
    The dynamic nodes of the detector and of the monitor's latches have no unique DC solution. The loop bench now
    ramps the PLL supply up in 1 ns from 0 V, which converges.
 
-3.2 Step control stalled at reference edges
+8.2 Step control stalled at reference edges
    With behavioural stand-ins the transient stopped with "timestep too small" at a reference edge, where the corner
    of a pulse source met an XSPICE event. The reference and control sources are now smooth functions feeding
    transistor drivers.
 
-3.3 Supply ramp moved the preset
+8.3 Supply ramp moved the preset
    The supply ramp coupled several mV into vctl (345.9 mV at 0.1 ns from a 350 mV preset), which relaxed with
    R1 C2 into the window where the oscillator was measured. The bench now holds the filter at the preset
    through the ramp and lets go at 2 ns.
 
-3.4 Transistor loop too slow for a 40-cycle run
+8.4 Transistor loop too slow for a 40-cycle run
    One time step of the whole transistor loop took about 35 ms (1337 BSIM-CMG instances, 3370 equations, 2.3
    iterations a step, nine tenths of the time in device evaluation), so 175 ns at 1 ps steps would take about
    100 minutes a corner. The loop bench therefore runs as the specification allows beyond 30 minutes a corner:
    ten reference cycles on transistors alone, started at the preset with the phase step, and a 40-cycle
    settling run with the oscillator and dividers as a phase integrator fitted at the preset.
+
+8.5 Oscillator still settling in the search window
+   The first search measured the oscillator between 2.5 and 4.5 ns of the whole loop, while it was still settling
+   after the supply ramp and before the divider had loaded its ratio, and the loop later ran 0.17 % slower than
+   measured. The search now runs the oscillator, dividers, output buffer and bias with their loads and a stepped
+   bench vctl, and measures each level from 8 ns on.
+
+8.6 Operating point at ff, -40 C
+   The operating point at zero supply gave NaN in a bench driver at ff. Every loop deck now starts with ``uic``
+   from 0 V.
+
+8.7 Pump enable kicked the preset
+   With cp_en raised half a cycle before the phase step, the enable moved vctl by -0.6 mV (about -7 fC), worth
+   seven cycles of the 20 ps step in the wrong direction, and the phase error stayed near 20 ps for six cycles
+   (check run at tt). The pump is now enabled at 1.5 ns while the bench still holds the filter, and the hold lets
+   go half a cycle before the step.

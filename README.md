@@ -19,7 +19,28 @@ pull-ups can be turned off by one bit, giving a plain latch-based fallback mode.
 
 ## 2. Results
 
-RESULTS
+The table below gives every figure that a locked row reads, from the sign-off run named in its last column.
+Each figure says whether it comes from transistors (schematic netlists with estimated wire loads) or from a
+behavioural model. No figure here comes from an extracted layout, because the design is pre-layout.
+
+RESULTS_TABLE
+
+The loop bench cannot run the whole transistor loop for 40 reference cycles within 30 minutes a corner (one time
+step of 1001 BSIM-CMG instances costs about 25 ms, and 40 cycles need about 170,000 steps of 1 ps). It therefore
+runs as the specification allows in that case:
+
+1. A search on the transistor oscillator, dividers, output buffer and bias with their loads. vctl is stepped by a
+   bench source, and the band and control voltage where the oscillator runs at 7.0 GHz (fb at 250 MHz) are found
+   within 0.1 mV.
+2. The check run: the whole loop on transistors, held at that preset until half a cycle before a reference edge
+   that leads fb by 20 ps, then closed for ten reference cycles. It shows the count (fb_count) and the direction
+   of the correction, and gives the supply power.
+3. The settling run: 40 reference cycles from the same 20 ps step with the oscillator and dividers replaced by a
+   phase integrator fitted at the preset (7.0 GHz at the preset vctl, Kvco from the search). The detector, pump,
+   filter, bias and monitor stay on transistors. lock_err_ps comes from this run.
+
+The settling run uses a 5 ps step ceiling, because its fastest signals are the detector's own edges at 250 MHz,
+which the step control follows. Every run with the transistor oscillator keeps the 1 ps ceiling.
 
 ## 3. Use
 
@@ -35,7 +56,48 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | Netlists the cells and runs the whole loop at the typical corner in fast mode (`CORNER=` and `MODE=` select others) |
 | `make test` | Netlists the cells, runs the tcltest suites and `signoff run signoff/lasova.toml`, and prints `signoff/pending` |
 
-Other targets are `make osc`, `make pfd`, `make div`, `make cp`, `make mon`, `make model-loop` and
-`make preset-check`.
+Other targets are listed below.
+
+| Target | Bench | Figures |
+|---|---|---|
+| `make osc` | all 16 bands at vlo and vhi, with div2 and buf as loads | fmin_ghz, fmax_ghz, overlap_min_pct, Kvco per band, `doc/plots/tuning_CORNER.png` |
+| `make pfd` | detector with the phase swept near +-2 pi on both sides in both modes, pump gain points | blind_fast_ps, blind_fallback_ps, gain curve, static_offset_ps |
+| `make div` | div2 at 8.3 GHz, div2 and divn at 7 GHz through 28 to 14 and 14 to 28 | fb periods, shortest high time, band timing |
+| `make cp` | pump, filter and bias | pump currents and mismatch over the window, buffer tracking, vset preset, leakage, bias start-up |
+| `make mon` | vmon trip points and kickback, buf duty and clk_en gating | trip points, kickback_mv, duty_pct, min_high_ps |
+| `make model-loop` | the behavioural model loop from the 20 ps step | phase error at each reference edge |
+| `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV | as `make loop` |
+
+`CORNER=tt|ss|ff` selects the corner and `MODE=fast|fallback` the detector mode. The loop at a corner takes about
+35 CPU minutes.
+
+## 4. Repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells (one schematic each, with the reason for every size beside the device) and the two ASAP7 device symbols |
+| `spice/` | `lasova_pll.sp`, the top level |
+| `bench/` | ngspice decks and `blocks.toml`, the configuration of the block benches that sign-off does not run |
+| `model/` | behavioural blocks, the Verilog-A oscillators and the model loop |
+| `scripts/` | Tcl: netlisting with wire loads, the loop bench, phase measurement, plots |
+| `tests/` | tcltest suites; `tests/cases/` holds inputs written for them |
+| `signoff/` | `lasova.toml`, the locked `lasova.limits.toml` and `pending` |
+| `doc/` | design review table, design failures, plots |
+
+`make netlist` writes every cell's netlist to `build/netlist/`, adding 0.15 fF x wl on every net that is not a port
+or a supply and keeping `delvtrand={agauss(0,mm*vtsig,1)}` on every transistor. `tests/netlist.test` fails if a
+netlist is missing or empty, a local net lacks its load, a transistor lacks its mismatch or a subcircuit carries
+`m=`.
+
+## 5. Run time
+
+The table below gives the measured CPU time of each bench at one corner on this project's 8-core machine.
 
 CORESECONDS
+
+## 6. Status
+
+The logic (sequencer, band search, lock detection, registers), the offset, spur, model, relock and jitter benches,
+the OpenROAD flow and the four planted faults are not built yet. Every row they carry is listed in
+`signoff/pending`, with its reason, and `doc/design_review.rst` gives the status of every review finding.
+Design failures met so far, with cause and fix, are in `doc/failures.rst`.
