@@ -214,3 +214,12 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    seven cycles of the 20 ps step in the wrong direction, and the phase error stayed near 20 ps for six cycles
    (check run at tt). The pump is now enabled at 1.5 ns while the bench still holds the filter, and the hold lets
    go half a cycle before the step.
+
+8.8 Phase error grows after the step (open)
+   From the 20 ps step at tt the phase error grows to 43 ps over six cycles before the loop pulls it in, in the
+   check run on transistors and in the settling run alike (``signoff run``, loop bench). vctl falls by about 2 mV
+   just after each reference edge in the first cycles, so the oscillator runs about 0.1 % slow until the
+   integrating path catches up. The behavioural model shows no such growth. The settled error is -0.4 ps, so no
+   lasting current flows into vctl. The cause is not found yet. Suspects are charge sharing in the pump's steering
+   switches against its dump buffer while vctl moves on C2 alone, and the detector's pulses into the small C2.
+   At ff the check run loses the phase within its ten cycles, and the row lock stays open.

@@ -17,13 +17,58 @@ pull-ups can be turned off by one bit, giving a plain latch-based fallback mode.
   +---> controller (not built yet) drives band, p, load, pc_en, cp_en, vset, clk_en; reads fb, vlow, vhigh
 ```
 
+The top level `spice/lasova_pll.sp` has the ports below. They follow the plan, with one addition: `load` is the
+toggle that makes divn copy p and band at its next terminal count.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V +-5 % |
+| ref | in | 250 MHz reference |
+| fb | out | divided clock to the controller |
+| clk, clk_en | out, in | tile clock into 20 fF, and its enable (retimed on the oscillator's falling edge) |
+| band3..band0 | in | band code, 0 fastest, 15 slowest |
+| p2..p0 | in | ratio code, N = 2 (7 + p) |
+| load | in | toggle: copy p and band at the next terminal count |
+| pc_en | in | 1 for the fast (precharged) detector mode, 0 for the fallback mode |
+| cp_en | in | pump enable |
+| vset | in | ties vctl and the C1 node to vmid |
+| vlow, vhigh | out | vctl below 0.375 vdd or above 0.625 vdd, sampled on ref |
+
 ## 2. Results
 
 The table below gives every figure that a locked row reads, from the sign-off run named in its last column.
 Each figure says whether it comes from transistors (schematic netlists with estimated wire loads) or from a
 behavioural model. No figure here comes from an extracted layout, because the design is pre-layout.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Run and source |
+|---|---|---|---|---|---|
+| range_low, fmin_ghz | at most 3.5 GHz | 2.354 | 1.762 | 3.184 | osc bench, transistors |
+| range_high, fmax_ghz | at least 7.0 GHz | 9.954 | 8.068 | 11.968 | osc bench, transistors |
+| band_overlap, overlap_min_pct | at least 15 % | 62.1 | 28.9 | 76.7 | osc bench, transistors |
+| Kvco at 7 GHz (no row; plan 3.5 to 5 GHz/V) | | 5.02 | 3.29 | 6.11 | osc bench, transistors |
+| blind_zone, blind_fast_ps | at most 50 ps | 25.5 | 33 | 20 | pfd bench, transistors (detector with an equal pump-input load) |
+| blind_zone_typ (stretch) | at most 35 ps | 25.5 | | | pfd bench, transistors |
+| blind_zone_fallback (stretch), blind_fallback_ps | measured | 25.5 | 33 | 20 | pfd bench, transistors |
+| static offset of detector and pump (no row) | | 0.46 ps | 0.83 ps | 0.25 ps | pfd bench, transistors, no mismatch |
+| lock_typ and lock, lock_err_ps | at most 15 ps | 0.50 | 2.16 | no value | loop bench, settling run (oscillator and dividers fitted at the preset, the rest on transistors) |
+| fb count over 10 cycles (no row) | 10 | 10 | 10 | no value | loop bench, check run, transistors |
+| phase error after 10 cycles from 20 ps (no row) | | 25.9 ps | 36.2 ps | no value | loop bench, check run, transistors |
+| power, power_mw | at most 13 mW | 0.345 | | | loop bench, check run, transistors, buffer into 20 fF included |
+| model_agreement, step_err_pct | at most 20 % | not built | | | |
+
+At ff the check run lost the phase (fb more than half a period from ref) within its ten cycles, so the loop bench
+gave no value there and the row lock stays open. The rows of the offset, spur, model, relock, jitter, logic and
+flow benches are not built yet and are listed in `signoff/pending`. The figures above come from one
+`signoff run signoff/lasova.toml` on a clean clone of this release.
+
+The plot below shows the 20 ps step at tt in both loop runs. In both, the phase error first grows to 43 ps before
+the loop pulls it in, and it settles at -0.4 ps. The cause of the growth is not found yet (`doc/failures.rst`,
+8.8). The two runs agree within 3 ps over the ten cycles that both cover, so the fitted phase integrator follows
+the transistor oscillator and dividers.
+
+![Lock transient at tt](doc/plots/lock_tt_fast.png)
+
+![Oscillator bands at tt](doc/plots/tuning_tt.png)
 
 The loop bench cannot run the whole transistor loop for 40 reference cycles within 30 minutes a corner (one time
 step of 1001 BSIM-CMG instances costs about 25 ms, and 40 cycles need about 170,000 steps of 1 ps). It therefore
@@ -69,7 +114,7 @@ Other targets are listed below.
 | `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV | as `make loop` |
 
 `CORNER=tt|ss|ff` selects the corner and `MODE=fast|fallback` the detector mode. The loop at a corner takes about
-35 CPU minutes.
+36 CPU minutes.
 
 ## 4. Repository
 
@@ -93,7 +138,18 @@ netlist is missing or empty, a local net lacks its load, a transistor lacks its 
 
 The table below gives the measured CPU time of each bench at one corner on this project's 8-core machine.
 
-CORESECONDS
+| Bench | tt | ss | ff | Notes |
+|---|---|---|---|---|
+| osc | 590 | 635 | 549 | 32 points of a few ns each at a 1 ps step |
+| pfd | 389 | 359 | 386 | blind-zone bisection on an equal load, nine pump gain points |
+| loop | about 2,170 | about 2,190 | about 1,750 (failed) | search about 850, check run about 1,070, settling run about 250 |
+| div (block bench) | 284 | 290 | 306 | |
+| cp (block bench) | 275 | 288 | 286 | |
+| mon (block bench) | 312 | 315 | 348 | |
+
+The sign-off run (osc, pfd and loop at three corners) takes about 9,200 core-seconds and about 37 minutes on 8
+cores, because the three loop corners run side by side and each takes about 36 minutes. This is within the
+14,400 core-second budget but above the 30-minute aim.
 
 ## 6. Status
 
