@@ -90,7 +90,8 @@ which the step control follows. Every run with the transistor oscillator keeps t
 ## 3. Use
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, xschem, OpenVAF, tclsh with
-tcllib, and the sign-off command `signoff`. signoff judges every figure against the specification's limits. Its
+tcllib, and the sign-off command `signoff`. `make osc` and `make loop` also draw PNG plots with gnuplot, which
+they install from Debian's packages where it is missing. signoff judges every figure against the specification's limits. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`.
 
