@@ -71,7 +71,7 @@ the transistor oscillator and dividers.
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)
 
 The loop bench cannot run the whole transistor loop for 40 reference cycles within 30 minutes a corner (one time
-step of 1001 BSIM-CMG instances costs about 25 ms, and 40 cycles need about 170,000 steps of 1 ps). It therefore
+step of 1001 BSIM-CMG instances costs about 23 ms, and 40 cycles need about 170,000 steps of 1 ps, about 65 minutes). It therefore
 runs as the specification allows in that case:
 
 1. A search on the transistor oscillator, dividers, output buffer and bias with their loads. vctl is stepped by a
