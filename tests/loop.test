@@ -6,6 +6,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts loop.tcl]
+set saved_vdd [array get ::env SIGNOFF_VDD]
 set ::env(SIGNOFF_VDD) 0.7
 
 # ------------------------------------------------------------------------------
@@ -171,5 +172,8 @@ test top-settling {the settling top level replaces oscillator and dividers} -bod
     list [regexp -line {^xvco } $text] [regexp -line {^xdivn } $text] [regexp -line {^\+.*divn$} $text] \
         [regexp -line {^Nfbosc } $text] [regexp -line {^xpfd } $text]
 } -result {0 0 0 1 1}
+
+unset ::env(SIGNOFF_VDD)
+array set ::env $saved_vdd
 
 cleanupTests
