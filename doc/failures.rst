@@ -222,4 +222,6 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    integrating path catches up. The behavioural model shows no such growth. The settled error is -0.4 ps, so no
    lasting current flows into vctl. The cause is not found yet. Suspects are charge sharing in the pump's steering
    switches against its dump buffer while vctl moves on C2 alone, and the detector's pulses into the small C2.
-   At ff the check run loses the phase within its ten cycles, and the row lock stays open.
+   Two isolating runs of the settling deck, one without the monitor and one with the pump's behavioural stand-in,
+   stopped on a too-small step at the first reference edge, so the suspects are not separated yet. At ff the check
+   run loses the phase within its ten cycles, and the row lock stays open.
