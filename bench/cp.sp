@@ -2,7 +2,6 @@ cp bench -- pump currents, buffers, preset, leakage, bias start-up
 * ------------------------------------------------------------------------------
 * cp.sp  --  charge pump, loop filter and bias bench
 * ------------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 
 * ------------------------------------------------------------------------------
 * Supplies

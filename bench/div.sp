@@ -2,7 +2,6 @@ div bench -- div2 at 8.3 GHz, div2 and divn at 7.0 GHz with two ratio changes
 * ------------------------------------------------------------------------------
 * div.sp  --  divider chain bench
 * ------------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 
 .param fhigh  = 8.3e9
 .param ftop   = 7.0e9

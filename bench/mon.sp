@@ -2,7 +2,6 @@ lasova vmon and buf bench
 * ------------------------------------------------------------------------------
 * mon.sp  --  window comparator trip points and clock buffer gating
 * ------------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 
 .param period  = 142.857p
 .param step    = 1m

@@ -2,7 +2,6 @@ osc bench -- vco tuning curves, all 16 bands at both ends of the control window
 * ------------------------------------------------------------------------------
 * osc.sp  --  oscillator tuning bench
 * ------------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 
 .csparam vsup = {vdd}
 

@@ -2,7 +2,6 @@ pfd bench
 * ------------------------------------------------------------------------------
 * pfd.sp  --  detector blind zone and pump gain curve
 * ------------------------------------------------------------------------------
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 
 * ------------------------------------------------------------------------------
 * Sweep parameters

@@ -19,10 +19,16 @@ namespace eval loopgain {
         fref    250e6]
 }
 
+# every parameter present, known and positive; C2 may be zero
 proc loopgain::check {loop} {
     variable required
     foreach name $required {
         if {![dict exists $loop $name]} { error "loop parameter $name is missing" }
+    }
+    dict for {name value} $loop {
+        if {$name ni $required && $name ne "fref"} { error "unknown loop parameter $name" }
+        if {![string is double -strict $value]} { error "loop parameter $name is not a number: $value" }
+        if {$value < 0 || ($value == 0 && $name ne "c2")} { error "loop parameter $name must be positive: $value" }
     }
 }
 

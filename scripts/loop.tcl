@@ -544,6 +544,14 @@ proc loop::supply_power {times current from to} {
     return [expr {$charge / ($to - $from) * $::env(SIGNOFF_VDD)}]
 }
 
+# power in mW as printed; a run whose supply delivers no power is broken
+proc loop::power_figure {power} {
+    if {![string is double -strict $power] || $power <= 0} {
+        error "supply power $power W is not positive"
+    }
+    return [format %.3f [expr {$power * 1e3}]]
+}
+
 proc loop::write_errors {path errors} {
     set handle [open $path w]
     set index 0
@@ -594,7 +602,7 @@ proc loop::main {} {
     puts [format "check_last_err_ps = %.3f" [expr {[lindex $check_errors end] * 1e12}]]
     puts [format "check_fb_count = %d" $check_count]
     puts [format "check_vctl_move_mv = %.3f" [expr {$moved * 1e3}]]
-    puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
+    puts "power_mw = [power_figure $power]"
     puts [format "first_err_ps = %.3f" [expr {[lindex $errors 0] * 1e12}]]
     puts [format "fb_count = %d" $count]
     puts [format "lock_err_ps = %.3f" [expr {[phase::settled $errors 5] * 1e12}]]

@@ -47,6 +47,18 @@ test power-sign {current out of the supply pin gives negative power} -body {
     expr {$power < 0}
 } -result 1
 
+test power-figure {a positive power is printed in mW} -body {
+    loop::power_figure 3.45e-3
+} -result {3.450}
+
+test power-figure-negative {a negative power fails} -body {
+    loop::power_figure -3.45e-3
+} -returnCodes error -match glob -result {*not positive}
+
+test power-figure-zero {a zero or garbled power fails} -body {
+    list [catch {loop::power_figure 0}] [catch {loop::power_figure nan}] [catch {loop::power_figure {}}]
+} -result {1 1 1}
+
 test power-interval {only the interval counts} -body {
     # 0 before 1 ns, 2 mA after: the mean from 1 to 2 ns is 2 mA, 1.4 mW
     set power [loop::supply_power {0 1e-9 1e-9 2e-9 3e-9} {0 0 2e-3 2e-3 2e-3} 1e-9 2e-9]

@@ -65,6 +65,26 @@ test loopgain-3.1 {missing parameter} -body {
     loopgain::bandwidth {icp 50e-6 kvco 4e9 ratio 28 r1 7e3 c1 12e-12 c2 0.4e-12}
 } -returnCodes error -result {loop parameter period is missing}
 
+test loopgain-3.3 {negative period} -body {
+    loopgain::margin [dict replace $geometric period -4e-9]
+} -returnCodes error -result {loop parameter period must be positive: -4e-9}
+
+test loopgain-3.4 {misspelt key} -body {
+    loopgain::bandwidth [dict replace [dict remove $geometric kvco] kvc0 1.6875e9]
+} -returnCodes error -result {loop parameter kvco is missing}
+
+test loopgain-3.5 {extra misspelt key beside a good one} -body {
+    loopgain::bandwidth [dict replace $geometric rl 10e3]
+} -returnCodes error -result {unknown loop parameter rl}
+
+test loopgain-3.6 {garbled value} -body {
+    loopgain::bandwidth [dict replace $geometric icp 50u]
+} -returnCodes error -result {loop parameter icp is not a number: 50u}
+
+test loopgain-3.7 {zero pump current} -body {
+    loopgain::bandwidth [dict replace $geometric icp 0]
+} -returnCodes error -result {loop parameter icp must be positive: 0}
+
 test loopgain-3.2 {no crossover in range} -body {
     loopgain::bandwidth {icp 1e-30 kvco 1 ratio 28 r1 7e3 c1 12e-12 c2 0.4e-12 period 4e-9}
 } -returnCodes error -match glob -result {unity gain lies outside*}

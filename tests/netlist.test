@@ -36,6 +36,20 @@ test finish-clean {a finished netlist has no problem} -body {
     netlist::check [netlist::finish [case raw_inverter.spice]]
 } -result {}
 
+test finish-junction {every transistor gets geometry in proportion to its fins} -body {
+    set text [netlist::finish [case raw_inverter.spice]]
+    regexp -line {^NM3 .*$} $text line
+    lrange $line end-3 end
+} -result {asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07}
+
+test finish-junction-twelve {a 12-fin device carries twelve times one fin's geometry} -body {
+    netlist::junction {NM1 d g s b nmos_lvt l=20n nfin=12}
+} -result {asej=1.102e-14 adej=1.102e-14 psej=8.16e-07 pdej=8.16e-07}
+
+test finish-junction-given {a schematic that sets its own geometry is refused} -body {
+    netlist::finish [case raw_geometry.spice]
+} -returnCodes error -match glob -result {*already carries junction geometry*}
+
 test finish-param {a cell that defines a corner parameter is refused} -body {
     netlist::finish [case raw_param.spice]
 } -returnCodes error -match glob -result {*defines a parameter*}
@@ -59,6 +73,13 @@ test check-missing-mismatch {a transistor without delvtrand is found} -body {
     netlist::check [case no_mismatch.spice]
 } -result {{inv2: NM2 has no delvtrand}}
 
+test check-junction {a transistor without junction geometry, or with another nfin's, is found} -body {
+    netlist::check [case bare_junction.spice]
+} -result {{inv2: NM2 lacks asej or has it wrong} {inv2: NM2 lacks adej or has it wrong}\
+    {inv2: NM2 lacks psej or has it wrong} {inv2: NM2 lacks pdej or has it wrong}\
+    {inv2: NM3 lacks asej or has it wrong} {inv2: NM3 lacks adej or has it wrong}\
+    {inv2: NM3 lacks psej or has it wrong} {inv2: NM3 lacks pdej or has it wrong}}
+
 test check-multiplier {an instance with m= is found} -body {
     netlist::check [case multiplier.spice]
 } -result {{top: x1 carries m=}}
@@ -67,9 +88,38 @@ test check-empty {an empty netlist fails} -body {
     netlist::check ""
 } -result {{no subcircuit}}
 
-test xschem-short {a schematic with two labels on one pin fails to netlist} -body {
-    netlist::main [file join $::root tests cases netlist shorted.sch] [file join [temporaryDirectory] shorted.spice]
-} -returnCodes error -match glob -result {xschem failed on *shorted.sch*}
+# scratch folder outside the project
+proc scratch {} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $base lasova_netlist_[pid]]
+    file mkdir $folder
+    return $folder
+}
+
+test xschem-short {a schematic with two labels on one pin fails in xschem itself} -body {
+    netlist::main [file join $::root tests cases netlist shorted.sch] [file join [scratch] shorted.spice]
+} -cleanup {
+    file delete -force [scratch]
+} -returnCodes error -match glob -result {xschem failed on *shorted.sch (exit *}
+
+test xschem-short-leaves-nothing {a failed run leaves no file behind} -body {
+    set folder [scratch]
+    catch {netlist::main [file join $::root tests cases netlist shorted.sch] [file join $folder shorted.spice]}
+    glob -nocomplain -tails -directory $folder * {.[a-z_]*}
+} -cleanup {
+    file delete -force [scratch]
+} -result {}
+
+test xschem-missing {without xschem on the path netlisting fails as such} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join [scratch] empty]
+    auto_reset
+    netlist::main [file join $::root tests cases netlist shorted.sch] [file join [scratch] shorted.spice]
+} -cleanup {
+    set ::env(PATH) $saved
+    auto_reset
+    file delete -force [scratch]
+} -returnCodes error -result {xschem is not installed}
 
 # ------------------------------------------------------------------------------
 # Built netlists of every cell

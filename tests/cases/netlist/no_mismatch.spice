@@ -1,5 +1,5 @@
 .subckt inv2 vdd vss a y
-NM1 mid a vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm*vtsig,1)}
-NM2 y a mid vss nmos_lvt l=20n nfin=2
+NM1 mid a vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm*vtsig,1)} asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
+NM2 y a mid vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
 Cwl_mid mid vss {0.15f*wl}
 .ends
