@@ -1,12 +1,10 @@
-div bench -- div2 at 8.3 GHz, div2 and divn at 7.0 GHz with two ratio changes
+div bench -- div2 and divn at 7.0 GHz through two ratio changes, then a div2 frequency search
 * ------------------------------------------------------------------------------
 * div.sp  --  divider chain bench
 * ------------------------------------------------------------------------------
 
-.param fhigh  = 8.3e9
-.param ftop   = 7.0e9
-.param thigh  = {1/fhigh}
-.param ttop   = {1/ftop}
+.param fin    = 7.0e9
+.param tin    = {1/fin}
 .param tstop  = 30.5n
 
 * load toggle times, each 1 ns after its p and bandin change
@@ -17,33 +15,38 @@ div bench -- div2 at 8.3 GHz, div2 and divn at 7.0 GHz with two ratio changes
 .param tload3 = 18n
 .param tedge  = 20p
 
+* junction geometry per fin, as the netlist step writes it on the cells
+.param fin_area      = 918e-18
+.param fin_perimeter = 68e-9
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* Every supply ramps from 0 V and the run starts with uic, so the registers
+* Every supply ramps from 0 V and each run starts with uic, so the registers
 * power up from the state the ramp leaves them in.
 vsup     vdd    0  pwl(0 0 20p {vdd})
-vsupd2h  vdd2h  0  pwl(0 0 20p {vdd})
 vsupd2   vdd2   0  pwl(0 0 20p {vdd})
 vsupdn   vddn   0  pwl(0 0 20p {vdd})
 
 * ------------------------------------------------------------------------------
 * Drivers
 * ------------------------------------------------------------------------------
-.subckt divbench_inv a y vdd n=2
-Np y a vdd vdd pmos_lvt l=20n nfin={n}
-Nn y a 0   0   nmos_lvt l=20n nfin={n}
+.subckt divbench_inv a y vdd np=2 nn=2
+Np y a vdd vdd pmos_lvt l=20n nfin={np} asej={np*fin_area} adej={np*fin_area}
++  psej={np*fin_perimeter} pdej={np*fin_perimeter}
+Nn y a 0   0   nmos_lvt l=20n nfin={nn} asej={nn*fin_area} adej={nn*fin_area}
++  psej={nn*fin_perimeter} pdej={nn*fin_perimeter}
 .ends
 .subckt divbench_drv a y vdd
-x1 a m vdd divbench_inv n=2
-x2 m y vdd divbench_inv n=4
+x1 a m vdd divbench_inv np=2 nn=2
+x2 m y vdd divbench_inv np=4 nn=4
 .ends
 
-* oscillator-like clocks
-vclkh  clkha 0 pulse(0 {vdd} 0 {0.2*thigh} {0.2*thigh} {0.3*thigh} {thigh})
-vclk   clka  0 pulse(0 {vdd} 0 {0.2*ttop}  {0.2*ttop}  {0.3*ttop}  {ttop})
-xclkh  clkha clkh vdd divbench_drv
-xclk   clka  clk  vdd divbench_drv
+* oscillator output stage, as in the vco: ring tap, level restorer, output
+vclk   clka 0 pulse(0 {vdd} 0 {0.2*tin} {0.2*tin} {0.3*tin} {tin})
+xtap   clka clkb vdd divbench_inv np=2 nn=2
+xlvl   clkb clkc vdd divbench_inv np=3 nn=2
+xout   clkc clk  vdd divbench_inv np=4 nn=3
 
 * ratio, band and load from the reference-domain logic
 * N 28 and band 1010, then N 14 and band 0101, then N 28 and band 1010 again
@@ -68,38 +71,43 @@ xdld   lda  load    vdd divbench_drv
 * ------------------------------------------------------------------------------
 * Blocks under test
 * ------------------------------------------------------------------------------
-* div2 alone at 8.3 GHz, loaded by a copy of the divn clock input inverter
-xdiv2h vdd2h 0 clkh outh div2
-xloadh outh outhb vdd divbench_inv n=2
+xdiv2  vdd2 0 clk half div2
+xdivn  vddn 0 half p2 p1 p0 bandin3 bandin2 bandin1 bandin0 load band3 band2 band1 band0 fb divn
 
-* div2 into divn at 7.0 GHz
-xdiv2  vdd2 0 clk dclk div2
-xdivn  vddn 0 dclk p2 p1 p0 bandin3 bandin2 bandin1 bandin0 load band3 band2 band1 band0 fb divn
+* output buffer input on the oscillator net
+xbufin clk clkbuf vdd divbench_inv np=1 nn=1
 
 * detector input stand-in and oscillator band inputs
-xfb1   fb  fbb  vdd divbench_inv n=2
-xfb2   fbb fbbb vdd divbench_inv n=2
+xfb1   fb  fbb  vdd divbench_inv np=2 nn=2
+xfb2   fbb fbbb vdd divbench_inv np=2 nn=2
 cb3    band3 0 1f
 cb2    band2 0 1f
 cb1    band1 0 1f
 cb0    band0 0 1f
 
 * wire loads on the nets between blocks, which no cell netlist owns
-cwclkh clkh  0 {0.15f*wl}
-cwouth outh  0 {0.15f*wl}
 cwclk  clk   0 {0.15f*wl}
-cwdclk dclk  0 {0.15f*wl}
+cwhalf half  0 {0.15f*wl}
 cwfb   fb    0 {0.15f*wl}
 cwb3   band3 0 {0.15f*wl}
 cwb2   band2 0 {0.15f*wl}
 cwb1   band1 0 {0.15f*wl}
 cwb0   band0 0 {0.15f*wl}
 
+.save v(vdd) v(vdd2) v(clk) v(half) v(fb) v(load) v(band3) v(band2) v(band1) v(band0)
++     i(vsupd2) i(vsupdn)
 .options method=trap
 .tran 1p {tstop} uic
 
 .control
 set num_threads=1
+
+* search state, kept in the constant plot across the runs
+let fpass  = 0
+let ffail  = 0
+let fpoint = 16e9
+let points = 0
+
 run
 
 * ------------------------------------------------------------------------------
@@ -114,39 +122,6 @@ meas tran tin0 when v(clk)=vmid rise=2
 meas tran tin1 when v(clk)=vmid rise=42
 if tin0 > 0 & tin1 > 0
   let tin = (tin1-tin0)/40
-end
-
-* ------------------------------------------------------------------------------
-* div2 alone at 8.3 GHz
-* ------------------------------------------------------------------------------
-* Output rising edges are counted over 40 input periods, so a lost or extra
-* edge moves the count away from 20.
-let ta = -1
-let tb = -1
-meas tran ta when v(clkh)=vmid rise=8
-meas tran tb when v(clkh)=vmid rise=48
-if ta > 0 & tb > 0
-  let count = 0
-  let k = 1
-  while k <= 40
-    let te = -1
-    meas tran te when v(outh)=vmid rise=$&k td=$&ta
-    if te < 0 | te >= tb
-      break
-    end
-    let count = count + 1
-    let k = k + 1
-  end
-  let outmin = 1
-  let outmax = -1
-  meas tran outmin min v(outh) from=$&ta to=$&tb
-  meas tran outmax max v(outh) from=$&ta to=$&tb
-  let div2ok = 0
-  if count = 20 & outmax > 0.9*vsup & outmin < 0.1*vsup
-    let div2ok = 1
-  end
-  echo "div2_edges = $&count"
-  echo "div2_ok = $&div2ok"
 end
 
 * ------------------------------------------------------------------------------
@@ -251,14 +226,16 @@ while c < 2
 end
 
 * ------------------------------------------------------------------------------
-* Shortest high time and period after the first load
+* Shortest high time, shortest and longest period after the first load
 * ------------------------------------------------------------------------------
 * The window opens 1.5 ns before the second toggle. The first copy lands by
-* 6.1 ns from any power-up count, so only the two changes are inside it.
+* 6.1 ns from any power-up count, so only the two changes are inside it. A
+* missing fb pulse shows as a period above 28 input periods.
 let shortok = 0
 if tload2 > 0 & nedge > 3
   let shortok = 1
   let minper = 1
+  let maxper = 0
   let minhigh = 1
   let i = 0
   while i < nedge-1
@@ -266,6 +243,9 @@ if tload2 > 0 & nedge > 3
       let per = fbrise[i+1]-fbrise[i]
       if per < minper
         let minper = per
+      end
+      if per > maxper
+        let maxper = per
       end
       if fbfall[i] > fbrise[i] & fbfall[i] < fbrise[i+1]
         let high = fbfall[i]-fbrise[i]
@@ -298,15 +278,17 @@ if changes[1] >= 0 & nedge-1-changes[1] >= 2
 end
 
 * ------------------------------------------------------------------------------
-* Figures
+* Figures at 7.0 GHz
 * ------------------------------------------------------------------------------
 if tw0 > 0
   echo "fb_period_ns = $&fbper"
 end
 if shortok = 1
   let minperns = minper*1e9
+  let maxperns = maxper*1e9
   let minhighns = minhigh*1e9
   echo "fb_min_period_ns = $&minperns"
+  echo "fb_max_period_ns = $&maxperns"
   echo "fb_min_high_ns = $&minhighns"
 end
 if changes[0] >= 0 & changes[1] >= 0
@@ -317,6 +299,92 @@ end
 if tw0 > 0
   echo "div2_power_mw = $&pdiv2mw"
   echo "divn_power_mw = $&pdivnmw"
+end
+destroy all
+
+* ------------------------------------------------------------------------------
+* div2 frequency search
+* ------------------------------------------------------------------------------
+* Each point is a fresh power-up at one input frequency. From the eighth input
+* edge on, 16 output periods must each last two input periods within 5 % and
+* swing past 10 % and 90 % of the supply. The step is x1.8 until the result
+* changes, then bisection on a log scale to 2.5 %. Above 20 GHz the time step
+* shrinks to keep 50 steps a cycle.
+while points < 14
+  alterparam fin = $&fpoint
+  reset
+  let tpoint = 46/fpoint
+  let tstep = min(1e-12, 0.02/fpoint)
+  tran $&tstep $&tpoint uic
+
+  let tcycle = 1/fpoint
+  let vtop = v(vdd2)[length(v(vdd2))-1]
+  let vhalf = 0.5*vtop
+  let good = 0
+  let tstart = -1
+  meas tran tstart when v(clk)=vhalf rise=8
+  if tstart > 0
+    let good = 1
+    let tprev = -1
+    meas tran tprev when v(half)=vhalf rise=1 td=$&tstart
+    let edge = 2
+    while edge <= 17
+      let tnext = -1
+      meas tran tnext when v(half)=vhalf rise=$&edge td=$&tstart
+      if tprev < 0 | tnext < 0
+        let good = 0
+        break
+      end
+      if abs(tnext - tprev - 2*tcycle) > 0.1*tcycle
+        let good = 0
+        break
+      end
+      let swingtop = -1
+      let swingbottom = 1
+      meas tran swingtop max v(half) from=$&tprev to=$&tnext
+      meas tran swingbottom min v(half) from=$&tprev to=$&tnext
+      if swingtop < 0.9*vtop | swingbottom > 0.1*vtop
+        let good = 0
+        break
+      end
+      let tprev = tnext
+      let edge = edge + 1
+    end
+  end
+  let pointghz = fpoint/1e9
+  echo "div2 search point $&pointghz GHz, divides $&good"
+
+  if good = 1
+    let fpass = fpoint
+  else
+    if ffail = 0 | fpoint < ffail
+      let ffail = fpoint
+    end
+  end
+  let points = points + 1
+  if fpass > 0 & ffail > 0
+    if ffail/fpass < 1.025
+      break
+    end
+    let fpoint = sqrt(fpass*ffail)
+  else
+    if fpass > 0
+      let fpoint = 1.8*fpoint
+    else
+      let fpoint = fpoint/1.8
+    end
+    if fpoint > 100e9 | fpoint < 2e9
+      break
+    end
+  end
+  destroy all
+end
+
+if fpass > 0 & ffail > 0
+  if ffail/fpass < 1.025
+    let fmaxghz = fpass/1e9
+    echo "div2_fmax_ghz = $&fmaxghz"
+  end
 end
 .endc
 .end
