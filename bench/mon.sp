@@ -10,17 +10,23 @@ lasova vmon and buf bench
 .param vlowgo  = {0.375*vdd - span}
 .param vhighgo = {0.625*vdd - span}
 
+* junction geometry of two fins, as the netlist step writes it on the cells
 .subckt drive_inv a y vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm*vtsig,1)}
++  asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
 Np y a vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm*vtsig,1)}
++  asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
 .ends
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vsupply     vdd     0 {vdd}
-vmon_supply vdd_mon 0 {vdd}
-vbuf_supply vdd_buf 0 {vdd}
+* Every supply ramps from 0 V and the run starts with uic. At ss, -40 C the
+* operating point fails on the comparators' input dummies, whose drain and
+* source sit at the bulk with the channel on.
+vsupply     vdd     0 pwl(0 0 20p {vdd})
+vmon_supply vdd_mon 0 pwl(0 0 20p {vdd})
+vbuf_supply vdd_buf 0 pwl(0 0 20p {vdd})
 
 * ------------------------------------------------------------------------------
 * vmon
@@ -42,7 +48,7 @@ rlad1 tap1 0    {87.5k*rfac}
 
 * loop filter with both capacitors returned to the stimulus, so vctl follows
 * vstim without a settling tail while its kickback network is unchanged;
-* rhold sets the operating point only
+* rhold gives vctl a DC path only
 cfilt2 vctl vstim {0.4p*cfac}
 rfilt1 vctl vc1   {7k*rfac}
 cfilt1 vc1  vstim {12p*cfac}
@@ -95,7 +101,11 @@ xen2 en_b   clk_en vdd 0 drive_inv
 xbuf vdd_buf 0 in clk_en clk buf
 cload clk 0 20f
 
-.tran 1p 99n
+* ladder taps start settled (their time constant is about 33 ns) and the
+* filter capacitors empty, which needs vstim in the list as well
+.ic v(vthl)={0.375*vdd} v(vthh)={0.625*vdd} v(vctl)={vmid} v(vc1)={vmid} v(vstim)={vmid}
+.options method=trap
+.tran 1p 99n uic
 
 .control
 set noaskquit
@@ -104,7 +114,7 @@ let ran = 0
 if length(time) > 1000
   let ran = 1
 end
-let supply = v(vdd)[0]
+let supply = v(vdd)[length(v(vdd))-1]
 let half   = supply/2
 let failed = 1 - ran
 
@@ -247,6 +257,44 @@ if ran = 1
     let min_high_ps = 1e12*min_high
     echo "min_high_ps = $&min_high_ps"
     echo "clk_pulses = $&pulses"
+  end
+end
+
+* ------------------------------------------------------------------------------
+* clk held low while clk_en is low
+* ------------------------------------------------------------------------------
+* The enable is retimed on the falling input edge, so one more whole pulse may
+* leave after clk_en falls. Each of the eight low windows is checked from two
+* input periods after the fall until clk_en rises again.
+if ran = 1 and r1 > 0 and r2 > 0
+  let tclk = (r2 - r1)/10
+  let gated_top = -1
+  let gated_pulses = 0
+  let window = 1
+  while window <= 8
+    let en_fall = -1
+    let en_rise = -1
+    meas tran en_fall when v(clk_en)=$&half fall=$&window
+    if en_fall > 0
+      meas tran en_rise when v(clk_en)=$&half rise=1 td=$&en_fall
+    end
+    if en_fall < 0 or en_rise < en_fall + 2*tclk
+      let gated_top = -1
+      break
+    end
+    let from = en_fall + 2*tclk
+    let clk_top = -1
+    meas tran clk_top max v(clk) from=$&from to=$&en_rise
+    let gated_top = max(gated_top, clk_top)
+    let inside = (time[1,points-1] gt from)*(time[1,points-1] lt en_rise)
+    let rising = high[1,points-1]*(1 - high[0,points-2])*inside
+    let gated_pulses = gated_pulses + mean(rising)*length(rising)
+    let window = window + 1
+  end
+  if gated_top > -1
+    let gated_clk_max_mv = 1000*gated_top
+    echo "gated_clk_max_mv = $&gated_clk_max_mv"
+    echo "gated_pulses = $&gated_pulses"
   end
 end
 .endc
