@@ -121,6 +121,15 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    next, and xschem merged the nets and exited with an error. The pitch is now 300, and the netlist step reports a
    failed xschem run as an error (``tests/netlist.test`` keeps a shorted schematic as a case).
 
+5.6 div2 bench below the fast corner's range
+   The div bench drove div2 at a fixed 8.3 GHz, below 110 % of the oscillator's highest frequency at ff (11.97 GHz
+   in the last release, before junction capacitance), so it could not show the margin it was written for. The
+   bench now searches the input frequency at its corner. Each point is a fresh power-up with the clock through a
+   copy of the oscillator's output stage and divn as the load, judged over 16 output periods with 50 steps a
+   cycle, and the bench prints div2_fmax_ghz. With junction geometry div2 divides up to 37.9 GHz at tt, 27.3 GHz
+   at ss and 50.0 GHz at ff, so no device was resized. The bench's own inverters now carry the cells' junction
+   geometry as well.
+
 6. Detector
 ===========
 
@@ -172,6 +181,19 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
 7.4 Output buffer duty
    The first gating NAND pulled down faster than it pulled up (52 % duty). 14-fin and 10-fin devices give 50.0 %
    at every corner.
+
+7.5 clk_en gating not checked
+   The mon bench judged only the shortest clk pulse while clk_en toggled, so a clock that kept running with clk_en
+   low would have passed. It now checks each of the eight low windows from two input periods after clk_en falls
+   until it rises again, and prints gated_pulses and gated_clk_max_mv (0 and 0.3 mV at tt).
+
+7.6 Operating point at -40 C
+   With junction geometry the mon bench found no operating point at ss, 0.665 V, -40 C. Gmin and source stepping
+   failed on the internal drain node of a comparator's 12-fin input dummy and the transient operating point ended
+   with NaN. At ff, -40 C the same happened once the bench's drivers carried geometry too. At time zero ref is low,
+   so each dummy has its channel on with drain and source at the bulk. The bench now ramps its supplies from 0 V
+   and starts with ``uic``, as the divider and loop benches do, with the ladder taps and the filter set to their
+   settled values by ``.ic``. At that crossing the mon bench now gives trip errors of 0.50 and 0.53 mV.
 
 8. Loop bench
 =============
