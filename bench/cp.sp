@@ -6,8 +6,10 @@ cp bench -- pump currents, buffers, preset, leakage, bias start-up
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vsupcp   vddcp   0  {vdd}
-vsupbias vddbias 0  {vdd}
+* The pump and bias supplies carry a flat pwl that the start-up run replaces by a
+* ramp from 0 V.
+vsupcp   vddcp   0  dc {vdd} pwl(0 {vdd} 1 {vdd})
+vsupbias vddbias 0  dc {vdd} pwl(0 {vdd} 1 {vdd})
 vsupdrv  vdddrv  0  {vdd}
 vsupst   vddst   0  pwl(0 0 2n {vdd})
 
@@ -23,11 +25,13 @@ x1 a m vdd cpbench_inv
 x2 m y vdd cpbench_inv
 .ends
 
-vupa   upa   0  dc 0
-vupba  upba  0  dc {vdd}
-vdna   dna   0  dc 0
-vdnba  dnba  0  dc {vdd}
-venab  ena   0  dc {vdd}
+* Flat pulses keep the levels of the operating points in the preset run. The
+* start-up run turns them into pulse trains.
+vupa   upa   0  dc 0      pulse(0 0 0 10p 10p 1n 4n)
+vupba  upba  0  dc {vdd} pulse({vdd} {vdd} 0 10p 10p 1n 4n)
+vdna   dna   0  dc 0      pulse(0 0 0 10p 10p 1n 4n)
+vdnba  dnba  0  dc {vdd} pulse({vdd} {vdd} 0 10p 10p 1n 4n)
+venab  ena   0  dc {vdd} pulse({vdd} {vdd} 0 10p 10p 1n 4n)
 vseta  seta  0  pulse(0 {vdd} 2n 20p 20p 32n 100n)
 
 xdup   upa  up   vdddrv cpbench_drv
@@ -176,6 +180,7 @@ set track_hi = "$&value"
 let level = 0.75*$vd
 alter vforce dc = level
 alter venab dc = 0
+alter @venab[pulse] = [ 0 0 0 10p 10p 1n 4n ]
 destroy all
 tran 1p 40n 0 1p
 meas tran vctl_end find v(vctl) at=34n
@@ -200,6 +205,53 @@ let value = -1e6*icp_vset*$vd
 set cp_vset_power = "$&value"
 let value = 1e9*(ibst_rise + irst_rise + abs(ibst_rise - irst_rise))/2
 set bias_start = "$&value"
+
+* ------------------------------------------------------------------------------
+* Charge after power-up, held vctl
+* ------------------------------------------------------------------------------
+* The pump and bias supplies ramp up from 0 V at 0.5 ns, cp_en rises at 1.5 ns
+* and the pump sees up 20 ps longer than dn every 4 ns from 1 ns, as in the loop
+* bench with its 20 ps step. The cycle of the 9 ns pulses, the first after the
+* loop bench lets go of the filter, must bring the charge of a settled pump.
+* C1 still charges through R1 from the held vctl, so its charge is added back.
+alter vforce dc = 0.5*$vd
+let top = $vd
+alter @vsupcp[pwl] = [ 0 0 0.35n 0 0.65n $&top 100n $&top ]
+alter @vsupbias[pwl] = [ 0 0 0.35n 0 0.65n $&top 100n $&top ]
+alter @venab[pulse] = [ 0 $&top 1.5n 10p 10p 100n 200n ]
+alter @vseta[pulse] = [ 0 0 0 20p 20p 32n 100n ]
+alter @vfctl[pulse] = [ 1 1 0 10p 10p 1 2 ]
+alter @vupa[pulse] = [ 0 $&top 1n 10p 10p 80p 4n ]
+alter @vupba[pulse] = [ $&top 0 1n 10p 10p 80p 4n ]
+alter @vdna[pulse] = [ 0 $&top 1n 10p 10p 60p 4n ]
+alter @vdnba[pulse] = [ $&top 0 1n 10p 10p 60p 4n ]
+destroy all
+let start_charge = -1e30
+let vc1_from = -1e30
+let vc1_to = -1e30
+tran 1p 11n 0 1p
+meas tran start_charge integ i(vforce) from=7n to=11n
+meas tran vc1_from find v(vc1) at=7n
+meas tran vc1_to find v(vc1) at=11n
+let stop = time[length(time) - 1]
+let settled_q = $up_mid*20e-12
+let usable = 0
+if stop > 11e-9 - 1e-12
+  if start_charge > -1e29
+    if vc1_from > -1e29
+      if vc1_to > -1e29
+        let usable = 1
+      end
+    end
+  end
+end
+if usable = 1
+  let start_charge = start_charge + @c.xlpf.c1[capacitance]*(vc1_to - vc1_from)
+  let value = 1e15*start_charge
+  set start_charge = "$&value"
+  let value = 100*start_charge/settled_q
+  set start_gain = "$&value"
+end
 
 * ------------------------------------------------------------------------------
 * Preset switch leakage at 125 C with the pump off
@@ -248,6 +300,8 @@ echo "preset_err_mv_vc1 = $preset_vc1"
 echo "preset_err_mv = $preset_err"
 echo "leak_na = $leak"
 echo "bias_start_ns = $bias_start"
+echo "start_charge_fc = $start_charge"
+echo "start_gain_pct = $start_gain"
 echo "iref_ua = $iref"
 echo "ibias_ua = $ibias"
 echo "cp_power_uw = $cp_power"

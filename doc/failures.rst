@@ -45,6 +45,21 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    The bench now keeps results in string variables, runs ``destroy all`` before each analysis and gives every
    printed figure its own name.
 
+1.8 Pump unbalanced for tens of ns after power-up
+   From the 20 ps step of the loop bench the phase error first grew the wrong way (8.8). A run of detector,
+   pump, bias and filter from the loop bench's supply ramp, with a fixed 20 ps lead and the filter released at
+   7 ns, left -2.6, -2.7, -2.8, -2.0, -1.5 and -0.5 fC in the cycles from 8 ns at tt, and reached the settled
+   +1.0 fC only after 36 ns. The sink gate carried 1 pF and was charged by the 13 uA of iref, so it took about
+   20 ns to come up. Until then the replica amplifier held vbp near 0.58 V with the source off, its 2 pF
+   Miller capacitor slewed vbp at about 12 mV/ns, and the dump node sat near 0.07 V, so at every switching edge
+   the source and sink nodes shared charge from vctl. The sink gate capacitor went to 50 fF, the Miller
+   capacitor to 0.2 pF, the dump capacitor to 0.2 pF and the reference amplifier's compensation to 30 fF.
+   The same run now gives +1.01 fC in the first cycle at tt, +0.70 fC at ss (0.6 fC settled) and +1.64 fC at
+   ff. The loop bench at tt (run with the detector before the MP1 and last-stage change of 6.7) now pulls the
+   step in from the first cycle in its check run, to 1.05 ps after ten cycles (25.9 ps before), and its
+   settling run settles at 1.8 ps. The settled charge curve moved by under 0.02 fC at tt and ss. The cp bench now repeats the case on a held vctl (start_gain_pct, the charge of the
+   cycle at 9 ns over Icp times 20 ps), which gave 31 % at tt and 21 % at ss with the old capacitors.
+
 2. Behavioural model
 ====================
 

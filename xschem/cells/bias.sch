@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 2080 780 0 0 {name=l76 lab=vgx}
 C {devices/lab_pin.sym} 2120 810 0 0 {name=l77 lab=iref}
 C {devices/lab_pin.sym} 2120 780 0 0 {name=l78 lab=vdd}
 T {16 fins, 320 nm: long, so it copies the RX current to the pump} 2160 770 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 900 0 0 {name=CGX value=\{0.1p*cfac\}}
+C {devices/capa.sym} 2100 900 0 0 {name=CGX value=\{0.03p*cfac\}}
 C {devices/lab_pin.sym} 2100 870 0 0 {name=l79 lab=vgx}
 C {devices/lab_pin.sym} 2100 930 0 0 {name=l80 lab=vdd}
-T {0.1 pF: dominant pole, small for a fast start} 2140 890 0 0 0.2 0.2 {}
+T {30 fF: dominant pole with the mirror gates, small so that iref is up within 5 ns at ss} 2140 890 0 0 0.2 0.2 {}
