@@ -168,6 +168,14 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    iterations a step. The blind-zone search uses an equal transistor load of the pump's input gates and a
    bisection on the phase, and the pump itself only for the gain points, so a corner takes about 6.5 CPU minutes.
 
+6.7 Reset too long at ss with junction capacitance
+   With junction geometry in the netlist the pfd bench gave T_res of 80.5 ps at ss, over the 70 ps budget,
+   with delta of 19.7 ps at ff. The reset gate went to 2 fins, the latch taps and the latch pull-ups MP3 got
+   more drive (two unit taps, 3 fins) and the first two stages of each delay chain became unit pairs, so that
+   T_D follows the faster reset. 3-fin MP1 pull-ups recharge the internal node sooner after reset, which took
+   4 ps off the ss blind zone, and the last delay stage became a pair to drive them. The pfd bench now gives
+   T_res of 69.6 ps at ss and delta of 15.5 ps at ff (T_D of 42.8 and 23.6 ps).
+
 7. Monitor and output buffer
 ============================
 

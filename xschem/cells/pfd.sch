@@ -29,80 +29,116 @@ C {devices/lab_pin.sym} 60 -100 0 0 {name=l5 lab=ref}
 C {devices/lab_pin.sym} 140 -100 0 0 {name=l6 lab=rd1}
 C {devices/lab_pin.sym} 100 -140 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 100 -60 0 0 {name=l8 lab=vss}
-T {unit: six in series set T_D below T_res} 150 -145 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 150 -145 0 0 0.2 0.2 {}
+C {cells/pfd_inv.sym} 100 0 0 0 {name=xrd1b}
+C {devices/lab_pin.sym} 60 0 0 0 {name=l300 lab=ref}
+C {devices/lab_pin.sym} 140 0 0 0 {name=l301 lab=rd1}
+C {devices/lab_pin.sym} 100 -40 0 0 {name=l302 lab=vdd}
+C {devices/lab_pin.sym} 100 40 0 0 {name=l303 lab=vss}
+T {unit: pairs in the first two stages trim T_D to T_res - 16 ps at ff} 150 -5 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 320 -100 0 0 {name=xrd2}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l9 lab=rd1}
 C {devices/lab_pin.sym} 360 -100 0 0 {name=l10 lab=rd2}
 C {devices/lab_pin.sym} 320 -140 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 320 -60 0 0 {name=l12 lab=vss}
-T {unit: six in series set T_D below T_res} 370 -145 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 370 -145 0 0 0.2 0.2 {}
+C {cells/pfd_inv.sym} 320 0 0 0 {name=xrd2b}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l304 lab=rd1}
+C {devices/lab_pin.sym} 360 0 0 0 {name=l305 lab=rd2}
+C {devices/lab_pin.sym} 320 -40 0 0 {name=l306 lab=vdd}
+C {devices/lab_pin.sym} 320 40 0 0 {name=l307 lab=vss}
+T {unit: second of the pair} 370 -5 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 540 -100 0 0 {name=xrd3}
 C {devices/lab_pin.sym} 500 -100 0 0 {name=l13 lab=rd2}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l14 lab=rd3}
 C {devices/lab_pin.sym} 540 -140 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 540 -60 0 0 {name=l16 lab=vss}
-T {unit: six in series set T_D below T_res} 590 -145 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 590 -145 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 760 -100 0 0 {name=xrd4}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l17 lab=rd3}
 C {devices/lab_pin.sym} 800 -100 0 0 {name=l18 lab=rd4}
 C {devices/lab_pin.sym} 760 -140 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 760 -60 0 0 {name=l20 lab=vss}
-T {unit: six in series set T_D below T_res} 810 -145 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 810 -145 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 980 -100 0 0 {name=xrd5}
 C {devices/lab_pin.sym} 940 -100 0 0 {name=l21 lab=rd4}
 C {devices/lab_pin.sym} 1020 -100 0 0 {name=l22 lab=rd5}
 C {devices/lab_pin.sym} 980 -140 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=l24 lab=vss}
-T {unit: six in series set T_D below T_res} 1030 -145 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 1030 -145 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 1200 -100 0 0 {name=xrd6}
 C {devices/lab_pin.sym} 1160 -100 0 0 {name=l25 lab=rd5}
 C {devices/lab_pin.sym} 1240 -100 0 0 {name=l26 lab=refd}
 C {devices/lab_pin.sym} 1200 -140 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 1200 -60 0 0 {name=l28 lab=vss}
-T {unit: six in series set T_D below T_res} 1250 -145 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 1250 -145 0 0 0.2 0.2 {}
+C {cells/pfd_inv.sym} 1200 0 0 0 {name=xrd6b}
+C {devices/lab_pin.sym} 1160 0 0 0 {name=l330 lab=rd5}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l331 lab=refd}
+C {devices/lab_pin.sym} 1200 -40 0 0 {name=l332 lab=vdd}
+C {devices/lab_pin.sym} 1200 40 0 0 {name=l333 lab=vss}
+T {unit: the last stage is a pair too, it drives the 3-fin MP1} 1250 -5 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 100 200 0 0 {name=xfd1}
 C {devices/lab_pin.sym} 60 200 0 0 {name=l29 lab=fb}
 C {devices/lab_pin.sym} 140 200 0 0 {name=l30 lab=fd1}
 C {devices/lab_pin.sym} 100 160 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 100 240 0 0 {name=l32 lab=vss}
-T {unit: six in series set T_D below T_res} 150 155 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 150 155 0 0 0.2 0.2 {}
+C {cells/pfd_inv.sym} 100 300 0 0 {name=xfd1b}
+C {devices/lab_pin.sym} 60 300 0 0 {name=l308 lab=fb}
+C {devices/lab_pin.sym} 140 300 0 0 {name=l309 lab=fd1}
+C {devices/lab_pin.sym} 100 260 0 0 {name=l310 lab=vdd}
+C {devices/lab_pin.sym} 100 340 0 0 {name=l311 lab=vss}
+T {unit: pairs in the first two stages trim T_D to T_res - 16 ps at ff} 150 295 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 320 200 0 0 {name=xfd2}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l33 lab=fd1}
 C {devices/lab_pin.sym} 360 200 0 0 {name=l34 lab=fd2}
 C {devices/lab_pin.sym} 320 160 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 320 240 0 0 {name=l36 lab=vss}
-T {unit: six in series set T_D below T_res} 370 155 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 370 155 0 0 0.2 0.2 {}
+C {cells/pfd_inv.sym} 320 300 0 0 {name=xfd2b}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l312 lab=fd1}
+C {devices/lab_pin.sym} 360 300 0 0 {name=l313 lab=fd2}
+C {devices/lab_pin.sym} 320 260 0 0 {name=l314 lab=vdd}
+C {devices/lab_pin.sym} 320 340 0 0 {name=l315 lab=vss}
+T {unit: second of the pair} 370 295 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 540 200 0 0 {name=xfd3}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l37 lab=fd2}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l38 lab=fd3}
 C {devices/lab_pin.sym} 540 160 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 540 240 0 0 {name=l40 lab=vss}
-T {unit: six in series set T_D below T_res} 590 155 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 590 155 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 760 200 0 0 {name=xfd4}
 C {devices/lab_pin.sym} 720 200 0 0 {name=l41 lab=fd3}
 C {devices/lab_pin.sym} 800 200 0 0 {name=l42 lab=fd4}
 C {devices/lab_pin.sym} 760 160 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 760 240 0 0 {name=l44 lab=vss}
-T {unit: six in series set T_D below T_res} 810 155 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 810 155 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 980 200 0 0 {name=xfd5}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l45 lab=fd4}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l46 lab=fd5}
 C {devices/lab_pin.sym} 980 160 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 980 240 0 0 {name=l48 lab=vss}
-T {unit: six in series set T_D below T_res} 1030 155 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 1030 155 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 1200 200 0 0 {name=xfd6}
 C {devices/lab_pin.sym} 1160 200 0 0 {name=l49 lab=fd5}
 C {devices/lab_pin.sym} 1240 200 0 0 {name=l50 lab=fbd}
 C {devices/lab_pin.sym} 1200 160 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1200 240 0 0 {name=l52 lab=vss}
-T {unit: six in series set T_D below T_res} 1250 155 0 0 0.2 0.2 {}
+T {unit: six stages in series set T_D below T_res} 1250 155 0 0 0.2 0.2 {}
+C {cells/pfd_inv.sym} 1200 300 0 0 {name=xfd6b}
+C {devices/lab_pin.sym} 1160 300 0 0 {name=l334 lab=fd5}
+C {devices/lab_pin.sym} 1240 300 0 0 {name=l335 lab=fbd}
+C {devices/lab_pin.sym} 1200 260 0 0 {name=l336 lab=vdd}
+C {devices/lab_pin.sym} 1200 340 0 0 {name=l337 lab=vss}
+T {unit: the last stage is a pair too, it drives the 3-fin MP1} 1250 295 0 0 0.2 0.2 {}
 T {up branch} 100 450 0 0 0.3 0.3 {}
-C {devices/pfet_lvt.sym} 100 600 0 0 {name=MP1u model=pmos_lvt l=20n nfin=2}
+C {devices/pfet_lvt.sym} 100 600 0 0 {name=MP1u model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 120 570 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l54 lab=refd}
 C {devices/lab_pin.sym} 120 630 0 0 {name=l55 lab=n1u}
 C {devices/lab_pin.sym} 120 600 0 0 {name=l56 lab=vdd}
-T {2 fins: recharges the internal node as soon as reset ends, sets the blind-zone tail} 150 555 0 0 0.2 0.2 {}
+T {3 fins: recharges the internal node as soon as reset ends, sets the blind-zone tail (4 ps less at ss than 2 fins)} 150 555 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 400 540 0 0 {name=MPEu model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 420 510 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 380 540 0 0 {name=l58 lab=pcb}
@@ -127,12 +163,12 @@ C {devices/lab_pin.sym} 80 920 0 0 {name=l70 lab=rst}
 C {devices/lab_pin.sym} 120 950 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 120 920 0 0 {name=l72 lab=vss}
 T {2 fins: fast discharge of the internal node, part of T_res} 150 875 0 0 0.2 0.2 {}
-C {devices/pfet_lvt.sym} 700 600 0 0 {name=MP3u model=pmos_lvt l=20n nfin=2}
+C {devices/pfet_lvt.sym} 700 600 0 0 {name=MP3u model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 720 570 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l74 lab=t1u}
 C {devices/lab_pin.sym} 720 630 0 0 {name=l75 lab=u1u}
 C {devices/lab_pin.sym} 720 600 0 0 {name=l76 lab=vdd}
-T {2 fins: restores the latch node in reset, part of T_res} 750 555 0 0 0.2 0.2 {}
+T {3 fins: restores the latch node in reset, the T_res stage that slows most at ss} 750 555 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 700 760 0 0 {name=MN2u model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 720 730 0 0 {name=l77 lab=u1u}
 C {devices/lab_pin.sym} 680 760 0 0 {name=l78 lab=ref}
@@ -150,14 +186,20 @@ C {devices/lab_pin.sym} 960 700 0 0 {name=l85 lab=u1u}
 C {devices/lab_pin.sym} 1040 700 0 0 {name=l86 lab=upi}
 C {devices/lab_pin.sym} 1000 660 0 0 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 1000 740 0 0 {name=l88 lab=vss}
-T {unit: a single unit here sets T_res - T_D near 16 ps at ff} 1050 655 0 0 0.2 0.2 {}
+T {unit: two in parallel drive the reset gate and the output tap} 1050 655 0 0 0.2 0.2 {}
+C {cells/pfd_inv.sym} 1000 850 0 0 {name=xqu2}
+C {devices/lab_pin.sym} 960 850 0 0 {name=l316 lab=u1u}
+C {devices/lab_pin.sym} 1040 850 0 0 {name=l317 lab=upi}
+C {devices/lab_pin.sym} 1000 810 0 0 {name=l318 lab=vdd}
+C {devices/lab_pin.sym} 1000 890 0 0 {name=l319 lab=vss}
+T {unit: second of the parallel pair} 1050 805 0 0 0.2 0.2 {}
 T {dn branch} 1500 450 0 0 0.3 0.3 {}
-C {devices/pfet_lvt.sym} 1500 600 0 0 {name=MP1d model=pmos_lvt l=20n nfin=2}
+C {devices/pfet_lvt.sym} 1500 600 0 0 {name=MP1d model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l90 lab=fbd}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l91 lab=n1d}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l92 lab=vdd}
-T {2 fins: recharges the internal node as soon as reset ends, sets the blind-zone tail} 1550 555 0 0 0.2 0.2 {}
+T {3 fins: recharges the internal node as soon as reset ends, sets the blind-zone tail (4 ps less at ss than 2 fins)} 1550 555 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 1800 540 0 0 {name=MPEd model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1820 510 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1780 540 0 0 {name=l94 lab=pcb}
@@ -182,12 +224,12 @@ C {devices/lab_pin.sym} 1480 920 0 0 {name=l106 lab=rst}
 C {devices/lab_pin.sym} 1520 950 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1520 920 0 0 {name=l108 lab=vss}
 T {2 fins: fast discharge of the internal node, part of T_res} 1550 875 0 0 0.2 0.2 {}
-C {devices/pfet_lvt.sym} 2100 600 0 0 {name=MP3d model=pmos_lvt l=20n nfin=2}
+C {devices/pfet_lvt.sym} 2100 600 0 0 {name=MP3d model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 2120 570 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l110 lab=t1d}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=l111 lab=u1d}
 C {devices/lab_pin.sym} 2120 600 0 0 {name=l112 lab=vdd}
-T {2 fins: restores the latch node in reset, part of T_res} 2150 555 0 0 0.2 0.2 {}
+T {3 fins: restores the latch node in reset, the T_res stage that slows most at ss} 2150 555 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 2100 760 0 0 {name=MN2d model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 2120 730 0 0 {name=l113 lab=u1d}
 C {devices/lab_pin.sym} 2080 760 0 0 {name=l114 lab=fb}
@@ -205,7 +247,13 @@ C {devices/lab_pin.sym} 2360 700 0 0 {name=l121 lab=u1d}
 C {devices/lab_pin.sym} 2440 700 0 0 {name=l122 lab=dni}
 C {devices/lab_pin.sym} 2400 660 0 0 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 2400 740 0 0 {name=l124 lab=vss}
-T {unit: a single unit here sets T_res - T_D near 16 ps at ff} 2450 655 0 0 0.2 0.2 {}
+T {unit: two in parallel drive the reset gate and the output tap} 2450 655 0 0 0.2 0.2 {}
+C {cells/pfd_inv.sym} 2400 850 0 0 {name=xqd2}
+C {devices/lab_pin.sym} 2360 850 0 0 {name=l320 lab=u1d}
+C {devices/lab_pin.sym} 2440 850 0 0 {name=l321 lab=dni}
+C {devices/lab_pin.sym} 2400 810 0 0 {name=l322 lab=vdd}
+C {devices/lab_pin.sym} 2400 890 0 0 {name=l323 lab=vss}
+T {unit: second of the parallel pair} 2450 805 0 0 0.2 0.2 {}
 T {reset T_res} 100 1300 0 0 0.3 0.3 {}
 C {cells/pfd_nand.sym} 200 1400 0 0 {name=xna}
 C {devices/lab_pin.sym} 160 1390 0 0 {name=l125 lab=upi}

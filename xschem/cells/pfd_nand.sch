@@ -12,27 +12,27 @@ C {devices/ipin.sym} -300 0 0 0 {name=p2 lab=b}
 C {devices/opin.sym} 300 0 0 0 {name=p3 lab=y}
 C {devices/iopin.sym} -300 -140 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -300 140 0 0 {name=p5 lab=vss}
-C {devices/pfet_lvt.sym} -100 -80 0 0 {name=MPA model=pmos_lvt l=20n nfin=1}
+C {devices/pfet_lvt.sym} -100 -80 0 0 {name=MPA model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} -80 -110 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -120 -80 0 0 {name=l2 lab=a}
 C {devices/lab_pin.sym} -80 -50 0 0 {name=l3 lab=y}
 C {devices/lab_pin.sym} -80 -80 0 0 {name=l4 lab=vdd}
-T {1 fin: one of two parallel pull-ups} -50 -125 0 0 0.2 0.2 {}
-C {devices/pfet_lvt.sym} 100 -80 0 0 {name=MPB model=pmos_lvt l=20n nfin=1}
+T {2 fins: one of two parallel pull-ups} -50 -125 0 0 0.2 0.2 {}
+C {devices/pfet_lvt.sym} 100 -80 0 0 {name=MPB model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 120 -110 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 80 -80 0 0 {name=l6 lab=b}
 C {devices/lab_pin.sym} 120 -50 0 0 {name=l7 lab=y}
 C {devices/lab_pin.sym} 120 -80 0 0 {name=l8 lab=vdd}
-T {1 fin: one of two parallel pull-ups} 150 -125 0 0 0.2 0.2 {}
-C {devices/nfet_lvt.sym} 0 60 0 0 {name=MNA model=nmos_lvt l=20n nfin=1}
+T {2 fins: one of two parallel pull-ups} 150 -125 0 0 0.2 0.2 {}
+C {devices/nfet_lvt.sym} 0 60 0 0 {name=MNA model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l9 lab=y}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l10 lab=a}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l11 lab=mid}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l12 lab=vss}
-T {1 fin: slow stack sets T_res against T_D} 50 15 0 0 0.2 0.2 {}
-C {devices/nfet_lvt.sym} 0 180 0 0 {name=MNB model=nmos_lvt l=20n nfin=1}
+T {2 fins: the series stack is the slowest stage of T_res} 50 15 0 0 0.2 0.2 {}
+C {devices/nfet_lvt.sym} 0 180 0 0 {name=MNB model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l13 lab=mid}
 C {devices/lab_pin.sym} -20 180 0 0 {name=l14 lab=b}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l16 lab=vss}
-T {1 fin: slow stack sets T_res against T_D} 50 135 0 0 0.2 0.2 {}
+T {2 fins: the series stack is the slowest stage of T_res} 50 135 0 0 0.2 0.2 {}
