@@ -1,6 +1,6 @@
 pfd bench
 * ------------------------------------------------------------------------------
-* pfd.sp  --  detector blind zone and pump gain curve
+* pfd.sp  --  detector blind zone, pump gain and small-phase charge
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
@@ -10,10 +10,11 @@ pfd bench
 .param start  = 0.2n
 .param dref   = 0
 .param dfb    = 0
+.param fbhigh = 2n
 .param pc     = 1
 .param upset  = 1
 .param dnset  = 1
-.param pump   = 1
+.param load   = 1
 .csparam vsupply = {vdd}
 
 * ------------------------------------------------------------------------------
@@ -30,16 +31,17 @@ vpreset vset   0  0
 * Clocks, ideal pulses squared up by two inverters each
 * ------------------------------------------------------------------------------
 .subckt pfdbench_inv a y vdd
-Np y a vdd vdd pmos_lvt l=20n nfin=2
-Nn y a 0   0   nmos_lvt l=20n nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
+Nn y a 0   0   nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
 .ends
 
-* Edges take 15.25 ps and the falling edge starts 3 ps before half a period. No
-* breakpoint of one source then lands within rounding of one of the other at a
-* gap on the 0.5 ps grid of the search. Coinciding breakpoints stopped the
+* ref is a 50 % square and fb keeps the divider's own high time (fbhigh). Edges
+* take 15.25 ps and each falling edge starts 3 ps before its nominal time, so no
+* breakpoint of one source lands within rounding of one of the other at a gap
+* on the 0.5 ps grid of the search. Coinciding breakpoints stopped the
 * transient at ff.
 vrefsrc refsrc 0 pulse(0 {vdd} {start+dref} 15.25p 15.25p {period/2-18.25p} {period})
-vfbsrc  fbsrc  0 pulse(0 {vdd} {start+dfb}  15.25p 15.25p {period/2-18.25p} {period})
+vfbsrc  fbsrc  0 pulse(0 {vdd} {start+dfb}  15.25p 15.25p {fbhigh-18.25p}   {period})
 xref1   refsrc ref1 vdd pfdbench_inv
 xref2   ref1   ref  vdd pfdbench_inv
 xfb1    fbsrc  fb1  vdd pfdbench_inv
@@ -56,12 +58,19 @@ xpfd  vddpfd 0 ref fb pc_en up upb dn dnb pfd
 .ic v(xpfd.u1u)={upset*vdd} v(xpfd.u1d)={dnset*vdd} v(xpfd.t1u)={vdd} v(xpfd.t1d)={vdd} v(xpfd.rst)=0
 
 * ------------------------------------------------------------------------------
-* Pump load, real or equal
+* Load: pump and filter, pump on a held vctl, or the pump's input gates
 * ------------------------------------------------------------------------------
-.if (pump == 1)
-xcp   vddcp  0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp
-xbias vddcp  0 ibias iref vmid vthl vthh bias
-nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4
+.if (load == 1)
+xcp   vddcp 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp
+xbias vddcp 0 ibias iref vmid vthl vthh bias
+xlpf  vctl vc1 0 lpf
+nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+.ic v(vctl)={0.5*vdd} v(vc1)={0.5*vdd}
+
+.elseif (load == 2)
+xcp   vddcp 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp
+xbias vddcp 0 ibias iref vmid vthl vthh bias
+nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
 
 * The control node is held at mid-supply, so the current of vctlhold is the pump
 * output. Each hold source sits behind 10 ohm (under 1 mV at full pump current),
@@ -71,22 +80,24 @@ vctlhold vctlsrc 0 {0.5*vdd}
 rctlhold vctl vctlsrc 10
 vc1hold  vc1src  0 {0.5*vdd}
 rc1hold  vc1  vc1src  10
+
 .else
 * The blind zone is set by the detector's own timing, so the search runs without
 * the pump. Each output drives a copy of the pump's input gate for it (same
-* devices and fins, enable held on) and that gate drives a copy of its steering
-* switch gate. The load and its Miller swing are then those of xschem/cells/cp.sch.
+* devices, fins and junctions, enable held on) and that gate drives a copy of its
+* steering switch gate. The load and its Miller swing are then those of
+* xschem/cells/cp.sch.
 .subckt pfdbench_nand a y vdd
-Npa  y   a   vdd vdd pmos_lvt l=20n nfin=6
-Npe  y   vdd vdd vdd pmos_lvt l=20n nfin=6
-Nna  y   a   mid 0   nmos_lvt l=20n nfin=6
-Nne  mid vdd 0   0   nmos_lvt l=20n nfin=6
+Npa  y   a   vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Npe  y   vdd vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nna  y   a   mid 0   nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
+Nne  mid vdd 0   0   nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=4.08e-07 pdej=4.08e-07
 .ends
 .subckt pfdbench_nor a y vdd
-Npa  mid a   vdd vdd pmos_lvt l=20n nfin=8
-Npe  y   0   mid vdd pmos_lvt l=20n nfin=8
-Nna  y   a   0   0   nmos_lvt l=20n nfin=4
-Nne  y   0   0   0   nmos_lvt l=20n nfin=4
+Npa  mid a   vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
+Npe  y   0   mid vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5.44e-07 pdej=5.44e-07
+Nna  y   a   0   0   nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Nne  y   0   0   0   nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
 .ends
 
 vhalf half 0 {0.5*vdd}
@@ -94,16 +105,16 @@ xgateup  up  swup  vddcp pfdbench_nand
 xgateupb upb swupd vddcp pfdbench_nor
 xgatedn  dn  swdnd vddcp pfdbench_nand
 xgatednb dnb swdn  vddcp pfdbench_nor
-nswup  half swup  vddcp vddcp pmos_lvt l=20n nfin=32
-nswupd half swupd vddcp vddcp pmos_lvt l=20n nfin=32
-nswdn  half swdn  0     0     nmos_lvt l=20n nfin=16
-nswdnd half swdnd 0     0     nmos_lvt l=20n nfin=16
+nswup  half swup  vddcp vddcp pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.176e-06 pdej=2.176e-06
+nswupd half swupd vddcp vddcp pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=2.176e-06 pdej=2.176e-06
+nswdn  half swdn  0     0     nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
+nswdnd half swdnd 0     0     nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.088e-06 pdej=1.088e-06
 .endif
 
 * abstol is 10 pA. At the default 1 pA the pump's wide devices took some 20
 * Newton iterations a step, and 10 pA to 1 nA all gave the same pump current.
 .options method=trap abstol=1e-11
-.tran 0.5p 4.15n 0 0.5p
+.tran 1p 0.5n 0 1p
 
 .control
 let supplyv = vsupply
@@ -111,39 +122,90 @@ let half = supplyv / 2
 let period = 4e-9
 let begin = 0.2e-9
 let invalid = -1e30
+let step = 1e-12
 
-* Gain runs take 1 ps, which moved the gain points by under 0.01 uA against
-* 0.5 ps at tt. Blind zone runs keep 0.5 ps, because 1 ps moved one side by a
-* bisection step.
-let gainstep = 1e-12
-let blindstep = 0.5e-12
+* Scalars that a run sets are made here, in the constant plot, so that they
+* outlive the run's own plot when destroy all removes it.
+let last = 0
+let stop = 0
+let held = 0
 
 * ------------------------------------------------------------------------------
-* Gain curve and detector timing, real pump
+* Small-phase charge on the real filter
 * ------------------------------------------------------------------------------
-* phase in degrees, fb behind ref, negative when fb leads
-let degrees = vector(9)
-let degrees[0] = -270
-let degrees[1] = -180
-let degrees[2] = -90
-let degrees[3] = -20
-let degrees[4] = 0
-let degrees[5] = 20
-let degrees[6] = 90
-let degrees[7] = 180
-let degrees[8] = 270
-let gains = vector(9) * 0 + invalid
+* phase in ps, positive when ref leads (fb late). Each point is one run from the
+* settled operating point that stops once both pulses and the switching of the
+* pump are over. The charge is that left on C1 and C2 of the filter, read from
+* their voltages with the corner's capacitor values. It leaves out what still
+* sits on the pump's own output capacitance at the end of the run, about 2 % at
+* tt against a run of 21 whole cycles that stepped the phase cycle by cycle.
+let points = 21
+let phases = vector(21) * 5 - 50
+let charges = vector(21) * 0 + invalid
 let tdvalue = -1
 let tresvalue = -1
 let pulsevalue = -1
-let power = -1
+let c1 = -1
+let c2 = -1
 
-alterparam pump = 1
+alterparam load = 1
 alterparam pc = 1
 alterparam upset = 1
 alterparam dnset = 1
+alterparam fbhigh = 2n
+let finish = 0.5e-9
 let index = 0
-while index < 9
+while index < points
+  let lag = abs(phases[index]) * 1e-12
+  if phases[index] < 0
+    alterparam dref = $&lag
+    alterparam dfb = 0
+  else
+    alterparam dref = 0
+    alterparam dfb = $&lag
+  end
+  reset
+  tran $&step $&finish 0 $&step
+  let last = length(time) - 1
+  let stop = time[last]
+  if stop > finish - 1e-12
+    let c1 = @c.xlpf.c1[capacitance]
+    let c2 = @c.xlpf.c2[capacitance]
+    let held = c1 * v(vc1) + c2 * v(vctl)
+    let charges[index] = held[last] - held[0]
+    if phases[index] = 0
+      let tdrun = -1
+      let tresrun = -1
+      let pulserun = -1
+      meas tran tdrun trig v(ref) val=$&half rise=1 targ v(xpfd.refd) val=$&half rise=1
+      meas tran tresrun trig v(ref) val=$&half rise=1 targ v(xpfd.rst) val=$&half fall=1
+      meas tran pulserun trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
+      let tdvalue = tdrun
+      let tresvalue = tresrun
+      let pulsevalue = pulserun
+    end
+  end
+  destroy all
+  let index = index + 1
+end
+
+* ------------------------------------------------------------------------------
+* Gain points on a held vctl
+* ------------------------------------------------------------------------------
+* phase in degrees, fb behind ref, negative when fb leads. A run stops 0.3 ns
+* after the later edge, when the pump is idle for the rest of the cycle, and
+* its charge over one period gives the mean pump current. The curve between
+* 180 degrees and 2 pi is left to the blind-zone search, to save run time.
+let degrees = vector(4)
+let degrees[0] = -180
+let degrees[1] = -90
+let degrees[2] = 90
+let degrees[3] = 180
+let gains = vector(4) * 0 + invalid
+
+alterparam load = 2
+let index = 0
+while index < 4
   let lag = abs(degrees[index]) / 360 * period
   if degrees[index] < 0
     alterparam dref = $&lag
@@ -152,28 +214,15 @@ while index < 9
     alterparam dref = 0
     alterparam dfb = $&lag
   end
+  let finish = begin + lag + 0.3e-9
   reset
-  tran $&gainstep 4.15n 0 $&gainstep
-  let pumpmean = invalid
-  meas tran pumpmean avg i(vctlhold) from=0.1n to=4.1n
+  tran $&step $&finish 0 $&step
   let stop = time[length(time) - 1]
-  if stop > 4.1e-9
-    let gains[index] = pumpmean
-  end
-  if degrees[index] = 0
-    if stop > 4.1e-9
-      let tdrun = -1
-      let tresrun = -1
-      let pulserun = -1
-      let supply = 1
-      meas tran tdrun trig v(ref) val=$&half rise=1 targ v(xpfd.refd) val=$&half rise=1
-      meas tran tresrun trig v(ref) val=$&half rise=1 targ v(xpfd.rst) val=$&half fall=1
-      meas tran pulserun trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
-      meas tran supply avg i(vsuppfd) from=0.1n to=4.1n
-      let tdvalue = tdrun
-      let tresvalue = tresrun
-      let pulsevalue = pulserun
-      let power = -supply * supplyv
+  if stop > finish - 1e-12
+    let pumped = invalid
+    meas tran pumped integ i(vctlhold) from=0 to=$&finish
+    if pumped > invalid
+      let gains[index] = pumped / period
     end
   end
   destroy all
@@ -181,32 +230,64 @@ while index < 9
 end
 
 * ------------------------------------------------------------------------------
-* Blind zone, both sides and both modes, equal load
+* Detector power at zero phase, equal load
+* ------------------------------------------------------------------------------
+let power = -1
+alterparam load = 0
+alterparam dref = 0
+alterparam dfb = 0
+alterparam fbhigh = 2.9n
+let finish = begin + period
+reset
+tran $&step $&finish 0 $&step
+let stop = time[length(time) - 1]
+if stop > finish - 1e-12
+  let supply = 1
+  meas tran supply avg i(vsuppfd) from=0 to=$&finish
+  if supply < 0
+    let power = -supply * supplyv
+  end
+end
+destroy all
+
+* ------------------------------------------------------------------------------
+* Blind zone, both sides, both modes and both fb high times, equal load
 * ------------------------------------------------------------------------------
 * gap is the distance of the later edge from 2 pi. The first edge clears the
-* pending output and the later one must set it again. A point passes when the
-* right output holds its state 0.5 ns after the later edge. This gives the same
-* verdict as half of the ideal pump charge over a whole cycle, because no rising
-* edge comes before the next period. Coarse 8 ps steps from near delta bracket the edge,
-* then bisection narrows it to 0.5 ps. The blind zone is the largest gap that
-* fails.
-alterparam pump = 0
-let first = 2e-12 * floor((tresvalue - tdvalue) / 2e-12 + 0.5)
-if first < 2e-12
-  let first = 2e-12
-end
-let blind = vector(4) * 0 - 1
+* pending output and the later one must set it again. A point is judged 0.2 ns
+* after the later of the two falling edges, so a node that was only partly
+* charged when its input rose has had its input's falling edge to flip the
+* output, and a point passes when the right output is then still asserted and
+* the other is not. Nothing moves between that instant and the next rising edge.
+* A search starts from an estimate, steps away from it by 0.5, 1, 2 and 4 ps
+* until it brackets the edge and then bisects to 0.5 ps. The blind zone is the
+* largest gap that fails.
+* item = 4 mode + 2 side + high; mode 0 fast, 1 fallback; side 0 ref late (up
+* pending), 1 fb late (dn pending); high 0 fb high 1.7 ns (N = 14), 1 2.9 ns (N = 28)
+let highs = vector(2)
+let highs[0] = 1.7e-9
+let highs[1] = 2.9e-9
+let blind = vector(8) * 0 - 1
 let usable = 0
 if tdvalue > 0
-  if tresvalue > 0
+  if tresvalue > tdvalue
     let usable = 1
   end
 end
+let estimate = 0.5e-12 * floor((tresvalue - tdvalue) * 1.2 / 0.5e-12 + 0.5)
+if estimate < 2e-12
+  let estimate = 2e-12
+end
+
 let item = 0
-while item < 4 * usable
-  let mode = 1 - floor(item / 2)
-  let side = item - 2 * floor(item / 2)
-  alterparam pc = $&mode
+while item < 8 * usable
+  let mode = floor(item / 4)
+  let side = floor((item - 4 * mode) / 2)
+  let high = item - 4 * mode - 2 * side
+  let enabled = 1 - mode
+  alterparam pc = $&enabled
+  let fbtime = highs[high]
+  alterparam fbhigh = $&fbtime
   if side = 0
     alterparam upset = 0
     alterparam dnset = 1
@@ -214,26 +295,48 @@ while item < 4 * usable
     alterparam upset = 1
     alterparam dnset = 0
   end
+
+  * start from the nearest search already made
+  let gap = estimate
+  if high = 1
+    let gap = blind[item - 1]
+  else
+    if mode = 1
+      let gap = blind[item - 4]
+    else
+      if side = 1
+        let gap = blind[item - 2]
+      end
+    end
+  end
+  if gap < 2e-12
+    let gap = estimate
+  end
+
   let good = -1
   let bad = -1
   let broken = 0
-  let gap = first
+  let stride = 0.5e-12
   let runs = 0
-  while runs < 20
+  while runs < 14
     if side = 0
-      * fb lags ref by nearly a period: fb resets the pending up, ref follows by gap
       alterparam dfb = 0
       alterparam dref = $&gap
+      let finish = begin + gap + period / 2
+      if begin + fbtime > finish
+        let finish = begin + fbtime
+      end
     else
       alterparam dref = 0
       alterparam dfb = $&gap
+      let finish = begin + gap + fbtime
+      if begin + period / 2 > finish
+        let finish = begin + period / 2
+      end
     end
-    let finish = begin + gap + 0.5e-9
-    let last = 0
-    let stop = 0
-    let held = 0
+    let finish = finish + 0.2e-9
     reset
-    tran $&blindstep $&finish 0 $&blindstep
+    tran $&step $&finish 0 $&step
     let last = length(time) - 1
     let stop = time[last]
     if side = 0
@@ -248,21 +351,30 @@ while item < 4 * usable
       break
     end
     if held < 0.5
-      let bad = gap
+      if gap > bad
+        let bad = gap
+      end
     else
-      let good = gap
+      if good < 0
+        let good = gap
+      end
+      if gap < good
+        let good = gap
+      end
     end
-    if good < 0
-      let gap = gap + 8e-12
-    else
-      if bad < 0
-        let gap = gap - 8e-12
-      else
+    if good > 0
+      if bad > 0
         if good - bad < 0.6e-12
           break
         end
-        let gap = (good + bad) / 2
+        let gap = bad + 0.5e-12 * floor((good - bad) / 1e-12 + 0.01)
+      else
+        let gap = good - stride
+        let stride = 2 * stride
       end
+    else
+      let gap = bad + stride
+      let stride = 2 * stride
     end
     if gap < 0.4e-12
       break
@@ -286,36 +398,119 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-if blind[0] > 0
-  if blind[1] > 0
-    let value = blind[0] * 1e12
-    echo "blind_fast_lag_ps = $&value"
-    let value = blind[1] * 1e12
-    echo "blind_fast_lead_ps = $&value"
-    let value = blind[0] * 1e12
-    if blind[1] > blind[0]
-      let value = blind[1] * 1e12
-    end
-    echo "blind_fast_ps = $&value"
+* blind zones in ps, worse over sides and fb high times first
+let complete = 1
+let index = 0
+while index < 8
+  if blind[index] < 0
+    let complete = 0
   end
+  let index = index + 1
 end
-if blind[2] > 0
-  if blind[3] > 0
-    let value = blind[2] * 1e12
-    echo "blind_fallback_lag_ps = $&value"
-    let value = blind[3] * 1e12
-    echo "blind_fallback_lead_ps = $&value"
-    let value = blind[2] * 1e12
-    if blind[3] > blind[2]
-      let value = blind[3] * 1e12
+if complete = 1
+  let worst = blind[0]
+  let index = 1
+  while index < 4
+    if blind[index] > worst
+      let worst = blind[index]
     end
-    echo "blind_fallback_ps = $&value"
+    let index = index + 1
+  end
+  let value = worst * 1e12
+  echo "blind_fast_ps = $&value"
+  let worst = blind[4]
+  let index = 5
+  while index < 8
+    if blind[index] > worst
+      let worst = blind[index]
+    end
+    let index = index + 1
+  end
+  let value = worst * 1e12
+  echo "blind_fallback_ps = $&value"
+  let value = blind[0] * 1e12
+  echo "blind_fast_reflate_n14_ps = $&value"
+  let value = blind[1] * 1e12
+  echo "blind_fast_reflate_n28_ps = $&value"
+  let value = blind[2] * 1e12
+  echo "blind_fast_fblate_n14_ps = $&value"
+  let value = blind[3] * 1e12
+  echo "blind_fast_fblate_n28_ps = $&value"
+  let value = blind[4] * 1e12
+  echo "blind_fallback_reflate_n14_ps = $&value"
+  let value = blind[5] * 1e12
+  echo "blind_fallback_reflate_n28_ps = $&value"
+  let value = blind[6] * 1e12
+  echo "blind_fallback_fblate_n14_ps = $&value"
+  let value = blind[7] * 1e12
+  echo "blind_fallback_fblate_n28_ps = $&value"
+end
+
+* charge per cycle in fC, its least-squares slope in fC/ps, the phase where it
+* crosses zero (static offset, positive when ref leads) and the count of points
+* away from zero whose charge has the wrong sign
+let complete = 1
+let index = 0
+while index < points
+  if charges[index] = invalid
+    let complete = 0
+  end
+  let index = index + 1
+end
+if complete = 1
+  let index = 0
+  while index < points
+    let value = charges[index] * 1e15
+    let angle = abs(phases[index])
+    set tag = "$&angle"
+    if phases[index] < 0
+      if angle < 10
+        echo "charge_m00{$tag}_fc = $&value"
+      else
+        echo "charge_m0{$tag}_fc = $&value"
+      end
+    else
+      if angle < 10
+        echo "charge_p00{$tag}_fc = $&value"
+      else
+        echo "charge_p0{$tag}_fc = $&value"
+      end
+    end
+    let index = index + 1
+  end
+
+  let x = phases
+  let y = charges * 1e15
+  let slope = (mean(x * y) - mean(x) * mean(y)) / (mean(x * x) - mean(x) * mean(x))
+  echo "charge_slope_fc_per_ps = $&slope"
+
+  let wrong = 0
+  let crossings = 0
+  let offset = invalid
+  let index = 0
+  while index < points
+    if phases[index] * charges[index] < 0
+      let wrong = wrong + 1
+    end
+    if index > 0
+      if charges[index - 1] <= 0
+        if charges[index] > 0
+          let crossings = crossings + 1
+          let offset = phases[index - 1] - charges[index - 1] * 5 / (charges[index] - charges[index - 1])
+        end
+      end
+    end
+    let index = index + 1
+  end
+  echo "charge_wrong_sign = $&wrong"
+  if crossings = 1
+    echo "static_offset_ps = $&offset"
   end
 end
 
-* pump current in uA
+* mean pump current in uA
 let index = 0
-while index < 9
+while index < 4
   if gains[index] > invalid
     let value = gains[index] * 1e6
     let angle = abs(degrees[index])
@@ -337,19 +532,6 @@ while index < 9
     end
   end
   let index = index + 1
-end
-
-* zero crossing, on the line through the +-20 degree points
-if gains[3] > invalid
-  if gains[4] > invalid
-    if gains[5] > invalid
-      let slope = (gains[5] - gains[3]) / (40 / 360 * period)
-      if slope > 0
-        let value = -gains[4] / slope * 1e12
-        echo "static_offset_ps = $&value"
-      end
-    end
-  end
 end
 
 if tdvalue > 0

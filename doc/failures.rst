@@ -176,6 +176,21 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    4 ps off the ss blind zone, and the last delay stage became a pair to drive them. The pfd bench now gives
    T_res of 69.6 ps at ss and delta of 15.5 ps at ff (T_D of 42.8 and 23.6 ps).
 
+6.8 Blind zone judged before the falling edge
+   The blind-zone bench read the outputs 0.5 ns after the later rising edge, before the falling edge at which a
+   partly charged node flips the output, and drove fb as a 50 % square. Every point is now judged 0.2 ns after
+   the later of the two falling edges, with fb at the divider's high time for N = 14 and N = 28, on both sides
+   and in both modes. Judged this way the fast-mode zone is 25.5, 32.5 and 19.5 ps at tt, ss and ff and the
+   fallback zone 26, 35.5 and 19.5 ps, both set by the ref-late side. The fb-late side is 2 to 4 ps smaller,
+   and N = 14 and N = 28 differ by 1.5 ps at most. The precharge pull-ups save 3 ps at ss, where the partly
+   charged node recovers slowest, and 0.5 ps or less at tt and ff.
+
+6.9 Blind-zone verdicts lost with the run's plot
+   In the first version of the reworked bench every point of every search passed, down to gaps of 8 ps that a
+   single run showed failing (tt). The verdict was made in the run's own plot, which ``destroy all`` removed
+   before the search read it. The scalars that a run sets are now made in the constant plot before the first
+   run, so the run updates them and they survive.
+
 7. Monitor and output buffer
 ============================
 
