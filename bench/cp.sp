@@ -182,13 +182,13 @@ alter vforce dc = level
 alter venab dc = 0
 alter @venab[pulse] = [ 0 0 0 10p 10p 1n 4n ]
 destroy all
-tran 1p 40n 0 1p
+tran 1p 35n 0 1p
 meas tran vctl_end find v(vctl) at=34n
 meas tran vc1_end find v(vc1) at=34n
 meas tran vmid_end find v(vmid) at=34n
 meas tran icp_vset avg i(vsupcp) from=24n to=34n
-meas tran ibst_end find i(vibst) at=40n
-meas tran irst_end find i(virst) at=40n
+meas tran ibst_end find i(vibst) at=35n
+meas tran irst_end find i(virst) at=35n
 let threshold = 0.9*ibst_end
 meas tran ibst_rise when i(vibst)=$&threshold rise=1
 let threshold = 0.9*irst_end

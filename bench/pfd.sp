@@ -259,9 +259,9 @@ destroy all
 * charged when its input rose has had its input's falling edge to flip the
 * output, and a point passes when the right output is then still asserted and
 * the other is not. Nothing moves between that instant and the next rising edge.
-* A search starts from an estimate, steps away from it by 0.5, 1, 2 and 4 ps
-* until it brackets the edge and then bisects to 0.5 ps. The blind zone is the
-* largest gap that fails.
+* A search starts from an estimate, moves away from it in steps that double
+* from 0.5 ps until it brackets the edge, and then bisects to 0.5 ps. The blind
+* zone is the largest gap that fails.
 * item = 4 mode + 2 side + high; mode 0 fast, 1 fallback; side 0 ref late (up
 * pending), 1 fb late (dn pending); high 0 fb high 1.7 ns (N = 14), 1 2.9 ns (N = 28)
 let highs = vector(2)
