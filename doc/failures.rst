@@ -58,7 +58,7 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    ff. The loop bench at tt (run with the detector before the MP1 and last-stage change of 6.7) now pulls the
    step in from the first cycle in its check run, to 1.05 ps after ten cycles (25.9 ps before), and its
    settling run settles at 1.8 ps. At ff, where the check run lost the phase before, it now goes from 20.2 ps
-   to -2.6 ps in ten cycles with no slip (final detector). The settled charge curve moved by under 0.02 fC at
+   to -2.6 ps in ten cycles with no slip, and the settling run settles at 1.0 ps (final detector). The settled charge curve moved by under 0.02 fC at
    tt and ss. The cp bench now repeats the case on a held vctl (start_gain_pct, the charge of the
    cycle at 9 ns over Icp times 20 ps). It gave 31 % at tt and 21 % at ss with the old capacitors and now
    gives 100, 105 and 91 % at tt, ss and ff, and bias_start_ns fell from 5.0, 7.2 and 3.9 ns to 2.8, 3.5 and
