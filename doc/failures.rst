@@ -45,6 +45,25 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    The bench now keeps results in string variables, runs ``destroy all`` before each analysis and gives every
    printed figure its own name.
 
+1.8 Pump unbalanced for tens of ns after power-up
+   From the 20 ps step of the loop bench the phase error first grew the wrong way (8.8). A run of detector,
+   pump, bias and filter from the loop bench's supply ramp, with a fixed 20 ps lead and the filter released at
+   7 ns, left -2.6, -2.7, -2.8, -2.0, -1.5 and -0.5 fC in the cycles from 8 ns at tt, and reached the settled
+   +1.0 fC only after 36 ns. The sink gate carried 1 pF and was charged by the 13 uA of iref, so it took about
+   20 ns to come up. Until then the replica amplifier held vbp near 0.58 V with the source off, its 2 pF
+   Miller capacitor slewed vbp at about 12 mV/ns, and the dump node sat near 0.07 V, so at every switching edge
+   the source and sink nodes shared charge from vctl. The sink gate capacitor went to 50 fF, the Miller
+   capacitor to 0.2 pF, the dump capacitor to 0.2 pF and the reference amplifier's compensation to 30 fF.
+   The same run now gives +1.01 fC in the first cycle at tt, +0.70 fC at ss (0.6 fC settled) and +1.64 fC at
+   ff. The loop bench at tt (run with the detector before the MP1 and last-stage change of 6.7) now pulls the
+   step in from the first cycle in its check run, to 1.05 ps after ten cycles (25.9 ps before), and its
+   settling run settles at 1.8 ps. At ff, where the check run lost the phase before, it now goes from 20.2 ps
+   to -2.6 ps in ten cycles with no slip, and the settling run settles at 1.0 ps (final detector). The settled charge curve moved by under 0.02 fC at
+   tt and ss. The cp bench now repeats the case on a held vctl (start_gain_pct, the charge of the
+   cycle at 9 ns over Icp times 20 ps). It gave 31 % at tt and 21 % at ss with the old capacitors and now
+   gives 100, 105 and 91 % at tt, ss and ff, and bias_start_ns fell from 5.0, 7.2 and 3.9 ns to 2.8, 3.5 and
+   2.5 ns.
+
 2. Behavioural model
 ====================
 
@@ -161,6 +180,29 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    505 CPU s for one gain point). abstol of 10 pA gives the same pump current from 10 pA to 1 nA at 2.3
    iterations a step. The blind-zone search uses an equal transistor load of the pump's input gates and a
    bisection on the phase, and the pump itself only for the gain points, so a corner takes about 6.5 CPU minutes.
+
+6.7 Reset too long at ss with junction capacitance
+   With junction geometry in the netlist the pfd bench gave T_res of 80.5 ps at ss, over the 70 ps budget,
+   with delta of 19.7 ps at ff. The reset gate went to 2 fins, the latch taps and the latch pull-ups MP3 got
+   more drive (two unit taps, 3 fins) and the first two stages of each delay chain became unit pairs, so that
+   T_D follows the faster reset. 3-fin MP1 pull-ups recharge the internal node sooner after reset, which took
+   4 ps off the ss blind zone, and the last delay stage became a pair to drive them. The pfd bench now gives
+   T_res of 69.6 ps at ss and delta of 15.5 ps at ff (T_D of 42.8 and 23.6 ps).
+
+6.8 Blind zone judged before the falling edge
+   The blind-zone bench read the outputs 0.5 ns after the later rising edge, before the falling edge at which a
+   partly charged node flips the output, and drove fb as a 50 % square. Every point is now judged 0.2 ns after
+   the later of the two falling edges, with fb at the divider's high time for N = 14 and N = 28, on both sides
+   and in both modes. Judged this way the fast-mode zone is 25.5, 32.5 and 19.5 ps at tt, ss and ff and the
+   fallback zone 26, 35.5 and 19.5 ps, both set by the ref-late side. The fb-late side is 2 to 4 ps smaller,
+   and N = 14 and N = 28 differ by 1.5 ps at most. The precharge pull-ups save 3 ps at ss, where the partly
+   charged node recovers slowest, and 0.5 ps or less at tt and ff.
+
+6.9 Blind-zone verdicts lost with the run's plot
+   In the first version of the reworked bench every point of every search passed, down to gaps of 8 ps that a
+   single run showed failing (tt). The verdict was made in the run's own plot, which ``destroy all`` removed
+   before the search read it. The scalars that a run sets are now made in the constant plot before the first
+   run, so the run updates them and they survive.
 
 7. Monitor and output buffer
 ============================
