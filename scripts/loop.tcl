@@ -6,24 +6,53 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here phase.tcl]
 
 namespace eval loop {
-    variable root         [file dirname $::here]
-    variable blocks       {pfd cp lpf vco div2 divn vmon bias buf}
-    variable ref_period   4e-9
-    variable ratio_code   7
-    variable ratio        28
-    variable step         20e-12
-    variable cycles       40
-    variable check_cycles 10
-    variable load_time    1.5e-9
-    variable enable_time  1.5e-9
-    variable sweep_start  8e-9
-    variable level_time   1.2e-9
-    variable level_settle 0.3e-9
-    variable timing_stop  11e-9
-    variable settle       8e-9
-    variable tolerance    0.1e-3
-    variable max_runs     10
-    variable runs         0
+    variable root           [file dirname $::here]
+    variable blocks         {pfd cp lpf vco div2 divn vmon bias buf}
+    variable ref_period     4e-9
+    variable ratio_code     7
+    variable ratio          28
+    variable step           20e-12
+    variable cycles         40
+    variable check_cycles   10
+    variable load_time      1.5e-9
+    variable enable_time    1.5e-9
+    variable settle         8e-9
+
+    # Preset search. The tolerance of 0.1 mV at 4.47 GHz/V (tt) is 9.1 fs of the 142.9 ps
+    # period. Two-period means at a fixed level scatter by 3 fs, and the divider's load
+    # pattern moves single periods by up to 4.5 fs over its 28-period cycle. Eight
+    # periods thus hold a level within about 5 fs, and the confirming level spans a
+    # whole divider cycle, where the pattern cancels. Band levels need only 1 %.
+    variable search_start   3e-9
+    variable preset_start   5e-9
+    variable vctl_settle    0.3e-9
+    variable band_settle    0.3e-9
+    variable unband_settle  2e-9
+    variable coarse_periods 4
+    variable fine_periods   8
+    variable first_span     40e-3
+    variable pair_span      2e-3
+    variable tolerance      0.1e-3
+    variable max_levels     16
+    variable horizon        100e-9
+
+    # check run
+    variable check_look     2e-9
+    variable period_guard   1e-12
+    variable sync_tolerance 1e-12
+    variable max_waits      4
+
+    # ngspice session
+    variable channel        {}
+    variable transcript     {}
+    variable session        {}
+    variable marker         0
+    variable started        0
+    variable now            0.0
+    variable levels         0
+    variable estimate       0.0
+    variable setting
+    array set setting {}
 }
 
 # ------------------------------------------------------------------------------
@@ -106,7 +135,7 @@ proc loop::libraries {variant} {
 }
 
 # ------------------------------------------------------------------------------
-# Deck
+# Decks
 # ------------------------------------------------------------------------------
 proc loop::drive_subckt {} {
     list \
@@ -118,14 +147,20 @@ proc loop::drive_subckt {} {
         ".ends"
 }
 
-# options: -vctl -band -mode -ref_delay -enable -stop -variant -fvco -kvco -phase0 -step_max
+# smooth step between the levels held on from_NAME and to_NAME, at the time held on step_at
+proc loop::stepped {name} {
+    return "v(from_$name) + (v(to_$name) - v(from_$name)) * 0.5 * (1 + tanh((time - v(step_at)) / 10p))"
+}
+
+# options: -vctl -band -mode -ref_delay -enable -release -stop -variant -fvco -kvco -phase0 -step_max
+# -session (reference phase and release set from a session)
 proc loop::deck {title args} {
     variable ratio_code
     variable ratio
     variable ref_period
     variable load_time
     array set option {-enable "" -release "" -variant transistor -ref_delay 1n -step_max 1p -fvco 0 -kvco 0
-        -phase0 0}
+        -phase0 0 -session 0}
     array set option $args
     set pc_en [expr {$option(-mode) eq "fast" ? "{vdd}" : "0"}]
     if {$option(-enable) eq ""} {
@@ -133,7 +168,13 @@ proc loop::deck {title args} {
     } else {
         set cp_en "{vdd} * 0.5 * (1 + tanh((time - $option(-enable)) / 5p))"
     }
-    if {$option(-release) eq ""} {
+    set reference "{vdd} * 0.5 * (1 + tanh(8 * sin(2 * pi * (time - $option(-ref_delay)) / $ref_period)))"
+    if {$option(-session)} {
+        set reference "{vdd} * 0.5 * (1 + tanh(8 * sin(2 * pi * (time - v(ref_delay)) / $ref_period)))\
+            * 0.5 * (1 + tanh((time - v(ref_on)) / 20p))"
+        set hold "0.5 * (1 - tanh((time - v(release)) / 20p))"
+        set held "until the session sets the release"
+    } elseif {$option(-release) eq ""} {
         set hold "1"
         set held "until the end"
     } else {
@@ -158,9 +199,21 @@ proc loop::deck {title args} {
         "" \
         "* reference and control inputs" \
         "* Smooth sources feed the drivers, because the corners of pulse and pwl" \
-        "* sources meeting XSPICE events stalled the step control." \
-        "bref refi 0 v = {vdd} * 0.5 * (1 + tanh(8 * sin(2 * pi * (time - $option(-ref_delay)) / $ref_period)))" \
-        "xref vdrv 0 refi ref drive"]
+        "* sources meeting XSPICE events stalled the step control."]
+    if {$option(-session)} {
+        lappend lines \
+            "* The session sets the reference phase once it has seen fb. The reference" \
+            "* stays low until ref_on, which falls in a low half of its cycle. The .ic on" \
+            "* the time nodes keeps the first uic iteration off the steep part of the gates," \
+            "* and KLU takes an .ic only on a node with a capacitor." \
+            "vref_delay ref_delay 0 0" \
+            "vref_on    ref_on    0 1" \
+            "vrelease   release   0 1" \
+            "cref_on    ref_on    0 1f" \
+            "crelease   release   0 1f" \
+            ".ic v(ref_on)=1 v(release)=1"
+    }
+    lappend lines "bref refi 0 v = $reference" "xref vdrv 0 refi ref drive"
     foreach name {p2 p1 p0} bit [bits $ratio_code 3] {
         lappend lines "v$name ${name}i 0 [expr {$bit ? "{vdd}" : "0"}]" "x$name vdrv 0 ${name}i $name drive"
     }
@@ -193,14 +246,73 @@ proc loop::deck {title args} {
         "bhold2 0 xpll.vctl i = 0.1 * ($option(-vctl) - v(xpll.vctl)) * $hold" \
         "bhold1 0 xpll.vc1  i = 0.1 * ($option(-vctl) - v(xpll.vc1)) * $hold" \
         ".ic v(xpll.vctl)=$option(-vctl) v(xpll.vc1)=$option(-vctl)" \
-        ".options method=trap" \
+        "* KLU gave the same waveforms as the default solver within 0.1 fs and took about" \
+        "* 10 % less CPU time on the whole loop." \
+        ".options method=trap klu" \
         ".save v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)" \
-        ".tran 1p $option(-stop) 0 $option(-step_max) uic" \
-        ".control" \
-        "run" \
-        "wrdata wave.txt v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)" \
-        "echo \"loop_done = 1\"" \
-        ".endc" \
+        ".tran 1p $option(-stop) 0 $option(-step_max) uic"
+    if {!$option(-session)} {
+        lappend lines \
+            ".control" \
+            "run" \
+            "wrdata wave.txt v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)" \
+            "echo \"loop_done = 1\"" \
+            ".endc"
+    }
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# Oscillator, dividers, output buffer and bias with their loads; vctl and the band are
+# stepped from the session. With through set, the oscillator takes its band from divn,
+# which copies it at its first reload after load toggles, and a band step has no effect.
+proc loop::search_deck {band vctl through} {
+    variable load_time
+    variable horizon
+    set vdd $::env(SIGNOFF_VDD)
+    set lines [list "lasova oscillator search" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        "" \
+        "* bench drivers" \
+        {*}[drive_subckt] \
+        "" \
+        "* supplies, ramped from 0 V as in the loop decks" \
+        "bramp supply 0 v = {vdd} * 0.5 * (1 + tanh((time - 0.5n) / 0.1n))" \
+        "vdd  supply vdd 0" \
+        "vdrv vdrv 0 {vdd}" \
+        "" \
+        "* control voltage and band, stepped from the session" \
+        "vstep_at step_at 0 1" \
+        "vfrom_vctl from_vctl 0 $vctl" \
+        "vto_vctl   to_vctl   0 $vctl" \
+        "bctl vctl 0 v = [stepped vctl]"]
+    foreach name {band3 band2 band1 band0} bit [bits $band 4] {
+        set level [format %g [expr {$bit * $vdd}]]
+        lappend lines \
+            "vfrom_$name from_$name 0 $level" \
+            "vto_$name   to_$name   0 $level" \
+            "b$name ${name}i 0 v = [stepped $name]" \
+            "x$name vdrv 0 ${name}i $name drive"
+    }
+    lappend lines \
+        "vp pi 0 {vdd}" "xp vdrv 0 pi p drive" \
+        "ven eni 0 {vdd}" "xen vdrv 0 eni clk_en drive" \
+        "bload loadi 0 v = {vdd} * 0.5 * (1 + tanh((time - $load_time) / 5p))" "xload vdrv 0 loadi load drive" \
+        "" \
+        "* oscillator, dividers, output buffer and bias with their loads" \
+        "xbias vdd 0 ibias iref vmid vthl vthh bias" \
+        "riref iref 0 20k" \
+        "xvco  vdd 0 vctl [expr {$through ? "vb3 vb2 vb1 vb0" : "band3 band2 band1 band0"}] ibias osc vco" \
+        "xdiv2 vdd 0 osc half div2" \
+        "xdivn vdd 0 half p p p band3 band2 band1 band0 load vb3 vb2 vb1 vb0 fb divn" \
+        "xbuf  vdd 0 osc clk_en clk buf" \
+        "cclk clk 0 20f" "cfb fb 0 1f" \
+        "cvb3 vb3 0 {0.15f*wl}" "cvb2 vb2 0 {0.15f*wl}" "cvb1 vb1 0 {0.15f*wl}" "cvb0 vb0 0 {0.15f*wl}" \
+        "cosc osc 0 {0.15f*wl}" "chalf half 0 {0.15f*wl}" \
+        ".options method=trap klu" \
+        ".save v(osc)" \
+        ".tran 1p $horizon 0 1p uic" \
         ".end"
     return "[join $lines \n]\n"
 }
@@ -208,10 +320,8 @@ proc loop::deck {title args} {
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-# one ngspice run in its own folder; returns time, ref, fb, osc, vctl and supply current
-proc loop::simulate {name text {variant transistor}} {
-    variable runs
-    incr runs
+# deck and .spiceinit in a folder of their own
+proc loop::run_folder {name text variant} {
     set folder [file join $::env(SIGNOFF_DIR) $name]
     file mkdir $folder
     set handle [open [file join $folder run.sp] w]
@@ -224,7 +334,22 @@ proc loop::simulate {name text {variant transistor}} {
     }
     puts $handle "set num_threads=1"
     close $handle
+    return $folder
+}
 
+# first line of simulator output that reports a failure, or nothing
+proc loop::fault {lines} {
+    foreach line $lines {
+        if {[regexp -nocase {^\s*error\M|\merror:|timestep too small|aborted|singular matrix} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# one ngspice run in batch mode; returns time, ref, fb, osc, vctl and supply current
+proc loop::simulate {name text stop {variant transistor}} {
+    set folder [run_folder $name $text $variant]
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b run.sp -o run.log << "" 2>@1} output]
@@ -240,157 +365,310 @@ proc loop::simulate {name text {variant transistor}} {
     if {![regexp -line {^loop_done = 1} $text]} {
         error "$name: ngspice did not finish, see $log"
     }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {timestep too small|simulation interrupted} $line]} {
-            error "$name: [string trim $line], see $log"
-        }
+    set failure [fault [split $text \n]]
+    if {$failure ne ""} {
+        error "$name: $failure, see $log"
     }
-    return [phase::read_wrdata [file join $folder wave.txt] 5]
+    set waves [phase::read_wrdata [file join $folder wave.txt] 5]
+    ended $name [lindex $waves 0] $stop
+    return $waves
 }
 
-# mean period of the edges in a window, over an even number of intervals so that a
-# period-two pattern (from the divide-by-2 load) averages out
-proc loop::period {edges start {stop Inf}} {
+# a run that stops short of its end has failed, whatever its exit code
+proc loop::ended {name times stop} {
+    set last [lindex $times end]
+    if {$last < $stop * (1 - 1e-6)} {
+        error [format "%s: the waveform ends at %.3f ns, before %.3f ns" $name [expr {$last * 1e9}] \
+            [expr {$stop * 1e9}]]
+    }
+}
+
+# ngspice in pipe mode, driven one command at a time; the deck holds no .control block
+proc loop::open_session {name text {variant transistor}} {
+    variable channel
+    variable transcript
+    variable session
+    variable marker
+    variable started
+    variable now
+    set folder [run_folder $name $text $variant]
+    set here [pwd]
+    cd $folder
+    set failed [catch {open "|ngspice -p run.sp 2>@1" r+} result]
+    cd $here
+    if {$failed} {
+        error "$name: ngspice did not start ($result)"
+    }
+    set channel $result
+    fconfigure $channel -buffering line
+    set transcript [open [file join $folder run.log] w]
+    set session $name
+    set marker 0
+    set started 0
+    set now 0.0
+    return $folder
+}
+
+# one command; returns its output lines, and fails on a simulator error or an early end
+proc loop::send {command} {
+    variable channel
+    variable transcript
+    variable session
+    variable marker
+    incr marker
+    puts $channel $command
+    puts $channel "echo session_mark_$marker"
+    set lines {}
+    while {[gets $channel line] >= 0} {
+        if {[string match "*Reference value*" $line]} { continue }
+        puts $transcript $line
+        if {$line eq "session_mark_$marker"} {
+            set failure [fault $lines]
+            if {$failure ne ""} {
+                error "$session: $failure (after \"$command\")"
+            }
+            return $lines
+        }
+        lappend lines $line
+    }
+    error "$session: ngspice ended during \"$command\": [join [lrange $lines end-4 end] { / }]"
+}
+
+proc loop::close_session {} {
+    variable channel
+    variable transcript
+    variable session
+    if {$channel eq ""} { return }
+    set failed [catch {
+        puts $channel quit
+        flush $channel
+        while {[gets $channel line] >= 0} {
+            puts $transcript $line
+        }
+    }]
+    set failed [expr {[catch {close $channel} message] || $failed}]
+    close $transcript
+    set channel {}
+    if {$failed} {
+        error "$session: ngspice did not quit cleanly ([string trim [lindex [split $message \n] 0]])"
+    }
+}
+
+# transient on to a time; a run that ends or aborts before it fails
+proc loop::advance {to} {
+    variable started
+    variable now
+    variable session
+    if {$to <= $now} { return }
+    if {$started} {
+        send "delete all"
+    }
+    send [format "stop when time > %.15g" $to]
+    set lines [send [expr {$started ? "resume" : "run"}]]
+    set started 1
+    if {![regexp {condition met} [join $lines \n]]} {
+        error [format "%s: the transient ended before %.3f ns" $session [expr {$to * 1e9}]]
+    }
+    set now $to
+}
+
+proc loop::alter {source value} {
+    send [format "alter %s dc=%.15g" $source $value]
+}
+
+# waveforms so far: time and the given vectors
+proc loop::waves {vectors} {
+    variable session
+    variable now
+    set path [file join $::env(SIGNOFF_DIR) $session wave.txt]
+    file delete $path
+    send "wrdata $path [join $vectors]"
+    set result [phase::read_wrdata $path [llength $vectors]]
+    ended $session [lindex $result 0] $now
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Edges and periods
+# ------------------------------------------------------------------------------
+# mean period of the first count intervals from a time; count is even, so that the
+# period-two pattern from the divide-by-2 load averages out
+proc loop::mean_period {edges start count} {
+    if {$count < 2 || $count % 2} {
+        error "a window needs an even number of periods, not $count"
+    }
     set points {}
     foreach edge $edges {
-        if {$edge >= $start && $edge <= $stop} { lappend points $edge }
+        if {$edge >= $start} { lappend points $edge }
     }
-    set intervals [expr {[llength $points] - 1}]
-    if {$intervals % 2} {
-        incr intervals -1
+    if {[llength $points] <= $count} {
+        error [format "only %d edges after %.3f ns, %d needed" [llength $points] [expr {$start * 1e9}] \
+            [expr {$count + 1}]]
     }
-    if {$intervals < 2} {
-        error "only [llength $points] edges between [format %.2f [expr {$start * 1e9}]] ns and the end of the window"
-    }
-    return [expr {([lindex $points $intervals] - [lindex $points 0]) / $intervals}]
+    return [expr {([lindex $points $count] - [lindex $points 0]) / $count}]
 }
 
-# oscillator and dividers with their loads, vctl stepped through levels from a bench source
-proc loop::sweep_deck {band levels} {
-    variable root
-    variable sweep_start
-    variable level_time
-    set steps "[lindex $levels 0]"
-    set at $sweep_start
-    foreach previous [lrange $levels 0 end-1] level [lrange $levels 1 end] {
-        set at [expr {$at + $level_time}]
-        append steps " + [expr {$level - $previous}] * 0.5 * (1 + tanh((time - $at) / 10p))"
-    }
-    set stop [expr {$sweep_start + [llength $levels] * $level_time}]
-    set lines [list "lasova oscillator sweep" \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".include $::env(SIGNOFF_NETLIST)" \
-        "" \
-        "* bench drivers" \
-        {*}[drive_subckt] \
-        "" \
-        "* supplies, ramped from 0 V as in the loop decks" \
-        "bramp supply 0 v = {vdd} * 0.5 * (1 + tanh((time - 0.5n) / 0.1n))" \
-        "vdd  supply vdd 0" \
-        "vdrv vdrv 0 {vdd}" \
-        "" \
-        "* control voltage steps and band" \
-        "bctl vctl 0 v = $steps"]
-    foreach name {band3 band2 band1 band0} bit [bits $band 4] {
-        lappend lines "v$name ${name}i 0 [expr {$bit ? "{vdd}" : "0"}]" "x$name vdrv 0 ${name}i $name drive"
-    }
-    lappend lines \
-        "vp pi 0 {vdd}" "xp vdrv 0 pi p drive" \
-        "ven eni 0 {vdd}" "xen vdrv 0 eni clk_en drive" \
-        "" \
-        "* oscillator, dividers, output buffer and bias with their loads" \
-        "xbias vdd 0 ibias iref vmid vthl vthh bias" \
-        "riref iref 0 20k" \
-        "xvco  vdd 0 vctl band3 band2 band1 band0 ibias osc vco" \
-        "xdiv2 vdd 0 osc half div2" \
-        "xdivn vdd 0 half p p p band3 band2 band1 band0 0 vb3 vb2 vb1 vb0 fb divn" \
-        "xbuf  vdd 0 osc clk_en clk buf" \
-        "cclk clk 0 20f" "cfb fb 0 1f" "cvb3 vb3 0 1f" "cvb2 vb2 0 1f" "cvb1 vb1 0 1f" "cvb0 vb0 0 1f" \
-        "cosc osc 0 {0.15f*wl}" "chalf half 0 {0.15f*wl}" \
-        ".options method=trap" \
-        ".save v(osc)" \
-        ".tran 1p $stop 0 1p uic" \
-        ".control" \
-        "run" \
-        "wrdata wave.txt v(osc) v(osc) v(osc) v(osc) v(osc)" \
-        "echo \"loop_done = 1\"" \
-        ".endc" \
-        ".end"
-    return "[join $lines \n]\n"
-}
-
-# oscillator frequency at each level of a sweep
-proc loop::sweep {band levels} {
-    variable runs
-    variable max_runs
-    variable sweep_start
-    variable level_time
-    variable level_settle
-    if {$runs >= $max_runs} {
-        error "preset search took more than $max_runs runs"
-    }
-    set name sweep[format %02d [expr {$runs + 1}]]
-    lassign [simulate $name [sweep_deck $band $levels]] times osc
-    set edges [phase::rising_edges $times $osc [expr {$::env(SIGNOFF_VDD) / 2.0}]]
+# last edge at or before a time, or nothing
+proc loop::last_edge {edges time} {
     set result {}
-    set at $sweep_start
-    foreach level $levels {
-        set frequency [expr {1.0 / [period $edges [expr {$at + $level_settle}] [expr {$at + $level_time}]]}]
-        puts stderr [format "%s: band %d vctl %.5f V oscillator %.4f MHz" $name $band $level [expr {$frequency * 1e-6}]]
-        lappend result $frequency
-        set at [expr {$at + $level_time}]
+    foreach edge $edges {
+        if {$edge <= $time} { set result $edge }
     }
     return $result
 }
 
-# whole loop on transistors with the pump disabled: feedback and reference edges
-proc loop::timing_run {vctl band mode stop} {
-    set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
-    lassign [simulate timing [deck "lasova open loop" -vctl $vctl -band $band -mode $mode -stop $stop]] \
-        times ref fb
-    return [list [phase::rising_edges $times $fb $threshold] [phase::rising_edges $times $ref $threshold]]
+# edge nearest a time
+proc loop::nearest_edge {edges time} {
+    if {[llength $edges] == 0} {
+        error "no edges"
+    }
+    set best [lindex $edges 0]
+    foreach edge $edges {
+        if {abs($edge - $time) < abs($best - $time)} { set best $edge }
+    }
+    return $best
 }
 
 # ------------------------------------------------------------------------------
 # Preset search
 # ------------------------------------------------------------------------------
-# band whose oscillator at vmid lies nearest the target; each sweep gives a band at vlo,
-# vmid and vhi, two bands give the step ratio, and a jump by it and its neighbours the answer
-proc loop::find_band {start} {
+# new band and vctl from a time on; each control steps smoothly from its last level
+proc loop::set_controls {band vctl at} {
+    variable setting
+    set vdd $::env(SIGNOFF_VDD)
+    set targets [list vctl $vctl]
+    if {$band != $setting(band)} {
+        foreach name {band3 band2 band1 band0} bit [bits $band 4] {
+            lappend targets $name [expr {$bit * $vdd}]
+        }
+    }
+    foreach {name value} $targets {
+        alter vfrom_$name $setting($name)
+        alter vto_$name $value
+        set setting($name) $value
+    }
+    alter vstep_at $at
+    set setting(band) $band
+}
+
+# oscillator frequency at one band and control voltage, over count periods. A band step
+# that only switches units on settles within a few periods. A unit switched off leaves
+# its switch node floating, and the period takes about 2 ns to settle within 10 fs.
+proc loop::level {band vctl count {earliest 0}} {
+    variable setting
+    variable now
+    variable estimate
+    variable levels
+    variable max_levels
+    variable vctl_settle
+    variable band_settle
+    variable unband_settle
+    variable session
+    if {[incr levels] > $max_levels} {
+        error "preset search took more than $max_levels levels"
+    }
+    if {$band == $setting(band) && $vctl == $setting(vctl)} {
+        set from $now
+    } else {
+        set at [expr {$now + 0.1e-9}]
+        if {$band > $setting(band)} {
+            set wait $band_settle
+        } elseif {$band < $setting(band)} {
+            set wait $unband_settle
+        } else {
+            set wait $vctl_settle
+        }
+        set_controls $band $vctl $at
+        set from [expr {$at + $wait}]
+    }
+    set from [expr {max($from, $earliest)}]
+    set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    set stop [expr {$from + ($count + 1.5) * $estimate}]
+    for {set attempt 0} {$attempt < 4} {incr attempt} {
+        advance $stop
+        lassign [waves {v(osc)}] times osc
+        set edges {}
+        foreach edge [phase::rising_edges $times $osc $threshold] {
+            if {$edge >= $from} { lappend edges $edge }
+        }
+        if {[llength $edges] > $count} {
+            set estimate [mean_period $edges $from $count]
+            set frequency [expr {1.0 / $estimate}]
+            puts stderr [format "%s: band %d vctl %.5f V over %d periods from %.3f ns: %.4f MHz" \
+                $session $band $vctl $count [expr {$from * 1e9}] [expr {$frequency * 1e-6}]]
+            return $frequency
+        }
+        set stop [expr {$now + ($count + 1.5 - [llength $edges]) * $estimate}]
+    }
+    error [format "the oscillator gave %d edges from %.3f ns at band %d, vctl %.4f V" [llength $edges] \
+        [expr {$from * 1e9}] $band $vctl]
+}
+
+# the one of two bands whose frequency lies nearer the target, with that frequency
+proc loop::nearer {target band value other other_value} {
+    if {abs(log($other_value / $target)) < abs(log($value / $target))} {
+        return [list $other $other_value]
+    }
+    return [list $band $value]
+}
+
+# Band whose oscillator at vmid lies nearest the target. The search starts at band 0 and
+# steps to slower bands, which switch units on and settle at once. The step ratio of the
+# last two bands gives a jump that stops one band short of the estimate, and the last
+# step is taken only when it brings the band nearer.
+proc loop::find_band {} {
     variable ref_period
     variable ratio
+    variable coarse_periods
+    variable search_start
     set target [expr {$ratio / $ref_period}]
-    set vdd $::env(SIGNOFF_VDD)
-    set levels [list [expr {0.25 * $vdd}] [expr {0.5 * $vdd}] [expr {0.75 * $vdd}]]
-    set seen($start) [sweep $start $levels]
-    set other [expr {$start > 0 ? $start - 1 : $start + 1}]
-    set seen($other) [sweep $other $levels]
-    set step [expr {abs(log([lindex $seen($other) 1] / [lindex $seen($start) 1]))}]
-    if {$step == 0} {
-        error "bands $start and $other run at the same frequency"
-    }
-    set band [expr {$start - round(log($target / [lindex $seen($start) 1]) / $step)}]
-    set band [expr {min(max($band, 0), 15)}]
+    set vmid [expr {0.5 * $::env(SIGNOFF_VDD)}]
+    set seen(0) [level 0 $vmid $coarse_periods $search_start]
+    set band 0
     while 1 {
-        if {![info exists seen($band)]} {
-            set seen($band) [sweep $band $levels]
-        }
-        set middle [lindex $seen($band) 1]
-        set next [expr {$middle < $target ? $band - 1 : $band + 1}]
-        if {$next < 0 || $next > 15} { break }
-        if {![info exists seen($next)]} {
-            set seen($next) [sweep $next $levels]
-        }
-        set other [lindex $seen($next) 1]
-        if {($other - $target) * ($middle - $target) <= 0} {
-            if {abs(log($other / $target)) < abs(log($middle / $target))} {
-                set band $next
+        if {$seen($band) <= $target} {
+            # past the target, from a jump: back down to the first band above it
+            if {$band == 0} {
+                return [list 0 $seen(0)]
             }
-            break
+            set lower [expr {$band - 1}]
+            if {![info exists seen($lower)]} {
+                set seen($lower) [level $lower $vmid $coarse_periods]
+            }
+            if {$seen($lower) <= $target} {
+                set band $lower
+                continue
+            }
+            return [nearer $target $band $seen($band) $lower $seen($lower)]
         }
+        if {$band == 15} {
+            return [list 15 $seen(15)]
+        }
+        set upper [expr {$band + 1}]
+        if {[info exists seen($upper)]} {
+            return [nearer $target $band $seen($band) $upper $seen($upper)]
+        }
+        set below {}
+        foreach known [lsort -integer [array names seen]] {
+            if {$known < $band} { set below $known }
+        }
+        if {$below eq ""} {
+            set seen($upper) [level $upper $vmid $coarse_periods]
+            set band $upper
+            continue
+        }
+        set step [expr {log($seen($below) / $seen($band)) / ($band - $below)}]
+        if {$step <= 0} {
+            error "band $band does not run slower than band $below"
+        }
+        set bands [expr {log($seen($band) / $target) / $step}]
+        if {$bands <= 0.5} {
+            return [list $band $seen($band)]
+        }
+        set next [expr {min(15, $band + max(1, int(floor($bands - 0.5))))}]
+        set seen($next) [level $next $vmid $coarse_periods]
         set band $next
     }
-    return [list $band $levels $seen($band)]
 }
 
 # linear interpolation for the level where a rising curve meets the target
@@ -414,28 +692,106 @@ proc loop::crossing {levels values target} {
     return [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
 }
 
-# control voltage where the oscillator runs at the target, by sweeps of three close levels
-proc loop::find_vctl {band levels values} {
+# control voltage near the target, from the band's level at vmid and one toward the target
+proc loop::estimate_vctl {band frequency} {
+    variable ref_period
+    variable ratio
+    variable first_span
+    variable coarse_periods
+    set target [expr {$ratio / $ref_period}]
+    set vmid [expr {0.5 * $::env(SIGNOFF_VDD)}]
+    set other [expr {$frequency < $target ? $vmid + $first_span : $vmid - $first_span}]
+    set value [level $band $other $coarse_periods]
+    if {$other > $vmid} {
+        set estimate [crossing [list $vmid $other] [list $frequency $value] $target]
+    } else {
+        set estimate [crossing [list $other $vmid] [list $value $frequency] $target]
+    }
+    in_window $band $estimate
+    return $estimate
+}
+
+proc loop::in_window {band vctl} {
+    variable ref_period
+    variable ratio
+    set low [expr {0.2 * $::env(SIGNOFF_VDD)}]
+    set high [expr {0.8 * $::env(SIGNOFF_VDD)}]
+    if {$vctl < $low || $vctl > $high} {
+        error [format "%.1f GHz needs vctl = %.1f mV in band %d, outside %.0f to %.0f mV" \
+            [expr {$ratio / $ref_period * 1e-9}] [expr {$vctl * 1e3}] $band [expr {$low * 1e3}] [expr {$high * 1e3}]]
+    }
+}
+
+# Control voltage within the tolerance of the target, and the gain there. A pair of levels
+# 4 mV apart about the estimate gives the crossing and the gain, and each confirming level
+# spans one whole divider cycle, so that the divider's load pattern averages out.
+proc loop::confirm_vctl {band estimate} {
     variable ref_period
     variable ratio
     variable tolerance
+    variable fine_periods
+    variable pair_span
+    variable preset_start
     set target [expr {$ratio / $ref_period}]
-    set low [expr {0.2 * $::env(SIGNOFF_VDD)}]
-    set high [expr {0.8 * $::env(SIGNOFF_VDD)}]
-    set vctl [crossing $levels $values $target]
-    set spread 4e-3
-    while 1 {
-        set vctl [expr {min(max($vctl, $low), $high)}]
-        set levels [list [expr {$vctl - $spread}] $vctl [expr {$vctl + $spread}]]
-        set values [sweep $band $levels]
-        set next [crossing $levels $values $target]
-        set gain [expr {([lindex $values 2] - [lindex $values 0]) / (2 * $spread)}]
-        if {abs($next - $vctl) < $tolerance} {
-            return [list $next $gain]
+    set levels [list [expr {$estimate - $pair_span}] [expr {$estimate + $pair_span}]]
+    set values [list [level $band [lindex $levels 0] $fine_periods $preset_start] \
+        [level $band [lindex $levels 1] $fine_periods]]
+    foreach vctl $levels value $values {
+        if {abs($value / $target - 1) > 0.05} {
+            error [format "band %d runs at %.3f GHz at %.2f mV, too far from the estimate: divn has not\
+                taken the band" $band [expr {$value * 1e-9}] [expr {$vctl * 1e3}]]
         }
-        set vctl $next
-        set spread 1e-3
     }
+    set vctl [crossing $levels $values $target]
+    set gain [expr {([lindex $values 1] - [lindex $values 0]) / (2 * $pair_span)}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        in_window $band $vctl
+        set value [level $band $vctl $ratio]
+        set miss [expr {($value - $target) / $gain}]
+        if {abs($miss) < $tolerance} {
+            puts stderr [format "preset: band %d vctl %.3f mV, %.4f mV from the target" $band \
+                [expr {$vctl * 1e3}] [expr {$miss * 1e3}]]
+            return [list $vctl $gain]
+        }
+        set vctl [expr {$vctl - $miss}]
+    }
+    error "no control voltage within [expr {$tolerance * 1e3}] mV of the target in band $band"
+}
+
+# Band, control voltage and gain. The first run steps the bands at the oscillator's own
+# band pins and estimates vctl. The second starts in that band with the band pins driven
+# from divn, as in the loop, because the divider's weak outputs and their wire load move
+# the oscillator: at tt it ran 0.033 % slower that way than with stiff band inputs.
+proc loop::find_preset {} {
+    variable setting
+    variable levels
+    variable estimate
+    variable ref_period
+    variable ratio
+    set vmid [expr {0.5 * $::env(SIGNOFF_VDD)}]
+    set levels 0
+    set estimate [expr {$ref_period / $ratio}]
+    open_session search [search_deck 0 $vmid 0]
+    array set setting [list band 0 vctl $vmid band3 0 band2 0 band1 0 band0 0]
+    if {[catch {
+        lassign [find_band] band frequency
+        set vctl [estimate_vctl $band $frequency]
+    } message options]} {
+        catch close_session
+        return -options $options $message
+    }
+    close_session
+
+    open_session preset [search_deck $band $vctl 1]
+    array set setting [list band $band vctl $vctl]
+    if {[catch {
+        lassign [confirm_vctl $band $vctl] vctl gain
+    } message options]} {
+        catch close_session
+        return -options $options $message
+    }
+    close_session
+    return [list $band $vctl $gain]
 }
 
 # ------------------------------------------------------------------------------
@@ -479,27 +835,122 @@ proc loop::sample {times values at} {
     error "no sample at [format %.3f [expr {$at * 1e9}]] ns"
 }
 
-# transistors alone, started at the preset with the phase step, for a few cycles
-proc loop::transistor_check {vctl band mode fb_edges ref_edges} {
+# Source time of a reference edge that leads the fb edge one period after a given one by
+# the step, through the driver's delay, and late enough that the gate opens in a low
+# half after now
+proc loop::plan_reference {feedback now period step driver} {
+    variable ref_period
+    set edge [expr {$feedback + $period - $step - $driver}]
+    while {$edge - $ref_period / 4 < $now + 0.1e-9} {
+        set edge [expr {$edge + $period}]
+    }
+    return $edge
+}
+
+# fb period ahead: the ratio times the mean of the last eight oscillator periods
+proc loop::feedback_period {osc_edges} {
+    variable ratio
+    if {[llength $osc_edges] < 9} {
+        error "only [llength $osc_edges] oscillator edges"
+    }
+    return [expr {$ratio * ([lindex $osc_edges end] - [lindex $osc_edges end-8]) / 8}]
+}
+
+# Source time of the step edge, or nothing while the reference edge before it did not
+# lead its fb edge by the step within the sync tolerance, fb had not yet taken its ratio,
+# or the oscillator period still moved between the last two windows of eight periods.
+# Errors are fb minus ref, so a lead of ref is positive.
+proc loop::plan_step {fb_edges osc_edges ref_edge source_edge earliest step guard sync} {
+    variable ratio
+    if {[llength $fb_edges] == 0 || [llength $osc_edges] < 17} { return "" }
+    set answer [nearest_edge $fb_edges [expr {$ref_edge + $step}]]
+    if {$answer < $earliest || abs($answer - $ref_edge - $step) > $sync} { return "" }
+    set recent [feedback_period $osc_edges]
+    set before [feedback_period [lrange $osc_edges 0 end-8]]
+    if {abs($recent - $before) > $guard} { return "" }
+    return [expr {$answer + $recent - $step - ($ref_edge - $source_edge)}]
+}
+
+# Transistors alone, held at the preset until half a cycle before a reference edge that
+# leads fb by the step, then closed for a few cycles. The session sets the reference
+# phase from fb as the run goes, so no separate timing run is needed.
+proc loop::transistor_check {vctl band mode period} {
     variable enable_time
     variable ref_period
     variable step
     variable check_cycles
-    variable settle
-    set first {}
-    foreach edge $fb_edges {
-        if {$edge >= $settle} { set first $edge; break }
+    variable check_look
+    variable period_guard
+    variable sync_tolerance
+    variable max_waits
+    variable horizon
+    variable load_time
+    variable now
+    set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    set vectors {v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)}
+    open_session check [deck "lasova closed loop on transistors" -vctl $vctl -band $band -mode $mode \
+        -enable $enable_time -session 1 -stop $horizon]
+    if {[catch {
+        # first fb edge, the one of the power-up state too
+        set feedback {}
+        for {set look $check_look} {$feedback eq "" && $look < $check_look + 2 * $ref_period} \
+                {set look [expr {$look + 0.5e-9}]} {
+            advance $look
+            lassign [waves $vectors] times ref fb
+            set feedback [last_edge [phase::rising_edges $times $fb $threshold] $now]
+        }
+        if {$feedback eq ""} {
+            error "no feedback edge by [format %.1f [expr {$now * 1e9}]] ns"
+        }
+        set source_edge [plan_reference $feedback $now $ref_period $step 0]
+        alter vref_delay $source_edge
+        alter vref_on [expr {$source_edge - $ref_period / 4}]
+
+        # one cycle in lock ahead of the step, planned again until fb is steady and in step
+        set edge {}
+        for {set wait 0} {$edge eq ""} {incr wait} {
+            if {$wait >= $max_waits} {
+                error "fb was not steady and in step after $max_waits reference cycles"
+            }
+            advance [expr {$source_edge + $ref_period / 4}]
+            lassign [waves $vectors] times ref fb osc
+            set fb_edges [phase::rising_edges $times $fb $threshold]
+            set osc_edges [phase::rising_edges $times $osc $threshold]
+            set ref_edge [last_edge [phase::rising_edges $times $ref $threshold] $now]
+            if {$ref_edge eq "" || $ref_edge < $source_edge} {
+                error "no reference edge after [format %.3f [expr {$source_edge * 1e9}]] ns"
+            }
+            set driver [expr {$ref_edge - $source_edge}]
+            set edge [plan_step $fb_edges $osc_edges $ref_edge $source_edge $load_time $step $period_guard \
+                $sync_tolerance]
+            if {$edge eq ""} {
+                set source_edge [plan_reference [last_edge $fb_edges $now] $now [feedback_period $osc_edges] \
+                    $step $driver]
+                alter vref_delay $source_edge
+            }
+        }
+        set release [expr {$edge + $driver - $ref_period / 2}]
+        alter vref_delay $edge
+        alter vrelease $release
+        set answer [nearest_edge $fb_edges [expr {$ref_edge + $step}]]
+        puts stderr [format "check: in lock at %.3f ns with a lead of %.2f ps, fb period ahead %.4f ns\
+            (%.4f ns expected), step edge at %.3f ns" [expr {$ref_edge * 1e9}] \
+            [expr {($answer - $ref_edge) * 1e12}] [expr {[feedback_period $osc_edges] * 1e9}] [expr {$period * 1e9}] \
+            [expr {($edge + $driver) * 1e9}]]
+        advance [expr {$edge + $driver + ($check_cycles - 0.5) * $ref_period}]
+        lassign [waves $vectors] times ref fb osc vctl_wave current
+    } message options]} {
+        catch close_session
+        return -options $options $message
     }
-    if {$first eq "" || [llength $ref_edges] == 0} {
-        error "the timing run shows no feedback edge after [format %.1f [expr {$settle * 1e9}]] ns"
-    }
-    set delay [expr {1e-9 + fmod($first - $step - [lindex $ref_edges 0] + 10 * $ref_period, $ref_period)}]
-    set first_ref [expr {$first - $step}]
-    set release [expr {$first_ref - $ref_period / 2}]
-    set stop [expr {$first_ref + ($check_cycles - 0.5) * $ref_period}]
-    lassign [simulate check [deck "lasova closed loop on transistors" -vctl $vctl -band $band -mode $mode \
-        -ref_delay $delay -enable $enable_time -release $release -stop $stop]] times ref fb osc vctl_wave current
+    close_session
+
     lassign [phase_errors $times $ref $fb $release $check_cycles] errors counted edges
+    set first [lindex $errors 0]
+    if {abs($first - $step) > 0.1 * $step} {
+        error [format "the check run started from %.2f ps, not the %.0f ps step" [expr {$first * 1e12}] \
+            [expr {$step * 1e12}]]
+    }
     set power [supply_power $times $current [lindex $edges 0] [lindex $edges end]]
     set moved [expr {[sample $times $vctl_wave [lindex $edges end]] - [sample $times $vctl_wave $release]}]
     return [list $errors $counted $power $moved]
@@ -520,7 +971,7 @@ proc loop::settling {vctl band mode fvco kvco} {
     set stop [expr {$first_ref + ($cycles - 0.5) * $ref_period}]
     lassign [simulate settling [deck "lasova settling run" -variant settling -vctl $vctl -band $band \
         -mode $mode -ref_delay $delay -enable $enable_time -release $release -stop $stop -fvco $fvco \
-        -kvco $kvco -phase0 $phase0 -step_max 5p] settling] times ref fb
+        -kvco $kvco -phase0 $phase0 -step_max 5p] $stop settling] times ref fb
     lassign [phase_errors $times $ref $fb $release $cycles] errors counted
     return [list $errors $counted]
 }
@@ -565,9 +1016,10 @@ proc loop::write_errors {path errors} {
 # Main
 # ------------------------------------------------------------------------------
 proc loop::main {} {
-    variable timing_stop
     variable ratio
     variable ref_period
+    variable check_cycles
+    variable cycles
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
         if {![info exists ::env($name)]} {
             error "$name is not set: run this bench through signoff"
@@ -577,35 +1029,41 @@ proc loop::main {} {
     if {$mode ni {fast fallback}} {
         error "unknown mode $mode"
     }
-    set start [expr {[info exists ::env(LASOVA_BAND)] ? $::env(LASOVA_BAND) : 7}]
     set offset [expr {[info exists ::env(LASOVA_PRESET_OFFSET_MV)] ? $::env(LASOVA_PRESET_OFFSET_MV) * 1e-3 : 0.0}]
 
     # preset on transistors
-    lassign [find_band $start] band levels values
-    lassign [find_vctl $band $levels $values] vctl gain
+    lassign [find_preset] band vctl gain
     set preset [expr {$vctl + $offset}]
-    lassign [timing_run $preset $band $mode $timing_stop] fb_edges ref_edges
+    set fvco [expr {$ratio / $ref_period + $gain * $offset}]
 
     # ten cycles on transistors alone
-    lassign [transistor_check $preset $band $mode $fb_edges $ref_edges] check_errors check_count power moved
+    lassign [transistor_check $preset $band $mode [expr {$ratio / $fvco}]] check_errors check_count power moved
+    if {[llength $check_errors] != $check_cycles} {
+        error "[llength $check_errors] check errors, $check_cycles expected"
+    }
     write_errors [file join $::env(SIGNOFF_DIR) check_error.txt] $check_errors
 
     # settling run, oscillator and dividers fitted at the preset
-    set fvco [expr {$ratio / $ref_period + $gain * $offset}]
     lassign [settling $preset $band $mode $fvco $gain] errors count
+    if {[llength $errors] != $cycles} {
+        error "[llength $errors] settling errors, $cycles expected"
+    }
     write_errors [file join $::env(SIGNOFF_DIR) phase_error.txt] $errors
 
-    puts [format "preset_band = %d" $band]
-    puts [format "preset_vctl_mv = %.2f" [expr {$vctl * 1e3}]]
-    puts [format "kvco_ghz_per_v = %.3f" [expr {$gain * 1e-9}]]
-    puts [format "check_first_err_ps = %.3f" [expr {[lindex $check_errors 0] * 1e12}]]
-    puts [format "check_last_err_ps = %.3f" [expr {[lindex $check_errors end] * 1e12}]]
-    puts [format "check_fb_count = %d" $check_count]
-    puts [format "check_vctl_move_mv = %.3f" [expr {$moved * 1e3}]]
-    puts "power_mw = [power_figure $power]"
-    puts [format "first_err_ps = %.3f" [expr {[lindex $errors 0] * 1e12}]]
-    puts [format "fb_count = %d" $count]
-    puts [format "lock_err_ps = %.3f" [expr {[phase::settled $errors 5] * 1e12}]]
+    # every figure is formed before the first is printed
+    set figures [list \
+        [format "preset_band = %d" $band] \
+        [format "preset_vctl_mv = %.2f" [expr {$vctl * 1e3}]] \
+        [format "kvco_ghz_per_v = %.3f" [expr {$gain * 1e-9}]] \
+        [format "check_first_err_ps = %.3f" [expr {[lindex $check_errors 0] * 1e12}]] \
+        [format "check_last_err_ps = %.3f" [expr {abs([lindex $check_errors end]) * 1e12}]] \
+        [format "check_fb_count = %d" $check_count] \
+        [format "check_vctl_move_mv = %.3f" [expr {$moved * 1e3}]] \
+        "power_mw = [power_figure $power]" \
+        [format "first_err_ps = %.3f" [expr {[lindex $errors 0] * 1e12}]] \
+        [format "fb_count = %d" $count] \
+        [format "lock_err_ps = %.3f" [expr {[phase::settled $errors 5] * 1e12}]]]
+    puts [join $figures \n]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -6,36 +6,56 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts loop.tcl]
-set saved_vdd [array get ::env SIGNOFF_VDD]
+
+# environment for the deck tests, restored at the end
+set saved_env {}
+foreach name {SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST LASOVA_MODEL} {
+    if {[info exists ::env($name)]} {
+        lappend saved_env $name $::env($name)
+    }
+}
+proc restore_env {} {
+    foreach name {SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST LASOVA_MODEL} {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $::saved_env
+}
 set ::env(SIGNOFF_VDD) 0.7
+set ::env(SIGNOFF_HEADER) header.spice
+set ::env(SIGNOFF_NETLIST) cells.spice
+unset -nocomplain ::env(LASOVA_MODEL)
 
 # ------------------------------------------------------------------------------
-# Period and power
+# Periods and power
 # ------------------------------------------------------------------------------
-test period-pairs {a period-two pattern averages out} -body {
+test mean-period-pairs {a period-two pattern averages out} -body {
     set edges {}
     set t 0.0
     for {set k 0} {$k < 11} {incr k} {
         lappend edges $t
         set t [expr {$t + ($k % 2 ? 143.2e-12 : 142.8e-12)}]
     }
-    format %.2f [expr {[loop::period $edges 0] * 1e12}]
+    format %.2f [expr {[loop::mean_period $edges 0 8] * 1e12}]
 } -result {143.00}
 
-test period-known {edges every 142.857 ps give 7 GHz} -body {
+test mean-period-known {edges every 142.857 ps give 7 GHz} -body {
     set edges {}
     for {set k 0} {$k < 20} {incr k} { lappend edges [expr {1e-9 + $k / 7e9}] }
-    format %.4f [expr {1e-9 / [loop::period $edges 0]}]
+    format %.4f [expr {1e-9 / [loop::mean_period $edges 0 8]}]
 } -result {7.0000}
 
-test period-window {edges outside the window are left out} -body {
-    set edges {0 0.5e-9 1e-9 1.25e-9 1.5e-9 1.75e-9 2e-9}
-    format %.3f [expr {[loop::period $edges 0.9e-9 2.1e-9] * 1e9}]
+test mean-period-start {edges before the start are left out, and only count periods are used} -body {
+    set edges {0 0.5e-9 1e-9 1.25e-9 1.5e-9 1.75e-9 2e-9 2.5e-9}
+    format %.3f [expr {[loop::mean_period $edges 0.9e-9 4] * 1e9}]
 } -result {0.250}
 
-test period-short {fewer than three edges fail} -body {
-    loop::period {1e-9 2e-9} 0
-} -returnCodes error -match glob -result {only 2 edges*}
+test mean-period-odd {an odd count is refused} -body {
+    loop::mean_period {0 1 2 3 4} 0 3
+} -returnCodes error -match glob -result {*even number*}
+
+test mean-period-short {too few edges fail} -body {
+    loop::mean_period {1e-9 2e-9 3e-9} 0 4
+} -returnCodes error -match glob -result {only 3 edges*}
 
 test power-known {100 uA into the supply pin at 0.7 V is 70 uW} -body {
     set power [loop::supply_power {0 1e-9 2e-9 3e-9} {100e-6 100e-6 100e-6 100e-6} 0.5e-9 2.5e-9]
@@ -78,6 +98,27 @@ test sample-outside {a time after the run fails} -body {
 } -returnCodes error -match glob -result {no sample*}
 
 # ------------------------------------------------------------------------------
+# Simulator output
+# ------------------------------------------------------------------------------
+test fault-found {a step failure or an error line is reported} -body {
+    list [loop::fault {{Circuit: x} {doAnalyses: TRAN:  Timestep too small; trouble with node "refi"}}] \
+        [loop::fault {{Error: no such vector v(fb)}}] [loop::fault {{run simulation(s) aborted}}]
+} -result {{doAnalyses: TRAN:  Timestep too small; trouble with node "refi"} {Error: no such vector v(fb)} {run simulation(s) aborted}}
+
+test fault-none {normal output passes} -body {
+    loop::fault {{Note: No compatibility mode selected!} {1 : condition met: stop  when time > 2e-09}
+        {run simulation interrupted} {No. of Data Rows : 11014}}
+} -result {}
+
+test ended-short {a waveform that stops before its end fails} -body {
+    loop::ended check {0 1e-9 2e-9} 3e-9
+} -returnCodes error -match glob -result {check: the waveform ends at 2.000 ns, before 3.000 ns}
+
+test ended-full {a waveform that reaches its end passes} -body {
+    loop::ended check {0 1e-9 3.0000001e-9} 3e-9
+} -result {}
+
+# ------------------------------------------------------------------------------
 # Phase errors after the pump is enabled
 # ------------------------------------------------------------------------------
 test errors-after-enable {edges before enable are not counted, and fb edges are counted} -body {
@@ -101,6 +142,67 @@ test errors-too-few {a run with too few reference edges fails} -body {
 } -returnCodes error -match glob -result {*5 expected}
 
 # ------------------------------------------------------------------------------
+# Reference phase of the check run
+# ------------------------------------------------------------------------------
+test edges-last-nearest {the last edge before a time and the edge nearest it} -body {
+    list [loop::last_edge {1 2 3 4} 3.5] [loop::last_edge {1 2} 0.5] [loop::nearest_edge {1 2 3 4} 2.6] \
+        [loop::nearest_edge {1 2 3 4} 2.4]
+} -result {3 {} 3 2}
+
+test plan-reference-next {the pre-edge leads the next fb edge by the step, less the driver} -body {
+    # fb at 5.0831 ns, now 5.5 ns: ref at 9.0631 ns, its gate opens at 8.0631 ns; 9.0451 ns
+    # at the source through an 18 ps driver
+    list [format %.4f [expr {[loop::plan_reference 5.0831e-9 5.5e-9 4e-9 20e-12 0] * 1e9}]] \
+        [format %.4f [expr {[loop::plan_reference 5.0831e-9 5.5e-9 4e-9 20e-12 18e-12] * 1e9}]]
+} -result {9.0631 9.0451}
+
+test plan-reference-late {a pre-edge whose gate would open before now moves on a cycle} -body {
+    # fb at 0.8325 ns, now 4 ns: 4.8125 ns would need the gate at 3.8125 ns
+    format %.4f [expr {[loop::plan_reference 0.8325e-9 4e-9 4e-9 20e-12 0] * 1e9}]
+} -result {8.8125}
+
+# osc edges from 5 ns at 142.9 ps, or at a period that grows by drift each period
+proc check_edges {drift} {
+    set osc {}
+    set t 5.0e-9
+    for {set k 0} {$k < 40} {incr k} {
+        lappend osc $t
+        set t [expr {$t + 142.9e-12 + $drift * $k}]
+    }
+    return $osc
+}
+
+test feedback-period {the fb period ahead is the ratio times the last eight oscillator periods} -body {
+    list [format %.4f [expr {[loop::feedback_period [check_edges 0]] * 1e9}]] \
+        [catch {loop::feedback_period {1 2 3 4 5 6 7 8}}]
+} -result {4.0012 1}
+
+# fb edges of the power-up state, the ratio load and one cycle on; a pre-edge at 9.0643 ns,
+# 20 ps ahead of fb, from a source edge 12 ps earlier
+test plan-step-known {the step edge is one fb period after the answer, less the step and the driver} -body {
+    set edge [loop::plan_step {0.8325e-9 5.0831e-9 9.0843e-9} [check_edges 0] 9.0643e-9 9.0523e-9 1.5e-9 \
+        20e-12 1e-12 1e-12]
+    # 9.0843 + 28 x 0.1429 - 0.020 - 0.012 ns
+    format %.4f [expr {$edge * 1e9}]
+} -result {13.0535}
+
+test plan-step-sync {a pre-edge is taken when its lead is within 1 ps of the step} -body {
+    list [expr {[loop::plan_step {5.0831e-9 9.0843e-9} [check_edges 0] 9.0635e-9 9.0515e-9 1.5e-9 20e-12 \
+            1e-12 1e-12] ne ""}] \
+        [loop::plan_step {5.0831e-9 9.0843e-9} [check_edges 0] 9.0628e-9 9.0508e-9 1.5e-9 20e-12 1e-12 1e-12] \
+        [loop::plan_step {5.0831e-9 9.0843e-9} [check_edges 0] 9.0751e-9 9.0631e-9 1.5e-9 20e-12 1e-12 1e-12]
+} -result {1 {} {}}
+
+test plan-step-power-up {an fb edge before the ratio is loaded is not taken} -body {
+    loop::plan_step {0.8325e-9 5.0831e-9} [check_edges 0] 0.8125e-9 0.8005e-9 1.5e-9 20e-12 1e-12 1e-12
+} -result {}
+
+test plan-step-drifting {an oscillator whose period still grows by 10 fs a period is not taken} -body {
+    loop::plan_step {0.8325e-9 5.0831e-9 9.0843e-9} [check_edges 10e-15] 9.0643e-9 9.0523e-9 1.5e-9 \
+        20e-12 1e-12 1e-12
+} -result {}
+
+# ------------------------------------------------------------------------------
 # Preset search on a synthetic oscillator
 # ------------------------------------------------------------------------------
 # 7 GHz at band 4 and 0.35 V, 9 % a band, 4 GHz/V near 7 GHz
@@ -108,53 +210,146 @@ proc synthetic {vctl band} {
     expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))}
 }
 
+# loop::level replaced by the synthetic oscillator; ::visits holds band, vctl and count
 proc with_synthetic {script} {
-    rename loop::sweep saved_sweep
-    proc loop::sweep {band levels} {
-        incr ::calls
-        lmap level $levels { synthetic $level $band }
+    rename loop::level saved_level
+    proc loop::level {band vctl count {earliest 0}} {
+        lappend ::visits [list $band $vctl $count]
+        synthetic $vctl $band
     }
-    set ::calls 0
+    set ::visits {}
     set status [catch {uplevel 1 $script} result]
-    rename loop::sweep {}
-    rename saved_sweep loop::sweep
+    rename loop::level {}
+    rename saved_level loop::level
     if {$status} { error $result }
     return $result
 }
 
-test band-from-slow {the search finds band 4 from band 7} -body {
-    with_synthetic { lindex [loop::find_band 7] 0 }
-} -result 4
+# bands in the order measured, and whether any step went to a faster band
+proc band_walk {} {
+    set bands [lmap visit $::visits { lindex $visit 0 }]
+    set faster 0
+    foreach a [lrange $bands 0 end-1] b [lrange $bands 1 end] {
+        if {$b < $a} { set faster 1 }
+    }
+    list $bands $faster
+}
 
-test band-from-fast {the search finds band 4 from band 0} -body {
-    with_synthetic { lindex [loop::find_band 0] 0 }
-} -result 4
+test band-from-zero {the search finds band 4 from band 0 and only steps to slower bands} -body {
+    with_synthetic {
+        set band [lindex [loop::find_band] 0]
+        list $band {*}[band_walk]
+    }
+} -result {4 {0 1 3 4} 0}
 
-test band-nearest {between two bands the nearer one is taken} -body {
-    # target 7 GHz lies 3 % above band 4 when it is slowed to 6.8 GHz
-    proc synthetic {vctl band} { expr {6.8e9 * pow(1.09, 4 - $band)} }
-    with_synthetic { lindex [loop::find_band 9] 0 }
+test band-zero {a band 0 below the target is taken at once} -body {
+    proc synthetic {vctl band} { expr {6.5e9 * pow(1.09, -$band)} }
+    with_synthetic { list [lindex [loop::find_band] 0] [llength $::visits] }
+} -cleanup {
+    proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
+} -result {0 1}
+
+test band-nearer-below {between two bands the nearer one is taken, here the faster} -body {
+    # band 4 at 7.14 GHz (2 % above), band 5 at 6.55 GHz (6.6 % below)
+    proc synthetic {vctl band} { expr {7.14e9 * pow(1.09, 4 - $band)} }
+    with_synthetic { lindex [loop::find_band] 0 }
 } -cleanup {
     proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
 } -result 4
 
-test vctl-converges {the control voltage is found within 0.1 mV} -body {
+test band-nearer-above {between two bands the nearer one is taken, here the slower} -body {
+    # band 4 at 7.56 GHz (8 % above), band 5 at 6.94 GHz (0.9 % below)
+    proc synthetic {vctl band} { expr {7.56e9 * pow(1.09, 4 - $band)} }
+    with_synthetic { lindex [loop::find_band] 0 }
+} -cleanup {
+    proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
+} -result 5
+
+test band-overshoot {a jump past the target walks back to the nearest band} -body {
+    # steps of 2 % up to band 1, then 12 %: the ratio of bands 0 and 1 predicts band 7
+    proc synthetic {vctl band} {
+        expr {$band <= 1 ? 8e9 * pow(1.02, -$band) : 8e9 / 1.02 * pow(1.12, 1 - $band)}
+    }
+    with_synthetic { list [lindex [loop::find_band] 0] [lindex [band_walk] 0] }
+} -cleanup {
+    proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
+} -result {2 {0 1 6 5 4 3 2}}
+
+test band-flat {bands that do not slow down fail} -body {
+    proc synthetic {vctl band} { expr {8e9} }
+    with_synthetic { loop::find_band }
+} -cleanup {
+    proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
+} -returnCodes error -match glob -result {band 1 does not run slower than band 0}
+
+test vctl-estimate {the band's level at vmid and one 40 mV toward the target give the estimate} -body {
+    # 4 GHz/V and 7.2 GHz at 0.35 V: 7 GHz at 0.3 V, searched below vmid
+    proc synthetic {vctl band} { expr {7.2e9 + 4e9 * ($vctl - 0.35)} }
+    set vctl [with_synthetic { loop::estimate_vctl 4 [synthetic 0.35 4] }]
+    list [format %.4f $vctl] [llength $::visits] [format %.4f [lindex $::visits 0 1]]
+} -cleanup {
+    proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
+} -result {0.3000 1 0.3100}
+
+test vctl-estimate-above {a band that runs slow at vmid is searched above it} -body {
+    # 4 GHz/V and 6.8 GHz at 0.35 V: 7 GHz at 0.4 V
+    proc synthetic {vctl band} { expr {6.8e9 + 4e9 * ($vctl - 0.35)} }
+    set vctl [with_synthetic { loop::estimate_vctl 4 [synthetic 0.35 4] }]
+    list [format %.4f $vctl] [format %.4f [lindex $::visits 0 1]]
+} -cleanup {
+    proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
+} -result {0.4000 0.3900}
+
+test vctl-confirm {a curved oscillator is met within 0.1 mV, the last level over a divider cycle} -body {
     proc synthetic {vctl band} { expr {7.2e9 + 4.6e9 * ($vctl - 0.35) + 2e9 * ($vctl - 0.35) ** 2} }
-    # root of 2 x^2 + 4.6 x + 0.2 = 0: x = (-4.6 + sqrt(19.56)) / 4 = -0.04432 V, vctl 0.30568 V
-    set levels {0.175 0.35 0.525}
-    set result [with_synthetic { loop::find_vctl 4 $levels [lmap v $levels { synthetic $v 4 }] }]
-    list [format %.4f [lindex $result 0]] [format %.2f [expr {[lindex $result 1] * 1e-9}]]
+    # root of 2 x^2 + 4.6 x + 0.2 = 0: x = (-4.6 + sqrt(19.56)) / 4 = -0.04432 V, vctl 0.30568 V,
+    # where the slope is 4.6 + 4 x = 4.42 GHz/V; the estimate is 3 mV high
+    set result [with_synthetic { loop::confirm_vctl 4 0.3087 }]
+    lassign [lindex $::visits end] band last count
+    list [format %.4f [lindex $result 0]] [format %.2f [expr {[lindex $result 1] * 1e-9}]] \
+        [lmap visit $::visits { lindex $visit 2 }] [format %.4f $last]
 } -cleanup {
     proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
-} -result {0.3057 4.42}
+} -result {0.3057 4.43 {8 8 28} 0.3057}
+
+test vctl-confirm-again {a miss beyond the tolerance is corrected and confirmed again} -body {
+    # 3 mV off a curve whose slope falls by 5 % a mV: the line of the pair misses by 0.17 mV
+    proc synthetic {vctl band} { expr {7e9 + 4e9 * ($vctl - 0.3) - 100e9 * ($vctl - 0.3) ** 2} }
+    set result [with_synthetic { loop::confirm_vctl 4 0.303 }]
+    list [format %.4f [lindex $result 0]] [lmap visit $::visits { lindex $visit 2 }]
+} -cleanup {
+    proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
+} -result {0.3000 {8 8 28 28}}
+
+test vctl-confirm-fails {a target the levels never meet within the tolerance fails} -body {
+    # a 4 MHz jump at the target leaves no level within 0.1 mV
+    proc synthetic {vctl band} { expr {7e9 + 4e9 * ($vctl - 0.3) + ($vctl > 0.3 ? 2e6 : -2e6)} }
+    with_synthetic { loop::confirm_vctl 4 0.3 }
+} -cleanup {
+    proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
+} -returnCodes error -result {no control voltage within 0.1 mV of the target in band 4}
+
+test vctl-confirm-wrong-band {a pair far from the target, from a band divn has not taken, fails} -body {
+    proc synthetic {vctl band} { expr {7.6e9 + 4e9 * ($vctl - 0.3)} }
+    with_synthetic { loop::confirm_vctl 4 0.3 }
+} -cleanup {
+    proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
+} -returnCodes error -match glob -result {band 4 runs at 7.592 GHz at 298.00 mV, too far from the estimate*}
 
 test vctl-falling {an oscillator that slows with vctl fails} -body {
     proc synthetic {vctl band} { expr {7.2e9 - 4e9 * ($vctl - 0.35)} }
-    set levels {0.175 0.35 0.525}
-    with_synthetic { loop::find_vctl 4 $levels [lmap v $levels { synthetic $v 4 }] }
+    with_synthetic { loop::estimate_vctl 4 [synthetic 0.35 4] }
 } -cleanup {
     proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
 } -returnCodes error -match glob -result {*does not rise*}
+
+test vctl-out-of-reach {a target beyond the control window fails} -body {
+    # 6 GHz at 0.35 V and 1 GHz/V would need 1.35 V
+    proc synthetic {vctl band} { expr {6e9 + 1e9 * ($vctl - 0.35)} }
+    with_synthetic { loop::estimate_vctl 0 [synthetic 0.35 0] }
+} -cleanup {
+    proc synthetic {vctl band} { expr {7e9 * pow(1.09, 4 - $band) * (1 + 4e9 / 7e9 * ($vctl - 0.35))} }
+} -returnCodes error -result {7.0 GHz needs vctl = 1350.0 mV in band 0, outside 140 to 560 mV}
 
 test crossing-known {the crossing of a line is exact} -body {
     format %.4f [loop::crossing {0.2 0.3 0.4} {6e9 7e9 8e9} 7.5e9]
@@ -165,8 +360,12 @@ test crossing-outside {a target beyond the levels is extrapolated from the neare
         [format %.4f [loop::crossing {0.2 0.3 0.4} {6e9 7e9 8e9} 5.5e9]]
 } -result {0.4500 0.1500}
 
+test nearer-both-orders {the nearer band is taken whichever comes first} -body {
+    list [loop::nearer 7e9 1 7.2e9 2 6.7e9] [loop::nearer 7e9 2 6.7e9 1 7.2e9]
+} -result {{1 7.2e9} {1 7.2e9}}
+
 # ------------------------------------------------------------------------------
-# Deck and stand-ins
+# Decks and stand-ins
 # ------------------------------------------------------------------------------
 test bits-known {ratio and band codes are written MSB first} -body {
     list [loop::bits 7 3] [loop::bits 6 4]
@@ -185,7 +384,32 @@ test top-settling {the settling top level replaces oscillator and dividers} -bod
         [regexp -line {^Nfbosc } $text] [regexp -line {^xpfd } $text]
 } -result {0 0 0 1 1}
 
-unset ::env(SIGNOFF_VDD)
-array set ::env $saved_vdd
+test search-deck {the search deck steps vctl and every band bit from the session} -body {
+    set text [loop::search_deck 6 0.35 0]
+    list [regexp -line {^bctl vctl 0 v = v\(from_vctl\) \+ \(v\(to_vctl\) - v\(from_vctl\)\)} $text] \
+        [regexp -all -line {^b(band[0-3]) \1i 0 v = v\(from_\1\)} $text] \
+        [regexp -line {^vto_band2 +to_band2 +0 0.7$} $text] [regexp -line {^vto_band0 +to_band0 +0 0$} $text] \
+        [regexp -line {^xvco +vdd 0 vctl band3 band2 band1 band0 } $text] [regexp -line {^xdivn .* load vb3 } $text] \
+        [regexp {\.control} $text] [regexp {\.ic} $text]
+} -result {1 4 1 1 1 1 0 0}
+
+test search-deck-through {the preset deck takes the oscillator's band from divn with its wire load} -body {
+    set text [loop::search_deck 1 0.31 1]
+    list [regexp -line {^xvco +vdd 0 vctl vb3 vb2 vb1 vb0 } $text] [regexp -all -line {^cvb[0-3] vb[0-3] 0 \{0.15f\*wl\}$} $text]
+} -result {1 4}
+
+test session-deck {the check deck takes its reference phase and release from the session} -body {
+    set text [loop::deck "check" -vctl 0.31 -band 1 -mode fast -enable 1.5e-9 -session 1 -stop 100e-9]
+    list [regexp -line {^bref refi 0 v = .*v\(ref_delay\).*v\(ref_on\)} $text] \
+        [regexp -all -line {^bhold[12] .*v\(release\)} $text] [regexp {\.control} $text] \
+        [regexp -line {^\.ic v\(ref_on\)=1 v\(release\)=1} $text] [regexp -all -line {^c(ref_on|release) +\1 +0 1f$} $text]
+} -result {1 2 0 1 2}
+
+test batch-deck {the settling deck keeps its fixed reference and its control block} -body {
+    set text [loop::deck "settling" -vctl 0.31 -band 1 -mode fast -enable 1.5e-9 -release 7e-9 -stop 160e-9]
+    list [regexp {v\(ref_delay\)} $text] [regexp {\.control} $text] [regexp {time - 1n\)} $text]
+} -result {0 1 1}
+
+restore_env
 
 cleanupTests

@@ -7,6 +7,16 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts phase.tcl]
 
+# waveform files go to the system's temporary folder, never into the project
+set scratch {}
+proc scratch_file {text} {
+    set handle [file tempfile path]
+    puts -nonewline $handle $text
+    close $handle
+    lappend ::scratch $path
+    return $path
+}
+
 proc edges_text {ref fb} {
     set lines {}
     set index 0
@@ -117,22 +127,26 @@ test rising-mismatch {unequal columns fail} -body {
 } -returnCodes error -match glob -result {waveform has*}
 
 test wrdata-known {two signals come back as columns} -body {
-    set path [makeFile "0 0.1 0 0.2\n1e-12 0.3 1e-12 0.4\n" wave.txt]
+    set path [scratch_file "0 0.1 0 0.2\n1e-12 0.3 1e-12 0.4\n"]
     phase::read_wrdata $path 2
 } -result {{0 1e-12} {0.1 0.3} {0.2 0.4}}
 
 test wrdata-garbled {a garbled value fails} -body {
-    set path [makeFile "0 0.1 0 0.2\n1e-12 nan 1e-12 0.4\n" wave.txt]
+    set path [scratch_file "0 0.1 0 0.2\n1e-12 nan 1e-12 0.4\n"]
     phase::read_wrdata $path 2
 } -returnCodes error -match glob -result {*unreadable value nan}
 
 test wrdata-short {a short row fails} -body {
-    set path [makeFile "0 0.1 0\n" wave.txt]
+    set path [scratch_file "0 0.1 0\n"]
     phase::read_wrdata $path 2
 } -returnCodes error -match glob -result {*has 3 fields*}
 
 test wrdata-missing {a missing file fails} -body {
-    phase::read_wrdata [file join [temporaryDirectory] nothing.txt] 2
+    set path [scratch_file ""]
+    file delete $path
+    phase::read_wrdata $path 2
 } -returnCodes error -match glob -result {couldn't open*}
+
+file delete {*}$scratch
 
 cleanupTests
