@@ -37,10 +37,10 @@ namespace eval loop {
     variable horizon        100e-9
 
     # check run
-    variable check_look     2e-9
+    variable first_ref_edge 1e-9
     variable period_guard   1e-12
     variable sync_tolerance 1e-12
-    variable max_waits      4
+    variable max_passes     7
 
     # ngspice session
     variable channel        {}
@@ -570,7 +570,6 @@ proc loop::level {band vctl count {earliest 0}} {
     if {$band == $setting(band) && $vctl == $setting(vctl)} {
         set from $now
     } else {
-        set at [expr {$now + 0.1e-9}]
         if {$band > $setting(band)} {
             set wait $band_settle
         } elseif {$band < $setting(band)} {
@@ -578,6 +577,8 @@ proc loop::level {band vctl count {earliest 0}} {
         } else {
             set wait $vctl_settle
         }
+        # the start-up runs at the deck's own levels
+        set at [expr {max($now + 0.1e-9, $earliest - $wait)}]
         set_controls $band $vctl $at
         set from [expr {$at + $wait}]
     }
@@ -873,16 +874,19 @@ proc loop::plan_step {fb_edges osc_edges ref_edge source_edge earliest step guar
 
 # Transistors alone, held at the preset until half a cycle before a reference edge that
 # leads fb by the step, then closed for a few cycles. The session sets the reference
-# phase from fb as the run goes, so no separate timing run is needed.
+# phase from fb as the run goes, so no separate timing run is needed. The reference runs
+# from 1 ns, before the pump is enabled, which gives the driver's delay. The cycle in
+# lock before the step starts one fb period after the divider has taken its ratio, so
+# the step comes two fb periods after that reload.
 proc loop::transistor_check {vctl band mode period} {
     variable enable_time
     variable ref_period
     variable step
     variable check_cycles
-    variable check_look
+    variable first_ref_edge
     variable period_guard
     variable sync_tolerance
-    variable max_waits
+    variable max_passes
     variable horizon
     variable load_time
     variable now
@@ -891,26 +895,18 @@ proc loop::transistor_check {vctl band mode period} {
     open_session check [deck "lasova closed loop on transistors" -vctl $vctl -band $band -mode $mode \
         -enable $enable_time -session 1 -stop $horizon]
     if {[catch {
-        # first fb edge, the one of the power-up state too
-        set feedback {}
-        for {set look $check_look} {$feedback eq "" && $look < $check_look + 2 * $ref_period} \
-                {set look [expr {$look + 0.5e-9}]} {
-            advance $look
-            lassign [waves $vectors] times ref fb
-            set feedback [last_edge [phase::rising_edges $times $fb $threshold] $now]
-        }
-        if {$feedback eq ""} {
-            error "no feedback edge by [format %.1f [expr {$now * 1e9}]] ns"
-        }
-        set source_edge [plan_reference $feedback $now $ref_period $step 0]
+        set source_edge $first_ref_edge
+        advance [expr {$source_edge / 2}]
         alter vref_delay $source_edge
-        alter vref_on [expr {$source_edge - $ref_period / 4}]
+        alter vref_on [expr {$source_edge - $ref_period / 16}]
 
-        # one cycle in lock ahead of the step, planned again until fb is steady and in step
+        # Each pass stops a quarter cycle after a reference edge, where ref is high and
+        # its phase can move without a glitch.
+        set planned 0
         set edge {}
-        for {set wait 0} {$edge eq ""} {incr wait} {
-            if {$wait >= $max_waits} {
-                error "fb was not steady and in step after $max_waits reference cycles"
+        for {set pass 0} {$edge eq ""} {incr pass} {
+            if {$pass >= $max_passes} {
+                error "fb was not steady and in step after $pass reference cycles"
             }
             advance [expr {$source_edge + $ref_period / 4}]
             lassign [waves $vectors] times ref fb osc
@@ -921,12 +917,18 @@ proc loop::transistor_check {vctl band mode period} {
                 error "no reference edge after [format %.3f [expr {$source_edge * 1e9}]] ns"
             }
             set driver [expr {$ref_edge - $source_edge}]
-            set edge [plan_step $fb_edges $osc_edges $ref_edge $source_edge $load_time $step $period_guard \
-                $sync_tolerance]
-            if {$edge eq ""} {
-                set source_edge [plan_reference [last_edge $fb_edges $now] $now [feedback_period $osc_edges] \
-                    $step $driver]
+            if {$planned} {
+                set edge [plan_step $fb_edges $osc_edges $ref_edge $source_edge $load_time $step $period_guard \
+                    $sync_tolerance]
+                if {$edge ne ""} { break }
+            }
+            set feedback [last_edge $fb_edges $now]
+            if {$feedback ne "" && $feedback > $load_time} {
+                set source_edge [plan_reference $feedback $now [feedback_period $osc_edges] $step $driver]
                 alter vref_delay $source_edge
+                set planned 1
+            } else {
+                set source_edge [expr {$source_edge + $ref_period}]
             }
         }
         set release [expr {$edge + $driver - $ref_period / 2}]
