@@ -224,4 +224,47 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    switches against its dump buffer while vctl moves on C2 alone, and the detector's pulses into the small C2.
    Two isolating runs of the settling deck, one without the monitor and one with the pump's behavioural stand-in,
    stopped on a too-small step at the first reference edge, so the suspects are not separated yet. At ff the check
-   run loses the phase within its ten cycles, and the row lock stays open.
+   run lost the phase within its ten cycles. With junction geometry on every transistor and the preset of 8.9,
+   the check run at tt peaks at 56.8 ps at the sixth edge and ends at 31.2 ps after ten cycles, above the 20 ps
+   step, while vctl rises by 1.48 mV, and the settling run peaks at 66.2 ps at the seventh edge. At ff the check
+   run peaks at 37.4 ps at the third edge and ends at -2.6 ps, and the settling run gives lock_err_ps = 1.71
+   (``make loop``, tt and ff).
+
+8.9 Preset 0.5 mV low in the loop
+   Held at the preset of 313.84 mV, the loop's oscillator ran at 142.903 ps, 0.033 % slower than the search had
+   measured, and the fb period before the step was 4.0012 ns (timing and check runs at tt). The search drove the
+   oscillator's band pins from bench drivers, while in the loop they come from divn's register outputs with their
+   0.15 fF wire load. Runs of 8 ns at tt with one change each located it. The whole loop with the band pins on
+   bench drivers gave 142.857 ps, as did the loop without the monitor or without the pump, and with vctl on an
+   ideal source. The search circuit with the band from divn and the wire load gave 142.904 ps, and with 1 fF on
+   each band line 142.868 ps, so the weakly driven band lines move the oscillator. The run that fixes the preset
+   now takes its band from divn with the top-level wire load. The preset at tt is 314.37 mV, and the check run
+   sees a fb period of 4.0000 ns before the step.
+
+8.10 Loop bench over its share of the CI time
+   The loop bench took about 1,550 CPU seconds at tt: six search runs of 11.6 ns (426 s), a timing run of the whole
+   loop (162 s), the check run (737 s) and the settling run (226 s). Each search run spent 8 ns starting up. The
+   search now drives ngspice in pipe mode, stopping the transient, altering bench sources and resuming, so one run
+   steps the band and vctl from 3 ns on and one more run fixes the preset (8.9). The check run sets the reference
+   phase from fb in the same way, so the timing run is gone, and KLU takes about 10 % off each step of the whole
+   loop. The band steps only toward slower bands, because a unit switched on settles within a few periods while a
+   unit switched off leaves its switch node floating and takes about 2 ns to settle within 10 fs. Run side by side
+   on the same machine load, the bench before took 1,891 CPU seconds (search 524, timing 207, check 905, settling
+   255) and now takes 1,341 (search 47, preset 90, check 941, settling 263). The check run is 51 ns of the whole
+   loop against 58 ns before, because it steps one fb period later (8.11).
+
+8.11 Check run depends on its start
+   The correction at the step depends on what comes before it. A trial of the check run whose last reference
+   edge before the step led fb by 250 ps, instead of by the step, saw the pump pull vctl down by 3.0 mV at the
+   step edge instead of 5.4 mV and ended 3.5 ps lower after ten cycles. With the same preset, a step at 9.06 ns
+   peaked at 67.8 ps and ended at 47.1 ps, and a step at 13.06 ns peaked at 57.0 ps and ended at 31.3 ps (check
+   runs at tt). vmid comes from the bias ladder with a time constant near 20 ns: the bias alone at tt gives
+   0.12 V at 9 ns, 0.16 V at 13 ns and 0.33 V at 60 ns of 0.35 V, and the pump takes vmid. The check run now
+   steps two fb periods after the divider has taken its ratio, after one cycle whose reference edge leads fb by
+   the step within 1 ps, so every run starts alike. The slow vmid belongs to the pump and bias (review finding
+   L2), and the settling run still steps at 9 ns.
+
+8.12 No preset at ss
+   At ss band 0 runs at 6.645 GHz at vmid and 6.854 GHz at 0.507 V, where its gain has fallen to 0.23 GHz/V, so
+   7.0 GHz would need 1.13 V and the search stops with an error (``make loop``, ss). The cause is the oscillator's
+   range with junction geometry (review finding L1), and the fix belongs to the oscillator.

@@ -202,8 +202,8 @@ proc loop::deck {title args} {
         "* sources meeting XSPICE events stalled the step control."]
     if {$option(-session)} {
         lappend lines \
-            "* The session sets the reference phase once it has seen fb. The reference" \
-            "* stays low until ref_on, which falls in a low half of its cycle. The .ic on" \
+            "* The session sets the reference phase and the release as the run goes. The" \
+            "* reference stays low until ref_on, which falls in a low half of its cycle. The .ic on" \
             "* the time nodes keeps the first uic iteration off the steep part of the gates," \
             "* and KLU takes an .ic only on a node with a capacitor." \
             "vref_delay ref_delay 0 0" \
