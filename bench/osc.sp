@@ -1,4 +1,4 @@
-osc bench -- vco tuning curves, all 16 bands at both ends of the control window
+osc bench -- vco tuning curves, all 16 bands at four levels of the control window
 * ------------------------------------------------------------------------------
 * osc.sp  --  oscillator tuning bench
 * ------------------------------------------------------------------------------
@@ -8,8 +8,7 @@ osc bench -- vco tuning curves, all 16 bands at both ends of the control window
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* The vco has its own source so that its power excludes the loads and the
-* bias stand-in.
+* The vco has its own source so that its power excludes the loads and the bias.
 vvco   vdd   0  {vdd}
 vload  vddl  0  {vdd}
 vbias  vddb  0  {vdd}
@@ -18,16 +17,50 @@ vbias  vddb  0  {vdd}
 * Stimulus
 * ------------------------------------------------------------------------------
 vctl   vctl   0  {0.5*vdd}
-vb3    band3  0  0
-vb2    band2  0  0
-vb1    band1  0  0
-vb0    band0  0  0
 
-* Bias block stand-in, about 10 uA into the vco's diode. The resistor is
-* written without rfac because the bias block's ibias follows 1/(mu Cox R^2)
-* (x1.10 at ss, x0.95 at ff), which a plain resistor to vdd tied to rfac would
-* move the wrong way.
-rbias  vddb  ibias  33k
+* The band code steps through all 16 bands within one run, in Gray order so
+* that one bit changes at a time. Each bit is a sum of smooth steps centred on
+* the band changes tband1 .. tband15, which the sweep below sets. Corners of
+* piecewise-linear sources stopped runs with a timestep too small, because a
+* time point could land about 1e-16 s before a corner.
+.param tband1=1 tband2=1 tband3=1 tband4=1 tband5=1 tband6=1 tband7=1 tband8=1
++ tband9=1 tband10=1 tband11=1 tband12=1 tband13=1 tband14=1 tband15=1
+.param tedge=9p
+bband0 band0 0 v = {0.5*vdd}*(tanh((time - {tband1})/{tedge}) - tanh((time - {tband3})/{tedge})
++ + tanh((time - {tband5})/{tedge}) - tanh((time - {tband7})/{tedge})
++ + tanh((time - {tband9})/{tedge}) - tanh((time - {tband11})/{tedge})
++ + tanh((time - {tband13})/{tedge}) - tanh((time - {tband15})/{tedge}))
+bband1 band1 0 v = {0.5*vdd}*(tanh((time - {tband2})/{tedge}) - tanh((time - {tband6})/{tedge})
++ + tanh((time - {tband10})/{tedge}) - tanh((time - {tband14})/{tedge}))
+bband2 band2 0 v = {0.5*vdd}*(tanh((time - {tband4})/{tedge}) - tanh((time - {tband12})/{tedge}))
+bband3 band3 0 v = {0.5*vdd}*(1 + tanh((time - {tband8})/{tedge}))
+
+* ------------------------------------------------------------------------------
+* Bias and its other loads
+* ------------------------------------------------------------------------------
+xbias  vddb  0  ibias iref vmid vthl vthh  bias
+
+* pump reference input: 12 diode units, its mirror gates and 1 pF
+Niref1  iref iref 0 0 nmos_lvt l=320n nfin=1
+Niref2  iref iref 0 0 nmos_lvt l=320n nfin=1
+Niref3  iref iref 0 0 nmos_lvt l=320n nfin=1
+Niref4  iref iref 0 0 nmos_lvt l=320n nfin=1
+Niref5  iref iref 0 0 nmos_lvt l=320n nfin=1
+Niref6  iref iref 0 0 nmos_lvt l=320n nfin=1
+Niref7  iref iref 0 0 nmos_lvt l=320n nfin=1
+Niref8  iref iref 0 0 nmos_lvt l=320n nfin=1
+Niref9  iref iref 0 0 nmos_lvt l=320n nfin=1
+Niref10 iref iref 0 0 nmos_lvt l=320n nfin=1
+Niref11 iref iref 0 0 nmos_lvt l=320n nfin=1
+Niref12 iref iref 0 0 nmos_lvt l=320n nfin=1
+Nisink  vddb iref 0 0 nmos_lvt l=320n nfin=96
+Nitail  vddb iref 0 0 nmos_lvt l=320n nfin=58
+ciref   iref  0  {1p*cfac}
+
+* pump buffer pair on vmid (gate estimate), monitor filters on the thresholds
+cvmid   vmid  0  25f
+cvthl   vthl  0  {0.2p*cfac}
+cvthh   vthh  0  {0.2p*cfac}
 
 * ------------------------------------------------------------------------------
 * Oscillator and its loads
@@ -39,8 +72,8 @@ xbuf   vddl  0  out  vddl  clk  buf
 cdiv   div_out  0  1f
 cclk   clk      0  20f
 
-* Kick the ring out of its metastable point. The run starts with uic, so every
-* other node ramps from 0 V and the first nanosecond is not measured.
+* Kick the ring out of its metastable point. Every run starts with uic, and the
+* bias starts up within the first 2 ns, which are not measured.
 .ic v(xvco.r0)=0 v(xvco.r1)={vdd}
 
 * ------------------------------------------------------------------------------
@@ -50,90 +83,153 @@ cclk   clk      0  20f
 set num_threads=1
 option method=trap
 
+let vhalf  = 0.5*vsup
+let vmid   = 0.5*vsup
 let vlo    = 0.25*vsup
 let vhi    = 0.75*vsup
-let vmid   = 0.5*vsup
-let vhalf  = 0.5*vsup
-let settle = 1n
-let cycles = 8
-let rlast  = cycles + 2
+let span   = vhi - vlo
 
-let flo    = vector(16)*0 - 1
+* One run a control level, fastest first: vhi, 0.625, 0.375 and 0.25 vdd. The
+* band code steps through all 16 bands within a run, so the bias settles once
+* a run (about 1.8 ns at ss). A band change settles within 0.15 ns and the one
+* cycle left out before each measurement. Bands below 4.4 GHz are measured
+* over two cycles and faster ones over four. The count is even because the
+* divider's input load alternates from one cycle to the next and moves single
+* periods by 0.4 %. At tt the points came within 0.07 % of 20-cycle runs that
+* settled for 4 ns.
+let level  = vector(4)
+let level[0] = 0.75*vsup
+let level[1] = 0.625*vsup
+let level[2] = 0.375*vsup
+let level[3] = 0.25*vsup
+let start  = 2n
+let span_t = 0.45n
+let edge   = 20p
+let settle = 0.15n
+
+* results per band, -1 while missing
 let fhi    = vector(16)*0 - 1
-let plo    = vector(16)*0 - 1
-let phi    = vector(16)*0 - 1
-let tper   = 100p
+let fq3    = vector(16)*0 - 1
+let fq1    = vector(16)*0 - 1
+let flo    = vector(16)*0 - 1
+let freq   = vector(16)*0 - 1
+let pwr    = vector(16)*0 - 1
+let pmax   = -1
 let ok     = 1
-echo "# band  vctl_v  freq_ghz" > osc_points.txt
 
-* one point: band and vctl in, freq (GHz) and power (mW) out, -1 when missing
-foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let b3 = floor($band/8)
-  let b2 = floor($band/4) - 2*floor($band/8)
-  let b1 = floor($band/2) - 2*floor($band/4)
-  let b0 = $band - 2*floor($band/2)
-  alter vb3 dc = b3*vsup
-  alter vb2 dc = b2*vsup
-  alter vb1 dc = b1*vsup
-  alter vb0 dc = b0*vsup
+* Expected periods: the first run assumes 10 GHz for band 0 and 8 % a band,
+* every later run takes the run before and 15 % more.
+let tper   = 1e-9*(1.08^vector(16))/10
+let slower = 1.15
+let cycles = vector(16)
+let from   = vector(16)
+compose order values 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8
 
-  * high end first, so the next point is never much slower than the last
-  foreach side 1 0
-    if $side = 1
-      let vc = vhi
-    else
-      let vc = vlo
+foreach index 0 1 2 3
+  let vc = level[$index]
+
+  * A band that ends before its last edge voids the run, which is repeated once
+  * with every window twice as long. The first run has no measured periods yet
+  * and gets 30 % more.
+  let stretch = 1
+  if $index = 0
+    let stretch = 1.3
+  end
+  let tries   = 0
+  let found   = 0
+  while tries < 2
+    let cycles = 2 + 2*(tper lt span_t/2)
+    let window = settle + stretch*(cycles + 2.5)*tper
+    let t = start
+    foreach slot 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let bb = order[$slot]
+      set band = "$&bb"
+      let from[$band] = t
+      let tc = t + edge
+      if $slot > 0
+        alterparam tband$slot = $&tc
+      end
+      let t = t + window[$band]
     end
+    let tstop = t
+    reset
+    option method=trap
     alter vctl dc = vc
 
-    * The window allows for a period 1.5 times the last one. A point that still
-    * ends before its last edge is run once more, twice as long.
-    let freq    = -1
-    let pwr     = -1
-    let stretch = 1.6
-    let tries   = 0
-    while tries < 2
-      let tstop  = settle + stretch*(cycles + 2)*tper
+    destroy all
+    let freq = vector(16)*0 - 1
+    let pwr  = vector(16)*0 - 1
+    let found = 0
+    tran 1p $&tstop 0 1p uic
+    foreach bb 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let td = from[$bb] + settle
+      let rl = cycles[$bb] + 2
       let tfirst = -1
       let tlast  = -1
-      let ivco   = 0
-      tran 1p $&tstop 0 1p uic
-      meas tran tfirst when v(out)=$&vhalf td=$&settle rise=2
-      meas tran tlast  when v(out)=$&vhalf td=$&settle rise=$&rlast
+      meas tran tfirst when v(out)=$&vhalf td=$&td rise=2
+      meas tran tlast  when v(out)=$&vhalf td=$&td rise=$&rl
+      let tend = from[$bb] + window[$bb]
       if tfirst > 0
         if tlast > tfirst
-          meas tran ivco avg i(vvco) from=$&tfirst to=$&tlast
-          let tper = (tlast - tfirst)/cycles
-          let freq = 1e-9/tper
-          let pwr  = -ivco*vsup*1e3
+          if tlast < tend
+            meas tran ivco avg i(vvco) from=$&tfirst to=$&tlast
+            let freq[$bb] = cycles[$bb]*1e-9/(tlast - tfirst)
+            let pwr[$bb]  = -ivco*vsup*1e3
+            let found = found + 1
+          end
         end
       end
-      destroy all
-      if freq > 0
-        break
-      end
-      let stretch = 2*stretch
-      let tries   = tries + 1
     end
+    if found = 16
+      break
+    end
+    let stretch = 2*stretch
+    let tries   = tries + 1
+  end
 
-    if freq < 0
-      let ok = 0
-      echo "point band $band vctl $&vc failed"
-    else
-      echo "$band $&vc $&freq" >> osc_points.txt
+  if found < 16
+    let ok = 0
+    echo "level $&vc failed"
+  else
+    if $index = 0
+      let fhi = freq
     end
-    if $side = 1
-      let fhi[$band] = freq
-      let phi[$band] = pwr
-    else
-      let flo[$band] = freq
-      let plo[$band] = pwr
+    if $index = 1
+      let fq3 = freq
     end
+    if $index = 2
+      let fq1 = freq
+    end
+    if $index = 3
+      let flo = freq
+    end
+    if vecmax(pwr) > pmax
+      let pmax = vecmax(pwr)
+    end
+    let tper = 1e-9*slower/freq
+  end
+end
+destroy all
+
+* tuning points for the plot, one band after the other
+if ok > 0
+  let q1 = 0.375*vsup
+  let q3 = 0.625*vsup
+  echo "# band  vctl_v  freq_ghz" > osc_points.txt
+  foreach bb 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let fa = flo[$bb]
+    let fb = fq1[$bb]
+    let fc = fq3[$bb]
+    let fd = fhi[$bb]
+    echo "$bb $&vlo $&fa" >> osc_points.txt
+    echo "$bb $&q1 $&fb" >> osc_points.txt
+    echo "$bb $&q3 $&fc" >> osc_points.txt
+    echo "$bb $&vhi $&fd" >> osc_points.txt
   end
 end
 
 * ------------------------------------------------------------------------------
-* Range, overlap and gain per band
+* Range and overlap
 * ------------------------------------------------------------------------------
 if flo[15] > 0
   let fmin = flo[15]
@@ -144,93 +240,113 @@ if fhi[0] > 0
   echo "fmax_ghz = $&fmax"
 end
 
-* overlap of band k+1 (slower) with band k, as a share of band k+1's span
+* Overlap of band k+1 (slower) with band k, as a share of band k+1's span, over
+* the whole window and over the middle half (0.375 to 0.625 vdd).
 if ok > 0
   let overlap_min = 1e9
+  let mid_min = 1e9
   foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     let next = $band + 1
     let share = 100*(fhi[next] - flo[$band])/(fhi[next] - flo[next])
     if share < overlap_min
       let overlap_min = share
     end
+    let share = 100*(fq3[next] - fq1[$band])/(fq3[next] - fq1[next])
+    if share < mid_min
+      let mid_min = share
+    end
   end
   echo "overlap_min_pct = $&overlap_min"
+  echo "mid_overlap_min_pct = $&mid_min"
+  echo "vco_power_max_mw = $&pmax"
 end
 
+* ------------------------------------------------------------------------------
+* Gain per band
+* ------------------------------------------------------------------------------
+* The band for the quarters is chosen only when every level ran, because a
+* missing level leaves -1 in its row.
 let best = -1
 let best_err = 1e9
-let pmax = -1
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if flo[$band] > 0
     if fhi[$band] > 0
-      let kvco = (fhi[$band] - flo[$band])/(vhi - vlo)
+      let kvco = (fhi[$band] - flo[$band])/span
       if $band < 10
         echo "kvco_b0$band = $&kvco"
       else
         echo "kvco_b$band = $&kvco"
       end
-      let err = abs(0.5*(fhi[$band] + flo[$band]) - 7)
-      if err < best_err
-        let best_err = err
-        let best = $band
-      end
-      if phi[$band] > pmax
-        let pmax = phi[$band]
+      let err = abs(0.5*(fq3[$band] + fq1[$band]) - 7)
+      if ok > 0
+        if err < best_err
+          let best_err = err
+          let best = $band
+        end
       end
     end
   end
-end
-if ok > 0
-  echo "vco_power_max_mw = $&pmax"
 end
 
 * ------------------------------------------------------------------------------
-* Gain and power at 7 GHz
+* Gain quarters and power near 7 GHz
 * ------------------------------------------------------------------------------
-* The band whose window centre lies nearest 7 GHz is run again at vmid +- 5 %
-* of vdd, and the local slope is its gain.
+* The band whose middle half is centred nearest 7 GHz is run once more at vmid,
+* which splits the window into four quarters of 0.125 vdd.
 if best >= 0
-  let b3 = floor(best/8)
-  let b2 = floor(best/4) - 2*floor(best/8)
-  let b1 = floor(best/2) - 2*floor(best/4)
-  let b0 = best - 2*floor(best/2)
-  alter vb3 dc = b3*vsup
-  alter vb2 dc = b2*vsup
-  alter vb1 dc = b1*vsup
-  alter vb0 dc = b0*vsup
-  let fnear = vector(2)*0 - 1
-  let pnear = vector(2)*0 - 1
-  let vstep = 0.05*vsup
-  let tper = 1e-9/(0.5*(fhi[best] + flo[best]))
-  foreach side 0 1
-    let vc = vmid + (2*$side - 1)*vstep
-    alter vctl dc = vc
-    let tstop = settle + 1.6*(cycles + 2)*tper
-    let tfirst = -1
-    let tlast  = -1
-    let ivco   = 0
-    tran 1p $&tstop 0 1p uic
-    meas tran tfirst when v(out)=$&vhalf td=$&settle rise=2
-    meas tran tlast  when v(out)=$&vhalf td=$&settle rise=$&rlast
-    if tfirst > 0
-      if tlast > tfirst
-        meas tran ivco avg i(vvco) from=$&tfirst to=$&tlast
-        let fnear[$side] = cycles*1e-9/(tlast - tfirst)
-        let pnear[$side] = -ivco*vsup*1e3
+  * band changes before the run up to the slot of the best band, none after
+  let tpast = -1n
+  let tnever = 1
+  let reached = 0
+  foreach slot 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    if $slot > 0
+      if reached > 0
+        alterparam tband$slot = $&tnever
+      else
+        alterparam tband$slot = $&tpast
       end
     end
-    destroy all
-  end
-  if fnear[0] > 0
-    if fnear[1] > 0
-      let kvco7 = (fnear[1] - fnear[0])/(2*vstep)
-      let f7 = 0.5*(fnear[0] + fnear[1])
-      let p7 = 0.5*(pnear[0] + pnear[1])
-      echo "band_7g = $&best"
-      echo "f_7g_ghz = $&f7"
-      echo "kvco_7g_ghz_per_v = $&kvco7"
-      echo "vco_power_mw = $&p7"
+    if order[$slot] = best
+      let reached = 1
     end
+  end
+  reset
+  option method=trap
+  alter vctl dc = vmid
+  let period = 2e-9/(fq3[best] + fq1[best])
+  let nc = 2 + 2*(period lt span_t/2)
+  let rl = nc + 2
+  let tstop = start + (nc + 2.5)*period
+  destroy all
+  let f7 = -1
+  let p7 = -1
+  let tfirst = -1
+  let tlast  = -1
+  tran 1p $&tstop 0 1p uic
+  meas tran tfirst when v(out)=$&vhalf td=$&start rise=2
+  meas tran tlast  when v(out)=$&vhalf td=$&start rise=$&rl
+  if tfirst > 0
+    if tlast > tfirst
+      meas tran ivco avg i(vvco) from=$&tfirst to=$&tlast
+      let f7 = nc*1e-9/(tlast - tfirst)
+      let p7 = -ivco*vsup*1e3
+    end
+  end
+  if f7 > 0
+    let quarter = 0.125*vsup
+    let kvco_q1 = (fq1[best] - flo[best])/quarter
+    let kvco_q2 = (f7 - fq1[best])/quarter
+    let kvco_q3 = (fq3[best] - f7)/quarter
+    let kvco_q4 = (fhi[best] - fq3[best])/quarter
+    let kvco7 = (fq3[best] - fq1[best])/(2*quarter)
+    echo "band_7g = $&best"
+    echo "f_7g_ghz = $&f7"
+    echo "kvco_q1 = $&kvco_q1"
+    echo "kvco_q2 = $&kvco_q2"
+    echo "kvco_q3 = $&kvco_q3"
+    echo "kvco_q4 = $&kvco_q4"
+    echo "kvco_7g_ghz_per_v = $&kvco7"
+    echo "vco_power_mw = $&p7"
   end
 end
 .endc
