@@ -95,6 +95,62 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    Each point's run length is set from the previous period, and the band ratio at ff (1.34) outgrew a 1.3 margin.
    One failed measure voids the whole bench under sign-off, so the margin is now 1.6.
 
+4.7 Band 0 short of 7 GHz at ss with junction geometry
+   With junction geometry on every transistor the osc bench gave band 0 at vhi 6.59 GHz at ss (33 k bias
+   stand-in) and a single run with the bias cell gave 6.85 GHz. The switch and source junctions outweighed the
+   small ring nodes, which drew about 0.1 mW. The ring was rebuilt for about 1.5 mA at 7 GHz with 400-fin
+   switches and oxide loads, and band 0 now reaches 7.81 GHz at vhi at ss.
+
+4.8 Spread of a resistor-set ring with ideal capacitors
+   With the reference set by vdd across a resistor (see 4.9) and ideal capacitor bands, band 0 at mid window
+   ran at 5.86 GHz at ss and 13.19 GHz at ff (single runs of a trial sizing). The current follows 1/R and the
+   capacitors follow cfac, both 1.2 at ss, and 15 bands could not cover the 2.25 ratio with overlapping middle
+   halves. The bank units and the fixed ring loads became MOS capacitors, whose oxide is thicker at ss and
+   thinner at ff. Band 0 at vhi now spans 7.81 to 10.96 GHz from ss to ff.
+
+4.9 Kvco spread from the beta-multiplier reference
+   With the ring current taken from ibias, the relative gain of the V-I converter at mid window (DC sweep) was
+   0.69, 0.98 and 1.24 /V at ss, tt and ff, because the current follows 1/(mu Cox R^2) while the degenerated
+   gain follows 1/R. The reference now comes from vdd across RF0, of the same kind as RV0, so their ratio holds
+   over rfac. ibias supplies a tenth of it.
+
+4.10 Ring less current-controlled at ss
+   With 250-fin switches, the gain of band 2 over the middle half, as a share of its frequency, was 0.554,
+   0.606 and 0.637 /V at ss, tt and ff (single runs of a trial sizing). The weak ss switches carried part of the
+   delay. 400-fin switches gave 0.611, 0.625 and 0.634 /V.
+
+4.11 Off-state residue out of step with the oxide
+   With 80 nm bank units the first band step was 11.6 % at ff against 8.5 % at tt, and the osc bench gave a
+   least middle-half overlap of -6 % at ff (trial sizing). The overlap capacitance that an off unit keeps and the
+   switch junctions do not follow the oxide, so band 0 ran fast at ff. 160 nm units and 160 nm fixed oxide loads
+   on the ring nodes brought the least middle-half overlap at ff to 26 %.
+
+4.12 V-I converter out of headroom at ss
+   With a 48-fin, 80 nm pbias diode the band nearest 7 GHz gave 2.44 GHz/V over the top quarter of the window
+   at ss (osc bench, trial sizing). The diode's Vsg left MV0 in triode above 0.625 vdd. The diode and the
+   starving sources went to 40 nm, and the top quarter at ss is now 3.65 GHz/V.
+
+4.13 V-I converter off at vlo when cold
+   At ss and -40 C the lowest quarter gave 1.51 GHz/V (osc bench crossing run, trial sizing), because a 64-fin
+   MV0 hardly conducts at 0.166 V. A 128-fin MV0 gives 1.99 GHz/V there.
+
+4.14 Band decode too slow for the stepped sweep
+   With 1-fin predecoders, bands measured right after a band change read up to 10 % fast and out of order (band 4
+   at vhi 7.95 GHz against 7.22 GHz in a run of its own, tt, trial sizing). The decoder's outputs drive the bank
+   channels, and the predecode took a few hundred picoseconds to switch them. The predecode ends in 8-fin
+   inverters, band3 and band1 are buffered, and the bench waits 0.15 ns after each change.
+
+4.15 Band source corners stopped the sweep
+   Piecewise-linear band sources stopped one run in five to ten with a timestep too small at a corner (osc bench,
+   ss and ff). The corner times were printed with six digits, and the same run went through with the corner
+   moved by 0.4 ps or written with ten digits, so a time point landing just before a corner is the likely cause.
+   The band bits are now sums of tanh steps set by alterparam, stepped in Gray order.
+
+4.16 Start-up and cycle count in the sweep
+   The first band of each run read 0.9 % low at ss (band 1 at vmid 6.854 GHz against 6.916 GHz in a longer run),
+   because pbias takes about 1.8 ns to settle from uic at ss. The first band now starts at 2 ns. Single periods
+   alternate by 0.4 % with the divider's state, so every measurement covers an even number of cycles.
+
 5. Dividers
 ===========
 
