@@ -98,7 +98,7 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
 4.7 Band 0 short of 7 GHz at ss with junction geometry
    With junction geometry on every transistor the osc bench gave band 0 at vhi 6.59 GHz at ss (33 k bias
    stand-in) and a single run with the bias cell gave 6.85 GHz. The switch and source junctions outweighed the
-   small ring nodes, which drew about 0.1 mW. The ring was rebuilt for about 1.5 mA at 7 GHz with 400-fin
+   small ring nodes, which drew about 0.1 mW. The ring was rebuilt to draw 1.56 mW at 7 GHz at tt, with 400-fin
    switches and oxide loads, and band 0 now reaches 7.81 GHz at vhi at ss.
 
 4.8 Spread of a resistor-set ring with ideal capacitors
