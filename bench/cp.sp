@@ -1,4 +1,4 @@
-cp bench -- pump currents, buffers, preset, leakage, bias start-up
+cp bench -- pump currents, buffers, preset, leakage, bias start-up, loop margins
 * ------------------------------------------------------------------------------
 * cp.sp  --  charge pump, loop filter and bias bench
 * ------------------------------------------------------------------------------
@@ -175,6 +175,136 @@ let value = 1e3*(v(xcp.vdmp) - v(vctl))
 set track_hi = "$&value"
 
 * ------------------------------------------------------------------------------
+* Amplifier loop gains
+* ------------------------------------------------------------------------------
+* A copy of this deck is loaded with each amplifier loop opened at its feedback
+* gates by a 0 V source, with a current source beside it for Tian's double
+* injection. The copy must reproduce the window points above before any figure
+* is taken. It holds vctl through a resistor, because ngspice takes the ideal
+* switch as open in AC.
+* loop-break copies
+listing deck > loopbreak.cir
+shell 'sed -i -e "/^\.control/,/^\.endc/d" -e "s/^sforce vfrc vctl .*/rforce vfrc vctl 1m/" loopbreak.cir'
+shell 'sed -e "s/^\(n[a-z0-9_]* [a-z0-9_]*\) vmidb /\1 vmidb_g /" loopbreak.cir > presetbreak.cir'
+shell 'sed -i -e "s/^\.ends cp$/vbvmidb vmidb_g vmidb dc 0 ac 0\nibvmidb vss vmidb dc 0 ac 0\n.ends cp/" presetbreak.cir'
+shell 'sed -i -e "s/^\(n[a-z0-9_]* [a-z0-9_]*\) \(vrep\|vdmp\|vx\) /\1 \2_g /" -e "s/^\(nmb2 pb\) nb /\1 nb_g /" loopbreak.cir'
+shell 'sed -i -e "s/^\.ends cp$/vbvrep vrep_g vrep dc 0 ac 0\nibvrep vss vrep dc 0 ac 0\n.ends cp/" loopbreak.cir'
+shell 'sed -i -e "s/^\.ends cp$/vbvdmp vdmp_g vdmp dc 0 ac 0\nibvdmp vss vdmp dc 0 ac 0\n.ends cp/" loopbreak.cir'
+shell 'sed -i -e "s/^\.ends bias$/vbvx vx_g vx dc 0 ac 0\nibvx vss vx dc 0 ac 0\nvbnb nb_g nb dc 0 ac 0\nibnb vss nb dc 0 ac 0\n.ends bias/" loopbreak.cir'
+set loops_match = 1
+
+* The vmid buffer's break stays out of the first copy, where the buffer is off
+* and its open gate stalls the operating point.
+* states: 1 vlo and 2 vhi with the pump idle, 3 vmid, 4 vset high with vctl free
+foreach copy 1 2
+  if $copy = 1
+    source loopbreak.cir
+    set states = ( 1 2 3 )
+  else
+    source presetbreak.cir
+    set states = ( 1 4 )
+  end
+  foreach state $states
+    set cell = xcp
+    set nodes = ( vrep vdmp )
+    if $copy = 2
+      set nodes = ( )
+    end
+    let level = 0.5*$vd
+    if $state = 1
+      let level = 0.25*$vd
+    end
+    if $state = 2
+      let level = 0.75*$vd
+    end
+    if $state = 3
+      set cell = xbias
+      set nodes = ( vx nb )
+    end
+    alter vforce dc = level
+    if $state = 4
+      let top = $vd
+      alter vseta dc = top
+      alter rforce = 1e15
+      set nodes = ( vmidb )
+    end
+    * operating point against the bench
+    destroy all
+    op
+    let value = 1e3*(v(xcp.vdmp) - v(vctl))
+    if $state = 1
+      if abs(value - $track_lo) > 1e-3
+        set loops_match = 0
+      end
+    end
+    if $state = 2
+      if abs(value - $track_hi) > 1e-3
+        set loops_match = 0
+      end
+    end
+    if $state = 3
+      let value = 1e6*i(virefm)
+      if abs(value - $iref) > 1e-4
+        set loops_match = 0
+      end
+    end
+    if $state = 4
+      if abs(v(vctl) - v(vmid)) > 5m
+        set loops_match = 0
+      end
+    end
+
+    * voltage, then current injection
+    foreach node $nodes
+      alter @v.{$cell}.vb{$node}[acmag] = 1
+      destroy all
+      ac dec 40 1e4 1e11
+      let vgain = -v({$cell}.{$node})/v({$cell}.{$node}_g)
+      set injected = $curplot
+      alter @v.{$cell}.vb{$node}[acmag] = 0
+      alter @i.{$cell}.ib{$node}[acmag] = 1
+      ac dec 40 1e4 1e11
+      alter @i.{$cell}.ib{$node}[acmag] = 0
+      let ix = -i(v.{$cell}.vb{$node})
+      let igain = (1 - ix)/ix
+      let vgain = {$injected}.vgain
+      let gain = (vgain*igain - 1)/(vgain + igain + 2)
+      let gain_db = db(gain)
+      let phase = 180/pi*cph(gain)
+      let phase = phase - 360*floor(phase[0]/360 + 0.5)
+      * margin at the first crossing, with no return above unity
+      let gain_dc = gain_db[0]
+      let phase_dc = phase[0]
+      let value = vecmax(gain_db)
+      set peak_{$node}_{$state} = "$&value"
+      set dc_{$node}_{$state} = "$&gain_dc"
+      set sign_{$node}_{$state} = "$&phase_dc"
+      if gain_dc > 0
+        if abs(phase_dc) < 90
+          let ugf = -1
+          let lag = -1e3
+          meas ac ugf when gain_db=0 fall=1
+          meas ac lag find phase at=ugf
+          let beyond = real(frequency) gt 1.01*ugf
+          let rest = vecmax(gain_db*beyond - 1e3*(1 - beyond))
+          if ugf > 0
+            if lag > -1e3
+              if rest < 0
+                let value = 180 + lag
+                set pm_{$node}_{$state} = "$&value"
+                let value = 1e-6*ugf
+                set ugf_{$node}_{$state} = "$&value"
+              end
+            end
+          end
+        end
+      end
+    end
+  end
+  remcirc
+end
+
+* ------------------------------------------------------------------------------
 * Preset from 0.75 vdd and bias start-up
 * ------------------------------------------------------------------------------
 let level = 0.75*$vd
@@ -302,6 +432,58 @@ echo "leak_na = $leak"
 echo "bias_start_ns = $bias_start"
 echo "start_charge_fc = $start_charge"
 echo "start_gain_pct = $start_gain"
+if $loops_match = 1
+  if $?pm_vrep_1
+    if $?pm_vrep_2
+      let margin_lo = $pm_vrep_1
+      let margin_hi = $pm_vrep_2
+      set pm_vrep = $pm_vrep_2
+      set ugf_vrep = $ugf_vrep_2
+      if margin_lo < margin_hi
+        set pm_vrep = $pm_vrep_1
+        set ugf_vrep = $ugf_vrep_1
+      end
+    end
+  end
+  if $?pm_vdmp_1
+    if $?pm_vdmp_2
+      let margin_lo = $pm_vdmp_1
+      let margin_hi = $pm_vdmp_2
+      set pm_vdmp = $pm_vdmp_2
+      set ugf_vdmp = $ugf_vdmp_2
+      if margin_lo < margin_hi
+        set pm_vdmp = $pm_vdmp_1
+        set ugf_vdmp = $ugf_vdmp_1
+      end
+    end
+  end
+  if $?pm_vrep
+    echo "pm_replica_deg = $pm_vrep"
+    echo "ugf_replica_mhz = $ugf_vrep"
+  end
+  if $?pm_vdmp
+    echo "pm_dump_deg = $pm_vdmp"
+    echo "ugf_dump_mhz = $ugf_vdmp"
+  end
+  if $?pm_vmidb_4
+    echo "pm_preset_deg = $pm_vmidb_4"
+    echo "ugf_preset_mhz = $ugf_vmidb_4"
+  end
+  if $?pm_vx_3
+    echo "pm_reference_deg = $pm_vx_3"
+    echo "ugf_reference_mhz = $ugf_vx_3"
+  end
+  * the beta multiplier's loop is positive, so its gain must stay below unity
+  if $?dc_nb_3
+    let gain_dc = $dc_nb_3
+    let phase_dc = $sign_nb_3
+    if gain_dc > -20
+      if abs(phase_dc) > 170
+        echo "beta_loop_db = $peak_nb_3"
+      end
+    end
+  end
+end
 echo "iref_ua = $iref"
 echo "ibias_ua = $ibias"
 echo "cp_power_uw = $cp_power"
