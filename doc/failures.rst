@@ -64,6 +64,33 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    gives 100, 105 and 91 % at tt, ss and ff, and bias_start_ns fell from 5.0, 7.2 and 3.9 ns to 2.8, 3.5 and
    2.5 ns.
 
+1.9 Loop margins unchecked after the capacitor cut
+   The capacitors cut in 1.8 set the compensation of the replica amplifier, the dump buffer and the reference
+   amplifier, and the cut was judged on start-up transients alone. Every amplifier loop of the pump and bias was
+   then opened in AC at its feedback gates, in a copy of the cp bench with a 0 V source and a current source at the
+   break (Tian's double injection), with the window points of the copy checked against the bench. With the pump
+   idle, the least phase margins over tt, ss and ff and both window ends are 77.8 degrees for the replica loop (ff,
+   vhi, 103 MHz), 98.8 degrees for the dump buffer (ff, vlo, 317 MHz), 101.1 degrees for the vmid buffer (ss,
+   30 MHz) and 75.5 degrees for the reference amplifier (ff, 1.01 GHz). The beta multiplier's own loop is positive
+   and peaks at -5.6 dB (ff), so it never reaches unity. With vset high the replica loop keeps 70.2 degrees (ff).
+   While the source is switched to vctl at vlo, or the sink at vhi, the dump loop stays below unity (-4.6 to
+   -7.2 dB) because the array left on the dump node is in triode, so it has no crossing then. Steps of about 5 mV
+   on vctl, vmid and the vdd/4 tap, and a 0.3 to 1 uA step into the beta multiplier, settled without ringing at
+   every corner. The dump node rose 4.5 to 5.8 % above its final value at ff and then followed the slower replica
+   loop down, with no undershoot. No device was changed. The cp bench now prints these margins (``pm_replica_deg``
+   and the rest) at each corner. A 20-seed run with mm = 1 gave a sigma of (Iup - Idn)/Icp of 3.7, 3.5 and 3.8 % at
+   vlo, vmid and vhi at tt and 4.5, 2.9 and 3.1 % at ss.
+
+1.10 Held vctl open in AC
+   The first loop runs held vctl through the bench's ideal switch, which ngspice linearises as open in AC. vctl
+   then floated on the filter and its leakage, and at ss the replica loop showed a false dip below 10 kHz with
+   the phase near -180 degrees. The loop-break copy holds vctl through a 1 mOhm resistor instead.
+
+1.11 vmid buffer break stalled the operating point
+   With vset low the vmid buffer is off, and a 0 V source between its output and its feedback gate made the
+   operating point fail at ff with the pump's source switched to vctl at vlo, in a loop-break deck. The cp bench
+   opens that loop in a second copy, used only with vset high.
+
 2. Behavioural model
 ====================
 
