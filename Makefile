@@ -33,11 +33,16 @@ osc: netlist plotter
 pfd: netlist
 	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) pfd --corner $(CORNER)
 
+# The plot is drawn even when a row of the run fails, and the target keeps
+# signoff's exit status.
 loop: netlist plotter
-	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop_$(CORNER)_$(MODE)
+	@status=0; \
+	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop_$(CORNER)_$(MODE) \
+	    || status=$$?; \
 	tclsh scripts/plot.tcl lock build/loop_$(CORNER)_$(MODE)/spec/loop/$(CORNER)/phase_error.txt \
 	    build/loop_$(CORNER)_$(MODE)/spec/loop/$(CORNER)/check_error.txt \
-	    doc/plots/lock_$(CORNER)_$(MODE).png "20 ps phase step at 7.0 GHz, $(CORNER), $(MODE) mode"
+	    doc/plots/lock_$(CORNER)_$(MODE).png "20 ps phase step at 7.0 GHz, $(CORNER), $(MODE) mode" || exit 1; \
+	exit $$status
 
 # gnuplot draws the committed plots
 plotter:

@@ -31,9 +31,9 @@ open item is also listed in ``signoff/pending``.
      - Pump reference as a fraction of vdd across a resistor of R1's kind, C1/C2 near 30, Kvco 3.5 to 5 GHz/V.
      - ``model`` bench at ss and ff over the passive box, and a tcltest of the loop gain against a hand-computed
        case (``tests/loopgain.test``).
-     - Open. The bias block carries the V/R pump reference (Icp R1/vdd 0.504, 0.489 and 0.513 at tt, ss and ff in
-       ``make cp``) and lpf has C1/C2 = 30. The loop-gain tcltest passes. The model bench is not built, and the
-       osc bench measures Kvco at 7 GHz of 5.0, 3.3 and 6.1 GHz/V at tt, ss and ff, outside 3.5 to 5 at ss and ff.
+     - Open. The bias block carries the V/R pump reference and lpf has C1/C2 = 30. The loop-gain tcltest
+       passes. The osc bench gives the band nearest 7 GHz a middle-half gain of 4.33, 4.12 and 4.27 GHz/V at tt,
+       ss and ff, inside 3.5 to 5. The model bench is not built.
    * - 2
      - Static phase error misses 15 ps with mismatch, because sigma (Iup - Idn)/Icp is near 30 % with few pump
        devices at ss.
@@ -41,8 +41,8 @@ open item is also listed in ``signoff/pending``.
      - Pump source, sink and replica of 32 or more unit instances each, T_res of 70 ps or less at ss.
      - ``offset`` bench at ss and ff with 30 seeds.
      - Open: the offset bench is not built. The pump has 48 unit instances each for source, sink and replica, and
-       the pfd bench measures T_res of 64.9 ps at ss. A 20-seed pump-only run outside the benches gave sigma
-       (Iup - Idn)/Icp of 2.8 to 4.4 %.
+       the pfd bench measures T_res of 69.6 ps at ss. A 20-seed pump-only run outside the benches gave sigma
+       (Iup - Idn)/Icp of 3.5 to 3.8 % at tt and 2.9 to 4.5 % at ss.
    * - 3
      - Pump amplifiers run out of range at the window ends (vctl 0.166 to 0.499 V at ss).
      - High
@@ -55,9 +55,9 @@ open item is also listed in ``signoff/pending``.
      - 15 thermometer units of equal frequency ratio (50 % overlap), vmon at 0.375 and 0.625 vdd, one step toward
        the centre after a search.
      - ``osc`` bench overlap for every step, logic bench case at a band decision point.
-     - Partly met. The osc bench gives a least overlap of 62, 29 and 77 % at tt, ss and ff (the specification's
-       limit is 15 %, the plan's aim 50 %), and ``make mon`` trips within 0.3 mV of 0.375 and 0.625 vdd. The
-       logic part is open because the logic is not built.
+     - Partly met. The osc bench gives a least overlap of 68.0, 72.7 and 61.1 % at tt, ss and ff and a least
+       middle-half overlap of 38.6, 47.3 and 26.3 %, and ``make mon`` trips within 0.6 mV of 0.375 and 0.625 vdd.
+       The logic part is open because the logic is not built.
    * - 5
      - Stale codes leave the loop neither locked nor lost.
      - High
@@ -88,16 +88,17 @@ open item is also listed in ``signoff/pending``.
      - vctl is searched on the transistor oscillator and dividers with their real loads until fb is 250 MHz
        within 0.1 mV, and both runs are preset there.
      - ``make loop`` with the preset moved by 2 mV both ways (``make preset-check``).
-     - Open. The loop bench searches vctl on the transistor oscillator and dividers until the oscillator is at
-       7.0 GHz within 0.1 mV and presets both of its runs there. ``make preset-check`` exists but has not been
-       run, and the agreement figure waits for the fitted model.
+     - Open. The loop bench searches vctl on the transistor oscillator and dividers, with the band lines driven
+       by divn as in the loop, until the oscillator is at 7.0 GHz within 0.1 mV, and presets both of its runs
+       there. ``make preset-check`` exists but has not been run, and the agreement figure waits for the fitted
+       model.
    * - 10
      - CI time two to three times its aim.
      - High
      - One transient per seed, model steps by the 50-steps-a-cycle rule, measured core-seconds in the README.
      - Every bench timed once, recorded in the README.
-     - Open. The README keeps the measured core-seconds. The transistor loop alone takes about 35 minutes a
-       corner, so CI runs longer than its aim.
+     - Open. The README keeps the measured core-seconds of every bench. The offset, model, relock and jitter
+       benches are not built, so the whole run is not known yet.
    * - 11
      - The band switches one fb period before the ratio, so 28 to 14 starts 4 ns behind.
      - Medium
@@ -182,3 +183,109 @@ fix and its status.
      - ``make cp``: preset error after 32 ns of vset from 0.75 vdd.
      - Met in ``make cp`` (see finding 13). The vmid buffer takes about 0.23 mW at tt while vset is high. The
        relock model does not carry the preset settling yet.
+
+3. Cases of the review of the first loop
+========================================
+
+The first transistor loop was read as at a design review, from its netlists, benches, waveforms and sign-off
+figures. The nine cases below were confirmed by short runs or by calculation from the project's own figures. The
+table gives each case with its fix and the status of its test in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - No netlist carries junction capacitance, because the kit's cards leave the junction geometry at zero. With
+       a per-fin estimate band 0 at ss fell from 8.07 to 6.84 GHz at vhi, out of reach of 7.0 GHz.
+     - High
+     - ``scripts/netlist.tcl`` writes asej, adej, psej and pdej on every transistor in proportion to its nfin,
+       from one fin's geometry given once with its basis. Every block was rerun and the oscillator rebuilt
+       (``doc/failures.rst`` 4.7 to 4.16).
+     - ``tests/netlist.test`` fails on a transistor without geometry or with another nfin's. osc bench range rows
+       at ss.
+     - Met. The osc bench gives band 0 at vhi of 9.31, 7.81 and 10.96 GHz and band 15 at vlo of 3.04, 2.91 and
+       3.05 GHz at tt, ss and ff.
+   * - L2
+     - A phase step is first corrected the wrong way. From the 20 ps step at tt the error grew to 43 ps before
+       it was pulled in, and at ff the ten-cycle check run slipped.
+     - High
+     - The pump was unbalanced for 20 to 35 ns after power-up (sink gate capacitor charged slowly, replica
+       amplifier slewing its Miller capacitor, dump node far from vctl). The capacitors were cut, and every
+       amplifier loop of the pump and bias was then shown stable (``doc/failures.rst`` 1.8 and 1.9).
+     - pfd bench charge per cycle on the real filter from -50 to +50 ps in 5 ps steps. Check run at every corner,
+       held by the project rows check_count, check_direction and check_correction. cp bench start_gain_pct.
+     - Met. No point of the charge curve has the wrong sign at any corner. The check run goes from 20.05 to
+       -3.11 ps at tt, 20.02 to -2.27 ps at ss and 20.08 to -3.34 ps at ff in ten cycles, with 10 fb edges and
+       vctl rising.
+   * - L3
+     - The blind-zone bench judged each point before the inputs' falling edges, where a partly charged node flips
+       the output, and drove fb as a 50 % square.
+     - High
+     - Every point is judged after both falling edges, with fb at divn's high time for N = 14 and N = 28, on both
+       sides and in both modes.
+     - pfd bench, both modes, three corners.
+     - Met. The fast-mode zone is 25.5, 32.5 and 19.5 ps and the fallback zone 26, 35.5 and 19.5 ps at tt, ss
+       and ff. The precharge saves 3 ps at ss and 0.5 ps or less at tt and ff.
+   * - L4
+     - The middle halves of adjacent bands do not overlap at ss, so a target between two bands settles outside the
+       middle half in either and the centring step can alternate.
+     - Medium
+     - The rebuilt bank has MOS capacitor units whose oxide tracks the reference resistor over corners.
+     - osc bench figure mid_overlap_min_pct, held at zero or more by the project row band_middle_overlap.
+     - Met: 38.6, 47.3 and 26.3 % at tt, ss and ff, and 49.7 and 34.8 % at the two crossings.
+   * - L5
+     - Kvco flattens at the top of the window at ss (1.24 GHz/V over the top quarter), which would put the
+       bandwidth near 3 MHz.
+     - Medium
+     - The V-I converter's mirror diode and starving sources went to 40 nm for headroom, and its input to 128 fins
+       so that it still conducts at vlo when cold.
+     - Model bench bandwidth at the lock points of every ratio. Until it is built, the osc bench's gain over the
+       middle quarters, held within 3.5 to 5 GHz/V by the project rows kvco_second_quarter and
+       kvco_third_quarter.
+     - Partly met. The quarters of the band nearest 7 GHz lie between 2.92 and 4.43 GHz/V at every corner, the
+       middle two between 4.11 and 4.43 GHz/V. The model bench is not built (``signoff/pending``).
+   * - L6
+     - The oscillator drew about 0.1 mW of its 2 mW budget, fully starved with short mirrors, and its 1/f-squared
+       noise alone would take about 3.2 ps of the 5 ps jitter limit.
+     - Medium
+     - The ring was rebuilt lightly starved with 400-fin switches, 690-fin 40 nm sources and a 48-fin 40 nm
+       mirror diode, and draws 1.56 mW at 7 GHz at tt.
+     - Jitter estimate with the oscillator's share printed.
+     - Open. The jitter bench is not built (``signoff/pending``).
+   * - L7
+     - The osc bench biased the ring from a 33 k resistor, which gave 8.88 uA where the bias block gives
+       10.31 uA at ss.
+     - Medium
+     - The osc bench biases the vco from the bias cell, with iref loaded by a copy of the pump's reference input.
+       The vco now sets its own reference from vdd across a resistor of its V-I resistor's kind and takes a tenth
+       of its current from ibias (``doc/failures.rst`` 4.9).
+     - osc bench.
+     - Met.
+   * - L8
+     - A clean-clone run took 10,670 core-seconds on 8 cores, about 90 minutes on 2 cores, before the benches
+       still to come.
+     - High
+     - The loop bench searches the preset in one ngspice session stepping band and vctl, fixes it in a second
+       short run, and sets the check run's reference phase from fb in the run, with no timing run. The osc bench
+       steps all 16 bands within one run per control level.
+     - Core-seconds of every bench in the README, and the clean-clone run.
+     - Met for the benches built so far. See the README for the measured core-seconds of each bench and of the
+       whole run.
+   * - L9
+     - Checks that could not fail: the xschem short test passed with xschem off the path, the test suite rewrote
+       a tracked file with a machine path, the loop-gain script accepted a negative period and a misspelt key, and
+       the power figure was exempt from signoff's sign guard while a test asserted that a negative power passed.
+     - Medium
+     - Each check now fails on its bad input. Netlisting checks for xschem first and reports its exit status, a
+       failed run leaves no file, the loop-gain parameters are checked for presence, name, number and sign, and
+       the loop bench refuses a power that is not positive.
+     - ``tests/netlist.test`` (xschem-short, xschem-short-leaves-nothing, xschem-missing),
+       ``tests/loopgain.test`` (3.3 to 3.7), ``tests/loop.test`` (power-figure cases).
+     - Met.
