@@ -8,7 +8,7 @@ CONFIG  := signoff/lasova.toml
 BLOCKS  := bench/blocks.toml
 
 CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
-NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/drivers.spice
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
 .PHONY: netlist plotter osc pfd loop cp div mon model-loop preset-check unit test clean
@@ -19,6 +19,10 @@ SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/cells/%.sch $(SYMBOLS) scripts/netlist.tcl
+	@mkdir -p $(dir $@)
+	tclsh scripts/netlist.tcl $< $@
+
+build/netlist/drivers.spice: bench/drivers.sp scripts/netlist.tcl
 	@mkdir -p $(dir $@)
 	tclsh scripts/netlist.tcl $< $@
 

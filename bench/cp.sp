@@ -16,14 +16,7 @@ vsupst   vddst   0  pwl(0 0 2n {vdd})
 * ------------------------------------------------------------------------------
 * Input drivers
 * ------------------------------------------------------------------------------
-.subckt cpbench_inv a y vdd
-Np y a vdd vdd pmos_lvt l=20n nfin=4
-Nn y a 0 0 nmos_lvt l=20n nfin=2
-.ends
-.subckt cpbench_drv a y vdd
-x1 a m vdd cpbench_inv
-x2 m y vdd cpbench_inv
-.ends
+.include $ROOT/build/netlist/drivers.spice
 
 * Flat pulses keep the levels of the operating points in the preset run. The
 * start-up run turns them into pulse trains.
@@ -34,12 +27,12 @@ vdnba  dnba  0  dc {vdd} pulse({vdd} {vdd} 0 10p 10p 1n 4n)
 venab  ena   0  dc {vdd} pulse({vdd} {vdd} 0 10p 10p 1n 4n)
 vseta  seta  0  pulse(0 {vdd} 2n 20p 20p 32n 100n)
 
-xdup   upa  up   vdddrv cpbench_drv
-xdupb  upba upb  vdddrv cpbench_drv
-xddn   dna  dn   vdddrv cpbench_drv
-xddnb  dnba dnb  vdddrv cpbench_drv
-xden   ena  cp_en vdddrv cpbench_drv
-xdset  seta vset vdddrv cpbench_drv
+xdup   upa  up   vdddrv 0 drive
+xdupb  upba upb  vdddrv 0 drive
+xddn   dna  dn   vdddrv 0 drive
+xddnb  dnba dnb  vdddrv 0 drive
+xden   ena  cp_en vdddrv 0 drive
+xdset  seta vset vdddrv 0 drive
 
 * ------------------------------------------------------------------------------
 * Blocks under test

@@ -29,17 +29,16 @@ vsupd2   vdd2   0  pwl(0 0 20p {vdd})
 vsupdn   vddn   0  pwl(0 0 20p {vdd})
 
 * ------------------------------------------------------------------------------
-* Drivers
+* Drivers and loads
 * ------------------------------------------------------------------------------
+.include $ROOT/build/netlist/drivers.spice
+
+* inverter of any size, for the copy of the oscillator output stage and the loads
 .subckt divbench_inv a y vdd np=2 nn=2
 Np y a vdd vdd pmos_lvt l=20n nfin={np} asej={np*fin_area} adej={np*fin_area}
 +  psej={np*fin_perimeter} pdej={np*fin_perimeter}
 Nn y a 0   0   nmos_lvt l=20n nfin={nn} asej={nn*fin_area} adej={nn*fin_area}
 +  psej={nn*fin_perimeter} pdej={nn*fin_perimeter}
-.ends
-.subckt divbench_drv a y vdd
-x1 a m vdd divbench_inv np=2 nn=2
-x2 m y vdd divbench_inv np=4 nn=4
 .ends
 
 * oscillator output stage, as in the vco: ring tap, level restorer, output
@@ -59,14 +58,14 @@ vbin1  bi1a 0 pwl(0 {vdd} {tset2} {vdd} {tset2+tedge} 0 {tset3} 0 {tset3+tedge} 
 vbin0  bi0a 0 pwl(0 0 {tset2} 0 {tset2+tedge} {vdd} {tset3} {vdd} {tset3+tedge} 0)
 vload  lda  0 pwl(0 0 {tload1} 0 {tload1+tedge} {vdd} {tload2} {vdd} {tload2+tedge} 0
 +                 {tload3} 0 {tload3+tedge} {vdd})
-xdp2   p2a  p2      vdd divbench_drv
-xdp1   p1a  p1      vdd divbench_drv
-xdp0   p0a  p0      vdd divbench_drv
-xdb3   bi3a bandin3 vdd divbench_drv
-xdb2   bi2a bandin2 vdd divbench_drv
-xdb1   bi1a bandin1 vdd divbench_drv
-xdb0   bi0a bandin0 vdd divbench_drv
-xdld   lda  load    vdd divbench_drv
+xdp2   p2a  p2 vdd 0 drive
+xdp1   p1a  p1 vdd 0 drive
+xdp0   p0a  p0 vdd 0 drive
+xdb3   bi3a bandin3 vdd 0 drive
+xdb2   bi2a bandin2 vdd 0 drive
+xdb1   bi1a bandin1 vdd 0 drive
+xdb0   bi0a bandin0 vdd 0 drive
+xdld   lda  load vdd 0 drive
 
 * ------------------------------------------------------------------------------
 * Blocks under test

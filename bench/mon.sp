@@ -10,13 +10,7 @@ lasova vmon and buf bench
 .param vlowgo  = {0.375*vdd - span}
 .param vhighgo = {0.625*vdd - span}
 
-* junction geometry of two fins, as the netlist step writes it on the cells
-.subckt drive_inv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm*vtsig,1)}
-+  asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Np y a vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm*vtsig,1)}
-+  asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-.ends
+.include $ROOT/build/netlist/drivers.spice
 
 * ------------------------------------------------------------------------------
 * Supplies

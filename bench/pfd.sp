@@ -30,10 +30,7 @@ vpreset vset   0  0
 * ------------------------------------------------------------------------------
 * Clocks, ideal pulses squared up by two inverters each
 * ------------------------------------------------------------------------------
-.subckt pfdbench_inv a y vdd
-Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-Nn y a 0   0   nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
-.ends
+.include $ROOT/build/netlist/drivers.spice
 
 * ref is a 50 % square and fb keeps the divider's own high time (fbhigh). Edges
 * take 15.25 ps and each falling edge starts 3 ps before its nominal time, so no
@@ -42,10 +39,10 @@ Nn y a 0   0   nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07
 * transient at ff.
 vrefsrc refsrc 0 pulse(0 {vdd} {start+dref} 15.25p 15.25p {period/2-18.25p} {period})
 vfbsrc  fbsrc  0 pulse(0 {vdd} {start+dfb}  15.25p 15.25p {fbhigh-18.25p}   {period})
-xref1   refsrc ref1 vdd pfdbench_inv
-xref2   ref1   ref  vdd pfdbench_inv
-xfb1    fbsrc  fb1  vdd pfdbench_inv
-xfb2    fb1    fb   vdd pfdbench_inv
+xref1   refsrc ref1 vdd 0 drive_inv
+xref2   ref1   ref  vdd 0 drive_inv
+xfb1    fbsrc  fb1  vdd 0 drive_inv
+xfb2    fb1    fb   vdd 0 drive_inv
 
 * ------------------------------------------------------------------------------
 * Detector

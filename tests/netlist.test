@@ -146,6 +146,48 @@ foreach cell [cells] {
 }
 
 # ------------------------------------------------------------------------------
+# Bench drivers
+# ------------------------------------------------------------------------------
+proc driver_problems {text} {
+    set problems {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^n\S*\s} $line]} { continue }
+        if {[regexp {delvtrand} $line]} {
+            lappend problems "[lindex $line 0] carries mismatch"
+        }
+        foreach item [netlist::junction $line] {
+            if {[string first " $item" " $line"] < 0} {
+                lappend problems "[lindex $line 0] lacks $item"
+            }
+        }
+    }
+    return $problems
+}
+
+test drivers-built {the bench drivers carry junctions and no mismatch} -body {
+    set path [file join $::root build netlist drivers.spice]
+    if {![file exists $path]} { error "missing: $path" }
+    set text [read_file $path]
+    list [llength [regexp -all -inline -line {^N\S+ } $text]] [driver_problems $text] \
+        [regexp -line {^Cwl_mid mid vss } $text]
+} -result {6 {} 1}
+
+test drivers-bare {a driver without geometry is found} -body {
+    driver_problems "Nn y a vss vss nmos_lvt l=20n nfin=2"
+} -result {{Nn lacks asej=1.836e-15} {Nn lacks adej=1.836e-15} {Nn lacks psej=1.36e-07} {Nn lacks pdej=1.36e-07}}
+
+test drivers-no-subckt {hand-written SPICE without a subcircuit is refused} -setup {
+    set handle [file tempfile source .sp]
+    puts $handle "* nothing here"
+    close $handle
+    set target [file rootname $source].spice
+} -body {
+    netlist::spice_file $source $target
+} -cleanup {
+    file delete -force $source $target
+} -returnCodes error -match glob -result {no .subckt in *}
+
+# ------------------------------------------------------------------------------
 # Hand-written levels above the cells
 # ------------------------------------------------------------------------------
 test top-level {the top level loads its own nets and carries no m=} -body {
