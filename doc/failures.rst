@@ -252,11 +252,14 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    up and upb differed by 3 ps, because the pass gate was faster than a 1-fin inverter. The complement now comes
    from a paired-inverter stage behind a unit tap, within 1.2 ps.
 
-6.5 Precharge gives no measurable benefit
-   The pfd bench finds the same blind zone in fast and fallback mode at every corner (25.5 ps at tt, 33 ps at ss,
-   20 ps at ff, within 0.5 ps). The internal nodes recharge within the delay margin at 250 MHz on this kit, so
-   T_chp is below the bench's 0.5 ps resolution and the blind zone is set by delta alone. This is recorded as a
-   finding of the design, not fixed.
+6.5 Precharge gives little benefit
+   Judged after both falling edges (6.8), the fast-mode blind zone is 25.5, 32.5 and 19.5 ps at tt, ss and ff and
+   the fallback zone 26, 35.5 and 19.5 ps (pfd bench, transistors with junction geometry). The precharge
+   therefore saves 0.5 ps at tt, 3 ps at ss and nothing measurable at ff, where the internal nodes recharge
+   within the delay margin at 250 MHz. The blind zone is set by delta (T_res - T_D) and the partly charged node
+   only adds to it at ss. Both modes meet the 50 ps row at every corner, so this is recorded as a finding of the
+   design and not fixed. The earlier reading of no difference at any corner came from the bench that judged
+   each point before the falling edges.
 
 6.6 Detector bench run time
    The pump's wide devices could not converge to the default 1 pA current tolerance (about 17 iterations a step,
