@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd loop cp div mon model-loop preset-check unit test clean
+.PHONY: netlist plotter osc pfd loop jitter cp div mon model-loop preset-check unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -44,6 +44,12 @@ loop: netlist plotter
 	    doc/plots/lock_$(CORNER)_$(MODE).png "20 ps phase step at 7.0 GHz, $(CORNER), $(MODE) mode" || exit 1; \
 	exit $$status
 
+# The figure is an estimate from .noise and the ring's impulse sensitivity.
+jitter: netlist plotter
+	$(SIGNOFF) sim $(CONFIG) jitter --corner $(CORNER) --out build/jitter_$(CORNER)
+	python3 scripts/jitter.py plot build/jitter_$(CORNER)/spec/jitter/$(CORNER)/phase_noise.txt \
+	    doc/plots/phase_noise_$(CORNER).png "Phase noise by source at 7.0 GHz, $(CORNER) (estimate)"
+
 # gnuplot draws the committed plots
 plotter:
 	@command -v gnuplot >/dev/null || (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox)
@@ -66,6 +72,7 @@ preset-check: netlist
 # ------------------------------------------------------------------------------
 unit: netlist
 	tclsh tests/all.tcl
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 test: unit
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \

@@ -1,0 +1,728 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# jitter.py  --  random jitter estimate at 7.0 GHz
+# ------------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy import integrate
+
+# ------------------------------------------------------------------------------
+# Loop and bench settings
+# ------------------------------------------------------------------------------
+REF_PERIOD   = 4e-9
+RATIO        = 28
+TARGET       = RATIO / REF_PERIOD
+BAND_LOW     = 1e6
+BAND_HIGH    = 125e6
+
+# design values of the loop at tt; R and C follow the corner
+ICP          = 50e-6
+R1           = 7e3
+C1           = 12e-12
+C2           = 0.4e-12
+
+# band search at the middle half of the window
+FIRST_BAND   = 3
+LEVELS       = (0.375, 0.5, 0.625)
+SEARCH_START = 3e-9
+LEVEL_SPAN   = 1.3e-9
+LEVEL_SETTLE = 0.3e-9
+SEARCH_CYCLES = 6
+MAX_TRIES    = 4
+
+# impulse sensitivity: 24 phases, each kicked with CHARGE and then 2 CHARGE
+PHASES       = 24
+CHARGE       = 0.5e-15
+KICK_WIDTH   = 1.5e-12
+KICK_START   = 3e-9
+KICK_GAP     = 4
+SETTLE_CYCLES = 2.0
+GUARD_CYCLES = 0.1
+LINEARITY    = (0.8, 1.25)
+
+# noise analyses
+NOISE_SWEEP  = "dec 10 1e6 1e9"
+PROBE        = 1.0
+FEED         = 1.0
+
+# Devices of the vco's V-I converter; the rest of the cell is the ring. The
+# nbias mirror drives the NMOS sources only, which set about half of each
+# stage's delay.
+VI_DEVICES    = ("nmb0", "nmb1", "nmf0", "rf0", "nmv0", "rv0", "nmp0", "nmp1", "nmn0")
+NBIAS_DEVICES = ("nmp1", "nmn0")
+NBIAS_WEIGHT  = 0.25
+STAGES        = 3
+
+SOURCES = ("pump", "filter", "bias", "vi", "ring")
+BOLTZMANN = 1.380649e-23
+
+COMPONENTS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform measures
+# ------------------------------------------------------------------------------
+def crossings(time, value, level, rising):
+    """Times where value crosses level, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise BenchError("crossings need two equal, one-dimensional series")
+    if not np.all(np.isfinite(value)) or not np.all(np.diff(time) > 0):
+        raise BenchError("waveform holds non-finite values or time does not increase")
+    if rising:
+        index = np.where((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.where((value[:-1] > 0) & (value[1:] <= 0))[0]
+    share = value[index] / (value[index] - value[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def phase_shifts(sets, kicks, period, settle=SETTLE_CYCLES, guard=GUARD_CYCLES):
+    """Period and time shift of every kick, by one least-squares fit.
+
+    Each set holds the crossings of one kind (node and edge), one a cycle. A
+    crossing is modelled as n T + offset of its kind + the shifts of all kicks
+    before it. Crossings within settle periods after a kick or guard periods
+    before one are left out.
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    if len(kicks) == 0 or np.any(np.diff(kicks) <= 0):
+        raise BenchError("kick times must be given in increasing order")
+    rows = []
+    for kind, times in enumerate(sets):
+        times = np.asarray(times, dtype=float)
+        for count, moment in enumerate(times):
+            before = np.searchsorted(kicks, moment)
+            if before > 0 and moment - kicks[before - 1] < settle * period:
+                continue
+            if before < len(kicks) and kicks[before] - moment < guard * period:
+                continue
+            rows.append((kind, count, before, moment))
+    kinds = len(sets)
+    used = {row[2] for row in rows}
+    if any(gap not in used for gap in range(len(kicks) + 1)):
+        raise BenchError("a gap between kicks holds no settled crossing")
+    matrix = np.zeros((len(rows), 1 + kinds + len(kicks)))
+    target = np.zeros(len(rows))
+    for line, (kind, count, before, moment) in enumerate(rows):
+        matrix[line, 0] = count
+        matrix[line, 1 + kind] = 1.0
+        matrix[line, 1 + kinds:1 + kinds + before] = 1.0
+        target[line] = moment
+    solution = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    residual = target - matrix @ solution
+    return solution[0], solution[1 + kinds:], float(np.std(residual))
+
+
+def kick_phases(kicks, rises, period):
+    """Phase (0 to 1) of each kick after the last rising crossing before it."""
+    rises = np.asarray(rises, dtype=float)
+    result = []
+    for moment in kicks:
+        earlier = rises[rises <= moment]
+        if len(earlier) == 0:
+            raise BenchError("a kick comes before the first reference crossing")
+        result.append(((moment - earlier[-1]) / period) % 1.0)
+    return np.array(result)
+
+
+def periodic_resample(phases, values, grid):
+    """Values at phases (0 to 1) interpolated onto grid, periodic in 1."""
+    order = np.argsort(phases)
+    phases = np.asarray(phases)[order]
+    values = np.asarray(values)[order]
+    phases = np.concatenate([phases - 1.0, phases, phases + 1.0])
+    values = np.concatenate([values, values, values])
+    return np.interp(grid, phases, values)
+
+
+# ------------------------------------------------------------------------------
+# Loop transfer and integration
+# ------------------------------------------------------------------------------
+def filter_impedance(frequency, r1, c1, c2):
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    return (1.0 + s * r1 * c1) / (s * (c1 + c2) * (1.0 + s * r1 * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(frequency, icp, r1, c1, c2, kvco, ratio, period):
+    """G = Icp Z Kvco exp(-s T/2) / (N s), Kvco in Hz/V."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    return icp * filter_impedance(frequency, r1, c1, c2) * kvco * np.exp(-s * period / 2) / (ratio * s)
+
+
+def integrated_jitter(frequency, ssb, f0, low=BAND_LOW, high=BAND_HIGH):
+    """rms jitter (s) from L(f) (1/Hz, linear) integrated from low to high."""
+    frequency = np.asarray(frequency, dtype=float)
+    ssb = np.asarray(ssb, dtype=float)
+    if frequency.shape != ssb.shape or len(frequency) < 2:
+        raise BenchError("phase noise needs equal frequency and level series")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise BenchError("phase noise does not cover the integration band")
+    if not np.all(np.isfinite(ssb)) or np.any(ssb < 0):
+        raise BenchError("phase noise holds negative or non-finite levels")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    variance = 2.0 * integrate.simpson(ssb[inside], x=frequency[inside])
+    return math.sqrt(variance) / (2 * math.pi * f0)
+
+
+def log_resample(frequency, density, grid):
+    """Spectral density resampled on grid, linear in log-log."""
+    density = np.maximum(np.asarray(density, dtype=float), 1e-300)
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+
+
+# ------------------------------------------------------------------------------
+# ngspice files
+# ------------------------------------------------------------------------------
+def read_raw(path):
+    """Names and values of an ASCII ngspice raw file (real data only)."""
+    if not os.path.isfile(path) or os.path.getsize(path) == 0:
+        raise BenchError(f"missing or empty raw file {path}")
+    with open(path) as handle:
+        text = handle.read()
+    head, marker, body = text.partition("Values:\n")
+    if not marker:
+        raise BenchError(f"no values in {path}")
+    match_names = re.search(r"No\. Variables:\s*(\d+)", head)
+    match_points = re.search(r"No\. Points:\s*(\d+)", head)
+    if not match_names or not match_points or "Flags: real" not in head:
+        raise BenchError(f"{path} is not a real ASCII raw file")
+    count = int(match_names.group(1))
+    points = int(match_points.group(1))
+    listing = head.split("Variables:\n", 1)[1].splitlines()[:count]
+    names = [line.split()[1] for line in listing]
+    tokens = body.split()
+    if len(tokens) != points * (count + 1):
+        raise BenchError(f"{path} holds {len(tokens)} values, {points * (count + 1)} expected")
+    try:
+        values = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    return names, values
+
+
+def noise_devices(names, values):
+    """Total and flicker density (squared) of each device, keyed by (cell, device)."""
+    total = {}
+    flicker = {}
+    for index, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        path = name[len("onoise_"):].split(".")
+        if len(path) < 2:
+            continue
+        device = path[-1]
+        component = None
+        for suffix in COMPONENTS:
+            if device.endswith("_" + suffix):
+                device = device[:-len(suffix) - 1]
+                component = suffix
+                break
+        cell = path[1] if len(path) > 2 else ""
+        key = (cell, device)
+        if component is None:
+            total[key] = total.get(key, 0.0) + values[:, index] ** 2
+        elif component == "1overf":
+            flicker[key] = flicker.get(key, 0.0) + values[:, index] ** 2
+    if not total:
+        raise BenchError("no device noise in the noise analysis")
+    return total, flicker
+
+
+def printed(log, name):
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not match:
+        raise BenchError(f"{name} was not measured")
+    value = float(match.group(1))
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+class Bench:
+    def __init__(self, environment):
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"):
+            if name not in environment:
+                raise BenchError(f"{name} is not set: run this bench through signoff")
+        self.header = environment["SIGNOFF_HEADER"]
+        self.netlist = environment["SIGNOFF_NETLIST"]
+        self.folder = environment["SIGNOFF_DIR"]
+        self.vdd = float(environment["SIGNOFF_VDD"])
+        self.rfac = float(environment.get("SIGNOFF_RFAC", "1"))
+        self.cfac = float(environment.get("SIGNOFF_CFAC", "1"))
+        self.osdi = os.path.join(environment["PDK_ROOT"], "asap7", "models", "osdi", "bsimcmg.osdi")
+        self.temperature = float(environment.get("SIGNOFF_TEMP", "25"))
+
+    def run(self, name, text):
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+
+        # no output of an earlier run may stand in for this one
+        for entry in os.listdir(folder):
+            if os.path.isfile(os.path.join(folder, entry)):
+                os.remove(os.path.join(folder, entry))
+        with open(os.path.join(folder, "run.sp"), "w") as handle:
+            handle.write(text)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(f"osdi {self.osdi}\nset num_threads=1\n")
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        with open(os.path.join(folder, "run.log"), "w") as handle:
+            handle.write(log)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice failed in {name} (exit {result.returncode}), see {folder}/run.log")
+        for pattern in (r"^Error", r"simulation\(s\) aborted", r"[Tt]imestep too small", r"run simulation\(s\) aborted"):
+            if re.search(pattern, log, re.MULTILINE):
+                raise BenchError(f"ngspice reported a failure in {name}, see {folder}/run.log")
+        return folder, log
+
+    # --------------------------------------------------------------------------
+    # Shared deck parts
+    # --------------------------------------------------------------------------
+    def top(self, title):
+        return [title, f".include {self.header}", f".include {self.netlist}", ""]
+
+    @staticmethod
+    def drivers():
+        return [
+            ".subckt drive vdd vss in out",
+            "Nn1 mid in  vss vss nmos_lvt l=20n nfin=2",
+            "Np1 mid in  vdd vdd pmos_lvt l=20n nfin=3",
+            "Nn2 out mid vss vss nmos_lvt l=20n nfin=4",
+            "Np2 out mid vdd vdd pmos_lvt l=20n nfin=6",
+            ".ends",
+        ]
+
+    def band_lines(self, band):
+        lines = []
+        for bit in range(3, -1, -1):
+            level = "{vdd}" if (band >> bit) & 1 else "0"
+            lines += [f"vband{bit} band{bit}i 0 {level}", f"xband{bit} vdrv 0 band{bit}i band{bit} drive"]
+        return lines
+
+    def oscillator(self, band, control):
+        """vco with its bias cell and the loads of bench/osc.sp."""
+        lines = ["* supplies", "vvco  vdd  0 {vdd}", "vload vddl 0 {vdd}", "vbias vddb 0 {vdd}",
+                 "vdrv  vdrv 0 {vdd}", "", *self.drivers(), "", "* band", *self.band_lines(band), "",
+                 "* control", *control, "",
+                 "* bias and its other loads", "xbias vddb 0 ibias iref vmid vthl vthh bias"]
+        lines += [f"Niref{unit} iref iref 0 0 nmos_lvt l=320n nfin=1" for unit in range(1, 13)]
+        lines += ["Nisink vddb iref 0 0 nmos_lvt l=320n nfin=96",
+                  "Nitail vddb iref 0 0 nmos_lvt l=320n nfin=58",
+                  "ciref iref 0 {1p*cfac}", "cvmid vmid 0 25f", "cvthl vthl 0 {0.2p*cfac}",
+                  "cvthh vthh 0 {0.2p*cfac}", "",
+                  "* oscillator and its loads",
+                  "xvco vdd 0 vctl band3 band2 band1 band0 ibias out vco",
+                  "xdiv vddl 0 out div_out div2",
+                  "xbuf vddl 0 out vddl clk buf",
+                  "cdiv div_out 0 1f", "cclk clk 0 20f", ""]
+        return lines
+
+    # --------------------------------------------------------------------------
+    # Band and control voltage at 7.0 GHz
+    # --------------------------------------------------------------------------
+    def search(self):
+        levels = [share * self.vdd for share in LEVELS]
+        band = FIRST_BAND
+        for attempt in range(MAX_TRIES):
+            if not 0 <= band <= 15:
+                break
+            frequencies = self.levels(band, levels, attempt)
+            if frequencies[0] > TARGET:
+                band += 1
+            elif frequencies[-1] < TARGET:
+                band -= 1
+            else:
+                fit = np.polyfit(levels, frequencies, 2)
+                roots = [root.real for root in np.roots(fit - np.array([0, 0, TARGET]))
+                         if abs(root.imag) < 1e-12 and levels[0] <= root.real <= levels[-1]]
+                if len(roots) != 1:
+                    raise BenchError("no single control voltage for 7.0 GHz in the band")
+                vctl = roots[0]
+                kvco = float(np.polyval(np.polyder(fit), vctl))
+                return band, vctl, kvco, frequencies
+        raise BenchError("no band holds 7.0 GHz in the middle half of the window")
+
+    def levels(self, band, levels, attempt):
+        steps = " ".join(f"+ {upper - lower:.6f}*0.5*(1+tanh((time-{SEARCH_START + (index + 1) * LEVEL_SPAN:.4e})/20p))"
+                         for index, (lower, upper) in enumerate(zip(levels, levels[1:])))
+        control = [f"bctl vctl 0 v = {levels[0]:.6f} {steps}"]
+        stop = SEARCH_START + len(levels) * LEVEL_SPAN
+        lines = self.top("lasova jitter bench, band search") + self.oscillator(band, control)
+        lines += [".ic v(xvco.r0)=0 v(xvco.r1)={vdd}", ".options method=trap", ".save v(out)",
+                  ".control", f"tran 1p {stop:.4e} 0 1p uic"]
+        half = 0.5 * self.vdd
+        for index in range(len(levels)):
+            start = SEARCH_START + index * LEVEL_SPAN + (LEVEL_SETTLE if index else 0)
+            lines += [f"meas tran first{index} when v(out)={half} td={start:.4e} rise=1",
+                      f"meas tran last{index} when v(out)={half} td={start:.4e} rise={SEARCH_CYCLES + 1}",
+                      f"let freq{index} = {SEARCH_CYCLES}/(last{index} - first{index})",
+                      f"echo \"freq{index} = $&freq{index}\""]
+        lines += [".endc", ".end", ""]
+        folder, log = self.run(f"search{attempt}", "\n".join(lines))
+        frequencies = []
+        for index in range(len(levels)):
+            first = printed(log, f"first{index}")
+            last = printed(log, f"last{index}")
+            end = SEARCH_START + (index + 1) * LEVEL_SPAN
+            if not first < last < end:
+                raise BenchError(f"level {index} of band {band} was not measured inside its window")
+            frequencies.append(printed(log, f"freq{index}"))
+        if np.any(np.diff(frequencies) <= 0):
+            raise BenchError(f"band {band} does not rise with vctl: {frequencies}")
+        print(f"search: band {band} at " + ", ".join(f"{level * 1e3:.1f} mV {freq / 1e9:.4f} GHz"
+                                                     for level, freq in zip(levels, frequencies)))
+        return frequencies
+
+    # --------------------------------------------------------------------------
+    # Impulse sensitivity of the ring
+    # --------------------------------------------------------------------------
+    def kick_schedule(self):
+        period = 1.0 / TARGET
+        kicks = []
+        for phase in range(PHASES):
+            start = KICK_START + phase * (2 * KICK_GAP * period + period / PHASES)
+            kicks += [(start, CHARGE), (start + KICK_GAP * period, 2 * CHARGE)]
+        return kicks
+
+    def isf(self, band, vctl):
+        kicks = self.kick_schedule()
+        period = 1.0 / TARGET
+        stop = kicks[-1][0] + KICK_GAP * period
+        norm = KICK_WIDTH * math.sqrt(math.pi)
+        pulses = [f"+ + {charge / norm:.6e}*exp(-((time-{moment:.6e})/{KICK_WIDTH:.3e})^2)"
+                  for moment, charge in kicks]
+        lines = self.top("lasova jitter bench, ring impulse sensitivity")
+        lines += self.oscillator(band, [f"vctl vctl 0 {vctl:.6f}"])
+        lines += ["* charge kicks into ring node r0", "bkick 0 xvco.r0 i = 0", *pulses, "",
+                  ".ic v(xvco.r0)=0 v(xvco.r1)={vdd}", ".options method=trap",
+                  ".save v(xvco.r0) v(xvco.r1) v(xvco.r2)", ".control",
+                  f"tran 1p {stop:.6e} 0 1p uic", "set wr_singlescale",
+                  "wrdata isf_wave.txt v(xvco.r0) v(xvco.r1) v(xvco.r2)", "echo \"isf_done = 1\"",
+                  ".endc", ".end", ""]
+        folder, log = self.run("isf", "\n".join(lines))
+        printed(log, "isf_done")
+        path = os.path.join(folder, "isf_wave.txt")
+        if not os.path.isfile(path):
+            raise BenchError("the ISF run wrote no waveform")
+        wave = np.loadtxt(path)
+        if wave.ndim != 2 or wave.shape[1] != 4 or wave[-1, 0] < stop * (1 - 1e-4):
+            raise BenchError("the ISF waveform is short or garbled")
+        return analyse_isf(wave, kicks, 0.5 * self.vdd)
+
+    # --------------------------------------------------------------------------
+    # Noise of the oscillator: V-I converter and the ring at its bias points
+    # --------------------------------------------------------------------------
+    def oscillator_noise(self, band, vctl, points):
+        lines = self.top("lasova jitter bench, oscillator noise")
+        lines += self.oscillator(band, [f"vctl vctl 0 dc {vctl:.6f} ac 1"])
+        lines += ["* ring held at a bias point of its cycle: r2 drives stage 0, whose",
+                  "* output r0 sits on a noiseless probe resistor",
+                  "vhold2 xvco.r2 0 dc 0", "vhold0 hold0 0 dc 0",
+                  f"rprobe xvco.r0 hold0 {PROBE} noisy=0", "",
+                  ".control", "set filetype=ascii",
+                  f"noise v(xvco.pbias) vctl {NOISE_SWEEP} 1", "setplot noise1", "write vi_pbias.raw",
+                  "destroy all",
+                  f"noise v(xvco.nbias) vctl {NOISE_SWEEP} 1", "setplot noise1", "write vi_nbias.raw",
+                  "destroy all"]
+        for index, (vin, vout) in enumerate(points):
+            lines += [f"alter vhold2 dc = {vin:.6f}", f"alter vhold0 dc = {vout:.6f}",
+                      f"noise v(xvco.r0, hold0) vctl {NOISE_SWEEP} 1", "setplot noise1",
+                      f"write ring{index}.raw", "destroy all"]
+        lines += ["echo \"noise_done = 1\"", ".endc", ".end", ""]
+        folder, log = self.run("oscillator_noise", "\n".join(lines))
+        printed(log, "noise_done")
+
+        # V-I converter and bias, referred to vctl
+        vi = {}
+        for node in ("pbias", "nbias"):
+            names, values = read_raw(os.path.join(folder, f"vi_{node}.raw"))
+            frequency = values[:, names.index("frequency")]
+            gain = (values[:, names.index("onoise_spectrum")] / values[:, names.index("inoise_spectrum")]) ** 2
+            total, _ = noise_devices(names, values)
+            vi[node] = (frequency, gain, total)
+        frequency = vi["pbias"][0]
+        missing = [device for device in VI_DEVICES if ("xvco", device) not in vi["pbias"][2]]
+        if missing:
+            raise BenchError(f"V-I devices not found in the vco: {missing}")
+        converter = np.zeros(len(frequency))
+        bias = np.zeros(len(frequency))
+        gain = vi["pbias"][1]
+        for (cell, device), density in vi["pbias"][2].items():
+            if cell == "xvco" and device in VI_DEVICES and device not in NBIAS_DEVICES:
+                converter += density / gain
+            elif cell == "xbias":
+                bias += density / gain
+        for device in NBIAS_DEVICES:
+            converter += NBIAS_WEIGHT * vi["nbias"][2][("xvco", device)] / vi["nbias"][1]
+
+        # ring devices: white and flicker current density at r0 at each bias point
+        white = []
+        flicker = []
+        for index in range(len(points)):
+            names, values = read_raw(os.path.join(folder, f"ring{index}.raw"))
+            total, pink = noise_devices(names, values)
+            ring = [key for key in total if key[0] == "xvco" and key[1] not in VI_DEVICES]
+            if not ring:
+                raise BenchError("no ring devices in the probe noise")
+            whole = sum(total[key] for key in ring) / PROBE ** 2
+            slow = sum(pink.get(key, 0.0) for key in ring) / PROBE ** 2
+            white.append(np.maximum(whole - slow, 0.0))
+            flicker.append(slow)
+        return frequency, converter, bias, np.array(white), np.array(flicker)
+
+    # --------------------------------------------------------------------------
+    # Pump, filter and bias at vctl, pump on
+    # --------------------------------------------------------------------------
+    def pump_noise(self, vctl):
+        lines = self.top("lasova jitter bench, pump and filter noise") + [
+            "vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *self.drivers(), "",
+            "* up and dn both on, as in the reset overlap at lock",
+            "vup  upi  0 {vdd}", "vupb upbi 0 0", "vdn  dni  0 {vdd}", "vdnb dnbi 0 0",
+            "ven  eni  0 {vdd}", "vset seti 0 0",
+            "xup  vdrv 0 upi  up    drive", "xupb vdrv 0 upbi upb   drive",
+            "xdn  vdrv 0 dni  dn    drive", "xdnb vdrv 0 dnbi dnb   drive",
+            "xen  vdrv 0 eni  cp_en drive", "xset vdrv 0 seti vset  drive", "",
+            "xbias vdd 0 ibias iref vmid vthl vthh bias",
+            "xcp   vdd 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp",
+            "xlpf  vctl vc1 0 lpf",
+            "nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4", "",
+            "* The inductor holds vctl at the lock point in DC and is open in the",
+            "* noise band (6.3 Mohm at 1 MHz against 15 k of the filter), so the",
+            "* pump's mismatch current has a path and the filter sees the noise.",
+            f"vfeed feed 0 dc {vctl:.6f} ac 1", f"lfeed feed vctl {FEED}", "",
+            ".control", "set filetype=ascii",
+            f"noise v(vctl) vfeed {NOISE_SWEEP} 1", "setplot noise1", "write pump.raw",
+            "echo \"pump_done = 1\"", ".endc", ".end", ""]
+        folder, log = self.run("pump_noise", "\n".join(lines))
+        printed(log, "pump_done")
+        names, values = read_raw(os.path.join(folder, "pump.raw"))
+        frequency = values[:, names.index("frequency")]
+        total, _ = noise_devices(names, values)
+        groups = {cell: np.zeros(len(frequency)) for cell in ("xcp", "xlpf", "xbias")}
+        for (cell, device), density in total.items():
+            if cell in groups:
+                groups[cell] += density
+        if not np.any(groups["xlpf"] > 0) or not np.any(groups["xcp"] > 0):
+            raise BenchError("no pump or filter noise at vctl")
+        return frequency, groups["xcp"], groups["xlpf"], groups["xbias"]
+
+    def pump_pulses(self, vctl):
+        """Width of the up and dn pulses at zero phase error, on the real pump and filter."""
+        lines = self.top("lasova jitter bench, pulse width at lock") + [
+            ".subckt square a y vdd",
+            "Np y a vdd vdd pmos_lvt l=20n nfin=2",
+            "Nn y a 0   0   nmos_lvt l=20n nfin=2",
+            ".ends",
+            "vsup vdd 0 {vdd}", "vpc pc_en 0 {vdd}", "ven cp_en 0 {vdd}", "vset vset 0 0", "",
+            "* ref and fb rise together, each squared up by two inverters",
+            "vrefsrc refsrc 0 pulse(0 {vdd} 0.2n 15.25p 15.25p 1.98n 4n)",
+            "vfbsrc  fbsrc  0 pulse(0 {vdd} 0.2n 15.25p 15.25p 1.98n 4n)",
+            "xref1 refsrc ref1 vdd square", "xref2 ref1 ref vdd square",
+            "xfb1 fbsrc fb1 vdd square", "xfb2 fb1 fb vdd square", "",
+            "xpfd vdd 0 ref fb pc_en up upb dn dnb pfd",
+            "xcp  vdd 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp",
+            "xbias vdd 0 ibias iref vmid vthl vthh bias",
+            "xlpf vctl vc1 0 lpf",
+            "nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4", "",
+            "* detector state after a reset, filter at the lock point",
+            ".ic v(xpfd.u1u)={vdd} v(xpfd.u1d)={vdd} v(xpfd.t1u)={vdd} v(xpfd.t1d)={vdd} v(xpfd.rst)=0"
+            f" v(vctl)={vctl:.6f} v(vc1)={vctl:.6f}",
+            ".options method=trap abstol=1e-11", ".control", "tran 1p 0.6n 0 1p",
+            f"meas tran up_width trig v(up) val={0.5 * self.vdd} rise=1 targ v(up) val={0.5 * self.vdd} fall=1",
+            f"meas tran dn_width trig v(dn) val={0.5 * self.vdd} rise=1 targ v(dn) val={0.5 * self.vdd} fall=1",
+            ".endc", ".end", ""]
+        folder, log = self.run("pulses", "\n".join(lines))
+        up = printed(log, "up_width")
+        down = printed(log, "dn_width")
+        if not (0 < up < REF_PERIOD / 2 and 0 < down < REF_PERIOD / 2):
+            raise BenchError(f"pulse widths out of range: up {up}, dn {down}")
+        return up, down
+
+
+# ------------------------------------------------------------------------------
+# ISF from the kicked waveform
+# ------------------------------------------------------------------------------
+def analyse_isf(wave, kicks, half):
+    """ISF (rad/C) at each kick phase, linearity and bias points of stage 0.
+
+    wave holds time, r0, r1 and r2. Returns the phases and ISF of the single
+    kicks, the ratio of double to single kicks, the fit residual, the period
+    and the (r2, r0) voltages at PHASES even phases after a rising r0 crossing.
+    """
+    time = wave[:, 0]
+    moments = np.array([moment for moment, _ in kicks])
+    charges = np.array([charge for _, charge in kicks])
+    settled = time > moments[0] - 6.0 / TARGET
+    sets = []
+    for column in (1, 2, 3):
+        for rising in (True, False):
+            sets.append(crossings(time[settled], wave[settled, column], half, rising))
+    period, shifts, residual = phase_shifts(sets, moments, 1.0 / TARGET)
+    rises = crossings(time, wave[:, 1], half, True)
+    phases = kick_phases(moments, rises, period)
+    sensitivity = -2 * math.pi * shifts / period / charges
+
+    single = charges == CHARGE
+    double = ~single
+    ratio = float(np.dot(sensitivity[double], sensitivity[single]) / np.dot(sensitivity[single], sensitivity[single]))
+
+    # bias points from the last clean cycle before the first kick
+    clean = rises[(rises > moments[0] - 3 * period) & (rises < moments[0] - period)]
+    if len(clean) == 0:
+        raise BenchError("no clean cycle before the first kick")
+    grid = clean[0] + np.arange(PHASES) / PHASES * period
+    points = list(zip(np.interp(grid, time, wave[:, 3]), np.interp(grid, time, wave[:, 1])))
+    return phases[single], sensitivity[single], ratio, residual, period, points
+
+
+# ------------------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------------------
+def ring_phase_noise(frequency, sensitivity, white, flicker, stages=STAGES):
+    """Free-running phase noise S_phi (rad^2/Hz) of the ring's own devices.
+
+    sensitivity is the ISF (rad/C) on an even phase grid, white and flicker the
+    current densities (A^2/Hz) of one stage's devices at each phase and
+    frequency. White noise goes through the ISF's rms and flicker through its
+    mean, both with the cyclostationary weight of each bias point.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    sensitivity = np.asarray(sensitivity, dtype=float)[:, None]
+    rate = np.mean(sensitivity ** 2 * white, axis=0) + np.mean(sensitivity * np.sqrt(flicker), axis=0) ** 2
+    return stages * rate / (2 * math.pi * frequency) ** 2
+
+
+def budget(grid, sources, transfer):
+    """Closed-loop S_phi of each source on grid and its share of the variance."""
+    result = {}
+    for name, density in sources.items():
+        result[name] = density * np.abs(transfer[name]) ** 2
+    total = sum(result.values())
+    variance = {name: integrate.simpson(density, x=grid) for name, density in result.items()}
+    whole = sum(variance.values())
+    shares = {name: 100.0 * value / whole for name, value in variance.items()}
+    return result, total, shares
+
+
+def estimate(bench):
+    band, vctl, kvco, frequencies = bench.search()
+    phases, sensitivity, linearity, residual, period, points = bench.isf(band, vctl)
+    if not LINEARITY[0] <= linearity <= LINEARITY[1]:
+        raise BenchError(f"ISF kicks are not linear: double to single {linearity:.3f}")
+    frequency, converter, bias_vi, white, flicker = bench.oscillator_noise(band, vctl, points)
+    pump_frequency, pump, resistor, bias_pump = bench.pump_noise(vctl)
+    up, down = bench.pump_pulses(vctl)
+    duty = 0.5 * (up + down) / REF_PERIOD
+
+    grid = np.logspace(math.log10(BAND_LOW), math.log10(BAND_HIGH), 801)
+    phase_grid = np.arange(PHASES) / PHASES
+    isf = periodic_resample(phases, sensitivity, phase_grid)
+    rad = 2 * math.pi * kvco
+
+    # free-running oscillator phase (rad^2/Hz) and open-loop vctl noise (V^2/Hz)
+    ring = log_resample(frequency, ring_phase_noise(frequency, isf, white, flicker), grid)
+    vco = (rad / (2 * math.pi * grid)) ** 2
+    sources = {
+        "pump":   duty * log_resample(pump_frequency, pump, grid) * vco,
+        "filter": log_resample(pump_frequency, resistor, grid) * vco,
+        "bias":   (duty * log_resample(pump_frequency, bias_pump, grid)
+                   + log_resample(frequency, bias_vi, grid)) * vco,
+        "vi":     log_resample(frequency, converter, grid) * vco,
+        "ring":   ring,
+    }
+    loop = open_loop(grid, ICP, R1 * bench.rfac, C1 * bench.cfac, C2 * bench.cfac, kvco, RATIO, REF_PERIOD)
+    error = 1.0 / (1.0 + loop)
+    transfer = {name: error for name in SOURCES}
+    closed, total, shares = budget(grid, sources, transfer)
+    jitter = integrated_jitter(grid, total / 2, TARGET)
+
+    write_table(os.path.join(bench.folder, "phase_noise.txt"), grid, closed, total)
+    write_isf(os.path.join(bench.folder, "isf.txt"), phases, sensitivity)
+
+    bandwidth = float(np.interp(0.0, -np.log(np.abs(loop)), grid))
+    figures = [
+        ("jitter_band", band),
+        ("jitter_vctl_mv", vctl * 1e3),
+        ("jitter_kvco_ghz_per_v", kvco * 1e-9),
+        ("loop_bandwidth_mhz", bandwidth * 1e-6),
+        ("pump_pulse_ps", 0.5 * (up + down) * 1e12),
+        ("isf_rms_rad_per_fc", float(np.sqrt(np.mean(isf ** 2))) * 1e-15),
+        ("isf_mean_rad_per_fc", float(np.mean(isf)) * 1e-15),
+        ("isf_linearity", linearity),
+        ("isf_fit_residual_fs", residual * 1e15),
+        ("vco_pn_1mhz_dbc", 10 * math.log10(0.5 * (ring[0] + sources["vi"][0]))),
+    ]
+    figures += [(f"share_{name}_pct", shares[name]) for name in SOURCES]
+    figures.append(("vco_rj_ps", jitter * 1e12 * math.sqrt((shares["ring"] + shares["vi"]) / 100)))
+    figures.append(("rj_ps", jitter * 1e12))
+    return figures
+
+
+def write_table(path, grid, closed, total):
+    with open(path, "w") as handle:
+        handle.write("# estimate: closed-loop SSB phase noise L(f) in dBc/Hz by source\n")
+        handle.write("# freq_hz total " + " ".join(SOURCES) + "\n")
+        for index, frequency in enumerate(grid):
+            levels = [total[index]] + [closed[name][index] for name in SOURCES]
+            handle.write(f"{frequency:.6e} " + " ".join(f"{10 * math.log10(level / 2):.3f}" for level in levels) + "\n")
+
+
+def write_isf(path, phases, sensitivity):
+    with open(path, "w") as handle:
+        handle.write("# phase isf_rad_per_fc\n")
+        for phase, value in sorted(zip(phases, sensitivity)):
+            handle.write(f"{phase:.5f} {value * 1e-15:.6f}\n")
+
+
+# ------------------------------------------------------------------------------
+# Plot
+# ------------------------------------------------------------------------------
+def plot(table, out, title):
+    if not os.path.isfile(table) or os.path.getsize(table) == 0:
+        raise BenchError(f"missing or empty input: {table}")
+    columns = ["total"] + list(SOURCES)
+    labels = {"total": "total", "pump": "pump", "filter": "filter R1", "bias": "bias cell",
+              "vi": "V-I converter", "ring": "ring (ISF)"}
+    curves = ", ".join(f"'{table}' using ($1/1e6):{index + 2} with lines lw {2 if name == 'total' else 1} "
+                       f"title '{labels[name]}'" for index, name in enumerate(columns))
+    script = (f"set terminal pngcairo size 640,420 font ',10'\nset output '{out}'\nset title '{title}'\n"
+              "set xlabel 'offset (MHz)'\nset ylabel 'L(f) (dBc/Hz)'\nset logscale x\nset grid\n"
+              f"set key bottom left\nset xrange [1:125]\nplot {curves}\n")
+    result = subprocess.run(["gnuplot"], input=script, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"gnuplot failed: {result.stderr.strip()}")
+
+
+def main(arguments):
+    if arguments[:1] == ["plot"]:
+        if len(arguments) != 4:
+            raise BenchError("usage: jitter.py plot TABLE OUT.png TITLE")
+        plot(*arguments[1:])
+        return
+    bench = Bench(os.environ)
+    figures = estimate(bench)
+    print("estimate: .noise device sources and the ring's impulse sensitivity, no noise transient")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, OSError, ValueError) as error:
+        print(f"jitter: {error}", file=sys.stderr)
+        sys.exit(1)

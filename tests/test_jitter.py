@@ -1,0 +1,243 @@
+# ------------------------------------------------------------------------------
+# test_jitter.py  --  jitter estimate measures against known answers
+# ------------------------------------------------------------------------------
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+import jitter  # noqa: E402
+
+PERIOD = 1 / 7e9
+
+
+def ring_wave(kicks, sensitivity, step=0.2e-12, stop=None, swing=0.3, half=0.35):
+    """Three-phase sine ring whose phase jumps by sensitivity(x) q at each kick."""
+    stop = stop or kicks[-1][0] + 5 * PERIOD
+    time = np.arange(0.0, stop, step)
+    phase = np.zeros_like(time)
+    jump = 0.0
+    for moment, charge in kicks:
+        angle = 2 * math.pi * moment / PERIOD + jump
+        position = (angle / (2 * math.pi)) % 1.0
+        jump += sensitivity(position) * charge
+        phase[time >= moment] = jump
+    angle = 2 * math.pi * time / PERIOD + phase
+    columns = [half + swing * np.sin(angle - 2 * math.pi * stage / 3) for stage in range(3)]
+    return np.column_stack([time] + columns)
+
+
+# ------------------------------------------------------------------------------
+# Crossings and phase shifts
+# ------------------------------------------------------------------------------
+class Crossings(unittest.TestCase):
+    def test_sine_edges(self):
+        time = np.linspace(0, 1e-9, 20001)
+        value = np.sin(2 * math.pi * 5e9 * time - 0.3)
+        rises = jitter.crossings(time, value, 0.0, True)
+        falls = jitter.crossings(time, value, 0.0, False)
+        first = 0.3 / (2 * math.pi * 5e9)
+        self.assertAlmostEqual(rises[0], first, delta=1e-15)
+        self.assertAlmostEqual(falls[0], first + 100e-12, delta=1e-15)
+        self.assertEqual(len(rises), 5)
+
+    def test_garbled_input(self):
+        with self.assertRaises(jitter.BenchError):
+            jitter.crossings([0, 1, 2], [0, 1], 0.5, True)
+        with self.assertRaises(jitter.BenchError):
+            jitter.crossings([0, 1, 2], [0, float("nan"), 1], 0.5, True)
+        with self.assertRaises(jitter.BenchError):
+            jitter.crossings([0, 2, 1], [0, 1, 0], 0.5, True)
+
+
+class PhaseShifts(unittest.TestCase):
+    def test_known_shifts(self):
+        # crossings of two kinds, delayed by +300 fs, advanced by 150 fs, then +50 fs
+        kicks = np.array([1e-9, 1.6e-9, 2.2e-9])
+        shifts = np.array([300e-15, -150e-15, 50e-15])
+        sets = []
+        for offset in (10e-12, 80e-12):
+            times = offset + np.arange(25) * PERIOD
+            for moment, shift in zip(kicks, shifts):
+                times = np.where(times > moment, times + shift, times)
+            sets.append(times)
+        period, found, residual = jitter.phase_shifts(sets, kicks, PERIOD, settle=0.5)
+        self.assertAlmostEqual(period, PERIOD, delta=1e-18)
+        np.testing.assert_allclose(found, shifts, atol=1e-17)
+        self.assertLess(residual, 1e-17)
+
+    def test_gap_without_crossings(self):
+        sets = [np.arange(20) * PERIOD]
+        kicks = [1e-9, 1.0001e-9]
+        with self.assertRaises(jitter.BenchError):
+            jitter.phase_shifts(sets, kicks, PERIOD)
+
+    def test_kick_phase(self):
+        rises = np.array([0.0, PERIOD, 2 * PERIOD])
+        phases = jitter.kick_phases([0.25 * PERIOD, 1.75 * PERIOD], rises, PERIOD)
+        np.testing.assert_allclose(phases, [0.25, 0.75])
+
+
+class ImpulseSensitivity(unittest.TestCase):
+    def test_sine_ring(self):
+        # ISF of 0.02 + 0.03 cos(2 pi x) rad/fC, read back at every kick phase
+        def sensitivity(position):
+            return (0.02 + 0.03 * math.cos(2 * math.pi * position)) * 1e15
+
+        original = (jitter.KICK_START, jitter.PHASES)
+        jitter.KICK_START, jitter.PHASES = 1.5e-9, 12
+        try:
+            bench = jitter.Bench.__new__(jitter.Bench)
+            kicks = bench.kick_schedule()
+            wave = ring_wave(kicks, sensitivity)
+            phases, values, ratio, residual, period, points = jitter.analyse_isf(wave, kicks, 0.35)
+        finally:
+            jitter.KICK_START, jitter.PHASES = original
+        expected = 0.02 + 0.03 * np.cos(2 * math.pi * phases)
+        np.testing.assert_allclose(values * 1e-15, expected, atol=5e-4)
+        self.assertAlmostEqual(ratio, 1.0, delta=0.02)
+        self.assertAlmostEqual(period, PERIOD, delta=1e-16)
+        self.assertEqual(len(points), 12)
+        # r0 rises through mid-swing at phase 0, while r2 sits 120 degrees behind
+        self.assertAlmostEqual(points[0][1], 0.35, delta=0.01)
+        self.assertAlmostEqual(points[0][0], 0.35 + 0.3 * math.sin(-4 * math.pi / 3), delta=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Loop, ring noise and integration
+# ------------------------------------------------------------------------------
+class Loop(unittest.TestCase):
+    # R1 10k, C1 8p, C2 1p, Icp 50 uA, Kvco 1.6875 GHz/V, N 20: unity gain at
+    # 3.75e7 rad/s with 48.83292 degrees of margin after a 4 ns period's delay
+    def test_unity_gain(self):
+        frequency = 3.75e7 / (2 * math.pi)
+        gain = jitter.open_loop(frequency, 50e-6, 10e3, 8e-12, 1e-12, 1.6875e9, 20, 4e-9)
+        self.assertAlmostEqual(abs(gain), 1.0, delta=1e-9)
+        self.assertAlmostEqual(math.degrees(np.angle(gain)) + 180, 48.83292, delta=1e-3)
+
+
+class RingNoise(unittest.TestCase):
+    def test_white_through_rms(self):
+        grid = np.arange(24) / 24
+        sensitivity = 2e13 * np.sin(2 * math.pi * grid)
+        white = np.full((24, 2), 1e-22)
+        flicker = np.zeros((24, 2))
+        frequency = np.array([1e6, 1e7])
+        result = jitter.ring_phase_noise(frequency, sensitivity, white, flicker)
+        expected = 3 * 0.5 * 4e26 * 1e-22 / (2 * math.pi * frequency) ** 2
+        np.testing.assert_allclose(result, expected, rtol=1e-9)
+
+    def test_flicker_through_mean(self):
+        grid = np.arange(24) / 24
+        frequency = np.array([1e6])
+        white = np.zeros((24, 1))
+        flicker = np.full((24, 1), 4e-22)
+        odd = jitter.ring_phase_noise(frequency, 2e13 * np.sin(2 * math.pi * grid), white, flicker)
+        self.assertLess(odd[0], 1e-20)
+        offset = jitter.ring_phase_noise(frequency, 2e13 + 0 * grid, white, flicker)
+        self.assertAlmostEqual(offset[0] / (3 * 4e26 * 4e-22 / (2 * math.pi * 1e6) ** 2), 1.0, places=9)
+
+
+class Integration(unittest.TestCase):
+    def test_white_phase_noise(self):
+        # -120 dBc/Hz from 1 to 125 MHz: 2.48e-4 rad^2, 15.75 mrad, 358.0 fs at 7 GHz
+        grid = np.logspace(6, math.log10(125e6), 801)
+        value = jitter.integrated_jitter(grid, np.full(grid.shape, 1e-12), 7e9)
+        self.assertAlmostEqual(value * 1e15, math.sqrt(2 * 1e-12 * 124e6) / (2 * math.pi * 7e9) * 1e15, delta=0.05)
+        self.assertAlmostEqual(value * 1e15, 358.0, delta=0.5)
+
+    def test_band_not_covered(self):
+        grid = np.logspace(6, 8, 101)
+        with self.assertRaises(jitter.BenchError):
+            jitter.integrated_jitter(grid, np.full(grid.shape, 1e-12), 7e9)
+
+    def test_negative_level(self):
+        grid = np.logspace(6, 9, 101)
+        level = np.full(grid.shape, 1e-12)
+        level[5] = -1e-12
+        with self.assertRaises(jitter.BenchError):
+            jitter.integrated_jitter(grid, level, 7e9)
+
+    def test_shares_follow_sources(self):
+        grid = np.logspace(6, 8, 201)
+        for first, second in ((1e-12, 3e-12), (3e-12, 1e-12)):
+            sources = {"pump": np.full(grid.shape, first), "ring": np.full(grid.shape, second)}
+            transfer = {"pump": np.ones(grid.shape), "ring": np.ones(grid.shape)}
+            _, total, shares = jitter.budget(grid, sources, transfer)
+            self.assertAlmostEqual(shares["pump"], 100 * first / (first + second), places=6)
+            self.assertAlmostEqual(shares["ring"], 100 * second / (first + second), places=6)
+            np.testing.assert_allclose(total, first + second)
+
+
+# ------------------------------------------------------------------------------
+# ngspice files
+# ------------------------------------------------------------------------------
+RAW = """Title: test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_spectrum\tvoltage-density
+\t2\tonoise_n.xvco.nmp0\tvoltage-density
+\t3\tonoise_n.xvco.nmp0_1overf\tvoltage-density
+\t4\tonoise_r.xlpf.r1_thermal\tvoltage-density
+Values:
+ 0\t1.0e6
+\t5.0e-9
+\t4.0e-9
+\t3.0e-9
+\t2.0e-9
+
+ 1\t1.0e7
+\t3.0e-9
+\t2.0e-9
+\t1.0e-9
+\t2.0e-9
+
+"""
+
+
+class RawFiles(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".raw", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.remove, handle.name)
+        return handle.name
+
+    def test_read_and_group(self):
+        names, values = jitter.read_raw(self.write(RAW))
+        self.assertEqual(names[2], "onoise_n.xvco.nmp0")
+        np.testing.assert_allclose(values[:, 0], [1e6, 1e7])
+        total, flicker = jitter.noise_devices(names, values)
+        np.testing.assert_allclose(total[("xvco", "nmp0")], [16e-18, 4e-18])
+        np.testing.assert_allclose(flicker[("xvco", "nmp0")], [9e-18, 1e-18])
+        self.assertNotIn(("xlpf", "r1"), total)
+
+    def test_missing_file(self):
+        with self.assertRaises(jitter.BenchError):
+            jitter.read_raw("/nonexistent/noise.raw")
+
+    def test_truncated_values(self):
+        with self.assertRaises(jitter.BenchError):
+            jitter.read_raw(self.write(RAW[:RAW.rindex("2.0e-9")]))
+
+    def test_garbled_value(self):
+        with self.assertRaises(jitter.BenchError):
+            jitter.read_raw(self.write(RAW.replace("3.0e-9\n\t2.0e-9\n\t1.0e-9", "3.0e-9\n\tabc\n\t1.0e-9")))
+
+    def test_missing_measure(self):
+        self.assertAlmostEqual(jitter.printed("up_width            =  2.97e-11 targ= 1", "up_width"), 2.97e-11)
+        with self.assertRaises(jitter.BenchError):
+            jitter.printed("dn_width = failed", "up_width")
+
+
+if __name__ == "__main__":
+    unittest.main()
