@@ -44,6 +44,7 @@ KICK_GAP     = 4
 SETTLE_CYCLES = 2.0
 GUARD_CYCLES = 0.1
 LINEARITY    = (0.8, 1.25)
+MAX_RESIDUAL = 20e-15
 
 # noise analyses
 NOISE_SWEEP  = "dec 10 1e6 1e9"
@@ -623,6 +624,8 @@ def estimate(bench):
     phases, sensitivity, linearity, residual, period, points = bench.isf(band, vctl)
     if not LINEARITY[0] <= linearity <= LINEARITY[1]:
         raise BenchError(f"ISF kicks are not linear: double to single {linearity:.3f}")
+    if residual > MAX_RESIDUAL:
+        raise BenchError(f"crossings scatter by {residual * 1e15:.1f} fs about the ISF fit")
     frequency, converter, bias_vi, white, flicker = bench.oscillator_noise(band, vctl, points)
     pump_frequency, pump, resistor, bias_pump = bench.pump_noise(vctl)
     up, down = bench.pump_pulses(vctl)
