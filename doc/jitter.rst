@@ -1,0 +1,145 @@
+.. ------------------------------------------------------------------------------
+.. jitter.rst  --  random jitter estimate at 7.0 GHz
+.. ------------------------------------------------------------------------------
+
+=============================
+lasova random jitter estimate
+=============================
+
+1. Method
+=========
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter of the
+loop is an estimate. The jitter bench (``scripts/jitter.py``, ``make jitter``) takes the device noise from
+``.noise`` analyses at the loop's operating point, takes the ring's sensitivity to that noise from one transient
+with charge kicks, and combines both with the loop's transfer functions in numpy and scipy. Every analysis runs on
+the schematic netlists with junction geometry and wire loads, at the corner that signoff supplies.
+
+The bench first finds the lock point. The transistor oscillator with its bias cell, div2 and output buffer (the
+loads of the osc bench) runs at 0.375, 0.5 and 0.625 vdd in one transient, and a quadratic through the three
+frequencies gives vctl at 7.0 GHz and Kvco there. A band that does not hold 7.0 GHz within those levels is
+replaced by its neighbour.
+
+The impulse sensitivity function (ISF) comes from one transient of the same circuit at that vctl. Charge kicks
+(Gaussian, 1.5 ps sigma) go into ring node r0 at 24 phases of the cycle, each phase kicked once with 0.5 fC and
+once with 1.0 fC, four cycles apart. The crossings of all three ring nodes at vdd/2, both edges, are fitted by
+least squares to a common period plus one time shift per kick, leaving out crossings within two cycles after a kick.
+The ratio of the double kicks' ISF to the single kicks' must lie within 0.8 to 1.25, and the fit residual must stay
+below 20 fs, or the bench fails.
+
+2. Noise sources
+================
+
+Each source below is an open-loop phase noise at the oscillator output, which the loop shapes by 1/(1 + G), with
+G = Icp Z(s) Kvco exp(-sT/2) / (N s) from the design values (Icp 50 uA, R1 7 k, C1 12 pF, C2 0.4 pF, N 28,
+T 4 ns) and the measured Kvco. For the pump, filter, bias and V-I sources this is a low-pass from vctl, and for the
+ring's own devices a high-pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Source
+     - Analysis
+     - Weight and transfer
+   * - pump
+     - ``.noise`` of pump, bias and filter at vctl, up and dn both on, vctl held in DC by a 1 H feed
+     - times the share of the reference cycle that the pulses last at zero phase error (measured up and dn
+       width over 4 ns), then Kvco/f
+   * - filter
+     - R1 in the same analysis
+     - Kvco/f
+   * - bias
+     - the bias cell in the pump analysis (weighted as the pump) and at the vco's pbias node
+     - Kvco/f, referred to vctl
+   * - vi
+     - ``.noise`` at pbias and nbias, referred to vctl
+     - Kvco/f. The nbias mirror devices count with a weight of 0.25, because they drive only the NMOS sources
+   * - ring
+     - ``.noise`` of one stage's devices into a noiseless 1 ohm probe at r0, with r2 and r0 held at 24 bias points
+       taken from the ISF run
+     - white part through the ISF's rms and flicker (BSIM-CMG 1/f component) through its mean, each point
+       weighted by its own noise, times three stages
+
+The jitter is rj_ps = sqrt(2 * integral of L(f)) / (2 pi f0) over 1 to 125 MHz, with L(f) half the closed-loop
+phase noise density and f0 = 7.0 GHz. The shares are each source's part of that integral.
+
+3. Results
+==========
+
+The table below gives the figures of ``make jitter`` at tt (``signoff sim signoff/lasova.toml jitter``). They are
+estimates from transistor-level ``.noise`` and the transistor ring's ISF, not from a noise transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Figure
+     - tt
+     - Meaning
+   * - rj_ps
+     - 3.71
+     - integrated jitter, 1 to 125 MHz (limit 5 ps)
+   * - share_vi_pct
+     - 65.5
+     - V-I converter of the vco
+   * - share_bias_pct
+     - 22.9
+     - bias cell
+   * - share_ring_pct
+     - 9.6
+     - ring devices through the ISF
+   * - share_filter_pct
+     - 1.8
+     - filter resistor R1
+   * - share_pump_pct
+     - 0.2
+     - pump
+   * - vco_rj_ps
+     - 3.22
+     - part of rj_ps due to the ring and the V-I converter
+   * - vco_pn_1mhz_dbc
+     - -72.7
+     - free-running phase noise of ring and V-I converter at 1 MHz
+   * - jitter_band, jitter_vctl_mv
+     - 3, 346.98
+     - lock point at 7.0 GHz
+   * - jitter_kvco_ghz_per_v
+     - 4.23
+     - oscillator gain at the lock point
+   * - loop_bandwidth_mhz
+     - 8.27
+     - unity-gain frequency of G
+   * - pump_pulse_ps
+     - 29.8
+     - up and dn width at zero phase error
+   * - isf_rms_rad_per_fc, isf_mean_rad_per_fc
+     - 0.0230, -0.0029
+     - ISF of node r0
+   * - isf_linearity
+     - 1.013
+     - double-kick ISF over single-kick ISF
+   * - isf_fit_residual_fs
+     - 2.7
+     - rms scatter of the crossings about the fit
+
+The bench took 209 CPU seconds at tt, of which the ISF transient takes about 100. The plot
+``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
+
+The V-I converter dominates. Its mirror diode carries a fourteenth of each stage's source current, and pbias
+moves only 0.057 V per volt of vctl, so the diode's channel noise alone is 41 nV/rtHz referred to vctl. The
+oscillator's part (3.22 ps) is above the 2.5 ps that the plan gives it (``doc/failures.rst``, 9.1).
+
+4. Limits of the estimate
+=========================
+
+The estimate leaves out the following:
+
+- The reference clock, the edge noise of the detector and dividers, the output buffer and supply noise.
+- V-I converter noise near the harmonics of the oscillator. Only its low-frequency part, which modulates the
+  frequency, is counted.
+- The transient bias of the ring's internal source nodes, which the ``.noise`` bias points take at their DC
+  values for each held pair of r2 and r0.
+- The pump's off-state leakage noise and the settling of its current within the 30 ps pulses. The pump's flicker
+  is weighted by the pulse share like its white noise, which overstates it.
+- Mismatch, and every corner but tt, which is the only corner of the specification's jitter row.
