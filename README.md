@@ -55,9 +55,10 @@ behavioural model. No figure here comes from an extracted layout, because the de
 | phase error after 10 cycles from 20 ps (no row) | | 25.9 ps | 36.2 ps | no value | loop bench, check run, transistors |
 | power, power_mw | at most 13 mW | 0.345 | | | loop bench, check run, transistors, buffer into 20 fF included |
 | model_agreement, step_err_pct | at most 20 % | not built | | | |
+| jitter, rj_ps | at most 5 ps | 3.71 | | | jitter bench, estimate from transistor `.noise` and the ring's ISF (`doc/jitter.rst`) |
 
 At ff the check run lost the phase (fb more than half a period from ref) within its ten cycles, so the loop bench
-gave no value there and the row lock stays open. The rows of the offset, spur, model, relock, jitter, logic and
+gave no value there and the row lock stays open. The rows of the offset, spur, model, relock, logic and
 flow benches are not built yet and are listed in `signoff/pending`. The figures above come from one
 `signoff run signoff/lasova.toml` on a clean clone of this release.
 
@@ -69,6 +70,8 @@ the transistor oscillator and dividers.
 ![Lock transient at tt](doc/plots/lock_tt_fast.png)
 
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)
+
+![Phase noise by source at tt (estimate)](doc/plots/phase_noise_tt.png)
 
 The loop bench cannot run the whole transistor loop for 40 reference cycles within 30 minutes a corner (one time
 step of 1001 BSIM-CMG instances costs about 23 ms, and 40 cycles need about 170,000 steps of 1 ps, about 65 minutes). It therefore
@@ -90,7 +93,8 @@ which the step control follows. Every run with the transistor oscillator keeps t
 ## 3. Use
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, xschem, OpenVAF, tclsh with
-tcllib, and the sign-off command `signoff`. `make osc` and `make loop` also draw PNG plots with gnuplot, which
+tcllib, python3 with numpy and scipy (for the jitter bench, installed by `.ci/run` with pip where missing), and
+the sign-off command `signoff`. `make osc`, `make loop` and `make jitter` also draw PNG plots with gnuplot, which
 they install from Debian's packages where it is missing. signoff judges every figure against the specification's limits. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`.
@@ -111,6 +115,7 @@ Other targets are listed below.
 | `make div` | div2 at 8.3 GHz, div2 and divn at 7 GHz through 28 to 14 and 14 to 28 | fb periods, shortest high time, band timing |
 | `make cp` | pump, filter and bias | pump currents and mismatch over the window, buffer tracking, vset preset, leakage, bias start-up |
 | `make mon` | vmon trip points and kickback, buf duty and clk_en gating | trip points, kickback_mv, duty_pct, min_high_ps |
+| `make jitter` | lock point, ISF of the ring from 48 charge kicks, `.noise` of pump, filter, bias, V-I converter and ring, combined with the loop's transfer | rj_ps (an estimate) and the share of each source, `doc/plots/phase_noise_CORNER.png` |
 | `make model-loop` | the behavioural model loop from the 20 ps step | phase error at each reference edge |
 | `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV | as `make loop` |
 
@@ -125,10 +130,10 @@ Other targets are listed below.
 | `spice/` | `lasova_pll.sp`, the top level |
 | `bench/` | ngspice decks and `blocks.toml`, the configuration of the block benches that sign-off does not run |
 | `model/` | behavioural blocks, the Verilog-A oscillators and the model loop |
-| `scripts/` | Tcl: netlisting with wire loads, the loop bench, phase measurement, plots |
-| `tests/` | tcltest suites; `tests/cases/` holds inputs written for them |
+| `scripts/` | Tcl: netlisting with wire loads, the loop bench, phase measurement, plots. Python: the jitter bench |
+| `tests/` | tcltest suites and the jitter bench's unittest file; `tests/cases/` holds inputs written for them |
 | `signoff/` | `lasova.toml`, the locked `lasova.limits.toml` and `pending` |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | design review table, design failures, jitter estimate, plots |
 
 `make netlist` writes every cell's netlist to `build/netlist/`, adding 0.15 fF x wl on every net that is not a port
 or a supply and keeping `delvtrand={agauss(0,mm*vtsig,1)}` on every transistor. `tests/netlist.test` fails if a
@@ -144,17 +149,18 @@ The table below gives the measured CPU time of each bench at one corner on this 
 | osc | 590 | 635 | 549 | 32 points of a few ns each at a 1 ps step |
 | pfd | 389 | 359 | 386 | blind-zone bisection on an equal load, nine pump gain points |
 | loop | about 2,170 | about 2,190 | about 1,750 (failed) | search about 850, check run about 1,070, settling run about 250 |
+| jitter | 209 | | | tt only, of which the ISF transient takes about 100 |
 | div (block bench) | 284 | 290 | 306 | |
 | cp (block bench) | 275 | 288 | 286 | |
 | mon (block bench) | 312 | 315 | 348 | |
 
-The sign-off run (osc, pfd and loop at three corners) takes about 9,200 core-seconds and about 37 minutes on 8
+The sign-off run (osc, pfd and loop at three corners, jitter at tt) takes about 9,400 core-seconds and about 37 minutes on 8
 cores, because the three loop corners run side by side and each takes about 36 minutes. This is within the
 14,400 core-second budget but above the 30-minute aim.
 
 ## 6. Status
 
-The logic (sequencer, band search, lock detection, registers), the offset, spur, model, relock and jitter benches,
+The logic (sequencer, band search, lock detection, registers), the offset, spur, model and relock benches,
 the OpenROAD flow and the four planted faults are not built yet. Every row they carry is listed in
 `signoff/pending`, with its reason, and `doc/design_review.rst` gives the status of every review finding.
 Design failures met so far, with cause and fix, are in `doc/failures.rst`.
