@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -123,6 +124,29 @@ def phase_shifts(sets, kicks, period, settle=SETTLE_CYCLES, guard=GUARD_CYCLES):
     solution = np.linalg.lstsq(matrix, target, rcond=None)[0]
     residual = target - matrix @ solution
     return solution[0], solution[1 + kinds:], float(np.std(residual))
+
+
+def lock_point(levels, frequencies, target):
+    """Band step (+1 slower, -1 faster, 0 here), vctl and Kvco at target.
+
+    A quadratic through the measured points gives vctl and its slope there.
+    """
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(levels) != 3 or frequencies.shape != levels.shape or not np.all(np.isfinite(frequencies)):
+        raise BenchError("the lock point needs three measured levels")
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"frequency does not rise with vctl: {list(frequencies)}")
+    if frequencies[0] > target:
+        return 1, None, None
+    if frequencies[-1] < target:
+        return -1, None, None
+    fit = np.polyfit(levels, frequencies, 2)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, target]))
+             if abs(root.imag) < 1e-9 * abs(root.real) and levels[0] <= root.real <= levels[-1]]
+    if len(roots) != 1:
+        raise BenchError("no single control voltage for the target in the band")
+    return 0, roots[0], float(np.polyval(np.polyder(fit), roots[0]))
 
 
 def kick_phases(kicks, rises, period):
@@ -279,7 +303,11 @@ class Bench:
             handle.write(text)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(f"osdi {self.osdi}\nset num_threads=1\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"run {name}: {seconds:.1f} CPU seconds")
         log = result.stdout + result.stderr
         with open(os.path.join(folder, "run.log"), "w") as handle:
             handle.write(log)
@@ -342,19 +370,10 @@ class Bench:
             if not 0 <= band <= 15:
                 break
             frequencies = self.levels(band, levels, attempt)
-            if frequencies[0] > TARGET:
-                band += 1
-            elif frequencies[-1] < TARGET:
-                band -= 1
-            else:
-                fit = np.polyfit(levels, frequencies, 2)
-                roots = [root.real for root in np.roots(fit - np.array([0, 0, TARGET]))
-                         if abs(root.imag) < 1e-12 and levels[0] <= root.real <= levels[-1]]
-                if len(roots) != 1:
-                    raise BenchError("no single control voltage for 7.0 GHz in the band")
-                vctl = roots[0]
-                kvco = float(np.polyval(np.polyder(fit), vctl))
+            step, vctl, kvco = lock_point(levels, frequencies, TARGET)
+            if step == 0:
                 return band, vctl, kvco, frequencies
+            band += step
         raise BenchError("no band holds 7.0 GHz in the middle half of the window")
 
     def levels(self, band, levels, attempt):
@@ -382,8 +401,6 @@ class Bench:
             if not first < last < end:
                 raise BenchError(f"level {index} of band {band} was not measured inside its window")
             frequencies.append(printed(log, f"freq{index}"))
-        if np.any(np.diff(frequencies) <= 0):
-            raise BenchError(f"band {band} does not rise with vctl: {frequencies}")
         print(f"search: band {band} at " + ", ".join(f"{level * 1e3:.1f} mV {freq / 1e9:.4f} GHz"
                                                      for level, freq in zip(levels, frequencies)))
         return frequencies
@@ -475,14 +492,14 @@ class Bench:
         flicker = []
         for index in range(len(points)):
             names, values = read_raw(os.path.join(folder, f"ring{index}.raw"))
-            total, pink = noise_devices(names, values)
+            total, one_over_f = noise_devices(names, values)
             ring = [key for key in total if key[0] == "xvco" and key[1] not in VI_DEVICES]
             if not ring:
                 raise BenchError("no ring devices in the probe noise")
             whole = sum(total[key] for key in ring) / PROBE ** 2
-            slow = sum(pink.get(key, 0.0) for key in ring) / PROBE ** 2
-            white.append(np.maximum(whole - slow, 0.0))
-            flicker.append(slow)
+            part = sum(one_over_f.get(key, 0.0) for key in ring) / PROBE ** 2
+            white.append(np.maximum(whole - part, 0.0))
+            flicker.append(part)
         return frequency, converter, bias, np.array(white), np.array(flicker)
 
     # --------------------------------------------------------------------------
@@ -634,17 +651,16 @@ def estimate(bench):
     grid = np.logspace(math.log10(BAND_LOW), math.log10(BAND_HIGH), 801)
     phase_grid = np.arange(PHASES) / PHASES
     isf = periodic_resample(phases, sensitivity, phase_grid)
-    rad = 2 * math.pi * kvco
 
-    # free-running oscillator phase (rad^2/Hz) and open-loop vctl noise (V^2/Hz)
+    # open-loop phase at the oscillator (rad^2/Hz); vctl noise (V^2/Hz) through Kvco/f
     ring = log_resample(frequency, ring_phase_noise(frequency, isf, white, flicker), grid)
-    vco = (rad / (2 * math.pi * grid)) ** 2
+    to_phase = (kvco / grid) ** 2
     sources = {
-        "pump":   duty * log_resample(pump_frequency, pump, grid) * vco,
-        "filter": log_resample(pump_frequency, resistor, grid) * vco,
+        "pump":   duty * log_resample(pump_frequency, pump, grid) * to_phase,
+        "filter": log_resample(pump_frequency, resistor, grid) * to_phase,
         "bias":   (duty * log_resample(pump_frequency, bias_pump, grid)
-                   + log_resample(frequency, bias_vi, grid)) * vco,
-        "vi":     log_resample(frequency, converter, grid) * vco,
+                   + log_resample(frequency, bias_vi, grid)) * to_phase,
+        "vi":     log_resample(frequency, converter, grid) * to_phase,
         "ring":   ring,
     }
     loop = open_loop(grid, ICP, R1 * bench.rfac, C1 * bench.cfac, C2 * bench.cfac, kvco, RATIO, REF_PERIOD)

@@ -82,6 +82,30 @@ class PhaseShifts(unittest.TestCase):
         np.testing.assert_allclose(phases, [0.25, 0.75])
 
 
+class LockPoint(unittest.TestCase):
+    # f = 7 + 4 (v - 0.35) - 2 (v - 0.35)^2 GHz: 7.0 GHz at 0.35 V with 4 GHz/V
+    def test_quadratic(self):
+        levels = [0.2625, 0.35, 0.4375]
+        frequencies = [1e9 * (7 + 4 * (v - 0.35) - 2 * (v - 0.35) ** 2) for v in levels]
+        step, vctl, kvco = jitter.lock_point(levels, frequencies, 7e9)
+        self.assertEqual(step, 0)
+        self.assertAlmostEqual(vctl, 0.35, delta=1e-9)
+        self.assertAlmostEqual(kvco, 4e9, delta=1e3)
+
+    def test_band_steps(self):
+        levels = [0.2625, 0.35, 0.4375]
+        self.assertEqual(jitter.lock_point(levels, [7.1e9, 7.4e9, 7.7e9], 7e9)[0], 1)
+        self.assertEqual(jitter.lock_point(levels, [6.1e9, 6.4e9, 6.7e9], 7e9)[0], -1)
+
+    def test_falling_or_missing(self):
+        with self.assertRaises(jitter.BenchError):
+            jitter.lock_point([0.2625, 0.35, 0.4375], [7.4e9, 7.0e9, 6.6e9], 7e9)
+        with self.assertRaises(jitter.BenchError):
+            jitter.lock_point([0.2625, 0.35, 0.4375], [6.6e9, float("nan"), 7.4e9], 7e9)
+        with self.assertRaises(jitter.BenchError):
+            jitter.lock_point([0.2625, 0.35], [6.6e9, 7.4e9], 7e9)
+
+
 class ImpulseSensitivity(unittest.TestCase):
     def test_sine_ring(self):
         # ISF of 0.02 + 0.03 cos(2 pi x) rad/fC, read back at every kick phase
