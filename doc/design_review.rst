@@ -258,8 +258,8 @@ table gives each case with its fix and the status of its test in this release.
      - The ring was rebuilt lightly starved with 400-fin switches, 690-fin 40 nm sources and a 48-fin 40 nm
        mirror diode, and draws 1.56 mW at 7 GHz at tt.
      - Jitter estimate with the oscillator's share printed.
-     - Partly met. The jitter bench gives rj_ps = 3.71 at tt (estimate), within the 5 ps limit, but the
-       oscillator's part is 3.22 ps against the plan's 2.5 ps, mostly from the V-I converter
+     - Partly met. The jitter bench gives rj_ps = 4.04 at tt (estimate), within the 5 ps limit, but the
+       oscillator's part is 3.59 ps against the plan's 2.5 ps, mostly from the V-I converter
        (``doc/failures.rst`` 9.1).
    * - L7
      - The osc bench biased the ring from a 33 k resistor, which gave 8.88 uA where the bias block gives

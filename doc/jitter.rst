@@ -18,11 +18,12 @@ the schematic netlists with junction geometry and wire loads, at the corner that
 The bench first finds the lock point. The transistor oscillator with its bias cell, div2 and output buffer (the
 loads of the osc bench) runs at 0.375, 0.5 and 0.625 vdd in one transient, and a quadratic through the three
 frequencies gives vctl at 7.0 GHz and Kvco there. A band that does not hold 7.0 GHz within those levels is
-replaced by its neighbour.
+replaced by its neighbour. The same run then returns to 0.5 vdd with 2 uA pulled into nbias, which gives the
+frequency's sensitivity to nbias alone.
 
 The impulse sensitivity function (ISF) comes from one transient of the same circuit at that vctl. Charge kicks
-(Gaussian, 1.5 ps sigma) go into ring node r0 at 24 phases of the cycle, each phase kicked once with 0.5 fC and
-once with 1.0 fC, four cycles apart. The crossings of all three ring nodes at vdd/2, both edges, are fitted by
+(Gaussian current pulses, 1.5 ps from peak to 1/e) go into ring node r0 at 24 phases of the cycle, each phase
+kicked once with 0.5 fC and once with 1.0 fC, four cycles apart. The crossings of all three ring nodes at vdd/2, both edges, are fitted by
 least squares to a common period plus one time shift per kick, leaving out crossings within two cycles after a kick.
 The ratio of the double kicks' ISF to the single kicks' must lie within 0.8 to 1.25, and the fit residual must stay
 below 20 fs, or the bench fails.
@@ -54,7 +55,8 @@ ring's own devices a high-pass.
      - Kvco/f, referred to vctl
    * - vi
      - ``.noise`` at pbias and nbias, referred to vctl
-     - Kvco/f. The nbias mirror devices count with a weight of 0.25, because they drive only the NMOS sources
+     - Kvco/f. The devices of the nbias mirror (MP1, MN0) move the NMOS sources alone and go through the measured
+       sensitivity to nbias instead
    * - ring
      - ``.noise`` of one stage's devices into a noiseless 1 ohm probe at r0, with r2 and r0 held at 24 bias points
        taken from the ISF run
@@ -78,28 +80,28 @@ estimates from transistor-level ``.noise`` and the transistor ring's ISF, not fr
      - tt
      - Meaning
    * - rj_ps
-     - 3.71
+     - 4.04
      - integrated jitter, 1 to 125 MHz (limit 5 ps)
    * - share_vi_pct
-     - 65.5
+     - 70.9
      - V-I converter of the vco
    * - share_bias_pct
-     - 22.9
+     - 19.3
      - bias cell
    * - share_ring_pct
-     - 9.6
+     - 8.1
      - ring devices through the ISF
    * - share_filter_pct
-     - 1.8
+     - 1.6
      - filter resistor R1
    * - share_pump_pct
      - 0.2
      - pump
    * - vco_rj_ps
-     - 3.22
+     - 3.59
      - part of rj_ps due to the ring and the V-I converter
    * - vco_pn_1mhz_dbc
-     - -72.7
+     - -71.9
      - free-running phase noise of ring and V-I converter at 1 MHz
    * - jitter_band, jitter_vctl_mv
      - 3, 346.98
@@ -107,6 +109,9 @@ estimates from transistor-level ``.noise`` and the transistor ring's ISF, not fr
    * - jitter_kvco_ghz_per_v
      - 4.23
      - oscillator gain at the lock point
+   * - nbias_gain_ghz_per_v
+     - 60.0
+     - frequency's sensitivity to nbias alone
    * - loop_bandwidth_mhz
      - 8.27
      - unity-gain frequency of G
@@ -123,12 +128,13 @@ estimates from transistor-level ``.noise`` and the transistor ring's ISF, not fr
      - 2.7
      - rms scatter of the crossings about the fit
 
-The bench took 209 CPU seconds at tt, of which the ISF transient takes about 100. The plot
+The bench took 204 CPU seconds at tt, of which the ISF transient took 102 and the oscillator's noise
+analyses 64. The plot
 ``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
 
 The V-I converter dominates. Its mirror diode carries a fourteenth of each stage's source current, and pbias
 moves only 0.057 V per volt of vctl, so the diode's channel noise alone is 41 nV/rtHz referred to vctl. The
-oscillator's part (3.22 ps) is above the 2.5 ps that the plan gives it (``doc/failures.rst``, 9.1).
+oscillator's part (3.59 ps) is above the 2.5 ps that the plan gives it (``doc/failures.rst``, 9.1).
 
 4. Limits of the estimate
 =========================

@@ -34,6 +34,7 @@ SEARCH_START = 3e-9
 LEVEL_SPAN   = 1.3e-9
 LEVEL_SETTLE = 0.3e-9
 SEARCH_CYCLES = 6
+INJECTION    = 2e-6
 MAX_TRIES    = 4
 
 # impulse sensitivity: 24 phases, each kicked with CHARGE and then 2 CHARGE
@@ -53,11 +54,10 @@ PROBE        = 1.0
 FEED         = 1.0
 
 # Devices of the vco's V-I converter; the rest of the cell is the ring. The
-# nbias mirror drives the NMOS sources only, which set about half of each
-# stage's delay.
+# nbias mirror moves the NMOS sources alone, so its noise goes through the
+# measured df/dv of nbias instead of Kvco.
 VI_DEVICES    = ("nmb0", "nmb1", "nmf0", "rf0", "nmv0", "rv0", "nmp0", "nmp1", "nmn0")
 NBIAS_DEVICES = ("nmp1", "nmn0")
-NBIAS_WEIGHT  = 0.25
 STAGES        = 3
 
 SOURCES = ("pump", "filter", "bias", "vi", "ring")
@@ -369,41 +369,57 @@ class Bench:
         for attempt in range(MAX_TRIES):
             if not 0 <= band <= 15:
                 break
-            frequencies = self.levels(band, levels, attempt)
+            frequencies, nbias_gain = self.levels(band, levels, attempt)
             step, vctl, kvco = lock_point(levels, frequencies, TARGET)
             if step == 0:
-                return band, vctl, kvco, frequencies
+                return band, vctl, kvco, nbias_gain
             band += step
         raise BenchError("no band holds 7.0 GHz in the middle half of the window")
 
     def levels(self, band, levels, attempt):
+        """Frequency at each level, and df/dv of nbias at the middle level.
+
+        A last window returns to the middle level with INJECTION pulled into
+        nbias, which moves nbias alone.
+        """
+        segments = list(levels) + [levels[1]]
         steps = " ".join(f"+ {upper - lower:.6f}*0.5*(1+tanh((time-{SEARCH_START + (index + 1) * LEVEL_SPAN:.4e})/20p))"
-                         for index, (lower, upper) in enumerate(zip(levels, levels[1:])))
-        control = [f"bctl vctl 0 v = {levels[0]:.6f} {steps}"]
-        stop = SEARCH_START + len(levels) * LEVEL_SPAN
+                         for index, (lower, upper) in enumerate(zip(segments, segments[1:])))
+        inject = SEARCH_START + len(levels) * LEVEL_SPAN
+        control = [f"bctl vctl 0 v = {segments[0]:.6f} {steps}",
+                   f"binject 0 xvco.nbias i = {INJECTION:.3e}*0.5*(1+tanh((time-{inject:.4e})/20p))"]
+        stop = SEARCH_START + len(segments) * LEVEL_SPAN
         lines = self.top("lasova jitter bench, band search") + self.oscillator(band, control)
-        lines += [".ic v(xvco.r0)=0 v(xvco.r1)={vdd}", ".options method=trap", ".save v(out)",
+        lines += [".ic v(xvco.r0)=0 v(xvco.r1)={vdd}", ".options method=trap", ".save v(out) v(xvco.nbias)",
                   ".control", f"tran 1p {stop:.4e} 0 1p uic"]
         half = 0.5 * self.vdd
-        for index in range(len(levels)):
+        for index in range(len(segments)):
             start = SEARCH_START + index * LEVEL_SPAN + (LEVEL_SETTLE if index else 0)
             lines += [f"meas tran first{index} when v(out)={half} td={start:.4e} rise=1",
                       f"meas tran last{index} when v(out)={half} td={start:.4e} rise={SEARCH_CYCLES + 1}",
+                      f"meas tran nbias{index} avg v(xvco.nbias) from=first{index} to=last{index}",
                       f"let freq{index} = {SEARCH_CYCLES}/(last{index} - first{index})",
                       f"echo \"freq{index} = $&freq{index}\""]
         lines += [".endc", ".end", ""]
         folder, log = self.run(f"search{attempt}", "\n".join(lines))
         frequencies = []
-        for index in range(len(levels)):
+        nbias = []
+        for index in range(len(segments)):
             first = printed(log, f"first{index}")
             last = printed(log, f"last{index}")
             end = SEARCH_START + (index + 1) * LEVEL_SPAN
             if not first < last < end:
-                raise BenchError(f"level {index} of band {band} was not measured inside its window")
+                raise BenchError(f"window {index} of band {band} was not measured inside its span")
             frequencies.append(printed(log, f"freq{index}"))
+            nbias.append(printed(log, f"nbias{index}"))
+        moved = nbias[-1] - nbias[1]
+        if not moved > 0:
+            raise BenchError("the current pulled into nbias did not raise it")
+        nbias_gain = (frequencies[-1] - frequencies[1]) / moved
         print(f"search: band {band} at " + ", ".join(f"{level * 1e3:.1f} mV {freq / 1e9:.4f} GHz"
-                                                     for level, freq in zip(levels, frequencies)))
-        return frequencies
+                                                     for level, freq in zip(levels, frequencies))
+              + f", nbias {moved * 1e3:.3f} mV higher {frequencies[-1] / 1e9:.4f} GHz")
+        return frequencies[:len(levels)], nbias_gain
 
     # --------------------------------------------------------------------------
     # Impulse sensitivity of the ring
@@ -484,8 +500,7 @@ class Bench:
                 converter += density / gain
             elif cell == "xbias":
                 bias += density / gain
-        for device in NBIAS_DEVICES:
-            converter += NBIAS_WEIGHT * vi["nbias"][2][("xvco", device)] / vi["nbias"][1]
+        mirror = sum(vi["nbias"][2][("xvco", device)] for device in NBIAS_DEVICES)
 
         # ring devices: white and flicker current density at r0 at each bias point
         white = []
@@ -500,7 +515,7 @@ class Bench:
             part = sum(one_over_f.get(key, 0.0) for key in ring) / PROBE ** 2
             white.append(np.maximum(whole - part, 0.0))
             flicker.append(part)
-        return frequency, converter, bias, np.array(white), np.array(flicker)
+        return frequency, converter, mirror, bias, np.array(white), np.array(flicker)
 
     # --------------------------------------------------------------------------
     # Pump, filter and bias at vctl, pump on
@@ -637,13 +652,13 @@ def budget(grid, sources, transfer):
 
 
 def estimate(bench):
-    band, vctl, kvco, frequencies = bench.search()
+    band, vctl, kvco, nbias_gain = bench.search()
     phases, sensitivity, linearity, residual, period, points = bench.isf(band, vctl)
     if not LINEARITY[0] <= linearity <= LINEARITY[1]:
         raise BenchError(f"ISF kicks are not linear: double to single {linearity:.3f}")
     if residual > MAX_RESIDUAL:
         raise BenchError(f"crossings scatter by {residual * 1e15:.1f} fs about the ISF fit")
-    frequency, converter, bias_vi, white, flicker = bench.oscillator_noise(band, vctl, points)
+    frequency, converter, mirror, bias_vi, white, flicker = bench.oscillator_noise(band, vctl, points)
     pump_frequency, pump, resistor, bias_pump = bench.pump_noise(vctl)
     up, down = bench.pump_pulses(vctl)
     duty = 0.5 * (up + down) / REF_PERIOD
@@ -660,7 +675,8 @@ def estimate(bench):
         "filter": log_resample(pump_frequency, resistor, grid) * to_phase,
         "bias":   (duty * log_resample(pump_frequency, bias_pump, grid)
                    + log_resample(frequency, bias_vi, grid)) * to_phase,
-        "vi":     log_resample(frequency, converter, grid) * to_phase,
+        "vi":     (log_resample(frequency, converter, grid) * kvco ** 2
+                   + log_resample(frequency, mirror, grid) * nbias_gain ** 2) / grid ** 2,
         "ring":   ring,
     }
     loop = open_loop(grid, ICP, R1 * bench.rfac, C1 * bench.cfac, C2 * bench.cfac, kvco, RATIO, REF_PERIOD)
@@ -677,6 +693,7 @@ def estimate(bench):
         ("jitter_band", band),
         ("jitter_vctl_mv", vctl * 1e3),
         ("jitter_kvco_ghz_per_v", kvco * 1e-9),
+        ("nbias_gain_ghz_per_v", nbias_gain * 1e-9),
         ("loop_bandwidth_mhz", bandwidth * 1e-6),
         ("pump_pulse_ps", 0.5 * (up + down) * 1e12),
         ("isf_rms_rad_per_fc", float(np.sqrt(np.mean(isf ** 2))) * 1e-15),

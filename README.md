@@ -55,7 +55,7 @@ behavioural model. No figure here comes from an extracted layout, because the de
 | phase error after 10 cycles from 20 ps (no row) | | 25.9 ps | 36.2 ps | no value | loop bench, check run, transistors |
 | power, power_mw | at most 13 mW | 0.345 | | | loop bench, check run, transistors, buffer into 20 fF included |
 | model_agreement, step_err_pct | at most 20 % | not built | | | |
-| jitter, rj_ps | at most 5 ps | 3.71 | | | jitter bench, estimate from transistor `.noise` and the ring's ISF (`doc/jitter.rst`) |
+| jitter, rj_ps | at most 5 ps | 4.04 | | | jitter bench, estimate from transistor `.noise` and the ring's ISF (`doc/jitter.rst`) |
 
 At ff the check run lost the phase (fb more than half a period from ref) within its ten cycles, so the loop bench
 gave no value there and the row lock stays open. The rows of the offset, spur, model, relock, logic and
@@ -149,7 +149,7 @@ The table below gives the measured CPU time of each bench at one corner on this 
 | osc | 590 | 635 | 549 | 32 points of a few ns each at a 1 ps step |
 | pfd | 389 | 359 | 386 | blind-zone bisection on an equal load, nine pump gain points |
 | loop | about 2,170 | about 2,190 | about 1,750 (failed) | search about 850, check run about 1,070, settling run about 250 |
-| jitter | 209 | | | tt only, of which the ISF transient takes about 100 |
+| jitter | 204 | | | tt only, of which the ISF transient takes about 100 |
 | div (block bench) | 284 | 290 | 306 | |
 | cp (block bench) | 275 | 288 | 286 | |
 | mon (block bench) | 312 | 315 | 348 | |
