@@ -422,7 +422,7 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
 9.1 Oscillator share above its budget (open)
    The oscillator's part of the jitter estimate, ring and V-I converter together, is 3.59 ps at tt against the
    plan's 2.5 ps, while the whole estimate is 4.04 ps (``make jitter``, tt). The V-I converter takes 70.9 % of the
-   variance and the bias cell 19.3 %, the ring's own devices 8.1 %. The 48-fin pbias diode and its reference
+   variance and the bias cell 19.3 %, the ring's own devices 8.0 %. The 48-fin pbias diode and its reference
    branch carry a fourteenth of each stage's 690-fin source current, so their noise is multiplied by 14.4 and is
    common to all three stages, and pbias moves only 0.057 V per volt of vctl. Referred to vctl, the diode alone
    gives 41 nV/rtHz and pbias as a whole 64 nV/rtHz at 10 MHz, nearly all of it channel thermal noise. The fix

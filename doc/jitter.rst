@@ -23,9 +23,9 @@ frequency's sensitivity to nbias alone.
 
 The impulse sensitivity function (ISF) comes from one transient of the same circuit at that vctl. Charge kicks
 (Gaussian current pulses, 1.5 ps from peak to 1/e) go into ring node r0 at 24 phases of the cycle, each phase
-kicked once with 0.5 fC and once with 1.0 fC, four cycles apart. The crossings of all three ring nodes at vdd/2, both edges, are fitted by
-least squares to a common period plus one time shift per kick, leaving out crossings within two cycles after a kick.
-The ratio of the double kicks' ISF to the single kicks' must lie within 0.8 to 1.25, and the fit residual must stay
+kicked once with 0.5 fC and once with 1.0 fC, four cycles apart, with a step of at most 0.71 ps (200 steps a
+cycle). The crossings of all three ring nodes at vdd/2, both edges, are fitted by least squares to a common
+period plus one time shift per kick, leaving out crossings within two cycles after a kick. The ratio of the double kicks' ISF to the single kicks' must lie within 0.8 to 1.25, and the fit residual must stay
 below 20 fs, or the bench fails.
 
 2. Noise sources
@@ -89,7 +89,7 @@ estimates from transistor-level ``.noise`` and the transistor ring's ISF, not fr
      - 19.3
      - bias cell
    * - share_ring_pct
-     - 8.1
+     - 8.0
      - ring devices through the ISF
    * - share_filter_pct
      - 1.6
@@ -119,17 +119,17 @@ estimates from transistor-level ``.noise`` and the transistor ring's ISF, not fr
      - 29.8
      - up and dn width at zero phase error
    * - isf_rms_rad_per_fc, isf_mean_rad_per_fc
-     - 0.0230, -0.0029
+     - 0.0228, -0.0029
      - ISF of node r0
    * - isf_linearity
-     - 1.013
+     - 1.011
      - double-kick ISF over single-kick ISF
    * - isf_fit_residual_fs
-     - 2.7
+     - 2.6
      - rms scatter of the crossings about the fit
 
-The bench took 204 CPU seconds at tt, of which the ISF transient took 102 and the oscillator's noise
-analyses 64. The plot
+The bench took 233 CPU seconds at tt, of which the ISF transient took 153 and the oscillator's noise
+analyses 39. The plot
 ``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
 
 The V-I converter dominates. Its mirror diode carries a fourteenth of each stage's source current, and pbias

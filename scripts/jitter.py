@@ -15,43 +15,44 @@ from scipy import integrate
 # ------------------------------------------------------------------------------
 # Loop and bench settings
 # ------------------------------------------------------------------------------
-REF_PERIOD   = 4e-9
-RATIO        = 28
-TARGET       = RATIO / REF_PERIOD
-BAND_LOW     = 1e6
-BAND_HIGH    = 125e6
+REF_PERIOD    = 4e-9
+RATIO         = 28
+TARGET        = RATIO / REF_PERIOD
+BAND_LOW      = 1e6
+BAND_HIGH     = 125e6
 
 # design values of the loop at tt; R and C follow the corner
-ICP          = 50e-6
-R1           = 7e3
-C1           = 12e-12
-C2           = 0.4e-12
+ICP           = 50e-6
+R1            = 7e3
+C1            = 12e-12
+C2            = 0.4e-12
 
 # band search at the middle half of the window
-FIRST_BAND   = 3
-LEVELS       = (0.375, 0.5, 0.625)
-SEARCH_START = 3e-9
-LEVEL_SPAN   = 1.3e-9
-LEVEL_SETTLE = 0.3e-9
+FIRST_BAND    = 3
+LEVELS        = (0.375, 0.5, 0.625)
+SEARCH_START  = 3e-9
+LEVEL_SPAN    = 1.3e-9
+LEVEL_SETTLE  = 0.3e-9
 SEARCH_CYCLES = 6
-INJECTION    = 2e-6
-MAX_TRIES    = 4
+INJECTION     = 2e-6
+MAX_TRIES     = 4
 
 # impulse sensitivity: 24 phases, each kicked with CHARGE and then 2 CHARGE
-PHASES       = 24
-CHARGE       = 0.5e-15
-KICK_WIDTH   = 1.5e-12
-KICK_START   = 3e-9
-KICK_GAP     = 4
+PHASES        = 24
+CHARGE        = 0.5e-15
+KICK_WIDTH    = 1.5e-12
+KICK_START    = 3e-9
+KICK_GAP      = 4
 SETTLE_CYCLES = 2.0
-GUARD_CYCLES = 0.1
-LINEARITY    = (0.8, 1.25)
-MAX_RESIDUAL = 20e-15
+GUARD_CYCLES  = 0.1
+LINEARITY     = (0.8, 1.25)
+MAX_RESIDUAL  = 20e-15
+JITTER_STEPS  = 200
 
 # noise analyses
-NOISE_SWEEP  = "dec 10 1e6 1e9"
-PROBE        = 1.0
-FEED         = 1.0
+NOISE_SWEEP   = "dec 10 1e6 1e9"
+PROBE         = 1.0
+FEED          = 1.0
 
 # Devices of the vco's V-I converter; the rest of the cell is the ring. The
 # nbias mirror moves the NMOS sources alone, so its noise goes through the
@@ -60,10 +61,9 @@ VI_DEVICES    = ("nmb0", "nmb1", "nmf0", "rf0", "nmv0", "rv0", "nmp0", "nmp1", "
 NBIAS_DEVICES = ("nmp1", "nmn0")
 STAGES        = 3
 
-SOURCES = ("pump", "filter", "bias", "vi", "ring")
-BOLTZMANN = 1.380649e-23
+SOURCES       = ("pump", "filter", "bias", "vi", "ring")
 
-COMPONENTS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal")
+COMPONENTS    = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal")
 
 
 class BenchError(Exception):
@@ -436,6 +436,7 @@ class Bench:
         kicks = self.kick_schedule()
         period = 1.0 / TARGET
         stop = kicks[-1][0] + KICK_GAP * period
+        step = period / JITTER_STEPS
         norm = KICK_WIDTH * math.sqrt(math.pi)
         pulses = [f"+ + {charge / norm:.6e}*exp(-((time-{moment:.6e})/{KICK_WIDTH:.3e})^2)"
                   for moment, charge in kicks]
@@ -444,7 +445,7 @@ class Bench:
         lines += ["* charge kicks into ring node r0", "bkick 0 xvco.r0 i = 0", *pulses, "",
                   ".ic v(xvco.r0)=0 v(xvco.r1)={vdd}", ".options method=trap",
                   ".save v(xvco.r0) v(xvco.r1) v(xvco.r2)", ".control",
-                  f"tran 1p {stop:.6e} 0 1p uic", "set wr_singlescale",
+                  f"tran {step:.4e} {stop:.6e} 0 {step:.4e} uic", "set wr_singlescale",
                   "wrdata isf_wave.txt v(xvco.r0) v(xvco.r1) v(xvco.r2)", "echo \"isf_done = 1\"",
                   ".endc", ".end", ""]
         folder, log = self.run("isf", "\n".join(lines))
