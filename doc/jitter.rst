@@ -33,8 +33,8 @@ below 20 fs, or the bench fails.
 
 Each source below is an open-loop phase noise at the oscillator output, which the loop shapes by 1/(1 + G), with
 G = Icp Z(s) Kvco exp(-sT/2) / (N s) from the design values (Icp 50 uA, R1 7 k, C1 12 pF, C2 0.4 pF, N 28,
-T 4 ns) and the measured Kvco. For the pump, filter, bias and V-I sources this is a low-pass from vctl, and for the
-ring's own devices a high-pass.
+T 4 ns) and the measured Kvco. The pump's current thus reaches the output through a low-pass, and the
+oscillator's own noise (ring, V-I converter and the bias cell through pbias) through a high-pass.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +129,7 @@ estimates from transistor-level ``.noise`` and the transistor ring's ISF, not fr
      - rms scatter of the crossings about the fit
 
 The bench took 233 CPU seconds at tt, of which the ISF transient took 153 and the oscillator's noise
-analyses 39. The plot
-``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
+analyses 39. The plot ``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
 
 The V-I converter dominates. Its mirror diode carries a fourteenth of each stage's source current, and pbias
 moves only 0.057 V per volt of vctl, so the diode's channel noise alone is 41 nV/rtHz referred to vctl. The

@@ -734,8 +734,10 @@ def plot(table, out, title):
     columns = ["total"] + list(SOURCES)
     labels = {"total": "total", "pump": "pump", "filter": "filter R1", "bias": "bias cell",
               "vi": "V-I converter", "ring": "ring (ISF)"}
+    colours = {"total": "black", "pump": "#1b9e77", "filter": "#d95f02", "bias": "#7570b3",
+               "vi": "#e7298a", "ring": "#66a61e"}
     curves = ", ".join(f"'{table}' using ($1/1e6):{index + 2} with lines lw {2 if name == 'total' else 1} "
-                       f"title '{labels[name]}'" for index, name in enumerate(columns))
+                       f"lc rgb '{colours[name]}' title '{labels[name]}'" for index, name in enumerate(columns))
     script = (f"set terminal pngcairo size 640,420 font ',10'\nset output '{out}'\nset title '{title}'\n"
               "set xlabel 'offset (MHz)'\nset ylabel 'L(f) (dBc/Hz)'\nset logscale x\nset grid\n"
               f"set key bottom left\nset xrange [1:125]\nplot {curves}\n")
