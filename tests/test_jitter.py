@@ -106,6 +106,16 @@ class LockPoint(unittest.TestCase):
             jitter.lock_point([0.2625, 0.35], [6.6e9, 7.4e9], 7e9)
 
 
+class Resampling(unittest.TestCase):
+    def test_periodic_wrap(self):
+        values = jitter.periodic_resample([0.1, 0.5, 0.9], [1.0, 3.0, 2.0], np.array([0.0, 0.3, 0.95]))
+        np.testing.assert_allclose(values, [1.5, 2.0, 1.75])
+
+    def test_log_log(self):
+        density = jitter.log_resample([1e6, 1e8], [1e-10, 1e-14], np.array([1e7]))
+        self.assertAlmostEqual(density[0] / 1e-12, 1.0, places=9)
+
+
 class ImpulseSensitivity(unittest.TestCase):
     def test_sine_ring(self):
         # ISF of 0.02 + 0.03 cos(2 pi x) rad/fC, read back at every kick phase
