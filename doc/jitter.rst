@@ -128,8 +128,8 @@ estimates from transistor-level ``.noise`` and the transistor ring's ISF, not fr
      - 2.6
      - rms scatter of the crossings about the fit
 
-The bench took 233 CPU seconds at tt, of which the ISF transient took 153 and the oscillator's noise
-analyses 39. The plot ``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
+The bench took 233 to 268 CPU seconds at tt in two runs on a shared machine, of which the ISF transient took
+153 to 178 and the oscillator's noise analyses 39 to 47. The plot ``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
 
 The V-I converter dominates. Its mirror diode carries a fourteenth of each stage's source current, and pbias
 moves only 0.057 V per volt of vctl, so the diode's channel noise alone is 41 nV/rtHz referred to vctl. The

@@ -289,7 +289,6 @@ class Bench:
         self.rfac = float(environment.get("SIGNOFF_RFAC", "1"))
         self.cfac = float(environment.get("SIGNOFF_CFAC", "1"))
         self.osdi = os.path.join(environment["PDK_ROOT"], "asap7", "models", "osdi", "bsimcmg.osdi")
-        self.temperature = float(environment.get("SIGNOFF_TEMP", "25"))
 
     def run(self, name, text):
         folder = os.path.join(self.folder, name)
@@ -313,7 +312,7 @@ class Bench:
             handle.write(log)
         if result.returncode != 0:
             raise BenchError(f"ngspice failed in {name} (exit {result.returncode}), see {folder}/run.log")
-        for pattern in (r"^Error", r"simulation\(s\) aborted", r"[Tt]imestep too small", r"run simulation\(s\) aborted"):
+        for pattern in (r"^Error", r"simulation\(s\) aborted", r"[Tt]imestep too small"):
             if re.search(pattern, log, re.MULTILINE):
                 raise BenchError(f"ngspice reported a failure in {name}, see {folder}/run.log")
         return folder, log
@@ -466,7 +465,7 @@ class Bench:
         lines += self.oscillator(band, [f"vctl vctl 0 dc {vctl:.6f} ac 1"])
         lines += ["* ring held at a bias point of its cycle: r2 drives stage 0, whose",
                   "* output r0 sits on a noiseless probe resistor",
-                  "vhold2 xvco.r2 0 dc 0", "vhold0 hold0 0 dc 0",
+                  f"vhold2 xvco.r2 0 dc {0.5 * self.vdd}", f"vhold0 hold0 0 dc {0.5 * self.vdd}",
                   f"rprobe xvco.r0 hold0 {PROBE} noisy=0", "",
                   ".control", "set filetype=ascii",
                   f"noise v(xvco.pbias) vctl {NOISE_SWEEP} 1", "setplot noise1", "write vi_pbias.raw",
