@@ -55,12 +55,12 @@ behavioural model. No figure here comes from an extracted layout, because the de
 | phase error after 10 cycles from 20 ps (no row) | | 25.9 ps | 36.2 ps | no value | loop bench, check run, transistors |
 | power, power_mw | at most 13 mW | 0.345 | | | loop bench, check run, transistors, buffer into 20 fF included |
 | model_agreement, step_err_pct | at most 20 % | not built | | | |
-| jitter, rj_ps | at most 5 ps | 4.04 | | | jitter bench, estimate from transistor `.noise` and the ring's ISF (`doc/jitter.rst`) |
+| jitter, rj_ps | at most 5 ps | 4.04 | | | jitter bench (`make jitter`, tt only), an estimate from transistor `.noise` and the ring's ISF (`doc/jitter.rst`) |
 
 At ff the check run lost the phase (fb more than half a period from ref) within its ten cycles, so the loop bench
 gave no value there and the row lock stays open. The rows of the offset, spur, model, relock, logic and
-flow benches are not built yet and are listed in `signoff/pending`. The figures above come from one
-`signoff run signoff/lasova.toml` on a clean clone of this release.
+flow benches are not built yet and are listed in `signoff/pending`. The figures above, apart from the jitter
+row, come from one `signoff run signoff/lasova.toml` on a clean clone of the release before the jitter bench.
 
 The plot below shows the 20 ps step at tt in both loop runs. In both, the phase error first grows to 43 ps before
 the loop pulls it in, and it settles at -0.4 ps. The cause of the growth is not found yet (`doc/failures.rst`,
