@@ -60,7 +60,7 @@ behavioural model. No figure here comes from an extracted layout, because the de
 At ff the check run lost the phase (fb more than half a period from ref) within its ten cycles, so the loop bench
 gave no value there and the row lock stays open. The rows of the offset, spur, model, relock, logic and
 flow benches are not built yet and are listed in `signoff/pending`. The figures above, apart from the jitter
-row, come from one `signoff run signoff/lasova.toml` on a clean clone of the release before the jitter bench.
+row, come from one `signoff run signoff/lasova.toml` on a clean clone of this release.
 
 The plot below shows the 20 ps step at tt in both loop runs. In both, the phase error first grows to 43 ps before
 the loop pulls it in, and it settles at -0.4 ps. The cause of the growth is not found yet (`doc/failures.rst`,
