@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd loop cp div mon model-loop preset-check unit test clean
+.PHONY: netlist plotter osc pfd offset spur loop cp div mon model-loop preset-check unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -32,6 +32,9 @@ osc: netlist plotter
 
 pfd: netlist
 	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) pfd --corner $(CORNER)
+
+offset spur: netlist
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/$@_$(CORNER)
 
 # The plot is drawn even when a row of the run fails, and the target keeps
 # signoff's exit status.
