@@ -415,3 +415,21 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    At ss band 0 runs at 6.645 GHz at vmid and 6.854 GHz at 0.507 V, where its gain has fallen to 0.23 GHz/V, so
    7.0 GHz would need 1.13 V and the search stops with an error (``make loop``, ss). The cause is the oscillator's
    range with junction geometry (review finding L1), and the fix belongs to the oscillator.
+
+9. Offset and spur benches
+==========================
+
+9.1 Secant over the first pair of phases
+   The charge per reference edge is steepest near zero phase, where the up and dn pulses overlap (a slope of 75
+   to 80 uA there against 57 to 60 uA at 15 ps either side, seed 2 at tt). The zero of the secant through -10 and
+   +10 ps alone was off by 0.24 and 0.36 ps against a sweep of -15 to +15 ps in 5 ps steps (seeds 1 and 2 at tt,
+   mm = 1). The search now runs a third phase at that secant and takes the zero from the pair that brackets it,
+   which gives 1.65 and 5.28 ps against 1.62 and 5.32 ps from the sweep.
+
+9.2 Monitor clock load moved the held phase
+   In the first ripple runs the monitor was clocked from the detector's ref driver. Its clock input slowed that
+   driver's edge, so the detector saw ref about 2 ps later than in the charge runs, and each cycle left -0.10 fC
+   on the filter at the nominal offset (spur bench at tt, -0.11 fC at ff). Without the monitor the cycle left
+   +0.001 fC, and the monitor alone on a held vctl drew 0.037 fC in its first cycle and under 0.001 fC in every
+   later one. The monitor now has a ref driver of its own. The last cycle then leaves 0.008 fC at tt, and the
+   250 MHz ripple fell from 90 to 6.6 uV.

@@ -7,8 +7,7 @@ namespace eval charge {
     variable fb_high    2.9e-9
     variable first_edge 0.1e-9
     variable window     0.3e-9
-    variable slope_low  25e-6
-    variable slope_high 100e-6
+    variable pump       50e-6
     variable invalid    -1e30
 }
 
@@ -32,11 +31,25 @@ proc charge::secant {phase1 charge1 phase2 charge2} {
     return [expr {$phase1 - $charge1 * ($phase2 - $phase1) / ($charge2 - $charge1)}]
 }
 
+# Pump current at the corner. The pump reference is vdd across a resistor of R1's
+# kind, so the current follows vdd / rfac from 50 uA at 0.7 V.
+proc charge::pump_current {} {
+    variable pump
+    foreach name {SIGNOFF_VDD SIGNOFF_RFAC} {
+        if {![info exists ::env($name)] || ![is_number $::env($name)] || $::env($name) <= 0} {
+            error "$name is not set to a positive number"
+        }
+    }
+    expr {$pump * $::env(SIGNOFF_VDD) / 0.7 / $::env(SIGNOFF_RFAC)}
+}
+
 # Slope of each adjacent pair in A/s of phase (charge per second of phase). A slope
-# outside slope_low..slope_high is not the pump's.
+# outside half to twice the pump current is not the pump's. Near zero phase it
+# reaches 1.6 times the pump current, where both pulses overlap.
 proc charge::check_slopes {points} {
-    variable slope_low
-    variable slope_high
+    set current [pump_current]
+    set slope_low [expr {0.5 * $current}]
+    set slope_high [expr {2.0 * $current}]
     set sorted [lsort -real -index 0 $points]
     foreach first [lrange $sorted 0 end-1] second [lrange $sorted 1 end] {
         lassign $first phase1 charge1

@@ -53,7 +53,7 @@ proc offset::statistics {values} {
 # ------------------------------------------------------------------------------
 proc offset::main {} {
     variable seeds
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_RFAC PDK_ROOT} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
         }

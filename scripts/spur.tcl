@@ -306,7 +306,12 @@ proc spur::ripple_deck {phase stop} {
         "" \
         "* The monitor has a ref driver of its own. Its clock load on the detector's" \
         "* driver delayed ref against fb and moved the held phase by about 2 ps." \
-        "xrefm1 refsrc refm1 vdd chargebench_inv" \
+        "* Its clock is high at the operating point and falls 45 ps before ref rises," \
+        "* because with it low every comparator dummy sits at the bulk and at ff the" \
+        "* operating point ended in NaN." \
+        "vrefmsrc refmsrc refmpre pulse(0 {vdd} {start} 15.25p 15.25p {period/2-18.25p} {period})" \
+        "vrefmpre refmpre 0 pwl(0 {vdd} 30p {vdd} 45.25p 0)" \
+        "xrefm1 refmsrc refm1 vdd chargebench_inv" \
         "xrefm2 refm1  refm  vdd chargebench_inv" \
         "xvmon  vddcp 0 refm vctl vthl vthh vlow vhigh vmon" \
         "cvlow  vlow  0 1f" \
@@ -360,7 +365,7 @@ proc spur::main {} {
     variable reference
     variable harmonics
     variable cycles
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_RFAC PDK_ROOT} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
         }
@@ -374,6 +379,10 @@ proc spur::main {} {
     lassign [charge::search nominal] offset points
     lassign [ripple $offset] times values held c1 c2 start
     set period $charge::period
+
+    # The monitor's first evaluation after the operating point is a start-up step,
+    # so the harmonics come from the last cycle. A third cycle at tt gave 6.79 uV
+    # at 250 MHz against 6.59 uV from the second.
     set last_start [expr {$start + ($cycles - 1) * $period}]
     set amplitudes {}
     set spurs {}

@@ -9,13 +9,15 @@ source [file join $root scripts charge.tcl]
 
 # environment for the deck tests, restored at the end
 set saved_env {}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_RFAC} {
     if {[info exists ::env($name)]} {
         lappend saved_env $name $::env($name)
     }
 }
 set ::env(SIGNOFF_HEADER) header.spice
 set ::env(SIGNOFF_NETLIST) cells.spice
+set ::env(SIGNOFF_VDD) 0.7
+set ::env(SIGNOFF_RFAC) 1.0
 
 # a pump of 50 uA whose charge crosses zero at +3 ps
 proc line {phase} {
@@ -68,6 +70,39 @@ test zero-double {a slope of twice the limit fails} -body {
 test zero-half {a slope of a fifth of the pump fails} -body {
     charge::zero {{-10e-12 -0.1e-15} {10e-12 0.1e-15}}
 } -returnCodes error -match glob -result {charge slope 10.0 uA*}
+
+test pump-corners {the pump current follows vdd / rfac} -body {
+    set result {}
+    foreach {vdd rfac} {0.7 1.0 0.665 1.2 0.735 0.8} {
+        set ::env(SIGNOFF_VDD) $vdd
+        set ::env(SIGNOFF_RFAC) $rfac
+        lappend result [format %.2f [expr {[charge::pump_current] * 1e6}]]
+    }
+    set result
+} -cleanup {
+    set ::env(SIGNOFF_VDD) 0.7
+    set ::env(SIGNOFF_RFAC) 1.0
+} -result {50.00 39.58 65.62}
+
+test zero-fast-corner {a slope of 110 uA passes at ff, where the pump gives 66 uA} -body {
+    set ::env(SIGNOFF_VDD) 0.735
+    set ::env(SIGNOFF_RFAC) 0.8
+    format %.3f [expr {[charge::zero {{-10e-12 -1.3e-15} {10e-12 0.9e-15}}] * 1e12}]
+} -cleanup {
+    set ::env(SIGNOFF_VDD) 0.7
+    set ::env(SIGNOFF_RFAC) 1.0
+} -result {1.818}
+
+test zero-typical-corner {the same slope fails at tt} -body {
+    charge::zero {{-10e-12 -1.3e-15} {10e-12 0.9e-15}}
+} -returnCodes error -match glob -result {charge slope 110.0 uA*25 to 100 uA expected}
+
+test pump-missing {a missing rfac fails} -body {
+    unset ::env(SIGNOFF_RFAC)
+    charge::zero {{-10e-12 -0.5e-15} {10e-12 0.5e-15}}
+} -cleanup {
+    set ::env(SIGNOFF_RFAC) 1.0
+} -returnCodes error -result {SIGNOFF_RFAC is not set to a positive number}
 
 test zero-garbled {a garbled charge fails} -body {
     charge::zero {{-10e-12 -0.5e-15} {10e-12 nan}}
@@ -198,7 +233,7 @@ rename charge::simulate {}
 rename real_simulate charge::simulate
 source [file join $root scripts charge.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_RFAC} {
     unset -nocomplain ::env($name)
 }
 array set ::env $saved_env
