@@ -39,10 +39,10 @@ open item is also listed in ``signoff/pending``.
        devices at ss.
      - High
      - Pump source, sink and replica of 32 or more unit instances each, T_res of 70 ps or less at ss.
-     - ``offset`` bench at ss and ff with 30 seeds.
-     - Open: the offset bench is not built. The pump has 48 unit instances each for source, sink and replica, and
-       the pfd bench measures T_res of 69.6 ps at ss. A 20-seed pump-only run outside the benches gave sigma
-       (Iup - Idn)/Icp of 3.5 to 3.8 % at tt and 2.9 to 4.5 % at ss.
+     - ``offset`` bench at tt, ss and ff with 30 seeds.
+     - Met. The offset bench gives |mean| + 3 sigma of 8.59, 10.95 and 6.56 ps and a worst seed of 6.48, 8.24
+       and 4.82 ps at tt, ss and ff over 30 seeds (transistors). The pump has 48 unit instances each for source,
+       sink and replica, and the pfd bench measures T_res of 69.6 ps at ss.
    * - 3
      - Pump amplifiers run out of range at the window ends (vctl 0.166 to 0.499 V at ss).
      - High
@@ -97,8 +97,9 @@ open item is also listed in ``signoff/pending``.
      - High
      - One transient per seed, model steps by the 50-steps-a-cycle rule, measured core-seconds in the README.
      - Every bench timed once, recorded in the README.
-     - Open. The README keeps the measured core-seconds of every bench. The offset, model, relock and jitter
-       benches are not built, so the whole run is not known yet.
+     - Open. The README keeps the measured core-seconds of every bench. The offset bench runs three 0.4 ns
+       transients a seed at vctl = vdd/2 rather than one transient stepping vctl, in 310 to 370 core-seconds a
+       corner. The model, relock and jitter benches are not built, so the whole run is not known yet.
    * - 11
      - The band switches one fb period before the ratio, so 28 to 14 starts 4 ns behind.
      - Medium

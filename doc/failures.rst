@@ -433,3 +433,10 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    +0.001 fC, and the monitor alone on a held vctl drew 0.037 fC in its first cycle and under 0.001 fC in every
    later one. The monitor now has a ref driver of its own. The last cycle then leaves 0.008 fC at tt, and the
    250 MHz ripple fell from 90 to 6.6 uV.
+
+9.3 No operating point at ff with the monitor
+   The first ripple run at ff (-40 C) found no operating point. Gmin and source stepping failed and the transient
+   operating point ended in NaN on every node, while the same deck without the monitor converged. With its clock
+   low at time zero every comparator dummy has drain and source at the bulk, the case of 7.6. The monitor's clock
+   is now high at the operating point and falls 45 ps before the first reference edge, and the run converges at
+   every corner. The spur comes from the second cycle, so the monitor's short first reset is not measured.

@@ -50,6 +50,9 @@ behavioural model. No figure here comes from an extracted layout, because the de
 | blind_zone_typ (stretch) | at most 35 ps | 25.5 | | | pfd bench, transistors |
 | blind_zone_fallback (stretch), blind_fallback_ps | measured | 25.5 | 33 | 20 | pfd bench, transistors |
 | static offset of detector and pump (no row) | | 0.46 ps | 0.83 ps | 0.25 ps | pfd bench, transistors, no mismatch |
+| static_error, spe_3sigma_ps | at most 15 ps | 8.593 | 10.953 | 6.561 | offset bench, transistors, 30 mismatch seeds |
+| static_error_worst, spe_worst_ps | at most 15 ps | 6.475 | 8.236 | 4.822 | offset bench, transistors, 30 mismatch seeds |
+| ref_spur, spur_dbc | at most -32 dBc | -84.56 | -73.21 | -81.36 | spur bench, transistors (pump ripple with the oscillator's measured gain) |
 | lock_typ and lock, lock_err_ps | at most 15 ps | 0.50 | 2.16 | no value | loop bench, settling run (oscillator and dividers fitted at the preset, the rest on transistors) |
 | fb count over 10 cycles (no row) | 10 | 10 | 10 | no value | loop bench, check run, transistors |
 | phase error after 10 cycles from 20 ps (no row) | | 25.9 ps | 36.2 ps | no value | loop bench, check run, transistors |
@@ -57,9 +60,10 @@ behavioural model. No figure here comes from an extracted layout, because the de
 | model_agreement, step_err_pct | at most 20 % | not built | | | |
 
 At ff the check run lost the phase (fb more than half a period from ref) within its ten cycles, so the loop bench
-gave no value there and the row lock stays open. The rows of the offset, spur, model, relock, jitter, logic and
-flow benches are not built yet and are listed in `signoff/pending`. The figures above come from one
-`signoff run signoff/lasova.toml` on a clean clone of this release.
+gave no value there and the row lock stays open. The rows of the model, relock, jitter, logic and flow benches
+are not built yet and are listed in `signoff/pending`. The offset and spur figures come from one
+`signoff sim signoff/lasova.toml BENCH --corner CORNER` run of each bench at each corner, and the others from one
+`signoff run signoff/lasova.toml` on a clean clone of the previous release.
 
 The plot below shows the 20 ps step at tt in both loop runs. In both, the phase error first grows to 43 ps before
 the loop pulls it in, and it settles at -0.4 ps. The cause of the growth is not found yet (`doc/failures.rst`,
@@ -87,6 +91,57 @@ runs as the specification allows in that case:
 The settling run uses a 5 ps step ceiling, because its fastest signals are the detector's own edges at 250 MHz,
 which the step control follows. Every run with the transistor oscillator keeps the 1 ps ceiling.
 
+### 2.1 Static phase error
+
+The offset bench (`scripts/offset.tcl`) runs the detector, pump, bias and filter on transistors in fast mode, with
+vctl at vdd/2 near the 7.0 GHz lock point and the pfd bench's drivers (fb at divn's high time for N = 28). Every
+transistor carries its own threshold offset (mm = 1, vtsig = 10 mV), and seeds 1 to 30 each get their own ngspice
+runs. A run holds the phase of ref against fb and starts one transient per phase from the operating point. The
+charge left on C1 and C2 0.3 ns after the reference edge is the net charge of that cycle, and the static phase
+error of a seed is the phase where it crosses zero. The search runs -10 and +10 ps, then a third phase at their
+secant, and takes the zero from the pair that brackets it. Each pair must rise with phase at half to twice the
+corner's pump current (50 uA x vdd/0.7 V / rfac), and every run of a seed must show the same operating point, or
+the bench fails. Whole cycles agree with the 0.3 ns window. Held at the nominal offset, the second of two whole
+cycles left 0.008, 0.006 and 0.009 fC on the filter at tt, ss and ff (spur bench), about 0.15 ps of phase.
+
+The table below gives the offset bench's figures (phase positive when ref leads).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| spe_mean_ps | 1.959 | 2.913 | 1.260 |
+| spe_sigma_ps | 2.211 | 2.680 | 1.767 |
+| spe_3sigma_ps (\|mean\| + 3 sigma) | 8.593 | 10.953 | 6.561 |
+| spe_worst_ps | 6.475 | 8.236 | 4.822 |
+| spe_worst_seed | 12 | 12 | 12 |
+
+### 2.2 Reference spur
+
+The spur bench (`scripts/spur.tcl`) takes the oscillator's gain and the pump's ripple in lock from transistor
+runs. The band is found as the controller finds it, by successive approximation at vdd/2, keeping each bit whose
+band still runs at 7.0 GHz or faster. The vco then runs with its bias, div2 and output buffer at four control
+levels 40 mV apart around the expected 7.0 GHz point, and Kvco is the slope of the pair of levels that brackets
+7.0 GHz. The ripple run holds the detector, pump, bias and filter for two reference cycles at the static offset
+of the circuit without mismatch, found as in the offset bench. vctl also carries the monitor, clocked by a ref
+driver of its own, and a copy of the vco's V-I input branch. The harmonics of vctl from 250 MHz to 1 GHz are taken
+over the second cycle, after the straight line between its end values is removed, and each gives a narrow-band
+FM sideband of 20 log10(Kvco A / (2 n fref)). spur_dbc is the worst of the four.
+
+The table below gives the spur bench's figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band_7g | 3 | 0 | 4 |
+| vctl_7g_mv | 346.01 | 295.93 | 302.68 |
+| kvco_ghz_per_v | 4.491 | 3.811 | 4.220 |
+| offset_nominal_ps | 1.839 | 2.790 | 1.136 |
+| ripple_h1_uv (250 MHz) | 6.585 | 28.665 | 10.135 |
+| spur_h1_dbc | -84.56 | -73.21 | -81.36 |
+| ripple_h2_uv (500 MHz) | 7.007 | 10.870 | 4.127 |
+| ripple_h3_uv (750 MHz) | 8.587 | 14.411 | 8.891 |
+| ripple_h4_uv (1 GHz) | 4.611 | 7.745 | 4.650 |
+| spur_dbc (worst harmonic) | -84.56 | -73.21 | -81.36 |
+| cycle_charge_fc (second cycle) | 0.0076 | 0.0056 | 0.0092 |
+
 ## 3. Use
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, xschem, OpenVAF, tclsh with
@@ -108,6 +163,8 @@ Other targets are listed below.
 |---|---|---|
 | `make osc` | all 16 bands at vlo and vhi, with div2 and buf as loads | fmin_ghz, fmax_ghz, overlap_min_pct, Kvco per band, `doc/plots/tuning_CORNER.png` |
 | `make pfd` | detector with the phase swept near +-2 pi on both sides in both modes, pump gain points | blind_fast_ps, blind_fallback_ps, gain curve, static_offset_ps |
+| `make offset` | detector, pump, bias and filter with mismatch, 30 seeds, phase held near zero | spe_mean_ps, spe_sigma_ps, spe_3sigma_ps, spe_worst_ps, per-seed errors in `seeds.txt` |
+| `make spur` | band and Kvco near 7.0 GHz on the vco, pump ripple in lock | spur_dbc, Kvco, ripple harmonics |
 | `make div` | div2 at 8.3 GHz, div2 and divn at 7 GHz through 28 to 14 and 14 to 28 | fb periods, shortest high time, band timing |
 | `make cp` | pump, filter and bias | pump currents and mismatch over the window, buffer tracking, vset preset, leakage, bias start-up |
 | `make mon` | vmon trip points and kickback, buf duty and clk_en gating | trip points, kickback_mv, duty_pct, min_high_ps |
@@ -125,7 +182,7 @@ Other targets are listed below.
 | `spice/` | `lasova_pll.sp`, the top level |
 | `bench/` | ngspice decks and `blocks.toml`, the configuration of the block benches that sign-off does not run |
 | `model/` | behavioural blocks, the Verilog-A oscillators and the model loop |
-| `scripts/` | Tcl: netlisting with wire loads, the loop bench, phase measurement, plots |
+| `scripts/` | Tcl: netlisting with wire loads, the loop, offset and spur benches, phase and charge measurement, plots |
 | `tests/` | tcltest suites; `tests/cases/` holds inputs written for them |
 | `signoff/` | `lasova.toml`, the locked `lasova.limits.toml` and `pending` |
 | `doc/` | design review table, design failures, plots |
@@ -143,18 +200,21 @@ The table below gives the measured CPU time of each bench at one corner on this 
 |---|---|---|---|---|
 | osc | 590 | 635 | 549 | 32 points of a few ns each at a 1 ps step |
 | pfd | 389 | 359 | 386 | blind-zone bisection on an equal load, nine pump gain points |
+| offset | 369 | 323 | 310 | 30 seeds of three held phases, 3.4 to 4.1 s a phase |
+| spur | 129 | 141 | 144 | five oscillator runs, three charge runs and two reference cycles |
 | loop | about 2,170 | about 2,190 | about 1,750 (failed) | search about 850, check run about 1,070, settling run about 250 |
 | div (block bench) | 284 | 290 | 306 | |
 | cp (block bench) | 275 | 288 | 286 | |
 | mon (block bench) | 312 | 315 | 348 | |
 
-The sign-off run (osc, pfd and loop at three corners) takes about 9,200 core-seconds and about 37 minutes on 8
-cores, because the three loop corners run side by side and each takes about 36 minutes. This is within the
-14,400 core-second budget but above the 30-minute aim.
+The sign-off run (osc, pfd and loop at three corners) took about 9,200 core-seconds and about 37 minutes on 8
+cores, because the three loop corners run side by side and each takes about 36 minutes. The offset and spur
+benches add about 1,400 core-seconds (measured with `signoff sim`, one corner at a time), which brings the run
+to about 10,600 core-seconds. Both run beside the loop, so the wall time does not grow.
 
 ## 6. Status
 
-The logic (sequencer, band search, lock detection, registers), the offset, spur, model, relock and jitter benches,
-the OpenROAD flow and the four planted faults are not built yet. Every row they carry is listed in
+The logic (sequencer, band search, lock detection, registers), the model, relock and jitter benches, the OpenROAD
+flow and the four planted faults are not built yet. Every row they carry is listed in
 `signoff/pending`, with its reason, and `doc/design_review.rst` gives the status of every review finding.
 Design failures met so far, with cause and fix, are in `doc/failures.rst`.
