@@ -27,7 +27,7 @@ proc spur::check_waveform {times values} {
         error "waveform has [llength $times] times and [llength $values] values"
     }
     foreach time $times value $values {
-        if {![string is double -strict $time] || ![string is double -strict $value]} {
+        if {![charge::is_number $time] || ![charge::is_number $value]} {
             error "unreadable sample \"$time $value\""
         }
     }
@@ -101,7 +101,7 @@ proc spur::harmonic {times values start period count harmonic} {
 # harmonic times the reference frequency.
 proc spur::dbc {gain amplitude reference harmonic} {
     foreach value [list $gain $amplitude $reference $harmonic] {
-        if {![string is double -strict $value]} {
+        if {![charge::is_number $value]} {
             error "unreadable input \"$value\""
         }
     }
@@ -118,7 +118,7 @@ proc spur::gain {levels frequencies target} {
         error "[llength $levels] levels and [llength $frequencies] frequencies"
     }
     foreach value [concat $levels $frequencies] {
-        if {![string is double -strict $value]} {
+        if {![charge::is_number $value]} {
             error "unreadable input \"$value\""
         }
     }

@@ -45,6 +45,10 @@ test harmonic-garbled {a garbled sample fails} -body {
     spur::harmonic {0 1e-9 2e-9} {0.1 x 0.1} 0 1e-9 1 1
 } -returnCodes error -match glob -result {unreadable sample*}
 
+test harmonic-nan {a nan sample fails} -body {
+    spur::harmonic {0 1e-9 2e-9} {0.1 nan 0.1} 0 1e-9 1 1
+} -returnCodes error -match glob -result {unreadable sample*}
+
 test harmonic-mismatch {unequal columns fail} -body {
     spur::harmonic {0 1e-9 2e-9} {0.1 0.1} 0 1e-9 1 1
 } -returnCodes error -match glob -result {waveform has*}
@@ -113,6 +117,49 @@ test frequency-known {edges 142.857 ps apart give 7.0 GHz} -body {
 test frequency-short {too few edges after the start fail} -body {
     spur::frequency {1e-9 1.2e-9 1.4e-9} 1.1e-9 4
 } -returnCodes error -match glob -result {2 edges after 1.100 ns, 5 needed}
+
+test gain-nan {a nan frequency fails} -body {
+    spur::gain {0.3 0.34} {6.8e9 nan} 7e9
+} -returnCodes error -result {unreadable input "nan"}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+set saved_env {}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {[info exists ::env($name)]} {
+        lappend saved_env $name $::env($name)
+    }
+}
+set ::env(SIGNOFF_HEADER) header.spice
+set ::env(SIGNOFF_NETLIST) cells.spice
+
+test ripple-late-fb {a positive phase delays fb} -body {
+    set lines [split [spur::ripple_deck 1.8e-12 8.1e-9] \n]
+    list [lsearch -inline $lines ".param dref   = 0"] [lsearch -inline $lines ".param dfb    = 1.8e-12"]
+} -result {{.param dref   = 0} {.param dfb    = 1.8e-12}}
+
+test ripple-late-ref {a negative phase delays ref} -body {
+    set lines [split [spur::ripple_deck -2.5e-12 8.1e-9] \n]
+    list [lsearch -inline $lines ".param dref   = 2.5e-12"] [lsearch -inline $lines ".param dfb    = 0"]
+} -result {{.param dref   = 2.5e-12} {.param dfb    = 0}}
+
+test ripple-monitor-driver {the monitor is clocked by a ref driver of its own} -body {
+    set text [spur::ripple_deck 0 8.1e-9]
+    list [regexp -line {^xvmon\s+\S+\s+\S+\s+refm\s} $text] [regexp -line {^xpfd\s+\S+\s+\S+\s+ref\s} $text] \
+        [regexp {\.option seed} $text]
+} -result {1 1 0}
+
+test oscillator-deck {band bits and control steps reach the deck} -body {
+    set text [spur::oscillator_deck 5 {0.3 0.34} {3e-9} 4e-9]
+    list [regexp -line {^vband2 band2 0 \{vdd\}$} $text] [regexp -line {^vband1 band1 0 0$} $text] \
+        [regexp -line {^bctl vctl 0 v = 0.3 \+ 0.04 \* 0.5 \* \(1 \+ tanh\(\(time - 3e-09\) / 10p\)\)$} $text]
+} -result {1 1 1}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    unset -nocomplain ::env($name)
+}
+array set ::env $saved_env
 
 test bits-known {band code bits, most significant first} -body {
     spur::bits 11

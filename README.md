@@ -94,15 +94,19 @@ which the step control follows. Every run with the transistor oscillator keeps t
 ### 2.1 Static phase error
 
 The offset bench (`scripts/offset.tcl`) runs the detector, pump, bias and filter on transistors in fast mode, with
-vctl at vdd/2 near the 7.0 GHz lock point and the pfd bench's drivers (fb at divn's high time for N = 28). Every
-transistor carries its own threshold offset (mm = 1, vtsig = 10 mV), and seeds 1 to 30 each get their own ngspice
-runs. A run holds the phase of ref against fb and starts one transient per phase from the operating point. The
-charge left on C1 and C2 0.3 ns after the reference edge is the net charge of that cycle, and the static phase
-error of a seed is the phase where it crosses zero. The search runs -10 and +10 ps, then a third phase at their
-secant, and takes the zero from the pair that brackets it. Each pair must rise with phase at half to twice the
-corner's pump current (50 uA x vdd/0.7 V / rfac), and every run of a seed must show the same operating point, or
-the bench fails. Whole cycles agree with the 0.3 ns window. Held at the nominal offset, the second of two whole
-cycles left 0.008, 0.006 and 0.009 fC on the filter at tt, ss and ff (spur bench), about 0.15 ps of phase.
+vctl at vdd/2 and the pfd bench's drivers (fb at divn's high time for N = 28). Every transistor carries its own
+threshold offset (mm = 1, vtsig = 10 mV), and seeds 1 to 30 each get their own ngspice runs. A run holds the phase
+of ref against fb and starts one transient per phase from the operating point. The charge left on C1 and C2
+0.3 ns after the reference edge is the net charge of that cycle, and the static phase error of a seed is the phase
+where it crosses zero. The search runs -10 and +10 ps, then a third phase at their secant, and takes the zero from
+the pair that brackets it. Each pair must rise with phase at half to twice the corner's pump current
+(50 uA x vdd/0.7 V / rfac), and every run of a seed must show the same operating point, or the bench fails.
+
+Whole cycles agree with the 0.3 ns window. Held at the nominal offset, the second of two whole cycles left 0.008,
+0.006 and 0.009 fC on the filter at tt, ss and ff (spur bench), about 0.15 ps of phase. The spur bench finds the
+7.0 GHz lock point 4, 36 and 64 mV below vdd/2 at tt, ss and ff. Searches at those points outside the bench moved
+the worst seed (12) from 8.24 to 7.80 ps at ss and from 4.82 to 4.47 ps at ff, and the nominal offset by under
+0.15 ps, so vdd/2 is the slightly worse point at both corners.
 
 The table below gives the offset bench's figures (phase positive when ref leads).
 
@@ -210,7 +214,8 @@ The table below gives the measured CPU time of each bench at one corner on this 
 The sign-off run (osc, pfd and loop at three corners) took about 9,200 core-seconds and about 37 minutes on 8
 cores, because the three loop corners run side by side and each takes about 36 minutes. The offset and spur
 benches add about 1,400 core-seconds (measured with `signoff sim`, one corner at a time), which brings the run
-to about 10,600 core-seconds. Both run beside the loop, so the wall time does not grow.
+to about 10,600 core-seconds, within the 12,000 core-second budget. Both run beside the loop, so the wall time
+does not grow, and it stays above the 30-minute aim.
 
 ## 6. Status
 
