@@ -111,7 +111,7 @@ proc charge::next_phase {points margin} {
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-# detector, pump, bias and filter with the pfd bench's drivers; dref and dfb hold the phase
+# detector, pump, bias and filter with the pfd bench's drivers
 proc charge::circuit {{dref 0} {dfb 0}} {
     variable period
     variable fb_high
@@ -171,7 +171,7 @@ proc charge::deck {title phases {seed ""}} {
             "* the first seed option in parse order decides the draw" \
             ".option seed=$seed" \
             ".include $::env(SIGNOFF_HEADER)" \
-            "* mismatch on: every corner's header holds mm = 0" \
+            "* mm = 1 here, because every corner's header holds mm = 0" \
             ".param mm = 1"
     } else {
         lappend lines ".include $::env(SIGNOFF_HEADER)"
