@@ -420,9 +420,9 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    range with junction geometry (review finding L1), and the fix belongs to the oscillator.
 
 9. Jitter estimate
-==================
+===========
 
-9.1 Oscillator share above its budget (open)
+10.1 Oscillator share above its budget (open)
    The oscillator's part of the jitter estimate, ring and V-I converter together, is 3.59 ps at tt against the
    plan's 2.5 ps, while the whole estimate is 4.04 ps (``make jitter``, tt). The V-I converter takes 70.9 % of the
    variance and the bias cell 19.3 %, the ring's own devices 8.0 %. The 48-fin pbias diode and its reference
@@ -431,3 +431,28 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    gives 41 nV/rtHz and pbias as a whole 64 nV/rtHz at 10 MHz, nearly all of it channel thermal noise. The fix
    belongs to the oscillator: more current in the reference branch with a smaller mirror ratio, or a filter on
    pbias and nbias well above the loop bandwidth.
+=======
+10. Offset and spur benches
+===========================
+
+10.1 Secant over the first pair of phases
+   The charge per reference edge is steepest near zero phase, where the up and dn pulses overlap (a slope of 75
+   to 80 uA there against 57 to 60 uA at 15 ps either side, seed 2 at tt). The zero of the secant through -10 and
+   +10 ps alone was off by 0.24 and 0.36 ps against a sweep of -15 to +15 ps in 5 ps steps (seeds 1 and 2 at tt,
+   mm = 1). The search now runs a third phase at that secant and takes the zero from the pair that brackets it,
+   which gives 1.65 and 5.28 ps against 1.62 and 5.32 ps from the sweep.
+
+10.2 Monitor clock load moved the held phase
+   In the first ripple runs the monitor was clocked from the detector's ref driver. Its clock input slowed that
+   driver's edge, so the detector saw ref about 2 ps later than in the charge runs, and each cycle left -0.10 fC
+   on the filter at the nominal offset (spur bench at tt, -0.11 fC at ff). Without the monitor the cycle left
+   +0.001 fC, and the monitor alone on a held vctl drew 0.037 fC in its first cycle and under 0.001 fC in every
+   later one. The monitor now has a ref driver of its own. The last cycle then leaves 0.008 fC at tt, and the
+   250 MHz ripple fell from 90 to 6.6 uV.
+
+10.3 No operating point at ff with the monitor
+   The first ripple run at ff (-40 C) found no operating point. Gmin and source stepping failed and the transient
+   operating point ended in NaN on every node, while the same deck without the monitor converged. With its clock
+   low at time zero every comparator dummy has drain and source at the bulk, the case of 7.6. The monitor's clock
+   is now high at the operating point and falls 45 ps before the first reference edge, and the run converges at
+   every corner. The spur comes from the second cycle, so the monitor's short first reset is not measured.
