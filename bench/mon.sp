@@ -3,12 +3,13 @@ lasova vmon and buf bench
 * mon.sp  --  window comparator trip points and clock buffer gating
 * ------------------------------------------------------------------------------
 
-.param period  = 142.857p
-.param step    = 1m
-.param span    = 5m
-.param vmid    = {0.5*vdd}
-.param vlowgo  = {0.375*vdd - span}
-.param vhighgo = {0.625*vdd - span}
+.param period    = 142.857p
+.param period_lo = 285.714p
+.param step      = 1m
+.param span      = 5m
+.param vmid      = {0.5*vdd}
+.param vlowgo    = {0.375*vdd - span}
+.param vhighgo   = {0.625*vdd - span}
 
 * junction geometry of two fins, as the netlist step writes it on the cells
 .subckt drive_inv a y vdd vss
@@ -16,6 +17,24 @@ Nn y a vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm*vtsig,1)}
 +  asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
 Np y a vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm*vtsig,1)}
 +  asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07
+.ends
+
+* oscillator output stage, kept equal to MPS2 to MNO0 in vco.sch
+.subckt ring_output r2 out vdd vss
+Nps2 s2  r2 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm*vtsig,1)}
++  asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+Nns2 s2  r2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm*vtsig,1)}
++  asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Npb0 o1  s2 vdd vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0,mm*vtsig,1)}
++  asej=4.59e-15 adej=4.59e-15 psej=3.4e-07 pdej=3.4e-07
+Nnb0 o1  s2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm*vtsig,1)}
++  asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08
+Npo0 out o1 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm*vtsig,1)}
++  asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07
+Nno0 out o1 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm*vtsig,1)}
++  asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07
+cws2 s2 vss {0.15f*wl}
+cwo1 o1 vss {0.15f*wl}
 .ends
 
 * ------------------------------------------------------------------------------
@@ -72,10 +91,22 @@ xhigh vhigh vhigh_load vdd 0 drive_inv
 * ------------------------------------------------------------------------------
 * buf
 * ------------------------------------------------------------------------------
-* 7 GHz for 84 cycles, then idle
-vin in_src 0 pulse(0 {vdd} 100p 10p 10p {period/2-10p} {period} 84)
-xin1 in_src in_b vdd 0 drive_inv
-xin2 in_b   in   vdd 0 drive_inv
+* r2 of the ring as a trapezoid at each end of the range, 7 GHz for 84 cycles
+* from 0.1 ns, then 3.5 GHz for 16 cycles from 13.5 ns. Levels and times are
+* shares of vdd and of the period, fitted at tt to r2 of the whole oscillator
+* with its loads (band 3 at 0.49 vdd, band 15 at 0.565 vdd), whose duty they
+* match within 0.4 % at 0.5 and 0.55 vdd. The shape does not follow the
+* corner, so the whole oscillator's clk duty reads up to 1.7 % above this
+* bench at ss and 0.9 % below at ff. Both sources rest with r2 high, which
+* holds clk low.
+vring_hi ring_hi 0 pulse({0.939*vdd} {0.036*vdd} 100p
++  {0.339*period} {0.408*period} {0.114*period} {period} 84)
+vring_lo ring ring_hi pulse(0 {-0.933*vdd} 13.5n
++  {0.381*period_lo} {0.411*period_lo} {0.037*period_lo} {period_lo} 16)
+xring ring in vdd 0 ring_output
+xdiv  vdd 0 in half div2
+cdiv  half 0 1f
+cwin in 0 {0.15f*wl}
 
 * enable from 0.4 ns, then 16 toggles stepped by period/16 in phase
 ven en_src 0 pwl(0 0 0.4n 0 0.41n {vdd}
@@ -202,31 +233,62 @@ if ran = 1
 end
 
 * ------------------------------------------------------------------------------
-* Buffer duty and power, 10 cycles with clk_en high
+* Buffer duty at both ends and power, 10 cycles each with clk_en high
 * ------------------------------------------------------------------------------
+* A window whose mean period is more than 1 % off its source is void.
 if ran = 1
   let r1 = -1
   let r2 = -1
   meas tran r1 when v(clk)=$&half rise=1 from=1.2n
   meas tran r2 when v(clk)=$&half rise=11 from=1.2n
-  let high_sum = 0
-  let cycle = 1
-  while cycle <= 10
-    let fall = -1
-    let rise = -1
-    meas tran rise when v(clk)=$&half rise=$&cycle from=1.2n
-    meas tran fall when v(clk)=$&half fall=1 from=$&rise
-    if rise < 0 or fall < 0
-      let high_sum = -1e3
+  let duty_hi = -1
+  let duty_lo = -1
+  let window = 0
+  while window < 2
+    if window = 0
+      let from = 1.2e-9
+      let expected = 1/7e9
+    else
+      let from = 14.2e-9
+      let expected = 1/3.5e9
     end
-    let high_sum = high_sum + fall - rise
-    let cycle = cycle + 1
+    let first = -1
+    let last = -1
+    meas tran first when v(clk)=$&half rise=1 from=$&from
+    meas tran last when v(clk)=$&half rise=11 from=$&from
+    let high_sum = 0
+    let cycle = 1
+    while cycle <= 10
+      let rise = -1
+      let fall = -1
+      meas tran rise when v(clk)=$&half rise=$&cycle from=$&from
+      meas tran fall when v(clk)=$&half fall=1 from=$&rise
+      if rise < 0 or fall < 0
+        let high_sum = -1e3
+      end
+      let high_sum = high_sum + fall - rise
+      let cycle = cycle + 1
+    end
+    if first > 0 and last > first and high_sum > 0
+      if abs((last - first)/10 - expected) < 0.01*expected
+        if window = 0
+          let duty_hi = 100*high_sum/(last - first)
+        else
+          let duty_lo = 100*high_sum/(last - first)
+        end
+      end
+    end
+    let window = window + 1
   end
-  if r1 > 0 and r2 > 0 and high_sum > 0
+  if duty_hi > 0
+    echo "duty_hi_pct = $&duty_hi"
+  end
+  if duty_lo > 0
+    echo "duty_lo_pct = $&duty_lo"
+  end
+  if r1 > 0 and r2 > 0
     meas tran ibuf avg i(vbuf_supply) from=$&r1 to=$&r2
-    let duty_pct = 100*high_sum/(r2 - r1)
     let buf_power_uw = -1e6*ibuf*supply
-    echo "duty_pct = $&duty_pct"
     echo "buf_power_uw = $&buf_power_uw"
   end
 end

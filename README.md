@@ -110,7 +110,7 @@ Other targets are listed below.
 | `make pfd` | detector with the phase swept near +-2 pi on both sides in both modes, pump gain points | blind_fast_ps, blind_fallback_ps, gain curve, static_offset_ps |
 | `make div` | div2 at 8.3 GHz, div2 and divn at 7 GHz through 28 to 14 and 14 to 28 | fb periods, shortest high time, band timing |
 | `make cp` | pump, filter and bias | pump currents and mismatch over the window, buffer tracking, vset preset, leakage, bias start-up |
-| `make mon` | vmon trip points and kickback, buf duty and clk_en gating | trip points, kickback_mv, duty_pct, min_high_ps |
+| `make mon` | vmon trip points and kickback, buf behind a copy of the oscillator's output stage at 7.0 and 3.5 GHz, clk_en gating | trip points, kickback_mv, duty_hi_pct, duty_lo_pct, min_high_ps |
 | `make model-loop` | the behavioural model loop from the 20 ps step | phase error at each reference edge |
 | `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV | as `make loop` |
 
@@ -146,7 +146,7 @@ The table below gives the measured CPU time of each bench at one corner on this 
 | loop | about 2,170 | about 2,190 | about 1,750 (failed) | search about 850, check run about 1,070, settling run about 250 |
 | div (block bench) | 284 | 290 | 306 | |
 | cp (block bench) | 275 | 288 | 286 | |
-| mon (block bench) | 312 | 315 | 348 | |
+| mon (block bench) | 264 | 222 | 256 | |
 
 The sign-off run (osc, pfd and loop at three corners) takes about 9,200 core-seconds and about 37 minutes on 8
 cores, because the three loop corners run side by side and each takes about 36 minutes. This is within the
