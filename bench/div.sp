@@ -44,9 +44,9 @@ x2 m y vdd divbench_inv np=4 nn=4
 
 * oscillator output stage, as in the vco: ring tap, level restorer, output
 vclk   clka 0 pulse(0 {vdd} 0 {0.2*tin} {0.2*tin} {0.3*tin} {tin})
-xtap   clka clkb vdd divbench_inv np=2 nn=2
-xlvl   clkb clkc vdd divbench_inv np=3 nn=2
-xout   clkc clk  vdd divbench_inv np=4 nn=3
+xtap   clka clkb vdd divbench_inv np=4 nn=1
+xlvl   clkb clkc vdd divbench_inv np=5 nn=1
+xout   clkc clk  vdd divbench_inv np=3 nn=4
 
 * ratio, band and load from the reference-domain logic
 * N 28 and band 1010, then N 14 and band 0101, then N 28 and band 1010 again

@@ -293,6 +293,22 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    and starts with ``uic``, as the divider and loop benches do, with the ladder taps and the filter set to their
    settled values by ``.ic``. At that crossing the mon bench now gives trip errors of 0.50 and 0.53 mV.
 
+7.7 Clock duty below 45 % behind the oscillator
+   Behind the whole oscillator (bias cell, div2 and buf as loads, band and vctl set for 7.0 and 3.5 GHz) clk ran
+   at 47.1 and 43.7 % duty at tt, 47.6 and 45.1 % at ss and 45.8 and 42.6 % at ff, at 7.0 and 3.5 GHz in turn
+   (single transients of 4 and 5 ns on transistors). The mon bench drove buf from a square wave and could not
+   show it (7.4). The bank units are NMOS, so they load only the upper swing of a ring node, and r2 stays high
+   longer than low at mid-rail, 50.2 % at 7.0 GHz (band 3) and 54.5 % at 3.5 GHz (band 15) at tt. The output
+   stage inverts r2, and its first inverter tripped near 0.48 vdd. That inverter is now 4 fins over 1 and trips
+   at 0.56 vdd at tt (0.59 at ss, 0.54 at ff), where r2 has 46.3 and 50.5 % duty. The next two stages (5 over 1,
+   then 3 over 4) cut a fixed time from the high phase of out, which takes twice the share at 7.0 GHz. The same
+   runs now give 50.4 and 48.0 % at tt, 51.5 and 50.6 % at ss and 48.9 and 46.4 % at ff. The mon bench now
+   drives buf through a copy of the output stage from a trapezoid fitted to r2 at tt and prints duty_hi_pct and
+   duty_lo_pct, 49.8 and 47.7 % at tt, 49.8 and 49.0 % at ss and 49.8 and 47.1 % at ff. The osc bench at tt
+   moved by less than 0.1 % in every figure (fmax_ghz 9.315 to 9.313, mid_overlap_min_pct 38.56 to 38.57).
+   The div bench's copy of the output stage now has the new sizes, and div2 divides up to 29.3, 21.5 and
+   37.9 GHz at tt, ss and ff (37.9, 27.3 and 50.0 GHz with the old stage, 5.6).
+
 8. Loop bench
 =============
 
