@@ -144,7 +144,7 @@ The table below gives the measured CPU time of each bench at one corner on this 
 | osc | 590 | 635 | 549 | 32 points of a few ns each at a 1 ps step |
 | pfd | 389 | 359 | 386 | blind-zone bisection on an equal load, nine pump gain points |
 | loop | about 2,170 | about 2,190 | about 1,750 (failed) | search about 850, check run about 1,070, settling run about 250 |
-| div (block bench) | 284 | 290 | 306 | |
+| div (block bench) | 290 | 218 | 265 | |
 | cp (block bench) | 275 | 288 | 286 | |
 | mon (block bench) | 264 | 222 | 256 | |
 
