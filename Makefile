@@ -18,7 +18,7 @@ SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 # ------------------------------------------------------------------------------
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: xschem/cells/%.sch $(SYMBOLS) scripts/netlist.tcl
+build/netlist/%.spice: xschem/cells/%.sch $(SYMBOLS) scripts/netlist.tcl scripts/values.tcl spice/loop_values.sp
 	@mkdir -p $(dir $@)
 	tclsh scripts/netlist.tcl $< $@
 

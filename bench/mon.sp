@@ -49,9 +49,7 @@ rlad1 tap1 0    {87.5k*rfac}
 * loop filter with both capacitors returned to the stimulus, so vctl follows
 * vstim without a settling tail while its kickback network is unchanged;
 * rhold gives vctl a DC path only
-cfilt2 vctl vstim {0.4p*cfac}
-rfilt1 vctl vc1   {7k*rfac}
-cfilt1 vc1  vstim {12p*cfac}
+xfilt  vctl vc1 vstim lpf
 rhold  vctl vstim 1G
 
 * vctl: vmid for 3 edges, then 1 mV a cycle through each threshold

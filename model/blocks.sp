@@ -5,6 +5,8 @@
 * because the XSPICE default of 1 ns would swamp the loop. The corner's vdd,
 * rfac and cfac come from the deck that includes this file.
 
+.include ../spice/loop_values.sp
+
 * ------------------------------------------------------------------------------
 * Detector
 * ------------------------------------------------------------------------------
@@ -28,7 +30,7 @@ areset both reset pfd_reset
 * Charge pump
 * ------------------------------------------------------------------------------
 * Source and sink differ by ioff (Iup - Idn), ileak flows into vctl at all times.
-.subckt lasova_model_cp up dn vctl icp=50u ioff=0 ileak=0
+.subckt lasova_model_cp up dn vctl icp={loop_icp} ioff=0 ileak=0
 aswitch [up dn] [upa dna] cp_switch
 bpump 0 vctl i = (icp + ioff/2)*v(upa) - (icp - ioff/2)*v(dna) + ileak
 
@@ -38,7 +40,7 @@ bpump 0 vctl i = (icp + ioff/2)*v(upa) - (icp - ioff/2)*v(dna) + ileak
 * ------------------------------------------------------------------------------
 * Loop filter
 * ------------------------------------------------------------------------------
-.subckt lasova_model_lpf vctl vc1 vss r1=7k c1=12p c2=0.4p
+.subckt lasova_model_lpf vctl vc1 vss r1={loop_r1} c1={loop_c1} c2={loop_c2}
 rr1 vctl vc1 {r1*rfac}
 cc1 vc1  vss {c1*cfac}
 cc2 vctl vss {c2*cfac}

@@ -30,7 +30,7 @@ aout  [up_d upb_d dn_d dnb_d] [up upb dn dnb] model_level
 * Charge pump
 * ------------------------------------------------------------------------------
 * The vset switches are 1 k each, which presets C1 within 15 ns.
-.subckt model_cp vdd vss up upb dn dnb cp_en vset vmid iref vctl vc1 icp=50u
+.subckt model_cp vdd vss up upb dn dnb cp_en vset vmid iref vctl vc1 icp={loop_icp}
 bpump vss vctl i = {icp} * v(cp_en, vss) / v(vdd, vss) * (v(up, vss) - v(dn, vss)) / v(vdd, vss)
 bset1 vctl vmid i = v(vset, vss) / v(vdd, vss) * v(vctl, vmid) / 1k
 bset2 vc1  vmid i = v(vset, vss) / v(vdd, vss) * v(vc1, vmid) / 1k

@@ -5,18 +5,27 @@
 # G(s) = Icp Z(s) Kvco exp(-s T/2) / (N s), with Kvco in Hz/V and Z the filter
 # R1 in series with C1, both across C2.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts values.tcl]
+
 namespace eval loopgain {
     variable pi [expr {acos(-1.0)}]
     variable required {icp kvco ratio r1 c1 c2 period}
+    variable values_file [file join [file dirname [file dirname [file normalize [info script]]]] \
+        spice loop_values.sp]
+}
 
-    # nominal loop at tt
-    variable nominal [dict create \
-        icp     50e-6 \
-        r1      7e3 \
-        c1      12e-12 \
-        c2      0.4e-12 \
-        period  4e-9 \
-        fref    250e6]
+# design values of pump and filter, with the reference period
+proc loopgain::nominal {{path ""}} {
+    variable values_file
+    if {$path eq ""} { set path $values_file }
+    set given [values::numbers $path {loop_icp loop_r1 loop_c1 loop_c2}]
+    set loop [dict create]
+    foreach name {icp r1 c1 c2} {
+        dict set loop $name [dict get $given loop_$name]
+    }
+    dict set loop period 4e-9
+    dict set loop fref 250e6
+    return $loop
 }
 
 # every parameter present, known and positive; C2 may be zero
@@ -78,13 +87,12 @@ proc loopgain::margin {loop} {
 
 # nominal loop at one ratio, Kvco 4 GHz/V scaled with the output frequency
 proc loopgain::nominal_loop {ratio {rfac 1.0} {cfac 1.0}} {
-    variable nominal
-    set loop $nominal
+    set loop [nominal]
     dict set loop ratio $ratio
-    dict set loop kvco [expr {4.0e9 * $ratio * [dict get $nominal fref] / 7.0e9}]
-    dict set loop r1 [expr {[dict get $nominal r1] * $rfac}]
-    dict set loop c1 [expr {[dict get $nominal c1] * $cfac}]
-    dict set loop c2 [expr {[dict get $nominal c2] * $cfac}]
+    dict set loop kvco [expr {4.0e9 * $ratio * [dict get $loop fref] / 7.0e9}]
+    dict set loop r1 [expr {[dict get $loop r1] * $rfac}]
+    dict set loop c1 [expr {[dict get $loop c1] * $cfac}]
+    dict set loop c2 [expr {[dict get $loop c2] * $cfac}]
     return $loop
 }
 

@@ -3,7 +3,11 @@
 # netlist.tcl  --  xschem leaf cells to simulation netlists
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] values.tcl]
+
 namespace eval netlist {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable values_file [file join $root spice loop_values.sp]
     variable supplies {vdd vss 0 gnd}
     variable wire_cap {0.15f*wl}
 
@@ -195,6 +199,40 @@ proc netlist::finish {text} {
     return "[join $output \n]\n"
 }
 
+# The design values of spice/loop_values.sp that a block uses become defaults
+# on its .subckt line, so the cell netlist stands alone in any deck.
+proc netlist::add_defaults {text given} {
+    set output {}
+    set block {}
+    foreach line [split $text \n] {
+        set key [string tolower [lindex $line 0]]
+        if {$key eq ".subckt"} {
+            set block [list $line]
+            continue
+        }
+        if {[llength $block] == 0} {
+            lappend output $line
+            continue
+        }
+        lappend block $line
+        if {$key ne ".ends"} { continue }
+
+        set head [lindex $block 0]
+        set body [join [lrange $block 1 end] \n]
+        dict for {name value} $given {
+            if {[regexp -nocase "\\m$name\\M" $body]} {
+                if {[regexp -nocase "\\m$name\\s*=" $head]} {
+                    error "[lindex $head 1] already sets $name"
+                }
+                append head " $name=$value"
+            }
+        }
+        lappend output $head {*}[lrange $block 1 end]
+        set block {}
+    }
+    return [join $output \n]
+}
+
 # run xschem on one schematic
 proc netlist::run_xschem {schematic folder} {
     set rcfile [file join [file dirname [file dirname [file normalize [info script]]]] xschem xschemrc]
@@ -228,6 +266,7 @@ proc netlist::main {schematic target} {
     file mkdir $folder
     try {
         set text [finish [run_xschem [file normalize $schematic] $folder]]
+        set text [add_defaults $text [values::read $netlist::values_file]]
     } finally {
         file delete -force $folder
     }

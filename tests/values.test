@@ -1,0 +1,162 @@
+# ------------------------------------------------------------------------------
+# values.test  --  design values, read once and kept in one file
+# ------------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts values.tcl]
+source [file join $root scripts netlist.tcl]
+source [file join $root model loopgain.tcl]
+
+set case_file [file join $root tests cases values loop_values.sp]
+set values_file [file join $root spice loop_values.sp]
+set names {loop_icp loop_r1 loop_c1 loop_c2}
+
+proc near {value expected} {
+    expr {abs($value - $expected) <= 1e-9 * abs($expected)}
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# SPICE numbers
+# ------------------------------------------------------------------------------
+test number-suffixes {every suffix scales by its own power} -body {
+    lmap text {9.1k 15p 500f 40u 2.5meg 3m 1.5e-3 7 2K .5n} {
+        format %.6g [values::number $text]
+    }
+} -result {9100 1.5e-11 5e-13 4e-05 2.5e+06 0.003 0.0015 7 2000 5e-10}
+
+test number-meg-not-milli {meg is a million and m a thousandth} -body {
+    list [values::number 1meg] [values::number 1m]
+} -result {1000000.0 0.001}
+
+test number-unit-letters {a number with trailing unit letters is refused} -body {
+    values::number 50uA
+} -returnCodes error -result {not a SPICE number: 50uA}
+
+test number-empty {an empty value is refused} -body {
+    values::number ""
+} -returnCodes error -result {not a SPICE number: }
+
+# ------------------------------------------------------------------------------
+# .param files
+# ------------------------------------------------------------------------------
+test read-case {items on one line and spaces around = are read} -body {
+    values::read $case_file
+} -result {loop_icp 40u loop_r1 9.1k loop_c1 15p loop_c2 500f}
+
+test numbers-case {the case file's numbers} -body {
+    set given [values::numbers $case_file $names]
+    list [near [dict get $given loop_icp] 40e-6] [near [dict get $given loop_r1] 9.1e3] \
+        [near [dict get $given loop_c1] 15e-12] [near [dict get $given loop_c2] 0.5e-12]
+} -result {1 1 1 1}
+
+test read-missing-file {a missing file is an error} -body {
+    values::read [file join $root tests cases values nofile.sp]
+} -returnCodes error -match glob -result {no file *nofile.sp}
+
+test read-no-param {a file without .param lines is an error} -body {
+    values::read [file join $root tests cases values lpf_raw.spice]
+} -returnCodes error -match glob -result {no .param line in *}
+
+test parse-twice {a parameter defined twice is an error} -body {
+    values::parse ".param loop_r1 = 7k\n.param LOOP_R1 = 8k"
+} -returnCodes error -result {parameter loop_r1 is defined twice}
+
+test parse-garbled {an item without a value is an error} -body {
+    values::parse ".param loop_r1 7k"
+} -returnCodes error -result {unreadable .param item: loop_r1}
+
+test numbers-missing {a required name that is absent is an error} -body {
+    values::numbers $case_file {loop_icp loop_r2}
+} -returnCodes error -match glob -result {*has no parameter loop_r2}
+
+test numbers-garbled {a value that is no number is an error} -body {
+    set path [makeFile ".param loop_icp = 50uA\n" garbled_values.sp]
+    values::numbers $path {loop_icp}
+} -cleanup {
+    removeFile garbled_values.sp
+} -returnCodes error -result {not a SPICE number: 50uA}
+
+# ------------------------------------------------------------------------------
+# Consumers
+# ------------------------------------------------------------------------------
+test loopgain-nominal-case {the loop-gain script takes the file it is given} -body {
+    set loop [loopgain::nominal $case_file]
+    list [near [dict get $loop icp] 40e-6] [near [dict get $loop r1] 9.1e3] \
+        [near [dict get $loop c1] 15e-12] [near [dict get $loop c2] 0.5e-12] [dict get $loop period]
+} -result {1 1 1 1 4e-9}
+
+test loopgain-nominal-project {by default the loop-gain script reads spice/loop_values.sp} -body {
+    set loop [loopgain::nominal]
+    set given [values::numbers $values_file $names]
+    lmap name {icp r1 c1 c2} { near [dict get $loop $name] [dict get $given loop_$name] }
+} -result {1 1 1 1}
+
+test defaults-case {a block that uses the values gets them as defaults, another block none} -body {
+    set text [netlist::add_defaults [read_text [file join $root tests cases values lpf_raw.spice]] \
+        [values::read $case_file]]
+    regexp -all -inline -line {^\.subckt.*$} $text
+} -result {{.subckt lpf vctl vc1 vss loop_r1=9.1k loop_c1=15p loop_c2=500f} {.subckt other a b}}
+
+test defaults-twice {a block that already sets a value is refused} -body {
+    netlist::add_defaults ".subckt lpf a b loop_r1=1k\nR1 a b {loop_r1*rfac}\n.ends" {loop_r1 7k}
+} -returnCodes error -result {lpf already sets loop_r1}
+
+test defaults-netlist {the lpf netlist carries the values of spice/loop_values.sp} -body {
+    set text [read_text [file join $root build netlist lpf.spice]]
+    regexp -line {^\.subckt lpf .*$} $text head
+    set given [values::read $values_file]
+    set result {}
+    foreach name {loop_r1 loop_c1 loop_c2} {
+        regexp "$name=(\\S+)" $head -> value
+        lappend result [expr {$value eq [dict get $given $name]}]
+    }
+    set result
+} -result {1 1 1}
+
+# ------------------------------------------------------------------------------
+# One copy
+# ------------------------------------------------------------------------------
+# A file carries the values when two or more of them appear in it as numbers.
+# model/loop.tcl keeps its own copy for now and is checked on its own below.
+proc carriers {exempt} {
+    set given [values::numbers $::values_file $::names]
+    set files [list [file join $::root Makefile]]
+    foreach pattern {xschem/cells/*.sch spice/* model/* bench/* scripts/*.tcl signoff/*.toml} {
+        lappend files {*}[glob -nocomplain [file join $::root $pattern]]
+    }
+    set result {}
+    foreach path [lsort $files] {
+        set name [string range $path [string length $::root]+1 end]
+        if {$name in $exempt || ![file isfile $path]} { continue }
+        set kind [expr {[string match *.sch $name] ? "xschem" : "plain"}]
+        if {[llength [values::carried [read_text $path] $given $kind]] >= 2} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+test carried-case {two values in a schematic are found, coordinates are not} -body {
+    set given [values::numbers $case_file $names]
+    set text "C {devices/res.sym} 9100 60 0 0 {name=R1 value=\\{9.1k*rfac\\}}\nC {devices/capa.sym} 0 0 0 0 {name=C2 value=500f}"
+    list [values::carried $text $given xschem] [values::carried "R1 a b 9.1e3\nC1 b 0 15e-12" $given]
+} -result {{loop_c2 loop_r1} {loop_c1 loop_r1}}
+
+test one-copy {no file but spice/loop_values.sp carries the loop values} -body {
+    carriers {spice/loop_values.sp model/loop.tcl}
+} -result {}
+
+test one-copy-loop-model {the behavioural loop script reads the values file too} -constraints knownBug -body {
+    carriers {spice/loop_values.sp}
+} -result {}
+
+cleanupTests
