@@ -19,6 +19,13 @@ proc values::number {text} {
     return [expr {$mantissa * [dict get $scales $suffix]}]
 }
 
+# a finite decimal number; Tcl also takes nan and inf as doubles
+proc values::finite {text} {
+    if {![string is double -strict $text]} { return 0 }
+    if {[catch {expr {abs($text) < Inf}} finite]} { return 0 }
+    return $finite
+}
+
 # name and text of every .param assignment in a SPICE text, in order
 proc values::parse {text} {
     set result [dict create]

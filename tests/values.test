@@ -45,6 +45,10 @@ test number-empty {an empty value is refused} -body {
     values::number ""
 } -returnCodes error -result {not a SPICE number: }
 
+test finite-numbers {nan and inf are not finite numbers} -body {
+    lmap text {1.5 2e3 -0.4 nan inf -Inf 1e999 abc} { values::finite $text }
+} -result {1 1 1 0 0 0 0 0}
+
 # ------------------------------------------------------------------------------
 # .param files
 # ------------------------------------------------------------------------------

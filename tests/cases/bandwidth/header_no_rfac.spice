@@ -1,0 +1,4 @@
+* header without rfac
+.temp 25
+.param vdd=0.7
+.param cfac=1.0

@@ -1,0 +1,10 @@
+* ss header as signoff writes it
+.include /pdk/asap7/models/ngspice/7nm_SS.pm
+.option seed=1
+.temp 125
+.param vdd=0.665
+.param rfac=1.2
+.param cfac=1.2
+.param wl=1
+.param vtsig=0.010
+.param mm=0
