@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd loop cp div mon model-loop preset-check unit test clean
+.PHONY: netlist plotter osc pfd loop model fit cp div mon model-loop preset-check unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -47,6 +47,24 @@ loop: netlist plotter
 # gnuplot draws the committed plots
 plotter:
 	@command -v gnuplot >/dev/null || (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox)
+
+model: netlist
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model_$(CORNER)
+
+# The three block benches run side by side, then the fit reads their logs.
+FIT := build/fit/$(CORNER)
+
+fit: netlist
+	$(MAKE) -j2 $(FIT)/osc.done $(FIT)/pfd.done $(FIT)/cp.done
+	tclsh scripts/fit.tcl $(CORNER) $(FIT) $(FIT)/model.sp
+
+$(FIT)/osc.done $(FIT)/pfd.done: $(FIT)/%.done: $(NETLISTS)
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --out $(FIT)/$*
+	touch $@
+
+$(FIT)/cp.done: $(NETLISTS)
+	$(SIGNOFF) sim $(BLOCKS) cp --corner $(CORNER) --out $(FIT)/cp
+	touch $@
 
 cp div mon: netlist
 	$(SIGNOFF) sim $(BLOCKS) $@ --corner $(CORNER)

@@ -31,9 +31,9 @@ open item is also listed in ``signoff/pending``.
      - Pump reference as a fraction of vdd across a resistor of R1's kind, C1/C2 near 30, Kvco 3.5 to 5 GHz/V.
      - ``model`` bench at ss and ff over the passive box, and a tcltest of the loop gain against a hand-computed
        case (``tests/loopgain.test``).
-     - Open. The bias block carries the V/R pump reference and lpf has C1/C2 = 30. The loop-gain tcltest
-       passes. The osc bench gives the band nearest 7 GHz a middle-half gain of 4.33, 4.12 and 4.27 GHz/V at tt,
-       ss and ff, inside 3.5 to 5. The model bench is not built.
+     - Met. The model bench gives 8.22 to 9.78 MHz and 59.7 degrees at tt, 7.17 to 9.00 MHz and 58.3 degrees
+       at ss, and 8.37 to 10.17 MHz and 60.0 degrees at ff, over every ratio and the passive box. It also prints
+       the extremes with Kvco forced to 3.5 and 5 GHz/V at 7 GHz. The loop-gain tcltest passes.
    * - 2
      - Static phase error misses 15 ps with mismatch, because sigma (Iup - Idn)/Icp is near 30 % with few pump
        devices at ss.
@@ -246,11 +246,10 @@ table gives each case with its fix and the status of its test in this release.
      - Medium
      - The V-I converter's mirror diode and starving sources went to 40 nm for headroom, and its input to 128 fins
        so that it still conducts at vlo when cold.
-     - Model bench bandwidth at the lock points of every ratio. Until it is built, the osc bench's gain over the
-       middle quarters, held within 3.5 to 5 GHz/V by the project rows kvco_second_quarter and
-       kvco_third_quarter.
-     - Partly met. The quarters of the band nearest 7 GHz lie between 2.92 and 4.43 GHz/V at every corner, the
-       middle two between 4.11 and 4.43 GHz/V. The model bench is not built (``signoff/pending``).
+     - Model bench bandwidth at the lock points of every ratio, and the osc bench's gain over the middle
+       quarters, held within 3.5 to 5 GHz/V by the project rows kvco_second_quarter and kvco_third_quarter.
+     - Met. The model bench measures Kvco at the lock point of every ratio, from 2.34 GHz/V at N = 14 to
+       4.36 GHz/V at N = 28 over the three corners, and the least bandwidth is 7.17 MHz (ss).
    * - L6
      - The oscillator drew about 0.1 mW of its 2 mW budget, fully starved with short mirrors, and its 1/f-squared
        noise alone would take about 3.2 ps of the 5 ps jitter limit.

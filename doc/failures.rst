@@ -91,6 +91,13 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    operating point fail at ff with the pump's source switched to vctl at vlo, in a loop-break deck. The cp bench
    opens that loop in a second copy, used only with vset high.
 
+1.10 Pump bench stopped on the filter's parameters
+   When the filter values moved to ``spice/loop_values.sp``, the lpf netlist first took them as parameters on its
+   ``.subckt`` line. The cp bench at tt then stopped with an unknown subcircuit on ``xlpf``, because it lists its
+   expanded deck and sources the listing again for the loop breaks, and the listing writes the parameter values
+   after the subcircuit's name. The netlisting step now writes the values into the device lines themselves, and
+   the cp bench at tt runs through.
+
 2. Behavioural model
 ====================
 
@@ -110,6 +117,15 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
 2.4 Divider tables
    Three of the hand-written load tables of the 7 + p counter were wrong. The tables are now checked against a
    count of every ratio before a run.
+
+2.5 Oscillator gain points read before the bias settled
+   The first model bench timed each oscillator point 0.15 ns after a step of vctl, as the osc bench does after a
+   band change. In a trial run at tt, band 6 read 6.143 GHz 0.15 ns after a 100 mV step where the settled value
+   was 6.233 GHz, and a 15 mV step still read 0.28 % low, because the bias node of the V-I converter settles
+   with about 0.17 ns. Two gain points 20 mV either side of a lock point differ by about 2.6 %, so such errors
+   move Kvco by tens of percent. A point now waits 0.8 ns after a step of vctl and 1 ns after a step over
+   50 mV or at the start of a run. In the same trial the 15 mV step read within 0.01 % of the settled value
+   after 1 ns.
 
 4. Oscillator
 =============

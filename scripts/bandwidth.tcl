@@ -608,6 +608,20 @@ proc bandwidth::evaluate {points currents own} {
     return $results
 }
 
+# the same lock points with Kvco at a set gain for 7 GHz, in proportion to the
+# output frequency as the measured bands are
+proc bandwidth::forced {points gain} {
+    variable fref
+    set result [dict create]
+    dict for {key found} $points {
+        dict for {ratio point} $found {
+            dict set point kvco [expr {$gain * $ratio * $fref / 7e9}]
+            dict set result $key $ratio $point
+        }
+    }
+    return $result
+}
+
 # least and most bandwidth and least margin, each with its entry
 proc bandwidth::extremes {results} {
     if {[llength $results] == 0} { error "no loop-gain results" }
@@ -668,6 +682,13 @@ proc bandwidth::main {} {
 
     lassign [extremes [evaluate $points $currents $own]] low high margin
 
+    # Kvco forced to both ends of the plan's 3.5 to 5 GHz/V at 7 GHz
+    set budget {}
+    foreach gain {3.5e9 5e9} {
+        lappend budget {*}[evaluate [forced $points $gain] $currents $own]
+    }
+    lassign [extremes $budget] budget_low budget_high budget_margin
+
     # every figure is formed before the first is printed
     set key [format %.2f $own_rfac]
     set figures {}
@@ -695,6 +716,9 @@ proc bandwidth::main {} {
         [format "bw_min_mhz = %.3f" [expr {[dict get $low bw] * 1e-6}]] \
         [format "bw_max_mhz = %.3f" [expr {[dict get $high bw] * 1e-6}]] \
         [format "pm_min_deg = %.2f" [dict get $margin pm]] \
+        [format "bw_budget_min_mhz = %.3f" [expr {[dict get $budget_low bw] * 1e-6}]] \
+        [format "bw_budget_max_mhz = %.3f" [expr {[dict get $budget_high bw] * 1e-6}]] \
+        [format "pm_budget_min_deg = %.2f" [dict get $budget_margin pm]] \
         [format "ngspice_cpu_s = %.1f" $cpu]
     puts [join $figures \n]
 }

@@ -199,36 +199,18 @@ proc netlist::finish {text} {
     return "[join $output \n]\n"
 }
 
-# The design values of spice/loop_values.sp that a block uses become defaults
-# on its .subckt line, so the cell netlist stands alone in any deck.
-proc netlist::add_defaults {text given} {
+# The design values of spice/loop_values.sp are written into the device lines
+# that name them. Subcircuit parameters would serve too, but a deck listed and
+# sourced again (the cp bench's loop breaks) loses them.
+proc netlist::insert_values {text given} {
     set output {}
-    set block {}
     foreach line [split $text \n] {
-        set key [string tolower [lindex $line 0]]
-        if {$key eq ".subckt"} {
-            set block [list $line]
-            continue
-        }
-        if {[llength $block] == 0} {
-            lappend output $line
-            continue
-        }
-        lappend block $line
-        if {$key ne ".ends"} { continue }
-
-        set head [lindex $block 0]
-        set body [join [lrange $block 1 end] \n]
-        dict for {name value} $given {
-            if {[regexp -nocase "\\m$name\\M" $body]} {
-                if {[regexp -nocase "\\m$name\\s*=" $head]} {
-                    error "[lindex $head 1] already sets $name"
-                }
-                append head " $name=$value"
+        if {![string match {[*.+]*} [string trimleft $line]]} {
+            dict for {name value} $given {
+                regsub -all -nocase "\\m$name\\M" $line $value line
             }
         }
-        lappend output $head {*}[lrange $block 1 end]
-        set block {}
+        lappend output $line
     }
     return [join $output \n]
 }
@@ -266,7 +248,7 @@ proc netlist::main {schematic target} {
     file mkdir $folder
     try {
         set text [finish [run_xschem [file normalize $schematic] $folder]]
-        set text [add_defaults $text [values::read $netlist::values_file]]
+        set text [insert_values $text [values::read $netlist::values_file]]
     } finally {
         file delete -force $folder
     }

@@ -214,6 +214,12 @@ test evaluate-missing {a box factor without oscillator points is an error} -body
     bandwidth::evaluate [dict remove $points 0.80] $currents {vdd 0.7 rfac 1.0 cfac 1.0}
 } -returnCodes error -result {no oscillator points at rfac 0.8}
 
+test forced-gain {Kvco set for 7 GHz and scaled to each ratio} -body {
+    set forced [bandwidth::forced [dict create 1.00 {14 {vctl 0.3 kvco 1e9} 28 {vctl 0.4 kvco 2e9}}] 5e9]
+    list [format %.4g [dict get $forced 1.00 14 kvco]] [format %.4g [dict get $forced 1.00 28 kvco]] \
+        [dict get $forced 1.00 28 vctl]
+} -result {2.5e+09 5e+09 0.4}
+
 set results [list \
     {ratio 14 rfac 0.8 cfac 0.8 side up bw 12e6 pm 55} \
     {ratio 28 rfac 1.2 cfac 1.2 side dn bw 6e6 pm 61} \

@@ -104,27 +104,24 @@ test loopgain-nominal-project {by default the loop-gain script reads spice/loop_
     lmap name {icp r1 c1 c2} { near [dict get $loop $name] [dict get $given loop_$name] }
 } -result {1 1 1 1}
 
-test defaults-case {a block that uses the values gets them as defaults, another block none} -body {
-    set text [netlist::add_defaults [read_text [file join $root tests cases values lpf_raw.spice]] \
+test values-case {device lines take the values, comments and other names stay} -body {
+    set text [netlist::insert_values [read_text [file join $root tests cases values lpf_raw.spice]] \
         [values::read $case_file]]
-    regexp -all -inline -line {^\.subckt.*$} $text
-} -result {{.subckt lpf vctl vc1 vss loop_r1=9.1k loop_c1=15p loop_c2=500f} {.subckt other a b}}
+    list [regexp -all -inline -line {^[RC][12] .*$} $text] [regexp -line {^\* .*loop_r1} $text]
+} -result {{{R1 vctl vc1 {9.1k*rfac} m=1} {C1 vc1 vss {15p*cfac} m=1} {C2 vctl vss {500f*cfac} m=1} {R1 a b {1k*rfac} m=1}} 1}
 
-test defaults-twice {a block that already sets a value is refused} -body {
-    netlist::add_defaults ".subckt lpf a b loop_r1=1k\nR1 a b {loop_r1*rfac}\n.ends" {loop_r1 7k}
-} -returnCodes error -result {lpf already sets loop_r1}
+test values-whole-word {a longer name that starts with a value's name is left alone} -body {
+    netlist::insert_values "R1 a b {loop_r1x*rfac}" {loop_r1 7k}
+} -result {R1 a b {loop_r1x*rfac}}
 
-test defaults-netlist {the lpf netlist carries the values of spice/loop_values.sp} -body {
+test values-netlist {the lpf netlist carries the values of spice/loop_values.sp} -body {
     set text [read_text [file join $root build netlist lpf.spice]]
-    regexp -line {^\.subckt lpf .*$} $text head
     set given [values::read $values_file]
-    set result {}
-    foreach name {loop_r1 loop_c1 loop_c2} {
-        regexp "$name=(\\S+)" $head -> value
-        lappend result [expr {$value eq [dict get $given $name]}]
-    }
-    set result
-} -result {1 1 1}
+    list [regexp -line "^R1 vctl vc1 \\{[dict get $given loop_r1]\\*rfac\\}" $text] \
+        [regexp -line "^C1 vc1 vss \\{[dict get $given loop_c1]\\*cfac\\}" $text] \
+        [regexp -line "^C2 vctl vss \\{[dict get $given loop_c2]\\*cfac\\}" $text] \
+        [regexp {loop_} $text]
+} -result {1 1 1 0}
 
 # ------------------------------------------------------------------------------
 # One copy

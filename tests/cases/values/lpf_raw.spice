@@ -1,3 +1,4 @@
+* the filter reads loop_r1, loop_c1 and loop_c2
 .subckt lpf vctl vc1 vss
 R1 vctl vc1 {loop_r1*rfac} m=1
 C1 vc1 vss {loop_c1*cfac} m=1

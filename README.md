@@ -46,6 +46,9 @@ behavioural model. No figure here comes from an extracted layout, because the de
 | range_high, fmax_ghz | at least 7.0 GHz | 9.954 | 8.068 | 11.968 | osc bench, transistors |
 | band_overlap, overlap_min_pct | at least 15 % | 62.1 | 28.9 | 76.7 | osc bench, transistors |
 | Kvco at 7 GHz (no row; plan 3.5 to 5 GHz/V) | | 5.02 | 3.29 | 6.11 | osc bench, transistors |
+| bandwidth_low, bw_min_mhz | at least 5 MHz | 8.220 | 7.167 | 8.367 | model bench (2.1), lock points, Kvco and pump currents from transistors |
+| bandwidth_high, bw_max_mhz | at most 15 MHz | 9.780 | 9.004 | 10.168 | model bench (2.1), as above |
+| phase_margin, pm_min_deg | at least 50 deg | 59.73 | 58.34 | 59.95 | model bench (2.1), as above |
 | blind_zone, blind_fast_ps | at most 50 ps | 25.5 | 33 | 20 | pfd bench, transistors (detector with an equal pump-input load) |
 | blind_zone_typ (stretch) | at most 35 ps | 25.5 | | | pfd bench, transistors |
 | blind_zone_fallback (stretch), blind_fallback_ps | measured | 25.5 | 33 | 20 | pfd bench, transistors |
@@ -57,9 +60,10 @@ behavioural model. No figure here comes from an extracted layout, because the de
 | model_agreement, step_err_pct | at most 20 % | not built | | | |
 
 At ff the check run lost the phase (fb more than half a period from ref) within its ten cycles, so the loop bench
-gave no value there and the row lock stays open. The rows of the offset, spur, model, relock, jitter, logic and
-flow benches are not built yet and are listed in `signoff/pending`. The figures above come from one
-`signoff run signoff/lasova.toml` on a clean clone of this release.
+gave no value there and the row lock stays open. The rows of the offset, spur, relock, jitter, logic and
+flow benches are not built yet and are listed in `signoff/pending`. The model rows come from
+`signoff sim signoff/lasova.toml model --corner CORNER` at each corner, and the other figures above from one
+`signoff run signoff/lasova.toml` on a clean clone of an earlier release.
 
 The plot below shows the 20 ps step at tt in both loop runs. In both, the phase error first grows to 43 ps before
 the loop pulls it in, and it settles at -0.4 ps. The cause of the growth is not found yet (`doc/failures.rst`,
@@ -67,6 +71,41 @@ the loop pulls it in, and it settles at -0.4 ps. The cause of the growth is not 
 the transistor oscillator and dividers.
 
 ![Lock transient at tt](doc/plots/lock_tt_fast.png)
+
+### 2.1 Model bench
+
+The model bench (`scripts/bandwidth.tcl`) measures at its own corner, on the transistor netlists, what the
+open-loop gain needs, and then computes bandwidth and phase margin with `model/loopgain.tcl`. Its runs are the
+following:
+
+1. A DC sweep of pump, filter and bias over the control window gives the up, down and idle currents into vctl
+   at each resistor factor of the passive box.
+2. The oscillator, with its bias, divider and buffer loads, steps through all 16 bands at vmid.
+3. One band is run at vmid and 40 mV either side, which gives the log slope of f(vctl) below and above vmid.
+4. For each ratio, the band whose lock point lies nearest vmid is taken, as the band search centres it. That band
+   is run 20 mV either side of the estimated lock point, which gives the lock point and the local Kvco. A lock
+   point more than 20 mV from its estimate is run again around itself.
+5. At each other resistor factor of the box the slope run is repeated. Because the band search re-centres vctl,
+   the lock points are kept and Kvco is scaled by the ratio of the slopes.
+
+Bandwidth and margin are computed for every ratio, for the four corners of the box (rfac and cfac at 0.8 and 1.2)
+and the corner's own passives, and for the up and the down current, with the detector's sampling delay of half a
+reference period. The pump current at each resistor factor is the one measured at that factor, so its tracking
+of R1 is measured and not assumed. The bench prints the extremes with the ratio, rfac and cfac of each, and each
+ratio's band, lock point, Kvco and pump currents at the corner's own passives.
+
+The table below gives the points where the extremes fell.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bw_min_mhz: N, rfac, cfac | 28, 1.2, 1.2 | 28, 0.8, 1.2 | 28, 1.2, 1.2 |
+| bw_max_mhz: N, rfac, cfac | 16, 0.8, 0.8 | 14, 1.2, 0.8 | 14, 0.8, 0.8 |
+| pm_min_deg: N, rfac, cfac | 28, 0.8, 0.8 | 28, 0.8, 0.8 | 28, 0.8, 0.8 |
+| Kvco at N = 14 and 28 (GHz/V) | 2.39, 4.35 | 2.47, 4.09 | 2.34, 4.36 |
+| Kvco scale at rfac 0.8 and 1.2 | 1.049, 0.964 | 1.080, 1 | 1, 0.903 |
+
+At ss the least bandwidth falls at rfac 0.8, because the pump's reference gives 52 uA there instead of the 58 uA
+that would keep Icp R1 fixed, so the loop gain is lower than at rfac 1.2.
 
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)
 
@@ -111,6 +150,8 @@ Other targets are listed below.
 | `make div` | div2 at 8.3 GHz, div2 and divn at 7 GHz through 28 to 14 and 14 to 28 | fb periods, shortest high time, band timing |
 | `make cp` | pump, filter and bias | pump currents and mismatch over the window, buffer tracking, vset preset, leakage, bias start-up |
 | `make mon` | vmon trip points and kickback, buf duty and clk_en gating | trip points, kickback_mv, duty_pct, min_high_ps |
+| `make model` | oscillator lock points and gain, and pump currents, on transistors (2.1) | bw_min_mhz, bw_max_mhz, pm_min_deg and where each falls |
+| `make fit` | the osc, pfd and cp benches at `CORNER`, then `scripts/fit.tcl` | `build/fit/CORNER/model.sp`: band table, blind zones, lock pulse width, pump gain and offset, preset switch |
 | `make model-loop` | the behavioural model loop from the 20 ps step | phase error at each reference edge |
 | `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV | as `make loop` |
 
@@ -122,7 +163,7 @@ Other targets are listed below.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (one schematic each, with the reason for every size beside the device) and the two ASAP7 device symbols |
-| `spice/` | `lasova_pll.sp`, the top level |
+| `spice/` | `lasova_pll.sp`, the top level, and `loop_values.sp`, the pump current and filter values that the lpf cell, the behavioural blocks and the loop-gain script read |
 | `bench/` | ngspice decks and `blocks.toml`, the configuration of the block benches that sign-off does not run |
 | `model/` | behavioural blocks, the Verilog-A oscillators and the model loop |
 | `scripts/` | Tcl: netlisting with wire loads, the loop bench, phase measurement, plots |
@@ -147,6 +188,7 @@ The table below gives the measured CPU time of each bench at one corner on this 
 | div (block bench) | 284 | 290 | 306 | |
 | cp (block bench) | 275 | 288 | 286 | |
 | mon (block bench) | 312 | 315 | 348 | |
+| model | 232 | 192 | 221 | ngspice time as the bench prints it; the box's extra resistor factors cost one short run each |
 
 The sign-off run (osc, pfd and loop at three corners) takes about 9,200 core-seconds and about 37 minutes on 8
 cores, because the three loop corners run side by side and each takes about 36 minutes. This is within the
@@ -154,7 +196,7 @@ cores, because the three loop corners run side by side and each takes about 36 m
 
 ## 6. Status
 
-The logic (sequencer, band search, lock detection, registers), the offset, spur, model, relock and jitter benches,
+The logic (sequencer, band search, lock detection, registers), the offset, spur, relock and jitter benches,
 the OpenROAD flow and the four planted faults are not built yet. Every row they carry is listed in
 `signoff/pending`, with its reason, and `doc/design_review.rst` gives the status of every review finding.
 Design failures met so far, with cause and fix, are in `doc/failures.rst`.
