@@ -55,28 +55,28 @@ test steps-levels {smooth steps add the jump between levels at each time} -body 
 set windows {{2.0e-9 2.9e-9} {3.1e-9 3.9e-9}}
 
 test frequencies-two-cycles {two periods over the timed edges} -body {
-    lmap value [bandwidth::frequencies [read_text [case osc.log]] $windows 4e-9 2] { format %.6g $value }
+    lmap value [bandwidth::frequencies [read_text [case osc_run.txt]] $windows 4e-9 2] { format %.6g $value }
 } -result {5e+09 8e+09}
 
 test frequencies-one-cycle {one period over the same edges is half the frequency} -body {
-    lmap value [bandwidth::frequencies [read_text [case osc.log]] $windows 4e-9 1] { format %.6g $value }
+    lmap value [bandwidth::frequencies [read_text [case osc_run.txt]] $windows 4e-9 1] { format %.6g $value }
 } -result {2.5e+09 4e+09}
 
 test frequencies-missing {a failed measure is an error, not a stale value} -body {
-    set text [regsub -line {^tb_1 .*$} [read_text [case osc.log]] {}]
+    set text [regsub -line {^tb_1 .*$} [read_text [case osc_run.txt]] {}]
     bandwidth::frequencies $text $windows 4e-9 2
 } -returnCodes error -result {segment 1: measure tb_1 is missing}
 
 test frequencies-outside {an edge after the segment's end is an error} -body {
-    bandwidth::frequencies [read_text [case osc.log]] {{2.0e-9 2.4e-9} {3.1e-9 3.9e-9}} 4e-9 2
+    bandwidth::frequencies [read_text [case osc_run.txt]] {{2.0e-9 2.4e-9} {3.1e-9 3.9e-9}} 4e-9 2
 } -returnCodes error -match glob -result {segment 0: edges at * lie outside *}
 
 test frequencies-short-run {a run that stopped early is an error} -body {
-    bandwidth::frequencies [read_text [case osc.log]] $windows 5e-9 2
+    bandwidth::frequencies [read_text [case osc_run.txt]] $windows 5e-9 2
 } -returnCodes error -match glob -result {the oscillator run ended before*}
 
 test frequencies-garbled {a garbled measure is an error} -body {
-    set text [string map {2.500000e-09 2.5e-O9} [read_text [case osc.log]]]
+    set text [string map {2.500000e-09 2.5e-O9} [read_text [case osc_run.txt]]]
     bandwidth::frequencies $text $windows 4e-9 2
 } -returnCodes error -result {garbled measure tb_0 = 2.5e-O9}
 

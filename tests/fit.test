@@ -7,15 +7,22 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts fit.tcl]
 
-set corner_folder [file join $root tests cases fit corner]
-
 proc case {name} {
-    switch -- $name {
-        osc_points.txt { return [file join $::corner_folder osc spec osc tt osc_points.txt] }
-        pfd.log        { return [file join $::corner_folder pfd spec pfd tt run.log] }
-        run.sp         { return [file join $::corner_folder osc spec osc tt run.sp] }
-    }
     file join $::root tests cases fit $name
+}
+
+# The case files laid out as signoff leaves its runs, under the test folder.
+# They are kept flat, because the project ignores spec/ folders and .log files.
+proc corner_folder {} {
+    set folder [file join [temporaryDirectory] fit_corner]
+    file delete -force $folder
+    foreach {source bench name} {osc_run.sp osc run.sp osc_points.txt osc osc_points.txt
+            pfd_run.txt pfd run.log cp_run.txt cp run.log} {
+        set place [file join $folder $bench spec $bench tt]
+        file mkdir $place
+        file copy [case $source] [file join $place $name]
+    }
+    return $folder
 }
 
 # ------------------------------------------------------------------------------
@@ -59,12 +66,12 @@ test tuning-failed-level {a level that the bench left at -1 is refused} -body {
 # Detector, pump and preset
 # ------------------------------------------------------------------------------
 test figures-read {figures of a bench log} -body {
-    set figures [fit::figures [fit::read_text [case pfd.log]]]
+    set figures [fit::figures [fit::read_text [case pfd_run.txt]]]
     list [fit::figure $figures blind_fast_ps pfd] [fit::figure $figures pulse_ps pfd]
 } -result {25.5 80.0}
 
 test figures-missing {a figure that the bench did not print is an error} -body {
-    fit::figure [fit::figures [fit::read_text [case pfd.log]]] td_ps pfd
+    fit::figure [fit::figures [fit::read_text [case pfd_run.txt]]] td_ps pfd
 } -returnCodes error -result {pfd printed no td_ps}
 
 test figures-garbled {a garbled figure is an error} -body {
@@ -91,7 +98,7 @@ test preset-no-error {no error left cannot be fitted} -body {
 } -returnCodes error -match glob -result {the preset error 0 does not lie between*}
 
 test corner-header {the corner parameters above the cells of a deck run} -body {
-    fit::corner [fit::read_text [case run.sp]]
+    fit::corner [fit::read_text [case osc_run.sp]]
 } -result {vdd 0.7 rfac 1.0 cfac 1.0}
 
 test corner-no-header {a deck without the cells line is refused} -body {
@@ -107,9 +114,11 @@ test read-missing {a missing bench file is an error} -body {
 # ------------------------------------------------------------------------------
 # The preset leaves 0.201 mV of 0.175 V after 32 ns on 12 pF:
 # 32n / (ln(0.175 / 0.000201) x 12p) = 393.9 ohm.
-test run-corner {the fitted file of a corner folder} -body {
-    set target [file join [temporaryDirectory] fit_model.sp]
-    fit::run tt $corner_folder $target
+test run-corner {the fitted file of a corner folder} -setup {
+    set folder [corner_folder]
+} -body {
+    set target [file join $folder model.sp]
+    fit::run tt $folder $target
     set given [values::read $target]
     list [format %.4g [values::number [dict get $given fit_f10]]] \
         [format %.4g [values::number [dict get $given fit_k10]]] \
@@ -118,22 +127,24 @@ test run-corner {the fitted file of a corner folder} -body {
         [format %.1f [values::number [dict get $given fit_rset]]] \
         [format %.4g [values::number [dict get $given fit_blind_fallback]]]
 } -cleanup {
-    file delete -force [file join [temporaryDirectory] fit_model.sp]
+    file delete -force $folder
 } -result {5e+09 4e+09 5e-05 -2.5e-07 393.9 2.6e-11}
 
-test run-other-corner {a corner that has no runs in the folder is refused} -body {
-    fit::run ss $corner_folder [file join [temporaryDirectory] fit_model.sp]
+test run-other-corner {a corner that has no runs in the folder is refused} -setup {
+    set folder [corner_folder]
+} -body {
+    fit::run ss $folder [file join $folder model.sp]
+} -cleanup {
+    file delete -force $folder
 } -returnCodes error -match glob -result {no file *spec/osc/ss/run.sp}
 
 test run-no-cp {a folder without the cp run is refused} -setup {
-    set copy [file join [temporaryDirectory] fit_corner]
-    file delete -force $copy
-    file copy $corner_folder $copy
-    file delete -force [file join $copy cp]
+    set folder [corner_folder]
+    file delete -force [file join $folder cp]
 } -body {
-    fit::run tt $copy [file join $copy model.sp]
+    fit::run tt $folder [file join $folder model.sp]
 } -cleanup {
-    file delete -force $copy
+    file delete -force $folder
 } -returnCodes error -match glob -result {no file *cp/spec/cp/tt/run.log}
 
 cleanupTests
