@@ -32,8 +32,9 @@ open item is also listed in ``signoff/pending``.
      - ``model`` bench at ss and ff over the passive box, and a tcltest of the loop gain against a hand-computed
        case (``tests/loopgain.test``).
      - Met. The model bench gives 8.22 to 9.78 MHz and 59.7 degrees at tt, 7.17 to 9.00 MHz and 58.3 degrees
-       at ss, and 8.37 to 10.17 MHz and 60.0 degrees at ff, over every ratio and the passive box. It also prints
-       the extremes with Kvco forced to 3.5 and 5 GHz/V at 7 GHz. The loop-gain tcltest passes.
+       at ss, and 8.37 to 10.17 MHz and 60.0 degrees at ff, over every ratio and the passive box. With Kvco
+       forced to 3.5 and 5 GHz/V at 7 GHz it gives 5.80 to 10.80 MHz and at least 55.9 degrees over the three
+       corners. The loop-gain tcltest passes.
    * - 2
      - Static phase error misses 15 ps with mismatch, because sigma (Iup - Idn)/Icp is near 30 % with few pump
        devices at ss.

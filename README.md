@@ -94,7 +94,8 @@ reference period. The pump current at each resistor factor is the one measured a
 of R1 is measured and not assumed. The bench prints the extremes with the ratio, rfac and cfac of each, and each
 ratio's band, lock point, Kvco and pump currents at the corner's own passives.
 
-The table below gives the points where the extremes fell.
+The table below gives the points where the extremes fell, and the extremes with Kvco forced to both ends of
+the plan's budget (in proportion to the output frequency, with the measured pump currents).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -103,6 +104,8 @@ The table below gives the points where the extremes fell.
 | pm_min_deg: N, rfac, cfac | 28, 0.8, 0.8 | 28, 0.8, 0.8 | 28, 0.8, 0.8 |
 | Kvco at N = 14 and 28 (GHz/V) | 2.39, 4.35 | 2.47, 4.09 | 2.34, 4.36 |
 | Kvco scale at rfac 0.8 and 1.2 | 1.049, 0.964 | 1.080, 1 | 1, 0.903 |
+| Kvco forced to 3.5 and 5 GHz/V at 7 GHz: bandwidth (MHz) | 6.77 to 10.02 | 5.80 to 9.12 | 7.35 to 10.80 |
+| Kvco forced to 3.5 and 5 GHz/V at 7 GHz: least margin (deg) | 57.79 | 55.95 | 58.61 |
 
 At ss the least bandwidth falls at rfac 0.8, because the pump's reference gives 52 uA there instead of the 58 uA
 that would keep Icp R1 fixed, so the loop gain is lower than at rfac 1.2.
@@ -188,11 +191,12 @@ The table below gives the measured CPU time of each bench at one corner on this 
 | div (block bench) | 284 | 290 | 306 | |
 | cp (block bench) | 275 | 288 | 286 | |
 | mon (block bench) | 312 | 315 | 348 | |
-| model | 232 | 192 | 221 | ngspice time as the bench prints it; the box's extra resistor factors cost one short run each |
+| model | 281 | 199 | 243 | 6 or 5 ngspice runs; 232, 193 and 222 in an earlier run on a less loaded machine |
 
 The sign-off run (osc, pfd and loop at three corners) takes about 9,200 core-seconds and about 37 minutes on 8
 cores, because the three loop corners run side by side and each takes about 36 minutes. This is within the
-14,400 core-second budget but above the 30-minute aim.
+14,400 core-second budget but above the 30-minute aim. The model bench adds about 720 core-seconds over the
+three corners (measured here alone, not in a whole sign-off run).
 
 ## 6. Status
 
