@@ -14,14 +14,11 @@ namespace eval bandwidth {
     # control window as shares of vdd
     variable window_low  0.25
     variable window_high 0.75
-    variable middle_low  0.375
-    variable middle_high 0.625
 
-    # Oscillator runs. Every segment holds one band and one vctl and times whole
-    # periods after a wait. The bias node of the V-I converter settles with
-    # about 0.17 ns, so a segment that steps vctl or follows a band change in
-    # the gain runs waits until a 100 mV step is within 0.02 %. The band table
-    # needs only 0.5 %, so it waits less and times a single period.
+    # Oscillator segments. The bias node of the V-I converter settles with about
+    # 0.17 ns, so a gain point waits 0.8 ns after a vctl step and 1 ns after a
+    # larger jump, which brings a 100 mV step within 0.02 %. The band table
+    # needs only 0.5 %, so it waits 0.3 ns and times a single period.
     variable start        2e-9
     variable table_wait   0.3e-9
     variable step_wait    0.8e-9
@@ -40,8 +37,8 @@ namespace eval bandwidth {
     variable sweep_high   0.78
     variable sweep_step   2e-3
 
+    # ngspice CPU seconds, empty where /usr/bin/time is missing
     variable cpu          0.0
-    variable runs         0
 }
 
 # ------------------------------------------------------------------------------
@@ -281,7 +278,6 @@ proc bandwidth::lock_point {target low_level low_frequency high_level high_frequ
 # ------------------------------------------------------------------------------
 proc bandwidth::simulate {name text} {
     variable cpu
-    variable runs
     set folder [file join $::env(SIGNOFF_DIR) $name]
     file mkdir $folder
     foreach old [glob -nocomplain -directory $folder *] { file delete -force $old }
@@ -289,21 +285,26 @@ proc bandwidth::simulate {name text} {
     puts -nonewline $handle $text
     close $handle
 
+    set timer {}
+    if {[file executable /usr/bin/time]} {
+        set timer {/usr/bin/time -f "%U %S" -o cpu.txt}
+    }
     set here [pwd]
     cd $folder
-    set status [catch {
-        exec /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b run.sp -o run.log << "" 2>@1
-    } output]
+    set status [catch {exec {*}$timer ngspice -b run.sp -o run.log << "" 2>@1} output]
     cd $here
-    if {[catch {
-        set handle [open [file join $folder cpu.txt]]
-        set used [lindex [split [string trim [read $handle]] \n] end]
-        close $handle
-        set cpu [expr {$cpu + [lindex $used 0] + [lindex $used 1]}]
-    }]} {
-        error "$name: no CPU time recorded ($output)"
+    if {$timer eq ""} {
+        set cpu ""
+    } elseif {$cpu ne ""} {
+        if {[catch {
+            set handle [open [file join $folder cpu.txt]]
+            set used [lindex [split [string trim [read $handle]] \n] end]
+            close $handle
+            set cpu [expr {$cpu + [lindex $used 0] + [lindex $used 1]}]
+        }]} {
+            set cpu ""
+        }
     }
-    incr runs
     if {[catch {
         set handle [open [file join $folder run.log]]
         set log [read $handle]
@@ -545,6 +546,16 @@ proc bandwidth::read_sweep {path} {
     return [list $levels $currents]
 }
 
+# a sweep that stopped early leaves part of the window without currents
+proc bandwidth::covers {sweep low high step} {
+    set levels [lindex $sweep 0]
+    if {[lindex $levels 0] > $low + 0.5 * $step || [lindex $levels end] < $high - 0.5 * $step} {
+        error [format "the sweep spans %.4f to %.4f V, not %.4f to %.4f V" \
+            [lindex $levels 0] [lindex $levels end] $low $high]
+    }
+    return $sweep
+}
+
 # linear interpolation inside a sweep
 proc bandwidth::interpolate {sweep level} {
     lassign $sweep levels values
@@ -642,6 +653,9 @@ proc bandwidth::extremes {results} {
 proc bandwidth::main {} {
     variable ratios
     variable cpu
+    variable sweep_low
+    variable sweep_high
+    variable sweep_step
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($name)]} { error "$name is not set: run this bench through signoff" }
     }
@@ -672,7 +686,10 @@ proc bandwidth::main {} {
             set scale [expr {$other / $slope}]
         }
         dict set scales $key $scale
-        set sweeps [lmap state {up dn idle} { read_sweep [file join $folder pump_${state}_r$tag.txt] }]
+        set sweeps [lmap state {up dn idle} {
+            covers [read_sweep [file join $folder pump_${state}_r$tag.txt]] \
+                [expr {$sweep_low * $vdd}] [expr {$sweep_high * $vdd}] $sweep_step
+        }]
         dict for {ratio point} $found {
             dict set point kvco [expr {[dict get $point kvco] * $scale}]
             dict set points $key $ratio $point
@@ -718,8 +735,10 @@ proc bandwidth::main {} {
         [format "pm_min_deg = %.2f" [dict get $margin pm]] \
         [format "bw_budget_min_mhz = %.3f" [expr {[dict get $budget_low bw] * 1e-6}]] \
         [format "bw_budget_max_mhz = %.3f" [expr {[dict get $budget_high bw] * 1e-6}]] \
-        [format "pm_budget_min_deg = %.2f" [dict get $budget_margin pm]] \
-        [format "ngspice_cpu_s = %.1f" $cpu]
+        [format "pm_budget_min_deg = %.2f" [dict get $budget_margin pm]]
+    if {$cpu ne ""} {
+        lappend figures [format "ngspice_cpu_s = %.1f" $cpu]
+    }
     puts [join $figures \n]
 }
 

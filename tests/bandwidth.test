@@ -157,6 +157,12 @@ test sweep-missing {a missing sweep is an error} -body {
     bandwidth::read_sweep [case sweep_none.txt]
 } -returnCodes error -match glob -result {no sweep file*}
 
+test covers-window {a sweep over the asked span passes, a shorter one fails} -body {
+    set sweep [bandwidth::read_sweep [case sweep_up.txt]]
+    list [llength [bandwidth::covers $sweep 0.170 0.174 2e-3]] \
+        [catch {bandwidth::covers $sweep 0.170 0.178 2e-3} message] $message
+} -result {2 1 {the sweep spans 0.1700 to 0.1740 V, not 0.1700 to 0.1780 V}}
+
 test interpolate-between {linear between two points} -body {
     format %.6g [bandwidth::interpolate [bandwidth::read_sweep [case sweep_up.txt]] 0.173]
 } -result {5.2e-05}

@@ -192,6 +192,7 @@ The table below gives the measured CPU time of each bench at one corner on this 
 | cp (block bench) | 275 | 288 | 286 | |
 | mon (block bench) | 312 | 315 | 348 | |
 | model | 281 | 199 | 243 | 6 or 5 ngspice runs; 232, 193 and 222 in an earlier run on a less loaded machine |
+| `make fit` (osc, pfd and cp) | 782 | | | osc and pfd 562 together, cp 220; run at tt only |
 
 The sign-off run (osc, pfd and loop at three corners) takes about 9,200 core-seconds and about 37 minutes on 8
 cores, because the three loop corners run side by side and each takes about 36 minutes. This is within the
