@@ -127,6 +127,11 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    50 mV or at the start of a run. In the same trial the 15 mV step read within 0.01 % of the settled value
    after 1 ns.
 
+2.6 Pump sweep short of the window at ff
+   The model bench's pump sweep stopped at the last whole 2 mV step below 0.78 vdd, which at ff (0.735 V) is
+   0.5717 V, 1.6 mV short. Its span check stopped the ff run. The sweep now runs to the first step at or above
+   the top and is stopped half a step beyond it.
+
 4. Oscillator
 =============
 

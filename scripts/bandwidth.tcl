@@ -454,8 +454,12 @@ proc bandwidth::pump_deck {rfac_list own_rfac vdd} {
     variable sweep_low
     variable sweep_high
     variable sweep_step
-    set low [format %.6f [expr {$sweep_low * $vdd}]]
-    set high [format %.6f [expr {$sweep_high * $vdd}]]
+    # The sweep takes whole steps up to the first at or above the window's top;
+    # its stop lies half a step beyond, so rounding cannot drop that point.
+    set low [expr {$sweep_low * $vdd}]
+    set count [expr {int(ceil(($sweep_high * $vdd - $low) / $sweep_step - 1e-6))}]
+    set stop [format %.6f [expr {$low + ($count + 0.5) * $sweep_step}]]
+    set low [format %.6f $low]
 
     set lines [list "lasova model bench, pump currents over vctl" \
         ".include $::env(SIGNOFF_HEADER)" \
@@ -512,7 +516,7 @@ proc bandwidth::pump_deck {rfac_list own_rfac vdd} {
                 "alter vdna dc = [expr {$dn ? $top : 0}]" \
                 "alter vdnba dc = [expr {$dn ? 0 : $top}]" \
                 "destroy all" \
-                "dc vforce $low $high $sweep_step" \
+                "dc vforce $low $stop $sweep_step" \
                 "wrdata pump_${state}_r$tag.txt i(vforce)"
         }
     }

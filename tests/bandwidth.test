@@ -133,6 +133,21 @@ test log-slopes-falling {a frequency that falls with vctl is refused} -body {
 # ------------------------------------------------------------------------------
 # Pump currents
 # ------------------------------------------------------------------------------
+# 0.56 x 0.735 V is 205.8 steps of 2 mV, so the sweep runs 206 steps and stops
+# half a step beyond: 0.1617 + 206.5 x 0.002 = 0.5747 V.
+test pump-deck-span {the pump sweep reaches the window's top at ff} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) cells.spice
+} -body {
+    set deck [bandwidth::pump_deck {0.8 1.2} 0.8 0.735]
+    list [llength [regexp -all -inline -line {^dc vforce 0.161700 0.574700 2e-3$} $deck]] \
+        [llength [regexp -all -inline -line {^alterparam rfac = 1.2$} $deck]]
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+} -result {6 1}
+
 test sweep-read {a two-column sweep} -body {
     lassign [bandwidth::read_sweep [case sweep_up.txt]] levels currents
     list $levels $currents
