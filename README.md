@@ -191,13 +191,13 @@ The table below gives the measured CPU time of each bench at one corner on this 
 | div (block bench) | 284 | 290 | 306 | |
 | cp (block bench) | 275 | 288 | 286 | |
 | mon (block bench) | 312 | 315 | 348 | |
-| model | 281 | 199 | 243 | 6 or 5 ngspice runs; 232, 193 and 222 in an earlier run on a less loaded machine |
+| model | 262 | 205 | 226 | 6 ngspice runs at tt, 5 at ss and ff; 232 to 281, 193 to 205 and 222 to 243 over four runs each, with the machine's load |
 | `make fit` (osc, pfd and cp) | 782 | | | osc and pfd 562 together, cp 220; run at tt only |
 
 The sign-off run (osc, pfd and loop at three corners) takes about 9,200 core-seconds and about 37 minutes on 8
 cores, because the three loop corners run side by side and each takes about 36 minutes. This is within the
 14,400 core-second budget but above the 30-minute aim. The model bench adds about 720 core-seconds over the
-three corners (measured here alone, not in a whole sign-off run).
+three corners (measured alone, not in a whole sign-off run).
 
 ## 6. Status
 
