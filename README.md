@@ -191,7 +191,7 @@ The table below gives the measured CPU time of each bench at one corner on this 
 | div (block bench) | 284 | 290 | 306 | |
 | cp (block bench) | 275 | 288 | 286 | |
 | mon (block bench) | 312 | 315 | 348 | |
-| model | 262 | 205 | 226 | 6 ngspice runs at tt, 5 at ss and ff; 232 to 281, 193 to 205 and 222 to 243 over four runs each, with the machine's load |
+| model | 262 | 205 | 226 | 6 ngspice runs at tt, 5 at ss and ff; over repeated runs 232 to 281 (tt, four runs), 193 to 205 (ss, four) and 222 to 243 (ff, three), with the machine's load |
 | `make fit` (osc, pfd and cp) | 782 | | | osc and pfd 562 together, cp 220; run at tt only |
 
 The sign-off run (osc, pfd and loop at three corners) takes about 9,200 core-seconds and about 37 minutes on 8
