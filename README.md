@@ -72,6 +72,25 @@ the transistor oscillator and dividers.
 
 ![Lock transient at tt](doc/plots/lock_tt_fast.png)
 
+![Oscillator bands at tt](doc/plots/tuning_tt.png)
+
+The loop bench cannot run the whole transistor loop for 40 reference cycles within 30 minutes a corner (one time
+step of 1001 BSIM-CMG instances costs about 23 ms, and 40 cycles need about 170,000 steps of 1 ps, about 65 minutes). It therefore
+runs as the specification allows in that case:
+
+1. A search on the transistor oscillator, dividers, output buffer and bias with their loads. vctl is stepped by a
+   bench source, and the band and control voltage where the oscillator runs at 7.0 GHz (fb at 250 MHz) are found
+   within 0.1 mV.
+2. The check run: the whole loop on transistors, held at that preset until half a cycle before a reference edge
+   that leads fb by 20 ps, then closed for ten reference cycles. It shows the count (fb_count) and the direction
+   of the correction, and gives the supply power.
+3. The settling run: 40 reference cycles from the same 20 ps step with the oscillator and dividers replaced by a
+   phase integrator fitted at the preset (7.0 GHz at the preset vctl, Kvco from the search). The detector, pump,
+   filter, bias and monitor stay on transistors. lock_err_ps comes from this run.
+
+The settling run uses a 5 ps step ceiling, because its fastest signals are the detector's own edges at 250 MHz,
+which the step control follows. Every run with the transistor oscillator keeps the 1 ps ceiling.
+
 ### 2.1 Model bench
 
 The model bench (`scripts/bandwidth.tcl`) measures at its own corner, on the transistor netlists, what the
@@ -109,25 +128,6 @@ the plan's budget (in proportion to the output frequency, with the measured pump
 
 At ss the least bandwidth falls at rfac 0.8, because the pump's reference gives 52 uA there instead of the 58 uA
 that would keep Icp R1 fixed, so the loop gain is lower than at rfac 1.2.
-
-![Oscillator bands at tt](doc/plots/tuning_tt.png)
-
-The loop bench cannot run the whole transistor loop for 40 reference cycles within 30 minutes a corner (one time
-step of 1001 BSIM-CMG instances costs about 23 ms, and 40 cycles need about 170,000 steps of 1 ps, about 65 minutes). It therefore
-runs as the specification allows in that case:
-
-1. A search on the transistor oscillator, dividers, output buffer and bias with their loads. vctl is stepped by a
-   bench source, and the band and control voltage where the oscillator runs at 7.0 GHz (fb at 250 MHz) are found
-   within 0.1 mV.
-2. The check run: the whole loop on transistors, held at that preset until half a cycle before a reference edge
-   that leads fb by 20 ps, then closed for ten reference cycles. It shows the count (fb_count) and the direction
-   of the correction, and gives the supply power.
-3. The settling run: 40 reference cycles from the same 20 ps step with the oscillator and dividers replaced by a
-   phase integrator fitted at the preset (7.0 GHz at the preset vctl, Kvco from the search). The detector, pump,
-   filter, bias and monitor stay on transistors. lock_err_ps comes from this run.
-
-The settling run uses a 5 ps step ceiling, because its fastest signals are the detector's own edges at 250 MHz,
-which the step control follows. Every run with the transistor oscillator keeps the 1 ps ceiling.
 
 ## 3. Use
 
