@@ -3,7 +3,11 @@
 # netlist.tcl  --  xschem leaf cells to simulation netlists
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] values.tcl]
+
 namespace eval netlist {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable values_file [file join $root spice loop_values.sp]
     variable supplies {vdd vss 0 gnd}
     variable wire_cap {0.15f*wl}
 
@@ -195,6 +199,22 @@ proc netlist::finish {text} {
     return "[join $output \n]\n"
 }
 
+# The design values of spice/loop_values.sp are written into the device lines
+# that name them. Subcircuit parameters would serve too, but a deck listed and
+# sourced again (the cp bench's loop breaks) loses them.
+proc netlist::insert_values {text given} {
+    set output {}
+    foreach line [split $text \n] {
+        if {![string match {[*.+]*} [string trimleft $line]]} {
+            dict for {name value} $given {
+                regsub -all -nocase "\\m$name\\M" $line $value line
+            }
+        }
+        lappend output $line
+    }
+    return [join $output \n]
+}
+
 # run xschem on one schematic
 proc netlist::run_xschem {schematic folder} {
     set rcfile [file join [file dirname [file dirname [file normalize [info script]]]] xschem xschemrc]
@@ -244,6 +264,7 @@ proc netlist::main {schematic target} {
     file mkdir $folder
     try {
         set text [finish [run_xschem [file normalize $schematic] $folder]]
+        set text [insert_values $text [values::read $netlist::values_file]]
     } finally {
         file delete -force $folder
     }
