@@ -362,20 +362,34 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    (check run at tt). The pump is now enabled at 1.5 ns while the bench still holds the filter, and the hold lets
    go half a cycle before the step.
 
-8.8 Phase error grows after the step (open)
+8.8 Phase error grows after the step
    From the 20 ps step at tt the phase error grows to 43 ps over six cycles before the loop pulls it in, in the
    check run on transistors and in the settling run alike (``signoff run``, loop bench). vctl falls by about 2 mV
    just after each reference edge in the first cycles, so the oscillator runs about 0.1 % slow until the
    integrating path catches up. The behavioural model shows no such growth. The settled error is -0.4 ps, so no
-   lasting current flows into vctl. The cause is not found yet. Suspects are charge sharing in the pump's steering
-   switches against its dump buffer while vctl moves on C2 alone, and the detector's pulses into the small C2.
+   lasting current flows into vctl. The first suspects were charge sharing in the pump's steering switches
+   against its dump buffer while vctl moves on C2 alone, and the detector's pulses into the small C2.
    Two isolating runs of the settling deck, one without the monitor and one with the pump's behavioural stand-in,
-   stopped on a too-small step at the first reference edge, so the suspects are not separated yet. At ff the check
+   stopped on a too-small step at the first reference edge, so the suspects were not separated. At ff the check
    run lost the phase within its ten cycles. With junction geometry on every transistor and the preset of 8.9,
    the check run at tt peaks at 56.8 ps at the sixth edge and ends at 31.2 ps after ten cycles, above the 20 ps
    step, while vctl rises by 1.48 mV, and the settling run peaks at 66.2 ps at the seventh edge. At ff the check
    run peaks at 37.4 ps at the third edge and ends at -2.6 ps, and the settling run gives lock_err_ps = 1.71
-   (``make loop``, tt and ff).
+   (``make loop``, tt and ff). The cause was the pump's unbalanced start after power-up, which was fixed in the
+   pump (1.8). The check run now pulls the step in from the first cycle at every corner, with 10 fb edges in its
+   ten cycles and vctl rising over them, and the settling run starts from the same step (8.13). The table below
+   gives the loop bench (``signoff sim``, fast mode) after both fixes.
+
+   ======================================  ========  ========  ========
+   Figure                                  tt        ss        ff
+   ======================================  ========  ========  ========
+   Check run, first error (ps)             20.05     20.02     20.08
+   Check run, error after ten cycles (ps)  -3.11     -2.27     -3.34
+   Check run, fb edges                     10        10        10
+   Check run, vctl move (mV)               +0.256    +0.283    +0.431
+   Settling run, first error (ps)          20.02     19.82     19.65
+   Settling run, lock_err_ps               1.23      1.46      0.22
+   ======================================  ========  ========  ========
 
 8.9 Preset 0.5 mV low in the loop
    Held at the preset of 313.84 mV, the loop's oscillator ran at 142.903 ps, 0.033 % slower than the search had
@@ -409,9 +423,19 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    0.12 V at 9 ns, 0.16 V at 13 ns and 0.33 V at 60 ns of 0.35 V, and the pump takes vmid. The check run now
    steps two fb periods after the divider has taken its ratio, after one cycle whose reference edge leads fb by
    the step within 1 ps, so every run starts alike. The slow vmid belongs to the pump and bias (review finding
-   L2), and the settling run still steps at 9 ns.
+   L2). The settling run steps at the same edge (8.13).
 
 8.12 No preset at ss
    At ss band 0 runs at 6.645 GHz at vmid and 6.854 GHz at 0.507 V, where its gain has fallen to 0.23 GHz/V, so
    7.0 GHz would need 1.13 V and the search stops with an error (``make loop``, ss). The cause is the oscillator's
    range with junction geometry (review finding L1), and the fix belongs to the oscillator.
+
+8.13 Settling run started short of the step
+   The settling run stepped at a fixed 9 ns, with the reference at a fixed phase and the integrator started a
+   whole cycle the step after it, and its first error was 16.67, 16.00 and 17.84 ps at tt, ss and ff instead
+   of 20 ps (loop bench). The bench's ref driver and the fb driver behind the integrator differ in delay, and
+   in the new run the first reference edge placed the same way led fb by 16.69, 15.91 and 17.66 ps. The
+   settling run now steps at the check run's step edge and sets the reference phase from the session, moving
+   the reference until the edge before the step leads fb by the step within 1 ps. Its first errors are 20.02,
+   19.82 and 19.65 ps. The bench stops without a lock figure when the first error of either run is more than
+   10 % off the step.

@@ -16,7 +16,6 @@ namespace eval loop {
     variable check_cycles   10
     variable load_time      1.5e-9
     variable enable_time    1.5e-9
-    variable settle         8e-9
 
     # Preset search. The tolerance of 0.1 mV at 4.47 GHz/V (tt) is 9.1 fs of the 142.9 ps
     # period. Two-period means at a fixed level scatter by 3 fs, and the divider's load
@@ -152,15 +151,14 @@ proc loop::stepped {name} {
     return "v(from_$name) + (v(to_$name) - v(from_$name)) * 0.5 * (1 + tanh((time - v(step_at)) / 10p))"
 }
 
-# options: -vctl -band -mode -ref_delay -enable -release -stop -variant -fvco -kvco -phase0 -step_max
-# -session (reference phase and release set from a session)
+# Options: -vctl -band -mode -enable -stop -variant -fvco -kvco -phase0 -step_max. The
+# reference phase and the release are set from the session.
 proc loop::deck {title args} {
     variable ratio_code
     variable ratio
     variable ref_period
     variable load_time
-    array set option {-enable "" -release "" -variant transistor -ref_delay 1n -step_max 1p -fvco 0 -kvco 0
-        -phase0 0 -session 0}
+    array set option {-enable "" -variant transistor -step_max 1p -fvco 0 -kvco 0 -phase0 0}
     array set option $args
     set pc_en [expr {$option(-mode) eq "fast" ? "{vdd}" : "0"}]
     if {$option(-enable) eq ""} {
@@ -168,19 +166,9 @@ proc loop::deck {title args} {
     } else {
         set cp_en "{vdd} * 0.5 * (1 + tanh((time - $option(-enable)) / 5p))"
     }
-    set reference "{vdd} * 0.5 * (1 + tanh(8 * sin(2 * pi * (time - $option(-ref_delay)) / $ref_period)))"
-    if {$option(-session)} {
-        set reference "{vdd} * 0.5 * (1 + tanh(8 * sin(2 * pi * (time - v(ref_delay)) / $ref_period)))\
-            * 0.5 * (1 + tanh((time - v(ref_on)) / 20p))"
-        set hold "0.5 * (1 - tanh((time - v(release)) / 20p))"
-        set held "until the session sets the release"
-    } elseif {$option(-release) eq ""} {
-        set hold "1"
-        set held "until the end"
-    } else {
-        set hold "0.5 * (1 - tanh((time - $option(-release)) / 20p))"
-        set held "until [format %.3f [expr {$option(-release) * 1e9}]] ns"
-    }
+    set reference "{vdd} * 0.5 * (1 + tanh(8 * sin(2 * pi * (time - v(ref_delay)) / $ref_period)))\
+        * 0.5 * (1 + tanh((time - v(ref_on)) / 20p))"
+    set hold "0.5 * (1 - tanh((time - v(release)) / 20p))"
     set lines [list $title \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
@@ -199,20 +187,17 @@ proc loop::deck {title args} {
         "" \
         "* reference and control inputs" \
         "* Smooth sources feed the drivers, because the corners of pulse and pwl" \
-        "* sources meeting XSPICE events stalled the step control."]
-    if {$option(-session)} {
-        lappend lines \
-            "* The session sets the reference phase and the release as the run goes. The" \
-            "* reference stays low until ref_on, which falls in a low half of its cycle. The .ic on" \
-            "* the time nodes keeps the first uic iteration off the steep part of the gates," \
-            "* and KLU takes an .ic only on a node with a capacitor." \
-            "vref_delay ref_delay 0 0" \
-            "vref_on    ref_on    0 1" \
-            "vrelease   release   0 1" \
-            "cref_on    ref_on    0 1f" \
-            "crelease   release   0 1f" \
-            ".ic v(ref_on)=1 v(release)=1"
-    }
+        "* sources meeting XSPICE events stalled the step control." \
+        "* The session sets the reference phase and the release as the run goes. The" \
+        "* reference stays low until ref_on, which falls in a low half of its cycle. The .ic on" \
+        "* the time nodes keeps the first uic iteration off the steep part of the gates," \
+        "* and KLU takes an .ic only on a node with a capacitor." \
+        "vref_delay ref_delay 0 0" \
+        "vref_on    ref_on    0 1" \
+        "vrelease   release   0 1" \
+        "cref_on    ref_on    0 1f" \
+        "crelease   release   0 1f" \
+        ".ic v(ref_on)=1 v(release)=1"]
     lappend lines "bref refi 0 v = $reference" "xref vdrv 0 refi ref drive"
     foreach name {p2 p1 p0} bit [bits $ratio_code 3] {
         lappend lines "v$name ${name}i 0 [expr {$bit ? "{vdd}" : "0"}]" "x$name vdrv 0 ${name}i $name drive"
@@ -239,10 +224,10 @@ proc loop::deck {title args} {
             ratio=$ratio phase0=$option(-phase0)"
     }
     lappend lines \
-        "* The bench holds the filter at the preset $held. The hold takes up the ramp's" \
-        "* coupling into vctl, the charge of the pump enable and the detector's pulses" \
-        "* before the divider has loaded its ratio, and lets go in the middle of a" \
-        "* reference cycle, before the edge that carries the phase step." \
+        "* The bench holds the filter at the preset until the session sets the release." \
+        "* The hold takes up the ramp's coupling into vctl, the charge of the pump enable" \
+        "* and the detector's pulses before the divider has loaded its ratio, and lets go" \
+        "* in the middle of a reference cycle, before the edge that carries the phase step." \
         "bhold2 0 xpll.vctl i = 0.1 * ($option(-vctl) - v(xpll.vctl)) * $hold" \
         "bhold1 0 xpll.vc1  i = 0.1 * ($option(-vctl) - v(xpll.vc1)) * $hold" \
         ".ic v(xpll.vctl)=$option(-vctl) v(xpll.vc1)=$option(-vctl)" \
@@ -250,16 +235,8 @@ proc loop::deck {title args} {
         "* 10 % less CPU time on the whole loop." \
         ".options method=trap klu" \
         ".save v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)" \
-        ".tran 1p $option(-stop) 0 $option(-step_max) uic"
-    if {!$option(-session)} {
-        lappend lines \
-            ".control" \
-            "run" \
-            "wrdata wave.txt v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)" \
-            "echo \"loop_done = 1\"" \
-            ".endc"
-    }
-    lappend lines ".end"
+        ".tran 1p $option(-stop) 0 $option(-step_max) uic" \
+        ".end"
     return "[join $lines \n]\n"
 }
 
@@ -345,33 +322,6 @@ proc loop::fault {lines} {
         }
     }
     return ""
-}
-
-# one ngspice run in batch mode; returns time, ref, fb, osc, vctl and supply current
-proc loop::simulate {name text stop {variant transistor}} {
-    set folder [run_folder $name $text $variant]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.sp -o run.log << "" 2>@1} output]
-    cd $here
-    set log [file join $folder run.log]
-    if {[catch {
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
-    }]} {
-        error "$name: ngspice left no log ($output)"
-    }
-    if {![regexp -line {^loop_done = 1} $text]} {
-        error "$name: ngspice did not finish, see $log"
-    }
-    set failure [fault [split $text \n]]
-    if {$failure ne ""} {
-        error "$name: $failure, see $log"
-    }
-    set waves [phase::read_wrdata [file join $folder wave.txt] 5]
-    ended $name [lindex $waves 0] $stop
-    return $waves
 }
 
 # a run that stops short of its end has failed, whatever its exit code
@@ -893,7 +843,7 @@ proc loop::transistor_check {vctl band mode period} {
     set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
     set vectors {v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)}
     open_session check [deck "lasova closed loop on transistors" -vctl $vctl -band $band -mode $mode \
-        -enable $enable_time -session 1 -stop $horizon]
+        -enable $enable_time -stop $horizon]
     if {[catch {
         set source_edge $first_ref_edge
         advance [expr {$source_edge / 2}]
@@ -948,33 +898,126 @@ proc loop::transistor_check {vctl band mode period} {
     close_session
 
     lassign [phase_errors $times $ref $fb $release $check_cycles] errors counted edges
-    set first [lindex $errors 0]
-    if {abs($first - $step) > 0.1 * $step} {
-        error [format "the check run started from %.2f ps, not the %.0f ps step" [expr {$first * 1e12}] \
-            [expr {$step * 1e12}]]
-    }
+    step_start check $errors $step
     set power [supply_power $times $current [lindex $edges 0] [lindex $edges end]]
     set moved [expr {[sample $times $vctl_wave [lindex $edges end]] - [sample $times $vctl_wave $release]}]
-    return [list $errors $counted $power $moved]
+    return [list $errors $counted $power $moved $edge]
 }
 
-# oscillator and dividers as the fitted phase integrator, the rest on transistors
-proc loop::settling {vctl band mode fvco kvco} {
+# A run must start from the step: its first error within a tenth of the step.
+proc loop::step_start {run errors step} {
+    set first [lindex $errors 0]
+    if {![string is double -strict $first]} {
+        error "the $run run gave no first error"
+    }
+    if {abs($first - $step) > 0.1 * abs($step)} {
+        error [format "the %s run started from %.2f ps, not the %.0f ps step" $run [expr {$first * 1e12}] \
+            [expr {$step * 1e12}]]
+    }
+    return $first
+}
+
+# integrator start phase, in cycles, that puts a whole cycle at a time
+proc loop::start_phase {at period} {
+    if {$period <= 0} {
+        error "fb period $period is not positive"
+    }
+    set phase [expr {1.0 - fmod($at / $period, 1.0)}]
+    return [expr {$phase >= 1.0 ? $phase - 1.0 : $phase}]
+}
+
+# Source time of the next reference edge that leads its fb edge by the step, and whether
+# the reference edge just measured already led by the step within the sync tolerance.
+# Nothing while no fb period precedes the answer or the last one is off the fitted period
+# by more than the guard.
+proc loop::settling_plan {fb_edges ref_edge source_edge step period guard sync} {
+    if {[llength $fb_edges] == 0} { return "" }
+    set answer [nearest_edge $fb_edges [expr {$ref_edge + $step}]]
+    set index [lsearch -exact $fb_edges $answer]
+    if {$index < 1} { return "" }
+    set last [expr {$answer - [lindex $fb_edges $index-1]}]
+    if {abs($last - $period) > $guard} { return "" }
+    set edge [expr {$answer + $last - $step - ($ref_edge - $source_edge)}]
+    return [list $edge [expr {abs($answer - $ref_edge - $step) <= $sync}]]
+}
+
+# Oscillator and dividers as the fitted phase integrator, the rest on transistors, with
+# the step at the check run's step edge. The integrator starts with a whole cycle the step
+# after that source edge. The bench's ref driver and the fb driver behind the integrator
+# differ in delay by 2 to 4 ps, so the session trims the reference phase from the lead it
+# measures, as in the check run, and holds the filter until half a cycle before the step.
+proc loop::settling {vctl band mode fvco kvco target} {
     variable enable_time
     variable ref_period
     variable step
     variable cycles
-    variable settle
     variable ratio
-    set delay 1e-9
-    set first_ref [expr {$delay + ceil(($settle - $delay) / $ref_period) * $ref_period}]
-    set phase0 [expr {1.0 - fmod($first_ref + $step, $ref_period) / $ref_period}]
-    set release [expr {$first_ref - $ref_period / 2}]
-    set stop [expr {$first_ref + ($cycles - 0.5) * $ref_period}]
-    lassign [simulate settling [deck "lasova settling run" -variant settling -vctl $vctl -band $band \
-        -mode $mode -ref_delay $delay -enable $enable_time -release $release -stop $stop -fvco $fvco \
-        -kvco $kvco -phase0 $phase0 -step_max 5p] $stop settling] times ref fb
+    variable first_ref_edge
+    variable period_guard
+    variable sync_tolerance
+    variable max_passes
+    variable now
+    set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    set first [expr {$target - floor(($target - $first_ref_edge) / $ref_period) * $ref_period}]
+    set source_edge [expr {max($target - 2 * $ref_period, $first + $ref_period)}]
+    set period [expr {$ratio / $fvco}]
+    set phase0 [start_phase [expr {$target + $step}] $period]
+    set horizon [expr {$target + ($cycles + $max_passes) * $ref_period}]
+    open_session settling [deck "lasova settling run" -variant settling -vctl $vctl -band $band -mode $mode \
+        -enable $enable_time -stop $horizon -fvco $fvco -kvco $kvco -phase0 $phase0 -step_max 5p] settling
+    if {[catch {
+        advance [expr {$first / 2}]
+        alter vref_delay $target
+        alter vref_on [expr {$first - $ref_period / 16}]
+
+        # each pass stops a quarter cycle after a reference edge, with ref high
+        set edge {}
+        for {set pass 0} {$edge eq ""} {incr pass} {
+            if {$pass >= $max_passes} {
+                error "fb was not steady and in step after $pass reference cycles"
+            }
+            advance [expr {$source_edge + $ref_period / 4}]
+            lassign [waves {v(ref) v(fb)}] times ref fb
+            set fb_edges [phase::rising_edges $times $fb $threshold]
+            set ref_edge [last_edge [phase::rising_edges $times $ref $threshold] $now]
+            if {$ref_edge eq "" || $ref_edge < $source_edge} {
+                error "no reference edge after [format %.3f [expr {$source_edge * 1e9}]] ns"
+            }
+            set driver [expr {$ref_edge - $source_edge}]
+            set plan [settling_plan $fb_edges $ref_edge $source_edge $step $period $period_guard \
+                $sync_tolerance]
+            if {$plan eq ""} {
+                set source_edge [expr {$source_edge + $ref_period}]
+                continue
+            }
+            lassign $plan next in_step
+            set answer [nearest_edge $fb_edges [expr {$ref_edge + $step}]]
+            puts stderr [format "settling: lead %.2f ps at %.3f ns" [expr {($answer - $ref_edge) * 1e12}] \
+                [expr {$ref_edge * 1e9}]]
+            if {$in_step} {
+                set edge $next
+            } else {
+                set source_edge $next
+                alter vref_delay $source_edge
+            }
+        }
+        set release [expr {$edge + $driver - $ref_period / 2}]
+        alter vref_delay $edge
+        alter vrelease $release
+        set answer [nearest_edge $fb_edges [expr {$ref_edge + $step}]]
+        puts stderr [format "settling: in step at %.3f ns with a lead of %.2f ps, step edge at %.3f ns\
+            (check run %.3f ns)" [expr {$ref_edge * 1e9}] [expr {($answer - $ref_edge) * 1e12}] \
+            [expr {($edge + $driver) * 1e9}] [expr {($target + $driver) * 1e9}]]
+        advance [expr {$edge + $driver + ($cycles - 0.5) * $ref_period}]
+        lassign [waves {v(ref) v(fb)}] times ref fb
+    } message options]} {
+        catch close_session
+        return -options $options $message
+    }
+    close_session
+
     lassign [phase_errors $times $ref $fb $release $cycles] errors counted
+    step_start settling $errors $step
     return [list $errors $counted]
 }
 
@@ -1039,14 +1082,15 @@ proc loop::main {} {
     set fvco [expr {$ratio / $ref_period + $gain * $offset}]
 
     # ten cycles on transistors alone
-    lassign [transistor_check $preset $band $mode [expr {$ratio / $fvco}]] check_errors check_count power moved
+    lassign [transistor_check $preset $band $mode [expr {$ratio / $fvco}]] check_errors check_count power moved \
+        step_edge
     if {[llength $check_errors] != $check_cycles} {
         error "[llength $check_errors] check errors, $check_cycles expected"
     }
     write_errors [file join $::env(SIGNOFF_DIR) check_error.txt] $check_errors
 
-    # settling run, oscillator and dividers fitted at the preset
-    lassign [settling $preset $band $mode $fvco $gain] errors count
+    # settling run, oscillator and dividers fitted at the preset, stepped where the check run was
+    lassign [settling $preset $band $mode $fvco $gain $step_edge] errors count
     if {[llength $errors] != $cycles} {
         error "[llength $errors] settling errors, $cycles expected"
     }

@@ -399,16 +399,94 @@ test search-deck-through {the preset deck takes the oscillator's band from divn 
 } -result {1 4}
 
 test session-deck {the check deck takes its reference phase and release from the session} -body {
-    set text [loop::deck "check" -vctl 0.31 -band 1 -mode fast -enable 1.5e-9 -session 1 -stop 100e-9]
+    set text [loop::deck "check" -vctl 0.31 -band 1 -mode fast -enable 1.5e-9 -stop 100e-9]
     list [regexp -line {^bref refi 0 v = .*v\(ref_delay\).*v\(ref_on\)} $text] \
         [regexp -all -line {^bhold[12] .*v\(release\)} $text] [regexp {\.control} $text] \
-        [regexp -line {^\.ic v\(ref_on\)=1 v\(release\)=1} $text] [regexp -all -line {^c(ref_on|release) +\1 +0 1f$} $text]
-} -result {1 2 0 1 2}
+        [regexp -line {^\.ic v\(ref_on\)=1 v\(release\)=1} $text] [regexp -all -line {^c(ref_on|release) +\1 +0 1f$} $text] \
+        [regexp -line {^\.tran 1p 100e-9 0 1p uic$} $text]
+} -result {1 2 0 1 2 1}
 
-test batch-deck {the settling deck keeps its fixed reference and its control block} -body {
-    set text [loop::deck "settling" -vctl 0.31 -band 1 -mode fast -enable 1.5e-9 -release 7e-9 -stop 160e-9]
-    list [regexp {v\(ref_delay\)} $text] [regexp {\.control} $text] [regexp {time - 1n\)} $text]
-} -result {0 1 1}
+test settling-deck {the settling deck is a session deck with the integrator at its start phase} -body {
+    set text [loop::deck "settling" -variant settling -vctl 0.31 -band 1 -mode fast -enable 1.5e-9 \
+        -stop 200e-9 -fvco 7e9 -kvco 4e9 -phase0 0.695 -step_max 5p]
+    list [regexp -line {^bref refi 0 v = .*v\(ref_delay\).*v\(ref_on\)} $text] \
+        [regexp -all -line {^bhold[12] .*v\(release\)} $text] [regexp {\.control} $text] \
+        [regexp -line {^\.model settling_oscillator lasova_fbosc fvco=7e9 kvco=4e9 vzero=0.31 +ratio=28 phase0=0.695$} $text] \
+        [regexp -line {^Nfbosc vdd vss vctl fbm settling_oscillator$} $text] [regexp -line {^\.tran 1p 200e-9 0 5p uic$} $text]
+} -result {1 2 0 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Start of the runs
+# ------------------------------------------------------------------------------
+test step-start-known {a first error within a tenth of the step passes} -body {
+    list [loop::step_start check {20.5e-12 16e-12} 20e-12] [loop::step_start settling {18.1e-12} 20e-12] \
+        [loop::step_start settling {21.9e-12} 20e-12]
+} -result {20.5e-12 18.1e-12 21.9e-12}
+
+test step-start-off {a first error more than a tenth off the step fails} -body {
+    list [catch {loop::step_start settling {16.67e-12 14e-12} 20e-12} message] $message \
+        [catch {loop::step_start settling {22.1e-12} 20e-12}] [catch {loop::step_start check {10e-12} 20e-12}]
+} -result {1 {the settling run started from 16.67 ps, not the 20 ps step} 1 1}
+
+test step-start-sign {a first error of the wrong sign fails} -body {
+    loop::step_start settling {-20e-12 -15e-12} 20e-12
+} -returnCodes error -result {the settling run started from -20.00 ps, not the 20 ps step}
+
+test step-start-missing {a missing or garbled first error fails} -body {
+    list [catch {loop::step_start settling {} 20e-12} message] $message \
+        [catch {loop::step_start settling {nan} 20e-12}] [catch {loop::step_start settling {20ps} 20e-12}]
+} -result {1 {the settling run gave no first error} 1 1}
+
+test start-phase-known {the start phase puts a whole cycle at the given time} -body {
+    # 13.22 ns is 3.305 periods of 4 ns, and 3.30891 periods of 28 / 7.00828 GHz
+    set phase [loop::start_phase 13.22e-9 [expr {28 / 7.00828e9}]]
+    list [format %.4f [loop::start_phase 13.22e-9 4e-9]] [format %.4f [loop::start_phase 12e-9 4e-9]] \
+        [format %.4f $phase] [format %.6f [expr {fmod($phase + 13.22e-9 * 7.00828e9 / 28, 1.0)}]]
+} -result {0.6950 0.0000 0.6911 0.000000}
+
+test start-phase-period {a period that is not positive fails} -body {
+    list [catch {loop::start_phase 13.22e-9 0}] [catch {loop::start_phase 13.22e-9 -4e-9}]
+} -result {1 1}
+
+# fb every 4 ns from 1.2357 ns through a 15.4 ps driver, ref through a 19 ps driver
+set fb_edges {1.2357e-9 5.2357e-9 9.2357e-9}
+
+test settling-plan-trim {a lead of 16.7 ps moves the next reference edge 3.3 ps earlier} -body {
+    lassign [loop::settling_plan $::fb_edges 9.2190e-9 9.2000e-9 20e-12 4e-9 1e-12 1e-12] edge in_step
+    # 9.2357 + 4 - 0.020 - 0.019 ns
+    list [format %.4f [expr {$edge * 1e9}]] $in_step
+} -result {13.1967 0}
+
+test settling-plan-in-step {a lead within 1 ps of the step is taken, either side} -body {
+    # leads of 19.5, 20.5, 21.2 and 18.8 ps
+    set result {}
+    foreach ref_edge {9.2162e-9 9.2152e-9 9.2145e-9 9.2169e-9} {
+        set source_edge [expr {$ref_edge - 19e-12}]
+        lappend result [lindex [loop::settling_plan $::fb_edges $ref_edge $source_edge 20e-12 4e-9 1e-12 1e-12] 1]
+    }
+    lappend result [format %.4f [expr {[lindex [loop::settling_plan $::fb_edges 9.2152e-9 9.1962e-9 20e-12 \
+        4e-9 1e-12 1e-12] 0] * 1e9}]]
+} -result {1 1 0 0 13.1967}
+
+test settling-plan-sign {fb 20 ps before ref moves the reference 40 ps earlier} -body {
+    lassign [loop::settling_plan {1.1957e-9 5.1957e-9 9.1957e-9} 9.2157e-9 9.1967e-9 20e-12 4e-9 1e-12 1e-12] \
+        edge in_step
+    # 9.1957 + 4 - 0.020 - 0.019 ns
+    list [format %.4f [expr {$edge * 1e9}]] $in_step
+} -result {13.1567 0}
+
+test settling-plan-period {the next edge follows the fb period of a preset moved by 2 mV} -body {
+    set edges {1.2357e-9 5.23097e-9 9.22624e-9}
+    lassign [loop::settling_plan $edges 9.2062e-9 9.1872e-9 20e-12 3.99527e-9 1e-12 1e-12] edge in_step
+    # 9.22624 + 3.99527 - 0.020 - 0.019 ns
+    list [format %.5f [expr {$edge * 1e9}]] $in_step
+} -result {13.18251 1}
+
+test settling-plan-not-ready {no plan before an fb period, off the fitted period, or with no fb edge} -body {
+    list [loop::settling_plan {1.2357e-9} 1.2190e-9 1.2000e-9 20e-12 4e-9 1e-12 1e-12] \
+        [loop::settling_plan {1.2357e-9 5.2377e-9} 5.2190e-9 5.2000e-9 20e-12 4e-9 1e-12 1e-12] \
+        [loop::settling_plan {} 5.2190e-9 5.2000e-9 20e-12 4e-9 1e-12 1e-12]
+} -result {{} {} {}}
 
 restore_env
 
