@@ -37,6 +37,7 @@ loop: netlist plotter
 	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop_$(CORNER)_$(MODE)
 	tclsh scripts/plot.tcl lock build/loop_$(CORNER)_$(MODE)/spec/loop/$(CORNER)/phase_error.txt \
 	    build/loop_$(CORNER)_$(MODE)/spec/loop/$(CORNER)/check_error.txt \
+	    build/loop_$(CORNER)_$(MODE)/spec/loop/$(CORNER)/model_error.txt \
 	    doc/plots/lock_$(CORNER)_$(MODE).png "20 ps phase step at 7.0 GHz, $(CORNER), $(MODE) mode"
 
 # gnuplot draws the committed plots

@@ -19,16 +19,21 @@ namespace eval loop {
         vdd       0.7 \
         rfac      1.0 \
         cfac      1.0 \
+        icp       50e-6 \
+        ioff      0.0 \
+        ileak     0.0 \
+        r1        7e3 \
+        c1        12e-12 \
+        c2        0.4e-12 \
+        fvco      {} \
+        kvco      {} \
+        vctl      {} \
         out       build/model_run]
 
     # detector timing per mode (s)
     variable detector [dict create \
         fast      {tres 50e-12 blind 30e-12} \
         fallback  {tres 50e-12 blind 80e-12}]
-
-    # pump and filter
-    variable pump   [dict create icp 50e-6 ioff 0.0 ileak 0.0]
-    variable filter [dict create r1 7e3 c1 12e-12 c2 0.4e-12]
 
     # oscillator band table at vmid (Hz, Hz/V), nominal until fitted
     variable vmid 0.35
@@ -74,13 +79,14 @@ proc loop::preset_voltage {ratio band fref} {
     return [expr {$vmid + ($ratio * $fref - $fmid) / $kvco}]
 }
 
-proc loop::osdi {} {
+# compiled oscillator model in the run's own folder
+proc loop::osdi {folder} {
     variable root
     set source [file join $root model vco.va]
-    set library [file join $root build model vco.osdi]
+    set library [file join [file normalize $folder] vco.osdi]
     if {![file exists $library] || [file mtime $library] < [file mtime $source]} {
         file mkdir [file dirname $library]
-        exec openvaf $source -o $library >@ stdout 2>@ stderr
+        exec openvaf $source -o $library 2>@1
     }
     return $library
 }
@@ -99,8 +105,6 @@ proc loop::bits {value width} {
 proc loop::write_deck {config} {
     variable root
     variable detector
-    variable pump
-    variable filter
     variable table
     variable vmid
     variable fb_delay
@@ -112,14 +116,30 @@ proc loop::write_deck {config} {
     if {$ratio % 2 || $ratio < 14 || $ratio > 28} { error "ratio $ratio is not an even number from 14 to 28" }
     if {![dict exists $detector $mode]} { error "unknown mode $mode" }
     set p [expr {$ratio / 2 - 7}]
-    set vstart [preset_voltage $ratio $band $fref]
-    set fvco [expr {$ratio * $fref}]
     set period [expr {1.0 / $fref}]
 
+    # oscillator: the band table, or one band fitted at a preset
+    set bands $table
+    set centre $vmid
+    if {$fvco eq ""} {
+        set vstart [preset_voltage $ratio $band $fref]
+        set fstart [expr {$ratio * $fref}]
+    } else {
+        foreach name {fvco kvco vctl} {
+            if {![string is double -strict [set $name]] || [set $name] <= 0} {
+                error "fitted oscillator: $name [set $name] is not a positive number"
+            }
+        }
+        lset bands $band [list $fvco $kvco]
+        set centre $vctl
+        set vstart $vctl
+        set fstart $fvco
+    }
+
     # first ref edge placed so that fb follows it by the phase step
-    set first_ref [expr {($fb_edge - $phase0) / $fvco + $fb_delay - $step_ps * 1e-12}]
+    set first_ref [expr {($fb_edge - $phase0) / $fstart + $fb_delay - $step_ps * 1e-12}]
     set stop [expr {$cycles * $period}]
-    set max_step [expr {1.0 / ($steps * $fvco)}]
+    set max_step [expr {1.0 / ($steps * $fstart)}]
 
     file mkdir $out
     set stem [file join [file normalize $out] loop_$mode]
@@ -136,8 +156,8 @@ proc loop::write_deck {config} {
 
     set model {}
     for {set index 0} {$index < 16} {incr index} {
-        lassign [lindex $table $index] fmid kvco
-        append model [format "+ f%-2d = %.6e  k%-2d = %.6e\n" $index $fmid $index $kvco]
+        lassign [lindex $bands $index] fmid gain
+        append model [format "+ f%-2d = %.9e  k%-2d = %.9e\n" $index $fmid $index $gain]
     }
 
     lassign [bits $p 3] p2 p1 p0
@@ -147,13 +167,12 @@ proc loop::write_deck {config} {
 
     set deck [string map [list \
         @MODE@ $mode @RATIO@ $ratio @BAND@ $band \
-        @OSDI@ [osdi] @BLOCKS@ [file join $root model blocks.sp] @REF@ $stem.ref \
+        @OSDI@ [osdi $out] @BLOCKS@ [file join $root model blocks.sp] @REF@ $stem.ref \
         @VDD@ $vdd @RFAC@ $rfac @CFAC@ $cfac \
-        @MODEL@ [string trimright $model] @VMID@ $vmid @PHASE0@ $phase0 \
+        @MODEL@ [string trimright $model] @VMID@ [format %.9f $centre] @PHASE0@ $phase0 \
         @P2@ $p2 @P1@ $p1 @P0@ $p0 @B3@ $b3 @B2@ $b2 @B1@ $b1 @B0@ $b0 \
         @TRES@ $tres @BLIND@ $blind \
-        @ICP@ [dict get $pump icp] @IOFF@ [dict get $pump ioff] @ILEAK@ [dict get $pump ileak] \
-        @R1@ [dict get $filter r1] @C1@ [dict get $filter c1] @C2@ [dict get $filter c2] \
+        @ICP@ $icp @IOFF@ $ioff @ILEAK@ $ileak @R1@ $r1 @C1@ $c1 @C2@ $c2 \
         @VSTART@ [format %.9f $vstart] @MAXSTEP@ [format %.4e $max_step] @STOP@ [format %.4e $stop] \
     ] {lasova behavioural loop, N @RATIO@, band @BAND@, @MODE@ mode
 * ------------------------------------------------------------------------------
@@ -230,12 +249,20 @@ eprint ref fb
 # ------------------------------------------------------------------------------
 # Run and edges
 # ------------------------------------------------------------------------------
+# ngspice in batch mode from the deck's folder, which holds its own .spiceinit
 proc loop::simulate {deck} {
+    set folder [file dirname $deck]
     set log [file rootname $deck].log
     set timing [file rootname $deck].cpu
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1"
+    close $handle
+    set here [pwd]
+    cd $folder
     set status [catch {
-        exec /usr/bin/time -f "%U %S" -o $timing ngspice -b $deck > $log 2>@1
+        exec /usr/bin/time -f "%U %S" -o $timing ngspice -b [file tail $deck] > $log 2>@1
     } message]
+    cd $here
     if {$status} { error "ngspice failed on $deck: $message" }
     set handle [open $timing]
     lassign [split [string trim [read $handle]]] user system
@@ -243,6 +270,9 @@ proc loop::simulate {deck} {
     set handle [open $log]
     set text [read $handle]
     close $handle
+    if {![regexp -line {^vctl_end = \S} $text]} {
+        error "the model run did not finish, see $log"
+    }
     return [list $text [expr {$user + $system}]]
 }
 
@@ -285,29 +315,39 @@ proc loop::phase_errors {ref fb cycles} {
     return [list $errors [expr {$sum / 5.0}]]
 }
 
-proc loop::run {config} {
+# one model run: the deck's setup, reference edges, phase errors, lock error, vctl and CPU time
+proc loop::simulate_loop {config} {
     set setup [write_deck $config]
     lassign [simulate [dict get $setup deck]] text cpu
     set edges [rising_edges $text {ref fb}]
-    set cycles [dict get $config cycles]
-    lassign [phase_errors [dict get $edges ref] [dict get $edges fb] $cycles] errors lock_error
+    lassign [phase_errors [dict get $edges ref] [dict get $edges fb] [dict get $config cycles]] errors lock_error
+    set result [dict create setup $setup ref [dict get $edges ref] errors $errors lock $lock_error cpu $cpu]
+    foreach line [split $text \n] {
+        if {[regexp {^vctl_(start|end) = (\S+)} $line -> which value]} {
+            dict set result vctl_$which $value
+        }
+    }
+    return $result
+}
 
+proc loop::run {config} {
+    set result [simulate_loop $config]
+    set setup [dict get $result setup]
     puts "# [dict get $config mode] mode, N [dict get $config ratio], band [dict get $setup band],\
           vctl preset [format %.6f [dict get $setup vstart]] V"
     set edge 0
-    foreach value $errors {
+    foreach value [dict get $result errors] time [lrange [dict get $result ref] 0 [dict get $config cycles]-1] {
         incr edge
-        set time [lindex [dict get $edges ref] $edge-1]
         puts [format "edge %2d  ref %9.4f ns  phase_error_ps = %8.3f" $edge [expr {$time * 1e9}] [expr {$value * 1e12}]]
     }
-    foreach line [split $text \n] {
-        if {[regexp {^vctl_(start|end) = (\S+)} $line -> which value]} {
-            puts [format "vctl_%s_v = %.6f" $which $value]
+    foreach which {start end} {
+        if {[dict exists $result vctl_$which]} {
+            puts [format "vctl_%s_v = %.6f" $which [dict get $result vctl_$which]]
         }
     }
-    puts [format "lock_err_ps = %.3f" [expr {$lock_error * 1e12}]]
-    puts [format "cpu_s = %.2f" $cpu]
-    return $lock_error
+    puts [format "lock_err_ps = %.3f" [expr {[dict get $result lock] * 1e12}]]
+    puts [format "cpu_s = %.2f" [dict get $result cpu]]
+    return [dict get $result lock]
 }
 
 # ------------------------------------------------------------------------------

@@ -1058,6 +1058,192 @@ proc loop::write_errors {path errors} {
 }
 
 # ------------------------------------------------------------------------------
+# Model run beside the settling run
+# ------------------------------------------------------------------------------
+# value of a SPICE number with its scale suffix
+proc loop::spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> value suffix]} {
+        error "unreadable value $text"
+    }
+    set scale [dict create "" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
+    return [expr {$value * [dict get $scale [string tolower $suffix]]}]
+}
+
+# R1, C1 and C2 of the lpf cell, before the corner's rfac and cfac
+proc loop::filter_values {text} {
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+lpf\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {!$inside} {
+        error "no lpf subcircuit in the netlist"
+    }
+    set wanted {r1 {vctl vc1 rfac} c1 {vc1 vss cfac} c2 {vctl vss cfac}}
+    set result [dict create]
+    foreach line $body {
+        if {![regexp -nocase {^([rc][0-9])\s+(\S+)\s+(\S+)\s+\{([^*\}]+)\*(rfac|cfac)\}} $line -> name a b value factor]} {
+            continue
+        }
+        set name [string tolower $name]
+        if {![dict exists $wanted $name]} { continue }
+        if {[list $a $b $factor] ne [dict get $wanted $name]} {
+            error "lpf: $name is \"[string trim $line]\", not from [lindex [dict get $wanted $name] 0] to\
+                [lindex [dict get $wanted $name] 1] with [lindex [dict get $wanted $name] 2]"
+        }
+        dict set result $name [spice_number $value]
+    }
+    foreach name [dict keys $wanted] {
+        if {![dict exists $result $name]} {
+            error "lpf: no [string toupper $name] in the netlist"
+        }
+    }
+    return $result
+}
+
+# Pump operating points at a held vctl, idle, up alone and dn alone. ibias carries the
+# settling run's 20 k, and vthl and vthh feed only gates.
+proc loop::pump_deck {vctl} {
+    set lines [list "lasova pump currents at the preset" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        "" \
+        "* bench drivers" \
+        {*}[drive_subckt] \
+        "" \
+        "vdd  vdd  0 {vdd}" \
+        "vdrv vdrv 0 {vdd}"]
+    foreach {name level} {up 0 upb {{vdd}} dn 0 dnb {{vdd}} cp_en {{vdd}} vset 0} {
+        lappend lines "v$name ${name}i 0 $level" "x$name vdrv 0 ${name}i $name drive"
+    }
+    lappend lines \
+        "" \
+        "* bias, pump and filter, vctl held at the preset" \
+        "xbias vdd 0 ibias iref vmid vthl vthh bias" \
+        "xcp   vdd 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp" \
+        "xlpf  vctl vc1 0 lpf" \
+        "rbias ibias 0 20k" \
+        "vforce vctl 0 $vctl" \
+        "" \
+        ".control" \
+        "destroy all" \
+        "op" \
+        "let pump_idle = i(vforce)" \
+        "echo \"pump_idle = \$&pump_idle\"" \
+        "alter vup dc = $::env(SIGNOFF_VDD)" \
+        "alter vupb dc = 0" \
+        "destroy all" \
+        "op" \
+        "let pump_up = i(vforce)" \
+        "echo \"pump_up = \$&pump_up\"" \
+        "alter vup dc = 0" \
+        "alter vupb dc = $::env(SIGNOFF_VDD)" \
+        "alter vdn dc = $::env(SIGNOFF_VDD)" \
+        "alter vdnb dc = 0" \
+        "destroy all" \
+        "op" \
+        "let pump_dn = i(vforce)" \
+        "echo \"pump_dn = \$&pump_dn\"" \
+        ".endc" \
+        ".end"
+    return "[join $lines \n]\n"
+}
+
+# Model pump from the currents into vctl when idle, with up alone and with dn alone:
+# Icp is the mean of source and sink, the offset is source less sink and the leakage
+# is the idle current.
+proc loop::pump_model {text} {
+    foreach name {idle up dn} {
+        set matches [regexp -all -inline -line "^pump_$name = (.*)\$" $text]
+        if {[llength $matches] != 2} {
+            error "the pump run gave [expr {[llength $matches] / 2}] values of pump_$name, one expected"
+        }
+        set value [string trim [lindex $matches 1]]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "the pump run gave pump_$name = $value"
+        }
+        set current($name) $value
+    }
+    set source [expr {$current(up) - $current(idle)}]
+    set sink [expr {-$current(dn) + $current(idle)}]
+    if {$source <= 0 || $sink <= 0} {
+        error [format "the pump gave %.3g A with up and %.3g A with dn into vctl" $current(up) $current(dn)]
+    }
+    return [dict create icp [expr {($source + $sink) / 2}] ioff [expr {$source - $sink}] ileak $current(idle)]
+}
+
+# one ngspice run in batch mode, its log checked for failures
+proc loop::batch {name text} {
+    set folder [run_folder $name $text transistor]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp -o run.log << "" 2>@1} output]
+    cd $here
+    set log [file join $folder run.log]
+    if {[catch {
+        set handle [open $log]
+        set result [read $handle]
+        close $handle
+    }]} {
+        error "$name: ngspice left no log ($output)"
+    }
+    set failure [fault [split $result \n]]
+    if {$status || $failure ne ""} {
+        error "$name: ngspice failed ([expr {$failure ne "" ? $failure : $output}]), see $log"
+    }
+    return $result
+}
+
+proc loop::pump_currents {vctl} {
+    set pump [pump_model [batch pump [pump_deck $vctl]]]
+    puts stderr [format "pump: Icp %.3f uA, offset %.1f nA, leakage %.2f nA at %.3f mV" \
+        [expr {[dict get $pump icp] * 1e6}] [expr {[dict get $pump ioff] * 1e9}] \
+        [expr {[dict get $pump ileak] * 1e9}] [expr {$vctl * 1e3}]]
+    return $pump
+}
+
+# Behavioural loop on the same step, with the oscillator fitted at the preset and the
+# pump and filter measured at this corner. The model's script has a namespace of the
+# same name, so it runs in an interpreter of its own.
+proc loop::model_errors {band vctl fvco kvco mode pump} {
+    variable root
+    variable ratio
+    variable ref_period
+    variable step
+    variable cycles
+    foreach name {SIGNOFF_RFAC SIGNOFF_CFAC} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set: run this bench through signoff"
+        }
+    }
+    set handle [open $::env(SIGNOFF_NETLIST)]
+    set filter [filter_values [read $handle]]
+    close $handle
+    set fitted [dict merge $pump $filter [dict create mode $mode ratio $ratio band $band \
+        fref [expr {round(1.0 / $ref_period)}] step_ps [expr {$step * 1e12}] cycles $cycles \
+        vdd $::env(SIGNOFF_VDD) rfac $::env(SIGNOFF_RFAC) cfac $::env(SIGNOFF_CFAC) \
+        fvco $fvco kvco $kvco vctl $vctl out [file join $::env(SIGNOFF_DIR) model]]]
+    set model [interp create]
+    set failed [catch {
+        $model eval [list source [file join $root model loop.tcl]]
+        set config [dict merge [$model eval {set loop::settings}] $fitted]
+        $model eval [list loop::simulate_loop $config]
+    } result options]
+    interp delete $model
+    if {$failed} {
+        return -options $options "model run: $result"
+    }
+    puts stderr [format "model: %.2f CPU s" [dict get $result cpu]]
+    return [dict get $result errors]
+}
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 proc loop::main {} {
@@ -1096,6 +1282,16 @@ proc loop::main {} {
     }
     write_errors [file join $::env(SIGNOFF_DIR) phase_error.txt] $errors
 
+    # behavioural loop on the same step, fitted from this run
+    set pump [pump_currents $preset]
+    set model [model_errors $band $preset $fvco $gain $mode $pump]
+    if {[llength $model] != $cycles} {
+        error "[llength $model] model errors, $cycles expected"
+    }
+    step_start model $model $step
+    write_errors [file join $::env(SIGNOFF_DIR) model_error.txt] $model
+    set agreement [phase::disagreement $errors $model $step]
+
     # every figure is formed before the first is printed
     set figures [list \
         [format "preset_band = %d" $band] \
@@ -1108,7 +1304,10 @@ proc loop::main {} {
         "power_mw = [power_figure $power]" \
         [format "first_err_ps = %.3f" [expr {[lindex $errors 0] * 1e12}]] \
         [format "fb_count = %d" $count] \
-        [format "lock_err_ps = %.3f" [expr {[phase::settled $errors 5] * 1e12}]]]
+        [format "lock_err_ps = %.3f" [expr {[phase::settled $errors 5] * 1e12}]] \
+        [format "pump_icp_ua = %.3f" [expr {[dict get $pump icp] * 1e6}]] \
+        [format "model_lock_err_ps = %.3f" [expr {[phase::settled $model 5] * 1e12}]] \
+        [format "step_err_pct = %.2f" $agreement]]
     puts [join $figures \n]
 }
 

@@ -121,11 +121,20 @@ proc phase::settled {errors count} {
 
 # largest difference of two error sequences as a share of the step
 proc phase::disagreement {first second step} {
-    if {[llength $first] != [llength $second] || [llength $first] == 0} {
+    if {[llength $first] == 0 || [llength $second] == 0} {
+        error "an error sequence is empty"
+    }
+    if {[llength $first] != [llength $second]} {
         error "sequences differ in length: [llength $first] and [llength $second]"
+    }
+    if {![string is double -strict $step] || $step == 0} {
+        error "step $step is not a number other than zero"
     }
     set worst 0.0
     foreach a $first b $second {
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            error "unreadable error value in \"$a\" or \"$b\""
+        }
         set worst [expr {max($worst, abs($a - $b))}]
     }
     return [expr {100.0 * $worst / abs($step)}]

@@ -3,7 +3,7 @@
 # plot.tcl  --  small PNG plots for the datasheet
 # ------------------------------------------------------------------------------
 # usage: plot.tcl tuning POINTS OUT.png TITLE
-#        plot.tcl lock SETTLING CHECK OUT.png TITLE
+#        plot.tcl lock SETTLING CHECK MODEL OUT.png TITLE
 
 proc gnuplot {script} {
     if {[auto_execok gnuplot] eq ""} {
@@ -35,9 +35,10 @@ plot [join $plots {, }]
 "
 }
 
-proc lock {settling check out title} {
+proc lock {settling check model out title} {
     require $settling
     require $check
+    require $model
     gnuplot "set terminal pngcairo size 640,420 font ',10'
 set output '$out'
 set title '$title'
@@ -46,7 +47,8 @@ set ylabel 'phase error, fb after ref (ps)'
 set grid
 set key top right
 plot '$settling' using 1:2 with linespoints pt 7 ps 0.5 title 'settling run, oscillator and dividers fitted', \\
-     '$check' using 1:2 with linespoints pt 5 ps 0.6 title 'transistors alone'
+     '$check' using 1:2 with linespoints pt 5 ps 0.6 title 'transistors alone', \\
+     '$model' using 1:2 with lines lw 1.5 title 'behavioural model'
 "
 }
 

@@ -488,6 +488,78 @@ test settling-plan-not-ready {no plan before an fb period, off the fitted period
         [loop::settling_plan {} 5.2190e-9 5.2000e-9 20e-12 4e-9 1e-12 1e-12]
 } -result {{} {} {}}
 
+# ------------------------------------------------------------------------------
+# Model run beside the settling run
+# ------------------------------------------------------------------------------
+test spice-number-known {scale suffixes of the filter values} -body {
+    list [loop::spice_number 7k] [loop::spice_number 12p] [loop::spice_number 0.4p] \
+        [loop::spice_number 1.5meg] [loop::spice_number 2e-3] [loop::spice_number 3M]
+} -result {7000.0 1.2e-11 4e-13 1500000.0 0.002 0.003}
+
+test spice-number-garbled {a value that is not a number fails} -body {
+    list [catch {loop::spice_number k7}] [catch {loop::spice_number {}}] [catch {loop::spice_number 7kk}]
+} -result {1 1 1}
+
+set lpf_text {* lpf
+.subckt lpf vctl vc1 vss
+R1 vctl vc1 {7k*rfac} m=1
+C1 vc1 vss {12p*cfac} m=1
+C2 vctl vss {0.4p*cfac} m=1
+.ends lpf
+
+* vco
+.subckt vco vdd vss vctl band3 band2 band1 band0 ibias out
+R1 vctl x {99k*rfac} m=1
+.ends vco
+}
+
+test filter-known {R1, C1 and C2 come from the lpf subcircuit alone} -body {
+    set filter [loop::filter_values $::lpf_text]
+    list [dict get $filter r1] [dict get $filter c1] [dict get $filter c2]
+} -result {7000.0 1.2e-11 4e-13}
+
+test filter-swapped {a capacitor on the wrong node or with the wrong factor fails} -body {
+    list [catch {loop::filter_values [string map {{C2 vctl vss} {C2 vc1 vss}} $::lpf_text]} message] $message \
+        [catch {loop::filter_values [string map {{12p*cfac} {12p*rfac}} $::lpf_text]}]
+} -result {1 {lpf: c2 is "C2 vc1 vss {0.4p*cfac} m=1", not from vctl to vss with cfac} 1}
+
+test filter-missing {a netlist without lpf or without C2 fails} -body {
+    list [catch {loop::filter_values [string map {{.subckt lpf} {.subckt lpx}} $::lpf_text]} message] $message \
+        [catch {loop::filter_values [string map {{C2 vctl vss {0.4p*cfac} m=1} {}} $::lpf_text]} other] $other
+} -result {1 {no lpf subcircuit in the netlist} 1 {lpf: no C2 in the netlist}}
+
+test pump-deck {the pump deck holds vctl and steps up and dn from idle} -body {
+    set text [loop::pump_deck 0.3125]
+    list [regexp -line {^vforce vctl 0 0.3125$} $text] [regexp -line {^rbias ibias 0 20k$} $text] \
+        [regexp -all -line {^op$} $text] [regexp -line {^vvset vseti 0 0$} $text] \
+        [regexp -line {^vcp_en cp_eni 0 \{vdd\}$} $text] \
+        [regexp {pump_idle.*alter vup dc = 0.7.*pump_up.*alter vdn dc = 0.7.*pump_dn} $text]
+} -result {1 1 3 1 1 1}
+
+test pump-model-known {source 52 uA, sink 48 uA and 2 nA of leakage} -body {
+    # into vctl: idle 2 nA, up 52.002 uA, dn -47.998 uA
+    set pump [loop::pump_model "pump_idle = 2e-09\npump_up = 5.2002e-05\npump_dn = -4.7998e-05\n"]
+    list [format %.3f [expr {[dict get $pump icp] * 1e6}]] [format %.3f [expr {[dict get $pump ioff] * 1e6}]] \
+        [format %.3f [expr {[dict get $pump ileak] * 1e9}]]
+} -result {50.000 4.000 2.000}
+
+test pump-model-sign {a sink faster than the source gives a negative offset} -body {
+    set pump [loop::pump_model "pump_idle = 0\npump_up = 4.8e-05\npump_dn = -5.2e-05\n"]
+    format %.3f [expr {[dict get $pump ioff] * 1e6}]
+} -result {-4.000}
+
+test pump-model-swapped {up that sinks or dn that sources fails} -body {
+    list [catch {loop::pump_model "pump_idle = 0\npump_up = -5e-05\npump_dn = 5e-05\n"}] \
+        [catch {loop::pump_model "pump_idle = 0\npump_up = 5e-05\npump_dn = 5e-05\n"}]
+} -result {1 1}
+
+test pump-model-missing {a missing, repeated or garbled value fails} -body {
+    list [catch {loop::pump_model "pump_idle = 0\npump_up = 5e-05\n"} message] $message \
+        [catch {loop::pump_model "pump_idle = 0\npump_up = 5e-05\npump_dn = -5e-05\npump_dn = -5e-05\n"}] \
+        [catch {loop::pump_model "pump_idle = 0\npump_up = 5e-05\npump_dn = \n"}] \
+        [catch {loop::pump_model "pump_idle = 0\npump_up = nan\npump_dn = -5e-05\n"}]
+} -result {1 {the pump run gave 0 values of pump_dn, one expected} 1 1 1}
+
 restore_env
 
 cleanupTests

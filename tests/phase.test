@@ -78,6 +78,30 @@ test disagreement-order {the result does not depend on which sequence comes firs
     list [phase::disagreement {1 9} {5 2} 20] [phase::disagreement {5 2} {1 9} 20]
 } -result {35.0 35.0}
 
+test disagreement-identical {identical sequences agree exactly} -body {
+    set errors {20e-12 12.5e-12 3.1e-12 -0.4e-12}
+    phase::disagreement $errors $errors 20e-12
+} -result {0.0}
+
+test disagreement-offset {a sequence 2 ps off the other gives 10 % of the 20 ps step} -body {
+    set first {20e-12 12.5e-12 3.1e-12 -0.4e-12}
+    set second {}
+    foreach value $first { lappend second [expr {$value + 2e-12}] }
+    list [format %.3f [phase::disagreement $first $second 20e-12]] \
+        [format %.3f [phase::disagreement $second $first 20e-12]]
+} -result {10.000 10.000}
+
+test disagreement-lengths {sequences of unequal length fail in either order} -body {
+    list [catch {phase::disagreement {1 2 3} {1 2} 20} message] $message \
+        [catch {phase::disagreement {1 2} {1 2 3} 20}]
+} -result {1 {sequences differ in length: 3 and 2} 1}
+
+test disagreement-missing {an empty sequence, a garbled value or no step fails} -body {
+    list [catch {phase::disagreement {} {1 2} 20}] [catch {phase::disagreement {1 2} {} 20}] \
+        [catch {phase::disagreement {} {} 20}] [catch {phase::disagreement {1 x} {1 2} 20}] \
+        [catch {phase::disagreement {1 2} {1 2} 0}] [catch {phase::disagreement {1 2} {1 2} {}}]
+} -result {1 1 1 1 1 1}
+
 # ------------------------------------------------------------------------------
 # Reading simulator output
 # ------------------------------------------------------------------------------
