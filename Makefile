@@ -48,7 +48,7 @@ cp div mon: netlist
 	$(SIGNOFF) sim $(BLOCKS) $@ --corner $(CORNER)
 
 model-loop:
-	tclsh model/loop.tcl -mode $(MODE)
+	tclsh model/model_loop.tcl -mode $(MODE)
 
 # preset moved by 2 mV either way: the loop figures must not move with it
 preset-check: netlist

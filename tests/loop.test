@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts loop.tcl]
+source [file join $root scripts loop_bench.tcl]
 
 # environment for the deck tests, restored at the end
 set saved_env {}

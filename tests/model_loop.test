@@ -9,7 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # The model shares the namespace loop with the bench, and all.tcl runs every
 # file in one interpreter, so the model is loaded into one of its own.
 set model [interp create]
-$model eval [list source [file join $root model loop.tcl]]
+$model eval [list source [file join $root model model_loop.tcl]]
 $model eval {proc loop::osdi {folder} { return [file join $folder vco.osdi] }}
 set folder [makeDirectory model_loop]
 

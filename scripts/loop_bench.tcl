@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# loop.tcl  --  closed loop from a preset, transistors and settling run
+# loop_bench.tcl  --  closed loop from a preset, transistors and settling run
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 source [file join $here phase.tcl]
@@ -1231,7 +1231,7 @@ proc loop::model_errors {band vctl fvco kvco mode pump} {
         fvco $fvco kvco $kvco vctl $vctl out [file join $::env(SIGNOFF_DIR) model]]]
     set model [interp create]
     set failed [catch {
-        $model eval [list source [file join $root model loop.tcl]]
+        $model eval [list source [file join $root model model_loop.tcl]]
         set config [dict merge [$model eval {set loop::settings}] $fitted]
         $model eval [list loop::simulate_loop $config]
     } result options]

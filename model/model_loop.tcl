@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# loop.tcl  --  behavioural loop, 20 ps phase step
+# model_loop.tcl  --  behavioural loop, 20 ps phase step
 # ------------------------------------------------------------------------------
 
 namespace eval loop {
@@ -370,7 +370,7 @@ proc loop::main {arguments} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {loop::main $::argv} message]} {
-        puts stderr "loop.tcl: $message"
+        puts stderr "model_loop.tcl: $message"
         exit 1
     }
 }
