@@ -50,12 +50,19 @@ cp div mon: netlist
 model-loop:
 	tclsh model/model_loop.tcl -mode $(MODE)
 
-# preset moved by 2 mV either way: the loop figures must not move with it
-preset-check: netlist
-	for offset in -2 0 2; do \
-	    LASOVA_MODE=$(MODE) LASOVA_PRESET_OFFSET_MV=$$offset \
-	    $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/preset_$$offset || exit 1; \
-	done
+# The preset is moved by 2 mV either way, and the lock figure must not move with it.
+# A failed run still leaves its log for the comparison to name. make -j3 runs all three at once.
+OFFSETS := -2 0 2
+PRESET  := build/preset_$(CORNER)_$(MODE)
+
+preset-check: $(OFFSETS:%=preset_%mv)
+	tclsh scripts/preset_check.tcl \
+	    $(foreach offset,$(OFFSETS),$(offset) $(PRESET)_$(offset)/spec/loop/$(CORNER)/command.log)
+
+preset_%mv: netlist
+	rm -rf $(PRESET)_$*
+	-LASOVA_MODE=$(MODE) LASOVA_PRESET_OFFSET_MV=$* \
+	    $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out $(PRESET)_$* > $(PRESET)_$*.log 2>&1
 
 # ------------------------------------------------------------------------------
 # Tests

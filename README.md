@@ -112,7 +112,7 @@ Other targets are listed below.
 | `make cp` | pump, filter and bias | pump currents and mismatch over the window, buffer tracking, vset preset, leakage, bias start-up |
 | `make mon` | vmon trip points and kickback, buf duty and clk_en gating | trip points, kickback_mv, duty_pct, min_high_ps |
 | `make model-loop` | the behavioural model loop from the 20 ps step | phase error at each reference edge |
-| `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV | as `make loop` |
+| `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV (`make -j3` runs the three at once) | lock_err_ps of each run, failing when they spread by more than 1 ps |
 
 `CORNER=tt|ss|ff` selects the corner and `MODE=fast|fallback` the detector mode. The loop at a corner takes about
 36 CPU minutes.
