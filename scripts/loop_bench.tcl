@@ -1243,6 +1243,19 @@ proc loop::model_errors {band vctl fvco kvco mode pump} {
     return [dict get $result errors]
 }
 
+# largest difference of the model's errors from the settling run's, as a share of the step
+proc loop::agreement {errors model} {
+    variable step
+    variable cycles
+    foreach run {settling model} values [list $errors $model] {
+        if {[llength $values] != $cycles} {
+            error "[llength $values] $run errors, $cycles expected"
+        }
+        step_start $run $values $step
+    }
+    return [phase::disagreement $errors $model $step]
+}
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -1285,12 +1298,8 @@ proc loop::main {} {
     # behavioural loop on the same step, fitted from this run
     set pump [pump_currents $preset]
     set model [model_errors $band $preset $fvco $gain $mode $pump]
-    if {[llength $model] != $cycles} {
-        error "[llength $model] model errors, $cycles expected"
-    }
-    step_start model $model $step
     write_errors [file join $::env(SIGNOFF_DIR) model_error.txt] $model
-    set agreement [phase::disagreement $errors $model $step]
+    set agreement [agreement $errors $model]
 
     # every figure is formed before the first is printed
     set figures [list \

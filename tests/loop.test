@@ -560,6 +560,84 @@ test pump-model-missing {a missing, repeated or garbled value fails} -body {
         [catch {loop::pump_model "pump_idle = 0\npump_up = nan\npump_dn = -5e-05\n"}]
 } -result {1 {the pump run gave 0 values of pump_dn, one expected} 1 1 1}
 
+# settling errors of 40 cycles from the 20 ps step, halving every cycle
+set settling_errors {}
+for {set k 0} {$k < 40} {incr k} { lappend settling_errors [expr {20e-12 * pow(0.5, $k)}] }
+
+test agreement-identical {a model that follows the settling run exactly agrees to 0 %} -body {
+    loop::agreement $settling_errors $settling_errors
+} -result {0.0}
+
+test agreement-offset {a model 2 ps off the settling run gives 10 % of the step, either way} -body {
+    set later {}
+    set earlier {}
+    foreach value $settling_errors {
+        lappend later [expr {$value + 2e-12}]
+        lappend earlier [expr {$value - 2e-12}]
+    }
+    list [format %.2f [loop::agreement $settling_errors $later]] [format %.2f [loop::agreement $settling_errors $earlier]]
+} -result {10.00 10.00}
+
+test agreement-lengths {a model run of 39 cycles or a settling run of 41 fails} -body {
+    list [catch {loop::agreement $settling_errors [lrange $settling_errors 0 end-1]} message] $message \
+        [catch {loop::agreement [concat $settling_errors 0] $settling_errors}]
+} -result {1 {39 model errors, 40 expected} 1}
+
+test agreement-missing {a missing model run or one that did not start from the step fails} -body {
+    set late [lreplace $settling_errors 0 0 15e-12]
+    list [catch {loop::agreement $settling_errors {}} message] $message \
+        [catch {loop::agreement $settling_errors $late} other] $other
+} -result {1 {0 model errors, 40 expected} 1 {the model run started from 15.00 ps, not the 20 ps step}}
+
+# ------------------------------------------------------------------------------
+# Main, with the simulations replaced by known results
+# ------------------------------------------------------------------------------
+test main-figures {every figure is printed from the runs' results} -setup {
+    set folder [makeDirectory main_run]
+    set bench [interp create]
+    $bench eval [list array set ::env [list SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice \
+        SIGNOFF_DIR $folder SIGNOFF_VDD 0.7 PDK_ROOT /pdk]]
+    $bench eval [list source [file join $root scripts loop_bench.tcl]]
+    $bench eval [list set settling_errors $settling_errors]
+    $bench eval {
+        unset -nocomplain ::env(LASOVA_MODE) ::env(LASOVA_PRESET_OFFSET_MV)
+        set ::printed {}
+        proc ::puts {args} { if {[llength $args] == 1} { append ::printed [lindex $args 0] \n } }
+        proc loop::find_preset {} { return {3 0.344183 4.141e9} }
+        proc loop::transistor_check {vctl band mode period} {
+            return [list {20.05e-12 16e-12 12e-12 8e-12 4e-12 2e-12 0 -1e-12 -2e-12 -3.11e-12} 10 1.885e-3 0.256e-3 \
+                13.236e-9]
+        }
+        proc loop::settling {vctl band mode fvco kvco target} { return [list $::settling_errors 40] }
+        proc loop::pump_currents {vctl} { return {icp 50.362e-6 ioff -5.5e-9 ileak -7e-11} }
+        proc loop::model_errors {band vctl fvco kvco mode pump} {
+            set result {}
+            foreach value $::settling_errors { lappend result [expr {$value - 1e-12}] }
+            return $result
+        }
+    }
+} -body {
+    $bench eval loop::main
+    $bench eval {set ::printed}
+} -cleanup {
+    interp delete $bench
+    removeDirectory main_run
+} -result {preset_band = 3
+preset_vctl_mv = 344.18
+kvco_ghz_per_v = 4.141
+check_first_err_ps = 20.050
+check_last_err_ps = 3.110
+check_fb_count = 10
+check_vctl_move_mv = 0.256
+power_mw = 1.885
+first_err_ps = 20.000
+fb_count = 40
+lock_err_ps = 0.000
+pump_icp_ua = 50.362
+model_lock_err_ps = 1.000
+step_err_pct = 5.00
+}
+
 restore_env
 
 cleanupTests
