@@ -61,10 +61,10 @@ gave no value there and the row lock stays open. The rows of the offset, spur, m
 flow benches are not built yet and are listed in `signoff/pending`. The figures above come from one
 `signoff run signoff/lasova.toml` on a clean clone of this release.
 
-The plot below shows the 20 ps step at tt in both loop runs. In both, the phase error first grows to 43 ps before
-the loop pulls it in, and it settles at -0.4 ps. The cause of the growth is not found yet (`doc/failures.rst`,
-8.8). The two runs agree within 3 ps over the ten cycles that both cover, so the fitted phase integrator follows
-the transistor oscillator and dividers.
+The plot below shows the 20 ps step at tt in the three runs of the loop bench (`signoff sim`, fast mode). Each
+run pulls the step in from the first cycle. After ten cycles the check run is at -3.11 ps and the settling run at
+0.70 ps, and the settling run gives lock_err_ps = 1.234. The model run follows the settling run within 3.3 ps
+(step_err_pct = 16.31), and at ss and ff within 17.89 and 7.72 % of the step.
 
 ![Lock transient at tt](doc/plots/lock_tt_fast.png)
 
@@ -80,9 +80,18 @@ runs as the specification allows in that case:
 2. The check run: the whole loop on transistors, held at that preset until half a cycle before a reference edge
    that leads fb by 20 ps, then closed for ten reference cycles. It shows the count (fb_count) and the direction
    of the correction, and gives the supply power.
-3. The settling run: 40 reference cycles from the same 20 ps step with the oscillator and dividers replaced by a
-   phase integrator fitted at the preset (7.0 GHz at the preset vctl, Kvco from the search). The detector, pump,
-   filter, bias and monitor stay on transistors. lock_err_ps comes from this run.
+3. The settling run: 40 reference cycles from the same 20 ps step, at the same reference edge as the check run,
+   with the oscillator and dividers replaced by a phase integrator fitted at the preset (7.0 GHz at the preset
+   vctl, Kvco from the search). The detector, pump, filter, bias and monitor stay on transistors. lock_err_ps
+   comes from this run.
+4. The model run: the behavioural loop (`model/model_loop.tcl`) on the same step, with the oscillator fitted as
+   in the settling run, the pump current, offset and leakage from operating points of the transistor pump at the
+   preset, the lpf cell's values with the corner's rfac and cfac, and the detector in the run's mode.
+   step_err_pct is the largest difference of the two runs' phase errors over the 40 cycles, as a share of the
+   step.
+
+Both the check run and the settling run must start within 10 % of the 20 ps step, or the bench stops without a
+lock figure.
 
 The settling run uses a 5 ps step ceiling, because its fastest signals are the detector's own edges at 250 MHz,
 which the step control follows. Every run with the transistor oscillator keeps the 1 ps ceiling.
@@ -115,7 +124,7 @@ Other targets are listed below.
 | `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV (`make -j3` runs the three at once) | lock_err_ps of each run, failing when they spread by more than 1 ps |
 
 `CORNER=tt|ss|ff` selects the corner and `MODE=fast|fallback` the detector mode. The loop at a corner takes about
-36 CPU minutes.
+22 CPU minutes.
 
 ## 4. Repository
 
@@ -143,7 +152,7 @@ The table below gives the measured CPU time of each bench at one corner on this 
 |---|---|---|---|---|
 | osc | 590 | 635 | 549 | 32 points of a few ns each at a 1 ps step |
 | pfd | 389 | 359 | 386 | blind-zone bisection on an equal load, nine pump gain points |
-| loop | about 2,170 | about 2,190 | about 1,750 (failed) | search about 850, check run about 1,070, settling run about 250 |
+| loop | 1,336 | 1,289 | 1,356 | three corners side by side; the model run takes about 7 of them |
 | div (block bench) | 284 | 290 | 306 | |
 | cp (block bench) | 275 | 288 | 286 | |
 | mon (block bench) | 312 | 315 | 348 | |
