@@ -89,8 +89,10 @@ open item is also listed in ``signoff/pending``.
        within 0.1 mV, and both runs are preset there.
      - ``make loop`` with the preset moved by 2 mV both ways (``make preset-check``).
      - Open. The loop bench searches vctl on the transistor oscillator and dividers until the oscillator is at
-       7.0 GHz within 0.1 mV and presets both of its runs there. ``make preset-check`` exists but has not been
-       run, and the agreement figure waits for the fitted model.
+       7.0 GHz within 0.1 mV and presets both of its runs there, and the model run beside the settling run is
+       fitted there too (step_err_pct 16.31, 17.89 and 7.72 % at tt, ss and ff). ``make preset-check`` at tt
+       gives lock_err_ps of 4.812, 1.234 and 1.458 ps at -2, 0 and +2 mV, which moves by more than its 1 ps,
+       and step_err_pct of 8.71, 16.31 and 26.30 % (``doc/failures.rst``, 8.14).
    * - 10
      - CI time two to three times its aim.
      - High

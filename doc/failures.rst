@@ -439,3 +439,27 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    the reference until the edge before the step leads fb by the step within 1 ps. Its first errors are 20.02,
    19.82 and 19.65 ps. The bench stops without a lock figure when the first error of either run is more than
    10 % off the step.
+
+8.14 Lock figure moves with the preset (open)
+   With the preset moved by 2 mV either way, lock_err_ps moved by 3.58 ps, more than the 1 ps that
+   ``make preset-check`` allows (tt, fast mode). The table below gives the three runs of the loop bench.
+
+   ========================================  ========  ========  ========
+   Figure                                    -2 mV     0         +2 mV
+   ========================================  ========  ========  ========
+   Check run, error after ten cycles (ps)    14.28     -3.11     -19.11
+   Check run, vctl move (mV)                 +1.529    +0.256    -0.912
+   Settling run, first error (ps)            20.27     20.02     19.85
+   Settling run, error after 40 cycles (ps)  4.60      1.29      -0.94
+   lock_err_ps                               4.812     1.234     1.458
+   step_err_pct                              8.71      16.31     26.30
+   ========================================  ========  ========  ========
+
+   Moved by 2 mV, the preset leaves the oscillator 0.12 % off 7 GHz, so the phase drifts by 4.7 ps a reference
+   cycle before the loop acts. The integrating path must move C1 by the full 2 mV, about 24 fC, with R1 C1 near
+   84 ns (21 reference cycles), so the error after 40 cycles still carries part of that frequency step. At
+   +2 mV the check run's vctl falls, and the row check_direction and the row model_agreement both fail in that
+   run. The transistor settling run corrects positive errors more slowly and negative errors faster than the
+   model, which points to a net pump charge per cycle that the model's operating-point currents do not carry.
+   That charge has not been measured yet. No fix is made. The search finds the preset within 0.1 mV, a
+   twentieth of the move checked here.
