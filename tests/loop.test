@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts loop.tcl]
+source [file join $root scripts loop_bench.tcl]
 
 # environment for the deck tests, restored at the end
 set saved_env {}
@@ -399,16 +399,244 @@ test search-deck-through {the preset deck takes the oscillator's band from divn 
 } -result {1 4}
 
 test session-deck {the check deck takes its reference phase and release from the session} -body {
-    set text [loop::deck "check" -vctl 0.31 -band 1 -mode fast -enable 1.5e-9 -session 1 -stop 100e-9]
+    set text [loop::deck "check" -vctl 0.31 -band 1 -mode fast -enable 1.5e-9 -stop 100e-9]
     list [regexp -line {^bref refi 0 v = .*v\(ref_delay\).*v\(ref_on\)} $text] \
         [regexp -all -line {^bhold[12] .*v\(release\)} $text] [regexp {\.control} $text] \
-        [regexp -line {^\.ic v\(ref_on\)=1 v\(release\)=1} $text] [regexp -all -line {^c(ref_on|release) +\1 +0 1f$} $text]
-} -result {1 2 0 1 2}
+        [regexp -line {^\.ic v\(ref_on\)=1 v\(release\)=1} $text] [regexp -all -line {^c(ref_on|release) +\1 +0 1f$} $text] \
+        [regexp -line {^\.tran 1p 100e-9 0 1p uic$} $text]
+} -result {1 2 0 1 2 1}
 
-test batch-deck {the settling deck keeps its fixed reference and its control block} -body {
-    set text [loop::deck "settling" -vctl 0.31 -band 1 -mode fast -enable 1.5e-9 -release 7e-9 -stop 160e-9]
-    list [regexp {v\(ref_delay\)} $text] [regexp {\.control} $text] [regexp {time - 1n\)} $text]
-} -result {0 1 1}
+test settling-deck {the settling deck is a session deck with the integrator at its start phase} -body {
+    set text [loop::deck "settling" -variant settling -vctl 0.31 -band 1 -mode fast -enable 1.5e-9 \
+        -stop 200e-9 -fvco 7e9 -kvco 4e9 -phase0 0.695 -step_max 5p]
+    list [regexp -line {^bref refi 0 v = .*v\(ref_delay\).*v\(ref_on\)} $text] \
+        [regexp -all -line {^bhold[12] .*v\(release\)} $text] [regexp {\.control} $text] \
+        [regexp -line {^\.model settling_oscillator lasova_fbosc fvco=7e9 kvco=4e9 vzero=0.31 +ratio=28 phase0=0.695$} $text] \
+        [regexp -line {^Nfbosc vdd vss vctl fbm settling_oscillator$} $text] [regexp -line {^\.tran 1p 200e-9 0 5p uic$} $text]
+} -result {1 2 0 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Start of the runs
+# ------------------------------------------------------------------------------
+test step-start-known {a first error within a tenth of the step passes} -body {
+    list [loop::step_start check {20.5e-12 16e-12} 20e-12] [loop::step_start settling {18.1e-12} 20e-12] \
+        [loop::step_start settling {21.9e-12} 20e-12]
+} -result {20.5e-12 18.1e-12 21.9e-12}
+
+test step-start-off {a first error more than a tenth off the step fails} -body {
+    list [catch {loop::step_start settling {16.67e-12 14e-12} 20e-12} message] $message \
+        [catch {loop::step_start settling {22.1e-12} 20e-12}] [catch {loop::step_start check {10e-12} 20e-12}]
+} -result {1 {the settling run started from 16.67 ps, not the 20 ps step} 1 1}
+
+test step-start-sign {a first error of the wrong sign fails} -body {
+    loop::step_start settling {-20e-12 -15e-12} 20e-12
+} -returnCodes error -result {the settling run started from -20.00 ps, not the 20 ps step}
+
+test step-start-missing {a missing or garbled first error fails} -body {
+    list [catch {loop::step_start settling {} 20e-12} message] $message \
+        [catch {loop::step_start settling {nan} 20e-12}] [catch {loop::step_start settling {20ps} 20e-12}]
+} -result {1 {the settling run gave no first error} 1 1}
+
+test start-phase-known {the start phase puts a whole cycle at the given time} -body {
+    # 13.22 ns is 3.305 periods of 4 ns, and 3.30891 periods of 28 / 7.00828 GHz
+    set phase [loop::start_phase 13.22e-9 [expr {28 / 7.00828e9}]]
+    list [format %.4f [loop::start_phase 13.22e-9 4e-9]] [format %.4f [loop::start_phase 12e-9 4e-9]] \
+        [format %.4f $phase] [format %.6f [expr {fmod($phase + 13.22e-9 * 7.00828e9 / 28, 1.0)}]]
+} -result {0.6950 0.0000 0.6911 0.000000}
+
+test start-phase-period {a period that is not positive fails} -body {
+    list [catch {loop::start_phase 13.22e-9 0}] [catch {loop::start_phase 13.22e-9 -4e-9}]
+} -result {1 1}
+
+# fb every 4 ns from 1.2357 ns through a 15.4 ps driver, ref through a 19 ps driver
+set fb_edges {1.2357e-9 5.2357e-9 9.2357e-9}
+
+test settling-plan-trim {a lead of 16.7 ps moves the next reference edge 3.3 ps earlier} -body {
+    lassign [loop::settling_plan $::fb_edges 9.2190e-9 9.2000e-9 20e-12 4e-9 1e-12 1e-12] edge in_step
+    # 9.2357 + 4 - 0.020 - 0.019 ns
+    list [format %.4f [expr {$edge * 1e9}]] $in_step
+} -result {13.1967 0}
+
+test settling-plan-in-step {a lead within 1 ps of the step is taken, either side} -body {
+    # leads of 19.5, 20.5, 21.2 and 18.8 ps
+    set result {}
+    foreach ref_edge {9.2162e-9 9.2152e-9 9.2145e-9 9.2169e-9} {
+        set source_edge [expr {$ref_edge - 19e-12}]
+        lappend result [lindex [loop::settling_plan $::fb_edges $ref_edge $source_edge 20e-12 4e-9 1e-12 1e-12] 1]
+    }
+    lappend result [format %.4f [expr {[lindex [loop::settling_plan $::fb_edges 9.2152e-9 9.1962e-9 20e-12 \
+        4e-9 1e-12 1e-12] 0] * 1e9}]]
+} -result {1 1 0 0 13.1967}
+
+test settling-plan-sign {fb 20 ps before ref moves the reference 40 ps earlier} -body {
+    lassign [loop::settling_plan {1.1957e-9 5.1957e-9 9.1957e-9} 9.2157e-9 9.1967e-9 20e-12 4e-9 1e-12 1e-12] \
+        edge in_step
+    # 9.1957 + 4 - 0.020 - 0.019 ns
+    list [format %.4f [expr {$edge * 1e9}]] $in_step
+} -result {13.1567 0}
+
+test settling-plan-period {the next edge follows the fb period of a preset moved by 2 mV} -body {
+    set edges {1.2357e-9 5.23097e-9 9.22624e-9}
+    lassign [loop::settling_plan $edges 9.2062e-9 9.1872e-9 20e-12 3.99527e-9 1e-12 1e-12] edge in_step
+    # 9.22624 + 3.99527 - 0.020 - 0.019 ns
+    list [format %.5f [expr {$edge * 1e9}]] $in_step
+} -result {13.18251 1}
+
+test settling-plan-not-ready {no plan before an fb period, off the fitted period, or with no fb edge} -body {
+    list [loop::settling_plan {1.2357e-9} 1.2190e-9 1.2000e-9 20e-12 4e-9 1e-12 1e-12] \
+        [loop::settling_plan {1.2357e-9 5.2377e-9} 5.2190e-9 5.2000e-9 20e-12 4e-9 1e-12 1e-12] \
+        [loop::settling_plan {} 5.2190e-9 5.2000e-9 20e-12 4e-9 1e-12 1e-12]
+} -result {{} {} {}}
+
+# ------------------------------------------------------------------------------
+# Model run beside the settling run
+# ------------------------------------------------------------------------------
+test spice-number-known {scale suffixes of the filter values} -body {
+    list [loop::spice_number 7k] [loop::spice_number 12p] [loop::spice_number 0.4p] \
+        [loop::spice_number 1.5meg] [loop::spice_number 2e-3] [loop::spice_number 3M]
+} -result {7000.0 1.2e-11 4e-13 1500000.0 0.002 0.003}
+
+test spice-number-garbled {a value that is not a number fails} -body {
+    list [catch {loop::spice_number k7}] [catch {loop::spice_number {}}] [catch {loop::spice_number 7kk}]
+} -result {1 1 1}
+
+set lpf_text {* lpf
+.subckt lpf vctl vc1 vss
+R1 vctl vc1 {7k*rfac} m=1
+C1 vc1 vss {12p*cfac} m=1
+C2 vctl vss {0.4p*cfac} m=1
+.ends lpf
+
+* vco
+.subckt vco vdd vss vctl band3 band2 band1 band0 ibias out
+R1 vctl x {99k*rfac} m=1
+.ends vco
+}
+
+test filter-known {R1, C1 and C2 come from the lpf subcircuit alone} -body {
+    set filter [loop::filter_values $::lpf_text]
+    list [dict get $filter r1] [dict get $filter c1] [dict get $filter c2]
+} -result {7000.0 1.2e-11 4e-13}
+
+test filter-swapped {a capacitor on the wrong node or with the wrong factor fails} -body {
+    list [catch {loop::filter_values [string map {{C2 vctl vss} {C2 vc1 vss}} $::lpf_text]} message] $message \
+        [catch {loop::filter_values [string map {{12p*cfac} {12p*rfac}} $::lpf_text]}]
+} -result {1 {lpf: c2 is "C2 vc1 vss {0.4p*cfac} m=1", not from vctl to vss with cfac} 1}
+
+test filter-missing {a netlist without lpf or without C2 fails} -body {
+    list [catch {loop::filter_values [string map {{.subckt lpf} {.subckt lpx}} $::lpf_text]} message] $message \
+        [catch {loop::filter_values [string map {{C2 vctl vss {0.4p*cfac} m=1} {}} $::lpf_text]} other] $other
+} -result {1 {no lpf subcircuit in the netlist} 1 {lpf: no C2 in the netlist}}
+
+test pump-deck {the pump deck holds vctl and steps up and dn from idle} -body {
+    set text [loop::pump_deck 0.3125]
+    list [regexp -line {^vforce vctl 0 0.3125$} $text] [regexp -line {^rbias ibias 0 20k$} $text] \
+        [regexp -all -line {^op$} $text] [regexp -line {^vvset vseti 0 0$} $text] \
+        [regexp -line {^vcp_en cp_eni 0 \{vdd\}$} $text] \
+        [regexp {pump_idle.*alter vup dc = 0.7.*pump_up.*alter vdn dc = 0.7.*pump_dn} $text]
+} -result {1 1 3 1 1 1}
+
+test pump-model-known {source 52 uA, sink 48 uA and 2 nA of leakage} -body {
+    # into vctl: idle 2 nA, up 52.002 uA, dn -47.998 uA
+    set pump [loop::pump_model "pump_idle = 2e-09\npump_up = 5.2002e-05\npump_dn = -4.7998e-05\n"]
+    list [format %.3f [expr {[dict get $pump icp] * 1e6}]] [format %.3f [expr {[dict get $pump ioff] * 1e6}]] \
+        [format %.3f [expr {[dict get $pump ileak] * 1e9}]]
+} -result {50.000 4.000 2.000}
+
+test pump-model-sign {a sink faster than the source gives a negative offset} -body {
+    set pump [loop::pump_model "pump_idle = 0\npump_up = 4.8e-05\npump_dn = -5.2e-05\n"]
+    format %.3f [expr {[dict get $pump ioff] * 1e6}]
+} -result {-4.000}
+
+test pump-model-swapped {up that sinks or dn that sources fails} -body {
+    list [catch {loop::pump_model "pump_idle = 0\npump_up = -5e-05\npump_dn = 5e-05\n"}] \
+        [catch {loop::pump_model "pump_idle = 0\npump_up = 5e-05\npump_dn = 5e-05\n"}]
+} -result {1 1}
+
+test pump-model-missing {a missing, repeated or garbled value fails} -body {
+    list [catch {loop::pump_model "pump_idle = 0\npump_up = 5e-05\n"} message] $message \
+        [catch {loop::pump_model "pump_idle = 0\npump_up = 5e-05\npump_dn = -5e-05\npump_dn = -5e-05\n"}] \
+        [catch {loop::pump_model "pump_idle = 0\npump_up = 5e-05\npump_dn = \n"}] \
+        [catch {loop::pump_model "pump_idle = 0\npump_up = nan\npump_dn = -5e-05\n"}]
+} -result {1 {the pump run gave 0 values of pump_dn, one expected} 1 1 1}
+
+# settling errors of 40 cycles from the 20 ps step, halving every cycle
+set settling_errors {}
+for {set k 0} {$k < 40} {incr k} { lappend settling_errors [expr {20e-12 * pow(0.5, $k)}] }
+
+test agreement-identical {a model that follows the settling run exactly agrees to 0 %} -body {
+    loop::agreement $settling_errors $settling_errors
+} -result {0.0}
+
+test agreement-offset {a model 2 ps off the settling run gives 10 % of the step, either way} -body {
+    set later {}
+    set earlier {}
+    foreach value $settling_errors {
+        lappend later [expr {$value + 2e-12}]
+        lappend earlier [expr {$value - 2e-12}]
+    }
+    list [format %.2f [loop::agreement $settling_errors $later]] [format %.2f [loop::agreement $settling_errors $earlier]]
+} -result {10.00 10.00}
+
+test agreement-lengths {a model run of 39 cycles or a settling run of 41 fails} -body {
+    list [catch {loop::agreement $settling_errors [lrange $settling_errors 0 end-1]} message] $message \
+        [catch {loop::agreement [concat $settling_errors 0] $settling_errors}]
+} -result {1 {39 model errors, 40 expected} 1}
+
+test agreement-missing {a missing model run or one that did not start from the step fails} -body {
+    set late [lreplace $settling_errors 0 0 15e-12]
+    list [catch {loop::agreement $settling_errors {}} message] $message \
+        [catch {loop::agreement $settling_errors $late} other] $other
+} -result {1 {0 model errors, 40 expected} 1 {the model run started from 15.00 ps, not the 20 ps step}}
+
+# ------------------------------------------------------------------------------
+# Main, with the simulations replaced by known results
+# ------------------------------------------------------------------------------
+test main-figures {every figure is printed from the runs' results} -setup {
+    set folder [makeDirectory main_run]
+    set bench [interp create]
+    $bench eval [list array set ::env [list SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice \
+        SIGNOFF_DIR $folder SIGNOFF_VDD 0.7 PDK_ROOT /pdk]]
+    $bench eval [list source [file join $root scripts loop_bench.tcl]]
+    $bench eval [list set settling_errors $settling_errors]
+    $bench eval {
+        unset -nocomplain ::env(LASOVA_MODE) ::env(LASOVA_PRESET_OFFSET_MV)
+        set ::printed {}
+        proc ::puts {args} { if {[llength $args] == 1} { append ::printed [lindex $args 0] \n } }
+        proc loop::find_preset {} { return {3 0.344183 4.141e9} }
+        proc loop::transistor_check {vctl band mode period} {
+            return [list {20.05e-12 16e-12 12e-12 8e-12 4e-12 2e-12 0 -1e-12 -2e-12 -3.11e-12} 10 1.885e-3 0.256e-3 \
+                13.236e-9]
+        }
+        proc loop::settling {vctl band mode fvco kvco target} { return [list $::settling_errors 40] }
+        proc loop::pump_currents {vctl} { return {icp 50.362e-6 ioff -5.5e-9 ileak -7e-11} }
+        proc loop::model_errors {band vctl fvco kvco mode pump} {
+            set result {}
+            foreach value $::settling_errors { lappend result [expr {$value - 1e-12}] }
+            return $result
+        }
+    }
+} -body {
+    $bench eval loop::main
+    $bench eval {set ::printed}
+} -cleanup {
+    interp delete $bench
+    removeDirectory main_run
+} -result {preset_band = 3
+preset_vctl_mv = 344.18
+kvco_ghz_per_v = 4.141
+check_first_err_ps = 20.050
+check_last_err_ps = 3.110
+check_fb_count = 10
+check_vctl_move_mv = 0.256
+power_mw = 1.885
+first_err_ps = 20.000
+fb_count = 40
+lock_err_ps = 0.000
+pump_icp_ua = 50.362
+model_lock_err_ps = 1.000
+step_err_pct = 5.00
+}
 
 restore_env
 
