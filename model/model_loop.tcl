@@ -3,8 +3,11 @@
 # model_loop.tcl  --  behavioural loop, 20 ps phase step
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts values.tcl]
+
 namespace eval loop {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable design [values::numbers [file join $root spice loop_values.sp] {loop_icp loop_r1 loop_c1 loop_c2}]
 
     # Run settings. The slicer decides at simulator time points, so steps (a
     # cycle of the oscillator) sets the resolution of every fb edge.
@@ -19,12 +22,12 @@ namespace eval loop {
         vdd       0.7 \
         rfac      1.0 \
         cfac      1.0 \
-        icp       50e-6 \
+        icp       [dict get $design loop_icp] \
         ioff      0.0 \
         ileak     0.0 \
-        r1        7e3 \
-        c1        12e-12 \
-        c2        0.4e-12 \
+        r1        [dict get $design loop_r1] \
+        c1        [dict get $design loop_c1] \
+        c2        [dict get $design loop_c2] \
         fvco      {} \
         kvco      {} \
         vctl      {} \

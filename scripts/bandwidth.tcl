@@ -6,6 +6,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] model loopgain.tcl]
 
 namespace eval bandwidth {
+    variable drivers [file join [file dirname [file dirname [file normalize [info script]]]] \
+        build netlist drivers.spice]
     variable ratios      {14 16 18 20 22 24 26 28}
     variable fref        250e6
     variable box         {0.8 1.2}
@@ -451,6 +453,7 @@ proc bandwidth::oscillator {rfac vdd} {
 # Pump currents
 # ------------------------------------------------------------------------------
 proc bandwidth::pump_deck {rfac_list own_rfac vdd} {
+    variable drivers
     variable sweep_low
     variable sweep_high
     variable sweep_step
@@ -466,14 +469,7 @@ proc bandwidth::pump_deck {rfac_list own_rfac vdd} {
         ".include $::env(SIGNOFF_NETLIST)" \
         "" \
         "* input drivers" \
-        ".subckt model_inv a y vdd" \
-        "Np y a vdd vdd pmos_lvt l=20n nfin=4" \
-        "Nn y a 0 0 nmos_lvt l=20n nfin=2" \
-        ".ends" \
-        ".subckt model_drv a y vdd" \
-        "x1 a m vdd model_inv" \
-        "x2 m y vdd model_inv" \
-        ".ends" \
+        ".include $drivers" \
         "" \
         "vsupcp   vddcp   0 {vdd}" \
         "vsupbias vddbias 0 {vdd}" \
@@ -484,12 +480,12 @@ proc bandwidth::pump_deck {rfac_list own_rfac vdd} {
         "vdnba dnba 0 dc {vdd}" \
         "venab ena  0 dc {vdd}" \
         "vseta seta 0 dc 0" \
-        "xdup  upa  up    vdddrv model_drv" \
-        "xdupb upba upb   vdddrv model_drv" \
-        "xddn  dna  dn    vdddrv model_drv" \
-        "xddnb dnba dnb   vdddrv model_drv" \
-        "xden  ena  cp_en vdddrv model_drv" \
-        "xdset seta vset  vdddrv model_drv" \
+        "xdup  upa  up    vdddrv 0 drive" \
+        "xdupb upba upb   vdddrv 0 drive" \
+        "xddn  dna  dn    vdddrv 0 drive" \
+        "xddnb dnba dnb   vdddrv 0 drive" \
+        "xden  ena  cp_en vdddrv 0 drive" \
+        "xdset seta vset  vdddrv 0 drive" \
         "" \
         "* pump, filter and bias; the oscillator input and comparator gates load the bias" \
         "xbias vddbias 0 ibias iref vmid vthl vthh bias" \

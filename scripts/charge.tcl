@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 namespace eval charge {
+    variable drivers [file join [file dirname [file dirname [file normalize [info script]]]] \
+        build netlist drivers.spice]
     variable period     4e-9
     variable fb_high    2.9e-9
     variable first_edge 0.1e-9
@@ -113,6 +115,7 @@ proc charge::next_phase {points margin} {
 # ------------------------------------------------------------------------------
 # detector, pump, bias and filter with the pfd bench's drivers
 proc charge::circuit {{dref 0} {dfb 0}} {
+    variable drivers
     variable period
     variable fb_high
     variable first_edge
@@ -132,16 +135,13 @@ proc charge::circuit {{dref 0} {dfb 0}} {
         "vpreset vset   0  0" \
         "" \
         "* clocks squared up by two inverters each" \
-        ".subckt chargebench_inv a y vdd" \
-        "Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07" \
-        "Nn y a 0   0   nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.36e-07 pdej=1.36e-07" \
-        ".ends" \
+        ".include $drivers" \
         "vrefsrc refsrc 0 pulse(0 {vdd} {start+dref} 15.25p 15.25p {period/2-18.25p} {period})" \
         "vfbsrc  fbsrc  0 pulse(0 {vdd} {start+dfb}  15.25p 15.25p {fbhigh-18.25p}   {period})" \
-        "xref1   refsrc ref1 vdd chargebench_inv" \
-        "xref2   ref1   ref  vdd chargebench_inv" \
-        "xfb1    fbsrc  fb1  vdd chargebench_inv" \
-        "xfb2    fb1    fb   vdd chargebench_inv" \
+        "xref1   refsrc ref1 vdd 0 drive_inv" \
+        "xref2   ref1   ref  vdd 0 drive_inv" \
+        "xfb1    fbsrc  fb1  vdd 0 drive_inv" \
+        "xfb2    fb1    fb   vdd 0 drive_inv" \
         "" \
         "* detector, pump, bias and filter" \
         "xpfd  vddpfd 0 ref fb pc_en up upb dn dnb pfd" \

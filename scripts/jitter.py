@@ -12,6 +12,8 @@ import sys
 import numpy as np
 from scipy import integrate
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 # ------------------------------------------------------------------------------
 # Loop and bench settings
 # ------------------------------------------------------------------------------
@@ -325,20 +327,13 @@ class Bench:
 
     @staticmethod
     def drivers():
-        return [
-            ".subckt drive vdd vss in out",
-            "Nn1 mid in  vss vss nmos_lvt l=20n nfin=2",
-            "Np1 mid in  vdd vdd pmos_lvt l=20n nfin=3",
-            "Nn2 out mid vss vss nmos_lvt l=20n nfin=4",
-            "Np2 out mid vdd vdd pmos_lvt l=20n nfin=6",
-            ".ends",
-        ]
+        return [f".include {os.path.join(ROOT, 'build', 'netlist', 'drivers.spice')}"]
 
     def band_lines(self, band):
         lines = []
         for bit in range(3, -1, -1):
             level = "{vdd}" if (band >> bit) & 1 else "0"
-            lines += [f"vband{bit} band{bit}i 0 {level}", f"xband{bit} vdrv 0 band{bit}i band{bit} drive"]
+            lines += [f"vband{bit} band{bit}i 0 {level}", f"xband{bit} band{bit}i band{bit} vdrv 0 drive"]
         return lines
 
     def oscillator(self, band, control):
@@ -526,9 +521,9 @@ class Bench:
             "* up and dn both on, as in the reset overlap at lock",
             "vup  upi  0 {vdd}", "vupb upbi 0 0", "vdn  dni  0 {vdd}", "vdnb dnbi 0 0",
             "ven  eni  0 {vdd}", "vset seti 0 0",
-            "xup  vdrv 0 upi  up    drive", "xupb vdrv 0 upbi upb   drive",
-            "xdn  vdrv 0 dni  dn    drive", "xdnb vdrv 0 dnbi dnb   drive",
-            "xen  vdrv 0 eni  cp_en drive", "xset vdrv 0 seti vset  drive", "",
+            "xup upi up vdrv 0 drive", "xupb upbi upb vdrv 0 drive",
+            "xdn dni dn vdrv 0 drive", "xdnb dnbi dnb vdrv 0 drive",
+            "xen eni cp_en vdrv 0 drive", "xset seti vset vdrv 0 drive", "",
             "xbias vdd 0 ibias iref vmid vthl vthh bias",
             "xcp   vdd 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp",
             "xlpf  vctl vc1 0 lpf",
@@ -556,16 +551,13 @@ class Bench:
     def pump_pulses(self, vctl):
         """Width of the up and dn pulses at zero phase error, on the real pump and filter."""
         lines = self.top("lasova jitter bench, pulse width at lock") + [
-            ".subckt square a y vdd",
-            "Np y a vdd vdd pmos_lvt l=20n nfin=2",
-            "Nn y a 0   0   nmos_lvt l=20n nfin=2",
-            ".ends",
+            *self.drivers(),
             "vsup vdd 0 {vdd}", "vpc pc_en 0 {vdd}", "ven cp_en 0 {vdd}", "vset vset 0 0", "",
             "* ref and fb rise together, each squared up by two inverters",
             "vrefsrc refsrc 0 pulse(0 {vdd} 0.2n 15.25p 15.25p 1.98n 4n)",
             "vfbsrc  fbsrc  0 pulse(0 {vdd} 0.2n 15.25p 15.25p 1.98n 4n)",
-            "xref1 refsrc ref1 vdd square", "xref2 ref1 ref vdd square",
-            "xfb1 fbsrc fb1 vdd square", "xfb2 fb1 fb vdd square", "",
+            "xref1 refsrc ref1 vdd 0 drive_inv", "xref2 ref1 ref vdd 0 drive_inv",
+            "xfb1 fbsrc fb1 vdd 0 drive_inv", "xfb2 fb1 fb vdd 0 drive_inv", "",
             "xpfd vdd 0 ref fb pc_en up upb dn dnb pfd",
             "xcp  vdd 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp",
             "xbias vdd 0 ibias iref vmid vthl vthh bias",

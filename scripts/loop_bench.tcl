@@ -98,7 +98,7 @@ proc loop::top_level {variant} {
                 lappend lines \
                     "* oscillator and dividers as a fitted phase integrator" \
                     "Nfbosc vdd vss vctl fbm settling_oscillator" \
-                    "xfbout vdd vss fbm fb drive" \
+                    "xfbout fbm fb vdd vss drive" \
                     "rosc   osc vss 1meg" \
                     "rbias  ibias vss 20k"
             }
@@ -137,13 +137,8 @@ proc loop::libraries {variant} {
 # Decks
 # ------------------------------------------------------------------------------
 proc loop::drive_subckt {} {
-    list \
-        ".subckt drive vdd vss in out" \
-        "Nn1 mid in  vss vss nmos_lvt l=20n nfin=2" \
-        "Np1 mid in  vdd vdd pmos_lvt l=20n nfin=3" \
-        "Nn2 out mid vss vss nmos_lvt l=20n nfin=4" \
-        "Np2 out mid vdd vdd pmos_lvt l=20n nfin=6" \
-        ".ends"
+    variable root
+    list ".include [file join $root build netlist drivers.spice]"
 }
 
 # smooth step between the levels held on from_NAME and to_NAME, at the time held on step_at
@@ -198,19 +193,19 @@ proc loop::deck {title args} {
         "cref_on    ref_on    0 1f" \
         "crelease   release   0 1f" \
         ".ic v(ref_on)=1 v(release)=1"]
-    lappend lines "bref refi 0 v = $reference" "xref vdrv 0 refi ref drive"
+    lappend lines "bref refi 0 v = $reference" "xref refi ref vdrv 0 drive"
     foreach name {p2 p1 p0} bit [bits $ratio_code 3] {
-        lappend lines "v$name ${name}i 0 [expr {$bit ? "{vdd}" : "0"}]" "x$name vdrv 0 ${name}i $name drive"
+        lappend lines "v$name ${name}i 0 [expr {$bit ? "{vdd}" : "0"}]" "x$name ${name}i $name vdrv 0 drive"
     }
     foreach name {band3 band2 band1 band0} bit [bits $option(-band) 4] {
-        lappend lines "v$name ${name}i 0 [expr {$bit ? "{vdd}" : "0"}]" "x$name vdrv 0 ${name}i $name drive"
+        lappend lines "v$name ${name}i 0 [expr {$bit ? "{vdd}" : "0"}]" "x$name ${name}i $name vdrv 0 drive"
     }
     lappend lines \
-        "bload loadi 0 v = {vdd} * 0.5 * (1 + tanh((time - $load_time) / 5p))" "xload vdrv 0 loadi load drive" \
-        "vpc pc_eni 0 $pc_en" "xpc vdrv 0 pc_eni pc_en drive" \
-        "bcp cp_eni 0 v = $cp_en" "xcp vdrv 0 cp_eni cp_en drive" \
-        "vset vseti 0 0" "xset vdrv 0 vseti vset drive" \
-        "vclk clk_eni 0 {vdd}" "xclk vdrv 0 clk_eni clk_en drive" \
+        "bload loadi 0 v = {vdd} * 0.5 * (1 + tanh((time - $load_time) / 5p))" "xload loadi load vdrv 0 drive" \
+        "vpc pc_eni 0 $pc_en" "xpc pc_eni pc_en vdrv 0 drive" \
+        "bcp cp_eni 0 v = $cp_en" "xcp cp_eni cp_en vdrv 0 drive" \
+        "vset vseti 0 0" "xset vseti vset vdrv 0 drive" \
+        "vclk clk_eni 0 {vdd}" "xclk clk_eni clk_en vdrv 0 drive" \
         "" \
         "* PLL and its loads" \
         "xpll vdd 0 ref fb clk clk_en band3 band2 band1 band0 p2 p1 p0 load pc_en cp_en vset vlow vhigh lasova_pll" \
@@ -270,12 +265,12 @@ proc loop::search_deck {band vctl through} {
             "vfrom_$name from_$name 0 $level" \
             "vto_$name   to_$name   0 $level" \
             "b$name ${name}i 0 v = [stepped $name]" \
-            "x$name vdrv 0 ${name}i $name drive"
+            "x$name ${name}i $name vdrv 0 drive"
     }
     lappend lines \
-        "vp pi 0 {vdd}" "xp vdrv 0 pi p drive" \
-        "ven eni 0 {vdd}" "xen vdrv 0 eni clk_en drive" \
-        "bload loadi 0 v = {vdd} * 0.5 * (1 + tanh((time - $load_time) / 5p))" "xload vdrv 0 loadi load drive" \
+        "vp pi 0 {vdd}" "xp pi p vdrv 0 drive" \
+        "ven eni 0 {vdd}" "xen eni clk_en vdrv 0 drive" \
+        "bload loadi 0 v = {vdd} * 0.5 * (1 + tanh((time - $load_time) / 5p))" "xload loadi load vdrv 0 drive" \
         "" \
         "* oscillator, dividers, output buffer and bias with their loads" \
         "xbias vdd 0 ibias iref vmid vthl vthh bias" \
@@ -1120,7 +1115,7 @@ proc loop::pump_deck {vctl} {
         "vdd  vdd  0 {vdd}" \
         "vdrv vdrv 0 {vdd}"]
     foreach {name level} {up 0 upb {{vdd}} dn 0 dnb {{vdd}} cp_en {{vdd}} vset 0} {
-        lappend lines "v$name ${name}i 0 $level" "x$name vdrv 0 ${name}i $name drive"
+        lappend lines "v$name ${name}i 0 $level" "x$name ${name}i $name vdrv 0 drive"
     }
     lappend lines \
         "" \

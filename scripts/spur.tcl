@@ -311,8 +311,8 @@ proc spur::ripple_deck {phase stop} {
         "* operating point ended in NaN." \
         "vrefmsrc refmsrc refmpre pulse(0 {vdd} {start} 15.25p 15.25p {period/2-18.25p} {period})" \
         "vrefmpre refmpre 0 pwl(0 {vdd} 30p {vdd} 45.25p 0)" \
-        "xrefm1 refmsrc refm1 vdd chargebench_inv" \
-        "xrefm2 refm1  refm  vdd chargebench_inv" \
+        "xrefm1 refmsrc refm1 vdd 0 drive_inv" \
+        "xrefm2 refm1  refm  vdd 0 drive_inv" \
         "xvmon  vddcp 0 refm vctl vthl vthh vlow vhigh vmon" \
         "cvlow  vlow  0 1f" \
         "cvhigh vhigh 0 1f" \

@@ -51,7 +51,8 @@ test fitted-band {the preset band runs at the fitted frequency and gain about th
 test fitted-pump-filter {the measured pump and the cell's filter reach the deck with the corner factors} -body {
     set text [read_text [dict get [$model eval [list loop::write_deck [fitted r1 7000.0 c2 4e-13]]] deck]]
     list [regexp -line {^xcp up dn vctl lasova_model_cp icp=48.5e-6 ioff=-1.2e-7 ileak=3e-10$} $text] \
-        [regexp -line {^xlpf vctl vc1 0 lasova_model_lpf r1=7000.0 c1=12e-12 c2=4e-13$} $text] \
+        [expr {[regexp -line {^xlpf vctl vc1 0 lasova_model_lpf r1=7000.0 c1=(\S+) c2=4e-13$} $text -> c1]
+            && abs($c1 - 12e-12) < 1e-18}] \
         [regexp -line {^\.param vdd=0.7 rfac=1.2 cfac=0.8$} $text] \
         [regexp -line {^xpfd ref fb up dn lasova_model_pfd tres=50e-12 blind=30e-12$} $text]
 } -result {1 1 1 1}

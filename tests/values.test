@@ -127,7 +127,6 @@ test values-netlist {the lpf netlist carries the values of spice/loop_values.sp}
 # One copy
 # ------------------------------------------------------------------------------
 # A file carries the values when two or more of them appear in it as numbers.
-# model/loop.tcl keeps its own copy for now and is checked on its own below.
 proc carriers {exempt} {
     set given [values::numbers $::values_file $::names]
     set files [list [file join $::root Makefile]]
@@ -153,10 +152,6 @@ test carried-case {two values in a schematic are found, coordinates are not} -bo
 } -result {{loop_c2 loop_r1} {loop_c1 loop_r1}}
 
 test one-copy {no file but spice/loop_values.sp carries the loop values} -body {
-    carriers {spice/loop_values.sp model/loop.tcl}
-} -result {}
-
-test one-copy-loop-model {the behavioural loop script reads the values file too} -constraints knownBug -body {
     carriers {spice/loop_values.sp}
 } -result {}
 
