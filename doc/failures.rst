@@ -504,6 +504,23 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    That charge has not been measured yet. No fix is made. The search finds the preset within 0.1 mV, a
    twentieth of the move checked here.
 
+8.15 Detector paired fb with the next reference edge at ff
+   On a clean clone the check run at ff lost fb within its ten cycles: 171, 762, 1351 and 1917 ps of lag after
+   the step edge, then a slip of a whole cycle, with vctl falling from 418.6 to 97 mV (``signoff run``, ff, fast
+   mode). tt and ss passed in the same run. The transistor waveforms of the first 3.5 ns (a copy of the check
+   deck with the detector's nodes saved) show the cause. The detector came out of the supply ramp with dn set.
+   The first reference edge cleared it, and each fb edge was then paired with the reference edge one period
+   later. In step, 20 ps behind its reference edge, fb kept that pairing, so the closed loop saw fb 3.98 ns
+   early instead of 20 ps late and pulled the oscillator down. The run at ff before the bench drivers took junction
+   geometry and wire loads, and before the oscillator's output stage changed, had passed. Which of the two changes
+   moved the state out of the ramp was not run. The detector itself was right. A phase-frequency detector keeps either pairing
+   while the edges alternate, and only a cycle with two edges of one input in a row changes it. The loop bench
+   now puts the reference edge before the step 300 ps after its fb edge in both the check and the settling
+   run, and the step edge 20 ps before its own. fb then comes first in one cycle and ref in the next, which
+   leaves the detector idle before the step edge from either state, so that edge pairs with its own fb edge.
+   The hold absorbs the 300 ps dn pulse, and the step edge stays where it was (13.4 to 13.7 ns). In a relock the loop closes with the detector in whatever state the band search left, which
+   the relock bench, not built yet, must start from.
+
 9. Jitter estimate
 ==================
 

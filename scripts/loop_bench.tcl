@@ -41,6 +41,13 @@ namespace eval loop {
     variable sync_tolerance 1e-12
     variable max_passes     7
 
+    # The detector comes out of the supply ramp in either state. Held in step, a detector
+    # with dn set before a reference edge pairs each fb edge with the next reference edge
+    # and sees a lag of a whole period less the step. One reference edge a pairing lag
+    # after its fb edge, well beyond the reset time, leaves it idle before the next
+    # reference edge from either state, so the edges that lead fb then pair with their own.
+    variable pairing_lag    0.3e-9
+
     # ngspice session
     variable channel        {}
     variable transcript     {}
@@ -803,14 +810,14 @@ proc loop::feedback_period {osc_edges} {
 }
 
 # Source time of the step edge, or nothing while the reference edge before it did not
-# lead its fb edge by the step within the sync tolerance, fb had not yet taken its ratio,
-# or the oscillator period still moved between the last two windows of eight periods.
-# Errors are fb minus ref, so a lead of ref is positive.
-proc loop::plan_step {fb_edges osc_edges ref_edge source_edge earliest step guard sync} {
+# lead its fb edge by the planned lead within the sync tolerance, fb had not yet taken its
+# ratio, or the oscillator period still moved between the last two windows of eight
+# periods. Errors are fb minus ref, so a lead of ref is positive.
+proc loop::plan_step {fb_edges osc_edges ref_edge source_edge earliest lead step guard sync} {
     variable ratio
     if {[llength $fb_edges] == 0 || [llength $osc_edges] < 17} { return "" }
-    set answer [nearest_edge $fb_edges [expr {$ref_edge + $step}]]
-    if {$answer < $earliest || abs($answer - $ref_edge - $step) > $sync} { return "" }
+    set answer [nearest_edge $fb_edges [expr {$ref_edge + $lead}]]
+    if {$answer < $earliest || abs($answer - $ref_edge - $lead) > $sync} { return "" }
     set recent [feedback_period $osc_edges]
     set before [feedback_period [lrange $osc_edges 0 end-8]]
     if {abs($recent - $before) > $guard} { return "" }
@@ -820,13 +827,14 @@ proc loop::plan_step {fb_edges osc_edges ref_edge source_edge earliest step guar
 # Transistors alone, held at the preset until half a cycle before a reference edge that
 # leads fb by the step, then closed for a few cycles. The session sets the reference
 # phase from fb as the run goes, so no separate timing run is needed. The reference runs
-# from 1 ns, before the pump is enabled, which gives the driver's delay. The cycle in
-# lock before the step starts one fb period after the divider has taken its ratio, so
-# the step comes two fb periods after that reload.
+# from 1 ns, before the pump is enabled, which gives the driver's delay. Each reference
+# edge planned after the divider has taken its ratio lags its fb edge by the pairing lag,
+# and once one lands within the sync tolerance the next is the step edge.
 proc loop::transistor_check {vctl band mode period} {
     variable enable_time
     variable ref_period
     variable step
+    variable pairing_lag
     variable check_cycles
     variable first_ref_edge
     variable period_guard
@@ -863,13 +871,13 @@ proc loop::transistor_check {vctl band mode period} {
             }
             set driver [expr {$ref_edge - $source_edge}]
             if {$planned} {
-                set edge [plan_step $fb_edges $osc_edges $ref_edge $source_edge $load_time $step $period_guard \
-                    $sync_tolerance]
+                set edge [plan_step $fb_edges $osc_edges $ref_edge $source_edge $load_time -$pairing_lag $step \
+                    $period_guard $sync_tolerance]
                 if {$edge ne ""} { break }
             }
             set feedback [last_edge $fb_edges $now]
             if {$feedback ne "" && $feedback > $load_time} {
-                set source_edge [plan_reference $feedback $now [feedback_period $osc_edges] $step $driver]
+                set source_edge [plan_reference $feedback $now [feedback_period $osc_edges] -$pairing_lag $driver]
                 alter vref_delay $source_edge
                 set planned 1
             } else {
@@ -879,8 +887,8 @@ proc loop::transistor_check {vctl band mode period} {
         set release [expr {$edge + $driver - $ref_period / 2}]
         alter vref_delay $edge
         alter vrelease $release
-        set answer [nearest_edge $fb_edges [expr {$ref_edge + $step}]]
-        puts stderr [format "check: in lock at %.3f ns with a lead of %.2f ps, fb period ahead %.4f ns\
+        set answer [nearest_edge $fb_edges $ref_edge]
+        puts stderr [format "check: paired at %.3f ns with a lead of %.2f ps, fb period ahead %.4f ns\
             (%.4f ns expected), step edge at %.3f ns" [expr {$ref_edge * 1e9}] \
             [expr {($answer - $ref_edge) * 1e12}] [expr {[feedback_period $osc_edges] * 1e9}] [expr {$period * 1e9}] \
             [expr {($edge + $driver) * 1e9}]]
@@ -922,18 +930,18 @@ proc loop::start_phase {at period} {
 }
 
 # Source time of the next reference edge that leads its fb edge by the step, and whether
-# the reference edge just measured already led by the step within the sync tolerance.
-# Nothing while no fb period precedes the answer or the last one is off the fitted period
-# by more than the guard.
-proc loop::settling_plan {fb_edges ref_edge source_edge step period guard sync} {
+# the reference edge just measured led its own by the planned lead within the sync
+# tolerance. Nothing while no fb period precedes the answer or the last one is off the
+# fitted period by more than the guard.
+proc loop::settling_plan {fb_edges ref_edge source_edge lead step period guard sync} {
     if {[llength $fb_edges] == 0} { return "" }
-    set answer [nearest_edge $fb_edges [expr {$ref_edge + $step}]]
+    set answer [nearest_edge $fb_edges [expr {$ref_edge + $lead}]]
     set index [lsearch -exact $fb_edges $answer]
     if {$index < 1} { return "" }
     set last [expr {$answer - [lindex $fb_edges $index-1]}]
     if {abs($last - $period) > $guard} { return "" }
     set edge [expr {$answer + $last - $step - ($ref_edge - $source_edge)}]
-    return [list $edge [expr {abs($answer - $ref_edge - $step) <= $sync}]]
+    return [list $edge [expr {abs($answer - $ref_edge - $lead) <= $sync}]]
 }
 
 # Oscillator and dividers as the fitted phase integrator, the rest on transistors, with
@@ -941,10 +949,12 @@ proc loop::settling_plan {fb_edges ref_edge source_edge step period guard sync} 
 # after that source edge. The bench's ref driver and the fb driver behind the integrator
 # differ in delay by 2 to 4 ps, so the session trims the reference phase from the lead it
 # measures, as in the check run, and holds the filter until half a cycle before the step.
+# As in the check run, the reference edge before the step lags its fb edge by the pairing lag.
 proc loop::settling {vctl band mode fvco kvco target} {
     variable enable_time
     variable ref_period
     variable step
+    variable pairing_lag
     variable cycles
     variable ratio
     variable first_ref_edge
@@ -967,6 +977,7 @@ proc loop::settling {vctl band mode fvco kvco target} {
 
         # each pass stops a quarter cycle after a reference edge, with ref high
         set edge {}
+        set paired 0
         for {set pass 0} {$edge eq ""} {incr pass} {
             if {$pass >= $max_passes} {
                 error "fb was not steady and in step after $pass reference cycles"
@@ -979,28 +990,30 @@ proc loop::settling {vctl band mode fvco kvco target} {
                 error "no reference edge after [format %.3f [expr {$source_edge * 1e9}]] ns"
             }
             set driver [expr {$ref_edge - $source_edge}]
-            set plan [settling_plan $fb_edges $ref_edge $source_edge $step $period $period_guard \
+            set lead [expr {$paired ? -$pairing_lag : $step}]
+            set plan [settling_plan $fb_edges $ref_edge $source_edge $lead $step $period $period_guard \
                 $sync_tolerance]
             if {$plan eq ""} {
                 set source_edge [expr {$source_edge + $ref_period}]
                 continue
             }
             lassign $plan next in_step
-            set answer [nearest_edge $fb_edges [expr {$ref_edge + $step}]]
+            set answer [nearest_edge $fb_edges [expr {$ref_edge + $lead}]]
             puts stderr [format "settling: lead %.2f ps at %.3f ns" [expr {($answer - $ref_edge) * 1e12}] \
                 [expr {$ref_edge * 1e9}]]
-            if {$in_step} {
+            if {$paired && $in_step} {
                 set edge $next
             } else {
-                set source_edge $next
+                set source_edge [expr {$next + $step + $pairing_lag}]
                 alter vref_delay $source_edge
+                set paired 1
             }
         }
         set release [expr {$edge + $driver - $ref_period / 2}]
         alter vref_delay $edge
         alter vrelease $release
-        set answer [nearest_edge $fb_edges [expr {$ref_edge + $step}]]
-        puts stderr [format "settling: in step at %.3f ns with a lead of %.2f ps, step edge at %.3f ns\
+        set answer [nearest_edge $fb_edges $ref_edge]
+        puts stderr [format "settling: paired at %.3f ns with a lead of %.2f ps, step edge at %.3f ns\
             (check run %.3f ns)" [expr {$ref_edge * 1e9}] [expr {($answer - $ref_edge) * 1e12}] \
             [expr {($edge + $driver) * 1e9}] [expr {($target + $driver) * 1e9}]]
         advance [expr {$edge + $driver + ($cycles - 0.5) * $ref_period}]

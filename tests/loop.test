@@ -156,6 +156,12 @@ test plan-reference-next {the pre-edge leads the next fb edge by the step, less 
         [format %.4f [expr {[loop::plan_reference 5.0831e-9 5.5e-9 4e-9 20e-12 18e-12] * 1e9}]]
 } -result {9.0631 9.0451}
 
+test plan-reference-pairing {the pairing edge lags the next fb edge by the pairing lag, less the driver} -body {
+    # fb at 5.0831 ns: ref at 9.3831 ns, 9.3651 ns at the source through an 18 ps driver
+    list [format %.4f [expr {[loop::plan_reference 5.0831e-9 5.5e-9 4e-9 -0.3e-9 0] * 1e9}]] \
+        [format %.4f [expr {[loop::plan_reference 5.0831e-9 5.5e-9 4e-9 -0.3e-9 18e-12] * 1e9}]]
+} -result {9.3831 9.3651}
+
 test plan-reference-late {a pre-edge whose gate would open before now moves on a cycle} -body {
     # fb at 0.8325 ns, now 4 ns: 4.8125 ns would need the gate at 3.8125 ns
     format %.4f [expr {[loop::plan_reference 0.8325e-9 4e-9 4e-9 20e-12 0] * 1e9}]
@@ -181,25 +187,32 @@ test feedback-period {the fb period ahead is the ratio times the last eight osci
 # 20 ps ahead of fb, from a source edge 12 ps earlier
 test plan-step-known {the step edge is one fb period after the answer, less the step and the driver} -body {
     set edge [loop::plan_step {0.8325e-9 5.0831e-9 9.0843e-9} [check_edges 0] 9.0643e-9 9.0523e-9 1.5e-9 \
-        20e-12 1e-12 1e-12]
+        20e-12 20e-12 1e-12 1e-12]
     # 9.0843 + 28 x 0.1429 - 0.020 - 0.012 ns
     format %.4f [expr {$edge * 1e9}]
 } -result {13.0535}
 
 test plan-step-sync {a pre-edge is taken when its lead is within 1 ps of the step} -body {
-    list [expr {[loop::plan_step {5.0831e-9 9.0843e-9} [check_edges 0] 9.0635e-9 9.0515e-9 1.5e-9 20e-12 \
+    list [expr {[loop::plan_step {5.0831e-9 9.0843e-9} [check_edges 0] 9.0635e-9 9.0515e-9 1.5e-9 20e-12 20e-12 \
             1e-12 1e-12] ne ""}] \
-        [loop::plan_step {5.0831e-9 9.0843e-9} [check_edges 0] 9.0628e-9 9.0508e-9 1.5e-9 20e-12 1e-12 1e-12] \
-        [loop::plan_step {5.0831e-9 9.0843e-9} [check_edges 0] 9.0751e-9 9.0631e-9 1.5e-9 20e-12 1e-12 1e-12]
+        [loop::plan_step {5.0831e-9 9.0843e-9} [check_edges 0] 9.0628e-9 9.0508e-9 1.5e-9 20e-12 20e-12 1e-12 1e-12] \
+        [loop::plan_step {5.0831e-9 9.0843e-9} [check_edges 0] 9.0751e-9 9.0631e-9 1.5e-9 20e-12 20e-12 1e-12 1e-12]
 } -result {1 {} {}}
 
+test plan-step-pairing {the step edge follows a pairing edge that lags its fb edge by 300 ps within 1 ps} -body {
+    # the pairing edge at 9.3843 ns (300 ps after fb) gives the known step edge; a lead of 20 ps does not
+    list [format %.4f [expr {[loop::plan_step {5.0831e-9 9.0843e-9} [check_edges 0] 9.3843e-9 9.3723e-9 1.5e-9 \
+            -0.3e-9 20e-12 1e-12 1e-12] * 1e9}]] \
+        [loop::plan_step {5.0831e-9 9.0843e-9} [check_edges 0] 9.0643e-9 9.0523e-9 1.5e-9 -0.3e-9 20e-12 1e-12 1e-12]
+} -result {13.0535 {}}
+
 test plan-step-power-up {an fb edge before the ratio is loaded is not taken} -body {
-    loop::plan_step {0.8325e-9 5.0831e-9} [check_edges 0] 0.8125e-9 0.8005e-9 1.5e-9 20e-12 1e-12 1e-12
+    loop::plan_step {0.8325e-9 5.0831e-9} [check_edges 0] 0.8125e-9 0.8005e-9 1.5e-9 20e-12 20e-12 1e-12 1e-12
 } -result {}
 
 test plan-step-drifting {an oscillator whose period still grows by 10 fs a period is not taken} -body {
     loop::plan_step {0.8325e-9 5.0831e-9 9.0843e-9} [check_edges 10e-15] 9.0643e-9 9.0523e-9 1.5e-9 \
-        20e-12 1e-12 1e-12
+        20e-12 20e-12 1e-12 1e-12
 } -result {}
 
 # ------------------------------------------------------------------------------
@@ -452,7 +465,7 @@ test start-phase-period {a period that is not positive fails} -body {
 set fb_edges {1.2357e-9 5.2357e-9 9.2357e-9}
 
 test settling-plan-trim {a lead of 16.7 ps moves the next reference edge 3.3 ps earlier} -body {
-    lassign [loop::settling_plan $::fb_edges 9.2190e-9 9.2000e-9 20e-12 4e-9 1e-12 1e-12] edge in_step
+    lassign [loop::settling_plan $::fb_edges 9.2190e-9 9.2000e-9 20e-12 20e-12 4e-9 1e-12 1e-12] edge in_step
     # 9.2357 + 4 - 0.020 - 0.019 ns
     list [format %.4f [expr {$edge * 1e9}]] $in_step
 } -result {13.1967 0}
@@ -462,14 +475,14 @@ test settling-plan-in-step {a lead within 1 ps of the step is taken, either side
     set result {}
     foreach ref_edge {9.2162e-9 9.2152e-9 9.2145e-9 9.2169e-9} {
         set source_edge [expr {$ref_edge - 19e-12}]
-        lappend result [lindex [loop::settling_plan $::fb_edges $ref_edge $source_edge 20e-12 4e-9 1e-12 1e-12] 1]
+        lappend result [lindex [loop::settling_plan $::fb_edges $ref_edge $source_edge 20e-12 20e-12 4e-9 1e-12 1e-12] 1]
     }
-    lappend result [format %.4f [expr {[lindex [loop::settling_plan $::fb_edges 9.2152e-9 9.1962e-9 20e-12 \
+    lappend result [format %.4f [expr {[lindex [loop::settling_plan $::fb_edges 9.2152e-9 9.1962e-9 20e-12 20e-12 \
         4e-9 1e-12 1e-12] 0] * 1e9}]]
 } -result {1 1 0 0 13.1967}
 
 test settling-plan-sign {fb 20 ps before ref moves the reference 40 ps earlier} -body {
-    lassign [loop::settling_plan {1.1957e-9 5.1957e-9 9.1957e-9} 9.2157e-9 9.1967e-9 20e-12 4e-9 1e-12 1e-12] \
+    lassign [loop::settling_plan {1.1957e-9 5.1957e-9 9.1957e-9} 9.2157e-9 9.1967e-9 20e-12 20e-12 4e-9 1e-12 1e-12] \
         edge in_step
     # 9.1957 + 4 - 0.020 - 0.019 ns
     list [format %.4f [expr {$edge * 1e9}]] $in_step
@@ -477,15 +490,23 @@ test settling-plan-sign {fb 20 ps before ref moves the reference 40 ps earlier} 
 
 test settling-plan-period {the next edge follows the fb period of a preset moved by 2 mV} -body {
     set edges {1.2357e-9 5.23097e-9 9.22624e-9}
-    lassign [loop::settling_plan $edges 9.2062e-9 9.1872e-9 20e-12 3.99527e-9 1e-12 1e-12] edge in_step
+    lassign [loop::settling_plan $edges 9.2062e-9 9.1872e-9 20e-12 20e-12 3.99527e-9 1e-12 1e-12] edge in_step
     # 9.22624 + 3.99527 - 0.020 - 0.019 ns
     list [format %.5f [expr {$edge * 1e9}]] $in_step
 } -result {13.18251 1}
 
+test settling-plan-pairing {the pairing edge lags the next fb edge by 300 ps; a lag of 300 ps is in step} -body {
+    # from a lead of 16.7 ps: 9.2357 + 4 + 0.300 - 0.019 ns; from a lag of 300 ps: 9.2357 + 4 - 0.020 - 0.019 ns
+    set lead [loop::settling_plan $::fb_edges 9.2190e-9 9.2000e-9 20e-12 -0.3e-9 4e-9 1e-12 1e-12]
+    set lag [loop::settling_plan $::fb_edges 9.5357e-9 9.5167e-9 -0.3e-9 20e-12 4e-9 1e-12 1e-12]
+    list [format %.4f [expr {[lindex $lead 0] * 1e9}]] [lindex $lead 1] \
+        [format %.4f [expr {[lindex $lag 0] * 1e9}]] [lindex $lag 1]
+} -result {13.5167 0 13.1967 1}
+
 test settling-plan-not-ready {no plan before an fb period, off the fitted period, or with no fb edge} -body {
-    list [loop::settling_plan {1.2357e-9} 1.2190e-9 1.2000e-9 20e-12 4e-9 1e-12 1e-12] \
-        [loop::settling_plan {1.2357e-9 5.2377e-9} 5.2190e-9 5.2000e-9 20e-12 4e-9 1e-12 1e-12] \
-        [loop::settling_plan {} 5.2190e-9 5.2000e-9 20e-12 4e-9 1e-12 1e-12]
+    list [loop::settling_plan {1.2357e-9} 1.2190e-9 1.2000e-9 20e-12 20e-12 4e-9 1e-12 1e-12] \
+        [loop::settling_plan {1.2357e-9 5.2377e-9} 5.2190e-9 5.2000e-9 20e-12 20e-12 4e-9 1e-12 1e-12] \
+        [loop::settling_plan {} 5.2190e-9 5.2000e-9 20e-12 20e-12 4e-9 1e-12 1e-12]
 } -result {{} {} {}}
 
 # ------------------------------------------------------------------------------
