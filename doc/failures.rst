@@ -518,7 +518,9 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    now puts the reference edge before the step 300 ps after its fb edge in both the check and the settling
    run, and the step edge 20 ps before its own. fb then comes first in one cycle and ref in the next, which
    leaves the detector idle before the step edge from either state, so that edge pairs with its own fb edge.
-   The hold absorbs the 300 ps dn pulse, and the step edge stays where it was (13.4 to 13.7 ns). In a relock the loop closes with the detector in whatever state the band search left, which
+   The hold absorbs the 300 ps dn pulse. In the clean-clone run the step edge came at 13.55 and 13.73 ns at tt
+   and ss, as before, and at 17.41 ns at ff, where the oscillator period was still moving by more than the
+   bench's 1 fs guard after the first pairing edge, so the bench took a second one. In a relock the loop closes with the detector in whatever state the band search left, which
    the relock bench, not built yet, must start from.
 
 9. Jitter estimate

@@ -89,8 +89,12 @@ runs as the specification allows in that case:
    within 0.1 mV.
 2. The check run: the whole loop on transistors, held at that preset until half a cycle before a reference edge
    that leads fb by 20 ps, then closed for ten reference cycles. It shows the count (fb_count) and the direction
-   of the correction, and gives the supply power.
-3. The settling run: 40 reference cycles from the same 20 ps step, at the same reference edge as the check run,
+   of the correction, and gives the supply power. The reference edge before the step lags its fb edge by 300 ps,
+   so that fb comes first in one cycle and ref in the next. This leaves the detector idle before the step edge
+   whatever state it came out of the supply ramp in, and the step edge pairs with its own fb edge
+   (`doc/failures.rst` 8.15).
+3. The settling run: 40 reference cycles from the same 20 ps step, at the same reference edge as the check run
+   and after the same 300 ps pairing edge,
    with the oscillator and dividers replaced by a phase integrator fitted at the preset (7.0 GHz at the preset
    vctl, Kvco from the search). The detector, pump, filter, bias and monitor stay on transistors. lock_err_ps
    comes from this run.
@@ -223,11 +227,11 @@ Other targets are listed below.
 | `make pfd` | detector with the phase swept near +-2 pi on both sides in both modes, pump gain points | blind_fast_ps, blind_fallback_ps, gain curve, static_offset_ps |
 | `make offset` | detector, pump, bias and filter with mismatch, 30 seeds, phase held near zero | spe_mean_ps, spe_sigma_ps, spe_3sigma_ps, spe_worst_ps, per-seed errors in `seeds.txt` |
 | `make spur` | band and Kvco near 7.0 GHz on the vco, pump ripple in lock | spur_dbc, Kvco, ripple harmonics |
-| `make div` | div2 at 8.3 GHz, div2 and divn at 7 GHz through 28 to 14 and 14 to 28 | fb periods, shortest high time, band timing |
+| `make div` | div2's highest toggle rate behind a copy of the oscillator's output stage, div2 and divn at 7 GHz through 28 to 14 and 14 to 28 | div2_fmax, fb periods, shortest high time, band timing |
 | `make cp` | pump, filter and bias | pump currents and mismatch over the window, buffer tracking, vset preset, leakage, bias start-up |
 | `make mon` | vmon trip points and kickback, buf behind a copy of the oscillator's output stage at 7.0 and 3.5 GHz, clk_en gating | trip points, kickback_mv, duty_hi_pct, duty_lo_pct, min_high_ps |
 | `make jitter` | lock point, ISF of the ring from 48 charge kicks, `.noise` of pump, filter, bias, V-I converter and ring, combined with the loop's transfer | rj_ps (an estimate) and the share of each source, `doc/plots/phase_noise_CORNER.png` |
-| `make model` | oscillator lock points and gain, and pump currents, on transistors (2.1) | bw_min_mhz, bw_max_mhz, pm_min_deg and where each falls |
+| `make model` | oscillator lock points and gain, and pump currents, on transistors (2.3) | bw_min_mhz, bw_max_mhz, pm_min_deg and where each falls |
 | `make fit` | the osc, pfd and cp benches at `CORNER`, then `scripts/fit.tcl` | `build/fit/CORNER/model.sp`: band table, blind zones, lock pulse width, pump gain and offset, preset switch |
 | `make model-loop` | the behavioural model loop from the 20 ps step | phase error at each reference edge |
 | `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV (`make -j3` runs the three at once) | lock_err_ps of each run, failing when they spread by more than 1 ps |
