@@ -213,8 +213,8 @@ table gives each case with its fix and the status of its test in this release.
        (``doc/failures.rst`` 4.7 to 4.16).
      - ``tests/netlist.test`` fails on a transistor without geometry or with another nfin's. osc bench range rows
        at ss.
-     - Met. The osc bench gives band 0 at vhi of 9.31, 7.81 and 10.96 GHz and band 15 at vlo of 3.04, 2.91 and
-       3.05 GHz at tt, ss and ff.
+     - Met. In the clean-clone run of the README's section 2 the osc bench gives band 0 at vhi of 9.31, 7.80 and
+       10.96 GHz and band 15 at vlo of 3.04, 2.91 and 3.05 GHz at tt, ss and ff.
    * - L2
      - A phase step is first corrected the wrong way. From the 20 ps step at tt the error grew to 43 ps before
        it was pulled in, and at ff the ten-cycle check run slipped.
@@ -224,9 +224,11 @@ table gives each case with its fix and the status of its test in this release.
        amplifier loop of the pump and bias was then shown stable (``doc/failures.rst`` 1.8 and 1.9).
      - pfd bench charge per cycle on the real filter from -50 to +50 ps in 5 ps steps. Check run at every corner,
        held by the project rows check_count, check_direction and check_correction. cp bench start_gain_pct.
-     - Met. No point of the charge curve has the wrong sign at any corner. The check run goes from 20.05 to
-       -3.11 ps at tt, 20.02 to -2.27 ps at ss and 20.08 to -3.34 ps at ff in ten cycles, with 10 fb edges and
-       vctl rising.
+     - Met. No point of the charge curve has the wrong sign at any corner. In the clean-clone run of the README's
+       section 2 the check run goes from 19.81 to -2.69 ps at tt, 19.84 to -1.77 ps at ss and 19.76 to -3.00 ps
+       at ff in ten cycles, with 10 fb edges and vctl rising by 0.256, 0.276 and 0.428 mV. Before that, the check
+       run at ff lost fb because the detector came out of the supply ramp with dn set; the bench now pairs the
+       edge before the step 300 ps after its fb edge (``doc/failures.rst`` 8.15).
    * - L3
      - The blind-zone bench judged each point before the inputs' falling edges, where a partly charged node flips
        the output, and drove fb as a 50 % square.
@@ -234,15 +236,15 @@ table gives each case with its fix and the status of its test in this release.
      - Every point is judged after both falling edges, with fb at divn's high time for N = 14 and N = 28, on both
        sides and in both modes.
      - pfd bench, both modes, three corners.
-     - Met. The fast-mode zone is 25.5, 32.5 and 19.5 ps and the fallback zone 26, 35.5 and 19.5 ps at tt, ss
-       and ff. The precharge saves 3 ps at ss and 0.5 ps or less at tt and ff.
+     - Met. In the clean-clone run of the README's section 2 the fast-mode zone is 25.5, 32.5 and 19.5 ps and the
+       fallback zone 26, 35.5 and 19.5 ps at tt, ss and ff. The precharge saves 3 ps at ss and 0.5 ps or less at tt and ff.
    * - L4
      - The middle halves of adjacent bands do not overlap at ss, so a target between two bands settles outside the
        middle half in either and the centring step can alternate.
      - Medium
      - The rebuilt bank has MOS capacitor units whose oxide tracks the reference resistor over corners.
      - osc bench figure mid_overlap_min_pct, held at zero or more by the project row band_middle_overlap.
-     - Met: 38.6, 47.3 and 26.3 % at tt, ss and ff, and 49.7 and 34.8 % at the two crossings.
+     - Met: 38.6, 47.4 and 26.2 % at tt, ss and ff in the clean-clone run of the README's section 2, and 49.7 and 34.8 % at the two crossings.
    * - L5
      - Kvco flattens at the top of the window at ss (1.24 GHz/V over the top quarter), which would put the
        bandwidth near 3 MHz.
@@ -251,8 +253,9 @@ table gives each case with its fix and the status of its test in this release.
        so that it still conducts at vlo when cold.
      - Model bench bandwidth at the lock points of every ratio, and the osc bench's gain over the middle
        quarters, held within 3.5 to 5 GHz/V by the project rows kvco_second_quarter and kvco_third_quarter.
-     - Met. The model bench measures Kvco at the lock point of every ratio, from 2.34 GHz/V at N = 14 to
-       4.36 GHz/V at N = 28 over the three corners, and the least bandwidth is 7.17 MHz (ss).
+     - Met. The model bench measures Kvco at the lock point of every ratio, from 2.35 GHz/V at N = 14 to
+       4.38 GHz/V at N = 28 over the three corners, and the least bandwidth is 7.15 MHz (ss), in the clean-clone
+       run of the README's section 2.
    * - L6
      - The oscillator drew about 0.1 mW of its 2 mW budget, fully starved with short mirrors, and its 1/f-squared
        noise alone would take about 3.2 ps of the 5 ps jitter limit.
@@ -260,8 +263,8 @@ table gives each case with its fix and the status of its test in this release.
      - The ring was rebuilt lightly starved with 400-fin switches, 690-fin 40 nm sources and a 48-fin 40 nm
        mirror diode, and draws 1.56 mW at 7 GHz at tt.
      - Jitter estimate with the oscillator's share printed.
-     - Partly met. The jitter bench gives rj_ps = 4.04 at tt (estimate), within the 5 ps limit, but the
-       oscillator's part is 3.59 ps against the plan's 2.5 ps, mostly from the V-I converter
+     - Partly met. The jitter bench gives rj_ps = 4.05 at tt (estimate, clean-clone run of the README's
+       section 2), within the 5 ps limit, but the oscillator's part is 3.61 ps against the plan's 2.5 ps, mostly from the V-I converter
        (``doc/failures.rst`` 9.1).
    * - L7
      - The osc bench biased the ring from a 33 k resistor, which gave 8.88 uA where the bias block gives
@@ -280,8 +283,9 @@ table gives each case with its fix and the status of its test in this release.
        short run, and sets the check run's reference phase from fb in the run, with no timing run. The osc bench
        steps all 16 bands within one run per control level.
      - Core-seconds of every bench in the README, and the clean-clone run.
-     - Met for the benches built so far. See the README for the measured core-seconds of each bench and of the
-       whole run.
+     - Met for the benches built so far. The clean-clone ``.ci/run`` of the README's section 2 took 9,539
+       core-seconds (36.3 minutes on 8 cores, about 80 minutes on 2), of which the loop bench took 4,589 at
+       three corners. The README's section 5 gives each bench's seconds.
    * - L9
      - Checks that could not fail: the xschem short test passed with xschem off the path, the test suite rewrote
        a tracked file with a machine path, the loop-gain script accepted a negative period and a misspelt key, and

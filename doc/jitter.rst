@@ -69,8 +69,8 @@ phase noise density and f0 = 7.0 GHz. The shares are each source's part of that 
 3. Results
 ==========
 
-The table below gives the figures of ``make jitter`` at tt (``signoff sim signoff/lasova.toml jitter``). They are
-estimates from transistor-level ``.noise`` and the transistor ring's ISF, not from a noise transient.
+The table below gives the jitter bench's figures at tt from the clean-clone ``.ci/run`` of the README's section 2
+(``signoff run signoff/lasova.toml``). They are estimates from transistor-level ``.noise`` and the transistor ring's ISF, not from a noise transient.
 
 .. list-table::
    :header-rows: 1
@@ -80,13 +80,13 @@ estimates from transistor-level ``.noise`` and the transistor ring's ISF, not fr
      - tt
      - Meaning
    * - rj_ps
-     - 4.04
+     - 4.05
      - integrated jitter, 1 to 125 MHz (limit 5 ps)
    * - share_vi_pct
-     - 70.9
+     - 71.2
      - V-I converter of the vco
    * - share_bias_pct
-     - 19.3
+     - 19.1
      - bias cell
    * - share_ring_pct
      - 8.0
@@ -98,19 +98,19 @@ estimates from transistor-level ``.noise`` and the transistor ring's ISF, not fr
      - 0.2
      - pump
    * - vco_rj_ps
-     - 3.59
+     - 3.61
      - part of rj_ps due to the ring and the V-I converter
    * - vco_pn_1mhz_dbc
-     - -71.9
+     - -71.8
      - free-running phase noise of ring and V-I converter at 1 MHz
    * - jitter_band, jitter_vctl_mv
-     - 3, 346.98
+     - 3, 347.43
      - lock point at 7.0 GHz
    * - jitter_kvco_ghz_per_v
      - 4.23
      - oscillator gain at the lock point
    * - nbias_gain_ghz_per_v
-     - 60.0
+     - 60.8
      - frequency's sensitivity to nbias alone
    * - loop_bandwidth_mhz
      - 8.27
@@ -128,12 +128,12 @@ estimates from transistor-level ``.noise`` and the transistor ring's ISF, not fr
      - 2.6
      - rms scatter of the crossings about the fit
 
-The bench took 233 to 268 CPU seconds at tt in two runs on a shared machine, of which the ISF transient took
-153 to 178 and the oscillator's noise analyses 39 to 47. The plot ``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
+The bench took 295 seconds at tt in that run, of which the ISF transient took 165 CPU seconds, the lock-point
+search 40 and the oscillator's noise analyses 76. The plot ``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
 
 The V-I converter dominates. Its mirror diode carries a fourteenth of each stage's source current, and pbias
 moves only 0.057 V per volt of vctl, so the diode's channel noise alone is 41 nV/rtHz referred to vctl. The
-oscillator's part (3.59 ps) is above the 2.5 ps that the plan gives it (``doc/failures.rst``, 9.1).
+oscillator's part (3.61 ps) is above the 2.5 ps that the plan gives it (``doc/failures.rst``, 9.1).
 
 4. Limits of the estimate
 =========================

@@ -36,43 +36,46 @@ toggle that makes divn copy p and band at its next terminal count.
 
 ## 2. Results
 
-The table below gives every figure that a locked row reads, from the sign-off run named in its last column.
-Each figure says whether it comes from transistors (schematic netlists with estimated wire loads) or from a
-behavioural model. No figure here comes from an extracted layout, because the design is pre-layout.
+The table below gives every figure that a row of the specification or of the project's configuration reads, at
+each corner where the row applies. Every figure comes from one `.ci/run` on a clean clone of commit 66f71fc
+(`signoff run signoff/lasova.toml`, 2026-12-22), and each says whether it comes from transistors (schematic
+netlists with junction geometry and estimated wire loads) or from a behavioural model. No figure here comes from an
+extracted layout, because the design is pre-layout.
 
-| Row | Limit | tt | ss | ff | Run and source |
+| Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, fmin_ghz | at most 3.5 GHz | 2.354 | 1.762 | 3.184 | osc bench, transistors |
-| range_high, fmax_ghz | at least 7.0 GHz | 9.954 | 8.068 | 11.968 | osc bench, transistors |
-| band_overlap, overlap_min_pct | at least 15 % | 62.1 | 28.9 | 76.7 | osc bench, transistors |
-| Kvco at 7 GHz (no row; plan 3.5 to 5 GHz/V) | | 5.02 | 3.29 | 6.11 | osc bench, transistors |
-| bandwidth_low, bw_min_mhz | at least 5 MHz | 8.220 | 7.167 | 8.367 | model bench (2.1), lock points, Kvco and pump currents from transistors |
-| bandwidth_high, bw_max_mhz | at most 15 MHz | 9.780 | 9.004 | 10.168 | model bench (2.1), as above |
-| phase_margin, pm_min_deg | at least 50 deg | 59.73 | 58.34 | 59.95 | model bench (2.1), as above |
-| blind_zone, blind_fast_ps | at most 50 ps | 25.5 | 33 | 20 | pfd bench, transistors (detector with an equal pump-input load) |
+| range_low, fmin_ghz | at most 3.5 GHz | 3.041 | 2.910 | 3.053 | osc bench, transistors (band 15 at vlo) |
+| range_high, fmax_ghz | at least 7.0 GHz | 9.313 | 7.804 | 10.956 | osc bench, transistors (band 0 at vhi) |
+| band_overlap, overlap_min_pct | at least 15 % | 67.96 | 72.70 | 61.08 | osc bench, transistors |
+| band_middle_overlap (project), mid_overlap_min_pct | at least 0 % | 38.57 | 47.35 | 26.22 | osc bench, transistors |
+| kvco_second_quarter (project), kvco_q2 | 3.5 to 5 GHz/V | 4.294 | 4.109 | 4.119 | osc bench, transistors, band nearest 7 GHz |
+| kvco_third_quarter (project), kvco_q3 | 3.5 to 5 GHz/V | 4.363 | 4.125 | 4.425 | osc bench, transistors, band nearest 7 GHz |
+| blind_zone, blind_fast_ps | at most 50 ps | 25.5 | 32.5 | 19.5 | pfd bench, transistors, judged over a whole cycle after both falling edges |
 | blind_zone_typ (stretch) | at most 35 ps | 25.5 | | | pfd bench, transistors |
-| blind_zone_fallback (stretch), blind_fallback_ps | measured | 25.5 | 33 | 20 | pfd bench, transistors |
-| static offset of detector and pump (no row) | | 0.46 ps | 0.83 ps | 0.25 ps | pfd bench, transistors, no mismatch |
-| static_error, spe_3sigma_ps | at most 15 ps | 8.593 | 10.953 | 6.561 | offset bench, transistors, 30 mismatch seeds |
-| static_error_worst, spe_worst_ps | at most 15 ps | 6.475 | 8.236 | 4.822 | offset bench, transistors, 30 mismatch seeds |
-| ref_spur, spur_dbc | at most -32 dBc | -84.56 | -73.21 | -81.36 | spur bench, transistors (pump ripple with the oscillator's measured gain) |
-| lock_typ and lock, lock_err_ps | at most 15 ps | 0.50 | 2.16 | no value | loop bench, settling run (oscillator and dividers fitted at the preset, the rest on transistors) |
-| fb count over 10 cycles (no row) | 10 | 10 | 10 | no value | loop bench, check run, transistors |
-| phase error after 10 cycles from 20 ps (no row) | | 25.9 ps | 36.2 ps | no value | loop bench, check run, transistors |
-| power, power_mw | at most 13 mW | 0.345 | | | loop bench, check run, transistors, buffer into 20 fF included |
-| model_agreement, step_err_pct | at most 20 % | not built | | | |
-| jitter, rj_ps | at most 5 ps | 4.04 | | | jitter bench (`make jitter`, tt only), an estimate from transistor `.noise` and the ring's ISF (`doc/jitter.rst`) |
+| blind_zone_fallback (stretch), blind_fallback_ps | measured | 26 | 35.5 | 19.5 | pfd bench, transistors |
+| static offset of detector and pump, no mismatch (no row) | | 1.84 ps | 2.77 ps | 1.21 ps | pfd bench, transistors, from the small-error points |
+| static_error, spe_3sigma_ps | at most 15 ps | 8.593 | 10.953 | 6.561 | offset bench, transistors, 30 mismatch seeds (2.1) |
+| static_error_worst, spe_worst_ps | at most 15 ps | 6.475 | 8.236 | 4.822 | offset bench, transistors, 30 mismatch seeds (2.1) |
+| ref_spur, spur_dbc | at most -32 dBc | -84.56 | -73.25 | -81.36 | spur bench, transistors (pump ripple with the oscillator's measured gain, 2.2) |
+| bandwidth_low, bw_min_mhz | at least 5 MHz | 8.149 | 7.150 | 8.397 | model bench (2.3), loop-gain equations at lock points, Kvco and pump currents from transistors |
+| bandwidth_high, bw_max_mhz | at most 15 MHz | 10.060 | 9.001 | 10.184 | model bench (2.3), as above |
+| phase_margin, pm_min_deg | at least 50 deg | 59.69 | 58.31 | 59.96 | model bench (2.3), as above |
+| lock_typ and lock, lock_err_ps | at most 15 ps | 0.663 | 1.682 | 0.249 | loop bench, settling run (oscillator and dividers fitted at the preset, the rest on transistors) |
+| check_count (project), fb edges in ten cycles | 10 | 10 | 10 | 10 | loop bench, check run, transistors |
+| check_direction (project), vctl move | at least 0 mV | +0.256 | +0.276 | +0.428 | loop bench, check run, transistors |
+| check_correction (project), error after ten cycles | at most 20 ps | 2.694 | 1.773 | 3.005 | loop bench, check run, transistors (from 19.81, 19.84 and 19.76 ps) |
+| power, power_mw | at most 13 mW | 1.885 | (1.450) | (2.682) | loop bench, check run, transistors, buffer into 20 fF included; the row holds tt only |
+| model_agreement, step_err_pct | at most 20 % | 13.43 | 18.51 | 7.03 | loop bench, model run (behavioural) against the settling run |
+| jitter, rj_ps | at most 5 ps | 4.052 | | | jitter bench, tt only, an estimate from transistor `.noise` and the ring's ISF (`doc/jitter.rst`) |
 
-At ff the check run lost the phase (fb more than half a period from ref) within its ten cycles, so the loop bench
-gave no value there and the row lock stays open. The rows of the model, relock, jitter, logic and flow benches
-are not built yet and are listed in `signoff/pending`. The offset and spur figures come from one
-`signoff sim signoff/lasova.toml BENCH --corner CORNER` run of each bench at each corner, and the others from one
-`signoff run signoff/lasova.toml` on a clean clone of the previous release.
+Every row above is met at every corner where it applies. The rows of the relock, logic and flow benches are not
+built yet and are listed in `signoff/pending`. The run took 9,539 core-seconds (section 5).
 
-The plot below shows the 20 ps step at tt in the three runs of the loop bench (`signoff sim`, fast mode). Each
-run pulls the step in from the first cycle. After ten cycles the check run is at -3.11 ps and the settling run at
-0.70 ps, and the settling run gives lock_err_ps = 1.234. The model run follows the settling run within 3.3 ps
-(step_err_pct = 16.31), and at ss and ff within 17.89 and 7.72 % of the step.
+The plot below shows the 20 ps step at tt in the three runs of the loop bench, from the same run. Each run pulls
+the step in from the first cycle. After ten cycles the check run is at -2.69 ps, and the settling run gives
+lock_err_ps = 0.663 over its last five cycles. The model run follows the settling run within 2.7 ps
+(step_err_pct = 13.43), and at ss and ff within 18.51 and 7.03 % of the step. The phase error here is fb's lag
+after ref, and check_correction is the size of the check run's last error (-2.69 ps, an overshoot).
 
 ![Lock transient at tt](doc/plots/lock_tt_fast.png)
 
@@ -127,7 +130,8 @@ Whole cycles agree with the 0.3 ns window. Held at the nominal offset, the secon
 the worst seed (12) from 8.24 to 7.80 ps at ss and from 4.82 to 4.47 ps at ff, and the nominal offset by under
 0.15 ps, so vdd/2 is the slightly worse point at both corners.
 
-The table below gives the offset bench's figures (phase positive when ref leads).
+The table below gives the offset bench's figures from the clean-clone run of section 2 (phase positive when ref
+leads).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -149,20 +153,20 @@ driver of its own, and a copy of the vco's V-I input branch. The harmonics of vc
 over the second cycle, after the straight line between its end values is removed, and each gives a narrow-band
 FM sideband of 20 log10(Kvco A / (2 n fref)). spur_dbc is the worst of the four.
 
-The table below gives the spur bench's figures.
+The table below gives the spur bench's figures from the clean-clone run of section 2.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band_7g | 3 | 0 | 4 |
-| vctl_7g_mv | 346.01 | 295.93 | 302.68 |
-| kvco_ghz_per_v | 4.491 | 3.811 | 4.220 |
+| vctl_7g_mv | 346.41 | 296.40 | 303.02 |
+| kvco_ghz_per_v | 4.494 | 3.795 | 4.218 |
 | offset_nominal_ps | 1.839 | 2.790 | 1.136 |
 | ripple_h1_uv (250 MHz) | 6.585 | 28.665 | 10.135 |
-| spur_h1_dbc | -84.56 | -73.21 | -81.36 |
+| spur_h1_dbc | -84.56 | -73.25 | -81.36 |
 | ripple_h2_uv (500 MHz) | 7.007 | 10.870 | 4.127 |
 | ripple_h3_uv (750 MHz) | 8.587 | 14.411 | 8.891 |
 | ripple_h4_uv (1 GHz) | 4.611 | 7.745 | 4.650 |
-| spur_dbc (worst harmonic) | -84.56 | -73.21 | -81.36 |
+| spur_dbc (worst harmonic) | -84.56 | -73.25 | -81.36 |
 | cycle_charge_fc (second cycle) | 0.0076 | 0.0056 | 0.0092 |
 
 ### 2.3 Model bench
@@ -187,18 +191,18 @@ reference period. The pump current at each resistor factor is the one measured a
 of R1 is measured and not assumed. The bench prints the extremes with the ratio, rfac and cfac of each, and each
 ratio's band, lock point, Kvco and pump currents at the corner's own passives.
 
-The table below gives the points where the extremes fell, and the extremes with Kvco forced to both ends of
-the plan's budget (in proportion to the output frequency, with the measured pump currents).
+The table below gives, from the clean-clone run of section 2, the points where the extremes fell, and the
+extremes with Kvco forced to both ends of the plan's budget (in proportion to the output frequency, with the measured pump currents).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bw_min_mhz: N, rfac, cfac | 28, 1.2, 1.2 | 28, 0.8, 1.2 | 28, 1.2, 1.2 |
-| bw_max_mhz: N, rfac, cfac | 16, 0.8, 0.8 | 14, 1.2, 0.8 | 14, 0.8, 0.8 |
+| bw_max_mhz: N, rfac, cfac | 14, 0.8, 0.8 | 14, 1.2, 0.8 | 14, 0.8, 0.8 |
 | pm_min_deg: N, rfac, cfac | 28, 0.8, 0.8 | 28, 0.8, 0.8 | 28, 0.8, 0.8 |
-| Kvco at N = 14 and 28 (GHz/V) | 2.39, 4.35 | 2.47, 4.09 | 2.34, 4.36 |
+| Kvco at N = 14 and 28 (GHz/V) | 2.42, 4.31 | 2.47, 4.07 | 2.35, 4.38 |
 | Kvco scale at rfac 0.8 and 1.2 | 1.049, 0.964 | 1.080, 1 | 1, 0.903 |
-| Kvco forced to 3.5 and 5 GHz/V at 7 GHz: bandwidth (MHz) | 6.77 to 10.02 | 5.80 to 9.12 | 7.35 to 10.80 |
-| Kvco forced to 3.5 and 5 GHz/V at 7 GHz: least margin (deg) | 57.79 | 55.95 | 58.61 |
+| Kvco forced to 3.5 and 5 GHz/V at 7 GHz: bandwidth (MHz) | 6.80 to 10.03 | 5.80 to 9.12 | 7.35 to 10.80 |
+| Kvco forced to 3.5 and 5 GHz/V at 7 GHz: least margin (deg) | 57.82 | 55.96 | 58.61 |
 
 At ss the least bandwidth falls at rfac 0.8, because the pump's reference gives 52 uA there instead of the 58 uA
 that would keep Icp R1 fixed, so the loop gain is lower than at rfac 1.2.
@@ -237,7 +241,7 @@ Other targets are listed below.
 | `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV (`make -j3` runs the three at once) | lock_err_ps of each run, failing when they spread by more than 1 ps |
 
 `CORNER=tt|ss|ff` selects the corner and `MODE=fast|fallback` the detector mode. The loop at a corner takes about
-22 CPU minutes.
+25 CPU minutes.
 
 ## 4. Repository
 
@@ -259,31 +263,36 @@ netlist is missing or empty, a local net lacks its load, a transistor lacks its 
 
 ## 5. Run time
 
-The table below gives the measured CPU time of each bench at one corner on this project's 8-core machine.
+The table below gives the seconds of each bench at each corner in the clean-clone `.ci/run` of section 2, on an
+8-core machine with up to eight benches side by side. Every bench runs one single-threaded ngspice (or python)
+process at a time, so its wall time, taken from the first and last files of its run folder, is its CPU time to
+within a few seconds. The loop bench's split into its runs comes from the ngspice processes' CPU times, sampled
+every 3 s during the same run. The whole run's figure is the `/usr/bin/time` total of `.ci/run`.
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| osc | 590 | 635 | 549 | 32 points of a few ns each at a 1 ps step |
-| pfd | 389 | 359 | 386 | blind-zone bisection on an equal load, nine pump gain points |
-| offset | 369 | 323 | 310 | 30 seeds of three held phases, 3.4 to 4.1 s a phase |
-| spur | 129 | 141 | 144 | five oscillator runs, three charge runs and two reference cycles |
-| loop | 1,336 | 1,289 | 1,356 | three corners side by side; the model run takes about 7 of them |
-| jitter | 233 to 268 | | | tt only, of which the ISF transient takes 150 to 180 |
-| div (block bench) | 290 | 218 | 265 | |
-| cp (block bench) | 275 | 288 | 286 | |
-| mon (block bench) | 264 | 222 | 256 | |
-| model | 262 | 205 | 226 | 6 ngspice runs at tt, 5 at ss and ff; over repeated runs 232 to 281 (tt, four runs), 193 to 205 (ss, four) and 222 to 243 (ff, three), with the machine's load |
-| `make fit` (osc, pfd and cp) | 782 | | | osc and pfd 562 together, cp 220; run at tt only |
+| osc | 452 | 430 | 436 | 32 points of a few ns each at a 1 ps step |
+| pfd | 317 | 329 | 281 | blind-zone bisection in both modes over whole cycles, charge curve, gain points |
+| offset | 433 | 378 | 371 | 30 seeds of two or three held phases |
+| spur | 176 | 174 | 165 | five oscillator runs, three charge runs and two reference cycles |
+| model | 256 | 217 | 230 | ngspice CPU 254, 216 and 228 s as the bench prints it |
+| jitter | 295 | | | tt only; the ISF transient takes 165 CPU seconds |
+| loop | 1,479 | 1,490 | 1,620 | check run 1,018, 1,041 and 1,122; settling run 271, 276 and 295; preset 101, 98 and 111; model run 5 to 6 |
+| unit tests | 2 | | | 316 tcltest cases and 23 unittest cases |
+| **whole `.ci/run`** | **9,539 core-seconds** | | | **36.3 minutes on 8 cores** |
 
-The sign-off run (osc, pfd and loop at three corners) took about 9,200 core-seconds and about 37 minutes on 8
-cores, because the three loop corners run side by side and each takes about 36 minutes. The offset and spur
-benches add about 1,400 core-seconds (measured with `signoff sim`, one corner at a time), which brings the run
-to about 10,600 core-seconds, within the 12,000 core-second budget. Both run beside the loop, so the wall time
-does not grow, and it stays above the 30-minute aim.
+The whole run took 9,539 core-seconds (9,509 user and 30 system), within the 12,000 core-second budget, so on a
+2-core machine it would take about 80 minutes of the 120. The loop bench is about half of it, and its check run
+(ten reference cycles of the whole transistor loop at a 1 ps step ceiling) is two thirds of the loop bench. The
+block benches that sign-off does not run (`make div`, `make cp`, `make mon`, configured in `bench/blocks.toml`)
+took 218 to 290 s each at a corner when last measured, and are not part of `.ci/run`.
 
 ## 6. Status
 
-The logic (sequencer, band search, lock detection, registers), the model, relock and jitter benches, the OpenROAD
-flow and the four planted faults are not built yet. Every row they carry is listed in
-`signoff/pending`, with its reason, and `doc/design_review.rst` gives the status of every review finding.
-Design failures met so far, with cause and fix, are in `doc/failures.rst`.
+The transistor rows (range, overlap, blind zone, static error, spur, lock, power), the model rows (bandwidth,
+phase margin, model agreement) and the jitter estimate have figures at every corner where each applies, and all
+are met (section 2). The logic (sequencer, band search, lock detection, registers), the relock bench, the
+OpenROAD flow and the four planted faults are not built yet. Every row they carry is listed in `signoff/pending`,
+with its reason, and so is `make preset-check`, which fails at tt (`doc/failures.rst` 8.14).
+`doc/design_review.rst` gives the status of every review finding. Design failures met so far, with cause and fix,
+are in `doc/failures.rst`.
