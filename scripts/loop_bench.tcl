@@ -947,8 +947,8 @@ proc loop::settling_plan {fb_edges ref_edge source_edge lead step period guard s
 # Oscillator and dividers as the fitted phase integrator, the rest on transistors, with
 # the step at the check run's step edge. The integrator starts with a whole cycle the step
 # after that source edge. The bench's ref driver and the fb driver behind the integrator
-# differ in delay by 2 to 4 ps, so the session trims the reference phase from the lead it
-# measures, as in the check run, and holds the filter until half a cycle before the step.
+# differ in delay by 2 to 4 ps, so the session trims the reference phase by the measured lead of ref
+# over fb, as in the check run, and holds the filter until half a cycle before the step.
 # As in the check run, the reference edge before the step lags its fb edge by the pairing lag.
 proc loop::settling {vctl band mode fvco kvco target} {
     variable enable_time

@@ -1,5 +1,5 @@
-* ss header as signoff writes it
-.include /pdk/asap7/models/ngspice/7nm_SS.pm
+* ss header as signoff writes it, with the kit folder written as $PDK_ROOT
+.include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
 .option seed=1
 .temp 125
 .param vdd=0.665

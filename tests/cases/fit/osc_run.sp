@@ -1,5 +1,5 @@
 * run at tt, 0.7 V, 25 C
-.include /pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7
