@@ -523,6 +523,21 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    bench's 1 fs guard after the first pairing edge, so the bench took a second one. In a relock the loop closes with the detector in whatever state the band search left, which
    the relock bench, not built yet, must start from.
 
+8.16 Runt on the reference when the bench moved its phase
+   In ``make preset-check`` at ss with the preset 2 mV low, the check run started from -36.31 ps instead of the
+   20 ps step, and the bench stopped without a lock figure, as it must (``make preset-check CORNER=ss``, fast
+   mode, transistors). The saved waveforms show ref rising at 5.030 ns, falling at 6.024 ns and rising again
+   at 6.052 ns, a 28 ps low pulse. The session had moved the reference's phase at 6.0 ns, a quarter cycle after
+   an edge, to a pairing edge at 10.028 ns. The sine behind the reference source also rises a whole period
+   earlier, at 6.028 ns, which had just fallen after the move. The edges and vctl fit the detector taking the
+   runt as a reference edge (its nodes were not saved in that run): up set with no fb edge to pair, cleared by
+   the fb edge at 9.759 ns, and set again by the pairing edge at 10.059 ns. Up then stayed on through the release until fb's next edge at 13.706 ns and lifted vctl from
+   293 to 422 mV. Whether a move gives a runt depends on where the new phase falls, and the runs that passed
+   had their moves less than a period ahead. The bench now holds the reference's gate closed from every move to
+   a sixteenth of a cycle before the planned edge, so ref falls at the move and rises first at that edge
+   (``loop::move_reference``). ``tests/loop.test`` evaluates the deck's own reference source: moved at 6.0 ns
+   to 10.028 ns it rises at 6.028 and 10.028 ns with the gate open, and only at 10.028 ns with it held.
+
 9. Jitter estimate
 ==================
 

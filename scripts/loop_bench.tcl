@@ -168,8 +168,7 @@ proc loop::deck {title args} {
     } else {
         set cp_en "{vdd} * 0.5 * (1 + tanh((time - $option(-enable)) / 5p))"
     }
-    set reference "{vdd} * 0.5 * (1 + tanh(8 * sin(2 * pi * (time - v(ref_delay)) / $ref_period)))\
-        * 0.5 * (1 + tanh((time - v(ref_on)) / 20p))"
+    set reference [reference_source]
     set hold "0.5 * (1 - tanh((time - v(release)) / 20p))"
     set lines [list $title \
         ".include $::env(SIGNOFF_HEADER)" \
@@ -791,6 +790,30 @@ proc loop::sample {times values at} {
 # Source time of a reference edge that leads the fb edge one period after a given one by
 # the step, through the driver's delay, and late enough that the gate opens in a low
 # half after now
+# The reference source: a sine squared up by tanh, at the phase that ref_delay sets, and
+# gated low until ref_on. Both are node voltages that the session alters as the run goes.
+proc loop::reference_source {} {
+    variable ref_period
+    return "{vdd} * 0.5 * (1 + tanh(8 * sin(2 * pi * (time - v(ref_delay)) / $ref_period)))\
+        * 0.5 * (1 + tanh((time - v(ref_on)) / 20p))"
+}
+
+# Time at which the gate opens for a planned edge: a sixteenth of a cycle before it, in
+# the low half of the new phase
+proc loop::reference_gate {edge} {
+    variable ref_period
+    return [expr {$edge - $ref_period / 16}]
+}
+
+# Move the reference's phase so that its next rising edge is the planned one. The new
+# phase has rising edges a whole period before the planned edge too, and one of them can
+# fall just after the moment of the move, where it would give a runt (failure 8.16), so
+# the gate holds ref low from the move until just before the planned edge.
+proc loop::move_reference {edge} {
+    alter vref_delay $edge
+    alter vref_on [reference_gate $edge]
+}
+
 proc loop::plan_reference {feedback now period step driver} {
     variable ref_period
     set edge [expr {$feedback + $period - $step - $driver}]
@@ -850,8 +873,7 @@ proc loop::transistor_check {vctl band mode period} {
     if {[catch {
         set source_edge $first_ref_edge
         advance [expr {$source_edge / 2}]
-        alter vref_delay $source_edge
-        alter vref_on [expr {$source_edge - $ref_period / 16}]
+        move_reference $source_edge
 
         # Each pass stops a quarter cycle after a reference edge, where ref is high and
         # its phase can move without a glitch.
@@ -878,14 +900,14 @@ proc loop::transistor_check {vctl band mode period} {
             set feedback [last_edge $fb_edges $now]
             if {$feedback ne "" && $feedback > $load_time} {
                 set source_edge [plan_reference $feedback $now [feedback_period $osc_edges] -$pairing_lag $driver]
-                alter vref_delay $source_edge
+                move_reference $source_edge
                 set planned 1
             } else {
                 set source_edge [expr {$source_edge + $ref_period}]
             }
         }
         set release [expr {$edge + $driver - $ref_period / 2}]
-        alter vref_delay $edge
+        move_reference $edge
         alter vrelease $release
         set answer [nearest_edge $fb_edges $ref_edge]
         puts stderr [format "check: paired at %.3f ns with a lead of %.2f ps, fb period ahead %.4f ns\
@@ -973,7 +995,7 @@ proc loop::settling {vctl band mode fvco kvco target} {
     if {[catch {
         advance [expr {$first / 2}]
         alter vref_delay $target
-        alter vref_on [expr {$first - $ref_period / 16}]
+        alter vref_on [reference_gate $first]
 
         # each pass stops a quarter cycle after a reference edge, with ref high
         set edge {}
@@ -1005,12 +1027,12 @@ proc loop::settling {vctl band mode fvco kvco target} {
                 set edge $next
             } else {
                 set source_edge [expr {$next + $step + $pairing_lag}]
-                alter vref_delay $source_edge
+                move_reference $source_edge
                 set paired 1
             }
         }
         set release [expr {$edge + $driver - $ref_period / 2}]
-        alter vref_delay $edge
+        move_reference $edge
         alter vrelease $release
         set answer [nearest_edge $fb_edges $ref_edge]
         puts stderr [format "settling: paired at %.3f ns with a lead of %.2f ps, step edge at %.3f ns\

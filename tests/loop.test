@@ -167,6 +167,45 @@ test plan-reference-late {a pre-edge whose gate would open before now moves on a
     format %.4f [expr {[loop::plan_reference 0.8325e-9 4e-9 4e-9 20e-12 0] * 1e9}]
 } -result {8.8125}
 
+# The reference source of the deck evaluated in Tcl, at a time, for a phase and a gate
+proc reference_level {time delay on} {
+    set text [string map [list {{vdd}} 0.7 pi 3.141592653589793 v(ref_delay) ($delay) v(ref_on) ($on) \
+        20p 20e-12 time ($time) \\ ""] [loop::reference_source]]
+    return [expr $text]
+}
+
+# rising crossings of vdd/2 of the reference from one time to another, from samples 1 ps apart
+proc reference_rises {from to delay on} {
+    set rises {}
+    set previous [reference_level $from $delay $on]
+    for {set k 1} {$from + $k * 1e-12 <= $to} {incr k} {
+        set time [expr {$from + $k * 1e-12}]
+        set level [reference_level $time $delay $on]
+        if {$previous < 0.35 && $level >= 0.35} {
+            set crossing [expr {$time - 1e-12 * ($level - 0.35) / ($level - $previous)}]
+            lappend rises [format %.3f [expr {$crossing * 1e9}]]
+        }
+        set previous $level
+    }
+    return $rises
+}
+
+test reference-gate {the gate opens a sixteenth of a cycle before the planned edge} -body {
+    format %.4f [expr {[loop::reference_gate 10.028e-9] * 1e9}]
+} -result {9.7780}
+
+test reference-move-runt {a phase moved at 6.0 ns to an edge at 10.028 ns rises once, at the edge, with the gate} -body {
+    # The new phase also rises at 6.028 ns, 28 ps after the move (the runt of failure 8.16).
+    # Open at the move, the gate lets that edge through; held to the planned edge, it does not.
+    list [reference_rises 6.0e-9 10.2e-9 10.028e-9 0] \
+        [reference_rises 6.0e-9 10.2e-9 10.028e-9 [loop::reference_gate 10.028e-9]]
+} -result {{6.028 10.028} 10.028}
+
+test reference-move-near {a phase moved to an edge 2.68 ns ahead rises once, at the edge, either way} -body {
+    list [reference_rises 11.0e-9 14.0e-9 13.68e-9 0] \
+        [reference_rises 11.0e-9 14.0e-9 13.68e-9 [loop::reference_gate 13.68e-9]]
+} -result {13.680 13.680}
+
 # osc edges from 5 ns at 142.9 ps, or at a period that grows by drift each period
 proc check_edges {drift} {
     set osc {}
