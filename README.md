@@ -95,7 +95,8 @@ runs as the specification allows in that case:
    of the correction, and gives the supply power. The reference edge before the step lags its fb edge by 300 ps,
    so that fb comes first in one cycle and ref in the next. This leaves the detector idle before the step edge
    whatever state it came out of the supply ramp in, and the step edge pairs with its own fb edge
-   (`doc/failures.rst` 8.15).
+   (`doc/failures.rst` 8.15). Each move of the reference's phase holds ref low until just before the planned
+   edge, so that a move gives no runt (8.16).
 3. The settling run: 40 reference cycles from the same 20 ps step, at the same reference edge as the check run
    and after the same 300 ps pairing edge,
    with the oscillator and dividers replaced by a phase integrator fitted at the preset (7.0 GHz at the preset
