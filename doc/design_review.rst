@@ -91,9 +91,12 @@ open item is also listed in ``signoff/pending``.
      - ``make loop`` with the preset moved by 2 mV both ways (``make preset-check``).
      - Open. The loop bench searches vctl on the transistor oscillator and dividers until the oscillator is at
        7.0 GHz within 0.1 mV and presets both of its runs there, and the model run beside the settling run is
-       fitted there too (step_err_pct 16.31, 17.89 and 7.72 % at tt, ss and ff). ``make preset-check`` at tt
-       gives lock_err_ps of 4.812, 1.234 and 1.458 ps at -2, 0 and +2 mV, which moves by more than its 1 ps,
-       and step_err_pct of 8.71, 16.31 and 26.30 % (``doc/failures.rst``, 8.14).
+       fitted there too (step_err_pct 13.43, 18.51 and 7.03 % at tt, ss and ff in the clean-clone run of the
+       README's section 2). ``make preset-check`` gives lock_err_ps of 4.226, 0.663 and 1.787 ps at tt and
+       7.959, 1.683 and 4.888 ps at ss at -2, 0 and +2 mV, which moves by more than its 1 ps, and step_err_pct
+       of 6.09, 13.44 and 23.85 % at tt and 3.66, 18.52 and 35.80 % at ss. The behavioural model loop moves by
+       as much, even at twice the pump current, so the move is the loop's settling of a 0.12 % frequency step
+       within 40 cycles (``doc/failures.rst``, 8.14, 8.16). The check stays in ``signoff/pending``.
    * - 10
      - CI time two to three times its aim.
      - High

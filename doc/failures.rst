@@ -481,28 +481,39 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    10 % off the step.
 
 8.14 Lock figure moves with the preset (open)
-   With the preset moved by 2 mV either way, lock_err_ps moved by 3.58 ps, more than the 1 ps that
-   ``make preset-check`` allows (tt, fast mode). The table below gives the three runs of the loop bench.
+   With the preset moved by 2 mV either way, lock_err_ps moved by 3.56 ps at tt and 6.28 ps at ss, more than
+   the 1 ps that ``make preset-check`` allows (``make -j3 preset-check CORNER=tt`` and ``CORNER=ss``, fast mode,
+   with the bench of failures 8.15 and 8.16). The table below gives the six runs of the loop bench. Errors are
+   fb's lag after ref.
 
-   ========================================  ========  ========  ========
-   Figure                                    -2 mV     0         +2 mV
-   ========================================  ========  ========  ========
-   Check run, error after ten cycles (ps)    14.28     -3.11     -19.11
-   Check run, vctl move (mV)                 +1.529    +0.256    -0.912
-   Settling run, first error (ps)            20.27     20.02     19.85
-   Settling run, error after 40 cycles (ps)  4.60      1.29      -0.94
-   lock_err_ps                               4.812     1.234     1.458
-   step_err_pct                              8.71      16.31     26.30
-   ========================================  ========  ========  ========
+   ========================================  ========  ========  ========  ========  ========  ========
+   Figure                                    tt -2 mV  tt 0      tt +2 mV  ss -2 mV  ss 0      ss +2 mV
+   ========================================  ========  ========  ========  ========  ========  ========
+   Check run, first error (ps)               19.74     19.75     19.76     19.82     19.81     19.82
+   Check run, error after ten cycles (ps)    14.68     -2.70     -18.69    18.14     -1.78     -19.42
+   Check run, vctl move (mV)                 +1.525    +0.255    -0.917    +1.597    +0.276    -1.025
+   Settling run, first error (ps)            19.88     19.78     19.98     20.02     19.89     19.86
+   Settling run, error after 40 cycles (ps)  4.00      0.72      -1.31     7.49      1.75      -4.17
+   lock_err_ps                               4.226     0.663     1.787     7.959     1.683     4.888
+   step_err_pct                              6.09      13.44     23.85     3.66      18.52     35.80
+   ========================================  ========  ========  ========  ========  ========  ========
 
-   Moved by 2 mV, the preset leaves the oscillator 0.12 % off 7 GHz, so the phase drifts by 4.7 ps a reference
-   cycle before the loop acts. The integrating path must move C1 by the full 2 mV, about 24 fC, with R1 C1 near
-   84 ns (21 reference cycles), so the error after 40 cycles still carries part of that frequency step. At
-   +2 mV the check run's vctl falls, and the row check_direction and the row model_agreement both fail in that
-   run. The transistor settling run corrects positive errors more slowly and negative errors faster than the
-   model, which points to a net pump charge per cycle that the model's operating-point currents do not carry.
-   That charge has not been measured yet. No fix is made. The search finds the preset within 0.1 mV, a
-   twentieth of the move checked here.
+   Moved by 2 mV, the preset leaves the oscillator 0.12 % off 7 GHz at tt (Kvco 4.19 GHz/V), so the phase
+   drifts by 4.8 ps a reference cycle before the loop acts. The integrating path must move C1 by the full 2 mV,
+   about 24 fC, with R1 C1 near 84 ns (21 reference cycles), so the error after 40 cycles still carries part of
+   that frequency step. At +2 mV the check run's vctl falls, and the rows check_direction and model_agreement
+   both fail in that run. The transistor settling run corrects positive errors more slowly and negative errors
+   faster than the model, which points to a net pump charge per cycle that the model's operating-point currents
+   do not carry. That charge has not been measured yet.
+
+   The behavioural model loop (``model/model_loop.tcl``, tt figures: Kvco 4.185 GHz/V, vctl 344.48 mV, the
+   oscillator moved by Kvco times 2 mV) shows that the spread is the loop's own response and not the bench's.
+   It gives lock_err_ps of 3.14, 1.20 and 5.52 ps at -2, 0 and +2 mV with the design's 50.4 uA, 2.05, 0.63 and
+   3.41 ps with 75 uA, and 1.60, 0.40 and 2.44 ps with 100 uA. Even at twice the pump current, which would put
+   the bandwidth above the 15 MHz limit, the figure moves by 2 ps, so no pump current within the bandwidth
+   limits meets the check's 1 ps at 2 mV. No fix is made, and the check stays in ``signoff/pending``. The
+   search finds the preset within 0.1 mV, a twentieth of the move checked here, where the steeper side of
+   these runs (1.8 ps/mV at tt, 3.1 ps/mV at ss) gives 0.2 and 0.3 ps.
 
 8.15 Detector paired fb with the next reference edge at ff
    On a clean clone the check run at ff lost fb within its ten cycles: 171, 762, 1351 and 1917 ps of lag after
