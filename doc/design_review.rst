@@ -91,7 +91,7 @@ open item is also listed in ``signoff/pending``.
      - ``make loop`` with the preset moved by 2 mV both ways (``make preset-check``).
      - Open. The loop bench searches vctl on the transistor oscillator and dividers until the oscillator is at
        7.0 GHz within 0.1 mV and presets both of its runs there, and the model run beside the settling run is
-       fitted there too (step_err_pct 13.43, 18.51 and 7.03 % at tt, ss and ff in the clean-clone run of the
+       fitted there too (step_err_pct 13.44, 18.52 and 7.04 % at tt, ss and ff in the clean-clone run of the
        README's section 2). ``make preset-check`` gives lock_err_ps of 4.226, 0.663 and 1.787 ps at tt and
        7.959, 1.683 and 4.888 ps at ss at -2, 0 and +2 mV, which moves by more than its 1 ps, and step_err_pct
        of 6.09, 13.44 and 23.85 % at tt and 3.66, 18.52 and 35.80 % at ss. The behavioural model loop moves by
@@ -102,9 +102,11 @@ open item is also listed in ``signoff/pending``.
      - High
      - One transient per seed, model steps by the 50-steps-a-cycle rule, measured core-seconds in the README.
      - Every bench timed once, recorded in the README.
-     - Open. The README keeps the measured core-seconds of every bench. The offset bench runs three 0.4 ns
-       transients a seed at vctl = vdd/2 rather than one transient stepping vctl, in 310 to 370 core-seconds a
-       corner. The model, relock and jitter benches are not built, so the whole run is not known yet.
+     - Open. The README keeps the measured core-seconds of every bench. The offset bench runs two or three
+       0.4 ns transients a seed at vctl = vdd/2 rather than one transient stepping vctl, in 364 to 381 seconds a
+       corner. The clean-clone ``.ci/run`` of the README's section 2 took 8,896 core-seconds and 33.1 minutes on
+       8 cores, within the 12,000 core-second budget. The relock, logic and flow benches are not built yet, so
+       the run's final cost is not known.
    * - 11
      - The band switches one fb period before the ratio, so 28 to 14 starts 4 ns behind.
      - Medium
@@ -228,10 +230,11 @@ table gives each case with its fix and the status of its test in this release.
      - pfd bench charge per cycle on the real filter from -50 to +50 ps in 5 ps steps. Check run at every corner,
        held by the project rows check_count, check_direction and check_correction. cp bench start_gain_pct.
      - Met. No point of the charge curve has the wrong sign at any corner. In the clean-clone run of the README's
-       section 2 the check run goes from 19.81 to -2.69 ps at tt, 19.84 to -1.77 ps at ss and 19.76 to -3.00 ps
-       at ff in ten cycles, with 10 fb edges and vctl rising by 0.256, 0.276 and 0.428 mV. Before that, the check
+       section 2 the check run goes from 19.75 to -2.70 ps at tt, 19.81 to -1.78 ps at ss and 19.67 to -3.01 ps
+       at ff in ten cycles, with 10 fb edges and vctl rising by 0.255, 0.276 and 0.426 mV. Before that, the check
        run at ff lost fb because the detector came out of the supply ramp with dn set; the bench now pairs the
-       edge before the step 300 ps after its fb edge (``doc/failures.rst`` 8.15).
+       edge before the step 300 ps after its fb edge (``doc/failures.rst`` 8.15), and every move of the reference's
+       phase holds ref low until just before the planned edge, so that no move gives a runt (8.16).
    * - L3
      - The blind-zone bench judged each point before the inputs' falling edges, where a partly charged node flips
        the output, and drove fb as a 50 % square.
@@ -286,8 +289,8 @@ table gives each case with its fix and the status of its test in this release.
        short run, and sets the check run's reference phase from fb in the run, with no timing run. The osc bench
        steps all 16 bands within one run per control level.
      - Core-seconds of every bench in the README, and the clean-clone run.
-     - Met for the benches built so far. The clean-clone ``.ci/run`` of the README's section 2 took 9,539
-       core-seconds (36.3 minutes on 8 cores, about 80 minutes on 2), of which the loop bench took 4,589 at
+     - Met for the benches built so far. The clean-clone ``.ci/run`` of the README's section 2 took 8,896
+       core-seconds (33.1 minutes on 8 cores, about 75 minutes on 2), of which the loop bench took 4,163 at
        three corners. The README's section 5 gives each bench's seconds.
    * - L9
      - Checks that could not fail: the xschem short test passed with xschem off the path, the test suite rewrote

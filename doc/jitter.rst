@@ -128,8 +128,8 @@ The table below gives the jitter bench's figures at tt from the clean-clone ``.c
      - 2.6
      - rms scatter of the crossings about the fit
 
-The bench took 295 seconds at tt in that run, of which the ISF transient took 165 CPU seconds, the lock-point
-search 40 and the oscillator's noise analyses 76. The plot ``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
+The bench took 310 seconds at tt in that run, of which the ISF transient took 183 CPU seconds, the lock-point
+search 34 and the oscillator's noise analyses 80. The plot ``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
 
 The V-I converter dominates. Its mirror diode carries a fourteenth of each stage's source current, and pbias
 moves only 0.057 V per volt of vctl, so the diode's channel noise alone is 41 nV/rtHz referred to vctl. The

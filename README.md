@@ -37,7 +37,7 @@ toggle that makes divn copy p and band at its next terminal count.
 ## 2. Results
 
 The table below gives every figure that a row of the specification or of the project's configuration reads, at
-each corner where the row applies. Every figure comes from one `.ci/run` on a clean clone of commit 66f71fc
+each corner where the row applies. Every figure comes from one `.ci/run` on a clean clone of commit 451761d
 (`signoff run signoff/lasova.toml`, 2026-12-22), and each says whether it comes from transistors (schematic
 netlists with junction geometry and estimated wire loads) or from a behavioural model. No figure here comes from an
 extracted layout, because the design is pre-layout.
@@ -60,22 +60,22 @@ extracted layout, because the design is pre-layout.
 | bandwidth_low, bw_min_mhz | at least 5 MHz | 8.149 | 7.150 | 8.397 | model bench (2.3), loop-gain equations at lock points, Kvco and pump currents from transistors |
 | bandwidth_high, bw_max_mhz | at most 15 MHz | 10.060 | 9.001 | 10.184 | model bench (2.3), as above |
 | phase_margin, pm_min_deg | at least 50 deg | 59.69 | 58.31 | 59.96 | model bench (2.3), as above |
-| lock_typ and lock, lock_err_ps | at most 15 ps | 0.663 | 1.682 | 0.249 | loop bench, settling run (oscillator and dividers fitted at the preset, the rest on transistors) |
+| lock_typ and lock, lock_err_ps | at most 15 ps | 0.663 | 1.683 | 0.249 | loop bench, settling run (oscillator and dividers fitted at the preset, the rest on transistors) |
 | check_count (project), fb edges in ten cycles | 10 | 10 | 10 | 10 | loop bench, check run, transistors |
-| check_direction (project), vctl move | at least 0 mV | +0.256 | +0.276 | +0.428 | loop bench, check run, transistors |
-| check_correction (project), error after ten cycles | at most 20 ps | 2.694 | 1.773 | 3.005 | loop bench, check run, transistors (from 19.81, 19.84 and 19.76 ps) |
+| check_direction (project), vctl move | at least 0 mV | +0.255 | +0.276 | +0.426 | loop bench, check run, transistors |
+| check_correction (project), error after ten cycles | at most 20 ps | 2.703 | 1.783 | 3.012 | loop bench, check run, transistors (from 19.75, 19.81 and 19.67 ps) |
 | power, power_mw | at most 13 mW | 1.885 | (1.450) | (2.682) | loop bench, check run, transistors, buffer into 20 fF included; the row holds tt only |
-| model_agreement, step_err_pct | at most 20 % | 13.43 | 18.51 | 7.03 | loop bench, model run (behavioural) against the settling run |
+| model_agreement, step_err_pct | at most 20 % | 13.44 | 18.52 | 7.04 | loop bench, model run (behavioural) against the settling run |
 | jitter, rj_ps | at most 5 ps | 4.052 | | | jitter bench, tt only, an estimate from transistor `.noise` and the ring's ISF (`doc/jitter.rst`) |
 
 Every row above is met at every corner where it applies. The rows of the relock, logic and flow benches are not
-built yet and are listed in `signoff/pending`. The run took 9,539 core-seconds (section 5).
+built yet and are listed in `signoff/pending`. The run took 8,896 core-seconds (section 5).
 
 The plot below shows the 20 ps step at tt in the three runs of the loop bench, from the same run. Each run pulls
-the step in from the first cycle. After ten cycles the check run is at -2.69 ps, and the settling run gives
+the step in from the first cycle. After ten cycles the check run is at -2.70 ps, and the settling run gives
 lock_err_ps = 0.663 over its last five cycles. The model run follows the settling run within 2.7 ps
-(step_err_pct = 13.43), and at ss and ff within 18.51 and 7.03 % of the step. The phase error here is fb's lag
-after ref, and check_correction is the size of the check run's last error (-2.69 ps, an overshoot).
+(step_err_pct = 13.44), and at ss and ff within 18.52 and 7.04 % of the step. The phase error here is fb's lag
+after ref, and check_correction is the size of the check run's last error (-2.70 ps, an overshoot).
 
 ![Lock transient at tt](doc/plots/lock_tt_fast.png)
 
@@ -242,7 +242,7 @@ Other targets are listed below.
 | `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV (`make -j3` runs the three at once) | lock_err_ps of each run, failing when they spread by more than 1 ps |
 
 `CORNER=tt|ss|ff` selects the corner and `MODE=fast|fallback` the detector mode. The loop at a corner takes about
-25 CPU minutes.
+23 CPU minutes.
 
 ## 4. Repository
 
@@ -272,21 +272,23 @@ every 3 s during the same run. The whole run's figure is the `/usr/bin/time` tot
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| osc | 452 | 430 | 436 | 32 points of a few ns each at a 1 ps step |
-| pfd | 317 | 329 | 281 | blind-zone bisection in both modes over whole cycles, charge curve, gain points |
-| offset | 433 | 378 | 371 | 30 seeds of two or three held phases |
-| spur | 176 | 174 | 165 | five oscillator runs, three charge runs and two reference cycles |
-| model | 256 | 217 | 230 | ngspice CPU 254, 216 and 228 s as the bench prints it |
-| jitter | 295 | | | tt only; the ISF transient takes 165 CPU seconds |
-| loop | 1,479 | 1,490 | 1,620 | check run 1,018, 1,041 and 1,122; settling run 271, 276 and 295; preset 101, 98 and 111; model run 5 to 6 |
-| unit tests | 2 | | | 316 tcltest cases and 23 unittest cases |
-| **whole `.ci/run`** | **9,539 core-seconds** | | | **36.3 minutes on 8 cores** |
+| osc | 401 | 418 | 409 | 32 points of a few ns each at a 1 ps step |
+| pfd | 264 | 298 | 271 | blind-zone bisection in both modes over whole cycles, charge curve, gain points |
+| offset | 366 | 364 | 381 | 30 seeds of two or three held phases |
+| spur | 183 | 170 | 163 | five oscillator runs, three charge runs and two reference cycles |
+| model | 278 | 260 | 252 | ngspice CPU 273, 255 and 248 s as the bench prints it |
+| jitter | 310 | | | tt only; the ISF transient takes 183 CPU seconds |
+| loop | 1,353 | 1,354 | 1,456 | check run 929, 924 and 1,009; settling run 224, 232 and 230; preset 112, 114 and 109; search 65, 59 and 82; model run 4 to 5 |
+| unit tests | 2 | | | 319 tcltest cases and 23 unittest cases |
+| **whole `.ci/run`** | **8,896 core-seconds** | | | **33.1 minutes on 8 cores** |
 
-The whole run took 9,539 core-seconds (9,509 user and 30 system), within the 12,000 core-second budget, so on a
-2-core machine it would take about 80 minutes of the 120. The loop bench is about half of it, and its check run
-(ten reference cycles of the whole transistor loop at a 1 ps step ceiling) is two thirds of the loop bench. The
-block benches that sign-off does not run (`make div`, `make cp`, `make mon`, configured in `bench/blocks.toml`)
-took 218 to 290 s each at a corner when last measured, and are not part of `.ci/run`.
+The whole run took 8,896 core-seconds (8,869 user and 27 system), within the 12,000 core-second budget, so on a
+2-core machine it would take about 75 minutes of the 120. The loop bench is about half of it, and its check run
+(ten reference cycles of the whole transistor loop at a 1 ps step ceiling) is two thirds of the loop bench. An
+earlier clean-clone run of commit 66f71fc, before failure 8.16 was fixed, took 9,539 core-seconds with the same
+benches, which gives an idea of the spread from one run to the next on this machine. The block benches that
+sign-off does not run (`make div`, `make cp`, `make mon`, configured in `bench/blocks.toml`) took 218 to 290 s
+each at a corner when last measured, and are not part of `.ci/run`.
 
 ## 6. Status
 
