@@ -83,9 +83,9 @@ after ref, and check_correction is the size of the check run's last error (-2.70
 
 ![Phase noise by source at tt (estimate)](doc/plots/phase_noise_tt.png)
 
-The loop bench cannot run the whole transistor loop for 40 reference cycles within 30 minutes a corner (one time
-step of 1001 BSIM-CMG instances costs about 23 ms, and 40 cycles need about 170,000 steps of 1 ps, about 65 minutes). It therefore
-runs as the specification allows in that case:
+The loop bench cannot run the whole transistor loop for 40 reference cycles within 30 minutes a corner. Its check
+run simulates 51.6 ns of the whole loop in 929 CPU seconds at tt (section 5), so 40 cycles from the same start,
+172 ns, would take about 52 minutes. It therefore runs as the specification allows in that case:
 
 1. A search on the transistor oscillator, dividers, output buffer and bias with their loads. vctl is stepped by a
    bench source, and the band and control voltage where the oscillator runs at 7.0 GHz (fb at 250 MHz) are found
