@@ -286,7 +286,9 @@ The whole run took 8,896 core-seconds (8,869 user and 27 system), within the 12,
 2-core machine it would take about 75 minutes of the 120. The loop bench is about half of it, and its check run
 (ten reference cycles of the whole transistor loop at a 1 ps step ceiling) is two thirds of the loop bench. An
 earlier clean-clone run of commit 66f71fc, before failure 8.16 was fixed, took 9,539 core-seconds with the same
-benches, which gives an idea of the spread from one run to the next on this machine. The block benches that
+benches, and a later one of commit d9fe747, whose changes since 451761d are documents alone, took 7,584
+core-seconds and 29.3 minutes with every figure the same. This gives an idea of the spread from one run to the
+next on this machine. The block benches that
 sign-off does not run (`make div`, `make cp`, `make mon`, configured in `bench/blocks.toml`) took 218 to 290 s
 each at a corner when last measured, and are not part of `.ci/run`.
 
