@@ -103,14 +103,16 @@ open item is also listed in ``signoff/pending``.
      - vctl is searched on the transistor oscillator and dividers with their real loads until fb is 250 MHz
        within 0.1 mV, and both runs are preset there.
      - ``make loop`` with the preset moved by 2 mV both ways (``make preset-check``).
-     - Open. The loop bench searches vctl on the transistor oscillator and dividers until the oscillator is at
+     - Out of reach. The loop bench searches vctl on the transistor oscillator and dividers until the oscillator is at
        7.0 GHz within 0.1 mV and presets both of its runs there, and the model run beside the settling run is
        fitted there too (step_err_pct 13.44, 18.52 and 7.04 % at tt, ss and ff in the clean-clone run of the
        README's section 2). ``make preset-check`` gives lock_err_ps of 4.226, 0.663 and 1.787 ps at tt and
        7.959, 1.683 and 4.888 ps at ss at -2, 0 and +2 mV, which moves by more than its 1 ps, and step_err_pct
        of 6.09, 13.44 and 23.85 % at tt and 3.66, 18.52 and 35.80 % at ss. The behavioural model loop moves by
-       as much, even at twice the pump current, so the move is the loop's settling of a 0.12 % frequency step
-       within 40 cycles (``doc/failures.rst``, 8.14, 8.16). The check stays in ``signoff/pending``.
+       as much, so the move is the loop's settling of a 0.12 % frequency step within 40 cycles. Three attempts
+       on the model loop (pump 75 and 100 uA, C1 down to 6 pF) meet 1 ps only past the bandwidth or the
+       phase-margin limit (``doc/failures.rst``, 8.14, 8.16). The check is out of reach and stays printed in
+       ``signoff/pending`` with its best figure, 3.56 ps at tt.
    * - 10
      - CI time two to three times its aim.
      - High

@@ -480,7 +480,7 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    19.82 and 19.65 ps. The bench stops without a lock figure when the first error of either run is more than
    10 % off the step.
 
-8.14 Lock figure moves with the preset (open)
+8.14 Lock figure moves with the preset (out of reach)
    With the preset moved by 2 mV either way, lock_err_ps moved by 3.56 ps at tt and 6.28 ps at ss, more than
    the 1 ps that ``make preset-check`` allows (``make -j3 preset-check CORNER=tt`` and ``CORNER=ss``, fast mode,
    with the bench of failures 8.15 and 8.16). The table below gives the six runs of the loop bench. Errors are
@@ -508,12 +508,23 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
 
    The behavioural model loop (``model/model_loop.tcl``, tt figures: Kvco 4.185 GHz/V, vctl 344.48 mV, the
    oscillator moved by Kvco times 2 mV) shows that the spread is the loop's own response and not the bench's.
-   It gives lock_err_ps of 3.14, 1.20 and 5.52 ps at -2, 0 and +2 mV with the design's 50.4 uA, 2.05, 0.63 and
-   3.41 ps with 75 uA, and 1.60, 0.40 and 2.44 ps with 100 uA. Even at twice the pump current, which would put
-   the bandwidth above the 15 MHz limit, the figure moves by 2 ps, so no pump current within the bandwidth
-   limits meets the check's 1 ps at 2 mV. No fix is made, and the check stays in ``signoff/pending``. The
-   search finds the preset within 0.1 mV, a twentieth of the move checked here, where the steeper side of
-   these runs (1.8 ps/mV at tt, 3.1 ps/mV at ss) gives 0.2 and 0.3 ps.
+   With the design's 50.4 uA it gives lock_err_ps of 3.14, 1.20 and 5.52 ps at -2, 0 and +2 mV, a move of
+   4.3 ps. Three attempts were made on that model, with the same preset moves:
+
+   1. Pump current 75 uA: 2.05, 0.63 and 3.41 ps, a move of 2.8 ps.
+   2. Pump current 100 uA: 1.60, 0.40 and 2.44 ps, a move of 2.0 ps, with the bandwidth above its 15 MHz
+      limit.
+   3. C1 cut from 12 pF to 10, 9, 8 and 6 pF with the design's pump (``-c1``): moves of 2.67, 1.87, 0.90
+      and 0.58 ps. The error after 40 cycles samples the settling tail of the zero at R1 C1, so the move
+      follows where that tail crosses zero, and only 8 pF and below meet 1 ps. With the Kvco and pump
+      currents of the model bench in the clean-clone run of commit 8be22f7, ``model/loopgain.tcl`` gives a
+      least phase margin over the passive box of 49.6, 45.2 and 52.6 degrees at tt, ss and ff with C1 at
+      8 pF, against 58.0, 54.2 and 55.6 degrees with 12 pF, so the 50 degree limit is lost.
+
+   No pump current or zero within the bandwidth and phase-margin limits meets the check's 1 ps at 2 mV, so
+   the check is out of reach and stays in ``signoff/pending`` with its best figure, a move of 3.56 ps at tt
+   (transistors). No fix is made. The search finds the preset within 0.1 mV, a twentieth of the move checked
+   here, where the steeper side of these runs (1.8 ps/mV at tt, 3.1 ps/mV at ss) gives 0.2 and 0.3 ps.
 
 8.15 Detector paired fb with the next reference edge at ff
    On a clean clone the check run at ff lost fb within its ten cycles: 171, 762, 1351 and 1917 ps of lag after
