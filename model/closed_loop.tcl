@@ -20,15 +20,59 @@ namespace eval closedloop {
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-proc closedloop::compile {folder} {
+# controller sources, RTL or gate netlist
+proc closedloop::sources {folder {netlist ""}} {
+    variable root
+    if {$netlist eq ""} {
+        return [lsort [glob -directory [file join $root rtl] *.sv]]
+    }
+    return [concat [cell_models] [list [netlist_include $folder $netlist]]]
+}
+
+# OpenROAD writes the port ref unescaped, which is legal Verilog-2005 but a
+# keyword of SystemVerilog. The netlist is therefore read through a file that
+# selects the Verilog-2005 keywords for it alone.
+proc closedloop::netlist_include {folder netlist} {
+    if {![file isfile $netlist]} { error "no netlist $netlist" }
+    file mkdir $folder
+    set path [file join $folder lasova_ctrl_netlist.v]
+    set handle [open $path w]
+    puts $handle "`begin_keywords \"1364-2005\""
+    puts $handle "`include \"[file normalize $netlist]\""
+    puts $handle "`end_keywords"
+    close $handle
+    return $path
+}
+
+# RVT TT logic models of the ASAP7 cells. The routed netlist of the flow has
+# its tap, filler and decap cells removed, and empty.v is added for a netlist
+# that keeps them. dff.v is left out because it redefines DFFHQNx1-3 of the SEQ
+# file. No SDF is read, so every cell switches in zero time, and the notes of
+# Icarus on the ifnone paths of the specify blocks can be ignored.
+proc closedloop::cell_models {} {
+    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    set folder [file join $flow platforms asap7 verilog stdcell]
+    set models {}
+    foreach group {AO INVBUF OA SEQ SIMPLE} {
+        set found [glob -nocomplain -directory $folder asap7sc7p5t_${group}_RVT_TT_*.v]
+        if {[llength $found] != 1} { error "no single $group cell model in $folder" }
+        lappend models [lindex $found 0]
+    }
+    if {![file isfile [file join $folder empty.v]]} { error "no empty.v in $folder" }
+    lappend models [file join $folder empty.v]
+    return $models
+}
+
+proc closedloop::compile {folder {netlist ""}} {
     variable root
     file mkdir $folder
     set osdi [file join $folder oscdiv.osdi]
     exec openvaf [file join $root model oscdiv.va] -o $osdi 2>@1
-    set sources [lsort [glob -directory [file join $root rtl] *.sv]]
     set program [file join $folder ctrl.vvp]
-    exec iverilog -g2012 -o $program -s lasova_ctrl_cosim {*}$sources \
-        [file join $root model lasova_ctrl_cosim.sv] 2>@1
+    if {[catch {exec iverilog -g2012 -o $program -s lasova_ctrl_cosim {*}[sources $folder $netlist] \
+            [file join $root model lasova_ctrl_cosim.sv] 2>@1} message]} {
+        error "iverilog could not build the controller in $folder: $message"
+    }
     return [list $osdi $program]
 }
 
@@ -195,7 +239,8 @@ echo "loop_done = 1"
 proc closedloop::run {config} {
     set folder [file normalize [dict get $config folder]]
     file mkdir $folder
-    lassign [compile $folder] osdi program
+    set netlist [expr {[dict exists $config netlist] ? [dict get $config netlist] : ""}]
+    lassign [compile $folder $netlist] osdi program
     set stimulus [file join $folder pins.txt]
     stimulus $stimulus [dict get $config events]
     set handle [open [file join $folder loop.sp] w]

@@ -16,6 +16,8 @@ namespace eval logicbench {
     variable first_step  14e-6
     variable step_dwell  0.8e-6
 
+    variable netlist {}
+
     variable checks {}
     variable events {}
     variable scale {}
@@ -542,18 +544,20 @@ proc logicbench::judge_silent {marks controls} {
 proc logicbench::simulate {model folder marks} {
     variable events
     variable scale
+    variable netlist
     set config [dict merge $model [dict create folder $folder stop [dict get $marks stop] \
-        events $events scale $scale]]
+        events $events scale $scale netlist $netlist]]
     return [closedloop::run $config]
 }
 
 # an Icarus testbench of tests/logic whose last verdict line must say PASS
 proc logicbench::icarus {folder bench verdict} {
     variable root
+    variable netlist
     file mkdir $folder
     set program [file join $folder $bench.vvp]
-    set sources [lsort [glob -directory [file join $root rtl] *.sv]]
-    if {[catch {exec iverilog -g2012 -o $program [file join $root tests logic $bench.sv] {*}$sources 2>@1} message]} {
+    set sources [closedloop::sources $folder $netlist]
+    if {[catch {exec iverilog -g2012 -o $program -s $bench [file join $root tests logic $bench.sv] {*}$sources 2>@1} message]} {
         return [list 0 "iverilog: $message"]
     }
     set status [catch {exec vvp -n $program 2>@1} output]
@@ -596,12 +600,54 @@ proc logicbench::verilator {folder bench} {
 }
 
 # ------------------------------------------------------------------------------
+# Options and report
+# ------------------------------------------------------------------------------
+proc logicbench::options {arguments} {
+    set options [dict create netlist {}]
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            -netlist {
+                if {[llength $arguments] == 0} { error "-netlist needs a file" }
+                set arguments [lassign $arguments path]
+                if {![file isfile $path]} { error "no netlist $path" }
+                dict set options netlist [file normalize $path]
+            }
+            default { error "unknown option $option; usage: logic_bench.tcl ?-netlist FILE?" }
+        }
+    }
+    return $options
+}
+
+# coverage is empty for a netlist run, which then prints no line_cov_pct
+proc logicbench::report {checks cpu coverage} {
+    set failures 0
+    foreach entry $checks {
+        lassign $entry case name pass detail
+        if {!$pass} { incr failures }
+        puts [format "%-18s %-26s %-4s %s" $case $name [expr {$pass ? "pass" : "FAIL"}] $detail]
+    }
+    if {[dict size $coverage] > 0} {
+        foreach line [dict get $coverage uncovered] { puts "not covered: $line" }
+    }
+    puts [format "checks = %d" [llength $checks]]
+    puts [format "ngspice_cpu_s = %.1f" $cpu]
+    if {[dict size $coverage] > 0} {
+        puts [format "line_cov_pct = %.2f" [dict get $coverage percent]]
+    }
+    puts [format "failures = %d" $failures]
+    return $failures
+}
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-proc logicbench::main {} {
+proc logicbench::main {args} {
     variable root
     variable checks {}
-    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build logic bench]}]
+    variable netlist [dict get [options $args] netlist]
+    set default [file join $root build logic [expr {$netlist eq "" ? "bench" : "gate"}]]
+    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : $default}]
     set folder [file normalize $folder]
     file mkdir $folder
     set model [logicbench::model]
@@ -628,6 +674,13 @@ proc logicbench::main {} {
     # Icarus reset test
     lassign [icarus [file join $folder reset] reset_tb "RESET TEST"] pass detail
     check reset_test no_unknown_output $pass $detail
+
+    # Line coverage and the Verilator replays measure the RTL, so a netlist
+    # run stops here.
+    if {$netlist ne ""} {
+        report $checks $cpu {}
+        return
+    }
 
     # Every run's inputs replayed in Verilator with line coverage, and the phase
     # sweep around lock in Verilator as well
@@ -656,22 +709,11 @@ proc logicbench::main {} {
 
     source [file join $root scripts coverage.tcl]
     set coverage [dict create percent [coverage::line_percent {*}$files] uncovered [coverage::uncovered {*}$files]]
-
-    set failures 0
-    foreach entry $checks {
-        lassign $entry case name pass detail
-        if {!$pass} { incr failures }
-        puts [format "%-18s %-26s %-4s %s" $case $name [expr {$pass ? "pass" : "FAIL"}] $detail]
-    }
-    foreach line [dict get $coverage uncovered] { puts "not covered: $line" }
-    puts [format "checks = %d" [llength $checks]]
-    puts [format "ngspice_cpu_s = %.1f" $cpu]
-    puts [format "line_cov_pct = %.2f" [dict get $coverage percent]]
-    puts [format "failures = %d" $failures]
+    report $checks $cpu $coverage
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {logicbench::main} message]} {
+    if {[catch {logicbench::main {*}$argv} message]} {
         puts stderr "logic: $message"
         exit 1
     }

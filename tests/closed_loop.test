@@ -338,6 +338,103 @@ test search-uneven {uneven band steps: the slowest band that is fast enough, not
     closedloop::search_result $table 2
 } -result 8
 
+# ------------------------------------------------------------------------------
+# Controller sources
+# ------------------------------------------------------------------------------
+set folders {}
+proc scratch_folder {} {
+    close [file tempfile path]
+    file delete $path
+    file mkdir $path
+    lappend ::folders $path
+    return $path
+}
+
+# a flow tree whose cell folder holds empty files of the given names
+proc flow_tree {names} {
+    set flow [scratch_folder]
+    set cells [file join $flow platforms asap7 verilog stdcell]
+    file mkdir $cells
+    foreach name $names { close [open [file join $cells $name] w] }
+    return $flow
+}
+
+set stock {asap7sc7p5t_AO_RVT_TT_201020.v asap7sc7p5t_INVBUF_RVT_TT_201020.v asap7sc7p5t_OA_RVT_TT_201020.v
+    asap7sc7p5t_SEQ_RVT_TT_220101.v asap7sc7p5t_SIMPLE_RVT_TT_201020.v dff.v empty.v}
+
+proc with_flow {flow script} {
+    set saved [array get ::env FLOW_HOME]
+    set ::env(FLOW_HOME) $flow
+    try {
+        uplevel 1 $script
+    } finally {
+        unset ::env(FLOW_HOME)
+        array set ::env $saved
+    }
+}
+
+test sources-rtl {without a netlist the controller is the RTL} -body {
+    lmap path [closedloop::sources [scratch_folder]] { file join [file tail [file dirname $path]] [file tail $path] }
+} -result {rtl/bandsearch.sv rtl/fbcount.sv rtl/lasova_ctrl.sv rtl/lockdet.sv rtl/regs.sv rtl/sequencer.sv}
+
+test sources-netlist {a netlist comes after the RVT TT cell models and empty.v, without dff.v or the RTL} -body {
+    set flow [flow_tree [concat $stock asap7sc7p5t_SEQ_LVT_TT_220101.v]]
+    set folder [scratch_folder]
+    set netlist [file join [scratch_folder] 6_final.v]
+    close [open $netlist w]
+    with_flow $flow {
+        set sources [closedloop::sources $folder $netlist]
+    }
+    list [lmap path [lrange $sources 0 end-1] { file tail $path }] \
+        [expr {[file dirname [lindex $sources 0]] eq [file join $flow platforms asap7 verilog stdcell]}] \
+        [expr {[lindex $sources end] eq [file join $folder lasova_ctrl_netlist.v]}] \
+        [llength [lsearch -all -glob $sources */rtl/*]]
+} -result {{asap7sc7p5t_AO_RVT_TT_201020.v asap7sc7p5t_INVBUF_RVT_TT_201020.v asap7sc7p5t_OA_RVT_TT_201020.v\
+ asap7sc7p5t_SEQ_RVT_TT_220101.v asap7sc7p5t_SIMPLE_RVT_TT_201020.v empty.v} 1 1 0}
+
+test sources-netlist-keywords {the netlist is included under the Verilog-2005 keywords} -body {
+    set folder [scratch_folder]
+    set netlist [file join [scratch_folder] 6_final.v]
+    close [open $netlist w]
+    file_lines [closedloop::netlist_include $folder $netlist]
+} -match glob -result {{`begin_keywords "1364-2005"} {`include "/*/6_final.v"} `end_keywords}
+
+test sources-no-netlist {a missing netlist fails} -body {
+    closedloop::sources [scratch_folder] /nonexistent/6_final.v
+} -returnCodes error -result {no netlist /nonexistent/6_final.v}
+
+test sources-missing-models {a flow tree without a cell group or empty.v fails} -body {
+    set netlist [file join [scratch_folder] 6_final.v]
+    close [open $netlist w]
+    set no_seq [flow_tree [lsearch -all -inline -not -glob $stock *SEQ*]]
+    set no_empty [flow_tree [lsearch -all -inline -not $stock empty.v]]
+    list [with_flow $no_seq { catch {closedloop::sources [scratch_folder] $netlist} message }] \
+        [string match "no single SEQ cell model in *" $message] \
+        [with_flow $no_empty { catch {closedloop::sources [scratch_folder] $netlist} message }] \
+        [string match "no empty.v in *" $message]
+} -result {1 1 1 1}
+
+test compile-bad-netlist {a netlist without lasova_ctrl, or with a cell of no model, fails to build} -body {
+    set flow [flow_tree $stock]
+    set other [file join [scratch_folder] other.v]
+    set unknown [file join [scratch_folder] unknown.v]
+    set handle [open $other w]
+    puts $handle "module other_top (input a);\nendmodule"
+    close $handle
+    set handle [open $unknown w]
+    puts $handle "module lasova_ctrl (input ref);\n    NOCELL_ASAP7_75t_R u0 (.A(ref));\nendmodule"
+    close $handle
+    set result {}
+    with_flow $flow {
+        foreach netlist [list $other $unknown] {
+            lappend result [catch {closedloop::compile [scratch_folder] $netlist} message] \
+                [string match "iverilog could not build the controller in *Unknown module type*" $message]
+        }
+    }
+    return $result
+} -result {1 1 1 1}
+
+file delete -force {*}$folders
 file delete {*}$scratch
 
 

@@ -220,6 +220,54 @@ test us-known {times in microseconds, none for a missing time} -body {
     list [logicbench::us 1.2346e-6] [logicbench::us ""]
 } -result {1.235 none}
 
+# ------------------------------------------------------------------------------
+# Options and report
+# ------------------------------------------------------------------------------
+close [file tempfile netlist]
+
+test options-default {no option runs the RTL} -body {
+    logicbench::options {}
+} -result {netlist {}}
+
+test options-netlist {-netlist takes an existing file} -body {
+    expr {[dict get [logicbench::options [list -netlist $netlist]] netlist] eq [file normalize $netlist]}
+} -result 1
+
+test options-bad {an unknown option, a missing file name or a missing file fails} -body {
+    list [catch {logicbench::options [list -netlist $netlist -coverage]} message] [lindex $message 0] \
+        [catch {logicbench::options -netlist} message] $message \
+        [catch {logicbench::options {-netlist /nonexistent/6_final.v}} message] $message
+} -result {1 unknown 1 {-netlist needs a file} 1 {no netlist /nonexistent/6_final.v}}
+
+test options-exit {the script stops with an error before any run on a bad option} -body {
+    catch {exec tclsh [file join $root scripts logic_bench.tcl] -netlist 2>@1} message options
+    set code [dict get $options -errorcode]
+    list [lindex $code 0] [lindex $code 2] [lindex [split $message \n] 0]
+} -result {CHILDSTATUS 1 {logic: -netlist needs a file}}
+
+set report_checks {{calibration codes 1 {codes 13 11}} {fb_silent busy 0 {}}}
+
+test report-netlist {without coverage the report gives no line coverage} -body {
+    logicbench::report $report_checks 12.34 {}
+} -output {calibration        codes                      pass codes 13 11
+fb_silent          busy                       FAIL 
+checks = 2
+ngspice_cpu_s = 12.3
+failures = 1
+} -result 1
+
+test report-rtl {with coverage the uncovered lines and the percentage are given} -body {
+    logicbench::report [lrange $report_checks 0 0] 1.0 {percent 93.956 uncovered {{rtl/regs.sv:7 x <= 1;}}}
+} -output {calibration        codes                      pass codes 13 11
+not covered: rtl/regs.sv:7 x <= 1;
+checks = 1
+ngspice_cpu_s = 1.0
+line_cov_pct = 93.96
+failures = 0
+} -result 0
+
+file delete $netlist
+
 reset_bench
 
 cleanupTests
