@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------------------
+# pnr.test  --  report parsing of the place and route bench
+# ------------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts pnr.tcl]
+
+proc case_text {name} {
+    pnr::read_text [file join $::root tests cases pnr $name]
+}
+
+proc ns {value} {
+    format %.7f $value
+}
+
+# ------------------------------------------------------------------------------
+# Slack
+# ------------------------------------------------------------------------------
+test pnr-slack-ps {a report in ps gives its slacks in ns} -body {
+    set text [case_text sta_slow.rpt]
+    list [ns [pnr::worst_slack $text max]] [ns [pnr::worst_slack $text min]]
+} -result {0.2566792 0.0405608}
+
+test pnr-slack-ns {a report already in ns is not scaled} -body {
+    set text [case_text sta_ns.rpt]
+    list [ns [pnr::worst_slack $text max]] [ns [pnr::worst_slack $text min]]
+} -result {0.2567000 0.0406000}
+
+test pnr-slack-negative {a negative slack keeps its sign} -body {
+    set text [case_text sta_negative.rpt]
+    list [ns [pnr::worst_slack $text max]] [ns [pnr::worst_slack $text min]]
+} -result {-1.3907721 -0.0035000}
+
+test pnr-worst-order {the worst of two corners, given in either order} -body {
+    set slow [pnr::worst_slack [case_text sta_slow.rpt] min]
+    set fast [pnr::worst_slack [case_text sta_fast.rpt] min]
+    list [ns [pnr::worst [list $slow $fast]]] [ns [pnr::worst [list $fast $slow]]]
+} -result {0.0182250 0.0182250}
+
+test pnr-worst-negative {a negative corner is the worst} -body {
+    set slow [pnr::worst_slack [case_text sta_slow.rpt] max]
+    set bad [pnr::worst_slack [case_text sta_negative.rpt] max]
+    list [ns [pnr::worst [list $slow $bad]]] [ns [pnr::worst [list $bad $slow]]]
+} -result {-1.3907721 -1.3907721}
+
+test pnr-worst-empty {no corner gives no worst} -body {
+    pnr::worst {}
+} -returnCodes error -match glob -result {no slack*}
+
+test pnr-slack-no-units {a report without its time unit fails} -body {
+    pnr::worst_slack [case_text sta_no_units.rpt] max
+} -returnCodes error -match glob -result {*no single time unit*}
+
+test pnr-slack-garbled {a garbled slack fails} -body {
+    pnr::worst_slack [case_text sta_garbled.rpt] max
+} -returnCodes error -match glob -result {*not a number*}
+
+test pnr-slack-missing {a report without a hold slack fails} -body {
+    pnr::worst_slack [case_text sta_garbled.rpt] min
+} -returnCodes error -match glob -result {*no single worst min slack*}
+
+test pnr-slack-unconstrained {the slack of no path fails} -body {
+    pnr::worst_slack [case_text sta_unconstrained.rpt] max
+} -returnCodes error -match glob -result {*no path is constrained*}
+
+test pnr-slack-empty {an empty report fails} -body {
+    pnr::worst_slack "" max
+} -returnCodes error -match glob -result {*no single worst max slack*}
+
+test pnr-unchecked {unclocked registers are found, a clean report has none} -body {
+    list [llength [pnr::unchecked [case_text sta_unclocked.rpt]]] [llength [pnr::unchecked [case_text sta_slow.rpt]]]
+} -result {2 0}
+
+test pnr-report-missing {a report that was never written fails} -body {
+    pnr::read_text [file join $root tests cases pnr sta_none.rpt]
+} -returnCodes error -match glob -result {no report *}
+
+# ------------------------------------------------------------------------------
+# Routing and gate-level run
+# ------------------------------------------------------------------------------
+test pnr-route-last {the last iteration's count is taken} -body {
+    list [pnr::route_violations [case_text route.log]] [pnr::route_violations [case_text route_left.log]]
+} -result {0 4}
+
+test pnr-route-cut {a log without a count fails} -body {
+    pnr::route_violations [case_text route_cut.log]
+} -returnCodes error -match glob -result {*no violation count*}
+
+test pnr-gate-count {the failure count of a gate-level run} -body {
+    list [pnr::gate_failures [case_text gate_pass.log]] [pnr::gate_failures [case_text gate_fail.log]]
+} -result {0 3}
+
+test pnr-gate-cut {a run that stopped early fails} -body {
+    pnr::gate_failures [case_text gate_cut.log]
+} -returnCodes error -match glob -result {*no single failure count*}
+
+cleanupTests
