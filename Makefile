@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/drivers.spice
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd offset spur start loop jitter model fit cp div mon model-loop preset-check lint reset-test ctrl-test logic relock fitted unit test clean
+.PHONY: netlist plotter osc pfd offset spur start loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr relock fitted wireload datasheet unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -101,6 +101,66 @@ preset_%mv: netlist
 	-LASOVA_MODE=$(MODE) LASOVA_PRESET_OFFSET_MV=$* \
 	    $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out $(PRESET)_$* > $(PRESET)_$*.log 2>&1
 
+# Crossings of the supply, temperature and passive ranges that the locked corners
+# leave out. A case is its name, process, vdd, temp and the factor on every
+# resistor and capacitor. signoff refuses --at rfac= or cfac= on a deck that does
+# not name the parameter itself, even though its cells do, so each case is written
+# as a corner of a generated configuration that includes the project's own.
+CROSSINGS := ss_cold:ss:0.665:-40:1.2 \
+             ff_hot_low:ff:0.665:125:0.8 \
+             ff_passives_high:ff:0.735:-40:1.2 \
+             ss_passives_low:ss:0.665:125:0.8
+CROSSING_BENCHES := osc pfd cp div mon start
+CROSSING_CONFIG  := build/crossings/corners.toml
+JOBS             ?= 2
+
+# The configuration is replaced only when a case changes, so that an edit
+# elsewhere in this file does not rerun every bench.
+crossings: netlist
+	@mkdir -p $(dir $(CROSSING_CONFIG))
+	@echo 'include = "$(BLOCKS)"' > $(CROSSING_CONFIG).new
+	@for case in $(CROSSINGS); do \
+	    set -- $$(echo $$case | tr : ' '); \
+	    printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\n' $$1 $$2 $$3 $$4; \
+	    printf 'params = {rfac = %s, cfac = %s, wl = 1, vtsig = 0.010, mm = 0}\n' $$5 $$5; \
+	done >> $(CROSSING_CONFIG).new
+	@cmp -s $(CROSSING_CONFIG).new $(CROSSING_CONFIG) && rm $(CROSSING_CONFIG).new \
+	    || mv $(CROSSING_CONFIG).new $(CROSSING_CONFIG)
+	$(MAKE) -j$(JOBS) $(foreach case,$(CROSSINGS),\
+	    $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(firstword $(subst :, ,$(case)))/$(bench).log))
+	@grep -h '^row ' build/crossings/*/*.log
+
+# Every run ends with its log, so one failed bench does not stop the others.
+build/crossings/%.log: $(NETLISTS) $(CROSSING_CONFIG)
+	@mkdir -p $(dir $@)
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $(*F) --corner $(*D) -j 1 --out build/crossings/$* \
+	    > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	mv $@.part $@
+
+# Every bench with corners runs at wl = 1 and at wl = 2, the two side by side.
+# signoff refuses --at wl for a deck that never names wl itself (osc, pfd and
+# start reach it only through their netlists), so each run gets a copy of the
+# configuration whose corners carry its wl. LASOVA_MODE is cleared so that pfd,
+# loop and relock run as CI runs them. A run with a failed row still leaves its
+# figures, and the table then judges them.
+WIRELOAD         := build/wireload_$(CORNER)
+WIRELOAD_BENCHES := loop relock osc jitter spur offset model start pfd
+
+wireload: netlist
+	rm -rf $(WIRELOAD)
+	$(MAKE) -j2 $(WIRELOAD)/wl1.done $(WIRELOAD)/wl2.done
+	tclsh scripts/wireload.tcl -benches "$(WIRELOAD_BENCHES)" $(CONFIG) \
+	    $(WIRELOAD)/wl1/spec/values.csv $(WIRELOAD)/wl2/spec/values.csv
+
+$(WIRELOAD)/wl%.done:
+	@mkdir -p $(WIRELOAD)
+	sed 's/\<wl = 1\>/wl = $*/' signoff/lasova.limits.toml > $(WIRELOAD)/wl$*.limits.toml
+	sed 's|^include = .*|include = "$(WIRELOAD)/wl$*.limits.toml"|' $(CONFIG) > $(WIRELOAD)/wl$*.toml
+	test $$(grep -c '\<wl = $*,' $(WIRELOAD)/wl$*.limits.toml) -eq $$(grep -c '^\[\[corner\]\]' $(WIRELOAD)/wl$*.limits.toml)
+	-env -u LASOVA_MODE $(SIGNOFF) sim $(WIRELOAD)/wl$*.toml $(WIRELOAD_BENCHES) --corner $(CORNER) -j $(JOBS) \
+	    --out $(WIRELOAD)/wl$* > $(WIRELOAD)/wl$*.log 2>&1
+	touch $@
+
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
@@ -124,6 +184,11 @@ ctrl-test:
 logic: lint
 	$(SIGNOFF) sim $(CONFIG) logic --out build/logic_bench
 
+# The controller through the OpenROAD flow, with timing, routing and the logic
+# bench on its routed netlist
+pnr:
+	$(SIGNOFF) sim $(CONFIG) pnr --out build/pnr
+
 # Relock is held at ss. MODE= picks one detector mode, and both run when it is empty.
 relock: netlist
 	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) relock --corner ss --out build/relock_$(or $(MODE),both)
@@ -139,6 +204,17 @@ reset-test:
 	iverilog -g2012 -o build/logic/reset_tb.vvp tests/logic/reset_tb.sv $(RTL)
 	vvp -n build/logic/reset_tb.vvp | tee build/logic/reset_tb.log
 	@grep -q 'RESET TEST PASS' build/logic/reset_tb.log
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# doc/datasheet.rst is generated from a sign-off report and committed with it.
+# COMMIT= names the report's commit where neither the folder (ci_COMMIT) nor
+# the checkout does.
+REPORT ?= build/signoff/lasova
+
+datasheet:
+	tclsh scripts/datasheet.tcl $(if $(COMMIT),-commit $(COMMIT)) $(REPORT) doc/datasheet.rst
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -1,0 +1,4 @@
+[[spec]]
+name = "floor"
+figure = "osc.floor_ghz"
+min = seven
