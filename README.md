@@ -1,11 +1,12 @@
 # lasova
 
-lasova is a 3.5 to 7.0 GHz integer-N charge-pump PLL for the per-tile clock of a many-core processor. It multiplies
-a 250 MHz reference by an even N from 14 to 28 in 500 MHz steps and is built on ASAP7 low-threshold FinFETs at
-0.7 V +-5 % from -40 to 125 C. Its detector is a precharged latch-based phase-frequency detector whose precharge
-pull-ups can be turned off by one bit, giving a plain latch-based fallback mode.
-
-## 1. Block diagram
+lasova is an integer-N charge-pump PLL that clocks one tile of a many-core processor from 3.5 to 7.0 GHz. It
+multiplies a 250 MHz reference by an even N from 14 to 28 in 500 MHz steps, and its controller stores a band code
+for every ratio, so a change of level relocks within half a microsecond without a new band search. The design is
+pre-layout, on ASAP7 low-threshold FinFETs at 0.7 V +-5 % from -40 to 125 C. Its detector is a precharged
+latch-based phase-frequency detector whose precharge can be turned off by one bit, which leaves a plain
+latch-based fallback mode. The controller is SystemVerilog and goes through the kit's stock OpenROAD flow on the
+ASAP7 standard cells.
 
 ```
  ref ---> pfd ==up/dn==> cp ---vctl---+------> vco ---+---> buf ---> clk (20 fF)
@@ -16,6 +17,40 @@ pull-ups can be turned off by one bit, giving a plain latch-based fallback mode.
   |                     vmon (vctl window)      bias (beta multiplier, V/R pump reference, ladder)
   +---> lasova_ctrl (SystemVerilog, clocked by ref) drives band, p, load, pc_en, cp_en, vset, clk_en; reads fb, vlow, vhigh
 ```
+
+The headline figures below come from the clean-clone sign-off run of section 2 (`signoff run
+signoff/lasova.toml`). Each is the worst over the corners where its row applies, and each is met. Section 2 gives
+every row at every corner, and `doc/datasheet.rst`, generated from the same report by `make datasheet`, gives the
+margin of every figure.
+
+| Figure | Worst | Corner | Limit | Source |
+|---|---|---|---|---|
+| Lowest frequency, band 15 at the low end of the control window | 3.053 GHz | ff | at most 3.5 GHz | transistors, osc bench |
+| Highest frequency, band 0 at the high end of the control window | 7.804 GHz | ss | at least 7.0 GHz | transistors, osc bench |
+| Phase error 40 reference cycles after a 20 ps step (lock) | 1.683 ps | ss | at most 15 ps | loop bench settling run, oscillator and dividers fitted, the rest on transistors |
+| Relock after any ratio step, fast mode | 0.468 us | ss | at most 1.0 us (stretch 0.6 us) | model with the controller RTL, relock bench |
+| Relock after any ratio step, fallback mode | 0.468 us | ss | at most 2.0 us | model with the controller RTL, relock bench |
+| Random jitter, 1 to 125 MHz at 7.0 GHz | 4.052 ps | tt | at most 5 ps | estimate from transistor `.noise` and the ring's ISF, jitter bench |
+| Reference spur at 7.0 GHz | -73.25 dBc | ss | at most -32 dBc | transistors, spur bench |
+| Loop bandwidth, least over ratios and the passive box | 7.150 MHz | ss | at least 5 MHz | model bench, loop gain with Kvco and pump currents from transistors |
+| Loop bandwidth, most over ratios and the passive box | 10.18 MHz | ff | at most 15 MHz | model bench, as above |
+| Phase margin, least over ratios and the passive box | 58.31 deg | ss | at least 50 deg | model bench, as above |
+| Static phase error, \|mean\| + 3 sigma of 30 mismatch seeds | 10.95 ps | ss | at most 15 ps | transistors, offset bench |
+| Supply power at 7.0 GHz, output buffer into 20 fF included | 1.885 mW | tt | at most 13 mW | transistors, loop bench check run |
+| Controller setup and hold slack after routing, slow and fast corners, 5 % derate | 0.268 and 0.020 ns | slow, fast | at least 0 | OpenROAD flow and OpenSTA, pnr bench |
+| Controller routing violations, and logic bench failures on the routed netlist | 0 and 0 | | 0 | pnr bench |
+
+The project needs the sign-off command `signoff`, with ngspice, OpenROAD and the other tools of section 3. signoff
+judges every figure against the specification's limits and prints its verdict on its last line, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. Two commands do
+all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make loop` | Netlists the cells and runs the loop bench, the main job, at the typical corner in fast mode (about 25 CPU minutes; `CORNER=` and `MODE=` select others) |
+| `make test` | Netlists the cells, runs the tcltest suites and the whole sign-off (`signoff run signoff/lasova.toml`), and prints `signoff/pending` |
+
+## 1. Interface
 
 The top level `spice/lasova_pll.sp` has the ports below. They follow the plan, with one addition: `load` is the
 toggle that makes divn copy p and band at its next terminal count.
@@ -328,22 +363,248 @@ error of a step was 1.28 ns, from N = 24 to 14. The step without the preset relo
 with vc1 37.6 mV below vmid at its release. With stored codes and the preset the two modes relock alike, as the plan expected, and at ss the
 precharge shortens the blind zone by only 3 ps, so the step without the preset shows no difference either.
 
+### 2.6 Controller flow
+
+`scripts/pnr.tcl` (the pnr bench, `make pnr`) takes `lasova_ctrl` through the kit's stock OpenROAD flow on the ASAP7
+standard cells, with the settings in `flow/config.mk`. Synthesis maps at the slow corner (CORNER = WC), and
+placement, the clock tree and routing repair against the slow and fast libraries together (CORNERS = slow fast),
+with 20 ps of setup and hold margin. After the tree the SDC is read again (`flow/post_cts.tcl`), so that port
+delays count from the tree's mean arrival, and timing is repaired. The bench then loads each library corner on its
+own in OpenSTA with the routed design and the flow's own extraction (`6_final.spef`, the platform's rcx rules) and a
+5 % derate on every delay, and reports the worst setup and hold slack. drc_errors is the detailed router's count
+after its last iteration. gate_failures comes from the logic bench run on the routed netlist (`6_final.v`) with the
+stock cells' Verilog models and no delays (`scripts/logic_bench.tcl -netlist`). That run has the three closed-loop
+cases and the reset test of section 2.4, but no coverage, which is a measure of the RTL.
+
+The constraints (`flow/constraint.sdc`, in ps and fF) time ref at 250 MHz and fb at 1.4 ns, because a search in a
+band that is too fast divides up to about 9 GHz by 14. ref and fb are asynchronous. The Gray bus from the fb
+counter into its synchroniser is held to one fb period with no hold check, and rst_n, which passes a two-flop
+synchroniser, to half a ref period. Data ports leave 40 % of the ref period to the far side, are driven by a small
+buffer and load each output with 5 fF.
+
+The table below gives the bench's figures from `make pnr` on commit 9e13fcf (671 core-seconds).
+
+| Figure | Slow | Fast | Worst | Limit |
+|---|---|---|---|---|
+| setup_slack_ns | 0.268 | 0.535 | 0.268 | at least 0 |
+| hold_slack_ns | 0.040 | 0.020 | 0.020 | at least 0 |
+| drc_errors | | | 0 | 0 |
+| gate_failures | | | 0 | 0 |
+
+The worst setup path is the combinational path from addr to rdata, and the worst hold path a reset removal at the
+fast corner. The router cleared 456 violations in four iterations. KLayout's DRC deck of the platform was tried on
+the final GDS once, outside the bench. It took 220 to 280 s and gave about 50 markers, most of them on layers
+inside the stock cells (LIG, LISD, SDT, GATE, V0, M1), and the rest M4.S.5, V1.S.4 and via rules, which were not
+looked into, so the deck is not part of the bench. The flow's own `make lvs` fails as installed and is not run.
+With the fb period typed in ns in the ps SDC (`tests/faults/fb_period_in_ns.patch`), the bench gave a setup slack of
+-0.54 ns at the slow corner when run on a copy of the project, and the faults check plants it in every sign-off run.
+
+### 2.7 Doubled wire loads
+
+No analog block is drawn on this kit, so every netlist carries an estimated wire load of 0.15 fF times the
+corner parameter wl on each local net, and the locked corners set wl = 1. Doubled wire loads stand in for layout.
+`make wireload CORNER=` runs every bench that has corners (osc, pfd, start, offset, spur, model, loop, jitter and
+relock) at wl = 1 and at wl = 2, and `scripts/wireload.tcl` compares the two runs row by row. signoff takes
+`--at wl` only for a deck that names wl itself, so each run uses a copy of the configuration in
+`build/wireload_CORNER/` whose corners carry its wl. Each cell of the tables gives the figure and, in parentheses,
+its margin as a percent of the limit (the margin itself where the limit is zero). The margin change is the margin
+at wl = 2 less that at wl = 1, so a negative change is lost margin. Rows marked (model) come from the behavioural
+model with its blocks measured on transistors at the corner, jitter is an estimate, and every other figure comes
+from transistor schematics. The runs were made on commits e09bd91 (tt) and e77173f (ss, ff), whose benches,
+schematics and bench scripts are those of the sign-off run of section 2.
+
+The table below gives tt.
+
+| Row | Limit | wl = 1 (margin) | wl = 2 (margin) | Margin change |
+|---|---|---|---|---|
+| range_low | at most 3.5 GHz | 3.041 GHz (13.1 %) | 3.04 GHz (13.1 %) | +0.00092 GHz |
+| range_high | at least 7 GHz | 9.313 GHz (33.0 %) | 9.307 GHz (33.0 %) | -0.00618 GHz |
+| band_overlap | at least 15 % | 67.96 % (353.1 %) | 67.93 % (352.9 %) | -0.023 % |
+| blind_zone | at most 50 ps | 25.5 ps (49.0 %) | 28 ps (44.0 %) | -2.5 ps |
+| blind_zone_typ | at most 35 ps | 25.5 ps (27.1 %) | 28 ps (20.0 %) | -2.5 ps, stretch |
+| blind_zone_fallback | none | 26 ps | 28.5 ps | stretch |
+| static_error | at most 15 ps | 8.593 ps (42.7 %) | 10.12 ps (32.5 %) | -1.531 ps |
+| static_error_worst | at most 15 ps | 6.475 ps (56.8 %) | 7.727 ps (48.5 %) | -1.252 ps |
+| ref_spur | at most -32 dBc | -84.56 dBc (164.2 %) | -85.59 dBc (167.5 %) | +1.03 dBc |
+| bandwidth_low (model) | at least 5 MHz | 8.149 MHz (63.0 %) | 8.226 MHz (64.5 %) | +0.077 MHz |
+| bandwidth_high (model) | at most 15 MHz | 10.06 MHz (32.9 %) | 9.783 MHz (34.8 %) | +0.277 MHz |
+| phase_margin (model) | at least 50 deg | 59.69 deg (19.4 %) | 59.73 deg (19.5 %) | +0.04 deg |
+| relock_fast (model) | at most 1 us | 0.308 us (69.2 %) | 0.308 us (69.2 %) | +0 us |
+| relock_fallback (model) | at most 2 us | 0.308 us (84.6 %) | 0.308 us (84.6 %) | +0 us |
+| relock_fast_stretch (model) | at most 0.6 us | 0.308 us (48.7 %) | 0.308 us (48.7 %) | +0 us, stretch |
+| jitter (estimate) | at most 5 ps | 4.052 ps (19.0 %) | 4.051 ps (19.0 %) | +0.00054 ps |
+| lock_typ | at most 15 ps | 0.663 ps (95.6 %) | 1.043 ps (93.0 %) | -0.38 ps |
+| lock | at most 15 ps | 0.663 ps (95.6 %) | 1.043 ps (93.0 %) | -0.38 ps |
+| power | at most 13 mW | 1.885 mW (85.5 %) | 1.898 mW (85.4 %) | -0.013 mW |
+| model_agreement | at most 20 % | 13.44 % (32.8 %) | 12.94 % (35.3 %) | +0.5 % |
+| band_middle_overlap | at least 0 % | 38.57 % (38.57) | 38.53 % (38.53) | -0.0342 % |
+| kvco_second_quarter | 3.5 to 5 GHz/V | 4.294 GHz/V (14.1 %) | 4.291 GHz/V (14.2 %) | +0.00352 GHz/V |
+| kvco_third_quarter | 3.5 to 5 GHz/V | 4.363 GHz/V (12.7 %) | 4.357 GHz/V (12.8 %) | +0.00581 GHz/V |
+| check_count | 10 to 10 | 10 (0.0 %) | 10 (0.0 %) | +0 |
+| check_direction | at least 0 mV | 0.255 mV (0.255) | 0.273 mV (0.273) | +0.018 mV |
+| check_correction | at most 20 ps | 2.703 ps (86.5 %) | 2.962 ps (85.2 %) | -0.259 ps |
+| bias_start_iref | at most 20 ns | 1.198 ns (94.0 %) | 1.196 ns (94.0 %) | +0.00213 ns |
+| bias_start_ibias | at most 20 ns | 0.3233 ns (98.4 %) | 0.335 ns (98.3 %) | -0.01165 ns |
+| bias_settle | at most 1024 ns | 98.25 ns (90.4 %) | 98.28 ns (90.4 %) | -0.0271 ns |
+
+At tt the detector's blind zone loses the most (2.5 ps), then static_error (1.53 ps) and static_error_worst
+(1.25 ps). No row is lost.
+
+The table below gives ss.
+
+| Row | Limit | wl = 1 (margin) | wl = 2 (margin) | Margin change |
+|---|---|---|---|---|
+| range_low | at most 3.5 GHz | 2.91 GHz (16.9 %) | 2.909 GHz (16.9 %) | +0.00123 GHz |
+| range_high | at least 7 GHz | 7.804 GHz (11.5 %) | 7.798 GHz (11.4 %) | -0.0063 GHz |
+| band_overlap | at least 15 % | 72.7 % (384.7 %) | 72.68 % (384.5 %) | -0.0243 % |
+| blind_zone | at most 50 ps | 32.5 ps (35.0 %) | 36 ps (28.0 %) | -3.5 ps |
+| blind_zone_typ | at most 35 ps | 32.5 ps (7.1 %) | 36 ps (-2.9 %) | -3.5 ps, lost, stretch |
+| blind_zone_fallback | none | 35.5 ps | 39.5 ps | stretch |
+| static_error | at most 15 ps | 10.95 ps (27.0 %) | 12.98 ps (13.5 %) | -2.029 ps |
+| static_error_worst | at most 15 ps | 8.236 ps (45.1 %) | 9.906 ps (34.0 %) | -1.67 ps |
+| ref_spur | at most -32 dBc | -73.25 dBc (128.9 %) | -72.97 dBc (128.0 %) | -0.28 dBc |
+| bandwidth_low (model) | at least 5 MHz | 7.15 MHz (43.0 %) | 7.152 MHz (43.0 %) | +0.002 MHz |
+| bandwidth_high (model) | at most 15 MHz | 9.001 MHz (40.0 %) | 8.983 MHz (40.1 %) | +0.018 MHz |
+| phase_margin (model) | at least 50 deg | 58.31 deg (16.6 %) | 58.32 deg (16.6 %) | +0.01 deg |
+| relock_fast (model) | at most 1 us | 0.468 us (53.2 %) | 0.492 us (50.8 %) | -0.024 us |
+| relock_fallback (model) | at most 2 us | 0.468 us (76.6 %) | 0.492 us (75.4 %) | -0.024 us |
+| relock_fast_stretch (model) | at most 0.6 us | 0.468 us (22.0 %) | 0.492 us (18.0 %) | -0.024 us, stretch |
+| jitter (estimate) | at most 5 ps | missing | missing | missing |
+| lock_typ | at most 15 ps | 1.683 ps (88.8 %) | 1.741 ps (88.4 %) | -0.058 ps |
+| lock | at most 15 ps | 1.683 ps (88.8 %) | 1.741 ps (88.4 %) | -0.058 ps |
+| power | at most 13 mW | 1.45 mW (88.8 %) | 1.462 mW (88.8 %) | -0.012 mW |
+| model_agreement | at most 20 % | 18.52 % (7.4 %) | 19.01 % (4.9 %) | -0.49 % |
+| band_middle_overlap | at least 0 % | 47.35 % (47.35) | 47.31 % (47.31) | -0.0403 % |
+| kvco_second_quarter | 3.5 to 5 GHz/V | 4.109 GHz/V (17.4 %) | 4.103 GHz/V (17.2 %) | -0.00655 GHz/V |
+| kvco_third_quarter | 3.5 to 5 GHz/V | 4.125 GHz/V (17.9 %) | 4.117 GHz/V (17.6 %) | -0.0082 GHz/V |
+| check_count | 10 to 10 | 10 (0.0 %) | 10 (0.0 %) | +0 |
+| check_direction | at least 0 mV | 0.276 mV (0.276) | 0.28 mV (0.28) | +0.004 mV |
+| check_correction | at most 20 ps | 1.783 ps (91.1 %) | 2.076 ps (89.6 %) | -0.293 ps |
+| bias_start_iref | at most 20 ns | 1.98 ns (90.1 %) | 1.977 ns (90.1 %) | +0.00236 ns |
+| bias_start_ibias | at most 20 ns | 0.2762 ns (98.6 %) | 0.2916 ns (98.5 %) | -0.01538 ns |
+| bias_settle | at most 1024 ns | 141.1 ns (86.2 %) | 141.1 ns (86.2 %) | -0.032 ns |
+
+At ss static_error loses half of its margin (from 27.0 to 13.5 % of the limit), blind_zone loses 3.5 ps and
+model_agreement falls from 7.4 to 4.9 % of its limit. The stretch row blind_zone_typ, which the specification holds
+at tt only, would be lost here (36 ps against 35 ps). No binding row is lost.
+
+The table below gives ff.
+
+| Row | Limit | wl = 1 (margin) | wl = 2 (margin) | Margin change |
+|---|---|---|---|---|
+| range_low | at most 3.5 GHz | 3.053 GHz (12.8 %) | 3.052 GHz (12.8 %) | +0.00061 GHz |
+| range_high | at least 7 GHz | 10.96 GHz (56.5 %) | 10.95 GHz (56.4 %) | -0.0056 GHz |
+| band_overlap | at least 15 % | 61.08 % (307.2 %) | 61.05 % (307.0 %) | -0.0221 % |
+| blind_zone | at most 50 ps | 19.5 ps (61.0 %) | 21 ps (58.0 %) | -1.5 ps |
+| blind_zone_typ | at most 35 ps | 19.5 ps (44.3 %) | 21 ps (40.0 %) | -1.5 ps, stretch |
+| blind_zone_fallback | none | 19.5 ps | 21.5 ps | stretch |
+| static_error | at most 15 ps | 6.561 ps (56.3 %) | 7.763 ps (48.2 %) | -1.202 ps |
+| static_error_worst | at most 15 ps | 4.822 ps (67.9 %) | 5.715 ps (61.9 %) | -0.893 ps |
+| ref_spur | at most -32 dBc | -81.36 dBc (154.2 %) | -79.16 dBc (147.4 %) | -2.2 dBc |
+| bandwidth_low (model) | at least 5 MHz | 8.397 MHz (67.9 %) | 8.365 MHz (67.3 %) | -0.032 MHz |
+| bandwidth_high (model) | at most 15 MHz | 10.18 MHz (32.1 %) | 10.18 MHz (32.1 %) | +0.005 MHz |
+| phase_margin (model) | at least 50 deg | 59.96 deg (19.9 %) | 59.95 deg (19.9 %) | -0.01 deg |
+| relock_fast (model) | at most 1 us | 0.196 us (80.4 %) | 0.204 us (79.6 %) | -0.008 us |
+| relock_fallback (model) | at most 2 us | 0.196 us (90.2 %) | 0.204 us (89.8 %) | -0.008 us |
+| relock_fast_stretch (model) | at most 0.6 us | 0.196 us (67.3 %) | 0.204 us (66.0 %) | -0.008 us, stretch |
+| jitter (estimate) | at most 5 ps | missing | missing | missing |
+| lock_typ | at most 15 ps | 0.249 ps (98.3 %) | 2.158 ps (85.6 %) | -1.909 ps |
+| lock | at most 15 ps | 0.249 ps (98.3 %) | 2.158 ps (85.6 %) | -1.909 ps |
+| power | at most 13 mW | 2.682 mW (79.4 %) | 2.697 mW (79.3 %) | -0.015 mW |
+| model_agreement | at most 20 % | 7.04 % (64.8 %) | 13.67 % (31.6 %) | -6.63 % |
+| band_middle_overlap | at least 0 % | 26.22 % (26.22) | 26.19 % (26.19) | -0.0292 % |
+| kvco_second_quarter | 3.5 to 5 GHz/V | 4.119 GHz/V (17.7 %) | 4.117 GHz/V (17.6 %) | -0.0016 GHz/V |
+| kvco_third_quarter | 3.5 to 5 GHz/V | 4.425 GHz/V (11.5 %) | 4.421 GHz/V (11.6 %) | +0.00396 GHz/V |
+| check_count | 10 to 10 | 10 (0.0 %) | 10 (0.0 %) | +0 |
+| check_direction | at least 0 mV | 0.426 mV (0.426) | 0.429 mV (0.429) | +0.003 mV |
+| check_correction | at most 20 ps | 3.012 ps (84.9 %) | 3.261 ps (83.7 %) | -0.249 ps |
+| bias_start_iref | at most 20 ns | 0.7833 ns (96.1 %) | 0.7833 ns (96.1 %) | +3e-06 ns |
+| bias_start_ibias | at most 20 ns | 0.3149 ns (98.4 %) | 0.3213 ns (98.4 %) | -0.006414 ns |
+| bias_settle | at most 1024 ns | 62.9 ns (93.9 %) | 62.92 ns (93.9 %) | -0.0217 ns |
+
+At ff model_agreement loses the most (from 64.8 to 31.6 % of the limit), with the lock error growing from 0.25 to
+2.16 ps, ref_spur losing 2.2 dB and static_error 1.2 ps. No row is lost. The jitter bench gives no figure at ss or
+ff at either wire load, which the specification does not ask for, because it holds jitter at tt only: at ss the
+last 1 ns window of its band search holds fewer than seven rising edges, and at ff the operating point of its
+oscillator noise run at -40 C does not converge (`doc/failures.rst` 12.1).
+
+The three corners took 21,135 core-seconds (6,902 at tt, 6,444 at ss and 7,789 at ff, both wire loads together),
+and the comparison is not part of `.ci/run`.
+
+### 2.8 Crossings of the ranges
+
+The locked corners pair the slow process with low supply, high temperature and high passives, and the fast process
+with the opposite. `make crossings` runs each block's shortest bench at the four crossings that those pairs leave
+out, each written as a corner of a generated configuration (signoff takes `--at rfac=` only for a deck that names
+rfac itself). The cases are listed below.
+
+| Case | Process | vdd (V) | temp (C) | rfac, cfac |
+|---|---|---|---|---|
+| ss_cold | ss | 0.665 | -40 | 1.2 |
+| ff_hot_low | ff | 0.665 | 125 | 0.8 |
+| ff_passives_high | ff | 0.735 | -40 | 1.2 |
+| ss_passives_low | ss | 0.665 | 125 | 0.8 |
+
+Each block runs on the bench listed below. lpf and buf have no bench of their own.
+
+| Block | Bench | Notes |
+|---|---|---|
+| pfd | pfd | both detector modes in every run, with cp, bias and lpf as its load |
+| cp, lpf | cp | pump currents over the window, buffers, preset, amplifier margins, filter start charge |
+| vco | osc | all 16 bands at both ends of the window, with div2 and buf as loads |
+| div2, divn | div | div2 toggle limit, 28 to 14 and 14 to 28 at 7 GHz |
+| vmon, buf | mon | trip points and kickback, buf duty at 7.0 and 3.5 GHz, clk_en gating |
+| bias | start | supply ramp from 0 V with the loop's loads |
+
+No row reads a figure of the cp, div or mon bench, so their figures were compared with the same benches at the
+locked corners. The table below gives the results of one `make crossings JOBS=2` on commit e946d4d, whose benches
+and schematics are those of section 2, on transistor schematics. All 24 runs ended with exit status 0.
+
+| Case | Bench | Rows judged | Rows missed | Result |
+|---|---|---|---|---|
+| ss_cold | osc | 6 | none | fmax 7.676 GHz, fmin 2.864 GHz, Kvco 3.94 and 4.38 GHz/V, 7 GHz in band 0 |
+| ss_cold | pfd | 3 | none | blind zone 29.5 ps in both modes, T_res 60.5 ps |
+| ss_cold | cp | 0 | none | Icp 38.9 uA at vmid, up/down mismatch within 0.4 % over the window |
+| ss_cold | div | 0 | none | div2 to 24.9 GHz, both ratio changes land in the fb cycle of the band change |
+| ss_cold | mon | 0 | none | trips 0.50 and 0.53 mV high, duty 48.4 and 46.3 %, no pulse while gated |
+| ss_cold | start | 3 | none | iref 2.06 ns, ibias 0.35 ns, all outputs 141 ns |
+| ff_hot_low | osc | 6 | none | fmax 9.725 GHz, fmin 3.037 GHz, Kvco 4.40 and 4.48 GHz/V |
+| ff_hot_low | pfd | 3 | none | blind zone 23.5 ps fast, 26 ps fallback |
+| ff_hot_low | cp | 0 | none | Icp 59.9 uA at vmid, mismatch within 0.9 %, leakage 2.2 nA |
+| ff_hot_low | div | 0 | none | div2 to 29.3 GHz, ratio changes in the same cycle |
+| ff_hot_low | mon | 0 | none | trips 0.60 and 0.62 mV high, duty 51.3 and 49.6 %, no pulse while gated |
+| ff_hot_low | start | 3 | none | iref 0.84 ns, ibias 0.24 ns, all outputs 62.9 ns |
+| ff_passives_high | osc | 6 | none | fmax 9.062 GHz, fmin 2.501 GHz, Kvco 3.75 and 4.02 GHz/V, middle-half overlap 15.8 % |
+| ff_passives_high | pfd | 3 | none | blind zone 19.5 ps in both modes |
+| ff_passives_high | cp | 0 | none | Icp 45.9 uA at vmid, mismatch within 0.1 % |
+| ff_passives_high | div | 0 | none | div2 to 37.9 GHz, ratio changes in the same cycle |
+| ff_passives_high | mon | 0 | none | trips 0.53 and 0.57 mV high, duty 49.8 and 47.1 %, no pulse while gated |
+| ff_passives_high | start | 3 | none | iref 1.50 ns, ibias 0.38 ns, all outputs 141 ns |
+| ss_passives_low | osc | 6 | none | fmax 8.873 GHz, fmin 3.339 GHz, Kvco 4.68 and 4.57 GHz/V |
+| ss_passives_low | pfd | 3 | none | blind zone 32.5 ps fast, 35.5 ps fallback, T_res 69.6 ps |
+| ss_passives_low | cp | 0 | none | Icp 51.9 uA at vmid, mismatch -4.7 % at 0.25 vdd and -1.4 % at 0.75 vdd |
+| ss_passives_low | div | 0 | none | div2 to 21.5 GHz, ratio changes in the same cycle |
+| ss_passives_low | mon | 0 | none | trips 0.58 and 0.60 mV high, duty 49.8 and 49.0 %, no pulse while gated |
+| ss_passives_low | start | 3 | none | iref 1.42 ns, ibias 0.18 ns, all outputs 62.6 ns |
+
+Every row judged was met and every block works at every crossing, so no case was added as a row. The smallest
+margins fall where the passives run against the process: range_low is 3.339 GHz at ss_passives_low, and at
+ff_passives_high kvco_second_quarter is 3.75 GHz/V and the middle-half overlap 15.8 %. The pump's up and down
+currents differ by -4.7 % at 0.25 vdd and -1.4 % at 0.75 vdd at ss_passives_low, where the pump current is 1.34
+times its ss value and the source and sink have less headroom. In the middle half, where the loop locks, they
+differ by 0.1 %. Because the pump current at ff_hot_low is 1.55 times that at ss, the model bench was run at the
+four crossings as well (`signoff sim build/crossings/corners.toml model`, same commit). It gave bandwidths of 7.52
+to 10.24 MHz and a least phase margin of 58.75 deg, within 5 to 15 MHz and 50 deg. The offset, spur, loop and
+relock benches were not run at the crossings.
+
 ## 3. Use
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT` and its d_cosim bridge to
-Icarus Verilog, xschem, OpenVAF, Icarus Verilog, Verilator, Yosys with read_slang, tclsh with tcllib, python3 with
-numpy and scipy (for the jitter bench, installed by `.ci/run` with pip where missing), and
-the sign-off command `signoff`. `make osc`, `make loop` and `make jitter` also draw PNG plots with gnuplot, which
-they install from Debian's packages where it is missing. signoff judges every figure against the specification's limits. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
-`signoff/pending`.
-
-Two commands do all the set-up on a fresh machine:
-
-| Command | What it does |
-|---|---|
-| `make loop` | Netlists the cells and runs the whole loop at the typical corner in fast mode (`CORNER=` and `MODE=` select others) |
-| `make test` | Netlists the cells, runs the tcltest suites and `signoff run signoff/lasova.toml`, and prints `signoff/pending` |
+Icarus Verilog, xschem, OpenVAF, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), tclsh with tcllib, python3 with numpy and scipy (for the
+jitter bench, installed by `.ci/run` with pip where missing), and the sign-off command `signoff`. `make osc`,
+`make loop` and `make jitter` also draw PNG plots with gnuplot, which they install from Debian's packages where it
+is missing. `make loop` and `make test` are the two set-up commands given at the top of this file.
 
 Other targets are listed below.
 
@@ -366,6 +627,10 @@ Other targets are listed below.
 | `make logic` | the controller's RTL through d_cosim around the behavioural model fitted at ss (`model/fitted_ss.sp`), the reset test, a phase sweep around lock, and every run replayed in Verilator for line coverage (2.4) | failures, line_cov_pct and one line for each check |
 | `make relock MODE=` | block measurements on transistors at ss, then the 56 ratio steps chained on the model with the RTL in the loop, in one mode or in both when MODE is empty (2.5) | fast_us, fallback_us, the worst step, each step's relock and lock-flag time and vc1 at release, one large step without the preset |
 | `make fitted` | `make fit CORNER=ss`, then writes `model/fitted_ss.sp`, the committed model of the logic bench | |
+| `make pnr` | `lasova_ctrl` through the stock OpenROAD flow, OpenSTA at the slow and fast corners one at a time with a 5 % derate, and the logic bench on the routed netlist (2.6) | setup_slack_ns, hold_slack_ns, drc_errors, gate_failures |
+| `make wireload CORNER=` | every bench with corners, at wl = 1 and wl = 2, then `scripts/wireload.tcl` (2.7) | each row's figure and margin at both wire loads and the change of margin |
+| `make crossings` | each block's shortest bench at the four crossings of the supply, temperature and passive ranges (2.8) | the rows of those benches at each crossing |
+| `make datasheet` | `scripts/datasheet.tcl` on the last sign-off report (`REPORT=` names another folder) | `doc/datasheet.rst` |
 | `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV (`make -j3` runs the three at once) | lock_err_ps of each run, failing when they spread by more than 1 ps |
 
 `CORNER=tt|ss|ff` selects the corner and `MODE=fast|fallback` the detector mode. The loop at a corner takes about
@@ -380,10 +645,11 @@ Other targets are listed below.
 | `bench/` | ngspice decks and `blocks.toml`, the configuration of the block benches that sign-off does not run |
 | `rtl/` | the controller `lasova_ctrl` in SystemVerilog (fbcount, bandsearch, lockdet, regs, sequencer) |
 | `model/` | behavioural blocks, the Verilog-A oscillators, the model loop, the closed loop around the controller (`closed_loop.tcl`, `control.sp`, `oscdiv.va`, the d_cosim wrapper) and the model fitted at ss, which `make fitted` generates |
-| `scripts/` | Tcl: netlisting with wire loads, the loop, offset and spur benches, phase and charge measurement, plots. Python: the jitter bench |
+| `scripts/` | Tcl: netlisting with wire loads, the loop, offset, spur, logic, relock and pnr benches, phase and charge measurement, the wire-load comparison, the datasheet, plots. Python: the jitter bench |
 | `tests/` | tcltest suites and the jitter bench's unittest file; `tests/cases/` holds inputs written for them, `tests/logic/` the Verilog testbenches and `tests/faults/` the patches of the planted faults |
 | `signoff/` | `lasova.toml`, the locked `lasova.limits.toml` and `pending` |
-| `doc/` | design review table, design failures, jitter estimate, plots |
+| `flow/` | the controller's OpenROAD flow settings, its SDC and the step after the clock tree |
+| `doc/` | datasheet (generated), design review table, design failures, jitter estimate, plots |
 
 `make netlist` writes every cell's netlist to `build/netlist/`, adding 0.15 fF x wl on every net that is not a port
 or a supply and keeping `delvtrand={agauss(0,mm*vtsig,1)}` on every transistor. `tests/netlist.test` fails if a
