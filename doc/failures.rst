@@ -682,7 +682,9 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    ```end_keywords``. The netlist itself is not edited, and an escaped ``\ref`` still works.
 
 13.5 KLayout DRC left out of the bench
-   The platform's KLayout deck on the final GDS took 220 to 280 s on one core and gave about 50 markers, most on
-   layers inside the stock cells (LIG, LISD, SDT, GATE, V0, M1) and the rest M4.S.5, V1.S.4 and via rules. The
-   markers were not looked into, and the run would take half the bench's time again, so drc_errors is the detailed
-   router's count.
+   The platform's KLayout deck on the final GDS of ``make pnr`` (commit 9e13fcf) took 337 core-seconds and gave 86
+   markers. 25 lie inside the stock cells' own layouts (LIG, LISD, SDT, GATE, V0, V1 and via rules). 61 lie in the
+   top cell: 14 M1.S.6, 6 M4.S.5, 5 V1.S.4 and 36 with no rule name. The detailed router, which works from the
+   platform's technology LEF, sees none of them. They were not examined further, and the deck would add half the
+   bench's time again, so drc_errors is the router's count and the markers stay an open question of the
+   platform's two rule sets.

@@ -392,10 +392,12 @@ The table below gives the bench's figures from `make pnr` on commit 9e13fcf (671
 | gate_failures | | | 0 | 0 |
 
 The worst setup path is the combinational path from addr to rdata, and the worst hold path a reset removal at the
-fast corner. The router cleared 456 violations in four iterations. KLayout's DRC deck of the platform was tried on
-the final GDS once, outside the bench. It took 220 to 280 s and gave about 50 markers, most of them on layers
-inside the stock cells (LIG, LISD, SDT, GATE, V0, M1), and the rest M4.S.5, V1.S.4 and via rules, which were not
-looked into, so the deck is not part of the bench. The flow's own `make lvs` fails as installed and is not run.
+fast corner. The router cleared 456 violations in four iterations. The platform's KLayout DRC deck was run once on the final GDS of that run, outside the bench, in 337
+core-seconds. It gave 86 markers: 25 inside the stock cells' own layouts (LIG, LISD, SDT, GATE, V0, V1 and via
+rules), and 61 in the top cell, of which 14 are M1.S.6 (corner-to-corner spacing), 6 M4.S.5 (parallel run on
+adjacent tracks), 5 V1.S.4 (corner spacing of vias at an M2 end-cap) and 36 carry no rule name. The router's own
+rules, from the platform's technology LEF, see none of them. The markers were not examined further, and the deck
+is not part of the bench, so drc_errors counts only the router's violations. The flow's own `make lvs` fails as installed and is not run.
 With the fb period typed in ns in the ps SDC (`tests/faults/fb_period_in_ns.patch`), the bench gave a setup slack of
 -0.54 ns at the slow corner when run on a copy of the project, and the faults check plants it in every sign-off run.
 
