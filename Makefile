@@ -223,8 +223,12 @@ unit: netlist lint ctrl-test
 	tclsh tests/all.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
+# Six benches side by side. With eight, and the flow's router beside them, the
+# benches slowed each other and the run went past its core-second budget.
+SIGNOFF_JOBS ?= 6
+
 test: unit
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; $(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=$$?; \
 	echo "signoff/pending:"; grep -v '^#' signoff/pending; exit $$status
 
 clean:

@@ -688,3 +688,10 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    platform's technology LEF, sees none of them. They were not examined further, and the deck would add half the
    bench's time again, so drc_errors is the router's count and the markers stay an open question of the
    platform's two rule sets.
+
+13.6 Test cases missing from a clean clone
+   The first clean-clone ``.ci/run`` after the flow bench failed 14 datasheet tests. The ignore rule for the
+   build's ``spec/`` folder matched the datasheet's report cases at any depth, and ``*.log`` matched the pnr
+   bench's routing and gate-level log excerpts, so neither was committed, while the working tree still had them.
+   The rule now names the root's ``/spec/`` only, ``tests/cases/`` is exempt from the ignore rules, and the
+   cases are committed.

@@ -6,7 +6,7 @@ namespace eval pnr {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
     variable design  lasova_ctrl
     variable corners {slow fast}
-    variable cores   2
+    variable cores   1
 }
 
 # ------------------------------------------------------------------------------
