@@ -27,6 +27,10 @@ namespace eval datasheet {
         loop.power_mw           {schematic "loop bench, check run"}
         loop.lock_err_ps        {schematic "loop bench, settling run, oscillator and dividers fitted, the rest on transistors"}
         loop.step_err_pct       {model     "loop bench, model run against the settling run"}
+        pnr.setup_slack_ns      {layout    "pnr bench, OpenSTA on the routed controller at the slow and fast corners"}
+        pnr.hold_slack_ns       {layout    "pnr bench, OpenSTA on the routed controller at the slow and fast corners"}
+        pnr.drc_errors          {layout    "pnr bench, detailed router's violations"}
+        pnr.gate_failures       {layout    "pnr bench, logic bench on the routed netlist with the cells' logic models"}
     }
 
     variable values_header "row,where,value,unit,netlist"
@@ -1032,12 +1036,13 @@ proc datasheet::document {context} {
     append text [join [wrap "Every figure in this section comes from $run and is judged against its row's limit\
         at each corner where the row applies. The margin is the distance to the nearer limit, positive when the\
         limit is met, and is also given in percent of that limit where the limit is not zero and the unit is\
-        linear. Stretch rows are marked. The source of each figure is one of the three below, followed by the\
+        linear. Stretch rows are marked. The source of each figure is one of the four below, followed by the\
         bench and run that printed it." 110] \n]\n\n
     append text [grid {Source Meaning} {
         {schematic "transistors of the schematic netlists, with junction geometry and estimated wire loads"}
         {model "the behavioural model or the loop-gain equations, with block values measured on transistors"}
         {estimate "random jitter estimated from transistor .noise and the ring's impulse sensitivity"}
+        {layout "the controller's routed layout from the stock OpenROAD flow on the kit's standard cells"}
     } {10 90}] \n
     append text [heading "4.1 Specification" -] \n
     append text "The rows of the specification (``signoff/lasova.limits.toml``) are listed below.\n\n"

@@ -216,8 +216,12 @@ test source-disagree {a row whose text and bench table disagree fails} -body {
 } -returnCodes error -result {row case: its text says schematic, the bench table model}
 
 test source-unknown {a row of an unlisted bench without a source in its text fails} -body {
+    datasheet::row_source [row "Settling time" sweep.settle_ns] {configured}
+} -returnCodes error -result {row case: its text names no source and bench sweep has none listed}
+
+test source-layout {a flow figure is a layout figure of the pnr bench} -body {
     datasheet::row_source [row "Setup slack" pnr.setup_slack_ns] {configured}
-} -returnCodes error -result {row case: its text names no source and bench pnr has none listed}
+} -result {layout {pnr bench, OpenSTA on the routed controller at the slow and fast corners}}
 
 test source-netlist {a transistor figure not simulated on the schematic fails} -body {
     datasheet::row_source [row "Blind zone (transistors)" pfd.blind_fast_ps] {schematic configured}
