@@ -118,12 +118,12 @@ open item is also listed in ``signoff/pending``.
      - High
      - One transient per seed, model steps by the 50-steps-a-cycle rule, measured core-seconds in the README.
      - Every bench timed once, recorded in the README.
-     - Open. The README keeps the measured core-seconds of every bench. The offset bench runs two or three
-       0.4 ns transients a seed at vctl = vdd/2 rather than one transient stepping vctl, in 364 to 381 seconds a
-       corner. The clean-clone ``.ci/run`` of the README's section 2 took 9,821 core-seconds and 39.4 minutes on
-       8 cores, within the 12,000 core-second budget, with the relock (668 s) and logic (214 s) benches and the
-       three faults (about 900 core-seconds). The flow bench is not built yet, so the run's final cost is not
-       known.
+     - Met, with a thin margin. The README keeps the measured core-seconds of every bench. The offset bench runs
+       two or three 0.4 ns transients a seed at vctl = vdd/2 rather than one transient stepping vctl. The
+       clean-clone ``.ci/run`` of the README's section 2 (commit c9f212b, six benches side by side) took 11,878
+       core-seconds and 52.6 minutes on 8 cores, within the 12,000 core-second budget by 1 %, with the flow bench
+       (777 s) and four faults. The run of commit 601445d with eight side by side took 12,952 core-seconds with
+       the same figures (``doc/failures.rst`` 13.7).
    * - 11
      - The band switches one fb period before the ratio, so 28 to 14 starts 4 ns behind.
      - Medium
@@ -321,9 +321,9 @@ table gives each case with its fix and the status of its test in this release.
        short run, and sets the check run's reference phase from fb in the run, with no timing run. The osc bench
        steps all 16 bands within one run per control level.
      - Core-seconds of every bench in the README, and the clean-clone run.
-     - Met for the benches built so far. The clean-clone ``.ci/run`` of the README's section 2 took 9,821
-       core-seconds (39.4 minutes on 8 cores, about 82 minutes on 2), of which the loop bench took 4,061 at
-       three corners. The README's section 5 gives each bench's seconds.
+     - Met. The clean-clone ``.ci/run`` of the README's section 2 took 11,878 core-seconds (52.6 minutes on 8
+       cores, about 99 minutes on 2), of which the loop bench took 4,452 at three corners. The README's section 5
+       gives each bench's seconds.
    * - L9
      - Checks that could not fail: the xschem short test passed with xschem off the path, the test suite rewrote
        a tracked file with a machine path, the loop-gain script accepted a negative period and a misspelt key, and

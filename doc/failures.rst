@@ -695,3 +695,12 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    bench's routing and gate-level log excerpts, so neither was committed, while the working tree still had them.
    The rule now names the root's ``/spec/`` only, ``tests/cases/`` is exempt from the ignore rules, and the
    cases are committed.
+
+13.7 Run over its core-second budget
+   The first clean-clone ``.ci/run`` with the flow bench (commit 601445d) ended in SIGNOFF PASS but took 12,952
+   core-seconds, over the 12,000 budget. signoff ran eight benches side by side, and the detailed router ran a
+   second thread beside them. The same loop bench took 5,043 core-seconds against 4,061 in an earlier run with
+   the same netlists, so the benches slowed each other. ``make test`` now gives signoff ``-j 6`` and the flow
+   routes on one thread, which costs the same CPU time (333 against 308 core-seconds for routing alone). The next
+   clean-clone run (commit c9f212b) gave the same figures in 11,878 core-seconds, with the loop bench at 4,452.
+   The margin is 1 %, so a further bench needs a saving elsewhere first.

@@ -127,9 +127,10 @@ The registers are listed below. Reserved bits read 0.
 ## 2. Results
 
 The table below gives every figure that a row of the specification or of the project's configuration reads, at
-each corner where the row applies. Every figure comes from one `.ci/run` on a clean clone of commit fe58229
-(`signoff run signoff/lasova.toml`, 2026-12-22), and each says whether it comes from transistors (schematic
-netlists with junction geometry and estimated wire loads) or from a behavioural model. No figure here comes from an
+each corner where the row applies. Every figure comes from one `.ci/run` on a clean clone of commit c9f212b
+(`signoff run signoff/lasova.toml`, 2026-12-23), and each says whether it comes from transistors (schematic
+netlists with junction geometry and estimated wire loads), from a behavioural model, or from the controller's
+routed layout. No figure here comes from an
 extracted layout, because the design is pre-layout.
 
 | Row | Limit | tt | ss | ff | Bench and source |
@@ -165,10 +166,14 @@ extracted layout, because the design is pre-layout.
 | relock_fallback, fallback_us | at most 2.0 us | | 0.468 | | relock bench, as above |
 | logic_failures, failures | 0 | 0 | | | logic bench (2.4), RTL around the model fitted at ss; no corner bears on it, so the row sits at tt |
 | logic_coverage, line_cov_pct | at least 90 % | 93.96 | | | logic bench, line coverage of `rtl/` over every run, replayed in Verilator |
+| pnr_setup, setup_slack_ns | at least 0 ns | 0.268 | | | pnr bench (2.6), OpenSTA on the routed controller, worst of the slow and fast corners with a 5 % derate |
+| pnr_hold, hold_slack_ns | at least 0 ns | 0.020 | | | pnr bench, as above |
+| pnr_drc, drc_errors | 0 | 0 | | | pnr bench, the detailed router's violations after routing |
+| pnr_gatesim, gate_failures | 0 | 0 | | | pnr bench, the logic bench's closed-loop cases and reset test on the routed netlist |
 
-Every row above is met at every corner where it applies. The rows of the OpenROAD flow are not built yet and are
-listed in `signoff/pending`. The run ended in SIGNOFF OPEN, with the three planted faults caught, and took 9,821
-core-seconds (section 5).
+Every row above is met at every corner where it applies. The run ended in SIGNOFF PASS, with the four planted
+faults caught, and took 11,878 core-seconds (section 5). `signoff/pending` holds one item of the project's own,
+the preset check of design review item 9, which is out of reach (`doc/failures.rst` 8.14).
 
 The plot below shows the 20 ps step at tt in the three runs of the loop bench, from the same run. Each run pulls
 the step in from the first cycle. After ten cycles the check run is at -2.70 ps, and the settling run gives
@@ -382,7 +387,8 @@ counter into its synchroniser is held to one fb period with no hold check, and r
 synchroniser, to half a ref period. Data ports leave 40 % of the ref period to the far side, are driven by a small
 buffer and load each output with 5 fF.
 
-The table below gives the bench's figures from `make pnr` on commit 9e13fcf (671 core-seconds).
+The table below gives the bench's figures from the clean-clone run of section 2. `make pnr` on commit 9e13fcf
+gave the same figures.
 
 | Figure | Slow | Fast | Worst | Limit |
 |---|---|---|---|---|
@@ -392,14 +398,14 @@ The table below gives the bench's figures from `make pnr` on commit 9e13fcf (671
 | gate_failures | | | 0 | 0 |
 
 The worst setup path is the combinational path from addr to rdata, and the worst hold path a reset removal at the
-fast corner. The router cleared 456 violations in four iterations. The platform's KLayout DRC deck was run once on the final GDS of that run, outside the bench, in 337
+fast corner. The router cleared 456 violations in four iterations. The platform's KLayout DRC deck was run once on the final GDS of `make pnr` on commit 9e13fcf, outside the bench, in 337
 core-seconds. It gave 86 markers: 25 inside the stock cells' own layouts (LIG, LISD, SDT, GATE, V0, V1 and via
 rules), and 61 in the top cell, of which 14 are M1.S.6 (corner-to-corner spacing), 6 M4.S.5 (parallel run on
 adjacent tracks), 5 V1.S.4 (corner spacing of vias at an M2 end-cap) and 36 carry no rule name. The router's own
 rules, from the platform's technology LEF, see none of them. The markers were not examined further, and the deck
 is not part of the bench, so drc_errors counts only the router's violations. The flow's own `make lvs` fails as installed and is not run.
-With the fb period typed in ns in the ps SDC (`tests/faults/fb_period_in_ns.patch`), the bench gave a setup slack of
--0.54 ns at the slow corner when run on a copy of the project, and the faults check plants it in every sign-off run.
+With the fb period typed in ns in the ps SDC (`tests/faults/fb_period_in_ns.patch`), the faults check of the same
+run gave a setup slack of -0.5405 ns.
 
 ### 2.7 Doubled wire loads
 
@@ -661,46 +667,51 @@ netlist is missing or empty, a local net lacks its load, a transistor lacks its 
 ## 5. Run time
 
 The table below gives the seconds of each bench at each corner in the clean-clone `.ci/run` of section 2, on an
-8-core machine with up to eight benches side by side. Every bench runs one single-threaded ngspice (or python)
-process at a time, so its wall time, taken from the first and last files of its run folder, is its CPU time to
-within a few seconds. The faults rerun their rows in folders of their own, timed the same way. The whole run's
-figure is the `/usr/bin/time` total of `.ci/run`.
+8-core machine with up to six benches side by side (`make test` gives signoff `-j 6`). Every bench runs one
+single-threaded ngspice, python or OpenROAD process at a time, so its wall time, taken from the first and last files
+of its run folder, is its CPU time to within a few seconds. The faults rerun their rows in folders of their own,
+timed the same way. The whole run's figure is the `/usr/bin/time` total of `.ci/run`.
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| osc | 333 | 350 | 340 | 32 points of a few ns each at a 1 ps step |
-| pfd | 244 | 253 | 228 | blind-zone bisection in both modes over whole cycles, charge curve, gain points |
-| start | 1 | 2 | 2 | bias from a supply ramp |
-| offset | 320 | 305 | 300 | 30 seeds of two or three held phases |
-| spur | 140 | 137 | 151 | five oscillator runs, three charge runs and two reference cycles |
-| model | 247 | 209 | 222 | ngspice CPU 246, 209 and 221 s as the bench prints it |
-| relock | | 668 | | ss only; ngspice CPU 637 s, of which about 240 s measure the blocks and about 195 s each mode's 136 us run |
-| jitter | 259 | | | tt only |
-| loop | 1,344 | 1,297 | 1,420 | check run, settling run, preset and search on transistors, model run |
-| logic | 214 | | | no corner; ngspice CPU 179 s for its three runs, then the Verilator builds and replays |
-| faults | 406 | | | the lpf fault reruns the model bench at three corners side by side (about 700 core-seconds), the logic fault the logic bench (188 s), the bias fault the start bench (3 s) |
-| unit tests | 2 | | | 498 tcltest cases and 23 unittest cases, lint and the directed controller test |
-| **whole `.ci/run`** | **9,821 core-seconds** | | | **39.4 minutes on 8 cores** |
+| osc | 326 | 341 | 336 | 32 points of a few ns each at a 1 ps step |
+| pfd | 222 | 243 | 208 | blind-zone bisection in both modes over whole cycles, charge curve, gain points |
+| start | 1 | 1 | 2 | bias from a supply ramp |
+| offset | 351 | 316 | 331 | 30 seeds of two or three held phases |
+| spur | 146 | 146 | 153 | five oscillator runs, three charge runs and two reference cycles |
+| model | 230 | 205 | 204 | oscillator lock points and pump currents on transistors |
+| relock | | 658 | | ss only; block measurements, then each mode's 136 us run |
+| jitter | 248 | | | tt only |
+| loop | 1,424 | 1,438 | 1,590 | check run, settling run, preset and search on transistors, model run |
+| logic | 221 | | | no corner; three closed-loop runs, then the Verilator builds and replays |
+| pnr | 777 | | | no corner; the flow on one thread (detailed routing about 330 s), STA at two corners, the logic bench's runs on the routed netlist (about 200 s) |
+| faults | 860 | | | side by side: the flow fault reruns the pnr bench (859 s), the lpf fault the model bench at three corners (676 s wall, about 700 core-seconds), the logic fault the logic bench (216 s), the bias fault the start bench (5 s) |
+| **whole `.ci/run`** | **11,878 core-seconds** | | | **52.6 minutes on 8 cores** |
 
-The whole run took 9,821 core-seconds (9,552 user and 269 system), within the 12,000 core-second budget, so on a
-2-core machine it would take about 82 minutes of the 120. The loop bench is about 41 % of it. The earlier
-clean-clone runs before the controller took 7,584 to 9,539 core-seconds with the same transistor benches, which
-gives an idea of the spread from one run to the next on this machine. The block benches that sign-off does not
-run (`make div`, `make cp`, `make mon`, configured in `bench/blocks.toml`) took 218 to 290 s each at a corner when
-last measured, and are not part of `.ci/run`.
-
-A further clean-clone `.ci/run` of commit 8be22f7, whose changes since fe58229 are documents and two test files,
-ended in SIGNOFF OPEN with the three faults caught and took 10,589 core-seconds and 43.4 minutes on 8 cores.
+The whole run took 11,878 core-seconds (11,407 user and 471 system), within the 12,000 core-second budget by
+1 %, so on a 2-core machine it would take about 99 minutes of the 120. The loop bench is about 38 % of it, and the
+pnr bench with its fault about 14 %. The margin is thin. The clean-clone run of commit 601445d, with eight benches
+side by side and the router on two threads, took 12,952 core-seconds and 51.2 minutes, over the budget, although
+its figures were the same (`doc/failures.rst` 13.7). Its loop bench alone took 5,043 core-seconds against 4,452
+here, so the benches slow each other when eight run at once, and the spread from one run to the next on this
+machine is several hundred core-seconds. The block benches that sign-off does not run (`make div`, `make cp`,
+`make mon`, configured in `bench/blocks.toml`) took 199 to 289 s each at a corner at the crossings (2.8), and
+are not part of `.ci/run`.
 
 ## 6. Status
 
-The transistor rows (range, overlap, blind zone, static error, spur, lock, power, bias start-up), the model rows
-(bandwidth, phase margin, model agreement, relock in both modes) and the jitter estimate have figures at every
-corner where each applies, and all are met (section 2). The controller is built and its logic bench passes with
-line coverage above 90 % (2.4). Three planted faults come with the parts they guard: C1 and C2 swapped in the
-filter schematic (caught by the model bench's phase margin), the bias start-up device's drain on vss (caught by
-the start bench at ff, where the multiplier then stays off) and the lock detector without its signed sum (caught
-by the logic bench). The OpenROAD flow of the controller and its fault are not built yet, and their rows are
-listed in `signoff/pending` with their reasons, as is `make preset-check`, which fails at tt
-(`doc/failures.rst` 8.14). `doc/design_review.rst` gives the status of every review finding. Design failures met
-so far, with cause and fix, are in `doc/failures.rst`.
+Every row of the specification and of the project's configuration has a figure at every corner where it applies,
+and all are met (section 2): the transistor rows (range, overlap, blind zone, static error, spur, lock, power, bias
+start-up), the model rows (bandwidth, phase margin, model agreement, relock in both modes), the jitter estimate,
+the logic bench with line coverage above 90 % (2.4), and the controller's routed layout (2.6). The clean-clone run
+of section 2 ended in SIGNOFF PASS. Four planted faults come with the parts they guard: C1 and C2 swapped in the
+filter schematic (caught by the model bench's phase margin), the bias start-up device's drain on vss (caught by the
+start bench at ff, where the multiplier then stays off), the lock detector without its signed sum (caught by the
+logic bench) and the fb clock's period typed in ns in the controller's SDC (caught by the pnr bench's setup slack).
+With doubled wire loads no binding row is lost at tt, ss or ff (2.7), and every block works and meets its rows at
+the four crossings of the ranges (2.8). `signoff/pending` lists one item, `make preset-check`, which analysis and
+three recorded attempts show out of reach (`doc/failures.rst` 8.14). The platform's KLayout deck gives 61 markers
+in the routed controller's top cell that the router's rules do not see, and these have not been examined
+(`doc/failures.rst` 13.5). `doc/design_review.rst` gives the status of every review finding, and the design
+failures met, with cause and fix, are in `doc/failures.rst`. `doc/datasheet.rst` is generated from the sign-off
+report of section 2 by `make datasheet`.
