@@ -341,7 +341,7 @@ runs and two testbenches, listed below with what each checks.
 
 Every run's controller inputs are written by the d_cosim wrapper and replayed in Verilator with line coverage, and
 each replay must give the recorded outputs. In the clean-clone run of section 2 all 35 checks pass (failures =
-0) and the line coverage of `rtl/` is 93.96 %, with 179.2 ngspice CPU seconds. The lines not reached are the
+0) and the line coverage of `rtl/` is 93.96 %, with 182.4 ngspice CPU seconds. The lines not reached are the
 centring step after the lock that follows a search, a loss within 16 windows of such a lock, a pending request
 for a ratio with no code, and the up branch of the band step. Verilator also marks the clamp of the code shift in
 `regs.sv` as not reached, although the timeout case holds three codes at 0 through it and its replay matches
