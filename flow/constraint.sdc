@@ -35,7 +35,13 @@ set_driving_cell -lib_cell BUFx4_ASAP7_75t_R -pin Y $clock_inputs
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $data_inputs $reset_input]
 set_load 5 [all_outputs]
 
-source /opt/signoff/sdc.tcl
+# The port budgets come from the sign-off tool's own SDC procedures, found
+# beside the signoff command that PATH gives.
+set signoff_command [file normalize [lindex [auto_execok signoff] 0]]
+while {[file type $signoff_command] eq "link"} {
+    set signoff_command [file normalize [file join [file dirname $signoff_command] [file readlink $signoff_command]]]
+}
+source [file join [file dirname [file dirname $signoff_command]] sdc.tcl]
 set outside [at_mean_arrival ref]
 
 set_input_delay  {*}$outside -max 1600 $data_inputs
