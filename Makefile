@@ -56,7 +56,7 @@ loop: netlist plotter
 # The figure is an estimate from .noise and the ring's impulse sensitivity.
 jitter: netlist plotter
 	$(SIGNOFF) sim $(CONFIG) jitter --corner $(CORNER) --out build/jitter_$(CORNER)
-	python3 scripts/jitter.py plot build/jitter_$(CORNER)/spec/jitter/$(CORNER)/phase_noise.txt \
+	python3 bench/jitter.py plot build/jitter_$(CORNER)/spec/jitter/$(CORNER)/phase_noise.txt \
 	    doc/plots/phase_noise_$(CORNER).png "Phase noise by source at 7.0 GHz, $(CORNER) (estimate)"
 
 # gnuplot draws the committed plots

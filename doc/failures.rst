@@ -664,7 +664,7 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
 
 13.1 Flow synthesised at the command line's corner
    ``make pnr CORNER=tt`` handed CORNER=tt down to the flow's make, which overrode the flow's CORNER = WC for
-   synthesis. ``scripts/pnr.tcl`` now starts the flow's make without MAKEFLAGS, MFLAGS and MAKELEVEL.
+   synthesis. ``bench/pnr.tcl`` now starts the flow's make without MAKEFLAGS, MFLAGS and MAKELEVEL.
 
 13.2 OpenSTA session could not read the routed netlist
    The bench's own timing session stopped in ``read_verilog`` with ORD-2010, because no technology had been read.

@@ -10,7 +10,7 @@ lasova random jitter estimate
 =========
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter of the
-loop is an estimate. The jitter bench (``scripts/jitter.py``, ``make jitter``) takes the device noise from
+loop is an estimate. The jitter bench (``bench/jitter.py``, ``make jitter``) takes the device noise from
 ``.noise`` analyses at the loop's operating point, takes the ring's sensitivity to that noise from one transient
 with charge kicks, and combines both with the loop's transfer functions in numpy and scipy. Every analysis runs on
 the schematic netlists with junction geometry and wire loads, at the corner that signoff supplies.

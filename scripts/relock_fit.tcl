@@ -2,8 +2,8 @@
 # relock_fit.tcl  --  relock model parameters measured at the bench corner
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
-source [file join $here bandwidth.tcl]
 source [file join $here fit.tcl]
+source [file join [file dirname $here] bench model.tcl]
 
 namespace eval relockfit {
     variable root      [file dirname [file dirname [file normalize [info script]]]]

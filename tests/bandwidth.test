@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts bandwidth.tcl]
+source [file join $root bench model.tcl]
 
 proc case {name} {
     file join $::root tests cases bandwidth $name

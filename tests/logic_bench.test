@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts logic_bench.tcl]
+source [file join $root bench logic.tcl]
 
 proc ns {time} {
     format %.3f [expr {$time * 1e9}]
@@ -240,7 +240,7 @@ test options-bad {an unknown option, a missing file name or a missing file fails
 } -result {1 unknown 1 {-netlist needs a file} 1 {no netlist /nonexistent/6_final.v}}
 
 test options-exit {the script stops with an error before any run on a bad option} -body {
-    catch {exec tclsh [file join $root scripts logic_bench.tcl] -netlist 2>@1} message options
+    catch {exec tclsh [file join $root bench logic.tcl] -netlist 2>@1} message options
     set code [dict get $options -errorcode]
     list [lindex $code 0] [lindex $code 2] [lindex [split $message \n] 0]
 } -result {CHILDSTATUS 1 {logic: -netlist needs a file}}

@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts loop_bench.tcl]
+source [file join $root bench loop.tcl]
 
 # environment for the deck tests, restored at the end
 set saved_env {}
@@ -620,7 +620,7 @@ test main-figures {every figure is printed from the runs' results} -setup {
     set bench [interp create]
     $bench eval [list array set ::env [list SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice \
         SIGNOFF_DIR $folder SIGNOFF_VDD 0.7 PDK_ROOT /pdk]]
-    $bench eval [list source [file join $root scripts loop_bench.tcl]]
+    $bench eval [list source [file join $root bench loop.tcl]]
     $bench eval [list set settling_errors $settling_errors]
     $bench eval {
         unset -nocomplain ::env(LASOVA_MODE) ::env(LASOVA_PRESET_OFFSET_MV)

@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts offset.tcl]
+source [file join $root bench offset.tcl]
 
 proc rounded {stats} {
     set result {}

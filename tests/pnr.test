@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts pnr.tcl]
+source [file join $root bench pnr.tcl]
 
 proc case_text {name} {
     pnr::read_text [file join $::root tests cases pnr $name]

@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts relock_bench.tcl]
+source [file join $root bench relock.tcl]
 
 # run folders go to the system's temporary folder, never into the project
 set scratch {}

@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts spur.tcl]
+source [file join $root bench spur.tcl]
 
 # vctl with 1 mV at 250 MHz, 0.5 mV at 500 MHz and a 2 mV ramp over 4 ns, on
 # alternating 1 ps and 3 ps steps

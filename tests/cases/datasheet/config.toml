@@ -7,7 +7,7 @@ schematic = "build/netlist/{cell}.spice"
 
 [[bench]]
 name = "loop"
-command = "tclsh scripts/loop_bench.tcl"
+command = "tclsh bench/loop.tcl"
 cell = ["pfd", "cp"]
 
 [[spec]]

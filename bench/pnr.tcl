@@ -136,7 +136,7 @@ proc pnr::gate_run {work netlist} {
     file mkdir $folder
     set log [file join $work gatesim.log]
     set status [catch {
-        exec env SIGNOFF_DIR=$folder tclsh [file join $root scripts logic_bench.tcl] -netlist $netlist >& $log
+        exec env SIGNOFF_DIR=$folder tclsh [file join $root bench logic.tcl] -netlist $netlist >& $log
     } message]
     set text [expr {[file exists $log] ? [read_text $log] : ""}]
     if {[catch {gate_failures $text} count]} {

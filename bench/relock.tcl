@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# relock_bench.tcl  --  chained ratio steps on the model, both modes
+# relock.tcl  --  chained ratio steps on the model, both modes
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] model closed_loop.tcl]
-source [file join $here relock_time.tcl]
-source [file join $here relock_fit.tcl]
+source [file join [file dirname $here] scripts relock_time.tcl]
+source [file join [file dirname $here] scripts relock_fit.tcl]
 
 namespace eval relockbench {
     variable period      4e-9

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# loop_bench.tcl  --  closed loop from a preset, transistors and settling run
+# loop.tcl  --  closed loop from a preset, transistors and settling run
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
-source [file join $here phase.tcl]
-source [file join $here values.tcl]
+source [file join [file dirname $here] scripts phase.tcl]
+source [file join [file dirname $here] scripts values.tcl]
 
 namespace eval loop {
     variable root           [file dirname $::here]

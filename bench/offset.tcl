@@ -3,7 +3,7 @@
 # offset.tcl  --  static phase error over mismatch seeds
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
-source [file join $here charge.tcl]
+source [file join [file dirname $here] scripts charge.tcl]
 
 namespace eval offset {
     variable seeds 30

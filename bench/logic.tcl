@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# logic_bench.tcl  --  controller around the behavioural model at ss
+# logic.tcl  --  controller around the behavioural model at ss
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
-source [file join $here values.tcl]
+source [file join [file dirname $here] scripts values.tcl]
 source [file join [file dirname $here] model closed_loop.tcl]
 
 namespace eval logicbench {

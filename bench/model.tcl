@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# bandwidth.tcl  --  loop bandwidth and phase margin from transistor blocks
+# model.tcl  --  loop bandwidth and phase margin from transistor blocks
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] model loopgain.tcl]

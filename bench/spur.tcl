@@ -3,8 +3,8 @@
 # spur.tcl  --  reference spur from pump ripple and oscillator gain
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
-source [file join $here charge.tcl]
-source [file join $here phase.tcl]
+source [file join [file dirname $here] scripts charge.tcl]
+source [file join [file dirname $here] scripts phase.tcl]
 
 namespace eval spur {
     variable reference  250e6

@@ -220,7 +220,7 @@ which the step control follows. Every run with the transistor oscillator keeps t
 
 ### 2.1 Static phase error
 
-The offset bench (`scripts/offset.tcl`) runs the detector, pump, bias and filter on transistors in fast mode, with
+The offset bench (`bench/offset.tcl`) runs the detector, pump, bias and filter on transistors in fast mode, with
 vctl at vdd/2 and the pfd bench's drivers (fb at divn's high time for N = 28). Every transistor carries its own
 threshold offset (mm = 1, vtsig = 10 mV), and seeds 1 to 30 each get their own ngspice runs. A run holds the phase
 of ref against fb and starts one transient per phase from the operating point. The charge left on C1 and C2
@@ -248,7 +248,7 @@ leads).
 
 ### 2.2 Reference spur
 
-The spur bench (`scripts/spur.tcl`) takes the oscillator's gain and the pump's ripple in lock from transistor
+The spur bench (`bench/spur.tcl`) takes the oscillator's gain and the pump's ripple in lock from transistor
 runs. The band is found as the controller finds it, by successive approximation at vdd/2, keeping each bit whose
 band still runs at 7.0 GHz or faster. The vco then runs with its bias, div2 and output buffer at four control
 levels 40 mV apart around the expected 7.0 GHz point, and Kvco is the slope of the pair of levels that brackets
@@ -276,7 +276,7 @@ The table below gives the spur bench's figures from the clean-clone run of secti
 
 ### 2.3 Model bench
 
-The model bench (`scripts/bandwidth.tcl`) measures at its own corner, on the transistor netlists, what the
+The model bench (`bench/model.tcl`) measures at its own corner, on the transistor netlists, what the
 open-loop gain needs, and then computes bandwidth and phase margin with `model/loopgain.tcl`. Its runs are the
 following:
 
@@ -317,7 +317,7 @@ degrees over the three corners.
 
 ### 2.4 Logic bench
 
-The logic bench (`scripts/logic_bench.tcl`) runs the controller's RTL in ngspice through d_cosim and Icarus,
+The logic bench (`bench/logic.tcl`) runs the controller's RTL in ngspice through d_cosim and Icarus,
 inside the closed-loop model of `model/closed_loop.tcl`. The oscillator and both dividers are one phase integrator
 (`model/oscdiv.va`) with the band table of the model fitted at ss, whose step shrinks toward each fb edge. divn's
 registers copy p and band at the first fb edge after a load toggle, and the detector, pump, filter, preset and
@@ -350,7 +350,7 @@ Icarus. The bench's log lists every line. With the lock detector's signed sum re
 
 ### 2.5 Relock bench
 
-The relock bench (`scripts/relock_bench.tcl`) first measures the blocks on transistors at ss
+The relock bench (`bench/relock.tcl`) first measures the blocks on transistors at ss
 (`scripts/relock_fit.tcl`): the 16 bands at 0.375 and 0.625 vdd, the blind zones of both detector modes and the
 lock pulse width with pfd.sp's own searches, the pump's current, offset and leakage at vmid, and the preset switch
 from the residual on C1 after 32 ns of vset. R1, C1 and C2 come from the netlist. It then runs the closed-loop
@@ -370,7 +370,7 @@ precharge shortens the blind zone by only 3 ps, so the step without the preset s
 
 ### 2.6 Controller flow
 
-`scripts/pnr.tcl` (the pnr bench, `make pnr`) takes `lasova_ctrl` through the kit's stock OpenROAD flow on the ASAP7
+`bench/pnr.tcl` (the pnr bench, `make pnr`) takes `lasova_ctrl` through the kit's stock OpenROAD flow on the ASAP7
 standard cells, with the settings in `flow/config.mk`. Synthesis maps at the slow corner (CORNER = WC), and
 placement, the clock tree and routing repair against the slow and fast libraries together (CORNERS = slow fast),
 with 20 ps of setup and hold margin. After the tree the SDC is read again (`flow/post_cts.tcl`), so that port
@@ -378,7 +378,7 @@ delays count from the tree's mean arrival, and timing is repaired. The bench the
 own in OpenSTA with the routed design and the flow's own extraction (`6_final.spef`, the platform's rcx rules) and a
 5 % derate on every delay, and reports the worst setup and hold slack. drc_errors is the detailed router's count
 after its last iteration. gate_failures comes from the logic bench run on the routed netlist (`6_final.v`) with the
-stock cells' Verilog models and no delays (`scripts/logic_bench.tcl -netlist`). That run has the three closed-loop
+stock cells' Verilog models and no delays (`bench/logic.tcl -netlist`). That run has the three closed-loop
 cases and the reset test of section 2.4, but no coverage, which is a measure of the RTL.
 
 The constraints (`flow/constraint.sdc`, in ps and fF) time ref at 250 MHz and fb at 1.4 ns, because a search in a
@@ -650,10 +650,10 @@ Other targets are listed below.
 |---|---|
 | `xschem/` | leaf cells (one schematic each, with the reason for every size beside the device) and the two ASAP7 device symbols |
 | `spice/` | `lasova_pll.sp`, the top level, and `loop_values.sp`, the pump current and filter values that the lpf cell, the behavioural blocks and the loop-gain script read |
-| `bench/` | ngspice decks and `blocks.toml`, the configuration of the block benches that sign-off does not run |
+| `bench/` | every sign-off bench under its own name: the ngspice decks (`osc.sp`, `pfd.sp`, `start.sp`) and the drivers of the command benches (`loop.tcl`, `model.tcl`, `offset.tcl`, `spur.tcl`, `relock.tcl`, `logic.tcl`, `pnr.tcl`, `jitter.py`), with `blocks.toml`, the configuration of the block benches that sign-off does not run |
 | `rtl/` | the controller `lasova_ctrl` in SystemVerilog (fbcount, bandsearch, lockdet, regs, sequencer) |
 | `model/` | behavioural blocks, the Verilog-A oscillators, the model loop, the closed loop around the controller (`closed_loop.tcl`, `control.sp`, `oscdiv.va`, the d_cosim wrapper) and the model fitted at ss, which `make fitted` generates |
-| `scripts/` | Tcl: netlisting with wire loads, the loop, offset, spur, logic, relock and pnr benches, phase and charge measurement, the wire-load comparison, the datasheet, plots. Python: the jitter bench |
+| `scripts/` | Tcl: netlisting with wire loads, the measurement procedures that the benches share (phase, charge, fit, relock time), the wire-load comparison, the preset check, the datasheet, plots |
 | `tests/` | tcltest suites and the jitter bench's unittest file; `tests/cases/` holds inputs written for them, `tests/logic/` the Verilog testbenches and `tests/faults/` the patches of the planted faults |
 | `signoff/` | `lasova.toml`, the locked `lasova.limits.toml` and `pending` |
 | `flow/` | the controller's OpenROAD flow settings, its SDC and the step after the clock tree |

@@ -1,6 +1,6 @@
 # Plots
 
-The PNG files in this folder are generated, by `scripts/plot.tcl` or `scripts/jitter.py` through gnuplot, from the run folders of the
+The PNG files in this folder are generated, by `scripts/plot.tcl` or `bench/jitter.py` through gnuplot, from the run folders of the
 make targets named below. Each plot names its corner in the file name.
 
 | File | Written by | Source of the data |
