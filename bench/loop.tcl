@@ -62,6 +62,8 @@ namespace eval loop {
     array set setting {}
 }
 
+source [file join $loop::root scripts relock_fit.tcl]
+
 # ------------------------------------------------------------------------------
 # Top level
 # ------------------------------------------------------------------------------
@@ -73,28 +75,79 @@ proc loop::bits {value width} {
     return $result
 }
 
-# blocks that run as behavioural stand-ins while a loop is brought up
-proc loop::model_blocks {} {
+# Every block runs on transistors. A variable that once swapped behavioural blocks
+# into these runs, or a cell netlist holding anything but devices, passives and
+# instances, is refused, so a figure never comes from a stand-in.
+proc loop::refuse_stand_ins {netlist} {
     variable blocks
-    set result {}
     if {[info exists ::env(LASOVA_MODEL)]} {
-        set result $::env(LASOVA_MODEL)
+        error "LASOVA_MODEL is set: the loop bench takes no behavioural stand-in for a block"
     }
-    foreach block $result {
-        if {$block ni $blocks} {
-            error "no behavioural stand-in for $block"
+    set cells [dict create]
+    set cell {}
+    set number 0
+    foreach line [split $netlist \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match {[*+]*} $line]} { continue }
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set cell $name
+            dict set cells $cell 0
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set cell {}
+            continue
+        }
+        if {$cell eq ""} { continue }
+        switch -- [string tolower [string index $line 0]] {
+            n { dict incr cells $cell }
+            r - c - x {}
+            default { error "cell $cell holds \"[lindex $line 0]\" (line $number), which is not a transistor,\
+                passive or instance" }
         }
     }
-    return $result
+    foreach block $blocks {
+        if {![dict exists $cells $block]} { error "the cell netlist has no $block" }
+    }
+    return $cells
+}
+
+proc loop::netlist_text {} {
+    set handle [open $::env(SIGNOFF_NETLIST)]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 # top-level lines; the settling variant replaces oscillator and dividers by one phase integrator
 proc loop::top_level {variant} {
     variable root
+    variable blocks
     set handle [open [file join $root spice lasova_pll.sp]]
     set text [read $handle]
     close $handle
-    set swapped [model_blocks]
+    # each instance with its continuation lines, and the cell it names last
+    set instances [dict create]
+    set current {}
+    foreach line [split $text \n] {
+        if {[regexp {^(x\S+)\s(.*)$} $line -> current rest]} {
+            dict set instances $current $rest
+        } elseif {$current ne "" && [regexp {^\+(.*)$} $line -> rest]} {
+            dict append instances $current " $rest"
+        } else {
+            set current {}
+        }
+    }
+    set found {}
+    dict for {instance rest} $instances {
+        set cell [lindex [regexp -all -inline {\S+} $rest] end]
+        if {"x$cell" ne $instance || $cell ni $blocks} {
+            error "the top level's $instance is a $cell, not one of the blocks"
+        }
+        lappend found $cell
+    }
+
     set lines {}
     set skip 0
     foreach line [split $text \n] {
@@ -112,13 +165,10 @@ proc loop::top_level {variant} {
             }
             continue
         }
-        if {[regexp {^([x+]\S*\s.*\s)(\S+)\s*$} $line -> head cell] && $cell in $swapped} {
-            set line "${head}model_$cell"
-        }
         lappend lines $line
     }
-    if {[llength $swapped] > 0} {
-        lappend lines ".include [file join $root model blocks.sp]" ".include [file join $root model cells.sp]"
+    if {[lsort $found] ne [lsort $blocks]} {
+        error "the top level instantiates [lsort $found], not the blocks [lsort $blocks]"
     }
     return $lines
 }
@@ -127,7 +177,6 @@ proc loop::top_level {variant} {
 proc loop::libraries {variant} {
     variable root
     set sources {}
-    if {"vco" in [model_blocks]} { lappend sources vco }
     if {$variant eq "settling"} { lappend sources fbosc }
     set result {}
     foreach name $sources {
@@ -236,7 +285,7 @@ proc loop::deck {title args} {
         "* KLU gave the same waveforms as the default solver within 0.1 fs and took about" \
         "* 10 % less CPU time on the whole loop." \
         ".options method=trap klu" \
-        ".save v(ref) v(fb) v(xpll.osc) v(xpll.vctl) i(vdd)" \
+        ".save v(ref) v(fb) v(xpll.osc) v(xpll.vctl) v(xpll.vc1) i(vdd)" \
         ".tran 1p $option(-stop) 0 $option(-step_max) uic" \
         ".end"
     return "[join $lines \n]\n"
@@ -773,6 +822,34 @@ proc loop::phase_errors {times ref fb enable count} {
     return [list $errors $counted $ref_edges]
 }
 
+# Oscillator rising edges in each fb period from the fb edge before the first counted
+# one to the last, so that every period that carries an error of the run is counted.
+# A divider that drops or adds a count shows as a period of N - 1 or N + 1 edges.
+proc loop::edges_per_period {fb_edges osc_edges first last} {
+    set periods {}
+    set previous {}
+    foreach edge $fb_edges {
+        if {$edge > $last} { break }
+        if {$edge >= $first && $previous ne ""} {
+            lappend periods [list $previous $edge]
+        }
+        set previous $edge
+    }
+    if {[llength $periods] == 0} {
+        error "no fb period between [format %.3f [expr {$first * 1e9}]] and [format %.3f [expr {$last * 1e9}]] ns"
+    }
+    set counts {}
+    foreach period $periods {
+        lassign $period from to
+        set count 0
+        foreach edge $osc_edges {
+            if {$edge >= $from && $edge < $to} { incr count }
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
 # value of a waveform at a time, by linear interpolation
 proc loop::sample {times values at} {
     set previous_time [lindex $times 0]
@@ -927,7 +1004,11 @@ proc loop::transistor_check {vctl band mode period} {
     step_start check $errors $step
     set power [supply_power $times $current [lindex $edges 0] [lindex $edges end]]
     set moved [expr {[sample $times $vctl_wave [lindex $edges end]] - [sample $times $vctl_wave $release]}]
-    return [list $errors $counted $power $moved $edge]
+    set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    set fb_edges [phase::rising_edges $times $fb $threshold]
+    set counts [edges_per_period $fb_edges [phase::rising_edges $times $osc $threshold] \
+        [expr {[lindex $edges 0] - $ref_period / 2}] [expr {[lindex $edges end] + $ref_period / 2}]]
+    return [list $errors $counted $power $moved $edge $counts]
 }
 
 # A run must start from the step: its first error within a tenth of the step.
@@ -1040,16 +1121,75 @@ proc loop::settling {vctl band mode fvco kvco target} {
             (check run %.3f ns)" [expr {$ref_edge * 1e9}] [expr {($answer - $ref_edge) * 1e12}] \
             [expr {($edge + $driver) * 1e9}] [expr {($target + $driver) * 1e9}]]
         advance [expr {$edge + $driver + ($cycles - 0.5) * $ref_period}]
-        lassign [waves {v(ref) v(fb)}] times ref fb
+        lassign [waves {v(ref) v(fb) v(xpll.vctl) v(xpll.vc1)}] times ref fb vctl_wave vc1_wave
     } message options]} {
         catch close_session
         return -options $options $message
     }
     close_session
 
-    lassign [phase_errors $times $ref $fb $release $cycles] errors counted
+    lassign [phase_errors $times $ref $fb $release $cycles] errors counted edges
     step_start settling $errors $step
-    return [list $errors $counted]
+    set charges [cycle_charges $times $vctl_wave $vc1_wave $edges [filter_capacitors]]
+    return [list $errors $counted $charges]
+}
+
+# ------------------------------------------------------------------------------
+# Charge on the filter
+# ------------------------------------------------------------------------------
+# C1 and C2 of this corner, from the netlist's filter and the corner's cfac
+proc loop::filter_capacitors {} {
+    foreach name {SIGNOFF_NETLIST SIGNOFF_CFAC} {
+        if {![info exists ::env($name)]} { error "$name is not set: run this bench through signoff" }
+    }
+    set handle [open $::env(SIGNOFF_NETLIST)]
+    set filter [values::filter [read $handle]]
+    close $handle
+    set cfac $::env(SIGNOFF_CFAC)
+    return [list [expr {[dict get $filter c1] * $cfac}] [expr {[dict get $filter c2] * $cfac}]]
+}
+
+# Charge that the pump leaves on the filter in each reference cycle. C1 vc1 + C2 vctl
+# changes only by the pump's current, whatever R1 still moves between the two, so it
+# is read 0.4 of a cycle after each reference edge, when the pulses are over, and
+# 0.4 of a cycle before the first, after the hold has let go.
+proc loop::cycle_charges {times vctl vc1 ref_edges capacitors} {
+    variable ref_period
+    lassign $capacitors c1 c2
+    if {$c1 <= 0 || $c2 <= 0} { error "filter capacitors $c1 and $c2 must be positive" }
+    if {[llength $ref_edges] == 0} { error "no reference edges for the filter charge" }
+    set bounds [list [expr {[lindex $ref_edges 0] - 0.4 * $ref_period}]]
+    foreach edge $ref_edges { lappend bounds [expr {$edge + 0.4 * $ref_period}] }
+    set stored {}
+    foreach at $bounds {
+        lappend stored [expr {$c1 * [sample $times $vc1 $at] + $c2 * [sample $times $vctl $at]}]
+    }
+    set charges {}
+    foreach before [lrange $stored 0 end-1] after [lrange $stored 1 end] {
+        lappend charges [expr {$after - $before}]
+    }
+    return $charges
+}
+
+# Least-squares line of the charge a cycle against that cycle's phase error: the charge
+# at zero error and the gain, which a pump of current Icp gives as Icp
+proc loop::charge_line {errors charges} {
+    set count [llength $errors]
+    if {$count < 3 || [llength $charges] != $count} {
+        error "[llength $charges] charges for $count errors, three or more in pairs needed"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $errors y $charges {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "unreadable error or charge \"$x\" \"$y\""
+        }
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$count * $sxx - $sx * $sx}]
+    if {$spread <= 0} { error "the phase errors do not vary, so the charge line is undefined" }
+    set gain [expr {($count * $sxy - $sx * $sy) / $spread}]
+    return [list [expr {($sy - $gain * $sx) / $count}] $gain]
 }
 
 # mean supply power between two times, from the current into the PLL's supply pin
@@ -1195,7 +1335,7 @@ proc loop::pump_currents {vctl} {
 # Behavioural loop on the same step, with the oscillator fitted at the preset and the
 # pump and filter measured at this corner. The model's script has a namespace of the
 # same name, so it runs in an interpreter of its own.
-proc loop::model_errors {band vctl fvco kvco mode pump} {
+proc loop::model_errors {band vctl fvco kvco mode pump detector} {
     variable root
     variable ratio
     variable ref_period
@@ -1212,7 +1352,8 @@ proc loop::model_errors {band vctl fvco kvco mode pump} {
     set fitted [dict merge $pump $filter [dict create mode $mode ratio $ratio band $band \
         fref [expr {round(1.0 / $ref_period)}] step_ps [expr {$step * 1e12}] cycles $cycles \
         vdd $::env(SIGNOFF_VDD) rfac $::env(SIGNOFF_RFAC) cfac $::env(SIGNOFF_CFAC) \
-        fvco $fvco kvco $kvco vctl $vctl out [file join $::env(SIGNOFF_DIR) model]]]
+        fvco $fvco kvco $kvco vctl $vctl tres [dict get $detector tres] blind [dict get $detector blind_$mode] \
+        out [file join $::env(SIGNOFF_DIR) model]]]
     set model [interp create]
     set failed [catch {
         $model eval [list source [file join $root model model_loop.tcl]]
@@ -1227,17 +1368,41 @@ proc loop::model_errors {band vctl fvco kvco mode pump} {
     return [dict get $result errors]
 }
 
-# largest difference of the model's errors from the settling run's, as a share of the step
-proc loop::agreement {errors model} {
+# Largest difference of the model's errors from a run's, as a share of the step, over
+# that run's cycles: the settling run's 40 and the check run's first ten
+proc loop::agreement {run errors model {cycles 40}} {
     variable step
-    variable cycles
-    foreach run {settling model} values [list $errors $model] {
-        if {[llength $values] != $cycles} {
-            error "[llength $values] $run errors, $cycles expected"
-        }
-        step_start $run $values $step
+    if {[llength $errors] != $cycles} {
+        error "[llength $errors] $run errors, $cycles expected"
+    }
+    if {[llength $model] < $cycles} {
+        error "[llength $model] model errors, $cycles expected"
+    }
+    set model [lrange $model 0 [expr {$cycles - 1}]]
+    foreach name [list $run model] values [list $errors $model] {
+        step_start $name $values $step
     }
     return [phase::disagreement $errors $model $step]
+}
+
+# ------------------------------------------------------------------------------
+# Detector timing
+# ------------------------------------------------------------------------------
+# Both modes' blind zones and the lock pulse width from the detector deck at this
+# corner, for the model's detector
+proc loop::detector_timing {} {
+    set timing [relockfit::detector_timing [file join $::env(SIGNOFF_DIR) detector]]
+    foreach name {blind_fast blind_fallback tres} {
+        if {![dict exists $timing $name]} { error "the detector run gave no $name" }
+        set value [dict get $timing $name]
+        if {![string is double -strict $value] || $value <= 0 || $value > 200e-12} {
+            error "the detector run gave $name = $value s"
+        }
+    }
+    puts stderr [format "detector: blind zone %.1f ps fast, %.1f ps fallback, lock pulse %.2f ps" \
+        [expr {[dict get $timing blind_fast] * 1e12}] [expr {[dict get $timing blind_fallback] * 1e12}] \
+        [expr {[dict get $timing tres] * 1e12}]]
+    return $timing
 }
 
 # ------------------------------------------------------------------------------
@@ -1258,32 +1423,39 @@ proc loop::main {} {
         error "unknown mode $mode"
     }
     set offset [expr {[info exists ::env(LASOVA_PRESET_OFFSET_MV)] ? $::env(LASOVA_PRESET_OFFSET_MV) * 1e-3 : 0.0}]
+    refuse_stand_ins [netlist_text]
 
     # preset on transistors
     lassign [find_preset] band vctl gain
     set preset [expr {$vctl + $offset}]
     set fvco [expr {$ratio / $ref_period + $gain * $offset}]
 
+    # detector timing of this corner for the model
+    set detector [detector_timing]
+
     # ten cycles on transistors alone
     lassign [transistor_check $preset $band $mode [expr {$ratio / $fvco}]] check_errors check_count power moved \
-        step_edge
+        step_edge osc_counts
     if {[llength $check_errors] != $check_cycles} {
         error "[llength $check_errors] check errors, $check_cycles expected"
     }
     write_errors [file join $::env(SIGNOFF_DIR) check_error.txt] $check_errors
 
     # settling run, oscillator and dividers fitted at the preset, stepped where the check run was
-    lassign [settling $preset $band $mode $fvco $gain $step_edge] errors count
+    lassign [settling $preset $band $mode $fvco $gain $step_edge] errors count charges
     if {[llength $errors] != $cycles} {
         error "[llength $errors] settling errors, $cycles expected"
     }
     write_errors [file join $::env(SIGNOFF_DIR) phase_error.txt] $errors
+    lassign [charge_line $errors $charges] charge_zero charge_gain
 
     # behavioural loop on the same step, fitted from this run
     set pump [pump_currents $preset]
-    set model [model_errors $band $preset $fvco $gain $mode $pump]
+    set model [model_errors $band $preset $fvco $gain $mode $pump $detector]
     write_errors [file join $::env(SIGNOFF_DIR) model_error.txt] $model
-    set agreement [agreement $errors $model]
+    set settling_agreement [agreement settling $errors $model $cycles]
+    set check_agreement [agreement check $check_errors $model $check_cycles]
+    set model_charge [expr {[dict get $pump ioff] * [dict get $detector tres] + [dict get $pump ileak] * $ref_period}]
 
     # every figure is formed before the first is printed
     set figures [list \
@@ -1293,14 +1465,23 @@ proc loop::main {} {
         [format "check_first_err_ps = %.3f" [expr {[lindex $check_errors 0] * 1e12}]] \
         [format "check_last_err_ps = %.3f" [expr {abs([lindex $check_errors end]) * 1e12}]] \
         [format "check_fb_count = %d" $check_count] \
+        [format "check_osc_edges_min = %d" [tcl::mathfunc::min {*}$osc_counts]] \
+        [format "check_osc_edges_max = %d" [tcl::mathfunc::max {*}$osc_counts]] \
         [format "check_vctl_move_mv = %.3f" [expr {$moved * 1e3}]] \
         "power_mw = [power_figure $power]" \
         [format "first_err_ps = %.3f" [expr {[lindex $errors 0] * 1e12}]] \
         [format "fb_count = %d" $count] \
         [format "lock_err_ps = %.3f" [expr {[phase::settled $errors 5] * 1e12}]] \
+        [format "settling_charge_zero_fc = %.5f" [expr {$charge_zero * 1e15}]] \
+        [format "settling_charge_gain_ua = %.3f" [expr {$charge_gain * 1e6}]] \
+        [format "model_charge_zero_fc = %.5f" [expr {$model_charge * 1e15}]] \
         [format "pump_icp_ua = %.3f" [expr {[dict get $pump icp] * 1e6}]] \
+        [format "model_tres_ps = %.2f" [expr {[dict get $detector tres] * 1e12}]] \
+        [format "model_blind_ps = %.2f" [expr {[dict get $detector blind_$mode] * 1e12}]] \
         [format "model_lock_err_ps = %.3f" [expr {[phase::settled $model 5] * 1e12}]] \
-        [format "step_err_pct = %.2f" $agreement]]
+        [format "step_err_settling_pct = %.2f" $settling_agreement] \
+        [format "step_err_check_pct = %.2f" $check_agreement] \
+        [format "step_err_pct = %.2f" [expr {max($settling_agreement, $check_agreement)}]]]
     puts [join $figures \n]
 }
 

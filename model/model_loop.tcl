@@ -31,9 +31,11 @@ namespace eval loop {
         fvco      {} \
         kvco      {} \
         vctl      {} \
+        tres      {} \
+        blind     {} \
         out       build/model_run]
 
-    # detector timing per mode (s)
+    # Detector timing per mode (s), used where a run gives no fitted tres and blind
     variable detector [dict create \
         fast      {tres 50e-12 blind 30e-12} \
         fallback  {tres 50e-12 blind 80e-12}]
@@ -165,8 +167,14 @@ proc loop::write_deck {config} {
 
     lassign [bits $p 3] p2 p1 p0
     lassign [bits $band 4] b3 b2 b1 b0
-    set tres  [dict get $detector $mode tres]
-    set blind [dict get $detector $mode blind]
+    # detector timing, fitted or the nominal of the mode
+    foreach name {tres blind} {
+        if {[set $name] eq ""} {
+            set $name [dict get $detector $mode $name]
+        } elseif {![string is double -strict [set $name]] || [set $name] <= 20e-12} {
+            error "detector $name [set $name] s is not a number above the 20 ps of the model's gates"
+        }
+    }
 
     set deck [string map [list \
         @MODE@ $mode @RATIO@ $ratio @BAND@ $band \

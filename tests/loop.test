@@ -423,12 +423,50 @@ test bits-known {ratio and band codes are written MSB first} -body {
     list [loop::bits 7 3] [loop::bits 6 4]
 } -result {{1 1 1} {0 1 1 0}}
 
-test model-unknown {an unknown stand-in is refused} -body {
-    set ::env(LASOVA_MODEL) nothing
-    loop::model_blocks
+# a cell netlist of the nine blocks, each with one line of the given kind
+proc block_netlist {{extra {}}} {
+    set text ""
+    foreach block {pfd cp lpf vco div2 divn vmon bias buf} {
+        append text ".subckt $block a b\n"
+        if {$block eq "lpf"} {
+            append text "R1 a b 7k\nC1 b 0 12p\n"
+        } else {
+            append text "NM1 a b 0 0 nmos_lvt l=20n nfin=2\n+ delvtrand=0\nxsub a b inv\n"
+        }
+        if {$block eq [lindex $extra 0]} { append text "[lindex $extra 1]\n" }
+        append text ".ends\n"
+    }
+    return $text
+}
+
+test stand-in-variable {LASOVA_MODEL is refused whatever it holds} -body {
+    set ::env(LASOVA_MODEL) ""
+    list [catch {loop::refuse_stand_ins [block_netlist]} message] $message
 } -cleanup {
     unset ::env(LASOVA_MODEL)
-} -returnCodes error -result {no behavioural stand-in for nothing}
+} -result {1 {LASOVA_MODEL is set: the loop bench takes no behavioural stand-in for a block}}
+
+test stand-in-cells {transistors, passives and instances pass, and transistors are counted} -body {
+    set cells [loop::refuse_stand_ins [block_netlist]]
+    list [dict get $cells vco] [dict get $cells lpf]
+} -result {1 0}
+
+test stand-in-behavioural {an XSPICE gate, a B-source or a controlled source in a block fails} -body {
+    list [catch {loop::refuse_stand_ins [block_netlist {pfd {aup one ref NULL reset up NULL pfd_latch}}]} message] \
+        $message \
+        [catch {loop::refuse_stand_ins [block_netlist {cp {bpump 0 vctl i = 5e-5}}]}] \
+        [catch {loop::refuse_stand_ins [block_netlist {vco {evco osc 0 vctl 0 1}}]}] \
+        [catch {loop::refuse_stand_ins [block_netlist {lpf {vhold vctl 0 0.35}}]}]
+} -result {1 {cell pfd holds "aup" (line 5), which is not a transistor, passive or instance} 1 1 1}
+
+test stand-in-missing {a netlist without one of the blocks fails} -body {
+    loop::refuse_stand_ins [string map {".subckt vmon" ".subckt vmon_model"} [block_netlist]]
+} -returnCodes error -result {the cell netlist has no vmon}
+
+test top-level-cells {every instance of the top level is its own block} -body {
+    set text [join [loop::top_level transistor] \n]
+    list [regexp -all -line {^x(\S+)\s.*\s\1\s*$} $text] [regexp -line {^\+.*divn\s*$} $text]
+} -result {8 1}
 
 test top-settling {the settling top level replaces oscillator and dividers} -body {
     set text [join [loop::top_level settling] \n]
@@ -588,7 +626,7 @@ set settling_errors {}
 for {set k 0} {$k < 40} {incr k} { lappend settling_errors [expr {20e-12 * pow(0.5, $k)}] }
 
 test agreement-identical {a model that follows the settling run exactly agrees to 0 %} -body {
-    loop::agreement $settling_errors $settling_errors
+    loop::agreement settling $settling_errors $settling_errors
 } -result {0.0}
 
 test agreement-offset {a model 2 ps off the settling run gives 10 % of the step, either way} -body {
@@ -598,19 +636,125 @@ test agreement-offset {a model 2 ps off the settling run gives 10 % of the step,
         lappend later [expr {$value + 2e-12}]
         lappend earlier [expr {$value - 2e-12}]
     }
-    list [format %.2f [loop::agreement $settling_errors $later]] [format %.2f [loop::agreement $settling_errors $earlier]]
+    list [format %.2f [loop::agreement settling $settling_errors $later]] \
+        [format %.2f [loop::agreement settling $settling_errors $earlier]]
 } -result {10.00 10.00}
 
+test agreement-check {the check run is compared over its ten cycles alone} -body {
+    set model $settling_errors
+    lset model 12 [expr {[lindex $model 12] + 10e-12}]
+    lset model 4 [expr {[lindex $model 4] - 3e-12}]
+    list [format %.2f [loop::agreement check [lrange $settling_errors 0 9] $model 10]] \
+        [format %.2f [loop::agreement settling $settling_errors $model]]
+} -result {15.00 50.00}
+
 test agreement-lengths {a model run of 39 cycles or a settling run of 41 fails} -body {
-    list [catch {loop::agreement $settling_errors [lrange $settling_errors 0 end-1]} message] $message \
-        [catch {loop::agreement [concat $settling_errors 0] $settling_errors}]
-} -result {1 {39 model errors, 40 expected} 1}
+    list [catch {loop::agreement settling $settling_errors [lrange $settling_errors 0 end-1]} message] $message \
+        [catch {loop::agreement settling [concat $settling_errors 0] $settling_errors}] \
+        [catch {loop::agreement check [lrange $settling_errors 0 8] $settling_errors 10} other] $other
+} -result {1 {39 model errors, 40 expected} 1 1 {9 check errors, 10 expected}}
 
 test agreement-missing {a missing model run or one that did not start from the step fails} -body {
     set late [lreplace $settling_errors 0 0 15e-12]
-    list [catch {loop::agreement $settling_errors {}} message] $message \
-        [catch {loop::agreement $settling_errors $late} other] $other
+    list [catch {loop::agreement settling $settling_errors {}} message] $message \
+        [catch {loop::agreement settling $settling_errors $late} other] $other
 } -result {1 {0 model errors, 40 expected} 1 {the model run started from 15.00 ps, not the 20 ps step}}
+
+# ------------------------------------------------------------------------------
+# Oscillator edges per fb period
+# ------------------------------------------------------------------------------
+# oscillator edges every 1/7 ns from 0.05 ns, fb on every 28th, with one edge dropped
+# from the given period or one added to it
+proc divided {count {drop -1} {add -1}} {
+    set osc {}
+    set fb {}
+    for {set k 0} {$k < 28 * $count + 1} {incr k} {
+        set time [expr {0.05e-9 + $k / 7e9}]
+        lappend osc $time
+        if {$k % 28 == 0} { lappend fb [expr {$time + 30e-12}] }
+    }
+    if {$drop >= 0} { set osc [lreplace $osc [expr {28 * $drop + 5}] [expr {28 * $drop + 5}]] }
+    if {$add >= 0} { set osc [lsort -real [concat $osc [expr {0.05e-9 + (28 * $add + 5.5) / 7e9}]]] }
+    return [list $fb $osc]
+}
+
+test edges-per-period-known {a divide by 28 gives 28 edges in every period} -body {
+    lassign [divided 10] fb osc
+    loop::edges_per_period $fb $osc 0 1
+} -result {28 28 28 28 28 28 28 28 28 28}
+
+test edges-per-period-slip {a dropped and an added count show in their own periods} -body {
+    lassign [divided 10 3] fb osc
+    lassign [divided 10 -1 7] fb other
+    list [loop::edges_per_period $fb $osc 0 1] [loop::edges_per_period $fb $other 0 1]
+} -result {{28 28 28 27 28 28 28 28 28 28} {28 28 28 28 28 28 28 29 28 28}}
+
+test edges-per-period-window {only periods that end inside the window are counted, each from the fb edge before} -body {
+    lassign [divided 10] fb osc
+    list [llength [loop::edges_per_period $fb $osc [lindex $fb 2] [lindex $fb 5]]] \
+        [catch {loop::edges_per_period $fb $osc 2e-6 3e-6}] [catch {loop::edges_per_period {} $osc 0 1}]
+} -result {4 1 1}
+
+# ------------------------------------------------------------------------------
+# Charge on the filter
+# ------------------------------------------------------------------------------
+# vctl and vc1 over three reference cycles; each cycle's pump pulse at the reference
+# edge adds its charge, shared between C1 and C2 in the given ratio
+proc filter_waves {charges share} {
+    set c1 12e-12
+    set c2 0.4e-12
+    set times {}
+    set vctl {}
+    set vc1 {}
+    set stored 0.0
+    set edges {}
+    for {set cycle 0} {$cycle < [llength $charges]} {incr cycle} {
+        set edge [expr {5e-9 + $cycle * 4e-9}]
+        lappend edges $edge
+        foreach at {-2.0e-9 -0.1e-9} {
+            lappend times [expr {$edge + $at}]
+            lappend vctl [expr {0.35 + $stored * $share / $c2}]
+            lappend vc1 [expr {0.35 + $stored * (1 - $share) / $c1}]
+        }
+        set stored [expr {$stored + [lindex $charges $cycle]}]
+        foreach at {0.2e-9 1.9e-9} {
+            lappend times [expr {$edge + $at}]
+            lappend vctl [expr {0.35 + $stored * $share / $c2}]
+            lappend vc1 [expr {0.35 + $stored * (1 - $share) / $c1}]
+        }
+    }
+    return [list $times $vctl $vc1 $edges]
+}
+
+test cycle-charges-known {each cycle's charge is read however C1 and C2 share it} -body {
+    lassign [filter_waves {1e-15 -2e-15 0.5e-15} 0.3] times vctl vc1 edges
+    lmap value [loop::cycle_charges $times $vctl $vc1 $edges {12e-12 0.4e-12}] { format %.3f [expr {$value * 1e15}] }
+} -result {1.000 -2.000 0.500}
+
+test cycle-charges-capacitors {capacitors swapped or not positive give another answer or fail} -body {
+    lassign [filter_waves {1e-15 -2e-15 0.5e-15} 0.3] times vctl vc1 edges
+    list [format %.3f [expr {[lindex [loop::cycle_charges $times $vctl $vc1 $edges {0.4e-12 12e-12}] 0] * 1e15}]] \
+        [catch {loop::cycle_charges $times $vctl $vc1 $edges {0 0.4e-12}}] \
+        [catch {loop::cycle_charges $times $vctl $vc1 {} {12e-12 0.4e-12}}]
+} -result {9.023 1 1}
+
+test charge-line-known {charges of 50 uA times the error plus 0.2 fC give both terms} -body {
+    set errors {20e-12 12e-12 5e-12 -1e-12 -3e-12}
+    set charges [lmap error $errors { expr {0.2e-15 + 50e-6 * $error} }]
+    lassign [loop::charge_line $errors $charges] zero gain
+    list [format %.4f [expr {$zero * 1e15}]] [format %.3f [expr {$gain * 1e6}]]
+} -result {0.2000 50.000}
+
+test charge-line-sign {a charge against the error gives a negative gain} -body {
+    set errors {20e-12 12e-12 5e-12}
+    lassign [loop::charge_line $errors [lmap error $errors { expr {-40e-6 * $error} }]] zero gain
+    format %.3f [expr {$gain * 1e6}]
+} -result {-40.000}
+
+test charge-line-bad {unequal lists, constant errors or a garbled charge fail} -body {
+    list [catch {loop::charge_line {1 2 3} {1 2}}] [catch {loop::charge_line {1e-12 1e-12 1e-12} {1 2 3}}] \
+        [catch {loop::charge_line {1e-12 2e-12 3e-12} {1e-15 x 3e-15}}]
+} -result {1 1 1}
 
 # ------------------------------------------------------------------------------
 # Main, with the simulations replaced by known results
@@ -622,18 +766,25 @@ test main-figures {every figure is printed from the runs' results} -setup {
         SIGNOFF_DIR $folder SIGNOFF_VDD 0.7 PDK_ROOT /pdk]]
     $bench eval [list source [file join $root bench loop.tcl]]
     $bench eval [list set settling_errors $settling_errors]
+    $bench eval [list set ::netlist [block_netlist]]
     $bench eval {
         unset -nocomplain ::env(LASOVA_MODE) ::env(LASOVA_PRESET_OFFSET_MV)
         set ::printed {}
         proc ::puts {args} { if {[llength $args] == 1} { append ::printed [lindex $args 0] \n } }
         proc loop::find_preset {} { return {3 0.344183 4.141e9} }
+        proc loop::netlist_text {} { return $::netlist }
         proc loop::transistor_check {vctl band mode period} {
             return [list {20.05e-12 16e-12 12e-12 8e-12 4e-12 2e-12 0 -1e-12 -2e-12 -3.11e-12} 10 1.885e-3 0.256e-3 \
-                13.236e-9]
+                13.236e-9 {28 28 28 28 28 28 28 28 28 29}]
         }
-        proc loop::settling {vctl band mode fvco kvco target} { return [list $::settling_errors 40] }
+        proc loop::settling {vctl band mode fvco kvco target} {
+            set charges [lmap error $::settling_errors { expr {0.3e-15 + 48e-6 * $error} }]
+            return [list $::settling_errors 40 $charges]
+        }
         proc loop::pump_currents {vctl} { return {icp 50.362e-6 ioff -5.5e-9 ileak -7e-11} }
-        proc loop::model_errors {band vctl fvco kvco mode pump} {
+        proc loop::detector_timing {} { return {blind_fast 25.5e-12 blind_fallback 26e-12 tres 31.2e-12} }
+        proc loop::model_errors {band vctl fvco kvco mode pump detector} {
+            if {[dict get $detector tres] != 31.2e-12 || $mode ne "fast"} { error "the model got no fitted timing" }
             set result {}
             foreach value $::settling_errors { lappend result [expr {$value - 1e-12}] }
             return $result
@@ -651,14 +802,23 @@ kvco_ghz_per_v = 4.141
 check_first_err_ps = 20.050
 check_last_err_ps = 3.110
 check_fb_count = 10
+check_osc_edges_min = 28
+check_osc_edges_max = 29
 check_vctl_move_mv = 0.256
 power_mw = 1.885
 first_err_ps = 20.000
 fb_count = 40
 lock_err_ps = 0.000
+settling_charge_zero_fc = 0.30000
+settling_charge_gain_ua = 48.000
+model_charge_zero_fc = -0.00045
 pump_icp_ua = 50.362
+model_tres_ps = 31.20
+model_blind_ps = 25.50
 model_lock_err_ps = 1.000
-step_err_pct = 5.00
+step_err_settling_pct = 5.00
+step_err_check_pct = 40.00
+step_err_pct = 40.00
 }
 
 restore_env

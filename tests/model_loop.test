@@ -70,6 +70,16 @@ test fitted-mode {the fallback mode takes its own blind zone} -body {
     regexp -line {^xpfd ref fb up dn lasova_model_pfd tres=50e-12 blind=80e-12$} $text
 } -result 1
 
+test fitted-detector {a fitted reset time and blind zone replace the nominal ones} -body {
+    set text [read_text [dict get [$model eval [list loop::write_deck [fitted tres 31.2e-12 blind 42.3e-12]]] deck]]
+    regexp -line {^xpfd ref fb up dn lasova_model_pfd tres=31.2e-12 blind=42.3e-12$} $text
+} -result 1
+
+test fitted-detector-bad {a fitted timing at or below the gates' 20 ps, or garbled, fails} -body {
+    list [catch {$model eval [list loop::write_deck [fitted tres 15e-12]]} message] $message \
+        [catch {$model eval [list loop::write_deck [fitted blind 3x]]}]
+} -result {1 {detector tres 15e-12 s is not a number above the 20 ps of the model's gates} 1}
+
 test fitted-garbled {a fitted oscillator without a gain or with a garbled preset fails} -body {
     list [catch {$model eval [list loop::write_deck [fitted kvco {}]]} message] $message \
         [catch {$model eval [list loop::write_deck [fitted vctl 0.34x]]}] \
