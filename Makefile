@@ -89,17 +89,30 @@ model-loop:
 
 # The preset is moved by 2 mV either way, and the lock figure must not move with it.
 # A failed run still leaves its log for the comparison to name. make -j3 runs all three at once.
+# ATTEMPT= names a design change in tests/cases/preset/, which is applied to a copy of
+# the sources under build/ and run there, so the tree itself is never changed.
 OFFSETS := -2 0 2
-PRESET  := build/preset_$(CORNER)_$(MODE)
+ATTEMPT ?=
+PRESET  := build/preset_$(CORNER)_$(MODE)$(if $(ATTEMPT),_$(ATTEMPT))
+SOURCES := $(if $(ATTEMPT),$(PRESET)/tree,.)
 
 preset-check: $(OFFSETS:%=preset_%mv)
 	tclsh scripts/preset_check.tcl \
-	    $(foreach offset,$(OFFSETS),$(offset) $(PRESET)_$(offset)/spec/loop/$(CORNER)/command.log)
+	    $(foreach offset,$(OFFSETS),$(offset) $(PRESET)/$(offset)/spec/loop/$(CORNER)/command.log)
 
-preset_%mv: netlist
-	rm -rf $(PRESET)_$*
-	-LASOVA_MODE=$(MODE) LASOVA_PRESET_OFFSET_MV=$* \
-	    $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out $(PRESET)_$* > $(PRESET)_$*.log 2>&1
+preset_%mv: $(if $(ATTEMPT),$(PRESET)/tree.done,netlist)
+	rm -rf $(PRESET)/$*
+	@mkdir -p $(PRESET)
+	-cd $(SOURCES) && LASOVA_MODE=$(MODE) LASOVA_PRESET_OFFSET_MV=$* \
+	    $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out $(abspath $(PRESET))/$* > $(abspath $(PRESET))/$*.log 2>&1
+
+$(PRESET)/tree.done: tests/cases/preset/$(ATTEMPT).patch
+	rm -rf $(PRESET)/tree
+	@mkdir -p $(PRESET)/tree
+	git ls-files -z | xargs -0 cp --parents -t $(PRESET)/tree
+	patch -d $(PRESET)/tree -p1 < $<
+	$(MAKE) -C $(PRESET)/tree netlist
+	touch $@
 
 # Crossings of the supply, temperature and passive ranges that the locked corners
 # leave out. A case is its name, process, vdd, temp and the factor on every

@@ -1425,13 +1425,13 @@ proc loop::main {} {
     set offset [expr {[info exists ::env(LASOVA_PRESET_OFFSET_MV)] ? $::env(LASOVA_PRESET_OFFSET_MV) * 1e-3 : 0.0}]
     refuse_stand_ins [netlist_text]
 
+    # detector timing of this corner for the model
+    set detector [detector_timing]
+
     # preset on transistors
     lassign [find_preset] band vctl gain
     set preset [expr {$vctl + $offset}]
     set fvco [expr {$ratio / $ref_period + $gain * $offset}]
-
-    # detector timing of this corner for the model
-    set detector [detector_timing]
 
     # ten cycles on transistors alone
     lassign [transistor_check $preset $band $mode [expr {$ratio / $fvco}]] check_errors check_count power moved \

@@ -325,7 +325,7 @@ proc relockfit::detector_figures {text phases source} {
 }
 
 # Worst blind zone of each mode and the lock pulse width, from the detector deck's
-# blind-zone searches and one charge run at zero phase for its timing
+# blind-zone searches and two charge runs, the one at zero phase giving its timing
 proc relockfit::detector_timing {folder} {
     variable detector
     variable spent
@@ -333,7 +333,7 @@ proc relockfit::detector_timing {folder} {
     set folder [file normalize $folder]
     file mkdir $folder
     set spent [dict create]
-    lassign [simulate $folder pfd pfd [detector_deck [fit::read_text $detector] {0}]] log path
+    lassign [simulate $folder pfd pfd [detector_deck [fit::read_text $detector] {0 5}]] log path
     set figures [fit::figures $log]
     set result [dict create]
     foreach mode {fast fallback} {

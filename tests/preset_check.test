@@ -17,16 +17,27 @@ test lock-figure-known {the lock figure is read in ps and returned in s} -body {
 
 test lock-figure-missing {a run that printed no lock figure fails} -body {
     preset::lock_figure "first_err_ps = 20.022\nmodel_lock_err_ps = 0.870\n"
-} -returnCodes error -result {0 lock figures, one expected}
+} -returnCodes error -result {0 figures lock_err_ps, one expected}
 
 test lock-figure-twice {a log with two lock figures fails} -body {
     preset::lock_figure "lock_err_ps = 1.234\nlock_err_ps = 1.300\n"
-} -returnCodes error -result {2 lock figures, one expected}
+} -returnCodes error -result {2 figures lock_err_ps, one expected}
 
 test lock-figure-garbled {a garbled or negative lock figure fails} -body {
     list [catch {preset::lock_figure "lock_err_ps = 1.2x\n"}] [catch {preset::lock_figure "lock_err_ps = nan\n"}] \
         [catch {preset::lock_figure "lock_err_ps = -1.0\n"}] [catch {preset::lock_figure "lock_err_ps =\n"}]
 } -result {1 1 1 1}
+
+test charges-known {the settling run's charge figures are read as printed} -body {
+    set text "settling_charge_zero_fc = -0.01234\nsettling_charge_gain_ua = 47.500\nmodel_charge_zero_fc = 0.00045\n"
+    append text "pump_icp_ua = 50.362\nlock_err_ps = 0.663\n"
+    preset::charges $text
+} -result {settling_charge_zero_fc -0.01234 model_charge_zero_fc 0.00045 settling_charge_gain_ua 47.500 pump_icp_ua 50.362}
+
+test charges-missing {a run without its charge figures, or with one garbled, fails} -body {
+    list [catch {preset::charges "lock_err_ps = 0.663\n"} message] $message \
+        [catch {preset::charges "settling_charge_zero_fc = x\nsettling_charge_gain_ua = 47.5\nmodel_charge_zero_fc = 0\npump_icp_ua = 50\n"}]
+} -result {1 {0 figures settling_charge_zero_fc, one expected} 1}
 
 # ------------------------------------------------------------------------------
 # Comparing runs
@@ -66,20 +77,28 @@ proc write_log {name text} {
     return $path
 }
 
+# a run's log with its lock figure and charge figures
+proc run_log {name lock {zero -0.01000}} {
+    write_log $name "lock_err_ps = $lock\nsettling_charge_zero_fc = $zero\nsettling_charge_gain_ua = 47.500\n\
+model_charge_zero_fc = 0.00045\npump_icp_ua = 50.362\n"
+}
+
 test main-known {three runs are printed and pass} -body {
-    set arguments [list -2 [write_log minus.log "lock_err_ps = 1.100\n"] 0 [write_log zero.log "lock_err_ps = 1.234\n"] \
-        2 [write_log plus.log "lock_err_ps = 0.800\n"]]
+    set arguments [list -2 [run_log minus.log 1.100] 0 [run_log zero.log 1.234 0.02000] 2 [run_log plus.log 0.800]]
     preset::main $arguments
-} -output "preset -2 mV: lock_err_ps = 1.100\npreset +0 mV: lock_err_ps = 1.234\npreset +2 mV: lock_err_ps = 0.800\nlock\
-figure moved by 0.434 ps, within 1.000 ps\n"
+} -output "preset -2 mV: lock_err_ps = 1.100, charge at zero error -0.01000 fC (model 0.00045 fC),\
+    charge gain 47.500 uA (pump 50.362 uA)\npreset +0 mV: lock_err_ps = 1.234, charge at zero error 0.02000 fC\
+    (model 0.00045 fC), charge gain 47.500 uA (pump 50.362 uA)\npreset +2 mV: lock_err_ps = 0.800, charge at zero\
+    error -0.01000 fC (model 0.00045 fC), charge gain 47.500 uA (pump 50.362 uA)\nlock figure moved by 0.434 ps,\
+    within 1.000 ps\n"
 
 test main-failed-run {a run without a lock figure fails the check and is named} -body {
-    preset::main [list -2 [write_log minus.log "lock_err_ps = 1.100\n"] 0 [write_log failed.log "loop: fb was lost\n"] \
-        2 [write_log plus.log "lock_err_ps = 0.800\n"]]
-} -returnCodes error -match glob -result {preset 0 mV (*failed.log): 0 lock figures, one expected}
+    preset::main [list -2 [run_log minus.log 1.100] 0 [write_log failed.log "loop: fb was lost\n"] \
+        2 [run_log plus.log 0.800]]
+} -returnCodes error -match glob -result {preset 0 mV (*failed.log): 0 figures lock_err_ps, one expected}
 
 test main-missing-log {a missing log fails} -body {
-    preset::main [list -2 [file join $folder none.log] 0 [write_log zero.log "lock_err_ps = 1.234\n"]]
+    preset::main [list -2 [file join $folder none.log] 0 [run_log zero.log 1.234]]
 } -returnCodes error -match glob -result {preset -2 mV (*none.log): couldn't open*}
 
 removeDirectory preset_check
