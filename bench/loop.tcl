@@ -36,6 +36,11 @@ namespace eval loop {
     variable max_levels     16
     variable horizon        100e-9
 
+    # Largest step of the transistor runs: 71 steps an oscillator cycle at 7 GHz. Against
+    # 1 ps the ring ran 0.05 % slower at tt, which the preset search at the same step
+    # takes up, and the check run's errors moved by 0.07 ps at most.
+    variable transistor_step 2p
+
     # check run
     variable first_ref_edge 1e-9
     variable period_guard   1e-12
@@ -210,7 +215,8 @@ proc loop::deck {title args} {
     variable ratio
     variable ref_period
     variable load_time
-    array set option {-enable "" -variant transistor -step_max 1p -fvco 0 -kvco 0 -phase0 0}
+    variable transistor_step
+    array set option [list -enable "" -variant transistor -step_max $transistor_step -fvco 0 -kvco 0 -phase0 0]
     array set option $args
     set pc_en [expr {$option(-mode) eq "fast" ? "{vdd}" : "0"}]
     if {$option(-enable) eq ""} {
@@ -286,7 +292,7 @@ proc loop::deck {title args} {
         "* 10 % less CPU time on the whole loop." \
         ".options method=trap klu" \
         ".save v(ref) v(fb) v(xpll.osc) v(xpll.vctl) v(xpll.vc1) i(vdd)" \
-        ".tran 1p $option(-stop) 0 $option(-step_max) uic" \
+        ".tran $transistor_step $option(-stop) 0 $option(-step_max) uic" \
         ".end"
     return "[join $lines \n]\n"
 }
@@ -297,6 +303,7 @@ proc loop::deck {title args} {
 proc loop::search_deck {band vctl through} {
     variable load_time
     variable horizon
+    variable transistor_step
     set vdd $::env(SIGNOFF_VDD)
     set lines [list "lasova oscillator search" \
         ".include $::env(SIGNOFF_HEADER)" \
@@ -340,7 +347,7 @@ proc loop::search_deck {band vctl through} {
         "cosc osc 0 {0.15f*wl}" "chalf half 0 {0.15f*wl}" \
         ".options method=trap klu" \
         ".save v(osc)" \
-        ".tran 1p $horizon 0 1p uic" \
+        ".tran $transistor_step $horizon 0 $transistor_step uic" \
         ".end"
     return "[join $lines \n]\n"
 }

@@ -493,7 +493,7 @@ test session-deck {the check deck takes its reference phase and release from the
     list [regexp -line {^bref refi 0 v = .*v\(ref_delay\).*v\(ref_on\)} $text] \
         [regexp -all -line {^bhold[12] .*v\(release\)} $text] [regexp {\.control} $text] \
         [regexp -line {^\.ic v\(ref_on\)=1 v\(release\)=1} $text] [regexp -all -line {^c(ref_on|release) +\1 +0 1f$} $text] \
-        [regexp -line {^\.tran 1p 100e-9 0 1p uic$} $text]
+        [regexp -line {^\.tran 2p 100e-9 0 2p uic$} $text]
 } -result {1 2 0 1 2 1}
 
 test settling-deck {the settling deck is a session deck with the integrator at its start phase} -body {
@@ -502,7 +502,7 @@ test settling-deck {the settling deck is a session deck with the integrator at i
     list [regexp -line {^bref refi 0 v = .*v\(ref_delay\).*v\(ref_on\)} $text] \
         [regexp -all -line {^bhold[12] .*v\(release\)} $text] [regexp {\.control} $text] \
         [regexp -line {^\.model settling_oscillator lasova_fbosc fvco=7e9 kvco=4e9 vzero=0.31 +ratio=28 phase0=0.695$} $text] \
-        [regexp -line {^Nfbosc vdd vss vctl fbm settling_oscillator$} $text] [regexp -line {^\.tran 1p 200e-9 0 5p uic$} $text]
+        [regexp -line {^Nfbosc vdd vss vctl fbm settling_oscillator$} $text] [regexp -line {^\.tran 2p 200e-9 0 5p uic$} $text]
 } -result {1 2 0 1 1 1}
 
 # ------------------------------------------------------------------------------
