@@ -12,8 +12,9 @@
 * ------------------------------------------------------------------------------
 * Two latches with a delayed reset. The up and dn pulses at lock are tres wide.
 * The reset stays asserted for blind, and an input edge that arrives meanwhile
-* is lost, which is the blind zone. Both must exceed 21 ps.
-.subckt lasova_model_pfd ref fb up dn tres=50p blind=30p
+* is lost, which is the blind zone. The latches and the gate add up to four gate
+* delays either way, so both must exceed 4 gate + 1 ps.
+.subckt lasova_model_pfd ref fb up dn tres=50p blind=30p gate=5p
 ahigh  one pfd_high
 aup    one ref NULL reset up   NULL pfd_latch
 adn    one fb  NULL reset dn   NULL pfd_latch
@@ -21,9 +22,9 @@ aboth  [up dn] both pfd_and
 areset both reset pfd_reset
 
 .model pfd_high  d_pullup(load=1f)
-.model pfd_latch d_dff(clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p ic=0)
-.model pfd_and   d_and(rise_delay=10p fall_delay=10p input_load=1f)
-.model pfd_reset d_buffer(rise_delay={tres-20p} fall_delay={blind-20p} input_load=1f)
+.model pfd_latch d_dff(clk_delay={gate} set_delay={gate} reset_delay={gate} rise_delay={gate} fall_delay={gate} ic=0)
+.model pfd_and   d_and(rise_delay={2*gate} fall_delay={2*gate} input_load=1f)
+.model pfd_reset d_buffer(rise_delay={tres-4*gate} fall_delay={blind-4*gate} input_load=1f)
 .ends lasova_model_pfd
 
 * ------------------------------------------------------------------------------

@@ -51,6 +51,10 @@ namespace eval loop {
         return $result
     }}]
 
+    # Gate delay of the model detector's latches, its reset gate taking two. A fitted
+    # blind zone reaches 19.5 ps at ff, below the 21 ps that 5 ps gates allow.
+    variable gate      2.5e-12
+
     # Delay from an oscillator crossing to the fb edge: slicer 1 ps, divide by
     # two 10 ps, fb register 10 ps. The count starts at 4, so fb first rises on
     # the seventh oscillator edge.
@@ -115,6 +119,7 @@ proc loop::write_deck {config} {
     variable fb_delay
     variable fb_edge
     variable phase0
+    variable gate
 
     dict with config {}
     if {$band eq ""} { set band [nearest_band [expr {$ratio * $fref}]] }
@@ -171,8 +176,9 @@ proc loop::write_deck {config} {
     foreach name {tres blind} {
         if {[set $name] eq ""} {
             set $name [dict get $detector $mode $name]
-        } elseif {![string is double -strict [set $name]] || [set $name] <= 20e-12} {
-            error "detector $name [set $name] s is not a number above the 20 ps of the model's gates"
+        } elseif {![string is double -strict [set $name]] || [set $name] <= 4 * $gate + 1e-12} {
+            error "detector $name [set $name] s is not a number above the [expr {round(4e12 * $gate)}] ps\
+                of the model's gates"
         }
     }
 
@@ -182,7 +188,7 @@ proc loop::write_deck {config} {
         @VDD@ $vdd @RFAC@ $rfac @CFAC@ $cfac \
         @MODEL@ [string trimright $model] @VMID@ [format %.9f $centre] @PHASE0@ $phase0 \
         @P2@ $p2 @P1@ $p1 @P0@ $p0 @B3@ $b3 @B2@ $b2 @B1@ $b1 @B0@ $b0 \
-        @TRES@ $tres @BLIND@ $blind \
+        @TRES@ $tres @BLIND@ $blind @GATE@ $gate \
         @ICP@ $icp @IOFF@ $ioff @ILEAK@ $ileak @R1@ $r1 @C1@ $c1 @C2@ $c2 \
         @VSTART@ [format %.9f $vstart] @MAXSTEP@ [format %.4e $max_step] @STOP@ [format %.4e $stop] \
     ] {lasova behavioural loop, N @RATIO@, band @BAND@, @MODE@ mode
@@ -231,7 +237,7 @@ xdivn half p2 p1 p0 bandin3 bandin2 bandin1 bandin0 band3 band2 band1 band0 fb l
 aref [ref] loop_ref
 .model loop_ref d_source(input_file="@REF@")
 
-xpfd ref fb up dn lasova_model_pfd tres=@TRES@ blind=@BLIND@
+xpfd ref fb up dn lasova_model_pfd tres=@TRES@ blind=@BLIND@ gate=@GATE@
 xcp up dn vctl lasova_model_cp icp=@ICP@ ioff=@IOFF@ ileak=@ILEAK@
 xlpf vctl vc1 0 lasova_model_lpf r1=@R1@ c1=@C1@ c2=@C2@
 

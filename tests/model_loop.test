@@ -54,7 +54,7 @@ test fitted-pump-filter {the measured pump and the cell's filter reach the deck 
         [expr {[regexp -line {^xlpf vctl vc1 0 lasova_model_lpf r1=7000.0 c1=(\S+) c2=4e-13$} $text -> c1]
             && abs($c1 - 12e-12) < 1e-18}] \
         [regexp -line {^\.param vdd=0.7 rfac=1.2 cfac=0.8$} $text] \
-        [regexp -line {^xpfd ref fb up dn lasova_model_pfd tres=50e-12 blind=30e-12$} $text]
+        [regexp -line {^xpfd ref fb up dn lasova_model_pfd tres=50e-12 blind=30e-12 gate=2.5e-12$} $text]
 } -result {1 1 1 1}
 
 test fitted-first-edge {the first reference edge leads the seventh oscillator edge's fb by the step} -body {
@@ -67,18 +67,20 @@ test fitted-first-edge {the first reference edge leads the seventh oscillator ed
 
 test fitted-mode {the fallback mode takes its own blind zone} -body {
     set text [read_text [dict get [$model eval [list loop::write_deck [fitted mode fallback]]] deck]]
-    regexp -line {^xpfd ref fb up dn lasova_model_pfd tres=50e-12 blind=80e-12$} $text
+    regexp -line {^xpfd ref fb up dn lasova_model_pfd tres=50e-12 blind=80e-12 gate=2.5e-12$} $text
 } -result 1
 
-test fitted-detector {a fitted reset time and blind zone replace the nominal ones} -body {
+test fitted-detector {a fitted reset time and blind zone replace the nominal ones, 19.5 ps too} -body {
     set text [read_text [dict get [$model eval [list loop::write_deck [fitted tres 31.2e-12 blind 42.3e-12]]] deck]]
-    regexp -line {^xpfd ref fb up dn lasova_model_pfd tres=31.2e-12 blind=42.3e-12$} $text
-} -result 1
+    set other [read_text [dict get [$model eval [list loop::write_deck [fitted tres 29.7e-12 blind 19.5e-12]]] deck]]
+    list [regexp -line {^xpfd ref fb up dn lasova_model_pfd tres=31.2e-12 blind=42.3e-12 gate=2.5e-12$} $text] \
+        [regexp -line {^xpfd .* blind=19.5e-12 gate=2.5e-12$} $other]
+} -result {1 1}
 
-test fitted-detector-bad {a fitted timing at or below the gates' 20 ps, or garbled, fails} -body {
-    list [catch {$model eval [list loop::write_deck [fitted tres 15e-12]]} message] $message \
+test fitted-detector-bad {a fitted timing at or below the gates' 10 ps, or garbled, fails} -body {
+    list [catch {$model eval [list loop::write_deck [fitted tres 10.5e-12]]} message] $message \
         [catch {$model eval [list loop::write_deck [fitted blind 3x]]}]
-} -result {1 {detector tres 15e-12 s is not a number above the 20 ps of the model's gates} 1}
+} -result {1 {detector tres 10.5e-12 s is not a number above the 10 ps of the model's gates} 1}
 
 test fitted-garbled {a fitted oscillator without a gain or with a garbled preset fails} -body {
     list [catch {$model eval [list loop::write_deck [fitted kvco {}]]} message] $message \

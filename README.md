@@ -188,35 +188,51 @@ after ref, and check_correction is the size of the check run's last error (-2.70
 ![Phase noise by source at tt (estimate)](doc/plots/phase_noise_tt.png)
 
 The loop bench cannot run the whole transistor loop for 40 reference cycles within 30 minutes a corner. Its check
-run simulates 51.6 ns of the whole loop in 929 CPU seconds at tt (section 5), so 40 cycles from the same start,
-172 ns, would take about 52 minutes. It therefore runs as the specification allows in that case:
+run simulates 51.6 ns of the whole loop in about 460 CPU seconds at tt, so 40 cycles from the same start, 172 ns,
+would take about 26 minutes standalone and more beside the other benches of a sign-off run. It therefore runs as the
+specification allows in that case:
 
-1. A search on the transistor oscillator, dividers, output buffer and bias with their loads. vctl is stepped by a
+1. The detector run: the pfd bench's own blind-zone searches and lock-pulse measurement (`bench/pfd.sp`) at the
+   bench's corner, which give the model's blind zone in each mode and its reset time.
+2. A search on the transistor oscillator, dividers, output buffer and bias with their loads. vctl is stepped by a
    bench source, and the band and control voltage where the oscillator runs at 7.0 GHz (fb at 250 MHz) are found
    within 0.1 mV.
-2. The check run: the whole loop on transistors, held at that preset until half a cycle before a reference edge
-   that leads fb by 20 ps, then closed for ten reference cycles. It shows the count (fb_count) and the direction
-   of the correction, and gives the supply power. The reference edge before the step lags its fb edge by 300 ps,
-   so that fb comes first in one cycle and ref in the next. This leaves the detector idle before the step edge
-   whatever state it came out of the supply ramp in, and the step edge pairs with its own fb edge
-   (`doc/failures.rst` 8.15). Each move of the reference's phase holds ref low until just before the planned
-   edge, so that a move gives no runt (8.16).
-3. The settling run: 40 reference cycles from the same 20 ps step, at the same reference edge as the check run
-   and after the same 300 ps pairing edge,
-   with the oscillator and dividers replaced by a phase integrator fitted at the preset (7.0 GHz at the preset
-   vctl, Kvco from the search). The detector, pump, filter, bias and monitor stay on transistors. lock_err_ps
-   comes from this run.
-4. The model run: the behavioural loop (`model/model_loop.tcl`) on the same step, with the oscillator fitted as
+3. The check run: the whole loop on transistors, held at that preset until half a cycle before a reference edge
+   that leads fb by 20 ps, then closed for ten reference cycles. It shows the count, the correction and its
+   direction, and gives the supply power. The oscillator's rising edges are counted in every fb period of the ten
+   cycles, and each count must be 28, because ten fb edges alone would also come from a divider that counts 27 or
+   29. The error after ten cycles must be within half the step and vctl must rise by at least 0.1 mV, because a
+   dead pump leaves the error at about 19.8 ps and vctl where it was. The reference edge before the step lags its
+   fb edge by 300 ps, so that fb comes first in one cycle and ref in the next. This leaves the detector idle before
+   the step edge whatever state it came out of the supply ramp in, and the step edge pairs with its own fb edge
+   (`doc/failures.rst` 8.15). Each move of the reference's phase holds ref low until just before the planned edge,
+   so that a move gives no runt (8.16).
+4. The settling run: 40 reference cycles from the same 20 ps step, at the same reference edge as the check run
+   and after the same 300 ps pairing edge, with the oscillator and dividers replaced by a phase integrator fitted
+   at the preset (7.0 GHz at the preset vctl, Kvco from the search). The detector, pump, filter, bias and monitor
+   stay on transistors. lock_err_ps comes from this run. The charge that the pump leaves on C1 and C2 in each
+   cycle is read from the two capacitor voltages, and a straight line through the charge against the cycle's
+   phase error gives the charge at zero error (settling_charge_zero_fc) and the gain (settling_charge_gain_ua).
+   The model's pump gives model_charge_zero_fc and its Icp for the same two figures.
+5. The model run: the behavioural loop (`model/model_loop.tcl`) on the same step, with the oscillator fitted as
    in the settling run, the pump current, offset and leakage from operating points of the transistor pump at the
-   preset, the lpf cell's values with the corner's rfac and cfac, and the detector in the run's mode.
-   step_err_pct is the largest difference of the two runs' phase errors over the 40 cycles, as a share of the
-   step.
+   preset, the lpf cell's values with the corner's rfac and cfac, and the detector's blind zone and reset time
+   from the detector run in the bench's mode. step_err_settling_pct is the largest difference of the model's
+   phase errors from the settling run's over the 40 cycles, and step_err_check_pct that from the check run's over
+   its ten cycles, each as a share of the step. The second compares the model's oscillator and dividers with
+   transistors, which the settling run, sharing the model's phase integrator, cannot. step_err_pct, which the
+   specification's model_agreement row holds, is the larger of the two.
 
 Both the check run and the settling run must start within 10 % of the 20 ps step, or the bench stops without a
-lock figure.
+lock figure. The bench refuses to run with LASOVA_MODEL set, a variable that once put behavioural stand-ins into
+these runs, and refuses a cell netlist whose blocks hold anything but transistors, resistors, capacitors and
+instances, or a top level whose instances are not the nine blocks.
 
-The settling run uses a 5 ps step ceiling, because its fastest signals are the detector's own edges at 250 MHz,
-which the step control follows. Every run with the transistor oscillator keeps the 1 ps ceiling.
+The runs with the transistor oscillator use a 2 ps step ceiling, 71 steps a cycle at 7.0 GHz. Against a 1 ps
+ceiling the ring ran 0.05 % slower at tt, which the search at the same ceiling takes up in the preset (0.9 mV
+higher), and the check run's errors moved by 0.07 ps at most, in 463 CPU seconds against 797. The settling run uses
+a 5 ps ceiling, because its fastest signals are the detector's own edges at 250 MHz, which the step control
+follows. A 10 ps ceiling gave a singular matrix in the detector during the start-up.
 
 ### 2.1 Static phase error
 
