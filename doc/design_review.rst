@@ -335,3 +335,165 @@ table gives each case with its fix and the status of its test in this release.
      - ``tests/netlist.test`` (xschem-short, xschem-short-leaves-nothing, xschem-missing),
        ``tests/loopgain.test`` (3.3 to 3.7), ``tests/loop.test`` (power-figure cases).
      - Met.
+
+4. Cases of the review of the signed-off release
+================================================
+
+The release that first ended in SIGNOFF PASS was read as at a design review, from its netlists, benches, model,
+controller, flow and figures. The table below gives each of the 21 cases with its fix and the status of its test in
+this release. Every case still open is listed in ``signoff/pending`` under a key of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - The oscillator follows its supply more than its control: +6.5 GHz/V of pushing at tt, band 3, against a
+       Kvco of 4.49 GHz/V, because MF0 has its gate on vdd.
+     - High
+     - No V-I current from a gate on vdd, and a ring whose frequency is set by currents.
+     - osc bench figure of the supply pushing at every corner, held to 1.5 GHz/V.
+     - Open. The oscillator is unchanged in this release.
+   * - S2
+     - The V-I converter and bias give 90 % of the jitter variance at tt, through the 48-fin pbias diode's
+       multiplied noise.
+     - High
+     - A smaller mirror ratio with more reference current, or a V-I converter without the multiplying mirror.
+     - Jitter bench, rj_ps at most 3.0 ps and the oscillator's share at most 2.0 ps at tt.
+     - Open. The oscillator is unchanged in this release.
+   * - S3
+     - The jitter bench sums the ring's flicker before the ISF weighting and shapes with fixed filter values.
+     - Medium
+     - Each device through the ISF on its own, the shaping from the netlist and the measured pump current.
+     - A test with two devices on opposite half-cycles, jitter at ss and ff recorded.
+     - Open. The jitter bench is unchanged in this release.
+   * - S4
+     - The precharge acts on a node above a series device that the reset holds off, so fast mode sits 4 to 6 ps
+       above T_res - T_D.
+     - High
+     - A pull-up on the dynamic node itself.
+     - pfd bench figure of the fast zone less T_res - T_D, held to 2 ps.
+     - Open. The detector is unchanged in this release.
+   * - S5
+     - clk_en is retimed by a single oscillator flop before the gate.
+     - Medium
+     - Two flops on the oscillator before the gate.
+     - A sweep of clk_en over a whole period in steps of 1 ps or less at ss and ff.
+     - Open. The output buffer is unchanged in this release.
+   * - S6
+     - The dump buffer cannot absorb a full dump at a window end.
+     - Medium
+     - An output stage whose current is not bounded by its tail.
+     - Dump-node excursion through a 2 ns pulse at vlo and vhi, held to 20 mV.
+     - Open. The pump is unchanged in this release.
+   * - S7
+     - The static phase error is measured at vmid only.
+     - Medium
+     - The offset bench at 0.375, 0.5 and 0.625 vdd.
+     - Offset bench at every corner.
+     - Open. The offset bench is unchanged in this release.
+   * - S8
+     - Calibration ends at the ratio bus, not at the ratio that req sampled.
+     - High
+     - req samples ratio into the target, and the bus is read at no other time.
+     - Logic bench case with the bus moved after req.
+     - Open. The controller is unchanged in this release.
+   * - S9
+     - A bus write shifts every other code through the next search refresh.
+     - High
+     - A searched bit for every ratio, cleared by a write.
+     - Logic bench case with a write during calibration.
+     - Open. The controller is unchanged in this release.
+   * - S10
+     - The reset test reads one register and checks nothing during reset.
+     - Medium
+     - Step addr through 0 to 15, check during reset, one reset mid-run.
+     - Icarus reset test, with a planted missing reset.
+     - Open. The reset test is unchanged in this release.
+   * - S11
+     - The model's detector ignores pc_en.
+     - Medium
+     - A pc_en pin on the model detector, driven by the controller.
+     - Relock bench check of pc_en in each mode.
+     - Open. The closed-loop model is unchanged in this release.
+   * - S12
+     - The loop bench's model used fixed detector timing, a 50 ps reset pulse and blind zones of 30 and 80 ps,
+       against 29.8 ps (tt) and 42.3 ps (ss) measured.
+     - Medium
+     - The loop bench runs the pfd bench's blind-zone searches and lock-pulse measurement at its own corner and
+       gives the model both blind zones and the pulse width. The model detector's gate delay became a parameter,
+       because the fitted blind zone at ff (19.5 ps) was below what its 5 ps gates could hold
+       (``doc/failures.rst`` 8.19).
+     - model_tres_ps and model_blind_ps printed by the loop bench, step_err_pct and model_lock_err_ps with the
+       fitted timing at every corner.
+     - Closed: FIGURE_S12
+   * - S13
+     - The logic bench runs around a committed fit.
+     - High
+     - A fit at ss inside the bench from this run's block simulations.
+     - Logic bench.
+     - Open. ``model/fitted_ss.sp`` is still committed and used.
+   * - S14
+     - The check run cannot tell a dead pump: an error of 20 ps, a vctl move of 0 mV and ten fb edges all passed.
+     - High
+     - Error after ten cycles at most half the step, vctl move at least 0.1 mV, and the oscillator's edges in
+       every fb period counted (``doc/failures.rst`` 8.17).
+     - Project rows check_correction (10 ps), check_direction (0.1 mV), check_ratio_low and check_ratio_high
+       (28) at every corner.
+     - Closed: FIGURE_S14
+   * - S15
+     - LASOVA_MODEL swapped behavioural blocks into the transistor runs under the same figure names.
+     - Medium
+     - The swap is gone, and the loop bench fails when LASOVA_MODEL is set, when a block of the cell netlist holds
+       anything but transistors, resistors, capacitors and instances, or when the top level instantiates anything
+       but the nine blocks.
+     - ``tests/loop.test`` (stand-in-variable, stand-in-behavioural, stand-in-missing, top-level-cells).
+     - Closed. The tests pass.
+   * - S16
+     - The model was compared only with the settling run, which shares its oscillator model.
+     - Medium
+     - The model is compared with the settling run over 40 cycles and with the all-transistor check run over its
+       ten, and step_err_pct is the larger.
+     - step_err_settling_pct, step_err_check_pct and step_err_pct at every corner.
+     - Closed: FIGURE_S16
+   * - S17
+     - drc_errors is the router's count alone, and the platform's KLayout deck gave 61 unexamined markers in the
+       top cell.
+     - High
+     - ``make drc`` runs the deck on the routed controller and on the flow's gcd example and prints the top-cell
+       markers by rule side by side.
+     - ``make drc`` and the README's table (section 2.6).
+     - FIGURE_S17
+   * - S18
+     - The preset check's out-of-reach reason rested on model runs, and the charge that separates the transistor
+       settling run from the model was never measured.
+     - Medium
+     - The loop bench prints the settling run's filter charge at zero error and its gain, beside the model's,
+       and the three attempts were rerun on the loop bench (``doc/failures.rst`` 8.20).
+     - ``make preset-check`` at tt and ss, and with ATTEMPT=pump_75ua, pump_100ua and c1_8pf at tt.
+     - FIGURE_S18
+   * - S19
+     - A centring step or a write to the present code changes the band of a running loop with clk_en high.
+     - High
+     - A band change of a running loop handled as a level change without the preset.
+     - Relock bench figure of the shortest clk period with clk_en high, held to 99 %.
+     - Open. The controller is unchanged in this release.
+   * - S20
+     - CI at its cap: 11,878 core-seconds in the release's own run and 12,228 in a clean-clone run.
+     - High
+     - FIX_S20
+     - The README's run-time table (section 5).
+     - FIGURE_S20
+   * - S21
+     - pfd.sch says that MP2 matches MP1, which has 3 fins to its 2, and the osc bench drives the band bits from
+       B-sources onto the decoder gates.
+     - Small
+     - Reason corrected, band bits through the bench drivers.
+     - Reading.
+     - Open. Both are unchanged in this release.

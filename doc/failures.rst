@@ -560,6 +560,36 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    (``loop::move_reference``). ``tests/loop.test`` evaluates the deck's own reference source: moved at 6.0 ns
    to 10.028 ns it rises at 6.028 and 10.028 ns with the gate open, and only at 10.028 ns with it held.
 
+8.17 Check rows that a dead pump met
+   The check run's rows allowed an error after ten cycles of up to 20 ps, a vctl move of 0 mV or more and ten fb
+   edges. Its first error is already 19.75 ps at tt, so a pump that never acts met the first, a vctl move of
+   0.000 mV met the second, and a divider counting 27 or 29 still gives ten fb edges in ten cycles. The rows now
+   hold the error after ten cycles to half the step (10 ps) and the vctl move to 0.1 mV or more, and the bench
+   counts the oscillator's rising edges in every fb period of the ten cycles, which the rows check_ratio_low and
+   check_ratio_high hold at exactly 28. ``tests/loop.test`` counts a divide by 28 with one edge dropped and one
+   added. At tt the check run ends at -2.77 ps with vctl up 0.237 mV and 28 edges in every period
+   (``signoff sim signoff/lasova.toml loop --corner tt``, 2 ps step, transistors).
+
+8.18 Loop bench over its share of the CI time
+   The loop bench took 4,452 of the 11,878 core-seconds of the last clean-clone run, against the 3,000 its share
+   of a 9,600 core-second run allows, and the detector run that the model now takes its timing from adds about
+   100 s a corner. The check run dominated: 767 of 1,139 CPU seconds at tt, at exactly 1 ps a step (51,583
+   points over 51.5 ns), because the step ceiling and not the error control set the step. The transistor runs
+   now use a 2 ps ceiling, 71 steps an oscillator cycle at 7.0 GHz, within the 50 a cycle that frequency needs.
+   Side by side at tt the ring ran 0.05 % slower at 2 ps, which the search at the same ceiling takes up (preset
+   345.39 against 344.48 mV), the check run's errors moved by 0.07 ps at most (-2.77 against -2.70 ps after
+   ten cycles), and the check run took 463 against 797 CPU seconds. The settling run keeps its 5 ps ceiling. At
+   10 ps it stopped on a singular matrix in the detector during the start-up, and at 20 ps on a timestep too
+   small at the reference driver.
+
+8.19 Model detector could not hold the blind zone at ff
+   With its blind zone and reset time fitted from the detector run of its own corner, the model run at ff
+   stopped on a blind zone of 19.5 ps, below the 21 ps that the model detector's gates allowed (two latch delays
+   of 5 ps and a 10 ps gate before the reset buffer, whose delay is the remainder). The fixed 30 ps used before
+   had hidden it. The model detector now takes its gate delay as a parameter, and the model loop runs it at
+   2.5 ps, so a fitted value down to 11 ps is held. The up and dn edges move by the same delay, so the loop's
+   timing is unchanged. The relock and logic benches keep 5 ps gates.
+
 9. Jitter estimate
 ==================
 
