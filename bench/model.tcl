@@ -30,6 +30,9 @@ namespace eval bandwidth {
     variable delta        20e-3
     variable max_passes   3
 
+    # 55 steps a cycle at 9.9 GHz (band 0 at ff) and within 0.7 % of 1 ps, while 2 ps moved a Kvco 1 %
+    variable osc_step     1.8p
+
     # first guess of the band table: band 0 at vmid and the ratio of two bands
     variable fastest      6.5e9
     variable band_ratio   1.065
@@ -112,7 +115,7 @@ proc bandwidth::wrap {text} {
 # ------------------------------------------------------------------------------
 # segments: list of {band vctl period_guess}; cycles are timed in each after
 # its wait. Returns the deck and each segment's measuring window {from to}.
-proc bandwidth::osc_deck {segments rfac own_rfac cycles} {
+proc bandwidth::osc_deck {segments rfac own_rfac cycles {step_max 1p}} {
     variable start
     variable table_wait
     variable step_wait
@@ -190,7 +193,7 @@ proc bandwidth::osc_deck {segments rfac own_rfac cycles} {
     if {abs($rfac - $own_rfac) > 1e-9} {
         lappend lines "alterparam rfac = $rfac" "reset" "option method=trap"
     }
-    lappend lines [format "tran 1p %.6e 0 1p uic" $stop] "let vhalf = 0.5*v(vdd)\[0\]"
+    lappend lines [format "tran 1p %.6e 0 %s uic" $stop $step_max] "let vhalf = 0.5*v(vdd)\[0\]"
     set index 0
     foreach window $windows {
         lassign $window from
@@ -329,12 +332,13 @@ proc bandwidth::simulate {name text} {
 # One run of segments; a segment outside its window is run once more with
 # every period guess stretched.
 proc bandwidth::measure {name segments rfac own_rfac cycles} {
+    variable osc_step
     foreach stretch {1 1.6} {
         set scaled [lmap segment $segments {
             lassign $segment band vctl period
             list $band $vctl [expr {$period * $stretch}]
         }]
-        lassign [osc_deck $scaled $rfac $own_rfac $cycles] deck windows stop
+        lassign [osc_deck $scaled $rfac $own_rfac $cycles $osc_step] deck windows stop
         lassign [simulate $name[expr {$stretch == 1 ? "" : "_again"}] $deck] log
         if {![catch {frequencies $log $windows $stop $cycles} result]} {
             return $result

@@ -52,6 +52,23 @@ test steps-levels {smooth steps add the jump between levels at each time} -body 
     bandwidth::steps {0 1 1 0} {0 1e-9 2e-9 3e-9} 9p
 } -result {0 + 1*0.5*(1 + tanh((time - 1.000000e-09)/9p)) + -1*0.5*(1 + tanh((time - 3.000000e-09)/9p))}
 
+# The default of 1 ps is what relock_fit rewrites. The vctl steps between
+# segments must not leak into the step.
+test osc-deck-step {the oscillator run steps at the bench's ceiling} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) cells.spice
+} -body {
+    set segments {{3 0.31 1.4e-10} {3 0.35 1.3e-10} {3 0.39 1.2e-10}}
+    lassign [bandwidth::osc_deck $segments 1.0 1.0 2 $bandwidth::osc_step] coarse
+    lassign [bandwidth::osc_deck $segments 1.0 1.0 2] fine
+    list $bandwidth::osc_step [regexp -all -line {^tran 1p \S+ 0 1\.8p uic$} $coarse] \
+        [regexp -all -line {^tran 1p \S+ 0 1p uic$} $fine] [regexp -all -line {^tran } $coarse]
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+} -result {1.8p 1 1 1}
+
 set windows {{2.0e-9 2.9e-9} {3.1e-9 3.9e-9}}
 
 test frequencies-two-cycles {two periods over the timed edges} -body {
