@@ -7,7 +7,7 @@ pfd bench
 * Sweep parameters
 * ------------------------------------------------------------------------------
 .param period = 4n
-.param start  = 0.2n
+.param start  = 20p
 .param dref   = 0
 .param dfb    = 0
 .param fbhigh = 2n
@@ -110,16 +110,22 @@ nswdnd half swdnd 0     0     nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-
 
 * abstol is 10 pA. At the default 1 pA the pump's wide devices took some 20
 * Newton iterations a step, and 10 pA to 1 nA all gave the same pump current.
-.options method=trap abstol=1e-11
+* noopiter skips the plain Newton start of each operating point, which never
+* converged from the .ic state and cost 100 iterations before gmin stepping.
+.options method=trap abstol=1e-11 noopiter
 .tran 1p 0.5n 0 1p
 
 .control
 let supplyv = vsupply
 let half = supplyv / 2
 let period = 4e-9
-let begin = 0.2e-9
+let begin = 20e-12
 let invalid = -1e30
 let step = 1e-12
+
+* The first edge of a run comes 20 ps (begin) after its operating point. The
+* power run alone keeps a 0.2 ns lead and averages over the 4.2 ns from its
+* operating point.
 
 * Scalars that a run sets are made here, in the constant plot, so that they
 * outlive the run's own plot when destroy all removes it.
@@ -150,7 +156,8 @@ alterparam pc = 1
 alterparam upset = 1
 alterparam dnset = 1
 alterparam fbhigh = 2n
-let finish = 0.5e-9
+alterparam start = 20p
+let finish = begin + 0.3e-9
 let index = 0
 while index < points
   let lag = abs(phases[index]) * 1e-12
@@ -234,7 +241,8 @@ alterparam load = 0
 alterparam dref = 0
 alterparam dfb = 0
 alterparam fbhigh = 2.9n
-let finish = begin + period
+alterparam start = 0.2n
+let finish = 0.2e-9 + period
 reset
 tran $&step $&finish 0 $&step
 let stop = time[length(time) - 1]
@@ -261,6 +269,12 @@ destroy all
 * zone is the largest gap that fails.
 * item = 4 mode + 2 side + high; mode 0 fast, 1 fallback; side 0 ref late (up
 * pending), 1 fb late (dn pending); high 0 fb high 1.7 ns (N = 14), 1 2.9 ns (N = 28)
+*
+* Each point is a run of its own from the .ic state, the pending output that a
+* leading edge well clear of the last reset leaves. In one transient a point
+* that passed near the zone's edge leaves u1u only partly discharged, so each
+* chained point needs a lone edge first, and the chain costs more CPU time than
+* these runs (design failures, 6.10).
 let highs = vector(2)
 let highs[0] = 1.7e-9
 let highs[1] = 2.9e-9
@@ -271,10 +285,13 @@ if tdvalue > 0
     let usable = 1
   end
 end
-let estimate = 0.5e-12 * floor((tresvalue - tdvalue) * 1.2 / 0.5e-12 + 0.5)
-if estimate < 2e-12
-  let estimate = 2e-12
-end
+
+* first estimates from T_res - T_D, the fb-late side from the ref-late one
+let estimates = vector(2)
+let estimates[0] = 0.5e-12 * floor((tresvalue - tdvalue) * 1.25 / 0.5e-12 + 0.5)
+let estimates[1] = 0.5e-12 * floor((tresvalue - tdvalue) * 1.3 / 0.5e-12 + 0.5)
+alterparam load = 0
+alterparam start = 20p
 
 let item = 0
 while item < 8 * usable
@@ -294,16 +311,16 @@ while item < 8 * usable
   end
 
   * start from the nearest search already made
+  let estimate = estimates[mode]
+  if estimate < 2e-12
+    let estimate = 2e-12
+  end
   let gap = estimate
   if high = 1
     let gap = blind[item - 1]
   else
-    if mode = 1
-      let gap = blind[item - 4]
-    else
-      if side = 1
-        let gap = blind[item - 2]
-      end
+    if side = 1
+      let gap = 0.5e-12 * floor(0.9 * blind[item - 2] / 0.5e-12 + 0.5)
     end
   end
   if gap < 2e-12

@@ -311,6 +311,22 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    before the search read it. The scalars that a run sets are now made in the constant plot before the first
    run, so the run updates them and they survive.
 
+6.10 Chained blind-zone points started from a half-set latch
+   The points of each mode's searches were run in one transient, stopped between points while the next edges
+   were moved. A point that passed 0.5 ps above the zone's edge left the latch node u1u at 0.31 V and upi at
+   0.61 V (tt, fast mode, ref late), where a leading edge well clear of the reset, like the .ic state of a
+   separate run, leaves u1u at ground. With a lone edge that sets the output afresh before every point, the
+   two chains of a corner took 68, 104 and 84 CPU seconds at tt, ss and ff, against 63, 88 and 62 s for the
+   same searches as separate runs, because the lone edge and its settling cost more than the operating point
+   of a run of its own. The chained zones
+   differed from the separate runs' by 0.5 ps in 9 of 24 items and never by more. Where the separate runs'
+   edge was found to 0.03 ps (fast mode at tt, 25.50 to 25.53 ps ref late and 22.97 to 23.00 ps fb late) it
+   lies on a point of the 0.5 ps grid to within the 0.03 ps by which a 0.5 ps time step moves it. Each point
+   stays a run of its own, now with its first edge 20 ps after the operating point in place of 0.2 ns, and with
+   first estimates of 1.25 and 1.3 times T_res - T_D in fast and fallback mode and 0.9 times the ref-late zone
+   on the fb-late side. The bench's zones are unchanged at tt, ss and ff, with 18, 24 and 18 search runs in
+   place of 28, 32 and 24.
+
 7. Monitor and output buffer
 ============================
 
