@@ -73,9 +73,10 @@ proc relockfit::simulate {folder name part text} {
         error "$name: no CPU time for the run, see [file join $place cpu.txt]"
     }
     set used [expr {$bandwidth::cpu - $before}]
-    if {[dict exists $spent $part]} { set used [expr {$used + [dict get $spent $part]}] }
-    dict set spent $part $used
-    return [list $log [file join $place run.log]]
+    set total $used
+    if {[dict exists $spent $part]} { set total [expr {$total + [dict get $spent $part]}] }
+    dict set spent $part $total
+    return [list $log [file join $place run.log] $used]
 }
 
 proc relockfit::header_lines {title} {
@@ -197,10 +198,13 @@ proc relockfit::charge_name {phase} {
     format "charge_%s%03d_fc" [expr {$phase < 0 ? "m" : "p"}] [expr {abs($phase)}]
 }
 
-# pfd.sp's charge section with its 21 phases replaced by the given ones
+# pfd.sp's charge section with its 21 phases replaced by the given ones. The
+# vectors hold two elements at least, since ngspice refuses to index a vector
+# of one.
 proc relockfit::charge_section {lines phases} {
     set count [llength $phases]
-    set assigned [list "let phases = vector($count)"]
+    set size [expr {max($count, 2)}]
+    set assigned [list "let phases = vector($size) * 0"]
     set index 0
     foreach phase $phases {
         lappend assigned "let phases\[$index\] = $phase"
@@ -210,7 +214,7 @@ proc relockfit::charge_section {lines phases} {
     foreach {old new} [list \
             "let points = 21"                        "let points = $count" \
             "let phases = vector(21) * 5 - 50"       [join $assigned \n] \
-            "let charges = vector(21) * 0 + invalid" "let charges = vector($count) * 0 + invalid"] {
+            "let charges = vector(21) * 0 + invalid" "let charges = vector($size) * 0 + invalid"] {
         set found [lsearch -all -exact $trimmed $old]
         if {[llength $found] != 1} { error "the charge section of pfd.sp has no single line \"$old\"" }
         lset lines [lindex $found 0] $new
@@ -218,63 +222,58 @@ proc relockfit::charge_section {lines phases} {
     return $lines
 }
 
-# pfd.sp with only its small-phase charge runs, at the given phases, and its
-# blind-zone searches, which keep its own circuit and definitions
-proc relockfit::detector_deck {text phases} {
+# pfd.sp cut into the lines above its .control block, with $ROOT resolved, and
+# the sections of the block
+proc relockfit::detector_parts {text} {
     variable root
-    variable items
     set lines [split $text \n]
     set start [lsearch -regexp $lines {^\s*\.control\s*$}]
     set end [lsearch -regexp $lines {^\s*\.endc\s*$}]
     if {$start < 1 || $end < $start} { error "pfd.sp holds no .control block" }
     set circuit [string map [list {$ROOT} $root] [join [lrange $lines 1 $start-1] \n]]
-    set sections [sections [lrange $lines $start+1 $end-1]]
+    return [list $circuit [sections [lrange $lines $start+1 $end-1]]]
+}
 
-    set charge [charge_section [section $sections "Small-phase charge"] $phases]
+# echo lines for the figures of pfd.sp's vectors that were set, others left out
+proc relockfit::echo_lines {condition value name} {
+    list "if $condition" "  let value = $value" "  echo \"$name = \$&value\"" "end"
+}
 
-    # figures that ran to the end, others left out
-    set figures [list "" "* relock fit figures"]
+proc relockfit::detector_text {title circuit sections body} {
+    join [list {*}[header_lines $title] $circuit ".control" {*}[dict get $sections ""] \
+        {*}$body ".endc" ".end"] \n
+}
+
+# pfd.sp's zero-phase charge run, which gives T_D, T_res and the lock pulse, and
+# its blind-zone searches, with its own circuit and definitions
+proc relockfit::timing_deck {text} {
+    variable items
+    lassign [detector_parts $text] circuit sections
+    set body [charge_section [section $sections "Small-phase charge"] {0}]
+    lappend body "" {*}[section $sections "Blind zone"] "" "* detector timing figures"
     foreach name {td tres pulse} {
-        lappend figures \
-            "if ${name}value > 0" \
-            "  let value = ${name}value * 1e12" \
-            "  echo \"${name}_ps = \$&value\"" \
-            "end"
+        lappend body {*}[echo_lines "${name}value > 0" "${name}value * 1e12" ${name}_ps]
     }
     set index 0
     foreach item $items {
-        lappend figures \
-            "if blind\[$index\] >= 0" \
-            "  let value = blind\[$index\] * 1e12" \
-            "  echo \"blind_${item}_ps = \$&value\"" \
-            "end"
+        lappend body {*}[echo_lines "blind\[$index\] >= 0" "blind\[$index\] * 1e12" blind_${item}_ps]
         incr index
     }
+    return [detector_text "lasova relock fit, detector blind zones and lock pulse" $circuit $sections $body]\n
+}
+
+# pfd.sp's small-phase charge runs at the given phases
+proc relockfit::charge_deck {text phases} {
+    lassign [detector_parts $text] circuit sections
+    set body [charge_section [section $sections "Small-phase charge"] $phases]
+    lappend body "" "* charge figures"
     set index 0
     foreach phase $phases {
-        lappend figures \
-            "if charges\[$index\] > invalid" \
-            "  let value = charges\[$index\] * 1e15" \
-            "  echo \"[charge_name $phase] = \$&value\"" \
-            "end"
+        lappend body {*}[echo_lines "charges\[$index\] > invalid" "charges\[$index\] * 1e15" \
+            [charge_name $phase]]
         incr index
     }
-
-    return [join [list \
-        {*}[header_lines "lasova relock fit, detector blind zones and lock pulse"] \
-        $circuit \
-        ".control" \
-        {*}[dict get $sections ""] \
-        {*}$charge \
-        "" \
-        "* The blind-zone searches take the gate load from the power run before" \
-        "* them in pfd.sp, which is left out here." \
-        "alterparam load = 0" \
-        "" \
-        {*}[section $sections "Blind zone"] \
-        {*}$figures \
-        ".endc" \
-        ".end"] \n]\n
+    return [detector_text "lasova relock fit, detector charge near zero phase" $circuit $sections $body]\n
 }
 
 # Phase where the charge a cycle crosses zero upwards, by linear interpolation
@@ -301,8 +300,8 @@ proc relockfit::static_offset {charges} {
     return [expr {[lindex $crossings 0] * 1e-12}]
 }
 
-# worst blind zones, pulse width and offset
-proc relockfit::detector_figures {text phases source} {
+# worst blind zone of each mode and the lock pulse width (s)
+proc relockfit::timing_figures {text source} {
     variable items
     set figures [fit::figures $text]
     foreach mode {fast fallback} {
@@ -316,12 +315,28 @@ proc relockfit::detector_figures {text phases source} {
     }
     set pulse [fit::figure $figures pulse_ps $source]
     if {$pulse <= 0} { error "$source: the lock pulse width is not positive" }
+    return [dict create blind_fast $blind(fast) blind_fallback $blind(fallback) tres [expr {$pulse * 1e-12}]]
+}
+
+# static offset from the charge runs (s)
+proc relockfit::charge_offset {text phases source} {
+    set figures [fit::figures $text]
     set charges [lmap phase $phases {
         list $phase [fit::figure $figures [charge_name $phase] $source]
     }]
     if {[catch {static_offset $charges} offset]} { error "$source: $offset" }
-    return [dict create blind_fast $blind(fast) blind_fallback $blind(fallback) \
-        tres [expr {$pulse * 1e-12}] offset $offset]
+    return $offset
+}
+
+# Blind zones of both modes and the lock pulse width at the bench's corner, for
+# the model's detector; cpu is the run's ngspice CPU time (s).
+proc relockfit::detector_timing {folder} {
+    variable detector
+    environment
+    set folder [file normalize $folder]
+    file mkdir $folder
+    lassign [simulate $folder timing timing [timing_deck [fit::read_text $detector]]] log path cpu
+    return [dict merge [timing_figures $log $path] [dict create cpu $cpu]]
 }
 
 # ------------------------------------------------------------------------------
@@ -451,9 +466,11 @@ proc relockfit::measure {folder} {
     set segments [osc_segments $vdd]
     set table [band_table $segments [osc_run $folder $segments $rfac] $vdd]
 
-    # detector
-    lassign [simulate $folder pfd pfd [detector_deck [fit::read_text $detector] $phases]] log path
-    set result [detector_figures $log $phases $path]
+    # detector timing, then the charge near zero phase for the static offset
+    set result [detector_timing $folder]
+    dict unset result cpu
+    lassign [simulate $folder charge charge [charge_deck [fit::read_text $detector] $phases]] log path
+    dict set result offset [charge_offset $log $phases $path]
 
     # pump at vmid
     lassign [simulate $folder pump pump [pump_deck $vdd]] log path

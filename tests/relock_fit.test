@@ -121,82 +121,166 @@ test relockfit-static-offset-order {phases out of order are an error} -body {
     relockfit::static_offset {{5 0.1} {0 -0.1}}
 } -returnCodes error -result {the charge runs are not in order of phase at 0 ps}
 
-test relockfit-detector {worst blind zone over sides and fb high times, pulse and offset} -body {
-    set result [relockfit::detector_figures [case_text detector_run.txt] {-10 -5 0 5 10} run.log]
+test relockfit-timing {worst blind zone of each mode over sides and fb high times, pulse as tres} -body {
+    set result [relockfit::timing_figures [case_text detector_run.txt] run.log]
     dict map {name value} $result { format %.6g [expr {$value * 1e12}] }
-} -result {blind_fast 33.5 blind_fallback 36.5 tres 45 offset 2.5}
+} -result {blind_fast 33.5 blind_fallback 36.5 tres 45}
 
-test relockfit-detector-pfd {the deck bench's own worst zones and offset from its items and charges} -body {
+test relockfit-timing-order {the worst zone is found on either side} -body {
+    set text [case_text detector_run.txt]
+    set swapped [string map {
+        "fast_reflate_n14_ps = 30" "fast_reflate_n14_ps = 33.5"
+        "fast_fblate_n14_ps = 33.5" "fast_fblate_n14_ps = 30"
+        "fallback_reflate_n28_ps = 36.5" "fallback_reflate_n28_ps = 33"
+        "fallback_fblate_n28_ps = 33" "fallback_fblate_n28_ps = 36.5"} $text]
+    list [expr {$swapped ne $text}] \
+        [dict map {name value} [relockfit::timing_figures $text run.log] { format %.6g [expr {$value * 1e12}] }] \
+        [dict map {name value} [relockfit::timing_figures $swapped run.log] { format %.6g [expr {$value * 1e12}] }]
+} -result {1 {blind_fast 33.5 blind_fallback 36.5 tres 45} {blind_fast 33.5 blind_fallback 36.5 tres 45}}
+
+test relockfit-timing-pfd {the deck bench's own worst zones and lock pulse from its items} -body {
     set text [case_text pfd_ss.txt]
-    set result [relockfit::detector_figures $text $all_phases pfd_ss.txt]
+    set result [relockfit::timing_figures $text pfd_ss.txt]
     set figures [fit::figures $text]
     list [near [dict get $result blind_fast] [expr {[dict get $figures blind_fast_ps] * 1e-12}]] \
         [near [dict get $result blind_fallback] [expr {[dict get $figures blind_fallback_ps] * 1e-12}]] \
-        [near [dict get $result offset] [expr {[dict get $figures static_offset_ps] * 1e-12}] 1e-5] \
         [near [dict get $result tres] [expr {[dict get $figures pulse_ps] * 1e-12}]]
-} -result {1 1 1 1}
+} -result {1 1 1}
 
-test relockfit-detector-missing-item {a blind-zone search that printed nothing is an error} -body {
+test relockfit-timing-missing-item {a blind-zone search that printed nothing is an error} -body {
     set text [regsub -line {^blind_fallback_fblate_n28_ps.*$} [case_text detector_run.txt] {}]
-    relockfit::detector_figures $text {-10 -5 0 5 10} run/pfd/run.log
-} -returnCodes error -result {run/pfd/run.log printed no blind_fallback_fblate_n28_ps}
+    relockfit::timing_figures $text run/timing/run.log
+} -returnCodes error -result {run/timing/run.log printed no blind_fallback_fblate_n28_ps}
 
-test relockfit-detector-garbled {a garbled pulse width is an error} -body {
+test relockfit-timing-missing-pulse {a run without the lock pulse is an error} -body {
+    set text [regsub -line {^pulse_ps = .*$} [case_text detector_run.txt] {}]
+    relockfit::timing_figures $text run.log
+} -returnCodes error -result {run.log printed no pulse_ps}
+
+test relockfit-timing-garbled {a garbled pulse width is an error} -body {
     set text [regsub -line {^pulse_ps = .*$} [case_text detector_run.txt] {pulse_ps = nan}]
-    relockfit::detector_figures $text {-10 -5 0 5 10} run.log
+    relockfit::timing_figures $text run.log
 } -returnCodes error -result {run.log printed a garbled pulse_ps: nan}
 
-test relockfit-detector-negative-zone {a negative blind zone is an error} -body {
+test relockfit-timing-garbled-zone {a garbled blind zone is an error} -body {
+    set text [regsub -line {^blind_fast_fblate_n28_ps = .*$} [case_text detector_run.txt] \
+        {blind_fast_fblate_n28_ps = 3x2}]
+    relockfit::timing_figures $text run.log
+} -returnCodes error -result {run.log printed a garbled blind_fast_fblate_n28_ps: 3x2}
+
+test relockfit-timing-negative-zone {a negative blind zone is an error} -body {
     set text [regsub -line {^blind_fast_reflate_n14_ps = .*$} [case_text detector_run.txt] \
         {blind_fast_reflate_n14_ps = -1e+12}]
-    relockfit::detector_figures $text {-10 -5 0 5 10} run.log
+    relockfit::timing_figures $text run.log
 } -returnCodes error -result {run.log: the blind-zone search fast_reflate_n14 did not converge}
 
-test relockfit-detector-missing-charge {a charge run that did not finish is an error} -body {
-    relockfit::detector_figures [case_text detector_run.txt] {-15 -10 -5 0 5 10} run.log
+test relockfit-timing-zero-pulse {a zero pulse width is an error} -body {
+    set text [regsub -line {^pulse_ps = .*$} [case_text detector_run.txt] {pulse_ps = 0}]
+    relockfit::timing_figures $text run.log
+} -returnCodes error -result {run.log: the lock pulse width is not positive}
+
+test relockfit-offset {static offset from the charge runs} -body {
+    format %.6g [expr {[relockfit::charge_offset [case_text detector_run.txt] {-10 -5 0 5 10} run.log] * 1e12}]
+} -result 2.5
+
+test relockfit-offset-pfd {the deck bench's own static offset from its 21 charges} -body {
+    set text [case_text pfd_ss.txt]
+    near [relockfit::charge_offset $text $all_phases pfd_ss.txt] \
+        [expr {[dict get [fit::figures $text] static_offset_ps] * 1e-12}] 1e-5
+} -result 1
+
+test relockfit-offset-missing-charge {a charge run that did not finish is an error} -body {
+    relockfit::charge_offset [case_text detector_run.txt] {-15 -10 -5 0 5 10} run.log
 } -returnCodes error -result {run.log printed no charge_m015_fc}
 
-test relockfit-detector-swapped-charge {charges of swapped sign are an error naming the log} -body {
+test relockfit-offset-swapped-charge {charges of swapped sign are an error naming the log} -body {
     set text [string map {"= -" "= " "= 0" "= -0"} [case_text detector_run.txt]]
-    relockfit::detector_figures $text {-10 -5 0 5 10} run.log
+    relockfit::charge_offset $text {-10 -5 0 5 10} run.log
 } -returnCodes error -match glob -result {run.log: the charge crosses zero upwards 0 times*}
 
-test relockfit-detector-deck {pfd.sp's circuit and blind-zone searches on the gate load, five charge runs} -body {
+test relockfit-timing-deck {pfd.sp's circuit, its zero-phase charge run on two-element vectors and its searches} -body {
     set env(SIGNOFF_HEADER) corner/header.spice
     set env(SIGNOFF_NETLIST) corner/cells.spice
     set pfd [fit::read_text $relockfit::detector]
-    set deck [relockfit::detector_deck $pfd {-10 -5 0 5 10}]
-    set blind [join [relockfit::section [relockfit::sections [split $pfd \n]] "Blind zone"] \n]
+    set deck [relockfit::timing_deck $pfd]
+    set sections [relockfit::sections [split $pfd \n]]
+    set blind [join [relockfit::section $sections "Blind zone"] \n]
+    set charge [relockfit::charge_section [relockfit::section $sections "Small-phase charge"] {0}]
     list [lrange [split $deck \n] 1 2] \
         [expr {[string first $blind $deck] > 0}] \
+        [expr {[string first [join $charge \n] $deck] > 0}] \
         [regexp -all -line {^\s*tran } $deck] \
-        [regexp {\nalterparam load = 0\n\n\* -+\n\* Blind zone} $deck] \
-        [regexp -all -line {^let phases\[[0-9]\] = } $deck] \
+        [regexp -all -line {^let phases\[[0-9]+\] = } $deck] \
+        [regexp -line {^let phases\[0\] = 0$} $deck] \
+        [regexp -line {^let points = 1$} $deck] \
+        [regexp -line {^let charges = vector\(2\) \* 0 \+ invalid$} $deck] \
         [string match {*Gain points*} $deck] \
+        [string match {*Detector power*} $deck] \
         [string match {*$ROOT*} $deck] \
         [regexp -all -line {^\s*echo "blind_\w+_ps = } $deck] \
-        [regexp -all -line {^\s*echo "charge_[mp]\d{3}_fc = } $deck]
+        [regexp -all -line {^\s*echo "(td|tres|pulse)_ps = } $deck] \
+        [regexp -all -line {^\s*echo "charge_} $deck]
 } -cleanup {
     unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
-} -result {{{.include corner/header.spice} {.include corner/cells.spice}} 1 2 1 5 0 0 8 5}
+} -result {{{.include corner/header.spice} {.include corner/cells.spice}} 1 1 2 1 1 1 1 0 0 0 8 3 0}
 
-test relockfit-detector-deck-changed {a pfd.sp whose charge phases changed is refused} -body {
+# The power run, which the timing deck leaves out, sets no state that the
+# searches rely on.
+test relockfit-timing-deck-load {the blind-zone searches set the gate load and lead before their first run} -body {
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    set pfd [fit::read_text $relockfit::detector]
+    set blind [join [relockfit::section [relockfit::sections [split $pfd \n]] "Blind zone"] \n]
+    set first [regexp -inline -indices -line {^\s*tran } $blind]
+    set before [string range $blind 0 [lindex $first 0 0]]
+    list [llength $first] [regexp -line {^alterparam load = 0$} $before] \
+        [regexp -line {^alterparam start = 20p$} $before] [regexp -line {^\s*reset$} $before]
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -result {1 1 1 1}
+
+test relockfit-charge-deck {pfd.sp's circuit and charge runs at five phases, without the searches} -body {
+    set env(SIGNOFF_HEADER) corner/header.spice
+    set env(SIGNOFF_NETLIST) corner/cells.spice
+    set deck [relockfit::charge_deck [fit::read_text $relockfit::detector] {-10 -5 0 5 10}]
+    list [lrange [split $deck \n] 1 2] \
+        [regexp -all -line {^\s*tran } $deck] \
+        [regexp -all -line {^let phases\[[0-9]+\] = } $deck] \
+        [regexp -line {^let phases\[4\] = 10$} $deck] \
+        [regexp -line {^let points = 5$} $deck] \
+        [string match {*Blind zone*} $deck] \
+        [string match {*Gain points*} $deck] \
+        [regexp -all -line {^\s*echo "charge_[mp]\d{3}_fc = } $deck] \
+        [regexp -all -line {^\s*echo "blind_} $deck]
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -result {{{.include corner/header.spice} {.include corner/cells.spice}} 1 5 1 1 0 0 5 0}
+
+test relockfit-charge-deck-changed {a pfd.sp whose charge phases changed is refused} -body {
     set env(SIGNOFF_HEADER) header.spice
     set env(SIGNOFF_NETLIST) cells.spice
     set pfd [string map {"let points = 21" "let points = 11"} [fit::read_text $relockfit::detector]]
-    relockfit::detector_deck $pfd {-10 -5 0 5 10}
+    relockfit::charge_deck $pfd {-10 -5 0 5 10}
 } -cleanup {
     unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
 } -returnCodes error -result {the charge section of pfd.sp has no single line "let points = 21"}
 
-test relockfit-detector-deck-section {a pfd.sp without the blind-zone section is refused} -body {
+test relockfit-timing-deck-section {a pfd.sp without the blind-zone section is refused} -body {
     set env(SIGNOFF_HEADER) header.spice
     set env(SIGNOFF_NETLIST) cells.spice
     set pfd [string map {"* Blind zone," "* Zone,"} [fit::read_text $relockfit::detector]]
-    relockfit::detector_deck $pfd {-10 -5 0 5 10}
+    relockfit::timing_deck $pfd
 } -cleanup {
     unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
 } -returnCodes error -result {pfd.sp has 0 sections titled Blind zone}
+
+test relockfit-timing-deck-control {a pfd.sp without its .control block is refused} -body {
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    relockfit::timing_deck [regsub -line {^\.endc$} [fit::read_text $relockfit::detector] {}]
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -returnCodes error -result {pfd.sp holds no .control block}
 
 # ------------------------------------------------------------------------------
 # Pump and preset
@@ -280,6 +364,16 @@ test relockfit-outside-bench {a measure outside a command bench is refused befor
 } -cleanup {
     array set env $saved
 } -returnCodes error -result {SIGNOFF_HEADER is not set: run this inside a signoff command bench}
+
+test relockfit-timing-outside-bench {detector timing outside a command bench is refused before any run} -setup {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+} -body {
+    set folder [file join [temporaryDirectory] relockfit_timing_outside]
+    list [catch {relockfit::detector_timing $folder} message] $message [file exists $folder]
+} -cleanup {
+    array set env $saved
+} -result {1 {SIGNOFF_HEADER is not set: run this inside a signoff command bench} 0}
 
 test relockfit-missing-cfac {each of signoff's variables is required} -setup {
     set saved [array get env SIGNOFF_*]
