@@ -339,34 +339,6 @@ proc relockfit::detector_timing {folder} {
     return [dict merge [timing_figures $log $path] [dict create cpu $cpu]]
 }
 
-# Worst blind zone of each mode and the lock pulse width, from the detector deck's
-# blind-zone searches and two charge runs, the one at zero phase giving its timing
-proc relockfit::detector_timing {folder} {
-    variable detector
-    variable spent
-    environment
-    set folder [file normalize $folder]
-    file mkdir $folder
-    set spent [dict create]
-    lassign [simulate $folder pfd pfd [detector_deck [fit::read_text $detector] {0 5}]] log path
-    set figures [fit::figures $log]
-    set result [dict create]
-    foreach mode {fast fallback} {
-        set worst -Inf
-        foreach item [lsearch -all -inline -glob $relockfit::items ${mode}_*] {
-            set value [fit::figure $figures blind_${item}_ps $path]
-            if {$value < 0} { error "$path: the blind-zone search $item did not converge" }
-            set worst [expr {max($worst, $value)}]
-        }
-        dict set result blind_$mode [expr {$worst * 1e-12}]
-    }
-    set pulse [fit::figure $figures pulse_ps $path]
-    if {$pulse <= 0} { error "$path: the lock pulse width is not positive" }
-    dict set result tres [expr {$pulse * 1e-12}]
-    dict set result cpu [dict get $spent pfd]
-    return $result
-}
-
 # ------------------------------------------------------------------------------
 # Pump and preset
 # ------------------------------------------------------------------------------
