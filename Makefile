@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/drivers.spice
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd offset spur start loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr relock fitted wireload datasheet unit test clean
+.PHONY: netlist plotter osc pfd offset spur start loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock fitted wireload datasheet unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -188,6 +188,12 @@ logic: lint
 # bench on its routed netlist
 pnr:
 	$(SIGNOFF) sim $(CONFIG) pnr --out build/pnr
+
+# The platform's KLayout deck on the routed controller of build/pnr and on the
+# flow's gcd example, in build/drc. Where build/pnr holds no routed layout the
+# flow alone is run into build/drc. Not a sign-off bench.
+drc:
+	tclsh scripts/drc.tcl -pnr build/pnr -out build/drc
 
 # Relock is held at ss. MODE= picks one detector mode, and both run when it is empty.
 relock: netlist
