@@ -443,4 +443,22 @@ test deck-relative-names {the program and the pin file are named relative to the
     set deck [closedloop::deck [loop_config] /Run/Folder/oscdiv.osdi /Run/Folder/ctrl.vvp /Run/Folder/pins.txt]
     list [regexp -line -inline {^\.model controller .*$} $deck] [regexp -line -inline {^\.model bench_pins .*$} $deck]
 } -result {{{.model controller d_cosim(simulation="ivlng" sim_args=["ctrl.vvp"] delay=10p)}} {{.model bench_pins d_source(input_file="pins.txt")}}}
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+test one-core {ngspice is held on one core that this process may use, or not held at all} -body {
+    set command [closedloop::one_core]
+    if {$command eq ""} { return "not held" }
+    lassign $command tool option core
+    regexp {:\s*(\S+)\s*$} [exec taskset -cp [pid]] -> list
+    set cores {}
+    foreach range [split $list ,] {
+        lassign [split $range -] first last
+        if {$last eq ""} { set last $first }
+        for {set index $first} {$index <= $last} {incr index} { lappend cores $index }
+    }
+    list $tool $option [expr {$core in $cores ? "allowed" : "core $core outside $list"}]
+} -match regexp -result {^(taskset -c allowed|not held)$}
+
 cleanupTests
