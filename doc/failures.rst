@@ -606,6 +606,39 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    2.5 ps, so a fitted value down to 11 ps is held. The up and dn edges move by the same delay, so the loop's
    timing is unchanged. The relock and logic benches keep 5 ps gates.
 
+8.20 Preset check rerun on transistors (out of reach)
+   The out-of-reach reason of 8.14 rested on the model loop, and the charge that separates the transistor
+   settling run from the model had not been measured. The loop bench now reads that charge from C1 and C2 in
+   every cycle of the settling run and fits it against the cycle's phase error. With the preset found by the
+   search, at tt the settling run leaves -0.102 fC a cycle at zero error and 57.4 uA of gain, where the model's
+   pump, from operating points, leaves -0.0004 fC and has an Icp of 50.4 uA. At ss the figures are -0.129 fC and
+   46.8 uA against -0.0008 fC and 38.3 uA, and at ff -0.056 fC and 69.5 uA against -0.0009 fC and 68.1 uA. The
+   missing charge is that of about 2 ps of phase at tt and 3.4 ps at ss, which is the static offset that the pfd
+   bench measures (1.84 and 2.77 ps), and the gain is 14 to 22 % above the operating-point Icp at tt and ss.
+   Both move with the preset (-0.055 to -0.131 fC over -2 to +2 mV at tt). The model's lock figure therefore
+   differs from the settling run's by up to 3.7 ps when the preset is moved, and its agreement reaches 23.4 %.
+
+   The check and its three attempts were rerun on the loop bench at this commit, at tt, fast mode, transistors
+   (``make -j3 preset-check CORNER=tt`` with ATTEMPT= empty, pump_75ua, pump_100ua and c1_8pf, whose patches in
+   ``tests/cases/preset/`` are applied to a copy). The table below gives lock_err_ps at -2, 0 and +2 mV.
+
+   ==============================================  ========  ========  ========  ========
+   Design                                          -2 mV     0         +2 mV     Move
+   ==============================================  ========  ========  ========  ========
+   As designed, Icp 50.4 uA                        4.313     0.807     1.842     3.506
+   Pump reference 8.67 k, Icp 72.3 uA              3.813     1.173     0.732     3.081
+   Pump reference 6.5 k, Icp 92.0 uA               3.447     1.758     0.282     3.165
+   C1 8 pF, Icp 50.4 uA                            2.369     0.955     0.497     1.872
+   ==============================================  ========  ========  ========  ========
+
+   The pump's mirrors gave 72 and 92 uA instead of the 75 and 100 uA that the reference resistors aim at. In the
+   92 uA run at +2 mV the pump's operating point at the preset failed after the settling run had ended, so its
+   figure, 0.282 ps, was taken from that run's own phase_error.txt as the bench takes it. At 0 mV that design
+   moved vctl by only 0.085 mV in the check run, below the 0.1 mV that check_direction holds. C1 at 8 pF leaves
+   the least phase margin below 50 degrees at ss (8.14). No attempt meets the 1 ps, so the check stays out of
+   reach in ``signoff/pending`` with its best figure at the design's own values, a move of 3.51 ps at tt.
+   SS_PRESET
+
 9. Jitter estimate
 ==================
 
