@@ -105,14 +105,13 @@ open item is also listed in ``signoff/pending``.
      - ``make loop`` with the preset moved by 2 mV both ways (``make preset-check``).
      - Out of reach. The loop bench searches vctl on the transistor oscillator and dividers until the oscillator is at
        7.0 GHz within 0.1 mV and presets both of its runs there, and the model run beside the settling run is
-       fitted there too (step_err_pct 13.44, 18.52 and 7.04 % at tt, ss and ff in the clean-clone run of the
-       README's section 2). ``make preset-check`` gives lock_err_ps of 4.226, 0.663 and 1.787 ps at tt and
-       7.959, 1.683 and 4.888 ps at ss at -2, 0 and +2 mV, which moves by more than its 1 ps, and step_err_pct
-       of 6.09, 13.44 and 23.85 % at tt and 3.66, 18.52 and 35.80 % at ss. The behavioural model loop moves by
-       as much, so the move is the loop's settling of a 0.12 % frequency step within 40 cycles. Three attempts
-       on the model loop (pump 75 and 100 uA, C1 down to 6 pF) meet 1 ps only past the bandwidth or the
-       phase-margin limit (``doc/failures.rst``, 8.14, 8.16). The check is out of reach and stays printed in
-       ``signoff/pending`` with its best figure, 3.56 ps at tt.
+       fitted there too. Rerun on the loop bench at this release (2 ps step, fitted detector timing),
+       ``make preset-check`` gives lock_err_ps of 4.313, 0.807 and 1.842 ps at tt and 7.960, 1.685 and 4.866 ps at
+       ss at -2, 0 and +2 mV, which moves by more than its 1 ps. The settling run's filter charge at zero error,
+       -0.102 fC a cycle at tt against the model pump's -0.0004 fC, and its gain, 14 % above the operating-point
+       Icp, are what separate it from the model. The three attempts rerun on transistors at tt (pump 72 and 92 uA,
+       C1 8 pF) move it by 3.08, 3.17 and 1.87 ps (``doc/failures.rst`` 8.14, 8.20). The check stays printed in
+       ``signoff/pending`` with its best figure at the design's values, 3.51 ps at tt.
    * - 10
      - CI time two to three times its aim.
      - High
@@ -469,7 +468,9 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - ``make drc`` runs the deck on the routed controller and on the flow's gcd example and prints the top-cell
        markers by rule side by side.
      - ``make drc`` and the README's table (section 2.6).
-     - FIGURE_S17
+     - Partly closed. The 14 M1.S.6 markers came from AOI21x1 and OAI21x1, which are now kept out of synthesis.
+       The M1.S.2 and V1.S.4 markers appear on gcd too and are the platform's rule-set mismatch. 34 M4.S.5
+       markers remain, against 0 on gcd, and are listed in ``signoff/pending`` (``doc/failures.rst`` 13.8).
    * - S18
      - The preset check's out-of-reach reason rested on model runs, and the charge that separates the transistor
        settling run from the model was never measured.
@@ -477,7 +478,8 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - The loop bench prints the settling run's filter charge at zero error and its gain, beside the model's,
        and the three attempts were rerun on the loop bench (``doc/failures.rst`` 8.20).
      - ``make preset-check`` at tt and ss, and with ATTEMPT=pump_75ua, pump_100ua and c1_8pf at tt.
-     - FIGURE_S18
+     - Closed: the measurement and the rerun attempts are recorded, and they show the check out of reach
+       (finding 9 above, ``doc/failures.rst`` 8.20).
    * - S19
      - A centring step or a write to the present code changes the band of a running loop with clk_en high.
      - High

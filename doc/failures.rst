@@ -637,7 +637,12 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    moved vctl by only 0.085 mV in the check run, below the 0.1 mV that check_direction holds. C1 at 8 pF leaves
    the least phase margin below 50 degrees at ss (8.14). No attempt meets the 1 ps, so the check stays out of
    reach in ``signoff/pending`` with its best figure at the design's own values, a move of 3.51 ps at tt.
-   SS_PRESET
+   At ss the design's own runs give 7.960, 1.685 and 4.866 ps at -2, 0 and +2 mV, a move of 6.28 ps, as in 8.14
+   (``make -j3 preset-check CORNER=ss``). In the +2 mV run at ss, as in the 92 uA run at tt, the pump's
+   operating point at the preset stopped on a singular-matrix warning after the settling run had ended, and the
+   figure was taken from that run's phase_error.txt. The bench treats that warning as a failure, so a loop
+   bench run with a moved preset can end without figures. Runs at the searched preset, as in sign-off, have not
+   met it.
 
 9. Jitter estimate
 ==================
@@ -783,3 +788,15 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    routes on one thread, which costs the same CPU time (333 against 308 core-seconds for routing alone). The next
    clean-clone run (commit c9f212b) gave the same figures in 11,878 core-seconds, with the loop bench at 4,452.
    The margin is 1 %, so a further bench needs a saving elsewhere first.
+
+13.8 KLayout markers on the routed controller
+   The platform's KLayout deck gave 61 top-cell markers on the routed controller that the router, which works
+   from the platform's technology LEF, does not see (``make drc``, pnr of commit be2dac3). The 14 M1.S.6 markers
+   all sat on AOI21x1 and OAI21x1, where the router lands V1 on the upper tab of Y and its M1 enclosure comes
+   19.3 nm from the corner of B (18 nm in the LEF, 20 nm in the design rule manual). Both cells are now kept out
+   of synthesis, and the M1.S.6 markers are gone. The M1.S.2 slivers and V1.S.4 vias appear on the flow's gcd
+   example too and are the platform's rule-set mismatch on M1 to M3. With the same change the detailed router
+   took its pin access from global routing, and the route that followed has 34 M4.S.5 markers, against 6
+   before: wire ends on adjacent M4 tracks that overlap by 1 nm. The LEF carries no parallel-run rule for them,
+   so router settings were not found to avoid them, and they stay listed in ``signoff/pending``. Whether the pin
+   access change or the new cell set moved the count was not run apart.

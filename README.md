@@ -414,12 +414,25 @@ gave the same figures.
 | gate_failures | | | 0 | 0 |
 
 The worst setup path is the combinational path from addr to rdata, and the worst hold path a reset removal at the
-fast corner. The router cleared 456 violations in four iterations. The platform's KLayout DRC deck was run once on the final GDS of `make pnr` on commit 9e13fcf, outside the bench, in 337
-core-seconds. It gave 86 markers: 25 inside the stock cells' own layouts (LIG, LISD, SDT, GATE, V0, V1 and via
-rules), and 61 in the top cell, of which 14 are M1.S.6 (corner-to-corner spacing), 6 M4.S.5 (parallel run on
-adjacent tracks), 5 V1.S.4 (corner spacing of vias at an M2 end-cap) and 36 carry no rule name. The router's own
-rules, from the platform's technology LEF, see none of them. The markers were not examined further, and the deck
-is not part of the bench, so drc_errors counts only the router's violations. The flow's own `make lvs` fails as installed and is not run.
+fast corner. drc_errors is the detailed router's count, which sees only the rules of the platform's technology LEF.
+`make drc` (`scripts/drc.tcl`, not a sign-off bench) runs the platform's KLayout deck on the routed controller of
+`build/pnr` and on the flow's own gcd example, routed by the same flow into `build/drc`, and prints the markers by
+rule. The table below gives the top-cell markers of both, before the fix below (pnr on commit be2dac3) and after
+it (commit fa9148e), with the cause read from the markers.
+
+| Rule | lasova_ctrl before | lasova_ctrl after | gcd | Cause |
+|---|---|---|---|---|
+| M1.S.6, M1 corner-to-corner spacing | 14 | 0 | 0 | The router lands V1 on the upper tab of Y of AOI21x1 and OAI21x1, whose M1 enclosure comes 19.3 nm from the corner of B, where the technology LEF allows 18 nm and the design rule manual asks for 20 nm. Both cells are kept out of synthesis (`flow/config.mk`) |
+| M1.S.2, M1 spacing next to an edge over 36 nm (no name in the deck) | 36 | 41 | 9 | Slivers 20 nm high between M1 shapes, which gcd shows from the same cause. The platform's rule-set mismatch on M1 to M3 ("Add fixed ASAP7 1x tech LEF for M1-M3") |
+| V1.S.4, V1 corner spacing at an M2 end-cap | 5 | 3 | 1 | Vias at M2 line ends, which gcd shows too. The same rule-set mismatch |
+| M4.S.5, parallel run of M4 on adjacent tracks | 6 | 34 | 0 | Wire ends on adjacent M4 tracks, 24 nm apart, that overlap by 1 nm, a run shorter than the 44 nm that the rule asks. The technology LEF carries no such rule, so the router cannot avoid it. Not fixed, and listed in `signoff/pending` |
+| GATE.S.1, gate pitch | 0 | 0 | 22 | gcd only |
+
+Inside the stock cells the deck gives 25 markers for lasova_ctrl and 9 for gcd (LIG, SDT, V0 and via rules of
+the cells' own layouts). The fix also took the detailed router's pin access from global routing and skipped the
+flow's metric reports, which brought the pnr bench from 777 to about 600 core-seconds. The M4.S.5 markers grew
+from 6 to 34 with the new route, and their count stands in `signoff/pending` under `pnr_drc_klayout_m4`. `make drc`
+took 345 s on the routed controller and gcd. The flow's own `make lvs` fails as installed and is not run.
 With the fb period typed in ns in the ps SDC (`tests/faults/fb_period_in_ns.patch`), the faults check of the same
 run gave a setup slack of -0.5405 ns.
 
