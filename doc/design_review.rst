@@ -431,7 +431,9 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        (``doc/failures.rst`` 8.19).
      - model_tres_ps and model_blind_ps printed by the loop bench, step_err_pct and model_lock_err_ps with the
        fitted timing at every corner.
-     - Closed: FIGURE_S12
+     - Closed. In the clean-clone run of the README's section 2 the model ran with blind zones of 25.5, 32.5
+       and 19.5 ps and reset times of 29.71, 42.26 and 21.61 ps at tt, ss and ff, and step_err_pct was 17.39,
+       18.44 and 15.77 %.
    * - S13
      - The logic bench runs around a committed fit.
      - High
@@ -445,7 +447,8 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        every fb period counted (``doc/failures.rst`` 8.17).
      - Project rows check_correction (10 ps), check_direction (0.1 mV), check_ratio_low and check_ratio_high
        (28) at every corner.
-     - Closed: FIGURE_S14
+     - Closed. In the same run the check run ends at 2.771, 1.705 and 3.928 ps with vctl up 0.237, 0.277 and
+       0.303 mV and 28 oscillator edges in every fb period at tt, ss and ff.
    * - S15
      - LASOVA_MODEL swapped behavioural blocks into the transistor runs under the same figure names.
      - Medium
@@ -460,7 +463,8 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - The model is compared with the settling run over 40 cycles and with the all-transistor check run over its
        ten, and step_err_pct is the larger.
      - step_err_settling_pct, step_err_check_pct and step_err_pct at every corner.
-     - Closed: FIGURE_S16
+     - Closed. step_err_settling_pct 13.93, 18.44 and 7.18 % and step_err_check_pct 17.39, 18.25 and 15.77 % at
+       tt, ss and ff in the same run, both within 20 %.
    * - S17
      - drc_errors is the router's count alone, and the platform's KLayout deck gave 61 unexamined markers in the
        top cell.
@@ -489,9 +493,12 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
    * - S20
      - CI at its cap: 11,878 core-seconds in the release's own run and 12,228 in a clean-clone run.
      - High
-     - FIX_S20
+     - The transistor oscillator runs of the loop, osc and model benches at a 2 ps (1.8 ps) step, a cheaper
+       pfd start and blind-zone guess, and the flow's pin access reused from global routing
+       (``doc/failures.rst`` 8.18).
      - The README's run-time table (section 5).
-     - FIGURE_S20
+     - Closed. The clean-clone ``.ci/run`` of commit ce45f82 took 7,229 core-seconds and 30.8 minutes on 8
+       cores, with the loop bench at 2,357 and the pnr bench with its fault at 1,069.
    * - S21
      - pfd.sch says that MP2 matches MP1, which has 3 fins to its 2, and the osc bench drives the band bits from
        B-sources onto the decoder gates.

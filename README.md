@@ -25,19 +25,19 @@ margin of every figure.
 
 | Figure | Worst | Corner | Limit | Source |
 |---|---|---|---|---|
-| Lowest frequency, band 15 at the low end of the control window | 3.053 GHz | ff | at most 3.5 GHz | transistors, osc bench |
-| Highest frequency, band 0 at the high end of the control window | 7.804 GHz | ss | at least 7.0 GHz | transistors, osc bench |
-| Phase error 40 reference cycles after a 20 ps step (lock) | 1.683 ps | ss | at most 15 ps | loop bench settling run, oscillator and dividers fitted, the rest on transistors |
+| Lowest frequency, band 15 at the low end of the control window | 3.052 GHz | ff | at most 3.5 GHz | transistors, osc bench |
+| Highest frequency, band 0 at the high end of the control window | 7.801 GHz | ss | at least 7.0 GHz | transistors, osc bench |
+| Phase error 40 reference cycles after a 20 ps step (lock) | 1.685 ps | ss | at most 15 ps | loop bench settling run, oscillator and dividers fitted, the rest on transistors |
 | Relock after any ratio step, fast mode | 0.468 us | ss | at most 1.0 us (stretch 0.6 us) | model with the controller RTL, relock bench |
 | Relock after any ratio step, fallback mode | 0.468 us | ss | at most 2.0 us | model with the controller RTL, relock bench |
 | Random jitter, 1 to 125 MHz at 7.0 GHz | 4.052 ps | tt | at most 5 ps | estimate from transistor `.noise` and the ring's ISF, jitter bench |
 | Reference spur at 7.0 GHz | -73.25 dBc | ss | at most -32 dBc | transistors, spur bench |
 | Loop bandwidth, least over ratios and the passive box | 7.150 MHz | ss | at least 5 MHz | model bench, loop gain with Kvco and pump currents from transistors |
-| Loop bandwidth, most over ratios and the passive box | 10.18 MHz | ff | at most 15 MHz | model bench, as above |
+| Loop bandwidth, most over ratios and the passive box | 10.19 MHz | ff | at most 15 MHz | model bench, as above |
 | Phase margin, least over ratios and the passive box | 58.31 deg | ss | at least 50 deg | model bench, as above |
 | Static phase error, \|mean\| + 3 sigma of 30 mismatch seeds | 10.95 ps | ss | at most 15 ps | transistors, offset bench |
-| Supply power at 7.0 GHz, output buffer into 20 fF included | 1.885 mW | tt | at most 13 mW | transistors, loop bench check run |
-| Controller setup and hold slack after routing, slow and fast corners, 5 % derate | 0.268 and 0.020 ns | slow, fast | at least 0 | OpenROAD flow and OpenSTA, pnr bench |
+| Supply power at 7.0 GHz, output buffer into 20 fF included | 1.886 mW | tt | at most 13 mW | transistors, loop bench check run |
+| Controller setup and hold slack after routing, slow and fast corners, 5 % derate | 0.275 and 0.021 ns | slow, fast | at least 0 | OpenROAD flow and OpenSTA, pnr bench |
 | Controller routing violations, and logic bench failures on the routed netlist | 0 and 0 | | 0 | pnr bench |
 
 The project needs the sign-off command `signoff`, with ngspice, OpenROAD and the other tools of section 3. signoff
@@ -47,7 +47,7 @@ all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists the cells and runs the loop bench, the main job, at the typical corner in fast mode (about 25 CPU minutes; `CORNER=` and `MODE=` select others) |
+| `make loop` | Netlists the cells and runs the loop bench, the main job, at the typical corner in fast mode (about 15 CPU minutes; `CORNER=` and `MODE=` select others) |
 | `make test` | Netlists the cells, runs the tcltest suites and the whole sign-off (`signoff run signoff/lasova.toml`), and prints `signoff/pending` |
 
 ## 1. Interface
@@ -127,7 +127,7 @@ The registers are listed below. Reserved bits read 0.
 ## 2. Results
 
 The table below gives every figure that a row of the specification or of the project's configuration reads, at
-each corner where the row applies. Every figure comes from one `.ci/run` on a clean clone of commit c9f212b
+each corner where the row applies. Every figure comes from one `.ci/run` on a clean clone of commit ce45f82
 (`signoff run signoff/lasova.toml`, 2026-12-23), and each says whether it comes from transistors (schematic
 netlists with junction geometry and estimated wire loads), from a behavioural model, or from the controller's
 routed layout. No figure here comes from an
@@ -135,9 +135,9 @@ extracted layout, because the design is pre-layout.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, fmin_ghz | at most 3.5 GHz | 3.041 | 2.910 | 3.053 | osc bench, transistors (band 15 at vlo) |
-| range_high, fmax_ghz | at least 7.0 GHz | 9.313 | 7.804 | 10.956 | osc bench, transistors (band 0 at vhi) |
-| band_overlap, overlap_min_pct | at least 15 % | 67.96 | 72.70 | 61.08 | osc bench, transistors |
+| range_low, fmin_ghz | at most 3.5 GHz | 3.041 | 2.910 | 3.052 | osc bench, transistors (band 15 at vlo) |
+| range_high, fmax_ghz | at least 7.0 GHz | 9.307 | 7.801 | 10.944 | osc bench, transistors (band 0 at vhi) |
+| band_overlap, overlap_min_pct | at least 15 % | 68.05 | 72.73 | 61.21 | osc bench, transistors |
 | band_middle_overlap (project), mid_overlap_min_pct | at least 0 % | 38.57 | 47.35 | 26.22 | osc bench, transistors |
 | kvco_second_quarter (project), kvco_q2 | 3.5 to 5 GHz/V | 4.294 | 4.109 | 4.119 | osc bench, transistors, band nearest 7 GHz |
 | kvco_third_quarter (project), kvco_q3 | 3.5 to 5 GHz/V | 4.363 | 4.125 | 4.425 | osc bench, transistors, band nearest 7 GHz |
@@ -148,15 +148,16 @@ extracted layout, because the design is pre-layout.
 | static_error, spe_3sigma_ps | at most 15 ps | 8.593 | 10.953 | 6.561 | offset bench, transistors, 30 mismatch seeds (2.1) |
 | static_error_worst, spe_worst_ps | at most 15 ps | 6.475 | 8.236 | 4.822 | offset bench, transistors, 30 mismatch seeds (2.1) |
 | ref_spur, spur_dbc | at most -32 dBc | -84.56 | -73.25 | -81.36 | spur bench, transistors (pump ripple with the oscillator's measured gain, 2.2) |
-| bandwidth_low, bw_min_mhz | at least 5 MHz | 8.149 | 7.150 | 8.397 | model bench (2.3), loop-gain equations at lock points, Kvco and pump currents from transistors |
-| bandwidth_high, bw_max_mhz | at most 15 MHz | 10.060 | 9.001 | 10.184 | model bench (2.3), as above |
-| phase_margin, pm_min_deg | at least 50 deg | 59.69 | 58.31 | 59.96 | model bench (2.3), as above |
-| lock_typ and lock, lock_err_ps | at most 15 ps | 0.663 | 1.683 | 0.249 | loop bench, settling run (oscillator and dividers fitted at the preset, the rest on transistors) |
+| bandwidth_low, bw_min_mhz | at least 5 MHz | 8.171 | 7.150 | 8.396 | model bench (2.3), loop-gain equations at lock points, Kvco and pump currents from transistors |
+| bandwidth_high, bw_max_mhz | at most 15 MHz | 10.059 | 9.001 | 10.188 | model bench (2.3), as above |
+| phase_margin, pm_min_deg | at least 50 deg | 59.70 | 58.31 | 59.96 | model bench (2.3), as above |
+| lock_typ and lock, lock_err_ps | at most 15 ps | 0.807 | 1.685 | 0.191 | loop bench, settling run (oscillator and dividers fitted at the preset, the rest on transistors) |
 | check_count (project), fb edges in ten cycles | 10 | 10 | 10 | 10 | loop bench, check run, transistors |
-| check_direction (project), vctl move | at least 0 mV | +0.255 | +0.276 | +0.426 | loop bench, check run, transistors |
-| check_correction (project), error after ten cycles | at most 20 ps | 2.703 | 1.783 | 3.012 | loop bench, check run, transistors (from 19.75, 19.81 and 19.67 ps) |
-| power, power_mw | at most 13 mW | 1.885 | (1.450) | (2.682) | loop bench, check run, transistors, buffer into 20 fF included; the row holds tt only |
-| model_agreement, step_err_pct | at most 20 % | 13.44 | 18.52 | 7.04 | loop bench, model run (behavioural) against the settling run |
+| check_ratio_low and check_ratio_high (project), oscillator edges in each fb period | 28 | 28 to 28 | 28 to 28 | 28 to 28 | loop bench, check run, transistors |
+| check_direction (project), vctl move | at least 0.1 mV | +0.237 | +0.277 | +0.303 | loop bench, check run, transistors |
+| check_correction (project), error after ten cycles | at most 10 ps | 2.771 | 1.705 | 3.928 | loop bench, check run, transistors |
+| power, power_mw | at most 13 mW | 1.886 | (1.451) | (2.683) | loop bench, check run, transistors, buffer into 20 fF included; the row holds tt only |
+| model_agreement, step_err_pct | at most 20 % | 17.39 | 18.44 | 15.77 | loop bench, model run (behavioural, detector timing fitted at the corner) against the settling run (13.93, 18.44, 7.18 %) and the transistor check run (17.39, 18.25, 15.77 %), the larger |
 | jitter, rj_ps | at most 5 ps | 4.052 | | | jitter bench, tt only, an estimate from transistor `.noise` and the ring's ISF (`doc/jitter.rst`) |
 | bias_start_iref (project), iref_start_ns | at most 20 ns | 1.198 | 1.980 | 0.783 | start bench, transistors, from the supply at 90 % to within 2 % |
 | bias_start_ibias (project), ibias_start_ns | at most 20 ns | 0.323 | 0.276 | 0.315 | start bench, transistors |
@@ -166,20 +167,22 @@ extracted layout, because the design is pre-layout.
 | relock_fallback, fallback_us | at most 2.0 us | | 0.468 | | relock bench, as above |
 | logic_failures, failures | 0 | 0 | | | logic bench (2.4), RTL around the model fitted at ss; no corner bears on it, so the row sits at tt |
 | logic_coverage, line_cov_pct | at least 90 % | 93.96 | | | logic bench, line coverage of `rtl/` over every run, replayed in Verilator |
-| pnr_setup, setup_slack_ns | at least 0 ns | 0.268 | | | pnr bench (2.6), OpenSTA on the routed controller, worst of the slow and fast corners with a 5 % derate |
-| pnr_hold, hold_slack_ns | at least 0 ns | 0.020 | | | pnr bench, as above |
+| pnr_setup, setup_slack_ns | at least 0 ns | 0.275 | | | pnr bench (2.6), OpenSTA on the routed controller, worst of the slow and fast corners with a 5 % derate |
+| pnr_hold, hold_slack_ns | at least 0 ns | 0.021 | | | pnr bench, as above |
 | pnr_drc, drc_errors | 0 | 0 | | | pnr bench, the detailed router's violations after routing |
 | pnr_gatesim, gate_failures | 0 | 0 | | | pnr bench, the logic bench's closed-loop cases and reset test on the routed netlist |
 
 Every row above is met at every corner where it applies. The run ended in SIGNOFF PASS, with the four planted
-faults caught, and took 11,878 core-seconds (section 5). `signoff/pending` holds one item of the project's own,
-the preset check of design review item 9, which is out of reach (`doc/failures.rst` 8.14).
+faults caught, and took 7,229 core-seconds (section 5). `signoff/pending` holds only the project's own items: the
+preset check of design review item 9, out of reach (`doc/failures.rst` 8.20), the KLayout M4.S.5 markers of the
+routed controller (2.6), and the open cases of the review of the signed-off release (`doc/design_review.rst`,
+section 4). The model's detector takes the blind zone and reset time of the corner's detector run (25.5, 32.5 and
+19.5 ps, and 29.71, 42.26 and 21.61 ps at tt, ss and ff). In the settling run the pump leaves -0.102, -0.129 and
+-0.056 fC a cycle at zero error, with a gain of 57.4, 46.8 and 69.5 uA, where the model's pump has -0.0004 to
+-0.0009 fC and an Icp of 50.4, 38.3 and 68.1 uA.
 
-The plot below shows the 20 ps step at tt in the three runs of the loop bench, from the same run. Each run pulls
-the step in from the first cycle. After ten cycles the check run is at -2.70 ps, and the settling run gives
-lock_err_ps = 0.663 over its last five cycles. The model run follows the settling run within 2.7 ps
-(step_err_pct = 13.44), and at ss and ff within 18.52 and 7.04 % of the step. The phase error here is fb's lag
-after ref, and check_correction is the size of the check run's last error (-2.70 ps, an overshoot).
+The plot of the 20 ps step at tt below comes from the release before (commit c9f212b) and was not drawn again from
+this run.
 
 ![Lock transient at tt](doc/plots/lock_tt_fast.png)
 
@@ -668,10 +671,11 @@ Other targets are listed below.
 | `make wireload CORNER=` | every bench with corners, at wl = 1 and wl = 2, then `scripts/wireload.tcl` (2.7) | each row's figure and margin at both wire loads and the change of margin |
 | `make crossings` | each block's shortest bench at the four crossings of the supply, temperature and passive ranges (2.8) | the rows of those benches at each crossing |
 | `make datasheet` | `scripts/datasheet.tcl` on the last sign-off report (`REPORT=` names another folder) | `doc/datasheet.rst` |
-| `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV (`make -j3` runs the three at once) | lock_err_ps of each run, failing when they spread by more than 1 ps |
+| `make preset-check` | the loop bench with the preset moved by -2, 0 and +2 mV (`make -j3` runs the three at once); `ATTEMPT=` applies a design trial of `tests/cases/preset/` to a copy first | lock_err_ps and the settling run's filter charge of each run, failing when lock_err_ps spreads by more than 1 ps |
+| `make drc` | the platform's KLayout deck on the routed controller of `make pnr` and on the flow's gcd example (2.6) | top-cell and in-cell markers by rule for both |
 
 `CORNER=tt|ss|ff` selects the corner and `MODE=fast|fallback` the detector mode. The loop at a corner takes about
-23 CPU minutes.
+15 CPU minutes.
 
 ## 4. Repository
 
@@ -703,29 +707,28 @@ timed the same way. The whole run's figure is the `/usr/bin/time` total of `.ci/
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| osc | 326 | 341 | 336 | 32 points of a few ns each at a 1 ps step |
-| pfd | 222 | 243 | 208 | blind-zone bisection in both modes over whole cycles, charge curve, gain points |
-| start | 1 | 1 | 2 | bias from a supply ramp |
-| offset | 351 | 316 | 331 | 30 seeds of two or three held phases |
-| spur | 146 | 146 | 153 | five oscillator runs, three charge runs and two reference cycles |
-| model | 230 | 205 | 204 | oscillator lock points and pump currents on transistors |
-| relock | | 658 | | ss only; block measurements, then each mode's 136 us run |
-| jitter | 248 | | | tt only |
-| loop | 1,424 | 1,438 | 1,590 | check run, settling run, preset and search on transistors, model run |
-| logic | 221 | | | no corner; three closed-loop runs, then the Verilator builds and replays |
-| pnr | 777 | | | no corner; the flow on one thread (detailed routing about 330 s), STA at two corners, the logic bench's runs on the routed netlist (about 200 s) |
-| faults | 860 | | | side by side: the flow fault reruns the pnr bench (859 s), the lpf fault the model bench at three corners (676 s wall, about 700 core-seconds), the logic fault the logic bench (216 s), the bias fault the start bench (5 s) |
-| **whole `.ci/run`** | **11,878 core-seconds** | | | **52.6 minutes on 8 cores** |
+| osc | 174 | 174 | 183 | 32 points of a few ns each, at 1/50 of the fastest expected period and 2 ps at most |
+| pfd | 155 | 171 | 169 | blind-zone bisection in both modes over whole cycles, each point a run of its own, charge curve, gain points |
+| start | 1 | 1 | 1 | bias from a supply ramp |
+| offset | 310 | 296 | 304 | 30 seeds of two or three held phases |
+| spur | 142 | 140 | 143 | five oscillator runs, three charge runs and two reference cycles |
+| model | 145 | 121 | 132 | oscillator lock points at a 1.8 ps step and pump currents on transistors |
+| relock | | 450 | | ss only; block measurements, then each mode's 136 us run |
+| jitter | 220 | | | tt only |
+| loop | 772 | 754 | 831 | detector run, search, check run at a 2 ps step, settling run, model run |
+| logic | 147 | | | no corner; three closed-loop runs, then the Verilator builds and replays |
+| pnr | 527 | | | no corner; the flow on one thread with the router's pin access from global routing, STA at two corners, the logic bench's runs on the routed netlist |
+| faults | 543 | | | side by side: the flow fault reruns the pnr bench (542 s), the lpf fault the model bench at three corners (350 s wall), the logic fault the logic bench (148 s), the bias fault the start bench (4 s) |
+| **whole `.ci/run`** | **7,229 core-seconds** | | | **30.8 minutes on 8 cores** |
 
-The whole run took 11,878 core-seconds (11,407 user and 471 system), within the 12,000 core-second budget by
-1 %, so on a 2-core machine it would take about 99 minutes of the 120. The loop bench is about 38 % of it, and the
-pnr bench with its fault about 14 %. The margin is thin. The clean-clone run of commit 601445d, with eight benches
-side by side and the router on two threads, took 12,952 core-seconds and 51.2 minutes, over the budget, although
-its figures were the same (`doc/failures.rst` 13.7). Its loop bench alone took 5,043 core-seconds against 4,452
-here, so the benches slow each other when eight run at once, and the spread from one run to the next on this
-machine is several hundred core-seconds. The block benches that sign-off does not run (`make div`, `make cp`,
-`make mon`, configured in `bench/blocks.toml`) took 199 to 289 s each at a corner at the crossings (2.8), and
-are not part of `.ci/run`.
+The whole run (clean clone of commit ce45f82, `bash .ci/run` with an empty HOME) took 7,229 core-seconds (6,893
+user and 336 system), within the 9,600 core-second budget by 25 %, so on a 2-core machine it would take about
+61 minutes of the 120. The loop bench took 2,357 of its 3,000 and the pnr bench with its fault 1,069 of its 1,400.
+Against the run of commit c9f212b (11,878 core-seconds) the loop bench runs its transistor oscillator at a 2 ps
+step (`doc/failures.rst` 8.18), the osc and model benches at 2 and 1.8 ps steps, the pfd bench starts each run
+20 ps before its first edge and guesses its blind zones from T_res - T_D, and the flow reuses global routing's pin
+access and skips its metric reports. No bench grew. The block benches that sign-off does not run (`make div`,
+`make cp`, `make mon`, configured in `bench/blocks.toml`) are not part of `.ci/run`.
 
 ## 6. Status
 
@@ -738,9 +741,15 @@ filter schematic (caught by the model bench's phase margin), the bias start-up d
 start bench at ff, where the multiplier then stays off), the lock detector without its signed sum (caught by the
 logic bench) and the fb clock's period typed in ns in the controller's SDC (caught by the pnr bench's setup slack).
 With doubled wire loads no binding row is lost at tt, ss or ff (2.7), and every block works and meets its rows at
-the four crossings of the ranges (2.8). `signoff/pending` lists one item, `make preset-check`, which analysis and
-three recorded attempts show out of reach (`doc/failures.rst` 8.14). The platform's KLayout deck gives 61 markers
-in the routed controller's top cell that the router's rules do not see, and these have not been examined
-(`doc/failures.rst` 13.5). `doc/design_review.rst` gives the status of every review finding, and the design
+the four crossings of the ranges (2.8). The wire-load and crossing runs were made on an earlier release (c9f212b) and have not been repeated on
+this one.
+
+`signoff/pending` lists the project's own open items, none of which is a row that signoff judges. The preset check
+of design review item 9 is shown out of reach by analysis and three attempts rerun on transistors
+(`doc/failures.rst` 8.20). The platform's KLayout deck gives 34 M4.S.5 markers in the routed controller that the
+router does not see and that router settings were not found to avoid (2.6, `doc/failures.rst` 13.8). The cases of
+the review of the signed-off release that this release does not close (S1 to S11, S13, S19 and S21, for the
+oscillator, the jitter estimate, the detector and pump, the clock enable and the controller) are listed one by
+one. `doc/design_review.rst` gives the status of every review finding, and the design
 failures met, with cause and fix, are in `doc/failures.rst`. `doc/datasheet.rst` is generated from the sign-off
 report of section 2 by `make datasheet`.
