@@ -474,7 +474,7 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - ``make drc`` and the README's table (section 2.6).
      - Partly closed. The 14 M1.S.6 markers came from AOI21x1 and OAI21x1, which are now kept out of synthesis.
        The M1.S.2 and V1.S.4 markers appear on gcd too and are the platform's rule-set mismatch. 34 M4.S.5
-       markers remain, against 0 on gcd, and are listed in ``signoff/pending`` (``doc/failures.rst`` 13.8).
+       markers remain, against 0 on gcd, and are listed in ``signoff/pending`` (``doc/failures.rst`` 13.8, 13.9).
    * - S18
      - The preset check's out-of-reach reason rested on model runs, and the charge that separates the transistor
        settling run from the model was never measured.

@@ -798,5 +798,23 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    example too and are the platform's rule-set mismatch on M1 to M3. With the same change the detailed router
    took its pin access from global routing, and the route that followed has 34 M4.S.5 markers, against 6
    before: wire ends on adjacent M4 tracks that overlap by 1 nm. The LEF carries no parallel-run rule for them,
-   so router settings were not found to avoid them, and they stay listed in ``signoff/pending``. Whether the pin
-   access change or the new cell set moved the count was not run apart.
+   so router settings were not found to avoid them (density 0.40, utilisation 55 %, one site of padding and M5 as
+   top layer were tried), and they stay listed in ``signoff/pending``. The cell set moved the count: with the
+   cells left out and the router computing its own pin access the route was the same, 34 markers, and the pin
+   access reused on the old cell set gave the same first iteration as before. The count swung between 6, 22, 24
+   and 34 across trial runs.
+
+13.9 KLayout rule with a blank name
+   36 of the 61 top-cell markers carried no rule name. The platform's deck writes its M1.S.2 output under a name
+   of two spaces, and a few outputs lack the comma between name and description, so the name holds the rule
+   twice and then its text. ``scripts/drc.tcl`` counts a blank name under the rule its description names, marked
+   as unnamed, and keeps only the rule of a run-together name. All 36 were M1.S.2.
+
+13.10 pnr bench and its fault over their CI time
+   The pnr bench and its fault took 777 and 859 core-seconds in the clean-clone run of c9f212b. Detailed routing
+   is about 290 s of each. The detailed router worked out every pin's access points again (34 s) after global
+   routing had stored them, and now reuses them, and the flow's metric reports are skipped. In the gate-level
+   runs d_cosim hands every accepted time step to the Icarus thread, which on another core cost a wake-up each
+   time, so ngspice is held on the bench's core with taskset. Run side by side, the bench went from 671 to 599
+   core-seconds and its fault from 686 to 543, and the fault's setup slack is -0.5318 ns. In the clean-clone run
+   of ce45f82 they took 527 and 542.

@@ -426,15 +426,15 @@ it (commit fa9148e), with the cause read from the markers.
 | Rule | lasova_ctrl before | lasova_ctrl after | gcd | Cause |
 |---|---|---|---|---|
 | M1.S.6, M1 corner-to-corner spacing | 14 | 0 | 0 | The router lands V1 on the upper tab of Y of AOI21x1 and OAI21x1, whose M1 enclosure comes 19.3 nm from the corner of B, where the technology LEF allows 18 nm and the design rule manual asks for 20 nm. Both cells are kept out of synthesis (`flow/config.mk`) |
-| M1.S.2, M1 spacing next to an edge over 36 nm (no name in the deck) | 36 | 41 | 9 | Slivers 20 nm high between M1 shapes, which gcd shows from the same cause. The platform's rule-set mismatch on M1 to M3 ("Add fixed ASAP7 1x tech LEF for M1-M3") |
-| V1.S.4, V1 corner spacing at an M2 end-cap | 5 | 3 | 1 | Vias at M2 line ends, which gcd shows too. The same rule-set mismatch |
+| M1.S.2, M1 spacing next to an edge over 36 nm (no name in the deck) | 36 | 41 | 9 | The router's V1 sits 9 nm off the Y pin's vertical leg of AND3x1 and OR3x1, because the M1 tracks are offset from the pin centres, and its pad leaves a 13 nm notch where the manual asks 25 nm. gcd shows the same. The platform's rule-set mismatch on M1 to M3 ("Add fixed ASAP7 1x tech LEF for M1-M3") |
+| V1.S.4, V1 corner spacing at an M2 end-cap | 5 | 3 | 1 | Two V1 on neighbouring pins of one cell, diagonal one track apart, about 25 nm corner to corner against 27 nm. gcd shows the same. The same rule-set mismatch |
 | M4.S.5, parallel run of M4 on adjacent tracks | 6 | 34 | 0 | Wire ends on adjacent M4 tracks, 24 nm apart, that overlap by 1 nm, a run shorter than the 44 nm that the rule asks. The technology LEF carries no such rule, so the router cannot avoid it. Not fixed, and listed in `signoff/pending` |
-| GATE.S.1, gate pitch | 0 | 0 | 22 | gcd only |
+| GATE.S.1, gate pitch | 0 | 0 | 22 | gcd only: the half-site filler's gate is 0.5 nm shorter than its neighbours' |
 
 Inside the stock cells the deck gives 25 markers for lasova_ctrl and 9 for gcd (LIG, SDT, V0 and via rules of
 the cells' own layouts). The fix also took the detailed router's pin access from global routing and skipped the
 flow's metric reports, which brought the pnr bench from 777 to about 600 core-seconds. The M4.S.5 markers grew
-from 6 to 34 with the new route, and their count stands in `signoff/pending` under `pnr_drc_klayout_m4`. `make drc`
+from 6 to 34 with the new cell set (the pin access change alone routed the same), and their count stands in `signoff/pending` under `pnr_drc_klayout_m4`. `make drc`
 took 345 s on the routed controller and gcd. The flow's own `make lvs` fails as installed and is not run.
 With the fb period typed in ns in the ps SDC (`tests/faults/fb_period_in_ns.patch`), the faults check of the same
 run gave a setup slack of -0.5405 ns.
