@@ -506,3 +506,38 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - Reason corrected, band bits through the bench drivers.
      - Reading.
      - Open. Both are unchanged in this release.
+
+5. Planted cases
+================
+
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy, whose first lines say that it is
+a deliberate test bug. The table below gives each with the part it guards and what the clean-clone run of commit
+ce45f82 gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 20 32
+
+   * - Patch
+     - Part guarded
+     - Row that must fail
+     - Result
+   * - ``lpf_capacitors_swapped.patch``
+     - Filter schematic, and the model bench reading the filter from the netlist
+     - phase_margin
+     - Caught: -3.52 to -3.78 deg at the three corners.
+   * - ``bias_startup_open.patch``
+     - Bias start-up device
+     - bias_start_iref
+     - Caught: at ff the multiplier stays off and the start bench finds no bias current.
+   * - ``lockdet_no_signed_sum.patch``
+     - Lock detector's signed sum
+     - logic_failures
+     - Caught: 2 failures in the logic bench.
+   * - ``fb_period_in_ns.patch``
+     - Controller SDC
+     - pnr_setup
+     - Caught: setup slack -0.5318 ns.
+
+The patches in ``tests/cases/preset/`` are not planted faults. They are design trials for ``make preset-check
+ATTEMPT=`` (``doc/failures.rst`` 8.20) and gate nothing.
