@@ -727,7 +727,7 @@ user and 336 system), within the 9,600 core-second budget by 25 %, so on a 2-cor
 Against the run of commit c9f212b (11,878 core-seconds) the loop bench runs its transistor oscillator at a 2 ps
 step (`doc/failures.rst` 8.18), the osc and model benches at 2 and 1.8 ps steps, the pfd bench starts each run
 20 ps before its first edge and guesses its blind zones from T_res - T_D, and the flow reuses global routing's pin
-access and skips its metric reports. No bench grew. The block benches that sign-off does not run (`make div`,
+access and skips its metric reports. No bench grew. A second clean-clone `.ci/run`, of commit 8ee3697 (documents and `signoff/pending` changed since ce45f82), also ended in SIGNOFF PASS with the four faults caught, in 7,937 core-seconds (7,589 user and 349 system). The block benches that sign-off does not run (`make div`,
 `make cp`, `make mon`, configured in `bench/blocks.toml`) are not part of `.ci/run`.
 
 ## 6. Status
