@@ -12,6 +12,7 @@ osc bench -- vco tuning curves, all 16 bands at four levels of the control windo
 vvco   vdd   0  {vdd}
 vload  vddl  0  {vdd}
 vbias  vddb  0  {vdd}
+vdrv   vdrv  0  {vdd}
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -20,20 +21,28 @@ vctl   vctl   0  {0.5*vdd}
 
 * The band code steps through all 16 bands within one run, in Gray order so
 * that one bit changes at a time. Each bit is a sum of smooth steps centred on
-* the band changes tband1 .. tband15, which the sweep below sets. Corners of
-* piecewise-linear sources stopped runs with a timestep too small, because a
-* time point could land about 1e-16 s before a corner.
+* the band changes tband1 .. tband15, which the sweep below sets, and reaches
+* the decoder through a bench driver. Corners of piecewise-linear sources
+* stopped runs with a timestep too small, because a time point could land about
+* 1e-16 s before a corner.
 .param tband1=1 tband2=1 tband3=1 tband4=1 tband5=1 tband6=1 tband7=1 tband8=1
 + tband9=1 tband10=1 tband11=1 tband12=1 tband13=1 tband14=1 tband15=1
 .param tedge=9p
-bband0 band0 0 v = {0.5*vdd}*(tanh((time - {tband1})/{tedge}) - tanh((time - {tband3})/{tedge})
+bband0 band0i 0 v = {0.5*vdd}*(tanh((time - {tband1})/{tedge}) - tanh((time - {tband3})/{tedge})
 + + tanh((time - {tband5})/{tedge}) - tanh((time - {tband7})/{tedge})
 + + tanh((time - {tband9})/{tedge}) - tanh((time - {tband11})/{tedge})
 + + tanh((time - {tband13})/{tedge}) - tanh((time - {tband15})/{tedge}))
-bband1 band1 0 v = {0.5*vdd}*(tanh((time - {tband2})/{tedge}) - tanh((time - {tband6})/{tedge})
+bband1 band1i 0 v = {0.5*vdd}*(tanh((time - {tband2})/{tedge}) - tanh((time - {tband6})/{tedge})
 + + tanh((time - {tband10})/{tedge}) - tanh((time - {tband14})/{tedge}))
-bband2 band2 0 v = {0.5*vdd}*(tanh((time - {tband4})/{tedge}) - tanh((time - {tband12})/{tedge}))
-bband3 band3 0 v = {0.5*vdd}*(1 + tanh((time - {tband8})/{tedge}))
+bband2 band2i 0 v = {0.5*vdd}*(tanh((time - {tband4})/{tedge}) - tanh((time - {tband12})/{tedge}))
+bband3 band3i 0 v = {0.5*vdd}*(1 + tanh((time - {tband8})/{tedge}))
+
+* band drivers
+.include $ROOT/build/netlist/drivers.spice
+xband0 band0i band0 vdrv 0 drive
+xband1 band1i band1 vdrv 0 drive
+xband2 band2i band2 vdrv 0 drive
+xband3 band3i band3 vdrv 0 drive
 
 * ------------------------------------------------------------------------------
 * Bias and its other loads
@@ -354,6 +363,111 @@ if best >= 0
     echo "kvco_q4 = $&kvco_q4"
     echo "kvco_7g_ghz_per_v = $&kvco7"
     echo "vco_power_mw = $&p7"
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Supply pushing at the 7.0 GHz lock point
+* ------------------------------------------------------------------------------
+* The lock vctl comes from a quadratic through the three middle levels of the
+* band nearest 7 GHz, whose band code the run above left in place. Every supply
+* then moves by 1 % either way with vctl held at that voltage. Both runs share
+* the step ceiling and count eight cycles from 2.5 ns, after the bias settled,
+* so a difference of 0.1 % is resolved. The drift is the largest difference
+* between the two halves of a count, for the bias still moving.
+* Vectors made after a run belong to its plot, which destroy all removes, so
+* the old plots go first.
+destroy all
+if f7 > 0
+  let fa = fq1[best]
+  let fb = fq3[best]
+  if fa <= 7
+    if fb >= 7
+      let inside = 1
+    else
+      let inside = 0
+    end
+  else
+    let inside = 0
+  end
+  let vlock = -1
+  if inside > 0
+    let curve = 0.5*(fb + fa - 2*f7)
+    let slope = 0.5*(fb - fa)
+    let disc  = slope^2 - 4*curve*(f7 - 7)
+    if slope > 0
+      if disc >= 0
+        let x = 2*(7 - f7)/(slope + sqrt(disc))
+        if abs(x) <= 1
+          let vlock = vmid + x*0.125*vsup
+        end
+      end
+    end
+  end
+  if vlock > 0
+    let fpush = vector(2)*0 - 1
+    let move  = vector(2)
+    let move[0] = -0.01
+    let move[1] = 0.01
+    let nc = 8
+    let rl = nc + 2
+    let td = start + 0.5n
+    let tstop = td + (nc + 3)/7e9
+    let vrun   = vsup
+    let vcross = vhalf
+    let rm = nc/2 + 2
+    let tfirst  = -1
+    let tmiddle = -1
+    let tlast   = -1
+    let drift_max = 0
+    foreach side 0 1
+      destroy all
+      let vrun = vsup*(1 + move[$side])
+      let vcross = 0.5*vrun
+      let tfirst  = -1
+      let tmiddle = -1
+      let tlast   = -1
+      reset
+      option method=trap
+      alter vvco  dc = vrun
+      alter vload dc = vrun
+      alter vbias dc = vrun
+      alter vdrv  dc = vrun
+      alter vctl  dc = vlock
+      tran 1p $&tstop 0 $&stepmax uic
+      meas tran tfirst when v(out)=$&vcross td=$&td rise=2
+      meas tran tmiddle when v(out)=$&vcross td=$&td rise=$&rm
+      meas tran tlast  when v(out)=$&vcross td=$&td rise=$&rl
+      if tfirst > 0
+        if tmiddle > tfirst
+          if tlast > tmiddle
+            let fpush[$side] = nc*1e-9/(tlast - tfirst)
+            let drift = 100*abs(1 - (tmiddle - tfirst)/(tlast - tmiddle))
+            if drift > drift_max
+              let drift_max = drift
+            end
+          end
+        end
+      end
+    end
+    if fpush[0] > 0
+      if fpush[1] > 0
+        let pushing = (fpush[1] - fpush[0])/(0.02*vsup)
+        let pushing_abs = abs(pushing)
+        let flock = 0.5*(fpush[0] + fpush[1])
+        echo "vctl_lock_v = $&vlock"
+        echo "f_lock_ghz = $&flock"
+        echo "supply_pushing_signed_ghz_per_v = $&pushing"
+        echo "supply_pushing_ghz_per_v = $&pushing_abs"
+        echo "supply_pushing_drift_pct = $&drift_max"
+      else
+        echo "osc: no frequency at the high supply, so no supply pushing"
+      end
+    else
+      echo "osc: no frequency at the low supply, so no supply pushing"
+    end
+  else
+    echo "osc: 7.0 GHz lies outside the middle half of band $&best, so no supply pushing"
   end
 end
 .endc
