@@ -1,6 +1,6 @@
-osc bench -- vco tuning curves, all 16 bands at four levels of the control window
+osc bench -- vco tuning curves of all 16 bands, supply pushing at 7.0 GHz
 * ------------------------------------------------------------------------------
-* osc.sp  --  oscillator tuning bench
+* osc.sp  --  oscillator tuning and supply pushing bench
 * ------------------------------------------------------------------------------
 
 .csparam vsup = {vdd}
