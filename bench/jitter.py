@@ -23,17 +23,11 @@ TARGET        = RATIO / REF_PERIOD
 BAND_LOW      = 1e6
 BAND_HIGH     = 125e6
 
-# design values of the loop at tt; R and C follow the corner
-ICP           = 50e-6
-R1            = 7e3
-C1            = 12e-12
-C2            = 0.4e-12
-
 # band search at the middle half of the window
 FIRST_BAND    = 3
 LEVELS        = (0.375, 0.5, 0.625)
 SEARCH_START  = 3e-9
-LEVEL_SPAN    = 1.3e-9
+LEVEL_SPAN    = 1.6e-9
 LEVEL_SETTLE  = 0.3e-9
 SEARCH_CYCLES = 6
 INJECTION     = 2e-6
@@ -55,6 +49,14 @@ JITTER_STEPS  = 200
 NOISE_SWEEP   = "dec 10 1e6 1e9"
 PROBE         = 1.0
 FEED          = 1.0
+
+# supply noise, white over the band, and the pushing runs at 1 % either way
+SUPPLY_NOISE  = 100e-9
+SUPPLY_STEP   = 0.01
+PUSH_START    = 3.5e-9
+PUSH_CYCLES   = 12
+PUSH_STEP     = 1e-12
+SUPPLIES      = ("vvco", "vload", "vbias", "vdrv")
 
 # Devices of the vco's V-I converter; the rest of the cell is the ring. The
 # nbias mirror moves the NMOS sources alone, so its noise goes through the
@@ -288,8 +290,6 @@ class Bench:
         self.netlist = environment["SIGNOFF_NETLIST"]
         self.folder = environment["SIGNOFF_DIR"]
         self.vdd = float(environment["SIGNOFF_VDD"])
-        self.rfac = float(environment.get("SIGNOFF_RFAC", "1"))
-        self.cfac = float(environment.get("SIGNOFF_CFAC", "1"))
         self.osdi = os.path.join(environment["PDK_ROOT"], "asap7", "models", "osdi", "bsimcmg.osdi")
 
     def run(self, name, text):
@@ -329,17 +329,17 @@ class Bench:
     def drivers():
         return [f".include {os.path.join(ROOT, 'build', 'netlist', 'drivers.spice')}"]
 
-    def band_lines(self, band):
+    def band_lines(self, band, supply="{vdd}"):
         lines = []
         for bit in range(3, -1, -1):
-            level = "{vdd}" if (band >> bit) & 1 else "0"
+            level = supply if (band >> bit) & 1 else "0"
             lines += [f"vband{bit} band{bit}i 0 {level}", f"xband{bit} band{bit}i band{bit} vdrv 0 drive"]
         return lines
 
-    def oscillator(self, band, control):
+    def oscillator(self, band, control, supply="{vdd}"):
         """vco with its bias cell and the loads of bench/osc.sp."""
-        lines = ["* supplies", "vvco  vdd  0 {vdd}", "vload vddl 0 {vdd}", "vbias vddb 0 {vdd}",
-                 "vdrv  vdrv 0 {vdd}", "", *self.drivers(), "", "* band", *self.band_lines(band), "",
+        lines = ["* supplies", f"vvco  vdd  0 {supply}", f"vload vddl 0 {supply}", f"vbias vddb 0 {supply}",
+                 f"vdrv  vdrv 0 {supply}", "", *self.drivers(), "", "* band", *self.band_lines(band, supply), "",
                  "* control", *control, "",
                  "* bias and its other loads", "xbias vddb 0 ibias iref vmid vthl vthh bias"]
         lines += [f"Niref{unit} iref iref 0 0 nmos_lvt l=320n nfin=1" for unit in range(1, 13)]
@@ -497,20 +497,26 @@ class Bench:
                 bias += density / gain
         mirror = sum(vi["nbias"][2][("xvco", device)] for device in NBIAS_DEVICES)
 
-        # ring devices: white and flicker current density at r0 at each bias point
+        # ring devices: white current density at r0 summed at each bias point,
+        # flicker kept apart for each device
         white = []
         flicker = []
+        devices = None
         for index in range(len(points)):
             names, values = read_raw(os.path.join(folder, f"ring{index}.raw"))
             total, one_over_f = noise_devices(names, values)
-            ring = [key for key in total if key[0] == "xvco" and key[1] not in VI_DEVICES]
+            ring = sorted(key for key in total if key[0] == "xvco" and key[1] not in VI_DEVICES)
             if not ring:
                 raise BenchError("no ring devices in the probe noise")
+            if devices is None:
+                devices = ring
+            elif ring != devices:
+                raise BenchError(f"the ring devices differ at bias point {index}")
+            part = np.array([one_over_f.get(key, np.zeros(len(frequency))) for key in ring]) / PROBE ** 2
             whole = sum(total[key] for key in ring) / PROBE ** 2
-            part = sum(one_over_f.get(key, 0.0) for key in ring) / PROBE ** 2
-            white.append(np.maximum(whole - part, 0.0))
+            white.append(np.maximum(whole - part.sum(axis=0), 0.0))
             flicker.append(part)
-        return frequency, converter, mirror, bias, np.array(white), np.array(flicker)
+        return frequency, converter, mirror, bias, np.array(white), np.array(flicker).transpose(1, 0, 2)
 
     # --------------------------------------------------------------------------
     # Pump, filter and bias at vctl, pump on
@@ -577,6 +583,70 @@ class Bench:
             raise BenchError(f"pulse widths out of range: up {up}, dn {down}")
         return up, down
 
+    # --------------------------------------------------------------------------
+    # Filter values and pump current at the lock point
+    # --------------------------------------------------------------------------
+    def loop_values(self, vctl):
+        """R1, C1, C2 of the netlist at this corner, and the up and dn currents into vctl."""
+        lines = self.top("lasova jitter bench, filter and pump current") + [
+            "vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *self.drivers(), "",
+            "* up on and dn off first",
+            "vup  upi  0 {vdd}", "vupb upbi 0 0", "vdn  dni  0 0", "vdnb dnbi 0 {vdd}",
+            "ven  eni  0 {vdd}", "vset seti 0 0",
+            "xup upi up vdrv 0 drive", "xupb upbi upb vdrv 0 drive",
+            "xdn dni dn vdrv 0 drive", "xdnb dnbi dnb vdrv 0 drive",
+            "xen eni cp_en vdrv 0 drive", "xset seti vset vdrv 0 drive", "",
+            "xbias vdd 0 ibias iref vmid vthl vthh bias",
+            "xcp   vdd 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp",
+            "xlpf  vctl vc1 0 lpf",
+            "nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4", "",
+            f"vhold vctl 0 dc {vctl:.6f}", "",
+            ".control", "op", "let up_current = i(vhold)", "echo \"up_current = $&up_current\"",
+            "alter vup dc = 0", f"alter vupb dc = {self.vdd}", f"alter vdn dc = {self.vdd}", "alter vdnb dc = 0",
+            "op", "let dn_current = i(vhold)", "echo \"dn_current = $&dn_current\"",
+            "let lpf_r1 = @r.xlpf.r1[resistance]", "let lpf_c1 = @c.xlpf.c1[capacitance]",
+            "let lpf_c2 = @c.xlpf.c2[capacitance]"]
+        lines += [f"echo \"{name} = $&{name}\"" for name in ("lpf_r1", "lpf_c1", "lpf_c2")]
+        lines += [".endc", ".end", ""]
+        _, log = self.run("loop_values", "\n".join(lines))
+        return filter_values(log), printed(log, "up_current"), printed(log, "dn_current")
+
+    # --------------------------------------------------------------------------
+    # Supply pushing at the lock point, every supply moved together
+    # --------------------------------------------------------------------------
+    def pushed(self, band, vctl, scale, name):
+        """Frequency and supply power with every supply at vdd * scale, vctl held."""
+        supply = self.vdd * scale
+        level = 0.5 * supply
+        stop = PUSH_START + (PUSH_CYCLES + 3) / TARGET
+        lines = self.top("lasova jitter bench, supply pushing")
+        lines += self.oscillator(band, [f"vctl vctl 0 {vctl:.6f}"], f"{supply:.6f}")
+        lines += [f".ic v(xvco.r0)=0 v(xvco.r1)={supply:.6f}", ".options method=trap",
+                  ".save v(out) " + " ".join(f"{source}#branch" for source in SUPPLIES), ".control",
+                  f"tran {PUSH_STEP:.3e} {stop:.4e} 0 {PUSH_STEP:.3e} uic",
+                  f"meas tran edge_first when v(out)={level:.6f} td={PUSH_START:.4e} rise=1",
+                  f"meas tran edge_last when v(out)={level:.6f} td={PUSH_START:.4e} rise={PUSH_CYCLES + 1}"]
+        lines += [f"meas tran current_{source} avg i({source}) from=edge_first to=edge_last" for source in SUPPLIES]
+        lines += [".endc", ".end", ""]
+        _, log = self.run(name, "\n".join(lines))
+        first = printed(log, "edge_first")
+        last = printed(log, "edge_last")
+        if not PUSH_START < first < last < stop:
+            raise BenchError(f"{name}: the cycles were not measured inside the run")
+        frequency = PUSH_CYCLES / (last - first)
+        power = -supply * sum(printed(log, f"current_{source}") for source in SUPPLIES)
+        if not power > 0:
+            raise BenchError(f"{name}: the supplies deliver no power")
+        return frequency, power
+
+    def pushing(self, band, vctl):
+        low, power_low = self.pushed(band, vctl, 1 - SUPPLY_STEP, "push_low")
+        high, power_high = self.pushed(band, vctl, 1 + SUPPLY_STEP, "push_high")
+        if abs(0.5 * (low + high) / TARGET - 1) > 0.02:
+            raise BenchError(f"pushing runs at {low / 1e9:.4f} and {high / 1e9:.4f} GHz are not at the lock point")
+        print(f"pushing: {low / 1e9:.5f} GHz at {1 - SUPPLY_STEP:.2f} vdd, {high / 1e9:.5f} GHz at {1 + SUPPLY_STEP:.2f} vdd")
+        return supply_pushing(low, high, self.vdd), 0.5 * (power_low + power_high)
+
 
 # ------------------------------------------------------------------------------
 # ISF from the kicked waveform
@@ -620,15 +690,66 @@ def analyse_isf(wave, kicks, half):
 def ring_phase_noise(frequency, sensitivity, white, flicker, stages=STAGES):
     """Free-running phase noise S_phi (rad^2/Hz) of the ring's own devices.
 
-    sensitivity is the ISF (rad/C) on an even phase grid, white and flicker the
-    current densities (A^2/Hz) of one stage's devices at each phase and
-    frequency. White noise goes through the ISF's rms and flicker through its
-    mean, both with the cyclostationary weight of each bias point.
+    sensitivity is the ISF (rad/C) on an even phase grid. white holds the
+    current density (A^2/Hz) of one stage's devices at each phase and
+    frequency, flicker one such array for each device. White noise goes
+    through the ISF's rms. Each device's flicker goes through the ISF's mean
+    with its own weight at each bias point, and the devices add in power.
     """
     frequency = np.asarray(frequency, dtype=float)
-    sensitivity = np.asarray(sensitivity, dtype=float)[:, None]
-    rate = np.mean(sensitivity ** 2 * white, axis=0) + np.mean(sensitivity * np.sqrt(flicker), axis=0) ** 2
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    white = np.asarray(white, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    expected = (len(sensitivity), len(frequency))
+    if white.shape != expected or flicker.ndim != 3 or flicker.shape[1:] != expected:
+        raise BenchError("ring noise does not match the ISF phases and the frequencies")
+    if not (np.all(np.isfinite(white)) and np.all(np.isfinite(flicker))) or np.any(white < 0) or np.any(flicker < 0):
+        raise BenchError("ring noise holds negative or non-finite densities")
+
+    # Summing the devices' densities before the weighting would let a device
+    # on the rising half cancel one on the falling half.
+    weight = sensitivity[None, :, None]
+    rate = np.mean(sensitivity[:, None] ** 2 * white, axis=0)
+    rate = rate + np.sum(np.mean(weight * np.sqrt(flicker), axis=1) ** 2, axis=0)
     return stages * rate / (2 * math.pi * frequency) ** 2
+
+
+def supply_phase_noise(frequency, pushing, density=SUPPLY_NOISE):
+    """Free-running S_phi (rad^2/Hz) from white supply noise (V/rtHz) through the pushing (Hz/V)."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not (math.isfinite(pushing) and math.isfinite(density)) or density < 0:
+        raise BenchError("supply pushing or noise density is not a finite number")
+    return (pushing * density) ** 2 / frequency ** 2
+
+
+def supply_pushing(low, high, vdd, step=SUPPLY_STEP):
+    """Signed df/dvdd (Hz/V) from frequencies at vdd (1 - step) and vdd (1 + step)."""
+    if not all(math.isfinite(value) and value > 0 for value in (low, high, vdd, step)):
+        raise BenchError(f"pushing needs positive frequencies and supply: {low}, {high}, {vdd}")
+    return (high - low) / (2 * step * vdd)
+
+
+def pump_current(up, down):
+    """Icp as the mean magnitude of the up and dn currents into vctl.
+
+    up must flow into vctl and dn out of it. A pump whose two currents differ
+    by more than a factor of 2 is not a pump at its lock point.
+    """
+    if not (math.isfinite(up) and math.isfinite(down)):
+        raise BenchError("pump currents are not finite")
+    if not (up > 0 and down < 0):
+        raise BenchError(f"pump current has the wrong sign: up {up:.3e} A, dn {down:.3e} A into vctl")
+    if not 0.5 <= -down / up <= 2:
+        raise BenchError(f"up and dn currents differ by more than a factor of 2: {up:.3e} and {-down:.3e} A")
+    return 0.5 * (up - down)
+
+
+def filter_values(log):
+    """R1, C1 and C2 of the lpf cell as ngspice printed them."""
+    values = tuple(printed(log, name) for name in ("lpf_r1", "lpf_c1", "lpf_c2"))
+    if not all(value > 0 for value in values):
+        raise BenchError(f"filter values must be positive: {values}")
+    return values
 
 
 def budget(grid, sources, transfer):
@@ -654,6 +775,9 @@ def estimate(bench):
     pump_frequency, pump, resistor, bias_pump = bench.pump_noise(vctl)
     up, down = bench.pump_pulses(vctl)
     duty = 0.5 * (up + down) / REF_PERIOD
+    (r1, c1, c2), up_current, down_current = bench.loop_values(vctl)
+    icp = pump_current(up_current, down_current)
+    pushing, power = bench.pushing(band, vctl)
 
     grid = np.logspace(math.log10(BAND_LOW), math.log10(BAND_HIGH), 801)
     phase_grid = np.arange(PHASES) / PHASES
@@ -671,13 +795,17 @@ def estimate(bench):
                    + log_resample(frequency, mirror, grid) * nbias_gain ** 2) / grid ** 2,
         "ring":   ring,
     }
-    loop = open_loop(grid, ICP, R1 * bench.rfac, C1 * bench.cfac, C2 * bench.cfac, kvco, RATIO, REF_PERIOD)
+    loop = open_loop(grid, icp, r1, c1, c2, kvco, RATIO, REF_PERIOD)
     error = 1.0 / (1.0 + loop)
     transfer = {name: error for name in SOURCES}
     closed, total, shares = budget(grid, sources, transfer)
     jitter = integrated_jitter(grid, total / 2, TARGET)
 
-    write_table(os.path.join(bench.folder, "phase_noise.txt"), grid, closed, total)
+    # supply noise on its own, kept out of rj_ps
+    supply = supply_phase_noise(grid, pushing) * np.abs(error) ** 2
+    supply_jitter = integrated_jitter(grid, supply / 2, TARGET)
+
+    write_table(os.path.join(bench.folder, "phase_noise.txt"), grid, closed, total, supply)
     write_isf(os.path.join(bench.folder, "isf.txt"), phases, sensitivity)
 
     bandwidth = float(np.interp(0.0, -np.log(np.abs(loop)), grid))
@@ -686,6 +814,12 @@ def estimate(bench):
         ("jitter_vctl_mv", vctl * 1e3),
         ("jitter_kvco_ghz_per_v", kvco * 1e-9),
         ("nbias_gain_ghz_per_v", nbias_gain * 1e-9),
+        ("r1_kohm", r1 * 1e-3),
+        ("c1_pf", c1 * 1e12),
+        ("c2_pf", c2 * 1e12),
+        ("icp_up_ua", up_current * 1e6),
+        ("icp_dn_ua", -down_current * 1e6),
+        ("icp_ua", icp * 1e6),
         ("loop_bandwidth_mhz", bandwidth * 1e-6),
         ("pump_pulse_ps", 0.5 * (up + down) * 1e12),
         ("isf_rms_rad_per_fc", float(np.sqrt(np.mean(isf ** 2))) * 1e-15),
@@ -697,15 +831,21 @@ def estimate(bench):
     figures += [(f"share_{name}_pct", shares[name]) for name in SOURCES]
     figures.append(("vco_rj_ps", jitter * 1e12 * math.sqrt((shares["ring"] + shares["vi"]) / 100)))
     figures.append(("rj_ps", jitter * 1e12))
+    figures += [
+        ("supply_pushing_ghz_per_v", pushing * 1e-9),
+        ("rj_supply_ps", supply_jitter * 1e12),
+        ("setup_power_mw", power * 1e3),
+        ("fom_estimate_db", 10 * math.log10(jitter ** 2 * power * 1e3)),
+    ]
     return figures
 
 
-def write_table(path, grid, closed, total):
+def write_table(path, grid, closed, total, supply):
     with open(path, "w") as handle:
-        handle.write("# estimate: closed-loop SSB phase noise L(f) in dBc/Hz by source\n")
-        handle.write("# freq_hz total " + " ".join(SOURCES) + "\n")
+        handle.write("# estimate: closed-loop SSB phase noise L(f) in dBc/Hz by source, supply kept out of total\n")
+        handle.write("# freq_hz total " + " ".join(SOURCES) + " supply\n")
         for index, frequency in enumerate(grid):
-            levels = [total[index]] + [closed[name][index] for name in SOURCES]
+            levels = [total[index]] + [closed[name][index] for name in SOURCES] + [supply[index]]
             handle.write(f"{frequency:.6e} " + " ".join(f"{10 * math.log10(level / 2):.3f}" for level in levels) + "\n")
 
 
@@ -722,13 +862,18 @@ def write_isf(path, phases, sensitivity):
 def plot(table, out, title):
     if not os.path.isfile(table) or os.path.getsize(table) == 0:
         raise BenchError(f"missing or empty input: {table}")
-    columns = ["total"] + list(SOURCES)
+    columns = ["total"] + list(SOURCES) + ["supply"]
     labels = {"total": "total", "pump": "pump", "filter": "filter R1", "bias": "bias cell",
-              "vi": "V-I converter", "ring": "ring (ISF)"}
+              "vi": "V-I converter", "ring": "ring (ISF)", "supply": "supply, 100 nV/rtHz (not in total)"}
     colours = {"total": "black", "pump": "#1b9e77", "filter": "#d95f02", "bias": "#7570b3",
-               "vi": "#e7298a", "ring": "#66a61e"}
+               "vi": "#e7298a", "ring": "#66a61e", "supply": "#a6761d"}
+    with open(table) as handle:
+        heading = [line for line in handle if line.startswith("# freq_hz")]
+    if not heading or heading[0].split()[2:] != columns:
+        raise BenchError(f"{table} does not hold the columns {' '.join(columns)}")
     curves = ", ".join(f"'{table}' using ($1/1e6):{index + 2} with lines lw {2 if name == 'total' else 1} "
-                       f"lc rgb '{colours[name]}' title '{labels[name]}'" for index, name in enumerate(columns))
+                       f"{'dt 2 ' if name == 'supply' else ''}lc rgb '{colours[name]}' title '{labels[name]}'"
+                       for index, name in enumerate(columns))
     script = (f"set terminal pngcairo size 640,420 font ',10'\nset output '{out}'\nset title '{title}'\n"
               "set xlabel 'offset (MHz)'\nset ylabel 'L(f) (dBc/Hz)'\nset logscale x\nset grid\n"
               f"set key bottom left\nset xrange [1:125]\nplot {curves}\n")

@@ -159,7 +159,7 @@ class RingNoise(unittest.TestCase):
         grid = np.arange(24) / 24
         sensitivity = 2e13 * np.sin(2 * math.pi * grid)
         white = np.full((24, 2), 1e-22)
-        flicker = np.zeros((24, 2))
+        flicker = np.zeros((1, 24, 2))
         frequency = np.array([1e6, 1e7])
         result = jitter.ring_phase_noise(frequency, sensitivity, white, flicker)
         expected = 3 * 0.5 * 4e26 * 1e-22 / (2 * math.pi * frequency) ** 2
@@ -169,11 +169,117 @@ class RingNoise(unittest.TestCase):
         grid = np.arange(24) / 24
         frequency = np.array([1e6])
         white = np.zeros((24, 1))
-        flicker = np.full((24, 1), 4e-22)
+        flicker = np.full((1, 24, 1), 4e-22)
         odd = jitter.ring_phase_noise(frequency, 2e13 * np.sin(2 * math.pi * grid), white, flicker)
         self.assertLess(odd[0], 1e-20)
         offset = jitter.ring_phase_noise(frequency, 2e13 + 0 * grid, white, flicker)
         self.assertAlmostEqual(offset[0] / (3 * 4e26 * 4e-22 / (2 * math.pi * 1e6) ** 2), 1.0, places=9)
+
+    def test_devices_on_opposite_half_cycles(self):
+        # ISF A sin(2 pi x); one device conducts on the first half, the other on
+        # the second, each with flicker S. Each sees a mean ISF of +-A/pi, so the
+        # two add to 2 A^2 S / pi^2 for each stage.
+        points = 240
+        grid = (np.arange(points) + 0.5) / points
+        sensitivity = 2e13 * np.sin(2 * math.pi * grid)
+        frequency = np.array([1e6, 1e7])
+        first = np.where(grid < 0.5, 1.0, 0.0)[:, None] * np.array([4e-22, 4e-23])
+        flicker = np.stack([first, first[::-1]])
+        white = np.zeros((points, 2))
+        result = jitter.ring_phase_noise(frequency, sensitivity, white, flicker)
+        expected = 3 * 2 * 4e26 * np.array([4e-22, 4e-23]) / math.pi ** 2 / (2 * math.pi * frequency) ** 2
+        np.testing.assert_allclose(result, expected, rtol=1e-3)
+
+        # the densities summed before the weighting cancel to nothing
+        summed = 3 * np.mean(sensitivity[:, None] * np.sqrt(flicker.sum(axis=0)), axis=0) ** 2
+        summed = summed / (2 * math.pi * frequency) ** 2
+        self.assertTrue(np.all(summed < 1e-6 * expected))
+
+    def test_one_device_twice_as_noisy(self):
+        grid = np.arange(24) / 24
+        frequency = np.array([1e6])
+        sensitivity = 2e13 + 1e13 * np.cos(2 * math.pi * grid)
+        base = np.full((24, 1), 1e-22)
+        white = np.zeros((24, 1))
+        single = jitter.ring_phase_noise(frequency, sensitivity, white, np.stack([base, base]))
+        double = jitter.ring_phase_noise(frequency, sensitivity, white, np.stack([base, 2 * base]))
+        self.assertAlmostEqual(double[0] / single[0], 1.5, places=9)
+
+    def test_garbled_ring_noise(self):
+        grid = np.arange(24) / 24
+        frequency = np.array([1e6, 1e7])
+        white = np.zeros((24, 2))
+        with self.assertRaises(jitter.BenchError):
+            jitter.ring_phase_noise(frequency, grid, white, np.zeros((24, 2)))
+        with self.assertRaises(jitter.BenchError):
+            jitter.ring_phase_noise(frequency, grid, white, np.zeros((2, 23, 2)))
+        bad = np.zeros((1, 24, 2))
+        bad[0, 3, 1] = float("nan")
+        with self.assertRaises(jitter.BenchError):
+            jitter.ring_phase_noise(frequency, grid, white, bad)
+
+
+# ------------------------------------------------------------------------------
+# Supply, pump and filter values
+# ------------------------------------------------------------------------------
+class Supply(unittest.TestCase):
+    def test_pushing_known(self):
+        # 6.96 and 7.04 GHz at 0.693 and 0.707 V: 80 MHz over 14 mV
+        self.assertAlmostEqual(jitter.supply_pushing(6.96e9, 7.04e9, 0.7) / (80e6 / 0.014), 1.0, places=12)
+        self.assertAlmostEqual(jitter.supply_pushing(7.04e9, 6.96e9, 0.7) / (-80e6 / 0.014), 1.0, places=12)
+
+    def test_pushing_garbled(self):
+        for low, high in ((0.0, 7e9), (7e9, float("nan")), (-7e9, 7e9)):
+            with self.assertRaises(jitter.BenchError):
+                jitter.supply_pushing(low, high, 0.7)
+
+    def test_supply_jitter_known(self):
+        # white frequency noise K^2 S: S_phi = K^2 S / f^2, so over 1 to 125 MHz
+        # the variance is K^2 S (1/f1 - 1/f2); 5 GHz/V and 100 nV/rtHz give 11.32 ps
+        grid = np.logspace(6, math.log10(125e6), 801)
+        density = jitter.supply_phase_noise(grid, 5e9, 100e-9)
+        value = jitter.integrated_jitter(grid, density / 2, 7e9)
+        expected = math.sqrt(25e18 * 1e-14 * (1 / 1e6 - 1 / 125e6)) / (2 * math.pi * 7e9)
+        self.assertAlmostEqual(value / expected, 1.0, places=4)
+        self.assertAlmostEqual(value * 1e12, 11.32, delta=0.01)
+        doubled = jitter.integrated_jitter(grid, jitter.supply_phase_noise(grid, -10e9, 100e-9) / 2, 7e9)
+        self.assertAlmostEqual(doubled / value, 2.0, places=6)
+
+    def test_supply_garbled(self):
+        with self.assertRaises(jitter.BenchError):
+            jitter.supply_phase_noise(np.array([1e6]), float("nan"))
+        with self.assertRaises(jitter.BenchError):
+            jitter.supply_phase_noise(np.array([1e6]), 5e9, -1e-7)
+
+
+class PumpAndFilter(unittest.TestCase):
+    def test_pump_current(self):
+        self.assertAlmostEqual(jitter.pump_current(52e-6, -48e-6), 50e-6, delta=1e-15)
+        self.assertAlmostEqual(jitter.pump_current(48e-6, -52e-6), 50e-6, delta=1e-15)
+
+    def test_pump_sign_or_size(self):
+        for up, down in ((-50e-6, 50e-6), (50e-6, 50e-6), (-50e-6, -50e-6), (50e-6, -110e-6),
+                         (110e-6, -50e-6), (50e-6, float("nan")), (0.0, -50e-6)):
+            with self.assertRaises(jitter.BenchError):
+                jitter.pump_current(up, down)
+
+    def test_filter_values(self):
+        log = "up_current = 5.04E-05\nlpf_r1 = 7000\nlpf_c1 = 1.2E-11\nlpf_c2 = 4E-13\n"
+        self.assertEqual(jitter.filter_values(log), (7000.0, 1.2e-11, 4e-13))
+
+    def test_filter_missing_or_garbled(self):
+        for log in ("lpf_r1 = 7000\nlpf_c1 = 1.2E-11\n", "lpf_r1 = 7000\nlpf_c1 = abc\nlpf_c2 = 4E-13\n",
+                    "lpf_r1 = 0\nlpf_c1 = 1.2E-11\nlpf_c2 = 4E-13\n", "lpf_r1 = nan\nlpf_c1 = 1\nlpf_c2 = 1\n"):
+            with self.assertRaises((jitter.BenchError, ValueError)):
+                jitter.filter_values(log)
+
+    def test_swapped_capacitors_move_shaping(self):
+        # the filter values set the loop: C1 and C2 swapped lower the gain at 8 MHz
+        # by the ratio of the total capacitance seen above the zero
+        frequency = 8e6
+        normal = jitter.open_loop(frequency, 50e-6, 7e3, 12e-12, 0.4e-12, 4.2e9, 28, 4e-9)
+        swapped = jitter.open_loop(frequency, 50e-6, 7e3, 0.4e-12, 12e-12, 4.2e9, 28, 4e-9)
+        self.assertGreater(abs(normal) / abs(swapped), 2.0)
 
 
 class Integration(unittest.TestCase):
@@ -205,6 +311,25 @@ class Integration(unittest.TestCase):
             self.assertAlmostEqual(shares["pump"], 100 * first / (first + second), places=6)
             self.assertAlmostEqual(shares["ring"], 100 * second / (first + second), places=6)
             np.testing.assert_allclose(total, first + second)
+
+
+class Table(unittest.TestCase):
+    def test_plot_needs_every_column(self):
+        grid = np.array([1e6, 1e7])
+        closed = {name: np.full(2, 1e-12) for name in jitter.SOURCES}
+        temporary = tempfile.TemporaryDirectory()
+        self.addCleanup(temporary.cleanup)
+        folder = temporary.name
+        table = os.path.join(folder, "phase_noise.txt")
+        jitter.write_table(table, grid, closed, np.full(2, 5e-12), np.full(2, 2e-12))
+        with open(table) as handle:
+            lines = handle.read().splitlines()
+        self.assertEqual(lines[1].split()[-1], "supply")
+        self.assertAlmostEqual(float(lines[2].split()[-1]), 10 * math.log10(1e-12), places=3)
+        with open(table, "w") as handle:
+            handle.write("\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n")
+        with self.assertRaises(jitter.BenchError):
+            jitter.plot(table, os.path.join(folder, "out.png"), "test")
 
 
 # ------------------------------------------------------------------------------
