@@ -47,15 +47,16 @@ JITTER_STEPS  = 200
 
 # noise analyses
 NOISE_SWEEP   = "dec 10 1e6 1e9"
+SHUNT         = 1e10
 PROBE         = 1.0
 FEED          = 1.0
 
 # supply noise, white over the band, and the pushing runs at 1 % either way
 SUPPLY_NOISE  = 100e-9
 SUPPLY_STEP   = 0.01
-PUSH_START    = 3.5e-9
-PUSH_CYCLES   = 12
-PUSH_STEP     = 1e-12
+PUSH_START    = 3e-9
+PUSH_CYCLES   = 10
+PUSH_STEP     = 2.5e-12
 SUPPLIES      = ("vvco", "vload", "vbias", "vdrv")
 
 # Devices of the vco's V-I converter; the rest of the cell is the ring. The
@@ -326,6 +327,14 @@ class Bench:
         return [title, f".include {self.header}", f".include {self.netlist}", ""]
 
     @staticmethod
+    def shunt():
+        # At ff and -40 C the operating point fails through gmin and source
+        # stepping into a transient that ends in NaN. A 10 Gohm shunt on every
+        # node lets it converge. It draws 70 pA at 0.7 V, and its noise of
+        # 1.7e-30 A^2/Hz is far below that of any device.
+        return [f".options rshunt={SHUNT:.0e}", ""]
+
+    @staticmethod
     def drivers():
         return [f".include {os.path.join(ROOT, 'build', 'netlist', 'drivers.spice')}"]
 
@@ -461,7 +470,7 @@ class Bench:
         lines += ["* ring held at a bias point of its cycle: r2 drives stage 0, whose",
                   "* output r0 sits on a noiseless probe resistor",
                   f"vhold2 xvco.r2 0 dc {0.5 * self.vdd}", f"vhold0 hold0 0 dc {0.5 * self.vdd}",
-                  f"rprobe xvco.r0 hold0 {PROBE} noisy=0", "",
+                  f"rprobe xvco.r0 hold0 {PROBE} noisy=0", "", *self.shunt(),
                   ".control", "set filetype=ascii",
                   f"noise v(xvco.pbias) vctl {NOISE_SWEEP} 1", "setplot noise1", "write vi_pbias.raw",
                   "destroy all",
@@ -537,7 +546,7 @@ class Bench:
             "* The inductor holds vctl at the lock point in DC and is open in the",
             "* noise band (6.3 Mohm at 1 MHz against 15 k of the filter), so the",
             "* pump's mismatch current has a path and the filter sees the noise.",
-            f"vfeed feed 0 dc {vctl:.6f} ac 1", f"lfeed feed vctl {FEED}", "",
+            f"vfeed feed 0 dc {vctl:.6f} ac 1", f"lfeed feed vctl {FEED}", "", *self.shunt(),
             ".control", "set filetype=ascii",
             f"noise v(vctl) vfeed {NOISE_SWEEP} 1", "setplot noise1", "write pump.raw",
             "echo \"pump_done = 1\"", ".endc", ".end", ""]
@@ -600,7 +609,7 @@ class Bench:
             "xcp   vdd 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp",
             "xlpf  vctl vc1 0 lpf",
             "nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4", "",
-            f"vhold vctl 0 dc {vctl:.6f}", "",
+            f"vhold vctl 0 dc {vctl:.6f}", "", *self.shunt(),
             ".control", "op", "let up_current = i(vhold)", "echo \"up_current = $&up_current\"",
             "alter vup dc = 0", f"alter vupb dc = {self.vdd}", f"alter vdn dc = {self.vdd}", "alter vdnb dc = 0",
             "op", "let dn_current = i(vhold)", "echo \"dn_current = $&dn_current\"",
