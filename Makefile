@@ -53,11 +53,15 @@ loop: netlist plotter
 	    || exit 1; \
 	exit $$status
 
-# The figure is an estimate from .noise and the ring's impulse sensitivity.
+# The figure is an estimate from .noise and the ring's impulse sensitivity. As
+# for loop, the plot is drawn when a row fails, and signoff's status is kept.
 jitter: netlist plotter
-	$(SIGNOFF) sim $(CONFIG) jitter --corner $(CORNER) --out build/jitter_$(CORNER)
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) jitter --corner $(CORNER) --out build/jitter_$(CORNER) || status=$$?; \
 	python3 bench/jitter.py plot build/jitter_$(CORNER)/spec/jitter/$(CORNER)/phase_noise.txt \
-	    doc/plots/phase_noise_$(CORNER).png "Phase noise by source at 7.0 GHz, $(CORNER) (estimate)"
+	    doc/plots/phase_noise_$(CORNER).png "Phase noise by source at 7.0 GHz, $(CORNER) (estimate)" \
+	    || exit 1; \
+	exit $$status
 
 # gnuplot draws the committed plots
 plotter:

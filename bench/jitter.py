@@ -48,6 +48,10 @@ JITTER_STEPS  = 200
 # noise analyses
 NOISE_SWEEP   = "dec 10 1e6 1e9"
 SHUNT         = 1e10
+HOLD_START    = 3e-9
+HOLD_SPAN     = 0.1e-9
+HOLD_RAMP     = 10e-12
+HOLD_STEP     = 5e-12
 PROBE         = 1.0
 FEED          = 1.0
 
@@ -269,6 +273,37 @@ def noise_devices(names, values):
     return total, flicker
 
 
+def held_nodes(names, values, times):
+    """Node voltages at each time of a transient raw file, keyed by node.
+
+    Nodes that a source sets are left out.
+    """
+    if "time" not in names:
+        raise BenchError("the held transient holds no time")
+    time = values[:, names.index("time")]
+    if len(time) < 2 or times[-1] > time[-1] * (1 + 1e-9):
+        raise BenchError("the held transient ends before its last bias point")
+    fixed = {"vdd", "vddl", "vddb", "vdrv", "vctl", "hold0", "xvco.r2"}
+    columns = {}
+    for index, name in enumerate(names):
+        match = re.fullmatch(r"v\((.+)\)", name) or re.fullmatch(r"([^()#]+)", name)
+        if not match or name == "time" or "#" in name:
+            continue
+        node = match.group(1)
+        if node in fixed or re.fullmatch(r"band\di", node):
+            continue
+        columns[node] = values[:, index]
+    if not columns:
+        raise BenchError("the held transient holds no node voltages")
+    states = []
+    for moment in times:
+        state = {node: float(np.interp(moment, time, column)) for node, column in columns.items()}
+        if not all(math.isfinite(value) for value in state.values()):
+            raise BenchError("the held transient holds non-finite voltages")
+        states.append(state)
+    return states
+
+
 def printed(log, name):
     match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
     if not match:
@@ -293,7 +328,8 @@ class Bench:
         self.vdd = float(environment["SIGNOFF_VDD"])
         self.osdi = os.path.join(environment["PDK_ROOT"], "asap7", "models", "osdi", "bsimcmg.osdi")
 
-    def run(self, name, text):
+    def run(self, name, text, strict=True):
+        """ngspice on one deck. Without strict, a failed analysis is left to the caller's checks."""
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
 
@@ -313,10 +349,10 @@ class Bench:
         log = result.stdout + result.stderr
         with open(os.path.join(folder, "run.log"), "w") as handle:
             handle.write(log)
-        if result.returncode != 0:
+        if strict and result.returncode != 0:
             raise BenchError(f"ngspice failed in {name} (exit {result.returncode}), see {folder}/run.log")
         for pattern in (r"^Error", r"simulation\(s\) aborted", r"[Tt]imestep too small"):
-            if re.search(pattern, log, re.MULTILINE):
+            if strict and re.search(pattern, log, re.MULTILINE):
                 raise BenchError(f"ngspice reported a failure in {name}, see {folder}/run.log")
         return folder, log
 
@@ -328,11 +364,12 @@ class Bench:
 
     @staticmethod
     def shunt():
-        # At ff and -40 C the operating point fails through gmin and source
-        # stepping into a transient that ends in NaN. A 10 Gohm shunt on every
-        # node lets it converge. It draws 70 pA at 0.7 V, and its noise of
-        # 1.7e-30 A^2/Hz is far below that of any device.
-        return [f".options rshunt={SHUNT:.0e}", ""]
+        # At ff and -40 C the first Newton pass of an operating point can end
+        # in NaN, and gmin and source stepping then start from it and fail.
+        # noopiter goes to gmin stepping at once, and a 10 Gohm shunt on every
+        # node helps it converge. The shunt draws 70 pA at 0.7 V, and its noise
+        # of 1.7e-30 A^2/Hz is far below that of any device.
+        return [f".options rshunt={SHUNT:.0e} noopiter", ""]
 
     @staticmethod
     def drivers():
@@ -464,30 +501,82 @@ class Bench:
     # --------------------------------------------------------------------------
     # Noise of the oscillator: V-I converter and the ring at its bias points
     # --------------------------------------------------------------------------
-    def oscillator_noise(self, band, vctl, points):
+    def held_states(self, band, vctl, holds):
+        """Voltage of every node with the ring held at each (r2, r0) pair, from one transient.
+
+        The transient starts the bias as the search does and then steps the
+        held pair, so each state is a settled operating point.
+        """
+        times = [HOLD_START + (index + 1) * HOLD_SPAN for index in range(len(holds))]
+        waves = []
+        for column in (0, 1):
+            corners = [f"0 {holds[0][column]:.6f}"]
+            for index in range(1, len(holds)):
+                edge = times[index - 1]
+                corners += [f"{edge:.4e} {holds[index - 1][column]:.6f}", f"{edge + HOLD_RAMP:.4e} {holds[index][column]:.6f}"]
+            waves.append(" ".join(corners))
+        lines = self.top("lasova jitter bench, ring held at its bias points")
+        lines += self.oscillator(band, [f"vctl vctl 0 {vctl:.6f}"])
+        lines += [f"vhold2 xvco.r2 0 pwl({waves[0]})", f"vhold0 hold0 0 pwl({waves[1]})",
+                  f"rprobe xvco.r0 hold0 {PROBE}", "", ".options method=trap", ".control", "set filetype=ascii",
+                  f"tran {HOLD_STEP:.3e} {times[-1]:.4e} 0 {HOLD_STEP:.3e} uic", "write held.raw",
+                  "echo \"held_done = 1\"", ".endc", ".end", ""]
+        folder, log = self.run("held", "\n".join(lines))
+        printed(log, "held_done")
+        names, values = read_raw(os.path.join(folder, "held.raw"))
+        return held_nodes(names, values, times)
+
+    def noise_deck(self, band, vctl, holds, state=None):
         lines = self.top("lasova jitter bench, oscillator noise")
         lines += self.oscillator(band, [f"vctl vctl 0 dc {vctl:.6f} ac 1"])
         lines += ["* ring held at a bias point of its cycle: r2 drives stage 0, whose",
                   "* output r0 sits on a noiseless probe resistor",
-                  f"vhold2 xvco.r2 0 dc {0.5 * self.vdd}", f"vhold0 hold0 0 dc {0.5 * self.vdd}",
-                  f"rprobe xvco.r0 hold0 {PROBE} noisy=0", "", *self.shunt(),
-                  ".control", "set filetype=ascii",
-                  f"noise v(xvco.pbias) vctl {NOISE_SWEEP} 1", "setplot noise1", "write vi_pbias.raw",
-                  "destroy all",
-                  f"noise v(xvco.nbias) vctl {NOISE_SWEEP} 1", "setplot noise1", "write vi_nbias.raw",
-                  "destroy all"]
-        for index, (vin, vout) in enumerate(points):
+                  f"vhold2 xvco.r2 0 dc {holds[0][0]:.6f}", f"vhold0 hold0 0 dc {holds[0][1]:.6f}",
+                  f"rprobe xvco.r0 hold0 {PROBE} noisy=0", "", *self.shunt()]
+        if state:
+            lines += ["* operating point from the held transient"]
+            lines += [f".nodeset v({node})={value:.6f}" for node, value in sorted(state.items())]
+        return lines + [".control", "set filetype=ascii"]
+
+    def oscillator_noise(self, band, vctl, points):
+        middle = (0.5 * self.vdd, 0.5 * self.vdd)
+        analyses = [("vi_pbias", middle, "v(xvco.pbias)"), ("vi_nbias", middle, "v(xvco.nbias)")]
+        analyses += [(f"ring{index}", point, "v(xvco.r0, hold0)") for index, point in enumerate(points)]
+        lines = self.noise_deck(band, vctl, [middle])
+        for name, (vin, vout), output in analyses:
             lines += [f"alter vhold2 dc = {vin:.6f}", f"alter vhold0 dc = {vout:.6f}",
-                      f"noise v(xvco.r0, hold0) vctl {NOISE_SWEEP} 1", "setplot noise1",
-                      f"write ring{index}.raw", "destroy all"]
+                      f"noise {output} vctl {NOISE_SWEEP} 1", "setplot noise1", f"write {name}.raw", "destroy all"]
         lines += ["echo \"noise_done = 1\"", ".endc", ".end", ""]
-        folder, log = self.run("oscillator_noise", "\n".join(lines))
+        folder, log = self.run("oscillator_noise", "\n".join(lines), strict=False)
         printed(log, "noise_done")
+
+        # An analysis whose operating point failed is run again on its own,
+        # from the state of a transient with the ring held there.
+        files = {}
+        failed = []
+        for name, point, output in analyses:
+            path = os.path.join(folder, f"{name}.raw")
+            try:
+                names, values = read_raw(path)
+                noise_devices(names, values)
+                files[name] = path
+            except BenchError:
+                failed.append((name, point, output))
+        if failed:
+            states = self.held_states(band, vctl, [point for _, point, _ in failed])
+            for (name, point, output), state in zip(failed, states):
+                lines = self.noise_deck(band, vctl, [point], state)
+                lines += [f"noise {output} vctl {NOISE_SWEEP} 1", "setplot noise1", f"write {name}.raw",
+                          "echo \"noise_done = 1\"", ".endc", ".end", ""]
+                again, log = self.run(f"noise_{name}", "\n".join(lines))
+                printed(log, "noise_done")
+                files[name] = os.path.join(again, f"{name}.raw")
+            print("noise: operating points run again on their own for " + ", ".join(name for name, _, _ in failed))
 
         # V-I converter and bias, referred to vctl
         vi = {}
         for node in ("pbias", "nbias"):
-            names, values = read_raw(os.path.join(folder, f"vi_{node}.raw"))
+            names, values = read_raw(files[f"vi_{node}"])
             frequency = values[:, names.index("frequency")]
             gain = (values[:, names.index("onoise_spectrum")] / values[:, names.index("inoise_spectrum")]) ** 2
             total, _ = noise_devices(names, values)
@@ -512,7 +601,7 @@ class Bench:
         flicker = []
         devices = None
         for index in range(len(points)):
-            names, values = read_raw(os.path.join(folder, f"ring{index}.raw"))
+            names, values = read_raw(files[f"ring{index}"])
             total, one_over_f = noise_devices(names, values)
             ring = sorted(key for key in total if key[0] == "xvco" and key[1] not in VI_DEVICES)
             if not ring:

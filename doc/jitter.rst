@@ -16,8 +16,8 @@ with charge kicks, and combines both with the loop's transfer functions in numpy
 the schematic netlists with junction geometry and wire loads, at the corner that signoff supplies.
 
 The bench first finds the lock point. The transistor oscillator with its bias cell, div2 and output buffer (the
-loads of the osc bench) runs at 0.375, 0.5 and 0.625 vdd in one transient, and a quadratic through the three
-frequencies gives vctl at 7.0 GHz and Kvco there. A band that does not hold 7.0 GHz within those levels is
+loads of the osc bench) runs at 0.375, 0.5 and 0.625 vdd in one transient, 1.6 ns at each level, and a quadratic
+through the three frequencies gives vctl at 7.0 GHz and Kvco there. A band that does not hold 7.0 GHz within those levels is
 replaced by its neighbour. The same run then returns to 0.5 vdd with 2 uA pulled into nbias, which gives the
 frequency's sensitivity to nbias alone.
 
@@ -32,9 +32,22 @@ below 20 fs, or the bench fails.
 ================
 
 Each source below is an open-loop phase noise at the oscillator output, which the loop shapes by 1/(1 + G), with
-G = Icp Z(s) Kvco exp(-sT/2) / (N s) from the design values (Icp 50 uA, R1 7 k, C1 12 pF, C2 0.4 pF, N 28,
-T 4 ns) and the measured Kvco. The pump's current thus reaches the output through a low-pass, and the
-oscillator's own noise (ring, V-I converter and the bias cell through pbias) through a high-pass.
+G = Icp Z(s) Kvco exp(-sT/2) / (N s), N = 28 and T = 4 ns. The pump's current thus reaches the output through a
+low-pass, and the oscillator's own noise (ring, V-I converter and the bias cell through pbias) through a
+high-pass. Every term of G comes from the circuit under test at the corner:
+
+- R1, C1 and C2 are read by ngspice from the lpf cell of the netlist (``@r.xlpf.r1[resistance]`` and so on), so
+  a change of the filter schematic moves the shaping as well as the filter's noise.
+- Icp is the mean magnitude of the transistor pump's up current (up on, dn off) and dn current (dn on, up off),
+  each taken as the DC current into vctl held at the lock point. Both are printed. The bench fails when up
+  does not flow into vctl, dn does not flow out of it, or the two differ by more than a factor of 2.
+- Kvco is the one measured at the lock point.
+
+The operating points of the ``.noise`` analyses use ``.options noopiter`` and a 10 Gohm shunt on every node. At
+ff and -40 C the first Newton pass can end in NaN, from which gmin and source stepping fail. An analysis whose
+operating point still fails is run again in its own deck, with a ``.nodeset`` of every node taken from a
+transient in which the ring is held at that bias point after the bias has started up. The bench fails if that
+run fails too.
 
 .. list-table::
    :header-rows: 1
@@ -60,11 +73,35 @@ oscillator's own noise (ring, V-I converter and the bias cell through pbias) thr
    * - ring
      - ``.noise`` of one stage's devices into a noiseless 1 ohm probe at r0, with r2 and r0 held at 24 bias points
        taken from the ISF run
-     - white part through the ISF's rms and flicker (BSIM-CMG 1/f component) through its mean, each point
-       weighted by its own noise, times three stages
+     - white part through the ISF's rms, summed over the devices at each point. Flicker (BSIM-CMG 1/f
+       component) of each device through the ISF's mean with that device's own weight at each point, the
+       devices added in power. Times three stages
+
+The flicker of the ring devices is weighted one device at a time because a device that conducts on the rising
+half of the cycle sees the ISF with the opposite sign to one that conducts on the falling half. Summing their
+densities before the weighting would let the two cancel. The unit test feeds two devices on opposite half cycles
+of a sine ISF, for which each device's mean is A/pi and the rate is 2 A^2 S / pi^2, and the summed form gives
+zero there. The white part has no such sign and is summed at each point as before.
 
 The jitter is rj_ps = sqrt(2 * integral of L(f)) / (2 pi f0) over 1 to 125 MHz, with L(f) half the closed-loop
 phase noise density and f0 = 7.0 GHz. The shares are each source's part of that integral.
+
+2.1 Supply noise
+----------------
+
+Supply noise is a separate term, kept out of rj_ps and its shares. It assumes 100 nV/rtHz of white noise from
+1 to 125 MHz, common to every supply of the oscillator and its bias, and no other noise on the supply. The
+oscillator's supply pushing is measured in the bench's own run at the lock point, with vctl held and every
+supply of the oscillator set-up (vco, bias cell, div2 and buffer, band drivers) moved by 1 % either way. Each
+frequency comes from interpolated crossings over 10 cycles after 3 ns of start-up, with the same 2.5 ps step
+ceiling in both runs. The term is S_phi(f) = (K_push * 100 nV)^2 / f^2, shaped by 1/(1 + G) as oscillator noise,
+and is printed as rj_supply_ps together with supply_pushing_ghz_per_v (signed).
+
+The same runs give the mean supply power of the oscillator set-up, setup_power_mw. fom_estimate_db is
+10 log10 of rj_ps in seconds squared times that power in mW. It is an estimate and leaves out the detector,
+pump, divider and monitor, so it is lower than a figure of merit from the whole PLL's power (loop.power_mw).
+A [[goal]] formula of signoff holds figures, numbers, + - * / **, min, max and abs but no logarithm, so the
+bench prints this figure itself.
 
 3. Results
 ==========
