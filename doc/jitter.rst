@@ -106,82 +106,115 @@ bench prints this figure itself.
 3. Results
 ==========
 
-The table below gives the jitter bench's figures at tt from the clean-clone ``.ci/run`` of the README's section 2
-(``signoff run signoff/lasova.toml``). They are estimates from transistor-level ``.noise`` and the transistor ring's ISF, not from a noise transient.
+The table below gives the jitter bench's figures from ``make jitter CORNER=tt`` and
+``signoff sim signoff/lasova.toml jitter --corner ss`` on this bench. They are estimates from transistor-level
+``.noise``, the transistor ring's ISF and transistor transients for the lock point, pump current and supply
+pushing, not from a noise transient.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 56
+   :widths: 30 12 12 46
 
    * - Figure
      - tt
+     - ss
      - Meaning
    * - rj_ps
-     - 4.05
-     - integrated jitter, 1 to 125 MHz (limit 5 ps)
+     - 4.04
+     - 4.46
+     - integrated jitter, 1 to 125 MHz, supply left out (limit 5 ps, project row 3 ps)
+   * - vco_rj_ps
+     - 3.60
+     - 4.03
+     - part of rj_ps due to the ring and the V-I converter (project row 2 ps)
    * - share_vi_pct
-     - 71.2
+     - 71.3
+     - 69.4
      - V-I converter of the vco
    * - share_bias_pct
      - 19.1
+     - 16.0
      - bias cell
    * - share_ring_pct
      - 8.0
+     - 12.4
      - ring devices through the ISF
    * - share_filter_pct
-     - 1.6
+     - 1.5
+     - 2.0
      - filter resistor R1
    * - share_pump_pct
-     - 0.2
+     - 0.15
+     - 0.22
      - pump
-   * - vco_rj_ps
-     - 3.61
-     - part of rj_ps due to the ring and the V-I converter
-   * - vco_pn_1mhz_dbc
-     - -71.8
-     - free-running phase noise of ring and V-I converter at 1 MHz
+   * - rj_supply_ps
+     - 7.54
+     - 9.88
+     - supply term alone, 100 nV/rtHz white over the band
+   * - supply_pushing_ghz_per_v
+     - +6.66
+     - +8.23
+     - frequency per volt of every supply together, vctl held
+   * - r1_kohm, c1_pf, c2_pf
+     - 7, 12, 0.4
+     - 8.4, 14.4, 0.48
+     - filter read from the netlist at the corner
+   * - icp_up_ua, icp_dn_ua, icp_ua
+     - 50.40, 50.40, 50.40
+     - 39.20, 39.18, 39.19
+     - pump current into vctl at the lock point
+   * - loop_bandwidth_mhz
+     - 8.32
+     - 7.41
+     - unity-gain frequency of G
    * - jitter_band, jitter_vctl_mv
-     - 3, 347.43
+     - 3, 347.4
+     - 1, 387.9
      - lock point at 7.0 GHz
    * - jitter_kvco_ghz_per_v
-     - 4.23
+     - 4.22
+     - 4.09
      - oscillator gain at the lock point
-   * - nbias_gain_ghz_per_v
-     - 60.8
-     - frequency's sensitivity to nbias alone
-   * - loop_bandwidth_mhz
-     - 8.27
-     - unity-gain frequency of G
-   * - pump_pulse_ps
-     - 29.8
-     - up and dn width at zero phase error
-   * - isf_rms_rad_per_fc, isf_mean_rad_per_fc
-     - 0.0228, -0.0029
-     - ISF of node r0
-   * - isf_linearity
-     - 1.011
-     - double-kick ISF over single-kick ISF
-   * - isf_fit_residual_fs
-     - 2.6
-     - rms scatter of the crossings about the fit
+   * - setup_power_mw
+     - 1.74
+     - 1.39
+     - supply power of the oscillator set-up in the pushing runs
+   * - fom_estimate_db
+     - -225.5
+     - -225.6
+     - 10 log10 of rj_ps squared (s^2) times setup_power_mw
+   * - vco_pn_1mhz_dbc
+     - -71.8
+     - -71.5
+     - free-running phase noise of ring and V-I converter at 1 MHz
 
-The bench took 310 seconds at tt in that run, of which the ISF transient took 183 CPU seconds, the lock-point
-search 34 and the oscillator's noise analyses 80. The plot ``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source.
+The bench took 232 CPU seconds at tt, of which the ISF transient took 149, the lock-point search 32, the
+oscillator's noise analyses 30 and the two pushing runs 14. At ss it took 300, with three band searches. The plot
+``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source and, dashed, the supply term.
 
-The V-I converter dominates. Its mirror diode carries a fourteenth of each stage's source current, and pbias
-moves only 0.057 V per volt of vctl, so the diode's channel noise alone is 41 nV/rtHz referred to vctl. The
-oscillator's part (3.61 ps) is above the 2.5 ps that the plan gives it (``doc/failures.rst``, 9.1).
+The V-I converter dominates rj_ps. Its mirror diode carries a fourteenth of each stage's source current, and pbias
+moves only 0.057 V per volt of vctl. The supply term is larger than rj_ps itself at both corners, because the
+oscillator follows its supply by more than its Kvco. Weighting each ring device's flicker on its own leaves the
+ring's share at 8.0 % at tt, since white noise sets the ring's part here.
+
+At ff the bench gives no figure yet. The lock point (band 4), the ISF and 23 of the 26 noise analyses complete,
+and the analyses at pbias and nbias succeed when run again on their own. The operating point with the ring held
+at the 21st bias point (r2 0.383 V, r0 0.026 V) fails in every form tried: in the shared deck, on its own, from
+the held transient's ``.nodeset``, with a larger gmin or shunt, without the shunt, with more gmin and source
+steps, and with the held pair or vctl moved slightly. The bench then stops with that run's log.
 
 4. Limits of the estimate
 =========================
 
 The estimate leaves out the following:
 
-- The reference clock, the edge noise of the detector and dividers, the output buffer and supply noise.
+- The reference clock, the edge noise of the detector and dividers and the output buffer. Supply noise is given
+  apart (section 2.1) and is not part of rj_ps.
 - V-I converter noise near the harmonics of the oscillator. Only its low-frequency part, which modulates the
   frequency, is counted.
 - The transient bias of the ring's internal source nodes, which the ``.noise`` bias points take at their DC
   values for each held pair of r2 and r0.
 - The pump's off-state leakage noise and the settling of its current within the 30 ps pulses. The pump's flicker
   is weighted by the pulse share like its white noise, which overstates it.
-- Mismatch, and every corner but tt, which is the only corner of the specification's jitter row.
+- Mismatch. The specification's jitter row and the project rows are held at tt only. ``make jitter CORNER=ss``
+  gives figures, and ``CORNER=ff`` does not yet (section 3).

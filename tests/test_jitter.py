@@ -332,6 +332,32 @@ class Table(unittest.TestCase):
             jitter.plot(table, os.path.join(folder, "out.png"), "test")
 
 
+class HeldStates(unittest.TestCase):
+    NAMES = ["time", "v(xvco.r1)", "v(ibias)", "v(vdd)", "v(xvco.r2)", "v(band3i)", "i(vvco)", "vvco#branch"]
+
+    def values(self):
+        time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+        return np.column_stack([time, [0.0, 0.2, 0.4, 0.6], [0.1, 0.3, 0.3, 0.3], np.full(4, 0.7),
+                                np.full(4, 0.35), np.zeros(4), np.full(4, -1e-3), np.full(4, -1e-3)])
+
+    def test_states_at_times(self):
+        states = jitter.held_nodes(self.NAMES, self.values(), [1.5e-9, 3e-9])
+        self.assertEqual(sorted(states[0]), ["ibias", "xvco.r1"])
+        self.assertAlmostEqual(states[0]["xvco.r1"], 0.3, places=12)
+        self.assertAlmostEqual(states[1]["xvco.r1"], 0.6, places=12)
+        self.assertAlmostEqual(states[0]["ibias"], 0.3, places=12)
+
+    def test_garbled_states(self):
+        values = self.values()
+        with self.assertRaises(jitter.BenchError):
+            jitter.held_nodes(["t"] + self.NAMES[1:], values, [1e-9])
+        with self.assertRaises(jitter.BenchError):
+            jitter.held_nodes(self.NAMES, values, [1e-9, 4e-9])
+        values[2, 1] = float("nan")
+        with self.assertRaises(jitter.BenchError):
+            jitter.held_nodes(self.NAMES, values, [2e-9])
+
+
 # ------------------------------------------------------------------------------
 # ngspice files
 # ------------------------------------------------------------------------------
