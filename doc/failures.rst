@@ -218,6 +218,37 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    because pbias takes about 1.8 ns to settle from uic at ss. The first band now starts at 2 ns. Single periods
    alternate by 0.4 % with the divider's state, so every measurement covers an even number of cycles.
 
+4.17 Oscillator follows its supply
+   The osc bench's supply pushing at the 7.0 GHz lock point, every supply moved by 1 % either way with vctl held,
+   gave +6.67 GHz/V at tt, +9.12 at ss and +3.91 at ff (transistors), against 1.5 GHz/V. MF0 has its gate on vdd
+   and carries most of the V-I current, and the fix of 4.9 that put it there is the cause. The first bench
+   version lost its low-supply frequency, because vectors made after a transient belong to that run's plot and
+   ``destroy all`` removed them; the section now makes its vectors after each ``destroy all``.
+
+4.18 First attempt at a current-fed ring: PMOS sources into a top rail
+   The stages' PMOS sources were put on a common rail vring fed from vdd by a cascoded PMOS source, with a fixed
+   part of 40 times ibias and a tuning part copied four times from the V-I converter (trial design, own pushing
+   deck with every supply moved 1 %, 1 ps step, 12 cycles). Pushing was -0.002 GHz/V at tt but +8.85 at ss and
+   -7.15 at ff, Kvco spread from 2.6 GHz/V at ss to 6.6 at ff, and the jitter bench at tt gave rj_ps 22.1 ps, 92 %
+   from the bias cell. The beta multiplier's ibias moves by 0.81, 1.61 and 0.53 % per 1 % of vdd at tt, ss and
+   ff (DC runs), and with Kvco/f near 0.6 /V about 90 % of the rail current must be fixed, so ibias sets the
+   pushing and, copied 160 times, the noise. The rail cascode had 73 mV across it at ss, 0.665 V, and gave
+   +5.1 GHz/V even with an ideal ibias. The restorer on vdd also stopped toggling once r2 swung only to 0.37 V,
+   and the NMOS bank units loaded only the top of the smaller swing. Neither design was kept.
+
+4.19 Second attempt: NMOS sources on a tail rail sunk by the V-I converter
+   The stages' NMOS sources were put on a rail vring sunk by MF0 (20 times a 40 uA ibias, degenerated) and by MV0
+   (vctl, degenerated, no mirror), with PMOS bank units on vdd so that every load rides with the ring's swing
+   (trial design). Bands and Kvco held at tt and ss, Kvco over the middle quarters reached 5.72 and 6.03 GHz/V at
+   ff, and the vco drew 0.60 mW at tt. Pushing was +5.21, +10.97 and +3.13 GHz/V at tt, ss and ff. At tt the loads
+   and ring gave about 0.1 GHz/V, the sinks' output conductance 2.0 GHz/V (vring follows vdd by 6.7 mV in 7 mV and
+   no cascode fits in 0.25 V at ss, band 0, vhi) and the bias cell 3.1 GHz/V; with an ideal ibias the pushing was
+   +2.08 GHz/V. The jitter bench at tt gave rj_ps 11.2 ps, 97.4 % from the beta multiplier's white noise copied
+   into the 0.8 mA sink, with vco_rj_ps at 1.71 ps. Filtering the sink's gate would need a time constant near
+   160 ns, which the benches' start from uic within 2 ns does not allow. Kvco at ff was 1.45 times that at ss,
+   because the V-I follows 1/R and the fixed part does not (as in 4.9). The design was not kept, because it
+   misses the specification's jitter row.
+
 5. Dividers
 ===========
 
