@@ -54,6 +54,7 @@ HOLD_RAMP     = 10e-12
 HOLD_STEP     = 5e-12
 PROBE         = 1.0
 FEED          = 1.0
+MAX_FILLED    = 1
 
 # supply noise, white over the band, and the pushing runs at 1 % either way
 SUPPLY_NOISE  = 100e-9
@@ -551,7 +552,9 @@ class Bench:
         printed(log, "noise_done")
 
         # An analysis whose operating point failed is run again on its own,
-        # from the state of a transient with the ring held there.
+        # from the state of a transient with the ring held there. A ring point
+        # that still fails is filled from its neighbours, because at ff and
+        # -40 C one held pair has no DC solution in the compiled BSIM-CMG.
         files = {}
         failed = []
         for name, point, output in analyses:
@@ -568,9 +571,17 @@ class Bench:
                 lines = self.noise_deck(band, vctl, [point], state)
                 lines += [f"noise {output} vctl {NOISE_SWEEP} 1", "setplot noise1", f"write {name}.raw",
                           "echo \"noise_done = 1\"", ".endc", ".end", ""]
-                again, log = self.run(f"noise_{name}", "\n".join(lines))
-                printed(log, "noise_done")
-                files[name] = os.path.join(again, f"{name}.raw")
+                try:
+                    again, log = self.run(f"noise_{name}", "\n".join(lines))
+                    printed(log, "noise_done")
+                    path = os.path.join(again, f"{name}.raw")
+                    noise_devices(*read_raw(path))
+                except BenchError as error:
+                    if not name.startswith("ring"):
+                        raise
+                    print(f"noise: {name} failed on its own too ({error})")
+                    continue
+                files[name] = path
             print("noise: operating points run again on their own for " + ", ".join(name for name, _, _ in failed))
 
         # V-I converter and bias, referred to vctl
@@ -601,6 +612,10 @@ class Bench:
         flicker = []
         devices = None
         for index in range(len(points)):
+            if f"ring{index}" not in files:
+                white.append(None)
+                flicker.append(None)
+                continue
             names, values = read_raw(files[f"ring{index}"])
             total, one_over_f = noise_devices(names, values)
             ring = sorted(key for key in total if key[0] == "xvco" and key[1] not in VI_DEVICES)
@@ -614,7 +629,11 @@ class Bench:
             whole = sum(total[key] for key in ring) / PROBE ** 2
             white.append(np.maximum(whole - part.sum(axis=0), 0.0))
             flicker.append(part)
-        return frequency, converter, mirror, bias, np.array(white), np.array(flicker).transpose(1, 0, 2)
+        white, flicker, filled = fill_bias_point(white, flicker)
+        for index in filled:
+            print(f"noise: ring{index} interpolated from bias points {(index - 1) % len(points)}"
+                  f" and {(index + 1) % len(points)}")
+        return (frequency, converter, mirror, bias, white, flicker.transpose(1, 0, 2), len(filled))
 
     # --------------------------------------------------------------------------
     # Pump, filter and bias at vctl, pump on
@@ -812,6 +831,28 @@ def ring_phase_noise(frequency, sensitivity, white, flicker, stages=STAGES):
     return stages * rate / (2 * math.pi * frequency) ** 2
 
 
+def fill_bias_point(white, flicker, limit=MAX_FILLED):
+    """Ring noise at every bias point, a missing one (None) taken as the mean of its neighbours.
+
+    The bias points are even phases of one cycle, so the neighbours of the
+    first and last point wrap round. Returns the white and flicker arrays and
+    the indices that were filled.
+    """
+    count = len(white)
+    if len(flicker) != count or count < 3:
+        raise BenchError("ring noise needs white and flicker at three or more bias points")
+    missing = [index for index in range(count) if white[index] is None or flicker[index] is None]
+    if len(missing) > limit:
+        raise BenchError(f"ring noise is missing at bias points {missing}, more than {limit} may be interpolated")
+    white = list(white)
+    flicker = list(flicker)
+    for index in missing:
+        before, after = (index - 1) % count, (index + 1) % count
+        white[index] = 0.5 * (np.asarray(white[before]) + np.asarray(white[after]))
+        flicker[index] = 0.5 * (np.asarray(flicker[before]) + np.asarray(flicker[after]))
+    return np.array(white, dtype=float), np.array(flicker, dtype=float), missing
+
+
 def supply_phase_noise(frequency, pushing, density=SUPPLY_NOISE):
     """Free-running S_phi (rad^2/Hz) from white supply noise (V/rtHz) through the pushing (Hz/V)."""
     frequency = np.asarray(frequency, dtype=float)
@@ -869,7 +910,7 @@ def estimate(bench):
         raise BenchError(f"ISF kicks are not linear: double to single {linearity:.3f}")
     if residual > MAX_RESIDUAL:
         raise BenchError(f"crossings scatter by {residual * 1e15:.1f} fs about the ISF fit")
-    frequency, converter, mirror, bias_vi, white, flicker = bench.oscillator_noise(band, vctl, points)
+    frequency, converter, mirror, bias_vi, white, flicker, filled = bench.oscillator_noise(band, vctl, points)
     pump_frequency, pump, resistor, bias_pump = bench.pump_noise(vctl)
     up, down = bench.pump_pulses(vctl)
     duty = 0.5 * (up + down) / REF_PERIOD
@@ -924,6 +965,7 @@ def estimate(bench):
         ("isf_mean_rad_per_fc", float(np.mean(isf)) * 1e-15),
         ("isf_linearity", linearity),
         ("isf_fit_residual_fs", residual * 1e15),
+        ("ring_points_interpolated", filled),
         ("vco_pn_1mhz_dbc", 10 * math.log10(0.5 * (ring[0] + sources["vi"][0]))),
     ]
     figures += [(f"share_{name}_pct", shares[name]) for name in SOURCES]

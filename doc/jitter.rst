@@ -46,8 +46,10 @@ high-pass. Every term of G comes from the circuit under test at the corner:
 The operating points of the ``.noise`` analyses use ``.options noopiter`` and a 10 Gohm shunt on every node. At
 ff and -40 C the first Newton pass can end in NaN, from which gmin and source stepping fail. An analysis whose
 operating point still fails is run again in its own deck, with a ``.nodeset`` of every node taken from a
-transient in which the ring is held at that bias point after the bias has started up. The bench fails if that
-run fails too.
+transient in which the ring is held at that bias point after the bias has started up. A ring bias point whose
+run fails too is taken as the mean of its two neighbouring points (the points wrap round the cycle), white and
+each device's flicker alike, and the bench prints the count as ring_points_interpolated. The bench fails if more
+than one ring point, or either analysis of the V-I converter, is left without a result.
 
 .. list-table::
    :header-rows: 1
@@ -106,102 +108,124 @@ bench prints this figure itself.
 3. Results
 ==========
 
-The table below gives the jitter bench's figures from ``make jitter CORNER=tt`` and
-``signoff sim signoff/lasova.toml jitter --corner ss`` on this bench. They are estimates from transistor-level
-``.noise``, the transistor ring's ISF and transistor transients for the lock point, pump current and supply
-pushing, not from a noise transient.
+The table below gives the jitter bench's figures from ``make jitter CORNER=tt``,
+``signoff sim signoff/lasova.toml jitter --corner ss`` and ``make jitter CORNER=ff`` on this bench. They are
+estimates from transistor-level ``.noise``, the transistor ring's ISF and transistor transients for the lock
+point, pump current and supply pushing, not from a noise transient.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 12 46
+   :widths: 28 11 11 11 39
 
    * - Figure
      - tt
      - ss
+     - ff
      - Meaning
    * - rj_ps
      - 4.04
      - 4.46
+     - 3.69
      - integrated jitter, 1 to 125 MHz, supply left out (limit 5 ps, project row 3 ps)
    * - vco_rj_ps
      - 3.60
      - 4.03
+     - 3.32
      - part of rj_ps due to the ring and the V-I converter (project row 2 ps)
    * - share_vi_pct
      - 71.3
      - 69.4
+     - 75.4
      - V-I converter of the vco
    * - share_bias_pct
      - 19.1
      - 16.0
+     - 17.5
      - bias cell
    * - share_ring_pct
      - 8.0
      - 12.4
+     - 5.9
      - ring devices through the ISF
    * - share_filter_pct
      - 1.5
      - 2.0
+     - 1.1
      - filter resistor R1
    * - share_pump_pct
      - 0.15
      - 0.22
+     - 0.11
      - pump
    * - rj_supply_ps
      - 7.54
      - 9.88
+     - 5.21
      - supply term alone, 100 nV/rtHz white over the band
    * - supply_pushing_ghz_per_v
      - +6.66
      - +8.23
+     - +4.81
      - frequency per volt of every supply together, vctl held
    * - r1_kohm, c1_pf, c2_pf
      - 7, 12, 0.4
      - 8.4, 14.4, 0.48
+     - 5.6, 9.6, 0.32
      - filter read from the netlist at the corner
    * - icp_up_ua, icp_dn_ua, icp_ua
      - 50.40, 50.40, 50.40
      - 39.20, 39.18, 39.19
+     - 66.14, 66.15, 66.14
      - pump current into vctl at the lock point
    * - loop_bandwidth_mhz
      - 8.32
      - 7.41
+     - 9.19
      - unity-gain frequency of G
    * - jitter_band, jitter_vctl_mv
      - 3, 347.4
      - 1, 387.9
+     - 4, 301.8
      - lock point at 7.0 GHz
    * - jitter_kvco_ghz_per_v
      - 4.22
      - 4.09
+     - 4.32
      - oscillator gain at the lock point
    * - setup_power_mw
      - 1.74
      - 1.39
+     - 2.36
      - supply power of the oscillator set-up in the pushing runs
    * - fom_estimate_db
      - -225.5
      - -225.6
+     - -224.9
      - 10 log10 of rj_ps squared (s^2) times setup_power_mw
    * - vco_pn_1mhz_dbc
      - -71.8
      - -71.5
+     - -72.1
      - free-running phase noise of ring and V-I converter at 1 MHz
 
 The bench took 232 CPU seconds at tt, of which the ISF transient took 149, the lock-point search 32, the
 oscillator's noise analyses 30 and the two pushing runs 14. At ss it took 300, with three band searches. The plot
-``doc/plots/phase_noise_tt.png`` shows the closed-loop L(f) of each source and, dashed, the supply term.
+``doc/plots/phase_noise_tt.png`` (and ``phase_noise_ff.png`` for ff) shows the closed-loop L(f) of each source
+and, dashed, the supply term.
 
 The V-I converter dominates rj_ps. Its mirror diode carries a fourteenth of each stage's source current, and pbias
-moves only 0.057 V per volt of vctl. The supply term is larger than rj_ps itself at both corners, because the
+moves only 0.057 V per volt of vctl. The supply term is larger than rj_ps itself at every corner, because the
 oscillator follows its supply by more than its Kvco. Weighting each ring device's flicker on its own leaves the
 ring's share at 8.0 % at tt, since white noise sets the ring's part here.
 
-At ff the bench gives no figure yet. The lock point (band 4), the ISF and 23 of the 26 noise analyses complete,
-and the analyses at pbias and nbias succeed when run again on their own. The operating point with the ring held
-at the 21st bias point (r2 0.383 V, r0 0.026 V) fails in every form tried: in the shared deck, on its own, from
-the held transient's ``.nodeset``, with a larger gmin or shunt, without the shunt, with more gmin and source
-steps, and with the held pair or vctl moved slightly. The bench then stops with that run's log.
+At ff ngspice finds no DC operating point with the ring held at the 21st bias point (r2 0.383 V, r0 0.026 V). It
+fails in the shared deck, on its own, from the held transient's ``.nodeset``, with a larger gmin or shunt, without
+the shunt or noopiter, with more gmin and source steps, with r2 held through 1 ohm instead of an ideal source, and
+with the held pair or vctl moved slightly, while a transient held at the same pair runs. The ff figures therefore
+carry ring_points_interpolated = 1, the point being filled from the 20th and 22nd. At tt, where every point
+converges, filling the 21st point in the same way lowers the ring's phase noise by 0.5 %, which moves rj_ps by
+less than 0.1 %, since the ring holds 8 % of the variance. The ff run took 532 CPU seconds beside the tt run, with
+two band searches and three noise analyses run again on their own.
 
 4. Limits of the estimate
 =========================
@@ -217,4 +241,4 @@ The estimate leaves out the following:
 - The pump's off-state leakage noise and the settling of its current within the 30 ps pulses. The pump's flicker
   is weighted by the pulse share like its white noise, which overstates it.
 - Mismatch. The specification's jitter row and the project rows are held at tt only. ``make jitter CORNER=ss``
-  gives figures, and ``CORNER=ff`` does not yet (section 3).
+  and ``CORNER=ff`` give figures (section 3).

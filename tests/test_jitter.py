@@ -219,6 +219,57 @@ class RingNoise(unittest.TestCase):
             jitter.ring_phase_noise(frequency, grid, white, bad)
 
 
+class FilledBiasPoint(unittest.TestCase):
+    @staticmethod
+    def points(count=24):
+        white = [np.array([1e-22, 2e-22]) * (index + 1) ** 2 for index in range(count)]
+        flicker = [np.array([[3e-22, 1e-23], [5e-22, 7e-23]]) * (index + 1) for index in range(count)]
+        return white, flicker
+
+    def test_mean_of_neighbours(self):
+        white, flicker = self.points()
+        white[20] = None
+        flicker[20] = None
+        filled_white, filled_flicker, filled = jitter.fill_bias_point(white, flicker)
+        self.assertEqual(filled, [20])
+        self.assertEqual(filled_white.shape, (24, 2))
+        self.assertEqual(filled_flicker.shape, (24, 2, 2))
+        np.testing.assert_allclose(filled_white[20], 0.5 * (400 + 484) * np.array([1e-22, 2e-22]), rtol=1e-12)
+        np.testing.assert_allclose(filled_flicker[20], 21 * np.array([[3e-22, 1e-23], [5e-22, 7e-23]]), rtol=1e-12)
+        np.testing.assert_allclose(filled_white[19], 400 * np.array([1e-22, 2e-22]), rtol=1e-12)
+
+    def test_neighbours_wrap(self):
+        for index, before, after in ((0, 23, 1), (23, 22, 0)):
+            white, flicker = self.points()
+            white[index] = None
+            flicker[index] = None
+            filled_white, filled_flicker, filled = jitter.fill_bias_point(white, flicker)
+            self.assertEqual(filled, [index])
+            expected = 0.5 * ((before + 1) ** 2 + (after + 1) ** 2) * np.array([1e-22, 2e-22])
+            np.testing.assert_allclose(filled_white[index], expected, rtol=1e-12)
+            expected = 0.5 * (before + after + 2) * np.array([[3e-22, 1e-23], [5e-22, 7e-23]])
+            np.testing.assert_allclose(filled_flicker[index], expected, rtol=1e-12)
+
+    def test_nothing_missing(self):
+        white, flicker = self.points()
+        filled_white, filled_flicker, filled = jitter.fill_bias_point(white, flicker)
+        self.assertEqual(filled, [])
+        np.testing.assert_array_equal(filled_white, np.array(white))
+        np.testing.assert_array_equal(filled_flicker, np.array(flicker))
+
+    def test_two_missing_or_garbled(self):
+        white, flicker = self.points()
+        white[5] = None
+        flicker[17] = None
+        with self.assertRaises(jitter.BenchError):
+            jitter.fill_bias_point(white, flicker)
+        white, flicker = self.points()
+        with self.assertRaises(jitter.BenchError):
+            jitter.fill_bias_point(white, flicker[:23])
+        with self.assertRaises(jitter.BenchError):
+            jitter.fill_bias_point(white[:2], flicker[:2])
+
+
 # ------------------------------------------------------------------------------
 # Supply, pump and filter values
 # ------------------------------------------------------------------------------
