@@ -383,7 +383,7 @@ class Bench:
             lines += [f"vband{bit} band{bit}i 0 {level}", f"xband{bit} band{bit}i band{bit} vdrv 0 drive"]
         return lines
 
-    def oscillator(self, band, control, supply="{vdd}"):
+    def oscillator(self, band, control, supply="{vdd}", loads=True):
         """vco with its bias cell and the loads of bench/osc.sp."""
         lines = ["* supplies", f"vvco  vdd  0 {supply}", f"vload vddl 0 {supply}", f"vbias vddb 0 {supply}",
                  f"vdrv  vdrv 0 {supply}", "", *self.drivers(), "", "* band", *self.band_lines(band, supply), "",
@@ -395,10 +395,10 @@ class Bench:
                   "ciref iref 0 {1p*cfac}", "cvmid vmid 0 25f", "cvthl vthl 0 {0.2p*cfac}",
                   "cvthh vthh 0 {0.2p*cfac}", "",
                   "* oscillator and its loads",
-                  "xvco vdd 0 vctl band3 band2 band1 band0 ibias out vco",
-                  "xdiv vddl 0 out div_out div2",
-                  "xbuf vddl 0 out vddl clk buf",
-                  "cdiv div_out 0 1f", "cclk clk 0 20f", ""]
+                  "xvco vdd 0 vctl band3 band2 band1 band0 ibias out vco"]
+        if loads:
+            lines += ["xdiv vddl 0 out div_out div2", "xbuf vddl 0 out vddl clk buf"]
+        lines += ["cdiv div_out 0 1f", "cclk clk 0 20f", ""]
         return lines
 
     # --------------------------------------------------------------------------
@@ -527,16 +527,17 @@ class Bench:
         names, values = read_raw(os.path.join(folder, "held.raw"))
         return held_nodes(names, values, times)
 
-    def noise_deck(self, band, vctl, holds, state=None):
+    def noise_deck(self, band, vctl, holds, state=None, loads=True):
         lines = self.top("lasova jitter bench, oscillator noise")
-        lines += self.oscillator(band, [f"vctl vctl 0 dc {vctl:.6f} ac 1"])
+        lines += self.oscillator(band, [f"vctl vctl 0 dc {vctl:.6f} ac 1"], loads=loads)
         lines += ["* ring held at a bias point of its cycle: r2 drives stage 0, whose",
                   "* output r0 sits on a noiseless probe resistor",
                   f"vhold2 xvco.r2 0 dc {holds[0][0]:.6f}", f"vhold0 hold0 0 dc {holds[0][1]:.6f}",
                   f"rprobe xvco.r0 hold0 {PROBE} noisy=0", "", *self.shunt()]
         if state:
             lines += ["* operating point from the held transient"]
-            lines += [f".nodeset v({node})={value:.6f}" for node, value in sorted(state.items())]
+            lines += [f".nodeset v({node})={value:.6f}" for node, value in sorted(state.items())
+                      if loads or not node.startswith(("xdiv.", "xbuf."))]
         return lines + [".control", "set filetype=ascii"]
 
     def oscillator_noise(self, band, vctl, points):
@@ -553,8 +554,10 @@ class Bench:
 
         # An analysis whose operating point failed is run again on its own,
         # from the state of a transient with the ring held there. A ring point
-        # that still fails is filled from its neighbours, because at ff and
-        # -40 C one held pair has no DC solution in the compiled BSIM-CMG.
+        # runs without the divider and buffer: they hang on out, behind the
+        # held r2 and on their own supply, so they add nothing at r0, but at ff
+        # and -40 C one held pair found no operating point with them. A ring
+        # point that still fails is filled from its neighbours.
         files = {}
         failed = []
         for name, point, output in analyses:
@@ -568,7 +571,7 @@ class Bench:
         if failed:
             states = self.held_states(band, vctl, [point for _, point, _ in failed])
             for (name, point, output), state in zip(failed, states):
-                lines = self.noise_deck(band, vctl, [point], state)
+                lines = self.noise_deck(band, vctl, [point], state, loads=not name.startswith("ring"))
                 lines += [f"noise {output} vctl {NOISE_SWEEP} 1", "setplot noise1", f"write {name}.raw",
                           "echo \"noise_done = 1\"", ".endc", ".end", ""]
                 try:

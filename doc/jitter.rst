@@ -46,7 +46,10 @@ high-pass. Every term of G comes from the circuit under test at the corner:
 The operating points of the ``.noise`` analyses use ``.options noopiter`` and a 10 Gohm shunt on every node. At
 ff and -40 C the first Newton pass can end in NaN, from which gmin and source stepping fail. An analysis whose
 operating point still fails is run again in its own deck, with a ``.nodeset`` of every node taken from a
-transient in which the ring is held at that bias point after the bias has started up. A ring bias point whose
+transient in which the ring is held at that bias point after the bias has started up. A ring bias point is run
+again without the divider and buffer on the oscillator's output. They hang behind the held r2 and on their own
+supply, so they add nothing at r0 (at ff, the 19th point gave the same ring noise to eight digits with and without
+them), but with them ngspice found no operating point at one bias point at ff. A ring bias point whose
 run fails too is taken as the mean of its two neighbouring points (the points wrap round the cycle), white and
 each device's flicker alike, and the bench prints the count as ring_points_interpolated. The bench fails if more
 than one ring point, or either analysis of the V-I converter, is left without a result.
@@ -130,12 +133,12 @@ point, pump current and supply pushing, not from a noise transient.
    * - vco_rj_ps
      - 3.60
      - 4.03
-     - 3.32
+     - 3.33
      - part of rj_ps due to the ring and the V-I converter (project row 2 ps)
    * - share_vi_pct
      - 71.3
      - 69.4
-     - 75.4
+     - 75.3
      - V-I converter of the vco
    * - share_bias_pct
      - 19.1
@@ -218,14 +221,14 @@ moves only 0.057 V per volt of vctl. The supply term is larger than rj_ps itself
 oscillator follows its supply by more than its Kvco. Weighting each ring device's flicker on its own leaves the
 ring's share at 8.0 % at tt, since white noise sets the ring's part here.
 
-At ff ngspice finds no DC operating point with the ring held at the 21st bias point (r2 0.383 V, r0 0.026 V). It
-fails in the shared deck, on its own, from the held transient's ``.nodeset``, with a larger gmin or shunt, without
-the shunt or noopiter, with more gmin and source steps, with r2 held through 1 ohm instead of an ideal source, and
-with the held pair or vctl moved slightly, while a transient held at the same pair runs. The ff figures therefore
-carry ring_points_interpolated = 1, the point being filled from the 20th and 22nd. At tt, where every point
-converges, filling the 21st point in the same way lowers the ring's phase noise by 0.5 %, which moves rj_ps by
-less than 0.1 %, since the ring holds 8 % of the variance. The ff run took 532 CPU seconds beside the tt run, with
-two band searches and three noise analyses run again on their own.
+At ff the ring held at the 21st bias point (r2 0.383 V, r0 0.026 V) found no operating point with the divider and
+buffer in the deck. It failed in the shared deck, on its own, from the held transient's ``.nodeset``, with a
+larger gmin or shunt, without the shunt or noopiter, with more gmin and source steps, with r2 held through 1 ohm
+instead of an ideal source, and with the held pair or vctl moved slightly, while a transient held at the same pair
+ran. Without the divider and buffer it converges, so the ff figures above carry ring_points_interpolated = 0. An
+earlier ff run that filled this point from its neighbours instead gave rj_ps 3.6884 ps and a ring share of 5.90 %,
+against 3.6888 ps and 5.93 % here. The ff run took 445 CPU seconds beside a tt run, with two band searches and
+three noise analyses run again on their own.
 
 4. Limits of the estimate
 =========================

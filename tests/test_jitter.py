@@ -219,6 +219,26 @@ class RingNoise(unittest.TestCase):
             jitter.ring_phase_noise(frequency, grid, white, bad)
 
 
+class NoiseDeck(unittest.TestCase):
+    def test_ring_deck_without_loads(self):
+        environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": ".",
+                       "SIGNOFF_VDD": "0.7", "PDK_ROOT": "/pdk"}
+        bench = jitter.Bench(environment)
+        state = {"xvco.r1": 0.7, "xdiv.n1": 0.1, "xbuf.x1": 0.0, "out": 0.7}
+        full = "\n".join(bench.noise_deck(4, 0.3, [(0.38, 0.03)], state))
+        bare = "\n".join(bench.noise_deck(4, 0.3, [(0.38, 0.03)], state, loads=False))
+        for text in (full, bare):
+            self.assertIn("xvco vdd 0 vctl", text)
+            self.assertIn(".nodeset v(xvco.r1)=0.700000", text)
+            self.assertIn(".nodeset v(out)=0.700000", text)
+            self.assertIn("vhold2 xvco.r2 0 dc 0.380000", text)
+        self.assertIn("xdiv vddl 0 out", full)
+        self.assertIn("xbuf vddl 0 out", full)
+        self.assertIn(".nodeset v(xdiv.n1)", full)
+        self.assertNotIn("xdiv", bare)
+        self.assertNotIn("xbuf", bare)
+
+
 class FilledBiasPoint(unittest.TestCase):
     @staticmethod
     def points(count=24):
