@@ -54,6 +54,7 @@ HOLD_RAMP     = 10e-12
 HOLD_STEP     = 5e-12
 PROBE         = 1.0
 FEED          = 1.0
+MAX_FILLED    = 1
 
 # supply noise, white over the band, and the pushing runs at 1 % either way
 SUPPLY_NOISE  = 100e-9
@@ -382,7 +383,7 @@ class Bench:
             lines += [f"vband{bit} band{bit}i 0 {level}", f"xband{bit} band{bit}i band{bit} vdrv 0 drive"]
         return lines
 
-    def oscillator(self, band, control, supply="{vdd}"):
+    def oscillator(self, band, control, supply="{vdd}", loads=True):
         """vco with its bias cell and the loads of bench/osc.sp."""
         lines = ["* supplies", f"vvco  vdd  0 {supply}", f"vload vddl 0 {supply}", f"vbias vddb 0 {supply}",
                  f"vdrv  vdrv 0 {supply}", "", *self.drivers(), "", "* band", *self.band_lines(band, supply), "",
@@ -394,10 +395,10 @@ class Bench:
                   "ciref iref 0 {1p*cfac}", "cvmid vmid 0 25f", "cvthl vthl 0 {0.2p*cfac}",
                   "cvthh vthh 0 {0.2p*cfac}", "",
                   "* oscillator and its loads",
-                  "xvco vdd 0 vctl band3 band2 band1 band0 ibias out vco",
-                  "xdiv vddl 0 out div_out div2",
-                  "xbuf vddl 0 out vddl clk buf",
-                  "cdiv div_out 0 1f", "cclk clk 0 20f", ""]
+                  "xvco vdd 0 vctl band3 band2 band1 band0 ibias out vco"]
+        if loads:
+            lines += ["xdiv vddl 0 out div_out div2", "xbuf vddl 0 out vddl clk buf"]
+        lines += ["cdiv div_out 0 1f", "cclk clk 0 20f", ""]
         return lines
 
     # --------------------------------------------------------------------------
@@ -526,16 +527,17 @@ class Bench:
         names, values = read_raw(os.path.join(folder, "held.raw"))
         return held_nodes(names, values, times)
 
-    def noise_deck(self, band, vctl, holds, state=None):
+    def noise_deck(self, band, vctl, holds, state=None, loads=True):
         lines = self.top("lasova jitter bench, oscillator noise")
-        lines += self.oscillator(band, [f"vctl vctl 0 dc {vctl:.6f} ac 1"])
+        lines += self.oscillator(band, [f"vctl vctl 0 dc {vctl:.6f} ac 1"], loads=loads)
         lines += ["* ring held at a bias point of its cycle: r2 drives stage 0, whose",
                   "* output r0 sits on a noiseless probe resistor",
                   f"vhold2 xvco.r2 0 dc {holds[0][0]:.6f}", f"vhold0 hold0 0 dc {holds[0][1]:.6f}",
                   f"rprobe xvco.r0 hold0 {PROBE} noisy=0", "", *self.shunt()]
         if state:
             lines += ["* operating point from the held transient"]
-            lines += [f".nodeset v({node})={value:.6f}" for node, value in sorted(state.items())]
+            lines += [f".nodeset v({node})={value:.6f}" for node, value in sorted(state.items())
+                      if loads or not node.startswith(("xdiv.", "xbuf."))]
         return lines + [".control", "set filetype=ascii"]
 
     def oscillator_noise(self, band, vctl, points):
@@ -551,7 +553,11 @@ class Bench:
         printed(log, "noise_done")
 
         # An analysis whose operating point failed is run again on its own,
-        # from the state of a transient with the ring held there.
+        # from the state of a transient with the ring held there. A ring point
+        # runs without the divider and buffer: they hang on out, behind the
+        # held r2 and on their own supply, so they add nothing at r0, but at ff
+        # and -40 C one held pair found no operating point with them. A ring
+        # point that still fails is filled from its neighbours.
         files = {}
         failed = []
         for name, point, output in analyses:
@@ -565,12 +571,20 @@ class Bench:
         if failed:
             states = self.held_states(band, vctl, [point for _, point, _ in failed])
             for (name, point, output), state in zip(failed, states):
-                lines = self.noise_deck(band, vctl, [point], state)
+                lines = self.noise_deck(band, vctl, [point], state, loads=not name.startswith("ring"))
                 lines += [f"noise {output} vctl {NOISE_SWEEP} 1", "setplot noise1", f"write {name}.raw",
                           "echo \"noise_done = 1\"", ".endc", ".end", ""]
-                again, log = self.run(f"noise_{name}", "\n".join(lines))
-                printed(log, "noise_done")
-                files[name] = os.path.join(again, f"{name}.raw")
+                try:
+                    again, log = self.run(f"noise_{name}", "\n".join(lines))
+                    printed(log, "noise_done")
+                    path = os.path.join(again, f"{name}.raw")
+                    noise_devices(*read_raw(path))
+                except BenchError as error:
+                    if not name.startswith("ring"):
+                        raise
+                    print(f"noise: {name} failed on its own too ({error})")
+                    continue
+                files[name] = path
             print("noise: operating points run again on their own for " + ", ".join(name for name, _, _ in failed))
 
         # V-I converter and bias, referred to vctl
@@ -601,6 +615,10 @@ class Bench:
         flicker = []
         devices = None
         for index in range(len(points)):
+            if f"ring{index}" not in files:
+                white.append(None)
+                flicker.append(None)
+                continue
             names, values = read_raw(files[f"ring{index}"])
             total, one_over_f = noise_devices(names, values)
             ring = sorted(key for key in total if key[0] == "xvco" and key[1] not in VI_DEVICES)
@@ -614,7 +632,11 @@ class Bench:
             whole = sum(total[key] for key in ring) / PROBE ** 2
             white.append(np.maximum(whole - part.sum(axis=0), 0.0))
             flicker.append(part)
-        return frequency, converter, mirror, bias, np.array(white), np.array(flicker).transpose(1, 0, 2)
+        white, flicker, filled = fill_bias_point(white, flicker)
+        for index in filled:
+            print(f"noise: ring{index} interpolated from bias points {(index - 1) % len(points)}"
+                  f" and {(index + 1) % len(points)}")
+        return (frequency, converter, mirror, bias, white, flicker.transpose(1, 0, 2), len(filled))
 
     # --------------------------------------------------------------------------
     # Pump, filter and bias at vctl, pump on
@@ -812,6 +834,28 @@ def ring_phase_noise(frequency, sensitivity, white, flicker, stages=STAGES):
     return stages * rate / (2 * math.pi * frequency) ** 2
 
 
+def fill_bias_point(white, flicker, limit=MAX_FILLED):
+    """Ring noise at every bias point, a missing one (None) taken as the mean of its neighbours.
+
+    The bias points are even phases of one cycle, so the neighbours of the
+    first and last point wrap round. Returns the white and flicker arrays and
+    the indices that were filled.
+    """
+    count = len(white)
+    if len(flicker) != count or count < 3:
+        raise BenchError("ring noise needs white and flicker at three or more bias points")
+    missing = [index for index in range(count) if white[index] is None or flicker[index] is None]
+    if len(missing) > limit:
+        raise BenchError(f"ring noise is missing at bias points {missing}, more than {limit} may be interpolated")
+    white = list(white)
+    flicker = list(flicker)
+    for index in missing:
+        before, after = (index - 1) % count, (index + 1) % count
+        white[index] = 0.5 * (np.asarray(white[before]) + np.asarray(white[after]))
+        flicker[index] = 0.5 * (np.asarray(flicker[before]) + np.asarray(flicker[after]))
+    return np.array(white, dtype=float), np.array(flicker, dtype=float), missing
+
+
 def supply_phase_noise(frequency, pushing, density=SUPPLY_NOISE):
     """Free-running S_phi (rad^2/Hz) from white supply noise (V/rtHz) through the pushing (Hz/V)."""
     frequency = np.asarray(frequency, dtype=float)
@@ -869,7 +913,7 @@ def estimate(bench):
         raise BenchError(f"ISF kicks are not linear: double to single {linearity:.3f}")
     if residual > MAX_RESIDUAL:
         raise BenchError(f"crossings scatter by {residual * 1e15:.1f} fs about the ISF fit")
-    frequency, converter, mirror, bias_vi, white, flicker = bench.oscillator_noise(band, vctl, points)
+    frequency, converter, mirror, bias_vi, white, flicker, filled = bench.oscillator_noise(band, vctl, points)
     pump_frequency, pump, resistor, bias_pump = bench.pump_noise(vctl)
     up, down = bench.pump_pulses(vctl)
     duty = 0.5 * (up + down) / REF_PERIOD
@@ -924,6 +968,7 @@ def estimate(bench):
         ("isf_mean_rad_per_fc", float(np.mean(isf)) * 1e-15),
         ("isf_linearity", linearity),
         ("isf_fit_residual_fs", residual * 1e15),
+        ("ring_points_interpolated", filled),
         ("vco_pn_1mhz_dbc", 10 * math.log10(0.5 * (ring[0] + sources["vi"][0]))),
     ]
     figures += [(f"share_{name}_pct", shares[name]) for name in SOURCES]
