@@ -761,11 +761,16 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
 
 12.1 Jitter bench outside its corner
    ``make wireload CORNER=ss`` and ``CORNER=ff`` gave no jitter figure at either wire load. At ss the last 1 ns
-   window of the bench's band search holds fewer than seven rising edges at the slower frequency ("measure last3
-   out of interval"), and at ff the operating point of the oscillator noise run at -40 C does not converge
-   ("timestep too small"). The specification holds jitter at tt only, where the bench runs in CI, so the bench was
-   not changed. A jitter figure at ss or ff needs a longer search window and a start from the lock point's
-   operating point.
+   window of the bench's band search held fewer than seven rising edges at the slower frequency ("measure last3
+   out of interval"). The level windows are now 1.6 ns long, and ``make jitter CORNER=ss`` gives rj_ps 4.46 ps. At
+   ff and -40 C the ring held at bias point 21 of 24 (r2 0.383 V, r0 0.026 V) found no operating point, with the
+   held transient's ``.nodeset``, with or without noopiter and a shunt, with more gmin and source steps, with r2
+   held through 1 ohm and with the point moved slightly, while a transient held at the same pair ran. The divider
+   and the output buffer on the oscillator's ``out`` cause it: without them the point converges, and at point 19
+   the ring noise is the same to eight digits with and without them, since they sit behind the held r2 on their
+   own supply. The bench now reruns a failed ring point without them, fills a point that still fails from its
+   neighbours and fails if more than one needs filling. ``make jitter CORNER=ff`` gives rj_ps 3.69 ps with no
+   point filled. Which device of the divider or buffer returns NaN was not found.
 
 12.2 signoff refused the wire load and the passives as sweep parameters
    ``signoff sim --at wl=2`` and ``--at rfac=`` stop with "the deck of bench osc never uses {wl}", because signoff
