@@ -357,21 +357,31 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        Kvco of 4.49 GHz/V, because MF0 has its gate on vdd.
      - High
      - No V-I current from a gate on vdd, and a ring whose frequency is set by currents.
-     - osc bench figure of the supply pushing at every corner, held to 1.5 GHz/V.
-     - Open. The oscillator is unchanged in this release.
+     - osc bench figure ``supply_pushing_ghz_per_v`` at the 7.0 GHz lock point, every supply moved by 1 % with
+       vctl held, held to 1.5 GHz/V at every corner by the project row ``supply_pushing``; tcltest
+       ``tests/osc.test`` runs the bench on a behavioural oscillator of known pushing, both signs.
+     - Out of reach, pending with three attempts. The product's oscillator pushes +6.67, +9.12 and +3.91 GHz/V
+       at tt, ss and ff. Three current-fed rings were built and measured (``doc/failures.rst`` 4.18 to 4.20); the
+       best pushed +1.58, +1.89 and +1.29 GHz/V but missed range_low at ff, so the oscillator is unchanged.
    * - S2
      - The V-I converter and bias give 90 % of the jitter variance at tt, through the 48-fin pbias diode's
        multiplied noise.
      - High
      - A smaller mirror ratio with more reference current, or a V-I converter without the multiplying mirror.
-     - Jitter bench, rj_ps at most 3.0 ps and the oscillator's share at most 2.0 ps at tt.
-     - Open. The oscillator is unchanged in this release.
+     - Jitter bench, rj_ps at most 3.0 ps and the oscillator's share at most 2.0 ps at tt (project rows
+       ``jitter_budget`` and ``jitter_oscillator``).
+     - Out of reach, pending with three attempts. The product gives 4.04 and 3.60 ps at tt. The attempts of
+       ``doc/failures.rst`` 4.18 to 4.20 gave 22.1, 11.2 and 2.32 ps for rj_ps and 6.23, 1.71 and 2.25 ps for the
+       oscillator's share, and none kept every oscillator row.
    * - S3
      - The jitter bench sums the ring's flicker before the ISF weighting and shapes with fixed filter values.
      - Medium
      - Each device through the ISF on its own, the shaping from the netlist and the measured pump current.
      - A test with two devices on opposite half-cycles, jitter at ss and ff recorded.
-     - Open. The jitter bench is unchanged in this release.
+     - Closed. ``tests/test_jitter.py`` checks the per-device form against the closed form 2 A^2 S / pi^2, which
+       the summed form misses by more than a factor of 10^6. The bench reads R1, C1 and C2 from the lpf cell and
+       measures Icp at the lock point (50.4 uA at tt), and prints the supply term apart. ``make jitter`` gives
+       4.04, 4.46 and 3.69 ps at tt, ss and ff (``doc/jitter.rst``).
    * - S4
      - The precharge acts on a node above a series device that the reset holds off, so fast mode sits 4 to 6 ps
        above T_res - T_D.
@@ -504,8 +514,9 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        B-sources onto the decoder gates.
      - Small
      - Reason corrected, band bits through the bench drivers.
-     - Reading.
-     - Open. Both are unchanged in this release.
+     - Reading, and the osc bench figures at tt before and after the drivers (every tuning point within 0.1 %).
+     - Partly closed. The osc bench drives the band bits through the bench drivers. The pfd.sch reason for MP2
+       is unchanged and stays pending.
 
 5. Planted cases
 ================

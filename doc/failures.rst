@@ -249,6 +249,22 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    because the V-I follows 1/R and the fixed part does not (as in 4.9). The design was not kept, because it
    misses the specification's jitter row.
 
+4.20 Third attempt: the tail-fed ring with a reference of its own
+   The fixed sink MF0 of 4.19 took its gate from a reference inside the vco cell instead of a copy of ibias: a
+   gate-source voltage across RQ (1 k, the kind of RV0) through a 3000-fin follower, its PMOS mirror cascoded on
+   both sides from one gate, about 290 uA at tt, with ibias used only for the cascode bias and a start-up as in
+   the bias cell (trial design, osc bench). Every osc row held at tt and ss, Kvco over the middle quarters was 4.34
+   to 4.80 GHz/V at every corner, and 7.0 GHz stayed in range at ss with doubled wire loads. Pushing was +1.58,
+   +1.89 and +1.29 GHz/V at tt, ss and ff, band 15 at vlo ran at 3.86 GHz at ff, past the 3.5 GHz of range_low,
+   and the jitter bench at tt gave rj_ps 2.32 ps with vco_rj_ps 2.25 ps, 81 % from the V-I converter and the
+   reference. With the reference's output held ideal the pushing at tt was +1.19 GHz/V, the rest being MF0's
+   output conductance with vring following vdd at about 0.9 V/V. A sink cascode has about 0.27 V of vring at ss,
+   and the reference's current rises when cold, which sets the ff range. On the way, copying the reference
+   through the sink's gate law multiplied the mirror's conductance error about seven times (+4.2 to +6.2 GHz/V),
+   and a single cascode first sat in triode. The design was not kept, because it misses range_low at ff.
+   Filtering the sink's gate instead would need a corner at 1 MHz or below, about 1 us to settle, which the
+   benches' start from uic does not allow.
+
 5. Dividers
 ===========
 
