@@ -112,7 +112,8 @@ bench prints this figure itself.
 ==========
 
 The table below gives the jitter bench's figures from ``make jitter CORNER=tt``,
-``signoff sim signoff/lasova.toml jitter --corner ss`` and ``make jitter CORNER=ff`` on this bench. They are
+``signoff sim signoff/lasova.toml jitter --corner ss`` (on commit 1e6a70d, before the operating-point
+retries were added, which that run did not need) and ``make jitter CORNER=ff`` on this bench. They are
 estimates from transistor-level ``.noise``, the transistor ring's ISF and transistor transients for the lock
 point, pump current and supply pushing, not from a noise transient.
 

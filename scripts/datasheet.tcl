@@ -1050,6 +1050,11 @@ proc datasheet::document {context} {
     append text [heading "4.2 Project rows" -] \n
     append text [join [wrap "The rows that the project adds in ``signoff/lasova.toml`` are listed below." 110] \n]\n\n
     append text [results_table $results project] \n
+    append text [join [wrap "The jitter rows exclude supply noise. The jitter bench prints its share apart, as\
+        rj_supply_ps, for white noise of 100 nV/rtHz over 1 to 125 MHz on the supplies of the oscillator and its\
+        bias, through the oscillator's supply pushing at the lock point and the loop's transfer. It also prints\
+        fom_estimate_db, 10 log10 of rj_ps in seconds squared times the power in mW of the oscillator, its bias,\
+        div2 and the output buffer, an estimate that leaves out the detector, pump, divider and monitor." 110] \n]\n\n
 
     # power
     append text [heading "5. Power" =] \n
