@@ -639,21 +639,29 @@ class Bench:
         return (frequency, converter, mirror, bias, white, flicker.transpose(1, 0, 2), len(filled))
 
     # --------------------------------------------------------------------------
+    # Pump, filter and bias with up and dn held
+    # --------------------------------------------------------------------------
+    def pump(self, up, down):
+        def level(on):
+            return "{vdd}" if on else "0"
+        return ["vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *self.drivers(), "",
+                f"vup  upi  0 {level(up)}", f"vupb upbi 0 {level(not up)}",
+                f"vdn  dni  0 {level(down)}", f"vdnb dnbi 0 {level(not down)}",
+                "ven  eni  0 {vdd}", "vset seti 0 0",
+                "xup upi up vdrv 0 drive", "xupb upbi upb vdrv 0 drive",
+                "xdn dni dn vdrv 0 drive", "xdnb dnbi dnb vdrv 0 drive",
+                "xen eni cp_en vdrv 0 drive", "xset seti vset vdrv 0 drive", "",
+                "xbias vdd 0 ibias iref vmid vthl vthh bias",
+                "xcp   vdd 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp",
+                "xlpf  vctl vc1 0 lpf",
+                "nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4", ""]
+
+    # --------------------------------------------------------------------------
     # Pump, filter and bias at vctl, pump on
     # --------------------------------------------------------------------------
     def pump_noise(self, vctl):
         lines = self.top("lasova jitter bench, pump and filter noise") + [
-            "vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *self.drivers(), "",
-            "* up and dn both on, as in the reset overlap at lock",
-            "vup  upi  0 {vdd}", "vupb upbi 0 0", "vdn  dni  0 {vdd}", "vdnb dnbi 0 0",
-            "ven  eni  0 {vdd}", "vset seti 0 0",
-            "xup upi up vdrv 0 drive", "xupb upbi upb vdrv 0 drive",
-            "xdn dni dn vdrv 0 drive", "xdnb dnbi dnb vdrv 0 drive",
-            "xen eni cp_en vdrv 0 drive", "xset seti vset vdrv 0 drive", "",
-            "xbias vdd 0 ibias iref vmid vthl vthh bias",
-            "xcp   vdd 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp",
-            "xlpf  vctl vc1 0 lpf",
-            "nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4", "",
+            "* up and dn both on, as in the reset overlap at lock", *self.pump(True, True),
             "* The inductor holds vctl at the lock point in DC and is open in the",
             "* noise band (6.3 Mohm at 1 MHz against 15 k of the filter), so the",
             "* pump's mismatch current has a path and the filter sees the noise.",
@@ -709,17 +717,7 @@ class Bench:
     def loop_values(self, vctl):
         """R1, C1, C2 of the netlist at this corner, and the up and dn currents into vctl."""
         lines = self.top("lasova jitter bench, filter and pump current") + [
-            "vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *self.drivers(), "",
-            "* up on and dn off first",
-            "vup  upi  0 {vdd}", "vupb upbi 0 0", "vdn  dni  0 0", "vdnb dnbi 0 {vdd}",
-            "ven  eni  0 {vdd}", "vset seti 0 0",
-            "xup upi up vdrv 0 drive", "xupb upbi upb vdrv 0 drive",
-            "xdn dni dn vdrv 0 drive", "xdnb dnbi dnb vdrv 0 drive",
-            "xen eni cp_en vdrv 0 drive", "xset seti vset vdrv 0 drive", "",
-            "xbias vdd 0 ibias iref vmid vthl vthh bias",
-            "xcp   vdd 0 up upb dn dnb cp_en vset vmid iref vctl vc1 cp",
-            "xlpf  vctl vc1 0 lpf",
-            "nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4", "",
+            "* up on and dn off first", *self.pump(True, False),
             f"vhold vctl 0 dc {vctl:.6f}", "", *self.shunt(),
             ".control", "op", "let up_current = i(vhold)", "echo \"up_current = $&up_current\"",
             "alter vup dc = 0", f"alter vupb dc = {self.vdd}", f"alter vdn dc = {self.vdd}", "alter vdnb dc = 0",
