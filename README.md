@@ -19,7 +19,7 @@ ASAP7 standard cells.
 ```
 
 The headline figures below come from the clean-clone sign-off run of section 2 (`signoff run
-signoff/lasova.toml`). Each is the worst over the corners where its row applies, and each is met. Section 2 gives
+signoff/lasova.toml`). Each is the worst over the corners where its row applies, and each meets the specification. Section 2 gives
 every row at every corner, and `doc/datasheet.rst`, generated from the same report by `make datasheet`, gives the
 margin of every figure.
 
@@ -30,7 +30,7 @@ margin of every figure.
 | Phase error 40 reference cycles after a 20 ps step (lock) | 1.685 ps | ss | at most 15 ps | loop bench settling run, oscillator and dividers fitted, the rest on transistors |
 | Relock after any ratio step, fast mode | 0.468 us | ss | at most 1.0 us (stretch 0.6 us) | model with the controller RTL, relock bench |
 | Relock after any ratio step, fallback mode | 0.468 us | ss | at most 2.0 us | model with the controller RTL, relock bench |
-| Random jitter, 1 to 125 MHz at 7.0 GHz | 4.052 ps | tt | at most 5 ps | estimate from transistor `.noise` and the ring's ISF, jitter bench |
+| Random jitter, 1 to 125 MHz at 7.0 GHz | 4.043 ps | tt | at most 5 ps | estimate from transistor `.noise` and the ring's ISF, jitter bench |
 | Reference spur at 7.0 GHz | -73.25 dBc | ss | at most -32 dBc | transistors, spur bench |
 | Loop bandwidth, least over ratios and the passive box | 7.150 MHz | ss | at least 5 MHz | model bench, loop gain with Kvco and pump currents from transistors |
 | Loop bandwidth, most over ratios and the passive box | 10.19 MHz | ff | at most 15 MHz | model bench, as above |
@@ -127,7 +127,7 @@ The registers are listed below. Reserved bits read 0.
 ## 2. Results
 
 The table below gives every figure that a row of the specification or of the project's configuration reads, at
-each corner where the row applies. Every figure comes from one `.ci/run` on a clean clone of commit ce45f82
+each corner where the row applies. Every figure comes from one `.ci/run` on a clean clone of commit f66550e
 (`signoff run signoff/lasova.toml`, 2026-12-23), and each says whether it comes from transistors (schematic
 netlists with junction geometry and estimated wire loads), from a behavioural model, or from the controller's
 routed layout. No figure here comes from an
@@ -135,12 +135,13 @@ extracted layout, because the design is pre-layout.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, fmin_ghz | at most 3.5 GHz | 3.041 | 2.910 | 3.052 | osc bench, transistors (band 15 at vlo) |
-| range_high, fmax_ghz | at least 7.0 GHz | 9.307 | 7.801 | 10.944 | osc bench, transistors (band 0 at vhi) |
-| band_overlap, overlap_min_pct | at least 15 % | 68.05 | 72.73 | 61.21 | osc bench, transistors |
-| band_middle_overlap (project), mid_overlap_min_pct | at least 0 % | 38.57 | 47.35 | 26.22 | osc bench, transistors |
-| kvco_second_quarter (project), kvco_q2 | 3.5 to 5 GHz/V | 4.294 | 4.109 | 4.119 | osc bench, transistors, band nearest 7 GHz |
-| kvco_third_quarter (project), kvco_q3 | 3.5 to 5 GHz/V | 4.363 | 4.125 | 4.425 | osc bench, transistors, band nearest 7 GHz |
+| range_low, fmin_ghz | at most 3.5 GHz | 3.042 | 2.910 | 3.052 | osc bench, transistors (band 15 at vlo, band bits through the bench drivers) |
+| range_high, fmax_ghz | at least 7.0 GHz | 9.306 | 7.801 | 10.944 | osc bench, transistors (band 0 at vhi) |
+| band_overlap, overlap_min_pct | at least 15 % | 68.04 | 72.74 | 61.21 | osc bench, transistors |
+| band_middle_overlap (project), mid_overlap_min_pct | at least 0 % | 38.62 | 47.34 | 26.45 | osc bench, transistors |
+| kvco_second_quarter (project), kvco_q2 | 3.5 to 5 GHz/V | 4.289 | 4.100 | 4.112 | osc bench, transistors, band nearest 7 GHz |
+| kvco_third_quarter (project), kvco_q3 | 3.5 to 5 GHz/V | 4.358 | 4.119 | 4.428 | osc bench, transistors, band nearest 7 GHz |
+| supply_pushing (project), supply_pushing_ghz_per_v | at most 1.5 GHz/V | **6.666** | **9.119** | **3.906** | osc bench, transistors, every supply moved by 1 % at the 7.0 GHz lock point, vctl held; not met, pending |
 | blind_zone, blind_fast_ps | at most 50 ps | 25.5 | 32.5 | 19.5 | pfd bench, transistors, judged over a whole cycle after both falling edges |
 | blind_zone_typ (stretch) | at most 35 ps | 25.5 | | | pfd bench, transistors |
 | blind_zone_fallback (stretch), blind_fallback_ps | measured | 26 | 35.5 | 19.5 | pfd bench, transistors |
@@ -158,7 +159,10 @@ extracted layout, because the design is pre-layout.
 | check_correction (project), error after ten cycles | at most 10 ps | 2.771 | 1.705 | 3.928 | loop bench, check run, transistors |
 | power, power_mw | at most 13 mW | 1.886 | (1.451) | (2.683) | loop bench, check run, transistors, buffer into 20 fF included; the row holds tt only |
 | model_agreement, step_err_pct | at most 20 % | 17.39 | 18.44 | 15.77 | loop bench, model run (behavioural, detector timing fitted at the corner) against the settling run (13.93, 18.44, 7.18 %) and the transistor check run (17.39, 18.25, 15.77 %), the larger |
-| jitter, rj_ps | at most 5 ps | 4.052 | | | jitter bench, tt only, an estimate from transistor `.noise` and the ring's ISF (`doc/jitter.rst`) |
+| jitter, rj_ps | at most 5 ps | 4.043 | | | jitter bench, tt only, an estimate from transistor `.noise` and the ring's ISF (`doc/jitter.rst`) |
+| jitter_budget (project), rj_ps | at most 3.0 ps | **4.043** | | | jitter bench, as above; not met, pending |
+| jitter_oscillator (project), vco_rj_ps | at most 2.0 ps | **3.599** | | | jitter bench, ring and V-I converter; not met, pending |
+| supply term (no row), rj_supply_ps | | 7.539 | | | jitter bench, 100 nV/rtHz of white supply noise over 1 to 125 MHz, not in rj_ps |
 | bias_start_iref (project), iref_start_ns | at most 20 ns | 1.198 | 1.980 | 0.783 | start bench, transistors, from the supply at 90 % to within 2 % |
 | bias_start_ibias (project), ibias_start_ns | at most 20 ns | 0.323 | 0.276 | 0.315 | start bench, transistors |
 | bias_settle (project), bias_start_ns | at most 1024 ns | 98.25 | 141.05 | 62.90 | start bench, transistors; vmid through the ladder sets it |
@@ -172,14 +176,36 @@ extracted layout, because the design is pre-layout.
 | pnr_drc, drc_errors | 0 | 0 | | | pnr bench, the detailed router's violations after routing |
 | pnr_gatesim, gate_failures | 0 | 0 | | | pnr bench, the logic bench's closed-loop cases and reset test on the routed netlist |
 
-Every row above is met at every corner where it applies. The run ended in SIGNOFF PASS, with the four planted
-faults caught, and took 7,229 core-seconds (section 5). `signoff/pending` holds only the project's own items: the
-preset check of design review item 9, out of reach (`doc/failures.rst` 8.20), the KLayout M4.S.5 markers of the
-routed controller (2.6), and the open cases of the review of the signed-off release (`doc/design_review.rst`,
-section 4). The model's detector takes the blind zone and reset time of the corner's detector run (25.5, 32.5 and
+Every row of the specification is met at every corner where it applies. Three rows of the project's own are not
+met and stand in `signoff/pending` as out of reach: the oscillator's supply pushing, 6.67, 9.12 and 3.91 GHz/V at
+tt, ss and ff against 1.5 GHz/V, and the jitter rows of the plan's budget, rj_ps 4.04 ps against 3.0 ps and the
+oscillator's part 3.60 ps against 2.0 ps. The oscillator draws most of its V-I current through MF0, whose gate is on
+vdd, and its V-I converter and bias give 90 % of the jitter variance. Three current-fed rings were designed and
+measured on transistors (`doc/failures.rst` 4.18 to 4.20), and none kept every oscillator row: the best pushed
++1.58, +1.89 and +1.29 GHz/V and gave rj_ps 2.32 ps at tt, but band 15 at vlo ran at 3.86 GHz at ff, past
+range_low. The oscillator is therefore unchanged. The run ended in SIGNOFF OPEN, with every failure on the pending
+list and the four planted faults caught (section 5). `signoff/pending` also holds the preset check of design
+review item 9, out of reach (`doc/failures.rst` 8.20), the KLayout M4.S.5 markers of the routed controller (2.6),
+and the open cases of the review of the signed-off release (`doc/design_review.rst`, section 4). The model's detector takes the blind zone and reset time of the corner's detector run (25.5, 32.5 and
 19.5 ps, and 29.71, 42.26 and 21.61 ps at tt, ss and ff). In the settling run the pump leaves -0.102, -0.129 and
 -0.056 fC a cycle at zero error, with a gain of 57.4, 46.8 and 69.5 uA, where the model's pump has -0.0004 to
 -0.0009 fC and an Icp of 50.4, 38.3 and 68.1 uA.
+
+The jitter rows hold tt alone, where the jitter bench runs in CI. `make jitter CORNER=ss` and `CORNER=ff` give
+the figures at the other corners, which the table below records with tt from the same bench code. They are
+estimates from transistor `.noise`, the ring's ISF and transistor transients, and the ss run is of commit 1e6a70d,
+whose bench differs from this one only in the operating-point retries that no ss analysis needed
+(`doc/jitter.rst`). The supply term assumes 100 nV/rtHz of white noise over 1 to 125 MHz on the supplies of the
+oscillator and its bias, and is not part of rj_ps.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| rj_ps | 4.043 ps | 4.457 ps | 3.689 ps |
+| vco_rj_ps (ring and V-I converter) | 3.599 ps | 4.030 ps | 3.325 ps |
+| rj_supply_ps | 7.539 ps | 9.878 ps | 5.207 ps |
+| supply pushing at the jitter bench's lock point | +6.660 GHz/V | +8.231 GHz/V | +4.807 GHz/V |
+| Icp measured at the lock point | 50.40 uA | 39.19 uA | 66.14 uA |
+| fom_estimate_db (oscillator, bias, div2 and buffer power) | -225.45 dB | -225.59 dB | -224.9 dB |
 
 The plot of the 20 ps step at tt below comes from the release before (commit c9f212b) and was not drawn again from
 this run.
@@ -732,24 +758,28 @@ access and skips its metric reports. No bench grew. A second clean-clone `.ci/ru
 
 ## 6. Status
 
-Every row of the specification and of the project's configuration has a figure at every corner where it applies,
-and all are met (section 2): the transistor rows (range, overlap, blind zone, static error, spur, lock, power, bias
-start-up), the model rows (bandwidth, phase margin, model agreement, relock in both modes), the jitter estimate,
-the logic bench with line coverage above 90 % (2.4), and the controller's routed layout (2.6). The clean-clone run
-of section 2 ended in SIGNOFF PASS. Four planted faults come with the parts they guard: C1 and C2 swapped in the
-filter schematic (caught by the model bench's phase margin), the bias start-up device's drain on vss (caught by the
-start bench at ff, where the multiplier then stays off), the lock detector without its signed sum (caught by the
-logic bench) and the fb clock's period typed in ns in the controller's SDC (caught by the pnr bench's setup slack).
-With doubled wire loads no binding row is lost at tt, ss or ff (2.7), and every block works and meets its rows at
-the four crossings of the ranges (2.8). The wire-load and crossing runs were made on an earlier release (c9f212b) and have not been repeated on
-this one.
+Every row of the specification has a figure at every corner where it applies, and all are met (section 2): the
+transistor rows (range, overlap, blind zone, static error, spur, lock, power, bias start-up), the model rows
+(bandwidth, phase margin, model agreement, relock in both modes), the jitter estimate, the logic bench with line
+coverage above 90 % (2.4), and the controller's routed layout (2.6). Of the project's own rows, all are met except
+the oscillator's supply pushing and the two jitter rows of the plan's budget, which three recorded attempts show
+out of reach for now (section 2, `doc/failures.rst` 4.18 to 4.20). The clean-clone run of section 2 therefore
+ended in SIGNOFF OPEN, with only those rows failing, and each is listed in `signoff/pending`. Four planted faults
+come with the parts they guard: C1 and C2 swapped in the filter schematic (caught by the model bench's phase
+margin), the bias start-up device's drain on vss (caught by the start bench at ff, where the multiplier then stays
+off), the lock detector without its signed sum (caught by the logic bench) and the fb clock's period typed in ns
+in the controller's SDC (caught by the pnr bench's setup slack). With doubled wire loads no binding row is lost at
+tt, ss or ff (2.7), and every block works and meets its rows at the four crossings of the ranges (2.8). The
+wire-load and crossing runs were made on an earlier release (c9f212b) and have not been repeated on this one.
 
-`signoff/pending` lists the project's own open items, none of which is a row that signoff judges. The preset check
-of design review item 9 is shown out of reach by analysis and three attempts rerun on transistors
+`signoff/pending` lists the three unmet project rows above and the project's own open items. The preset check of
+design review item 9 is shown out of reach by analysis and three attempts rerun on transistors
 (`doc/failures.rst` 8.20). The platform's KLayout deck gives 34 M4.S.5 markers in the routed controller that the
 router does not see and that router settings were not found to avoid (2.6, `doc/failures.rst` 13.8). The cases of
-the review of the signed-off release that this release does not close (S1 to S11, S13, S19 and S21, for the
-oscillator, the jitter estimate, the detector and pump, the clock enable and the controller) are listed one by
-one. `doc/design_review.rst` gives the status of every review finding, and the design
-failures met, with cause and fix, are in `doc/failures.rst`. `doc/datasheet.rst` is generated from the sign-off
-report of section 2 by `make datasheet`.
+the review of the signed-off release that this release does not close (S4 to S11, S13, S19 and the pfd.sch reason
+of S21, for the detector and pump, the clock enable and the controller) are listed one by one, and S1 and S2 stand
+as the three unmet rows. S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
+own, takes R1, C1 and C2 from the netlist and Icp from the lock point, and gives figures at ss and ff. The osc
+bench drives the band bits through the bench drivers. `doc/design_review.rst` gives the status of every review
+finding, and the design failures met, with cause and fix, are in `doc/failures.rst`. `doc/datasheet.rst` is
+generated from the sign-off report of section 2 by `make datasheet`.
