@@ -265,6 +265,13 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    Filtering the sink's gate instead would need a corner at 1 MHz or below, about 1 us to settle, which the
    benches' start from uic does not allow.
 
+4.21 Band 12 short of its settled value after a band change
+   With the band bits moved to the bench drivers, every tuning point of the osc bench at tt moved by 0.095 % or
+   less. A rerun with a 0.3 ns settle after each band change, against the bench's 0.15 ns, moved every point by
+   0.055 % or less except band 12, +0.17 % at vlo and +0.10 % at vhi, and the former B-source drive gave the same
+   band 12 figures within 0.02 %, so the offset predates the drivers. It is left open, since it is well inside the
+   overlap and Kvco margins.
+
 5. Dividers
 ===========
 
