@@ -733,27 +733,30 @@ timed the same way. The whole run's figure is the `/usr/bin/time` total of `.ci/
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| osc | 174 | 174 | 183 | 32 points of a few ns each, at 1/50 of the fastest expected period and 2 ps at most |
-| pfd | 155 | 171 | 169 | blind-zone bisection in both modes over whole cycles, each point a run of its own, charge curve, gain points |
+| osc | 242 | 241 | 243 | 32 points of a few ns each at 1/50 of the fastest expected period and 2 ps at most, then the 7.0 GHz band at vmid and at the lock point with every supply 1 % low and 1 % high |
+| pfd | 196 | 213 | 205 | blind-zone bisection in both modes over whole cycles, each point a run of its own, charge curve, gain points |
 | start | 1 | 1 | 1 | bias from a supply ramp |
-| offset | 310 | 296 | 304 | 30 seeds of two or three held phases |
-| spur | 142 | 140 | 143 | five oscillator runs, three charge runs and two reference cycles |
-| model | 145 | 121 | 132 | oscillator lock points at a 1.8 ps step and pump currents on transistors |
-| relock | | 450 | | ss only; block measurements, then each mode's 136 us run |
-| jitter | 220 | | | tt only |
-| loop | 772 | 754 | 831 | detector run, search, check run at a 2 ps step, settling run, model run |
-| logic | 147 | | | no corner; three closed-loop runs, then the Verilator builds and replays |
-| pnr | 527 | | | no corner; the flow on one thread with the router's pin access from global routing, STA at two corners, the logic bench's runs on the routed netlist |
-| faults | 543 | | | side by side: the flow fault reruns the pnr bench (542 s), the lpf fault the model bench at three corners (350 s wall), the logic fault the logic bench (148 s), the bias fault the start bench (4 s) |
-| **whole `.ci/run`** | **7,229 core-seconds** | | | **30.8 minutes on 8 cores** |
+| offset | 318 | 290 | 313 | 30 seeds of two or three held phases |
+| spur | 139 | 142 | 145 | five oscillator runs, three charge runs and two reference cycles |
+| model | 143 | 114 | 122 | oscillator lock points at a 1.8 ps step and pump currents on transistors |
+| relock | | 547 | | ss only; block measurements, then each mode's 136 us run |
+| jitter | 258 | | | tt only; band search, ISF, noise, pump current and pulse, supply pushing runs |
+| loop | 1,011 | 994 | 1,162 | detector run, search, check run at a 2 ps step, settling run, model run |
+| logic | 171 | | | no corner; three closed-loop runs, then the Verilator builds and replays |
+| pnr | 660 | | | no corner; the flow on one thread, STA at two corners, the logic bench's runs on the routed netlist |
+| faults | 736 | | | side by side: the flow fault reruns the pnr bench (735 s), the lpf fault the model bench at three corners (485 s wall), the logic fault the logic bench (189 s), the bias fault the start bench (7 s) |
+| **whole `.ci/run`** | **9,319 core-seconds** | | | **40.5 minutes on 8 cores** |
 
-The whole run (clean clone of commit ce45f82, `bash .ci/run` with an empty HOME) took 7,229 core-seconds (6,893
-user and 336 system), within the 9,600 core-second budget by 25 %, so on a 2-core machine it would take about
-61 minutes of the 120. The loop bench took 2,357 of its 3,000 and the pnr bench with its fault 1,069 of its 1,400.
-Against the run of commit c9f212b (11,878 core-seconds) the loop bench runs its transistor oscillator at a 2 ps
-step (`doc/failures.rst` 8.18), the osc and model benches at 2 and 1.8 ps steps, the pfd bench starts each run
-20 ps before its first edge and guesses its blind zones from T_res - T_D, and the flow reuses global routing's pin
-access and skips its metric reports. No bench grew. A second clean-clone `.ci/run`, of commit 8ee3697 (documents and `signoff/pending` changed since ce45f82), also ended in SIGNOFF PASS with the four faults caught, in 7,937 core-seconds (7,589 user and 349 system). The block benches that sign-off does not run (`make div`,
+The whole run (clean clone of commit f66550e, `bash .ci/run` with an empty HOME) took 9,319 core-seconds (8,911
+user and 408 system), within the 9,600 core-second budget by 3 %, so on a 2-core machine it would take about 78
+minutes of the 120. The pnr bench with its fault took 1,395 of its 1,400 core-seconds, and the loop bench took 3,167,
+past the 3,000 that it was held to in the release before. The loop, pfd and pnr benches are unchanged since the run
+of commit ce45f82 (7,229 core-seconds), where they took 2,357, 495 and 527, so about 1,100 core-seconds of the
+growth comes from the machine running slower in this run, with the same code. The osc bench's two pushing runs add
+about 8 % to its time steps, and the jitter bench's pushing and pump-current runs add its other 40 seconds. An
+earlier clean-clone run of commit db28cb4, which differs from f66550e in the jitter bench's pump set-up lines and
+the configuration's pending records only, gave the same figures and 9,790 core-seconds, past the budget, while a
+jitter bench ran beside it on the same machine. The block benches that sign-off does not run (`make div`,
 `make cp`, `make mon`, configured in `bench/blocks.toml`) are not part of `.ci/run`.
 
 ## 6. Status
