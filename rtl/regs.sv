@@ -33,8 +33,10 @@ module regs (
 
     logic [3:0] codes   [8];
     logic [3:0] results [8];
+    logic [7:0] searched;
     logic       mode;
     logic [4:0] shift;
+    logic       refresh;
     logic [7:0] entry;
     logic       unused_wdata;
 
@@ -53,8 +55,13 @@ module regs (
     assign code  = codes[sel];
     assign pc_en = mode & fast_mode;
 
-    // wdata[6:4] are reserved and ignored
+    // wdata[6] (searched) is read only and wdata[5:4] are reserved
     assign unused_wdata = ^wdata[6:4];
+
+    // A search that repeats an earlier search of its ratio measures a drift
+    // that every ratio shares, so it moves the other searched codes with it.
+    // Codes written on the bus stay where they were written.
+    assign refresh = store && valid[sel] && searched[sel];
 
     // ------------------------------------------------------------------------------
     // Storage
@@ -68,20 +75,22 @@ module regs (
 
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n) begin
-                valid[i]   <= 1'b0;
-                codes[i]   <= '0;
-                results[i] <= '0;
+                valid[i]    <= 1'b0;
+                searched[i] <= 1'b0;
+                codes[i]    <= '0;
+                results[i]  <= '0;
             end else if (written) begin
-                valid[i]   <= wdata[7];
-                codes[i]   <= wdata[3:0];
-                results[i] <= wdata[3:0];
+                valid[i]    <= wdata[7];
+                searched[i] <= 1'b0;
+                codes[i]    <= wdata[3:0];
             end else if (chosen && store) begin
-                valid[i]   <= 1'b1;
-                codes[i]   <= result;
-                results[i] <= result;
+                valid[i]    <= 1'b1;
+                searched[i] <= 1'b1;
+                codes[i]    <= result;
+                results[i]  <= result;
             end else if (chosen && set_code) begin
                 codes[i] <= new_code;
-            end else if (store && valid[sel] && valid[i]) begin
+            end else if (refresh && valid[i] && searched[i]) begin
                 codes[i]   <= moved(codes[i], shift);
                 results[i] <= moved(results[i], shift);
             end
@@ -98,7 +107,7 @@ module regs (
     // ------------------------------------------------------------------------------
     // Readback
     // ------------------------------------------------------------------------------
-    assign entry = {valid[addr[2:0]], 3'd0, codes[addr[2:0]]};
+    assign entry = {valid[addr[2:0]], searched[addr[2:0]], 2'd0, codes[addr[2:0]]};
 
     always_comb begin
         case (addr)

@@ -48,7 +48,7 @@ module sequencer #(
     output logic       cal_fail
 );
 
-    typedef enum logic [2:0] {BIAS, START, SEARCH, APPLY, PRESETTING, WAIT, LOCKED, FAIL} state_t;
+    typedef enum logic [3:0] {BIAS, START, SEARCH, APPLY, PRESETTING, RETUNE, WAIT, LOCKED, FAIL} state_t;
     typedef enum logic [1:0] {SETTLED, BEST, NEIGHBOUR} attempt_t;
 
     localparam int LONGEST      = BIAS_WAIT > TIMEOUT ? (BIAS_WAIT > PRESET ? BIAS_WAIT : PRESET)
@@ -65,6 +65,8 @@ module sequencer #(
     logic [2:0]              target;
     logic [2:0]              pending;
     logic                    calibrating;
+    logic                    rewritten;
+    logic                    closed;
     logic [TIMER_BITS-1:0]   timer;
     logic                    timer_done;
     logic [WINDOWS_BITS-1:0] windows;
@@ -112,6 +114,9 @@ module sequencer #(
     // clk_en does not rise for the ratio that is about to be left.
     assign pending = req ? ratio : target;
 
+    // present code written on the bus while the loop runs
+    assign rewritten = valid[ratio_now] && code != band;
+
     // ------------------------------------------------------------------------------
     // Next state
     // ------------------------------------------------------------------------------
@@ -145,9 +150,12 @@ module sequencer #(
                         if (calibrating && ratio_now != 3'd7) begin
                             ratio_next = ratio_now + 3'd1;
                             state_next = START;
+                        end else if (calibrating && target != ratio_now && !valid[target]) begin
+                            ratio_next = target;
+                            state_next = START;
                         end else begin
                             if (calibrating)
-                                ratio_next = ratio;
+                                ratio_next = target;
                             state_next = APPLY;
                         end
                     end
@@ -162,22 +170,32 @@ module sequencer #(
                     state_next = WAIT;
                 end
 
+            // A new band for a running loop: no preset, and the lock detector
+            // starts again, so that clk_en waits for the next lock.
+            RETUNE: begin
+                restart    = 1'b1;
+                state_next = WAIT;
+            end
+
             // A level change pending at lock starts from here, with clk_en
             // still low.
             WAIT:
-                if (lock) begin
-                    if (pending != ratio_now) begin
-                        ratio_next   = pending;
-                        attempt_next = SETTLED;
-                        if (valid[pending])
-                            state_next = APPLY;
-                        else
-                            state_next = START;
-                    end else if (attempt == BEST && (vlow || vhigh) && centre_ok) begin
+                if (lock && pending != ratio_now) begin
+                    ratio_next   = pending;
+                    attempt_next = SETTLED;
+                    if (valid[pending])
+                        state_next = APPLY;
+                    else
+                        state_next = START;
+                end else if (rewritten) begin
+                    attempt_next = SETTLED;
+                    state_next   = RETUNE;
+                end else if (lock) begin
+                    if (attempt == BEST && (vlow || vhigh) && centre_ok) begin
                         set_code     = 1'b1;
                         new_code     = centre_code;
                         attempt_next = SETTLED;
-                        state_next   = APPLY;
+                        state_next   = RETUNE;
                     end else begin
                         state_next = LOCKED;
                     end
@@ -213,19 +231,24 @@ module sequencer #(
                         state_next = APPLY;
                     else
                         state_next = START;
+                end else if (rewritten) begin
+                    attempt_next = SETTLED;
+                    state_next   = RETUNE;
                 end else if (drift_due && nudge_ok) begin
                     set_code     = 1'b1;
                     new_code     = nudge_code;
                     attempt_next = SETTLED;
-                    state_next   = APPLY;
+                    state_next   = RETUNE;
                 end
 
-            FAIL:
+            // FAIL holds until reset, as does any unused encoding
+            default:
                 state_next = FAIL;
         endcase
     end
 
-    assign clear = state_next != WAIT && state_next != LOCKED;
+    assign clear  = state_next != WAIT && state_next != LOCKED;
+    assign closed = state_next == RETUNE || state_next == WAIT || state_next == LOCKED;
 
     // ------------------------------------------------------------------------------
     // State and counters
@@ -247,10 +270,10 @@ module sequencer #(
             ratio_now <= ratio_next;
             timer     <= state_next == state ? timer + 1'b1 : '0;
 
-            // requested ratio
-            if (req || (calibrating && state_next == APPLY))
+            // requested ratio, and the end of calibration after the search of ratio 7
+            if (req)
                 target <= ratio;
-            if (state_next == APPLY)
+            if (state == SEARCH && search_done && ratio_now == 3'd7)
                 calibrating <= 1'b0;
 
             // windows since lock
@@ -291,19 +314,19 @@ module sequencer #(
             cal_fail <= 1'b0;
         end else begin
             // load toggles the cycle after band and p change
-            toggle <= search_present || state == APPLY;
+            toggle <= search_present || state == APPLY || state == RETUNE;
             if (search_present) begin
                 band <= search_trial;
                 p    <= ratio_now;
-            end else if (state == APPLY) begin
+            end else if (state == APPLY || state == RETUNE) begin
                 band <= code;
                 p    <= ratio_now;
             end
             if (toggle)
                 load <= ~load;
 
-            vset     <= state_next != WAIT && state_next != LOCKED;
-            cp_en    <= state_next == WAIT || state_next == LOCKED;
+            vset     <= !closed;
+            cp_en    <= closed;
             clk_en   <= state_next == LOCKED;
             busy     <= state_next != LOCKED;
             cal_fail <= state_next == FAIL;

@@ -73,6 +73,7 @@ module ctrl_tb;
     // ------------------------------------------------------------------------------
     // Divider and oscillator
     // ------------------------------------------------------------------------------
+    real        clk_en_fell = -100.0;
     logic [3:0] div_band  = 4'd15;
     logic [2:0] div_p     = 3'd0;
     logic [1:0] load_sync = 2'b00;
@@ -105,8 +106,11 @@ module ctrl_tb;
         return cp_en && !glitch && vctl() > 0.0 && vctl() < VDD;
     endfunction
 
+    // A new band or p must reach the divider a ref cycle or more after clk_en falls.
     task automatic terminal_count();
         if (load_sync[1] != load_seen) begin
+            if ({band, p} != {div_band, div_p} && (clk_en || $realtime - clk_en_fell < 4.0))
+                fail("band or p reached the divider with clk_en high or just fallen");
             load_seen = load_sync[1];
             div_band  = band;
             div_p     = p;
@@ -165,6 +169,26 @@ module ctrl_tb;
     end
 
     // ------------------------------------------------------------------------------
+    // Band changes of a running loop
+    // ------------------------------------------------------------------------------
+    logic       watch      = 1'b0;
+    int         lock_rises = 0;
+
+    always @(negedge clk_en)
+        clk_en_fell = $realtime;
+
+    always @(posedge lock)
+        lock_rises++;
+
+    always @(posedge vset)
+        if (watch)
+            fail("vset high in a band change of a running loop");
+
+    always @(negedge cp_en)
+        if (watch)
+            fail("cp_en low in a band change of a running loop");
+
+    // ------------------------------------------------------------------------------
     // Steps
     // ------------------------------------------------------------------------------
     task automatic fail(input string what);
@@ -194,50 +218,113 @@ module ctrl_tb;
             fail("no lock");
     endtask
 
-    task automatic check_entry(input int index, input int code, input int result);
+    task automatic check_entry(input int index, input int code, input int result, input bit searched = 1'b1);
         logic [7:0] value;
         read(4'(index), value);
-        expect_equal($sformatf("entry %0d", index), value, {1'b1, 3'd0, 4'(code)});
+        expect_equal($sformatf("entry %0d", index), value, {1'b1, searched, 2'd0, 4'(code)});
         if (p == 3'(index)) begin
             read(4'd11, value);
             expect_equal($sformatf("search result %0d", index), value, result);
         end
     endtask
 
+    task automatic request(input logic [2:0] value);
+        @(negedge ref_clk);
+        req   = 1'b1;
+        ratio = value;
+        @(negedge ref_clk);
+        req   = 1'b0;
+    endtask
+
+    task automatic write(input logic [3:0] where, input logic [7:0] value);
+        @(negedge ref_clk);
+        we    = 1'b1;
+        addr  = where;
+        wdata = value;
+        @(negedge ref_clk);
+        we    = 1'b0;
+    endtask
+
+    // A locked loop whose band is about to change: clk_en and lock fall
+    // together, and clk_en rises again only with the next lock.
+    task automatic expect_retune(input string what, input int cycles, input int new_band);
+        int waited = 0;
+        int rises;
+        while (clk_en && waited < cycles) begin
+            @(posedge ref_clk);
+            waited++;
+        end
+        #0.1;
+        if (clk_en)
+            fail($sformatf("%s: clk_en never fell", what));
+        expect_equal($sformatf("lock as clk_en falls in the %s", what), lock, 0);
+        rises = lock_rises;
+        wait_locked(600);
+        expect_equal($sformatf("lock rises before clk_en in the %s", what), lock_rises - rises, 1);
+        expect_equal($sformatf("band after the %s", what), band, new_band);
+        expect_equal($sformatf("divider band after the %s", what), div_band, new_band);
+        expect_equal($sformatf("lol after the %s", what), lol, 0);
+    endtask
+
+    // A sequence that stalls ends the run.
+    initial begin
+        #100000;
+        fail("no end within 100 us");
+        $display("CTRL TEST FAIL: %0d errors", errors);
+        $finish(0);
+    end
+
     initial begin
         logic [7:0] value;
+        int         rises;
 
-        // calibration and first lock at ratio 3
+        // Calibration. Ratio 5 is requested in the bias wait and ratio 3 during
+        // the search of ratio 2, and the bus then moves to 6 with no request.
+        // Entry 7 is written in the bias wait, before its search, and entry 1
+        // after its search.
         repeat (5) @(posedge ref_clk);
         rst_n = 1'b1;
+        repeat (20) @(posedge ref_clk);
+        request(3'd5);
+        write(4'd7, 8'h86);
+        wait (p == 3'd2);
+        request(3'd3);
+        @(negedge ref_clk);
+        ratio = 3'd6;
+        wait (p == 3'd4);
+        write(4'd1, 8'h8b);
         wait_locked(6000);
+        expect_equal("lock rises in calibration", lock_rises, 1);
         for (int r = 0; r < 8; r++)
-            check_entry(r, 14 - 2 * r, 14 - 2 * r);
+            if (r == 1)
+                check_entry(r, 11, 0, 1'b0);
+            else
+                check_entry(r, 14 - 2 * r, 14 - 2 * r);
         expect_equal("p", p, 3);
         expect_equal("band", band, 8);
         expect_equal("busy", busy, 0);
         expect_equal("lock", lock, 1);
+        repeat (100) @(posedge ref_clk);
+        expect_equal("p with the bus at 6", p, 3);
+        expect_equal("clk_en with the bus at 6", clk_en, 1);
 
         // level change to a valid ratio
-        @(negedge ref_clk);
-        req   = 1'b1;
-        ratio = 3'd6;
-        @(negedge ref_clk);
-        req   = 1'b0;
+        request(3'd6);
         repeat (3) @(posedge ref_clk);
         expect_equal("clk_en in a level change", clk_en, 0);
         wait_locked(400);
         expect_equal("p", p, 6);
         expect_equal("band", band, 2);
 
-        // slow drift to vhigh steps the code once
+        // slow drift to vhigh steps the code once, without the preset
         offset = -0.35;
-        repeat (16 * 16 + 20) @(posedge ref_clk);
-        wait_locked(400);
-        expect_equal("band after drift", band, 1);
+        watch  = 1'b1;
+        expect_retune("drift step", 16 * 16 + 20, 1);
+        watch  = 1'b0;
         check_entry(6, 1, 2);
 
-        // loss of lock searches again and moves the other codes
+        // Loss of lock searches again and moves the other searched codes. The
+        // code written to entry 1 stays.
         glitch = 1'b1;
         repeat (40) @(posedge ref_clk);
         glitch = 1'b0;
@@ -247,7 +334,10 @@ module ctrl_tb;
         expect_equal("lol after relock", lol, 0);
         check_entry(6, 1, 1);
         for (int r = 0; r < 6; r++)
-            check_entry(r, 13 - 2 * r, 13 - 2 * r);
+            if (r == 1)
+                check_entry(r, 11, 0, 1'b0);
+            else
+                check_entry(r, 13 - 2 * r, 13 - 2 * r);
         check_entry(7, 0, 0);
 
         // requests taken while busy leave the last one as the target
@@ -262,6 +352,34 @@ module ctrl_tb;
         wait_locked(800);
         expect_equal("p after both requests", p, 0);
         expect_equal("band after second request", band, 13);
+
+        // A search that finds band 13 with vctl low, so the lock that follows
+        // steps the code to 14 with the loop running.
+        offset = -0.15;
+        glitch = 1'b1;
+        repeat (40) @(posedge ref_clk);
+        glitch = 1'b0;
+        wait (vset);
+        wait (!vset);
+        rises = lock_rises;
+        wait (lock);
+        watch = 1'b1;
+        expect_equal("clk_en at the lock after the search", clk_en, 0);
+        wait_locked(800);
+        watch = 1'b0;
+        expect_equal("lock rises after the search", lock_rises - rises, 2);
+        expect_equal("band after centring", band, 14);
+        expect_equal("divider band after centring", div_band, 14);
+        check_entry(0, 14, 13);
+        for (int r = 2; r < 6; r++)
+            check_entry(r, 13 - 2 * r, 13 - 2 * r);
+
+        // a write to the present code while locked
+        watch = 1'b1;
+        write(4'd0, 8'h8c);
+        expect_retune("write to the present code", 10, 12);
+        watch = 1'b0;
+        check_entry(0, 12, 13, 1'b0);
 
         // mode bit and status
         @(negedge ref_clk);

@@ -127,8 +127,8 @@ module sweep_tb;
             @(negedge ref_clk);
             addr = 4'(r);
             #0.1;
-            if (rdata != 8'h8f)
-                fail($sformatf("entry %0d is %02h, expected 8f", r, rdata));
+            if (rdata != 8'hcf)
+                fail($sformatf("entry %0d is %02h, expected cf", r, rdata));
         end
         addr = 4'd0;
     endtask
@@ -140,7 +140,11 @@ module sweep_tb;
         repeat (5) @(negedge ref_clk);
         lock_rises = 0;
         rst_n      = 1'b1;
-        cycles     = 0;
+        repeat (4) @(negedge ref_clk);
+        req        = 1'b1;
+        @(negedge ref_clk);
+        req        = 1'b0;
+        cycles     = 5;
         while (!lock && cycles < LOCK_LIMIT) begin
             @(negedge ref_clk);
             cycles++;
