@@ -217,7 +217,6 @@ proc logicbench::outer_codes {model skip} {
 # point, and a slow oscillator at N = 28 that ends in cal_fail
 # ------------------------------------------------------------------------------
 proc logicbench::plan_main {model} {
-    variable first_ratio
     variable first_step
     variable step_dwell
     variable period
@@ -228,10 +227,19 @@ proc logicbench::plan_main {model} {
     set table [dict get $model table]
 
     pin 20e-9 rst_n 1
-    pin 0 ratio $first_ratio
+    pin 0 ratio 7
     pin 0 fast_mode 1
 
-    # calibration
+    # Calibration. In the bias wait ratio 5 is requested, entry 7 is written with
+    # code 6 and the bus moves to 0 with no request. The bus moves to 7 during
+    # the searches. The loop must close at N = 24, and the write must move no
+    # code that the searches find.
+    set first_ratio 5
+    dict set marks first_ratio $first_ratio
+    request [slot 0.3e-6] $first_ratio
+    pin [slot 0.5e-6] ratio 0
+    write [slot 0.7e-6] 7 0x86
+    pin [slot 5e-6] ratio 7
     dict set marks calibrated [slot 12.5e-6]
     set time [codes_read [dict get $marks calibrated] calibration]
 
@@ -256,6 +264,17 @@ proc logicbench::plan_main {model} {
         set time [slot [expr {$time + $step_dwell}]]
     }
     dict set marks steps $steps
+
+    # Two writes to the present code: one band slower while the loop is locked,
+    # and back three cycles later while it waits for lock. Each is a band change
+    # of a running loop, without the preset.
+    set present [lindex $tour end]
+    set code [closedloop::search_result $table $present]
+    set slower [expr {$code < 15 ? $code + 1 : $code - 1}]
+    write $time $present [expr {0x80 | $slower}]
+    write [expr {$time + 3 * $period}] $present [expr {0x80 | $code}]
+    dict set marks rewrite [list $time [expr {$time + 1.5e-6}] $present $code]
+    set time [slot [expr {$time + 1.5e-6}]]
 
     # centring of two ratios whose codes round in opposite directions
     lassign [outer_codes $model [lindex $tour end]] low high
@@ -291,9 +310,9 @@ proc logicbench::plan_main {model} {
     }
     dict set marks moves $moves
 
-    # A stored code five bands too slow at N = 18: the wait for lock times out,
-    # the ratio is searched again, and every other valid code moves by the
-    # difference of the two searches, held within 0 and 15.
+    # A code five bands too slow written for N = 18: the wait for lock times
+    # out and the ratio is searched again. The code it replaces was written,
+    # not searched, so no other code moves.
     set ratio 2
     set wrong [expr {min(15, [closedloop::search_result $table $ratio] + 5)}]
     set time [codes_read $time before_timeout]
@@ -352,9 +371,9 @@ proc logicbench::plan_main {model} {
 proc logicbench::judge_main {model marks controls samples} {
     variable period
     variable step_dwell
-    variable first_ratio
     set table [dict get $model table]
     set vdd [dict get $model vdd]
+    set first_ratio [dict get $marks first_ratio]
 
     # calibration
     set calibrated [dict get $marks calibrated]
@@ -377,8 +396,31 @@ proc logicbench::judge_main {model marks controls samples} {
     }
     check calibration codes [expr {[llength $wrong] == 0}] [expr {[llength $wrong] ? [join $wrong "; "] : "codes $codes"}]
     check calibration locked [expr {[level $controls lock $calibrated] eq "1" && [level $controls busy $calibrated] eq "0"
-        && [level $controls cal_fail $calibrated] eq "0" && [ratio_p $controls $calibrated] == $first_ratio
-        && [band $controls $calibrated] == [lindex $codes $first_ratio]}]
+        && [level $controls cal_fail $calibrated] eq "0"}]
+
+    # request in calibration: the loop closes at the ratio that req sampled,
+    # and clk_en never rises at another ratio
+    set elsewhere 0
+    foreach time [edges $controls clk_en 1 0 $calibrated] {
+        if {[ratio_p $controls $time] != $first_ratio} { incr elsewhere }
+    }
+    set p [ratio_p $controls $calibrated]
+    check request_in_calibration closes_at_n[expr {14 + 2 * $first_ratio}] [expr {$p == $first_ratio
+        && [band $controls $calibrated] == [lindex $codes $first_ratio] && [level $controls clk_en $calibrated] eq "1"
+        && $elsewhere == 0}] \
+        "p $p, band [band $controls $calibrated], clk_en [level $controls clk_en $calibrated],\
+        $elsewhere rises at another ratio"
+
+    # write in calibration: every entry holds the search's own code, marked searched
+    set unmarked {}
+    for {set ratio 0} {$ratio < 8} {incr ratio} {
+        set entry [register $controls calibration$ratio]
+        if {($entry & 0xc0) != 0xc0} { lappend unmarked "N [expr {14 + 2 * $ratio}]: [format 0x%02x $entry]" }
+    }
+    set entry [register $controls calibration7]
+    check write_in_calibration searched_codes [expr {[llength $unmarked] == 0
+        && ($entry & 15) == [closedloop::search_result $table 7]}] \
+        [expr {[llength $unmarked] ? "not searched: [join $unmarked {, }]" : "entry 7 [format 0x%02x $entry]"}]
 
     set status [list [register $controls status8] [register $controls status9] [register $controls status10]]
     set wanted [list 1 1 [expr {($first_ratio << 4) | [lindex $codes $first_ratio]}]]
@@ -417,6 +459,25 @@ proc logicbench::judge_main {model marks controls samples} {
     set lost [edges $controls lol 1 [lindex $steps 0 0] [dict get $marks centred]]
     check level_changes no_loss [expr {[llength $lost] == 0}] "[llength $lost] losses"
 
+    # writes to the present code: clk_en and lock fall a cycle or more before
+    # the first band change, the loop stays closed, and clk_en rises once, after
+    # the lock that follows the last change
+    lassign [dict get $marks rewrite] from to ratio code
+    set changes [band_changes $controls $from $to]
+    set first [lindex $changes 0 0]
+    set last [lindex $changes end 0]
+    set fell [lindex [edges $controls clk_en 0 $from $to] 0]
+    set relock [expr {$last eq "" ? "" : [lindex [edges $controls lock 1 $last $to] 0]}]
+    set again [edges $controls clk_en 1 $from $to]
+    set presets [llength [edges $controls vset 1 $from $to]]
+    set opened [llength [edges $controls cp_en 0 $from $to]]
+    check present_code_write no_preset_relock [expr {$first ne "" && $fell ne "" && $first - $fell >= 0.99 * $period
+        && [level $controls lock $first] eq "0" && $presets == 0 && $opened == 0
+        && $relock ne "" && [llength $again] == 1 && [lindex $again 0] >= $relock
+        && [band $controls $to] == [lindex $codes $ratio] && [level $controls lock $to] eq "1"}] \
+        "bands [lmap change $changes {lindex $change 1}], clk_en fell at [us $fell], first band at [us $first],\
+        $presets presets, lock at [us $relock], clk_en at [us [lindex $again 0]]"
+
     # centring
     lassign [dict get $marks outer] low high
     set expected {}
@@ -443,6 +504,32 @@ proc logicbench::judge_main {model marks controls samples} {
     }
     check centring other_codes_kept [expr {[llength $moved] == 0}] [join $moved "; "]
 
+    # A centring step changes the band of a running loop: clk_en and lock fall
+    # a cycle or more before the band, the loop stays closed, and clk_en rises
+    # again after the next lock.
+    set unsafe {}
+    foreach visit [lrange [dict get $marks visits] 0 1] {
+        lassign $visit from to ratio
+        set loaded [expr {$from + 12 * $period}]
+        set name "N [expr {14 + 2 * $ratio}]"
+        set change [lindex [band_changes $controls $loaded $to] 0 0]
+        if {$change eq ""} {
+            lappend unsafe "$name: no step"
+            continue
+        }
+        set fell [lindex [edges $controls clk_en 0 $loaded $change] end]
+        set relock [lindex [edges $controls lock 1 $change $to] 0]
+        set again [lindex [edges $controls clk_en 1 $change $to] 0]
+        set presets [llength [edges $controls vset 1 $loaded $to]]
+        if {$fell eq "" || $change - $fell < 0.99 * $period || [level $controls lock $change] ne "0"
+            || [level $controls cp_en $change] ne "1" || $presets > 0
+            || $relock eq "" || $again eq "" || $again < $relock} {
+            lappend unsafe "$name: band at [us $change], clk_en fell at [us $fell], $presets presets,\
+                lock at [us $relock], clk_en at [us $again]"
+        }
+    }
+    check centring running_loop [expr {[llength $unsafe] == 0}] [join $unsafe "; "]
+
     # frequency moves: a faster oscillator needs a slower band, a higher code
     foreach move [dict get $marks moves] {
         lassign $move from to value ratio
@@ -468,18 +555,18 @@ proc logicbench::judge_main {model marks controls samples} {
     set found [expr {[register $controls searched] & 15}]
     check timeout searched_again [expr {$searches == 1 && [level $controls lock $to] eq "1"}] \
         "$searches searches, search result $found, lock [level $controls lock $to]"
-    set shift [expr {$found - $wrong}]
     set moved {}
     for {set other 0} {$other < 8} {incr other} {
-        if {$other == $ratio} { continue }
         set before [register $controls before_timeout$other]
         set after [register $controls after_timeout$other]
-        set wanted [expr {min(15, max(0, ($before & 15) + $shift))}]
-        if {($before & 0x80) && ($after & 15) != $wanted} {
-            lappend moved "N [expr {14 + 2 * $other}]: [expr {$after & 15}], $wanted expected"
+        if {$other == $ratio} {
+            set own $after
+        } elseif {$after != $before} {
+            lappend moved "N [expr {14 + 2 * $other}]: [format 0x%02x $after], [format 0x%02x $before] expected"
         }
     }
-    check timeout others_moved_by_[expr {$shift}] [expr {[llength $moved] == 0}] [join $moved "; "]
+    check timeout others_kept [expr {[llength $moved] == 0 && $own == (0xc0 | $found)}] \
+        [expr {[llength $moved] ? [join $moved "; "] : "own entry [format 0x%02x $own]"}]
 
     # decision point
     lassign [dict get $marks decision] from to value

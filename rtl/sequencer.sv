@@ -150,6 +150,7 @@ module sequencer #(
                         if (calibrating && ratio_now != 3'd7) begin
                             ratio_next = ratio_now + 3'd1;
                             state_next = START;
+                        // a write during calibration can leave the target without a code
                         end else if (calibrating && target != ratio_now && !valid[target]) begin
                             ratio_next = target;
                             state_next = START;

@@ -392,6 +392,21 @@ module ctrl_tb;
         read(4'd9, value);
         expect_equal("status", value, 8'b0000_0001);
 
+        // A target whose code is cleared during calibration is searched again
+        // before the loop closes.
+        rst_n  = 1'b0;
+        offset = 0.0;
+        repeat (5) @(posedge ref_clk);
+        rst_n = 1'b1;
+        repeat (20) @(posedge ref_clk);
+        request(3'd2);
+        wait (p == 3'd3);
+        write(4'd2, 8'h00);
+        wait_locked(8000);
+        expect_equal("p with the target cleared", p, 2);
+        expect_equal("band with the target cleared", band, 10);
+        check_entry(2, 10, 10);
+
         // silent fb ends in cal_fail
         rst_n  = 1'b0;
         silent = 1'b1;
