@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// reset_tb.sv  --  controller outputs defined after reset
+// reset_tb.sv  --  controller outputs in and after reset
 // ------------------------------------------------------------------------------
 `timescale 1ns/1ps
 

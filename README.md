@@ -73,24 +73,33 @@ toggle that makes divn copy p and band at its next terminal count.
 
 `lasova_ctrl` (rtl/) is clocked by ref and reset by rst_n, asserted asynchronously and released through two flops.
 After reset it waits 256 cycles for the bias, searches the band of all eight ratios with the loop open at vmid,
-closes the loop at the requested ratio and waits for lock. A search is a 4-bit successive approximation with 8
-settling cycles and a 64-cycle count of fb edges a step, and it keeps the slowest band whose count reaches 64. After
-the lock that follows a search, a vctl outside the middle half of the window steps the band once toward the centre.
-A level change (req) loads the stored code and the new p into divn, holds vset for 8 cycles and releases the loop,
-so no search runs. The fb edges are counted by a Gray counter clocked by fb and sampled on the falling edge of ref
-through two flops, the only clock crossing.
+closes the loop at the target ratio and waits for lock. req samples ratio into the target, and the ratio bus is read
+at no other time, so calibration ends at the ratio of the last req (N = 14, the slowest level, if none came). A
+search is a 4-bit successive approximation with 8 settling cycles and a 64-cycle count of fb edges a step, and it
+keeps the slowest band whose count reaches 64. After the lock that follows a search, a vctl outside the middle half
+of the window steps the band once toward the centre. A level change (req) loads the stored code and the new p into
+divn, holds vset for 8 cycles and releases the loop, so no search runs. The fb edges are counted by a Gray counter
+clocked by fb and sampled on the falling edge of ref through two flops, the only clock crossing.
 
 Lock is declared after four consecutive 16-cycle windows with exactly 16 fb edges. Loss of lock is reported on a
 window off by 2 or more, on two consecutive windows off by 1 with the same sign, or when the signed sum of the count
 errors since lock reaches 2 either way. A level change drops lock at once and masks loss until lock is declared
 again. Codes are refreshed in three ways. A loss of lock, or a wait for lock longer than 1000 cycles (4 us), searches
-the present ratio again, and every other valid code moves by the difference between that search and the previous
-one, held within 0 and 15. A vctl outside the middle half at the end of 16 consecutive windows steps only the
-present ratio's code toward the centre. A failed attempt (a timeout, or a loss within 16 windows of the lock that
-followed a search) moves to the neighbour band. cal_fail is raised when a search counts no fb edge, or when the best
-band and its neighbour both fail. clk_en is high only while locked, so it is low before every search and during
-every relock, and with cal_fail it stays low and busy stays high until reset. buf retimes clk_en on the
-oscillator's falling edge.
+the present ratio again. If the code that this search replaces was itself found by a search, every other valid code
+found by a search moves by the difference between the two searches, held within 0 and 15. A vctl outside the middle
+half at the end of 16 consecutive windows steps only the present ratio's code toward the centre. Each ratio has a
+searched bit, set when a search stores its code and cleared by a bus write to it. Codes written on the bus are never
+moved by a refresh, and a write during calibration does not disturb the codes that the calibration finds. A failed
+attempt (a timeout, or a loss within 16 windows of the lock that followed a search) moves to the neighbour band.
+cal_fail is raised when a search counts no fb edge, or when the best band and its neighbour both fail. clk_en is high
+only while locked, so it is low before every search and during every relock, and with cal_fail it stays low and busy
+stays high until reset. buf retimes clk_en on the oscillator's falling edge.
+
+A band change of a running loop (a centring step, or a bus write to the present ratio's code while the loop runs) is
+handled as a level change without the preset. clk_en and lock fall, the stored code is loaded with the same p while
+vset stays low and the pump stays on, and the lock detector starts again with loss of lock masked. clk_en falls two
+ref cycles before load toggles, so the divider takes the new band with the clock gated, and clk_en rises again at the
+next declared lock. The clock therefore never runs faster than its level.
 
 The controller has the ports below. All inputs other than fb are synchronous to ref.
 
@@ -101,7 +110,7 @@ The controller has the ports below. All inputs other than fb are synchronous to 
 | fb | in | divided clock, counted by the Gray counter |
 | vlow, vhigh | in | vmon outputs, vctl below 0.375 vdd or above 0.625 vdd |
 | req | in | level change, sampled with ratio on the rising edge of ref |
-| ratio[2:0] | in | requested ratio, N = 14 + 2 ratio |
+| ratio[2:0] | in | requested ratio, N = 14 + 2 ratio, read only while req is high |
 | fast_mode | in | 0 forces the fallback detector mode |
 | we, addr[3:0], wdata[7:0] | in | register write |
 | band[3:0], p[2:0] | out | band code and ratio code to divn, set and held before load toggles |
@@ -118,11 +127,12 @@ The registers are listed below. Reserved bits read 0.
 | Address | Bits | Reset | Access | Function |
 |---|---|---|---|---|
 | 0 to 7 | 7 | 0 | read, write | valid: the ratio (address) has a code |
-| 0 to 7 | 3:0 | 0 | read, write | band code of the ratio; a write sets the stored search result too |
+| 0 to 7 | 6 | 0 | read | searched: the code was stored by a search, cleared by a write |
+| 0 to 7 | 3:0 | 0 | read, write | band code of the ratio; a write leaves the stored search result as it was |
 | 8 | 0 | 1 | read, write | mode: 1 fast (precharge on), 0 fallback |
 | 9 | 3:0 | 0x4 | read | cal_fail, busy, lol, lock |
 | 10 | 6:0 | 0x0f | read | p[2:0] and band[3:0] as driven |
-| 11 | 3:0 | 0 | read | last search result of the present ratio |
+| 11 | 3:0 | 0 | read | last search result of the present ratio, moved with the searched codes by a refresh |
 
 ## 2. Results
 
@@ -371,27 +381,33 @@ runs and two testbenches, listed below with what each checks.
 
 | Case | Run | Checks |
 |---|---|---|
-| Reset, search of all eight ratios, lock at N = 28 | main | clk_en low until the first lock, every code equal to the model's successive approximation, status registers, mode bit |
+| Reset, req for N = 24 in the bias wait, then the bus at N = 14 and later N = 28 with no req, search of all eight ratios | main | clk_en low until the first lock, lock at N = 24 with clk_en high and never at another ratio, every code equal to the model's successive approximation, status registers, mode bit |
+| Entry 7 written with code 6 in the bias wait | main | every entry marked searched, entry 7 holding its own search result |
 | All 56 level changes, 0.8 us apart | main | no search, lock low from the request until one relock, clk_en after lock, stored codes, no loss |
-| Two ratios with codes written into the low and high outer quarters, visited twice each | main | one centring step each on the first visit and none on the second, no other code moved |
+| Present code written one band slower while locked, and back three cycles later | main | clk_en and lock low a cycle or more before the band changes, no preset, one relock, then clk_en, final band the stored code |
+| Two ratios with codes written into the low and high outer quarters, visited twice each | main | one centring step each on the first visit and none on the second, each without the preset and with clk_en and lock low a cycle or more before the band changes, no other code moved |
 | Oscillator moved by -5 % at N = 16 and +5 % at N = 26 | main | code refreshed by one band, relock inside the middle half |
-| Stored code five bands too slow at N = 18 | main | timeout, one new search, every other code moved by the difference of the two searches, held at 0 |
+| Code five bands too slow written for N = 18 | main | timeout, one new search, the entry marked searched, every other entry unchanged because the replaced code was written |
 | Target at a band's decision point less half a count at N = 22 | main | lock with vctl inside the middle half |
 | Oscillator slowed after the search of N = 24 until the chosen band is 2 % slow at vdd | main | timeout, lock in the next faster band, no cal_fail |
 | Oscillator slowed until band 0 is 1 % slow at N = 28 | main | loss reported through the signed sum, cal_fail, clk_en low and busy high after it |
 | fb held low from reset | silent | cal_fail, clk_en never high, busy high |
 | N = 14 with every band too fast | fast | cal_fail, clk_en never high |
-| Reset test (Icarus) | reset_tb | no unknown output in 400 cycles after reset |
+| Reset test (Icarus) | reset_tb | every output at its reset value while rst_n is low, with addr stepped through 0 to 15, from power-up and in one asynchronous reset mid-run, and no unknown output after either release |
 | fb swept over +-100 ps around ref at 1 ps in two cycles | sweep_tb | lock declared once at the same cycle from either end, never dropped |
 
 Every run's controller inputs are written by the d_cosim wrapper and replayed in Verilator with line coverage, and
-each replay must give the recorded outputs. In the clean-clone run of section 2 all 35 checks pass (failures =
-0) and the line coverage of `rtl/` is 93.96 %, with 182.4 ngspice CPU seconds. The lines not reached are the
-centring step after the lock that follows a search, a loss within 16 windows of such a lock, a pending request
-for a ratio with no code, and the up branch of the band step. Verilator also marks the clamp of the code shift in
-`regs.sv` as not reached, although the timeout case holds three codes at 0 through it and its replay matches
-Icarus. The bench's log lists every line. With the lock detector's signed sum removed
-(`tests/faults/lockdet_no_signed_sum.patch`) the same bench gave failures = 2 in the faults check.
+each replay must give the recorded outputs. A `make logic` run of commit cc89f66 (the model fitted at ss) gave 39
+checks, all passing (failures = 0), a line coverage of `rtl/` of 93.46 % and 167.9 ngspice CPU seconds. The
+clean-clone run of section 2 predates the searched bit and the retune of a running loop, and had 35 checks. The
+lines not reached are the centring step after the lock that follows a search, a loss within 16 windows of such a
+lock, a pending request for a ratio with no code, the up branch of the band step, and the search of a target whose
+code was cleared during calibration. The clamp of the code shift in `regs.sv` is not reached either, because no
+refresh in the bench moves a searched code past 0 or 15. `make ctrl-test` covers the clamp at 0, the centring step
+after a search and the cleared target. The bench's log lists every line. With the lock detector's signed sum removed
+(`tests/faults/lockdet_no_signed_sum.patch`) the bench of the clean-clone run gave failures = 2 in the faults check.
+With the reset of the search results removed (`tests/cases/reset/results_no_reset.patch`, applied to a copy by
+`tests/reset_test.test`) the reset test fails at address 11.
 
 ### 2.5 Relock bench
 
@@ -689,7 +705,7 @@ Other targets are listed below.
 | `make start` | bias cell from a supply ramp, with the loads of the loop on its outputs | iref_start_ns, ibias_start_ns, bias_start_ns (vmid included) |
 | `make model-loop` | the behavioural model loop from the 20 ps step | phase error at each reference edge |
 | `make lint` | `verilator --lint-only -Wall` and a Yosys read_slang synthesis of `rtl/` | warnings, cell count |
-| `make reset-test`, `make ctrl-test` | Icarus reset test (fails on any unknown output after reset) and a directed test of the controller's sequences | verdict lines |
+| `make reset-test`, `make ctrl-test` | Icarus reset test (every output at its reset value while rst_n is low, no unknown output after release) and a directed test of the controller's sequences | verdict lines |
 | `make logic` | the controller's RTL through d_cosim around the behavioural model fitted at ss (`model/fitted_ss.sp`), the reset test, a phase sweep around lock, and every run replayed in Verilator for line coverage (2.4) | failures, line_cov_pct and one line for each check |
 | `make relock MODE=` | block measurements on transistors at ss, then the 56 ratio steps chained on the model with the RTL in the loop, in one mode or in both when MODE is empty (2.5) | fast_us, fallback_us, the worst step, each step's relock and lock-flag time and vc1 at release, one large step without the preset |
 | `make fitted` | `make fit CORNER=ss`, then writes `model/fitted_ss.sp`, the committed model of the logic bench | |
