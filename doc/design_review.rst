@@ -410,21 +410,28 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
    * - S8
      - Calibration ends at the ratio bus, not at the ratio that req sampled.
      - High
-     - req samples ratio into the target, and the bus is read at no other time.
-     - Logic bench case with the bus moved after req.
-     - Open. The controller is unchanged in this release.
+     - req samples ratio into the target, and the bus is read at no other time. Calibration ends at the
+       target of the last req, or at N = 14 when none came.
+     - Logic bench case request_in_calibration (req for N = 24 in the bias wait, the bus then at 0 and 7) and
+       ``make ctrl-test`` (req during the searches, the bus moved afterwards).
+     - Closed. Both pass on the controller of this release (logic bench and directed test).
    * - S9
      - A bus write shifts every other code through the next search refresh.
      - High
-     - A searched bit for every ratio, cleared by a write.
-     - Logic bench case with a write during calibration.
-     - Open. The controller is unchanged in this release.
+     - A searched bit for every ratio (entry bit 6), set by a search and cleared by a write. A search that
+       replaces a searched code moves only the other searched codes, and a written code is never moved.
+     - Logic bench cases write_in_calibration (entry 7 written in the bias wait) and timeout others_kept, and
+       ``make ctrl-test`` (a written and a searched code through one refresh).
+     - Closed. The cases pass.
    * - S10
      - The reset test reads one register and checks nothing during reset.
      - Medium
-     - Step addr through 0 to 15, check during reset, one reset mid-run.
-     - Icarus reset test, with a planted missing reset.
-     - Open. The reset test is unchanged in this release.
+     - The reset test steps addr through 0 to 15, checks every output against its reset value while rst_n
+       is low, and asserts rst_n once asynchronously mid-run.
+     - ``make reset-test``, and ``tests/reset_test.test``, which applies
+       ``tests/cases/reset/results_no_reset.patch`` (a deliberate test bug removing the reset of the search
+       results) to a copy and expects the reset test to fail.
+     - Closed. The reset test passes, and fails on the patched copy (rdata at address 11 unknown).
    * - S11
      - The model's detector ignores pc_en.
      - Medium
