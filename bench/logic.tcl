@@ -170,7 +170,6 @@ proc logicbench::model {} {
         dict set model $name [dict get $design loop_$name]
     }
     dict set model ileak 0.0
-    dict set model blind [dict get $model blind_fast]
     dict set model max_step $max_step
     return $model
 }
@@ -179,37 +178,6 @@ proc logicbench::model {} {
 proc logicbench::frequency {model band vctl} {
     lassign [lindex [dict get $model table] $band] fmid gain
     return [expr {$fmid + $gain * ($vctl - [dict get $model vmid])}]
-}
-
-# Two ratios and codes whose lock points lie in the outer quarters of the window,
-# one low and one high, for the centring case.
-proc logicbench::outer_codes {model skip} {
-    set vdd [dict get $model vdd]
-    set table [dict get $model table]
-    set vmid [dict get $model vmid]
-    set margin 0.012
-    set low {}
-    set high {}
-    for {set ratio 0} {$ratio < 8} {incr ratio} {
-        if {$ratio == $skip} { continue }
-        set found [closedloop::search_result $table $ratio]
-        foreach code [list [expr {$found - 1}] [expr {$found + 1}] [expr {$found + 2}] [expr {$found - 2}]] {
-            if {$code < 0 || $code > 15} { continue }
-            set level [closedloop::lock_voltage $table $vmid $code $ratio]
-            if {$level > 0.25 * $vdd + $margin && $level < 0.375 * $vdd - $margin} {
-                lappend low [list $ratio $code $level]
-            }
-            if {$level > 0.625 * $vdd + $margin && $level < 0.75 * $vdd - $margin} {
-                lappend high [list $ratio $code $level]
-            }
-        }
-    }
-    foreach first $low {
-        foreach second $high {
-            if {[lindex $first 0] != [lindex $second 0]} { return [list $first $second] }
-        }
-    }
-    error "the model gives no pair of ratios with codes in the outer quarters"
 }
 
 # ------------------------------------------------------------------------------
@@ -258,7 +226,7 @@ proc logicbench::plan_main {model} {
     dict set marks steps $steps
 
     # centring of two ratios whose codes round in opposite directions
-    lassign [outer_codes $model [lindex $tour end]] low high
+    lassign [closedloop::outer_codes $model [lindex $tour end]] low high
     dict set marks outer [list $low $high]
     write $time [lindex $low 0] [expr {0x80 | [lindex $low 1]}]
     write [expr {$time + 2 * $period}] [lindex $high 0] [expr {0x80 | [lindex $high 1]}]

@@ -20,6 +20,14 @@ namespace eval relockbench {
     variable open_dwell    8e-6
     variable open_ratio    0
     variable max_step      200e-12
+
+    # A request for the first ratio falls in the bias wait, so calibration ends
+    # at the ratio that req sampled. After the steps, a code two bands slow is
+    # centred by the monitor about 1.4 us after its request, and a bus write then
+    # moves the present code one band faster; each leaves over 2 us to relock.
+    variable bias_request  100e-9
+    variable centre_dwell  4e-6
+    variable write_dwell   2.5e-6
 }
 
 # ------------------------------------------------------------------------------
@@ -57,10 +65,45 @@ proc relockbench::stop {steps} {
     return [expr {[lindex $steps end 0] + $open_dwell}]
 }
 
+# Band changes of a running loop after the steps, from the model's own band table:
+# a code whose lock point lies in the upper outer quarter is written for a ratio
+# other than the present one and requested, and once the monitor has stepped it
+# one band faster, that ratio's entry is written one band faster again.
+proc relockbench::band_changes {model start} {
+    variable period
+    variable open_ratio
+    variable centre_dwell
+    variable write_dwell
+    lassign [lindex [closedloop::outer_codes $model $open_ratio] 1] ratio code level
+    set centred [expr {$code - 1}]
+    set written [expr {$code - 2}]
+    if {$written < 0} { error "the outer code $code of N [ratio_n $ratio] leaves no faster band to write" }
+    set request [expr {$start + 2 * $period}]
+    set rewrite [request_time [expr {$request + $centre_dwell}]]
+    return [dict create ratio $ratio code $code level $level vdd [dict get $model vdd] centred $centred \
+        written $written \
+        write $start request $request rewrite $rewrite stop [expr {$rewrite + $write_dwell}]]
+}
+
+proc relockbench::change_events {changes} {
+    variable period
+    dict with changes {}
+    set events {}
+    foreach {time data} [list $write [expr {0x80 | $code}] $rewrite [expr {0x80 | $written}]] {
+        lappend events [list $time we 1] [list $time addr $ratio] [list $time wdata $data] \
+            [list [expr {$time + $period}] we 0]
+    }
+    lappend events [list $request ratio $ratio] [list $request req 1] [list [expr {$request + $period}] req 0]
+    return $events
+}
+
 proc relockbench::events {steps mode} {
     variable period
     variable first_ratio
+    variable bias_request
     set events [list {20e-9 rst_n 1} [list 0 ratio $first_ratio] [list 0 fast_mode [expr {$mode eq "fast"}]]]
+    set time [request_time $bias_request]
+    lappend events [list $time ratio $first_ratio] [list $time req 1] [list [expr {$time + $period}] req 0]
     foreach step $steps {
         lassign $step time from to preset
         lappend events [list $time ratio $to] [list $time req 1] [list [expr {$time + $period}] req 0]
@@ -74,11 +117,11 @@ proc relockbench::events {steps mode} {
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-proc relockbench::simulate {fit mode folder steps} {
+proc relockbench::simulate {fit mode folder steps changes} {
     variable max_step
-    set blind [dict get $fit [expr {$mode eq "fast" ? "blind_fast" : "blind_fallback"}]]
-    set config [dict merge $fit [dict create folder $folder blind $blind stop [stop $steps] max_step $max_step \
-        scale {} events [events $steps $mode]]]
+    set events [concat [events $steps $mode] [change_events $changes]]
+    set config [dict merge $fit [dict create folder $folder stop [dict get $changes stop] max_step $max_step \
+        scale {} events $events cycles 1]]
     foreach name {r1 c1 c2} {
         if {![dict exists $config $name]} { error "the model has no $name" }
     }
@@ -150,6 +193,109 @@ proc relockbench::measure {folder steps vmid} {
     return $measured
 }
 
+# ------------------------------------------------------------------------------
+# Detector mode and clock
+# ------------------------------------------------------------------------------
+# time from start to stop in which a node is not at its level, x counting as wrong
+proc relockbench::time_off {changes level start stop} {
+    set wrong 0.0
+    set count [llength $changes]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $changes $index] from value
+        set to [expr {$index + 1 < $count ? [lindex $changes $index+1 0] : $stop}]
+        set from [expr {max($from, $start)}]
+        set to [expr {min($to, $stop)}]
+        if {$value ne $level && $to > $from} { set wrong [expr {$wrong + $to - $from}] }
+    }
+    if {$count == 0 || [lindex $changes 0 0] > $start} {
+        set first [expr {$count ? min([lindex $changes 0 0], $stop) : $stop}]
+        set wrong [expr {$wrong + max(0.0, $first - $start)}]
+    }
+    return $wrong
+}
+
+# {rise fall} intervals in which a node is high, the last closed at stop
+proc relockbench::high_intervals {changes stop} {
+    set intervals {}
+    set rise ""
+    foreach change $changes {
+        lassign $change time level
+        if {$level eq "1" && $rise eq ""} {
+            set rise $time
+        } elseif {$level ne "1" && $rise ne ""} {
+            lappend intervals [list $rise $time]
+            set rise ""
+        }
+    }
+    if {$rise ne "" && $rise < $stop} { lappend intervals [list $rise $stop] }
+    return $intervals
+}
+
+# {time p} at every change of the p bus
+proc relockbench::p_levels {controls} {
+    set times [lsort -real -unique [concat {*}[lmap name {p2 p1 p0} {
+        lmap change [dict get $controls $name] { lindex $change 0 }
+    }]]]
+    set levels {}
+    foreach time $times {
+        set value [closedloop::bus $controls {p2 p1 p0} $time]
+        if {[llength $levels] == 0 || [lindex $levels end 1] ne $value} { lappend levels [list $time $value] }
+    }
+    return $levels
+}
+
+# falls of a node from high within (from, to]
+proc relockbench::falls {changes from to} {
+    set count 0
+    set previous ""
+    foreach change $changes {
+        lassign $change time level
+        if {$previous eq "1" && $level ne "1" && $time > $from && $time <= $to} { incr count }
+        set previous $level
+    }
+    return $count
+}
+
+# step in force at a time: 0 before the first request, then 1 to 57 for the ratio
+# steps, 58 for the centring and 59 for the write
+proc relockbench::step_at {steps changes time} {
+    set index 0
+    foreach start [concat [lmap step $steps { lindex $step 0 }] [dict get $changes request] \
+            [dict get $changes rewrite]] {
+        if {$start > $time} { break }
+        incr index
+    }
+    return $index
+}
+
+# pc_en against the mode, clk_en and the clock, and the bands around the changes
+proc relockbench::check {folder mode steps changes} {
+    set controls [closedloop::events [file join $folder controls.txt] $closedloop::recorded]
+    set ref [closedloop::rising [dict get [closedloop::events [file join $folder ref.txt] ref] ref]]
+    if {[llength $ref] == 0} { error "no reference edge in $folder" }
+    set stop [dict get $changes stop]
+    set wrong [time_off [dict get $controls pc_en] [expr {$mode eq "fast" ? 1 : 0}] [lindex $ref 0] $stop]
+
+    set enabled [high_intervals [dict get $controls clk_en] $stop]
+    set clock [relock::clock_periods [file join $folder cycles.raw] $enabled [p_levels $controls]]
+
+    set bands {}
+    foreach time [list [expr {[dict get $changes rewrite] - 4e-9}] $stop] {
+        lappend bands [closedloop::bus $controls {band3 band2 band1 band0} $time]
+    }
+    if {[lindex $bands 0] != [dict get $changes centred]} {
+        error "$mode: band [lindex $bands 0] before the write at N [ratio_n [dict get $changes ratio]],\
+            not the centred band [dict get $changes centred]"
+    }
+    set falls {}
+    foreach {from to} [list [dict get $changes request] [dict get $changes rewrite] \
+            [dict get $changes rewrite] $stop] {
+        lappend falls [falls [dict get $controls clk_en] $from $to]
+    }
+    return [dict merge $clock [dict create wrong $wrong bands $bands falls $falls \
+        step [step_at $steps $changes [dict get $clock end]]]]
+}
+
 proc relockbench::first_after {times from to} {
     foreach time $times {
         if {$time > $from && $time <= $to} { return $time }
@@ -193,6 +339,17 @@ proc relockbench::table {mode measured vmid} {
     return $lines
 }
 
+# the centring and the write, with the bands seen before the write and at the end
+proc relockbench::change_line {mode changes checked} {
+    lassign [dict get $checked bands] centred last
+    lassign [dict get $checked falls] centring writing
+    format "%-8s step 58  N %2d code %2d at %.3f vdd  band %2d before the write  clk_en fell %d times\
+        step 59  code %2d written  band %2d at the end  clk_en fell %d times" \
+        $mode [ratio_n [dict get $changes ratio]] [dict get $changes code] \
+        [expr {[dict get $changes level] / [dict get $changes vdd]}] $centred $centring \
+        [dict get $changes written] $last $writing
+}
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -207,6 +364,13 @@ proc relockbench::main {} {
         set chosen [list $::env(LASOVA_MODE)]
     }
     set fit [relockfit::measure [file join $::env(SIGNOFF_DIR) blocks]]
+    lassign [runs $fit $chosen $::env(SIGNOFF_DIR)] lines figures
+    puts [join $lines \n]
+    puts [join $figures \n]
+}
+
+# both closed-loop runs on a fitted model, and the figures of the fit and the runs
+proc relockbench::runs {fit chosen base} {
     set vmid [dict get $fit vmid]
     set cpu [dict get $fit cpu]
 
@@ -223,12 +387,26 @@ proc relockbench::main {} {
         [format "model_rset_ohm = %.1f" [dict get $fit rset]]]
 
     set steps [plan]
+    set changes [band_changes $fit [stop $steps]]
     set lines {}
+    set wrong 0.0
+    set least ""
     foreach mode $chosen {
-        set folder [file join $::env(SIGNOFF_DIR) $mode]
-        set cpu [expr {$cpu + [simulate $fit $mode $folder $steps]}]
+        set folder [file join $base $mode]
+        set cpu [expr {$cpu + [simulate $fit $mode $folder $steps $changes]}]
         set measured [measure $folder $steps $vmid]
         lappend lines {*}[table $mode $measured $vmid]
+        set checked [check $folder $mode $steps $changes]
+        lappend lines [change_line $mode $changes $checked]
+        set wrong [expr {$wrong + [dict get $checked wrong]}]
+        if {$least eq "" || [dict get $checked least] < $least} { set least [dict get $checked least] }
+        lappend figures \
+            [format "%s_pc_en_wrong_ns = %.3f" $mode [expr {[dict get $checked wrong] * 1e9}]] \
+            [format "%s_clk_period_min_pct = %.3f" $mode [dict get $checked least]] \
+            [format "%s_clk_period_min_us = %.4f" $mode [expr {[dict get $checked end] * 1e6}]] \
+            [format "%s_clk_period_min_step = %d" $mode [dict get $checked step]] \
+            [format "%s_clk_en_intervals = %d" $mode [dict get $checked intervals]] \
+            [format "%s_clk_periods = %d" $mode [dict get $checked periods]]
         lassign [summary $measured] worst lock open
         set vc1 0.0
         foreach step $measured {
@@ -243,9 +421,10 @@ proc relockbench::main {} {
             [format "%s_no_preset_lock_us = %.3f" $mode [expr {[dict get $open lock] * 1e6}]] \
             [format "%s_us = %.3f" $mode [expr {[dict get $worst relock] * 1e6}]]
     }
-    lappend figures [format "ngspice_cpu_s = %.1f" $cpu]
-    puts [join $lines \n]
-    puts [join $figures \n]
+    lappend figures [format "pc_en_wrong_ns = %.3f" [expr {$wrong * 1e9}]] \
+        [format "clk_period_min_pct = %.3f" $least] \
+        [format "ngspice_cpu_s = %.1f" $cpu]
+    return [list $lines $figures]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

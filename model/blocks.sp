@@ -11,20 +11,27 @@
 * Detector
 * ------------------------------------------------------------------------------
 * Two latches with a delayed reset. The up and dn pulses at lock are tres wide.
-* The reset stays asserted for blind, and an input edge that arrives meanwhile
-* is lost, which is the blind zone. The latches and the gate add up to four gate
-* delays either way, so both must exceed 4 gate + 1 ps.
-.subckt lasova_model_pfd ref fb up dn tres=50p blind=30p gate=5p
-ahigh  one pfd_high
-aup    one ref NULL reset up   NULL pfd_latch
-adn    one fb  NULL reset dn   NULL pfd_latch
-aboth  [up dn] both pfd_and
-areset both reset pfd_reset
+* The reset stays asserted for the blind zone of the mode that pc_en selects,
+* and an input edge that arrives meanwhile is lost. Each mode has its own reset
+* path, and the selector takes one gate delay from the AND, so the latches, the
+* gate and the selector still add up to four gate delays either way. tres and
+* both blind zones must exceed 4 gate + 1 ps.
+.subckt lasova_model_pfd ref fb pc_en up dn tres=50p blind_fast=30p blind_fallback=80p gate=5p
+ahigh     one pfd_high
+aup       one ref NULL reset up   NULL pfd_latch
+adn       one fb  NULL reset dn   NULL pfd_latch
+aboth     [up dn] both pfd_and
+afast     both reset_fast pfd_fast
+afallback both reset_fallback pfd_fallback
+aselect   [pc_en reset_fast reset_fallback] reset pfd_select
 
-.model pfd_high  d_pullup(load=1f)
-.model pfd_latch d_dff(clk_delay={gate} set_delay={gate} reset_delay={gate} rise_delay={gate} fall_delay={gate} ic=0)
-.model pfd_and   d_and(rise_delay={2*gate} fall_delay={2*gate} input_load=1f)
-.model pfd_reset d_buffer(rise_delay={tres-4*gate} fall_delay={blind-4*gate} input_load=1f)
+* The selector table takes pc_en as its least significant input.
+.model pfd_high     d_pullup(load=1f)
+.model pfd_latch    d_dff(clk_delay={gate} set_delay={gate} reset_delay={gate} rise_delay={gate} fall_delay={gate} ic=0)
+.model pfd_and      d_and(rise_delay={gate} fall_delay={gate} input_load=1f)
+.model pfd_fast     d_buffer(rise_delay={tres-4*gate} fall_delay={blind_fast-4*gate} input_load=1f)
+.model pfd_fallback d_buffer(rise_delay={tres-4*gate} fall_delay={blind_fallback-4*gate} input_load=1f)
+.model pfd_select   d_lut(table_values="00011011" rise_delay={gate} fall_delay={gate} input_load=1f)
 .ends lasova_model_pfd
 
 * ------------------------------------------------------------------------------

@@ -117,18 +117,21 @@ proc closedloop::stimulus {path events} {
 # Deck
 # ------------------------------------------------------------------------------
 # config: vdd rfac cfac vmid table (16 {fmid kvco}) icp ioff ileak r1 c1 c2
-# rset tres blind stop max_step scale ({time value ?ramp?}, steps unless a ramp
-# time is given) and the folder
+# rset tres blind_fast blind_fallback stop max_step scale ({time value ?ramp?},
+# steps unless a ramp time is given), the folder and, optionally, cycles (1 to
+# write the oscillator's phase at every time point to cycles.raw)
 proc closedloop::deck {config osdi program stimulus} {
     variable root
     variable outputs
     variable recorded
+    set cycles 0
     dict with config {}
-    foreach name {vdd rfac cfac vmid icp r1 c1 c2 rset tres blind stop max_step} {
+    foreach name {vdd rfac cfac vmid icp r1 c1 c2 rset tres blind_fast blind_fallback stop max_step} {
         set value [dict get $config $name]
         if {![string is double -strict $value] || $value <= 0} { error "$name is not a positive number: $value" }
     }
     if {[llength $table] != 16} { error "the band table has [llength $table] bands, 16 expected" }
+    if {$cycles ni {0 1}} { error "cycles is 0 or 1, not $cycles" }
 
     set bands {}
     for {set band 0} {$band < 16} {incr band} {
@@ -144,13 +147,23 @@ proc closedloop::deck {config osdi program stimulus} {
     set inputs {ref rst_n fb vlow vhigh req ratio2 ratio1 ratio0 fast_mode we addr3 addr2 addr1 addr0
         wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0}
 
+    # The phase reaches about 10^6 cycles, so it is written in binary.
+    set saved "vctl vc1"
+    set phase ""
+    if {$cycles} {
+        append saved " cycles"
+        set phase "set filetype=binary\nwrite cycles.raw cycles\n"
+    }
+
     return [string map [list \
         @OSDI@ $osdi @PROGRAM@ [file tail $program] @BLOCKS@ [file join $root model blocks.sp] \
         @CONTROL@ [file join $root model control.sp] @STIMULUS@ [file tail $stimulus] \
         @VDD@ $vdd @RFAC@ $rfac @CFAC@ $cfac @VMID@ $vmid @BANDS@ [string trimright $bands] \
         @SCALE@ $levels @ICP@ $icp @IOFF@ $ioff @ILEAK@ $ileak @R1@ $r1 @C1@ $c1 @C2@ $c2 \
-        @RSET@ $rset @TRES@ $tres @BLIND@ $blind @STOP@ [format %.6e $stop] @MAXSTEP@ [format %.3e $max_step] \
+        @RSET@ $rset @TRES@ $tres @BLINDFAST@ $blind_fast @BLINDFALLBACK@ $blind_fallback \
+        @STOP@ [format %.6e $stop] @MAXSTEP@ [format %.3e $max_step] \
         @INPUTS@ [join $inputs] @OUTPUTS@ [join $outputs] @RECORDED@ [join $recorded] \
+        @SAVED@ $saved @PHASE@ $phase \
     ] {lasova closed loop around the controller
 * ------------------------------------------------------------------------------
 * loop.sp  --  behavioural loop around the controller RTL
@@ -193,7 +206,7 @@ actrl [@INPUTS@] [@OUTPUTS@] controller
 @BANDS@
 + vmid = @VMID@
 
-nosc vdd 0 vctl scale vband3 vband2 vband1 vband0 vp2 vp1 vp0 fbv loop_oscdiv
+nosc vdd 0 vctl scale vband3 vband2 vband1 vband0 vp2 vp1 vp0 fbv cycles loop_oscdiv
 afb [fbv] [fbs] loop_slice
 agate [fbs fb_on] fb loop_and
 .model loop_and d_and(rise_delay=1p fall_delay=1p input_load=1f)
@@ -205,7 +218,7 @@ aretimed [pr2 pr1 pr0 br3 br2 br1 br0] [vp2 vp1 vp0 vband3 vband2 vband1 vband0]
 * ------------------------------------------------------------------------------
 * Detector, pump, filter, preset and monitor
 * ------------------------------------------------------------------------------
-xpfd    ref fb up dn lasova_model_pfd tres=@TRES@ blind=@BLIND@
+xpfd    ref fb pc_en up dn lasova_model_pfd tres=@TRES@ blind_fast=@BLINDFAST@ blind_fallback=@BLINDFALLBACK@
 xcp     up dn cp_en vctl lasova_model_gated_cp icp=@ICP@ ioff=@IOFF@ ileak=@ILEAK@
 xlpf    vctl vc1 0 lasova_model_lpf r1=@R1@ c1=@C1@ c2=@C2@
 apreset [vset preset_on] vset_gated loop_and
@@ -218,12 +231,12 @@ xvmon   ref vctl vlow vhigh lasova_model_vmon
 .ic v(vctl)=@VMID@ v(vc1)=@VMID@
 .options method=trap
 .control
-save vctl vc1
+save @SAVED@
 tran 2n @STOP@ 0 @MAXSTEP@
 eprint ref > ref.txt
 eprint fb > fb.txt
 eprint @RECORDED@ > controls.txt
-linearize vctl vc1
+@PHASE@linearize vctl vc1
 wrdata analog.txt vctl vc1
 echo "loop_done = 1"
 .endc
@@ -454,4 +467,35 @@ proc closedloop::search_result {table ratio {fref 250e6} {scale 1.0}} {
         if {[lindex $table $trial 0] * $scale >= $target} { set code $trial }
     }
     return $code
+}
+
+# Two ratios and codes whose lock points lie in the outer quarters of the window,
+# one low and one high, for the centring cases.
+proc closedloop::outer_codes {model skip} {
+    set vdd [dict get $model vdd]
+    set table [dict get $model table]
+    set vmid [dict get $model vmid]
+    set margin 0.012
+    set low {}
+    set high {}
+    for {set ratio 0} {$ratio < 8} {incr ratio} {
+        if {$ratio == $skip} { continue }
+        set found [closedloop::search_result $table $ratio]
+        foreach code [list [expr {$found - 1}] [expr {$found + 1}] [expr {$found + 2}] [expr {$found - 2}]] {
+            if {$code < 0 || $code > 15} { continue }
+            set level [closedloop::lock_voltage $table $vmid $code $ratio]
+            if {$level > 0.25 * $vdd + $margin && $level < 0.375 * $vdd - $margin} {
+                lappend low [list $ratio $code $level]
+            }
+            if {$level > 0.625 * $vdd + $margin && $level < 0.75 * $vdd - $margin} {
+                lappend high [list $ratio $code $level]
+            }
+        }
+    }
+    foreach first $low {
+        foreach second $high {
+            if {[lindex $first 0] != [lindex $second 0]} { return [list $first $second] }
+        }
+    }
+    error "the model gives no pair of ratios with codes in the outer quarters"
 }

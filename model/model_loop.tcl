@@ -237,7 +237,10 @@ xdivn half p2 p1 p0 bandin3 bandin2 bandin1 bandin0 band3 band2 band1 band0 fb l
 aref [ref] loop_ref
 .model loop_ref d_source(input_file="@REF@")
 
-xpfd ref fb up dn lasova_model_pfd tres=@TRES@ blind=@BLIND@ gate=@GATE@
+* One blind zone a run, so the detector's mode pin is tied high.
+apc_en pc_en loop_high
+.model loop_high d_pullup(load=1f)
+xpfd ref fb pc_en up dn lasova_model_pfd tres=@TRES@ blind_fast=@BLIND@ blind_fallback=@BLIND@ gate=@GATE@
 xcp up dn vctl lasova_model_cp icp=@ICP@ ioff=@IOFF@ ileak=@ILEAK@
 xlpf vctl vc1 0 lasova_model_lpf r1=@R1@ c1=@C1@ c2=@C2@
 

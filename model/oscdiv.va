@@ -4,10 +4,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lasova_oscdiv(vdd, vss, vctl, scale, band3, band2, band1, band0, p2, p1, p0, fb);
-    inout vdd, vss, fb;
+module lasova_oscdiv(vdd, vss, vctl, scale, band3, band2, band1, band0, p2, p1, p0, fb, cycles);
+    inout vdd, vss, fb, cycles;
     input vctl, scale, band3, band2, band1, band0, p2, p1, p0;
-    electrical vdd, vss, vctl, scale, band3, band2, band1, band0, p2, p1, p0, fb;
+    electrical vdd, vss, vctl, scale, band3, band2, band1, band0, p2, p1, p0, fb, cycles;
     electrical phase;
 
     // ------------------------------------------------------------------------------
@@ -79,6 +79,9 @@ module lasova_oscdiv(vdd, vss, vctl, scale, band3, band2, band1, band0, p2, p1, 
         // fb phase in cycles; one fb cycle is ratio oscillator cycles
         V(phase) <+ phase0 + idt(freq / ratio, 0.0);
         V(fb, vss) <+ V(vdd, vss) * (0.5 + 0.5 * tanh(sharp * sin(`M_TWO_PI * V(phase))));
+
+        // oscillator phase in cycles, which is the tile clock's
+        V(cycles) <+ idt(freq, 0.0);
 
         // The slicer sees fb only at time points, so the step shrinks toward each
         // rising edge and the edge lands within a fraction of a picosecond.

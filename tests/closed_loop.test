@@ -46,8 +46,8 @@ proc linear_table {} {
 
 proc loop_config {args} {
     dict merge [dict create vdd 0.665 rfac 1.2 cfac 1.2 vmid 0.3325 table [linear_table] \
-        icp 4e-5 ioff -2e-6 ileak 0.0 r1 2000 c1 10e-12 c2 1e-12 rset 460 tres 4e-11 blind 3e-11 \
-        stop 10e-6 max_step 200e-12 scale {}] $args
+        icp 4e-5 ioff -2e-6 ileak 0.0 r1 2000 c1 10e-12 c2 1e-12 rset 460 tres 4e-11 blind_fast 3e-11 \
+        blind_fallback 3.5e-11 stop 10e-6 max_step 200e-12 scale {}] $args
 }
 
 proc scale_source {deck} {
@@ -118,6 +118,33 @@ test deck-values {supply, bands, pump and run settings reach the deck} -body {
 {{xcp     up dn cp_en vctl lasova_model_gated_cp icp=4e-5 ioff=-2e-6 ileak=0.0}} {{tran 2n 1.000000e-05 0 2.000e-10}} {{pre_osdi run/oscdiv.osdi}}\
 {{.model bench_pins d_source(input_file="pins.txt")}} 0}
 
+test deck-detector {pc_en selects the detector's blind zone, each mode's from the config} -body {
+    regexp -line -inline {^xpfd .*$} [closedloop::deck [loop_config] a b c]
+} -result {{xpfd    ref fb pc_en up dn lasova_model_pfd tres=4e-11 blind_fast=3e-11 blind_fallback=3.5e-11}}
+
+test deck-blind-zones {both blind zones are needed, and a single blind zone is not enough} -body {
+    set single [dict merge [dict remove [loop_config] blind_fast blind_fallback] {blind 3e-11}]
+    list [catch {closedloop::deck [dict remove [loop_config] blind_fallback] a b c} message] \
+        [string match {*blind_fallback*} $message] \
+        [catch {closedloop::deck [loop_config blind_fast 0] a b c} message] $message \
+        [catch {closedloop::deck $single a b c}]
+} -result {1 1 1 {blind_fast is not a positive number: 0} 1}
+
+test deck-cycles {the phase is saved and written in binary before the linearised data, only on request} -body {
+    set plain [closedloop::deck [loop_config] a b c]
+    set phase [closedloop::deck [loop_config cycles 1] a b c]
+    set lines [split $phase \n]
+    set written [lsearch $lines {write cycles.raw cycles}]
+    list [regexp -line -inline {^save .*$} $plain] [string match *cycles.raw* $plain] \
+        [regexp -line -inline {^save .*$} $phase] [lrange $lines $written-1 $written+1] \
+        [regexp -line -inline {^nosc .*$} $phase]
+} -result {{{save vctl vc1}} 0 {{save vctl vc1 cycles}} {{set filetype=binary} {write cycles.raw cycles}\
+{linearize vctl vc1}} {{nosc vdd 0 vctl scale vband3 vband2 vband1 vband0 vp2 vp1 vp0 fbv cycles loop_oscdiv}}}
+
+test deck-cycles-bad {cycles takes 0 or 1} -body {
+    closedloop::deck [loop_config cycles yes] a b c
+} -returnCodes error -result {cycles is 0 or 1, not yes}
+
 test deck-scale-flat {no scale point leaves the oscillator at its own frequency} -body {
     scale_source [closedloop::deck [loop_config] a b c]
 } -result {0 1.0}
@@ -153,6 +180,52 @@ test deck-negative-offset {the pump offset and leakage may be zero or negative} 
     set deck [closedloop::deck [loop_config ioff 0.0 ileak -1e-9] a b c]
     regexp -line -inline {ioff=\S+ ileak=\S+} $deck
 } -result {{ioff=0.0 ileak=-1e-9}}
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+# ref and fb rise together at 1 ns, then ref alone at a later time, with pc_en held;
+# returns the up changes
+proc detector_run {pc_en late} {
+    close [file tempfile folder]
+    file delete $folder
+    file mkdir $folder
+    set pins "0 0s 0s ${pc_en}s\n1e-9 1s 1s ${pc_en}s\n1.03e-9 0s 0s ${pc_en}s\n$late 1s 0s ${pc_en}s\n"
+    set deck "model detector\n.param vdd=0.7 rfac=1 cfac=1\n.include [file join $::root model blocks.sp]\n"
+    append deck "apins \[ref fb pc_en\] pins\n.model pins d_source(input_file=\"pins.txt\")\n"
+    append deck "xpfd ref fb pc_en up dn lasova_model_pfd tres=40p blind_fast=30p blind_fallback=80p\n"
+    append deck "vload a 0 0\nrload a 0 1\n.control\ntran 1p 1.5n\neprint up > up.txt\n.endc\n.end\n"
+    foreach {name text} [list pins.txt $pins run.sp $deck .spiceinit "set num_threads=1\n"] {
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    if {[auto_execok ngspice] eq ""} { error "ngspice is not installed" }
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b run.sp 2>@1}
+    cd $here
+    set changes [dict get [closedloop::events [file join $folder up.txt] up] up]
+    file delete -force $folder
+    return [lmap change $changes { list [format %.3f [expr {[lindex $change 0] * 1e9}]] [lindex $change 1] }]
+}
+
+# The reset rises tres (40 ps) after both edges and falls after the blind zone of
+# the mode: 1.070 ns with pc_en high, 1.120 ns with it low. A ref edge before then
+# is lost.
+test detector-blind-zone {pc_en high selects the fast blind zone, low the fallback's} -body {
+    set result {}
+    foreach pc_en {1 0} {
+        lappend result [lmap late {1.06e-9 1.08e-9 1.11e-9 1.13e-9} {
+            expr {[lindex [detector_run $pc_en $late] end 1] eq "1"}
+        }]
+    }
+    return $result
+} -result {{0 1 1 1} {0 0 0 1}}
+
+test detector-pulse {the up pulse of coincident edges is tres wide in either mode} -body {
+    list [lrange [detector_run 1 1.3e-9] 1 2] [lrange [detector_run 0 1.3e-9] 1 2]
+} -result {{{1.010 1} {1.050 0}} {{1.010 1} {1.050 0}}}
 
 # ------------------------------------------------------------------------------
 # Event tables
@@ -337,6 +410,30 @@ test search-uneven {uneven band steps: the slowest band that is fast enough, not
     }
     closedloop::search_result $table 2
 } -result 8
+
+# ------------------------------------------------------------------------------
+# Codes in the outer quarters
+# ------------------------------------------------------------------------------
+# the linear table's bands at a gain, on a 1 V window about 0.5 V
+proc linear_model {gain} {
+    dict create vdd 1.0 vmid 0.5 table [lmap entry [linear_table] { list [lindex $entry 0] $gain }]
+}
+
+test outer-codes-known {a low and a high lock point on different ratios} -body {
+    # at 2 GHz/V one band faster than the search locks 175 mV below vmid, two bands
+    # slower 200 mV above it
+    lassign [closedloop::outer_codes [linear_model 2e9] 7] low high
+    list [lrange $low 0 1] [format %.3f [lindex $low 2]] [lrange $high 0 1] [format %.3f [lindex $high 2]]
+} -result {{0 13} 0.325 {1 14} 0.700}
+
+test outer-codes-other-ratio {a high point on the low point's own ratio is passed over} -body {
+    lassign [closedloop::outer_codes [linear_model 2e9] 0] low high
+    list [lrange $low 0 1] [lrange $high 0 1]
+} -result {{1 11} {2 12}}
+
+test outer-codes-none {a model with every lock point near the middle fails} -body {
+    closedloop::outer_codes [linear_model 10e9] 7
+} -returnCodes error -result {the model gives no pair of ratios with codes in the outer quarters}
 
 # ------------------------------------------------------------------------------
 # Controller sources

@@ -183,27 +183,11 @@ test inside-middle-past-end {a time past the samples fails} -body {
 } -returnCodes error -match glob -result {no analog sample at *}
 
 # ------------------------------------------------------------------------------
-# Outer codes
+# Band frequency
 # ------------------------------------------------------------------------------
 test frequency-known {a band's frequency moves with vctl by its gain} -body {
     format %.4g [logicbench::frequency [linear_model 2e9] 2 0.6]
 } -result 6.8e+09
-
-test outer-codes-known {a low and a high lock point on different ratios} -body {
-    # at 2 GHz/V one band slower than the search lies 175 mV below vmid, two bands
-    # faster 200 mV above it
-    lassign [logicbench::outer_codes [linear_model 2e9] 7] low high
-    list [lrange $low 0 1] [format %.3f [lindex $low 2]] [lrange $high 0 1] [format %.3f [lindex $high 2]]
-} -result {{0 13} 0.325 {1 14} 0.700}
-
-test outer-codes-other-ratio {a high point on the low point's own ratio is passed over} -body {
-    lassign [logicbench::outer_codes [linear_model 2e9] 0] low high
-    list [lrange $low 0 1] [lrange $high 0 1]
-} -result {{1 11} {2 12}}
-
-test outer-codes-none {a model with every lock point near the middle fails} -body {
-    logicbench::outer_codes [linear_model 10e9] 7
-} -returnCodes error -result {the model gives no pair of ratios with codes in the outer quarters}
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -81,11 +81,12 @@ test plan-pairs {the preset steps cover every ordered pair of ratios once} -body
 # ------------------------------------------------------------------------------
 # Events
 # ------------------------------------------------------------------------------
-test events-known {reset, start ratio and mode, then a request a cycle long per step} -body {
-    set events [relockbench::events {{103e-9 7 6 1} {2103e-9 6 0 0}} fast]
+test events-known {reset, start ratio and mode, a request in the bias wait, then a request a cycle long per step} -body {
+    set events [relockbench::events {{2103e-9 7 6 1} {4103e-9 6 0 0}} fast]
     lmap event $events { lassign $event time pin value; list [ns $time] $pin $value }
-} -result {{20.000 rst_n 1} {0.000 ratio 7} {0.000 fast_mode 1} {103.000 ratio 6} {103.000 req 1} {107.000 req 0}\
-{2103.000 ratio 0} {2103.000 req 1} {2107.000 req 0} {2102.000 preset_on 0}}
+} -result {{20.000 rst_n 1} {0.000 ratio 7} {0.000 fast_mode 1} {103.000 ratio 7} {103.000 req 1} {107.000 req 0}\
+{2103.000 ratio 6} {2103.000 req 1} {2107.000 req 0} {4103.000 ratio 0} {4103.000 req 1} {4107.000 req 0}\
+{4102.000 preset_on 0}}
 
 test events-fallback {the fallback mode starts with fast_mode low} -body {
     lsearch -inline -index 1 [relockbench::events {{103e-9 7 6 1}} fallback] fast_mode
@@ -101,7 +102,71 @@ test events-stimulus {the whole plan's events make a valid pin file} -body {
     # preset_on is the last column
     set open [lsearch -all -regexp $lines {0s$}]
     list [llength $lines] [llength $open] [lindex $lines end-2 0] [lindex $lines end end]
-} -result {117 3 1.260020000000e-04 0s}
+} -result {119 3 1.260020000000e-04 0s}
+
+# ------------------------------------------------------------------------------
+# Band changes of a running loop
+# ------------------------------------------------------------------------------
+# Band b runs at 7.1 - 0.25 b GHz with 4 GHz/V, so ratio r searches band 14 - 2 r
+# and locks 100 mV above vmid (0.650 vdd) two bands slower.
+proc steep_model {} {
+    set table {}
+    for {set band 0} {$band < 16} {incr band} { lappend table [list [expr {7.1e9 - 0.25e9 * $band}] 4e9] }
+    dict create vdd 0.665 vmid 0.3325 table $table
+}
+
+test band-changes-known {an upper-quarter code of another ratio, centred one band, then written one band faster} -body {
+    set changes [relockbench::band_changes [steep_model] [relockbench::stop [relockbench::plan]]]
+    list [dict get $changes ratio] [dict get $changes code] [format %.4f [dict get $changes level]] \
+        [dict get $changes centred] [dict get $changes written] \
+        [lmap name {write request rewrite stop} { ns [dict get $changes $name] }] \
+        [llength [lmap name {write request rewrite} { if {![off_grid [dict get $changes $name]]} continue }]]
+} -result {2 12 0.4325 11 10 {134003.000 134011.000 138011.000 140511.000} 0}
+
+test band-changes-events {the two writes carry the valid bit, the request a cycle long between them} -body {
+    set events [relockbench::change_events [relockbench::band_changes [steep_model] 134003e-9]]
+    lmap event [lsort -real -index 0 $events] { lassign $event time pin value; list [ns $time] $pin $value }
+} -result {{134003.000 we 1} {134003.000 addr 2} {134003.000 wdata 140} {134007.000 we 0} {134011.000 ratio 2}\
+{134011.000 req 1} {134015.000 req 0} {138011.000 we 1} {138011.000 addr 2} {138011.000 wdata 138} {138015.000 we 0}}
+
+test band-changes-cost {the run grows by under 5 % past the last step's dwell} -body {
+    set steps [relockbench::plan]
+    set stop [relockbench::stop $steps]
+    expr {([dict get [relockbench::band_changes [steep_model] $stop] stop] - $stop) / $stop < 0.05}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Detector mode and clock
+# ------------------------------------------------------------------------------
+test time-off-known {time away from the level between start and stop, x and a late first row counting} -body {
+    set changes {{0 1} {10e-9 0} {12e-9 1} {20e-9 x} {21e-9 1}}
+    list [ns [relockbench::time_off $changes 1 1e-9 30e-9]] [ns [relockbench::time_off $changes 0 1e-9 30e-9]] \
+        [ns [relockbench::time_off {{5e-9 1}} 1 1e-9 30e-9]] [ns [relockbench::time_off {} 1 1e-9 30e-9]]
+} -result {3.000 27.000 4.000 29.000}
+
+test high-intervals-known {rise to the next change, an x ends an interval, the last closes at stop} -body {
+    list [relockbench::high_intervals {{0 0} {1e-9 1} {3e-9 0} {5e-9 1} {6e-9 x} {7e-9 1}} 9e-9] \
+        [relockbench::high_intervals {{0 1} {2e-9 0}} 9e-9] [relockbench::high_intervals {{0 0}} 9e-9]
+} -result {{{1e-9 3e-9} {5e-9 6e-9} {7e-9 9e-9}} {{0 2e-9}} {}}
+
+test p-levels-known {the p bus from its bits, top bit first, one entry per change} -body {
+    set controls [dict create p2 {{0 x} {1e-9 1}} p1 {{0 x} {1e-9 1} {5e-9 0}} p0 {{0 x} {1e-9 1} {5e-9 1}}]
+    relockbench::p_levels $controls
+} -result {{0 x} {1e-9 7} {5e-9 5}}
+
+test falls-known {only falls from high inside the window count} -body {
+    set changes {{0 0} {1e-9 1} {2e-9 0} {3e-9 1} {4e-9 x} {5e-9 0} {6e-9 1} {7e-9 0}}
+    list [relockbench::falls $changes 0 10e-9] [relockbench::falls $changes 2e-9 6.5e-9] \
+        [relockbench::falls $changes 7e-9 10e-9]
+} -result {3 1 0}
+
+test step-at-known {0 before the first request, 57 through the open step, then 58 and 59} -body {
+    set steps [relockbench::plan]
+    set changes [relockbench::band_changes [steep_model] [relockbench::stop $steps]]
+    lmap time {1e-6 14.004e-6 16.002e-6 16.0031e-6 134.005e-6 134.011e-6 138.010e-6 138.011e-6 140e-6} {
+        relockbench::step_at $steps $changes $time
+    }
+} -result {0 1 1 2 57 58 58 59 59}
 
 # ------------------------------------------------------------------------------
 # Edge file

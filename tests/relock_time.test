@@ -316,6 +316,145 @@ test relock-steps-missing {a missing file, an empty plan or a garbled step fails
         [catch {relock::steps $path 4e-9 {{400e-9 x}}}]
 } -result {1 1 1 1}
 
+# ------------------------------------------------------------------------------
+# Clock periods
+# ------------------------------------------------------------------------------
+# Binary raw file of the phase, as ngspice writes it
+proc raw_file {values {names {time v(cycles)}} {count ""}} {
+    if {$count eq ""} { set count [expr {[llength $values] / 2}] }
+    set text "Title: phase\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: [llength $names]\n"
+    append text "No. Points: $count\nVariables:\n"
+    set index 0
+    foreach name $names {
+        append text "\t$index\t$name\t[expr {$index ? "voltage" : "time"}]\n"
+        incr index
+    }
+    append text "Binary:\n"
+    set handle [file tempfile path]
+    fconfigure $handle -translation binary
+    puts -nonewline $handle [encoding convertto ascii $text][binary format d* $values]
+    close $handle
+    lappend ::scratch $path
+    return $path
+}
+
+# Phase every step (37 ps) and at each frequency change up to 20 ns, for
+# frequencies {start Hz} that hold from their start on, as time and phase pairs
+proc phase_values {segments {stop 20e-9} {step 37e-12}} {
+    set times {}
+    for {set k 0} {$k * $step <= $stop} {incr k} { lappend times [expr {$k * $step}] }
+    set times [lsort -real -unique [concat $times [lmap segment $segments { lindex $segment 0 }]]]
+    set values {}
+    set phase 0.0
+    set last 0.0
+    foreach time $times {
+        foreach segment $segments {
+            if {[lindex $segment 0] <= $last} { set frequency [lindex $segment 1] }
+        }
+        set phase [expr {$phase + $frequency * ($time - $last)}]
+        lappend values $time $phase
+        set last $time
+    }
+    return $values
+}
+
+proc phase_file {args} {
+    raw_file [phase_values {*}$args]
+}
+
+proc share {result} {
+    format %.2f [dict get $result least]
+}
+
+test clock-constant {the level's own frequency gives 100 %, every period inside the interval counted} -body {
+    set result [relock::clock_periods [phase_file {{0 7e9}}] {{0.95e-9 19.05e-9}} {{0 7}}]
+    list [share $result] [dict get $result periods] [dict get $result intervals]
+} -result {100.00 126 1}
+
+test clock-step-high {a +4 % step while clk_en is high gives 100 / 1.04 % after it} -body {
+    set result [relock::clock_periods [phase_file {{0 7e9} {10e-9 7.28e9}}] {{1e-9 19e-9}} {{0 7}}]
+    list [share $result] [expr {[dict get $result start] >= 10e-9}] \
+        [format %.3f [expr {([dict get $result end] - [dict get $result start]) * 7.28e9}]]
+} -result {96.15 1 1.000}
+
+test clock-coarse-rows {rows several periods apart give the same shares and count as fine rows} -body {
+    set result {}
+    foreach step {37e-12 370e-12 1.01e-9} {
+        set path [phase_file {{0 7e9} {10e-9 7.28e9}} 20e-9 $step]
+        set found [relock::clock_periods $path {{0.95e-9 19.05e-9}} {{0 7}}]
+        lappend result [share $found] [dict get $found periods]
+    }
+    return $result
+} -result {96.15 128 96.15 128 96.15 128}
+
+test clock-step-low {a +4 % step while clk_en is low leaves 100 %} -body {
+    set path [phase_file {{0 7e9} {10e-9 7.28e9} {12e-9 7e9}}]
+    set result [relock::clock_periods $path {{1e-9 9e-9} {13e-9 19e-9}} {{0 7}}]
+    list [share $result] [dict get $result intervals]
+} -result {100.00 2}
+
+test clock-worst-interval {the larger step is the least share, in either order} -body {
+    set result {}
+    foreach segments {
+        {{0 7e9} {4e-9 7.14e9} {6e-9 7e9} {14e-9 7.28e9} {16e-9 7e9}}
+        {{0 7e9} {4e-9 7.28e9} {6e-9 7e9} {14e-9 7.14e9} {16e-9 7e9}}
+    } {
+        set found [relock::clock_periods [phase_file $segments] {{1e-9 9e-9} {11e-9 19e-9}} {{0 7}}]
+        lappend result [share $found] [expr {[dict get $found start] > 10e-9}]
+    }
+    return $result
+} -result {96.15 1 96.15 0}
+
+test clock-ratio {the level's period is (14 + 2 p) reference periods} -body {
+    set path [phase_file {{0 5e9}}]
+    list [share [relock::clock_periods $path {{1e-9 19e-9}} {{0 3}}]] \
+        [share [relock::clock_periods $path {{1e-9 19e-9}} {{0 7}}]] \
+        [share [relock::clock_periods $path {{1e-9 19e-9}} {{0 7} {8e-9 3} {12e-9 2}}]]
+} -result {100.00 140.00 90.00}
+
+test clock-across-intervals {a period with its edges in two intervals does not count} -body {
+    set path [phase_file {{0 7e9}}]
+    dict get [relock::clock_periods $path {{0.95e-9 5.05e-9} {5.1e-9 19.05e-9}} {{0 7}}] periods
+} -result 125
+
+test clock-swapped {a clk_en pair that falls before it rises, or out of order, fails} -body {
+    set path [phase_file {{0 7e9}}]
+    list [catch {relock::clock_periods $path {{19e-9 1e-9}} {{0 7}}} message] $message \
+        [catch {relock::clock_periods $path {{10e-9 19e-9} {1e-9 5e-9}} {{0 7}}} message] $message
+} -result {1 {clk_en interval 1 falls at 1.000 ns, not after its rise at 19.000 ns} 1\
+{clk_en interval 2 rises at 1.000 ns, before the last fall at 19.000 ns}}
+
+test clock-p-unknown {p unknown while clk_en is high, or not known at the first rise, fails} -body {
+    set path [phase_file {{0 7e9}}]
+    list [catch {relock::clock_periods $path {{1e-9 19e-9}} {{0 7} {5e-9 x}}} message] $message \
+        [catch {relock::clock_periods $path {{1e-9 19e-9}} {{2e-9 7}}} message] $message \
+        [catch {relock::clock_periods $path {{1e-9 19e-9}} {{0 9}}}]
+} -result {1 {p is unknown at 5.000 ns while clk_en is high} 1 {p is not known when clk_en first rises} 1}
+
+test clock-missing {a missing, empty, text, garbled, short, backward or early phase file fails} -body {
+    set values [phase_values {{0 7e9}}]
+    set gone [scratch_file ""]
+    file delete $gone
+    set result {}
+    foreach path [list $gone [scratch_file ""] [scratch_file "Title: phase\nValues:\n 0 0.0 0.0\n"] \
+            [raw_file $values {time v(vctl)}] [raw_file $values {time v(cycles) v(vctl)}] \
+            [raw_file $values {time v(cycles)} 600] [raw_file {}] [raw_file [concat $values 2.1e-8 1.0]] \
+            [raw_file [phase_values {{0 7e9}} 10e-9]]] {
+        catch {relock::clock_periods $path {{1e-9 19e-9}} {{0 7}}} message
+        lappend result [regsub -all {/[^\s:"]+} $message FILE]
+    }
+    return $result
+} -result {{cannot read phase file FILE: couldn't open "FILE": no such file or directory}\
+{FILE is not a binary raw file} {FILE is not a binary raw file} {FILE holds {time v(vctl)}, not time and v(cycles)}\
+{FILE holds {time v(cycles) v(vctl)}, not time and v(cycles)} {FILE holds 8656 bytes of data for 600 points of two values}\
+{FILE holds no phase points}\
+{FILE point 542: the phase goes from 19.980 ns, 139.860000 cycles to 21.000 ns, 1.000000 cycles}\
+{FILE ends at 9.990 ns, before clk_en falls at 19.000 ns}}
+
+test clock-none {clk_en never high over a whole period fails} -body {
+    relock::clock_periods [phase_file {{0 7e9}}] {{1e-9 1.1e-9}} {{0 7}}
+} -returnCodes error -result {no whole oscillator period lies inside one of the 1 clk_en intervals}
+
 file delete {*}$scratch
 
 cleanupTests
