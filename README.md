@@ -398,12 +398,31 @@ Icarus. The bench's log lists every line. With the lock detector's signed sum re
 The relock bench (`bench/relock.tcl`) first measures the blocks on transistors at ss
 (`scripts/relock_fit.tcl`): the 16 bands at 0.375 and 0.625 vdd, the blind zones of both detector modes and the
 lock pulse width with pfd.sp's own searches, the pump's current, offset and leakage at vmid, and the preset switch
-from the residual on C1 after 32 ns of vset. R1, C1 and C2 come from the netlist. It then runs the closed-loop
-model with the controller's RTL once in each mode: reset, calibration of all eight ratios by the model's own
-search, and the 56 ratio steps chained through every ordered pair, each request 2 us after the last, followed by
-one step from N = 28 to 14 with the preset held off. Relock time runs from the reference edge that samples req to
-the last reference edge whose phase error lies more than 10 ps from the mean of the dwell's last 32 edges
-(`scripts/relock_time.tcl`).
+from the residual on C1 after 32 ns of vset. R1, C1 and C2 come from the netlist. The model's detector carries both
+blind zones and takes the one that the controller's pc_en output selects. The bench then runs the closed-loop
+model with the controller's RTL once in each mode: reset, a request for N = 28 in the bias wait, calibration of all
+eight ratios by the model's own search, and the 56 ratio steps chained through every ordered pair, each request
+2 us after the last, followed by one step from N = 28 to 14 with the preset held off. Relock time runs from the
+reference edge that samples req to the last reference edge whose phase error lies more than 10 ps from the mean of
+the dwell's last 32 edges (`scripts/relock_time.tcl`).
+
+Two band changes of a running loop follow the steps. A code whose lock point lies in the upper outer quarter of
+the window is written with its valid bit for a ratio other than the present one, and that ratio is requested, so
+that the monitor steps the code one band toward the faster band after 16 windows. The model's bands lie about
+0.12 vdd apart, so no code one band slower than the search result reaches that quarter, and the code is two bands
+slower. 4 us after the request, that ratio's own entry is written one band faster than its present band, and the
+run ends 2.5 us later. Over each whole run the bench checks two controller outputs, with the figures listed below.
+
+| Figure | Definition |
+|---|---|
+| pc_en_wrong_ns | Time after the first reference edge in which pc_en differs from the run's mode (high in fast mode, low in fallback), summed over both runs |
+| clk_period_min_pct | Least oscillator period while clk_en is high, as a share of the level's period (14 + 2p reference periods, p the controller's output), over both runs |
+| MODE_clk_period_min_us, MODE_clk_period_min_step | Time of the least period's later edge and the step in force (0 before the first request, 58 for the centring, 59 for the write) |
+| MODE_clk_en_intervals, MODE_clk_periods | Intervals with clk_en high, and the periods counted in them |
+
+The tile clock is the oscillator itself, so the model writes the oscillator's phase in cycles at every time point.
+Each whole cycle is an edge, placed by linear interpolation between time points, and a period counts only when
+both its edges lie in one interval with clk_en high.
 
 In the clean-clone run of section 2 the measured model had band 0 at 7.154 GHz and band 15 at 3.252 GHz at vmid,
 blind zones of 32.5 and 35.5 ps, a 42.3 ps lock pulse, 38.7 uA of pump current and a 459 ohm preset switch. Every
@@ -412,6 +431,32 @@ flag rose 0.296 us after every request, and vc1 lay within 0.19 mV of vmid at ev
 error of a step was 1.28 ns, from N = 24 to 14. The step without the preset relocked in 0.344 us in both modes,
 with vc1 37.6 mV below vmid at its release. With stored codes and the preset the two modes relock alike, as the plan expected, and at ss the
 precharge shortens the blind zone by only 3 ps, so the step without the preset shows no difference either.
+
+The table below gives the mode and clock figures of a run of `make relock MODE=` on commit ef4edbc (model
+measured at ss, both modes, with today's controller RTL). Its relock figures equal those of the clean-clone run.
+
+| Figure | fast | fallback |
+|---|---|---|
+| pc_en_wrong_ns | 0.000 | 0.000 |
+| clk_period_min_pct | 99.624 | 99.624 |
+| Least share at | 134.377 us, step 58 | 134.377 us, step 58 |
+| clk_en-high intervals | 60 | 60 |
+| Periods counted | 573,164 | 573,164 |
+
+The least share came 4 ns after clk_en rose at the first lock of the centring visit (N = 16, code 13 with its lock
+point at 0.727 vdd), while vctl was still moving toward that point. This RTL centres the code through the preset
+with clk_en low (clk_en fell twice in that visit, at the request and at the step to band 12), and the write of
+code 11 to the present ratio does not reach divn (band 12 stayed and clk_en did not fall), so neither band change
+yet ran the clock with clk_en high. In a fallback run on the same fit with pc_en held high by a deliberate test
+patch of `rtl/regs.sv`, applied to a copy of the tree, pc_en_wrong_ns was 140,510 ns (the whole run after the first
+reference edge) and the relock figures did not move.
+
+The run took 609 core-seconds (496 user and 113 system), of which ngspice took 571: 247 for the block
+measurements and 164 and 160 for the closed-loop runs. Each run writes its phase at 3.2 million time points (51 MB)
+and simulates 6.5 us more (4.9 %) for the two band changes. Saving the phase showed no cost above the machine's
+spread, since two pairs of 22 us runs side by side took 26.8 and 23.7 ngspice seconds with it and 29.6 and 25.1
+without. The clock measurement takes about 5 s of Tcl a run. Run side by side on one fit, the fast run of the commit
+before took 144 ngspice seconds and 156 in all, and this commit's took 158 and 175, 12 % more.
 
 ### 2.6 Controller flow
 
