@@ -249,13 +249,13 @@ proc relock::read_phase {path} {
     return $values
 }
 
-# path holds the oscillator's phase in cycles at every time point, enabled the {rise fall}
-# times of clk_en, in order, and levels the {time p} changes of the controller's
-# p output. Every whole cycle of the phase is an oscillator edge, found by linear
-# interpolation between time points. A period counts when both its edges lie in one
-# enabled interval, and its share of the level's period is taken with the larger
-# ratio of the two edges. The result holds the least share in percent, the edges
-# of that period, and the periods and intervals seen.
+# path is the raw file of the oscillator's phase, enabled the {rise fall} times of
+# clk_en in order, and levels the {time p} changes of the controller's p output.
+# Every whole cycle of the phase is an oscillator edge, found by linear
+# interpolation between time points. A period counts when both its edges lie in
+# one enabled interval, and its share of the level's period is taken with the
+# larger ratio of its two edges. The result holds the least share in percent, the
+# edges of that period, and the periods and intervals seen.
 proc relock::clock_periods {path enabled levels {fref 250e6}} {
     set previous ""
     set index 0
@@ -324,8 +324,8 @@ proc relock::clock_periods {path enabled levels {fref 250e6}} {
         set slope [expr {($t1 - $t0) / ($c1 - $c0)}]
         set first [expr {$whole + 1}]
 
-        # Edges between two points in one interval at one p are a slope apart, so only
-        # the first period and one of the others need a share.
+        # Edges between two points in one interval at one p are a slope apart, so
+        # only the first period and one of the others need a share.
         if {$final > $first} {
             set start_time [expr {$t0 + ($first - $c0) * $slope}]
             set end_time [expr {$t0 + ($final - $c0) * $slope}]

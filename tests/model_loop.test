@@ -36,6 +36,11 @@ proc read_text {path} {
     return $text
 }
 
+# detector line of a run, its one blind zone in both of the model's slots
+proc detector {tres blind} {
+    return "^xpfd ref fb pc_en up dn lasova_model_pfd tres=$tres blind_fast=$blind blind_fallback=$blind gate=2.5e-12\$"
+}
+
 # ------------------------------------------------------------------------------
 # Fitted oscillator, pump and filter
 # ------------------------------------------------------------------------------
@@ -54,7 +59,7 @@ test fitted-pump-filter {the measured pump and the cell's filter reach the deck 
         [expr {[regexp -line {^xlpf vctl vc1 0 lasova_model_lpf r1=7000.0 c1=(\S+) c2=4e-13$} $text -> c1]
             && abs($c1 - 12e-12) < 1e-18}] \
         [regexp -line {^\.param vdd=0.7 rfac=1.2 cfac=0.8$} $text] \
-        [regexp -line {^xpfd ref fb pc_en up dn lasova_model_pfd tres=50e-12 blind_fast=30e-12 blind_fallback=30e-12 gate=2.5e-12$} $text]
+        [regexp -line [detector 50e-12 30e-12] $text]
 } -result {1 1 1 1}
 
 test fitted-first-edge {the first reference edge leads the seventh oscillator edge's fb by the step} -body {
@@ -67,13 +72,13 @@ test fitted-first-edge {the first reference edge leads the seventh oscillator ed
 
 test fitted-mode {the fallback mode takes its own blind zone} -body {
     set text [read_text [dict get [$model eval [list loop::write_deck [fitted mode fallback]]] deck]]
-    regexp -line {^xpfd ref fb pc_en up dn lasova_model_pfd tres=50e-12 blind_fast=80e-12 blind_fallback=80e-12 gate=2.5e-12$} $text
+    regexp -line [detector 50e-12 80e-12] $text
 } -result 1
 
 test fitted-detector {a fitted reset time and blind zone replace the nominal ones, 19.5 ps too} -body {
     set text [read_text [dict get [$model eval [list loop::write_deck [fitted tres 31.2e-12 blind 42.3e-12]]] deck]]
     set other [read_text [dict get [$model eval [list loop::write_deck [fitted tres 29.7e-12 blind 19.5e-12]]] deck]]
-    list [regexp -line {^xpfd ref fb pc_en up dn lasova_model_pfd tres=31.2e-12 blind_fast=42.3e-12 blind_fallback=42.3e-12 gate=2.5e-12$} $text] \
+    list [regexp -line [detector 31.2e-12 42.3e-12] $text] \
         [regexp -line {^xpfd .* blind_fast=19.5e-12 blind_fallback=19.5e-12 gate=2.5e-12$} $other]
 } -result {1 1}
 
