@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/drivers.spice
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd offset spur start loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock fitted wireload datasheet unit test clean
+.PHONY: netlist plotter osc pfd offset spur start loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock wireload datasheet unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -197,8 +197,8 @@ ctrl-test:
 	vvp -n build/logic/ctrl_tb.vvp > build/logic/ctrl_tb.log; status=$$?; tail -1 build/logic/ctrl_tb.log; \
 	    [ $$status -eq 0 ] && grep -q 'CTRL TEST PASS' build/logic/ctrl_tb.log
 
-# The logic bench runs once, around the committed model fitted at ss.
-logic: lint
+# The logic bench runs once, around the model that it fits at ss in its own run.
+logic: netlist lint
 	$(SIGNOFF) sim $(CONFIG) logic --out build/logic_bench
 
 # The controller through the OpenROAD flow, with timing, routing and the logic
@@ -215,11 +215,6 @@ drc:
 # Relock is held at ss. MODE= picks one detector mode, and both run when it is empty.
 relock: netlist
 	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) relock --corner ss --out build/relock_$(or $(MODE),both)
-
-# model/fitted_ss.sp is generated from the ss block benches and committed.
-fitted:
-	$(MAKE) fit CORNER=ss
-	tclsh scripts/fit.tcl ss build/fit/ss model/fitted_ss.sp
 
 # The pipe to tee drops the exit status of vvp, so the printed verdict decides.
 reset-test:

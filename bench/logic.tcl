@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] scripts values.tcl]
 source [file join [file dirname $here] model closed_loop.tcl]
+source [file join [file dirname $here] scripts relock_fit.tcl]
 
 namespace eval logicbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -160,19 +161,47 @@ proc logicbench::inside_middle {samples time vdd} {
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
-# The model fitted at ss, with the filter of spice/loop_values.sp at its corner
-proc logicbench::model {} {
+# The fit bench of bench/blocks.toml at ss, run into folder/fit. signoff's
+# variables of this run are cleared so that the nested run sets its own.
+proc logicbench::fit {folder} {
     variable root
-    variable max_step
-    set model [closedloop::fitted [file join $root model fitted_ss.sp]]
-    set design [values::numbers [file join $root spice loop_values.sp] {loop_r1 loop_c1 loop_c2}]
-    foreach name {r1 c1 c2} {
-        dict set model $name [dict get $design loop_$name]
+    if {[auto_execok signoff] eq ""} { error "signoff is not installed" }
+    set out [file join $folder fit]
+    file delete -force $out
+    file mkdir $folder
+    set log $out.log
+    set cleared {}
+    foreach name [array names ::env SIGNOFF_*] { lappend cleared -u $name }
+    set here [pwd]
+    cd $root
+    set status [catch {
+        exec env {*}$cleared signoff sim bench/blocks.toml fit --corner ss --out $out >& $log
+    } message]
+    cd $here
+    if {$status} {
+        set tail [lrange [split [string trim [fit::read_text $log]] \n] end-5 end]
+        error "the fit at ss failed ($log):\n[join $tail \n]"
     }
-    dict set model ileak 0.0
-    dict set model blind [dict get $model blind_fast]
-    dict set model max_step $max_step
-    return $model
+    set path [file join $out spec fit ss fit.txt]
+    return [list $path [relockfit::read_fit $path]]
+}
+
+# R1, C1 and C2 of a netlist must be those the fit read from its own
+proc logicbench::filter_check {fit netlist} {
+    set filter [values::filter [fit::read_text $netlist]]
+    foreach name {r1 c1 c2} {
+        set fitted [dict get $fit $name]
+        set wanted [dict get $filter $name]
+        if {abs($fitted - $wanted) > 1e-9 * abs($wanted)} {
+            error [format "the fit's %s (%.4g) differs from %.4g in %s" $name $fitted $wanted $netlist]
+        }
+    }
+}
+
+proc logicbench::model {fit} {
+    variable max_step
+    dict set fit max_step $max_step
+    return $fit
 }
 
 # frequency of a band at a control voltage, and the scale that puts it at a target
@@ -590,13 +619,25 @@ proc logicbench::judge_fast {marks controls} {
         && [level $controls busy $stop] eq "1"}]
 }
 
-# a testbench of tests/logic built by Verilator with line coverage
-proc logicbench::verilator {folder bench} {
+# Testbenches of tests/logic built by Verilator with line coverage, in one folder.
+# Every model is written before any is compiled, so that the later builds find
+# Verilator's runtime objects newer than their makefiles and link them as they
+# are. The testbenches run for about a second, so nothing is optimised.
+proc logicbench::verilator {folder benches} {
     variable root
     set sources [lsort [glob -directory [file join $root rtl] *.sv]]
-    exec verilator --binary --timing --no-sched-zero-delay --coverage-line -Wno-fatal --top-module $bench \
-        -Mdir $folder -o $bench [file join $root tests logic $bench.sv] {*}$sources >& [file join $folder.log]
-    return [file join $folder $bench]
+    set log [file join $folder.log]
+    file delete $log
+    foreach bench $benches {
+        exec verilator --cc --exe --main --timing --no-sched-zero-delay --coverage-line -Wno-fatal \
+            --top-module $bench -Mdir $folder -o $bench [file join $root tests logic $bench.sv] {*}$sources >>& $log
+    }
+    set programs [dict create]
+    foreach bench $benches {
+        exec make -C $folder -f V$bench.mk OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0 >>& $log
+        dict set programs $bench [file join $folder $bench]
+    }
+    return $programs
 }
 
 # ------------------------------------------------------------------------------
@@ -650,8 +691,19 @@ proc logicbench::main {args} {
     set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : $default}]
     set folder [file normalize $folder]
     file mkdir $folder
-    set model [logicbench::model]
-    set cpu 0.0
+
+    # model fitted at ss, its filter checked against this run's netlist
+    lassign [fit $folder] source fit
+    puts "model fitted at ss in [file dirname $source]"
+    puts [join [relockfit::figures $fit] \n]
+    if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+        filter_check $fit $::env(SIGNOFF_NETLIST)
+        puts "filter as in $::env(SIGNOFF_NETLIST)"
+    } else {
+        puts "filter from the fit's netlist"
+    }
+    set model [logicbench::model $fit]
+    set cpu [dict get $fit cpu]
     set traces {}
 
     foreach run {main silent fast} {
@@ -685,7 +737,8 @@ proc logicbench::main {args} {
     # Every run's inputs replayed in Verilator with line coverage, and the phase
     # sweep around lock in Verilator as well
     set files {}
-    set replay [verilator [file join $folder replay] replay_tb]
+    set programs [verilator [file join $folder verilator] {replay_tb sweep_tb}]
+    set replay [dict get $programs replay_tb]
     foreach trace $traces {
         set name [file tail [file dirname $trace]]
         set data [file join $folder replay_$name.dat]
@@ -698,7 +751,7 @@ proc logicbench::main {args} {
         check replay $name $pass [expr {$pass ? "[lindex $count 1] output events, no mismatch" : [lindex [split $output \n] end]}]
         if {[file exists $data]} { lappend files $data }
     }
-    set sweep [verilator [file join $folder sweep] sweep_tb]
+    set sweep [dict get $programs sweep_tb]
     set data [file join $folder sweep.dat]
     file delete $data
     set status [catch {exec $sweep +verilator+coverage+file+$data 2>@1} output]

@@ -65,6 +65,13 @@ proc pnr::gate_failures {text} {
     return [lindex $found 1]
 }
 
+# folder of the model that the gate-level run fitted at ss
+proc pnr::fit_source {text} {
+    set found [regexp -all -inline -line {^model fitted at ss in (\S+)\s*$} $text]
+    if {[llength $found] != 2} { error "the gate-level run names no single fit" }
+    return [lindex $found 1]
+}
+
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
@@ -143,6 +150,8 @@ proc pnr::gate_run {work netlist} {
         error "gate-level logic bench: $count ($log)"
     }
     if {$status && $count == 0} { error "gate-level logic bench stopped: $message ($log)" }
+    if {[catch {fit_source $text} source]} { error "gate-level logic bench: $source ($log)" }
+    puts "gate-level model fitted at ss in $source"
     return $count
 }
 

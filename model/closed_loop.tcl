@@ -383,33 +383,8 @@ proc closedloop::sample {samples column time} {
 }
 
 # ------------------------------------------------------------------------------
-# Fitted model and ratio steps
+# Ratio steps
 # ------------------------------------------------------------------------------
-# Parameters of a model file that scripts/fit.tcl wrote, as closedloop::deck takes them
-proc closedloop::fitted {path} {
-    set values [dict create]
-    foreach line [split [read_file $path] \n] {
-        foreach {- name value} [regexp -all -inline {fit_(\w+)\s*=\s*(\S+)} $line] {
-            if {![string is double -strict $value]} { error "$path: fit_$name = $value is not a number" }
-            dict set values $name $value
-        }
-    }
-    set result [dict create]
-    foreach name {vdd rfac cfac vmid blind_fast blind_fallback tres icp ioff rset} {
-        if {![dict exists $values $name]} { error "$path sets no fit_$name" }
-        dict set result $name [dict get $values $name]
-    }
-    set table {}
-    for {set band 0} {$band < 16} {incr band} {
-        foreach name [list f$band k$band] {
-            if {![dict exists $values $name]} { error "$path sets no fit_$name" }
-        }
-        lappend table [list [dict get $values f$band] [dict get $values k$band]]
-    }
-    dict set result table $table
-    return $result
-}
-
 # A walk through every ordered pair of the eight ratios, each step once, from and
 # back to the first ratio (an Euler circuit of the complete directed graph).
 proc closedloop::ratio_tour {first} {

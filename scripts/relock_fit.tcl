@@ -485,3 +485,92 @@ proc relockfit::measure {folder} {
     return [dict merge [dict create vdd $vdd rfac $rfac cfac $cfac vmid [expr {0.5 * $vdd}] \
         table $table] $result $filter [dict create rset $rset cpu $cpu]]
 }
+
+# ------------------------------------------------------------------------------
+# Fit file
+# ------------------------------------------------------------------------------
+# One "name value" line a number; the band table goes as f0 to f15 and k0 to k15.
+proc relockfit::fit_names {} {
+    set names {vdd rfac cfac vmid blind_fast blind_fallback tres offset icp ioff ileak rset r1 c1 c2 cpu}
+    for {set band 0} {$band < $fit::bands} {incr band} { lappend names f$band k$band }
+    return $names
+}
+
+proc relockfit::write_fit {path fit} {
+    set lines {}
+    foreach name [fit_names] {
+        if {[regexp {^([fk])(\d+)$} $name -> kind band]} {
+            set value [lindex [dict get $fit table] $band [expr {$kind eq "f" ? 0 : 1}]]
+        } else {
+            set value [dict get $fit $name]
+        }
+        if {![values::finite $value]} { error "the fit's $name is no number: $value" }
+        lappend lines [format "%-15s %s" $name [expr {double($value)}]]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+proc relockfit::read_fit {path} {
+    set values [dict create]
+    set number 0
+    foreach line [split [fit::read_text $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields name value
+        if {[llength $fields] != 2 || $name ni [fit_names] || ![values::finite $value]} {
+            error "$path line $number is garbled: [string trim $line]"
+        }
+        if {[dict exists $values $name]} { error "$path gives $name twice" }
+        dict set values $name [expr {double($value)}]
+    }
+    set fit [dict create]
+    set table {}
+    foreach name [fit_names] {
+        if {![dict exists $values $name]} { error "$path gives no $name" }
+        if {[regexp {^k(\d+)$} $name -> band]} {
+            lappend table [list [dict get $values f$band] [dict get $values $name]]
+        } elseif {![regexp {^f\d+$} $name]} {
+            dict set fit $name [dict get $values $name]
+        }
+    }
+    dict set fit table $table
+    return $fit
+}
+
+# the model's blocks as measured, one "name = value" line each
+proc relockfit::figures {fit} {
+    list \
+        [format "model_band0_ghz = %.4f" [expr {[lindex [dict get $fit table] 0 0] * 1e-9}]] \
+        [format "model_band15_ghz = %.4f" [expr {[lindex [dict get $fit table] 15 0] * 1e-9}]] \
+        [format "model_blind_fast_ps = %.2f" [expr {[dict get $fit blind_fast] * 1e12}]] \
+        [format "model_blind_fallback_ps = %.2f" [expr {[dict get $fit blind_fallback] * 1e12}]] \
+        [format "model_tres_ps = %.2f" [expr {[dict get $fit tres] * 1e12}]] \
+        [format "model_icp_ua = %.3f" [expr {[dict get $fit icp] * 1e6}]] \
+        [format "model_ioff_na = %.2f" [expr {[dict get $fit ioff] * 1e9}]] \
+        [format "model_ileak_na = %.3f" [expr {[dict get $fit ileak] * 1e9}]] \
+        [format "model_rset_ohm = %.1f" [dict get $fit rset]]
+}
+
+# ------------------------------------------------------------------------------
+# Fit bench
+# ------------------------------------------------------------------------------
+# As a command bench the fit measures its corner's blocks and leaves them in
+# fit.txt for a bench that runs it at a corner of its own choosing.
+proc relockfit::main {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} { error "SIGNOFF_DIR is not set: run this bench through signoff" }
+    set fit [measure [file join $::env(SIGNOFF_DIR) blocks]]
+    write_fit [file join $::env(SIGNOFF_DIR) fit.txt] $fit
+    puts [join [figures $fit] \n]
+    puts [format "ngspice_cpu_s = %.1f" [dict get $fit cpu]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {relockfit::main} message]} {
+        puts stderr "fit: $message"
+        exit 1
+    }
+}

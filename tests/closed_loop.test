@@ -257,29 +257,6 @@ test sample-past-end {a time past the last row fails} -body {
 } -returnCodes error -result {no analog sample at 4.001e-09 s}
 
 # ------------------------------------------------------------------------------
-# Fitted model
-# ------------------------------------------------------------------------------
-test fitted-known {the ss model's parameters and band table} -body {
-    set model [closedloop::fitted [file join $root model fitted_ss.sp]]
-    list [dict get $model vdd] [dict get $model vmid] [dict get $model blind_fast] [dict get $model rset] \
-        [llength [dict get $model table]] [lindex [dict get $model table] 0] [lindex [dict get $model table] 15] \
-        [dict exists $model offset]
-} -result {0.665 0.3325 3.250000e-11 4.593425e+02 16 {7.158380e+09 4.117173e+09} {3.250825e+09 2.205053e+09} 0}
-
-test fitted-missing {a missing parameter or band fails} -body {
-    set text [closedloop::read_file [file join $root model fitted_ss.sp]]
-    set no_rset [scratch_file [regsub -line {^\.param fit_rset .*$} $text {}]]
-    set no_k9 [scratch_file [regsub {fit_k9 *= *\S+} $text {}]]
-    list [catch {closedloop::fitted $no_rset} message] $message \
-        [catch {closedloop::fitted $no_k9} message] $message
-} -match glob -result {1 {* sets no fit_rset} 1 {* sets no fit_k9}}
-
-test fitted-garbled {a value that is no number fails} -body {
-    set text [closedloop::read_file [file join $root model fitted_ss.sp]]
-    closedloop::fitted [scratch_file [string map {4.080890e-05 4.08e-05x} $text]]
-} -returnCodes error -match glob -result {*fit_icp = 4.08e-05x is not a number}
-
-# ------------------------------------------------------------------------------
 # Ratio tour
 # ------------------------------------------------------------------------------
 test tour-every-pair {every ordered pair of ratios once, from and back to the first} -body {

@@ -221,6 +221,68 @@ test us-known {times in microseconds, none for a missing time} -body {
 } -result {1.235 none}
 
 # ------------------------------------------------------------------------------
+# Fitted model
+# ------------------------------------------------------------------------------
+set filter_case [file join $root tests cases logic_bench lpf.spice]
+set filter_fit [dict create r1 7000.0 c1 12e-12 c2 0.4e-12 blind_fast 32e-12 blind_fallback 41e-12]
+
+test filter-check-same {a netlist with the fit's R1, C1 and C2 passes} -body {
+    logicbench::filter_check $filter_fit $filter_case
+} -result {}
+
+test filter-check-differs {another C1, or C1 and C2 swapped, fails naming the value} -body {
+    list [catch {logicbench::filter_check [dict replace $filter_fit c1 11e-12] $filter_case} message] \
+        [string map [list $filter_case NETLIST] $message] \
+        [catch {logicbench::filter_check [dict replace $filter_fit c1 0.4e-12 c2 12e-12] $filter_case} message] \
+        [string map [list $filter_case NETLIST] $message]
+} -result {1 {the fit's c1 (1.1e-11) differs from 1.2e-11 in NETLIST} 1 {the fit's c1 (4e-13) differs from 1.2e-11 in NETLIST}}
+
+test filter-check-no-filter {a netlist without the filter fails} -body {
+    logicbench::filter_check $filter_fit [file join $root tests cases relock_fit pump_run.txt]
+} -returnCodes error -result {no lpf subcircuit in the netlist}
+
+test model-from-fit {the fit with the bench's step limit, and no single blind zone} -body {
+    set model [logicbench::model $filter_fit]
+    list [expr {[dict get $model max_step] == 200e-12}] [expr {[dict get $model blind_fast] == 32e-12}] \
+        [dict exists $model blind]
+} -result {1 1 0}
+
+# A stand-in for signoff on the path: the first exits with an error, the second
+# succeeds without writing the fit file.
+proc fake_signoff {name status} {
+    set folder [file join [temporaryDirectory] $name]
+    file mkdir $folder
+    set path [file join $folder signoff]
+    set handle [open $path w]
+    puts $handle "#!/bin/sh\necho \"fit: no lpf in the netlist\"\nexit $status"
+    close $handle
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+test fit-failed {a fit run that fails stops the bench with its log} -setup {
+    set saved $env(PATH)
+    set env(PATH) [fake_signoff fake_fail 1]:$saved
+} -body {
+    set folder [file join [temporaryDirectory] logic_fit_fail]
+    list [catch {logicbench::fit $folder} message] [lindex [split $message \n] end]
+} -cleanup {
+    set env(PATH) $saved
+    file delete -force [file join [temporaryDirectory] fake_fail] [file join [temporaryDirectory] logic_fit_fail]
+} -result {1 {fit: no lpf in the netlist}}
+
+test fit-no-file {a fit run that leaves no fit file fails} -setup {
+    set saved $env(PATH)
+    set env(PATH) [fake_signoff fake_quiet 0]:$saved
+} -body {
+    set folder [file join [temporaryDirectory] logic_fit_quiet]
+    list [catch {logicbench::fit $folder} message] [string map [list $folder FOLDER] $message]
+} -cleanup {
+    set env(PATH) $saved
+    file delete -force [file join [temporaryDirectory] fake_quiet] [file join [temporaryDirectory] logic_fit_quiet]
+} -result {1 {no file FOLDER/fit/spec/fit/ss/fit.txt}}
+
+# ------------------------------------------------------------------------------
 # Options and report
 # ------------------------------------------------------------------------------
 close [file tempfile netlist]

@@ -96,4 +96,14 @@ test pnr-gate-cut {a run that stopped early fails} -body {
     pnr::gate_failures [case_text gate_cut.log]
 } -returnCodes error -match glob -result {*no single failure count*}
 
+test pnr-gate-fit {the folder of the gate-level run's fit} -body {
+    list [pnr::fit_source [case_text gate_pass.log]] [pnr::fit_source [case_text gate_fail.log]]
+} -result {/work/build/pnr/gatesim/fit/spec/fit/ss /work/build/pnr/gatesim/fit/spec/fit/ss}
+
+test pnr-gate-no-fit {a run that names no fit, or two, fails} -body {
+    set text [case_text gate_pass.log]
+    list [catch {pnr::fit_source [case_text gate_cut.log]} message] $message \
+        [catch {pnr::fit_source "$text\nmodel fitted at ss in /tmp/other"} message] $message
+} -result {1 {the gate-level run names no single fit} 1 {the gate-level run names no single fit}}
+
 cleanupTests

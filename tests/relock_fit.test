@@ -354,6 +354,98 @@ test relockfit-preset-deck {vset holds 32 ns from 0.75 vdd with the pump off} -b
 } -result {1 1 1 1}
 
 # ------------------------------------------------------------------------------
+# Fit file
+# ------------------------------------------------------------------------------
+# Band b runs at 8 - 0.3 b GHz at vmid with 4 + 0.1 b GHz/V.
+proc known_fit {} {
+    set table {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend table [list [expr {(8 - 0.3 * $band) * 1e9}] [expr {(4 + 0.1 * $band) * 1e9}]]
+    }
+    dict create vdd 0.665 rfac 1.2 cfac 1.2 vmid 0.3325 table $table blind_fast 32.5e-12 \
+        blind_fallback 41.25e-12 tres 30.1e-12 offset -1.5e-12 icp 40.8e-6 ioff -0.12e-6 ileak 2.5e-9 \
+        rset 459.3 r1 7000.0 c1 12e-12 c2 0.4e-12 cpu 251.3
+}
+
+proc remove_fit_files {} {
+    file delete {*}[glob -nocomplain -directory [temporaryDirectory] fit_*.txt]
+}
+
+proc fit_file {name text} {
+    set path [file join [temporaryDirectory] $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test relockfit-fit-file-round-trip {every value and band comes back as written} -body {
+    set path [relockfit::write_fit [file join [temporaryDirectory] fit_round.txt] [known_fit]]
+    set back [relockfit::read_fit $path]
+    set known [known_fit]
+    set differ {}
+    dict for {name value} $known {
+        if {$name eq "table"} { continue }
+        if {[dict get $back $name] != $value} { lappend differ $name }
+    }
+    foreach pair [dict get $known table] other [dict get $back table] {
+        if {[lindex $pair 0] != [lindex $other 0] || [lindex $pair 1] != [lindex $other 1]} { lappend differ $pair }
+    }
+    list [lsort [dict keys $back]] [llength [dict get $back table]] $differ
+} -cleanup {
+    remove_fit_files
+} -result {{blind_fallback blind_fast c1 c2 cfac cpu icp ileak ioff offset r1 rfac rset table tres vdd vmid} 16 {}}
+
+test relockfit-fit-file-bands {band 0 is the fastest, f and k of a band side by side} -body {
+    set path [relockfit::write_fit [file join [temporaryDirectory] fit_bands.txt] [known_fit]]
+    set lines [split [fit::read_text $path] \n]
+    list [lsearch -inline -regexp $lines {^f0 }] [lsearch -inline -regexp $lines {^k15 }] \
+        [lindex [relockfit::read_fit $path] end 15]
+} -cleanup {
+    remove_fit_files
+} -result {{f0              8000000000.0} {k15             5500000000.0} {3500000000.0 5500000000.0}}
+
+test relockfit-fit-file-missing {a missing value or band fails, naming it} -body {
+    set text [fit::read_text [relockfit::write_fit [file join [temporaryDirectory] fit_full.txt] [known_fit]]]
+    list [catch {relockfit::read_fit [fit_file fit_no_rset.txt [regsub -line {^rset .*\n} $text {}]]} message] \
+        [file tail $message] \
+        [catch {relockfit::read_fit [fit_file fit_no_k9.txt [regsub -line {^k9 .*\n} $text {}]]} message] \
+        [file tail $message]
+} -cleanup {
+    remove_fit_files
+} -result {1 {fit_no_rset.txt gives no rset} 1 {fit_no_k9.txt gives no k9}}
+
+test relockfit-fit-file-garbled {a garbled value, an extra field, an unknown name or a repeat fails} -body {
+    set text [fit::read_text [relockfit::write_fit [file join [temporaryDirectory] fit_text.txt] [known_fit]]]
+    set result {}
+    foreach {name changed} [list \
+            value  [regsub -line {^icp (\s*)\S+$} $text {icp \14.08e-05x}] \
+            extra  [regsub -line {^c1 (\s*)\S+$} $text {c1 \11.2e-11 F}] \
+            name   "$text\nc3 4e-13\n" \
+            repeat "$text\nvdd 0.7\n"] {
+        catch {relockfit::read_fit [fit_file fit_$name.txt $changed]} message
+        lappend result [file tail $message]
+    }
+    set result
+} -cleanup {
+    remove_fit_files
+} -result {{fit_value.txt line 9 is garbled: icp             4.08e-05x} {fit_extra.txt line 14 is garbled: c1              1.2e-11 F} {fit_name.txt line 50 is garbled: c3 4e-13} {fit_repeat.txt gives vdd twice}}
+
+test relockfit-fit-file-no-file {a fit file that was never written fails} -body {
+    relockfit::read_fit [file join [temporaryDirectory] no_such_fit.txt]
+} -returnCodes error -match glob -result {no file *no_such_fit.txt}
+
+test relockfit-fit-file-bad-value {a fit with a value that is no number is not written} -body {
+    relockfit::write_fit [file join [temporaryDirectory] fit_bad.txt] [dict replace [known_fit] tres 3x]
+} -cleanup {
+    remove_fit_files
+} -returnCodes error -result {the fit's tres is no number: 3x}
+
+test relockfit-figures {the model figures in their units} -body {
+    relockfit::figures [known_fit]
+} -result {{model_band0_ghz = 8.0000} {model_band15_ghz = 3.5000} {model_blind_fast_ps = 32.50} {model_blind_fallback_ps = 41.25} {model_tres_ps = 30.10} {model_icp_ua = 40.800} {model_ioff_na = -120.00} {model_ileak_na = 2.500} {model_rset_ohm = 459.3}}
+
+# ------------------------------------------------------------------------------
 # Bench environment
 # ------------------------------------------------------------------------------
 test relockfit-outside-bench {a measure outside a command bench is refused before any run} -setup {
