@@ -202,8 +202,8 @@ logic: netlist lint
 	$(SIGNOFF) sim $(CONFIG) logic --out build/logic_bench
 
 # The controller through the OpenROAD flow, with timing, routing and the logic
-# bench on its routed netlist
-pnr:
+# bench on its routed netlist, whose model fit reads the cells' netlists
+pnr: netlist
 	$(SIGNOFF) sim $(CONFIG) pnr --out build/pnr
 
 # The platform's KLayout deck on the routed controller of build/pnr and on the

@@ -169,7 +169,7 @@ extracted layout, because the design is pre-layout.
 | relock_fast, fast_us | at most 1.0 us | | 0.468 | | relock bench (2.5), model with its blocks measured on transistors at ss, controller RTL in the loop |
 | relock_fast_stretch (stretch) | at most 0.6 us | | 0.468 | | relock bench, as above |
 | relock_fallback, fallback_us | at most 2.0 us | | 0.468 | | relock bench, as above |
-| logic_failures, failures | 0 | 0 | | | logic bench (2.4), RTL around the model fitted at ss; no corner bears on it, so the row sits at tt |
+| logic_failures, failures | 0 | 0 | | | logic bench (2.4), RTL around the model fitted at ss; the row sits at tt |
 | logic_coverage, line_cov_pct | at least 90 % | 93.96 | | | logic bench, line coverage of `rtl/` over every run, replayed in Verilator |
 | pnr_setup, setup_slack_ns | at least 0 ns | 0.275 | | | pnr bench (2.6), OpenSTA on the routed controller, worst of the slow and fast corners with a 5 % derate |
 | pnr_hold, hold_slack_ns | at least 0 ns | 0.021 | | | pnr bench, as above |
@@ -366,8 +366,16 @@ The logic bench (`bench/logic.tcl`) runs the controller's RTL in ngspice through
 inside the closed-loop model of `model/closed_loop.tcl`. The oscillator and both dividers are one phase integrator
 (`model/oscdiv.va`) with the band table of the model fitted at ss, whose step shrinks toward each fb edge. divn's
 registers copy p and band at the first fb edge after a load toggle, and the detector, pump, filter, preset and
-vmon are the behavioural blocks with the fitted blind zone, pump current and preset resistance. The bench has three
-runs and two testbenches, listed below with what each checks.
+vmon are the behavioural blocks with the fitted blind zones, pump current, offset and leakage and preset resistance.
+
+The model is fitted in the bench's own run. The bench first runs the fit bench of `bench/blocks.toml` at ss
+(`signoff sim bench/blocks.toml fit --corner ss`, into `fit/` of its run folder), which makes the measurement of
+the relock bench (2.5, `scripts/relock_fit.tcl`) on transistors and writes it to `fit.txt`, one name and value a
+line. A failed fit fails the bench. The bench prints the folder of the fit and the model figures of section 2.5.
+R1, C1 and C2 are those that the fit read from its netlist, and the bench fails if its own netlist gives others.
+The rows of the bench stand at tt, so sign-off runs it at tt, but its model is always the one at ss.
+
+The bench has three runs and two testbenches, listed below with what each checks.
 
 | Case | Run | Checks |
 |---|---|---|
@@ -385,12 +393,24 @@ runs and two testbenches, listed below with what each checks.
 | fb swept over +-100 ps around ref at 1 ps in two cycles | sweep_tb | lock declared once at the same cycle from either end, never dropped |
 
 Every run's controller inputs are written by the d_cosim wrapper and replayed in Verilator with line coverage, and
-each replay must give the recorded outputs. In the clean-clone run of section 2 all 35 checks pass (failures =
-0) and the line coverage of `rtl/` is 93.96 %, with 182.4 ngspice CPU seconds. The lines not reached are the
-centring step after the lock that follows a search, a loss within 16 windows of such a lock, a pending request
-for a ratio with no code, and the up branch of the band step. Verilator also marks the clamp of the code shift in
-`regs.sv` as not reached, although the timeout case holds three codes at 0 through it and its replay matches
-Icarus. The bench's log lists every line. With the lock detector's signed sum removed
+each replay must give the recorded outputs. Both testbenches are built in one folder without optimisation. On the
+testbenches of commit 790af31 that took 15.5 core-seconds with the replays, against 26 for two optimised builds,
+and gave the same coverage files. In the clean-clone run of section 2, still around the committed fit, all 35
+checks pass (failures = 0) and the line coverage of `rtl/` is 93.96 %, with 182.4 ngspice CPU seconds.
+
+`make logic` on commit 790af31, with the model's single blind zone set to blind_fast as `closed_loop.tcl` still
+takes it, fitted the same model as the relock bench of section 2 (band 0 at 7.154 GHz and band 15 at 3.252 GHz at
+vmid, blind zones of 32.5 and 35.5 ps, a 42.26 ps lock pulse, 38.73 uA of pump current and a 459.3 ohm preset
+switch). Of the 35 checks 34 passed (failures = 1), with the same line coverage of 93.96 %. The run took 443
+core-seconds, 267 of them in the fit's ngspice runs and 155 in the closed-loop runs, where `make logic` on commit
+9dcede1 took 185. The miss is scale_1p05_n26. The search gave N = 26 band 2, whose 6.459 GHz at vmid lies 0.64 %
+under the target and passes the codes check, so its lock point lies at 343 mV, near vmid, and the +5 % move left
+vctl at 263.6 mV, inside the middle half, with no band change. The case assumes a lock point low in the window.
+
+The lines not reached are the centring step after the lock that follows a search, a loss within 16 windows of such
+a lock, a pending request for a ratio with no code, and the up branch of the band step. Verilator also marks the
+clamp of the code shift in `regs.sv` as not reached, although the timeout case holds three codes at 0 through it
+and its replay matches Icarus. The bench's log lists every line. With the lock detector's signed sum removed
 (`tests/faults/lockdet_no_signed_sum.patch`) the same bench gave failures = 2 in the faults check.
 
 ### 2.5 Relock bench
@@ -424,7 +444,9 @@ own in OpenSTA with the routed design and the flow's own extraction (`6_final.sp
 5 % derate on every delay, and reports the worst setup and hold slack. drc_errors is the detailed router's count
 after its last iteration. gate_failures comes from the logic bench run on the routed netlist (`6_final.v`) with the
 stock cells' Verilog models and no delays (`bench/logic.tcl -netlist`). That run has the three closed-loop
-cases and the reset test of section 2.4, but no coverage, which is a measure of the RTL.
+cases and the reset test of section 2.4, but no coverage, which is a measure of the RTL. It fits its own model at
+ss as the logic bench does, into `gatesim/fit/` of the pnr run folder, and takes R1, C1 and C2 from the netlist
+that the fit read, because the pnr bench has no netlist of its own. The bench prints the folder of that fit.
 
 The constraints (`flow/constraint.sdc`, in ps and fF) time ref at 250 MHz and fb at 1.4 ns, because a search in a
 band that is too fast divides up to about 9 GHz by 14. ref and fb are asynchronous. The Gray bus from the fb
@@ -690,9 +712,8 @@ Other targets are listed below.
 | `make model-loop` | the behavioural model loop from the 20 ps step | phase error at each reference edge |
 | `make lint` | `verilator --lint-only -Wall` and a Yosys read_slang synthesis of `rtl/` | warnings, cell count |
 | `make reset-test`, `make ctrl-test` | Icarus reset test (fails on any unknown output after reset) and a directed test of the controller's sequences | verdict lines |
-| `make logic` | the controller's RTL through d_cosim around the behavioural model fitted at ss (`model/fitted_ss.sp`), the reset test, a phase sweep around lock, and every run replayed in Verilator for line coverage (2.4) | failures, line_cov_pct and one line for each check |
+| `make logic` | the model's blocks measured on transistors at ss by the fit bench, then the controller's RTL through d_cosim around that model, the reset test, a phase sweep around lock, and every run replayed in Verilator for line coverage (2.4) | the fit's folder and model figures, failures, line_cov_pct and one line for each check |
 | `make relock MODE=` | block measurements on transistors at ss, then the 56 ratio steps chained on the model with the RTL in the loop, in one mode or in both when MODE is empty (2.5) | fast_us, fallback_us, the worst step, each step's relock and lock-flag time and vc1 at release, one large step without the preset |
-| `make fitted` | `make fit CORNER=ss`, then writes `model/fitted_ss.sp`, the committed model of the logic bench | |
 | `make pnr` | `lasova_ctrl` through the stock OpenROAD flow, OpenSTA at the slow and fast corners one at a time with a 5 % derate, and the logic bench on the routed netlist (2.6) | setup_slack_ns, hold_slack_ns, drc_errors, gate_failures |
 | `make wireload CORNER=` | every bench with corners, at wl = 1 and wl = 2, then `scripts/wireload.tcl` (2.7) | each row's figure and margin at both wire loads and the change of margin |
 | `make crossings` | each block's shortest bench at the four crossings of the supply, temperature and passive ranges (2.8) | the rows of those benches at each crossing |
@@ -711,7 +732,7 @@ Other targets are listed below.
 | `spice/` | `lasova_pll.sp`, the top level, and `loop_values.sp`, the pump current and filter values that the lpf cell, the behavioural blocks and the loop-gain script read |
 | `bench/` | every sign-off bench under its own name: the ngspice decks (`osc.sp`, `pfd.sp`, `start.sp`) and the drivers of the command benches (`loop.tcl`, `model.tcl`, `offset.tcl`, `spur.tcl`, `relock.tcl`, `logic.tcl`, `pnr.tcl`, `jitter.py`), with `blocks.toml`, the configuration of the block benches that sign-off does not run |
 | `rtl/` | the controller `lasova_ctrl` in SystemVerilog (fbcount, bandsearch, lockdet, regs, sequencer) |
-| `model/` | behavioural blocks, the Verilog-A oscillators, the model loop, the closed loop around the controller (`closed_loop.tcl`, `control.sp`, `oscdiv.va`, the d_cosim wrapper) and the model fitted at ss, which `make fitted` generates |
+| `model/` | behavioural blocks, the Verilog-A oscillators, the model loop and the closed loop around the controller (`closed_loop.tcl`, `control.sp`, `oscdiv.va`, the d_cosim wrapper) |
 | `scripts/` | Tcl: netlisting with wire loads, the measurement procedures that the benches share (phase, charge, fit, relock time), the wire-load comparison, the preset check, the datasheet, plots |
 | `tests/` | tcltest suites and the jitter bench's unittest file; `tests/cases/` holds inputs written for them, `tests/logic/` the Verilog testbenches and `tests/faults/` the patches of the planted faults |
 | `signoff/` | `lasova.toml`, the locked `lasova.limits.toml` and `pending` |
