@@ -137,14 +137,21 @@ proc pnr::timing {flow_home work results corner} {
     return [list [worst_slack $text max] [worst_slack $text min]]
 }
 
-proc pnr::gate_run {work netlist} {
+# The netlist that signoff gives this bench holds no cells, so the gate-level
+# run gets none of signoff's variables but its folder, and takes the filter
+# from the netlist that its fit read.
+proc pnr::gate_command {folder netlist} {
     variable root
+    set cleared {}
+    foreach name [lsort [array names ::env SIGNOFF_*]] { lappend cleared -u $name }
+    return [list env {*}$cleared SIGNOFF_DIR=$folder tclsh [file join $root bench logic.tcl] -netlist $netlist]
+}
+
+proc pnr::gate_run {work netlist} {
     set folder [file join $work gatesim]
     file mkdir $folder
     set log [file join $work gatesim.log]
-    set status [catch {
-        exec env SIGNOFF_DIR=$folder tclsh [file join $root bench logic.tcl] -netlist $netlist >& $log
-    } message]
+    set status [catch {exec {*}[gate_command $folder $netlist] >& $log} message]
     set text [expr {[file exists $log] ? [read_text $log] : ""}]
     if {[catch {gate_failures $text} count]} {
         error "gate-level logic bench: $count ($log)"

@@ -106,4 +106,16 @@ test pnr-gate-no-fit {a run that names no fit, or two, fails} -body {
         [catch {pnr::fit_source "$text\nmodel fitted at ss in /tmp/other"} message] $message
 } -result {1 {the gate-level run names no single fit} 1 {the gate-level run names no single fit}}
 
+test pnr-gate-command {the gate-level run gets its folder and no other signoff variable} -setup {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+    array set env {SIGNOFF_NETLIST /run/cells.spice SIGNOFF_DIR /run SIGNOFF_CORNER tt}
+} -body {
+    set command [pnr::gate_command /run/gatesim /flow/6_final.v]
+    list [lrange $command 0 8] [string map [list $root ROOT] [lrange $command end-2 end]]
+} -cleanup {
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+    array set env $saved
+} -result {{env -u SIGNOFF_CORNER -u SIGNOFF_DIR -u SIGNOFF_NETLIST SIGNOFF_DIR=/run/gatesim tclsh} {ROOT/bench/logic.tcl -netlist /flow/6_final.v}}
+
 cleanupTests
