@@ -440,13 +440,16 @@ standard cells, with the settings in `flow/config.mk`. Synthesis maps at the slo
 placement, the clock tree and routing repair against the slow and fast libraries together (CORNERS = slow fast),
 with 20 ps of setup and hold margin. After the tree the SDC is read again (`flow/post_cts.tcl`), so that port
 delays count from the tree's mean arrival, and timing is repaired. The bench then loads each library corner on its
-own in OpenSTA with the routed design and the flow's own extraction (`6_final.spef`, the platform's rcx rules) and a
-5 % derate on every delay, and reports the worst setup and hold slack. drc_errors is the detailed router's count
+own in OpenSTA with the routed design and the flow's own extraction (`6_final.spef`, the platform's rcx rules) and
+a 5 % derate on every delay, and reports the worst setup and hold slack. drc_errors is the detailed router's count
 after its last iteration. gate_failures comes from the logic bench run on the routed netlist (`6_final.v`) with the
-stock cells' Verilog models and no delays (`bench/logic.tcl -netlist`). That run has the three closed-loop
-cases and the reset test of section 2.4, but no coverage, which is a measure of the RTL. It fits its own model at
-ss as the logic bench does, into `gatesim/fit/` of the pnr run folder, and takes R1, C1 and C2 from the netlist
-that the fit read, because the pnr bench has no netlist of its own. The bench prints the folder of that fit.
+stock cells' Verilog models and no delays (`bench/logic.tcl -netlist`). That run has the three closed-loop cases
+and the reset test of section 2.4, but no coverage, which is a measure of the RTL. It fits its own model at ss as
+the logic bench does, into `gatesim/fit/` of the pnr run folder, and takes R1, C1 and C2 from the netlist that the
+fit read, because the netlist that signoff gives the pnr bench holds no cells. The bench prints the folder of that
+fit. On the routed netlist of `make pnr` at commit f2fc2e2, the gate-level step of commit 0cbc5b0, run on its
+own with the model's single blind zone set to blind_fast, gave gate_failures = 1, the scale_1p05_n26 miss of
+section 2.4, in 408 core-seconds, 251 of them in the fit's ngspice runs.
 
 The constraints (`flow/constraint.sdc`, in ps and fF) time ref at 250 MHz and fb at 1.4 ns, because a search in a
 band that is too fast divides up to about 9 GHz by 14. ref and fb are asynchronous. The Gray bus from the fb
