@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] scripts values.tcl]
 source [file join [file dirname $here] model closed_loop.tcl]
+source [file join [file dirname $here] scripts relock_fit.tcl]
 
 namespace eval logicbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -160,24 +161,77 @@ proc logicbench::inside_middle {samples time vdd} {
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
-# The model fitted at ss, with the filter of spice/loop_values.sp at its corner
-proc logicbench::model {} {
+# The fit bench of bench/blocks.toml at ss, run into folder/fit. signoff's
+# variables of this run are cleared so that the nested run sets its own.
+proc logicbench::fit {folder} {
     variable root
-    variable max_step
-    set model [closedloop::fitted [file join $root model fitted_ss.sp]]
-    set design [values::numbers [file join $root spice loop_values.sp] {loop_r1 loop_c1 loop_c2}]
-    foreach name {r1 c1 c2} {
-        dict set model $name [dict get $design loop_$name]
+    if {[auto_execok signoff] eq ""} { error "signoff is not installed" }
+    set out [file join $folder fit]
+    file delete -force $out
+    file mkdir $folder
+    set log $out.log
+    set cleared {}
+    foreach name [array names ::env SIGNOFF_*] { lappend cleared -u $name }
+    set here [pwd]
+    cd $root
+    set status [catch {
+        exec env {*}$cleared signoff sim bench/blocks.toml fit --corner ss --out $out >& $log
+    } message]
+    cd $here
+    if {$status} {
+        set tail [lrange [split [string trim [fit::read_text $log]] \n] end-5 end]
+        error "the fit at ss failed ($log):\n[join $tail \n]"
     }
-    dict set model ileak 0.0
-    dict set model max_step $max_step
-    return $model
+    set path [file join $out spec fit ss fit.txt]
+    return [list $path [relockfit::read_fit $path]]
+}
+
+# R1, C1 and C2 of a netlist must be those the fit read from its own
+proc logicbench::filter_check {fit netlist} {
+    set filter [values::filter [fit::read_text $netlist]]
+    foreach name {r1 c1 c2} {
+        set fitted [dict get $fit $name]
+        set wanted [dict get $filter $name]
+        if {abs($fitted - $wanted) > 1e-9 * abs($wanted)} {
+            error [format "the fit's %s (%.4g) differs from %.4g in %s" $name $fitted $wanted $netlist]
+        }
+    }
+}
+
+proc logicbench::model {fit} {
+    variable max_step
+    dict set fit max_step $max_step
+    return $fit
 }
 
 # frequency of a band at a control voltage, and the scale that puts it at a target
 proc logicbench::frequency {model band vctl} {
     lassign [lindex [dict get $model table] $band] fmid gain
     return [expr {$fmid + $gain * ($vctl - [dict get $model vmid])}]
+}
+
+# Searched ratio, other than those skipped, whose lock point lies lowest with the
+# oscillator scaled; it must lie below the middle half. A band up to one count
+# (1/64) slow can also reach the search's count of 64, so the higher lock point
+# of the two candidates is taken.
+proc logicbench::lowest_after_move {model skip scale} {
+    set table [dict get $model table]
+    set vmid [dict get $model vmid]
+    set best ""
+    for {set ratio 0} {$ratio < 8} {incr ratio} {
+        if {$ratio in $skip} { continue }
+        set code [closedloop::search_result $table $ratio]
+        set level [closedloop::lock_voltage $table $vmid $code $ratio 250e6 $scale]
+        set slower [expr {$code + 1}]
+        if {$slower < 16 && [lindex $table $slower 0] >= (14 + 2 * $ratio) * 250e6 * (1.0 - 1.0 / 64)} {
+            set level [expr {max($level, [closedloop::lock_voltage $table $vmid $slower $ratio 250e6 $scale])}]
+        }
+        if {$best eq "" || $level < [lindex $best 1]} { set best [list $ratio $level] }
+    }
+    if {$best eq "" || [lindex $best 1] >= 0.375 * [dict get $model vdd] - 0.005} {
+        error "no searched ratio leaves the middle half with the oscillator scaled by $scale"
+    }
+    return [lindex $best 0]
 }
 
 # ------------------------------------------------------------------------------
@@ -260,12 +314,13 @@ proc logicbench::plan_main {model} {
     dict set marks centred $time
     set time [codes_read $time centred]
 
-    # Frequency moved by -5 % at the ratio just centred high, and by +5 % at N = 26,
-    # whose lock point lies low, so that each move leaves the middle half. The
-    # scale returns to 1 after each.
+    # Frequency moved by -5 % at the ratio just centred high, and by +5 % at the
+    # searched ratio whose lock point the move takes lowest, so that each move
+    # leaves the middle half. The scale returns to 1 after each.
     set time [slot [expr {$time + $period}]]
     set moves {}
-    foreach {ratio value} [list [lindex $high 0] 0.95 6 1.05] {
+    set faster [lowest_after_move $model [list [lindex $low 0] [lindex $high 0]] 1.05]
+    foreach {ratio value} [list [lindex $high 0] 0.95 $faster 1.05] {
         if {$ratio != [lindex $high 0]} {
             request $time $ratio
             set time [slot [expr {$time + 1e-6}]]
@@ -645,13 +700,25 @@ proc logicbench::judge_fast {marks controls} {
         && [level $controls busy $stop] eq "1"}]
 }
 
-# a testbench of tests/logic built by Verilator with line coverage
-proc logicbench::verilator {folder bench} {
+# Testbenches of tests/logic built by Verilator with line coverage, in one folder.
+# Every model is written before any is compiled, so that the later builds find
+# Verilator's runtime objects newer than their makefiles and link them as they
+# are. The testbenches run for about a second, so nothing is optimised.
+proc logicbench::verilator {folder benches} {
     variable root
     set sources [lsort [glob -directory [file join $root rtl] *.sv]]
-    exec verilator --binary --timing --no-sched-zero-delay --coverage-line -Wno-fatal --top-module $bench \
-        -Mdir $folder -o $bench [file join $root tests logic $bench.sv] {*}$sources >& [file join $folder.log]
-    return [file join $folder $bench]
+    set log [file join $folder.log]
+    file delete $log
+    foreach bench $benches {
+        exec verilator --cc --exe --main --timing --no-sched-zero-delay --coverage-line -Wno-fatal \
+            --top-module $bench -Mdir $folder -o $bench [file join $root tests logic $bench.sv] {*}$sources >>& $log
+    }
+    set programs [dict create]
+    foreach bench $benches {
+        exec make -C $folder -f V$bench.mk OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0 >>& $log
+        dict set programs $bench [file join $folder $bench]
+    }
+    return $programs
 }
 
 # ------------------------------------------------------------------------------
@@ -705,8 +772,19 @@ proc logicbench::main {args} {
     set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : $default}]
     set folder [file normalize $folder]
     file mkdir $folder
-    set model [logicbench::model]
-    set cpu 0.0
+
+    # model fitted at ss, its filter checked against this run's netlist
+    lassign [fit $folder] source fit
+    puts "model fitted at ss in [file dirname $source]"
+    puts [join [relockfit::figures $fit] \n]
+    if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+        filter_check $fit $::env(SIGNOFF_NETLIST)
+        puts "filter as in $::env(SIGNOFF_NETLIST)"
+    } else {
+        puts "filter from the fit's netlist"
+    }
+    set model [logicbench::model $fit]
+    set cpu [dict get $fit cpu]
     set traces {}
 
     foreach run {main silent fast} {
@@ -740,7 +818,8 @@ proc logicbench::main {args} {
     # Every run's inputs replayed in Verilator with line coverage, and the phase
     # sweep around lock in Verilator as well
     set files {}
-    set replay [verilator [file join $folder replay] replay_tb]
+    set programs [verilator [file join $folder verilator] {replay_tb sweep_tb}]
+    set replay [dict get $programs replay_tb]
     foreach trace $traces {
         set name [file tail [file dirname $trace]]
         set data [file join $folder replay_$name.dat]
@@ -753,7 +832,7 @@ proc logicbench::main {args} {
         check replay $name $pass [expr {$pass ? "[lindex $count 1] output events, no mismatch" : [lindex [split $output \n] end]}]
         if {[file exists $data]} { lappend files $data }
     }
-    set sweep [verilator [file join $folder sweep] sweep_tb]
+    set sweep [dict get $programs sweep_tb]
     set data [file join $folder sweep.dat]
     file delete $data
     set status [catch {exec $sweep +verilator+coverage+file+$data 2>@1} output]
