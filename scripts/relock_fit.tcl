@@ -26,9 +26,6 @@ namespace eval relockfit {
         fallback_reflate_n14 fallback_reflate_n28 fallback_fblate_n14 fallback_fblate_n28
     }
 
-    # phases of the small-phase charge runs (ps, ref leading positive)
-    variable phases {-10 -5 0 5 10}
-
     # vset rises after the start, then holds for fit::preset_time. Steps of
     # 10 ps left the residual on vc1 within 0.03 % of 1 ps steps at a tenth
     # of the CPU time.
@@ -193,11 +190,6 @@ proc relockfit::section {sections prefix} {
     return [dict get $sections [lindex $found 0]]
 }
 
-# figure name of a charge run, as pfd.sp prints it
-proc relockfit::charge_name {phase} {
-    format "charge_%s%03d_fc" [expr {$phase < 0 ? "m" : "p"}] [expr {abs($phase)}]
-}
-
 # pfd.sp's charge section with its 21 phases replaced by the given ones. The
 # vectors hold two elements at least, since ngspice refuses to index a vector
 # of one.
@@ -262,44 +254,6 @@ proc relockfit::timing_deck {text} {
     return [detector_text "lasova relock fit, detector blind zones and lock pulse" $circuit $sections $body]\n
 }
 
-# pfd.sp's small-phase charge runs at the given phases
-proc relockfit::charge_deck {text phases} {
-    lassign [detector_parts $text] circuit sections
-    set body [charge_section [section $sections "Small-phase charge"] $phases]
-    lappend body "" "* charge figures"
-    set index 0
-    foreach phase $phases {
-        lappend body {*}[echo_lines "charges\[$index\] > invalid" "charges\[$index\] * 1e15" \
-            [charge_name $phase]]
-        incr index
-    }
-    return [detector_text "lasova relock fit, detector charge near zero phase" $circuit $sections $body]\n
-}
-
-# Phase where the charge a cycle crosses zero upwards, by linear interpolation
-# between neighbouring phases as pfd.sp finds its static offset (s).
-proc relockfit::static_offset {charges} {
-    set crossings {}
-    set previous {}
-    foreach point $charges {
-        lassign $point phase charge
-        if {$previous ne ""} {
-            lassign $previous last_phase last_charge
-            if {$phase <= $last_phase} { error "the charge runs are not in order of phase at $phase ps" }
-            if {$last_charge <= 0 && $charge > 0} {
-                lappend crossings [expr {$last_phase - $last_charge * ($phase - $last_phase)
-                    / ($charge - $last_charge)}]
-            }
-        }
-        set previous $point
-    }
-    if {[llength $crossings] != 1} {
-        error "the charge crosses zero upwards [llength $crossings] times between\
-            [lindex $charges 0 0] and [lindex $charges end 0] ps, once expected"
-    }
-    return [expr {[lindex $crossings 0] * 1e-12}]
-}
-
 # worst blind zone of each mode and the lock pulse width (s)
 proc relockfit::timing_figures {text source} {
     variable items
@@ -316,16 +270,6 @@ proc relockfit::timing_figures {text source} {
     set pulse [fit::figure $figures pulse_ps $source]
     if {$pulse <= 0} { error "$source: the lock pulse width is not positive" }
     return [dict create blind_fast $blind(fast) blind_fallback $blind(fallback) tres [expr {$pulse * 1e-12}]]
-}
-
-# static offset from the charge runs (s)
-proc relockfit::charge_offset {text phases source} {
-    set figures [fit::figures $text]
-    set charges [lmap phase $phases {
-        list $phase [fit::figure $figures [charge_name $phase] $source]
-    }]
-    if {[catch {static_offset $charges} offset]} { error "$source: $offset" }
-    return $offset
 }
 
 # Blind zones of both modes and the lock pulse width at the bench's corner, for
@@ -448,7 +392,6 @@ proc relockfit::preset_resistance {text vdd c1 cfac source} {
 # ------------------------------------------------------------------------------
 proc relockfit::measure {folder} {
     variable detector
-    variable phases
     variable spent
     set corner [environment]
     set vdd [dict get $corner vdd]
@@ -466,11 +409,9 @@ proc relockfit::measure {folder} {
     set segments [osc_segments $vdd]
     set table [band_table $segments [osc_run $folder $segments $rfac] $vdd]
 
-    # detector timing, then the charge near zero phase for the static offset
+    # detector timing
     set result [detector_timing $folder]
     dict unset result cpu
-    lassign [simulate $folder charge charge [charge_deck [fit::read_text $detector] $phases]] log path
-    dict set result offset [charge_offset $log $phases $path]
 
     # pump at vmid
     lassign [simulate $folder pump pump [pump_deck $vdd]] log path
@@ -491,7 +432,7 @@ proc relockfit::measure {folder} {
 # ------------------------------------------------------------------------------
 # One "name value" line a number; the band table goes as f0 to f15 and k0 to k15.
 proc relockfit::fit_names {} {
-    set names {vdd rfac cfac vmid blind_fast blind_fallback tres offset icp ioff ileak rset r1 c1 c2 cpu}
+    set names {vdd rfac cfac vmid blind_fast blind_fallback tres icp ioff ileak rset r1 c1 c2 cpu}
     for {set band 0} {$band < $fit::bands} {incr band} { lappend names f$band k$band }
     return $names
 }

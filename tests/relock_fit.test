@@ -29,8 +29,6 @@ proc segment_frequencies {segments {map {}}} {
     }
 }
 
-set all_phases {-50 -45 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50}
-
 # ------------------------------------------------------------------------------
 # Oscillator
 # ------------------------------------------------------------------------------
@@ -105,22 +103,6 @@ test relockfit-band-table-one-level {a band measured at one level only is an err
 # ------------------------------------------------------------------------------
 # Detector
 # ------------------------------------------------------------------------------
-test relockfit-charge-name {charge figures are named as pfd.sp prints them} -body {
-    lmap phase {-50 -5 0 5 45} { relockfit::charge_name $phase }
-} -result {charge_m050_fc charge_m005_fc charge_p000_fc charge_p005_fc charge_p045_fc}
-
-test relockfit-static-offset {upward zero crossing by linear interpolation} -body {
-    format %.6g [expr {[relockfit::static_offset {{-5 -0.3} {0 -0.1} {5 0.1} {10 0.3}}] * 1e12}]
-} -result 2.5
-
-test relockfit-static-offset-sign {a charge of the wrong sign has no upward crossing} -body {
-    relockfit::static_offset {{-5 0.3} {0 0.1} {5 -0.1} {10 -0.3}}
-} -returnCodes error -result {the charge crosses zero upwards 0 times between -5 and 10 ps, once expected}
-
-test relockfit-static-offset-order {phases out of order are an error} -body {
-    relockfit::static_offset {{5 0.1} {0 -0.1}}
-} -returnCodes error -result {the charge runs are not in order of phase at 0 ps}
-
 test relockfit-timing {worst blind zone of each mode over sides and fb high times, pulse as tres} -body {
     set result [relockfit::timing_figures [case_text detector_run.txt] run.log]
     dict map {name value} $result { format %.6g [expr {$value * 1e12}] }
@@ -179,25 +161,6 @@ test relockfit-timing-zero-pulse {a zero pulse width is an error} -body {
     relockfit::timing_figures $text run.log
 } -returnCodes error -result {run.log: the lock pulse width is not positive}
 
-test relockfit-offset {static offset from the charge runs} -body {
-    format %.6g [expr {[relockfit::charge_offset [case_text detector_run.txt] {-10 -5 0 5 10} run.log] * 1e12}]
-} -result 2.5
-
-test relockfit-offset-pfd {the deck bench's own static offset from its 21 charges} -body {
-    set text [case_text pfd_ss.txt]
-    near [relockfit::charge_offset $text $all_phases pfd_ss.txt] \
-        [expr {[dict get [fit::figures $text] static_offset_ps] * 1e-12}] 1e-5
-} -result 1
-
-test relockfit-offset-missing-charge {a charge run that did not finish is an error} -body {
-    relockfit::charge_offset [case_text detector_run.txt] {-15 -10 -5 0 5 10} run.log
-} -returnCodes error -result {run.log printed no charge_m015_fc}
-
-test relockfit-offset-swapped-charge {charges of swapped sign are an error naming the log} -body {
-    set text [string map {"= -" "= " "= 0" "= -0"} [case_text detector_run.txt]]
-    relockfit::charge_offset $text {-10 -5 0 5 10} run.log
-} -returnCodes error -match glob -result {run.log: the charge crosses zero upwards 0 times*}
-
 test relockfit-timing-deck {pfd.sp's circuit, its zero-phase charge run on two-element vectors and its searches} -body {
     set env(SIGNOFF_HEADER) corner/header.spice
     set env(SIGNOFF_NETLIST) corner/cells.spice
@@ -239,28 +202,11 @@ test relockfit-timing-deck-load {the blind-zone searches set the gate load and l
     unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
 } -result {1 1 1 1}
 
-test relockfit-charge-deck {pfd.sp's circuit and charge runs at five phases, without the searches} -body {
-    set env(SIGNOFF_HEADER) corner/header.spice
-    set env(SIGNOFF_NETLIST) corner/cells.spice
-    set deck [relockfit::charge_deck [fit::read_text $relockfit::detector] {-10 -5 0 5 10}]
-    list [lrange [split $deck \n] 1 2] \
-        [regexp -all -line {^\s*tran } $deck] \
-        [regexp -all -line {^let phases\[[0-9]+\] = } $deck] \
-        [regexp -line {^let phases\[4\] = 10$} $deck] \
-        [regexp -line {^let points = 5$} $deck] \
-        [string match {*Blind zone*} $deck] \
-        [string match {*Gain points*} $deck] \
-        [regexp -all -line {^\s*echo "charge_[mp]\d{3}_fc = } $deck] \
-        [regexp -all -line {^\s*echo "blind_} $deck]
-} -cleanup {
-    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
-} -result {{{.include corner/header.spice} {.include corner/cells.spice}} 1 5 1 1 0 0 5 0}
-
 test relockfit-charge-deck-changed {a pfd.sp whose charge phases changed is refused} -body {
     set env(SIGNOFF_HEADER) header.spice
     set env(SIGNOFF_NETLIST) cells.spice
     set pfd [string map {"let points = 21" "let points = 11"} [fit::read_text $relockfit::detector]]
-    relockfit::charge_deck $pfd {-10 -5 0 5 10}
+    relockfit::timing_deck $pfd
 } -cleanup {
     unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
 } -returnCodes error -result {the charge section of pfd.sp has no single line "let points = 21"}
@@ -363,7 +309,7 @@ proc known_fit {} {
         lappend table [list [expr {(8 - 0.3 * $band) * 1e9}] [expr {(4 + 0.1 * $band) * 1e9}]]
     }
     dict create vdd 0.665 rfac 1.2 cfac 1.2 vmid 0.3325 table $table blind_fast 32.5e-12 \
-        blind_fallback 41.25e-12 tres 30.1e-12 offset -1.5e-12 icp 40.8e-6 ioff -0.12e-6 ileak 2.5e-9 \
+        blind_fallback 41.25e-12 tres 30.1e-12 icp 40.8e-6 ioff -0.12e-6 ileak 2.5e-9 \
         rset 459.3 r1 7000.0 c1 12e-12 c2 0.4e-12 cpu 251.3
 }
 
@@ -394,7 +340,7 @@ test relockfit-fit-file-round-trip {every value and band comes back as written} 
     list [lsort [dict keys $back]] [llength [dict get $back table]] $differ
 } -cleanup {
     remove_fit_files
-} -result {{blind_fallback blind_fast c1 c2 cfac cpu icp ileak ioff offset r1 rfac rset table tres vdd vmid} 16 {}}
+} -result {{blind_fallback blind_fast c1 c2 cfac cpu icp ileak ioff r1 rfac rset table tres vdd vmid} 16 {}}
 
 test relockfit-fit-file-bands {band 0 is the fastest, f and k of a band side by side} -body {
     set path [relockfit::write_fit [file join [temporaryDirectory] fit_bands.txt] [known_fit]]
@@ -429,7 +375,7 @@ test relockfit-fit-file-garbled {a garbled value, an extra field, an unknown nam
     set result
 } -cleanup {
     remove_fit_files
-} -result {{fit_value.txt line 9 is garbled: icp             4.08e-05x} {fit_extra.txt line 14 is garbled: c1              1.2e-11 F} {fit_name.txt line 50 is garbled: c3 4e-13} {fit_repeat.txt gives vdd twice}}
+} -result {{fit_value.txt line 8 is garbled: icp             4.08e-05x} {fit_extra.txt line 13 is garbled: c1              1.2e-11 F} {fit_name.txt line 49 is garbled: c3 4e-13} {fit_repeat.txt gives vdd twice}}
 
 test relockfit-fit-file-no-file {a fit file that was never written fails} -body {
     relockfit::read_fit [file join [temporaryDirectory] no_such_fit.txt]
