@@ -456,24 +456,26 @@ error of a step was 1.28 ns, from N = 24 to 14. The step without the preset relo
 with vc1 37.6 mV below vmid at its release. With stored codes and the preset the two modes relock alike, as the plan expected, and at ss the
 precharge shortens the blind zone by only 3 ps, so the step without the preset shows no difference either.
 
-The table below gives the mode and clock figures of a run of `make relock MODE=` on commit ef4edbc (model
-measured at ss, both modes, with today's controller RTL). Its relock figures equal those of the clean-clone run.
+The table below gives the mode and clock figures of a run of `make relock MODE=` on commit 159f767 (model measured
+at ss, both modes, with the controller that retunes a running loop). Its relock figures equal those of the
+clean-clone run.
 
 | Figure | fast | fallback |
 |---|---|---|
 | pc_en_wrong_ns | 0.000 | 0.000 |
 | clk_period_min_pct | 99.624 | 99.624 |
 | Least share at | 134.377 us, step 58 | 134.377 us, step 58 |
-| clk_en-high intervals | 60 | 60 |
-| Periods counted | 573,164 | 573,164 |
+| clk_en-high intervals | 61 | 61 |
+| Periods counted | 572,235 | 572,235 |
 
 The least share came 4 ns after clk_en rose at the first lock of the centring visit (N = 16, code 13 with its lock
-point at 0.727 vdd), while vctl was still moving toward that point. This RTL centres the code through the preset
-with clk_en low (clk_en fell twice in that visit, at the request and at the step to band 12), and the write of
-code 11 to the present ratio does not reach divn (band 12 stayed and clk_en did not fall), so neither band change
-yet ran the clock with clk_en high. In a fallback run on the same fit with pc_en held high by a deliberate test
-patch of `rtl/regs.sv`, applied to a copy of the tree, pc_en_wrong_ns was 140,510 ns (the whole run after the first
-reference edge) and the relock figures did not move.
+point at 0.727 vdd), while vctl was still moving toward that point. The centring step to band 12 and the write of
+code 11 to the present entry each dropped clk_en before the band reached divn and raised it at the next lock. Two
+deliberate test bugs, each applied to a copy of the tree and never part of the product, show that the figures
+move. With clk_en held high through a retune (`tests/cases/relock/retune_clk_en_high.patch`, on commit 159f767, fast
+mode) clk_period_min_pct fell to 94.723 % at 135.414 us in step 58, the centring step running the clock on the
+faster band. With pc_en held high (`tests/cases/relock/pc_en_stuck_high.patch`, on commit ef4edbc, fallback mode)
+pc_en_wrong_ns was 140,510 ns, the whole run after the first reference edge, while the relock figures did not move.
 
 The run took 609 core-seconds (496 user and 113 system), of which ngspice took 571: 247 for the block
 measurements and 164 and 160 for the closed-loop runs. Each run writes its phase at 3.2 million time points (51 MB)
