@@ -435,9 +435,12 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
    * - S11
      - The model's detector ignores pc_en.
      - Medium
-     - A pc_en pin on the model detector, driven by the controller.
-     - Relock bench check of pc_en in each mode.
-     - Open. The closed-loop model is unchanged in this release.
+     - The model detector has a pc_en pin, driven by the controller, and a reset path for each mode's fitted
+       blind zone.
+     - Relock bench figure pc_en_wrong_ns, held at 0 by the project row relock_pc_en, and the detector tests
+       of ``tests/closed_loop.test`` (an edge lost or caught by the blind zone that pc_en selects).
+     - Closed. ``make relock MODE=`` on commit 159f767 gave 0 ns in both modes (model). With pc_en held high by
+       ``tests/cases/relock/pc_en_stuck_high.patch`` on a copy, the fallback run gave 140,510 ns.
    * - S12
      - The loop bench's model used fixed detector timing, a 50 ps reset pulse and blind zones of 30 and 80 ps,
        against 29.8 ps (tt) and 42.3 ps (ss) measured.
@@ -504,9 +507,15 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
    * - S19
      - A centring step or a write to the present code changes the band of a running loop with clk_en high.
      - High
-     - A band change of a running loop handled as a level change without the preset.
-     - Relock bench figure of the shortest clk period with clk_en high, held to 99 %.
-     - Open. The controller is unchanged in this release.
+     - A centring step, the drift step and a write to the present ratio's code go through a retune without
+       the preset. clk_en and lock fall two reference cycles before load toggles, and clk_en rises at the next
+       declared lock.
+     - Relock bench figure clk_period_min_pct over the 56 steps in each mode, a forced centring step toward the
+       faster band and a write to the present code, held to 99 % by a project row; ``make ctrl-test`` checks
+       that divn never takes a band with clk_en high.
+     - Closed. ``make relock MODE=`` on commit 159f767 gave 99.624 % in both modes (model). With clk_en held
+       high through a retune by ``tests/cases/relock/retune_clk_en_high.patch`` on a copy, the fast run gave
+       94.723 %.
    * - S20
      - CI at its cap: 11,878 core-seconds in the release's own run and 12,228 in a clean-clone run.
      - High
