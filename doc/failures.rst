@@ -779,6 +779,14 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    whose log shows that the controller or the pin file did not load fails at once, and a tcltest writes a deck
    for a folder with capitals.
 
+11.6 Frequency move chosen from the committed fit
+   With the model fitted at ss in the logic bench's own run, the +5 % move at N = 26 no longer left the middle
+   half. Its search picked band 2, 0.64 % slow at vmid and still within one count of 64, so the lock point lay at
+   343 mV and the move left vctl at 263.6 mV, with no refresh (logic bench on commit 790af31, failures = 1). The
+   ratio had been chosen for the committed fit's band table. The bench now picks, from this run's fit, the
+   searched ratio whose lock point the move takes lowest, counting a band up to one count slow as a possible
+   search result, and fails if that point does not lie below the middle half.
+
 12. Wire loads and crossings
 ============================
 
