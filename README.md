@@ -407,7 +407,12 @@ The bench has three runs and two testbenches, listed below with what each checks
 Every run's controller inputs are written by the d_cosim wrapper and replayed in Verilator with line coverage, and
 each replay must give the recorded outputs. Both testbenches are built in one folder without optimisation, which
 took 15.5 core-seconds with the replays against 26 for two optimised builds, with the same coverage files.
-LOGIC_RUN_PLACEHOLDER
+A `make logic` run of commit 1641927 first ran the fit bench at ss into its own folder, which fitted the same
+model as the relock bench (band 0 at 7.154 GHz and band 15 at 3.252 GHz at vmid, blind zones of 32.5 and 35.5 ps, a
+42.26 ps lock pulse, 38.73 uA of pump current and a 459.3 ohm preset switch). Its 39 checks all passed
+(failures = 0), with a line coverage of `rtl/` of 93.46 %. The run took 392 core-seconds, 232 of them in the fit's
+ngspice runs, among them 15 in charge runs that the fit no longer makes. The clean-clone run of section 2 predates
+the searched bit, the retune of a running loop and the fit of the bench's own run, and had 35 checks.
 
 The lines not reached are the centring step after the lock that follows a search, a loss within 16 windows of such
 a lock, a pending request for a ratio with no code, the up branch of the band step, and the search of a target
