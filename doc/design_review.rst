@@ -457,9 +457,14 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
    * - S13
      - The logic bench runs around a committed fit.
      - High
-     - A fit at ss inside the bench from this run's block simulations.
-     - Logic bench.
-     - Open. ``model/fitted_ss.sp`` is still committed and used.
+     - The logic bench runs the fit bench of ``bench/blocks.toml`` at ss into its own run folder, with the
+       relock bench's procedure (``scripts/relock_fit.tcl``), and checks R1, C1 and C2 against its own netlist.
+       The gate-level run of the pnr bench makes a fit of its own the same way. ``model/fitted_ss.sp`` is
+       removed.
+     - Logic bench and the pnr bench's gate-level run, each printing the folder of its fit;
+       ``tests/relock_fit.test`` and ``tests/logic_bench.test`` (fit file, filter check, a failed fit).
+     - Closed. ``make logic`` on commit 1641927 passed its 39 checks around its own fit (model with blocks
+       measured on transistors at ss), and ``make pnr`` on commit 455e91d gave gate_failures = 0.
    * - S14
      - The check run cannot tell a dead pump: an error of 20 ps, a vctl move of 0 mV and ten fb edges all passed.
      - High

@@ -503,9 +503,9 @@ stock cells' Verilog models and no delays (`bench/logic.tcl -netlist`). That run
 and the reset test of section 2.4, but no coverage, which is a measure of the RTL. It fits its own model at ss as
 the logic bench does, into `gatesim/fit/` of the pnr run folder, and takes R1, C1 and C2 from the netlist that the
 fit read, because the netlist that signoff gives the pnr bench holds no cells. The bench prints the folder of that
-fit. `make pnr` on commit d6e1aab, with the model's single blind zone set to blind_fast, gave gate_failures = 1,
-the scale_1p05_n26 miss of section 2.4, a worst setup slack of 0.2752 ns (slow), a worst hold slack of 0.0210 ns
-(fast) and drc_errors = 0. The bench took 944 core-seconds, 256 of them in the fit's ngspice runs.
+fit. `make pnr` on commit 455e91d gave gate_failures = 0, a worst setup slack of 0.2581 ns (slow), a worst hold
+slack of 0.025 ns (fast) and drc_errors = 0. The bench took 1,090 core-seconds on a machine shared with other
+runs, where the clean-clone run of section 2 took 660 without the fit, which costs about 230.
 
 The constraints (`flow/constraint.sdc`, in ps and fF) time ref at 250 MHz and fb at 1.4 ns, because a search in a
 band that is too fast divides up to about 9 GHz by 14. ref and fb are asynchronous. The Gray bus from the fb
