@@ -241,10 +241,12 @@ unit: netlist lint ctrl-test
 	tclsh tests/all.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-# Four benches side by side. Each ngspice run's CPU time grows with the number
-# of runs beside it on this machine: a 12.7 s detector run took 15.3 s with
-# three others and 19.0 s with six, so the budget is kept by running fewer.
-SIGNOFF_JOBS ?= 4
+# Six benches side by side. Each ngspice run's CPU time grows with the runs
+# beside it (a 12.7 s detector run took 15.3 s with three others and 19.0 s
+# with six), but the whole run at four took as many core-seconds as at six and
+# 60 minutes instead of about 45, so six are kept. With eight, and the flow's
+# router beside them, the run went past its core-second budget.
+SIGNOFF_JOBS ?= 6
 
 test: unit
 	@status=0; $(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=$$?; \

@@ -859,9 +859,13 @@ wire-load and crossing runs were made on an earlier release (c9f212b) and have n
 design review item 9 is shown out of reach by analysis and three attempts rerun on transistors
 (`doc/failures.rst` 8.20). The platform's KLayout deck gives 34 M4.S.5 markers in the routed controller that the
 router does not see and that router settings were not found to avoid (2.6, `doc/failures.rst` 13.8). The cases of
-the review of the signed-off release that this release does not close (S4 to S11, S13, S19 and the pfd.sch reason
-of S21, for the detector and pump, the clock enable and the controller) are listed one by one, and S1 and S2 stand
-as the three unmet rows. S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
+the review of the signed-off release that this release does not close (S4 to S7 and the pfd.sch reason of S21, for
+the detector, the pump and the clock enable) are listed one by one, and S1 and S2 stand as the three unmet rows.
+The controller's cases are closed. req alone sets the target (S8), a searched bit keeps written codes out of
+refreshes (S9), the reset test steps every address and fails on a copy without the reset of the search results
+(S10), the model's detector takes its blind zone from the controller's pc_en (S11), the logic bench and the
+gate-level run fit their model at ss in their own runs (S13), and a band change of a running loop is a retune with
+clk_en low, held by the relock bench's clk_period_min_pct (S19). S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
 own, takes R1, C1 and C2 from the netlist and Icp from the lock point, and gives figures at ss and ff. The osc
 bench drives the band bits through the bench drivers. `doc/design_review.rst` gives the status of every review
 finding, and the design failures met, with cause and fix, are in `doc/failures.rst`. `doc/datasheet.rst` is
