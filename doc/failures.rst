@@ -885,3 +885,17 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    time, so ngspice is held on the bench's core with taskset. Run side by side, the bench went from 671 to 599
    core-seconds and its fault from 686 to 543, and the fault's setup slack is -0.5318 ns. In the clean-clone run
    of ce45f82 they took 527 and 542.
+
+13.11 Run over its core-second budget with the fits of its own runs (not met)
+   With the logic bench and the pnr bench's gate-level run fitting their model on transistors at ss in their own
+   runs, each fit about 230 core-seconds (oscillator bands 105, detector blind-zone searches 97, preset and pump
+   14, charge runs 15), the clean-clone run of fabac9b took 10,388 core-seconds against 9,600, with the logic
+   bench at 384, the pnr bench at 998 and their faults at 372 and 877. Three changes were tried. The fit no
+   longer makes its charge runs, whose static offset no model used, which saves about 15 core-seconds in each of
+   the five fits of a run. The logic bench builds both Verilator testbenches in one folder without optimisation,
+   which took 15.5 core-seconds with the replays against 26. Four benches side by side instead of six, since a
+   detector run of 12.7 s alone took 15.3 s with three others and 19.0 s with six, gave no saving in the whole
+   run (10,388 core-seconds, fabac9b, four benches). The clean-clone run of db47aa5 with six benches took 9,809
+   core-seconds, 2 % over. The same work differed by 6 % between the two runs, so a saving must come from the
+   work itself: a fit shared between benches is ruled out, because each bench's model must come from its own
+   run. The budget stands in ``signoff/pending`` as ``ci_core_seconds``.

@@ -137,8 +137,8 @@ The registers are listed below. Reserved bits read 0.
 ## 2. Results
 
 The table below gives every figure that a row of the specification or of the project's configuration reads, at
-each corner where the row applies. Every figure comes from one `.ci/run` on a clean clone of commit f66550e
-(`signoff run signoff/lasova.toml`, 2026-12-23), and each says whether it comes from transistors (schematic
+each corner where the row applies. Every figure comes from one `.ci/run` on a clean clone of commit db47aa5
+(`signoff run signoff/lasova.toml`, 2026-12-24), and each says whether it comes from transistors (schematic
 netlists with junction geometry and estimated wire loads), from a behavioural model, or from the controller's
 routed layout. No figure here comes from an
 extracted layout, because the design is pre-layout.
@@ -179,12 +179,14 @@ extracted layout, because the design is pre-layout.
 | relock_fast, fast_us | at most 1.0 us | | 0.468 | | relock bench (2.5), model with its blocks measured on transistors at ss, controller RTL in the loop |
 | relock_fast_stretch (stretch) | at most 0.6 us | | 0.468 | | relock bench, as above |
 | relock_fallback, fallback_us | at most 2.0 us | | 0.468 | | relock bench, as above |
-| logic_failures, failures | 0 | 0 | | | logic bench (2.4), RTL around the model fitted at ss; the row sits at tt |
-| logic_coverage, line_cov_pct | at least 90 % | 93.96 | | | logic bench, line coverage of `rtl/` over every run, replayed in Verilator |
-| pnr_setup, setup_slack_ns | at least 0 ns | 0.275 | | | pnr bench (2.6), OpenSTA on the routed controller, worst of the slow and fast corners with a 5 % derate |
-| pnr_hold, hold_slack_ns | at least 0 ns | 0.021 | | | pnr bench, as above |
+| relock_pc_en (project), pc_en_wrong_ns | at most 0 ns | | 0.000 | | relock bench, model, time in which pc_en differs from the run's mode, both runs |
+| clk_period_min_pct (project) | at least 99 % | | 99.624 | | relock bench, model, least oscillator period while clk_en is high as a share of the level's period, over the 56 steps in both modes, a centring step and a write to the present code |
+| logic_failures, failures | 0 | 0 | | | logic bench (2.4), RTL around the model that the bench fits on transistors at ss in its own run; the row sits at tt |
+| logic_coverage, line_cov_pct | at least 90 % | 93.46 | | | logic bench, line coverage of `rtl/` over every run, replayed in Verilator |
+| pnr_setup, setup_slack_ns | at least 0 ns | 0.258 | | | pnr bench (2.6), OpenSTA on the routed controller, worst of the slow and fast corners with a 5 % derate |
+| pnr_hold, hold_slack_ns | at least 0 ns | 0.025 | | | pnr bench, as above |
 | pnr_drc, drc_errors | 0 | 0 | | | pnr bench, the detailed router's violations after routing |
-| pnr_gatesim, gate_failures | 0 | 0 | | | pnr bench, the logic bench's closed-loop cases and reset test on the routed netlist |
+| pnr_gatesim, gate_failures | 0 | 0 | | | pnr bench, the logic bench's closed-loop cases and reset test on the routed netlist, around a fit of the pnr run's own |
 
 Every row of the specification is met at every corner where it applies. Three rows of the project's own are not
 met and stand in `signoff/pending` as out of reach: the oscillator's supply pushing, 6.67, 9.12 and 3.91 GHz/V at
@@ -418,7 +420,9 @@ The lines not reached are the centring step after the lock that follows a search
 a lock, a pending request for a ratio with no code, the up branch of the band step, and the search of a target
 whose code was cleared during calibration. The clamp of the code shift in `regs.sv` is not reached either, because
 no refresh in the bench moves a searched code past 0 or 15. `make ctrl-test` covers the clamp at 0, the centring
-step after a search and the cleared target. The bench's log lists every line. With the reset of the search results
+step after a search and the cleared target. The bench's log lists every line. With the lock detector's signed sum
+removed (`tests/faults/lockdet_no_signed_sum.patch`) the bench of the clean-clone run of section 2 gave failures = 2
+in the faults check. With the reset of the search results
 removed (`tests/cases/reset/results_no_reset.patch`, applied to a copy by `tests/reset_test.test`) the reset test
 fails at address 11.
 
@@ -513,13 +517,13 @@ counter into its synchroniser is held to one fb period with no hold check, and r
 synchroniser, to half a ref period. Data ports leave 40 % of the ref period to the far side, are driven by a small
 buffer and load each output with 5 fF.
 
-The table below gives the bench's figures from the clean-clone run of section 2. `make pnr` on commit 9e13fcf
+The table below gives the bench's figures from the clean-clone run of section 2. `make pnr` on commit 455e91d
 gave the same figures.
 
 | Figure | Slow | Fast | Worst | Limit |
 |---|---|---|---|---|
-| setup_slack_ns | 0.268 | 0.535 | 0.268 | at least 0 |
-| hold_slack_ns | 0.040 | 0.020 | 0.020 | at least 0 |
+| setup_slack_ns | 0.258 | 0.544 | 0.258 | at least 0 |
+| hold_slack_ns | 0.037 | 0.025 | 0.025 | at least 0 |
 | drc_errors | | | 0 | 0 |
 | gate_failures | | | 0 | 0 |
 
@@ -544,7 +548,7 @@ flow's metric reports, which brought the pnr bench from 777 to about 600 core-se
 from 6 to 34 with the new cell set (the pin access change alone routed the same), and their count stands in `signoff/pending` under `pnr_drc_klayout_m4`. `make drc`
 took 345 s on the routed controller and gcd. The flow's own `make lvs` fails as installed and is not run.
 With the fb period typed in ns in the ps SDC (`tests/faults/fb_period_in_ns.patch`), the faults check of the same
-run gave a setup slack of -0.5405 ns.
+run gave a setup slack of -0.5343 ns.
 
 ### 2.7 Doubled wire loads
 
@@ -813,31 +817,31 @@ timed the same way. The whole run's figure is the `/usr/bin/time` total of `.ci/
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| osc | 242 | 241 | 243 | 32 points of a few ns each at 1/50 of the fastest expected period and 2 ps at most, then the 7.0 GHz band at vmid and at the lock point with every supply 1 % low and 1 % high |
-| pfd | 196 | 213 | 205 | blind-zone bisection in both modes over whole cycles, each point a run of its own, charge curve, gain points |
+| osc | 214 | 203 | 219 | 32 points of a few ns each at 1/50 of the fastest expected period and 2 ps at most, then the 7.0 GHz band at vmid and at the lock point with every supply 1 % low and 1 % high |
+| pfd | 166 | 177 | 175 | blind-zone bisection in both modes over whole cycles, each point a run of its own, charge curve, gain points |
 | start | 1 | 1 | 1 | bias from a supply ramp |
-| offset | 318 | 290 | 313 | 30 seeds of two or three held phases |
-| spur | 139 | 142 | 145 | five oscillator runs, three charge runs and two reference cycles |
-| model | 143 | 114 | 122 | oscillator lock points at a 1.8 ps step and pump currents on transistors |
-| relock | | 547 | | ss only; block measurements, then each mode's 136 us run |
-| jitter | 258 | | | tt only; band search, ISF, noise, pump current and pulse, supply pushing runs |
-| loop | 1,011 | 994 | 1,162 | detector run, search, check run at a 2 ps step, settling run, model run |
-| logic | 171 | | | no corner; three closed-loop runs, then the Verilator builds and replays |
-| pnr | 660 | | | no corner; the flow on one thread, STA at two corners, the logic bench's runs on the routed netlist |
-| faults | 736 | | | side by side: the flow fault reruns the pnr bench (735 s), the lpf fault the model bench at three corners (485 s wall), the logic fault the logic bench (189 s), the bias fault the start bench (7 s) |
-| **whole `.ci/run`** | **9,319 core-seconds** | | | **40.5 minutes on 8 cores** |
+| offset | 294 | 286 | 301 | 30 seeds of two or three held phases |
+| spur | 134 | 130 | 136 | five oscillator runs, three charge runs and two reference cycles |
+| model | 136 | 111 | 124 | oscillator lock points at a 1.8 ps step and pump currents on transistors |
+| relock | | 534 | | ss only; block measurements, then each mode's 143 us run with its clock periods |
+| jitter | 256 | | | tt only; band search, ISF, noise, pump current and pulse, supply pushing runs |
+| loop | 1,013 | 973 | 1,082 | detector run, search, check run at a 2 ps step, settling run, model run |
+| logic | 356 | | | the row's tt only; the fit at ss (about 230), three closed-loop runs, then the Verilator builds and replays |
+| pnr | 1,027 | | | no corner; the flow on one thread, STA at two corners, the fit at ss and the logic bench's runs on the routed netlist |
+| faults | 924 | | | side by side: the flow fault reruns the pnr bench (924 s), the lpf fault the model bench at three corners (414 s wall), the logic fault the logic bench (374 s), the bias fault the start bench (6 s) |
+| **whole `.ci/run`** | **9,809 core-seconds** | | | **44.7 minutes on 8 cores** |
 
-The whole run (clean clone of commit f66550e, `bash .ci/run` with an empty HOME) took 9,319 core-seconds (8,911
-user and 408 system), within the 9,600 core-second budget by 3 %, so on a 2-core machine it would take about 78
-minutes of the 120. The pnr bench with its fault took 1,395 of its 1,400 core-seconds, and the loop bench took 3,167,
-past the 3,000 that it was held to in the release before. The loop, pfd and pnr benches are unchanged since the run
-of commit ce45f82 (7,229 core-seconds), where they took 2,357, 495 and 527, so about 1,100 core-seconds of the
-growth comes from the machine running slower in this run, with the same code. The osc bench's two pushing runs add
-about 8 % to its time steps, and the jitter bench's pushing and pump-current runs add its other 40 seconds. An
-earlier clean-clone run of commit db28cb4, which differs from f66550e in the jitter bench's pump set-up lines and
-the configuration's pending records only, gave the same figures and 9,790 core-seconds, past the budget, while a
-jitter bench ran beside it on the same machine. The block benches that sign-off does not run (`make div`,
-`make cp`, `make mon`, configured in `bench/blocks.toml`) are not part of `.ci/run`.
+The whole run (clean clone of commit db47aa5, `bash .ci/run` with an empty HOME) took 9,809 core-seconds (9,403
+user and 407 system), 2 % past the 9,600 core-second budget, so on a 2-core machine it would take about 82 minutes
+of the 120. The budget is therefore not met and stands in `signoff/pending` (`doc/failures.rst` 13.11). The logic
+bench and the pnr bench's gate-level run now fit their model on transistors at ss in their own runs, and each
+fault that reruns them fits again, which adds about 920 core-seconds. Against that the fit dropped its charge
+runs, which no model used (about 15 core-seconds a fit), and the logic bench builds its two Verilator testbenches
+in one folder without optimisation (about 10 a run). A run with four benches side by side instead of six
+(commit fabac9b, the same figures) took 10,388 core-seconds and 60 minutes, so six are kept. The two runs differ
+by 6 % with the same work, the offset bench alone by 29 %, so one run's total carries about that spread. The block
+benches that sign-off does not run (`make div`, `make cp`, `make mon`, and `fit`, configured in
+`bench/blocks.toml`) are not part of `.ci/run` except as the fit that the logic and pnr benches call.
 
 ## 6. Status
 
@@ -867,6 +871,8 @@ refreshes (S9), the reset test steps every address and fails on a copy without t
 gate-level run fit their model at ss in their own runs (S13), and a band change of a running loop is a retune with
 clk_en low, held by the relock bench's clk_period_min_pct (S19). S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
 own, takes R1, C1 and C2 from the netlist and Icp from the lock point, and gives figures at ss and ff. The osc
-bench drives the band bits through the bench drivers. `doc/design_review.rst` gives the status of every review
+bench drives the band bits through the bench drivers. The clean-clone run took 9,809 core-seconds, 2 % past the
+9,600 of its budget, because the logic and pnr benches and their faults now fit their model at ss in their own
+runs, and the budget stands in `signoff/pending` (section 5). `doc/design_review.rst` gives the status of every review
 finding, and the design failures met, with cause and fix, are in `doc/failures.rst`. `doc/datasheet.rst` is
 generated from the sign-off report of section 2 by `make datasheet`.
