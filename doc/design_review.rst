@@ -528,7 +528,7 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        pfd start and blind-zone guess, and the flow's pin access reused from global routing
        (``doc/failures.rst`` 8.18).
      - The README's run-time table (section 5).
-     - Closed. The clean-clone ``.ci/run`` of commit ce45f82 took 7,229 core-seconds and 30.8 minutes on 8
+     - Open again. The clean-clone ``.ci/run`` of commit ce45f82 took 7,229 core-seconds and 30.8 minutes on 8
        cores, with the loop bench at 2,357 and the pnr bench with its fault at 1,069.
        The clean-clone run of f66550e took 9,319 core-seconds, within 9,600, but its loop bench took 3,167, past
        3,000, with the loop bench's code unchanged and the machine slower (README section 5).
