@@ -533,7 +533,8 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        The clean-clone run of f66550e took 9,319 core-seconds, within 9,600, but its loop bench took 3,167, past
        3,000, with the loop bench's code unchanged and the machine slower (README section 5).
        The clean-clone run of db47aa5 took 9,809 core-seconds, past 9,600, since the logic and pnr benches and
-       their faults now fit their model at ss in their own runs (``doc/failures.rst`` 13.11). The budget is
+       their faults now fit their model at ss in their own runs (``doc/failures.rst`` 13.11), and one of
+       74c53f1, the same code, 9,615. The budget is
        listed in ``signoff/pending`` as ``ci_core_seconds``.
    * - S21
      - pfd.sch says that MP2 matches MP1, which has 3 fins to its 2, and the osc bench drives the band bits from

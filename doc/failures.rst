@@ -898,4 +898,5 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    run (10,388 core-seconds, fabac9b, four benches). The clean-clone run of db47aa5 with six benches took 9,809
    core-seconds, 2 % over. The same work differed by 6 % between the two runs, so a saving must come from the
    work itself: a fit shared between benches is ruled out, because each bench's model must come from its own
-   run. The budget stands in ``signoff/pending`` as ``ci_core_seconds``.
+   run. A clean-clone run of 74c53f1, the same code, took 9,615 core-seconds, still past the budget. The budget
+   stands in ``signoff/pending`` as ``ci_core_seconds``.

@@ -838,7 +838,9 @@ bench and the pnr bench's gate-level run now fit their model on transistors at s
 fault that reruns them fits again, which adds about 920 core-seconds. Against that the fit dropped its charge
 runs, which no model used (about 15 core-seconds a fit), and the logic bench builds its two Verilator testbenches
 in one folder without optimisation (about 10 a run). A run with four benches side by side instead of six
-(commit fabac9b, the same figures) took 10,388 core-seconds and 60 minutes, so six are kept. The two runs differ
+(commit fabac9b, the same figures) took 10,388 core-seconds and 60 minutes, so six are kept. A third clean-clone
+run, of commit 74c53f1 (the same code as db47aa5 with documents changed), gave the same figures and verdict and took
+9,615 core-seconds (9,220 user and 395 system) and 42.8 minutes, still 15 core-seconds past the budget. The two runs differ
 by 6 % with the same work, the offset bench alone by 29 %, so one run's total carries about that spread. The block
 benches that sign-off does not run (`make div`, `make cp`, `make mon`, and `fit`, configured in
 `bench/blocks.toml`) are not part of `.ci/run` except as the fit that the logic and pnr benches call.
