@@ -52,6 +52,14 @@ proc pnr::worst {values} {
     return [tcl::mathfunc::min {*}$values]
 }
 
+# setup and hold slack both at or above zero
+proc pnr::timing_closed {setup hold} {
+    foreach value [list $setup $hold] {
+        if {![string is double -strict $value]} { error "slack '$value' is not a number" }
+    }
+    return [expr {$setup >= 0 && $hold >= 0}]
+}
+
 # violations left after the detailed router's last iteration
 proc pnr::route_violations {text} {
     set counts [regexp -all -inline -line {^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$} $text]
@@ -194,10 +202,21 @@ proc pnr::main {} {
         lappend setup $corner_setup
         lappend hold $corner_hold
     }
-    puts [format "setup_slack_ns = %.4f" [worst $setup]]
-    puts [format "hold_slack_ns = %.4f" [worst $hold]]
+    set setup [worst $setup]
+    set hold [worst $hold]
+    puts [format "setup_slack_ns = %.4f" $setup]
+    puts [format "hold_slack_ns = %.4f" $hold]
     puts [format "drc_errors = %d" [route_violations [read_text [file join $logs 5_2_route.log]]]]
     puts "netlist: [file join $results 6_final.v]"
+
+    # A netlist with negative slack is not signed off whatever its gate-level
+    # run gives, so that run and its fit at ss are skipped, and gate_failures,
+    # left unprinted, fails its row.
+    if {![timing_closed $setup $hold]} {
+        puts stderr [format "pnr: no gate-level run, since the worst slack is %.4f ns setup and %.4f ns hold" \
+            $setup $hold]
+        return
+    }
     puts [format "gate_failures = %d" [gate_run $work [file join $results 6_final.v]]]
 }
 

@@ -49,6 +49,22 @@ test pnr-worst-empty {no corner gives no worst} -body {
     pnr::worst {}
 } -returnCodes error -match glob -result {no slack*}
 
+test pnr-closed {slack of zero or more on both sides closes timing} -body {
+    list [pnr::timing_closed 0.258 0.025] [pnr::timing_closed 0 0]
+} -result {1 1}
+
+test pnr-closed-setup {a negative setup slack fails, with either hold} -body {
+    list [pnr::timing_closed -0.5318 0.025] [pnr::timing_closed -0.0001 -0.2]
+} -result {0 0}
+
+test pnr-closed-hold {a negative hold slack fails, whatever the setup} -body {
+    list [pnr::timing_closed 0.258 -0.003] [pnr::timing_closed 5.0 -0.0001]
+} -result {0 0}
+
+test pnr-closed-garbled {a slack that is not a number fails} -body {
+    pnr::timing_closed 0.258 nan-ish
+} -returnCodes error -match glob -result {*not a number*}
+
 test pnr-slack-no-units {a report without its time unit fails} -body {
     pnr::worst_slack [case_text sta_no_units.rpt] max
 } -returnCodes error -match glob -result {*no single time unit*}
