@@ -119,7 +119,7 @@ open item is also listed in ``signoff/pending``.
      - Every bench timed once, recorded in the README.
      - Met, with a thin margin. The README keeps the measured core-seconds of every bench. The offset bench runs
        two or three 0.4 ns transients a seed at vctl = vdd/2 rather than one transient stepping vctl. The
-       clean-clone ``.ci/run`` of the README's section 2 (commit c9f212b, six benches side by side) took 11,878
+       clean-clone ``.ci/run`` of commit c9f212b, with six benches side by side, took 11,878
        core-seconds and 52.6 minutes on 8 cores, within the 12,000 core-second budget by 1 %, with the flow bench
        (777 s) and four faults. The run of commit 601445d with eight side by side took 12,952 core-seconds with
        the same figures (``doc/failures.rst`` 13.7).
@@ -147,8 +147,8 @@ open item is also listed in ``signoff/pending``.
      - vset ties both vctl and vc1 to vmid through switches with a time constant under 8 ns.
      - ``make cp``: preset error after 32 ns of vset.
      - Met in ``make cp``: vctl and vc1 within 0.2 mV of vmid at tt and 1.3 mV at ss after 32 ns from 0.75 vdd.
-       The relock bench prints vc1 at every release: within 0.19 mV of vmid over the 56 steps at ss (README,
-       section 2.5).
+       The relock bench prints vc1 at every release: within 0.19 mV of vmid over the 56 steps at ss (``doc/benches.rst``,
+       section 6).
 
 2. Cases of the second review
 =============================
@@ -249,7 +249,7 @@ table gives each case with its fix and the status of its test in this release.
        (``doc/failures.rst`` 4.7 to 4.16).
      - ``tests/netlist.test`` fails on a transistor without geometry or with another nfin's. osc bench range rows
        at ss.
-     - Met. In the clean-clone run of the README's section 2 the osc bench gives band 0 at vhi of 9.31, 7.80 and
+     - Met. In the clean-clone run of commit db47aa5 the osc bench gives band 0 at vhi of 9.31, 7.80 and
        10.96 GHz and band 15 at vlo of 3.04, 2.91 and 3.05 GHz at tt, ss and ff.
    * - L2
      - A phase step is first corrected the wrong way. From the 20 ps step at tt the error grew to 43 ps before
@@ -260,8 +260,8 @@ table gives each case with its fix and the status of its test in this release.
        amplifier loop of the pump and bias was then shown stable (``doc/failures.rst`` 1.8 and 1.9).
      - pfd bench charge per cycle on the real filter from -50 to +50 ps in 5 ps steps. Check run at every corner,
        held by the project rows check_count, check_direction and check_correction. cp bench start_gain_pct.
-     - Met. No point of the charge curve has the wrong sign at any corner. In the clean-clone run of the README's
-       section 2 the check run goes from 19.75 to -2.70 ps at tt, 19.81 to -1.78 ps at ss and 19.67 to -3.01 ps
+     - Met. No point of the charge curve has the wrong sign at any corner. In the clean-clone run of commit
+       db47aa5 the check run goes from 19.75 to -2.70 ps at tt, 19.81 to -1.78 ps at ss and 19.67 to -3.01 ps
        at ff in ten cycles, with 10 fb edges and vctl rising by 0.255, 0.276 and 0.426 mV. Before that, the check
        run at ff lost fb because the detector came out of the supply ramp with dn set; the bench now pairs the
        edge before the step 300 ps after its fb edge (``doc/failures.rst`` 8.15), and every move of the reference's
@@ -273,7 +273,7 @@ table gives each case with its fix and the status of its test in this release.
      - Every point is judged after both falling edges, with fb at divn's high time for N = 14 and N = 28, on both
        sides and in both modes.
      - pfd bench, both modes, three corners.
-     - Met. In the clean-clone run of the README's section 2 the fast-mode zone is 25.5, 32.5 and 19.5 ps and the
+     - Met. In the clean-clone run of commit db47aa5 the fast-mode zone is 25.5, 32.5 and 19.5 ps and the
        fallback zone 26, 35.5 and 19.5 ps at tt, ss and ff. The precharge saves 3 ps at ss and 0.5 ps or less at tt and ff.
    * - L4
      - The middle halves of adjacent bands do not overlap at ss, so a target between two bands settles outside the
@@ -281,7 +281,7 @@ table gives each case with its fix and the status of its test in this release.
      - Medium
      - The rebuilt bank has MOS capacitor units whose oxide tracks the reference resistor over corners.
      - osc bench figure mid_overlap_min_pct, held at zero or more by the project row band_middle_overlap.
-     - Met: 38.6, 47.4 and 26.2 % at tt, ss and ff in the clean-clone run of the README's section 2, and 49.7 and 34.8 % at the two crossings.
+     - Met: 38.6, 47.4 and 26.2 % at tt, ss and ff in the clean-clone run of commit db47aa5, and 49.7 and 34.8 % at the two crossings.
    * - L5
      - Kvco flattens at the top of the window at ss (1.24 GHz/V over the top quarter), which would put the
        bandwidth near 3 MHz.
@@ -292,7 +292,7 @@ table gives each case with its fix and the status of its test in this release.
        quarters, held within 3.5 to 5 GHz/V by the project rows kvco_second_quarter and kvco_third_quarter.
      - Met. The model bench measures Kvco at the lock point of every ratio, from 2.35 GHz/V at N = 14 to
        4.38 GHz/V at N = 28 over the three corners, and the least bandwidth is 7.15 MHz (ss), in the clean-clone
-       run of the README's section 2.
+       run of commit db47aa5.
    * - L6
      - The oscillator drew about 0.1 mW of its 2 mW budget, fully starved with short mirrors, and its 1/f-squared
        noise alone would take about 3.2 ps of the 5 ps jitter limit.
@@ -300,8 +300,8 @@ table gives each case with its fix and the status of its test in this release.
      - The ring was rebuilt lightly starved with 400-fin switches, 690-fin 40 nm sources and a 48-fin 40 nm
        mirror diode, and draws 1.56 mW at 7 GHz at tt.
      - Jitter estimate with the oscillator's share printed.
-     - Partly met. The jitter bench gives rj_ps = 4.05 at tt (estimate, clean-clone run of the README's
-       section 2), within the 5 ps limit, but the oscillator's part is 3.61 ps against the plan's 2.5 ps, mostly from the V-I converter
+     - Partly met. The jitter bench gives rj_ps = 4.05 at tt (estimate, an earlier clean-clone run of commit
+       db47aa5), within the 5 ps limit, but the oscillator's part is 3.61 ps against the plan's 2.5 ps, mostly from the V-I converter
        (``doc/failures.rst`` 9.1).
    * - L7
      - The osc bench biased the ring from a 33 k resistor, which gave 8.88 uA where the bias block gives
@@ -320,7 +320,7 @@ table gives each case with its fix and the status of its test in this release.
        short run, and sets the check run's reference phase from fb in the run, with no timing run. The osc bench
        steps all 16 bands within one run per control level.
      - Core-seconds of every bench in the README, and the clean-clone run.
-     - Met. The clean-clone ``.ci/run`` of the README's section 2 took 11,878 core-seconds (52.6 minutes on 8
+     - Met. The clean-clone ``.ci/run`` of commit c9f212b took 11,878 core-seconds (52.6 minutes on 8
        cores, about 99 minutes on 2), of which the loop bench took 4,452 at three corners. The README's section 5
        gives each bench's seconds.
    * - L9
@@ -451,7 +451,7 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        (``doc/failures.rst`` 8.19).
      - model_tres_ps and model_blind_ps printed by the loop bench, step_err_pct and model_lock_err_ps with the
        fitted timing at every corner.
-     - Closed. In the clean-clone run of the README's section 2 the model ran with blind zones of 25.5, 32.5
+     - Closed. In the clean-clone run of commit db47aa5 the model ran with blind zones of 25.5, 32.5
        and 19.5 ps and reset times of 29.71, 42.26 and 21.61 ps at tt, ss and ff, and step_err_pct was 17.39,
        18.44 and 15.77 %.
    * - S13
@@ -496,7 +496,7 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - High
      - ``make drc`` runs the deck on the routed controller and on the flow's gcd example and prints the top-cell
        markers by rule side by side.
-     - ``make drc`` and the README's table (section 2.6).
+     - ``make drc`` and the table of ``doc/benches.rst`` section 7.
      - Partly closed. The 14 M1.S.6 markers came from AOI21x1 and OAI21x1, which are now kept out of synthesis.
        The M1.S.2 and V1.S.4 markers appear on gcd too and are the platform's rule-set mismatch. 34 M4.S.5
        markers remain, against 0 on gcd, and are listed in ``signoff/pending`` (``doc/failures.rst`` 13.8, 13.9).

@@ -709,7 +709,7 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    common to all three stages, and pbias moves only 0.057 V per volt of vctl. Referred to vctl, the diode alone
    gives 41 nV/rtHz and pbias as a whole 64 nV/rtHz at 10 MHz, nearly all of it channel thermal noise. The fix
    belongs to the oscillator: more current in the reference branch with a smaller mirror ratio, or a filter on
-   pbias and nbias well above the loop bandwidth. The clean-clone run of the README's section 2 gives 3.61 ps
+   pbias and nbias well above the loop bandwidth. The clean-clone run of commit db47aa5 gives 3.61 ps
    for the oscillator's part and 4.05 ps in all, with the same split within 0.3 points.
 
 10. Offset and spur benches
