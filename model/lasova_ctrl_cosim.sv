@@ -6,7 +6,7 @@
 
 module lasova_ctrl_cosim (
     input  logic [22:0] pins_in,
-    output logic [23:0] pins_out
+    output logic [24:0] pins_out
 );
 
     lasova_ctrl ctrl (
@@ -21,12 +21,13 @@ module lasova_ctrl_cosim (
         .we        (pins_in[12]),
         .addr      (pins_in[11:8]),
         .wdata     (pins_in[7:0]),
-        .band      (pins_out[23:20]),
-        .p         (pins_out[19:17]),
-        .load      (pins_out[16]),
-        .pc_en     (pins_out[15]),
-        .cp_en     (pins_out[14]),
-        .vset      (pins_out[13]),
+        .band      (pins_out[24:21]),
+        .p         (pins_out[20:18]),
+        .load      (pins_out[17]),
+        .pc_en     (pins_out[16]),
+        .cp_en     (pins_out[15]),
+        .vset      (pins_out[14]),
+        .bias_fast (pins_out[13]),
         .clk_en    (pins_out[12]),
         .lock      (pins_out[11]),
         .lol       (pins_out[10]),
@@ -46,7 +47,7 @@ module lasova_ctrl_cosim (
     // the final block runs only if the circuit is removed first (remcirc).
     integer      trace;
     logic [22:0] last_in;
-    logic [23:0] last_out;
+    logic [24:0] last_out;
 
     initial begin
         trace = $fopen("ctrl_trace.txt", "w");

@@ -19,6 +19,7 @@ module lasova_ctrl (
     output logic       pc_en,
     output logic       cp_en,
     output logic       vset,
+    output logic       bias_fast,
     output logic       clk_en,
     output logic       lock,
     output logic       lol,
@@ -45,6 +46,7 @@ module lasova_ctrl (
     logic       clear;
     logic       restart;
     logic       loss;
+    logic       dropping;
     logic       window_end;
     logic [7:0] valid;
     logic [3:0] code;
@@ -107,6 +109,7 @@ module lasova_ctrl (
         .lock       (lock),
         .lol        (lol),
         .loss       (loss),
+        .dropping   (dropping),
         .window_end (window_end)
     );
 
@@ -148,6 +151,7 @@ module lasova_ctrl (
         .search_silent  (search_silent),
         .lock           (lock),
         .loss           (loss),
+        .dropping       (dropping),
         .window_end     (window_end),
         .clear          (clear),
         .restart        (restart),
@@ -161,6 +165,7 @@ module lasova_ctrl (
         .p              (p),
         .load           (load),
         .vset           (vset),
+        .bias_fast      (bias_fast),
         .cp_en          (cp_en),
         .clk_en         (clk_en),
         .busy           (busy),

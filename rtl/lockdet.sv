@@ -13,6 +13,7 @@ module lockdet #(
     output logic       lock,
     output logic       lol,
     output logic       loss,
+    output logic       dropping,
     output logic       window_end
 );
 
@@ -42,6 +43,7 @@ module lockdet #(
     assign plus     = count == 8'(WINDOW + 1);
     assign minus    = count == 8'(WINDOW - 1);
     assign sum_next = sum + {minus, minus, plus | minus};
+    assign dropping = tick && lock && lost;
 
     assign lost = !(exact || plus || minus)
                || (plus && last_plus) || (minus && last_minus)
@@ -69,7 +71,7 @@ module lockdet #(
             window_end <= 1'b0;
         end else begin
             window_end <= tick;
-            loss       <= tick && lock && lost;
+            loss       <= dropping;
 
             if (restart) begin
                 running <= 1'b1;

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 module sequencer #(
     parameter int BIAS_WAIT       = 256,
+    parameter int BIAS_FAST       = 128,
     parameter int PRESET          = 8,
     parameter int TIMEOUT         = 1000,
     parameter int MONITOR_WINDOWS = 16,
@@ -25,6 +26,7 @@ module sequencer #(
     // lock detector
     input  logic       lock,
     input  logic       loss,
+    input  logic       dropping,
     input  logic       window_end,
     output logic       clear,
     output logic       restart,
@@ -42,6 +44,7 @@ module sequencer #(
     output logic [2:0] p,
     output logic       load,
     output logic       vset,
+    output logic       bias_fast,
     output logic       cp_en,
     output logic       clk_en,
     output logic       busy,
@@ -192,7 +195,7 @@ module sequencer #(
                     attempt_next = SETTLED;
                     state_next   = RETUNE;
                 end else if (lock) begin
-                    if (attempt == BEST && (vlow || vhigh) && centre_ok) begin
+                    if (attempt == BEST && (vlow || vhigh) && centre_ok && valid[ratio_now]) begin
                         set_code     = 1'b1;
                         new_code     = centre_code;
                         attempt_next = SETTLED;
@@ -201,7 +204,7 @@ module sequencer #(
                         state_next = LOCKED;
                     end
                 end else if (timer_done) begin
-                    if (attempt == SETTLED) begin
+                    if (attempt == SETTLED || !valid[ratio_now]) begin
                         state_next = START;
                     end else if (attempt == BEST && retry_ok) begin
                         set_code     = 1'b1;
@@ -215,7 +218,7 @@ module sequencer #(
 
             LOCKED:
                 if (loss) begin
-                    if (attempt == SETTLED || !soon) begin
+                    if (attempt == SETTLED || !soon || !valid[ratio_now]) begin
                         state_next = START;
                     end else if (attempt == BEST && retry_ok) begin
                         set_code     = 1'b1;
@@ -235,7 +238,7 @@ module sequencer #(
                 end else if (rewritten) begin
                     attempt_next = SETTLED;
                     state_next   = RETUNE;
-                end else if (drift_due && nudge_ok) begin
+                end else if (drift_due && nudge_ok && valid[ratio_now]) begin
                     set_code     = 1'b1;
                     new_code     = nudge_code;
                     attempt_next = SETTLED;
@@ -304,15 +307,16 @@ module sequencer #(
     // ------------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            band     <= 4'd15;
-            p        <= '0;
-            toggle   <= 1'b0;
-            load     <= 1'b0;
-            vset     <= 1'b1;
-            cp_en    <= 1'b0;
-            clk_en   <= 1'b0;
-            busy     <= 1'b1;
-            cal_fail <= 1'b0;
+            band      <= 4'd15;
+            p         <= '0;
+            toggle    <= 1'b0;
+            load      <= 1'b0;
+            vset      <= 1'b1;
+            bias_fast <= 1'b1;
+            cp_en     <= 1'b0;
+            clk_en    <= 1'b0;
+            busy      <= 1'b1;
+            cal_fail  <= 1'b0;
         end else begin
             // load toggles the cycle after band and p change
             toggle <= search_present || state == APPLY || state == RETUNE;
@@ -326,11 +330,15 @@ module sequencer #(
             if (toggle)
                 load <= ~load;
 
-            vset     <= !closed;
-            cp_en    <= closed;
-            clk_en   <= state_next == LOCKED;
-            busy     <= state_next != LOCKED;
-            cal_fail <= state_next == FAIL;
+            vset      <= !closed;
+            bias_fast <= state == BIAS && timer < TIMER_BITS'(BIAS_FAST - 1);
+            cp_en     <= closed;
+
+            // clk_en and busy follow lock at the edge where it falls, a cycle
+            // before the sequencer sees the registered loss
+            clk_en    <= state_next == LOCKED && !dropping;
+            busy      <= state_next != LOCKED || dropping;
+            cal_fail  <= state_next == FAIL;
         end
     end
 

@@ -30,6 +30,7 @@ module ctrl_tb;
     logic       pc_en;
     logic       cp_en;
     logic       vset;
+    logic       bias_fast;
     logic       clk_en;
     logic       lock;
     logic       lol;
@@ -62,6 +63,7 @@ module ctrl_tb;
         .pc_en     (pc_en),
         .cp_en     (cp_en),
         .vset      (vset),
+        .bias_fast (bias_fast),
         .clk_en    (clk_en),
         .lock      (lock),
         .lol       (lol),
@@ -166,6 +168,31 @@ module ctrl_tb;
         last_program = {p, band};
         last_load    = load;
         last_clk_en  = clk_en;
+    end
+
+    // ------------------------------------------------------------------------------
+    // Clock enable and bias wait
+    // ------------------------------------------------------------------------------
+    // clk_en is high only with lock, so it falls at the edge where lock falls,
+    // and busy is its complement. bias_fast is high in reset and for the first
+    // 128 cycles of the bias wait, which begins as the reset leaves its two
+    // flops. rst_n is released between edges.
+    int released = 0;
+
+    always @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            released <= 0;
+        else
+            released <= released + 1;
+
+    always @(posedge ref_clk) begin
+        #0.1;
+        if (clk_en && !lock)
+            fail("clk_en high with lock low");
+        if (busy == clk_en)
+            fail($sformatf("busy and clk_en both %b", busy));
+        if (bias_fast !== (released < 2 + 128))
+            fail($sformatf("bias_fast is %b %0d edges after the release", bias_fast, released));
     end
 
     // ------------------------------------------------------------------------------
@@ -283,6 +310,7 @@ module ctrl_tb;
         // Entry 7 is written in the bias wait, before its search, and entry 1
         // after its search.
         repeat (5) @(posedge ref_clk);
+        @(negedge ref_clk);
         rst_n = 1'b1;
         repeat (20) @(posedge ref_clk);
         request(3'd5);
@@ -374,12 +402,55 @@ module ctrl_tb;
         for (int r = 2; r < 6; r++)
             check_entry(r, 13 - 2 * r, 13 - 2 * r);
 
+        // Entry 0 written invalid while its ratio runs on the searched code 14.
+        // A drift below the middle half moves neither the entry nor the band.
+        write(4'd0, 8'h05);
+        offset = 0.10;
+        rises  = lock_rises;
+        repeat (2 * 16 * 16 + 20) @(posedge ref_clk);
+        expect_equal("vlow with entry 0 invalid", vlow, 1);
+        expect_equal("lock rises with entry 0 invalid", lock_rises - rises, 0);
+        expect_equal("clk_en with entry 0 invalid", clk_en, 1);
+        expect_equal("band with entry 0 invalid", band, 14);
+        read(4'd0, value);
+        expect_equal("entry 0 written invalid", value, 8'h05);
+
+        // A search whose band then cannot lock, with the entry written invalid
+        // in the wait for lock: the timeout searches again, where a valid entry
+        // would take the neighbour band.
+        glitch = 1'b1;
+        repeat (40) @(posedge ref_clk);
+        glitch = 1'b0;
+        wait (vset);
+        wait (!vset);
+        offset = -0.85;
+        write(4'd0, 8'h05);
+        wait_locked(3000);
+        expect_equal("band after the timeout with entry 0 invalid", band, 11);
+        check_entry(0, 11, 11);
+
+        // The same for a loss within 16 windows of the lock after a search.
+        write(4'd0, 8'h05);
+        offset = -0.8;
+        glitch = 1'b1;
+        repeat (40) @(posedge ref_clk);
+        glitch = 1'b0;
+        wait_locked(1000);
+        write(4'd0, 8'h05);
+        glitch = 1'b1;
+        repeat (40) @(posedge ref_clk);
+        glitch = 1'b0;
+        expect_equal("lol after the early loss", lol, 1);
+        wait_locked(1000);
+        expect_equal("band after the early loss with entry 0 invalid", band, 11);
+        check_entry(0, 11, 11);
+
         // a write to the present code while locked
         watch = 1'b1;
         write(4'd0, 8'h8c);
         expect_retune("write to the present code", 10, 12);
         watch = 1'b0;
-        check_entry(0, 12, 13, 1'b0);
+        check_entry(0, 12, 11, 1'b0);
 
         // mode bit and status
         @(negedge ref_clk);
@@ -397,6 +468,7 @@ module ctrl_tb;
         rst_n  = 1'b0;
         offset = 0.0;
         repeat (5) @(posedge ref_clk);
+        @(negedge ref_clk);
         rst_n = 1'b1;
         repeat (20) @(posedge ref_clk);
         request(3'd2);
@@ -411,6 +483,7 @@ module ctrl_tb;
         rst_n  = 1'b0;
         silent = 1'b1;
         repeat (5) @(posedge ref_clk);
+        @(negedge ref_clk);
         rst_n = 1'b1;
         repeat (256 + 4 * 80) @(posedge ref_clk);
         expect_equal("cal_fail", cal_fail, 1);

@@ -6,7 +6,7 @@
 module replay_tb;
 
     localparam int IN_BITS  = 23;
-    localparam int OUT_BITS = 24;
+    localparam int OUT_BITS = 25;
     localparam int SHOWN    = 10;
 
     logic [IN_BITS-1:0]  pins_in  = '0;
@@ -24,12 +24,13 @@ module replay_tb;
         .we        (pins_in[12]),
         .addr      (pins_in[11:8]),
         .wdata     (pins_in[7:0]),
-        .band      (pins_out[23:20]),
-        .p         (pins_out[19:17]),
-        .load      (pins_out[16]),
-        .pc_en     (pins_out[15]),
-        .cp_en     (pins_out[14]),
-        .vset      (pins_out[13]),
+        .band      (pins_out[24:21]),
+        .p         (pins_out[20:18]),
+        .load      (pins_out[17]),
+        .pc_en     (pins_out[16]),
+        .cp_en     (pins_out[15]),
+        .vset      (pins_out[14]),
+        .bias_fast (pins_out[13]),
         .clk_en    (pins_out[12]),
         .lock      (pins_out[11]),
         .lol       (pins_out[10]),

@@ -5,9 +5,12 @@
 
 module reset_tb;
 
-    localparam int RUN    = 800;
-    localparam int HOLD   = 24;
-    localparam int CYCLES = 400;
+    localparam int RUN       = 800;
+    localparam int HOLD      = 24;
+    localparam int CYCLES    = 400;
+    localparam int RELEASE   = 2;
+    localparam int BIAS_WAIT = 256;
+    localparam int BIAS_FAST = 128;
 
     logic       ref_clk   = 1'b0;
     logic       rst_n;
@@ -27,6 +30,7 @@ module reset_tb;
     logic       pc_en;
     logic       cp_en;
     logic       vset;
+    logic       bias_fast;
     logic       clk_en;
     logic       lock;
     logic       lol;
@@ -60,6 +64,7 @@ module reset_tb;
         .pc_en     (pc_en),
         .cp_en     (cp_en),
         .vset      (vset),
+        .bias_fast (bias_fast),
         .clk_en    (clk_en),
         .lock      (lock),
         .lol       (lol),
@@ -103,6 +108,7 @@ module reset_tb;
         expect_value("pc_en", {7'd0, pc_en}, {7'd0, fast_mode});
         expect_value("cp_en", {7'd0, cp_en}, 8'd0);
         expect_value("vset", {7'd0, vset}, 8'd1);
+        expect_value("bias_fast", {7'd0, bias_fast}, 8'd1);
         expect_value("clk_en", {7'd0, clk_en}, 8'd0);
         expect_value("lock", {7'd0, lock}, 8'd0);
         expect_value("lol", {7'd0, lol}, 8'd0);
@@ -118,6 +124,7 @@ module reset_tb;
         expect_known("pc_en", {7'd0, pc_en});
         expect_known("cp_en", {7'd0, cp_en});
         expect_known("vset", {7'd0, vset});
+        expect_known("bias_fast", {7'd0, bias_fast});
         expect_known("clk_en", {7'd0, clk_en});
         expect_known("lock", {7'd0, lock});
         expect_known("lol", {7'd0, lol});
@@ -126,16 +133,40 @@ module reset_tb;
         expect_known($sformatf("rdata at %0d", addr), rdata);
     endtask
 
+    // ------------------------------------------------------------------------------
+    // Bias wait
+    // ------------------------------------------------------------------------------
+    // The wait begins as the reset leaves its two flops. bias_fast is high for
+    // its first 128 cycles, and the search presents band 8 two cycles after it.
+    int released = 0;
+
+    always @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            released <= 0;
+        else
+            released <= released + 1;
+
+    task automatic check_wait;
+        if (bias_fast !== (released < RELEASE + BIAS_FAST))
+            fail($sformatf("bias_fast is %b %0d edges after the release", bias_fast, released));
+        if (released < RELEASE + BIAS_WAIT + 2 && band !== 4'd15)
+            fail($sformatf("band is %0d %0d edges after the release, in the bias wait", band, released));
+        if (released == RELEASE + BIAS_WAIT + 2 && band !== 4'd8)
+            fail($sformatf("band is %0d as the search starts, expected 8", band));
+    endtask
+
     // Both edges of ref, a quarter cycle late, with addr stepped through every
     // register on the falling edge.
     task automatic cycles(input int count, input bit in_reset);
         repeat (count) begin
             @(posedge ref_clk);
             #1.0;
-            if (in_reset)
+            if (in_reset) begin
                 check_reset();
-            else
+            end else begin
                 check_known();
+                check_wait();
+            end
             @(negedge ref_clk);
             if (!writing)
                 addr = addr + 4'd1;

@@ -32,6 +32,7 @@ module sweep_tb;
     logic       pc_en;
     logic       cp_en;
     logic       vset;
+    logic       bias_fast;
     logic       clk_en;
     logic       lock;
     logic       lol;
@@ -63,6 +64,7 @@ module sweep_tb;
         .pc_en     (pc_en),
         .cp_en     (cp_en),
         .vset      (vset),
+        .bias_fast (bias_fast),
         .clk_en    (clk_en),
         .lock      (lock),
         .lol       (lol),
