@@ -10,11 +10,13 @@ namespace eval closedloop {
     variable buses {ratio 3 addr 4 wdata 8}
     variable start_levels {rst_n 0 req 0 ratio 0 fast_mode 1 we 0 addr 0 wdata 0 fb_on 1 preset_on 1}
 
-    # controller outputs as d_cosim gives them, top bit first
-    variable outputs {band3 band2 band1 band0 p2 p1 p0 load pc_en cp_en vset clk_en lock lol busy cal_fail
-        rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0}
-    variable recorded {band3 band2 band1 band0 p2 p1 p0 load pc_en cp_en vset clk_en lock lol busy cal_fail
-        vlow vhigh rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0}
+    # controller inputs and outputs as d_cosim gives them, top bit first
+    variable inputs {ref rst_n fb vlow vhigh req ratio2 ratio1 ratio0 fast_mode we addr3 addr2 addr1 addr0
+        wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0}
+    variable outputs {band3 band2 band1 band0 p2 p1 p0 load pc_en cp_en vset bias_fast clk_en lock lol busy
+        cal_fail rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0}
+    variable recorded {band3 band2 band1 band0 p2 p1 p0 load pc_en cp_en vset bias_fast clk_en lock lol busy
+        cal_fail vlow vhigh rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0}
 }
 
 # ------------------------------------------------------------------------------
@@ -122,6 +124,7 @@ proc closedloop::stimulus {path events} {
 # write the oscillator's phase at every time point to cycles.raw)
 proc closedloop::deck {config osdi program stimulus} {
     variable root
+    variable inputs
     variable outputs
     variable recorded
     set cycles 0
@@ -144,8 +147,6 @@ proc closedloop::deck {config osdi program stimulus} {
         if {$ramp eq ""} { set ramp 1e-12 }
         append levels [format " %.12e %s %.12e %s" $time [lindex $levels end] [expr {$time + $ramp}] $value]
     }
-    set inputs {ref rst_n fb vlow vhigh req ratio2 ratio1 ratio0 fast_mode we addr3 addr2 addr1 addr0
-        wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0}
 
     # The phase reaches about 10^6 cycles, so it is written in binary.
     set saved "vctl vc1"
@@ -328,6 +329,82 @@ proc closedloop::events {path names} {
     }
     if {$rows == 0} { error "$path holds no event table of [join $names]" }
     return $result
+}
+
+# Input changes as the controller saw them, from the pin trace of the d_cosim
+# wrapper (ctrl_trace.txt): dict name -> list of {time level}, time in seconds
+proc closedloop::traced {path names} {
+    variable inputs
+    set columns {}
+    foreach name $names {
+        set column [lsearch -exact $inputs $name]
+        if {$column < 0} { error "$name is not a controller input" }
+        lappend columns $column
+    }
+    set width [llength $inputs]
+    set changes {}
+    set last {}
+    foreach name $names {
+        lappend changes {}
+        lappend last {}
+    }
+    set rows 0
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        if {$line eq ""} { continue }
+        lassign [split $line " "] tag time bits
+        if {[llength [split $line " "]] != 3 || $tag ni {in out} || ![string is digit -strict $time]} {
+            error "$path line $number is garbled: [string trim $line]"
+        }
+        if {$tag ne "in"} { continue }
+        if {[string length $bits] != $width || ![string is digit -strict $bits] || [string match {*[2-9]*} $bits]} {
+            error "$path line $number holds no $width input bits: $bits"
+        }
+        incr rows
+        set index 0
+        foreach column $columns {
+            set level [string index $bits $column]
+            if {[lindex $last $index] ne $level} {
+                lset last $index $level
+                set list [lindex $changes $index]
+                lset changes $index {}
+                lappend list [list [expr {$time * 1e-12}] $level]
+                lset changes $index $list
+            }
+            incr index
+        }
+    }
+    if {$rows == 0} { error "$path holds no input line" }
+    set result [dict create]
+    foreach name $names list $changes { dict set result $name $list }
+    return $result
+}
+
+# Changes of fb, vlow and vhigh in the ngspice run that the controller did not
+# see at the same time, within 1.5 ps, or saw without ngspice
+proc closedloop::undelivered {folder} {
+    variable recorded
+    set seen [traced [file join $folder ctrl_trace.txt] {fb vlow vhigh}]
+    set spice [dict merge [events [file join $folder fb.txt] fb] \
+        [events [file join $folder controls.txt] $recorded]]
+    set missed {}
+    foreach name {fb vlow vhigh} {
+        set given [lrange [dict get $spice $name] 1 end]
+        set taken [lrange [dict get $seen $name] 1 end]
+        if {[llength $given] != [llength $taken]} {
+            lappend missed "$name changes [llength $given] times, the controller saw [llength $taken]"
+            continue
+        }
+        foreach change $given other $taken {
+            if {[lindex $change 1] ne [lindex $other 1] || abs([lindex $change 0] - [lindex $other 0]) > 1.5e-12} {
+                lappend missed [format "%s to %s at %.6f us, the controller saw %s at %.6f us" $name \
+                    [lindex $change 1] [expr {[lindex $change 0] * 1e6}] [lindex $other 1] [expr {[lindex $other 0] * 1e6}]]
+                break
+            }
+        }
+    }
+    return $missed
 }
 
 # rising-edge times of one node

@@ -73,6 +73,10 @@ areg_b0 nb0 fb NULL NULL band0 NULL divreg_high
 * Control window monitor
 * ------------------------------------------------------------------------------
 * Two comparators at 0.375 and 0.625 vdd, sampled on the rising edge of ref.
+* The flops switch 1 ns after the edge. d_cosim drops an input change that
+* falls in the time step of a ref edge on which the controller's outputs
+* change, and a step is at most 200 ps long, so the change lands in a later
+* step. The controller registers vlow and vhigh a cycle later either way.
 .subckt lasova_model_vmon ref vctl vlow vhigh
 alower [vctl] [above_low]  vmon_lower
 aupper [vctl] [above_high] vmon_upper
@@ -81,5 +85,5 @@ ahigh  above_high ref NULL NULL vhigh NULL vmon_flop
 
 .model vmon_lower   adc_bridge(in_low={0.375*vdd} in_high={0.375*vdd} rise_delay=1p fall_delay=1p)
 .model vmon_upper   adc_bridge(in_low={0.625*vdd} in_high={0.625*vdd} rise_delay=1p fall_delay=1p)
-.model vmon_flop    d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model vmon_flop    d_dff(clk_delay=1n set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .ends lasova_model_vmon

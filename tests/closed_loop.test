@@ -17,6 +17,15 @@ proc scratch_file {text} {
     return $path
 }
 
+set folders {}
+proc scratch_folder {} {
+    close [file tempfile path]
+    file delete $path
+    file mkdir $path
+    lappend ::folders $path
+    return $path
+}
+
 proc file_lines {path} {
     set handle [open $path]
     set text [read $handle]
@@ -256,6 +265,88 @@ test events-missing-file {a missing file fails} -body {
 } -returnCodes error -match glob -result {no file *}
 
 # ------------------------------------------------------------------------------
+# Inputs as the controller saw them
+# ------------------------------------------------------------------------------
+# A trace line of the d_cosim wrapper with fb, vlow and vhigh given and every
+# other input low, ref and rst_n high
+proc trace_line {time fb vlow vhigh} {
+    return "in $time 11$fb$vlow$vhigh[string repeat 0 18]"
+}
+
+# A run folder with the controller's trace and ngspice's tables of fb and of the
+# recorded nodes, each row {time fb vlow vhigh} in seconds
+proc cosim_folder {spice seen} {
+    set folder [scratch_folder]
+    set trace {}
+    foreach row $seen {
+        lassign $row time fb vlow vhigh
+        append trace [trace_line [format %.0f [expr {$time * 1e12}]] $fb $vlow $vhigh] \n
+        append trace "out [format %.0f [expr {$time * 1e12}]] [string repeat 0 25]\n"
+    }
+    set fb {}
+    set controls {}
+    foreach row $spice {
+        lassign $row time level vlow vhigh
+        lappend fb [list $time ${level}s]
+        set states {}
+        foreach name $closedloop::recorded {
+            lappend states [expr {$name eq "vlow" ? $vlow : $name eq "vhigh" ? $vhigh : 0}]s
+        }
+        lappend controls [concat $time $states]
+    }
+    foreach {name text} [list ctrl_trace.txt $trace fb.txt [eprint_text fb $fb] \
+            controls.txt [eprint_text $closedloop::recorded $controls]] {
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return $folder
+}
+
+set cosim_rows {{0 0 0 0} {1.0e-9 1 0 0} {3.0e-9 0 0 0} {5.001e-9 1 1 0} {7.0e-9 0 1 0} {9.001e-9 1 0 1}}
+
+test traced-changes {input changes from the trace, in seconds, out lines skipped} -body {
+    set path [scratch_file "[trace_line 0 0 0 0]\nout 0 [string repeat 0 25]\n[trace_line 1000 1 0 0]\n[trace_line 2000 1 1 0]\n"]
+    set seen [closedloop::traced $path {vlow fb}]
+    list [dict get $seen vlow] [dict get $seen fb]
+} -result {{{0.0 0} {2e-9 1}} {{0.0 0} {1e-9 1}}}
+
+test traced-bad {an unknown input, a garbled line, a short bit field or no input line fails} -body {
+    set good [scratch_file "[trace_line 0 0 0 0]\n"]
+    set garbled [scratch_file "[trace_line 0 0 0 0]\nin 10x0 [string repeat 0 23]\n"]
+    set short [scratch_file "in 0 [string repeat 0 22]\n"]
+    set bits [scratch_file "in 0 [string repeat 0 22]2\n"]
+    set outputs [scratch_file "out 0 [string repeat 0 25]\n"]
+    list [catch {closedloop::traced $good {clk_en}} message] $message \
+        [catch {closedloop::traced $garbled fb} message] [string match {*line 2 is garbled*} $message] \
+        [catch {closedloop::traced $short fb}] [catch {closedloop::traced $bits fb}] \
+        [catch {closedloop::traced $outputs fb} message] [string match {*holds no input line} $message]
+} -result {1 {clk_en is not a controller input} 1 1 1 1 1 1}
+
+test undelivered-none {every change seen at its time passes} -body {
+    closedloop::undelivered [cosim_folder $cosim_rows $cosim_rows]
+} -result {}
+
+test undelivered-lost {a vlow change the controller missed, and a late fb edge, are named} -body {
+    set missed [lreplace $cosim_rows 3 4 {5.001e-9 1 0 0} {7.0e-9 0 0 0}]
+    set late [lreplace $cosim_rows 3 3 {5.004e-9 1 1 0}]
+    list [closedloop::undelivered [cosim_folder $cosim_rows $missed]] \
+        [closedloop::undelivered [cosim_folder $cosim_rows $late]]
+} -result {{{vlow changes 2 times, the controller saw 0}}\
+{{fb to 1 at 0.005001 us, the controller saw 1 at 0.005004 us} {vlow to 1 at 0.005001 us, the controller saw 1 at 0.005004 us}}}
+
+test undelivered-extra {a change the controller saw alone is named too} -body {
+    set extra [lreplace $cosim_rows 5 5 {9.001e-9 1 0 0}]
+    closedloop::undelivered [cosim_folder $extra $cosim_rows]
+} -result {{vhigh changes 0 times, the controller saw 1}}
+
+test undelivered-missing {a run without its trace fails} -body {
+    set folder [cosim_folder $cosim_rows $cosim_rows]
+    file delete [file join $folder ctrl_trace.txt]
+    closedloop::undelivered $folder
+} -returnCodes error -match glob -result {no file *ctrl_trace.txt}
+
+# ------------------------------------------------------------------------------
 # Levels and buses
 # ------------------------------------------------------------------------------
 set changes {{0 0} {10e-9 1} {20e-9 0} {30e-9 x} {40e-9 1}}
@@ -415,15 +506,6 @@ test outer-codes-none {a model with every lock point near the middle fails} -bod
 # ------------------------------------------------------------------------------
 # Controller sources
 # ------------------------------------------------------------------------------
-set folders {}
-proc scratch_folder {} {
-    close [file tempfile path]
-    file delete $path
-    file mkdir $path
-    lappend ::folders $path
-    return $path
-}
-
 # a flow tree whose cell folder holds empty files of the given names
 proc flow_tree {names} {
     set flow [scratch_folder]
