@@ -158,6 +158,72 @@ proc logicbench::inside_middle {samples time vdd} {
     return [list [expr {$vctl > 0.375 * $vdd && $vctl < 0.625 * $vdd}] $vctl]
 }
 
+# clk_en and lock a quarter cycle after every reference edge in a window, as
+# edges, the lock falls seen and the times at which clk_en was high, or
+# unknown, without lock
+proc logicbench::gating {controls from to} {
+    variable period
+    foreach name {lock clk_en} {
+        if {![dict exists $controls $name]} { error "no $name in the run's controls" }
+    }
+    set lock [dict get $controls lock]
+    set enable [dict get $controls clk_en]
+    set locked x
+    set enabled x
+    set i 0
+    set j 0
+    set edges 0
+    set falls 0
+    set faults {}
+    set first [expr {int(ceil(($from - 1e-9) / $period - 1e-9))}]
+    set last [expr {int(floor(($to - 1e-9) / $period + 1e-9))}]
+    for {set k $first} {$k <= $last} {incr k} {
+        set time [expr {1e-9 + ($k + 0.25) * $period}]
+        set before $locked
+        while {$i < [llength $lock] && [lindex $lock $i 0] <= $time} {
+            set locked [lindex $lock $i 1]
+            incr i
+        }
+        while {$j < [llength $enable] && [lindex $enable $j 0] <= $time} {
+            set enabled [lindex $enable $j 1]
+            incr j
+        }
+        incr edges
+        if {$before eq "1" && $locked eq "0"} { incr falls }
+        if {$enabled ne "0" && !($enabled eq "1" && $locked eq "1")} { lappend faults [expr {1e-9 + $k * $period}] }
+    }
+    return [dict create edges $edges falls $falls faults $faults]
+}
+
+# Cycles from the synchronised release of the reset (the second reference edge
+# that samples rst_n high) to the fall of bias_fast, and from that fall to the
+# first band the search presents. bias_fast must be high until its one fall.
+proc logicbench::bias_timing {controls release} {
+    variable period
+    foreach name {bias_fast band3 band2 band1 band0} {
+        if {![dict exists $controls $name]} { error "no $name in the run's controls" }
+    }
+    set released [expr {1e-9 + (ceil(($release - 1e-9) / $period) + 1) * $period}]
+    if {[level $controls bias_fast [expr {$release / 2}]] ne "1"} { error "bias_fast is not high in reset" }
+    set changes {}
+    foreach change [dict get $controls bias_fast] {
+        if {[lindex $change 0] > $release / 2} { lappend changes $change }
+    }
+    if {[llength $changes] != 1 || [lindex $changes 0 1] ne "0"} {
+        error "bias_fast changes [llength $changes] times after reset: [join $changes {, }]"
+    }
+    set fall [lindex $changes 0 0]
+    set first [lindex [band_changes $controls $released inf] 0 0]
+    if {$first eq ""} { error "no band after the bias wait" }
+    set cycles {}
+    foreach {start end} [list $released $fall $fall $first] {
+        set count [expr {($end - $start) / $period}]
+        if {abs($count - round($count)) > 0.05} { error [format "%.3f cycles is not a whole count" $count] }
+        lappend cycles [expr {round($count)}]
+    }
+    return $cycles
+}
+
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
@@ -210,28 +276,57 @@ proc logicbench::frequency {model band vctl} {
     return [expr {$fmid + $gain * ($vctl - [dict get $model vmid])}]
 }
 
+# Bands that a search of a ratio can keep: the slowest band at least as fast as
+# the target, the next slower band when it lies within one count (1/64) of the
+# target, and the next faster band when the first lies within one count above
+# it, since the count of 64 may then go either way
+proc logicbench::search_candidates {table ratio} {
+    set target [expr {(14 + 2 * $ratio) * 250e6}]
+    set code [closedloop::search_result $table $ratio]
+    set candidates [list $code]
+    if {$code < 15 && [lindex $table [expr {$code + 1}] 0] >= $target * (1.0 - 1.0 / 64)} {
+        lappend candidates [expr {$code + 1}]
+    }
+    if {$code > 0 && [lindex $table $code 0] < $target * (1.0 + 1.0 / 64)} {
+        set candidates [linsert $candidates 0 [expr {$code - 1}]]
+    }
+    return $candidates
+}
+
 # Searched ratio, other than those skipped, whose lock point lies lowest with the
-# oscillator scaled; it must lie below the middle half. A band up to one count
-# (1/64) slow can also reach the search's count of 64, so the higher lock point
-# of the two candidates is taken.
+# oscillator scaled; it must lie below the middle half. Of the bands the search
+# may keep, the slowest has the highest lock point and is taken.
 proc logicbench::lowest_after_move {model skip scale} {
     set table [dict get $model table]
     set vmid [dict get $model vmid]
     set best ""
     for {set ratio 0} {$ratio < 8} {incr ratio} {
         if {$ratio in $skip} { continue }
-        set code [closedloop::search_result $table $ratio]
-        set level [closedloop::lock_voltage $table $vmid $code $ratio 250e6 $scale]
-        set slower [expr {$code + 1}]
-        if {$slower < 16 && [lindex $table $slower 0] >= (14 + 2 * $ratio) * 250e6 * (1.0 - 1.0 / 64)} {
-            set level [expr {max($level, [closedloop::lock_voltage $table $vmid $slower $ratio 250e6 $scale])}]
-        }
+        set slowest [lindex [search_candidates $table $ratio] end]
+        set level [closedloop::lock_voltage $table $vmid $slowest $ratio 250e6 $scale]
         if {$best eq "" || $level < [lindex $best 1]} { set best [list $ratio $level] }
     }
     if {$best eq "" || [lindex $best 1] >= 0.375 * [dict get $model vdd] - 0.005} {
         error "no searched ratio leaves the middle half with the oscillator scaled by $scale"
     }
     return [lindex $best 0]
+}
+
+# Scale that puts the lock point of every band a search of the ratio may keep
+# below the middle half: the slowest in the middle of the lower outer quarter,
+# the fastest no lower than 0.15 vdd, where the pump still has its current
+proc logicbench::low_scale {model ratio} {
+    set table [dict get $model table]
+    set vdd [dict get $model vdd]
+    set candidates [search_candidates $table $ratio]
+    set target [expr {(14 + 2 * $ratio) * 250e6}]
+    set scale [expr {$target / [frequency $model [lindex $candidates end] [expr {0.3125 * $vdd}]]}]
+    set lowest [closedloop::lock_voltage $table [dict get $model vmid] [lindex $candidates 0] $ratio 250e6 $scale]
+    if {$lowest < 0.15 * $vdd} {
+        error [format "band %d of N = %d would lock at %.1f mV, below 0.15 vdd" [lindex $candidates 0] \
+            [expr {14 + 2 * $ratio}] [expr {$lowest * 1e3}]]
+    }
+    return $scale
 }
 
 # ------------------------------------------------------------------------------
@@ -251,6 +346,7 @@ proc logicbench::plan_main {model} {
     pin 20e-9 rst_n 1
     pin 0 ratio 7
     pin 0 fast_mode 1
+    dict set marks release 20e-9
 
     # Calibration. In the bias wait ratio 5 is requested, entry 7 is written with
     # code 6 and the bus moves to 0 with no request. The bus moves to 7 during
@@ -375,6 +471,40 @@ proc logicbench::plan_main {model} {
     lappend scale [list [expr {$time + 1.214e-6}] $slowed]
     dict set marks neighbour [list $time [expr {$time + 8e-6}] $code]
     set time [slot [expr {$time + 8e-6}]]
+
+    # Entry 3 written invalid, with a code eight bands away, while the loop runs
+    # at N = 20 on its searched code. The oscillator is then ramped until the
+    # lock point lies in the middle of the lower outer quarter, and held there
+    # for more than 16 windows. No centring step may follow, because the entry
+    # holds no code to move.
+    set ratio 3
+    request $time $ratio
+    lappend scale [list $time 1.0]
+    set time [codes_read [slot [expr {$time + 1.5e-6}]] before_invalid]
+    set written [expr {([closedloop::search_result $table $ratio] + 8) % 16}]
+    write $time $ratio $written
+    set time [slot [expr {$time + 2 * $period}]]
+    lappend scale [list $time [low_scale $model $ratio] 1e-6]
+    dict set marks invalid_entry [list $time [expr {$time + 3e-6}] $ratio $written]
+    set time [slot [expr {$time + 3e-6}]]
+    read $time $ratio invalid_entry
+    set time [slot [expr {$time + $period}]]
+
+    # Loss of lock at N = 22. Entry 4 is first written with its own search
+    # result, so that the search after the loss moves no other code. Once
+    # locked, the oscillator steps until its band runs 3 % fast with vctl at
+    # ground, so the loop slips and the lock detector reports the loss.
+    set ratio 4
+    set code [closedloop::search_result $table $ratio]
+    write $time $ratio [expr {0x80 | $code}]
+    set time [slot [expr {$time + 2 * $period}]]
+    request $time $ratio
+    lappend scale [list $time 1.0]
+    set time [slot [expr {$time + 1.5e-6}]]
+    set fast [expr {1.03 * (14 + 2 * $ratio) * 250e6 / [frequency $model $code 0.0]}]
+    lappend scale [list $time $fast]
+    dict set marks loss [list $time [expr {$time + 3e-6}] $ratio]
+    set time [codes_read [slot [expr {$time + 3e-6}]] after_loss]
 
     # N = 28 with the oscillator slowed over 2 us until the fastest band is 1 %
     # slow with vctl at vdd. The loop follows until the pump runs out of range,
@@ -609,6 +739,59 @@ proc logicbench::judge_main {model marks controls samples} {
         && $held == $code - 1 && [llength $failed] == 0}] \
         "searched $searched ($code expected), then bands $changes, first lock at [us $locked] us in band $held"
 
+    # bias_fast: high in reset and for the first 128 cycles of the 256-cycle bias
+    # wait, which the search follows two cycles later with its first band
+    if {[catch {bias_timing $controls [dict get $marks release]} cycles]} {
+        check bias_fast first_half_of_wait 0 $cycles
+    } else {
+        check bias_fast first_half_of_wait [expr {$cycles eq {128 130}}] \
+            "fell [lindex $cycles 0] cycles after the release, first band [lindex $cycles 1] cycles later; 128 and 130 expected"
+    }
+
+    # Entry written invalid while its ratio runs: the drift below the middle
+    # half moves neither the entry nor the band, and the clock runs on
+    lassign [dict get $marks invalid_entry] from to ratio written
+    set running [band $controls $from]
+    set before [register $controls before_invalid$ratio]
+    set entry [register $controls invalid_entry]
+    set changes [band_changes $controls $from $to]
+    set fell [edges $controls clk_en 0 $from $to]
+    set rise [lindex [edges $controls vlow 1 [expr {$from - $period}] $to] end]
+    set windows [expr {$rise eq "" ? 0 : int(($to - $rise) / (16 * $period))}]
+    check invalid_entry searched_before [expr {$before == (0xc0 | $running)}] \
+        [format "entry 0x%02x on band %d" $before $running]
+    check invalid_entry no_centring [expr {[llength $changes] == 0 && [llength $fell] == 0
+        && [level $controls lock $to] eq "1" && [level $controls vlow $to] eq "1" && $windows > 16
+        && $entry == $written}] \
+        [format "bands %s, clk_en fell %d times, vlow for %d windows, entry 0x%02x, 0x%02x expected" \
+        [lmap change $changes {lindex $change 1}] [llength $fell] $windows $entry $written]
+
+    # loss of lock at N = 22: clk_en low at every reference edge where lock is
+    lassign [dict get $marks loss] from to ratio
+    set lost [lindex [edges $controls lol 1 $from $to] 0]
+    set gated [gating $controls [expr {$from - 0.5e-6}] $to]
+    check loss_of_lock clk_en_with_lock [expr {$lost ne "" && [level $controls clk_en $from] eq "1"
+        && [dict get $gated falls] > 0 && [llength [dict get $gated faults]] == 0
+        && [level $controls clk_en $to] eq "1"}] \
+        "loss at [us $lost] us, [dict get $gated edges] edges, [dict get $gated falls] lock falls,\
+        clk_en without lock at [lmap time [lrange [dict get $gated faults] 0 4] {us $time}] us"
+    set moved {}
+    for {set other 0} {$other < 8} {incr other} {
+        if {$other == $ratio || $other == [lindex [dict get $marks invalid_entry] 2]} { continue }
+        set before [register $controls before_invalid$other]
+        set after [register $controls after_loss$other]
+        if {$after != $before} {
+            lappend moved "N [expr {14 + 2 * $other}]: [format 0x%02x $after], [format 0x%02x $before] expected"
+        }
+    }
+    check loss_of_lock others_kept [expr {[llength $moved] == 0}] [join $moved "; "]
+
+    # the same rule over the whole run
+    set gated [gating $controls 0 [dict get $marks stop]]
+    check clock_gating every_edge [expr {[llength [dict get $gated faults]] == 0}] \
+        "[dict get $gated edges] edges, [dict get $gated falls] lock falls,\
+        clk_en without lock at [lmap time [lrange [dict get $gated faults] 0 4] {us $time}] us"
+
     # slow oscillator at N = 28
     lassign [dict get $marks slow] from to value
     set loss [lindex [edges $controls lol 1 $from $to] 0]
@@ -801,6 +984,8 @@ proc logicbench::main {args} {
             silent { judge_silent $marks $controls }
             fast   { judge_fast $marks $controls }
         }
+        set missed [closedloop::undelivered $run_folder]
+        check inputs_seen $run [expr {[llength $missed] == 0}] [join [lrange $missed 0 2] "; "]
         lappend traces [file join $run_folder ctrl_trace.txt]
     }
 

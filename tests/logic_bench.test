@@ -190,6 +190,107 @@ test frequency-known {a band's frequency moves with vctl by its gain} -body {
 } -result 6.8e+09
 
 # ------------------------------------------------------------------------------
+# Search candidates and the low scale
+# ------------------------------------------------------------------------------
+test candidates-clear {a band well clear of the target on both sides is the only candidate} -body {
+    # N = 20: band 8 runs at 5.1 GHz, band 9 at 4.85 GHz
+    logicbench::search_candidates [dict get [linear_model 2e9] table] 3
+} -result 8
+
+test candidates-either-side {a slower band within one count, or a kept band within one count above} -body {
+    set slow {}
+    set fast {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend slow [list [expr {7.1e9 - 0.25e9 * $band + ($band == 9 ? 0.1e9 : 0)}] 2e9]
+        lappend fast [list [expr {7.1e9 - 0.25e9 * $band - ($band == 8 ? 0.06e9 : 0)}] 2e9]
+    }
+    list [logicbench::search_candidates $slow 3] [logicbench::search_candidates $fast 3]
+} -result {{8 9} {7 8}}
+
+test low-scale-known {the slowest candidate locks at 0.3125 vdd} -body {
+    set model [linear_model 2e9]
+    set scale [logicbench::low_scale $model 3]
+    list [format %.5f $scale] [format %.4f [closedloop::lock_voltage [dict get $model table] 0.5 8 3 250e6 $scale]]
+} -result {1.05820 0.3125}
+
+test low-scale-out-of-range {a fastest candidate below 0.15 vdd fails} -body {
+    set table {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend table [list [expr {7.1e9 - 0.25e9 * $band + ($band == 9 ? 0.1e9 : 0)}] 0.5e9]
+    }
+    logicbench::low_scale [dict create vdd 1.0 vmid 0.5 table $table] 3
+} -returnCodes error -result {band 8 of N = 20 would lock at 12.5 mV, below 0.15 vdd}
+
+# ------------------------------------------------------------------------------
+# clk_en against lock at every reference edge
+# ------------------------------------------------------------------------------
+# Reference edges at 1 ns + k 4 ns; lock high from the edge at 9 ns to the edge
+# at 21 ns, each output 10 ps after its edge.
+set gating_lock {{0 0} {9.01e-9 1} {21.01e-9 0}}
+
+test gating-with-lock {clk_en falling at the edge where lock falls passes} -body {
+    logicbench::gating [dict create lock $gating_lock clk_en {{0 0} {13.01e-9 1} {21.01e-9 0}}] 0 40e-9
+} -result {edges 10 falls 1 faults {}}
+
+test gating-late {clk_en falling one edge after lock gives one fault at that edge} -body {
+    set gated [logicbench::gating [dict create lock $gating_lock clk_en {{0 0} {13.01e-9 1} {25.01e-9 0}}] 0 40e-9]
+    list [dict get $gated falls] [lmap time [dict get $gated faults] {ns $time}]
+} -result {1 21.000}
+
+test gating-early {clk_en rising before lock gives a fault, clk_en falling before lock none} -body {
+    set early [logicbench::gating [dict create lock $gating_lock clk_en {{0 0} {5.01e-9 1} {17.01e-9 0}}] 0 40e-9]
+    lmap time [dict get $early faults] {ns $time}
+} -result 5.000
+
+test gating-unknown {an unknown clk_en is a fault, an unknown lock with clk_en low is not} -body {
+    set gated [logicbench::gating [dict create lock {{0 x} {9.01e-9 1}} clk_en {{0 0} {13.01e-9 x} {17.01e-9 0}}] 0 20e-9]
+    lmap time [dict get $gated faults] {ns $time}
+} -result 13.000
+
+test gating-window {only the edges inside the window are sampled} -body {
+    set gated [logicbench::gating [dict create lock $gating_lock clk_en {{0 0} {13.01e-9 1} {25.01e-9 0}}] 22e-9 40e-9]
+    list [dict get $gated edges] [dict get $gated faults]
+} -result {4 {}}
+
+test gating-missing {a run without clk_en fails} -body {
+    logicbench::gating [dict create lock $gating_lock] 0 40e-9
+} -returnCodes error -result {no clk_en in the run's controls}
+
+# ------------------------------------------------------------------------------
+# bias_fast timing
+# ------------------------------------------------------------------------------
+# rst_n rises at 20 ns, so the edge at 21 ns samples it first and the reset
+# leaves its two flops at 25 ns; the search presents band 8 at 1057 ns.
+proc bias_run {changes} {
+    set bands [bus_nodes {band3 band2 band1 band0} 15 11e-12]
+    foreach name {band2 band1 band0} { dict lappend bands $name {1057.01e-9 0} }
+    dict set bands bias_fast $changes
+    return $bands
+}
+
+test bias-known {a fall 128 cycles after the release, the first band 130 cycles later} -body {
+    logicbench::bias_timing [bias_run {{0 0} {11e-12 1} {537.01e-9 0}}] 20e-9
+} -result {128 130}
+
+test bias-late {a fall one cycle late moves both counts} -body {
+    logicbench::bias_timing [bias_run {{0 0} {11e-12 1} {541.01e-9 0}}] 20e-9
+} -result {129 129}
+
+test bias-reset-low {bias_fast low in reset fails} -body {
+    logicbench::bias_timing [bias_run {{0 0} {537.01e-9 0}}] 20e-9
+} -returnCodes error -result {bias_fast is not high in reset}
+
+test bias-no-fall {bias_fast that never falls, or rises again, fails} -body {
+    list [catch {logicbench::bias_timing [bias_run {{0 0} {11e-12 1}}] 20e-9} message] $message \
+        [catch {logicbench::bias_timing [bias_run {{0 0} {11e-12 1} {537.01e-9 0} {900e-9 1}}] 20e-9} message] \
+        [string range $message 0 36]
+} -result {1 {bias_fast changes 0 times after reset: } 1 {bias_fast changes 2 times after reset}}
+
+test bias-between-edges {a fall between reference edges fails} -body {
+    logicbench::bias_timing [bias_run {{0 0} {11e-12 1} {539e-9 0}}] 20e-9
+} -returnCodes error -result {128.500 cycles is not a whole count}
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 test check-list {each check keeps its case, name, pass as 0 or 1 and detail} -body {
