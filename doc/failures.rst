@@ -787,6 +787,36 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    searched ratio whose lock point the move takes lowest, counting a band up to one count slow as a possible
    search result, and fails if that point does not lie below the middle half.
 
+11.7 clk_en high for a cycle after a loss of lock
+   clk_en was registered from the sequencer's next state, which acts on the registered loss flag of the lock
+   detector, so after every loss lock and lol changed at one reference edge and clk_en fell at the next. The
+   lock detector now gives the sequencer the window result that drops lock (``dropping``), and clk_en and busy
+   take it at the same edge as lock. The logic bench checks clk_en against lock at every reference edge of its
+   main run and through a loss at N = 22. With the old timing (``tests/cases/ctrl/clk_en_after_loss.patch``
+   on a copy) the bench's runs around the model fitted at ss failed both checks, with clk_en high and lock low
+   at the losses at 107.481 us (N = 22) and 114.069 us (N = 28).
+
+11.8 Centring step stored a code in an invalid entry
+   An entry written invalid while its ratio ran kept the loop on its band, and the next centring step wrote
+   the running band plus or minus one into the entry, which then became the band through the retune, with
+   the entry still invalid. A timeout or an early loss after a search did the same through the neighbour band.
+   A centring step now needs a valid entry and is skipped otherwise, and a timeout or an early loss on an
+   invalid entry searches the ratio again. With the centring step unguarded
+   (``tests/cases/ctrl/centring_invalid_entry.patch``) the logic bench's invalid-entry case at N = 20, on the
+   same model, moved the band from 7 to 8 and read entry 3 back as 0x08 instead of the written 0x0e.
+
+11.9 Monitor changes lost by the co-simulation
+   The first run of the invalid-entry case left the controller seeing vlow high at N = 22 after the model's
+   monitor had cleared it, and a centring step followed that no vctl called for. d_cosim queues the input
+   changes of an accepted time step, and when one of them changes the controller's outputs more than its
+   10 ps output delay before the end of the step, it drops the later ones and expects the step to be
+   repeated. The model's monitor switched 2 ps after the reference edge, so a vlow or vhigh change at an edge
+   where the controller also changed an output could be lost, 2 of 41 vlow changes and 2 of 18 vhigh changes
+   in that run. The monitor's flops now
+   switch 1 ns after the edge, beyond the 200 ps step limit, and the logic bench compares every change of fb,
+   vlow and vhigh in each ngspice run with the pin trace of the controller and fails on any difference. No
+   fb edge was lost, because the oscillator model shortens its steps toward each of its edges.
+
 12. Wire loads and crossings
 ============================
 
