@@ -331,7 +331,8 @@ proc logicbench::low_scale {model ratio} {
 
 # ------------------------------------------------------------------------------
 # Main run: calibration, level changes, centring, frequency moves, a decision
-# point, and a slow oscillator at N = 28 that ends in cal_fail
+# point, an entry written invalid under drift, a loss of lock, and a slow
+# oscillator at N = 28 that ends in cal_fail
 # ------------------------------------------------------------------------------
 proc logicbench::plan_main {model} {
     variable first_step
@@ -490,10 +491,11 @@ proc logicbench::plan_main {model} {
     read $time $ratio invalid_entry
     set time [slot [expr {$time + $period}]]
 
-    # Loss of lock at N = 22. Entry 4 is first written with its own search
-    # result, so that the search after the loss moves no other code. Once
-    # locked, the oscillator steps until its band runs 3 % fast with vctl at
-    # ground, so the loop slips and the lock detector reports the loss.
+    # Loss of lock at N = 22. Entry 4 is first written with the band that the
+    # model's search picks, so that the search after the loss replaces a written
+    # code and moves no other. Once locked, the oscillator steps until that band
+    # runs 3 % fast with vctl at ground, so the loop slips and the lock detector
+    # reports the loss.
     set ratio 4
     set code [closedloop::search_result $table $ratio]
     write $time $ratio [expr {0x80 | $code}]
