@@ -267,10 +267,11 @@ proc loop::deck {title args} {
         "vpc pc_eni 0 $pc_en" "xpc pc_eni pc_en vdrv 0 drive" \
         "bcp cp_eni 0 v = $cp_en" "xcp cp_eni cp_en vdrv 0 drive" \
         "vset vseti 0 0" "xset vseti vset vdrv 0 drive" \
+        "vbias_fast bias_fasti 0 0" "xbias_fast bias_fasti bias_fast vdrv 0 drive" \
         "vclk clk_eni 0 {vdd}" "xclk clk_eni clk_en vdrv 0 drive" \
         "" \
         "* PLL and its loads" \
-        "xpll vdd 0 ref fb clk clk_en band3 band2 band1 band0 p2 p1 p0 load pc_en cp_en vset vlow vhigh lasova_pll" \
+        "xpll vdd 0 ref fb clk clk_en band3 band2 band1 band0 p2 p1 p0 load pc_en cp_en vset bias_fast vlow vhigh lasova_pll" \
         "cclk clk 0 20f" "cfb fb 0 1f" "clow vlow 0 1f" "chigh vhigh 0 1f" \
         "" \
         "* preset"

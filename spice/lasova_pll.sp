@@ -2,7 +2,7 @@
 * lasova_pll.sp  --  PLL top level
 * ------------------------------------------------------------------------------
 .subckt lasova_pll vdd vss ref fb clk clk_en band3 band2 band1 band0 p2 p1 p0 load
-+ pc_en cp_en vset vlow vhigh
++ pc_en cp_en vset bias_fast vlow vhigh
 
 * bias and references
 xbias  vdd vss ibias iref vmid vthl vthh                    bias
