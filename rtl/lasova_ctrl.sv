@@ -131,6 +131,7 @@ module lasova_ctrl (
         .lol       (lol),
         .busy      (busy),
         .cal_fail  (cal_fail),
+        .bias_fast (bias_fast),
         .p         (p),
         .band      (band),
         .fast_mode (fast_mode),

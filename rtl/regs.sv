@@ -25,6 +25,7 @@ module regs (
     input  logic       lol,
     input  logic       busy,
     input  logic       cal_fail,
+    input  logic       bias_fast,
     input  logic [2:0] p,
     input  logic [3:0] band,
     input  logic       fast_mode,
@@ -112,7 +113,7 @@ module regs (
     always_comb begin
         case (addr)
             4'd8:    rdata = {7'd0, mode};
-            4'd9:    rdata = {4'd0, cal_fail, busy, lol, lock};
+            4'd9:    rdata = {3'd0, bias_fast, cal_fail, busy, lol, lock};
             4'd10:   rdata = {1'b0, p, band};
             4'd11:   rdata = {4'd0, results[p]};
             default: rdata = addr < 4'd8 ? entry : 8'd0;

@@ -95,7 +95,7 @@ module reset_tb;
     function automatic logic [7:0] reset_rdata(input logic [3:0] where);
         case (where)
             4'd8:    return 8'h01;
-            4'd9:    return 8'h04;
+            4'd9:    return 8'h14;
             4'd10:   return 8'h0f;
             default: return 8'h00;
         endcase
@@ -149,6 +149,8 @@ module reset_tb;
     task automatic check_wait;
         if (bias_fast !== (released < RELEASE + BIAS_FAST))
             fail($sformatf("bias_fast is %b %0d edges after the release", bias_fast, released));
+        if (addr == 4'd9 && rdata[4] !== bias_fast)
+            fail($sformatf("status bit 4 is %b with bias_fast %b", rdata[4], bias_fast));
         if (released < RELEASE + BIAS_WAIT + 2 && band !== 4'd15)
             fail($sformatf("band is %0d %0d edges after the release, in the bias wait", band, released));
         if (released == RELEASE + BIAS_WAIT + 2 && band !== 4'd8)
