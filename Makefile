@@ -88,8 +88,9 @@ $(FIT)/cp.done: $(NETLISTS)
 cp div mon: netlist
 	$(SIGNOFF) sim $(BLOCKS) $@ --corner $(CORNER)
 
+# The detector timing comes from the fitted model of make fit at CORNER.
 model-loop:
-	tclsh model/model_loop.tcl -mode $(MODE)
+	tclsh model/model_loop.tcl -mode $(MODE) -fit $(FIT)/model.sp
 
 # The preset is moved by 2 mV either way, and the lock figure must not move with it.
 # A failed run still leaves its log for the comparison to name. make -j3 runs all three at once.

@@ -33,12 +33,8 @@ namespace eval loop {
         vctl      {} \
         tres      {} \
         blind     {} \
+        fit       {} \
         out       build/model_run]
-
-    # Detector timing per mode (s), used where a run gives no fitted tres and blind
-    variable detector [dict create \
-        fast      {tres 50e-12 blind 30e-12} \
-        fallback  {tres 50e-12 blind 80e-12}]
 
     # oscillator band table at vmid (Hz, Hz/V), nominal until fitted
     variable vmid 0.35
@@ -100,6 +96,21 @@ proc loop::osdi {folder} {
     return $library
 }
 
+# Detector timing of one mode from a model fitted by scripts/fit.tcl
+proc loop::fitted_timing {path mode} {
+    if {$mode ni {fast fallback}} { error "unknown mode $mode" }
+    if {[catch {open $path} handle]} { error "no fitted model: $handle" }
+    set text [read $handle]
+    close $handle
+    set timing [dict create]
+    foreach {key name} [list tres fit_tres blind fit_blind_$mode] {
+        set found [regexp -all -inline -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $text]
+        if {[llength $found] != 2} { error "$path gives $name [expr {[llength $found] / 2}] times, not once" }
+        dict set timing $key [lindex $found 1]
+    }
+    return $timing
+}
+
 proc loop::bits {value width} {
     set result {}
     for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
@@ -113,7 +124,6 @@ proc loop::bits {value width} {
 # ------------------------------------------------------------------------------
 proc loop::write_deck {config} {
     variable root
-    variable detector
     variable table
     variable vmid
     variable fb_delay
@@ -124,7 +134,7 @@ proc loop::write_deck {config} {
     dict with config {}
     if {$band eq ""} { set band [nearest_band [expr {$ratio * $fref}]] }
     if {$ratio % 2 || $ratio < 14 || $ratio > 28} { error "ratio $ratio is not an even number from 14 to 28" }
-    if {![dict exists $detector $mode]} { error "unknown mode $mode" }
+    if {$mode ni {fast fallback}} { error "unknown mode $mode" }
     set p [expr {$ratio / 2 - 7}]
     set period [expr {1.0 / $fref}]
 
@@ -172,10 +182,11 @@ proc loop::write_deck {config} {
 
     lassign [bits $p 3] p2 p1 p0
     lassign [bits $band 4] b3 b2 b1 b0
-    # detector timing, fitted or the nominal of the mode
+    # A run without a fitted detector fails rather than take a nominal timing,
+    # because the blind zone sets the slip of every step.
     foreach name {tres blind} {
         if {[set $name] eq ""} {
-            set $name [dict get $detector $mode $name]
+            error "no fitted detector $name for the $mode mode"
         } elseif {![string is double -strict [set $name]] || [set $name] <= 4 * $gate + 1e-12} {
             error "detector $name [set $name] s is not a number above the [expr {round(4e12 * $gate)}] ps\
                 of the model's gates"
@@ -384,6 +395,12 @@ proc loop::main {arguments} {
         set name [string trimleft $option -]
         if {![dict exists $config $name]} { error "unknown option $option" }
         dict set config $name $value
+    }
+    if {[dict get $config fit] ne ""} {
+        set timing [fitted_timing [dict get $config fit] [dict get $config mode]]
+        foreach name {tres blind} {
+            if {[dict get $config $name] eq ""} { dict set config $name [dict get $timing $name] }
+        }
     }
     run $config
 }

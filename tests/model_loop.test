@@ -25,6 +25,8 @@ proc fitted {args} {
     dict set config ileak 3e-10
     dict set config rfac 1.2
     dict set config cfac 0.8
+    dict set config tres 31.2e-12
+    dict set config blind 42.3e-12
     foreach {name value} $args { dict set config $name $value }
     return $config
 }
@@ -59,7 +61,7 @@ test fitted-pump-filter {the measured pump and the cell's filter reach the deck 
         [expr {[regexp -line {^xlpf vctl vc1 0 lasova_model_lpf r1=7000.0 c1=(\S+) c2=4e-13$} $text -> c1]
             && abs($c1 - 12e-12) < 1e-18}] \
         [regexp -line {^\.param vdd=0.7 rfac=1.2 cfac=0.8$} $text] \
-        [regexp -line [detector 50e-12 30e-12] $text]
+        [regexp -line [detector 31.2e-12 42.3e-12] $text]
 } -result {1 1 1 1}
 
 test fitted-first-edge {the first reference edge leads the seventh oscillator edge's fb by the step} -body {
@@ -70,17 +72,38 @@ test fitted-first-edge {the first reference edge leads the seventh oscillator ed
         [format %.4f [expr {[lindex $lines 3 0] * 1e9}]]
 } -result {893.8189 {8.938188791908918e-10 1s} 4.8938}
 
-test fitted-mode {the fallback mode takes its own blind zone} -body {
-    set text [read_text [dict get [$model eval [list loop::write_deck [fitted mode fallback]]] deck]]
-    regexp -line [detector 50e-12 80e-12] $text
+test fitted-detector {a fitted blind zone of 19.5 ps reaches both of the model's slots} -body {
+    set text [read_text [dict get [$model eval [list loop::write_deck [fitted tres 29.7e-12 blind 19.5e-12]]] deck]]
+    regexp -line [detector 29.7e-12 19.5e-12] $text
 } -result 1
 
-test fitted-detector {a fitted reset time and blind zone replace the nominal ones, 19.5 ps too} -body {
-    set text [read_text [dict get [$model eval [list loop::write_deck [fitted tres 31.2e-12 blind 42.3e-12]]] deck]]
-    set other [read_text [dict get [$model eval [list loop::write_deck [fitted tres 29.7e-12 blind 19.5e-12]]] deck]]
-    list [regexp -line [detector 31.2e-12 42.3e-12] $text] \
-        [regexp -line {^xpfd .* blind_fast=19.5e-12 blind_fallback=19.5e-12 gate=2.5e-12$} $other]
-} -result {1 1}
+test detector-missing {a run without a fitted reset time or blind zone fails} -body {
+    list [catch {$model eval [list loop::write_deck [fitted tres {}]]} message] $message \
+        [catch {$model eval [list loop::write_deck [fitted mode fallback blind {}]]} message] $message \
+        [catch {$model eval [list loop::main [list -out $folder]]} message] $message
+} -result {1 {no fitted detector tres for the fast mode} 1 {no fitted detector blind for the fallback mode}\
+    1 {no fitted detector tres for the fast mode}}
+
+# ------------------------------------------------------------------------------
+# Timing from a fitted model
+# ------------------------------------------------------------------------------
+set fit_file [file join $root tests cases model_loop model.sp]
+
+test fit-file-mode {each mode takes its own blind zone and the shared reset time} -body {
+    list [$model eval [list loop::fitted_timing $fit_file fast]] [$model eval [list loop::fitted_timing $fit_file fallback]]
+} -result {{tres 4.226000e-11 blind 3.250000e-11} {tres 4.226000e-11 blind 3.550000e-11}}
+
+test fit-file-missing {a missing fit, a fit without the mode's blind zone or one that gives it twice fails} -body {
+    set short [makeFile ".param fit_tres = 4.2e-11\n.param fit_blind_fast = 3.2e-11" short.sp]
+    set twice [makeFile ".param fit_tres = 4.2e-11\n.param fit_tres = 4.3e-11\n.param fit_blind_fast = 3.2e-11" twice.sp]
+    list [catch {$model eval [list loop::fitted_timing [file join $folder none.sp] fast]} message] \
+        [string match {no fitted model: *} $message] \
+        [catch {$model eval [list loop::fitted_timing $short fallback]} message] [string match *fit_blind_fallback* $message] \
+        [catch {$model eval [list loop::fitted_timing $twice fast]} message] [string match {* 2 times, not once} $message]
+} -cleanup {
+    removeFile short.sp
+    removeFile twice.sp
+} -result {1 1 1 1 1 1}
 
 test fitted-detector-bad {a fitted timing at or below the gates' 10 ps, or garbled, fails} -body {
     list [catch {$model eval [list loop::write_deck [fitted tres 10.5e-12]]} message] $message \
@@ -95,7 +118,7 @@ test fitted-garbled {a fitted oscillator without a gain or with a garbled preset
 
 test nominal-table {without a fit the band table and its own preset stay} -body {
     set setup [$model eval [list loop::write_deck [dict merge [$model eval {set loop::settings}] \
-        [list out $folder band {}]]]]
+        [list out $folder band {} tres 42.3e-12 blind 32.5e-12]]]]
     set text [read_text [dict get $setup deck]]
     list [dict get $setup band] [regexp -line {^\+ f4  = 7.000000000e\+09  k4  = 4.000000000e\+09$} $text] \
         [regexp -line {^\+ vmid = 0.350000000  phase0 = 0.75$} $text] [format %.6f [dict get $setup vstart]]
