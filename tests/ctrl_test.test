@@ -94,13 +94,25 @@ test ctrl-bias-fast-long {bias_fast held through the whole wait fails both tests
     file delete -force $folder
 } -result {0 {bias_fast is 1 130 edges after the release} 0 {RESET TEST FAIL: bias_fast is 1 130 edges after the release}}
 
+test ctrl-request-after-search {a request during a search served only after the lock at the searched ratio fails} -setup {
+    set folder [copy_tree]
+} -body {
+    apply_patch $folder request_after_search_lock
+    lassign [bench_run $folder ctrl_tb "CTRL TEST"] pass verdict errors
+    list $pass [messages $errors]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {{clk_en rose at ratio 0 with the request for 2 pending} {lock rises after the request during the search is 1, expected 2}\
+{p after the request during the search is 0, expected 2}}}
+
 test ctrl-tree-untouched {the patches leave the tree's sequencer.sv as it was} -setup {
     set folder [copy_tree]
     set handle [open [file join $root rtl sequencer.sv]]
     set before [read $handle]
     close $handle
 } -body {
-    foreach name {clk_en_after_loss centring_invalid_entry retry_invalid_entry bias_fast_whole_wait} {
+    foreach name {clk_en_after_loss centring_invalid_entry retry_invalid_entry bias_fast_whole_wait
+        request_after_search_lock} {
         file delete -force [file join $folder rtl]
         file copy [file join $root rtl] [file join $folder rtl]
         apply_patch $folder $name
@@ -120,7 +132,7 @@ test ctrl-patch-headers {every patch says first that it is a deliberate test bug
         close $handle
         string match "Deliberate test bug*" $first
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test ctrl-patch-garbled {a patch that does not apply is an error} -setup {
     set folder [copy_tree]

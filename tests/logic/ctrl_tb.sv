@@ -207,6 +207,13 @@ module ctrl_tb;
     always @(posedge lock)
         lock_rises++;
 
+    // a request held back by a search, 8 when none is
+    logic [3:0] held = 4'd8;
+
+    always @(posedge clk_en)
+        if (held != 4'd8 && {1'b0, p} != held)
+            fail($sformatf("clk_en rose at ratio %0d with the request for %0d pending", p, held));
+
     always @(posedge vset)
         if (watch)
             fail("vset high in a band change of a running loop");
@@ -462,6 +469,22 @@ module ctrl_tb;
         expect_equal("pc_en", pc_en, 0);
         read(4'd9, value);
         expect_equal("status", value, 8'b0000_0001);
+
+        // A request during the search that follows a loss waits for the lock
+        // at the searched ratio, and clk_en stays low until the requested
+        // ratio locks.
+        glitch = 1'b1;
+        repeat (40) @(posedge ref_clk);
+        glitch = 1'b0;
+        wait (vset);
+        rises = lock_rises;
+        held  = 4'd2;
+        request(3'd2);
+        expect_equal("p as the search runs", p, 0);
+        wait_locked(2000);
+        held  = 4'd8;
+        expect_equal("p after the request during the search", p, 2);
+        expect_equal("lock rises after the request during the search", lock_rises - rises, 2);
 
         // A target whose code is cleared during calibration is searched again
         // before the loop closes.
