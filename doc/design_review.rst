@@ -579,3 +579,140 @@ ce45f82 gave.
 
 The patches in ``tests/cases/preset/`` are not planted faults. They are design trials for ``make preset-check
 ATTEMPT=`` (``doc/failures.rst`` 8.20) and gate nothing.
+
+6. Cases of the review of the fractional-N plan
+===============================================
+
+The fractional-N plan was reviewed once, with small numpy models of an ideal MASH 1-1 behind the loop and one
+short ngspice probe of XSPICE edge timing. The fractional mode is not built yet, so no case below has its test,
+and each is listed in ``signoff/pending`` under a key of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - Stored band codes do not fit fractional targets: p = 0 with a = 0.99 needs vctl beyond vhi, so the loop
+       times out and a search shifts every searched code.
+     - High
+     - Start from code(p) + round(a (code(p+1) - code(p))), a = 0 only at p = 7, and a search for a fractional
+       target moves no other code.
+     - Logic bench at fractions near 0, 0.37, 0.68 and 0.99 of several ratios.
+     - Open, not built yet.
+   * - F2
+     - Plain rounding of the dtc word leaves near-integer spurs of -36.2 to -35.1 dBc.
+     - High
+     - Requantise to 9 bits with first-order error feedback.
+     - Spur estimate at near-integer fractions, dtc bench INL.
+     - Open, not built yet.
+   * - F3
+     - Sign-LMS needs exact alignment of the sample, the update and the code register.
+     - High
+     - Sample, LMS and code register clocked by fb with the modulator, the code launched after its edge has left
+       the dtc, the LMS frozen while lock is low.
+     - Logic bench with a dtc gain error of each sign, checking the sign of the first updates.
+     - Open, not built yet.
+   * - F4
+     - divn must count 16 at p = 7 with a step of +2.
+     - Medium
+     - a = 0 only at p = 7, and the modulator and its error cleared at every level change.
+     - Logic bench cases of a write of a > 0 at p = 7 and a level change from p = 6 with a = 0.9.
+     - Open, not built yet.
+   * - F5
+     - An ngspice spur bench cannot resolve -45 dBc, because XSPICE edges land on the analog step grid.
+     - Medium
+     - Spurs and quantisation jitter from a numpy model at the reference rate, labelled an estimate, with one
+       short ngspice run that must agree with it on the phase-error sequence.
+     - Spur estimate and its agreement run.
+     - Open, not built yet.
+
+7. Cases of the review of the current-fed oscillator plan
+=========================================================
+
+The plan's oscillator row was reviewed with the trial notes of ``doc/failures.rst`` 4.18 to 4.20 and one
+numerical integral of the loop's noise transfer. The table below gives each case with its test and status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - O1
+     - The filter resistor's own noise reaches the fixed source's gate, which moves the frequency about 13
+       times as much as vctl does.
+     - High
+     - Filter resistor of 5 k or less with 33 pF or more; the reference, its filter resistor and the fixed
+       source among the jitter bench's sources.
+     - Jitter bench source table at tt.
+     - Open. The current-fed oscillator is not in the product yet.
+   * - O2
+     - Benches that start from uic cannot settle the filtered reference within their run.
+     - High
+     - Every transistor bench that holds the vco starts the reference and filter from their DC operating point
+       with bias_fast low, and prints the fixed current's drift.
+     - ``ref_drift_ppm`` in the osc, loop, spur, model and jitter benches, held to 20 ppm.
+     - Open. The current-fed oscillator is not in the product yet.
+   * - O3
+     - A plain mirror output on the rail adds pushing that the budget has no room for.
+     - Medium
+     - The V-I sinks from the rail directly, or its mirror's output device is degenerated; pushing printed per
+       part.
+     - osc bench at every corner.
+     - Open. The current-fed oscillator is not in the product yet.
+
+8. Cases of the review of the controller release
+================================================
+
+The release that repaired S8 to S16 and S19 was run against a random protocol bench written apart from the
+project and read at its netlists, benches and figures. The table below gives each case with its test and status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - clk_en stays high one reference cycle after lock falls, because it was registered from the sequencer's
+       next state.
+     - Low
+     - The lock detector hands over the window result that drops lock, so clk_en falls at that edge.
+     - Logic bench case loss_of_lock (locked at N = 22, oscillator 3 % fast for 2 us, clk_en against lock at
+       every edge); ``make ctrl-test`` and the test-bug patch ``tests/cases/ctrl/clk_en_after_loss.patch`` that
+       ``tests/ctrl_test.test`` applies to a copy.
+     - Closed when the logic bench passes in the release's CI run.
+   * - H2
+     - A centring step writes a code taken from the running band into an entry written invalid.
+     - Low
+     - A centring step moves a stored code only where the entry is valid.
+     - Logic bench case invalid_entry (entry 3 written invalid while ratio 3 runs, then a drift to vlow);
+       test-bug patch ``tests/cases/ctrl/centring_invalid_entry.patch`` through ``tests/ctrl_test.test``.
+     - Closed when the logic bench passes in the release's CI run.
+   * - C1
+     - The transistor loop corrects a phase step faster than the fitted loop, which leaves the model's
+       agreement within 2 points of its 20 % limit at ss.
+     - Medium
+     - Find the oscillator or divider term that the model lacks and fit it; print a zero-step check run's drift.
+     - Loop bench at every corner.
+     - Open. It is measured again on the current-fed oscillator in the release after it.
+   * - D1
+     - Two meanings of the reset time: the lock pulse width and the reset release time.
+     - Low
+     - The pfd bench prints each under its own name, and delta_ps uses the release time.
+     - pfd bench and README.
+     - Open.
