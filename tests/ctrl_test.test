@@ -105,21 +105,49 @@ test ctrl-request-after-search {a request during a search served only after the 
 } -result {0 {{clk_en rose at ratio 0 with the request for 2 pending} {lock rises after the request during the search is 1, expected 2}\
 {p after the request during the search is 0, expected 2}}}
 
-test ctrl-tree-untouched {the patches leave the tree's sequencer.sv as it was} -setup {
+test ctrl-request-after-relock {a request during a relock served only after the lock at the ratio being left fails} -setup {
     set folder [copy_tree]
-    set handle [open [file join $root rtl sequencer.sv]]
-    set before [read $handle]
-    close $handle
+} -body {
+    apply_patch $folder request_after_relock_lock
+    lassign [bench_run $folder ctrl_tb "CTRL TEST"] pass verdict errors
+    list $pass [lsearch -all -inline -glob [messages $errors] *request*]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {{band after second request is 11, expected 13} {clk_en rose at ratio 1 with the request for 0 pending}\
+{p after both requests is 1, expected 0}}}
+
+test ctrl-drift-written-kept {a drift step that leaves a written code in place fails the written-code step} -setup {
+    set folder [copy_tree]
+} -body {
+    apply_patch $folder drift_written_code_kept
+    lassign [bench_run $folder ctrl_tb "CTRL TEST"] pass verdict errors
+    list $pass [messages $errors]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {{band after the drift step on the written code is 12, expected 11}\
+{divider band after the drift step on the written code is 12, expected 11} {entry 0 is 140, expected 139}}}
+
+test ctrl-tree-untouched {the patches leave the tree's sequencer.sv and regs.sv as they were} -setup {
+    set folder [copy_tree]
+    set before [lmap name {sequencer.sv regs.sv} {
+        set handle [open [file join $root rtl $name]]
+        set text [read $handle]
+        close $handle
+        set text
+    }]
 } -body {
     foreach name {clk_en_after_loss centring_invalid_entry retry_invalid_entry bias_fast_whole_wait
-        request_after_search_lock} {
+        request_after_search_lock request_after_relock_lock drift_written_code_kept} {
         file delete -force [file join $folder rtl]
         file copy [file join $root rtl] [file join $folder rtl]
         apply_patch $folder $name
     }
-    set handle [open [file join $root rtl sequencer.sv]]
-    set after [read $handle]
-    close $handle
+    set after [lmap name {sequencer.sv regs.sv} {
+        set handle [open [file join $root rtl $name]]
+        set text [read $handle]
+        close $handle
+        set text
+    }]
     expr {$after eq $before}
 } -cleanup {
     file delete -force $folder
@@ -132,7 +160,7 @@ test ctrl-patch-headers {every patch says first that it is a deliberate test bug
         close $handle
         string match "Deliberate test bug*" $first
     }
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test ctrl-patch-garbled {a patch that does not apply is an error} -setup {
     set folder [copy_tree]

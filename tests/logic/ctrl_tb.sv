@@ -375,7 +375,10 @@ module ctrl_tb;
                 check_entry(r, 13 - 2 * r, 13 - 2 * r);
         check_entry(7, 0, 0);
 
-        // requests taken while busy leave the last one as the target
+        // Requests taken while busy leave the last one as the target. The
+        // second arrives during the relock to ratio 1, so clk_en stays low
+        // until ratio 0 locks.
+        held = 4'd0;
         @(negedge ref_clk);
         req   = 1'b1;
         ratio = 3'd1;
@@ -385,6 +388,7 @@ module ctrl_tb;
         req   = 1'b0;
         expect_equal("busy", busy, 1);
         wait_locked(800);
+        held = 4'd8;
         expect_equal("p after both requests", p, 0);
         expect_equal("band after second request", band, 13);
 
@@ -458,6 +462,15 @@ module ctrl_tb;
         expect_retune("write to the present code", 10, 12);
         watch = 1'b0;
         check_entry(0, 12, 11, 1'b0);
+
+        // The drift step moves the present ratio's written code too, and the
+        // entry stays marked as written.
+        offset = -0.9;
+        watch  = 1'b1;
+        expect_retune("drift step on the written code", 16 * 16 + 20, 11);
+        watch  = 1'b0;
+        offset = -0.8;
+        check_entry(0, 11, 11, 1'b0);
 
         // mode bit and status
         @(negedge ref_clk);
