@@ -836,12 +836,12 @@ proc logicbench::judge_silent {marks controls} {
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-proc logicbench::simulate {model folder marks} {
+proc logicbench::simulate {model folder marks controller} {
     variable events
     variable scale
     variable netlist
     set config [dict merge $model [dict create folder $folder stop [dict get $marks stop] \
-        events $events scale $scale netlist $netlist]]
+        events $events scale $scale netlist $netlist controller $controller]]
     return [closedloop::run $config]
 }
 
@@ -972,6 +972,9 @@ proc logicbench::main {args} {
     set cpu [dict get $fit cpu]
     set traces {}
 
+    # one Verilated controller for the three runs, Icarus for a netlist
+    set controller [expr {$netlist eq "" ? [closedloop::verilate [file join $folder controller]] : ""}]
+
     foreach run {main silent fast} {
         set run_folder [file join $folder $run]
         set marks [switch $run {
@@ -979,7 +982,7 @@ proc logicbench::main {args} {
             silent { plan_silent }
             fast   { plan_fast $model }
         }]
-        set cpu [expr {$cpu + [simulate $model $run_folder $marks]}]
+        set cpu [expr {$cpu + [simulate $model $run_folder $marks $controller]}]
         lassign [results $run_folder] controls samples
         switch $run {
             main   { judge_main $model $marks $controls $samples }

@@ -117,11 +117,11 @@ proc relockbench::events {steps mode} {
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-proc relockbench::simulate {fit mode folder steps changes} {
+proc relockbench::simulate {fit mode folder steps changes controller} {
     variable max_step
     set events [concat [events $steps $mode] [change_events $changes]]
     set config [dict merge $fit [dict create folder $folder stop [dict get $changes stop] max_step $max_step \
-        scale {} events $events cycles 1]]
+        scale {} events $events cycles 1 controller $controller]]
     foreach name {r1 c1 c2} {
         if {![dict exists $config $name]} { error "the model has no $name" }
     }
@@ -188,9 +188,26 @@ proc relockbench::measure {folder steps vmid} {
         }
         lappend measured [dict merge $result [dict create from $from to $to preset $preset peak $peak \
             lock [expr {$flag - $sampled}] vc1 [closedloop::sample $samples 2 $release] \
-            vctl [closedloop::sample $samples 1 $end]]]
+            vctl [closedloop::sample $samples 1 $end] \
+            slips [slipped [dict get $result first] [dict get $result final] $period]]]
     }
     return $measured
+}
+
+# Whole cycles that fb lost to ref from the sampling edge to the settled error,
+# negative where fb gained. A move that ends near half a period cannot be told
+# from a slip, so it fails.
+proc relockbench::slipped {first final period} {
+    foreach {name value} [list first $first final $final period $period] {
+        if {![relock::is_number $value]} { error "$name \"$value\" is not a number" }
+    }
+    if {$period <= 0} { error "period $period is not positive" }
+    set cycles [expr {($final - $first) / $period}]
+    set whole [expr {round($cycles)}]
+    if {abs($cycles - $whole) > 0.25} {
+        error [format "the error moved by %.3f periods, not near a whole number" $cycles]
+    }
+    return [expr {int($whole)}]
 }
 
 # ------------------------------------------------------------------------------
@@ -329,12 +346,13 @@ proc relockbench::table {mode measured vmid} {
     foreach step $measured {
         incr index
         lappend lines [format "%-8s step %2d  N %2d -> %2d  %-9s relock %6.3f us  lock flag %6.3f us\
-            vc1 at release %+7.2f mV from vmid  largest error %8.1f ps  final %+8.2f ps" \
+            vc1 at release %+7.2f mV from vmid  largest error %8.1f ps  final %+8.2f ps  slipped %+3d" \
             $mode $index [ratio_n [dict get $step from]] [ratio_n [dict get $step to]] \
             [expr {[dict get $step preset] ? "preset" : "no preset"}] \
             [expr {[dict get $step relock] * 1e6}] [expr {[dict get $step lock] * 1e6}] \
             [expr {([dict get $step vc1] - $vmid) * 1e3}] [expr {[dict get $step peak] * 1e12}] \
-            [expr {([dict get $step final] - $period * round([dict get $step final] / $period)) * 1e12}]]
+            [expr {([dict get $step final] - $period * round([dict get $step final] / $period)) * 1e12}] \
+            [dict get $step slips]]
     }
     return $lines
 }
@@ -382,9 +400,10 @@ proc relockbench::runs {fit chosen base} {
     set lines {}
     set wrong 0.0
     set least ""
+    set controller [closedloop::verilate [file join $base controller]]
     foreach mode $chosen {
         set folder [file join $base $mode]
-        set cpu [expr {$cpu + [simulate $fit $mode $folder $steps $changes]}]
+        set cpu [expr {$cpu + [simulate $fit $mode $folder $steps $changes $controller]}]
         set measured [measure $folder $steps $vmid]
         lappend lines {*}[table $mode $measured $vmid]
         set checked [check $folder $mode $steps $changes]
@@ -410,6 +429,7 @@ proc relockbench::runs {fit chosen base} {
             [format "%s_vc1_error_max_mv = %.2f" $mode [expr {$vc1 * 1e3}]] \
             [format "%s_no_preset_us = %.3f" $mode [expr {[dict get $open relock] * 1e6}]] \
             [format "%s_no_preset_lock_us = %.3f" $mode [expr {[dict get $open lock] * 1e6}]] \
+            [format "%s_no_preset_slips = %d" $mode [dict get $open slips]] \
             [format "%s_us = %.3f" $mode [expr {[dict get $worst relock] * 1e6}]]
     }
     lappend figures [format "pc_en_wrong_ns = %.3f" [expr {$wrong * 1e9}]] \

@@ -65,17 +65,66 @@ proc closedloop::cell_models {} {
     return $models
 }
 
-proc closedloop::compile {folder {netlist ""}} {
+# The RTL runs Verilated, as a shared library with the shim of
+# model/lasova_cosim.cpp, which took about half the CPU time of the same run in
+# Icarus. A gate netlist stays in Icarus, because its cell models hold
+# sequential UDPs that Verilator cannot read and its unknowns need four states.
+# A controller given as icarus builds the RTL in Icarus too, to compare the two.
+proc closedloop::compile {folder {netlist ""} {controller ""}} {
     variable root
     file mkdir $folder
     set osdi [file join $folder oscdiv.osdi]
     exec openvaf [file join $root model oscdiv.va] -o $osdi 2>@1
+    if {$netlist eq "" && $controller ne "icarus"} {
+        if {$controller eq ""} { set controller [verilate [file join $folder controller]] }
+        if {![file isfile $controller]} { error "no controller library $controller" }
+        set program [file join $folder ctrl.so]
+        if {[file normalize $controller] ne [file normalize $program]} {
+            file copy -force $controller $program
+        }
+        return [list $osdi $program]
+    }
     set program [file join $folder ctrl.vvp]
     if {[catch {exec iverilog -g2012 -o $program -s lasova_ctrl_cosim {*}[sources $folder $netlist] \
             [file join $root model lasova_ctrl_cosim.sv] 2>@1} message]} {
         error "iverilog could not build the controller in $folder: $message"
     }
     return [list $osdi $program]
+}
+
+# ngspice's d_cosim headers, under the scripts of its installed share folder
+proc closedloop::cosim_headers {} {
+    set ngspice [auto_execok ngspice]
+    if {$ngspice eq ""} { error "ngspice is not installed" }
+    set folder [file join [file dirname [file dirname [file normalize [lindex $ngspice 0]]]] \
+        share ngspice scripts src]
+    if {![file isfile [file join $folder ngspice cosim.h]]} { error "no ngspice/cosim.h in $folder" }
+    return $folder
+}
+
+# The controller's RTL as ctrl.so in a folder of its own, built once for the
+# runs of a bench. The build is logged to build.log in that folder.
+proc closedloop::verilate {folder} {
+    variable root
+    file mkdir $folder
+    set library [file join $folder ctrl.so]
+    set log [file join $folder build.log]
+    set objects [file join $folder obj]
+    file delete -force $library $objects
+    if {[catch {exec verilator --getenv VERILATOR_ROOT} verilator]} { error "verilator is not installed" }
+    set headers [cosim_headers]
+    set status [catch {
+        exec verilator --cc --build -Wno-fatal --top-module lasova_ctrl_cosim --Mdir $objects -CFLAGS -fPIC \
+            [file join $root model lasova_ctrl_cosim.sv] {*}[sources $folder] >& $log
+        exec g++ -O2 -fPIC -shared -std=c++17 -I$objects -I[file join $verilator include] \
+            -I[file join $verilator include vltstd] -I$headers [file join $root model lasova_cosim.cpp] \
+            [file join $objects Vlasova_ctrl_cosim__ALL.a] [file join $objects libverilated.a] -pthread \
+            -o $library >>& $log
+    } message]
+    if {$status || ![file isfile $library]} {
+        error "Verilator could not build the controller in $folder ($message), see $log"
+    }
+    return $library
 }
 
 # ------------------------------------------------------------------------------
@@ -156,8 +205,14 @@ proc closedloop::deck {config osdi program stimulus} {
         set phase "set filetype=binary\nwrite cycles.raw cycles\n"
     }
 
+    if {[file extension $program] eq ".so"} {
+        set simulation "simulation=\"./[file tail $program]\""
+    } else {
+        set simulation "simulation=\"ivlng\" sim_args=\[\"[file tail $program]\"\]"
+    }
+
     return [string map [list \
-        @OSDI@ $osdi @PROGRAM@ [file tail $program] @BLOCKS@ [file join $root model blocks.sp] \
+        @OSDI@ $osdi @SIMULATION@ $simulation @BLOCKS@ [file join $root model blocks.sp] \
         @CONTROL@ [file join $root model control.sp] @STIMULUS@ [file tail $stimulus] \
         @VDD@ $vdd @RFAC@ $rfac @CFAC@ $cfac @VMID@ $vmid @BANDS@ [string trimright $bands] \
         @SCALE@ $levels @ICP@ $icp @IOFF@ $ioff @ILEAK@ $ileak @R1@ $r1 @C1@ $c1 @C2@ $c2 \
@@ -198,7 +253,7 @@ apins [rst_n req ratio2 ratio1 ratio0 fast_mode we addr3 addr2 addr1 addr0
 actrl [@INPUTS@] [@OUTPUTS@] controller
 * ngspice lowercases the strings of a model line, so the program and the pin file
 * are named relative to the run folder, which is ngspice's working folder.
-.model controller d_cosim(simulation="ivlng" sim_args=["@PROGRAM@"] delay=10p)
+.model controller d_cosim(@SIMULATION@ delay=10p)
 
 * ------------------------------------------------------------------------------
 * Oscillator and dividers
@@ -254,7 +309,8 @@ proc closedloop::run {config} {
     set folder [file normalize [dict get $config folder]]
     file mkdir $folder
     set netlist [expr {[dict exists $config netlist] ? [dict get $config netlist] : ""}]
-    lassign [compile $folder $netlist] osdi program
+    set controller [expr {[dict exists $config controller] ? [dict get $config controller] : ""}]
+    lassign [compile $folder $netlist $controller] osdi program
     set stimulus [file join $folder pins.txt]
     stimulus $stimulus [dict get $config events]
     set handle [open [file join $folder loop.sp] w]
@@ -272,7 +328,8 @@ proc closedloop::run {config} {
     if {$status || ![regexp -line {^loop_done = 1} $log]} {
         error "the closed-loop run in $folder failed: see loop.log ($message)"
     }
-    foreach pattern {{Unable to open} {mismatched XSPICE/co-simulator} {cannot open} {MIF-ERROR}} {
+    foreach pattern {{Unable to open} {mismatched XSPICE/co-simulator} {cannot open} {Cannot open}
+            {failed to load} {MIF-ERROR}} {
         if {[string first $pattern $log] >= 0} {
             error "the controller or the pin file did not load in $folder: \"$pattern\" in loop.log"
         }

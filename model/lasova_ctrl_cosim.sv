@@ -36,9 +36,12 @@ module lasova_ctrl_cosim (
         .rdata     (pins_out[7:0])
     );
 
+`ifndef VERILATOR
     // ------------------------------------------------------------------------------
     // Pin trace
     // ------------------------------------------------------------------------------
+    // model/lasova_cosim.cpp writes the same trace for the Verilated controller.
+    //
     // Every change of the pins goes to ctrl_trace.txt in the working folder, time
     // in ps, so that Verilator can replay the inputs with line coverage. The unit
     // of 1 ps is also the precision in which d_cosim steps the simulation.
@@ -69,5 +72,6 @@ module lasova_ctrl_cosim (
 
     final
         $fclose(trace);
+`endif
 
 endmodule

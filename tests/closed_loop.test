@@ -600,6 +600,18 @@ test deck-relative-names {the program and the pin file are named relative to the
     list [regexp -line -inline {^\.model controller .*$} $deck] [regexp -line -inline {^\.model bench_pins .*$} $deck]
 } -result {{{.model controller d_cosim(simulation="ivlng" sim_args=["ctrl.vvp"] delay=10p)}} {{.model bench_pins d_source(input_file="pins.txt")}}}
 
+test deck-verilated {a Verilated controller is loaded from the run folder as a shared library} -body {
+    set deck [closedloop::deck [loop_config] /Run/Folder/oscdiv.osdi /Run/Folder/ctrl.so /Run/Folder/pins.txt]
+    regexp -line -inline {^\.model controller .*$} $deck
+} -result {{.model controller d_cosim(simulation="./ctrl.so" delay=10p)}}
+
+test compile-missing-controller {a controller library that is not there fails before a run} -body {
+    set folder [makeDirectory missing_controller]
+    list [catch {closedloop::compile $folder "" [file join $folder none.so]} message] $message
+} -cleanup {
+    removeDirectory missing_controller
+} -match glob -result {1 {no controller library */none.so}}
+
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------

@@ -220,14 +220,40 @@ test ratio-n {division ratio of a ratio code} -body {
 } -result {14 20 28}
 
 # ------------------------------------------------------------------------------
+# Cycles slipped
+# ------------------------------------------------------------------------------
+test slipped-known {whole periods from the sampling edge to the settled error, fb behind positive} -body {
+    list [relockbench::slipped -3e-12 [expr {3 * 4e-9 + 2e-12}] 4e-9] \
+        [relockbench::slipped 5e-12 [expr {-7 * 4e-9 - 4e-12}] 4e-9] \
+        [relockbench::slipped 12e-9 [expr {12e-9 + 6 * 4e-9}] 4e-9] \
+        [relockbench::slipped 12e-9 [expr {12e-9 + 6 * 4e-9}] 2e-9]
+} -result {3 -7 6 12}
+
+test slipped-none {a step that settles within a quarter period of its start slips nothing} -body {
+    list [relockbench::slipped 1e-12 0.9e-9 4e-9] [relockbench::slipped 0.9e-9 1e-12 4e-9] \
+        [relockbench::slipped 40e-9 [expr {40e-9 - 0.95e-9}] 4e-9]
+} -result {0 0 0}
+
+test slipped-half-period {a move near half a period fails} -body {
+    list [catch {relockbench::slipped 0.0 [expr {2.5 * 4e-9}] 4e-9} message] $message \
+        [catch {relockbench::slipped [expr {-1.4 * 4e-9}] 0.0 4e-9}]
+} -result {1 {the error moved by 2.500 periods, not near a whole number} 1}
+
+test slipped-garbled {a missing or garbled value, or a period that is not positive, fails} -body {
+    list [catch {relockbench::slipped "" 1e-9 4e-9}] [catch {relockbench::slipped 0 nan 4e-9}] \
+        [catch {relockbench::slipped 0 1e-9 0}] [catch {relockbench::slipped 0 1e-9 -4e-9}] \
+        [catch {relockbench::slipped 0 1e-9 ps}]
+} -result {1 1 1 1 1}
+
+# ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
-test table-line {step number, ratios, times, vc1, largest error and final error nearest zero} -body {
+test table-line {step number, ratios, times, vc1, largest error, final error nearest zero and cycles slipped} -body {
     set vmid 0.3325
     set measured [list \
         [step 1 1.234e-6 0.567e-6 from 7 to 0 vc1 [expr {$vmid + 12.34e-3}] peak 25.5e-12 \
-            final [expr {12e-9 + 12.5e-12}]] \
-        [step 0 4.5e-6 3.25e-6 from 0 to 3 vc1 [expr {$vmid - 5.6e-3}] peak 130e-12 final 11.9e-9]]
+            final [expr {12e-9 + 12.5e-12}] slips 0] \
+        [step 0 4.5e-6 3.25e-6 from 0 to 3 vc1 [expr {$vmid - 5.6e-3}] peak 130e-12 final 11.9e-9 slips -5]]
     set lines [relockbench::table fast $measured $vmid]
     set result [list [llength $lines]]
     foreach line $lines {
@@ -235,7 +261,7 @@ test table-line {step number, ratios, times, vc1, largest error and final error 
             [lmap word [split $line] { if {![string is double -strict $word]} continue; set word }]
     }
     return $result
-} -result {2 fast 0 {1 28 14 1.234 0.567 +12.34 25.5 +12.50} fast 1 {2 14 20 4.500 3.250 -5.60 130.0 -100.00}}
+} -result {2 fast 0 {1 28 14 1.234 0.567 +12.34 25.5 +12.50 +0} fast 1 {2 14 20 4.500 3.250 -5.60 130.0 -100.00 -5}}
 
 file delete -force {*}$scratch
 

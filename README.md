@@ -72,14 +72,17 @@ toggle that makes divn copy p and band at its next terminal count.
 ### 1.1 Controller
 
 `lasova_ctrl` (rtl/) is clocked by ref and reset by rst_n, asserted asynchronously and released through two flops.
-After reset it waits 256 cycles for the bias, searches the band of all eight ratios with the loop open at vmid,
-closes the loop at the target ratio and waits for lock. req samples ratio into the target, and the ratio bus is read
-at no other time, so calibration ends at the ratio of the last req (N = 14, the slowest level, if none came). A
-search is a 4-bit successive approximation with 8 settling cycles and a 64-cycle count of fb edges a step, and it
-keeps the slowest band whose count reaches 64. After the lock that follows a search, a vctl outside the middle half
-of the window steps the band once toward the centre. A level change (req) loads the stored code and the new p into
-divn, holds vset for 8 cycles and releases the loop, so no search runs. The fb edges are counted by a Gray counter
-clocked by fb and sampled on the falling edge of ref through two flops, the only clock crossing.
+After reset it waits 256 cycles for the bias, searches the band of all eight ratios with the loop open at vmid, closes
+the loop at the target ratio and waits for lock. req samples ratio into the target, and the ratio bus is read at no
+other time, so calibration ends at the ratio of the last req (N = 14, the slowest level, if none came). A search is a
+4-bit successive approximation with 8 settling cycles and a 64-cycle count of fb edges a step, and it keeps the
+slowest band whose count reaches 64. After the lock that follows a search, a vctl outside the middle half of the
+window steps the band once toward the centre. A level change (req) loads the stored code and the new p into divn,
+holds vset for 8 cycles and releases the loop, so no search runs. A req that arrives during a relock, or during a
+search after calibration, sets the target at once and is served at the lock that ends it. At that ref edge the
+sequencer loads the requested ratio instead of entering the locked state, so clk_en stays low until the requested
+ratio locks. The fb edges are counted by a Gray counter clocked by fb and sampled on the falling edge of ref through
+two flops, the only clock crossing.
 
 Lock is declared after four consecutive 16-cycle windows with exactly 16 fb edges. Loss of lock is reported on a
 window off by 2 or more, on two consecutive windows off by 1 with the same sign, or when the signed sum of the count
@@ -88,8 +91,10 @@ again. Codes are refreshed in three ways. A loss of lock, or a wait for lock lon
 the present ratio again. If the code that this search replaces was itself found by a search, every other valid code
 found by a search moves by the difference between the two searches, held within 0 and 15. A vctl outside the middle
 half at the end of 16 consecutive windows steps only the present ratio's code toward the centre. Each ratio has a
-searched bit, set when a search stores its code and cleared by a bus write to it. Codes written on the bus are never
-moved by a refresh, and a write during calibration does not disturb the codes that the calibration finds. A failed
+searched bit, set when a search stores its code and cleared by a bus write to it. A code written on the bus is moved
+by one refresh alone, the centring step of the present ratio (after the lock that follows a search, or after 16
+windows off centre), and only while its entry is valid. A search refresh moves searched codes only, an invalid entry
+is never moved, and a write during calibration does not disturb the codes that the calibration finds. A failed
 attempt (a timeout, or a loss within 16 windows of the lock that followed a search) moves to the neighbour band.
 cal_fail is raised when a search counts no fb edge, or when the best band and its neighbour both fail. clk_en is high
 only while locked, so it is low before every search and during every relock, and with cal_fail it stays low and busy
