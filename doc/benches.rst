@@ -249,8 +249,10 @@ degrees over the three corners.
 5. Logic bench
 ==============
 
-The logic bench (``bench/logic.tcl``) runs the controller's RTL in ngspice through d_cosim and Icarus,
-inside the closed-loop model of ``model/closed_loop.tcl``. The oscillator and both dividers are one phase integrator
+The logic bench (``bench/logic.tcl``) runs the controller's RTL in ngspice through d_cosim, inside the closed-loop
+model of ``model/closed_loop.tcl``. The RTL is Verilated once a run into a shared library with the shim of
+``model/lasova_cosim.cpp``, which d_cosim loads from each run folder. A gate netlist (section 7) runs in Icarus
+instead, because its cell models hold primitives that Verilator cannot read and its unknowns need four states. The oscillator and both dividers are one phase integrator
 (``model/oscdiv.va``) with the band table of the model fitted at ss, whose step shrinks toward each fb edge. divn's
 registers copy p and band at the first fb edge after a load toggle, and the detector, pump, filter, preset and
 vmon are the behavioural blocks with the fitted blind zones, pump current, offset and leakage and preset resistance.
@@ -313,14 +315,28 @@ The bench has three runs and two testbenches, listed below with what each checks
      - sweep_tb
      - lock declared once at the same cycle from either end, never dropped
 
-Every run's controller inputs are written by the d_cosim wrapper and replayed in Verilator with line coverage, and
-each replay must give the recorded outputs. Both testbenches are built in one folder without optimisation, which
-took 15.5 core-seconds with the replays against 26 for two optimised builds, with the same coverage files.
-A ``make logic`` run of commit 1641927 first ran the fit bench at ss into its own folder, which fitted the same
-model as the relock bench (band 0 at 7.154 GHz and band 15 at 3.252 GHz at vmid, blind zones of 32.5 and 35.5 ps, a
-42.26 ps lock pulse, 38.73 uA of pump current and a 459.3 ohm preset switch). Its 39 checks all passed
-(failures = 0), with a line coverage of ``rtl/`` of 93.46 %. The run took 392 core-seconds, 232 of them in the fit's
-ngspice runs, among them 15 in charge runs that the fit no longer makes.
+Every run's controller pins are written to ``ctrl_trace.txt`` by the shim (by the Icarus wrapper for a netlist), and
+the inputs are replayed in Verilator with line coverage, where each replay must give the recorded outputs. Both
+testbenches are built in one folder without optimisation, which took 15.5 core-seconds with the replays against 26
+for two optimised builds, with the same coverage files. A ``make logic`` run of commit 1641927 first ran the fit
+bench at ss into its own folder, which fitted the same model as the relock bench (band 0 at 7.154 GHz and band 15 at
+3.252 GHz at vmid, blind zones of 32.5 and 35.5 ps, a 42.26 ps lock pulse, 38.73 uA of pump current and a 459.3 ohm
+preset switch). Its 39 checks all passed (failures = 0), with a line coverage of ``rtl/`` of 93.46 %. The run took
+392 core-seconds, 232 of them in the fit's ngspice runs, among them 15 in charge runs that the fit no longer makes.
+
+A ``make logic`` run of commit d7ac571, with the Verilated controller, passed its 48 checks (failures = 0) with the
+same model figures and a line coverage of 93.46 %. The loss of lock at N = 22 came at 107.481 us, as with Icarus
+(``doc/failures.rst`` 11.7). The bench took 311 core-seconds (298 user and 13 system, with ``make lint``), of which
+ngspice took 284: 197 in the fit and 74, 13 and 1.5 in the main, silent and fast runs. The controller's build took
+about 10 core-seconds.
+
+The two controllers were compared on one short run (``scripts/cosim_compare.tcl``, on the fit of that run): reset,
+calibration from a request for N = 28 in the bias wait, a step to N = 20 and back with the preset, and the step from
+N = 28 to 14 without it, 26 us in all. Every change of every controller pin in the two pin traces agreed to within
+1 ps, every recorded control change to within 0.01 ps, and the three steps gave the same relock times, lock flags,
+errors and cycles slipped. Icarus takes a d_cosim time down to the whole picosecond below, so an input change can
+stand 1 ps earlier in its trace than in the shim's, which rounds. The run took 24.2 ngspice seconds with Icarus and
+15.3 with the Verilated controller.
 
 The lines not reached are the centring step after the lock that follows a search, a loss within 16 windows of such
 a lock, a pending request for a ratio with no code, the up branch of the band step, and the search of a target

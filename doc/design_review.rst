@@ -545,7 +545,50 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - Partly closed. The osc bench drives the band bits through the bench drivers. The pfd.sch reason for MP2
        is unchanged and stays pending.
 
-5. Planted cases
+5. Cases of the review of the controller release
+================================================
+
+The review of the controller release ran the controller against a random protocol bench and found two faults of
+the sequencer. Both rows below are repaired in the RTL, and the tests named beside them fail on a copy of the RTL
+with the old behaviour.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - clk_en stays high one reference cycle after lock falls, because it was registered from the sequencer's
+       next state, which saw the registered loss a cycle late. Every loss of lock did it.
+     - Low
+     - The lock detector hands the sequencer the window result that drops lock, so clk_en and busy change at the
+       edge where lock falls (``doc/failures.rst`` 11.7).
+     - Logic bench checks ``loss_of_lock clk_en_with_lock`` (a loss at N = 22) and ``clock_gating every_edge``
+       (clk_en against lock at every reference edge of the main run); ``make ctrl-test`` checks the same at every
+       edge, and ``tests/ctrl_test.test`` runs it on a copy with ``tests/cases/ctrl/clk_en_after_loss.patch``.
+     - Closed. ``make logic`` with the Verilated controller gave failures = 0 over 48 checks (model). The patched
+       copy fails with clk_en high and lock low.
+   * - H2
+     - A centring step wrote an invalid entry. Entry 3 written invalid with code 5 while the loop ran at ratio 3 on
+       a searched code 10, then a drift to vlow stored 11 in entry 3.
+     - Low
+     - A centring step or a neighbour band moves a stored code only where the entry is valid, and a timeout or an
+       early loss on an invalid entry searches again (``doc/failures.rst`` 11.8). README 1.1 states that the
+       centring step of the present ratio is the only refresh that moves a written code, and that a request
+       during a relock or a search is served at the lock that ends it.
+     - Logic bench check ``invalid_entry no_centring``; ``make ctrl-test`` steps for the invalid entry, the drift
+       step on a written code, and requests during a relock and a search; ``tests/ctrl_test.test`` runs it on
+       copies with ``centring_invalid_entry``, ``retry_invalid_entry``, ``drift_written_code_kept``,
+       ``request_after_relock_lock`` and ``request_after_search_lock`` from ``tests/cases/ctrl/``.
+     - Closed. The logic bench run above passed the check (model), ``make ctrl-test`` passes, and each patched
+       copy fails its step.
+
+6. Planted cases
 ================
 
 Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy, whose first lines say that it is

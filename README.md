@@ -158,12 +158,13 @@ drawn again since.
 
 ## 3. Use
 
-The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT` and its d_cosim bridge to
-Icarus Verilog, xschem, OpenVAF, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow
-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), tclsh with tcllib, python3 with numpy and scipy (for the
-jitter bench, installed by `.ci/run` with pip where missing), and the sign-off command `signoff`. `make osc`,
-`make loop` and `make jitter` also draw PNG plots with gnuplot, which they install from Debian's packages where it
-is missing. `make loop` and `make test` are the two set-up commands given at the top of this file.
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, its d_cosim bridge to Icarus
+Verilog and its d_cosim headers (under `share/ngspice/scripts/src`), g++, xschem, OpenVAF, Verilator, Yosys with
+read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), tclsh with tcllib,
+python3 with numpy and scipy (for the jitter bench, installed by `.ci/run` with pip where missing), and the sign-off
+command `signoff`. `make osc`, `make loop` and `make jitter` also draw PNG plots with gnuplot, which they install from
+Debian's packages where it is missing. `make loop` and `make test` are the two set-up commands given at the top of
+this file.
 
 Other targets are listed below.
 
@@ -203,7 +204,7 @@ Other targets are listed below.
 | `spice/` | `lasova_pll.sp`, the top level, and `loop_values.sp`, the pump current and filter values that the lpf cell, the behavioural blocks and the loop-gain script read |
 | `bench/` | every sign-off bench under its own name: the ngspice decks (`osc.sp`, `pfd.sp`, `start.sp`) and the drivers of the command benches (`loop.tcl`, `model.tcl`, `offset.tcl`, `spur.tcl`, `relock.tcl`, `logic.tcl`, `pnr.tcl`, `jitter.py`), with `blocks.toml`, the configuration of the block benches that sign-off does not run |
 | `rtl/` | the controller `lasova_ctrl` in SystemVerilog (fbcount, bandsearch, lockdet, regs, sequencer) |
-| `model/` | behavioural blocks, the Verilog-A oscillators, the model loop and the closed loop around the controller (`closed_loop.tcl`, `control.sp`, `oscdiv.va`, the d_cosim wrapper) |
+| `model/` | behavioural blocks, the Verilog-A oscillators, the model loop and the closed loop around the controller (`closed_loop.tcl`, `control.sp`, `oscdiv.va`, the d_cosim wrapper for Icarus and the shim for the Verilated RTL) |
 | `scripts/` | Tcl: netlisting with wire loads, the measurement procedures that the benches share (phase, charge, fit, relock time), the wire-load comparison, the preset check, the datasheet, plots |
 | `tests/` | tcltest suites and the jitter bench's unittest file; `tests/cases/` holds inputs written for them, `tests/logic/` the Verilog testbenches and `tests/faults/` the patches of the planted faults |
 | `signoff/` | `lasova.toml`, the locked `lasova.limits.toml` and `pending` |
