@@ -355,12 +355,15 @@ The relock bench (``bench/relock.tcl``) first measures the blocks on transistors
 (``scripts/relock_fit.tcl``): the 16 bands at 0.375 and 0.625 vdd, the blind zones of both detector modes and the
 lock pulse width with pfd.sp's own searches, the pump's current, offset and leakage at vmid, and the preset switch
 from the residual on C1 after 32 ns of vset. R1, C1 and C2 come from the netlist. The model's detector carries both
-blind zones and takes the one that the controller's pc_en output selects. The bench then runs the closed-loop
-model with the controller's RTL once in each mode: reset, a request for N = 28 in the bias wait, calibration of all
+blind zones and takes the one that the controller's pc_en output selects. The bench then Verilates the controller's
+RTL once, as the logic bench does (section 5), and runs the closed-loop model with it once in each mode: reset, a request for N = 28 in the bias wait, calibration of all
 eight ratios by the model's own search, and the 56 ratio steps chained through every ordered pair, each request
 2 us after the last, followed by one step from N = 28 to 14 with the preset held off. Relock time runs from the
 reference edge that samples req to the last reference edge whose phase error lies more than 10 ps from the mean of
-the dwell's last 32 edges (``scripts/relock_time.tcl``).
+the dwell's last 32 edges (``scripts/relock_time.tcl``). The phase error counts fb edges, so a slipped cycle adds a
+whole period to it, and the cycles slipped in a step are the whole periods between the error at the sampling edge and
+the final value. The bench prints them for every step and as ``MODE_no_preset_slips`` for the step without the
+preset, and fails where that difference lies more than a quarter period from a whole number.
 
 Two band changes of a running loop follow the steps. A code whose lock point lies in the upper outer quarter of
 the window is written with its valid bit for a ratio other than the present one, and that ratio is requested, so
