@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/drivers.spice
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd offset spur start loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock wireload datasheet unit test clean
+.PHONY: netlist plotter osc pfd offset spur start loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock cosim-compare wireload datasheet unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -216,6 +216,14 @@ drc:
 # Relock is held at ss. MODE= picks one detector mode, and both run when it is empty.
 relock: netlist
 	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) relock --corner ss --out build/relock_$(or $(MODE),both)
+
+# The controller in Icarus and Verilated on one short closed-loop run, around the
+# model that make logic fitted at ss. Every pin change must agree within 2 ps.
+COSIM_FIT ?= build/logic_bench/spec/logic/tt/fit/spec/fit/ss/fit.txt
+
+cosim-compare:
+	rm -rf build/cosim_compare
+	tclsh scripts/cosim_compare.tcl -fit $(COSIM_FIT) -out build/cosim_compare
 
 # The pipe to tee drops the exit status of vvp, so the printed verdict decides.
 reset-test:

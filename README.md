@@ -186,6 +186,7 @@ Other targets are listed below.
 | `make reset-test`, `make ctrl-test` | Icarus reset test (every output at its reset value while rst_n is low, no unknown output after release) and a directed test of the controller's sequences | verdict lines |
 | `make logic` | the model's blocks measured on transistors at ss by the fit bench, then the controller's RTL through d_cosim around that model, the reset test, a phase sweep around lock, and every run replayed in Verilator for line coverage (`doc/benches.rst` 5) | the fit's folder and model figures, failures, line_cov_pct and one line for each check |
 | `make relock MODE=` | block measurements on transistors at ss, then the 56 ratio steps chained on the model with the RTL in the loop, in one mode or in both when MODE is empty (`doc/benches.rst` 6) | fast_us, fallback_us, the worst step, each step's relock and lock-flag time, vc1 at release and cycles slipped, one large step without the preset |
+| `make cosim-compare` | one 26 us closed-loop run with the controller in Icarus and Verilated, around the fit of `make logic` (`doc/benches.rst` 5) | each pin's changes in both pin traces, each step's relock figures, failures |
 | `make pnr` | `lasova_ctrl` through the stock OpenROAD flow, OpenSTA at the slow and fast corners one at a time with a 5 % derate, and the logic bench on the routed netlist (`doc/benches.rst` 7) | setup_slack_ns, hold_slack_ns, drc_errors, gate_failures |
 | `make wireload CORNER=` | every bench with corners, at wl = 1 and wl = 2, then `scripts/wireload.tcl` (`doc/benches.rst` 8) | each row's figure and margin at both wire loads and the change of margin |
 | `make crossings` | each block's shortest bench at the four crossings of the supply, temperature and passive ranges (`doc/benches.rst` 9) | the rows of those benches at each crossing |
