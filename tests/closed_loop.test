@@ -612,6 +612,20 @@ test compile-missing-controller {a controller library that is not there fails be
     removeDirectory missing_controller
 } -match glob -result {1 {no controller library */none.so}}
 
+test verilate-no-tools {without verilator or ngspice on the path the build fails before it starts} -setup {
+    set saved $env(PATH)
+    set env(PATH) [makeDirectory no_tools]
+    unset -nocomplain ::auto_execs
+} -body {
+    list [catch {closedloop::verilate [makeDirectory no_tools_build]} message] $message \
+        [catch {closedloop::cosim_headers} message] $message
+} -cleanup {
+    set env(PATH) $saved
+    unset -nocomplain ::auto_execs
+    removeDirectory no_tools
+    removeDirectory no_tools_build
+} -result {1 {verilator is not installed} 1 {ngspice is not installed}}
+
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
