@@ -440,6 +440,16 @@ spread, since two pairs of 22 us runs side by side took 26.8 and 23.7 ngspice se
 without. The clock measurement takes about 5 s of Tcl a run. Run side by side on one fit, the fast run of the commit
 before took 144 ngspice seconds and 156 in all, and this commit's took 158 and 175, 12 % more.
 
+A ``make relock MODE=`` run of commit b3e6172, with the Verilated controller, gave the relock and lock-flag figures
+above in both modes, vc1 within 0.19 mV of vmid at every release, pc_en_wrong_ns = 0 and clk_period_min_pct =
+99.624 % at 134.377 us in step 58. It counted 572,236 periods in 61 intervals, one period more than the run of
+commit 159f767 with Icarus. No step slipped a cycle in either mode. In the step without the preset, from N = 28 to
+14, vc1 started 37.6 mV below vmid and the error peaked at 307.8 ps, under a tenth of a period, so neither blind
+zone was reached and the two modes relocked alike in 0.344 us. The run took 415 core-seconds (395 user and 21
+system) on a machine shared with other runs. ngspice took 370 of them: 201 for the block measurements and 87 and 82
+for the fast and fallback runs, against 158 and 160 with Icarus. The controller's build took about 10. An earlier
+run of the same code without the slip count took 401 core-seconds with the same figures.
+
 7. Controller flow
 ==================
 
