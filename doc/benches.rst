@@ -447,7 +447,7 @@ commit 159f767 with Icarus. No step slipped a cycle in either mode. In the step 
 14, vc1 started 37.6 mV below vmid and the error peaked at 307.8 ps, under a tenth of a period, so neither blind
 zone was reached and the two modes relocked alike in 0.344 us. The run took 415 core-seconds (395 user and 21
 system) on a machine shared with other runs. ngspice took 370 of them: 201 for the block measurements and 87 and 82
-for the fast and fallback runs, against 158 and 160 with Icarus. The controller's build took about 10. An earlier
+for the fast and fallback runs, against 164 and 160 with Icarus. The controller's build took about 10. An earlier
 run of the same code without the slip count took 401 core-seconds with the same figures.
 
 7. Controller flow
