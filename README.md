@@ -255,6 +255,10 @@ by 6 % with the same work, the offset bench alone by 29 %, so one run's total ca
 benches that sign-off does not run (`make div`, `make cp`, `make mon`, and `fit`, configured in
 `bench/blocks.toml`) are not part of `.ci/run` except as the fit that the logic and pnr benches call.
 
+Since that run the logic and relock benches run the controller Verilated instead of in Icarus. In `make` runs the
+relock bench took 415 core-seconds, its two closed-loop runs 87 and 82 ngspice seconds against 164 and 160, and the
+logic bench 311 core-seconds (`doc/benches.rst` 5 and 6). No clean-clone run has measured the whole `.ci/run` since.
+
 ## 6. Status
 
 Every row of the specification has a figure at every corner where it applies, and all are met (section 2): the
