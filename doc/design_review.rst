@@ -582,7 +582,8 @@ with the old behaviour.
        centring step of the present ratio is the only refresh that moves a written code, and that a request
        during a relock or a search is served at the lock that ends it.
      - Logic bench check ``invalid_entry no_centring``; ``make ctrl-test`` steps for the invalid entry, the drift
-       step on a written code, and requests during a relock and a search; ``tests/ctrl_test.test`` runs it on
+       step on a written code, the neighbour band after the searched code is written again, and requests during a
+       relock and a search; ``tests/ctrl_test.test`` runs it on
        copies with ``centring_invalid_entry``, ``retry_invalid_entry``, ``drift_written_code_kept``,
        ``request_after_relock_lock`` and ``request_after_search_lock`` from ``tests/cases/ctrl/``.
      - Closed. The logic bench run above passed the check (model), ``make ctrl-test`` passes, and each patched

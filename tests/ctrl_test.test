@@ -116,16 +116,17 @@ test ctrl-request-after-relock {a request during a relock served only after the 
 } -result {0 {{band after second request is 11, expected 13} {clk_en rose at ratio 1 with the request for 0 pending}\
 {p after both requests is 1, expected 0}}}
 
-test ctrl-drift-written-kept {a drift step that leaves a written code in place fails the written-code step} -setup {
+test ctrl-drift-written-kept {a drift step or neighbour band that leaves a written code in place fails both written-code steps} -setup {
     set folder [copy_tree]
 } -body {
     apply_patch $folder drift_written_code_kept
     lassign [bench_run $folder ctrl_tb "CTRL TEST"] pass verdict errors
-    list $pass [messages $errors]
+    list $pass [lsearch -all -inline -glob [messages $errors] *written*]
 } -cleanup {
     file delete -force $folder
 } -result {0 {{band after the drift step on the written code is 12, expected 11}\
-{divider band after the drift step on the written code is 12, expected 11} {entry 0 is 140, expected 139}}}
+{band after the timeout with the searched code written is 14, expected 13}\
+{divider band after the drift step on the written code is 12, expected 11}}}
 
 test ctrl-tree-untouched {the patches leave the tree's sequencer.sv and regs.sv as they were} -setup {
     set folder [copy_tree]

@@ -472,6 +472,27 @@ module ctrl_tb;
         offset = -0.8;
         check_entry(0, 11, 11, 1'b0);
 
+        // The searched code written again in the wait for lock after a search
+        // leaves the attempt as it was, so the timeout moves the written code
+        // to the neighbour band.
+        offset = 0.10;
+        glitch = 1'b1;
+        repeat (40) @(posedge ref_clk);
+        glitch = 1'b0;
+        wait (vset);
+        wait (!vset);
+        offset = -0.9;
+        write(4'd0, 8'h8e);
+        wait_locked(3000);
+        expect_equal("band after the timeout with the searched code written", band, 13);
+        check_entry(0, 13, 14, 1'b0);
+
+        // a drift step then ends the attempt, so that the next loss searches
+        watch = 1'b1;
+        expect_retune("drift step after the neighbour band", 16 * 16 + 20, 12);
+        watch = 1'b0;
+        offset = -0.8;
+
         // mode bit and status
         @(negedge ref_clk);
         we    = 1'b1;

@@ -86,19 +86,20 @@ two flops, the only clock crossing.
 
 Lock is declared after four consecutive 16-cycle windows with exactly 16 fb edges. Loss of lock is reported on a
 window off by 2 or more, on two consecutive windows off by 1 with the same sign, or when the signed sum of the count
-errors since lock reaches 2 either way. A level change drops lock at once and masks loss until lock is declared
-again. Codes are refreshed in three ways. A loss of lock, or a wait for lock longer than 1000 cycles (4 us), searches
-the present ratio again. If the code that this search replaces was itself found by a search, every other valid code
-found by a search moves by the difference between the two searches, held within 0 and 15. A vctl outside the middle
-half at the end of 16 consecutive windows steps only the present ratio's code toward the centre. Each ratio has a
-searched bit, set when a search stores its code and cleared by a bus write to it. A code written on the bus is moved
-by one refresh alone, the centring step of the present ratio (after the lock that follows a search, or after 16
-windows off centre), and only while its entry is valid. A search refresh moves searched codes only, an invalid entry
-is never moved, and a write during calibration does not disturb the codes that the calibration finds. A failed
-attempt (a timeout, or a loss within 16 windows of the lock that followed a search) moves to the neighbour band.
-cal_fail is raised when a search counts no fb edge, or when the best band and its neighbour both fail. clk_en is high
-only while locked, so it is low before every search and during every relock, and with cal_fail it stays low and busy
-stays high until reset. buf retimes clk_en on the oscillator's falling edge.
+errors since lock reaches 2 either way. A level change drops lock at once and masks loss until lock is declared again.
+Codes are refreshed in three ways. A loss of lock, or a wait for lock longer than 1000 cycles (4 us), searches the
+present ratio again. If the code that this search replaces was itself found by a search, every other valid code found
+by a search moves by the difference between the two searches, held within 0 and 15. A vctl outside the middle half at
+the end of 16 consecutive windows steps only the present ratio's code toward the centre. A failed attempt (a timeout,
+or a loss within 16 windows of the lock that followed a search) moves to the neighbour band. Each ratio has a searched
+bit, set when a search stores its code and cleared by a bus write to it. A code written on the bus is moved by one
+refresh alone, the centring step of the present ratio (after the lock that follows a search, or after 16 windows off
+centre), and only while its entry is valid. A write of the searched code in the wait for lock after a search leaves
+that attempt running, so its failure moves the written code to the neighbour band. A search refresh moves searched
+codes only, an invalid entry is never moved, and a write during calibration does not disturb the codes that the
+calibration finds. cal_fail is raised when a search counts no fb edge, or when the best band and its neighbour both
+fail. clk_en is high only while locked, so it is low before every search and during every relock, and with cal_fail it
+stays low and busy stays high until reset. buf retimes clk_en on the oscillator's falling edge.
 
 A band change of a running loop (a centring step, or a bus write to the present ratio's code while the loop runs) is
 handled as a level change without the preset. clk_en and lock fall, the stored code is loaded with the same p while
