@@ -66,8 +66,8 @@ proc closedloop::cell_models {} {
 }
 
 # The RTL runs Verilated, as a shared library with the shim of
-# model/lasova_cosim.cpp, which took about half the CPU time of the same run in
-# Icarus. A gate netlist stays in Icarus, because its cell models hold
+# model/lasova_cosim.cpp, which cut the CPU time of the closed-loop runs by a
+# third to a half against Icarus. A gate netlist stays in Icarus, because its cell models hold
 # sequential UDPs that Verilator cannot read and its unknowns need four states.
 # A controller given as icarus builds the RTL in Icarus too, to compare the two.
 proc closedloop::compile {folder {netlist ""} {controller ""}} {
