@@ -344,7 +344,8 @@ whose code was cleared during calibration. The clamp of the code shift in ``regs
 no refresh in the bench moves a searched code past 0 or 15. ``make ctrl-test`` covers the clamp at 0, the centring
 step after a search and the cleared target. The bench's log lists every line. With the lock detector's signed sum
 removed (``tests/faults/lockdet_no_signed_sum.patch``) the bench of the clean-clone run of commit db47aa5 gave failures = 2
-in the faults check. With the reset of the search results
+in the faults check, and so did ``make logic`` on a patched copy of commit 87e8f20 with the Verilated controller
+(``slow_n28 loss_reported`` and ``cal_fail``, 351 core-seconds). With the reset of the search results
 removed (``tests/cases/reset/results_no_reset.patch``, applied to a copy by ``tests/reset_test.test``) the reset test
 fails at address 11.
 
