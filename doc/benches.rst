@@ -469,7 +469,7 @@ fit read, because the netlist that signoff gives the pnr bench holds no cells. T
 fit. ``make pnr`` on commit 455e91d gave gate_failures = 0, a worst setup slack of 0.2581 ns (slow), a worst hold
 slack of 0.025 ns (fast) and drc_errors = 0. The bench took 1,090 core-seconds on a machine shared with other
 runs, where the clean-clone run of commit db47aa5 took 660 without the fit, which costs about 230. ``make pnr`` on
-commit 2c32d7b, whose closed-loop model runs the RTL Verilated and a netlist in Icarus, gave gate_failures = 0 over
+commit 87e8f20, whose closed-loop model runs the RTL Verilated and a netlist in Icarus, gave gate_failures = 0 over
 44 checks, a worst setup slack of 0.2853 ns (slow), a worst hold slack of 0.0218 ns (fast) and drc_errors = 0 in 943
 core-seconds. Its three gate-level runs took 141, 3.5 and 28 ngspice seconds, a quarter of them system time.
 
