@@ -13,8 +13,9 @@ namespace eval cosimcompare {
 # ------------------------------------------------------------------------------
 # Plan
 # ------------------------------------------------------------------------------
-# Calibration of every ratio from a request in the bias wait, then one step with
-# the preset and the step N = 28 to 14 with the preset held off
+# Calibration of every ratio from a request in the bias wait, a step to N = 20
+# and back with the preset, then the step N = 28 to 14 with the preset held off,
+# all in fallback mode
 proc cosimcompare::steps {} {
     set first [relockbench::request_time 14e-6]
     set second [relockbench::request_time [expr {$first + 2e-6}]]
