@@ -67,9 +67,10 @@ proc closedloop::cell_models {} {
 
 # The RTL runs Verilated, as a shared library with the shim of
 # model/lasova_cosim.cpp, which cut the CPU time of the closed-loop runs by a
-# third to a half against Icarus. A gate netlist stays in Icarus, because its cell models hold
-# sequential UDPs that Verilator cannot read and its unknowns need four states.
-# A controller given as icarus builds the RTL in Icarus too, to compare the two.
+# third to a half against Icarus. A gate netlist stays in Icarus, because its
+# cell models hold sequential UDPs that Verilator cannot read and its unknowns
+# need four states. A controller given as icarus builds the RTL in Icarus too,
+# to compare the two.
 proc closedloop::compile {folder {netlist ""} {controller ""}} {
     variable root
     file mkdir $folder
@@ -78,6 +79,7 @@ proc closedloop::compile {folder {netlist ""} {controller ""}} {
     if {$netlist eq "" && $controller ne "icarus"} {
         if {$controller eq ""} { set controller [verilate [file join $folder controller]] }
         if {![file isfile $controller]} { error "no controller library $controller" }
+        if {[file extension $controller] ne ".so"} { error "the controller $controller is no shared library" }
         set program [file join $folder ctrl.so]
         if {[file normalize $controller] ne [file normalize $program]} {
             file copy -force $controller $program

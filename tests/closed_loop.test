@@ -612,6 +612,14 @@ test compile-missing-controller {a controller library that is not there fails be
     removeDirectory missing_controller
 } -match glob -result {1 {no controller library */none.so}}
 
+test compile-controller-not-library {a controller file that is no shared library fails before a run} -body {
+    set folder [makeDirectory vvp_controller]
+    set program [makeFile "" ctrl.vvp $folder]
+    list [catch {closedloop::compile $folder "" $program} message] $message
+} -cleanup {
+    removeDirectory vvp_controller
+} -match glob -result {1 {the controller */ctrl.vvp is no shared library}}
+
 test verilate-no-tools {without verilator or ngspice on the path the build fails before it starts} -setup {
     set saved $env(PATH)
     set env(PATH) [makeDirectory no_tools]
