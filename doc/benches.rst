@@ -249,8 +249,10 @@ degrees over the three corners.
 5. Logic bench
 ==============
 
-The logic bench (``bench/logic.tcl``) runs the controller's RTL in ngspice through d_cosim and Icarus,
-inside the closed-loop model of ``model/closed_loop.tcl``. The oscillator and both dividers are one phase integrator
+The logic bench (``bench/logic.tcl``) runs the controller's RTL in ngspice through d_cosim, inside the closed-loop
+model of ``model/closed_loop.tcl``. The RTL is Verilated once a run into a shared library with the shim of
+``model/lasova_cosim.cpp``, which d_cosim loads from each run folder. A gate netlist (section 7) runs in Icarus
+instead, because its cell models hold primitives that Verilator cannot read and its unknowns need four states. The oscillator and both dividers are one phase integrator
 (``model/oscdiv.va``) with the band table of the model fitted at ss, whose step shrinks toward each fb edge. divn's
 registers copy p and band at the first fb edge after a load toggle, and the detector, pump, filter, preset and
 vmon are the behavioural blocks with the fitted blind zones, pump current, offset and leakage and preset resistance.
@@ -313,14 +315,28 @@ The bench has three runs and two testbenches, listed below with what each checks
      - sweep_tb
      - lock declared once at the same cycle from either end, never dropped
 
-Every run's controller inputs are written by the d_cosim wrapper and replayed in Verilator with line coverage, and
-each replay must give the recorded outputs. Both testbenches are built in one folder without optimisation, which
-took 15.5 core-seconds with the replays against 26 for two optimised builds, with the same coverage files.
-A ``make logic`` run of commit 1641927 first ran the fit bench at ss into its own folder, which fitted the same
-model as the relock bench (band 0 at 7.154 GHz and band 15 at 3.252 GHz at vmid, blind zones of 32.5 and 35.5 ps, a
-42.26 ps lock pulse, 38.73 uA of pump current and a 459.3 ohm preset switch). Its 39 checks all passed
-(failures = 0), with a line coverage of ``rtl/`` of 93.46 %. The run took 392 core-seconds, 232 of them in the fit's
-ngspice runs, among them 15 in charge runs that the fit no longer makes.
+Every run's controller pins are written to ``ctrl_trace.txt`` by the shim (by the Icarus wrapper for a netlist), and
+the inputs are replayed in Verilator with line coverage, where each replay must give the recorded outputs. Both
+testbenches are built in one folder without optimisation, which took 15.5 core-seconds with the replays against 26
+for two optimised builds, with the same coverage files. A ``make logic`` run of commit 1641927 first ran the fit
+bench at ss into its own folder, which fitted the same model as the relock bench (band 0 at 7.154 GHz and band 15 at
+3.252 GHz at vmid, blind zones of 32.5 and 35.5 ps, a 42.26 ps lock pulse, 38.73 uA of pump current and a 459.3 ohm
+preset switch). Its 39 checks all passed (failures = 0), with a line coverage of ``rtl/`` of 93.46 %. The run took
+392 core-seconds, 232 of them in the fit's ngspice runs, among them 15 in charge runs that the fit no longer makes.
+
+A ``make logic`` run of commit d7ac571, with the Verilated controller, passed its 48 checks (failures = 0) with the
+same model figures and a line coverage of 93.46 %. The loss of lock at N = 22 came at 107.481 us, as with Icarus
+(``doc/failures.rst`` 11.7). The bench took 311 core-seconds (298 user and 13 system, with ``make lint``), of which
+ngspice took 284: 197 in the fit and 74, 13 and 1.5 in the main, silent and fast runs. The controller's build took
+about 10 core-seconds.
+
+The two controllers were compared on one short run (``scripts/cosim_compare.tcl``, on the fit of that run): reset,
+calibration from a request for N = 28 in the bias wait, a step to N = 20 and back with the preset, and the step from
+N = 28 to 14 without it, 26 us in all. Every change of every controller pin in the two pin traces agreed to within
+1 ps, every recorded control change to within 0.01 ps, and the three steps gave the same relock times, lock flags,
+errors and cycles slipped. Icarus takes a d_cosim time down to the whole picosecond below, so an input change can
+stand 1 ps earlier in its trace than in the shim's, which rounds. The run took 24.2 ngspice seconds with Icarus and
+15.3 with the Verilated controller.
 
 The lines not reached are the centring step after the lock that follows a search, a loss within 16 windows of such
 a lock, a pending request for a ratio with no code, the up branch of the band step, and the search of a target
@@ -328,7 +344,8 @@ whose code was cleared during calibration. The clamp of the code shift in ``regs
 no refresh in the bench moves a searched code past 0 or 15. ``make ctrl-test`` covers the clamp at 0, the centring
 step after a search and the cleared target. The bench's log lists every line. With the lock detector's signed sum
 removed (``tests/faults/lockdet_no_signed_sum.patch``) the bench of the clean-clone run of commit db47aa5 gave failures = 2
-in the faults check. With the reset of the search results
+in the faults check, and so did ``make logic`` on a patched copy of commit 87e8f20 with the Verilated controller
+(``slow_n28 loss_reported`` and ``cal_fail``, 351 core-seconds). With the reset of the search results
 removed (``tests/cases/reset/results_no_reset.patch``, applied to a copy by ``tests/reset_test.test``) the reset test
 fails at address 11.
 
@@ -339,12 +356,15 @@ The relock bench (``bench/relock.tcl``) first measures the blocks on transistors
 (``scripts/relock_fit.tcl``): the 16 bands at 0.375 and 0.625 vdd, the blind zones of both detector modes and the
 lock pulse width with pfd.sp's own searches, the pump's current, offset and leakage at vmid, and the preset switch
 from the residual on C1 after 32 ns of vset. R1, C1 and C2 come from the netlist. The model's detector carries both
-blind zones and takes the one that the controller's pc_en output selects. The bench then runs the closed-loop
-model with the controller's RTL once in each mode: reset, a request for N = 28 in the bias wait, calibration of all
+blind zones and takes the one that the controller's pc_en output selects. The bench then Verilates the controller's
+RTL once, as the logic bench does (section 5), and runs the closed-loop model with it once in each mode: reset, a request for N = 28 in the bias wait, calibration of all
 eight ratios by the model's own search, and the 56 ratio steps chained through every ordered pair, each request
 2 us after the last, followed by one step from N = 28 to 14 with the preset held off. Relock time runs from the
 reference edge that samples req to the last reference edge whose phase error lies more than 10 ps from the mean of
-the dwell's last 32 edges (``scripts/relock_time.tcl``).
+the dwell's last 32 edges (``scripts/relock_time.tcl``). The phase error counts fb edges, so a slipped cycle adds a
+whole period to it, and the cycles slipped in a step are the whole periods between the error at the sampling edge and
+the final value. The bench prints them for every step and as ``MODE_no_preset_slips`` for the step without the
+preset, and fails where that difference lies more than a quarter period from a whole number.
 
 Two band changes of a running loop follow the steps. A code whose lock point lies in the upper outer quarter of
 the window is written with its valid bit for a ratio other than the present one, and that ratio is requested, so
@@ -421,6 +441,16 @@ spread, since two pairs of 22 us runs side by side took 26.8 and 23.7 ngspice se
 without. The clock measurement takes about 5 s of Tcl a run. Run side by side on one fit, the fast run of the commit
 before took 144 ngspice seconds and 156 in all, and this commit's took 158 and 175, 12 % more.
 
+A ``make relock MODE=`` run of commit b3e6172, with the Verilated controller, gave the relock and lock-flag figures
+above in both modes, vc1 within 0.19 mV of vmid at every release, pc_en_wrong_ns = 0 and clk_period_min_pct =
+99.624 % at 134.377 us in step 58. It counted 572,236 periods in 61 intervals, one period more than the run of
+commit 159f767 with Icarus. No step slipped a cycle in either mode. In the step without the preset, from N = 28 to
+14, vc1 started 37.6 mV below vmid and the error peaked at 307.8 ps, under a tenth of a period, so neither blind
+zone was reached and the two modes relocked alike in 0.344 us. The run took 415 core-seconds (395 user and 21
+system) on a machine shared with other runs. ngspice took 370 of them: 201 for the block measurements and 87 and 82
+for the fast and fallback runs, against 164 and 160 with Icarus. The controller's build took about 10. An earlier
+run of the same code without the slip count took 401 core-seconds with the same figures.
+
 7. Controller flow
 ==================
 
@@ -438,7 +468,10 @@ the logic bench does, into ``gatesim/fit/`` of the pnr run folder, and takes R1,
 fit read, because the netlist that signoff gives the pnr bench holds no cells. The bench prints the folder of that
 fit. ``make pnr`` on commit 455e91d gave gate_failures = 0, a worst setup slack of 0.2581 ns (slow), a worst hold
 slack of 0.025 ns (fast) and drc_errors = 0. The bench took 1,090 core-seconds on a machine shared with other
-runs, where the clean-clone run of commit db47aa5 took 660 without the fit, which costs about 230.
+runs, where the clean-clone run of commit db47aa5 took 660 without the fit, which costs about 230. ``make pnr`` on
+commit 87e8f20, whose closed-loop model runs the RTL Verilated and a netlist in Icarus, gave gate_failures = 0 over
+44 checks, a worst setup slack of 0.2853 ns (slow), a worst hold slack of 0.0218 ns (fast) and drc_errors = 0 in 943
+core-seconds. Its three gate-level runs took 141, 3.5 and 28 ngspice seconds, a quarter of them system time.
 
 The constraints (``flow/constraint.sdc``, in ps and fF) time ref at 250 MHz and fb at 1.4 ns, because a search in a
 band that is too fast divides up to about 9 GHz by 14. ref and fb are asynchronous. The Gray bus from the fb

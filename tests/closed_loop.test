@@ -600,6 +600,40 @@ test deck-relative-names {the program and the pin file are named relative to the
     list [regexp -line -inline {^\.model controller .*$} $deck] [regexp -line -inline {^\.model bench_pins .*$} $deck]
 } -result {{{.model controller d_cosim(simulation="ivlng" sim_args=["ctrl.vvp"] delay=10p)}} {{.model bench_pins d_source(input_file="pins.txt")}}}
 
+test deck-verilated {a Verilated controller is loaded from the run folder as a shared library} -body {
+    set deck [closedloop::deck [loop_config] /Run/Folder/oscdiv.osdi /Run/Folder/ctrl.so /Run/Folder/pins.txt]
+    regexp -line -inline {^\.model controller .*$} $deck
+} -result {{.model controller d_cosim(simulation="./ctrl.so" delay=10p)}}
+
+test compile-missing-controller {a controller library that is not there fails before a run} -body {
+    set folder [makeDirectory missing_controller]
+    list [catch {closedloop::compile $folder "" [file join $folder none.so]} message] $message
+} -cleanup {
+    removeDirectory missing_controller
+} -match glob -result {1 {no controller library */none.so}}
+
+test compile-controller-not-library {a controller file that is no shared library fails before a run} -body {
+    set folder [makeDirectory vvp_controller]
+    set program [makeFile "" ctrl.vvp $folder]
+    list [catch {closedloop::compile $folder "" $program} message] $message
+} -cleanup {
+    removeDirectory vvp_controller
+} -match glob -result {1 {the controller */ctrl.vvp is no shared library}}
+
+test verilate-no-tools {without verilator or ngspice on the path the build fails before it starts} -setup {
+    set saved $env(PATH)
+    set env(PATH) [makeDirectory no_tools]
+    unset -nocomplain ::auto_execs
+} -body {
+    list [catch {closedloop::verilate [makeDirectory no_tools_build]} message] $message \
+        [catch {closedloop::cosim_headers} message] $message
+} -cleanup {
+    set env(PATH) $saved
+    unset -nocomplain ::auto_execs
+    removeDirectory no_tools
+    removeDirectory no_tools_build
+} -result {1 {verilator is not installed} 1 {ngspice is not installed}}
+
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------

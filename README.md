@@ -72,28 +72,34 @@ toggle that makes divn copy p and band at its next terminal count.
 ### 1.1 Controller
 
 `lasova_ctrl` (rtl/) is clocked by ref and reset by rst_n, asserted asynchronously and released through two flops.
-After reset it waits 256 cycles for the bias, searches the band of all eight ratios with the loop open at vmid,
-closes the loop at the target ratio and waits for lock. req samples ratio into the target, and the ratio bus is read
-at no other time, so calibration ends at the ratio of the last req (N = 14, the slowest level, if none came). A
-search is a 4-bit successive approximation with 8 settling cycles and a 64-cycle count of fb edges a step, and it
-keeps the slowest band whose count reaches 64. After the lock that follows a search, a vctl outside the middle half
-of the window steps the band once toward the centre. A level change (req) loads the stored code and the new p into
-divn, holds vset for 8 cycles and releases the loop, so no search runs. The fb edges are counted by a Gray counter
-clocked by fb and sampled on the falling edge of ref through two flops, the only clock crossing.
+After reset it waits 256 cycles for the bias, searches the band of all eight ratios with the loop open at vmid, closes
+the loop at the target ratio and waits for lock. req samples ratio into the target, and the ratio bus is read at no
+other time, so calibration ends at the ratio of the last req (N = 14, the slowest level, if none came). A search is a
+4-bit successive approximation with 8 settling cycles and a 64-cycle count of fb edges a step, and it keeps the
+slowest band whose count reaches 64. After the lock that follows a search, a vctl outside the middle half of the
+window steps the band once toward the centre. A level change (req) loads the stored code and the new p into divn,
+holds vset for 8 cycles and releases the loop, so no search runs. A req that arrives during a relock, or during a
+search after calibration, sets the target at once and is served at the lock that ends it. At that ref edge the
+sequencer loads the requested ratio instead of entering the locked state, so clk_en stays low until the requested
+ratio locks. The fb edges are counted by a Gray counter clocked by fb and sampled on the falling edge of ref through
+two flops, the only clock crossing.
 
 Lock is declared after four consecutive 16-cycle windows with exactly 16 fb edges. Loss of lock is reported on a
 window off by 2 or more, on two consecutive windows off by 1 with the same sign, or when the signed sum of the count
-errors since lock reaches 2 either way. A level change drops lock at once and masks loss until lock is declared
-again. Codes are refreshed in three ways. A loss of lock, or a wait for lock longer than 1000 cycles (4 us), searches
-the present ratio again. If the code that this search replaces was itself found by a search, every other valid code
-found by a search moves by the difference between the two searches, held within 0 and 15. A vctl outside the middle
-half at the end of 16 consecutive windows steps only the present ratio's code toward the centre. Each ratio has a
-searched bit, set when a search stores its code and cleared by a bus write to it. Codes written on the bus are never
-moved by a refresh, and a write during calibration does not disturb the codes that the calibration finds. A failed
-attempt (a timeout, or a loss within 16 windows of the lock that followed a search) moves to the neighbour band.
-cal_fail is raised when a search counts no fb edge, or when the best band and its neighbour both fail. clk_en is high
-only while locked, so it is low before every search and during every relock, and with cal_fail it stays low and busy
-stays high until reset. buf retimes clk_en on the oscillator's falling edge.
+errors since lock reaches 2 either way. A level change drops lock at once and masks loss until lock is declared again.
+Codes are refreshed in three ways. A loss of lock, or a wait for lock longer than 1000 cycles (4 us), searches the
+present ratio again. If the code that this search replaces was itself found by a search, every other valid code found
+by a search moves by the difference between the two searches, held within 0 and 15. A vctl outside the middle half at
+the end of 16 consecutive windows steps only the present ratio's code toward the centre. A failed attempt (a timeout,
+or a loss within 16 windows of the lock that followed a search) moves to the neighbour band. Each ratio has a searched
+bit, set when a search stores its code and cleared by a bus write to it. A code written on the bus is moved by one
+refresh alone, the centring step of the present ratio (after the lock that follows a search, or after 16 windows off
+centre), and only while its entry is valid. A write of the searched code in the wait for lock after a search leaves
+that attempt running, so its failure moves the written code to the neighbour band. A search refresh moves searched
+codes only, an invalid entry is never moved, and a write during calibration does not disturb the codes that the
+calibration finds. cal_fail is raised when a search counts no fb edge, or when the best band and its neighbour both
+fail. clk_en is high only while locked, so it is low before every search and during every relock, and with cal_fail it
+stays low and busy stays high until reset. buf retimes clk_en on the oscillator's falling edge.
 
 A band change of a running loop (a centring step, or a bus write to the present ratio's code while the loop runs) is
 handled as a level change without the preset. clk_en and lock fall, the stored code is loaded with the same p while
@@ -153,12 +159,13 @@ drawn again since.
 
 ## 3. Use
 
-The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT` and its d_cosim bridge to
-Icarus Verilog, xschem, OpenVAF, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow
-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), tclsh with tcllib, python3 with numpy and scipy (for the
-jitter bench, installed by `.ci/run` with pip where missing), and the sign-off command `signoff`. `make osc`,
-`make loop` and `make jitter` also draw PNG plots with gnuplot, which they install from Debian's packages where it
-is missing. `make loop` and `make test` are the two set-up commands given at the top of this file.
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, its d_cosim bridge to Icarus
+Verilog and its d_cosim headers (under `share/ngspice/scripts/src`), g++, xschem, OpenVAF, Verilator, Yosys with
+read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), tclsh with tcllib,
+python3 with numpy and scipy (for the jitter bench, installed by `.ci/run` with pip where missing), and the sign-off
+command `signoff`. `make osc`, `make loop` and `make jitter` also draw PNG plots with gnuplot, which they install from
+Debian's packages where it is missing. `make loop` and `make test` are the two set-up commands given at the top of
+this file.
 
 Other targets are listed below.
 
@@ -179,7 +186,8 @@ Other targets are listed below.
 | `make lint` | `verilator --lint-only -Wall` and a Yosys read_slang synthesis of `rtl/` | warnings, cell count |
 | `make reset-test`, `make ctrl-test` | Icarus reset test (every output at its reset value while rst_n is low, no unknown output after release) and a directed test of the controller's sequences | verdict lines |
 | `make logic` | the model's blocks measured on transistors at ss by the fit bench, then the controller's RTL through d_cosim around that model, the reset test, a phase sweep around lock, and every run replayed in Verilator for line coverage (`doc/benches.rst` 5) | the fit's folder and model figures, failures, line_cov_pct and one line for each check |
-| `make relock MODE=` | block measurements on transistors at ss, then the 56 ratio steps chained on the model with the RTL in the loop, in one mode or in both when MODE is empty (`doc/benches.rst` 6) | fast_us, fallback_us, the worst step, each step's relock and lock-flag time and vc1 at release, one large step without the preset |
+| `make relock MODE=` | block measurements on transistors at ss, then the 56 ratio steps chained on the model with the RTL in the loop, in one mode or in both when MODE is empty (`doc/benches.rst` 6) | fast_us, fallback_us, the worst step, each step's relock and lock-flag time, vc1 at release and cycles slipped, one large step without the preset |
+| `make cosim-compare` | one 26 us closed-loop run with the controller in Icarus and Verilated, around the fit of `make logic` (`doc/benches.rst` 5) | each pin's changes in both pin traces, each step's relock figures, failures |
 | `make pnr` | `lasova_ctrl` through the stock OpenROAD flow, OpenSTA at the slow and fast corners one at a time with a 5 % derate, and the logic bench on the routed netlist (`doc/benches.rst` 7) | setup_slack_ns, hold_slack_ns, drc_errors, gate_failures |
 | `make wireload CORNER=` | every bench with corners, at wl = 1 and wl = 2, then `scripts/wireload.tcl` (`doc/benches.rst` 8) | each row's figure and margin at both wire loads and the change of margin |
 | `make crossings` | each block's shortest bench at the four crossings of the supply, temperature and passive ranges (`doc/benches.rst` 9) | the rows of those benches at each crossing |
@@ -198,7 +206,7 @@ Other targets are listed below.
 | `spice/` | `lasova_pll.sp`, the top level, and `loop_values.sp`, the pump current and filter values that the lpf cell, the behavioural blocks and the loop-gain script read |
 | `bench/` | every sign-off bench under its own name: the ngspice decks (`osc.sp`, `pfd.sp`, `start.sp`) and the drivers of the command benches (`loop.tcl`, `model.tcl`, `offset.tcl`, `spur.tcl`, `relock.tcl`, `logic.tcl`, `pnr.tcl`, `jitter.py`), with `blocks.toml`, the configuration of the block benches that sign-off does not run |
 | `rtl/` | the controller `lasova_ctrl` in SystemVerilog (fbcount, bandsearch, lockdet, regs, sequencer) |
-| `model/` | behavioural blocks, the Verilog-A oscillators, the model loop and the closed loop around the controller (`closed_loop.tcl`, `control.sp`, `oscdiv.va`, the d_cosim wrapper) |
+| `model/` | behavioural blocks, the Verilog-A oscillators, the model loop and the closed loop around the controller (`closed_loop.tcl`, `control.sp`, `oscdiv.va`, the d_cosim wrapper for Icarus and the shim for the Verilated RTL) |
 | `scripts/` | Tcl: netlisting with wire loads, the measurement procedures that the benches share (phase, charge, fit, relock time), the wire-load comparison, the preset check, the datasheet, plots |
 | `tests/` | tcltest suites and the jitter bench's unittest file; `tests/cases/` holds inputs written for them, `tests/logic/` the Verilog testbenches and `tests/faults/` the patches of the planted faults |
 | `signoff/` | `lasova.toml`, the locked `lasova.limits.toml` and `pending` |
@@ -247,6 +255,10 @@ run, of commit 74c53f1 (the same code as db47aa5 with documents changed), gave t
 by 6 % with the same work, the offset bench alone by 29 %, so one run's total carries about that spread. The block
 benches that sign-off does not run (`make div`, `make cp`, `make mon`, and `fit`, configured in
 `bench/blocks.toml`) are not part of `.ci/run` except as the fit that the logic and pnr benches call.
+
+Since that run the logic and relock benches run the controller Verilated instead of in Icarus. In `make` runs the
+relock bench took 415 core-seconds, its two closed-loop runs 87 and 82 ngspice seconds against 164 and 160, and the
+logic bench 311 core-seconds (`doc/benches.rst` 5 and 6). No clean-clone run has measured the whole `.ci/run` since.
 
 ## 6. Status
 
