@@ -549,8 +549,9 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
 ================================================
 
 The review of the controller release ran the controller against a random protocol bench and found two faults of
-the sequencer. Both rows below are repaired in the RTL, and the tests named beside them fail on a copy of the RTL
-with the old behaviour.
+the sequencer (H1, H2), which are repaired in the RTL, and the tests named beside them fail on a copy of the RTL
+with the old behaviour. It also read the loop bench's check run (C1) and measured the detector's blind zones with a
+slip sweep of its own (D1).
 
 .. list-table::
    :header-rows: 1
@@ -589,40 +590,19 @@ with the old behaviour.
      - Closed. The logic bench run above passed the check (model), ``make ctrl-test`` passes, and each patched
        copy fails its step.
 
-6. Planted cases
-================
-
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy, whose first lines say that it is
-a deliberate test bug. The table below gives each with the part it guards and what the clean-clone run of commit
-ce45f82 gave.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 24 20 32
-
-   * - Patch
-     - Part guarded
-     - Row that must fail
-     - Result
-   * - ``lpf_capacitors_swapped.patch``
-     - Filter schematic, and the model bench reading the filter from the netlist
-     - phase_margin
-     - Caught: -3.52 to -3.78 deg at the three corners.
-   * - ``bias_startup_open.patch``
-     - Bias start-up device
-     - bias_start_iref
-     - Caught: at ff the multiplier stays off and the start bench finds no bias current.
-   * - ``lockdet_no_signed_sum.patch``
-     - Lock detector's signed sum
-     - logic_failures
-     - Caught: 2 failures in the logic bench.
-   * - ``fb_period_in_ns.patch``
-     - Controller SDC
-     - pnr_setup
-     - Caught: setup slack -0.5318 ns.
-
-The patches in ``tests/cases/preset/`` are not planted faults. They are design trials for ``make preset-check
-ATTEMPT=`` (``doc/failures.rst`` 8.20) and gate nothing.
+   * - C1
+     - The transistor loop corrects a phase step faster than the fitted loop, which leaves the model's
+       agreement within 2 points of its 20 % limit at ss.
+     - Medium
+     - Find the oscillator or divider term that the model lacks and fit it; print a zero-step check run's drift.
+     - Loop bench at every corner.
+     - Open. It is measured again on the current-fed oscillator in the release after it.
+   * - D1
+     - Two meanings of the reset time: the lock pulse width and the reset release time.
+     - Low
+     - The pfd bench prints each under its own name, and delta_ps uses the release time.
+     - pfd bench and README.
+     - Open.
 
 6. Cases of the review of the fractional-N plan
 ===============================================
@@ -715,48 +695,37 @@ numerical integral of the loop's noise transfer. The table below gives each case
      - osc bench at every corner.
      - Open. The current-fed oscillator is not in the product yet.
 
-8. Cases of the review of the controller release
-================================================
+8. Planted cases
+================
 
-The release that repaired S8 to S16 and S19 was run against a random protocol bench written apart from the
-project and read at its netlists, benches and figures. The table below gives each case with its test and status.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy, whose first lines say that it is
+a deliberate test bug. The table below gives each with the part it guards and what the clean-clone run of commit
+ce45f82 gave.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 7 27 20 12
+   :widths: 24 24 20 32
 
-   * - No
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run
-     - Status
-   * - H1
-     - clk_en stays high one reference cycle after lock falls, because it was registered from the sequencer's
-       next state.
-     - Low
-     - The lock detector hands over the window result that drops lock, so clk_en falls at that edge.
-     - Logic bench case loss_of_lock (locked at N = 22, oscillator 3 % fast for 2 us, clk_en against lock at
-       every edge); ``make ctrl-test`` and the test-bug patch ``tests/cases/ctrl/clk_en_after_loss.patch`` that
-       ``tests/ctrl_test.test`` applies to a copy.
-     - Closed when the logic bench passes in the release's CI run.
-   * - H2
-     - A centring step writes a code taken from the running band into an entry written invalid.
-     - Low
-     - A centring step moves a stored code only where the entry is valid.
-     - Logic bench case invalid_entry (entry 3 written invalid while ratio 3 runs, then a drift to vlow);
-       test-bug patch ``tests/cases/ctrl/centring_invalid_entry.patch`` through ``tests/ctrl_test.test``.
-     - Closed when the logic bench passes in the release's CI run.
-   * - C1
-     - The transistor loop corrects a phase step faster than the fitted loop, which leaves the model's
-       agreement within 2 points of its 20 % limit at ss.
-     - Medium
-     - Find the oscillator or divider term that the model lacks and fit it; print a zero-step check run's drift.
-     - Loop bench at every corner.
-     - Open. It is measured again on the current-fed oscillator in the release after it.
-   * - D1
-     - Two meanings of the reset time: the lock pulse width and the reset release time.
-     - Low
-     - The pfd bench prints each under its own name, and delta_ps uses the release time.
-     - pfd bench and README.
-     - Open.
+   * - Patch
+     - Part guarded
+     - Row that must fail
+     - Result
+   * - ``lpf_capacitors_swapped.patch``
+     - Filter schematic, and the model bench reading the filter from the netlist
+     - phase_margin
+     - Caught: -3.52 to -3.78 deg at the three corners.
+   * - ``bias_startup_open.patch``
+     - Bias start-up device
+     - bias_start_iref
+     - Caught: at ff the multiplier stays off and the start bench finds no bias current.
+   * - ``lockdet_no_signed_sum.patch``
+     - Lock detector's signed sum
+     - logic_failures
+     - Caught: 2 failures in the logic bench.
+   * - ``fb_period_in_ns.patch``
+     - Controller SDC
+     - pnr_setup
+     - Caught: setup slack -0.5318 ns.
+
+The patches in ``tests/cases/preset/`` are not planted faults. They are design trials for ``make preset-check
+ATTEMPT=`` (``doc/failures.rst`` 8.20) and gate nothing.
