@@ -589,7 +589,6 @@ slip sweep of its own (D1).
        ``request_after_relock_lock`` and ``request_after_search_lock`` from ``tests/cases/ctrl/``.
      - Closed. The logic bench run above passed the check (model), ``make ctrl-test`` passes, and each patched
        copy fails its step.
-
    * - C1
      - The transistor loop corrects a phase step faster than the fitted loop, which leaves the model's
        agreement within 2 points of its 20 % limit at ss.
