@@ -100,24 +100,25 @@ xdiv  vdd 0 in half div2
 cdiv  half 0 1f
 cwin in 0 {0.15f*wl}
 
-* enable from 0.4 ns, then 16 toggles stepped by period/16 in phase
+* enable from 0.4 ns, then 16 toggles stepped by period/16 in phase, each
+* level lasting more than four input periods
 ven en_src 0 pwl(0 0 0.4n 0 0.41n {vdd}
-+ {3n+0*(0.5n+period/16)}  {vdd} {3n+0*(0.5n+period/16)+10p}  0
-+ {3n+1*(0.5n+period/16)}  0     {3n+1*(0.5n+period/16)+10p}  {vdd}
-+ {3n+2*(0.5n+period/16)}  {vdd} {3n+2*(0.5n+period/16)+10p}  0
-+ {3n+3*(0.5n+period/16)}  0     {3n+3*(0.5n+period/16)+10p}  {vdd}
-+ {3n+4*(0.5n+period/16)}  {vdd} {3n+4*(0.5n+period/16)+10p}  0
-+ {3n+5*(0.5n+period/16)}  0     {3n+5*(0.5n+period/16)+10p}  {vdd}
-+ {3n+6*(0.5n+period/16)}  {vdd} {3n+6*(0.5n+period/16)+10p}  0
-+ {3n+7*(0.5n+period/16)}  0     {3n+7*(0.5n+period/16)+10p}  {vdd}
-+ {3n+8*(0.5n+period/16)}  {vdd} {3n+8*(0.5n+period/16)+10p}  0
-+ {3n+9*(0.5n+period/16)}  0     {3n+9*(0.5n+period/16)+10p}  {vdd}
-+ {3n+10*(0.5n+period/16)} {vdd} {3n+10*(0.5n+period/16)+10p} 0
-+ {3n+11*(0.5n+period/16)} 0     {3n+11*(0.5n+period/16)+10p} {vdd}
-+ {3n+12*(0.5n+period/16)} {vdd} {3n+12*(0.5n+period/16)+10p} 0
-+ {3n+13*(0.5n+period/16)} 0     {3n+13*(0.5n+period/16)+10p} {vdd}
-+ {3n+14*(0.5n+period/16)} {vdd} {3n+14*(0.5n+period/16)+10p} 0
-+ {3n+15*(0.5n+period/16)} 0     {3n+15*(0.5n+period/16)+10p} {vdd})
++ {3n+0*(0.6n+period/16)}  {vdd} {3n+0*(0.6n+period/16)+10p}  0
++ {3n+1*(0.6n+period/16)}  0     {3n+1*(0.6n+period/16)+10p}  {vdd}
++ {3n+2*(0.6n+period/16)}  {vdd} {3n+2*(0.6n+period/16)+10p}  0
++ {3n+3*(0.6n+period/16)}  0     {3n+3*(0.6n+period/16)+10p}  {vdd}
++ {3n+4*(0.6n+period/16)}  {vdd} {3n+4*(0.6n+period/16)+10p}  0
++ {3n+5*(0.6n+period/16)}  0     {3n+5*(0.6n+period/16)+10p}  {vdd}
++ {3n+6*(0.6n+period/16)}  {vdd} {3n+6*(0.6n+period/16)+10p}  0
++ {3n+7*(0.6n+period/16)}  0     {3n+7*(0.6n+period/16)+10p}  {vdd}
++ {3n+8*(0.6n+period/16)}  {vdd} {3n+8*(0.6n+period/16)+10p}  0
++ {3n+9*(0.6n+period/16)}  0     {3n+9*(0.6n+period/16)+10p}  {vdd}
++ {3n+10*(0.6n+period/16)} {vdd} {3n+10*(0.6n+period/16)+10p} 0
++ {3n+11*(0.6n+period/16)} 0     {3n+11*(0.6n+period/16)+10p} {vdd}
++ {3n+12*(0.6n+period/16)} {vdd} {3n+12*(0.6n+period/16)+10p} 0
++ {3n+13*(0.6n+period/16)} 0     {3n+13*(0.6n+period/16)+10p} {vdd}
++ {3n+14*(0.6n+period/16)} {vdd} {3n+14*(0.6n+period/16)+10p} 0
++ {3n+15*(0.6n+period/16)} 0     {3n+15*(0.6n+period/16)+10p} {vdd})
 xen1 en_src en_b   vdd 0 drive_inv
 xen2 en_b   clk_en vdd 0 drive_inv
 
@@ -317,9 +318,9 @@ end
 * ------------------------------------------------------------------------------
 * clk held low while clk_en is low
 * ------------------------------------------------------------------------------
-* The enable is retimed on the falling input edge, so one more whole pulse may
-* leave after clk_en falls. Each of the eight low windows is checked from two
-* input periods after the fall until clk_en rises again.
+* The enable passes two flops on the falling input edge, so up to two more whole
+* pulses may leave after clk_en falls. Each of the eight low windows is checked
+* from three input periods after the fall until clk_en rises again.
 if ran = 1 and r1 > 0 and r2 > 0
   let tclk = (r2 - r1)/10
   let gated_top = -1
@@ -332,11 +333,11 @@ if ran = 1 and r1 > 0 and r2 > 0
     if en_fall > 0
       meas tran en_rise when v(clk_en)=$&half rise=1 td=$&en_fall
     end
-    if en_fall < 0 or en_rise < en_fall + 2*tclk
+    if en_fall < 0 or en_rise < en_fall + 3*tclk
       let gated_top = -1
       break
     end
-    let from = en_fall + 2*tclk
+    let from = en_fall + 3*tclk
     let clk_top = -1
     meas tran clk_top max v(clk) from=$&from to=$&en_rise
     let gated_top = max(gated_top, clk_top)

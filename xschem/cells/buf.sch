@@ -73,112 +73,211 @@ C {devices/lab_pin.sym} 1660 120 0 0 {name=l38 lab=x3}
 C {devices/lab_pin.sym} 1700 150 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1700 120 0 0 {name=l40 lab=vss}
 T {32 fins: drives 20 fF at about FO5} 1740 110 0 0 0.15 0.15 {}
-T {Enable flop, updates just after x2 falls} 0 400 0 0 0.3 0.3 {}
-C {devices/pfet_lvt.sym} 0 480 0 0 {name=M11 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 20 510 0 0 {name=l41 lab=x2b}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l42 lab=x2}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 20 480 0 0 {name=l44 lab=vdd}
-T {1 fin: local clock inverse} 60 470 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 0 600 0 0 {name=M12 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l45 lab=x2b}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l46 lab=x2}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l48 lab=vss}
-T {1 fin: local clock inverse} 60 590 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 420 480 0 0 {name=M13 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 440 450 0 0 {name=l49 lab=master}
-C {devices/lab_pin.sym} 400 480 0 0 {name=l50 lab=x2}
-C {devices/lab_pin.sym} 440 510 0 0 {name=l51 lab=clk_en}
-C {devices/lab_pin.sym} 440 480 0 0 {name=l52 lab=vss}
-T {1 fin: master input, open while x2 is high} 480 470 0 0 0.15 0.15 {}
-C {devices/pfet_lvt.sym} 420 600 0 0 {name=M14 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 440 630 0 0 {name=l53 lab=master}
-C {devices/lab_pin.sym} 400 600 0 0 {name=l54 lab=x2b}
-C {devices/lab_pin.sym} 440 570 0 0 {name=l55 lab=clk_en}
-C {devices/lab_pin.sym} 440 600 0 0 {name=l56 lab=vdd}
-T {1 fin: master input, open while x2 is high} 480 590 0 0 0.15 0.15 {}
-C {devices/pfet_lvt.sym} 840 480 0 0 {name=M15 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 860 510 0 0 {name=l57 lab=masterb}
-C {devices/lab_pin.sym} 820 480 0 0 {name=l58 lab=master}
-C {devices/lab_pin.sym} 860 450 0 0 {name=l59 lab=vdd}
-C {devices/lab_pin.sym} 860 480 0 0 {name=l60 lab=vdd}
-T {1 fin: master storage} 900 470 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 840 600 0 0 {name=M16 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 860 570 0 0 {name=l61 lab=masterb}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l62 lab=master}
-C {devices/lab_pin.sym} 860 630 0 0 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 860 600 0 0 {name=l64 lab=vss}
-T {1 fin: master storage} 900 590 0 0 0.15 0.15 {}
-C {devices/pfet_lvt.sym} 1260 480 0 0 {name=M17 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1280 510 0 0 {name=l65 lab=masterf}
-C {devices/lab_pin.sym} 1240 480 0 0 {name=l66 lab=masterb}
-C {devices/lab_pin.sym} 1280 450 0 0 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 1280 480 0 0 {name=l68 lab=vdd}
-T {1 fin: weak master keeper} 1320 470 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 1260 600 0 0 {name=M18 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1280 570 0 0 {name=l69 lab=masterf}
-C {devices/lab_pin.sym} 1240 600 0 0 {name=l70 lab=masterb}
-C {devices/lab_pin.sym} 1280 630 0 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 1280 600 0 0 {name=l72 lab=vss}
-T {1 fin: weak master keeper} 1320 590 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 1680 480 0 0 {name=M19 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1700 450 0 0 {name=l73 lab=master}
-C {devices/lab_pin.sym} 1660 480 0 0 {name=l74 lab=x2b}
-C {devices/lab_pin.sym} 1700 510 0 0 {name=l75 lab=masterf}
-C {devices/lab_pin.sym} 1700 480 0 0 {name=l76 lab=vss}
-T {1 fin: keeper closes while x2 is low} 1740 470 0 0 0.15 0.15 {}
-C {devices/pfet_lvt.sym} 1680 600 0 0 {name=M20 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1700 630 0 0 {name=l77 lab=master}
-C {devices/lab_pin.sym} 1660 600 0 0 {name=l78 lab=x2}
-C {devices/lab_pin.sym} 1700 570 0 0 {name=l79 lab=masterf}
-C {devices/lab_pin.sym} 1700 600 0 0 {name=l80 lab=vdd}
-T {1 fin: keeper closes while x2 is low} 1740 590 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 420 840 0 0 {name=M21 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 440 810 0 0 {name=l81 lab=slave}
-C {devices/lab_pin.sym} 400 840 0 0 {name=l82 lab=x2b}
-C {devices/lab_pin.sym} 440 870 0 0 {name=l83 lab=masterb}
-C {devices/lab_pin.sym} 440 840 0 0 {name=l84 lab=vss}
-T {1 fin: slave input, open while x2 is low} 480 830 0 0 0.15 0.15 {}
-C {devices/pfet_lvt.sym} 420 960 0 0 {name=M22 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 440 990 0 0 {name=l85 lab=slave}
-C {devices/lab_pin.sym} 400 960 0 0 {name=l86 lab=x2}
-C {devices/lab_pin.sym} 440 930 0 0 {name=l87 lab=masterb}
-C {devices/lab_pin.sym} 440 960 0 0 {name=l88 lab=vdd}
-T {1 fin: slave input, open while x2 is low} 480 950 0 0 0.15 0.15 {}
-C {devices/pfet_lvt.sym} 840 840 0 0 {name=M23 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 860 870 0 0 {name=l89 lab=enable}
-C {devices/lab_pin.sym} 820 840 0 0 {name=l90 lab=slave}
-C {devices/lab_pin.sym} 860 810 0 0 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 860 840 0 0 {name=l92 lab=vdd}
-T {2 fins: drives the gate input in a quarter period} 900 830 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 840 960 0 0 {name=M24 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 860 930 0 0 {name=l93 lab=enable}
-C {devices/lab_pin.sym} 820 960 0 0 {name=l94 lab=slave}
-C {devices/lab_pin.sym} 860 990 0 0 {name=l95 lab=vss}
-C {devices/lab_pin.sym} 860 960 0 0 {name=l96 lab=vss}
-T {2 fins: drives the gate input in a quarter period} 900 950 0 0 0.15 0.15 {}
-C {devices/pfet_lvt.sym} 1260 840 0 0 {name=M25 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1280 870 0 0 {name=l97 lab=slavef}
-C {devices/lab_pin.sym} 1240 840 0 0 {name=l98 lab=enable}
-C {devices/lab_pin.sym} 1280 810 0 0 {name=l99 lab=vdd}
-C {devices/lab_pin.sym} 1280 840 0 0 {name=l100 lab=vdd}
-T {1 fin: weak slave keeper} 1320 830 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 1260 960 0 0 {name=M26 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1280 930 0 0 {name=l101 lab=slavef}
-C {devices/lab_pin.sym} 1240 960 0 0 {name=l102 lab=enable}
-C {devices/lab_pin.sym} 1280 990 0 0 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 1280 960 0 0 {name=l104 lab=vss}
-T {1 fin: weak slave keeper} 1320 950 0 0 0.15 0.15 {}
-C {devices/nfet_lvt.sym} 1680 840 0 0 {name=M27 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1700 810 0 0 {name=l105 lab=slave}
-C {devices/lab_pin.sym} 1660 840 0 0 {name=l106 lab=x2}
-C {devices/lab_pin.sym} 1700 870 0 0 {name=l107 lab=slavef}
-C {devices/lab_pin.sym} 1700 840 0 0 {name=l108 lab=vss}
-T {1 fin: keeper closes while x2 is high} 1740 830 0 0 0.15 0.15 {}
-C {devices/pfet_lvt.sym} 1680 960 0 0 {name=M28 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1700 990 0 0 {name=l109 lab=slave}
-C {devices/lab_pin.sym} 1660 960 0 0 {name=l110 lab=x2b}
-C {devices/lab_pin.sym} 1700 930 0 0 {name=l111 lab=slavef}
-C {devices/lab_pin.sym} 1700 960 0 0 {name=l112 lab=vdd}
-T {1 fin: keeper closes while x2 is high} 1740 950 0 0 0.15 0.15 {}
+T {Local clock inverse} 0 320 0 0 0.3 0.3 {}
+C {devices/pfet_lvt.sym} 0 400 0 0 {name=M11 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l41 lab=x2b}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l42 lab=x2}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l44 lab=vdd}
+T {1 fin: local clock inverse, up 7 ps or more before the first flop output moves} 60 390 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 0 520 0 0 {name=M12 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l45 lab=x2b}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l46 lab=x2}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l48 lab=vss}
+T {1 fin: local clock inverse, up 7 ps or more before the first flop output moves} 60 510 0 0 0.15 0.15 {}
+T {Sampling flop, takes clk_en as x2 falls} 0 720 0 0 0.3 0.3 {}
+T {In lock clk_en reaches this flop at a fixed phase to the oscillator, so it can settle late at every toggle. Its output has a whole period to settle before the retiming flop takes it.} 0 750 0 0 0.2 0.2 {}
+C {devices/nfet_lvt.sym} 420 800 0 0 {name=M13 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 770 0 0 {name=l49 lab=master1}
+C {devices/lab_pin.sym} 400 800 0 0 {name=l50 lab=x2}
+C {devices/lab_pin.sym} 440 830 0 0 {name=l51 lab=clk_en}
+C {devices/lab_pin.sym} 440 800 0 0 {name=l52 lab=vss}
+T {1 fin: master input, open while x2 is high} 480 790 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 420 920 0 0 {name=M14 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 950 0 0 {name=l53 lab=master1}
+C {devices/lab_pin.sym} 400 920 0 0 {name=l54 lab=x2b}
+C {devices/lab_pin.sym} 440 890 0 0 {name=l55 lab=clk_en}
+C {devices/lab_pin.sym} 440 920 0 0 {name=l56 lab=vdd}
+T {1 fin: master input, open while x2 is high} 480 910 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 840 800 0 0 {name=M15 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 830 0 0 {name=l57 lab=masterb1}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l58 lab=master1}
+C {devices/lab_pin.sym} 860 770 0 0 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 860 800 0 0 {name=l60 lab=vdd}
+T {1 fin: master storage} 900 790 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 840 920 0 0 {name=M16 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 890 0 0 {name=l61 lab=masterb1}
+C {devices/lab_pin.sym} 820 920 0 0 {name=l62 lab=master1}
+C {devices/lab_pin.sym} 860 950 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 860 920 0 0 {name=l64 lab=vss}
+T {1 fin: master storage} 900 910 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 1260 800 0 0 {name=M17 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 830 0 0 {name=l65 lab=masterf1}
+C {devices/lab_pin.sym} 1240 800 0 0 {name=l66 lab=masterb1}
+C {devices/lab_pin.sym} 1280 770 0 0 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l68 lab=vdd}
+T {1 fin: weak master keeper} 1320 790 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 1260 920 0 0 {name=M18 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 890 0 0 {name=l69 lab=masterf1}
+C {devices/lab_pin.sym} 1240 920 0 0 {name=l70 lab=masterb1}
+C {devices/lab_pin.sym} 1280 950 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1280 920 0 0 {name=l72 lab=vss}
+T {1 fin: weak master keeper} 1320 910 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 1680 800 0 0 {name=M19 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 770 0 0 {name=l73 lab=master1}
+C {devices/lab_pin.sym} 1660 800 0 0 {name=l74 lab=x2b}
+C {devices/lab_pin.sym} 1700 830 0 0 {name=l75 lab=masterf1}
+C {devices/lab_pin.sym} 1700 800 0 0 {name=l76 lab=vss}
+T {1 fin: keeper closes while x2 is low} 1740 790 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 1680 920 0 0 {name=M20 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 950 0 0 {name=l77 lab=master1}
+C {devices/lab_pin.sym} 1660 920 0 0 {name=l78 lab=x2}
+C {devices/lab_pin.sym} 1700 890 0 0 {name=l79 lab=masterf1}
+C {devices/lab_pin.sym} 1700 920 0 0 {name=l80 lab=vdd}
+T {1 fin: keeper closes while x2 is low} 1740 910 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 420 1160 0 0 {name=M21 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 1130 0 0 {name=l81 lab=slave1}
+C {devices/lab_pin.sym} 400 1160 0 0 {name=l82 lab=x2b}
+C {devices/lab_pin.sym} 440 1190 0 0 {name=l83 lab=masterb1}
+C {devices/lab_pin.sym} 440 1160 0 0 {name=l84 lab=vss}
+T {1 fin: slave input, open while x2 is low} 480 1150 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 420 1280 0 0 {name=M22 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 1310 0 0 {name=l85 lab=slave1}
+C {devices/lab_pin.sym} 400 1280 0 0 {name=l86 lab=x2}
+C {devices/lab_pin.sym} 440 1250 0 0 {name=l87 lab=masterb1}
+C {devices/lab_pin.sym} 440 1280 0 0 {name=l88 lab=vdd}
+T {1 fin: slave input, open while x2 is low} 480 1270 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 840 1160 0 0 {name=M23 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 1190 0 0 {name=l89 lab=sampled}
+C {devices/lab_pin.sym} 820 1160 0 0 {name=l90 lab=slave1}
+C {devices/lab_pin.sym} 860 1130 0 0 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 860 1160 0 0 {name=l92 lab=vdd}
+T {1 fin: drives the second master only} 900 1150 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 840 1280 0 0 {name=M24 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 1250 0 0 {name=l93 lab=sampled}
+C {devices/lab_pin.sym} 820 1280 0 0 {name=l94 lab=slave1}
+C {devices/lab_pin.sym} 860 1310 0 0 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 860 1280 0 0 {name=l96 lab=vss}
+T {1 fin: drives the second master only} 900 1270 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 1260 1160 0 0 {name=M25 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 1190 0 0 {name=l97 lab=slavef1}
+C {devices/lab_pin.sym} 1240 1160 0 0 {name=l98 lab=sampled}
+C {devices/lab_pin.sym} 1280 1130 0 0 {name=l99 lab=vdd}
+C {devices/lab_pin.sym} 1280 1160 0 0 {name=l100 lab=vdd}
+T {1 fin: weak slave keeper} 1320 1150 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 1260 1280 0 0 {name=M26 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 1250 0 0 {name=l101 lab=slavef1}
+C {devices/lab_pin.sym} 1240 1280 0 0 {name=l102 lab=sampled}
+C {devices/lab_pin.sym} 1280 1310 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 1280 1280 0 0 {name=l104 lab=vss}
+T {1 fin: weak slave keeper} 1320 1270 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 1680 1160 0 0 {name=M27 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 1130 0 0 {name=l105 lab=slave1}
+C {devices/lab_pin.sym} 1660 1160 0 0 {name=l106 lab=x2}
+C {devices/lab_pin.sym} 1700 1190 0 0 {name=l107 lab=slavef1}
+C {devices/lab_pin.sym} 1700 1160 0 0 {name=l108 lab=vss}
+T {1 fin: keeper closes while x2 is high} 1740 1150 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 1680 1280 0 0 {name=M28 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 1310 0 0 {name=l109 lab=slave1}
+C {devices/lab_pin.sym} 1660 1280 0 0 {name=l110 lab=x2b}
+C {devices/lab_pin.sym} 1700 1250 0 0 {name=l111 lab=slavef1}
+C {devices/lab_pin.sym} 1700 1280 0 0 {name=l112 lab=vdd}
+T {1 fin: keeper closes while x2 is high} 1740 1270 0 0 0.15 0.15 {}
+T {Retiming flop, updates enable just after x2 falls} 0 1440 0 0 0.3 0.3 {}
+C {devices/nfet_lvt.sym} 420 1520 0 0 {name=M29 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 1490 0 0 {name=l113 lab=master2}
+C {devices/lab_pin.sym} 400 1520 0 0 {name=l114 lab=x2}
+C {devices/lab_pin.sym} 440 1550 0 0 {name=l115 lab=sampled}
+C {devices/lab_pin.sym} 440 1520 0 0 {name=l116 lab=vss}
+T {1 fin: master input, open while x2 is high} 480 1510 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 420 1640 0 0 {name=M30 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 1670 0 0 {name=l117 lab=master2}
+C {devices/lab_pin.sym} 400 1640 0 0 {name=l118 lab=x2b}
+C {devices/lab_pin.sym} 440 1610 0 0 {name=l119 lab=sampled}
+C {devices/lab_pin.sym} 440 1640 0 0 {name=l120 lab=vdd}
+T {1 fin: master input, open while x2 is high} 480 1630 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 840 1520 0 0 {name=M31 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 1550 0 0 {name=l121 lab=masterb2}
+C {devices/lab_pin.sym} 820 1520 0 0 {name=l122 lab=master2}
+C {devices/lab_pin.sym} 860 1490 0 0 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 860 1520 0 0 {name=l124 lab=vdd}
+T {1 fin: master storage} 900 1510 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 840 1640 0 0 {name=M32 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 860 1610 0 0 {name=l125 lab=masterb2}
+C {devices/lab_pin.sym} 820 1640 0 0 {name=l126 lab=master2}
+C {devices/lab_pin.sym} 860 1670 0 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 860 1640 0 0 {name=l128 lab=vss}
+T {1 fin: master storage} 900 1630 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 1260 1520 0 0 {name=M33 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 1550 0 0 {name=l129 lab=masterf2}
+C {devices/lab_pin.sym} 1240 1520 0 0 {name=l130 lab=masterb2}
+C {devices/lab_pin.sym} 1280 1490 0 0 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 1280 1520 0 0 {name=l132 lab=vdd}
+T {1 fin: weak master keeper} 1320 1510 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 1260 1640 0 0 {name=M34 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 1610 0 0 {name=l133 lab=masterf2}
+C {devices/lab_pin.sym} 1240 1640 0 0 {name=l134 lab=masterb2}
+C {devices/lab_pin.sym} 1280 1670 0 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 1280 1640 0 0 {name=l136 lab=vss}
+T {1 fin: weak master keeper} 1320 1630 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 1680 1520 0 0 {name=M35 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 1490 0 0 {name=l137 lab=master2}
+C {devices/lab_pin.sym} 1660 1520 0 0 {name=l138 lab=x2b}
+C {devices/lab_pin.sym} 1700 1550 0 0 {name=l139 lab=masterf2}
+C {devices/lab_pin.sym} 1700 1520 0 0 {name=l140 lab=vss}
+T {1 fin: keeper closes while x2 is low} 1740 1510 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 1680 1640 0 0 {name=M36 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 1670 0 0 {name=l141 lab=master2}
+C {devices/lab_pin.sym} 1660 1640 0 0 {name=l142 lab=x2}
+C {devices/lab_pin.sym} 1700 1610 0 0 {name=l143 lab=masterf2}
+C {devices/lab_pin.sym} 1700 1640 0 0 {name=l144 lab=vdd}
+T {1 fin: keeper closes while x2 is low} 1740 1630 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 420 1880 0 0 {name=M37 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 1850 0 0 {name=l145 lab=slave2}
+C {devices/lab_pin.sym} 400 1880 0 0 {name=l146 lab=x2b}
+C {devices/lab_pin.sym} 440 1910 0 0 {name=l147 lab=masterb2}
+C {devices/lab_pin.sym} 440 1880 0 0 {name=l148 lab=vss}
+T {1 fin: slave input, open while x2 is low} 480 1870 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 420 2000 0 0 {name=M38 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 440 2030 0 0 {name=l149 lab=slave2}
+C {devices/lab_pin.sym} 400 2000 0 0 {name=l150 lab=x2}
+C {devices/lab_pin.sym} 440 1970 0 0 {name=l151 lab=masterb2}
+C {devices/lab_pin.sym} 440 2000 0 0 {name=l152 lab=vdd}
+T {1 fin: slave input, open while x2 is low} 480 1990 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 840 1880 0 0 {name=M39 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 860 1910 0 0 {name=l153 lab=enable}
+C {devices/lab_pin.sym} 820 1880 0 0 {name=l154 lab=slave2}
+C {devices/lab_pin.sym} 860 1850 0 0 {name=l155 lab=vdd}
+C {devices/lab_pin.sym} 860 1880 0 0 {name=l156 lab=vdd}
+T {2 fins: drives the gate input in a quarter period} 900 1870 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 840 2000 0 0 {name=M40 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 860 1970 0 0 {name=l157 lab=enable}
+C {devices/lab_pin.sym} 820 2000 0 0 {name=l158 lab=slave2}
+C {devices/lab_pin.sym} 860 2030 0 0 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 860 2000 0 0 {name=l160 lab=vss}
+T {2 fins: drives the gate input in a quarter period} 900 1990 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 1260 1880 0 0 {name=M41 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 1910 0 0 {name=l161 lab=slavef2}
+C {devices/lab_pin.sym} 1240 1880 0 0 {name=l162 lab=enable}
+C {devices/lab_pin.sym} 1280 1850 0 0 {name=l163 lab=vdd}
+C {devices/lab_pin.sym} 1280 1880 0 0 {name=l164 lab=vdd}
+T {1 fin: weak slave keeper} 1320 1870 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 1260 2000 0 0 {name=M42 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1280 1970 0 0 {name=l165 lab=slavef2}
+C {devices/lab_pin.sym} 1240 2000 0 0 {name=l166 lab=enable}
+C {devices/lab_pin.sym} 1280 2030 0 0 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 1280 2000 0 0 {name=l168 lab=vss}
+T {1 fin: weak slave keeper} 1320 1990 0 0 0.15 0.15 {}
+C {devices/nfet_lvt.sym} 1680 1880 0 0 {name=M43 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 1850 0 0 {name=l169 lab=slave2}
+C {devices/lab_pin.sym} 1660 1880 0 0 {name=l170 lab=x2}
+C {devices/lab_pin.sym} 1700 1910 0 0 {name=l171 lab=slavef2}
+C {devices/lab_pin.sym} 1700 1880 0 0 {name=l172 lab=vss}
+T {1 fin: keeper closes while x2 is high} 1740 1870 0 0 0.15 0.15 {}
+C {devices/pfet_lvt.sym} 1680 2000 0 0 {name=M44 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 2030 0 0 {name=l173 lab=slave2}
+C {devices/lab_pin.sym} 1660 2000 0 0 {name=l174 lab=x2b}
+C {devices/lab_pin.sym} 1700 1970 0 0 {name=l175 lab=slavef2}
+C {devices/lab_pin.sym} 1700 2000 0 0 {name=l176 lab=vdd}
+T {1 fin: keeper closes while x2 is high} 1740 1990 0 0 0.15 0.15 {}
