@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/drivers.spice
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd offset spur start loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock wireload datasheet unit test clean
+.PHONY: netlist plotter osc pfd offset spur start clken clken-oscillator loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock wireload datasheet unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -39,6 +39,27 @@ pfd: netlist
 
 offset spur start: netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/$@_$(CORNER)
+
+# The enable sweep. ATTEMPT= names a patch of tests/cases/clken/, a design trial or
+# a deliberate test bug, which is applied to a copy of the sources under build/ and
+# run there, so the tree itself is never changed.
+CLKEN := build/clken_$(CORNER)$(if $(ATTEMPT),_$(ATTEMPT))
+
+clken: $(if $(ATTEMPT),$(CLKEN)/tree.done,netlist)
+	cd $(if $(ATTEMPT),$(CLKEN)/tree,.) && \
+	    $(SIGNOFF) sim $(CONFIG) clken --corner $(CORNER) --out $(abspath $(CLKEN))/run
+
+$(CLKEN)/tree.done: tests/cases/clken/$(ATTEMPT).patch
+	rm -rf $(CLKEN)/tree
+	@mkdir -p $(CLKEN)/tree
+	git ls-files -z | xargs -0 cp --parents -t $(CLKEN)/tree
+	patch -d $(CLKEN)/tree -p1 < $<
+	$(MAKE) -C $(CLKEN)/tree netlist
+	touch $@
+
+# the whole oscillator's output edges at its 7.0 GHz point, beside the clken bench's
+clken-oscillator: netlist
+	$(SIGNOFF) sim $(BLOCKS) clken_oscillator --corner $(CORNER) --out build/clken_oscillator_$(CORNER)
 
 # The plot is drawn even when a row of the run fails, and the target keeps
 # signoff's exit status.

@@ -1,0 +1,208 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# clken.tcl  --  clock enable swept over an oscillator period
+# ------------------------------------------------------------------------------
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] scripts charge.tcl]
+source [file join [file dirname $here] scripts phase.tcl]
+source [file join [file dirname $here] scripts pulses.tcl]
+
+namespace eval clken {
+    variable root [file dirname $here]
+
+    # 7.0 GHz, the shortest period in lock
+    variable period 142.857e-12
+
+    # Enable edges step a 200th of the period (0.714 ps) in phase. The buffer's
+    # own load on clk_en changes as the first master opens, which stretches a
+    # step at its pin by up to a third.
+    variable steps     200
+    variable interval  2.5
+    variable start     1e-9
+    variable tail      0.6e-9
+    variable step_max  1e-12
+}
+
+# ------------------------------------------------------------------------------
+# Sweep deck
+# ------------------------------------------------------------------------------
+# Each enable cycle lasts two and a half oscillator periods and a step, high
+# for half of it, so that every level is sampled on one or two oscillator
+# edges. Successive rises land half a period and a step apart in phase. With
+# half a period an even number of steps, the rises of the odd cycles fall
+# halfway between those of the even ones, and the run fills the period in
+# steps. The falls do the same, a quarter period and half a step later.
+proc clken::deck {positions} {
+    variable period
+    variable steps
+    variable interval
+    variable start
+    variable tail
+    set step [expr {$period / $steps}]
+    set cycle [expr {$interval * $period + $step}]
+    set stop [expr {$start + $positions * $cycle + $tail}]
+    set lines [list "lasova clock enable sweep" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $::clken::root build netlist drivers.spice]" \
+        "" \
+        [format ".param period = %.6g" $period] \
+        "" \
+        "* oscillator output stage, kept equal to MPS2 to MNO0 in vco.sch" \
+        ".subckt ring_output r2 out vdd vss" \
+        "Nps2 s2  r2 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm*vtsig,1)}" \
+        "+  asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07" \
+        "Nns2 s2  r2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm*vtsig,1)}" \
+        "+  asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08" \
+        "Npb0 o1  s2 vdd vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0,mm*vtsig,1)}" \
+        "+  asej=4.59e-15 adej=4.59e-15 psej=3.4e-07 pdej=3.4e-07" \
+        "Nnb0 o1  s2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm*vtsig,1)}" \
+        "+  asej=9.18e-16 adej=9.18e-16 psej=6.8e-08 pdej=6.8e-08" \
+        "Npo0 out o1 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm*vtsig,1)}" \
+        "+  asej=2.754e-15 adej=2.754e-15 psej=2.04e-07 pdej=2.04e-07" \
+        "Nno0 out o1 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm*vtsig,1)}" \
+        "+  asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07" \
+        "cws2 s2 vss {0.15f*wl}" \
+        "cwo1 o1 vss {0.15f*wl}" \
+        ".ends" \
+        "" \
+        "* supplies ramp from 0 V and the run starts with uic, so that every flop" \
+        "* powers up from the ramp rather than from a balanced operating point" \
+        "vsupply     vdd     0 pwl(0 0 20p {vdd})" \
+        "vbuf_supply vdd_buf 0 pwl(0 0 20p {vdd})" \
+        "" \
+        "* r2 of the ring at 7.0 GHz, the mon bench's trapezoid, through the output" \
+        "* stage with div2 and buf as its loads" \
+        "vring ring 0 pulse({0.939*vdd} {0.036*vdd} 100p" \
+        "+  {0.339*period} {0.408*period} {0.114*period} {period})" \
+        "xring ring in vdd 0 ring_output" \
+        "xdiv  vdd 0 in half div2" \
+        "cdiv  half 0 1f" \
+        "cwin  in 0 {0.15f*wl}" \
+        "" \
+        "* enable through the bench drivers" \
+        [format "ven en_src 0 pulse(0 {vdd} %.10g 10p 10p %.10g %.10g %d)" \
+            $start [expr {0.5 * $interval * $period + 0.5 * $step}] $cycle $positions] \
+        "xen1 en_src en_b   vdd 0 drive_inv" \
+        "xen2 en_b   clk_en vdd 0 drive_inv" \
+        "" \
+        "xbuf vdd_buf 0 in clk_en clk buf" \
+        "cload clk 0 20f" \
+        "" \
+        ".options method=trap" \
+        ".save v(clk) v(clk_en) v(in)" \
+        ".control" \
+        [format "tran 1p %.6g 0 1p uic" $stop] \
+        "wrdata wave.txt v(clk) v(clk_en) v(in)" \
+        "echo \"sweep_done = 1\"" \
+        ".endc" \
+        ".end"]
+    return [list "[join $lines \n]\n" $stop]
+}
+
+# ------------------------------------------------------------------------------
+# Whole oscillator
+# ------------------------------------------------------------------------------
+# The oscillator with its bias, div2 and buf at its 7.0 GHz point, found as the
+# spur bench finds it. Its output is the net that the sweep's copy of the
+# output stage drives, so the two give comparable edges.
+proc clken::oscillator {} {
+    uplevel #0 [list source [file join $::clken::root bench spur.tcl]]
+    lassign [spur::find_band] band frequency
+    lassign [spur::find_gain $band $frequency] kvco vctl
+    set stop 4e-9
+    set text [spur::oscillator_deck $band [list $vctl] {} $stop]
+    charge::simulate oscillator $text oscillator_done
+    lassign [phase::read_wrdata [file join $::env(SIGNOFF_DIR) oscillator wave.txt] 1] times values
+    set shape [pulses::shape $times $values $::env(SIGNOFF_VDD) 2.5e-9]
+    return [list $band $vctl $shape]
+}
+
+proc clken::shape_figures {shape vdd} {
+    return [list \
+        [format "in_rise_ps = %.3f" [expr {[dict get $shape rise] * 1e12}]] \
+        [format "in_fall_ps = %.3f" [expr {[dict get $shape fall] * 1e12}]] \
+        [format "in_duty_pct = %.3f" [expr {[dict get $shape duty] * 100}]] \
+        [format "in_top_pct = %.3f" [expr {[dict get $shape top] / $vdd * 100}]] \
+        [format "in_bottom_pct = %.3f" [expr {[dict get $shape bottom] / $vdd * 100}]] \
+        [format "in_period_ps = %.3f" [expr {[dict get $shape period] * 1e12}]]]
+}
+
+# ------------------------------------------------------------------------------
+# Top level
+# ------------------------------------------------------------------------------
+proc clken::main {mode} {
+    variable steps
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set vdd $::env(SIGNOFF_VDD)
+
+    if {$mode eq "oscillator"} {
+        lassign [oscillator] band vctl shape
+        puts [join [concat [list [format "band_7g = %d" $band] [format "vctl_7g_mv = %.2f" [expr {$vctl * 1e3}]]] \
+            [shape_figures $shape $vdd]] \n]
+        return
+    }
+    if {$mode ne "sweep"} {
+        error "unknown mode \"$mode\", sweep or oscillator"
+    }
+
+    # a whole period, and one step more
+    set positions [expr {$steps + 1}]
+    lassign [deck $positions] text stop
+    charge::simulate sweep $text sweep_done
+    puts [join [measure [file join $::env(SIGNOFF_DIR) sweep wave.txt] $vdd $stop] \n]
+}
+
+# Figures of a sweep's waveform file, which holds clk, clk_en and the oscillator
+# net and must reach stop
+proc clken::measure {path vdd stop} {
+    variable period
+    variable start
+    lassign [phase::read_wrdata $path 3] times clock enable input
+    if {[lindex $times end] < $stop * (1 - 1e-6)} {
+        error "$path ends at [expr {[lindex $times end] * 1e9}] ns, before [expr {$stop * 1e9}] ns"
+    }
+    set result [pulses::sweep $times $clock $enable $input $vdd $period]
+    set shape [pulses::shape $times $input $vdd $start]
+    return [figures $result $shape $vdd]
+}
+
+# Figure lines of a sweep, a runt counting as a pulse of no width. A sweep whose
+# enable steps by more than step_max anywhere in the period fails.
+proc clken::figures {result shape vdd} {
+    variable period
+    variable step_max
+    if {[dict get $result step] > $step_max} {
+        error [format "the enable steps by up to %.3f ps in phase at the buffer's pin, more than %.3f ps" \
+            [expr {[dict get $result step] * 1e12}] [expr {$step_max * 1e12}]]
+    }
+    set least [expr {[dict get $result runts] > 0 ? 0.0
+        : min([dict get $result high_min], [dict get $result low_min])}]
+    set figures [list \
+        [format "pulse_min_pct = %.3f" [expr {100 * $least / $period}]] \
+        [format "pulse_high_min_pct = %.3f" [expr {100 * [dict get $result high_min] / $period}]] \
+        [format "pulse_low_min_pct = %.3f" [expr {100 * [dict get $result low_min] / $period}]] \
+        [format "runts = %d" [dict get $result runts]] \
+        [format "shortest_at_ns = %.4f" [expr {[dict get $result shortest_at] * 1e9}]] \
+        [format "shortest_phase_ps = %.3f" [expr {[dict get $result shortest_phase] * 1e12}]] \
+        [format "clk_pulses = %d" [dict get $result highs]] \
+        [format "clk_bursts = %d" [dict get $result bursts]] \
+        [format "enable_rises = %d" [dict get $result rises]] \
+        [format "sweep_step_ps = %.3f" [expr {[dict get $result step] * 1e12}]] \
+        [format "latency_on_min_periods = %.3f" [dict get $result on_min]] \
+        [format "latency_on_max_periods = %.3f" [dict get $result on_max]] \
+        [format "latency_off_min_periods = %.3f" [dict get $result off_min]] \
+        [format "latency_off_max_periods = %.3f" [dict get $result off_max]]]
+    return [concat $figures [shape_figures $shape $vdd]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {clken::main [expr {[llength $argv] ? [lindex $argv 0] : "sweep"}]} message]} {
+        puts stderr "clken: $message"
+        exit 1
+    }
+}
