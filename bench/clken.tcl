@@ -183,9 +183,9 @@ proc clken::figures {result shape vdd} {
     set least [expr {[dict get $result runts] > 0 ? 0.0
         : min([dict get $result high_min], [dict get $result low_min])}]
     set figures [list \
-        [format "pulse_min_pct = %.3f" [expr {100 * $least / $period}]] \
-        [format "pulse_high_min_pct = %.3f" [expr {100 * [dict get $result high_min] / $period}]] \
-        [format "pulse_low_min_pct = %.3f" [expr {100 * [dict get $result low_min] / $period}]] \
+        [format "clk_pulse_min_pct = %.3f" [expr {100 * $least / $period}]] \
+        [format "clk_high_min_pct = %.3f" [expr {100 * [dict get $result high_min] / $period}]] \
+        [format "clk_low_min_pct = %.3f" [expr {100 * [dict get $result low_min] / $period}]] \
         [format "runts = %d" [dict get $result runts]] \
         [format "shortest_at_ns = %.4f" [expr {[dict get $result shortest_at] * 1e9}]] \
         [format "shortest_phase_ps = %.3f" [expr {[dict get $result shortest_phase] * 1e12}]] \

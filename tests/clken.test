@@ -74,21 +74,21 @@ array set ::env $saved_env
 # Figures
 # ------------------------------------------------------------------------------
 test figures-share {a 57.143 ps pulse is 40 % of the 7.0 GHz period} -body {
-    figure [clken::figures [result high_min 57.1428e-12] $shape 0.7] pulse_min_pct
+    figure [clken::figures [result high_min 57.1428e-12] $shape 0.7] clk_pulse_min_pct
 } -result {40.000}
 
 test figures-low-shorter {the shorter low pulse sets the figure} -body {
     set lines [clken::figures [result high_min 70e-12 low_min 60e-12] $shape 0.7]
-    list [figure $lines pulse_min_pct] [figure $lines pulse_high_min_pct] [figure $lines pulse_low_min_pct]
+    list [figure $lines clk_pulse_min_pct] [figure $lines clk_high_min_pct] [figure $lines clk_low_min_pct]
 } -result {42.000 49.000 42.000}
 
 test figures-high-shorter {the shorter high pulse sets the figure} -body {
-    figure [clken::figures [result high_min 60e-12 low_min 70e-12] $shape 0.7] pulse_min_pct
+    figure [clken::figures [result high_min 60e-12 low_min 70e-12] $shape 0.7] clk_pulse_min_pct
 } -result {42.000}
 
 test figures-runt {a runt makes the shortest pulse zero} -body {
     set lines [clken::figures [result runts 1] $shape 0.7]
-    list [figure $lines pulse_min_pct] [figure $lines runts]
+    list [figure $lines clk_pulse_min_pct] [figure $lines runts]
 } -result {0.000 1}
 
 test figures-latency {latencies pass through in periods} -body {
