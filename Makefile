@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/drivers.spice
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd offset spur start clken clken-oscillator loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock wireload datasheet unit test clean
+.PHONY: netlist plotter osc pfd offset spur start clken clken-window clken-oscillator loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock wireload datasheet unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -49,7 +49,13 @@ clken: $(if $(ATTEMPT),$(CLKEN)/tree.done,netlist)
 	cd $(if $(ATTEMPT),$(CLKEN)/tree,.) && \
 	    $(SIGNOFF) sim $(CONFIG) clken --corner $(CORNER) --out $(abspath $(CLKEN))/run
 
-$(CLKEN)/tree.done: tests/cases/clken/$(ATTEMPT).patch
+# A single clk_en rise bisected into the first flop's sampling window, where the
+# sweep's steps are too coarse to land. Not part of the sign-off run.
+clken-window: $(if $(ATTEMPT),$(CLKEN)/tree.done,netlist)
+	cd $(if $(ATTEMPT),$(CLKEN)/tree,.) && \
+	    $(SIGNOFF) sim $(BLOCKS) clken_window --corner $(CORNER) --out $(abspath $(CLKEN))/window
+
+$(CLKEN)/tree.done: tests/cases/clken/$(ATTEMPT).patch bench/clken.tcl scripts/pulses.tcl $(wildcard xschem/cells/*.sch)
 	rm -rf $(CLKEN)/tree
 	@mkdir -p $(CLKEN)/tree
 	git ls-files -z | xargs -0 cp --parents -t $(CLKEN)/tree

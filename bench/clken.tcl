@@ -41,7 +41,29 @@ proc clken::deck {positions} {
     set step [expr {$period / $steps}]
     set cycle [expr {$interval * $period + $step}]
     set stop [expr {$start + $positions * $cycle + $tail}]
-    set lines [list "lasova clock enable sweep" \
+    set lines [concat [list "lasova clock enable sweep"] [stage] [list \
+        "* enable through the bench drivers" \
+        [format "ven en_src 0 pulse(0 {vdd} %.10g 10p 10p %.10g %.10g %d)" \
+            $start [expr {0.5 * $interval * $period + 0.5 * $step}] $cycle $positions] \
+        "xen1 en_src en_b   vdd 0 drive_inv" \
+        "xen2 en_b   clk_en vdd 0 drive_inv" \
+        "" \
+        ".options method=trap" \
+        ".save v(clk) v(clk_en) v(in)" \
+        ".control" \
+        [format "tran 1p %.6g 0 1p uic" $stop] \
+        "wrdata wave.txt v(clk) v(clk_en) v(in)" \
+        "echo \"sweep_done = 1\"" \
+        ".endc" \
+        ".end"]]
+    return [list "[join $lines \n]\n" $stop]
+}
+
+# Deck lines shared by the sweep and the window search: the sign-off files, the
+# ring's output stage driven at 7.0 GHz with div2 beside it, and buf into 20 fF
+proc clken::stage {} {
+    variable period
+    return [list \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include [file join $::clken::root build netlist drivers.spice]" \
@@ -80,24 +102,150 @@ proc clken::deck {positions} {
         "cdiv  half 0 1f" \
         "cwin  in 0 {0.15f*wl}" \
         "" \
-        "* enable through the bench drivers" \
-        [format "ven en_src 0 pulse(0 {vdd} %.10g 10p 10p %.10g %.10g %d)" \
-            $start [expr {0.5 * $interval * $period + 0.5 * $step}] $cycle $positions] \
+        "xbuf vdd_buf 0 in clk_en clk buf" \
+        "cload clk 0 20f" \
+        ""]
+}
+
+# ------------------------------------------------------------------------------
+# Sampling window
+# ------------------------------------------------------------------------------
+# A single clk_en rise is moved by bisection to where the first flop can no
+# longer choose between two oscillator edges, and every run's clk pulses are
+# measured. The sweep's steps are far too coarse to find the long settling
+# times that lie within femtoseconds of that point.
+namespace eval clken {
+    variable window_rise   0.4e-9
+    variable window_length 5
+    variable window_runs   60
+    variable window_floor  1e-21
+}
+
+# Tolerances are tighter than the sweep's, so that the flop's decision moves
+# smoothly with the rise time down to the bracket floor.
+proc clken::window_deck {rise} {
+    variable period
+    variable window_length
+    set stop [expr {$rise + $window_length * $period}]
+    set lines [concat [list "lasova clock enable sampling window"] [stage] [list \
+        "* a single enable rise through the bench drivers" \
+        [format "ven en_src 0 pwl(0 0 %.17g 0 %.17g {vdd})" $rise [expr {$rise + 10e-12}]] \
         "xen1 en_src en_b   vdd 0 drive_inv" \
         "xen2 en_b   clk_en vdd 0 drive_inv" \
         "" \
-        "xbuf vdd_buf 0 in clk_en clk buf" \
-        "cload clk 0 20f" \
-        "" \
-        ".options method=trap" \
-        ".save v(clk) v(clk_en) v(in)" \
+        ".options method=trap reltol=1e-6 vntol=1e-9 abstol=1e-15" \
+        ".save v(clk) v(xbuf.enable) v(in)" \
         ".control" \
-        [format "tran 1p %.6g 0 1p uic" $stop] \
-        "wrdata wave.txt v(clk) v(clk_en) v(in)" \
-        "echo \"sweep_done = 1\"" \
+        [format "tran 0.5p %.12g 0 0.5p uic" $stop] \
+        "wrdata wave.txt v(clk) v(xbuf.enable) v(in)" \
+        "echo \"window_done = 1\"" \
         ".endc" \
-        ".end"]
+        ".end"]]
     return [list "[join $lines \n]\n" $stop]
+}
+
+# One run of the window search: the time at which the gate's enable input
+# rises, or nothing, and the shortest clk pulse after the clk_en rise, a runt
+# counting as none
+proc clken::window_run {rise} {
+    variable runs
+    incr runs
+    set name [format window%02d $runs]
+    lassign [window_deck $rise] text stop
+    charge::simulate $name $text window_done
+    set path [file join $::env(SIGNOFF_DIR) $name wave.txt]
+    return [window_measure $path $::env(SIGNOFF_VDD) $rise $stop]
+}
+
+proc clken::window_measure {path vdd rise stop} {
+    lassign [phase::read_wrdata $path 3] times clock enable input
+    if {[lindex $times end] < $stop * (1 - 1e-6)} {
+        error "$path ends at [expr {[lindex $times end] * 1e9}] ns, before [expr {$stop * 1e9}] ns"
+    }
+    set at ""
+    foreach crossing [pulses::since [pulses::crossings $times $enable [expr {0.5 * $vdd}]] $rise] {
+        if {[lindex $crossing 1] == 1} {
+            set at [lindex $crossing 0]
+            break
+        }
+    }
+    set measured [pulses::widths $times $clock $vdd $rise]
+    set shortest Inf
+    foreach kind {high low} {
+        foreach pulse [dict get $measured $kind] {
+            set shortest [expr {min($shortest, [lindex $pulse 1])}]
+        }
+    }
+    if {[llength [dict get $measured runts]] > 0} {
+        set shortest 0.0
+    }
+    if {$shortest == Inf} {
+        error "no whole clk pulse after the enable rise at [format %.3f [expr {$rise * 1e9}]] ns"
+    }
+    set input_falls {}
+    foreach crossing [pulses::crossings $times $input [expr {0.5 * $vdd}]] {
+        if {[lindex $crossing 1] == -1} { lappend input_falls [lindex $crossing 0] }
+    }
+    return [dict create enable_at $at shortest $shortest input_falls $input_falls]
+}
+
+# Bisection of the clk_en rise time between early and early plus a period,
+# whose enables rise about a period apart. A run whose enable rises within
+# three quarters of that spacing counts as early, so that the late settling
+# next to the window is kept on the early side. run is a command prefix that
+# takes a rise time and returns a window_run dict.
+proc clken::bisect {run early runs floor} {
+    variable period
+    set late [expr {$early + $period}]
+    set first [{*}$run $early]
+    set last [{*}$run $late]
+    foreach result [list $first $last] {
+        if {[dict get $result enable_at] eq ""} {
+            error "the enable never rises in a run of the bracket"
+        }
+    }
+    set usual [dict get $first enable_at]
+    set spacing [expr {[dict get $last enable_at] - $usual}]
+    if {abs($spacing - $period) > 0.25 * $period} {
+        error [format "the bracket's enables rise %.3f ps apart, not a period" [expr {$spacing * 1e12}]]
+    }
+    set limit [expr {$usual + 0.75 * $spacing}]
+    set shortest [expr {min([dict get $first shortest], [dict get $last shortest])}]
+    set delay 0.0
+    set count 2
+    while {$count < $runs && $late - $early > $floor} {
+        set time [expr {0.5 * ($early + $late)}]
+        if {$time <= $early || $time >= $late} break
+        set result [{*}$run $time]
+        incr count
+        set shortest [expr {min($shortest, [dict get $result shortest])}]
+        set at [dict get $result enable_at]
+        if {$at ne "" && $at < $limit} {
+            set early $time
+            set delay [expr {max($delay, $at - $usual)}]
+        } else {
+            set late $time
+        }
+    }
+    return [dict create early $early late $late runs $count shortest $shortest delay $delay \
+        input_falls [dict get $first input_falls]]
+}
+
+proc clken::window {} {
+    variable period
+    variable window_rise
+    variable window_runs
+    variable window_floor
+    variable runs 0
+    set result [bisect clken::window_run $window_rise $window_runs $window_floor]
+    set origin [pulses::grid [dict get $result input_falls] $period]
+    set phase [expr {fmod([dict get $result early] - $origin, $period)}]
+    return [list \
+        [format "window_pulse_min_pct = %.3f" [expr {100 * [dict get $result shortest] / $period}]] \
+        [format "window_delay_ps = %.3f" [expr {[dict get $result delay] * 1e12}]] \
+        [format "window_phase_ps = %.6f" [expr {($phase < 0 ? $phase + $period : $phase) * 1e12}]] \
+        [format "window_bracket_fs = %.3g" [expr {([dict get $result late] - [dict get $result early]) * 1e15}]] \
+        [format "window_runs = %d" [dict get $result runs]]]
 }
 
 # ------------------------------------------------------------------------------
@@ -146,8 +294,12 @@ proc clken::main {mode} {
             [shape_figures $shape $vdd]] \n]
         return
     }
+    if {$mode eq "window"} {
+        puts [join [window] \n]
+        return
+    }
     if {$mode ne "sweep"} {
-        error "unknown mode \"$mode\", sweep or oscillator"
+        error "unknown mode \"$mode\", sweep, window or oscillator"
     }
 
     # a whole period, and one step more

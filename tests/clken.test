@@ -129,6 +129,165 @@ test measure-flat {a clock enable that never moves fails} -body {
     clken::measure $path 0.7 1e-9
 } -returnCodes error -result {0 enable edges, four or more needed}
 
+# ------------------------------------------------------------------------------
+# Sampling window
+# ------------------------------------------------------------------------------
+set ::env(SIGNOFF_HEADER) header.spice
+set ::env(SIGNOFF_NETLIST) cells.spice
+
+test window-deck {the rise keeps full precision and the run lasts five periods} -body {
+    lassign [clken::window_deck 0.6123456789012345e-9] text stop
+    list [regexp -line {^ven en_src 0 pwl\(0 0 6.123456789012345\d*e-10 0 6.223456789012345\d*e-10 \{vdd\}\)$} $text] \
+        [regexp -line {^wrdata wave.txt v\(clk\) v\(xbuf.enable\) v\(in\)$} $text] \
+        [format %.3f [expr {($stop - 0.6123456789012345e-9) / $clken::period}]]
+} -result {1 1 5.000}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    unset -nocomplain ::env($name)
+}
+array set ::env $saved_env
+
+# Waveform file of clk, the gate's enable and the oscillator net. Each is a
+# list of {time value} corners, sampled every picosecond up to stop.
+proc window_file {clock enable input stop} {
+    set lines {}
+    for {set k 0} {$k * 1e-12 <= $stop * (1 + 1e-9)} {incr k} {
+        set time [expr {$k * 1e-12}]
+        set row {}
+        foreach wave [list $clock $enable $input] {
+            lappend row $time [corner_value $wave $time]
+        }
+        lappend lines [join $row " "]
+    }
+    return [scratch_file "[join $lines \n]\n"]
+}
+
+proc corner_value {corners time} {
+    lassign [lindex $corners 0] t0 v0
+    foreach corner [lrange $corners 1 end] {
+        lassign $corner t1 v1
+        if {$time <= $t1} {
+            return [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0) : $v1}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $v0
+}
+
+# a clock of rises at each time in rises, each high for high ps, 1 ps ramps
+proc window_clock {rises high} {
+    set corners {{0 0}}
+    foreach rise $rises {
+        set fall [expr {$rise + $high * 1e-12}]
+        lappend corners [list [expr {$rise - 0.5e-12}] 0] [list [expr {$rise + 0.5e-12}] 0.7] \
+            [list [expr {$fall - 0.5e-12}] 0.7] [list [expr {$fall + 0.5e-12}] 0]
+    }
+    return $corners
+}
+
+set input_wave {{0 0.7} {100e-12 0.7} {101e-12 0} {200e-12 0} {201e-12 0.7} {300e-12 0.7} {301e-12 0}}
+
+test window-measure-known {enable rise time and the shortest of 40 ps high and 60 ps low pulses} -body {
+    set clock [window_clock {200e-12 300e-12 400e-12} 40]
+    set path [window_file $clock {{0 0} {150e-12 0} {152e-12 0.7}} $input_wave 500e-12]
+    set result [clken::window_measure $path 0.7 100e-12 500e-12]
+    list [format %.3f [expr {[dict get $result enable_at] * 1e12}]] [format %.3f [expr {[dict get $result shortest] * 1e12}]]
+} -result {151.000 40.000}
+
+test window-measure-low {a short low pulse sets the figure} -body {
+    set clock [window_clock {200e-12 270e-12 400e-12} 60]
+    set path [window_file $clock {{0 0} {150e-12 0} {152e-12 0.7}} $input_wave 500e-12]
+    format %.3f [expr {[dict get [clken::window_measure $path 0.7 100e-12 500e-12] shortest] * 1e12}]
+} -result {10.000}
+
+test window-measure-runt {a runt counts as no pulse} -body {
+    set clock [concat [window_clock {200e-12 300e-12} 50] {{390e-12 0} {395e-12 0.25} {400e-12 0}}]
+    set path [window_file $clock {{0 0} {150e-12 0} {152e-12 0.7}} $input_wave 500e-12]
+    dict get [clken::window_measure $path 0.7 100e-12 500e-12] shortest
+} -result 0.0
+
+test window-measure-before {an enable rise before the clk_en rise is not taken} -body {
+    set clock [window_clock {200e-12 300e-12} 50]
+    set path [window_file $clock {{0 0} {50e-12 0} {52e-12 0.7}} $input_wave 500e-12]
+    dict get [clken::window_measure $path 0.7 100e-12 500e-12] enable_at
+} -result {}
+
+test window-measure-short {a run that stops early fails} -body {
+    set path [window_file [window_clock {200e-12} 50] {{0 0}} $input_wave 300e-12]
+    clken::window_measure $path 0.7 100e-12 500e-12
+} -returnCodes error -match glob -result {* before 0.5 ns}
+
+test window-measure-quiet {a clk with no whole pulse after the rise fails} -body {
+    set path [window_file {{0 0}} {{0 0} {150e-12 0} {152e-12 0.7}} $input_wave 500e-12]
+    clken::window_measure $path 0.7 100e-12 500e-12
+} -returnCodes error -match glob -result {no whole clk pulse *}
+
+# A flop with its window at threshold, taking the rise at the edge that follows
+# the window. Within 1 ps of it the enable settles later by 5 ps for each
+# factor of e, and the first clk pulse is short by as much.
+proc window_fake {threshold rise} {
+    set period $clken::period
+    set edge [expr {$threshold + 20e-12}]
+    set distance [expr {$threshold - $rise}]
+    if {$distance > 0} {
+        set extra [expr {$distance < 1e-12 ? 5e-12 * log(1e-12 / $distance) : 0.0}]
+        set at [expr {$edge + 15e-12 + $extra}]
+    } else {
+        set extra 0.0
+        set at [expr {$edge + $period + 15e-12}]
+    }
+    set shortest [expr {max(0.0, 0.5 * $period - $extra)}]
+    return [dict create enable_at $at shortest $shortest input_falls {1e-9 1.142857e-9}]
+}
+
+# The bracket stops where the delay passes three quarters of a period, 5e-22 s
+# before the threshold.
+test window-bisect-converges {the bracket closes next to the threshold and the delay grows} -body {
+    set threshold 0.6712345e-9
+    set result [clken::bisect [list window_fake $threshold] 0.6e-9 60 1e-21]
+    set early [dict get $result early]
+    set late [dict get $result late]
+    list [expr {$early < $threshold && $threshold - $late < 1e-20}] [expr {$late - $early <= 1e-21}] \
+        [expr {[dict get $result runs] < 60}] [expr {[dict get $result delay] > 100e-12}] \
+        [expr {[dict get $result shortest] < 0.4 * $clken::period}]
+} -result {1 1 1 1 1}
+
+test window-bisect-count {the run count stops the bisection} -body {
+    set result [clken::bisect [list window_fake 0.6712345e-9] 0.6e-9 10 1e-21]
+    set distance [expr {0.6712345e-9 - [dict get $result early]}]
+    list [dict get $result runs] [format %.3f [expr {([dict get $result late] - [dict get $result early]) * 1e12}]] \
+        [format %.3f [expr {[dict get $result delay] * 1e12}]] [format %.3f [expr {5 * log(1e-12 / $distance)}]]
+} -result {10 0.558 5.053 5.053}
+
+proc window_short_late {rise} {
+    set result [window_fake 0.6712345e-9 $rise]
+    if {$rise > 0.6712345e-9 && $rise < 0.68e-9} {
+        dict set result shortest 30e-12
+    }
+    return $result
+}
+
+test window-bisect-late-side {a short pulse on the late side is kept} -body {
+    format %.3f [expr {[dict get [clken::bisect window_short_late 0.6e-9 8 1e-21] shortest] * 1e12}]
+} -result {30.000}
+
+proc window_silent {rise} {
+    return [dict create enable_at "" shortest 70e-12 input_falls {}]
+}
+
+test window-bisect-silent {an enable that never rises fails} -body {
+    clken::bisect window_silent 0.6e-9 60 1e-21
+} -returnCodes error -result {the enable never rises in a run of the bracket}
+
+proc window_fixed {rise} {
+    return [dict create enable_at 0.8e-9 shortest 70e-12 input_falls {}]
+}
+
+test window-bisect-spacing {a bracket whose enables do not move by a period fails} -body {
+    clken::bisect window_fixed 0.6e-9 60 1e-21
+} -returnCodes error -result {the bracket's enables rise 0.000 ps apart, not a period}
+
 file delete {*}$scratch
 
 cleanupTests
