@@ -13,11 +13,11 @@ namespace eval clken {
     # 7.0 GHz, the shortest period in lock
     variable period 142.857e-12
 
-    # Enable edges step a 200th of the period (0.714 ps) in phase. The buffer's
+    # Enable edges step a 240th of the period (0.595 ps) in phase. The buffer's
     # own load on clk_en changes as the first master opens, which stretches a
     # step at its pin by up to a third.
-    variable steps     200
-    variable interval  2.5
+    variable steps     240
+    variable interval  2.25
     variable start     1e-9
     variable tail      0.6e-9
     variable step_max  1e-12
@@ -26,12 +26,15 @@ namespace eval clken {
 # ------------------------------------------------------------------------------
 # Sweep deck
 # ------------------------------------------------------------------------------
-# Each enable cycle lasts two and a half oscillator periods and a step, high
-# for half of it, so that every level is sampled on one or two oscillator
-# edges. Successive rises land half a period and a step apart in phase. With
-# half a period an even number of steps, the rises of the odd cycles fall
-# halfway between those of the even ones, and the run fills the period in
-# steps. The falls do the same, a quarter period and half a step later.
+# Each enable cycle lasts two and a quarter oscillator periods and a step,
+# high for half of it, so that every level outlasts a period by more than the
+# drivers' skew and is sampled on one or two oscillator edges. Successive rises
+# land a quarter period and a step apart in phase, 61 steps of 240, and as 61
+# and 240 share no factor, 240 cycles land once on every step of the period.
+# The falls do the same, an eighth of a period and half a step later.
+#
+# The time step is held to 2 ps, 71 points a period. The clk edges take 5 to
+# 10 ps, and a 1 ps limit doubled the run time without moving a figure.
 proc clken::deck {positions} {
     variable period
     variable steps
@@ -51,7 +54,7 @@ proc clken::deck {positions} {
         ".options method=trap" \
         ".save v(clk) v(clk_en) v(in)" \
         ".control" \
-        [format "tran 1p %.6g 0 1p uic" $stop] \
+        [format "tran 1p %.6g 0 2p uic" $stop] \
         "wrdata wave.txt v(clk) v(clk_en) v(in)" \
         "echo \"sweep_done = 1\"" \
         ".endc" \

@@ -45,21 +45,33 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set ::env(SIGNOFF_HEADER) header.spice
 set ::env(SIGNOFF_NETLIST) cells.spice
 
-# the enable source's cycle less two and a half periods is the phase step
-test deck-step {each enable cycle moves the phase by half a period and a 200th} -body {
-    lassign [clken::deck 201] text stop
+# the enable source's cycle less two and a quarter periods is the phase step
+test deck-step {each enable cycle moves the phase by a quarter period and a 240th} -body {
+    lassign [clken::deck 241] text stop
     regexp -line {^ven en_src 0 pulse\(0 \{vdd\} (\S+) 10p 10p (\S+) (\S+) (\d+)\)$} $text -> start width cycle count
     set period $clken::period
-    list [format %.4f [expr {($cycle - 2.5 * $period) * 1e12}]] [format %.4f [expr {$period / 200 * 1e12}]] \
+    list [format %.4f [expr {($cycle - 2.25 * $period) * 1e12}]] [format %.4f [expr {$period / 240 * 1e12}]] \
         [format %.4f [expr {$width / $cycle}]] $count [format %.3f [expr {$stop * 1e9}]]
-} -result {0.7143 0.7143 0.5000 201 73.529}
+} -result {0.5952 0.5952 0.5000 241 79.208}
 
-test deck-interleave {half a period is an even number of steps} -body {
-    expr {$clken::steps % 4}
-} -result 0
+test deck-cover {the rises of 240 cycles land once on every step of the period} -body {
+    lassign [clken::deck 241] text stop
+    regexp -line {^ven en_src 0 pulse\(0 \{vdd\} (\S+) 10p 10p (\S+) (\S+) (\d+)\)$} $text -> start width cycle count
+    set step [expr {$clken::period / $clken::steps}]
+    set positions {}
+    for {set k 0} {$k < $clken::steps} {incr k} {
+        set phase [expr {fmod($k * $cycle, $clken::period)}]
+        lappend positions [expr {round($phase / $step) % $clken::steps}]
+    }
+    list [llength [lsort -unique -integer $positions]] [lindex [lsort -integer $positions] end]
+} -result {240 239}
+
+test deck-time-step {the run's time step is at most 2 ps} -body {
+    regexp -line {^tran 1p \S+ 0 2p uic$} [lindex [clken::deck 241] 0]
+} -result 1
 
 test deck-files {the deck reads the sign-off header and netlist and the bench drivers} -body {
-    set text [lindex [clken::deck 201] 0]
+    set text [lindex [clken::deck 241] 0]
     list [regexp -line {^\.include header\.spice$} $text] [regexp -line {^\.include cells\.spice$} $text] \
         [regexp -line {^\.include .*/build/netlist/drivers\.spice$} $text] \
         [regexp -line {^xbuf vdd_buf 0 in clk_en clk buf$} $text] [regexp -line {^cload clk 0 20f$} $text]
