@@ -17,7 +17,8 @@ namespace eval clken {
     # own load on clk_en changes as the first master opens, which stretches a
     # step at its pin by up to a third.
     variable steps     240
-    variable interval  2.25
+    variable interval  2.75
+    variable edge      10e-12
     variable start     1e-9
     variable tail      0.6e-9
     variable step_max  1e-12
@@ -26,12 +27,15 @@ namespace eval clken {
 # ------------------------------------------------------------------------------
 # Sweep deck
 # ------------------------------------------------------------------------------
-# Each enable cycle lasts two and a quarter oscillator periods and a step,
-# high for half of it, so that every level outlasts a period by more than the
-# drivers' skew and is sampled on one or two oscillator edges. Successive rises
-# land a quarter period and a step apart in phase, 61 steps of 240, and as 61
-# and 240 share no factor, 240 cycles land once on every step of the period.
-# The falls do the same, an eighth of a period and half a step later.
+# Each enable cycle lasts two and three quarter periods and a step, high for
+# half of it at half of vdd. Each level must outlast a period by more than the
+# first flop's sampling window and the drivers' skew, or the flop can miss it
+# and a burst goes missing. Cycles of two and a quarter periods, whose low
+# level lasted 1.06 periods at the pin, gave 237 clk bursts for 241 enable
+# rises at ss. Successive rises land three quarters of a period and a step
+# apart in phase, 181 steps of 240, and as 181 and 240 share no factor, 240
+# cycles land once on every step of the period. The falls do the same, three
+# eighths of a period and half a step later.
 #
 # The time step is held to 2 ps, 71 points a period. The clk edges take 5 to
 # 10 ps, and a 1 ps limit doubled the run time without moving a figure.
@@ -41,13 +45,14 @@ proc clken::deck {positions} {
     variable interval
     variable start
     variable tail
+    variable edge
     set step [expr {$period / $steps}]
     set cycle [expr {$interval * $period + $step}]
     set stop [expr {$start + $positions * $cycle + $tail}]
     set lines [concat [list "lasova clock enable sweep"] [stage] [list \
         "* enable through the bench drivers" \
-        [format "ven en_src 0 pulse(0 {vdd} %.10g 10p 10p %.10g %.10g %d)" \
-            $start [expr {0.5 * $interval * $period + 0.5 * $step}] $cycle $positions] \
+        [format "ven en_src 0 pulse(0 {vdd} %.10g %.10g %.10g %.10g %.10g %d)" \
+            $start $edge $edge [expr {0.5 * $cycle - $edge}] $cycle $positions] \
         "xen1 en_src en_b   vdd 0 drive_inv" \
         "xen2 en_b   clk_en vdd 0 drive_inv" \
         "" \

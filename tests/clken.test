@@ -45,18 +45,31 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set ::env(SIGNOFF_HEADER) header.spice
 set ::env(SIGNOFF_NETLIST) cells.spice
 
-# the enable source's cycle less two and a quarter periods is the phase step
-test deck-step {each enable cycle moves the phase by a quarter period and a 240th} -body {
+# the enable source's cycle less two and three quarter periods is the phase step
+test deck-step {each enable cycle moves the phase by three quarters of a period and a 240th} -body {
     lassign [clken::deck 241] text stop
-    regexp -line {^ven en_src 0 pulse\(0 \{vdd\} (\S+) 10p 10p (\S+) (\S+) (\d+)\)$} $text -> start width cycle count
+    regexp -line {^ven en_src 0 pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+) (\d+)\)$} $text -> \
+        start rise fall width cycle count
     set period $clken::period
-    list [format %.4f [expr {($cycle - 2.25 * $period) * 1e12}]] [format %.4f [expr {$period / 240 * 1e12}]] \
-        [format %.4f [expr {$width / $cycle}]] $count [format %.3f [expr {$stop * 1e9}]]
-} -result {0.5952 0.5952 0.5000 241 79.208}
+    list [format %.4f [expr {($cycle - 2.75 * $period) * 1e12}]] [format %.4f [expr {$period / 240 * 1e12}]] \
+        $count [format %.3f [expr {$stop * 1e9}]]
+} -result {0.5952 0.5952 241 96.422}
+
+# high and low last half a cycle each between the half-vdd points of the edges
+test deck-levels {each level lasts half a cycle, 1.38 periods} -body {
+    lassign [clken::deck 241] text stop
+    regexp -line {^ven en_src 0 pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+) (\d+)\)$} $text -> \
+        start rise fall width cycle count
+    set high [expr {$width + 0.5 * $rise + 0.5 * $fall}]
+    set low [expr {$cycle - $high}]
+    list [format %.4f [expr {$high / $cycle}]] [format %.4f [expr {$low / $cycle}]] \
+        [format %.3f [expr {$low / $clken::period}]]
+} -result {0.5000 0.5000 1.377}
 
 test deck-cover {the rises of 240 cycles land once on every step of the period} -body {
     lassign [clken::deck 241] text stop
-    regexp -line {^ven en_src 0 pulse\(0 \{vdd\} (\S+) 10p 10p (\S+) (\S+) (\d+)\)$} $text -> start width cycle count
+    regexp -line {^ven en_src 0 pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+) (\d+)\)$} $text -> \
+        start rise fall width cycle count
     set step [expr {$clken::period / $clken::steps}]
     set positions {}
     for {set k 0} {$k < $clken::steps} {incr k} {
