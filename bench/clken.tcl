@@ -127,6 +127,7 @@ namespace eval clken {
     variable window_length 5
     variable window_runs   60
     variable window_floor  1e-21
+    variable window_bar    0.4   ;# short clk pulse, in periods
 }
 
 # Tolerances are tighter than the sweep's, so that the flop's decision moves
@@ -197,12 +198,30 @@ proc clken::window_measure {path vdd rise stop} {
     return [dict create enable_at $at shortest $shortest input_falls $input_falls]
 }
 
+# Runs of {rise width} whose clk pulse is shorter than bar periods, as their
+# count and the largest distance of their rise from centre
+proc clken::short_runs {samples centre bar} {
+    variable period
+    set count 0
+    set reach 0.0
+    foreach sample $samples {
+        lassign $sample time width
+        if {$width < $bar * $period} {
+            incr count
+            set reach [expr {max($reach, abs($time - $centre))}]
+        }
+    }
+    return [list $count $reach]
+}
+
 # Bisection of the clk_en rise time between early and early plus a period,
 # whose enables rise about a period apart. A run whose enable rises within
 # three quarters of that spacing counts as early, so that the late settling
 # next to the window is kept on the early side. run is a command prefix that
-# takes a rise time and returns a window_run dict.
-proc clken::bisect {run early runs floor} {
+# takes a rise time and returns a window_run dict. Besides the bracket, the
+# result holds the number of runs with a clk pulse shorter than bar periods
+# and the largest distance of such a run from the bracket's centre.
+proc clken::bisect {run early runs floor {bar 0.4}} {
     variable period
     set late [expr {$early + $period}]
     set first [{*}$run $early]
@@ -219,6 +238,7 @@ proc clken::bisect {run early runs floor} {
     }
     set limit [expr {$usual + 0.75 * $spacing}]
     set shortest [expr {min([dict get $first shortest], [dict get $last shortest])}]
+    set samples [list [list $early [dict get $first shortest]] [list $late [dict get $last shortest]]]
     set delay 0.0
     set count 2
     while {$count < $runs && $late - $early > $floor} {
@@ -226,6 +246,7 @@ proc clken::bisect {run early runs floor} {
         if {$time <= $early || $time >= $late} break
         set result [{*}$run $time]
         incr count
+        lappend samples [list $time [dict get $result shortest]]
         set shortest [expr {min($shortest, [dict get $result shortest])}]
         set at [dict get $result enable_at]
         if {$at ne "" && $at < $limit} {
@@ -235,8 +256,10 @@ proc clken::bisect {run early runs floor} {
             set late $time
         }
     }
+
+    lassign [short_runs $samples [expr {0.5 * ($early + $late)}] $bar] count_short reach
     return [dict create early $early late $late runs $count shortest $shortest delay $delay \
-        input_falls [dict get $first input_falls]]
+        short_runs $count_short reach $reach input_falls [dict get $first input_falls]]
 }
 
 proc clken::window {} {
@@ -244,8 +267,9 @@ proc clken::window {} {
     variable window_rise
     variable window_runs
     variable window_floor
+    variable window_bar
     variable runs 0
-    set result [bisect clken::window_run $window_rise $window_runs $window_floor]
+    set result [bisect clken::window_run $window_rise $window_runs $window_floor $window_bar]
     set origin [pulses::grid [dict get $result input_falls] $period]
     set phase [expr {fmod([dict get $result early] - $origin, $period)}]
     return [list \
@@ -253,6 +277,8 @@ proc clken::window {} {
         [format "window_delay_ps = %.3f" [expr {[dict get $result delay] * 1e12}]] \
         [format "window_phase_ps = %.6f" [expr {($phase < 0 ? $phase + $period : $phase) * 1e12}]] \
         [format "window_bracket_fs = %.3g" [expr {([dict get $result late] - [dict get $result early]) * 1e15}]] \
+        [format "window_short_runs = %d" [dict get $result short_runs]] \
+        [format "window_short_reach_fs = %.3g" [expr {[dict get $result reach] * 1e15}]] \
         [format "window_runs = %d" [dict get $result runs]]]
 }
 

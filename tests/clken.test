@@ -285,6 +285,48 @@ test window-bisect-count {the run count stops the bisection} -body {
         [format %.3f [expr {[dict get $result delay] * 1e12}]] [format %.3f [expr {5 * log(1e-12 / $distance)}]]
 } -result {10 0.558 5.053 5.053}
 
+test window-short-known {two runs under 40 %, the farther 20 fs from the centre} -body {
+    set samples {{0.0 30e-12} {10e-15 70e-12} {-20e-15 50e-12} {-40e-15 57.2e-12}}
+    lassign [clken::short_runs $samples 0.0 0.4] count reach
+    list $count [format %.3f [expr {$reach * 1e15}]]
+} -result {2 20.000}
+
+test window-short-order {the reach is the same in either order} -body {
+    set samples {{-40e-15 57.2e-12} {-20e-15 50e-12} {10e-15 70e-12} {0.0 30e-12}}
+    lassign [clken::short_runs $samples 0.0 0.4] count reach
+    list $count [format %.3f [expr {$reach * 1e15}]]
+} -result {2 20.000}
+
+test window-short-none {no run under the bar gives no runs and no reach} -body {
+    clken::short_runs {{0.0 70e-12} {1e-15 60e-12}} 0.0 0.4
+} -result {0 0.0}
+
+# In window_fake a pulse falls under 40 % within 1 ps e^-2.857 (57.4 fs) of
+# the threshold. The reach is checked against the rises that the bisection
+# asked for, taken apart from it.
+proc window_logged {rise} {
+    lappend ::window_rises $rise
+    return [window_fake 0.6712345e-9 $rise]
+}
+
+test window-bisect-reach {short runs lie within 57.4 fs of the threshold, the farthest as asked} -body {
+    set ::window_rises {}
+    set result [clken::bisect window_logged 0.6e-9 60 1e-21]
+    set centre [expr {0.5 * ([dict get $result early] + [dict get $result late])}]
+    set within [expr {1e-12 * exp(-0.1 * $clken::period / 5e-12)}]
+    set count 0
+    set farthest 0.0
+    foreach rise $::window_rises {
+        set distance [expr {0.6712345e-9 - $rise}]
+        if {$distance > 0 && $distance < $within} {
+            incr count
+            set farthest [expr {max($farthest, abs($rise - $centre))}]
+        }
+    }
+    list [expr {[dict get $result short_runs] == $count && $count > 3}] \
+        [expr {abs([dict get $result reach] - $farthest) < 1e-21 && $farthest < $within}]
+} -result {1 1}
+
 proc window_short_late {rise} {
     set result [window_fake 0.6712345e-9 $rise]
     if {$rise > 0.6712345e-9 && $rise < 0.68e-9} {
