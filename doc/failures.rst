@@ -430,6 +430,23 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    The div bench's copy of the output stage now has the new sizes, and div2 divides up to 29.3, 21.5 and
    37.9 GHz at tt, ss and ff (37.9, 27.3 and 50.0 GHz with the old stage, 5.6).
 
+7.8 clk_en retimed by a single flop
+   In lock clk_en reaches buf at a fixed phase to the oscillator, and a single flop on the falling edge of x2 drove
+   the gate. A toggle near that flop's threshold left it settling while x2 rose, so the gate's enable could rise
+   inside a clk high phase and cut it short. A second flop on the same edge now takes the first one's output a
+   period later, so the first has a whole period to settle. The rise then takes 1.76 to 2.76 periods to reach clk
+   instead of 0.79 to 1.78 (clken bench at ss). The window search of the clken bench (``doc/benches.rst`` 11) at ss
+   gave a 24.95 % pulse for a clk_en rise 2.8 fs before the threshold with the single flop
+   (``tests/cases/clken/one_flop.patch``). With two flops the shortest was 34.43 %, 1.3e-4 fs before it, where the
+   runs no longer order by distance. The mon bench's gating check now starts three input periods after clk_en
+   falls instead of two, because a fall also passes both flops.
+
+7.9 Enable levels shorter than the first flop could sample
+   The clken sweep first used cycles of 2.25 periods with the source high for half a cycle plus its 10 ps rise, so
+   the low level lasted 1.06 periods at buf's pin. At ss the first flop missed some levels, and the run gave 237 clk
+   bursts for 241 enable rises and stopped. Each cycle now lasts 2.75 periods with equal levels of 1.38 periods at
+   half of vdd, and every level is sampled at ss and ff.
+
 8. Loop bench
 =============
 

@@ -60,7 +60,7 @@ toggle that makes divn copy p and band at its next terminal count.
 | vdd, vss | supply | 0.7 V +-5 % |
 | ref | in | 250 MHz reference |
 | fb | out | divided clock to the controller |
-| clk, clk_en | out, in | tile clock into 20 fF, and its enable (retimed on the oscillator's falling edge) |
+| clk, clk_en | out, in | tile clock into 20 fF, and its enable (through two flops on the oscillator's falling edge) |
 | band3..band0 | in | band code, 0 fastest, 15 slowest |
 | p2..p0 | in | ratio code, N = 2 (7 + p) |
 | load | in | toggle: copy p and band at the next terminal count |
@@ -93,7 +93,8 @@ moved by a refresh, and a write during calibration does not disturb the codes th
 attempt (a timeout, or a loss within 16 windows of the lock that followed a search) moves to the neighbour band.
 cal_fail is raised when a search counts no fb edge, or when the best band and its neighbour both fail. clk_en is high
 only while locked, so it is low before every search and during every relock, and with cal_fail it stays low and busy
-stays high until reset. buf retimes clk_en on the oscillator's falling edge.
+stays high until reset. buf passes clk_en through two flops on the oscillator's falling edge before the gate, so
+clk starts and stops with whole pulses at any phase of clk_en (`doc/benches.rst` 11).
 
 A band change of a running loop (a centring step, or a bus write to the present ratio's code while the loop runs) is
 handled as a level change without the preset. clk_en and lock fall, the stored code is loaded with the same p while
@@ -170,6 +171,8 @@ Other targets are listed below.
 | `make spur` | band and Kvco near 7.0 GHz on the vco, pump ripple in lock | spur_dbc, Kvco, ripple harmonics |
 | `make div` | div2's highest toggle rate behind a copy of the oscillator's output stage, div2 and divn at 7 GHz through 28 to 14 and 14 to 28 | div2_fmax, fb periods, shortest high time, band timing |
 | `make cp` | pump, filter and bias | pump currents and mismatch over the window, buffer tracking, vset preset, leakage, bias start-up |
+| `make clken` | buf behind a copy of the oscillator's output stage at 7.0 GHz, clk_en walked over a whole period in 0.6 ps steps, every clk pulse measured (`doc/benches.rst` 11) | clk_pulse_min_pct, latency_on_min_periods |
+| `make clken-window` | a single clk_en rise bisected into the first flop's sampling window, `ATTEMPT=one_flop` for the single-flop test bug | window_pulse_min_pct, window_short_runs, window_short_reach_fs |
 | `make mon` | vmon trip points and kickback, buf behind a copy of the oscillator's output stage at 7.0 and 3.5 GHz, clk_en gating | trip points, kickback_mv, duty_hi_pct, duty_lo_pct, min_high_ps |
 | `make jitter` | lock point, ISF of the ring from 48 charge kicks, `.noise` of pump, filter, bias, V-I converter and ring (each ring device's flicker through the ISF on its own), R1, C1 and C2 from the netlist and Icp measured at the lock point for the loop's transfer, and the supply pushing at the lock point | rj_ps and vco_rj_ps (estimates), the share of each source, rj_supply_ps for 100 nV/rtHz of supply noise (not in rj_ps), fom_estimate_db, `doc/plots/phase_noise_CORNER.png` |
 | `make model` | oscillator lock points and gain, and pump currents, on transistors (`doc/benches.rst` 4) | bw_min_mhz, bw_max_mhz, pm_min_deg and where each falls |
@@ -226,6 +229,7 @@ timed the same way. The whole run's figure is the `/usr/bin/time` total of `.ci/
 | offset | 294 | 286 | 301 | 30 seeds of two or three held phases |
 | spur | 134 | 130 | 136 | five oscillator runs, three charge runs and two reference cycles |
 | model | 136 | 111 | 124 | oscillator lock points at a 1.8 ps step and pump currents on transistors |
+| clken | | 54 | 57 | ss and ff only; one transient of 241 enable cycles (`make clken` on commit 54d88ed, added after the clean-clone run) |
 | relock | | 534 | | ss only; block measurements, then each mode's 143 us run with its clock periods |
 | jitter | 256 | | | tt only; band search, ISF, noise, pump current and pulse, supply pushing runs |
 | loop | 1,013 | 973 | 1,082 | detector run, search, check run at a 2 ps step, settling run, model run |
@@ -268,13 +272,14 @@ wire-load and crossing runs were made on an earlier release (c9f212b) and have n
 design review item 9 is shown out of reach by analysis and three attempts rerun on transistors
 (`doc/failures.rst` 8.20). The platform's KLayout deck gives 34 M4.S.5 markers in the routed controller that the
 router does not see and that router settings were not found to avoid (2.6, `doc/failures.rst` 13.8). The cases of
-the review of the signed-off release that this release does not close (S4 to S7 and the pfd.sch reason of S21, for
-the detector, the pump and the clock enable) are listed one by one, and S1 and S2 stand as the three unmet rows.
+the review of the signed-off release that this release does not close (S4, S6, S7 and the pfd.sch reason of S21,
+for the detector and the pump) are listed one by one, and S1 and S2 stand as the three unmet rows.
 The controller's cases are closed. req alone sets the target (S8), a searched bit keeps written codes out of
 refreshes (S9), the reset test steps every address and fails on a copy without the reset of the search results
 (S10), the model's detector takes its blind zone from the controller's pc_en (S11), the logic bench and the
 gate-level run fit their model at ss in their own runs (S13), and a band change of a running loop is a retune with
-clk_en low, held by the relock bench's clk_period_min_pct (S19). S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
+clk_en low, held by the relock bench's clk_period_min_pct (S19). buf passes clk_en through two oscillator flops,
+held by the clken bench's rows clken_pulse and clken_retiming at ss and ff (S5). S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
 own, takes R1, C1 and C2 from the netlist and Icp from the lock point, and gives figures at ss and ff. The osc
 bench drives the band bits through the bench drivers. The clean-clone run took 9,809 core-seconds, 2 % past the
 9,600 of its budget, because the logic and pnr benches and their faults now fit their model at ss in their own
