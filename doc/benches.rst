@@ -1362,3 +1362,45 @@ The table below gives the runs of ``make clken`` on commit 54d88ed (transistor s
 The shortest pulse is the clock's own high phase in both runs, so the enable's phase moved no pulse. The step
 measured at the pin is 0.76 ps against the source's 0.595 ps, because the first master loads clk_en only while it is
 open.
+
+The sweep's steps are far wider than the interval of clk_en timings in which the first flop settles late, so
+``make clken-window CORNER=`` moves a single clk_en rise by bisection to the flop's threshold. The bracket starts a
+period wide and a run counts as early when its gate enable rises within three quarters of a period of the early
+bracket's. Each run lasts five periods at tolerances of reltol = 1e-6 and vntol = 1 nV, and every clk pulse after
+the rise is measured. The search stops after 60 runs or at a bracket of 1e-21 s. It prints the shortest pulse of
+all runs (window_pulse_min_pct), the largest delay of the gate enable on the early side (window_delay_ps), the
+number of runs with a pulse under 40 % of a period (window_short_runs) and the largest distance of such a run from
+the bracket (window_short_reach_fs). ``ATTEMPT=one_flop`` runs it on a copy of the tree with the deliberate test
+bug ``tests/cases/clken/one_flop.patch``, which leaves a single flop before the gate.
+
+The table below gives the runs at ss on commit f5761f5 (transistor schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Two flops
+     - One flop (test bug)
+   * - window_pulse_min_pct
+     - 34.428 %
+     - 24.950 %
+   * - window_delay_ps
+     - 42.233 ps
+     - 49.790 ps
+   * - window_short_runs
+     - 1 of 40
+     - 1 of 40
+   * - window_short_reach_fs
+     - 1.28e-4 fs
+     - 2.76 fs
+   * - Core-seconds
+     - 387
+     - 287
+
+With one flop, the clk pulse shortened from 5.5e-14 s before the threshold (46.19 %) to 24.95 % at 2.8e-15 s,
+and closer rises gave whole pulses again, since their enable came too late for the high phase. With two flops every
+run further than 5e-19 s from the threshold gave whole pulses. Within it, the second flop's output was 24 to 42 ps
+late and the runs no longer ordered by distance, scattering by 18 ps over 1e-21 to 5e-19 s, so the 34.43 % pulse
+lies at the resolution of the simulation. The single-flop copy also misses the ``clken_retiming`` row in the
+sweep at ss (latency_on_min_periods 0.785), while its shortest sweep pulse is 48.775 %, so the sweep alone cannot
+show the short pulses of a single flop.
