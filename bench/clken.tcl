@@ -131,7 +131,8 @@ namespace eval clken {
 }
 
 # Tolerances are tighter than the sweep's, so that the flop's decision moves
-# smoothly with the rise time down to the bracket floor.
+# smoothly with the rise time down to the bracket floor. abstol stays at 10 fA
+# because 1 fA stopped the first run at ff on a time step too small.
 proc clken::window_deck {rise} {
     variable period
     variable window_length
@@ -142,7 +143,7 @@ proc clken::window_deck {rise} {
         "xen1 en_src en_b   vdd 0 drive_inv" \
         "xen2 en_b   clk_en vdd 0 drive_inv" \
         "" \
-        ".options method=trap reltol=1e-6 vntol=1e-9 abstol=1e-15" \
+        ".options method=trap reltol=1e-6 vntol=1e-9 abstol=1e-14" \
         ".save v(clk) v(xbuf.enable) v(in)" \
         ".control" \
         [format "tran 0.5p %.12g 0 0.5p uic" $stop] \
