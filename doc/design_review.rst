@@ -393,8 +393,15 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - clk_en is retimed by a single oscillator flop before the gate.
      - Medium
      - Two flops on the oscillator before the gate.
-     - A sweep of clk_en over a whole period in steps of 1 ps or less at ss and ff.
-     - Open. The output buffer is unchanged in this release.
+     - A sweep of clk_en over a whole period in steps of 1 ps or less at ss and ff, every clk pulse measured (clken
+       bench, rows ``clken_pulse`` and ``clken_retiming``), and the window search against the one-flop test bug
+       (``make clken-window``).
+     - Met. buf passes clk_en through two flops on the falling edge of x2. ``make clken`` on commit 54d88ed steps the
+       enable by at most 0.757 ps at buf's pin and measures 339 clk pulses in 241 bursts at each corner. The
+       shortest pulse is 49.250 % of the period at ss and 49.386 % at ff, and a rise takes at least 1.756 and 1.634
+       periods to reach clk. The one-flop test bug misses ``clken_retiming`` at ss (0.785 periods). The window
+       search at ss gave a pulse under 40 % 2.76 fs from the threshold with one flop, and with two only 1.3e-4 fs
+       from it, where the runs no longer order by distance (``doc/benches.rst`` 11).
    * - S6
      - The dump buffer cannot absorb a full dump at a window end.
      - Medium
