@@ -1404,3 +1404,9 @@ late and the runs no longer ordered by distance, scattering by 18 ps over 1e-21 
 lies at the resolution of the simulation. The single-flop copy also misses the ``clken_retiming`` row in the
 sweep at ss (latency_on_min_periods 0.785), while its shortest sweep pulse is 48.775 %, so the sweep alone cannot
 show the short pulses of a single flop.
+
+The mon bench still checks the gating of buf behind the same copy of the output stage, now from three input periods
+after each clk_en fall, since a fall also passes both flops. ``make mon`` at tt on commit 54d88ed gave no clk pulse
+in any of the eight low windows (gated_pulses 0, gated_clk_max_mv 0.295 mV), a shortest high pulse of 70.557 ps,
+duty of 49.76 and 47.72 % at 7.0 and 3.5 GHz, and 113.542 uW of buf power at 7.0 GHz, in 230.9 core-seconds. The
+same bench with the single-flop buf of the previous release gave 112.598 uW, so the second flop adds 0.944 uW.
