@@ -1410,3 +1410,5 @@ after each clk_en fall, since a fall also passes both flops. ``make mon`` at tt 
 in any of the eight low windows (gated_pulses 0, gated_clk_max_mv 0.295 mV), a shortest high pulse of 70.557 ps,
 duty of 49.76 and 47.72 % at 7.0 and 3.5 GHz, and 113.542 uW of buf power at 7.0 GHz, in 230.9 core-seconds. The
 same bench with the single-flop buf of the previous release gave 112.598 uW, so the second flop adds 0.944 uW.
+The loop bench at tt in fast mode on commit 3402325 (transistors, check run) gave power_mw of 1.887 mW against the
+1.886 mW of the clean-clone run with one flop, and met every row it judges at tt, in 860.8 core-seconds.
