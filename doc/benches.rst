@@ -1366,44 +1366,61 @@ open.
 The sweep's steps are far wider than the interval of clk_en timings in which the first flop settles late, so
 ``make clken-window CORNER=`` moves a single clk_en rise by bisection to the flop's threshold. The bracket starts a
 period wide and a run counts as early when its gate enable rises within three quarters of a period of the early
-bracket's. Each run lasts five periods at tolerances of reltol = 1e-6 and vntol = 1 nV, and every clk pulse after
+bracket's. Each run lasts five periods at reltol = 1e-6, vntol = 1 nV and abstol = 10 fA, and every clk pulse after
 the rise is measured. The search stops after 60 runs or at a bracket of 1e-21 s. It prints the shortest pulse of
 all runs (window_pulse_min_pct), the largest delay of the gate enable on the early side (window_delay_ps), the
 number of runs with a pulse under 40 % of a period (window_short_runs) and the largest distance of such a run from
 the bracket (window_short_reach_fs). ``ATTEMPT=one_flop`` runs it on a copy of the tree with the deliberate test
-bug ``tests/cases/clken/one_flop.patch``, which leaves a single flop before the gate.
+bug ``tests/cases/clken/one_flop.patch``, which restores the single flop of the previous release.
 
-The table below gives the runs at ss on commit f5761f5 (transistor schematics).
+The table below gives the runs on commit e095455 (transistor schematics).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Two flops
-     - One flop (test bug)
+     - ss, two flops
+     - ss, one flop (test bug)
+     - ff, two flops
+     - ff, one flop (test bug)
    * - window_pulse_min_pct
-     - 34.428 %
-     - 24.950 %
+     - 49.275 %
+     - 25.079 %
+     - 49.471 %
+     - 42.643 %
    * - window_delay_ps
-     - 42.233 ps
-     - 49.790 ps
+     - 6.559 ps
+     - 49.658 ps
+     - 0 ps
+     - 59.054 ps
    * - window_short_runs
+     - 0 of 40
      - 1 of 40
-     - 1 of 40
+     - 0 of 40
+     - 0 of 40
    * - window_short_reach_fs
-     - 1.28e-4 fs
-     - 2.76 fs
+     - 0
+     - 2.78 fs
+     - 0
+     - 0
    * - Core-seconds
-     - 387
-     - 287
+     - 148
+     - 123
+     - 224
+     - 167
 
-With one flop, the clk pulse shortened from 5.5e-14 s before the threshold (46.19 %) to 24.95 % at 2.8e-15 s,
-and closer rises gave whole pulses again, since their enable came too late for the high phase. With two flops every
-run further than 5e-19 s from the threshold gave whole pulses. Within it, the second flop's output was 24 to 42 ps
-late and the runs no longer ordered by distance, scattering by 18 ps over 1e-21 to 5e-19 s, so the 34.43 % pulse
-lies at the resolution of the simulation. The single-flop copy also misses the ``clken_retiming`` row in the
-sweep at ss (latency_on_min_periods 0.785), while its shortest sweep pulse is 48.775 %, so the sweep alone cannot
-show the short pulses of a single flop.
+With one flop at ss the clk pulse shortened from 5.5e-14 s before the threshold (46.19 %) to 25.08 % at 2.8e-15 s,
+and closer rises gave whole pulses again, since their enable came too late for the high phase. At ff the same
+shortening lay nearer the threshold, 42.64 % at 2.3e-18 s, and no run landed under 40 %. With two flops the gate
+enable was at most 6.6 ps late at ss and never late at ff, and every pulse was whole. The single-flop copy also
+misses the ``clken_retiming`` row in the sweep at ss (latency_on_min_periods 0.785), while its shortest sweep pulse
+is 48.775 %, so the sweep alone cannot show the short pulses of a single flop.
+
+An earlier run at ss on commit f5761f5, with abstol = 1 fA, gave a 34.43 % pulse with two flops for a rise 1.3e-19 s
+before the threshold. Within 5e-19 s of it the gate enable was 24 to 42 ps late and scattered by 18 ps with no order
+by distance, and the same search at 10 fA gave a delay that grew smoothly to 6.6 ps, so that pulse came from the
+solver. The single-flop figures of the two tolerances agree within 0.13 %. At ff the 1 fA run stopped on a time
+step too small.
 
 The mon bench still checks the gating of buf behind the same copy of the output stage, now from three input periods
 after each clk_en fall, since a fall also passes both flops. ``make mon`` at tt on commit 54d88ed gave no clk pulse
