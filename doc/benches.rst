@@ -1419,7 +1419,7 @@ is 48.775 %, so the sweep alone cannot show the short pulses of a single flop.
 An earlier run at ss on commit f5761f5, with abstol = 1 fA, gave a 34.43 % pulse with two flops for a rise 1.3e-19 s
 before the threshold. Within 5e-19 s of it the gate enable was 24 to 42 ps late and scattered by 18 ps with no order
 by distance, and the same search at 10 fA gave a delay that grew smoothly to 6.6 ps, so that pulse came from the
-solver. The single-flop figures of the two tolerances agree within 0.13 %. At ff the 1 fA run stopped on a time
+solver. The single-flop figures of the two tolerances agree within 0.13 of a percentage point. At ff the 1 fA run stopped on a time
 step too small.
 
 The mon bench still checks the gating of buf behind the same copy of the output stage, now from three input periods

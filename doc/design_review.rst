@@ -400,8 +400,8 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        enable by at most 0.757 ps at buf's pin and measures 339 clk pulses in 241 bursts at each corner. The
        shortest pulse is 49.250 % of the period at ss and 49.386 % at ff, and a rise takes at least 1.756 and 1.634
        periods to reach clk. The one-flop test bug misses ``clken_retiming`` at ss (0.785 periods). The window
-       search at ss gave a pulse under 40 % 2.76 fs from the threshold with one flop, and with two only 1.3e-4 fs
-       from it, where the runs no longer order by distance (``doc/benches.rst`` 11).
+       search on commit e095455 gave a 25.08 % pulse 2.8 fs from the threshold with one flop at ss, and whole pulses
+       with two at ss and ff (at least 49.28 %, gate enable at most 6.6 ps late) (``doc/benches.rst`` 11).
    * - S6
      - The dump buffer cannot absorb a full dump at a window end.
      - Medium

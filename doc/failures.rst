@@ -436,10 +436,16 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    inside a clk high phase and cut it short. A second flop on the same edge now takes the first one's output a
    period later, so the first has a whole period to settle. The rise then takes 1.76 to 2.76 periods to reach clk
    instead of 0.79 to 1.78 (clken bench at ss). The window search of the clken bench (``doc/benches.rst`` 11) at ss
-   gave a 24.95 % pulse for a clk_en rise 2.8 fs before the threshold with the single flop
-   (``tests/cases/clken/one_flop.patch``). With two flops the shortest was 34.43 %, 1.3e-4 fs before it, where the
-   runs no longer order by distance. The mon bench's gating check now starts three input periods after clk_en
-   falls instead of two, because a fall also passes both flops.
+   gave a 25.08 % pulse for a clk_en rise 2.8 fs before the threshold with the single flop
+   (``tests/cases/clken/one_flop.patch``), and with two flops every pulse was whole (49.28 % at least). The mon
+   bench's gating check now starts three input periods after clk_en falls instead of two, because a fall also
+   passes both flops.
+
+7.10 Short pulse from the solver in the window search
+   At abstol = 1 fA the window search at ss gave a 34.43 % pulse with two flops, for a rise 1.3e-19 s before the
+   threshold, and stopped on a time step too small in its first run at ff. Near the threshold the gate enable was
+   24 to 42 ps late with no order by distance. At 10 fA the delay grows smoothly to 6.6 ps and every pulse is whole,
+   and the ff run completes.
 
 7.9 Enable levels shorter than the first flop could sample
    The clken sweep first used cycles of 2.25 periods with the source high for half a cycle plus its 10 ps rise, so
