@@ -401,7 +401,7 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        shortest pulse is 49.250 % of the period at ss and 49.386 % at ff, and a rise takes at least 1.756 and 1.634
        periods to reach clk. The one-flop test bug misses ``clken_retiming`` at ss (0.785 periods). The window
        search on commit e095455 gave a 25.08 % pulse 2.8 fs from the threshold with one flop at ss, and whole pulses
-       with two at ss and ff (at least 49.28 %, gate enable at most 6.6 ps late) (``doc/benches.rst`` 11).
+       with two at ss and ff (at least 49.27 %, gate enable at most 6.6 ps late) (``doc/benches.rst`` 11).
    * - S6
      - The dump buffer cannot absorb a full dump at a window end.
      - Medium

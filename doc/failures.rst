@@ -437,7 +437,7 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    period later, so the first has a whole period to settle. The rise then takes 1.76 to 2.76 periods to reach clk
    instead of 0.79 to 1.78 (clken bench at ss). The window search of the clken bench (``doc/benches.rst`` 11) at ss
    gave a 25.08 % pulse for a clk_en rise 2.8 fs before the threshold with the single flop
-   (``tests/cases/clken/one_flop.patch``), and with two flops every pulse was whole (49.28 % at least). The mon
+   (``tests/cases/clken/one_flop.patch``), and with two flops every pulse was whole (49.27 % at least). The mon
    bench's gating check now starts three input periods after clk_en falls instead of two, because a fall also
    passes both flops.
 
