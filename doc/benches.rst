@@ -1309,3 +1309,156 @@ oscillator and its bias, and is not part of rj_ps.
      - -224.9 dB
 
 
+
+11. Clock enable bench
+======================
+
+clk_en comes from the controller in the reference domain and, in lock, reaches buf at a fixed phase to the
+oscillator, so at some ratio and corner it can toggle at the same point of every period. buf passes it through two
+master-slave flops clocked by the falling edge of its own copy of the oscillator (x2) before the gate. The first
+flop samples clk_en and has a whole period to settle before the second takes its output, and the gate's enable
+changes just after x2 falls, while x2 holds the gate's output low. A rise of clk_en therefore reaches clk after one
+to two periods, and no clk pulse is cut short, wherever clk_en falls in the period.
+
+The clken bench (``bench/clken.tcl``, ``make clken CORNER=``) runs buf on transistors behind a copy of the
+oscillator's output stage, driven at 7.0 GHz by the mon bench's trapezoid fitted to r2, with div2 and the wire
+loads beside it and 20 fF on clk. clk_en comes through the bench drivers as a pulse train of 241 cycles. Each cycle
+lasts 2.75 periods and a 240th of a period (0.595 ps), with equal high and low levels of 1.38 periods, so that each
+level is sampled on one or two oscillator edges. Successive rises advance 181 steps of 240 in phase, and since 181
+and 240 share no factor, the rises land once on every step of the period, as do the falls. The bench takes each
+enable edge's phase at buf's pin against the grid of the oscillator net's falling edges, and the run fails if any
+gap between the phases of the rises, or of the falls, exceeds 1 ps. The transient uses a 2 ps largest time step.
+
+Every clk pulse after the first enable edge is measured at half of vdd. A runt, an excursion past 0.2 or 0.8 vdd
+that turns back before half of vdd, counts as a pulse of no width. Pulses are grouped into bursts, split at low
+pulses longer than a period, and the run fails unless there is exactly one burst for each enable rise. The figures
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - clk_pulse_min_pct
+     - Shortest clk pulse, high or low, as a share of the 7.0 GHz period, 0 with any runt (row ``clken_pulse``, at
+       least 40 % at ss and ff)
+   * - clk_high_min_pct, clk_low_min_pct
+     - Shortest high and shortest low pulse
+   * - latency_on_min_periods, latency_on_max_periods
+     - Time from an enable rise to its burst's first clk rise, in periods (row ``clken_retiming``, at least 1 at ss
+       and ff)
+   * - latency_off_min_periods, latency_off_max_periods
+     - Time from an enable fall to its burst's last clk fall
+   * - sweep_step_ps
+     - Largest phase gap between enable edges at buf's pin
+   * - clk_pulses, clk_bursts, enable_rises
+     - Counts of high pulses, bursts and enable rises
+   * - in_rise_ps, in_fall_ps, in_duty_pct, in_period_ps
+     - Edges of the oscillator net that clocks buf
+
+The table below gives the runs of ``make clken`` on commit 54d88ed (transistor schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - clk_pulse_min_pct
+     - 49.250 %
+     - 49.386 %
+   * - clk_high_min_pct
+     - 49.250 %
+     - 49.386 %
+   * - clk_low_min_pct
+     - 50.009 %
+     - 50.071 %
+   * - runts
+     - 0
+     - 0
+   * - clk_pulses, clk_bursts, enable_rises
+     - 339, 241, 241
+     - 339, 241, 241
+   * - sweep_step_ps
+     - 0.757 ps
+     - 0.755 ps
+   * - latency_on_min_periods to latency_on_max_periods
+     - 1.756 to 2.757
+     - 1.634 to 2.634
+   * - latency_off_min_periods to latency_off_max_periods
+     - 1.285 to 2.284
+     - 1.163 to 2.158
+   * - Core-seconds
+     - 54.3
+     - 57.4
+
+The shortest pulse is the clock's own high phase in both runs, so the enable's phase moved no pulse. The step
+measured at the pin is 0.76 ps against the source's 0.595 ps, because the first master loads clk_en only while it is
+open.
+
+The sweep's steps are far wider than the interval of clk_en timings in which the first flop settles late, so
+``make clken-window CORNER=`` moves a single clk_en rise by bisection to the flop's threshold. The bracket starts a
+period wide and a run counts as early when its gate enable rises within three quarters of a period of the early
+bracket's. Each run lasts five periods at reltol = 1e-6, vntol = 1 nV and abstol = 10 fA, and every clk pulse after
+the rise is measured. The search stops after 60 runs or at a bracket of 1e-21 s. It prints the shortest pulse of
+all runs (window_pulse_min_pct), the largest delay of the gate enable on the early side (window_delay_ps), the
+number of runs with a pulse under 40 % of a period (window_short_runs) and the largest distance of such a run from
+the bracket (window_short_reach_fs). ``ATTEMPT=one_flop`` runs it on a copy of the tree with the deliberate test
+bug ``tests/cases/clken/one_flop.patch``, which restores the single flop of the previous release.
+
+The table below gives the runs on commit e095455 (transistor schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, two flops
+     - ss, one flop (test bug)
+     - ff, two flops
+     - ff, one flop (test bug)
+   * - window_pulse_min_pct
+     - 49.275 %
+     - 25.079 %
+     - 49.471 %
+     - 42.643 %
+   * - window_delay_ps
+     - 6.559 ps
+     - 49.658 ps
+     - 0 ps
+     - 59.054 ps
+   * - window_short_runs
+     - 0 of 40
+     - 1 of 40
+     - 0 of 40
+     - 0 of 40
+   * - window_short_reach_fs
+     - 0
+     - 2.78 fs
+     - 0
+     - 0
+   * - Core-seconds
+     - 148
+     - 123
+     - 224
+     - 167
+
+With one flop at ss the clk pulse shortened from 5.5e-14 s before the threshold (46.19 %) to 25.08 % at 2.8e-15 s,
+and closer rises gave whole pulses again, since their enable came too late for the high phase. At ff the same
+shortening lay nearer the threshold, 42.64 % at 2.3e-18 s, and no run landed under 40 %. With two flops the gate
+enable was at most 6.6 ps late at ss and never late at ff, and every pulse was whole. The single-flop copy also
+misses the ``clken_retiming`` row in the sweep at ss (latency_on_min_periods 0.785), while its shortest sweep pulse
+is 48.775 %, so the sweep alone cannot show the short pulses of a single flop.
+
+An earlier run at ss on commit f5761f5, with abstol = 1 fA, gave a 34.43 % pulse with two flops for a rise 1.3e-19 s
+before the threshold. Within 5e-19 s of it the gate enable was 24 to 42 ps late and scattered by 18 ps with no order
+by distance, and the same search at 10 fA gave a delay that grew smoothly to 6.6 ps, so that pulse came from the
+solver. The single-flop figures of the two tolerances agree within 0.13 of a percentage point. At ff the 1 fA run stopped on a time
+step too small.
+
+The mon bench still checks the gating of buf behind the same copy of the output stage, now from three input periods
+after each clk_en fall, since a fall also passes both flops. ``make mon`` at tt on commit 54d88ed gave no clk pulse
+in any of the eight low windows (gated_pulses 0, gated_clk_max_mv 0.295 mV), a shortest high pulse of 70.557 ps,
+duty of 49.76 and 47.72 % at 7.0 and 3.5 GHz, and 113.542 uW of buf power at 7.0 GHz, in 230.9 core-seconds. The
+same bench with the single-flop buf of the previous release gave 112.598 uW, so the second flop adds 0.944 uW.
+The loop bench at tt in fast mode on commit 3402325 (transistors, check run) gave power_mw of 1.887 mW against the
+1.886 mW of the clean-clone run with one flop, and met every row it judges at tt, in 860.8 core-seconds.
