@@ -44,6 +44,10 @@ xbiashi vdd 0 ibiashi irefhi vmidhi vthlhi vthhhi bias
 xcphi   vdd 0 up upb dn dnb cp_en vset vmidhi irefhi vctho vctho cp
 nldhi   ibiashi ibiashi 0 0 nmos_lvt l=40n nfin=4
 
+* Without a hint the operating point at ff failed in gmin and source stepping.
+.nodeset v(xcplo.vdmp)={0.375*vdd} v(xcplo.vrep)={0.375*vdd}
+.nodeset v(xcphi.vdmp)={0.625*vdd} v(xcphi.vrep)={0.625*vdd}
+
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
