@@ -11,6 +11,8 @@ namespace eval charge {
     variable window     0.3e-9
     variable pump       50e-6
     variable invalid    -1e30
+    variable level      0.5
+    variable nodeset    {}
 }
 
 # ------------------------------------------------------------------------------
@@ -119,7 +121,16 @@ proc charge::circuit {{dref 0} {dfb 0}} {
     variable period
     variable fb_high
     variable first_edge
-    list \
+    variable level
+    variable nodeset
+    set hints {}
+    if {[llength $nodeset] > 0} {
+        lappend hints "" "* operating point of the circuit without mismatch, as a starting point"
+        foreach {node value} $nodeset {
+            lappend hints ".nodeset v($node)=$value"
+        }
+    }
+    concat [list \
         ".param period = $period" \
         ".param start  = $first_edge" \
         ".param fbhigh = $fb_high" \
@@ -150,10 +161,10 @@ proc charge::circuit {{dref 0} {dfb 0}} {
         "xbias vddcp 0 ibias iref vmid vthl vthh bias" \
         "xlpf  vctl vc1 0 lpf" \
         "nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.72e-07 pdej=2.72e-07" \
-        ".ic v(vctl)={0.5*vdd} v(vc1)={0.5*vdd}" \
+        ".ic v(vctl)={$level*vdd} v(vc1)={$level*vdd}" \
         "" \
         "* abstol as in the pfd bench. KLU gave equal charges in 20 % less time." \
-        ".options method=trap abstol=1e-11 klu"
+        ".options method=trap abstol=1e-11 klu"] $hints
 }
 
 # One transient per phase, each from the operating point at vctl = vdd/2. A run
@@ -307,6 +318,17 @@ proc charge::points {name phases {seed ""}} {
     return [list $points $probes]
 }
 
+# Width of the adjacent pair that brackets zero charge, or nothing
+proc charge::bracket_width {points} {
+    set sorted [lsort -real -index 0 $points]
+    foreach first [lrange $sorted 0 end-1] second [lrange $sorted 1 end] {
+        if {[lindex $first 1] <= 0 && [lindex $second 1] >= 0} {
+            return [expr {[lindex $second 0] - [lindex $first 0]}]
+        }
+    }
+    return {}
+}
+
 # Static offset: two held phases, further ones past the secant until a pair brackets
 # zero, then one more at the bracketing secant, whose pair gives the result. The
 # charge curve is steepest near zero phase, where both pulses overlap, so the
@@ -314,6 +336,29 @@ proc charge::points {name phases {seed ""}} {
 # Every run of one search must show the same operating point.
 proc charge::search {name {seed ""} {phases {-10e-12 10e-12}} {tries 3}} {
     lassign [points $name $phases $seed] points probes
+    return [settle $name $seed $points $probes $tries 0 1]
+}
+
+# Static offset from a phase near the expected zero: the second phase is the first
+# one's charge carried back along the expected slope, overshot by a fifth and at
+# least 0.3 ps so that the pair brackets zero. A bracketing pair no wider than
+# narrow gives the result at once, because over 4 ps the chord of the charge curve
+# lies within 0.03 ps of it. Otherwise the search goes on as above.
+proc charge::guided {name seed guess slope {narrow 4e-12} {tries 3}} {
+    if {![is_number $slope] || $slope <= 0} {
+        error "$name: expected slope \"$slope\" is not a positive number"
+    }
+    lassign [points $name [list $guess] $seed] first probes
+    set step [expr {-[lindex $first 0 1] / $slope}]
+    set margin [expr {max(0.3e-12, 0.2 * abs($step))}]
+    set next [expr {$step < 0 ? $guess + $step - $margin : $guess + $step + $margin}]
+    lassign [points ${name}_1 [list $next] $seed] second extra
+    return [settle $name $seed [concat $first $second] [concat $probes $extra] $tries $narrow 2]
+}
+
+# The search's common part, from the points already run. Further runs are named
+# name_index from first on.
+proc charge::settle {name seed points probes tries narrow first} {
     set refined 0
     for {set try 1} {1} {incr try} {
         set reference [lindex $probes 0]
@@ -323,7 +368,7 @@ proc charge::search {name {seed ""} {phases {-10e-12 10e-12}} {tries 3}} {
             }
         }
         set offset [zero $points]
-        if {$offset ne "" && $refined} {
+        if {$offset ne "" && ($refined || [bracket_width $points] <= $narrow)} {
             return [list $offset $points]
         }
         if {$try > $tries} {
@@ -335,8 +380,55 @@ proc charge::search {name {seed ""} {phases {-10e-12 10e-12}} {tries 3}} {
         } else {
             set next [next_phase $points 2e-12]
         }
-        lassign [points ${name}_$try [list $next] $seed] more extra
+        lassign [points ${name}_[expr {$first + $try - 1}] [list $next] $seed] more extra
         lappend points {*}$more
         lappend probes {*}$extra
     }
+}
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+# Node voltages of the first point of an ascii raw file as a node and value list.
+# Internal device nodes (with #) are left out, because .nodeset cannot name them.
+proc charge::raw_nodes {text} {
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> count]
+            || ![regexp {\nVariables:\s*\n(.*?)\nValues:\s*\n(.*)$} $text -> names values]} {
+        error "raw file without its variables and values"
+    }
+    set names [split [string trim $names] \n]
+    set values [regexp -all -inline {\S+} $values]
+    if {[llength $names] != $count || [llength $values] < $count + 1 || [lindex $values 0] ne "0"} {
+        error "raw file with [llength $names] of $count variables or a short first point"
+    }
+    set result {}
+    foreach line $names value [lrange $values 1 $count] {
+        lassign [regexp -all -inline {\S+} $line] index name type
+        if {![is_number $value]} {
+            error "unreadable value \"$value\" of $name"
+        }
+        if {$type eq "voltage" && [regexp {^v\(([^#()]+)\)$} $name -> node]} {
+            lappend result $node $value
+        }
+    }
+    if {[llength $result] == 0} {
+        error "raw file without node voltages"
+    }
+    return $result
+}
+
+# Operating point of the circuit without mismatch at the present level, as the
+# .nodeset list for the runs of every seed. With it the transient's operating point
+# took a few iterations against about 500 in gmin stepping.
+proc charge::operating_point {name} {
+    variable nodeset
+    set nodeset {}
+    set lines [list "lasova pump operating point" ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" "" {*}[circuit] "" ".control" \
+        "tran 1p 1p" "set filetype=ascii" "write operating.raw" "echo \"operating_done = 1\"" ".endc" ".end"]
+    simulate $name "[join $lines \n]\n" operating_done
+    set handle [open [file join $::env(SIGNOFF_DIR) $name operating.raw]]
+    set text [read $handle]
+    close $handle
+    return [raw_nodes $text]
 }

@@ -228,10 +228,78 @@ test search-far {an offset outside the first pair is reached past the secant} -b
     list [format %.3f [expr {$offset * 1e12}]] [llength $points]
 } -result {23.000 4}
 
+test guided-pair {a guess and its slope step bracket zero, and a narrow pair ends the search} -body {
+    proc charge::points {name phases {seed ""}} {
+        set result {}
+        foreach phase $phases {
+            lappend result [list $phase [expr {70e-6 * ($phase - 2.5e-12)}]]
+        }
+        list $result [lrepeat [llength $phases] 0.2]
+    }
+    lassign [charge::guided x 1 1e-12 80e-6] offset points
+    list [format %.3f [expr {$offset * 1e12}]] [llength $points]
+} -result {2.500 2}
+
+test guided-below {a zero below the guess is reached from above} -body {
+    lassign [charge::guided x 1 4e-12 60e-6] offset points
+    list [format %.3f [expr {$offset * 1e12}]] [llength $points] [expr {[lindex $points 1 0] < 2.5e-12}]
+} -result {2.500 2 1}
+
+test guided-far {a slope far from the expected one reaches zero past the secant and refines a wide pair} -body {
+    proc charge::points {name phases {seed ""}} {
+        set result {}
+        foreach phase $phases {
+            lappend result [list $phase [expr {40e-6 * ($phase - 10e-12)}]]
+        }
+        list $result [lrepeat [llength $phases] 0.2]
+    }
+    lassign [charge::guided x 1 0 80e-6] offset points
+    list [format %.3f [expr {$offset * 1e12}]] [llength $points]
+} -result {10.000 4}
+
+test guided-slope {a slope that is not positive fails} -body {
+    charge::guided x 1 0 -5e-5
+} -returnCodes error -result {x: expected slope "-5e-5" is not a positive number}
+
+test bracket-width {the width of the bracketing pair, or nothing} -body {
+    list [format %.1f [expr {[charge::bracket_width {{0 -1e-16} {3e-12 2e-16} {9e-12 5e-16}}] * 1e12}]] \
+        [charge::bracket_width {{0 1e-16} {3e-12 2e-16}}]
+} -result {3.0 {}}
+
 # the real procedures back for the suites that follow
 rename charge::simulate {}
 rename real_simulate charge::simulate
 source [file join $root scripts charge.tcl]
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+set raw "Title: t\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(vctl)\tvoltage\n\t2\tv(n.xcp.nmsw#d)\tvoltage\n\t3\ti(vsup)\tcurrent\nValues:\n 0\t0.000000e+00\n\t3.5e-01\n\t1.0e-01\n\t-2.0e-05\n\n 1\t1e-12\n\t3.5e-01\n\t1.0e-01\n\t-2.0e-05\n"
+
+test raw-known {node voltages of the first point, internal nodes and currents left out} -body {
+    charge::raw_nodes $raw
+} -result {vctl 3.5e-01}
+
+test raw-garbled {a garbled value fails} -body {
+    charge::raw_nodes [string map {3.5e-01 three} $raw]
+} -returnCodes error -result {unreadable value "three" of v(vctl)}
+
+test raw-short {a raw file cut inside its first point fails} -body {
+    charge::raw_nodes [string range $raw 0 [expr {[string first "\t1.0e-01" $raw] - 1}]]
+} -returnCodes error -match glob -result {raw file with 4 of 4 variables or a short first point}
+
+test raw-missing {a file that is not a raw file fails} -body {
+    charge::raw_nodes "Error: no such vector\n"
+} -returnCodes error -result {raw file without its variables and values}
+
+test deck-level {the operating point and its hints follow the level} -body {
+    set charge::level 0.375
+    set charge::nodeset {vctl 0.2625 xcp.vdmp 0.26}
+    set lines [charge::circuit]
+    set charge::level 0.5
+    set charge::nodeset {}
+    list [lsearch -inline -glob $lines ".ic v(vctl)*"] [lsearch -all -inline -glob $lines ".nodeset *"]
+} -result {{.ic v(vctl)={0.375*vdd} v(vc1)={0.375*vdd}} {{.nodeset v(vctl)=0.2625} {.nodeset v(xcp.vdmp)=0.26}}}
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_RFAC} {
     unset -nocomplain ::env($name)

@@ -63,6 +63,45 @@ test statistics-empty {no seeds fail} -body {
     offset::statistics {}
 } -returnCodes error -result {0 values, two or more needed}
 
+# ------------------------------------------------------------------------------
+# Worst of the three levels
+# ------------------------------------------------------------------------------
+proc levels {args} {
+    set result {}
+    foreach {name value} $args {
+        dict set result $name [dict create three_sigma $value worst [expr {$value / 2}]]
+    }
+    return $result
+}
+
+test level-worst-first {the largest value wins when its level comes first} -body {
+    offset::worst_level [levels vlo 9e-12 vmid 4e-12 vhi 6e-12] three_sigma
+} -result {vlo 9e-12}
+
+test level-worst-last {the largest value wins when its level comes last} -body {
+    offset::worst_level [levels vlo 6e-12 vmid 4e-12 vhi 9e-12] three_sigma
+} -result {vhi 9e-12}
+
+test level-worst-middle {the middle level can be the worst} -body {
+    offset::worst_level [levels vlo 2e-12 vmid 5e-12 vhi 3e-12] worst
+} -result {vmid 2.5e-12}
+
+test level-worst-equal {of equal values the first level is kept} -body {
+    offset::worst_level [levels vlo 3e-12 vmid 3e-12 vhi 1e-12] three_sigma
+} -result {vlo 3e-12}
+
+test level-missing {a level without the figure fails} -body {
+    offset::worst_level [dict create vlo {three_sigma 1e-12} vhi {worst 2e-12}] three_sigma
+} -returnCodes error -result {level vhi has no three_sigma}
+
+test level-garbled {a garbled figure fails} -body {
+    offset::worst_level [dict create vlo {three_sigma 1e-12} vhi {three_sigma nan}] three_sigma
+} -returnCodes error -result {unreadable three_sigma "nan" at level vhi}
+
+test level-none {no levels fail} -body {
+    offset::worst_level {} three_sigma
+} -returnCodes error -result {no levels}
+
 test main-environment {the bench fails outside signoff} -setup {
     set saved [array get ::env SIGNOFF_DIR]
     unset -nocomplain ::env(SIGNOFF_DIR)
