@@ -1276,3 +1276,57 @@ oscillator and its bias, and is not part of rj_ps.
      - -224.9 dB
 
 
+
+11. Dump bench
+==============
+
+The dump bench (``bench/dump.sp``) holds one pump at 0.375 vdd and one at 0.625 vdd, each with its own bias cell,
+with vctl and vc1 on ideal sources. Both pumps see an up pulse of 2 ns from 0.5 ns and a dn pulse of 2 ns from
+4 ns through the bench drivers. While up is high the source array is on vctl and the buffer must source the whole
+sink current into the dump node, and while dn is high it must sink the whole source current. The figure of each
+pulse is the dump node's largest distance from vctl between the pulse's rising edge and 0.5 ns after its falling
+edge, and ``dump_excursion_mv`` is the largest of the four. It includes the buffer's error at rest, which is also
+printed at both levels. The run uses the offset bench's tolerances and KLU, with a 10 ps step. Against a 1 ps
+step the largest excursion moved by under 1 mV at tt. With the defaults the transient stopped at 42 fs, and an
+early version of the deck then printed figures of zero from the stopped run, so the figures now come only from a
+run that reached its end. The operating point at ff needs ``.nodeset`` hints on the dump and replica nodes.
+
+The table below gives the dump bench's figures from runs on the schematic of this release, in millivolts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - dump_idle_mv_vlo
+     - -0.53
+     - -0.79
+     - -0.46
+   * - dump_idle_mv_vhi
+     - -0.85
+     - -2.06
+     - -0.95
+   * - dump_up_mv_vlo
+     - 10.10
+     - 14.26
+     - 7.87
+   * - dump_dn_mv_vlo
+     - 8.01
+     - 11.54
+     - 6.62
+   * - dump_up_mv_vhi
+     - 10.55
+     - 15.86
+     - 8.58
+   * - dump_dn_mv_vhi
+     - 7.25
+     - 9.22
+     - 6.22
+   * - dump_excursion_mv
+     - 10.55
+     - 15.86
+     - 8.58
+
+Each run took 7 to 8 CPU seconds. The cell before the class AB stage gave 142, 126 and 154 mV.

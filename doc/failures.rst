@@ -98,6 +98,31 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    after the subcircuit's name. The netlisting step now writes the values into the device lines themselves, and
    the cp bench at tt runs through.
 
+1.13 Dump buffer bounded by its tails
+   Each half of the dump buffer was a unity-gain pair whose output current could not exceed its 40 uA tail,
+   against a 50 uA pump (66 uA at ff). At 0.375 and 0.625 vdd one half works alone, and through a 2 ns up or dn
+   pulse the dump node fell or rose by 142, 126 and 154 mV at tt, ss and ff (dump bench, first version of the
+   cell). The buffer now has a class AB output stage. Both input pairs drive one node, dbx, which is the gate of
+   the sink device and is coupled by 0.4 pF to the gate of the source device, so neither output current is set by
+   a tail. Each output device takes its rest current from a bias diode.
+
+1.14 Two-stage dump buffer with 10 degrees of phase margin
+   The first class AB version left dbx at the high impedance of both pair outputs. Its pulse figures were within
+   10 mV, but the cp bench's loop break gave 26 degrees at 0.25 vdd, and the same break at 0.375 and 0.625 vdd
+   gave 9.6 and 15.5 degrees with crossings near 1.2 GHz, because the pole at dbx fell below the crossing. A 40 k
+   resistor from dbx to the sink device's bias diode sets the first stage's gain near 8 and its rest point, and
+   the dump capacitor went from 1 to 2 pF. The margin is now 61 degrees or more from 0.25 to 0.75 vdd at tt, ss
+   and ff, and the dump bench gives 10.55, 15.86 and 8.58 mV.
+
+1.15 Operating point stalled on the source gate's resistor
+   With dbx at a high impedance, a 1 M resistor and then a 100 k resistor from the bias diode to the source
+   device's gate made the operating point fail in gmin and source stepping (cp bench, 0.75 vdd with dn held). A
+   pseudo-resistor of two diode-connected devices converged, but it set the gate by leakage, and at ff the dump
+   node then sat 6.3 to 17.6 mV below vctl at rest. With the 40 k load of 1.14 a plain 100 k resistor converged
+   in the cp and dump benches, but the offset bench's operating point at 0.625 vdd failed at tt. The 100 k
+   resistor now sets the gate, and the two diode-connected devices stay beside it as a clamp, which carries
+   nothing at rest and holds the gate near its bias while the operating point is sought.
+
 2. Behavioural model
 ====================
 
