@@ -66,19 +66,41 @@ follows. A 10 ps ceiling gave a singular matrix in the detector during the start
 =====================
 
 The offset bench (``bench/offset.tcl``) runs the detector, pump, bias and filter on transistors in fast mode, with
-vctl at vdd/2 and the pfd bench's drivers (fb at divn's high time for N = 28). Every transistor carries its own
-threshold offset (mm = 1, vtsig = 10 mV), and seeds 1 to 30 each get their own ngspice runs. A run holds the phase
-of ref against fb and starts one transient per phase from the operating point. The charge left on C1 and C2
-0.3 ns after the reference edge is the net charge of that cycle, and the static phase error of a seed is the phase
-where it crosses zero. The search runs -10 and +10 ps, then a third phase at their secant, and takes the zero from
-the pair that brackets it. Each pair must rise with phase at half to twice the corner's pump current
-(50 uA x vdd/0.7 V / rfac), and every run of a seed must show the same operating point, or the bench fails.
+the pfd bench's drivers (fb at divn's high time for N = 28). Lock points lie anywhere in the middle half of the
+window, so the bench measures at 0.375, 0.5 and 0.625 vdd, with vctl and vc1 started at the level. Every
+transistor carries its own threshold offset (mm = 1, vtsig = 10 mV), and seeds 1 to 30 each get their own ngspice
+runs. A run holds the phase of ref against fb and starts one transient per phase from the operating point. The
+charge left on C1 and C2 0.2 ns after the reference edge is the net charge of that cycle, and the static phase
+error of a seed is the phase where it crosses zero. Each pair of phases must rise at half to twice the corner's
+pump current (50 uA x vdd/0.7 V / rfac), and every run of a seed at one level must show the same operating point,
+or the bench fails.
 
-Whole cycles agree with the 0.3 ns window. Held at the nominal offset, the second of two whole cycles left 0.008,
-0.006 and 0.009 fC on the filter at tt, ss and ff (spur bench), about 0.15 ps of phase. The spur bench finds the
-7.0 GHz lock point 4, 36 and 64 mV below vdd/2 at tt, ss and ff. Searches at those points outside the bench moved
-the worst seed (12) from 8.24 to 7.80 ps at ss and from 4.82 to 4.47 ps at ff, and the nominal offset by under
-0.15 ps, so vdd/2 is the slightly worse point at both corners.
+The runs are placed as follows.
+
+1. At each level one run without mismatch gives the operating point, whose node voltages are the ``.nodeset``
+   of every later run at that level. The transient's operating point then takes a few iterations instead of
+   about 500 in gmin stepping.
+2. The nominal offset at 0.5 vdd is found without mismatch by the search of the spur bench: -10 and +10 ps, a
+   third phase at their secant, and the zero from the pair that brackets it. The slope of that pair is the
+   expected slope.
+3. Each seed starts at 0.5 vdd from the nominal offset, and at both ends from its own offset at 0.5 vdd. The
+   second phase is the first one's charge carried back along the expected slope, past it by a fifth of the step
+   and at least 0.3 ps, so that the pair brackets zero. A bracketing pair no wider than 4 ps gives the zero at
+   once. Otherwise the search goes on past the secant and refines as in step 2.
+
+The charge curve is steepest near zero phase, where both pulses overlap (75 to 80 uA there against 57 to 60 uA at
+15 ps, failure 10.1), and over 4 ps its chord lies within 0.03 ps of it. The runs start 20 ps before the first
+reference edge and stop 0.2 ns after it. At tt, charges at -10, -2, +2 and +10 ps moved by under 0.001 fC (about
+0.01 ps) against the 0.1 ns start and 0.3 ns window of the spur bench, which keeps them.
+
+``spe_3sigma_ps`` and ``spe_worst_ps``, which the specification's rows hold, are the worst of the three levels, and
+``spe_3sigma_level`` and ``spe_worst_level`` name the level as a share of vdd. ``spe_mean_ps`` and
+``spe_sigma_ps`` are those of the level with the worst 3 sigma. Each level's figures are printed with the suffix
+``_vlo``, ``_vmid`` or ``_vhi``, and ``seeds.txt`` lists each seed's error at the three levels with its phases and
+charges.
+
+Whole cycles agree with the short window. Held at the nominal offset, the second of two whole cycles left 0.008,
+0.006 and 0.009 fC on the filter at tt, ss and ff (spur bench), about 0.15 ps of phase.
 
 The table below gives the offset bench's figures from the clean-clone run of commit db47aa5 (phase positive when ref
 leads).
