@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/drivers.spice
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd offset spur start loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock wireload datasheet unit test clean
+.PHONY: netlist plotter osc pfd offset spur start dump loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock wireload datasheet unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -37,7 +37,7 @@ osc: netlist plotter
 pfd: netlist
 	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) pfd --corner $(CORNER)
 
-offset spur start: netlist
+offset spur start dump: netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/$@_$(CORNER)
 
 # The plot is drawn even when a row of the run fails, and the target keeps

@@ -98,32 +98,21 @@ proc offset::main {} {
         set start($name) [charge::operating_point operating_$name]
     }
 
-    # The nominal offset at vmid is the first guess for every seed there, and the
-    # slope of its bracketing pair the expected slope everywhere.
+    # nominal offset at vmid, without mismatch
     set charge::level 0.5
     set charge::nodeset $start(vmid)
     lassign [charge::search nominal] nominal points
-    set sorted [lsort -real -index 0 $points]
-    foreach first [lrange $sorted 0 end-1] second [lrange $sorted 1 end] {
-        if {[lindex $first 0] <= $nominal && [lindex $second 0] >= $nominal} {
-            set slope [expr {([lindex $second 1] - [lindex $first 1]) / ([lindex $second 0] - [lindex $first 0])}]
-        }
-    }
 
-    # each seed at vmid, then at both ends from its own vmid offset
+    # each seed at the three levels
     set lines {}
     foreach {name level} $levels {
         set errors($name) {}
     }
     for {set seed 1} {$seed <= $seeds} {incr seed} {
-        set charge::level 0.5
-        set charge::nodeset $start(vmid)
-        lassign [charge::guided [format seed_%02d_vmid $seed] $seed $nominal $slope] middle points
-        set found(vmid) [list $middle $points]
-        foreach name {vlo vhi} {
-            set charge::level [dict get $levels $name]
+        foreach {name level} $levels {
+            set charge::level $level
             set charge::nodeset $start($name)
-            set found($name) [charge::guided [format seed_%02d_$name $seed] $seed $middle $slope]
+            set found($name) [charge::search [format seed_%02d_$name $seed] $seed]
         }
         set columns [format "%2d" $seed]
         set runs {}

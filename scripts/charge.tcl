@@ -318,17 +318,6 @@ proc charge::points {name phases {seed ""}} {
     return [list $points $probes]
 }
 
-# Width of the adjacent pair that brackets zero charge, or nothing
-proc charge::bracket_width {points} {
-    set sorted [lsort -real -index 0 $points]
-    foreach first [lrange $sorted 0 end-1] second [lrange $sorted 1 end] {
-        if {[lindex $first 1] <= 0 && [lindex $second 1] >= 0} {
-            return [expr {[lindex $second 0] - [lindex $first 0]}]
-        }
-    }
-    return {}
-}
-
 # Static offset: two held phases, further ones past the secant until a pair brackets
 # zero, then one more at the bracketing secant, whose pair gives the result. The
 # charge curve is steepest near zero phase, where both pulses overlap, so the
@@ -336,29 +325,12 @@ proc charge::bracket_width {points} {
 # Every run of one search must show the same operating point.
 proc charge::search {name {seed ""} {phases {-10e-12 10e-12}} {tries 3}} {
     lassign [points $name $phases $seed] points probes
-    return [settle $name $seed $points $probes $tries 0 1]
-}
-
-# Static offset from a phase near the expected zero: the second phase is the first
-# one's charge carried back along the expected slope, overshot by a fifth and at
-# least 0.3 ps so that the pair brackets zero. A bracketing pair no wider than
-# narrow gives the result at once, because over 4 ps the chord of the charge curve
-# lies within 0.03 ps of it. Otherwise the search goes on as above.
-proc charge::guided {name seed guess slope {narrow 4e-12} {tries 3}} {
-    if {![is_number $slope] || $slope <= 0} {
-        error "$name: expected slope \"$slope\" is not a positive number"
-    }
-    lassign [points $name [list $guess] $seed] first probes
-    set step [expr {-[lindex $first 0 1] / $slope}]
-    set margin [expr {max(0.3e-12, 0.2 * abs($step))}]
-    set next [expr {$step < 0 ? $guess + $step - $margin : $guess + $step + $margin}]
-    lassign [points ${name}_1 [list $next] $seed] second extra
-    return [settle $name $seed [concat $first $second] [concat $probes $extra] $tries $narrow 2]
+    return [settle $name $seed $points $probes $tries 1]
 }
 
 # The search's common part, from the points already run. Further runs are named
 # name_index from first on.
-proc charge::settle {name seed points probes tries narrow first} {
+proc charge::settle {name seed points probes tries first} {
     set refined 0
     for {set try 1} {1} {incr try} {
         set reference [lindex $probes 0]
@@ -368,7 +340,7 @@ proc charge::settle {name seed points probes tries narrow first} {
             }
         }
         set offset [zero $points]
-        if {$offset ne "" && ($refined || [bracket_width $points] <= $narrow)} {
+        if {$offset ne "" && $refined} {
             return [list $offset $points]
         }
         if {$try > $tries} {

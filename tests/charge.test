@@ -228,44 +228,6 @@ test search-far {an offset outside the first pair is reached past the secant} -b
     list [format %.3f [expr {$offset * 1e12}]] [llength $points]
 } -result {23.000 4}
 
-test guided-pair {a guess and its slope step bracket zero, and a narrow pair ends the search} -body {
-    proc charge::points {name phases {seed ""}} {
-        set result {}
-        foreach phase $phases {
-            lappend result [list $phase [expr {70e-6 * ($phase - 2.5e-12)}]]
-        }
-        list $result [lrepeat [llength $phases] 0.2]
-    }
-    lassign [charge::guided x 1 1e-12 80e-6] offset points
-    list [format %.3f [expr {$offset * 1e12}]] [llength $points]
-} -result {2.500 2}
-
-test guided-below {a zero below the guess is reached from above} -body {
-    lassign [charge::guided x 1 4e-12 60e-6] offset points
-    list [format %.3f [expr {$offset * 1e12}]] [llength $points] [expr {[lindex $points 1 0] < 2.5e-12}]
-} -result {2.500 2 1}
-
-test guided-far {a slope far from the expected one reaches zero past the secant and refines a wide pair} -body {
-    proc charge::points {name phases {seed ""}} {
-        set result {}
-        foreach phase $phases {
-            lappend result [list $phase [expr {40e-6 * ($phase - 10e-12)}]]
-        }
-        list $result [lrepeat [llength $phases] 0.2]
-    }
-    lassign [charge::guided x 1 0 80e-6] offset points
-    list [format %.3f [expr {$offset * 1e12}]] [llength $points]
-} -result {10.000 4}
-
-test guided-slope {a slope that is not positive fails} -body {
-    charge::guided x 1 0 -5e-5
-} -returnCodes error -result {x: expected slope "-5e-5" is not a positive number}
-
-test bracket-width {the width of the bracketing pair, or nothing} -body {
-    list [format %.1f [expr {[charge::bracket_width {{0 -1e-16} {3e-12 2e-16} {9e-12 5e-16}}] * 1e12}]] \
-        [charge::bracket_width {{0 1e-16} {3e-12 2e-16}}]
-} -result {3.0 {}}
-
 # the real procedures back for the suites that follow
 rename charge::simulate {}
 rename real_simulate charge::simulate

@@ -166,7 +166,7 @@ Other targets are listed below.
 |---|---|---|
 | `make osc` | all 16 bands at four control levels, band bits through the bench drivers, with div2 and buf as loads; the band nearest 7.0 GHz at its lock point with every supply moved by 1 % either way | fmin_ghz, fmax_ghz, overlap_min_pct, Kvco per band, supply_pushing_ghz_per_v, `doc/plots/tuning_CORNER.png` |
 | `make pfd` | detector with the phase swept near +-2 pi on both sides in both modes, pump gain points | blind_fast_ps, blind_fallback_ps, gain curve, static_offset_ps |
-| `make offset` | detector, pump, bias and filter with mismatch, 30 seeds, phase held near zero | spe_mean_ps, spe_sigma_ps, spe_3sigma_ps, spe_worst_ps, per-seed errors in `seeds.txt` |
+| `make offset` | detector, pump, bias and filter with mismatch, 30 seeds at 0.375, 0.5 and 0.625 vdd, phase held near zero | spe_3sigma_ps and spe_worst_ps at the worst level, each level's figures, per-seed errors in `seeds.txt` |
 | `make spur` | band and Kvco near 7.0 GHz on the vco, pump ripple in lock | spur_dbc, Kvco, ripple harmonics |
 | `make div` | div2's highest toggle rate behind a copy of the oscillator's output stage, div2 and divn at 7 GHz through 28 to 14 and 14 to 28 | div2_fmax, fb periods, shortest high time, band timing |
 | `make cp` | pump, filter and bias | pump currents and mismatch over the window, buffer tracking, vset preset, leakage, bias start-up |
@@ -174,6 +174,7 @@ Other targets are listed below.
 | `make jitter` | lock point, ISF of the ring from 48 charge kicks, `.noise` of pump, filter, bias, V-I converter and ring (each ring device's flicker through the ISF on its own), R1, C1 and C2 from the netlist and Icp measured at the lock point for the loop's transfer, and the supply pushing at the lock point | rj_ps and vco_rj_ps (estimates), the share of each source, rj_supply_ps for 100 nV/rtHz of supply noise (not in rj_ps), fom_estimate_db, `doc/plots/phase_noise_CORNER.png` |
 | `make model` | oscillator lock points and gain, and pump currents, on transistors (`doc/benches.rst` 4) | bw_min_mhz, bw_max_mhz, pm_min_deg and where each falls |
 | `make fit` | the osc, pfd and cp benches at `CORNER`, then `scripts/fit.tcl` | `build/fit/CORNER/model.sp`: band table, blind zones, lock pulse width, pump gain and offset, preset switch |
+| `make dump` | the pump at 0.375 and 0.625 vdd through 2 ns up and dn pulses, vctl held | dump_excursion_mv and each pulse's excursion of the dump node from vctl |
 | `make start` | bias cell from a supply ramp, with the loads of the loop on its outputs | iref_start_ns, ibias_start_ns, bias_start_ns (vmid included) |
 | `make model-loop` | the behavioural model loop from the 20 ps step | phase error at each reference edge |
 | `make lint` | `verilator --lint-only -Wall` and a Yosys read_slang synthesis of `rtl/` | warnings, cell count |
