@@ -75,23 +75,14 @@ error of a seed is the phase where it crosses zero. Each pair of phases must ris
 pump current (50 uA x vdd/0.7 V / rfac), and every run of a seed at one level must show the same operating point,
 or the bench fails.
 
-The runs are placed as follows.
-
-1. At each level one run without mismatch gives the operating point, whose node voltages are the ``.nodeset``
-   of every later run at that level. The transient's operating point then takes a few iterations instead of
-   about 500 in gmin stepping.
-2. The nominal offset at 0.5 vdd is found without mismatch by the search of the spur bench: -10 and +10 ps, a
-   third phase at their secant, and the zero from the pair that brackets it. The slope of that pair is the
-   expected slope.
-3. Each seed starts at 0.5 vdd from the nominal offset, and at both ends from its own offset at 0.5 vdd. The
-   second phase is the first one's charge carried back along the expected slope, past it by a fifth of the step
-   and at least 0.3 ps, so that the pair brackets zero. A bracketing pair no wider than 4 ps gives the zero at
-   once. Otherwise the search goes on past the secant and refines as in step 2.
-
-The charge curve is steepest near zero phase, where both pulses overlap (75 to 80 uA there against 57 to 60 uA at
-15 ps, failure 10.1), and over 4 ps its chord lies within 0.03 ps of it. The runs start 20 ps before the first
-reference edge and stop 0.2 ns after it. At tt, charges at -10, -2, +2 and +10 ps moved by under 0.001 fC (about
-0.01 ps) against the 0.1 ns start and 0.3 ns window of the spur bench, which keeps them.
+At each level one run without mismatch first gives the operating point, whose node voltages are the ``.nodeset``
+of every later run at that level, so that the transient's operating point takes a few iterations instead of about
+500 in gmin stepping. Each seed is then searched at each level as the spur bench searches its nominal offset: -10
+and +10 ps, a third phase at their secant, and the zero from the pair that brackets it (failure 10.1). The runs
+start 20 ps before the first reference edge and stop 0.2 ns after it. At tt, charges at -10, -2, +2 and +10 ps
+moved by under 0.001 fC (about 0.01 ps) against the 0.1 ns start and 0.3 ns window that the spur bench keeps. A
+search from two phases near each seed's expected zero would have saved a third of the runs, but its narrow pairs
+rose at up to 2.03 times the pump current at ff (failure 10.4).
 
 ``spe_3sigma_ps`` and ``spe_worst_ps``, which the specification's rows hold, are the worst of the three levels, and
 ``spe_3sigma_level`` and ``spe_worst_level`` name the level as a share of vdd. ``spe_mean_ps`` and
@@ -99,7 +90,7 @@ reference edge and stop 0.2 ns after it. At tt, charges at -10, -2, +2 and +10 p
 ``_vlo``, ``_vmid`` or ``_vhi``, and ``seeds.txt`` lists each seed's error at the three levels with its phases and
 charges.
 
-Whole cycles agree with the short window. Held at the nominal offset, the second of two whole cycles left 0.008,
+``spe_nominal_ps`` is the offset at 0.5 vdd without mismatch. Whole cycles agree with the 0.3 ns window. Held at the nominal offset, the second of two whole cycles left 0.008,
 0.006 and 0.009 fC on the filter at tt, ss and ff (spur bench), about 0.15 ps of phase.
 
 The table below gives the offset bench's figures from the clean-clone run of commit db47aa5 (phase positive when ref

@@ -109,19 +109,20 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
 1.14 Two-stage dump buffer with 10 degrees of phase margin
    The first class AB version left dbx at the high impedance of both pair outputs. Its pulse figures were within
    10 mV, but the cp bench's loop break gave 26 degrees at 0.25 vdd, and the same break at 0.375 and 0.625 vdd
-   gave 9.6 and 15.5 degrees with crossings near 1.2 GHz, because the pole at dbx fell below the crossing. A 40 k
-   resistor from dbx to the sink device's bias diode sets the first stage's gain near 8 and its rest point, and
-   the dump capacitor went from 1 to 2 pF. The margin is now 61 degrees or more from 0.25 to 0.75 vdd at tt, ss
-   and ff, and the dump bench gives 10.55, 15.86 and 8.58 mV.
+   gave 9.6 and 15.5 degrees with crossings near 1.2 GHz, because the pole at dbx fell below the crossing. A
+   resistor from dbx to the sink device's bias diode now sets the first stage's gain and dbx's rest point, and
+   the dump capacitor went from 1 to 2 pF. With 50 k the loop break gives 64.5 degrees or more from 0.25 to
+   0.75 vdd at ff, the corner of least margin (copy of the cp bench's loop-break deck), and the cp bench's
+   pm_dump_deg is 71.3 degrees at ff.
 
 1.15 Operating point stalled on the source gate's resistor
    With dbx at a high impedance, a 1 M resistor and then a 100 k resistor from the bias diode to the source
    device's gate made the operating point fail in gmin and source stepping (cp bench, 0.75 vdd with dn held). A
    pseudo-resistor of two diode-connected devices converged, but it set the gate by leakage, and at ff the dump
-   node then sat 6.3 to 17.6 mV below vctl at rest. With the 40 k load of 1.14 a plain 100 k resistor converged
-   in the cp and dump benches, but the offset bench's operating point at 0.625 vdd failed at tt. The 100 k
-   resistor now sets the gate, and the two diode-connected devices stay beside it as a clamp, which carries
-   nothing at rest and holds the gate near its bias while the operating point is sought.
+   node then sat 6.3 to 17.6 mV below vctl at rest. With the resistor on dbx of 1.14, 100 k converged in the cp
+   and dump benches but not in the offset bench at 0.625 vdd, first at tt and, with the two diodes kept beside
+   it as a clamp, at ff. 50 k with the clamp converged there and at 0.625 vdd at tt. The coupling capacitor went
+   from 0.4 to 0.8 pF to keep the 40 ns time constant.
 
 2. Behavioural model
 ====================
@@ -762,6 +763,16 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    is now high at the operating point and falls 45 ps before the first reference edge, and the run converges at
    every corner. The spur comes from the second cycle, so the monitor's short first reset is not measured.
 
+
+10.4 Static error measured at vdd/2 only
+   Lock points lie anywhere in the middle half of the window, and the pump's mismatch sigma at ss is larger at
+   vlo than at vdd/2. The offset bench now runs every seed at 0.375, 0.5 and 0.625 vdd and its rows take the
+   worst level. To hold its cost, each seed was first found from two phases near its expected zero, the second
+   carried back along the nominal slope. At ff the narrow pair of seed 8 at vdd/2 (-0.79 and +1.12 ps) rose at
+   133 uA, 2.03 times the corner's pump current, where the two pulses overlap, and the bench's bound of twice
+   the pump current stopped it. The wide first pair of the full search keeps each pair's slope near the pump
+   current, so every level now uses the full search, from operating points given by ``.nodeset`` and with the
+   shorter run of ``doc/benches.rst`` 2.
 
 11. Controller and relock model
 ===============================
