@@ -1314,32 +1314,32 @@ The table below gives the dump bench's figures from runs on the schematic of thi
      - ss
      - ff
    * - dump_idle_mv_vlo
-     - -0.53
-     - -0.79
-     - -0.46
+     - -0.58
+     - -0.91
+     - -0.50
    * - dump_idle_mv_vhi
-     - -0.85
-     - -2.06
-     - -0.95
+     - -0.80
+     - -2.01
+     - -0.91
    * - dump_up_mv_vlo
-     - 10.10
-     - 14.26
-     - 7.87
+     - 11.14
+     - 15.21
+     - 8.31
    * - dump_dn_mv_vlo
-     - 8.01
-     - 11.54
-     - 6.62
+     - 8.68
+     - 12.09
+     - 6.99
    * - dump_up_mv_vhi
-     - 10.55
-     - 15.86
-     - 8.58
+     - 11.39
+     - 16.52
+     - 8.98
    * - dump_dn_mv_vhi
-     - 7.25
-     - 9.22
-     - 6.22
+     - 7.96
+     - 10.00
+     - 6.68
    * - dump_excursion_mv
-     - 10.55
-     - 15.86
-     - 8.58
+     - 11.39
+     - 16.52
+     - 8.98
 
-Each run took 7 to 8 CPU seconds. The cell before the class AB stage gave 142, 126 and 154 mV.
+Each run took 7 to 8 CPU seconds. The cell before the class AB stage gave 142, 126 and 154 mV (failure 1.13).

@@ -399,14 +399,22 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - The dump buffer cannot absorb a full dump at a window end.
      - Medium
      - An output stage whose current is not bounded by its tail.
-     - Dump-node excursion through a 2 ns pulse at vlo and vhi, held to 20 mV.
-     - Open. The pump is unchanged in this release.
+     - Dump bench (``bench/dump.sp``): ``dump_excursion_mv``, the dump node's largest distance from vctl
+       through 2 ns up and dn pulses at 0.375 and 0.625 vdd, held to 20 mV at every corner by the project row
+       ``dump_excursion``; cp bench ``pm_dump_deg``.
+     - Closed. The buffer's two input pairs drive the sink device's gate and, through 0.8 pF, the source
+       device's gate, each output device biased by a diode (``doc/failures.rst`` 1.13 to 1.15). The dump bench
+       gives 11.39, 16.52 and 8.98 mV at tt, ss and ff against 142, 126 and 154 mV before, and the cp bench's
+       dump loop keeps 71.3 degrees or more.
    * - S7
      - The static phase error is measured at vmid only.
      - Medium
      - The offset bench at 0.375, 0.5 and 0.625 vdd.
-     - Offset bench at every corner.
-     - Open. The offset bench is unchanged in this release.
+     - Offset bench at every corner; ``tests/offset.test`` checks the pick of the worst level with the worst
+       level first, in the middle and last, and fails on a missing or garbled figure.
+     - Closed. The rows take the worst of 0.375, 0.5 and 0.625 vdd (``doc/benches.rst`` 2). spe_3sigma_ps is
+       9.20, 12.46 and 7.28 ps and spe_worst_ps 6.61, 9.72 and 4.69 ps at tt, ss and ff, all within 15 ps.
+       The bench costs about 430 CPU seconds a corner against 294 at vdd/2 alone (``doc/failures.rst`` 10.4).
    * - S8
      - Calibration ends at the ratio bus, not at the ratio that req sampled.
      - High

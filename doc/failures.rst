@@ -121,8 +121,10 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    pseudo-resistor of two diode-connected devices converged, but it set the gate by leakage, and at ff the dump
    node then sat 6.3 to 17.6 mV below vctl at rest. With the resistor on dbx of 1.14, 100 k converged in the cp
    and dump benches but not in the offset bench at 0.625 vdd, first at tt and, with the two diodes kept beside
-   it as a clamp, at ff. 50 k with the clamp converged there and at 0.625 vdd at tt. The coupling capacitor went
-   from 0.4 to 0.8 pF to keep the 40 ns time constant.
+   it as a clamp, at ff. 50 k with the clamp then failed in the cp bench at vmid with dn held at tt. 50 k alone
+   converged in all three cases and is the design, with the coupling capacitor at 0.8 pF to keep the 40 ns time
+   constant. Each case was a run of the bench's own operating-point sequence, so a bench not run on this cell
+   at a corner may still meet the same failure.
 
 2. Behavioural model
 ====================
