@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/drivers.spice
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd offset spur start dump loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock wireload datasheet unit test clean
+.PHONY: netlist plotter osc pfd offset spur start dump dump-attempt loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock wireload datasheet unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -118,6 +118,18 @@ $(PRESET)/tree.done: tests/cases/preset/$(ATTEMPT).patch
 	patch -d $(PRESET)/tree -p1 < $<
 	$(MAKE) -C $(PRESET)/tree netlist
 	touch $@
+
+# A dump buffer attempt of tests/cases/cp/ on a copy of the sources, through the
+# dump bench at CORNER, as make dump-attempt ATTEMPT=class_ab_loaded_50k.
+DUMP_TRIAL := build/dump_attempt_$(CORNER)_$(ATTEMPT)
+
+dump-attempt: tests/cases/cp/$(ATTEMPT).patch
+	rm -rf $(DUMP_TRIAL)
+	@mkdir -p $(DUMP_TRIAL)/tree
+	git ls-files -z | xargs -0 cp --parents -t $(DUMP_TRIAL)/tree
+	patch -d $(DUMP_TRIAL)/tree -p1 < $<
+	$(MAKE) -C $(DUMP_TRIAL)/tree netlist
+	cd $(DUMP_TRIAL)/tree && $(SIGNOFF) sim $(CONFIG) dump --corner $(CORNER) --out $(abspath $(DUMP_TRIAL))/run
 
 # Crossings of the supply, temperature and passive ranges that the locked corners
 # leave out. A case is its name, process, vdd, temp and the factor on every
