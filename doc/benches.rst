@@ -1304,7 +1304,9 @@ step the largest excursion moved by under 1 mV at tt. With the defaults the tran
 early version of the deck then printed figures of zero from the stopped run, so the figures now come only from a
 run that reached its end. The operating point at ff needs ``.nodeset`` hints on the dump and replica nodes.
 
-The table below gives the dump bench's figures from runs on the schematic of this release, in millivolts.
+The table below gives the dump bench's figures in millivolts from runs on the schematic of this release, whose
+buffer is bounded by its tails, and on the best class AB attempt (``make dump-attempt
+ATTEMPT=class_ab_loaded_50k``), which is not in the product (``doc/failures.rst`` 1.13 to 1.15).
 
 .. list-table::
    :header-rows: 1
@@ -1313,33 +1315,29 @@ The table below gives the dump bench's figures from runs on the schematic of thi
      - tt
      - ss
      - ff
-   * - dump_idle_mv_vlo
-     - -0.58
-     - -0.91
-     - -0.50
-   * - dump_idle_mv_vhi
-     - -0.80
-     - -2.01
-     - -0.91
-   * - dump_up_mv_vlo
+   * - dump_excursion_mv, this release
+     - 142.25
+     - 126.30
+     - FF_PRODUCT
+   * - dump_up_mv_vlo, class_ab_loaded_50k
      - 11.14
      - 15.21
      - 8.31
-   * - dump_dn_mv_vlo
+   * - dump_dn_mv_vlo, class_ab_loaded_50k
      - 8.68
      - 12.09
      - 6.99
-   * - dump_up_mv_vhi
+   * - dump_up_mv_vhi, class_ab_loaded_50k
      - 11.39
      - 16.52
      - 8.98
-   * - dump_dn_mv_vhi
+   * - dump_dn_mv_vhi, class_ab_loaded_50k
      - 7.96
      - 10.00
      - 6.68
-   * - dump_excursion_mv
+   * - dump_excursion_mv, class_ab_loaded_50k
      - 11.39
      - 16.52
      - 8.98
 
-Each run took 7 to 8 CPU seconds. The cell before the class AB stage gave 142, 126 and 154 mV (failure 1.13).
+Each run took 7 to 8 CPU seconds.

@@ -402,10 +402,10 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - Dump bench (``bench/dump.sp``): ``dump_excursion_mv``, the dump node's largest distance from vctl
        through 2 ns up and dn pulses at 0.375 and 0.625 vdd, held to 20 mV at every corner by the project row
        ``dump_excursion``; cp bench ``pm_dump_deg``.
-     - Closed. The buffer's two input pairs drive the sink device's gate and, through 0.8 pF, the source
-       device's gate, each output device biased by a diode (``doc/failures.rst`` 1.13 to 1.15). The dump bench
-       gives 11.39, 16.52 and 8.98 mV at tt, ss and ff against 142, 126 and 154 mV before, and the cp bench's
-       dump loop keeps 71.3 degrees or more.
+     - Open, pending with three attempts. The product's buffer is unchanged and moves 142, 126 and 154 mV at tt,
+       ss and ff. Three class AB buffers (``tests/cases/cp/``, ``doc/failures.rst`` 1.13 to 1.15) met the row,
+       the best at 11.39, 16.52 and 8.98 mV, but the first kept 10 degrees of phase margin and the other two
+       stalled operating points of the cp and offset benches.
    * - S7
      - The static phase error is measured at vmid only.
      - Medium

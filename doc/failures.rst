@@ -98,33 +98,35 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    after the subcircuit's name. The netlisting step now writes the values into the device lines themselves, and
    the cp bench at tt runs through.
 
-1.13 Dump buffer bounded by its tails
-   Each half of the dump buffer was a unity-gain pair whose output current could not exceed its 40 uA tail,
-   against a 50 uA pump (66 uA at ff). At 0.375 and 0.625 vdd one half works alone, and through a 2 ns up or dn
-   pulse the dump node fell or rose by 142, 126 and 154 mV at tt, ss and ff (dump bench, first version of the
-   cell). The buffer now has a class AB output stage. Both input pairs drive one node, dbx, which is the gate of
-   the sink device and is coupled by 0.4 pF to the gate of the source device, so neither output current is set by
-   a tail. Each output device takes its rest current from a bias diode.
+1.13 Dump buffer bounded by its tails (open)
+   Each half of the dump buffer is a unity-gain pair whose output current cannot exceed its 40 uA tail, against
+   a 50 uA pump (66 uA at ff). At 0.375 and 0.625 vdd one half works alone, and through a 2 ns up or dn pulse
+   the dump node moves by 142, 126 and 154 mV at tt, ss and ff (dump bench). Three class AB buffers were tried,
+   each a patch in ``tests/cases/cp/`` that ``make dump-attempt ATTEMPT=`` runs on a copy. In all three both
+   input pairs drive one node, dbx, which is the gate of the sink device and is coupled by a capacitor to the
+   gate of the source device, so neither output current is set by a tail, and each output device takes its
+   rest current from a bias diode. Each met the 20 mV row, and none is in the product, for the reasons of 1.14
+   and 1.15.
 
-1.14 Two-stage dump buffer with 10 degrees of phase margin
-   The first class AB version left dbx at the high impedance of both pair outputs. Its pulse figures were within
-   10 mV, but the cp bench's loop break gave 26 degrees at 0.25 vdd, and the same break at 0.375 and 0.625 vdd
-   gave 9.6 and 15.5 degrees with crossings near 1.2 GHz, because the pole at dbx fell below the crossing. A
-   resistor from dbx to the sink device's bias diode now sets the first stage's gain and dbx's rest point, and
-   the dump capacitor went from 1 to 2 pF. With 50 k the loop break gives 64.5 degrees or more from 0.25 to
-   0.75 vdd at ff, the corner of least margin (copy of the cp bench's loop-break deck), and the cp bench's
-   pm_dump_deg is 71.3 degrees at ff.
+1.14 Class AB attempt with 10 degrees of phase margin
+   ``class_ab_high_impedance`` left dbx at the high impedance of both pair outputs, with 1 pF on the dump node.
+   Its pulse figures were 9.64, 10.50 and 14.89 mV at tt, ss and ff, but the cp bench's loop break gave 26
+   degrees at 0.25 vdd, and the same break at 0.375 and 0.625 vdd gave 9.6 and 15.5 degrees with crossings near
+   1.2 GHz, because the pole at dbx fell below the crossing. Its source gate hung on a pseudo-resistor of two
+   diode-connected devices, since 1 M and 100 k resistors stalled the operating point, and the gate's leakage
+   bias left the dump node 6.3 to 17.6 mV below vctl at rest at ff.
 
-1.15 Operating point stalled on the source gate's resistor
-   With dbx at a high impedance, a 1 M resistor and then a 100 k resistor from the bias diode to the source
-   device's gate made the operating point fail in gmin and source stepping (cp bench, 0.75 vdd with dn held). A
-   pseudo-resistor of two diode-connected devices converged, but it set the gate by leakage, and at ff the dump
-   node then sat 6.3 to 17.6 mV below vctl at rest. With the resistor on dbx of 1.14, 100 k converged in the cp
-   and dump benches but not in the offset bench at 0.625 vdd, first at tt and, with the two diodes kept beside
-   it as a clamp, at ff. 50 k with the clamp then failed in the cp bench at vmid with dn held at tt. 50 k alone
-   converged in all three cases and is the design, with the coupling capacitor at 0.8 pF to keep the 40 ns time
-   constant. Each case was a run of the bench's own operating-point sequence, so a bench not run on this cell
-   at a corner may still meet the same failure.
+1.15 Class AB attempts that stalled operating points
+   ``class_ab_loaded_100k`` and ``class_ab_loaded_50k`` load dbx by 40 k and 50 k to the sink device's bias
+   diode, which sets the first stage's gain and keeps the pole at dbx above the crossing, with 2 pF on the dump
+   node. The loop break gave 64.5 degrees or more from 0.25 to 0.75 vdd at ff, the corner of least margin, and
+   the cp bench's pm_dump_deg 71.3 degrees at ff. The source gate hangs on 100 k and 50 k from its bias diode.
+   The dump bench gave 10.55, 15.86 and 8.58 mV for the first and 11.39, 16.52 and 8.98 mV for the second at
+   tt, ss and ff. But the first stalled the offset bench's operating point at 0.625 vdd at tt, and the second,
+   first with a diode clamp beside its resistor and then without, the cp bench's at vmid and at 0.25 vdd with dn
+   held at tt, in gmin and source stepping alike. Shorting the resistor made every one of these converge, so the
+   slow node on the source gate is the cause. A fix needs a source gate drive without a high-impedance node,
+   for example a second loaded output of the first stage, and was not built in this release.
 
 2. Behavioural model
 ====================
@@ -774,7 +776,8 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    133 uA, 2.03 times the corner's pump current, where the two pulses overlap, and the bench's bound of twice
    the pump current stopped it. The wide first pair of the full search keeps each pair's slope near the pump
    current, so every level now uses the full search, from operating points given by ``.nodeset`` and with the
-   shorter run of ``doc/benches.rst`` 2.
+   shorter run of ``doc/benches.rst`` 2. The bench then takes about 430 CPU seconds a corner against 294 at vdd/2
+   alone.
 
 11. Controller and relock model
 ===============================

@@ -266,17 +266,17 @@ in the controller's SDC (caught by the pnr bench's setup slack). With doubled wi
 tt, ss or ff (`doc/benches.rst` 8), and every block works and meets its rows at the four crossings of the ranges (`doc/benches.rst` 9). The
 wire-load and crossing runs were made on an earlier release (c9f212b) and have not been repeated on this one.
 
-`signoff/pending` lists the three unmet project rows above and the project's own open items. The preset check of
+`signoff/pending` lists the three unmet project rows above, the dump row of S6 and the project's own open items. The preset check of
 design review item 9 is shown out of reach by analysis and three attempts rerun on transistors
 (`doc/failures.rst` 8.20). The platform's KLayout deck gives 34 M4.S.5 markers in the routed controller that the
 router does not see and that router settings were not found to avoid (2.6, `doc/failures.rst` 13.8). The cases of
-the review of the signed-off release that this release does not close (S4, S5 and the pfd.sch reason of S21, for
-the detector and the clock enable) are listed one by one, and S1 and S2 stand as the three unmet rows.
+the review of the signed-off release that this release does not close (S4 to S6 and the pfd.sch reason of S21, for
+the detector, the pump and the clock enable) are listed one by one, and S1 and S2 stand as the three unmet rows.
 The controller's cases are closed. req alone sets the target (S8), a searched bit keeps written codes out of
 refreshes (S9), the reset test steps every address and fails on a copy without the reset of the search results
 (S10), the model's detector takes its blind zone from the controller's pc_en (S11), the logic bench and the
 gate-level run fit their model at ss in their own runs (S13), and a band change of a running loop is a retune with
-clk_en low, held by the relock bench's clk_period_min_pct (S19). S6 and S7 are closed on the pump: the dump buffer has a class AB output stage held by the dump bench to 20 mV, and the offset bench's rows take the worst of 0.375, 0.5 and 0.625 vdd, at about 430 CPU seconds a corner against the 294 of the run-time table (`doc/failures.rst` 1.13 to 1.15 and 10.4). S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
+clk_en low, held by the relock bench's clk_period_min_pct (S19). S7 is closed: the offset bench's rows take the worst of 0.375, 0.5 and 0.625 vdd, at about 430 CPU seconds a corner against the 294 of the run-time table (`doc/failures.rst` 10.4). S6 stays open: the dump bench holds the dump node to 20 mV through 2 ns pulses at both ends of the middle half, the product's buffer misses it by far, and three class AB buffers met it but stalled operating points of other benches, so they stand as trial patches (`doc/failures.rst` 1.13 to 1.15). S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
 own, takes R1, C1 and C2 from the netlist and Icp from the lock point, and gives figures at ss and ff. The osc
 bench drives the band bits through the bench drivers. The clean-clone run took 9,809 core-seconds, 2 % past the
 9,600 of its budget, because the logic and pnr benches and their faults now fit their model at ss in their own
