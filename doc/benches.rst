@@ -1318,7 +1318,7 @@ ATTEMPT=class_ab_loaded_50k``), which is not in the product (``doc/failures.rst`
    * - dump_excursion_mv, this release
      - 142.25
      - 126.30
-     - FF_PRODUCT
+     - 153.56
    * - dump_up_mv_vlo, class_ab_loaded_50k
      - 11.14
      - 15.21
