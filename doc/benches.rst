@@ -93,6 +93,11 @@ charges.
 ``spe_nominal_ps`` is the offset at 0.5 vdd without mismatch. Whole cycles agree with the 0.3 ns window. Held at the nominal offset, the second of two whole cycles left 0.008,
 0.006 and 0.009 fC on the filter at tt, ss and ff (spur bench), about 0.15 ps of phase.
 
+On this release's pump the bench at three levels gives spe_3sigma_ps of 9.693, 12.294 and 7.664 ps and
+spe_worst_ps of 6.643, 8.759 and 5.224 ps at tt, ss and ff, each at 0.625 vdd, with worst seed 12, 12 and 9
+(runs on the schematic, outside a clean-clone run). Its figures at 0.5 vdd agree with those of the table below
+within 0.002 ps.
+
 The table below gives the offset bench's figures from the clean-clone run of commit db47aa5 (phase positive when ref
 leads).
 

@@ -413,9 +413,9 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - Offset bench at every corner; ``tests/offset.test`` checks the pick of the worst level with the worst
        level first, in the middle and last, and fails on a missing or garbled figure.
      - Closed. The rows take the worst of 0.375, 0.5 and 0.625 vdd (``doc/benches.rst`` 2). On this release's
-       pump spe_3sigma_ps is 9.69, SS3S and 7.66 ps and spe_worst_ps 6.64, SSW and 5.22 ps at tt, ss and ff, all
-       within 15 ps, at 0.625 vdd but for the worst seed at ss. At vdd/2 the figures agree with the clean-clone
-       run within 0.002 ps. The bench took 426 to 558 CPU seconds a corner, two runs side by side, against 294 at
+       pump spe_3sigma_ps is 9.69, 12.29 and 7.66 ps and spe_worst_ps 6.64, 8.76 and 5.22 ps at tt, ss and ff, all
+       within 15 ps and worst at 0.625 vdd at every corner. At vdd/2 the figures agree with the clean-clone
+       run within 0.002 ps. The bench took 426 to 652 CPU seconds a corner, two runs side by side, against 294 at
        vdd/2 alone (``doc/failures.rst`` 10.4).
    * - S8
      - Calibration ends at the ratio bus, not at the ratio that req sampled.

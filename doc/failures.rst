@@ -776,7 +776,7 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    133 uA, 2.03 times the corner's pump current, where the two pulses overlap, and the bench's bound of twice
    the pump current stopped it. The wide first pair of the full search keeps each pair's slope near the pump
    current, so every level now uses the full search, from operating points given by ``.nodeset`` and with the
-   shorter run of ``doc/benches.rst`` 2. The bench then took 426 to 558 CPU seconds a corner, two runs side by side, against 294 at vdd/2 alone.
+   shorter run of ``doc/benches.rst`` 2. The bench then took 426 to 652 CPU seconds a corner, two runs side by side, against 294 at vdd/2 alone.
 
 11. Controller and relock model
 ===============================

@@ -276,7 +276,7 @@ The controller's cases are closed. req alone sets the target (S8), a searched bi
 refreshes (S9), the reset test steps every address and fails on a copy without the reset of the search results
 (S10), the model's detector takes its blind zone from the controller's pc_en (S11), the logic bench and the
 gate-level run fit their model at ss in their own runs (S13), and a band change of a running loop is a retune with
-clk_en low, held by the relock bench's clk_period_min_pct (S19). S7 is closed: the offset bench's rows take the worst of 0.375, 0.5 and 0.625 vdd, at 426 to 558 CPU seconds a corner (two runs side by side) against the 294 of the run-time table (`doc/failures.rst` 10.4). S6 stays open: the dump bench holds the dump node to 20 mV through 2 ns pulses at both ends of the middle half, the product's buffer misses it by far, and three class AB buffers met it but stalled operating points of other benches, so they stand as trial patches (`doc/failures.rst` 1.13 to 1.15). S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
+clk_en low, held by the relock bench's clk_period_min_pct (S19). S7 is closed: the offset bench's rows take the worst of 0.375, 0.5 and 0.625 vdd, at 426 to 652 CPU seconds a corner (two runs side by side) against the 294 of the run-time table (`doc/failures.rst` 10.4). S6 stays open: the dump bench holds the dump node to 20 mV through 2 ns pulses at both ends of the middle half, the product's buffer misses it by far, and three class AB buffers met it but stalled operating points of other benches, so they stand as trial patches (`doc/failures.rst` 1.13 to 1.15). S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
 own, takes R1, C1 and C2 from the netlist and Icp from the lock point, and gives figures at ss and ff. The osc
 bench drives the band bits through the bench drivers. The clean-clone run took 9,809 core-seconds, 2 % past the
 9,600 of its budget, because the logic and pnr benches and their faults now fit their model at ss in their own
