@@ -66,19 +66,37 @@ follows. A 10 ps ceiling gave a singular matrix in the detector during the start
 =====================
 
 The offset bench (``bench/offset.tcl``) runs the detector, pump, bias and filter on transistors in fast mode, with
-vctl at vdd/2 and the pfd bench's drivers (fb at divn's high time for N = 28). Every transistor carries its own
-threshold offset (mm = 1, vtsig = 10 mV), and seeds 1 to 30 each get their own ngspice runs. A run holds the phase
-of ref against fb and starts one transient per phase from the operating point. The charge left on C1 and C2
-0.3 ns after the reference edge is the net charge of that cycle, and the static phase error of a seed is the phase
-where it crosses zero. The search runs -10 and +10 ps, then a third phase at their secant, and takes the zero from
-the pair that brackets it. Each pair must rise with phase at half to twice the corner's pump current
-(50 uA x vdd/0.7 V / rfac), and every run of a seed must show the same operating point, or the bench fails.
+the pfd bench's drivers (fb at divn's high time for N = 28). Lock points lie anywhere in the middle half of the
+window, so the bench measures at 0.375, 0.5 and 0.625 vdd, with vctl and vc1 started at the level. Every
+transistor carries its own threshold offset (mm = 1, vtsig = 10 mV), and seeds 1 to 30 each get their own ngspice
+runs. A run holds the phase of ref against fb and starts one transient per phase from the operating point. The
+charge left on C1 and C2 0.2 ns after the reference edge is the net charge of that cycle, and the static phase
+error of a seed is the phase where it crosses zero. Each pair of phases must rise at half to twice the corner's
+pump current (50 uA x vdd/0.7 V / rfac), and every run of a seed at one level must show the same operating point,
+or the bench fails.
 
-Whole cycles agree with the 0.3 ns window. Held at the nominal offset, the second of two whole cycles left 0.008,
-0.006 and 0.009 fC on the filter at tt, ss and ff (spur bench), about 0.15 ps of phase. The spur bench finds the
-7.0 GHz lock point 4, 36 and 64 mV below vdd/2 at tt, ss and ff. Searches at those points outside the bench moved
-the worst seed (12) from 8.24 to 7.80 ps at ss and from 4.82 to 4.47 ps at ff, and the nominal offset by under
-0.15 ps, so vdd/2 is the slightly worse point at both corners.
+At each level one run without mismatch first gives the operating point, whose node voltages are the ``.nodeset``
+of every later run at that level, so that the transient's operating point takes a few iterations instead of about
+500 in gmin stepping. Each seed is then searched at each level as the spur bench searches its nominal offset: -10
+and +10 ps, a third phase at their secant, and the zero from the pair that brackets it (failure 10.1). The runs
+start 20 ps before the first reference edge and stop 0.2 ns after it. At tt, charges at -10, -2, +2 and +10 ps
+moved by under 0.001 fC (about 0.01 ps) against the 0.1 ns start and 0.3 ns window that the spur bench keeps. A
+search from two phases near each seed's expected zero would have saved a third of the runs, but its narrow pairs
+rose at up to 2.03 times the pump current at ff (failure 10.4).
+
+``spe_3sigma_ps`` and ``spe_worst_ps``, which the specification's rows hold, are the worst of the three levels, and
+``spe_3sigma_level`` and ``spe_worst_level`` name the level as a share of vdd. ``spe_mean_ps`` and
+``spe_sigma_ps`` are those of the level with the worst 3 sigma. Each level's figures are printed with the suffix
+``_vlo``, ``_vmid`` or ``_vhi``, and ``seeds.txt`` lists each seed's error at the three levels with its phases and
+charges.
+
+``spe_nominal_ps`` is the offset at 0.5 vdd without mismatch. Whole cycles agree with the 0.3 ns window. Held at the nominal offset, the second of two whole cycles left 0.008,
+0.006 and 0.009 fC on the filter at tt, ss and ff (spur bench), about 0.15 ps of phase.
+
+On this release's pump the bench at three levels gives spe_3sigma_ps of 9.693, 12.294 and 7.664 ps and
+spe_worst_ps of 6.643, 8.759 and 5.224 ps at tt, ss and ff, each at 0.625 vdd, with worst seed 12, 12 and 9
+(runs on the schematic, outside a clean-clone run). Its figures at 0.5 vdd agree with those of the table below
+within 0.002 ps.
 
 The table below gives the offset bench's figures from the clean-clone run of commit db47aa5 (phase positive when ref
 leads).
@@ -1311,53 +1329,7 @@ oscillator and its bias, and is not part of rj_ps.
 
 
 11. Clock enable bench
-======================
-
-clk_en comes from the controller in the reference domain and, in lock, reaches buf at a fixed phase to the
-oscillator, so at some ratio and corner it can toggle at the same point of every period. buf passes it through two
-master-slave flops clocked by the falling edge of its own copy of the oscillator (x2) before the gate. The first
-flop samples clk_en and has a whole period to settle before the second takes its output, and the gate's enable
-changes just after x2 falls, while x2 holds the gate's output low. A rise of clk_en therefore reaches clk after one
-to two periods, and no clk pulse is cut short, wherever clk_en falls in the period.
-
-The clken bench (``bench/clken.tcl``, ``make clken CORNER=``) runs buf on transistors behind a copy of the
-oscillator's output stage, driven at 7.0 GHz by the mon bench's trapezoid fitted to r2, with div2 and the wire
-loads beside it and 20 fF on clk. clk_en comes through the bench drivers as a pulse train of 241 cycles. Each cycle
-lasts 2.75 periods and a 240th of a period (0.595 ps), with equal high and low levels of 1.38 periods, so that each
-level is sampled on one or two oscillator edges. Successive rises advance 181 steps of 240 in phase, and since 181
-and 240 share no factor, the rises land once on every step of the period, as do the falls. The bench takes each
-enable edge's phase at buf's pin against the grid of the oscillator net's falling edges, and the run fails if any
-gap between the phases of the rises, or of the falls, exceeds 1 ps. The transient uses a 2 ps largest time step.
-
-Every clk pulse after the first enable edge is measured at half of vdd. A runt, an excursion past 0.2 or 0.8 vdd
-that turns back before half of vdd, counts as a pulse of no width. Pulses are grouped into bursts, split at low
-pulses longer than a period, and the run fails unless there is exactly one burst for each enable rise. The figures
-are listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Definition
-   * - clk_pulse_min_pct
-     - Shortest clk pulse, high or low, as a share of the 7.0 GHz period, 0 with any runt (row ``clken_pulse``, at
-       least 40 % at ss and ff)
-   * - clk_high_min_pct, clk_low_min_pct
-     - Shortest high and shortest low pulse
-   * - latency_on_min_periods, latency_on_max_periods
-     - Time from an enable rise to its burst's first clk rise, in periods (row ``clken_retiming``, at least 1 at ss
-       and ff)
-   * - latency_off_min_periods, latency_off_max_periods
-     - Time from an enable fall to its burst's last clk fall
-   * - sweep_step_ps
-     - Largest phase gap between enable edges at buf's pin
-   * - clk_pulses, clk_bursts, enable_rises
-     - Counts of high pulses, bursts and enable rises
-   * - in_rise_ps, in_fall_ps, in_duty_pct, in_period_ps
-     - Edges of the oscillator net that clocks buf
-
-The table below gives the runs of ``make clken`` on commit 54d88ed (transistor schematics).
-
+===============
 .. list-table::
    :header-rows: 1
 
@@ -1462,3 +1434,56 @@ duty of 49.76 and 47.72 % at 7.0 and 3.5 GHz, and 113.542 uW of buf power at 7.0
 same bench with the single-flop buf of the previous release gave 112.598 uW, so the second flop adds 0.944 uW.
 The loop bench at tt in fast mode on commit 3402325 (transistors, check run) gave power_mw of 1.887 mW against the
 1.886 mW of the clean-clone run with one flop, and met every row it judges at tt, in 860.8 core-seconds.
+
+
+12. Dump bench
+==============
+
+The dump bench (``bench/dump.sp``) holds one pump at 0.375 vdd and one at 0.625 vdd, each with its own bias cell,
+with vctl and vc1 on ideal sources. Both pumps see an up pulse of 2 ns from 0.5 ns and a dn pulse of 2 ns from
+4 ns through the bench drivers. While up is high the source array is on vctl and the buffer must source the whole
+sink current into the dump node, and while dn is high it must sink the whole source current. The figure of each
+pulse is the dump node's largest distance from vctl between the pulse's rising edge and 0.5 ns after its falling
+edge, and ``dump_excursion_mv`` is the largest of the four. It includes the buffer's error at rest, which is also
+printed at both levels. The run uses the offset bench's tolerances and KLU, with a 10 ps step. Against a 1 ps
+step the largest excursion moved by under 1 mV at tt. With the defaults the transient stopped at 42 fs, and an
+early version of the deck then printed figures of zero from the stopped run, so the figures now come only from a
+run that reached its end. The operating point at ff needs ``.nodeset`` hints on the dump and replica nodes.
+
+The table below gives the dump bench's figures in millivolts from runs on the schematic of this release, whose
+buffer is bounded by its tails, and on the best class AB attempt (``make dump-attempt
+ATTEMPT=class_ab_loaded_50k``), which is not in the product (``doc/failures.rst`` 1.13 to 1.15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - dump_excursion_mv, this release
+     - 142.25
+     - 126.30
+     - 153.56
+   * - dump_up_mv_vlo, class_ab_loaded_50k
+     - 11.14
+     - 15.21
+     - 8.31
+   * - dump_dn_mv_vlo, class_ab_loaded_50k
+     - 8.68
+     - 12.09
+     - 6.99
+   * - dump_up_mv_vhi, class_ab_loaded_50k
+     - 11.39
+     - 16.52
+     - 8.98
+   * - dump_dn_mv_vhi, class_ab_loaded_50k
+     - 7.96
+     - 10.00
+     - 6.68
+   * - dump_excursion_mv, class_ab_loaded_50k
+     - 11.39
+     - 16.52
+     - 8.98
+
+Each run took 7 to 8 CPU seconds.

@@ -406,14 +406,24 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - The dump buffer cannot absorb a full dump at a window end.
      - Medium
      - An output stage whose current is not bounded by its tail.
-     - Dump-node excursion through a 2 ns pulse at vlo and vhi, held to 20 mV.
-     - Open. The pump is unchanged in this release.
+     - Dump bench (``bench/dump.sp``): ``dump_excursion_mv``, the dump node's largest distance from vctl
+       through 2 ns up and dn pulses at 0.375 and 0.625 vdd, held to 20 mV at every corner by the project row
+       ``dump_excursion``; cp bench ``pm_dump_deg``.
+     - Open, pending with three attempts. The product's buffer is unchanged and moves 142, 126 and 154 mV at tt,
+       ss and ff. Three class AB buffers (``tests/cases/cp/``, ``doc/failures.rst`` 1.13 to 1.15) met the row,
+       the best at 11.39, 16.52 and 8.98 mV, but the first kept 10 degrees of phase margin and the other two
+       stalled operating points of the cp and offset benches.
    * - S7
      - The static phase error is measured at vmid only.
      - Medium
      - The offset bench at 0.375, 0.5 and 0.625 vdd.
-     - Offset bench at every corner.
-     - Open. The offset bench is unchanged in this release.
+     - Offset bench at every corner; ``tests/offset.test`` checks the pick of the worst level with the worst
+       level first, in the middle and last, and fails on a missing or garbled figure.
+     - Closed. The rows take the worst of 0.375, 0.5 and 0.625 vdd (``doc/benches.rst`` 2). On this release's
+       pump spe_3sigma_ps is 9.69, 12.29 and 7.66 ps and spe_worst_ps 6.64, 8.76 and 5.22 ps at tt, ss and ff, all
+       within 15 ps and worst at 0.625 vdd at every corner. At vdd/2 the figures agree with the clean-clone
+       run within 0.002 ps. The bench took 426 to 652 CPU seconds a corner, two runs side by side, against 294 at
+       vdd/2 alone (``doc/failures.rst`` 10.4).
    * - S8
      - Calibration ends at the ratio bus, not at the ratio that req sampled.
      - High

@@ -233,6 +233,36 @@ rename charge::simulate {}
 rename real_simulate charge::simulate
 source [file join $root scripts charge.tcl]
 
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+set raw "Title: t\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(vctl)\tvoltage\n\t2\tv(n.xcp.nmsw#d)\tvoltage\n\t3\ti(vsup)\tcurrent\nValues:\n 0\t0.000000e+00\n\t3.5e-01\n\t1.0e-01\n\t-2.0e-05\n\n 1\t1e-12\n\t3.5e-01\n\t1.0e-01\n\t-2.0e-05\n"
+
+test raw-known {node voltages of the first point, internal nodes and currents left out} -body {
+    charge::raw_nodes $raw
+} -result {vctl 3.5e-01}
+
+test raw-garbled {a garbled value fails} -body {
+    charge::raw_nodes [string map {3.5e-01 three} $raw]
+} -returnCodes error -result {unreadable value "three" of v(vctl)}
+
+test raw-short {a raw file cut inside its first point fails} -body {
+    charge::raw_nodes [string range $raw 0 [expr {[string first "\t1.0e-01" $raw] - 1}]]
+} -returnCodes error -match glob -result {raw file with 4 of 4 variables or a short first point}
+
+test raw-missing {a file that is not a raw file fails} -body {
+    charge::raw_nodes "Error: no such vector\n"
+} -returnCodes error -result {raw file without its variables and values}
+
+test deck-level {the operating point and its hints follow the level} -body {
+    set charge::level 0.375
+    set charge::nodeset {vctl 0.2625 xcp.vdmp 0.26}
+    set lines [charge::circuit]
+    set charge::level 0.5
+    set charge::nodeset {}
+    list [lsearch -inline -glob $lines ".ic v(vctl)*"] [lsearch -all -inline -glob $lines ".nodeset *"]
+} -result {{.ic v(vctl)={0.375*vdd} v(vc1)={0.375*vdd}} {{.nodeset v(vctl)=0.2625} {.nodeset v(xcp.vdmp)=0.26}}}
+
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_RFAC} {
     unset -nocomplain ::env($name)
 }

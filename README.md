@@ -174,7 +174,7 @@ Other targets are listed below.
 |---|---|---|
 | `make osc` | all 16 bands at four control levels, band bits through the bench drivers, with div2 and buf as loads; the band nearest 7.0 GHz at its lock point with every supply moved by 1 % either way | fmin_ghz, fmax_ghz, overlap_min_pct, Kvco per band, supply_pushing_ghz_per_v, `doc/plots/tuning_CORNER.png` |
 | `make pfd` | detector with the phase swept near +-2 pi on both sides in both modes, pump gain points | blind_fast_ps, blind_fallback_ps, gain curve, static_offset_ps |
-| `make offset` | detector, pump, bias and filter with mismatch, 30 seeds, phase held near zero | spe_mean_ps, spe_sigma_ps, spe_3sigma_ps, spe_worst_ps, per-seed errors in `seeds.txt` |
+| `make offset` | detector, pump, bias and filter with mismatch, 30 seeds at 0.375, 0.5 and 0.625 vdd, phase held near zero | spe_3sigma_ps and spe_worst_ps at the worst level, each level's figures, per-seed errors in `seeds.txt` |
 | `make spur` | band and Kvco near 7.0 GHz on the vco, pump ripple in lock | spur_dbc, Kvco, ripple harmonics |
 | `make div` | div2's highest toggle rate behind a copy of the oscillator's output stage, div2 and divn at 7 GHz through 28 to 14 and 14 to 28 | div2_fmax, fb periods, shortest high time, band timing |
 | `make cp` | pump, filter and bias | pump currents and mismatch over the window, buffer tracking, vset preset, leakage, bias start-up |
@@ -184,6 +184,7 @@ Other targets are listed below.
 | `make jitter` | lock point, ISF of the ring from 48 charge kicks, `.noise` of pump, filter, bias, V-I converter and ring (each ring device's flicker through the ISF on its own), R1, C1 and C2 from the netlist and Icp measured at the lock point for the loop's transfer, and the supply pushing at the lock point | rj_ps and vco_rj_ps (estimates), the share of each source, rj_supply_ps for 100 nV/rtHz of supply noise (not in rj_ps), fom_estimate_db, `doc/plots/phase_noise_CORNER.png` |
 | `make model` | oscillator lock points and gain, and pump currents, on transistors (`doc/benches.rst` 4) | bw_min_mhz, bw_max_mhz, pm_min_deg and where each falls |
 | `make fit` | the osc, pfd and cp benches at `CORNER`, then `scripts/fit.tcl` | `build/fit/CORNER/model.sp`: band table, blind zones, lock pulse width, pump gain and offset, preset switch |
+| `make dump` | the pump at 0.375 and 0.625 vdd through 2 ns up and dn pulses, vctl held | dump_excursion_mv and each pulse's excursion of the dump node from vctl |
 | `make start` | bias cell from a supply ramp, with the loads of the loop on its outputs | iref_start_ns, ibias_start_ns, bias_start_ns (vmid included) |
 | `make model-loop` | the behavioural model loop from the 20 ps step | phase error at each reference edge |
 | `make lint` | `verilator --lint-only -Wall` and a Yosys read_slang synthesis of `rtl/` | warnings, cell count |
@@ -235,6 +236,7 @@ timed the same way. The whole run's figure is the `/usr/bin/time` total of `.ci/
 | pfd | 166 | 177 | 175 | blind-zone bisection in both modes over whole cycles, each point a run of its own, charge curve, gain points |
 | start | 1 | 1 | 1 | bias from a supply ramp |
 | offset | 294 | 286 | 301 | 30 seeds of two or three held phases |
+| dump | 7 | 7 | 8 | one transient of 6.5 ns, two pumps (measured on this release outside the clean-clone run) |
 | spur | 134 | 130 | 136 | five oscillator runs, three charge runs and two reference cycles |
 | model | 136 | 111 | 124 | oscillator lock points at a 1.8 ps step and pump currents on transistors |
 | clken | | 54 | 57 | ss and ff only; one transient of 241 enable cycles (`make clken` on commit 54d88ed, added after the clean-clone run) |
@@ -280,18 +282,17 @@ in the controller's SDC (caught by the pnr bench's setup slack). With doubled wi
 tt, ss or ff (`doc/benches.rst` 8), and every block works and meets its rows at the four crossings of the ranges (`doc/benches.rst` 9). The
 wire-load and crossing runs were made on an earlier release (c9f212b) and have not been repeated on this one.
 
-`signoff/pending` lists the three unmet project rows above and the project's own open items. The preset check of
+`signoff/pending` lists the three unmet project rows above, the dump row of S6 and the project's own open items. The preset check of
 design review item 9 is shown out of reach by analysis and three attempts rerun on transistors
 (`doc/failures.rst` 8.20). The platform's KLayout deck gives 34 M4.S.5 markers in the routed controller that the
 router does not see and that router settings were not found to avoid (2.6, `doc/failures.rst` 13.8). The cases of
-the review of the signed-off release that this release does not close (S4, S6, S7 and the pfd.sch reason of S21,
-for the detector and the pump) are listed one by one, and S1 and S2 stand as the three unmet rows.
+the review of the signed-off release that this release does not close (S4, S6 and the pfd.sch reason of S21, for
+the detector and the pump) are listed one by one, and S1 and S2 stand as the three unmet rows.
 The controller's cases are closed. req alone sets the target (S8), a searched bit keeps written codes out of
 refreshes (S9), the reset test steps every address and fails on a copy without the reset of the search results
 (S10), the model's detector takes its blind zone from the controller's pc_en (S11), the logic bench and the
 gate-level run fit their model at ss in their own runs (S13), and a band change of a running loop is a retune with
-clk_en low, held by the relock bench's clk_period_min_pct (S19). buf passes clk_en through two oscillator flops,
-held by the clken bench's rows clken_pulse and clken_retiming at ss and ff (S5). S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
+clk_en low, held by the relock bench's clk_period_min_pct (S19). buf passes clk_en through two oscillator flops, held by the clken bench's rows clken_pulse and clken_retiming at ss and ff (S5). S7 is closed: the offset bench's rows take the worst of 0.375, 0.5 and 0.625 vdd, at 426 to 652 CPU seconds a corner (two runs side by side) against the 294 of the run-time table (`doc/failures.rst` 10.4). S6 stays open: the dump bench holds the dump node to 20 mV through 2 ns pulses at both ends of the middle half, the product's buffer misses it by far, and three class AB buffers met it but stalled operating points of other benches, so they stand as trial patches (`doc/failures.rst` 1.13 to 1.15). S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
 own, takes R1, C1 and C2 from the netlist and Icp from the lock point, and gives figures at ss and ff. The osc
 bench drives the band bits through the bench drivers. The clean-clone run took 9,809 core-seconds, 2 % past the
 9,600 of its budget, because the logic and pnr benches and their faults now fit their model at ss in their own
