@@ -1329,7 +1329,53 @@ oscillator and its bias, and is not part of rj_ps.
 
 
 11. Clock enable bench
-===============
+======================
+
+clk_en comes from the controller in the reference domain and, in lock, reaches buf at a fixed phase to the
+oscillator, so at some ratio and corner it can toggle at the same point of every period. buf passes it through two
+master-slave flops clocked by the falling edge of its own copy of the oscillator (x2) before the gate. The first
+flop samples clk_en and has a whole period to settle before the second takes its output, and the gate's enable
+changes just after x2 falls, while x2 holds the gate's output low. A rise of clk_en therefore reaches clk after one
+to two periods, and no clk pulse is cut short, wherever clk_en falls in the period.
+
+The clken bench (``bench/clken.tcl``, ``make clken CORNER=``) runs buf on transistors behind a copy of the
+oscillator's output stage, driven at 7.0 GHz by the mon bench's trapezoid fitted to r2, with div2 and the wire
+loads beside it and 20 fF on clk. clk_en comes through the bench drivers as a pulse train of 241 cycles. Each cycle
+lasts 2.75 periods and a 240th of a period (0.595 ps), with equal high and low levels of 1.38 periods, so that each
+level is sampled on one or two oscillator edges. Successive rises advance 181 steps of 240 in phase, and since 181
+and 240 share no factor, the rises land once on every step of the period, as do the falls. The bench takes each
+enable edge's phase at buf's pin against the grid of the oscillator net's falling edges, and the run fails if any
+gap between the phases of the rises, or of the falls, exceeds 1 ps. The transient uses a 2 ps largest time step.
+
+Every clk pulse after the first enable edge is measured at half of vdd. A runt, an excursion past 0.2 or 0.8 vdd
+that turns back before half of vdd, counts as a pulse of no width. Pulses are grouped into bursts, split at low
+pulses longer than a period, and the run fails unless there is exactly one burst for each enable rise. The figures
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - clk_pulse_min_pct
+     - Shortest clk pulse, high or low, as a share of the 7.0 GHz period, 0 with any runt (row ``clken_pulse``, at
+       least 40 % at ss and ff)
+   * - clk_high_min_pct, clk_low_min_pct
+     - Shortest high and shortest low pulse
+   * - latency_on_min_periods, latency_on_max_periods
+     - Time from an enable rise to its burst's first clk rise, in periods (row ``clken_retiming``, at least 1 at ss
+       and ff)
+   * - latency_off_min_periods, latency_off_max_periods
+     - Time from an enable fall to its burst's last clk fall
+   * - sweep_step_ps
+     - Largest phase gap between enable edges at buf's pin
+   * - clk_pulses, clk_bursts, enable_rises
+     - Counts of high pulses, bursts and enable rises
+   * - in_rise_ps, in_fall_ps, in_duty_pct, in_period_ps
+     - Edges of the oscillator net that clocks buf
+
+The table below gives the runs of ``make clken`` on commit 54d88ed (transistor schematics).
+
 .. list-table::
    :header-rows: 1
 
