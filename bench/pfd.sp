@@ -146,7 +146,7 @@ let points = 21
 let phases = vector(21) * 5 - 50
 let charges = vector(21) * 0 + invalid
 let tdvalue = -1
-let tresvalue = -1
+let releasevalue = -1
 let pulsevalue = -1
 let c1 = -1
 let c2 = -1
@@ -179,13 +179,13 @@ while index < points
     let charges[index] = held[last] - held[0]
     if phases[index] = 0
       let tdrun = -1
-      let tresrun = -1
+      let releaserun = -1
       let pulserun = -1
       meas tran tdrun trig v(ref) val=$&half rise=1 targ v(xpfd.refd) val=$&half rise=1
-      meas tran tresrun trig v(ref) val=$&half rise=1 targ v(xpfd.rst) val=$&half fall=1
+      meas tran releaserun trig v(ref) val=$&half rise=1 targ v(xpfd.rst) val=$&half fall=1
       meas tran pulserun trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
       let tdvalue = tdrun
-      let tresvalue = tresrun
+      let releasevalue = releaserun
       let pulsevalue = pulserun
     end
   end
@@ -281,15 +281,15 @@ let highs[1] = 2.9e-9
 let blind = vector(8) * 0 - 1
 let usable = 0
 if tdvalue > 0
-  if tresvalue > tdvalue
+  if releasevalue > tdvalue
     let usable = 1
   end
 end
 
 * first estimates from T_res - T_D, the fb-late side from the ref-late one
 let estimates = vector(2)
-let estimates[0] = 0.5e-12 * floor((tresvalue - tdvalue) * 1.25 / 0.5e-12 + 0.5)
-let estimates[1] = 0.5e-12 * floor((tresvalue - tdvalue) * 1.3 / 0.5e-12 + 0.5)
+let estimates[0] = 0.5e-12 * floor((releasevalue - tdvalue) * 1.25 / 0.5e-12 + 0.5)
+let estimates[1] = 0.5e-12 * floor((releasevalue - tdvalue) * 1.3 / 0.5e-12 + 0.5)
 alterparam load = 0
 alterparam start = 20p
 
@@ -413,6 +413,8 @@ end
 * Figures
 * ------------------------------------------------------------------------------
 * blind zones in ps, worse over sides and fb high times first
+let fastzone = -1
+let fallbackzone = -1
 let complete = 1
 let index = 0
 while index < 8
@@ -430,6 +432,7 @@ if complete = 1
     end
     let index = index + 1
   end
+  let fastzone = worst
   let value = worst * 1e12
   echo "blind_fast_ps = $&value"
   let worst = blind[4]
@@ -440,6 +443,7 @@ if complete = 1
     end
     let index = index + 1
   end
+  let fallbackzone = worst
   let value = worst * 1e12
   echo "blind_fallback_ps = $&value"
   let value = blind[0] * 1e12
@@ -548,19 +552,32 @@ while index < 4
   let index = index + 1
 end
 
+* reset timing in ps at zero phase. T_res is the fall of the internal reset
+* after the ref pin and delta is T_res - T_D. The lock pulse is the width of up,
+* the pulse that the model's detector gives at lock. A release no later than T_D
+* leaves no delta, and then neither it nor the zones against it are printed.
+let delta = releasevalue - tdvalue
 if tdvalue > 0
-  if tresvalue > 0
+  if delta > 0
     let value = tdvalue * 1e12
     echo "td_ps = $&value"
-    let value = tresvalue * 1e12
-    echo "tres_ps = $&value"
-    let value = (tresvalue - tdvalue) * 1e12
+    let value = releasevalue * 1e12
+    echo "reset_release_ps = $&value"
+    let value = delta * 1e12
     echo "delta_ps = $&value"
+    if fastzone > 0
+      let value = (fastzone - delta) * 1e12
+      echo "fast_over_delta_ps = $&value"
+    end
+    if fallbackzone > 0
+      let value = (fallbackzone - delta) * 1e12
+      echo "fallback_over_delta_ps = $&value"
+    end
   end
 end
 if pulsevalue > 0
   let value = pulsevalue * 1e12
-  echo "pulse_ps = $&value"
+  echo "lock_pulse_ps = $&value"
 end
 if power > 0
   let value = power * 1e6

@@ -146,7 +146,7 @@ proc fit::run {corner folder target} {
     set detector [figures [read_text $pfd_file]]
     set blind_fast [expr {[figure $detector blind_fast_ps $pfd_file] * 1e-12}]
     set blind_fallback [expr {[figure $detector blind_fallback_ps $pfd_file] * 1e-12}]
-    set pulse [expr {[figure $detector pulse_ps $pfd_file] * 1e-12}]
+    set pulse [expr {[figure $detector lock_pulse_ps $pfd_file] * 1e-12}]
     set offset [expr {[figure $detector static_offset_ps $pfd_file] * 1e-12}]
     set icp [expr {[figure $detector charge_slope_fc_per_ps $pfd_file] * 1e-3}]
     if {$icp <= 0} { error "$pfd_file: the pump gain is not positive" }

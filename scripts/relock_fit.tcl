@@ -243,8 +243,8 @@ proc relockfit::timing_deck {text} {
     lassign [detector_parts $text] circuit sections
     set body [charge_section [section $sections "Small-phase charge"] {0}]
     lappend body "" {*}[section $sections "Blind zone"] "" "* detector timing figures"
-    foreach name {td tres pulse} {
-        lappend body {*}[echo_lines "${name}value > 0" "${name}value * 1e12" ${name}_ps]
+    foreach {name figure} {td td_ps release reset_release_ps pulse lock_pulse_ps} {
+        lappend body {*}[echo_lines "${name}value > 0" "${name}value * 1e12" $figure]
     }
     set index 0
     foreach item $items {
@@ -267,7 +267,7 @@ proc relockfit::timing_figures {text source} {
         }
         set blind($mode) [expr {$worst * 1e-12}]
     }
-    set pulse [fit::figure $figures pulse_ps $source]
+    set pulse [fit::figure $figures lock_pulse_ps $source]
     if {$pulse <= 0} { error "$source: the lock pulse width is not positive" }
     return [dict create blind_fast $blind(fast) blind_fallback $blind(fallback) tres [expr {$pulse * 1e-12}]]
 }

@@ -67,7 +67,7 @@ test tuning-failed-level {a level that the bench left at -1 is refused} -body {
 # ------------------------------------------------------------------------------
 test figures-read {figures of a bench log} -body {
     set figures [fit::figures [fit::read_text [case pfd_run.txt]]]
-    list [fit::figure $figures blind_fast_ps pfd] [fit::figure $figures pulse_ps pfd]
+    list [fit::figure $figures blind_fast_ps pfd] [fit::figure $figures lock_pulse_ps pfd]
 } -result {25.5 80.0}
 
 test figures-missing {a figure that the bench did not print is an error} -body {
@@ -75,8 +75,8 @@ test figures-missing {a figure that the bench did not print is an error} -body {
 } -returnCodes error -result {pfd printed no td_ps}
 
 test figures-garbled {a garbled figure is an error} -body {
-    fit::figure [fit::figures "pulse_ps = 8O.0"] pulse_ps pfd
-} -returnCodes error -result {pfd printed a garbled pulse_ps: 8O.0}
+    fit::figure [fit::figures "lock_pulse_ps = 8O.0"] lock_pulse_ps pfd
+} -returnCodes error -result {pfd printed a garbled lock_pulse_ps: 8O.0}
 
 # A 0.4 ps lag of fb with 80 ps pulses and 50 uA needs 0.25 uA more sink
 # than source; the sign follows the offset.

@@ -126,7 +126,7 @@ test relockfit-timing-pfd {the deck bench's own worst zones and lock pulse from 
     set figures [fit::figures $text]
     list [near [dict get $result blind_fast] [expr {[dict get $figures blind_fast_ps] * 1e-12}]] \
         [near [dict get $result blind_fallback] [expr {[dict get $figures blind_fallback_ps] * 1e-12}]] \
-        [near [dict get $result tres] [expr {[dict get $figures pulse_ps] * 1e-12}]]
+        [near [dict get $result tres] [expr {[dict get $figures lock_pulse_ps] * 1e-12}]]
 } -result {1 1 1}
 
 test relockfit-timing-missing-item {a blind-zone search that printed nothing is an error} -body {
@@ -135,14 +135,14 @@ test relockfit-timing-missing-item {a blind-zone search that printed nothing is 
 } -returnCodes error -result {run/timing/run.log printed no blind_fallback_fblate_n28_ps}
 
 test relockfit-timing-missing-pulse {a run without the lock pulse is an error} -body {
-    set text [regsub -line {^pulse_ps = .*$} [case_text detector_run.txt] {}]
+    set text [regsub -line {^lock_pulse_ps = .*$} [case_text detector_run.txt] {}]
     relockfit::timing_figures $text run.log
-} -returnCodes error -result {run.log printed no pulse_ps}
+} -returnCodes error -result {run.log printed no lock_pulse_ps}
 
 test relockfit-timing-garbled {a garbled pulse width is an error} -body {
-    set text [regsub -line {^pulse_ps = .*$} [case_text detector_run.txt] {pulse_ps = nan}]
+    set text [regsub -line {^lock_pulse_ps = .*$} [case_text detector_run.txt] {lock_pulse_ps = nan}]
     relockfit::timing_figures $text run.log
-} -returnCodes error -result {run.log printed a garbled pulse_ps: nan}
+} -returnCodes error -result {run.log printed a garbled lock_pulse_ps: nan}
 
 test relockfit-timing-garbled-zone {a garbled blind zone is an error} -body {
     set text [regsub -line {^blind_fast_fblate_n28_ps = .*$} [case_text detector_run.txt] \
@@ -157,7 +157,7 @@ test relockfit-timing-negative-zone {a negative blind zone is an error} -body {
 } -returnCodes error -result {run.log: the blind-zone search fast_reflate_n14 did not converge}
 
 test relockfit-timing-zero-pulse {a zero pulse width is an error} -body {
-    set text [regsub -line {^pulse_ps = .*$} [case_text detector_run.txt] {pulse_ps = 0}]
+    set text [regsub -line {^lock_pulse_ps = .*$} [case_text detector_run.txt] {lock_pulse_ps = 0}]
     relockfit::timing_figures $text run.log
 } -returnCodes error -result {run.log: the lock pulse width is not positive}
 
@@ -181,7 +181,7 @@ test relockfit-timing-deck {pfd.sp's circuit, its zero-phase charge run on two-e
         [string match {*Detector power*} $deck] \
         [string match {*$ROOT*} $deck] \
         [regexp -all -line {^\s*echo "blind_\w+_ps = } $deck] \
-        [regexp -all -line {^\s*echo "(td|tres|pulse)_ps = } $deck] \
+        [regexp -all -line {^\s*echo "(td|reset_release|lock_pulse)_ps = } $deck] \
         [regexp -all -line {^\s*echo "charge_} $deck]
 } -cleanup {
     unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
