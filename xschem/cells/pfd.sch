@@ -144,25 +144,38 @@ C {devices/lab_pin.sym} 420 510 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 380 540 0 0 {name=l58 lab=pcb}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l59 lab=peu}
 C {devices/lab_pin.sym} 420 540 0 0 {name=l60 lab=vdd}
-T {2 fins: mode switch, as strong as the pull-up it enables} 450 495 0 0 0.2 0.2 {}
-C {devices/pfet_lvt.sym} 400 660 0 0 {name=MP7u model=pmos_lvt l=20n nfin=2}
+T {2 fins: mode switch, 2 fins keep the precharge at 1 fin strength} 450 495 0 0 0.2 0.2 {}
+C {devices/pfet_lvt.sym} 400 660 0 0 {name=MP7u model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l61 lab=peu}
-C {devices/lab_pin.sym} 380 660 0 0 {name=l62 lab=ref}
-C {devices/lab_pin.sym} 420 690 0 0 {name=l63 lab=n1u}
+C {devices/lab_pin.sym} 380 660 0 0 {name=l62 lab=wu}
+C {devices/lab_pin.sym} 420 690 0 0 {name=l63 lab=t1u}
 C {devices/lab_pin.sym} 420 660 0 0 {name=l64 lab=vdd}
-T {2 fins: precharge at the undelayed falling edge} 450 615 0 0 0.2 0.2 {}
+T {1 fin: precharge of t1u in the window, weak against MN1u so that the reset still wins} 450 615 0 0 0.2 0.2 {}
+C {cells/pfd_nand_unit.sym} 400 1000 0 0 {name=xwu}
+C {devices/lab_pin.sym} 360 990 0 0 {name=l340 lab=ref}
+C {devices/lab_pin.sym} 360 1010 0 0 {name=l341 lab=refdb}
+C {devices/lab_pin.sym} 440 1000 0 0 {name=l342 lab=wu}
+C {devices/lab_pin.sym} 400 960 0 0 {name=l343 lab=vdd}
+C {devices/lab_pin.sym} 400 1040 0 0 {name=l344 lab=vss}
+T {unit: precharge window, low from the ref edge until refdb falls} 450 955 0 0 0.2 0.2 {}
+C {cells/pfd_inv.sym} 400 1150 0 0 {name=xwiu}
+C {devices/lab_pin.sym} 360 1150 0 0 {name=l350 lab=refd}
+C {devices/lab_pin.sym} 440 1150 0 0 {name=l351 lab=refdb}
+C {devices/lab_pin.sym} 400 1110 0 0 {name=l352 lab=vdd}
+C {devices/lab_pin.sym} 400 1190 0 0 {name=l353 lab=vss}
+T {unit: ends the window one stage after refd, which the recharge of t1u needs} 450 1105 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 100 760 0 0 {name=MP2u model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l65 lab=n1u}
 C {devices/lab_pin.sym} 80 760 0 0 {name=l66 lab=rst}
 C {devices/lab_pin.sym} 120 790 0 0 {name=l67 lab=t1u}
 C {devices/lab_pin.sym} 120 760 0 0 {name=l68 lab=vdd}
-T {2 fins: series reset device, matches MP1} 150 715 0 0 0.2 0.2 {}
-C {devices/nfet_lvt.sym} 100 920 0 0 {name=MN1u model=nmos_lvt l=20n nfin=2}
+T {2 fins: series device held off in reset, smaller than MP1 to keep the reset line light} 150 715 0 0 0.2 0.2 {}
+C {devices/nfet_lvt.sym} 100 920 0 0 {name=MN1u model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 120 890 0 0 {name=l69 lab=t1u}
 C {devices/lab_pin.sym} 80 920 0 0 {name=l70 lab=rst}
 C {devices/lab_pin.sym} 120 950 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 120 920 0 0 {name=l72 lab=vss}
-T {2 fins: fast discharge of the internal node, part of T_res} 150 875 0 0 0.2 0.2 {}
+T {3 fins: discharges the internal node against the window precharge, part of T_res} 150 875 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 700 600 0 0 {name=MP3u model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 720 570 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l74 lab=t1u}
@@ -205,25 +218,38 @@ C {devices/lab_pin.sym} 1820 510 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1780 540 0 0 {name=l94 lab=pcb}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l95 lab=ped}
 C {devices/lab_pin.sym} 1820 540 0 0 {name=l96 lab=vdd}
-T {2 fins: mode switch, as strong as the pull-up it enables} 1850 495 0 0 0.2 0.2 {}
-C {devices/pfet_lvt.sym} 1800 660 0 0 {name=MP7d model=pmos_lvt l=20n nfin=2}
+T {2 fins: mode switch, 2 fins keep the precharge at 1 fin strength} 1850 495 0 0 0.2 0.2 {}
+C {devices/pfet_lvt.sym} 1800 660 0 0 {name=MP7d model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l97 lab=ped}
-C {devices/lab_pin.sym} 1780 660 0 0 {name=l98 lab=fb}
-C {devices/lab_pin.sym} 1820 690 0 0 {name=l99 lab=n1d}
+C {devices/lab_pin.sym} 1780 660 0 0 {name=l98 lab=wd}
+C {devices/lab_pin.sym} 1820 690 0 0 {name=l99 lab=t1d}
 C {devices/lab_pin.sym} 1820 660 0 0 {name=l100 lab=vdd}
-T {2 fins: precharge at the undelayed falling edge} 1850 615 0 0 0.2 0.2 {}
+T {1 fin: precharge of t1d in the window, weak against MN1d so that the reset still wins} 1850 615 0 0 0.2 0.2 {}
+C {cells/pfd_nand_unit.sym} 1800 1000 0 0 {name=xwd}
+C {devices/lab_pin.sym} 1760 990 0 0 {name=l345 lab=fb}
+C {devices/lab_pin.sym} 1760 1010 0 0 {name=l346 lab=fbdb}
+C {devices/lab_pin.sym} 1840 1000 0 0 {name=l347 lab=wd}
+C {devices/lab_pin.sym} 1800 960 0 0 {name=l348 lab=vdd}
+C {devices/lab_pin.sym} 1800 1040 0 0 {name=l349 lab=vss}
+T {unit: precharge window, low from the fb edge until fbdb falls} 1850 955 0 0 0.2 0.2 {}
+C {cells/pfd_inv.sym} 1800 1150 0 0 {name=xwid}
+C {devices/lab_pin.sym} 1760 1150 0 0 {name=l354 lab=fbd}
+C {devices/lab_pin.sym} 1840 1150 0 0 {name=l355 lab=fbdb}
+C {devices/lab_pin.sym} 1800 1110 0 0 {name=l356 lab=vdd}
+C {devices/lab_pin.sym} 1800 1190 0 0 {name=l357 lab=vss}
+T {unit: ends the window one stage after fbd, which the recharge of t1d needs} 1850 1105 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 1500 760 0 0 {name=MP2d model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1520 730 0 0 {name=l101 lab=n1d}
 C {devices/lab_pin.sym} 1480 760 0 0 {name=l102 lab=rst}
 C {devices/lab_pin.sym} 1520 790 0 0 {name=l103 lab=t1d}
 C {devices/lab_pin.sym} 1520 760 0 0 {name=l104 lab=vdd}
-T {2 fins: series reset device, matches MP1} 1550 715 0 0 0.2 0.2 {}
-C {devices/nfet_lvt.sym} 1500 920 0 0 {name=MN1d model=nmos_lvt l=20n nfin=2}
+T {2 fins: series device held off in reset, smaller than MP1 to keep the reset line light} 1550 715 0 0 0.2 0.2 {}
+C {devices/nfet_lvt.sym} 1500 920 0 0 {name=MN1d model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 1520 890 0 0 {name=l105 lab=t1d}
 C {devices/lab_pin.sym} 1480 920 0 0 {name=l106 lab=rst}
 C {devices/lab_pin.sym} 1520 950 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1520 920 0 0 {name=l108 lab=vss}
-T {2 fins: fast discharge of the internal node, part of T_res} 1550 875 0 0 0.2 0.2 {}
+T {3 fins: discharges the internal node against the window precharge, part of T_res} 1550 875 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 2100 600 0 0 {name=MP3d model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 2120 570 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l110 lab=t1d}
@@ -261,19 +287,25 @@ C {devices/lab_pin.sym} 160 1410 0 0 {name=l126 lab=dni}
 C {devices/lab_pin.sym} 240 1400 0 0 {name=l127 lab=rstb}
 C {devices/lab_pin.sym} 200 1360 0 0 {name=l128 lab=vdd}
 C {devices/lab_pin.sym} 200 1440 0 0 {name=l129 lab=vss}
-T {1 fin stack: part of T_res} 250 1355 0 0 0.2 0.2 {}
+T {2-fin stack: part of T_res} 250 1355 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 500 1400 0 0 {name=xrs1}
 C {devices/lab_pin.sym} 460 1400 0 0 {name=l130 lab=rstb}
 C {devices/lab_pin.sym} 540 1400 0 0 {name=l131 lab=rst}
 C {devices/lab_pin.sym} 500 1360 0 0 {name=l132 lab=vdd}
 C {devices/lab_pin.sym} 500 1440 0 0 {name=l133 lab=vss}
-T {unit: two in parallel drive eight gate fins} 550 1355 0 0 0.2 0.2 {}
+T {unit: three in parallel drive ten gate fins} 550 1355 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 500 1560 0 0 {name=xrs2}
 C {devices/lab_pin.sym} 460 1560 0 0 {name=l134 lab=rstb}
 C {devices/lab_pin.sym} 540 1560 0 0 {name=l135 lab=rst}
 C {devices/lab_pin.sym} 500 1520 0 0 {name=l136 lab=vdd}
 C {devices/lab_pin.sym} 500 1600 0 0 {name=l137 lab=vss}
-T {unit: second of the parallel pair} 550 1515 0 0 0.2 0.2 {}
+T {unit: second of the three} 550 1515 0 0 0.2 0.2 {}
+C {cells/pfd_inv.sym} 500 1720 0 0 {name=xrs3}
+C {devices/lab_pin.sym} 460 1720 0 0 {name=l358 lab=rstb}
+C {devices/lab_pin.sym} 540 1720 0 0 {name=l359 lab=rst}
+C {devices/lab_pin.sym} 500 1680 0 0 {name=l360 lab=vdd}
+C {devices/lab_pin.sym} 500 1760 0 0 {name=l361 lab=vss}
+T {unit: third of the three, for the 3-fin MN1 pair} 550 1675 0 0 0.2 0.2 {}
 T {up outputs} 1000 1300 0 0 0.3 0.3 {}
 C {cells/pfd_inv.sym} 1000 1400 0 0 {name=xou0}
 C {devices/lab_pin.sym} 960 1400 0 0 {name=l138 lab=upi}
