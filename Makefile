@@ -22,6 +22,9 @@ build/netlist/%.spice: xschem/cells/%.sch $(SYMBOLS) scripts/netlist.tcl scripts
 	@mkdir -p $(dir $@)
 	tclsh scripts/netlist.tcl $< $@
 
+# The detector's netlist holds its gate cells.
+build/netlist/pfd.spice: xschem/cells/pfd_inv.sch xschem/cells/pfd_nand.sch xschem/cells/pfd_nand_unit.sch
+
 build/netlist/drivers.spice: bench/drivers.sp scripts/netlist.tcl
 	@mkdir -p $(dir $@)
 	tclsh scripts/netlist.tcl $< $@

@@ -18,12 +18,12 @@ C {devices/lab_pin.sym} -120 -80 0 0 {name=l2 lab=a}
 C {devices/lab_pin.sym} -80 -50 0 0 {name=l3 lab=y}
 C {devices/lab_pin.sym} -80 -80 0 0 {name=l4 lab=vdd}
 T {1 fin: pulls up at the input fall, matched to MPB} -50 -125 0 0 0.2 0.2 {}
-C {devices/pfet_lvt.sym} 100 -80 0 0 {name=MPB model=pmos_lvt l=20n nfin=1}
+C {devices/pfet_lvt.sym} 100 -80 0 0 {name=MPB model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 120 -110 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 80 -80 0 0 {name=l6 lab=b}
 C {devices/lab_pin.sym} 120 -50 0 0 {name=l7 lab=y}
 C {devices/lab_pin.sym} 120 -80 0 0 {name=l8 lab=vdd}
-T {1 fin: its rise ends the window, one stage after the delayed input} 150 -125 0 0 0.2 0.2 {}
+T {2 fins: its rise ends the window, and 2 fins place the end where the fast zone meets T_res - T_D} 150 -125 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 0 60 0 0 {name=MNA model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l9 lab=y}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l10 lab=a}
@@ -35,4 +35,4 @@ C {devices/lab_pin.sym} 20 150 0 0 {name=l13 lab=mid}
 C {devices/lab_pin.sym} -20 180 0 0 {name=l14 lab=b}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l16 lab=vss}
-T {1 fin: second of the stack, light load on refdb} 50 135 0 0 0.2 0.2 {}
+T {1 fin: second of the stack, light load on the inverted delayed input} 50 135 0 0 0.2 0.2 {}
