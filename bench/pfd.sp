@@ -288,10 +288,16 @@ end
 
 * first estimates from T_res - T_D, the fb-late side from the ref-late one
 let estimates = vector(2)
-let estimates[0] = 0.5e-12 * floor((releasevalue - tdvalue) * 1.25 / 0.5e-12 + 0.5)
-let estimates[1] = 0.5e-12 * floor((releasevalue - tdvalue) * 1.3 / 0.5e-12 + 0.5)
+let estimates[0] = 0.5e-12 * floor((releasevalue - tdvalue) / 0.5e-12 + 0.5)
+let estimates[1] = 0.5e-12 * floor((releasevalue - tdvalue) * 1.4 / 0.5e-12 + 0.5)
 alterparam load = 0
 alterparam start = 20p
+
+* The searches let the time step grow to 2 ps between edges, which halves
+* their CPU time against 1 ps and moved no zone by more than 0.5 ps at tt, ss
+* and ff. Steps of 5 and 10 ps with trtol=1 and reltol=1e-4 moved zones by
+* 1 ps, and stopped a run at ff (doc/benches.rst, detector bench).
+let zonestep = 2e-12
 
 let item = 0
 while item < 8 * usable
@@ -350,7 +356,7 @@ while item < 8 * usable
     end
     let finish = finish + 0.2e-9
     reset
-    tran $&step $&finish 0 $&step
+    tran $&step $&finish 0 $&zonestep
     let last = length(time) - 1
     let stop = time[last]
     if side = 0

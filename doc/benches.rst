@@ -21,7 +21,7 @@ would take about 26 minutes standalone and more beside the other benches of a si
 specification allows in that case:
 
 1. The detector run: the pfd bench's own blind-zone searches and lock-pulse measurement (``bench/pfd.sp``) at the
-   bench's corner, which give the model's blind zone in each mode and its reset time.
+   bench's corner, which give the model's blind zone in each mode and its lock pulse width.
 2. A search on the transistor oscillator, dividers, output buffer and bias with their loads. vctl is stepped by a
    bench source, and the band and control voltage where the oscillator runs at 7.0 GHz (fb at 250 MHz) are found
    within 0.1 mV.
@@ -44,7 +44,7 @@ specification allows in that case:
    The model's pump gives model_charge_zero_fc and its Icp for the same two figures.
 5. The model run: the behavioural loop (``model/model_loop.tcl``) on the same step, with the oscillator fitted as
    in the settling run, the pump current, offset and leakage from operating points of the transistor pump at the
-   preset, the lpf cell's values with the corner's rfac and cfac, and the detector's blind zone and reset time
+   preset, the lpf cell's values with the corner's rfac and cfac, and the detector's blind zone and lock pulse
    from the detector run in the bench's mode. step_err_settling_pct is the largest difference of the model's
    phase errors from the settling run's over the 40 cycles, and step_err_check_pct that from the check run's over
    its ten cycles, each as a share of the step. The second compares the model's oscillator and dividers with

@@ -988,8 +988,9 @@ proc datasheet::document {context} {
     set relock_fast [span $results relock_fast]
     set relock_fallback [span $results relock_fallback]
     append text [join [wrap "The detector has two modes, selected by pc_en. In the fast mode two pull-ups\
-        precharge the latch nodes on falling input edges, which shortens the blind zone to the margin between the\
-        reset time and the input delay. Its blind zone is $fast over the corners (schematic, pfd bench). With\
+        precharge the dynamic nodes from each input edge until just after its delayed copy, so that a reset\
+        released near 2 pi finds the node charging. This shortens the blind zone to the margin between the reset\
+        release and the input delay. Its blind zone is $fast over the corners (schematic, pfd bench). With\
         pc_en low the pull-ups are off and the detector is a plain latch-based PFD, the fallback mode, with a\
         blind zone of $fallback (schematic, pfd bench). After any ratio step with stored codes and the vset\
         preset, the loop relocks within $relock_fast in fast mode and $relock_fallback in fallback mode at ss\
