@@ -1276,3 +1276,139 @@ oscillator and its bias, and is not part of rj_ps.
      - -224.9 dB
 
 
+11. Detector bench
+==================
+
+The pfd bench (``bench/pfd.sp``) drives the detector from ideal pulses squared up by two bench inverters, with ref a
+50 % square at 250 MHz and fb at the divider's own high time. Its reset timing comes from one run at zero phase on
+the pump and filter, with the names below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - td_ps
+     - T_D, from the ref pin to the rise of the delayed input refd
+   * - reset_release_ps
+     - T_res, from the ref pin to the fall of the internal reset
+   * - delta_ps
+     - T_res - T_D
+   * - lock_pulse_ps
+     - width of up, the pulse that the model's detector gives at lock
+   * - fast_over_delta_ps, fallback_over_delta_ps
+     - each mode's worst blind zone less delta_ps
+
+The blind zone is searched on each side (ref late and fb late), in each mode and at the fb high times of N = 14 and
+N = 28, eight searches in all, with the pump's input gates as the load. Each point is a run of its own from the
+state that a leading edge leaves, judged 0.2 ns after the later falling edge. A search starts from delta in fast mode
+and 1.4 delta in fallback, doubles its step from 0.5 ps until it brackets the edge and then bisects to 0.5 ps. The
+fb-late side starts from 0.9 times the ref-late zone, and N = 28 from N = 14.
+
+11.1 Time step of the searches
+------------------------------
+
+The searches ran at a 1 ps time step until this release. The table below compares them with the 2 ps step now
+used, on the detector of this release with the bench's timing deck (the zero-phase run and the eight searches, as
+the loop bench's detector run has them). Every zone moved by 0.5 ps at most, and the worst zone of each mode by
+0.5 ps at most. Steps of 5 ps with trtol=1 and reltol=1e-4 moved the ss fallback zone by 1 ps and stopped a run
+at ff on a time step too small, and 10 ps steps moved the tt fast zone by 1 ps, so neither was taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast zones at 1 ps (ref late N14, N28, fb late N14, N28)
+     - Fast zones at 2 ps
+     - Fallback zones at 1 ps
+     - Fallback zones at 2 ps
+     - CPU s at 1 ps
+     - CPU s at 2 ps
+   * - tt
+     - 19.5, 19.5, 17, 17 ps
+     - 19.5, 19.5, 17, 17 ps
+     - 27.5, 27.5, 25, 25 ps
+     - 27.5, 27.5, 25, 25 ps
+     - 82.9
+     - 41.3
+   * - ss
+     - 27, 27, 24, 23 ps
+     - 27, 27, 24, 23 ps
+     - 38, 38, 35, 34.5 ps
+     - 38, 38.5, 35, 34.5 ps
+     - 105.4
+     - 65.2
+   * - ff
+     - 14.5, 14.5, 12.5, 12.5 ps
+     - 14.5, 14.5, 13, 13 ps
+     - 20.5, 20.5, 19, 19 ps
+     - 21, 21, 19, 19 ps
+     - 105.5
+     - 58.4
+
+11.2 Recorded runs
+------------------
+
+``make pfd`` at each corner on the detector of this release gave the figures below (transistors, schematic with
+junction geometry). The fast zone lies within 0.71 ps of delta at every corner, against 4.0 to 5.7 ps with the
+earlier precharge on n1u (``doc/failures.rst`` 6.5). The whole bench took the CPU seconds in the last line, with
+other benches running beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - td_ps
+     - 31.87 ps
+     - 43.54 ps
+     - 24.02 ps
+   * - reset_release_ps
+     - 51.71 ps
+     - 69.83 ps
+     - 39.52 ps
+   * - delta_ps
+     - 19.85 ps
+     - 26.29 ps
+     - 15.50 ps
+   * - lock_pulse_ps
+     - 30.20 ps
+     - 42.52 ps
+     - 22.16 ps
+   * - blind_fast_ps
+     - 19.5 ps
+     - 27 ps
+     - 14.5 ps
+   * - fast_over_delta_ps
+     - -0.35 ps
+     - +0.71 ps
+     - -1.00 ps
+   * - blind_fallback_ps
+     - 27.5 ps
+     - 38.5 ps
+     - 21 ps
+   * - fallback_over_delta_ps
+     - +7.65 ps
+     - +12.21 ps
+     - +5.50 ps
+   * - static_offset_ps
+     - 1.93 ps
+     - 2.84 ps
+     - 1.30 ps
+   * - charge_slope_fc_per_ps
+     - 0.0490
+     - 0.0385
+     - 0.0641
+   * - pfd_power_uw
+     - 3.28 uW
+     - 3.83 uW
+     - 3.48 uW
+   * - CPU seconds of the bench
+     - 163.6
+     - 195.3
+     - 150.0
+
+The fallback zone grew by 1.5 ps at tt, 3 ps at ss and 1.5 ps at ff against the earlier detector, because the 3-fin
+MN1 and the pull-up's drain load the node that MP1 and MP2 recharge in that mode.

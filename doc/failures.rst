@@ -332,9 +332,9 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    was 25.5, 32.5 and 19.5 ps at tt, ss and ff and the fallback zone 26, 35.5 and 19.5 ps (pfd bench,
    transistors with junction geometry), against T_res - T_D of 20.0, 26.8 and 15.5 ps. The fast zone therefore
    lay 5.5, 5.7 and 4.0 ps above delta, because at a release near 2 pi the dynamic node t1u still charged
-   through MP1 and MP2 in series, and the pull-up had done nothing for it. Note 6.11 moves the precharge onto
-   t1u. The fast zone is now FASTTT, FASTSS and FASTFF ps and lies within 2 ps of delta at every corner, and
-   the fallback zone of the plain latch detector is FALLTT, FALLSS and FALLFF ps.
+   through MP1 and MP2 in series, which the pull-up had not charged. Note 6.11 moves the precharge onto t1u.
+   The fast zone is now 19.5, 27 and 14.5 ps, within 1 ps of delta at every corner, and the fallback zone of
+   the plain latch detector is 27.5, 38.5 and 21 ps (pfd bench, ``doc/benches.rst`` 11.2).
 
 6.6 Detector bench run time
    The pump's wide devices could not converge to the default 1 pA current tolerance (about 17 iterations a step,
@@ -384,20 +384,22 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
 6.11 Precharge on the node above the series device
    The fix is a pull-up on t1u (t1d) itself, MP7 behind the mode switch MPE, gated by a window gate that is low
    from the raw input edge until one stage after the delayed input rises. It is on through a reset that an edge
-   near 2 pi falls into, so t1u starts to rise as MN1 lets go. Four trial sizings came first (timing deck of
+   near 2 pi falls into, so t1u starts to rise as MN1 lets go. Five trial sizings came first (timing deck of
    the pfd bench, fast-mode searches, transistors). A window ending one stage before refd with a 2-fin pull-up
    left the zone 4.4 ps above delta at tt, because the window closed as the reset released and t1u reached only
    0.42 V. Ending the window one stage after refd put it 4.85 ps below delta at tt and lengthened T_res by
    5 ps. With 1-fin MP7 and MPE the zone was 1.35, 2.48 and 0.31 ps above delta at tt, ss and ff, with T_res at
-   73.4 ps at ss (6.12). With MPE back at 2 fins the pfd bench gave -1.84 ps at tt and -0.79 ps at ss, and the
+   73.4 ps at ss. With the fixes of 6.12 the ss zone rose to 3.97 ps above delta. With MPE back at 2 fins the
+   pfd bench gave -1.84 ps at tt and -0.79 ps at ss, and the
    timing deck -2.0 ps at ff, so the window gate's ending pull-up went to 2 fins, which ends the window sooner.
-   The row blind_zone_over_delta now holds the zone within 2 ps of delta either side at every corner.
+   The pfd bench then gave -0.35, +0.71 and -1.00 ps at tt, ss and ff, and the row blind_zone_over_delta holds
+   the zone within 2 ps of delta either side at every corner.
 
 6.12 Reset release past 70 ps at ss with the window gate
    The window gate on ref, the pull-up's drain on t1u and the pull-up fighting MN1 during the reset each added
    about 0.9 ps to T_res at ss (zero-phase runs with pc_en high and low), which took it to 73.4 ps. MN1 went to
-   3 fins, the reset line got a third unit driver for them and the window gate is a 1-fin cell on its inputs,
-   which gave T_res of TRESSS ps at ss and delta of DELTAFF ps at ff.
+   3 fins, the reset line got a third unit driver for them and the window gate takes ref on 1-fin devices,
+   which gave T_res of 69.83 ps at ss and delta of 15.50 ps at ff (pfd bench).
 
 6.13 Two meanings of the reset time
    The pfd bench printed the time from the ref pin to the release of the internal reset as tres_ps and the
