@@ -388,7 +388,11 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - High
      - A pull-up on the dynamic node itself.
      - pfd bench figure of the fast zone less T_res - T_D, held to 2 ps.
-     - Open. The detector is unchanged in this release.
+     - Closed. The precharge pull-up acts on t1u (t1d) through a window from the raw input edge to one stage
+       after the delayed input (``doc/failures.rst`` 6.11). The pfd bench gives fast_over_delta_ps of -0.35,
+       +0.71 and -1.00 ps at tt, ss and ff, which the project row ``blind_zone_over_delta`` holds within 2 ps
+       either side, with the fallback zone printed beside it (+7.65, +12.21 and +5.50 ps, row
+       ``blind_zone_fallback_over_delta``). T_res is 69.83 ps at ss and delta 15.50 ps at ff.
    * - S5
      - clk_en is retimed by a single oscillator flop before the gate.
      - Medium
@@ -542,8 +546,9 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - Small
      - Reason corrected, band bits through the bench drivers.
      - Reading, and the osc bench figures at tt before and after the drivers (every tuning point within 0.1 %).
-     - Partly closed. The osc bench drives the band bits through the bench drivers. The pfd.sch reason for MP2
-       is unchanged and stays pending.
+     - Closed. The osc bench drives the band bits through the bench drivers. MP2 stays at 2 fins, and pfd.sch
+       now gives its reason: it is held off in reset and kept smaller than MP1 so that the reset line stays
+       light.
 
 5. Planted cases
 ================
@@ -715,4 +720,7 @@ project and read at its netlists, benches and figures. The table below gives eac
      - Low
      - The pfd bench prints each under its own name, and delta_ps uses the release time.
      - pfd bench and README.
-     - Open.
+     - Closed. The pfd bench prints reset_release_ps and lock_pulse_ps, delta_ps is reset_release_ps less
+       td_ps, and the fit and the loop bench read lock_pulse_ps for the model's pulse (``doc/failures.rst``
+       6.13). ``tests/pfd.test`` runs the bench's figure section on set zones and timing, with a lock pulse
+       below T_D so that a delta taken from it would show.

@@ -165,7 +165,7 @@ Other targets are listed below.
 | Target | Bench | Figures |
 |---|---|---|
 | `make osc` | all 16 bands at four control levels, band bits through the bench drivers, with div2 and buf as loads; the band nearest 7.0 GHz at its lock point with every supply moved by 1 % either way | fmin_ghz, fmax_ghz, overlap_min_pct, Kvco per band, supply_pushing_ghz_per_v, `doc/plots/tuning_CORNER.png` |
-| `make pfd` | detector with the phase swept near +-2 pi on both sides in both modes, pump gain points | blind_fast_ps, blind_fallback_ps, gain curve, static_offset_ps |
+| `make pfd` | detector with the phase swept near +-2 pi on both sides in both modes, pump gain points | blind_fast_ps, blind_fallback_ps, reset_release_ps, delta_ps and each zone less it, lock_pulse_ps, gain curve, static_offset_ps |
 | `make offset` | detector, pump, bias and filter with mismatch, 30 seeds, phase held near zero | spe_mean_ps, spe_sigma_ps, spe_3sigma_ps, spe_worst_ps, per-seed errors in `seeds.txt` |
 | `make spur` | band and Kvco near 7.0 GHz on the vco, pump ripple in lock | spur_dbc, Kvco, ripple harmonics |
 | `make div` | div2's highest toggle rate behind a copy of the oscillator's output stage, div2 and divn at 7 GHz through 28 to 14 and 14 to 28 | div2_fmax, fb periods, shortest high time, band timing |
@@ -268,8 +268,12 @@ wire-load and crossing runs were made on an earlier release (c9f212b) and have n
 design review item 9 is shown out of reach by analysis and three attempts rerun on transistors
 (`doc/failures.rst` 8.20). The platform's KLayout deck gives 34 M4.S.5 markers in the routed controller that the
 router does not see and that router settings were not found to avoid (2.6, `doc/failures.rst` 13.8). The cases of
-the review of the signed-off release that this release does not close (S4 to S7 and the pfd.sch reason of S21, for
-the detector, the pump and the clock enable) are listed one by one, and S1 and S2 stand as the three unmet rows.
+the review of the signed-off release that this release does not close (S5 to S7, for the pump and the clock enable)
+are listed one by one, and S1 and S2 stand as the three unmet rows. The detector's precharge acts on the dynamic node
+itself, and its fast zone lies within 1 ps of T_res - T_D at tt, ss and ff (S4), held by the project row
+blind_zone_over_delta, with the reset release and the lock pulse printed under their own names (D1) and the reason
+for MP2 corrected (S21). These figures come from `make pfd` runs (`doc/benches.rst` 11), not yet from a clean-clone
+run.
 The controller's cases are closed. req alone sets the target (S8), a searched bit keeps written codes out of
 refreshes (S9), the reset test steps every address and fails on a copy without the reset of the search results
 (S10), the model's detector takes its blind zone from the controller's pc_en (S11), the logic bench and the
