@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 60 0 0 0 {name=l300 lab=ref}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l301 lab=rd1}
 C {devices/lab_pin.sym} 100 -40 0 0 {name=l302 lab=vdd}
 C {devices/lab_pin.sym} 100 40 0 0 {name=l303 lab=vss}
-T {unit: pairs in the first two stages trim T_D to T_res - 16 ps at ff} 150 -5 0 0 0.2 0.2 {}
+T {unit: pairs in the first two stages trim T_D to T_res - 15.5 ps at ff} 150 -5 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 320 -100 0 0 {name=xrd2}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l9 lab=rd1}
 C {devices/lab_pin.sym} 360 -100 0 0 {name=l10 lab=rd2}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 60 300 0 0 {name=l308 lab=fb}
 C {devices/lab_pin.sym} 140 300 0 0 {name=l309 lab=fd1}
 C {devices/lab_pin.sym} 100 260 0 0 {name=l310 lab=vdd}
 C {devices/lab_pin.sym} 100 340 0 0 {name=l311 lab=vss}
-T {unit: pairs in the first two stages trim T_D to T_res - 16 ps at ff} 150 295 0 0 0.2 0.2 {}
+T {unit: pairs in the first two stages trim T_D to T_res - 15.5 ps at ff} 150 295 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 320 200 0 0 {name=xfd2}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l33 lab=fd1}
 C {devices/lab_pin.sym} 360 200 0 0 {name=l34 lab=fd2}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 420 510 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 380 540 0 0 {name=l58 lab=pcb}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l59 lab=peu}
 C {devices/lab_pin.sym} 420 540 0 0 {name=l60 lab=vdd}
-T {2 fins: mode switch, 2 fins keep the precharge at 1 fin strength} 450 495 0 0 0.2 0.2 {}
+T {2 fins: mode switch, takes little of the 1-fin MP7 current} 450 495 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 400 660 0 0 {name=MP7u model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l61 lab=peu}
 C {devices/lab_pin.sym} 380 660 0 0 {name=l62 lab=wu}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 360 1010 0 0 {name=l341 lab=refdb}
 C {devices/lab_pin.sym} 440 1000 0 0 {name=l342 lab=wu}
 C {devices/lab_pin.sym} 400 960 0 0 {name=l343 lab=vdd}
 C {devices/lab_pin.sym} 400 1040 0 0 {name=l344 lab=vss}
-T {unit: precharge window, low from the ref edge until refdb falls} 450 955 0 0 0.2 0.2 {}
+T {window gate: low from the ref edge until refdb falls} 450 955 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 400 1150 0 0 {name=xwiu}
 C {devices/lab_pin.sym} 360 1150 0 0 {name=l350 lab=refd}
 C {devices/lab_pin.sym} 440 1150 0 0 {name=l351 lab=refdb}
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 1820 510 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1780 540 0 0 {name=l94 lab=pcb}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l95 lab=ped}
 C {devices/lab_pin.sym} 1820 540 0 0 {name=l96 lab=vdd}
-T {2 fins: mode switch, 2 fins keep the precharge at 1 fin strength} 1850 495 0 0 0.2 0.2 {}
+T {2 fins: mode switch, takes little of the 1-fin MP7 current} 1850 495 0 0 0.2 0.2 {}
 C {devices/pfet_lvt.sym} 1800 660 0 0 {name=MP7d model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l97 lab=ped}
 C {devices/lab_pin.sym} 1780 660 0 0 {name=l98 lab=wd}
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 1760 1010 0 0 {name=l346 lab=fbdb}
 C {devices/lab_pin.sym} 1840 1000 0 0 {name=l347 lab=wd}
 C {devices/lab_pin.sym} 1800 960 0 0 {name=l348 lab=vdd}
 C {devices/lab_pin.sym} 1800 1040 0 0 {name=l349 lab=vss}
-T {unit: precharge window, low from the fb edge until fbdb falls} 1850 955 0 0 0.2 0.2 {}
+T {window gate: low from the fb edge until fbdb falls} 1850 955 0 0 0.2 0.2 {}
 C {cells/pfd_inv.sym} 1800 1150 0 0 {name=xwid}
 C {devices/lab_pin.sym} 1760 1150 0 0 {name=l354 lab=fbd}
 C {devices/lab_pin.sym} 1840 1150 0 0 {name=l355 lab=fbdb}
