@@ -384,16 +384,15 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
 6.11 Precharge on the node above the series device
    The fix is a pull-up on t1u (t1d) itself, MP7 behind the mode switch MPE, gated by a window gate that is low
    from the raw input edge until one stage after the delayed input rises. It is on through a reset that an edge
-   near 2 pi falls into, so t1u starts to rise as MN1 lets go. Five trial sizings came first (timing deck of
-   the pfd bench, fast-mode searches, transistors). A window ending one stage before refd with a 2-fin pull-up
-   left the zone 4.4 ps above delta at tt, because the window closed as the reset released and t1u reached only
-   0.42 V. Ending the window one stage after refd put it 4.85 ps below delta at tt and lengthened T_res by
-   5 ps. With 1-fin MP7 and MPE the zone was 1.35, 2.48 and 0.31 ps above delta at tt, ss and ff, with T_res at
-   73.4 ps at ss. With the fixes of 6.12 the ss zone rose to 3.97 ps above delta. With MPE back at 2 fins the
-   pfd bench gave -1.84 ps at tt and -0.79 ps at ss, and the
-   timing deck -2.0 ps at ff, so the window gate's ending pull-up went to 2 fins, which ends the window sooner.
-   The pfd bench then gave -0.35, +0.71 and -1.00 ps at tt, ss and ff, and the row blind_zone_over_delta holds
-   the zone within 2 ps of delta either side at every corner.
+   near 2 pi falls into, so t1u starts to rise as MN1 lets go. Five trial sizings came first (timing deck of the
+   pfd bench, fast-mode searches, transistors). A window ending one stage before refd with a 2-fin pull-up left the
+   zone 4.4 ps above delta at tt, because the window closed as the reset released and t1u reached only 0.42 V.
+   Ending the window one stage after refd put it 4.85 ps below delta at tt and lengthened T_res by 5 ps. With 1-fin
+   MP7 and MPE the zone was 1.35, 2.48 and 0.31 ps above delta at tt, ss and ff, with T_res at 73.4 ps at ss. With
+   the fixes of 6.12 the ss zone rose to 3.97 ps above delta. With MPE back at 2 fins the pfd bench gave -1.84 ps
+   at tt and -0.79 ps at ss, and the timing deck -2.0 ps at ff, so the window gate's ending pull-up went to 2 fins,
+   which ends the window sooner. The pfd bench then gave -0.35, +0.71 and -1.00 ps at tt, ss and ff, and the row
+   blind_zone_over_delta holds the zone within 2 ps of delta either side at every corner.
 
 6.12 Reset release past 70 ps at ss with the window gate
    The window gate on ref, the pull-up's drain on t1u and the pull-up fighting MN1 during the reset each added
