@@ -1484,7 +1484,7 @@ proc loop::main {} {
         [format "settling_charge_gain_ua = %.3f" [expr {$charge_gain * 1e6}]] \
         [format "model_charge_zero_fc = %.5f" [expr {$model_charge * 1e15}]] \
         [format "pump_icp_ua = %.3f" [expr {[dict get $pump icp] * 1e6}]] \
-        [format "model_tres_ps = %.2f" [expr {[dict get $detector tres] * 1e12}]] \
+        [format "model_lock_pulse_ps = %.2f" [expr {[dict get $detector tres] * 1e12}]] \
         [format "model_blind_ps = %.2f" [expr {[dict get $detector blind_$mode] * 1e12}]] \
         [format "model_lock_err_ps = %.3f" [expr {[phase::settled $model 5] * 1e12}]] \
         [format "step_err_settling_pct = %.2f" $settling_agreement] \

@@ -453,7 +453,7 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        gives the model both blind zones and the pulse width. The model detector's gate delay became a parameter,
        because the fitted blind zone at ff (19.5 ps) was below what its 5 ps gates could hold
        (``doc/failures.rst`` 8.19).
-     - model_tres_ps and model_blind_ps printed by the loop bench, step_err_pct and model_lock_err_ps with the
+     - model_lock_pulse_ps and model_blind_ps printed by the loop bench, step_err_pct and model_lock_err_ps with the
        fitted timing at every corner.
      - Closed. In the clean-clone run of commit db47aa5 the model ran with blind zones of 25.5, 32.5
        and 19.5 ps and reset times of 29.71, 42.26 and 21.61 ps at tt, ss and ff, and step_err_pct was 17.39,

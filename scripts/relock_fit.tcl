@@ -489,7 +489,7 @@ proc relockfit::figures {fit} {
         [format "model_band15_ghz = %.4f" [expr {[lindex [dict get $fit table] 15 0] * 1e-9}]] \
         [format "model_blind_fast_ps = %.2f" [expr {[dict get $fit blind_fast] * 1e12}]] \
         [format "model_blind_fallback_ps = %.2f" [expr {[dict get $fit blind_fallback] * 1e12}]] \
-        [format "model_tres_ps = %.2f" [expr {[dict get $fit tres] * 1e12}]] \
+        [format "model_lock_pulse_ps = %.2f" [expr {[dict get $fit tres] * 1e12}]] \
         [format "model_icp_ua = %.3f" [expr {[dict get $fit icp] * 1e6}]] \
         [format "model_ioff_na = %.2f" [expr {[dict get $fit ioff] * 1e9}]] \
         [format "model_ileak_na = %.3f" [expr {[dict get $fit ileak] * 1e9}]] \

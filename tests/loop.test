@@ -813,7 +813,7 @@ settling_charge_zero_fc = 0.30000
 settling_charge_gain_ua = 48.000
 model_charge_zero_fc = -0.00045
 pump_icp_ua = 50.362
-model_tres_ps = 31.20
+model_lock_pulse_ps = 31.20
 model_blind_ps = 25.50
 model_lock_err_ps = 1.000
 step_err_settling_pct = 5.00

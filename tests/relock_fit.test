@@ -389,7 +389,7 @@ test relockfit-fit-file-bad-value {a fit with a value that is no number is not w
 
 test relockfit-figures {the model figures in their units} -body {
     relockfit::figures [known_fit]
-} -result {{model_band0_ghz = 8.0000} {model_band15_ghz = 3.5000} {model_blind_fast_ps = 32.50} {model_blind_fallback_ps = 41.25} {model_tres_ps = 30.10} {model_icp_ua = 40.800} {model_ioff_na = -120.00} {model_ileak_na = 2.500} {model_rset_ohm = 459.3}}
+} -result {{model_band0_ghz = 8.0000} {model_band15_ghz = 3.5000} {model_blind_fast_ps = 32.50} {model_blind_fallback_ps = 41.25} {model_lock_pulse_ps = 30.10} {model_icp_ua = 40.800} {model_ioff_na = -120.00} {model_ileak_na = 2.500} {model_rset_ohm = 459.3}}
 
 # ------------------------------------------------------------------------------
 # Bench environment
