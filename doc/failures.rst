@@ -407,6 +407,13 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    reset_release_ps and lock_pulse_ps, delta_ps is reset_release_ps less td_ps, and the model's detector takes
    the lock pulse.
 
+6.14 Static phase error past 15 ps at ss with the window precharge
+   The offset bench at ss gave spe_3sigma_ps of 15.37 ps (mean 3.11, sigma 4.09 ps) on the detector of 6.11,
+   against 10.95 ps before. Zero-phase charge runs over the same 30 seeds gave a sigma of 1.97 ps with mismatch in
+   the detector alone (1.83 ps before) and 3.22 ps in the pump alone (unchanged), but 4.97 ps with both (3.87 ps
+   before), so the new detector's draws add to the pump's in this sample. No fix was tried, and tt and ff were not
+   rerun. The row stays in ``signoff/pending``.
+
 7. Monitor and output buffer
 ============================
 
