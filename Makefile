@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/drivers.spice
 SYMBOLS  := $(wildcard xschem/cells/*.sym) $(wildcard xschem/devices/*.sym)
 
-.PHONY: netlist plotter osc pfd offset spur start clken clken-window clken-oscillator dump dump-attempt loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock cosim-compare wireload datasheet unit test clean
+.PHONY: netlist plotter osc pfd offset spur start clken clken-window clken-oscillator dump dump-attempt pfd-attempt loop jitter model fit cp div mon model-loop preset-check crossings lint reset-test ctrl-test logic pnr drc relock cosim-compare wireload datasheet unit test clean
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -21,6 +21,9 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/cells/%.sch $(SYMBOLS) scripts/netlist.tcl scripts/values.tcl spice/loop_values.sp
 	@mkdir -p $(dir $@)
 	tclsh scripts/netlist.tcl $< $@
+
+# The detector's netlist holds its gate cells.
+build/netlist/pfd.spice: xschem/cells/pfd_inv.sch xschem/cells/pfd_nand.sch
 
 build/netlist/drivers.spice: bench/drivers.sp scripts/netlist.tcl
 	@mkdir -p $(dir $@)
@@ -157,6 +160,20 @@ dump-attempt: tests/cases/cp/$(ATTEMPT).patch
 	patch -d $(DUMP_TRIAL)/tree -p1 < $<
 	$(MAKE) -C $(DUMP_TRIAL)/tree netlist
 	cd $(DUMP_TRIAL)/tree && $(SIGNOFF) sim $(CONFIG) dump --corner $(CORNER) --out $(abspath $(DUMP_TRIAL))/run
+
+# A detector trial of tests/cases/pfd/ applied to a copy of the tree, with the
+# pfd bench at CORNER, or another bench by BENCH=, as make pfd-attempt
+# ATTEMPT=precharge_window BENCH=offset.
+PFD_BENCH ?= $(or $(BENCH),pfd)
+PFD_TRIAL := build/pfd_attempt_$(CORNER)_$(ATTEMPT)_$(PFD_BENCH)
+
+pfd-attempt: tests/cases/pfd/$(ATTEMPT).patch
+	rm -rf $(PFD_TRIAL)
+	@mkdir -p $(PFD_TRIAL)/tree
+	git ls-files -z | xargs -0 cp --parents -t $(PFD_TRIAL)/tree
+	patch -d $(PFD_TRIAL)/tree -p1 < $<
+	$(MAKE) -C $(PFD_TRIAL)/tree netlist
+	cd $(PFD_TRIAL)/tree && $(SIGNOFF) sim $(CONFIG) $(PFD_BENCH) --corner $(CORNER) --out $(abspath $(PFD_TRIAL))/run
 
 # Crossings of the supply, temperature and passive ranges that the locked corners
 # leave out. A case is its name, process, vdd, temp and the factor on every

@@ -388,7 +388,13 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - High
      - A pull-up on the dynamic node itself.
      - pfd bench figure of the fast zone less T_res - T_D, held to 2 ps.
-     - Open. The detector is unchanged in this release.
+     - Open, one attempt. The product's precharge still acts above MP2, and its fast zone lies 5.5, 5.7 and
+       4.0 ps above T_res - T_D at tt, ss and ff, so the project row ``blind_zone_over_delta`` is pending. The
+       trial ``tests/cases/pfd/precharge_window.patch`` (``make pfd-attempt``) puts the pull-up on t1u (t1d)
+       through a window from the raw input edge to one stage after the delayed input, and gave -0.35, +0.71 and
+       -1.00 ps at tt, ss and ff (pfd bench on the patched copy, transistors), but the offset bench at ss gave
+       spe_3sigma_ps of 15.37 ps against the 15 ps of static_error, so it is not in the product
+       (``doc/failures.rst`` 6.11 to 6.14).
    * - S5
      - clk_en is retimed by a single oscillator flop before the gate.
      - Medium
@@ -466,7 +472,7 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        gives the model both blind zones and the pulse width. The model detector's gate delay became a parameter,
        because the fitted blind zone at ff (19.5 ps) was below what its 5 ps gates could hold
        (``doc/failures.rst`` 8.19).
-     - model_tres_ps and model_blind_ps printed by the loop bench, step_err_pct and model_lock_err_ps with the
+     - model_lock_pulse_ps and model_blind_ps printed by the loop bench, step_err_pct and model_lock_err_ps with the
        fitted timing at every corner.
      - Closed. In the clean-clone run of commit db47aa5 the model ran with blind zones of 25.5, 32.5
        and 19.5 ps and reset times of 29.71, 42.26 and 21.61 ps at tt, ss and ff, and step_err_pct was 17.39,
@@ -559,8 +565,9 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
      - Small
      - Reason corrected, band bits through the bench drivers.
      - Reading, and the osc bench figures at tt before and after the drivers (every tuning point within 0.1 %).
-     - Partly closed. The osc bench drives the band bits through the bench drivers. The pfd.sch reason for MP2
-       is unchanged and stays pending.
+     - Closed. The osc bench drives the band bits through the bench drivers. MP2 stays at 2 fins, and pfd.sch
+       now gives its reason: it is held off in reset and kept smaller than MP1 so that the reset line stays
+       light.
 
 5. Cases of the review of the controller release
 ================================================
@@ -618,7 +625,10 @@ slip sweep of its own (D1).
      - Low
      - The pfd bench prints each under its own name, and delta_ps uses the release time.
      - pfd bench and README.
-     - Open.
+     - Closed. The pfd bench prints reset_release_ps and lock_pulse_ps, delta_ps is reset_release_ps less
+       td_ps, and the fit and the loop bench read lock_pulse_ps for the model's pulse (``doc/failures.rst``
+       6.13). ``tests/pfd.test`` runs the bench's figure section on set zones and timing, with a lock pulse
+       below T_D so that a delta taken from it would show.
 
 6. Cases of the review of the fractional-N plan
 ===============================================

@@ -243,8 +243,8 @@ proc relockfit::timing_deck {text} {
     lassign [detector_parts $text] circuit sections
     set body [charge_section [section $sections "Small-phase charge"] {0}]
     lappend body "" {*}[section $sections "Blind zone"] "" "* detector timing figures"
-    foreach name {td tres pulse} {
-        lappend body {*}[echo_lines "${name}value > 0" "${name}value * 1e12" ${name}_ps]
+    foreach {name figure} {td td_ps release reset_release_ps pulse lock_pulse_ps} {
+        lappend body {*}[echo_lines "${name}value > 0" "${name}value * 1e12" $figure]
     }
     set index 0
     foreach item $items {
@@ -267,7 +267,7 @@ proc relockfit::timing_figures {text source} {
         }
         set blind($mode) [expr {$worst * 1e-12}]
     }
-    set pulse [fit::figure $figures pulse_ps $source]
+    set pulse [fit::figure $figures lock_pulse_ps $source]
     if {$pulse <= 0} { error "$source: the lock pulse width is not positive" }
     return [dict create blind_fast $blind(fast) blind_fallback $blind(fallback) tres [expr {$pulse * 1e-12}]]
 }
@@ -489,7 +489,7 @@ proc relockfit::figures {fit} {
         [format "model_band15_ghz = %.4f" [expr {[lindex [dict get $fit table] 15 0] * 1e-9}]] \
         [format "model_blind_fast_ps = %.2f" [expr {[dict get $fit blind_fast] * 1e12}]] \
         [format "model_blind_fallback_ps = %.2f" [expr {[dict get $fit blind_fallback] * 1e12}]] \
-        [format "model_tres_ps = %.2f" [expr {[dict get $fit tres] * 1e12}]] \
+        [format "model_lock_pulse_ps = %.2f" [expr {[dict get $fit tres] * 1e12}]] \
         [format "model_icp_ua = %.3f" [expr {[dict get $fit icp] * 1e6}]] \
         [format "model_ioff_na = %.2f" [expr {[dict get $fit ioff] * 1e9}]] \
         [format "model_ileak_na = %.3f" [expr {[dict get $fit ileak] * 1e9}]] \

@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 120 730 0 0 {name=l65 lab=n1u}
 C {devices/lab_pin.sym} 80 760 0 0 {name=l66 lab=rst}
 C {devices/lab_pin.sym} 120 790 0 0 {name=l67 lab=t1u}
 C {devices/lab_pin.sym} 120 760 0 0 {name=l68 lab=vdd}
-T {2 fins: series reset device, matches MP1} 150 715 0 0 0.2 0.2 {}
+T {2 fins: series device held off in reset, smaller than MP1 to keep the reset line light} 150 715 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 100 920 0 0 {name=MN1u model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 120 890 0 0 {name=l69 lab=t1u}
 C {devices/lab_pin.sym} 80 920 0 0 {name=l70 lab=rst}
@@ -217,7 +217,7 @@ C {devices/lab_pin.sym} 1520 730 0 0 {name=l101 lab=n1d}
 C {devices/lab_pin.sym} 1480 760 0 0 {name=l102 lab=rst}
 C {devices/lab_pin.sym} 1520 790 0 0 {name=l103 lab=t1d}
 C {devices/lab_pin.sym} 1520 760 0 0 {name=l104 lab=vdd}
-T {2 fins: series reset device, matches MP1} 1550 715 0 0 0.2 0.2 {}
+T {2 fins: series device held off in reset, smaller than MP1 to keep the reset line light} 1550 715 0 0 0.2 0.2 {}
 C {devices/nfet_lvt.sym} 1500 920 0 0 {name=MN1d model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1520 890 0 0 {name=l105 lab=t1d}
 C {devices/lab_pin.sym} 1480 920 0 0 {name=l106 lab=rst}
