@@ -6,6 +6,7 @@ MODE    ?= fast
 SIGNOFF ?= signoff
 CONFIG  := signoff/lasova.toml
 BLOCKS  := bench/blocks.toml
+comma   := ,
 
 CELLS    := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/drivers.spice
@@ -32,10 +33,32 @@ build/netlist/drivers.spice: bench/drivers.sp scripts/netlist.tcl
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-osc: netlist plotter
-	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER) --out build/osc_$(CORNER)
-	tclsh scripts/plot.tcl tuning build/osc_$(CORNER)/spec/osc/$(CORNER)/osc_points.txt \
-	    doc/plots/tuning_$(CORNER).png "Oscillator bands at $(CORNER) (transistors)"
+# ATTEMPT= names a trial oscillator in tests/cases/osc/, which is applied to a
+# copy of the sources beside the run folder and run there. signoff writes only
+# into a fresh folder, so the copy cannot sit inside it. The trial's plot stays
+# under build/. As for loop, the plot is drawn when a row fails.
+OSC_RUN  := build/osc_$(CORNER)$(if $(ATTEMPT),_$(ATTEMPT))
+OSC_TREE := $(OSC_RUN).tree
+OSC_PLOT := $(if $(ATTEMPT),$(OSC_RUN).png,doc/plots/tuning_$(CORNER).png)
+
+osc: $(if $(ATTEMPT),$(OSC_TREE)/tree.done,netlist) plotter
+	rm -rf $(OSC_RUN)
+	@status=0; \
+	cd $(if $(ATTEMPT),$(OSC_TREE),.) && \
+	    $(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER) --out $(abspath $(OSC_RUN)) || status=$$?; \
+	cd $(CURDIR) && \
+	tclsh scripts/plot.tcl tuning $(OSC_RUN)/spec/osc/$(CORNER)/osc_points.txt \
+	    $(OSC_PLOT) "Oscillator bands at $(CORNER) (transistors$(if $(ATTEMPT),$(comma) $(ATTEMPT)))" \
+	    || exit 1; \
+	exit $$status
+
+$(OSC_TREE)/tree.done: tests/cases/osc/$(ATTEMPT).patch
+	rm -rf $(OSC_TREE)
+	@mkdir -p $(OSC_TREE)
+	git ls-files -z | xargs -0 cp --parents -t $(OSC_TREE)
+	patch -d $(OSC_TREE) -p1 < $<
+	$(MAKE) -C $(OSC_TREE) netlist
+	touch $@
 
 pfd: netlist
 	LASOVA_MODE=$(MODE) $(SIGNOFF) sim $(CONFIG) pfd --corner $(CORNER)
