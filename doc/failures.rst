@@ -309,7 +309,7 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    across RQ (1 k) through a 3000-fin follower into a cascoded PMOS mirror, 297 uA at tt, and MV0 (128 fins,
    600 ohm) on vctl. The osc bench at tt gave a supply pushing of +2.25 GHz/V against the +1.58 recorded, range
    3.40 to 9.77 GHz, middle-half overlap 1.4 %, Kvco 3.15 and 3.77 GHz/V over the middle quarters, and 1.49 mW.
-   Short runs at band 3 split the pushing into about 1.45 GHz/V from the reference, whose current rises 0.15 %
+   Short runs at band 3 split the pushing into about 1.45 GHz/V from the reference, whose current rises 0.10 %
    per 1 % of vdd (a DC sweep) with its output pair near triode, and 1.05 GHz/V with MF0's gate held: 1.29 from
    MF0's output conductance (vring follows vdd at 0.96 V/V and the sink's current moves by 0.2 % per 10 mV at 40,
    80 and 160 nm alike), 0.09 from MV0 and -0.3 from the ring. The recreation does not reproduce 4.20's figure,
