@@ -362,7 +362,10 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        ``tests/osc.test`` runs the bench on a behavioural oscillator of known pushing, both signs.
      - Out of reach, pending with three attempts. The product's oscillator pushes +6.67, +9.12 and +3.91 GHz/V
        at tt, ss and ff. Three current-fed rings were built and measured (``doc/failures.rst`` 4.18 to 4.20); the
-       best pushed +1.58, +1.89 and +1.29 GHz/V but missed range_low at ff, so the oscillator is unchanged.
+       best pushed +1.58, +1.89 and +1.29 GHz/V but missed range_low at ff. A current-fed ring with a filtered
+       reference (``tests/cases/osc/current_fed_filtered.patch``, ``doc/failures.rst`` 4.25) gave +0.17, +0.35 and
+       -0.36 GHz/V with every osc row met (osc bench on the patched copy, transistors), but is not adopted until
+       the loop and jitter benches run on it, so the product's oscillator is unchanged.
    * - S2
      - The V-I converter and bias give 90 % of the jitter variance at tt, through the 48-fin pbias diode's
        multiplied noise.
@@ -705,21 +708,27 @@ numerical integral of the loop's noise transfer. The table below gives each case
      - Filter resistor of 5 k or less with 33 pF or more; the reference, its filter resistor and the fixed
        source among the jitter bench's sources.
      - Jitter bench source table at tt.
-     - Open. The current-fed oscillator is not in the product yet.
+     - Open. The current-fed oscillator is not in the product yet. MF0's gate is behind 5 k and 100 pF with a
+       bias_fast bypass on the trial ring of ``doc/failures.rst`` 4.25; the jitter bench does not yet take the
+       reference, its resistor and the fixed source.
    * - O2
      - Benches that start from uic cannot settle the filtered reference within their run.
      - High
      - Every transistor bench that holds the vco starts the reference and filter from their DC operating point
        with bias_fast low, and prints the fixed current's drift.
      - ``ref_drift_ppm`` in the osc, loop, spur, model and jitter benches, held to 20 ppm.
-     - Open. The current-fed oscillator is not in the product yet.
+     - Open. The current-fed oscillator is not in the product yet. On the trial ring the osc and start benches start
+       from the operating point, and ref_drift_ppm is 72, 80 and 99 ppm at tt, ss and ff against 20; the loop and
+       jitter benches still start from uic.
    * - O3
      - A plain mirror output on the rail adds pushing that the budget has no room for.
      - Medium
      - The V-I sinks from the rail directly, or its mirror's output device is degenerated; pushing printed per
        part.
      - osc bench at every corner.
-     - Open. The current-fed oscillator is not in the product yet.
+     - Open. The current-fed oscillator is not in the product yet. The trial ring's V-I sinks from the rail directly,
+       and the osc bench on it prints the pushing per part (-0.48, +0.55 and +0.06 GHz/V for reference, fixed source
+       and V-I at tt).
 
 8. Planted cases
 ================

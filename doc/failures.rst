@@ -315,6 +315,43 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    80 and 160 nm alike), 0.09 from MV0 and -0.3 from the ring. The recreation does not reproduce 4.20's figure,
    because the earlier sizes were lost, but it confirms both of its causes.
 
+4.23 First filtered sizing (trial)
+   The plan's ring (tests/cases/osc/filtered_first.patch): the tail rail of 4.22 with 800-fin pull-downs, so that
+   vring sits near 0.34 V, MF0 cascoded by MC from nd, which holds still as vdd moves, MF0's gate behind 5 k and
+   50 pF with a bypass MSW on bias_fast, and the osc bench run from its operating point. The osc bench gave
+   +1.25 and +1.66 GHz/V at tt and ss, a middle-half overlap of -2.2 % and Kvco 3.29 GHz/V over the second
+   quarter at tt. The bench's held run split tt into 0.71 GHz/V from MF0, 0.12 from MV0 and 0.47 from the
+   reference. MF0 and MC share 0.3 V of vring and neither leaves triode far enough, since the kit's devices
+   keep a gds/I near 0.5 /V even at 0.3 V across them, at 40, 80 and 160 nm alike. An unfiltered cascode gate
+   also coupled the ring's start into nd, and MCR had drain and source on one net, which cost each operating
+   point its gmin steps.
+
+4.24 Narrow V-I converter (trial)
+   With 18 k from vdd into nq (RQS), which takes current from MQ2 as vdd rises and so cancels MF0's output
+   conductance through the reference, a 100 pF filter, an RC of 100 k and 1 pF on the cascode gate and a
+   bank graded from 8.8 % to 6 % steps, every osc row held at ff, but Kvco over the third quarter was 5.04
+   GHz/V at tt (MV0 128 fins on 280 ohm) and 5.05 GHz/V at ss on 300 ohm (tests/cases/osc/narrow_vi.patch). The
+   narrow MV0 runs near its threshold, so its gain rises through the window by 1.26 times from the second to the
+   third quarter.
+
+4.25 Current-fed ring with a filtered reference (trial, not yet adopted)
+   The design is tests/cases/osc/current_fed_filtered.patch (make osc ATTEMPT=current_fed_filtered). MV0 went to 256 fins on 375 ohm, which brings the ratio of the quarters to 1.17. The osc bench gave every
+   oscillator row met at every corner (tt, ss, ff): range 2.64 to 9.34, 2.18 to 7.61 and 3.07 to 11.50 GHz,
+   middle-half overlap 13.7, 17.3 and 5.0 %, Kvco 3.96 and 4.59, 4.31 and 4.92, 3.72 and 4.18 GHz/V over the
+   middle quarters, and supply pushing +0.17, +0.35 and -0.36 GHz/V. Per part (reference, fixed source, V-I
+   path) it is -0.48, +0.55 and +0.06 GHz/V at tt, -0.86, +0.88 and +0.17 at ss and -0.54, +0.33 and +0.03 at
+   ff, so the pushing rests on RQS's cancellation, whose spread over the corners is 0.5 GHz/V. The vco draws
+   1.85 mW at 7.0 GHz at tt. Two figures are not met. ref_drift_ppm is 72, 80 and 99 ppm against 20: the gate of
+   MF0 moves by 3 to 4 uV in a run of 16 band changes, and the bound divides by the 45 mV across RF0. The start
+   bench's fixed current settles within 0.1 % in 745 and 386 ns at tt and ff, but at ss it still moves at the end
+   of the 1300 ns run, because the filter's 720 ns time constant there leaves the step of the opening bypass
+   unsettled. The osc bench costs 251, 253 and 338 core-seconds at tt, ss and ff (the ff run beside two others),
+   against about 210 before.
+   The product keeps the ring of 4.17, because on this design the loop bench still ramps its supply from 0 V
+   with uic, so the filtered gate would start at 0 V, and the jitter bench still reads the former V-I converter's
+   nodes, so neither bench has a figure for it yet. Those two benches, the drift and the ss start are the work
+   that remains before the ring can be adopted.
+
 5. Dividers
 ===========
 
