@@ -1080,3 +1080,10 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    work itself: a fit shared between benches is ruled out, because each bench's model must come from its own
    run. A clean-clone run of 74c53f1, the same code, took 9,615 core-seconds, still past the budget. The budget
    stands in ``signoff/pending`` as ``ci_core_seconds``.
+
+13.12 Run over its core-second budget with three offset levels (not met)
+   The clean-clone .ci/run of commit cfd11db took 11,990 core-seconds against the 9,600 of the budget. The offset
+   bench at 0.375, 0.5 and 0.625 vdd took 595 to 625 seconds a corner against about 290 at one level, the clken
+   and dump benches added about 190, and the Verilated controller saved about 60 in the relock bench. No saving was
+   made in this release beyond the Verilated controller and the 2 ps search step of the pfd bench. The budget stays
+   in ``signoff/pending``.

@@ -28,14 +28,14 @@ margin of every figure.
 | Lowest frequency, band 15 at the low end of the control window | 3.052 GHz | ff | at most 3.5 GHz | transistors, osc bench |
 | Highest frequency, band 0 at the high end of the control window | 7.801 GHz | ss | at least 7.0 GHz | transistors, osc bench |
 | Phase error 40 reference cycles after a 20 ps step (lock) | 1.685 ps | ss | at most 15 ps | loop bench settling run, oscillator and dividers fitted, the rest on transistors |
-| Relock after any ratio step, fast mode | 0.468 us | ss | at most 1.0 us (stretch 0.6 us) | model with the controller RTL, relock bench |
-| Relock after any ratio step, fallback mode | 0.468 us | ss | at most 2.0 us | model with the controller RTL, relock bench |
+| Relock after any ratio step, fast mode | 0.472 us | ss | at most 1.0 us (stretch 0.6 us) | model with the controller RTL, relock bench |
+| Relock after any ratio step, fallback mode | 0.472 us | ss | at most 2.0 us | model with the controller RTL, relock bench |
 | Random jitter, 1 to 125 MHz at 7.0 GHz | 4.043 ps | tt | at most 5 ps | estimate from transistor `.noise` and the ring's ISF, jitter bench |
 | Reference spur at 7.0 GHz | -73.25 dBc | ss | at most -32 dBc | transistors, spur bench |
 | Loop bandwidth, least over ratios and the passive box | 7.150 MHz | ss | at least 5 MHz | model bench, loop gain with Kvco and pump currents from transistors |
 | Loop bandwidth, most over ratios and the passive box | 10.19 MHz | ff | at most 15 MHz | model bench, as above |
 | Phase margin, least over ratios and the passive box | 58.31 deg | ss | at least 50 deg | model bench, as above |
-| Static phase error, \|mean\| + 3 sigma of 30 mismatch seeds | 10.95 ps | ss | at most 15 ps | transistors, offset bench |
+| Static phase error, \|mean\| + 3 sigma of 30 mismatch seeds | 12.29 ps | ss | at most 15 ps | transistors, offset bench |
 | Supply power at 7.0 GHz, output buffer into 20 fF included | 1.886 mW | tt | at most 13 mW | transistors, loop bench check run |
 | Controller setup and hold slack after routing, slow and fast corners, 5 % derate | 0.275 and 0.021 ns | slow, fast | at least 0 | OpenROAD flow and OpenSTA, pnr bench |
 | Controller routing violations, and logic bench failures on the routed netlist | 0 and 0 | | 0 | pnr bench |
@@ -224,7 +224,7 @@ netlist is missing or empty, a local net lacks its load, a transistor lacks its 
 
 ## 5. Run time
 
-The table below gives the seconds of each bench at each corner in the clean-clone `.ci/run` of section 2, on an
+The table below gives the seconds of each bench at each corner in the clean-clone `.ci/run` of commit cfd11db, on an
 8-core machine with up to six benches side by side (`make test` gives signoff `-j 6`). Every bench runs one
 single-threaded ngspice, python or OpenROAD process at a time, so its wall time, taken from the first and last files
 of its run folder, is its CPU time to within a few seconds. The faults rerun their rows in folders of their own,
@@ -232,74 +232,44 @@ timed the same way. The whole run's figure is the `/usr/bin/time` total of `.ci/
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| osc | 214 | 203 | 219 | 32 points of a few ns each at 1/50 of the fastest expected period and 2 ps at most, then the 7.0 GHz band at vmid and at the lock point with every supply 1 % low and 1 % high |
-| pfd | 166 | 177 | 175 | blind-zone bisection in both modes over whole cycles, each point a run of its own, charge curve, gain points |
-| start | 1 | 1 | 1 | bias from a supply ramp |
-| offset | 294 | 286 | 301 | 30 seeds of two or three held phases |
-| dump | 7 | 7 | 8 | one transient of 6.5 ns, two pumps (measured on this release outside the clean-clone run) |
-| spur | 134 | 130 | 136 | five oscillator runs, three charge runs and two reference cycles |
-| model | 136 | 111 | 124 | oscillator lock points at a 1.8 ps step and pump currents on transistors |
-| clken | | 54 | 57 | ss and ff only; one transient of 241 enable cycles (`make clken` on commit 54d88ed, added after the clean-clone run) |
-| relock | | 534 | | ss only; block measurements, then each mode's 143 us run with its clock periods |
-| jitter | 256 | | | tt only; band search, ISF, noise, pump current and pulse, supply pushing runs |
-| loop | 1,013 | 973 | 1,082 | detector run, search, check run at a 2 ps step, settling run, model run |
-| logic | 356 | | | the row's tt only; the fit at ss (about 230), three closed-loop runs, then the Verilator builds and replays |
-| pnr | 1,027 | | | no corner; the flow on one thread, STA at two corners, the fit at ss and the logic bench's runs on the routed netlist |
-| faults | 924 | | | side by side: the flow fault reruns the pnr bench (924 s), the lpf fault the model bench at three corners (414 s wall), the logic fault the logic bench (374 s), the bias fault the start bench (6 s) |
-| **whole `.ci/run`** | **9,809 core-seconds** | | | **44.7 minutes on 8 cores** |
+| osc | 290 | 283 | 326 | 32 points of a few ns each, then the 7.0 GHz band at vmid and at the lock point with every supply 1 % low and high |
+| pfd | 183 | 189 | 204 | blind-zone searches at a 2 ps step in both modes, reset release and lock pulse, charge curve, gain points |
+| start | 2 | 2 | 2 | bias from a supply ramp |
+| offset | 595 | 625 | 615 | 30 seeds at each of 0.375, 0.5 and 0.625 vdd |
+| dump | 15 | 12 | 13 | one transient, two pumps |
+| spur | 198 | 205 | 207 | five oscillator runs, three charge runs and two reference cycles |
+| model | 191 | 180 | 180 | oscillator lock points and pump currents on transistors |
+| clken | | 65 | 75 | ss and ff only; one transient of 241 enable cycles |
+| relock | | 473 | | ss only; block measurements, then each mode's run with the Verilated controller |
+| jitter | 337 | | | tt only |
+| loop | 1,244 | 1,220 | 1,311 | detector run, search, check run, settling run, model run |
+| logic | 392 | | | the fit at ss, three closed-loop runs with the Verilated controller, replays |
+| pnr | 1,001 | | | no corner; flow, STA at two corners, the fit at ss and the gate-level runs in Icarus |
+| faults | 1,303 | | | the flow fault 513, the lpf fault 444 (model bench at three corners), the logic fault 339, the bias fault 7 |
+| **whole `.ci/run`** | **11,990 core-seconds** | | | **44.4 minutes on 8 cores** |
 
-The whole run (clean clone of commit db47aa5, `bash .ci/run` with an empty HOME) took 9,809 core-seconds (9,403
-user and 407 system), 2 % past the 9,600 core-second budget, so on a 2-core machine it would take about 82 minutes
-of the 120. The budget is therefore not met and stands in `signoff/pending` (`doc/failures.rst` 13.11). The logic
-bench and the pnr bench's gate-level run now fit their model on transistors at ss in their own runs, and each
-fault that reruns them fits again, which adds about 920 core-seconds. Against that the fit dropped its charge
-runs, which no model used (about 15 core-seconds a fit), and the logic bench builds its two Verilator testbenches
-in one folder without optimisation (about 10 a run). A run with four benches side by side instead of six
-(commit fabac9b, the same figures) took 10,388 core-seconds and 60 minutes, so six are kept. A third clean-clone
-run, of commit 74c53f1 (the same code as db47aa5 with documents changed), gave the same figures and verdict and took
-9,615 core-seconds (9,220 user and 395 system) and 42.8 minutes, still 15 core-seconds past the budget. The two runs differ
-by 6 % with the same work, the offset bench alone by 29 %, so one run's total carries about that spread. The block
-benches that sign-off does not run (`make div`, `make cp`, `make mon`, and `fit`, configured in
+The whole run took 11,990 core-seconds (11,770 user and 219 system), 25 % past the 9,600 core-second budget, so the
+budget is not met and stands in `signoff/pending` (`doc/failures.rst` 13.12). Against the run of commit 74c53f1
+(9,615 core-seconds) the offset bench at three levels added about 950, the clken and dump benches about 190, and
+the same benches took 15 to 45 % longer each (loop 3,775 against 3,068, osc 899 against 636, spur 610 against 400),
+which the Verilated controller's saving in the relock and logic benches did not offset. The block benches that
+sign-off does not run (`make div`, `make cp`, `make mon`, `make clken-window`, and `fit`, configured in
 `bench/blocks.toml`) are not part of `.ci/run` except as the fit that the logic and pnr benches call.
-
-Since that run the logic and relock benches run the controller Verilated instead of in Icarus. In `make` runs the
-relock bench took 415 core-seconds, its two closed-loop runs 87 and 82 ngspice seconds against 164 and 160, and the
-logic bench 311 core-seconds (`doc/benches.rst` 5 and 6). No clean-clone run has measured the whole `.ci/run` since.
 
 ## 6. Status
 
-Every row of the specification has a figure at every corner where it applies, and all are met (section 2): the
-transistor rows (range, overlap, blind zone, static error, spur, lock, power, bias start-up), the model rows
-(bandwidth, phase margin, model agreement, relock in both modes), the jitter estimate, the logic bench with line
-coverage above 90 % (`doc/benches.rst` 5), and the controller's routed layout (`doc/benches.rst` 7). Of the project's own rows, all are met except
-the oscillator's supply pushing and the two jitter rows of the plan's budget, which three recorded attempts show
-out of reach for now (section 2, `doc/failures.rst` 4.18 to 4.20). The clean-clone run of section 2 therefore
-ended in SIGNOFF OPEN, with only those rows failing, and each is listed in `signoff/pending`. Four planted faults
-come with the parts they guard: C1 and C2 swapped in the filter schematic (caught by the model bench's phase
-margin), the bias start-up device's drain on vss (caught by the start bench at ff, where the multiplier then stays
-off), the lock detector without its signed sum (caught by the logic bench) and the fb clock's period typed in ns
-in the controller's SDC (caught by the pnr bench's setup slack). With doubled wire loads no binding row is lost at
-tt, ss or ff (`doc/benches.rst` 8), and every block works and meets its rows at the four crossings of the ranges (`doc/benches.rst` 9). The
-wire-load and crossing runs were made on an earlier release (c9f212b) and have not been repeated on this one.
+The clean-clone run of commit cfd11db (section 5) ended in SIGNOFF OPEN with 38 of 43 rows met and 4 of 4 planted
+faults caught, and `make test` passed. The five rows that fail are listed in `signoff/pending` with their best
+figures: supply_pushing and the two jitter rows (the product's oscillator, S1 and S2), blind_zone_over_delta (S4) and
+dump_excursion (S6). A current-fed ring with a filtered reference meets every osc row and the pushing row as a
+trial patch (`make osc ATTEMPT=current_fed_filtered`, `doc/failures.rst` 4.25), but the loop and jitter benches do
+not run on it yet. A detector with its precharge on the dynamic node meets blind_zone_over_delta as a trial patch
+(`make pfd-attempt ATTEMPT=precharge_window`) but raised the static error at ss past 15 ps (`doc/failures.rst`
+6.14). Three class AB dump buffers met the dump row but stalled operating points of other benches
+(`doc/failures.rst` 1.13 to 1.15). The CI budget of 9,600 core-seconds is not met (section 5).
 
-`signoff/pending` lists the three unmet project rows above, the dump row of S6 and the project's own open items. The preset check of
-design review item 9 is shown out of reach by analysis and three attempts rerun on transistors
-(`doc/failures.rst` 8.20). The platform's KLayout deck gives 34 M4.S.5 markers in the routed controller that the
-router does not see and that router settings were not found to avoid (2.6, `doc/failures.rst` 13.8). The cases of
-the review of the signed-off release that this release does not close (S4 and S6, for the detector and the pump)
-are listed one by one, and S1 and S2 stand as the three unmet rows. A trial detector with its precharge on the
-dynamic node brought the fast zone within 1 ps of T_res - T_D at tt, ss and ff but raised the static error at ss to
-15.37 ps against 15, so it is kept as a patch (`make pfd-attempt ATTEMPT=precharge_window`) and S4 stays open. The
-pfd bench prints the reset release and the lock pulse under their own names (D1), and the reason for MP2 is
-corrected (S21).
-The controller's cases are closed. req alone sets the target (S8), a searched bit keeps written codes out of
-refreshes (S9), the reset test steps every address and fails on a copy without the reset of the search results
-(S10), the model's detector takes its blind zone from the controller's pc_en (S11), the logic bench and the
-gate-level run fit their model at ss in their own runs (S13), and a band change of a running loop is a retune with
-clk_en low, held by the relock bench's clk_period_min_pct (S19). buf passes clk_en through two oscillator flops, held by the clken bench's rows clken_pulse and clken_retiming at ss and ff (S5). S7 is closed: the offset bench's rows take the worst of 0.375, 0.5 and 0.625 vdd, at 426 to 652 CPU seconds a corner (two runs side by side) against the 294 of the run-time table (`doc/failures.rst` 10.4). S6 stays open: the dump bench holds the dump node to 20 mV through 2 ns pulses at both ends of the middle half, the product's buffer misses it by far, and three class AB buffers met it but stalled operating points of other benches, so they stand as trial patches (`doc/failures.rst` 1.13 to 1.15). S3 is closed: the jitter bench puts each ring device's flicker through the ISF on its
-own, takes R1, C1 and C2 from the netlist and Icp from the lock point, and gives figures at ss and ff. The osc
-bench drives the band bits through the bench drivers. The clean-clone run took 9,809 core-seconds, 2 % past the
-9,600 of its budget, because the logic and pnr benches and their faults now fit their model at ss in their own
-runs, and the budget stands in `signoff/pending` (section 5). `doc/design_review.rst` gives the status of every review
-finding, and the design failures met, with cause and fix, are in `doc/failures.rst`. `doc/datasheet.rst` is
-generated from the sign-off report of section 2 by `make datasheet`.
+Closed in this release: clk_en through two oscillator flops with the clken bench (S5), the offset bench at three
+control levels (S7), the pfd bench's reset release and lock pulse under their own names (D1), the reason for MP2
+(S21), clk_en falling with lock (H1) and the centring step only on valid entries (H2). `doc/design_review.rst`
+gives the status of every review case, and `doc/datasheet.rst` is generated from the run's report by
+`make datasheet`.
