@@ -560,8 +560,9 @@ this release. Every case still open is listed in ``signoff/pending`` under a key
        3,000, with the loop bench's code unchanged and the machine slower (README section 5).
        The clean-clone run of db47aa5 took 9,809 core-seconds, past 9,600, since the logic and pnr benches and
        their faults now fit their model at ss in their own runs (``doc/failures.rst`` 13.11), and one of
-       74c53f1, the same code, 9,615. The budget is
-       listed in ``signoff/pending`` as ``ci_core_seconds``.
+       74c53f1, the same code, 9,615. The clean-clone run of cfd11db took 11,990, mostly from the offset bench
+       at three levels (``doc/failures.rst`` 13.12). The budget is listed in ``signoff/pending`` as
+       ``ci_core_seconds``.
    * - S21
      - pfd.sch says that MP2 matches MP1, which has 3 fins to its 2, and the osc bench drives the band bits from
        B-sources onto the decoder gates.
@@ -762,5 +763,46 @@ ce45f82 gave.
      - pnr_setup
      - Caught: setup slack -0.5318 ns.
 
-The patches in ``tests/cases/preset/`` are not planted faults. They are design trials for ``make preset-check
-ATTEMPT=`` (``doc/failures.rst`` 8.20) and gate nothing.
+The test bugs below are patches that a test or a make target applies to a copy, and each first line says that it
+is a deliberate test bug. They gate no sign-off row. The table gives each with the part it guards and what its
+test or run gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Patch
+     - Part guarded
+     - Test or run, and result
+   * - ``tests/cases/reset/results_no_reset.patch``
+     - Reset of the search results
+     - ``tests/reset_test.test``: the reset test fails on the copy (S10).
+   * - ``tests/cases/ctrl/clk_en_after_loss.patch``
+     - clk_en falling at the edge where lock falls
+     - ``tests/ctrl_test.test``: the directed test fails on the copy (H1).
+   * - ``tests/cases/ctrl/centring_invalid_entry.patch``, ``retry_invalid_entry.patch``
+     - Centring and retries only on valid entries
+     - ``tests/ctrl_test.test``: the directed test fails on each copy (H2).
+   * - ``tests/cases/ctrl/drift_written_code_kept.patch``, ``request_after_relock_lock.patch``,
+       ``request_after_search_lock.patch``
+     - The refresh that may move a written code, and requests served at the lock that ends a relock or search
+     - ``tests/ctrl_test.test``: the directed test fails on each copy.
+   * - ``tests/cases/ctrl/bias_fast_whole_wait.patch``
+     - bias_fast high for the first 128 cycles of the bias wait only
+     - ``tests/ctrl_test.test``: the directed test fails on the copy.
+   * - ``tests/cases/relock/pc_en_stuck_high.patch``
+     - The model detector's pc_en pin
+     - Relock bench on a copy (commit ef4edbc): pc_en_wrong_ns 140,510 ns in the fallback run (S11).
+   * - ``tests/cases/relock/retune_clk_en_high.patch``
+     - clk_en low through a retune of a running loop
+     - Relock bench on a copy (commit 159f767): clk_period_min_pct 94.723 % in the fast run (S19).
+   * - ``tests/cases/clken/one_flop.patch``
+     - Two oscillator flops before the clock gate
+     - ``make clken ATTEMPT=one_flop`` at ss: clken_retiming missed at 0.785 periods; ``make clken-window`` gave a
+       25.08 % pulse at ss (S5).
+
+The patches in ``tests/cases/preset/``, ``tests/cases/cp/``, ``tests/cases/pfd/`` and ``tests/cases/osc/`` are not
+planted faults. They are design trials for ``make preset-check ATTEMPT=`` (``doc/failures.rst`` 8.20),
+``make dump-attempt ATTEMPT=`` (1.13 to 1.15), ``make pfd-attempt ATTEMPT=`` (6.11 to 6.14) and ``make osc
+ATTEMPT=`` (4.22 to 4.25), and gate nothing. The planted faults' results above are from the clean-clone run of
+commit ce45f82. In the run of commit cfd11db all four were caught again.
