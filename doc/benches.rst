@@ -142,6 +142,9 @@ driver of its own, and a copy of the vco's V-I input branch. The harmonics of vc
 over the second cycle, after the straight line between its end values is removed, and each gives a narrow-band
 FM sideband of 20 log10(Kvco A / (2 n fref)). spur_dbc is the worst of the four.
 
+The ripple run reads the second reference cycle at one phase. At ff its figure does not hold in steady state with
+the monitor on vctl, so the spur bench's figures show the row met but are not a bound.
+
 The table below gives the spur bench's figures from the clean-clone run of commit db47aa5.
 
 .. list-table::

@@ -633,6 +633,13 @@ slip sweep of its own (D1).
        td_ps, and the fit and the loop bench read lock_pulse_ps for the model's pulse (``doc/failures.rst``
        6.13). ``tests/pfd.test`` runs the bench's figure section on set zones and timing, with a lock pulse
        below T_D so that a delta taken from it would show.
+   * - E1
+     - README and datasheet claimed more than the circuit does: the precharge's effect, relock on codes found at
+       another temperature, a spur bound at ff.
+     - Low
+     - Statements narrowed.
+     - README, datasheet, ``doc/benches.rst`` 3.
+     - Closed.
 
 6. Cases of the review of the fractional-N plan
 ===============================================

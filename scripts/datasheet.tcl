@@ -811,25 +811,67 @@ proc datasheet::row_result {results name} {
     error "no row $name"
 }
 
-# least and greatest figure of a row, with its unit
-proc datasheet::span {results name} {
-    set result [row_result $results $name]
-    set values {}
-    foreach corner [dict get $result figures] {
+# figures of a row by corner, corners without a figure left out
+proc datasheet::corner_figures {results name} {
+    set figures {}
+    foreach corner [dict get [row_result $results $name] figures] {
         if {[lindex $corner 1] ne ""} {
-            lappend values [lindex $corner 1]
+            dict set figures [lindex $corner 0] [lindex $corner 1]
         }
     }
-    if {![llength $values]} {
+    if {![dict size $figures]} {
         error "row $name has no figure"
     }
+    return $figures
+}
+
+# least and greatest of some figures, with their unit
+proc datasheet::range_text {values unit} {
     set low [number [tcl::mathfunc::min {*}$values]]
     set high [number [tcl::mathfunc::max {*}$values]]
-    set unit [dict get $result unit]
     if {$low ne $high} {
         append low " to $high"
     }
     return [with_unit $low $unit]
+}
+
+# least and greatest figure of a row, with its unit
+proc datasheet::span {results name} {
+    range_text [dict values [corner_figures $results $name]] [dict get [row_result $results $name] unit]
+}
+
+# least and greatest figure of a row that must lie above zero at every corner
+proc datasheet::positive_span {results name} {
+    set figures [corner_figures $results $name]
+    dict for {where value} $figures {
+        if {$value <= 0} {
+            error "row $name is not above zero at $where"
+        }
+    }
+    range_text [dict values $figures] [dict get [row_result $results $name] unit]
+}
+
+# least and greatest amount by which row upper lies above row lower, corner by
+# corner; both rows need the same unit and corners, and upper must lie above lower
+proc datasheet::gap_span {results lower upper} {
+    set low [corner_figures $results $lower]
+    set high [corner_figures $results $upper]
+    set unit [dict get [row_result $results $lower] unit]
+    if {[dict get [row_result $results $upper] unit] ne $unit} {
+        error "rows $lower and $upper differ in unit"
+    }
+    if {[lsort [dict keys $low]] ne [lsort [dict keys $high]]} {
+        error "rows $lower and $upper have figures at different corners"
+    }
+    set gaps {}
+    dict for {where value} $high {
+        set gap [expr {$value - [dict get $low $where]}]
+        if {$gap <= 0} {
+            error "row $upper does not lie above row $lower at $where"
+        }
+        lappend gaps $gap
+    }
+    range_text $gaps $unit
 }
 
 proc datasheet::source_text {result} {
@@ -968,8 +1010,9 @@ proc datasheet::document {context} {
     append text [join [wrap "lasova is an integer-N charge-pump PLL that clocks one tile of a many-core processor\
         from 3.5 to 7.0 GHz. It multiplies a 250 MHz reference by an even N from 14 to 28 in 500 MHz steps. A\
         controller clocked by the reference searches a band code for every ratio once after reset and stores it,\
-        so a level change relocks with the stored code and without a new search. The design is on ASAP7\
-        low-threshold FinFETs and is pre-layout, so no figure here comes from an extracted layout." 110] \n]\n\n
+        so a level change relocks with the stored code and without a new search, with codes found near the\
+        present temperature and supply. The design is on ASAP7 low-threshold FinFETs and is pre-layout, so no\
+        figure here comes from an extracted layout." 110] \n]\n\n
     append text "The PLL contains the blocks below.\n\n"
     append text [grid {Block Function} {
         {pfd "precharged latch-based phase-frequency detector with matched delay cells on both inputs"}
@@ -987,14 +1030,18 @@ proc datasheet::document {context} {
     set fallback [span $results blind_zone_fallback]
     set relock_fast [span $results relock_fast]
     set relock_fallback [span $results relock_fallback]
+    set over_delta [positive_span $results blind_zone_over_delta]
+    set saving [gap_span $results blind_zone blind_zone_fallback]
     append text [join [wrap "The detector has two modes, selected by pc_en. In the fast mode two pull-ups\
         precharge the dynamic nodes from each input edge until just after its delayed copy, so that a reset\
-        released near 2 pi finds the node charging. This shortens the blind zone to the margin between the reset\
-        release and the input delay. Its blind zone is $fast over the corners (schematic, pfd bench). With\
-        pc_en low the pull-ups are off and the detector is a plain latch-based PFD, the fallback mode, with a\
-        blind zone of $fallback (schematic, pfd bench). After any ratio step with stored codes and the vset\
-        preset, the loop relocks within $relock_fast in fast mode and $relock_fallback in fallback mode at ss\
-        (model, relock bench). These figures come from $run." 110] \n]\n\n
+        released near 2 pi finds the node charging. The pull-ups act on the node above the series device that\
+        the reset holds off, so in this release the fast-mode zone lies $over_delta above the margin between the\
+        reset release and the input delay and $saving below the fallback zone (schematic, pfd bench). Its blind\
+        zone is $fast over the corners (schematic, pfd bench). With pc_en low the pull-ups are off and the\
+        detector is a plain latch-based PFD, the fallback mode, with a blind zone of $fallback (schematic, pfd\
+        bench). At ss, after any ratio step with the vset preset and with codes found at that corner, the loop\
+        relocks within $relock_fast in fast mode and $relock_fallback in fallback mode (model, relock bench).\
+        These figures come from $run." 110] \n]\n\n
 
     # interface
     append text [heading "2. Interface" =] \n

@@ -260,6 +260,50 @@ test escape-rst {text that reStructuredText would read as markup is escaped} -bo
     list [datasheet::escape {|mean| + 3 sigma, a_b fb_ *x*}] [datasheet::from_markdown {ties `vctl` to vmid}]
 } -result {{\|mean\| + 3 sigma, a_b fb\_ \*x\*} {ties ``vctl`` to vmid}}
 
+# ------------------------------------------------------------------------------
+# Spans of the description
+# ------------------------------------------------------------------------------
+proc figures {name unit args} {
+    dict create name $name unit $unit figures [lmap {where value} $args { list $where $value }]
+}
+
+set zones [list [figures fast ps tt 25.5 ss 32.5 ff 19.5] [figures fallback ps tt 26 ss 35.5 ff 20] \
+    [figures over ps tt 5.489 ss 5.697 ff 3.961] [figures one us ss 0.472] [figures hz Hz tt 6e9 ff 7e9] \
+    [figures short ps tt 26 ss 35.5] [figures edge ps tt 1.5 ss 0 ff 2] [figures slow ps tt 28 ss 33 ff 20]]
+
+test span-known {least and greatest figure of a row, or the one figure} -body {
+    list [datasheet::span $zones fast] [datasheet::span $zones one]
+} -result {{19.5 to 32.5 ps} {0.472 us}}
+
+test gap-known {how far one row lies above another, corner by corner, not the gap of the spans} -body {
+    list [datasheet::gap_span $zones fast fallback] [datasheet::gap_span $zones fast slow]
+} -result {{0.5 to 3 ps} {0.5 to 2.5 ps}}
+
+test gap-order {a row below the other at any corner fails, in either order} -body {
+    list [catch {datasheet::gap_span $zones fallback fast} message] $message
+} -result {1 {row fast does not lie above row fallback at tt}}
+
+test gap-corners {rows with figures at different corners fail, in either order} -body {
+    list [catch {datasheet::gap_span $zones short fallback} one] $one \
+        [catch {datasheet::gap_span $zones fallback short} two] $two
+} -result {1 {rows short and fallback have figures at different corners} 1 {rows fallback and short have figures at different corners}}
+
+test gap-unit {rows in different units fail} -body {
+    datasheet::gap_span $zones hz fallback
+} -returnCodes error -result {rows hz and fallback differ in unit}
+
+test positive-known {a row above zero at every corner} -body {
+    datasheet::positive_span $zones over
+} -result {3.961 to 5.697 ps}
+
+test positive-zero {a row at zero at one corner fails} -body {
+    datasheet::positive_span $zones edge
+} -returnCodes error -result {row edge is not above zero at ss}
+
+test span-missing-row {a row the report lacks fails} -body {
+    datasheet::gap_span $zones fast over_delta
+} -returnCodes error -result {no row over_delta}
+
 test main-missing-report {the generator fails on a missing report and writes nothing} -body {
     set output [file join [temporaryDirectory] datasheet.rst]
     list [catch {datasheet::main [list [file join $cases no_such_report] $output]} message] $message [file exists $output]

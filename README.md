@@ -2,7 +2,9 @@
 
 lasova is an integer-N charge-pump PLL that clocks one tile of a many-core processor from 3.5 to 7.0 GHz. It
 multiplies a 250 MHz reference by an even N from 14 to 28 in 500 MHz steps, and its controller stores a band code
-for every ratio, so a change of level relocks within half a microsecond without a new band search. The design is
+for every ratio, so a change of level relocks within half a microsecond without a new band search, with codes
+found near the present temperature and supply. After the chip cools far below the temperature of the search, a
+stored code can lie outside the control window, and the relock then waits for the centring step. The design is
 pre-layout, on ASAP7 low-threshold FinFETs at 0.7 V +-5 % from -40 to 125 C. Its detector is a precharged
 latch-based phase-frequency detector whose precharge can be turned off by one bit, which leaves a plain
 latch-based fallback mode. The controller is SystemVerilog and goes through the kit's stock OpenROAD flow on the
@@ -19,9 +21,10 @@ ASAP7 standard cells.
 ```
 
 The headline figures below come from the clean-clone sign-off run of section 2 (`signoff run
-signoff/lasova.toml`). Each is the worst over the corners where its row applies, and each meets the specification. Section 2 gives
-every row at every corner, and `doc/datasheet.rst`, generated from the same report by `make datasheet`, gives the
-margin of every figure.
+signoff/lasova.toml`). Each is the worst over the corners where its row applies, but for the reference spur,
+whose bench shows its row met without bounding it (`doc/benches.rst` 3), and each meets the specification.
+Section 2 gives every row at every corner, and `doc/datasheet.rst`, generated from the same report by `make
+datasheet`, gives the margin of every figure.
 
 | Figure | Worst | Corner | Limit | Source |
 |---|---|---|---|---|
@@ -31,7 +34,7 @@ margin of every figure.
 | Relock after any ratio step, fast mode | 0.472 us | ss | at most 1.0 us (stretch 0.6 us) | model with the controller RTL, relock bench |
 | Relock after any ratio step, fallback mode | 0.472 us | ss | at most 2.0 us | model with the controller RTL, relock bench |
 | Random jitter, 1 to 125 MHz at 7.0 GHz | 4.043 ps | tt | at most 5 ps | estimate from transistor `.noise` and the ring's ISF, jitter bench |
-| Reference spur at 7.0 GHz | -73.25 dBc | ss | at most -32 dBc | transistors, spur bench |
+| Reference spur at 7.0 GHz | below -32 dBc | tt, ss and ff | at most -32 dBc | transistors, spur bench |
 | Loop bandwidth, least over ratios and the passive box | 7.150 MHz | ss | at least 5 MHz | model bench, loop gain with Kvco and pump currents from transistors |
 | Loop bandwidth, most over ratios and the passive box | 10.19 MHz | ff | at most 15 MHz | model bench, as above |
 | Phase margin, least over ratios and the passive box | 58.31 deg | ss | at least 50 deg | model bench, as above |
