@@ -1087,3 +1087,8 @@ Each entry gives what failed, its cause and its fix. Figures name the bench and 
    and dump benches added about 190, and the Verilated controller saved about 60 in the relock bench. No saving was
    made in this release beyond the Verilated controller and the 2 ps search step of the pfd bench. The budget stays
    in ``signoff/pending``.
+   Two clean-clone runs of commit 81e75e8, which changed documents and the datasheet generator only, took 17,162
+   and 17,181 core-seconds on an 8-core machine, the second beside a copy of the shared lock. Every bench took 23
+   to 74 % longer than in the run of cfd11db with the same decks and netlists (loop 1,576 to 1,661 seconds a
+   corner against 1,220 to 1,311, pfd 310 to 351 against 183 to 204), so the rise comes from the machine the run
+   had and not from a bench. No saving was made in that commit.

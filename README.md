@@ -255,7 +255,9 @@ The whole run took 11,990 core-seconds (11,770 user and 219 system), 25 % past t
 budget is not met and stands in `signoff/pending` (`doc/failures.rst` 13.12). Against the run of commit 74c53f1
 (9,615 core-seconds) the offset bench at three levels added about 950, the clken and dump benches about 190, and
 the same benches took 15 to 45 % longer each (loop 3,775 against 3,068, osc 899 against 636, spur 610 against 400),
-which the Verilated controller's saving in the relock and logic benches did not offset. The block benches that
+which the Verilated controller's saving in the relock and logic benches did not offset. The clean-clone runs of
+commit 81e75e8, whose decks and netlists are those of cfd11db, took 17,162 and 17,181 core-seconds, every bench 23
+to 74 % longer on the machine they had (`doc/failures.rst` 13.12). The block benches that
 sign-off does not run (`make div`, `make cp`, `make mon`, `make clken-window`, and `fit`, configured in
 `bench/blocks.toml`) are not part of `.ci/run` except as the fit that the logic and pnr benches call.
 
